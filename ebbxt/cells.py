@@ -1,0 +1,204 @@
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from ebbxt import kit
+from ebbxt.kit import Corner
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    related_pin: str
+    pin: str
+    sense: str
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    library: str
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+    output: str
+    function: str
+    area: float
+    arcs: tuple[Arc, ...]
+
+    def fixed_inputs(self, switching: str) -> dict[str, int]:
+        return {pin: 0 for pin in self.inputs if pin != switching}
+
+
+FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z_0-9]*|[01]|[!'()*&+|^])")
+
+
+def evaluate(function: str, values: dict[str, int]) -> int:
+    tokens = []
+    position = 0
+    text = function.strip()
+    while position < len(text):
+        match = FUNCTION_TOKEN.match(text, position)
+        if not match:
+            raise CellError(f"cannot read function {function!r} at {text[position:]!r}")
+        tokens.append(match.group(1))
+        position = match.end()
+    index = 0
+
+    def peek():
+        return tokens[index] if index < len(tokens) else None
+
+    def take():
+        nonlocal index
+        index += 1
+        return tokens[index - 1]
+
+    def primary():
+        token = peek()
+        if token is None:
+            raise CellError(f"function {function!r} ends early")
+        take()
+        if token == "!":
+            value = 1 - primary()
+        elif token == "(":
+            value = expression()
+            if peek() != ")":
+                raise CellError(f"function {function!r} has an unclosed parenthesis")
+            take()
+        elif token in ("0", "1"):
+            value = int(token)
+        elif token in values:
+            value = values[token]
+        else:
+            raise CellError(f"function {function!r} names unknown pin {token!r}")
+        while peek() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def conjunction():
+        value = primary()
+        while peek() is not None and peek() not in (")", "+", "|", "^"):
+            if peek() in ("*", "&"):
+                take()
+            value &= primary()
+        return value
+
+    def exclusive():
+        value = conjunction()
+        while peek() == "^":
+            take()
+            value ^= conjunction()
+        return value
+
+    def expression():
+        value = exclusive()
+        while peek() in ("+", "|"):
+            take()
+            value |= exclusive()
+        return value
+
+    result = expression()
+    if peek() is not None:
+        raise CellError(f"function {function!r} has text left over at {peek()!r}")
+    return result
+
+
+def arc_sense(function: str, inputs: tuple[str, ...], pin: str) -> str:
+    others = [name for name in inputs if name != pin]
+    rising = falling = False
+    for state in range(2 ** len(others)):
+        values = {name: (state >> i) & 1 for i, name in enumerate(others)}
+        low = evaluate(function, {**values, pin: 0})
+        high = evaluate(function, {**values, pin: 1})
+        rising |= high > low
+        falling |= high < low
+    if rising and falling:
+        return "non_unate"
+    if rising:
+        return "positive_unate"
+    if falling:
+        return "negative_unate"
+    raise CellError(f"function {function!r} does not depend on pin {pin}")
+
+
+def subckt_ports(netlist: Path, name: str) -> tuple[str, ...]:
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", re.I | re.M)
+    match = pattern.search(netlist.read_text())
+    if not match:
+        raise CellError(f"cell {name} has no subcircuit in {netlist}")
+    return tuple(match.group(1).split())
+
+
+@lru_cache(maxsize=None)
+def lef_sizes(path: Path) -> dict[str, float]:
+    sizes = {}
+    macro = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "MACRO":
+            macro = words[1]
+        elif macro and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+            sizes[macro] = float(words[1]) * float(words[3].rstrip(";"))
+            macro = None
+    return sizes
+
+
+LEF = {"sg13g2_stdcell": "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"}
+
+
+def library_of(name: str) -> str:
+    if name.startswith("sg13g2_IOPad"):
+        return "sg13g2_io"
+    if name.startswith("sg13g2_"):
+        return "sg13g2_stdcell"
+    raise CellError(f"cell {name} belongs to no kit library that ebbxt knows")
+
+
+def describe(kit_name: str, name: str, corner: Corner) -> Cell:
+    library = library_of(name)
+    kit_library = kit.read_kit_liberty(kit.kit_liberty(kit_name, library, corner))
+    try:
+        kit_cell = kit_library.child("cell", name)
+    except Exception:
+        raise CellError(f"cell {name} is not in the kit's {library} Liberty") from None
+    inputs, outputs = [], []
+    for pin in kit_cell.children("pin"):
+        direction = pin.attributes.get("direction")
+        if direction == "input":
+            inputs.append(pin.name)
+        elif direction == "output":
+            outputs.append(pin)
+        else:
+            raise CellError(f"cell {name}: pin {pin.name} is {direction}; ebbxt handles inputs and outputs only")
+    if len(outputs) != 1 or "function" not in outputs[0].attributes:
+        raise CellError(f"cell {name}: ebbxt handles one output pin with a function")
+    output = outputs[0]
+    function = output.attributes["function"]
+    arcs = tuple(Arc(pin, output.name, arc_sense(function, tuple(inputs), pin)) for pin in inputs)
+    for arc in arcs:
+        if arc.sense == "non_unate":
+            raise CellError(f"cell {name}: arc {arc.related_pin} to {arc.pin} is not unate")
+
+    lef_path = kit.root(kit_name) / LEF[library]
+    sizes = lef_sizes(lef_path)
+    if name not in sizes:
+        raise CellError(f"cell {name} has no SIZE in {lef_path}")
+    ports = subckt_ports(kit.netlist(kit_name, library), name)
+    for pin in [*inputs, output.name]:
+        if pin not in ports:
+            raise CellError(f"cell {name}: pin {pin} is not a port of its subcircuit")
+    return Cell(name, library, ports, tuple(inputs), output.name, function, round(sizes[name], 6), arcs)
+
+
+def kit_grid(kit_name: str, cell: Cell, corner: Corner) -> tuple[list[float], list[float]]:
+    kit_library = kit.read_kit_liberty(kit.kit_liberty(kit_name, cell.library, corner))
+    pin = kit_library.child("cell", cell.name).child("pin", cell.output)
+    for timing in pin.children("timing"):
+        for table in timing.groups:
+            if table.kind == "cell_rise":
+                return table.floats("index_1"), table.floats("index_2")
+    raise CellError(f"cell {cell.name}: the kit Liberty at {corner.name} has no cell_rise table")

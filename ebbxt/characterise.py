@@ -1,0 +1,399 @@
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ebbxt import cells, kit, liberty, measure, raw, spice, tables
+from ebbxt.cells import Cell
+from ebbxt.kit import Corner, Thresholds
+from ebbxt.project import Project
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+LEAD_NS = 0.02
+SETTLE_SHARE = 0.005
+PROBE_GAP_NS = 2.0
+PROBE_DOUBLINGS = 5
+GAP_FACTOR = 1.5
+GAP_MARGIN_NS = 0.05
+RAMP_STEPS = 40
+SETTLE_STEPS = 400
+STEP_LIMIT_FACTOR = 10
+REFINE_SHARE = 0.5
+MAX_POINTS = 24
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Target:
+    cell: Cell
+    corner: Corner
+    thresholds: Thresholds
+    kit_name: str
+    options: str
+    slews: list[float]
+    loads: list[float]
+    folder: Path
+    gap: float | None = None
+    known: dict = field(default_factory=dict)
+    worst_between: dict = field(default_factory=dict)
+    rounds: int = 0
+    miss: str | None = None
+    done: bool = False
+
+    @property
+    def key(self) -> str:
+        return f"{self.cell.name}/{self.corner.name}"
+
+    @property
+    def active(self) -> bool:
+        return not self.done and self.miss is None
+
+
+@dataclass
+class ArcRun:
+    target: Target
+    slew: float
+    loads: list[float]
+    rise_start: float
+    rise_ramp: float
+    fall_start: float
+    fall_ramp: float
+    stop: float
+    run: spice.Run
+
+
+def midpoints(axis):
+    # rounded as Liberty writes them, so a point added to the grid is the point simulated
+    return [float(f"{(a + b) / 2:.6g}") for a, b in zip(axis, axis[1:])]
+
+
+def check_points(axis):
+    return sorted(set(axis) | set(midpoints(axis)))
+
+
+def arc_run(target: Target, slew: float, loads: list[float], name: str, gap: float) -> ArcRun:
+    cell, corner, thresholds = target.cell, target.corner, target.thresholds
+    if len(cell.inputs) != 1:
+        raise CharacteriseError(f"{cell.name}: cells with side inputs are not characterised yet")
+    pin = cell.inputs[0]
+    rise_ramp = slew / thresholds.slew_span_rise
+    fall_ramp = slew / thresholds.slew_span_fall
+    rise_start = LEAD_NS
+    fall_start = rise_start + rise_ramp + gap
+    stop = fall_start + fall_ramp + gap
+    max_step = min(min(rise_ramp, fall_ramp) / RAMP_STEPS, gap / SETTLE_STEPS)
+
+    lines, vectors = [], []
+    for j, load in enumerate(loads):
+        nodes = {pin: f"{pin.lower()}_{j}", cell.output: f"{cell.output.lower()}_{j}"}
+        ports = [nodes.get(port, port.lower()) for port in cell.ports]
+        unknown = [port for port in ports if port not in nodes.values() and port not in ("vdd", "vss")]
+        if unknown:
+            raise CharacteriseError(f"{cell.name}: ports {unknown} have no net in the arc deck")
+        source = f"V{pin.lower()}_{j}"
+        lines.append(
+            f"{source} {nodes[pin]} 0 PWL(0 0 {rise_start:.12g}n 0 {rise_start + rise_ramp:.12g}n {corner.vdd:g} "
+            f"{fall_start:.12g}n {corner.vdd:g} {fall_start + fall_ramp:.12g}n 0)"
+        )
+        lines.append(f"X{j} {' '.join(ports)} {cell.name}")
+        lines.append(f"Cload_{j} {nodes[cell.output]} 0 {load:.6g}p")
+        vectors += [f"v({nodes[pin]})", f"v({nodes[cell.output]})"]
+        if j == 0:
+            vectors.append(f"i({source.lower()})")
+
+    deck = spice.render(
+        "arc.sp",
+        cell=cell.name,
+        corner=corner.name,
+        slew=f"{slew:.6g}",
+        models=spice.models_block(target.kit_name, corner, [kit.netlist(target.kit_name, cell.library)]),
+        options=spice.options_line(target.options),
+        temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}",
+        instances="\n".join(lines),
+        step_limit=int(STEP_LIMIT_FACTOR * stop / max_step) + 5000,
+        step=f"{max_step:.4g}n",
+        stop=f"{stop:.12g}n",
+        max_step=f"{max_step:.4g}n",
+        vectors=" ".join(vectors),
+    )
+    run = spice.Run(f"{target.key}/{name}", target.folder / name, deck, stop * 1e-9)
+    return ArcRun(target, slew, list(loads), rise_start, rise_ramp, fall_start, fall_ramp, stop, run)
+
+
+def measure_run(arc: ArcRun, plots: list[raw.Plot]) -> dict:
+    target = arc.target
+    cell, vdd, thresholds = target.cell, target.corner.vdd, target.thresholds
+    plot = plots[-1]
+    time = plot.time * 1e9
+    positive = cell.arcs[0].sense == "positive_unate"
+    pin = cell.inputs[0].lower()
+    tolerance = SETTLE_SHARE * vdd
+    first, second = ("rise", "fall") if positive else ("fall", "rise")
+    start_level = 0.0 if positive else vdd
+    results = {}
+    for j, load in enumerate(arc.loads):
+        output_name = f"{cell.output.lower()}_{j}"
+        input_wave = plot[f"v({pin}_{j})"]
+        output_wave = plot[f"v({output_name})"]
+        measure.require_settled(time, output_wave, start_level, tolerance, arc.rise_start, output_name)
+        measure.require_settled(time, output_wave, vdd - start_level, tolerance, arc.fall_start, output_name)
+        measure.require_settled(time, output_wave, start_level, tolerance, arc.stop, output_name)
+
+        first_edge = (arc.rise_start, arc.fall_start)
+        second_edge = (arc.fall_start, arc.stop)
+        values = {
+            f"cell_{first}": measure.delay(time, input_wave, output_wave, vdd, True, positive, thresholds, *first_edge),
+            f"{first}_transition": measure.slew(time, output_wave, vdd, positive, thresholds, *first_edge),
+            f"cell_{second}": measure.delay(
+                time, input_wave, output_wave, vdd, False, not positive, thresholds, *second_edge
+            ),
+            f"{second}_transition": measure.slew(time, output_wave, vdd, not positive, thresholds, *second_edge),
+        }
+        if j == 0:
+            # current in mA over a time axis in ns gives charge in pC, so capacitance in pF
+            current = plot[f"i(v{pin}_{j})"] * 1e3
+            values["rise_capacitance"] = measure.capacitance(time, current, vdd, True, 0.0, arc.fall_start)
+            values["fall_capacitance"] = measure.capacitance(time, current, vdd, False, arc.fall_start, arc.stop)
+        results[(arc.slew, load)] = values
+    return results
+
+
+def settle_time(arc: ArcRun, plots: list[raw.Plot]) -> float | None:
+    target = arc.target
+    plot = plots[-1]
+    time = plot.time * 1e9
+    output = plot[f"v({target.cell.output.lower()}_0)"]
+    vdd = target.corner.vdd
+    positive = target.cell.arcs[0].sense == "positive_unate"
+    tolerance = SETTLE_SHARE * vdd
+    latest = 0.0
+    for start, end, level in (
+        (arc.rise_start, arc.fall_start, vdd if positive else 0.0),
+        (arc.fall_start, arc.stop, 0.0 if positive else vdd),
+    ):
+        inside = (time >= start) & (time <= end)
+        away = np.flatnonzero(np.abs(output[inside] - level) > tolerance)
+        if away.size == 0:
+            raise CharacteriseError(f"{target.key}: the output never left its rail on an edge of the probe")
+        last_away = time[inside][away[-1]]
+        if last_away >= time[inside][-1]:
+            return None
+        latest = max(latest, last_away - start)
+    return latest
+
+
+def run_batch(arcs: list[ArcRun], label: str, workers: int | None):
+    if not arcs:
+        return {}
+    results, failures = spice.execute_all([arc.run for arc in arcs], arcs[0].target.kit_name, label, workers)
+    for arc in arcs:
+        if arc.run.name in failures and arc.target.miss is None:
+            arc.target.miss = failures[arc.run.name]
+    return results
+
+
+def probe(targets: list[Target], workers: int | None):
+    gap = PROBE_GAP_NS
+    pending = list(targets)
+    for doubling in range(PROBE_DOUBLINGS + 1):
+        arcs = [arc_run(t, min(t.slews), [max(t.loads)], f"probe_{doubling}", gap) for t in pending if t.active]
+        results = run_batch(arcs, f"probe windows of {gap:g} ns", workers)
+        pending = []
+        for arc in arcs:
+            if arc.run.name not in results or not arc.target.active:
+                continue
+            settle = settle_time(arc, results[arc.run.name])
+            if settle is None:
+                pending.append(arc.target)
+            else:
+                arc.target.gap = GAP_FACTOR * settle + GAP_MARGIN_NS
+        if not pending:
+            return
+        gap *= 2
+    for target in pending:
+        target.miss = f"output not settled within {gap / 2:g} ns of the input edge at the largest load"
+
+
+def centre_remedies(target: Target, name: str, s: float, l: float, error_pct: float, error_ps: float):
+    # a centre point that misses is mended along the axis whose added point alone would
+    # bring it inside the share, judged from the simulated edge midpoints around it
+    i = np.searchsorted(target.slews, s)
+    j = np.searchsorted(target.loads, l)
+    low_slew, high_slew = target.slews[i - 1], target.slews[i]
+    low_load, high_load = target.loads[j - 1], target.loads[j]
+    value = target.known[(s, l)][name]
+    allowed = tables.allowed_error(value, error_pct, error_ps) * REFINE_SHARE
+    after_slew = abs((target.known[(s, low_load)][name] + target.known[(s, high_load)][name]) / 2 - value)
+    after_load = abs((target.known[(low_slew, l)][name] + target.known[(high_slew, l)][name]) / 2 - value)
+    if after_slew <= allowed and after_load <= allowed:
+        return after_slew <= after_load, after_load < after_slew
+    return after_slew <= allowed, after_load <= allowed
+
+
+def refine(target: Target, error_pct: float, error_ps: float) -> tuple[set, set]:
+    add_slews, add_loads = set(), set()
+    slews, loads = target.slews, target.loads
+    worst = {}
+    for name in TABLES:
+        grid = np.array([[target.known[(s, l)][name] for l in loads] for s in slews])
+        worst_ratio, worst_point = 0.0, None
+        for s in check_points(slews):
+            for l in check_points(loads):
+                if s in slews and l in loads:
+                    continue
+                simulated = target.known[(s, l)][name]
+                estimate = tables.bilinear(slews, loads, grid, s, l)
+                ratio = abs(estimate - simulated) / tables.allowed_error(simulated, error_pct, error_ps)
+                if ratio > worst_ratio:
+                    worst_ratio, worst_point = ratio, (s, l, simulated, estimate)
+                if ratio <= REFINE_SHARE:
+                    continue
+                if s in slews:
+                    add_loads.add(l)
+                elif l in loads:
+                    add_slews.add(s)
+                else:
+                    slew_fixes, load_fixes = centre_remedies(target, name, s, l, error_pct, error_ps)
+                    if slew_fixes or not load_fixes:
+                        add_slews.add(s)
+                    if load_fixes or not slew_fixes:
+                        add_loads.add(l)
+        worst[name] = {"share_of_bound": worst_ratio, "point": worst_point}
+    target.worst_between = worst
+    return add_slews, add_loads
+
+
+def missing_points(target: Target) -> dict[float, list[float]]:
+    needed = {}
+    for s in check_points(target.slews):
+        loads = [l for l in check_points(target.loads) if (s, l) not in target.known]
+        if loads:
+            needed[s] = loads
+    return needed
+
+
+def build_targets(project: Project, cell_names, corner_names, build: Path) -> list[Target]:
+    targets = []
+    for corner_name in corner_names:
+        corner = project.corner(corner_name)
+        for name in cell_names:
+            cell = cells.describe(project.kit, name, corner)
+            thresholds = kit.thresholds(project.kit, cell.library, corner)
+            slews, loads = cells.kit_grid(project.kit, cell, corner)
+            folder = build / "runs" / "characterise" / corner.name / cell.name
+            targets.append(Target(cell, corner, thresholds, project.kit, project.spice_options, slews, loads, folder))
+    return targets
+
+
+def characterise(project: Project, cell_names, corner_names, build: Path, workers: int | None = None):
+    targets = build_targets(project, cell_names, corner_names, build)
+    probe(targets, workers)
+
+    for round_number in range(1, MAX_POINTS + 1):
+        arcs = []
+        for target in targets:
+            if not target.active:
+                continue
+            target.rounds = round_number
+            for index, (slew, loads) in enumerate(sorted(missing_points(target).items())):
+                arcs.append(arc_run(target, slew, loads, f"round_{round_number}_{index}", target.gap))
+        if not arcs:
+            break
+        results = run_batch(arcs, f"characterise round {round_number}", workers)
+        for arc in arcs:
+            if arc.run.name in results and arc.target.active:
+                try:
+                    arc.target.known.update(measure_run(arc, results[arc.run.name]))
+                except (measure.MeasureError, raw.RawError) as error:
+                    arc.target.miss = f"{arc.run.name}: {error}"
+        for target in targets:
+            if not target.active:
+                continue
+            add_slews, add_loads = refine(target, project.arc_error_pct, project.arc_error_ps)
+            if not add_slews and not add_loads:
+                target.done = True
+                continue
+            target.slews = sorted(set(target.slews) | add_slews)
+            target.loads = sorted(set(target.loads) | add_loads)
+            if max(len(target.slews), len(target.loads)) > MAX_POINTS:
+                worst = max(item["share_of_bound"] for item in target.worst_between.values())
+                target.miss = (
+                    f"interpolation between points still at {worst:.2f} of the bound with "
+                    f"{len(target.slews)} x {len(target.loads)} points"
+                )
+    return targets
+
+
+LIBRARY_NAMES = {"sg13g2_stdcell": "ebbxt_core", "sg13g2_io": "ebbxt_io"}
+COMMENT = "NLDM tables from ngspice runs of the kit netlists, written by ebbxt characterise; do not edit"
+
+
+def cell_view(target: Target) -> liberty.CellView:
+    cell = target.cell
+    slews, loads = target.slews, target.loads
+    first = target.known[(slews[0], loads[0])]
+    if "rise_capacitance" not in first:
+        raise CharacteriseError(f"{target.key}: the input capacitance was not measured")
+    rise, fall = first["rise_capacitance"], first["fall_capacitance"]
+    pin = liberty.InputPin(cell.inputs[0], (rise + fall) / 2, rise, fall, max(slews))
+    arc = cell.arcs[0]
+    grids = {
+        name: [[target.known[(s, l)][name] for l in loads] for s in slews] for name in TABLES
+    }
+    timing = liberty.TimingArc(arc.related_pin, arc.sense, list(slews), list(loads), grids)
+    return liberty.CellView(cell.name, cell.area, [pin], cell.output, cell.function, max(loads), [timing])
+
+
+def library_path(build: Path, library: str, corner: str) -> Path:
+    name = f"{LIBRARY_NAMES[library]}_{corner}"
+    return build / "lib" / corner / f"{name}.lib"
+
+
+def write_libraries(project: Project, targets: list[Target], build: Path) -> list[Path]:
+    written = []
+    groups = {}
+    for target in targets:
+        groups.setdefault((target.corner, target.cell.library), []).append(target)
+    for (corner, library), members in groups.items():
+        path = library_path(build, library, corner.name)
+        views = [cell_view(t) for t in members if t.done and t.miss is None]
+        if not views:
+            path.unlink(missing_ok=True)
+            continue
+        header = kit.read_kit_liberty(kit.kit_liberty(project.kit, library, corner))
+        liberty.write(path, path.stem, header, views, COMMENT)
+        written.append(path)
+    return written
+
+
+def summary(targets: list[Target]) -> dict:
+    entries = {}
+    for target in targets:
+        entries[target.key] = {
+            "cell": target.cell.name,
+            "corner": target.corner.name,
+            "written": target.done and target.miss is None,
+            "miss": target.miss,
+            "index_1": target.slews,
+            "index_2": target.loads,
+            "rounds": target.rounds,
+            "points_simulated": len(target.known),
+            "worst_between_points": target.worst_between,
+        }
+    return entries
+
+
+def write_summary(targets: list[Target], build: Path):
+    by_corner = {}
+    for target in targets:
+        by_corner.setdefault(target.corner.name, []).append(target)
+    for corner, members in by_corner.items():
+        path = build / "lib" / corner / "characterisation.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(summary(members), indent=1, default=float) + "\n")

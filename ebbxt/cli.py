@@ -1,0 +1,56 @@
+import argparse
+import sys
+from pathlib import Path
+
+from ebbxt import characterise, pending, project
+
+
+def split(text: str | None) -> list[str] | None:
+    return [item.strip() for item in text.split(",") if item.strip()] if text else None
+
+
+def run_characterise(arguments) -> int:
+    config = project.load(arguments.project)
+    build = Path(arguments.project) / arguments.build
+    cells = split(arguments.cells) or config.cells
+    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    targets = characterise.characterise(config, cells, corners, build, arguments.jobs)
+    written = characterise.write_libraries(config, targets, build)
+    characterise.write_summary(targets, build)
+    for path in written:
+        print(f"wrote {path}")
+
+    listed = pending.rows(arguments.project)
+    unlisted = 0
+    for target in targets:
+        if target.miss is None:
+            continue
+        key = f"ebbxt:liberty:{target.cell.name}/{target.corner.name}/present"
+        known = pending.names(key, listed)
+        unlisted += not known
+        print(f"{'listed' if known else 'NEW'} miss {key}: {target.miss}", file=sys.stderr)
+    return 1 if unlisted else 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="ebbxt")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("characterise", help="write NLDM Liberty from ngspice runs")
+    command.add_argument("--cells", help="comma-separated cell names (default: the sign-off configuration's cells)")
+    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the core count)")
+    command.add_argument("--build", default="build", help="build folder, relative to the project")
+    command.add_argument("--project", default=".", help="project root holding signoff/ebbxt.toml")
+    command.set_defaults(handler=run_characterise)
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except Exception as error:
+        if type(error).__module__.startswith("ebbxt"):
+            print(f"ebbxt: {error}", file=sys.stderr)
+            return 2
+        raise
+
+
+if __name__ == "__main__":
+    sys.exit(main())

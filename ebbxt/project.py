@@ -1,0 +1,82 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ebbxt.kit import Corner
+
+CONFIGURATION = "signoff/ebbxt.toml"
+
+
+class ProjectError(Exception):
+    pass
+
+
+@dataclass
+class Project:
+    root: Path
+    kit: str
+    corners: list[Corner]
+    cells: list[str]
+    spice_options: str
+    arc_error_pct: float
+    arc_error_ps: float
+
+    def corner(self, name: str) -> Corner:
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        known = ", ".join(corner.name for corner in self.corners)
+        raise ProjectError(f"unknown corner {name!r}; the configuration has {known}")
+
+
+def load_toml(path: Path) -> dict:
+    if not path.is_file():
+        raise ProjectError(f"{path}: no such file")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ProjectError(f"{path}: {error}") from None
+
+
+def merged(root: Path, relative: str) -> dict:
+    data = load_toml(root / relative)
+    included = data.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        part = merged(root, name)
+        for key, value in part.items():
+            if isinstance(value, list) and isinstance(data.get(key), list):
+                data[key] = data[key] + value
+            elif isinstance(value, dict) and isinstance(data.get(key), dict):
+                data[key] = {**value, **data[key]}
+            else:
+                data.setdefault(key, value)
+    return data
+
+
+def load(root=".") -> Project:
+    root = Path(root).resolve()
+    data = merged(root, CONFIGURATION)
+    source = root / CONFIGURATION
+    try:
+        corners = [
+            Corner(
+                name=entry["name"],
+                process=entry["process"],
+                vdd=float(entry["vdd"]),
+                temp=float(entry["temp"]),
+                params=dict(entry.get("params", {})),
+            )
+            for entry in data["corner"]
+        ]
+        limits = data["limits"]
+        return Project(
+            root=root,
+            kit=data["kit"],
+            corners=corners,
+            cells=list(data["library"]["cells"]),
+            spice_options=data.get("spice", {}).get("options", ""),
+            arc_error_pct=float(limits["arc_error_pct"]),
+            arc_error_ps=float(limits["arc_error_ps"]),
+        )
+    except KeyError as error:
+        raise ProjectError(f"{source} and its includes: missing key {error}") from None

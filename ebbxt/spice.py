@@ -1,0 +1,120 @@
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+from string import Template
+
+from ebbxt import kit, raw
+from ebbxt.kit import Corner
+
+FAILURE_MARKS = ("timestep too small", "aborted", "interrupted")
+LOG_TAIL_LINES = 12
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    name: str
+    folder: Path
+    deck: str
+    stop_time: float
+
+
+def template(name: str) -> Template:
+    path = resources.files("ebbxt.decks") / name
+    if not path.is_file():
+        raise SpiceError(f"deck template {name} is missing")
+    return Template(path.read_text())
+
+
+def models_block(kit_name: str, corner: Corner, netlists: list[Path]) -> str:
+    lines = [f'.lib "{path}" {section}' for path, section in kit.model_sections(kit_name, corner)]
+    lines += [f'.include "{path}"' for path in netlists]
+    return "\n".join(lines)
+
+
+def options_line(options: str) -> str:
+    return f".option {options}" if options.strip() else ""
+
+
+def spiceinit(kit_name: str) -> str:
+    lines = [f"osdi '{path}'" for path in kit.osdi_files(kit_name)]
+    return "\n".join(lines + ["set num_threads=1", ""])
+
+
+def render(name: str, **values) -> str:
+    try:
+        return template(name).substitute(**values)
+    except KeyError as error:
+        raise SpiceError(f"deck template {name} needs a value for {error}") from None
+
+
+def log_tail(log: str) -> str:
+    lines = [line for line in log.splitlines() if line.strip()]
+    return "\n".join("    " + line for line in lines[-LOG_TAIL_LINES:])
+
+
+def execute(run: Run, kit_name: str) -> list[raw.Plot]:
+    run.folder.mkdir(parents=True, exist_ok=True)
+    deck_path = run.folder / "deck.sp"
+    raw_path = run.folder / "out.raw"
+    log_path = run.folder / "ngspice.log"
+    for stale in (raw_path, log_path):
+        stale.unlink(missing_ok=True)
+    deck_path.write_text(run.deck)
+    (run.folder / ".spiceinit").write_text(spiceinit(kit_name))
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=run.folder,
+            stdout=log,
+            stderr=subprocess.STDOUT,
+            env=environment,
+        )
+    log_text = log_path.read_text(errors="replace")
+
+    problem = None
+    if result.returncode != 0:
+        problem = f"ngspice exited with {result.returncode}"
+    else:
+        lowered = log_text.lower()
+        for mark in FAILURE_MARKS:
+            if mark in lowered:
+                problem = f"the log holds {mark!r}"
+                break
+    if problem is None:
+        try:
+            return raw.read_raw(raw_path, stop_time=run.stop_time)
+        except (raw.RawError, FileNotFoundError) as error:
+            problem = str(error)
+    raise SpiceError(f"run {run.name} failed ({deck_path}): {problem}\n  log ends:\n{log_tail(log_text)}")
+
+
+def worker_count() -> int:
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def execute_all(runs: list[Run], kit_name: str, label: str, workers: int | None = None):
+    workers = workers or worker_count()
+    results, failures = {}, {}
+    total = len(runs)
+    step = max(1, total // 10)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(execute, run, kit_name): run for run in runs}
+        for done, future in enumerate(as_completed(futures), start=1):
+            run = futures[future]
+            try:
+                results[run.name] = future.result()
+            except SpiceError as error:
+                failures[run.name] = str(error)
+            if done % step == 0 or done == total:
+                print(f"{label}: {done}/{total} ngspice runs, {len(failures)} failed", file=sys.stderr, flush=True)
+    return results, failures

@@ -1,0 +1,5 @@
+library (nokit_typ) {
+  time_unit : "1ns";
+  cell (inv) {
+    pin (A) {
+      direction : input;

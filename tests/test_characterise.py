@@ -1,0 +1,108 @@
+from pathlib import Path
+
+import pytest
+
+from ebbxt import cells, characterise, kit, measure, spice
+from ebbxt.characterise import Target
+from ebbxt.kit import Corner
+
+TYP = Corner("typ", "tt", 1.2, 25, {"iovdd": 3.3})
+TABLES = characterise.TABLES
+
+
+def target(function, slews, loads, folder=Path("unused")):
+    cell = cells.describe("ihp-sg13g2", "sg13g2_inv_4", TYP)
+    thresholds = kit.thresholds("ihp-sg13g2", "sg13g2_stdcell", TYP)
+    result = Target(cell, TYP, thresholds, "ihp-sg13g2", "", list(slews), list(loads), folder)
+    for s in characterise.check_points(slews):
+        for l in characterise.check_points(loads):
+            result.known[(s, l)] = {name: function(s, l) for name in TABLES}
+    return result
+
+
+def test_a_bilinear_surface_needs_no_point():
+    grid = target(lambda s, l: 0.1 + 0.5 * s + 2 * l + 3 * s * l, [0.0, 0.2, 0.4], [0.0, 0.1])
+    assert characterise.refine(grid, 5, 2) == (set(), set())
+    assert max(item["share_of_bound"] for item in grid.worst_between.values()) < 1e-9
+
+
+def test_curvature_in_slew_adds_slew_points_only():
+    grid = target(lambda s, l: 0.1 + 10 * s * s + l, [0.0, 0.3], [0.0, 0.1, 0.2])
+    assert characterise.refine(grid, 5, 2) == ({0.15}, set())
+
+
+def test_curvature_in_load_adds_load_points_only():
+    grid = target(lambda s, l: 0.1 + s + 10 * l * l, [0.0, 0.1, 0.2], [0.0, 0.3])
+    assert characterise.refine(grid, 5, 2) == (set(), {0.15})
+
+
+def share_at_midpoint(error_share):
+    # 0.2 ns at every grid point; the midpoint's bound is 5% of 0.2 ns = 10 ps
+    value = 0.2 + error_share * 0.01 / (1 - error_share * 0.05)
+    grid = target(lambda s, l: 0.2, [0.0, 0.2], [0.0, 0.1])
+    grid.known[(0.1, 0.0)] = {name: value for name in TABLES}
+    return characterise.refine(grid, 5, 2), grid
+
+
+def test_the_refine_share_is_a_limit():
+    (slews, loads), grid = share_at_midpoint(characterise.REFINE_SHARE * 0.98)
+    assert (slews, loads) == (set(), set())
+    (slews, loads), grid = share_at_midpoint(characterise.REFINE_SHARE * 1.02)
+    assert slews == {0.1} and loads == set()
+    assert grid.worst_between["cell_rise"]["share_of_bound"] == pytest.approx(characterise.REFINE_SHARE * 1.02)
+
+
+@pytest.mark.parametrize("first, last", [(0.3, 0.9), (0.9, 0.3)])
+def test_the_worst_point_is_picked_in_either_order(first, last):
+    grid = target(lambda s, l: 0.2, [0.0, 0.2, 0.4], [0.0, 0.1])
+    grid.known[(0.1, 0.0)] = {name: 0.2 + first * 0.01 for name in TABLES}
+    grid.known[(0.3, 0.0)] = {name: 0.2 + last * 0.01 for name in TABLES}
+    characterise.refine(grid, 5, 2)
+    worst = grid.worst_between["cell_fall"]
+    assert worst["point"][0] == (0.1 if first > last else 0.3)
+
+
+def test_a_centre_miss_is_mended_along_the_axis_that_fixes_it():
+    grid = target(lambda s, l: 0.2, [0.0, 0.2], [0.0, 0.1])
+    grid.known[(0.1, 0.05)] = {name: 0.24 for name in TABLES}
+    grid.known[(0.0, 0.05)] = {name: 0.24 for name in TABLES}
+    grid.known[(0.2, 0.05)] = {name: 0.24 for name in TABLES}
+    assert characterise.refine(grid, 5, 2) == (set(), {0.05})
+    grid = target(lambda s, l: 0.2, [0.0, 0.2], [0.0, 0.1])
+    for point in [(0.1, 0.05), (0.1, 0.0), (0.1, 0.1)]:
+        grid.known[point] = {name: 0.24 for name in TABLES}
+    assert characterise.refine(grid, 5, 2) == ({0.1}, set())
+
+
+def test_midpoints_are_written_as_liberty_writes_them():
+    assert characterise.midpoints([0.0186, 0.0966, 0.174]) == [0.0576, 0.1353]
+    assert characterise.midpoints([0.1, 0.2]) == [0.15]
+
+
+def test_the_arc_deck_ramps_over_the_whole_swing(tmp_path):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 0.0936], tmp_path)
+    arc = characterise.arc_run(grid, 0.0966, [0.001, 0.0936], "check", 2.0)
+    assert arc.rise_ramp == pytest.approx(0.0966 / 0.6)
+    assert "Vva_1" not in arc.run.deck and "Va_1 a_1 0 PWL(0 0 0.02n 0 0.181n 1.2" in arc.run.deck
+    assert "Cload_1 y_1 0 0.0936p" in arc.run.deck
+    assert "X0 y_0 a_0 vdd vss sg13g2_inv_4" in arc.run.deck
+    assert arc.run.name == "sg13g2_inv_4/typ/check" and arc.run.stop_time == pytest.approx(arc.stop * 1e-9)
+
+
+def test_inverter_edges_land_in_their_tables(tmp_path):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 0.0936], tmp_path)
+    arc = characterise.arc_run(grid, 0.0966, [0.001, 0.0936], "edges", 2.0)
+    values = characterise.measure_run(arc, spice.execute(arc.run, "ihp-sg13g2"))
+    light, heavy = values[(0.0966, 0.001)], values[(0.0966, 0.0936)]
+    for name in TABLES:
+        assert 0 < light[name] < heavy[name]
+    # a swapped edge shows here: the falling output is the faster one
+    assert heavy["cell_fall"] < heavy["cell_rise"]
+    assert 0.008 < light["rise_capacitance"] < 0.02 and 0.008 < light["fall_capacitance"] < 0.02
+
+
+def test_an_output_that_has_not_settled_fails(tmp_path):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    arc = characterise.arc_run(grid, 0.0186, [1.2], "short", 0.05)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        characterise.measure_run(arc, spice.execute(arc.run, "ihp-sg13g2"))

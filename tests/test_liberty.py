@@ -1,0 +1,83 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from ebbxt import kit, liberty
+from ebbxt.kit import Corner
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+TYP = Corner("typ", "tt", 1.2, 25, {"iovdd": 3.3})
+
+
+def test_reads_groups_attributes_and_continued_indices():
+    library = liberty.parse((CASES / "small.lib").read_text())
+    assert library.name == "small_typ"
+    assert library.complex_attributes["voltage_map"] == [["vdd", "1.2"]]
+    table = library.child("cell", "inv").child("pin", "Y").children("timing")[0].child("cell_rise", "delay_2x3")
+    assert table.floats("index_2") == [0.001, 0.01, 0.1]
+    assert table.floats("values") == [1, 2, 3, 4, 5, 6]
+    assert "time_unit" in library.quoted and "delay_model" not in library.quoted
+
+
+def test_unclosed_group_names_its_line():
+    with pytest.raises(liberty.LibertyError, match="garbled.lib"):
+        liberty.read(CASES / "garbled.lib")
+
+
+def test_missing_file_and_wrong_top_group_fail():
+    with pytest.raises(liberty.LibertyError):
+        liberty.read(CASES / "absent.lib")
+    with pytest.raises(liberty.LibertyError, match="not a Liberty library"):
+        liberty.parse("cell (inv) { area : 1; }")
+
+
+def arc(rows=None):
+    rows = rows or [[0.01, 0.02, 0.03], [0.04, 0.05, 0.06]]
+    tables = {name: rows for name in liberty.TABLE_NAMES}
+    return liberty.TimingArc("A", "negative_unate", [0.0186, 0.0966], [0.001, 0.01, 0.1], tables)
+
+
+def cell(timing):
+    pin = liberty.InputPin("A", 0.0125, 0.0126, 0.0124, 0.0966)
+    return liberty.CellView("sg13g2_inv_4", 10.8864, [pin], "Y", "!(A)", 0.1, [timing])
+
+
+def kit_header():
+    return kit.read_kit_liberty(kit.kit_liberty("ihp-sg13g2", "sg13g2_stdcell", TYP))
+
+
+def test_written_library_reads_back_with_the_kit_header():
+    text = liberty.library_text("ebbxt_core_typ", kit_header(), [cell(arc())], "test")
+    library = liberty.parse(text)
+    assert library.attributes["slew_lower_threshold_pct_rise"] == "20"
+    assert library.attributes["time_unit"] == "1ns" and "time_unit" in library.quoted
+    assert library.complex_attributes["capacitive_load_unit"] == [["1", "pf"]]
+    assert not any(name.startswith("default_wire_load") for name in library.attributes)
+    written = library.child("cell", "sg13g2_inv_4")
+    assert written.number("area") == pytest.approx(10.8864)
+    timing = written.child("pin", "Y").children("timing")[0]
+    assert timing.attributes["timing_sense"] == "negative_unate"
+    fall = [group for group in timing.groups if group.kind == "cell_fall"][0]
+    assert fall.floats("values") == [0.01, 0.02, 0.03, 0.04, 0.05, 0.06]
+    assert written.child("pin", "A").number("rise_capacitance") == pytest.approx(0.0126)
+
+
+def test_a_missing_point_stops_the_write(tmp_path):
+    path = tmp_path / "out.lib"
+    short = arc([[0.01, 0.02, 0.03], [0.04, 0.05]])
+    with pytest.raises(liberty.LibertyError, match="does not fill"):
+        liberty.write(path, "ebbxt_core_typ", kit_header(), [cell(short)], "test")
+    holed = arc([[0.01, math.nan, 0.03], [0.04, 0.05, 0.06]])
+    with pytest.raises(liberty.LibertyError, match="cannot be written"):
+        liberty.write(path, "ebbxt_core_typ", kit_header(), [cell(holed)], "test")
+    missing = arc()
+    del missing.tables["fall_transition"]
+    with pytest.raises(liberty.LibertyError, match="no fall_transition"):
+        liberty.write(path, "ebbxt_core_typ", kit_header(), [cell(missing)], "test")
+    assert not path.exists()
+
+
+def test_an_empty_library_is_not_written():
+    with pytest.raises(liberty.LibertyError, match="no cell"):
+        liberty.library_text("ebbxt_core_typ", kit_header(), [], "test")

@@ -1,0 +1,51 @@
+# ebbxt
+
+ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route, and proves each figure against transistor-level ngspice runs. The same coupled routes are described three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and the product is their agreement.
+
+Every number comes from ebbxt's own ngspice runs on the kit's device models and netlists. No table is copied from a shipped library, and a run that fails stops the table it belongs to.
+
+The first part that is built is the core library: NLDM Liberty for sg13g2_inv_4, sg13g2_inv_8 and sg13g2_buf_1 at the kit's typ, slow and fast corners, signed off against fresh ngspice runs. Everything of the design that is not built yet stands in `signoff/pending`.
+
+## Set-up
+
+These two commands do all the set-up on a fresh machine. The first characterises the default cells (the sign-off configuration's cells at every Liberty corner), the second runs the tests.
+
+```sh
+python3 -m pip install . && ebbxt characterise
+python3 -m pip install ".[test]" && python3 -m pytest -q
+```
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`, and ngspice 45 must be on `PATH`. Runs go to `build/runs/`, libraries to `build/lib/CORNER/`, and each corner's grid and interpolation figures to `build/lib/CORNER/characterisation.json`.
+
+## Tools
+
+| tool | version used | role |
+|---|---|---|
+| Python | 3.11 | ebbxt itself, with NumPy and SciPy; pytest for the tests |
+| ngspice | 45 | every simulation, in batch mode, one thread a run |
+| IHP SG13G2 kit | 0.3.0, under `$PDK_ROOT` | device models, cell netlists, Liberty headers and index points |
+| signoff | 1.6c | the project's sign-off, a tool that the project needs |
+| OpenSTA, Yosys | 3.1, 0.69 | run by signoff to read the written Liberty |
+
+## Sign-off
+
+```sh
+signoff run signoff/ebbxt.toml
+```
+
+The sign-off reads the written Liberty with OpenSTA and Yosys, simulates each cell again in ngspice on and between grid points, and compares the tables with the kit's own. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and any other verdict is a failure.
+
+`signoff/ebbxt.toml` includes the locked limits in `signoff/ebbxt.limits.toml`, which must equal the shared lock. `signoff/pending` lists every figure not yet met and every part of the design not yet built, one row each, and CI prints it.
+
+A cell whose tables cannot meet the sign-off bounds is left out of its library and listed as `ebbxt:liberty:CELL/CORNER/present` with its measured error. `ebbxt characterise` exits non-zero when a cell misses and the pending list does not name it.
+
+## CI
+
+`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above, runs `signoff run signoff/ebbxt.toml` whole, prints `signoff/pending` and fails when any of them fails. It needs no file in `HOME`.
+
+## Documents
+
+| document | contents |
+|---|---|
+| `doc/characterisation.rst` | how a cell is characterised, with the sign-off figures of each corner |
+| `doc/design_review.rst` | the project's table of design-review findings and the tests or runs that cover them |
