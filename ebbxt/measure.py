@@ -7,37 +7,45 @@ class MeasureError(Exception):
     pass
 
 
-def crossing(time, values, level, rising: bool, start: float, end: float) -> float:
+def waveform(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
-    if time.shape != values.shape or time.size < 2:
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
         raise MeasureError("time and values differ in length or hold fewer than two points")
-    if not np.all(np.isfinite(values)):
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(values)):
         raise MeasureError("the waveform holds a value that is not finite")
-    inside = np.flatnonzero((time >= start) & (time <= end))
-    if inside.size == 0:
-        raise MeasureError(f"no time point between {start:.4g} and {end:.4g} s")
-    first = max(inside[0] - 1, 0)
-    last = inside[-1]
-    before = values[first:last]
-    after = values[first + 1 : last + 1]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the time axis runs backwards")
+    return time, values
+
+
+def crossing(time, values, level, rising: bool, start: float, end: float) -> float:
+    time, values = waveform(time, values)
+    before, after = values[:-1], values[1:]
     if rising:
-        hits = np.flatnonzero((before < level) & (after >= level))
+        segments = np.flatnonzero((before < level) & (after >= level))
     else:
-        hits = np.flatnonzero((before > level) & (after <= level))
-    hits = hits[time[first + hits + 1] >= start]
-    if hits.size == 0:
-        edge = "rising" if rising else "falling"
-        raise MeasureError(f"no {edge} crossing of {level:.4g} V between {start:.4g} and {end:.4g} s")
-    i = first + hits[0]
-    fraction = (level - values[i]) / (values[i + 1] - values[i])
-    return float(time[i] + fraction * (time[i + 1] - time[i]))
+        segments = np.flatnonzero((before > level) & (after <= level))
+    for i in segments:
+        if time[i + 1] < start:
+            continue
+        if time[i] > end:
+            break
+        fraction = (level - values[i]) / (values[i + 1] - values[i])
+        moment = float(time[i] + fraction * (time[i + 1] - time[i]))
+        if start <= moment <= end:
+            return moment
+    edge = "rising" if rising else "falling"
+    raise MeasureError(f"no {edge} crossing of {level:.4g} V between {start:.4g} and {end:.4g}")
 
 
 def require_settled(time, values, level: float, tolerance: float, at: float, name: str):
+    time, values = waveform(time, values)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{name}: time {at:.4g} lies outside the run")
     value = float(np.interp(at, time, values))
     if abs(value - level) > tolerance:
-        raise MeasureError(f"{name} is {value:.4g} V at {at:.4g} s, not settled at {level:.4g} V")
+        raise MeasureError(f"{name} is {value:.4g} V at {at:.4g}, not settled at {level:.4g} V")
 
 
 def delay(time, input_wave, output_wave, swing, input_rising, output_rising, thresholds: Thresholds, start, end):
@@ -59,8 +67,7 @@ def slew(time, output_wave, swing, output_rising, thresholds: Thresholds, start,
 
 
 def charge(time, current, start, end) -> float:
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
+    time, current = waveform(time, current)
     slack = 1e-9 * (time[-1] - time[0])
     if not (time[0] - slack <= start < end <= time[-1] + slack):
         raise MeasureError(f"window {start:.4g} to {end:.4g} lies outside the run")
@@ -72,10 +79,10 @@ def charge(time, current, start, end) -> float:
 
 
 def capacitance(time, source_current, swing, rising: bool, start, end) -> float:
-    # ngspice gives a source's current flowing into its positive node, so a source that
-    # charges its pin reports a negative current
+    # ngspice gives a source's current from its positive node through the source, so a
+    # source that charges its pin reports a negative current
     delivered = -charge(time, source_current, start, end)
     if rising and delivered <= 0 or not rising and delivered >= 0:
         edge = "rising" if rising else "falling"
-        raise MeasureError(f"the {edge} input edge moved charge of the wrong sign ({delivered:.4g} C)")
+        raise MeasureError(f"the {edge} input edge moved charge of the wrong sign ({delivered:.4g})")
     return abs(delivered) / swing
