@@ -1,5 +1,4 @@
 import json
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -327,6 +326,9 @@ def characterise(project: Project, cell_names, corner_names, build: Path, worker
                     f"interpolation between points still at {worst:.2f} of the bound with "
                     f"{len(target.slews)} x {len(target.loads)} points"
                 )
+    for target in targets:
+        if target.active:
+            target.miss = f"the grid was still growing after {MAX_POINTS} rounds"
     return targets
 
 

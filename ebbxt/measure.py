@@ -39,10 +39,17 @@ def crossing(time, values, level, rising: bool, start: float, end: float) -> flo
     raise MeasureError(f"no {edge} crossing of {level:.4g} V between {start:.4g} and {end:.4g}")
 
 
+def within_run(time, moment: float) -> float:
+    # a time read back from ngspice in other units can differ from the deck's in the last digit
+    slack = 1e-9 * (time[-1] - time[0])
+    if not time[0] - slack <= moment <= time[-1] + slack:
+        raise MeasureError(f"time {moment:.4g} lies outside the run")
+    return min(max(moment, time[0]), time[-1])
+
+
 def require_settled(time, values, level: float, tolerance: float, at: float, name: str):
     time, values = waveform(time, values)
-    if not time[0] <= at <= time[-1]:
-        raise MeasureError(f"{name}: time {at:.4g} lies outside the run")
+    at = within_run(time, at)
     value = float(np.interp(at, time, values))
     if abs(value - level) > tolerance:
         raise MeasureError(f"{name} is {value:.4g} V at {at:.4g}, not settled at {level:.4g} V")
@@ -68,10 +75,9 @@ def slew(time, output_wave, swing, output_rising, thresholds: Thresholds, start,
 
 def charge(time, current, start, end) -> float:
     time, current = waveform(time, current)
-    slack = 1e-9 * (time[-1] - time[0])
-    if not (time[0] - slack <= start < end <= time[-1] + slack):
-        raise MeasureError(f"window {start:.4g} to {end:.4g} lies outside the run")
-    start, end = max(start, time[0]), min(end, time[-1])
+    if not start < end:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} is empty")
+    start, end = within_run(time, start), within_run(time, end)
     inside = (time > start) & (time < end)
     t = np.concatenate(([start], time[inside], [end]))
     i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(end, time, current)]))

@@ -251,10 +251,26 @@ def test_capacitance_window_within_slack(start, end):
     assert capacitance(TIME, PULSE, 2.0, True, start, end) == pytest.approx(0.5, rel=0.01)
 
 
-@pytest.mark.parametrize("start, end", [(-2e-8, 10.0), (0.0, 10.0 + 2e-8), (5.0, 5.0), (6.0, 5.0)])
+@pytest.mark.parametrize("start, end", [(-2e-8, 10.0), (0.0, 10.0 + 2e-8)])
 def test_capacitance_window_past_the_run_fails(start, end):
     with pytest.raises(MeasureError, match="outside the run"):
         capacitance(TIME, PULSE, 2.0, True, start, end)
+
+
+@pytest.mark.parametrize("start, end", [(5.0, 5.0), (6.0, 5.0)])
+def test_empty_capacitance_window_fails(start, end):
+    with pytest.raises(MeasureError, match="is empty"):
+        capacitance(TIME, PULSE, 2.0, True, start, end)
+
+
+@pytest.mark.parametrize("at, settled", [(10.0 + 0.5e-8, True), (10.0 + 2e-8, False)])
+def test_settled_check_at_the_end_allows_the_last_digit(at, settled):
+    check = lambda: require_settled(TIME, output_wave(1.2), 1.2, 0.012, at, "out")
+    if settled:
+        check()
+    else:
+        with pytest.raises(MeasureError, match="outside the run"):
+            check()
 
 
 # ngspice hand calculations
