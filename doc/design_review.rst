@@ -1,0 +1,120 @@
+Design review
+=============
+
+This table follows each finding of the design review of the first plan to its fix in ebbxt and to the test or run that covers it. A finding whose part is not built yet names the pending row that holds it and the piece of work that will build it. The second table holds the cases of the second review of the plan.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 27 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix in ebbxt
+     - covered by
+   * - 1
+     - Cc in the wrong unit is not caught by the whole-path bound
+     - inv_4 into 300 um of Metal3 into IOPadOut4mA at 1 pF: Cc cut 1000 times moves the path by 2.7% (rise) and 2.4% (fall)
+     - high
+     - The fault goes into the SPEF writer and is caught by the check of the 1 x SPEF's grounded Cc against the hand figure of the sample pair, and again by the 10% bound on the in path.
+     - Not built yet (``plan:routes:spef``, ``plan:fault:cc_unit_in_spef``), with the route parasitics and SPEF; no issue is filed for it yet.
+   * - 2
+     - The second method for parasitics cannot judge them
+     - setRC.tcl gives 1.54 ohm/um for Metal3 where RPSQ/W gives 0.44, and one fitted total with no coupling term
+     - medium
+     - R, Cc and the total are held to a hand calculation from the typical ITF (10%) and to the kit's OpenRCX pattern rules (factor 1.5); setRC.tcl is not used.
+     - Not built yet (``plan:routes:parasitics``); no issue is filed for it yet.
+   * - 3
+     - Out of phase at the pads is not out of phase at the stage the closed form models
+     - IOPadIn's p2c rises in about 0.08 ns and falls in about 0.45 ns, so the two edges need not overlap
+     - high
+     - Phase is defined at the last stage's input, and the aggressor is skewed from quiet runs so that both last-stage inputs cross 50% together; the closed form reads per-cell stage tables.
+     - Not built yet (``plan:pairs:stage_tables``, ``plan:pairs:direct_runs``); no issue is filed for it yet.
+   * - 4
+     - Slow input ramps fall outside the region order
+     - inv_4 at typ, 0.1 ns ramp, 100 ohm, 40 fF: saturation exit at 0.248 ns, ramp end at 0.267 ns
+     - high
+     - The paper's slow-ramp order is chosen per driver from its exit time; the exit exactly at the ramp's end is a test.
+     - Not built yet (``plan:closed_form:strong_inversion``); no issue is filed for it yet.
+   * - 5
+     - The sub-threshold corner has no path that can run
+     - every path holds an I/O cell that needs iovdd
+     - high
+     - A core path kind is the only kind at subvt; the I/O paths at subvt are listed as not applicable.
+     - Not built yet (``plan:paths:core/subvt``); the not-applicable rows ``plan:paths:in/subvt`` and ``plan:paths:out/subvt`` stand in the pending list with their reason.
+   * - 6
+     - The sub-threshold boundaries leave a band with no model
+     - at 0.30 V the 20% and 80% crossings fall between 4 Ut and Ut
+     - medium
+     - One boundary at 4 Ut, with gamma fitted from 0 to 4 Ut.
+     - Not built yet (``plan:fit:sg13_lv_nmos``, ``plan:fit:sg13_lv_pmos``, ``plan:closed_form:subthreshold``); the device-fit work, step 2, builds the fit.
+   * - 7
+     - The swapped-label fault has no failing item
+     - swapping the labels in the shared case table swaps both views, so the closed-form bound passes
+     - high
+     - A sign check that fails CI on every minimum-spacing pair, and a closed-form check that fails on any miss the pending list does not already name.
+     - Not built yet (``plan:pairs:direct_runs``, ``plan:fault:swapped_phase_labels``); no issue is filed for it yet.
+   * - 8
+     - A left-out cell voids every path at its corner
+     - IOPadOut4mA left out of the slow library: OpenSTA makes a black box and reports no path
+     - high
+     - The characteriser leaves a missing cell out of its corner's library and names it as ``ebbxt:liberty:CELL/CORNER/present``; ``ebbxt characterise`` fails when the pending list does not name it. The harness, SDC and SPEF written per corner are not built yet.
+     - ``tests/test_cli.py`` (a miss not on the pending list fails); the per-corner harness is not built yet (``plan:routes:harness``).
+   * - 9
+     - A run that stops early leaves a valid-looking raw file
+     - IOPadOut4mA at typ, 1 pF, stopped at 2.525 ns with a consistent 529-point raw file
+     - high
+     - A run is complete only when its raw file reaches the stop time and its log holds no "Timestep too small", "aborted" or "interrupted". The step count is limited with ngspice's ``stop after``, and a run that reaches it ends early and so fails.
+     - ``tests/test_raw.py`` (a run stopped with ``stop after`` reads, and fails once its stop time is given) and ``tests/test_spice.py`` (the runner fails on an early stop, a short ``tran``, a missing raw file and a rejected deck).
+   * - 10
+     - The whole-path bound cannot judge an in path near zero delay
+     - IOPadIn into 300 um into buf_1 at typ: +93 ps at a 0.12 ns pad ramp, -119 ps at 1.2 ns
+     - high
+     - The in path starts from a fixed 0.12 ns pad ramp and ends at the receiver's output; route sets with a quiet path under 40 ps are refused.
+     - Not built yet (``plan:routes:route_set``, ``plan:paths:in``); no issue is filed for it yet.
+   * - 11
+     - The pad diode hazard is larger than the plan said
+     - gmin 1e-8 finished a 1 pF IOPadOut4mA run but stopped the 10 pF one; IOPadIn at ss stopped with 1e-6
+     - medium
+     - An options study against a reference that finishes, with the junction-capacitance netlist as the written fallback.
+     - Not built yet (``plan:study:pad_options``); the I/O library work, step 1, builds it.
+   * - 12
+     - Raw files would outgrow the build folder
+     - a pad run that saves every node writes 3.8 MB
+     - medium
+     - Each arc deck writes only the input and output of each instance and the source current of the one instance whose capacitance is measured.
+     - The CI run; ``tests/test_characterise.py`` checks the deck. The arc decks of a whole characterisation left 964 raw files in ``build/runs`` in the run recorded in ``doc/characterisation.rst``.
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan. Each is answered with its state in ebbxt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 14 60
+
+   * - #
+     - case
+     - state
+     - answer
+   * - 1
+     - A route with a neighbour on each side is analysed with only one of them
+     - not built yet
+     - The case holds for the plan: a pair run holds two routes, while the SPEF grounds every capacitor on the victim. The rule is written into the pending row ``plan:pairs:three_routes``: a victim is simulated with all its paired neighbours present (all held for quiet, all switching for the deltas), the sample gains a three-route case, and closed forms with two neighbours stay listed until they are modelled.
+   * - 2
+     - The 0.5% check on the pad simulation options compares a run with itself
+     - not built yet
+     - The case holds for the plan: the smallest gmin that completes a 10 pF run is the shared setting itself. The rule is written into ``plan:study:pad_options``: the reference is the junction-capacitance netlist at ngspice's default gmin, and core and subvt runs are held to the same 0.5% against default options. The core library runs today with ngspice's default options, because ``[spice] options`` is empty.
+   * - 3
+     - Five of the planned cells never reach the sign-off command
+     - fixed
+     - ``ebbxt characterise`` takes its cells from the sign-off configuration's ``[library] cells`` unless told otherwise, and CI runs it with no cell list, so every claimed cell is characterised at every corner and read by signoff in CI. A cell stays in ``signoff/pending`` until signoff has read its tables. ``tests/test_cli.py`` checks the default.
+   * - 4
+     - Aligned switching understates how far a neighbour can move the delay
+     - not built yet
+     - The case holds. A single probe run at typ (sg13g2_inv_4 victim through 100 ohm into 90 fF, sg13g2_inv_8 aggressor through 20 ohm into 20 fF, 60 fF between the far nodes, aggressor input stepped in 20 ps at skews from -150 to +240 ps) gave an out-of-phase delta of +59.5 ps with the inputs aligned and +65.1 ps at the worst skew (+80 to +90 ps). The probe deck was not committed. The rule is written into ``plan:pairs:skew_sweep``: the direct runs sweep the aggressor's skew for each victim edge and report the largest positive and negative deltas with their skews beside the aligned figures that judge the closed forms.
