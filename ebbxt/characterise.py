@@ -180,10 +180,9 @@ def settle_time(arc: ArcRun, plots: list[raw.Plot]) -> float | None:
         away = np.flatnonzero(np.abs(output[inside] - level) > tolerance)
         if away.size == 0:
             raise CharacteriseError(f"{target.key}: the output never left its rail on an edge of the probe")
-        last_away = time[inside][away[-1]]
-        if last_away >= time[inside][-1]:
+        if abs(np.interp(end, time, output) - level) > tolerance:
             return None
-        latest = max(latest, last_away - start)
+        latest = max(latest, time[inside][away[-1]] - start)
     return latest
 
 

@@ -1,8 +1,9 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from ebbxt import cells, characterise, kit, measure, spice
+from ebbxt import cells, characterise, kit, measure, raw, spice
 from ebbxt.characterise import Target
 from ebbxt.kit import Corner
 
@@ -106,3 +107,36 @@ def test_an_output_that_has_not_settled_fails(tmp_path):
     arc = characterise.arc_run(grid, 0.0186, [1.2], "short", 0.05)
     with pytest.raises(measure.MeasureError, match="not settled"):
         characterise.measure_run(arc, spice.execute(arc.run, "ihp-sg13g2"))
+
+
+def probe_plot(rise_settle, fall_settle):
+    # an inverter output that settles rise_settle after the rising input and fall_settle after the falling one
+    time = np.linspace(0.0, 8.0, 8001)
+    falling = np.interp(time, [1.0, 1.0 + rise_settle], [1.2, 0.0])
+    rising = np.interp(time, [5.05, 5.05 + fall_settle], [falling[5050], 1.2])
+    output = np.where(time < 5.05, falling, rising)
+    return [raw.Plot("probe", "Transient Analysis", "real", ["time", "v(y_0)"], {"time": time * 1e-9, "v(y_0)": output})]
+
+
+def probe_arc(tmp_path):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    return characterise.ArcRun(grid, 0.0186, [1.2], 1.0, 0.031, 5.0, 0.031, 8.0, None)
+
+
+@pytest.mark.parametrize("rise_settle, fall_settle", [(1.0, 2.0), (2.0, 1.0)])
+def test_the_probe_takes_the_slower_edge(tmp_path, rise_settle, fall_settle):
+    settle = characterise.settle_time(probe_arc(tmp_path), probe_plot(rise_settle, fall_settle))
+    share = 1 - characterise.SETTLE_SHARE
+    # the second edge's output starts 50 ps after its window opens
+    assert settle == pytest.approx(max(rise_settle * share, 0.05 + fall_settle * share), abs=0.002)
+
+
+def test_a_probe_still_moving_at_the_next_edge_asks_for_a_wider_window(tmp_path):
+    assert characterise.settle_time(probe_arc(tmp_path), probe_plot(4.5, 1.0)) is None
+
+
+def test_a_probe_output_that_never_moves_fails(tmp_path):
+    plots = probe_plot(1.0, 1.0)
+    plots[0].data["v(y_0)"] = np.zeros(8001)
+    with pytest.raises(characterise.CharacteriseError, match="never left its rail"):
+        characterise.settle_time(probe_arc(tmp_path), plots)
