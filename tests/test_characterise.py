@@ -88,6 +88,7 @@ def test_the_arc_deck_ramps_over_the_whole_swing(tmp_path):
     assert "Cload_1 y_1 0 0.0936p" in arc.run.deck
     assert "X0 y_0 a_0 vdd vss sg13g2_inv_4" in arc.run.deck
     assert arc.run.name == "sg13g2_inv_4/typ/check" and arc.run.stop_time == pytest.approx(arc.stop * 1e-9)
+    assert "write out.raw v(a_0) v(y_0) i(va_0) v(a_1) v(y_1)\n" in arc.run.deck
 
 
 def test_inverter_edges_land_in_their_tables(tmp_path):
