@@ -63,7 +63,7 @@ Findings of the first review
      - IOPadOut4mA left out of the slow library: OpenSTA makes a black box and reports no path
      - high
      - The characteriser leaves a missing cell out of its corner's library and names it as ``ebbxt:liberty:CELL/CORNER/present``; ``ebbxt characterise`` fails when the pending list does not name it. The harness, SDC and SPEF written per corner are not built yet.
-     - ``tests/test_cli.py`` (a miss not on the pending list fails); the per-corner harness is not built yet (``plan:routes:harness``).
+     - ``tests/test_characterise.py`` (a missed cell is left out of its library, and a grid past its point limit or a probe that never settles is a miss) and ``tests/test_cli.py`` (a miss not on the pending list fails); the per-corner harness is not built yet (``plan:routes:harness``).
    * - 9
      - A run that stops early leaves a valid-looking raw file
      - IOPadOut4mA at typ, 1 pF, stopped at 2.525 ns with a consistent 529-point raw file

@@ -289,6 +289,21 @@ def build_targets(project: Project, cell_names, corner_names, build: Path) -> li
     return targets
 
 
+def grow(target: Target, error_pct: float, error_ps: float):
+    add_slews, add_loads = refine(target, error_pct, error_ps)
+    if not add_slews and not add_loads:
+        target.done = True
+        return
+    target.slews = sorted(set(target.slews) | add_slews)
+    target.loads = sorted(set(target.loads) | add_loads)
+    if max(len(target.slews), len(target.loads)) > MAX_POINTS:
+        worst = max(item["share_of_bound"] for item in target.worst_between.values())
+        target.miss = (
+            f"interpolation between points still at {worst:.2f} of the bound with "
+            f"{len(target.slews)} x {len(target.loads)} points"
+        )
+
+
 def characterise(project: Project, cell_names, corner_names, build: Path, workers: int | None = None):
     targets = build_targets(project, cell_names, corner_names, build)
     probe(targets, workers)
@@ -311,20 +326,8 @@ def characterise(project: Project, cell_names, corner_names, build: Path, worker
                 except (measure.MeasureError, raw.RawError) as error:
                     arc.target.miss = f"{arc.run.name}: {error}"
         for target in targets:
-            if not target.active:
-                continue
-            add_slews, add_loads = refine(target, project.arc_error_pct, project.arc_error_ps)
-            if not add_slews and not add_loads:
-                target.done = True
-                continue
-            target.slews = sorted(set(target.slews) | add_slews)
-            target.loads = sorted(set(target.loads) | add_loads)
-            if max(len(target.slews), len(target.loads)) > MAX_POINTS:
-                worst = max(item["share_of_bound"] for item in target.worst_between.values())
-                target.miss = (
-                    f"interpolation between points still at {worst:.2f} of the bound with "
-                    f"{len(target.slews)} x {len(target.loads)} points"
-                )
+            if target.active:
+                grow(target, project.arc_error_pct, project.arc_error_ps)
     for target in targets:
         if target.active:
             target.miss = f"the grid was still growing after {MAX_POINTS} rounds"

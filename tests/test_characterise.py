@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ebbxt import cells, characterise, kit, measure, raw, spice
+from ebbxt import cells, characterise, kit, measure, project, raw, spice
 from ebbxt.characterise import Target
 from ebbxt.kit import Corner
 
@@ -141,3 +141,76 @@ def test_a_probe_output_that_never_moves_fails(tmp_path):
     plots[0].data["v(y_0)"] = np.zeros(8001)
     with pytest.raises(characterise.CharacteriseError, match="never left its rail"):
         characterise.settle_time(probe_arc(tmp_path), plots)
+
+
+@pytest.mark.parametrize("points, missed", [(characterise.MAX_POINTS - 1, False), (characterise.MAX_POINTS, True)])
+def test_a_grid_past_its_point_limit_is_a_miss(points, missed):
+    grid = target(lambda s, l: 0.2, [0.1 * i for i in range(points)], [0.0, 0.3])
+    grid.known[(0.05, 0.0)] = {name: 0.25 for name in TABLES}
+    characterise.grow(grid, 5, 2)
+    assert len(grid.slews) == points + 1
+    assert (grid.miss is not None) == missed
+    assert not grid.done
+
+
+def test_a_grid_that_passes_is_done():
+    grid = target(lambda s, l: 0.1 + s + l, [0.0, 0.2], [0.0, 0.3])
+    characterise.grow(grid, 5, 2)
+    assert grid.done and grid.miss is None
+
+
+def fake_batch(settled_from_window):
+    # a probe whose output settles only once its window is at least the given width
+    def run_batch(arcs, label, workers):
+        results = {}
+        for arc in arcs:
+            gap = arc.fall_start - arc.rise_start - arc.rise_ramp
+            settle = 1.0 if gap >= settled_from_window else 2 * gap
+            results[arc.run.name] = probe_plot_at(arc, settle)
+        return results
+    return run_batch
+
+
+def probe_plot_at(arc, settle):
+    time = np.linspace(0.0, arc.stop, 20001)
+    falling = np.interp(time, [arc.rise_start, arc.rise_start + settle], [1.2, 0.0])
+    rising = np.interp(time, [arc.fall_start, arc.fall_start + settle], [0.0, 1.2])
+    output = np.where(time < arc.fall_start, falling, rising)
+    return [raw.Plot("probe", "Transient Analysis", "real", ["time", "v(y_0)"], {"time": time * 1e-9, "v(y_0)": output})]
+
+
+def test_the_probe_doubles_its_window_until_the_output_settles(monkeypatch, tmp_path):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    monkeypatch.setattr(characterise, "run_batch", fake_batch(7.9))
+    characterise.probe([grid], 1)
+    assert grid.miss is None
+    assert grid.gap == pytest.approx(characterise.GAP_FACTOR * 1.0 * (1 - characterise.SETTLE_SHARE) + characterise.GAP_MARGIN_NS, abs=0.01)
+
+
+def test_a_probe_that_never_settles_is_a_miss(monkeypatch, tmp_path):
+    widest = characterise.PROBE_GAP_NS * 2**characterise.PROBE_DOUBLINGS
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    monkeypatch.setattr(characterise, "run_batch", fake_batch(widest * 1.01))
+    characterise.probe([grid], 1)
+    assert grid.gap is None and "not settled within 64 ns" in grid.miss
+    settling = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    monkeypatch.setattr(characterise, "run_batch", fake_batch(widest * 0.99))
+    characterise.probe([settling], 1)
+    assert settling.miss is None
+
+
+def test_a_missed_cell_is_left_out_of_its_library(tmp_path):
+    config = project.load(Path(__file__).parent.parent)
+    done = target(lambda s, l: 0.01 + s + l, [0.0186, 0.0966], [0.001, 0.0936])
+    done.known[(0.0186, 0.001)].update(rise_capacitance=0.0126, fall_capacitance=0.0124)
+    done.done = True
+    missed = target(lambda s, l: 0.01 + s + l, [0.0186, 0.0966], [0.001, 0.0936])
+    missed.cell = cells.describe("ihp-sg13g2", "sg13g2_inv_8", TYP)
+    missed.miss = "interpolation between points still at 1.20 of the bound"
+    [path] = characterise.write_libraries(config, [done, missed], tmp_path)
+    text = path.read_text()
+    assert path.name == "ebbxt_core_typ.lib"
+    assert "cell (sg13g2_inv_4)" in text and "sg13g2_inv_8" not in text
+    done.done = False
+    assert characterise.write_libraries(config, [done, missed], tmp_path) == []
+    assert not path.exists()
