@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
@@ -28,6 +28,25 @@ class Cell:
     function: str
     area: float
     arcs: tuple[Arc, ...]
+    supplies: dict[str, str] = field(default_factory=dict, compare=False)
+    grounds: frozenset[str] = frozenset()
+    pg_pins: tuple[tuple[str, str, str], ...] = ()
+    pin_supplies: dict[str, tuple[str, str]] = field(default_factory=dict, compare=False)
+    pads: tuple[str, ...] = ()
+    pad_cell: bool = False
+
+    def swing(self, pin: str, corner: Corner) -> float:
+        power, ground = ("vdd", "vss")
+        if pin in self.pin_supplies:
+            power, ground = (self.supplies[port] for port in self.pin_supplies[pin])
+        return kit.supply_voltage(corner, power, False) - kit.supply_voltage(corner, ground, True)
+
+    def supply_sources(self, corner: Corner) -> list[str]:
+        lines = []
+        for name in sorted(set(self.supplies.values())):
+            voltage = kit.supply_voltage(corner, name, name in self.grounds)
+            lines.append(f"V{name} {name} 0 {voltage:g}")
+        return lines
 
     def fixed_inputs(self, switching: str) -> dict[str, int]:
         return {pin: 0 for pin in self.inputs if pin != switching}
@@ -147,7 +166,12 @@ def lef_sizes(path: Path) -> dict[str, float]:
     return sizes
 
 
-LEF = {"sg13g2_stdcell": "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"}
+LEF = {
+    "sg13g2_stdcell": "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+    "sg13g2_io": "libs.ref/sg13g2_io/lef/sg13g2_io.lef",
+}
+# the kit's standard cells state no pg_pin, so their supply ports are known by name
+CORE_SUPPLIES = {"VDD": ("vdd", "primary_power"), "VSS": ("vss", "primary_ground")}
 
 
 def library_of(name: str) -> str:
@@ -191,7 +215,59 @@ def describe(kit_name: str, name: str, corner: Corner) -> Cell:
     for pin in [*inputs, output.name]:
         if pin not in ports:
             raise CellError(f"cell {name}: pin {pin} is not a port of its subcircuit")
-    return Cell(name, library, ports, tuple(inputs), output.name, function, round(sizes[name], 6), arcs)
+
+    supplies, grounds = supply_ports(kit_cell, ports, [*inputs, output.name])
+    pg_pins = tuple(
+        (pin.name, pin.attributes["pg_type"], supplies[pin.name]) for pin in kit_cell.children("pg_pin")
+    )
+    pin_supplies = {}
+    pads = []
+    for pin in kit_cell.children("pin"):
+        power = pin.attributes.get("related_power_pin")
+        ground = pin.attributes.get("related_ground_pin")
+        if power or ground:
+            if power not in supplies or ground not in supplies:
+                raise CellError(f"cell {name}: pin {pin.name} names supplies {power} and {ground}, not both pg pins")
+            pin_supplies[pin.name] = (power, ground)
+        if pin.attributes.get("is_pad") == "true":
+            pads.append(pin.name)
+    return Cell(
+        name,
+        library,
+        ports,
+        tuple(inputs),
+        output.name,
+        function,
+        round(sizes[name], 6),
+        arcs,
+        supplies,
+        frozenset(grounds),
+        pg_pins,
+        pin_supplies,
+        tuple(pads),
+        kit_cell.attributes.get("pad_cell") == "true",
+    )
+
+
+def supply_ports(kit_cell, ports, signals) -> tuple[dict[str, str], set[str]]:
+    pg_pins = kit_cell.children("pg_pin")
+    if pg_pins:
+        entries = {
+            pin.name: (pin.attributes.get("voltage_name", pin.name), pin.attributes.get("pg_type", "")) for pin in pg_pins
+        }
+    else:
+        entries = {port: CORE_SUPPLIES[port] for port in ports if port in CORE_SUPPLIES}
+    supplies, grounds = {}, set()
+    for port, (voltage, kind) in entries.items():
+        if kind not in ("primary_power", "primary_ground"):
+            raise CellError(f"cell {kit_cell.name}: supply pin {port} has pg_type {kind!r}")
+        supplies[port] = voltage
+        if kind == "primary_ground":
+            grounds.add(voltage)
+    unknown = [port for port in ports if port not in supplies and port not in signals]
+    if unknown:
+        raise CellError(f"cell {kit_cell.name}: ports {unknown} are neither pins nor supplies")
+    return supplies, grounds
 
 
 def kit_grid(kit_name: str, cell: Cell, corner: Corner) -> tuple[list[float], list[float]]:

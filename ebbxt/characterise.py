@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ebbxt import cells, kit, liberty, measure, raw, spice, tables
+from ebbxt import cells, comparison, kit, liberty, measure, netlists, raw, spice, tables
 from ebbxt.cells import Cell
 from ebbxt.kit import Corner, Thresholds
 from ebbxt.project import Project
@@ -37,7 +37,9 @@ class Target:
     slews: list[float]
     loads: list[float]
     folder: Path
+    netlist: Path | None = None
     gap: float | None = None
+    output_edge: float | None = None
     known: dict = field(default_factory=dict)
     worst_between: dict = field(default_factory=dict)
     rounds: int = 0
@@ -75,29 +77,38 @@ def check_points(axis):
     return sorted(set(axis) | set(midpoints(axis)))
 
 
+def max_step(target: Target, rise_ramp: float, fall_ramp: float, gap: float) -> float:
+    # the step follows the slower of the input ramp and the cell's fastest output edge, because
+    # ngspice places a point on every corner of the ramp and a pad's output is far slower than
+    # its input; the probe, which measures that edge, follows the ramp alone
+    edge = max(min(rise_ramp, fall_ramp), target.output_edge or 0.0)
+    return min(edge / RAMP_STEPS, gap / SETTLE_STEPS)
+
+
 def arc_run(target: Target, slew: float, loads: list[float], name: str, gap: float) -> ArcRun:
     cell, corner, thresholds = target.cell, target.corner, target.thresholds
     if len(cell.inputs) != 1:
         raise CharacteriseError(f"{cell.name}: cells with side inputs are not characterised yet")
     pin = cell.inputs[0]
+    swing = cell.swing(pin, corner)
     rise_ramp = slew / thresholds.slew_span_rise
     fall_ramp = slew / thresholds.slew_span_fall
     rise_start = LEAD_NS
     fall_start = rise_start + rise_ramp + gap
     stop = fall_start + fall_ramp + gap
-    max_step = min(min(rise_ramp, fall_ramp) / RAMP_STEPS, gap / SETTLE_STEPS)
+    step = max_step(target, rise_ramp, fall_ramp, gap)
 
     lines, vectors = [], []
     for j, load in enumerate(loads):
         nodes = {pin: f"{pin.lower()}_{j}", cell.output: f"{cell.output.lower()}_{j}"}
-        ports = [nodes.get(port, port.lower()) for port in cell.ports]
-        unknown = [port for port in ports if port not in nodes.values() and port not in ("vdd", "vss")]
-        if unknown:
-            raise CharacteriseError(f"{cell.name}: ports {unknown} have no net in the arc deck")
+        missing = [port for port in cell.ports if port not in nodes and port not in cell.supplies]
+        if missing:
+            raise CharacteriseError(f"{cell.name}: ports {missing} have no net in the arc deck")
+        ports = [nodes.get(port) or cell.supplies[port] for port in cell.ports]
         source = f"V{pin.lower()}_{j}"
         lines.append(
-            f"{source} {nodes[pin]} 0 PWL(0 0 {rise_start:.12g}n 0 {rise_start + rise_ramp:.12g}n {corner.vdd:g} "
-            f"{fall_start:.12g}n {corner.vdd:g} {fall_start + fall_ramp:.12g}n 0)"
+            f"{source} {nodes[pin]} 0 PWL(0 0 {rise_start:.12g}n 0 {rise_start + rise_ramp:.12g}n {swing:g} "
+            f"{fall_start:.12g}n {swing:g} {fall_start + fall_ramp:.12g}n 0)"
         )
         lines.append(f"X{j} {' '.join(ports)} {cell.name}")
         lines.append(f"Cload_{j} {nodes[cell.output]} 0 {load:.6g}p")
@@ -105,20 +116,21 @@ def arc_run(target: Target, slew: float, loads: list[float], name: str, gap: flo
         if j == 0:
             vectors.append(f"i({source.lower()})")
 
+    netlist = target.netlist or kit.netlist(target.kit_name, cell.library)
     deck = spice.render(
         "arc.sp",
         cell=cell.name,
         corner=corner.name,
         slew=f"{slew:.6g}",
-        models=spice.models_block(target.kit_name, corner, [kit.netlist(target.kit_name, cell.library)]),
+        models=spice.models_block(target.kit_name, corner, [netlist]),
         options=spice.options_line(target.options),
         temp=f"{corner.temp:g}",
-        vdd=f"{corner.vdd:g}",
+        supplies="\n".join(cell.supply_sources(corner)),
         instances="\n".join(lines),
-        step_limit=int(STEP_LIMIT_FACTOR * stop / max_step) + 5000,
-        step=f"{max_step:.4g}n",
+        step_limit=int(STEP_LIMIT_FACTOR * stop / step) + 5000,
+        step=f"{step:.4g}n",
         stop=f"{stop:.12g}n",
-        max_step=f"{max_step:.4g}n",
+        max_step=f"{step:.4g}n",
         vectors=" ".join(vectors),
     )
     run = spice.Run(f"{target.key}/{name}", target.folder / name, deck, stop * 1e-9)
@@ -127,38 +139,43 @@ def arc_run(target: Target, slew: float, loads: list[float], name: str, gap: flo
 
 def measure_run(arc: ArcRun, plots: list[raw.Plot]) -> dict:
     target = arc.target
-    cell, vdd, thresholds = target.cell, target.corner.vdd, target.thresholds
+    cell, thresholds = target.cell, target.thresholds
+    input_swing = cell.swing(cell.inputs[0], target.corner)
+    output_swing = cell.swing(cell.output, target.corner)
     plot = plots[-1]
     time = plot.time * 1e9
     positive = cell.arcs[0].sense == "positive_unate"
     pin = cell.inputs[0].lower()
-    tolerance = SETTLE_SHARE * vdd
+    tolerance = SETTLE_SHARE * output_swing
     first, second = ("rise", "fall") if positive else ("fall", "rise")
-    start_level = 0.0 if positive else vdd
+    start_level = 0.0 if positive else output_swing
+    swings = (input_swing, output_swing)
     results = {}
     for j, load in enumerate(arc.loads):
         output_name = f"{cell.output.lower()}_{j}"
         input_wave = plot[f"v({pin}_{j})"]
         output_wave = plot[f"v({output_name})"]
         measure.require_settled(time, output_wave, start_level, tolerance, arc.rise_start, output_name)
-        measure.require_settled(time, output_wave, vdd - start_level, tolerance, arc.fall_start, output_name)
+        measure.require_settled(time, output_wave, output_swing - start_level, tolerance, arc.fall_start, output_name)
         measure.require_settled(time, output_wave, start_level, tolerance, arc.stop, output_name)
 
         first_edge = (arc.rise_start, arc.fall_start)
         second_edge = (arc.fall_start, arc.stop)
         values = {
-            f"cell_{first}": measure.delay(time, input_wave, output_wave, vdd, True, positive, thresholds, *first_edge),
-            f"{first}_transition": measure.slew(time, output_wave, vdd, positive, thresholds, *first_edge),
+            f"cell_{first}": measure.delay(time, input_wave, output_wave, *swings, True, positive, thresholds, *first_edge),
+            f"{first}_transition": measure.slew(time, output_wave, output_swing, positive, thresholds, *first_edge),
             f"cell_{second}": measure.delay(
-                time, input_wave, output_wave, vdd, False, not positive, thresholds, *second_edge
+                time, input_wave, output_wave, *swings, False, not positive, thresholds, *second_edge
             ),
-            f"{second}_transition": measure.slew(time, output_wave, vdd, not positive, thresholds, *second_edge),
+            f"{second}_transition": measure.slew(time, output_wave, output_swing, not positive, thresholds, *second_edge),
         }
         if j == 0:
             # current in mA over a time axis in ns gives charge in pC, so capacitance in pF
             current = plot[f"i(v{pin}_{j})"] * 1e3
-            values["rise_capacitance"] = measure.capacitance(time, current, vdd, True, 0.0, arc.fall_start)
-            values["fall_capacitance"] = measure.capacitance(time, current, vdd, False, arc.fall_start, arc.stop)
+            values["rise_capacitance"] = measure.capacitance(time, current, input_swing, True, 0.0, arc.fall_start)
+            values["fall_capacitance"] = measure.capacitance(
+                time, current, input_swing, False, arc.fall_start, arc.stop
+            )
         results[(arc.slew, load)] = values
     return results
 
@@ -168,13 +185,13 @@ def settle_time(arc: ArcRun, plots: list[raw.Plot]) -> float | None:
     plot = plots[-1]
     time = plot.time * 1e9
     output = plot[f"v({target.cell.output.lower()}_0)"]
-    vdd = target.corner.vdd
+    swing = target.cell.swing(target.cell.output, target.corner)
     positive = target.cell.arcs[0].sense == "positive_unate"
-    tolerance = SETTLE_SHARE * vdd
+    tolerance = SETTLE_SHARE * swing
     latest = 0.0
     for start, end, level in (
-        (arc.rise_start, arc.fall_start, vdd if positive else 0.0),
-        (arc.fall_start, arc.stop, 0.0 if positive else vdd),
+        (arc.rise_start, arc.fall_start, swing if positive else 0.0),
+        (arc.fall_start, arc.stop, 0.0 if positive else swing),
     ):
         inside = (time >= start) & (time <= end)
         away = np.flatnonzero(np.abs(output[inside] - level) > tolerance)
@@ -196,11 +213,30 @@ def run_batch(arcs: list[ArcRun], label: str, workers: int | None):
     return results
 
 
+def fastest_output_edge(arc: ArcRun, plots: list[raw.Plot]) -> float:
+    target = arc.target
+    cell, thresholds = target.cell, target.thresholds
+    plot = plots[-1]
+    time = plot.time * 1e9
+    output = plot[f"v({cell.output.lower()}_1)"]
+    swing = cell.swing(cell.output, target.corner)
+    positive = cell.arcs[0].sense == "positive_unate"
+    first = measure.slew(time, output, swing, positive, thresholds, arc.rise_start, arc.fall_start)
+    second = measure.slew(time, output, swing, not positive, thresholds, arc.fall_start, arc.stop)
+    rise, fall = (first, second) if positive else (second, first)
+    return min(rise / thresholds.slew_span_rise, fall / thresholds.slew_span_fall)
+
+
 def probe(targets: list[Target], workers: int | None):
+    # the largest load sets the settling gap, the smallest the cell's fastest output edge
     gap = PROBE_GAP_NS
     pending = list(targets)
     for doubling in range(PROBE_DOUBLINGS + 1):
-        arcs = [arc_run(t, min(t.slews), [max(t.loads)], f"probe_{doubling}", gap) for t in pending if t.active]
+        arcs = [
+            arc_run(t, min(t.slews), [max(t.loads), min(t.loads)], f"probe_{doubling}", gap)
+            for t in pending
+            if t.active
+        ]
         results = run_batch(arcs, f"probe windows of {gap:g} ns", workers)
         pending = []
         for arc in arcs:
@@ -209,8 +245,12 @@ def probe(targets: list[Target], workers: int | None):
             settle = settle_time(arc, results[arc.run.name])
             if settle is None:
                 pending.append(arc.target)
-            else:
-                arc.target.gap = GAP_FACTOR * settle + GAP_MARGIN_NS
+                continue
+            arc.target.gap = GAP_FACTOR * settle + GAP_MARGIN_NS
+            try:
+                arc.target.output_edge = fastest_output_edge(arc, results[arc.run.name])
+            except measure.MeasureError as error:
+                arc.target.miss = f"{arc.run.name}: {error}"
         if not pending:
             return
         gap *= 2
@@ -285,8 +325,20 @@ def build_targets(project: Project, cell_names, corner_names, build: Path) -> li
             thresholds = kit.thresholds(project.kit, cell.library, corner)
             slews, loads = cells.kit_grid(project.kit, cell, corner)
             folder = build / "runs" / "characterise" / corner.name / cell.name
-            targets.append(Target(cell, corner, thresholds, project.kit, project.spice_options, slews, loads, folder))
+            netlist = project.netlist(cell.name, corner.name)
+            targets.append(
+                Target(cell, corner, thresholds, project.kit, project.spice_options, slews, loads, folder, netlist)
+            )
     return targets
+
+
+def write_netlists(targets: list[Target]):
+    # a cell with a netlist key is simulated on the kit netlist with its diodes as junction capacitance
+    written = set()
+    for target in targets:
+        if target.netlist is not None and target.netlist not in written:
+            netlists.write(target.kit_name, target.cell.name, target.cell.library, target.netlist)
+            written.add(target.netlist)
 
 
 def grow(target: Target, error_pct: float, error_ps: float):
@@ -306,6 +358,7 @@ def grow(target: Target, error_pct: float, error_ps: float):
 
 def characterise(project: Project, cell_names, corner_names, build: Path, workers: int | None = None):
     targets = build_targets(project, cell_names, corner_names, build)
+    write_netlists(targets)
     probe(targets, workers)
 
     for round_number in range(1, MAX_POINTS + 1):
@@ -345,13 +398,28 @@ def cell_view(target: Target) -> liberty.CellView:
     if "rise_capacitance" not in first:
         raise CharacteriseError(f"{target.key}: the input capacitance was not measured")
     rise, fall = first["rise_capacitance"], first["fall_capacitance"]
-    pin = liberty.InputPin(cell.inputs[0], (rise + fall) / 2, rise, fall, max(slews))
+    name = cell.inputs[0]
+    pin = liberty.InputPin(
+        name, (rise + fall) / 2, rise, fall, max(slews), cell.pin_supplies.get(name), name in cell.pads
+    )
     arc = cell.arcs[0]
     grids = {
         name: [[target.known[(s, l)][name] for l in loads] for s in slews] for name in TABLES
     }
     timing = liberty.TimingArc(arc.related_pin, arc.sense, list(slews), list(loads), grids)
-    return liberty.CellView(cell.name, cell.area, [pin], cell.output, cell.function, max(loads), [timing])
+    return liberty.CellView(
+        cell.name,
+        cell.area,
+        [pin],
+        cell.output,
+        cell.function,
+        max(loads),
+        [timing],
+        cell.pin_supplies.get(cell.output),
+        cell.output in cell.pads,
+        cell.pg_pins,
+        cell.pad_cell,
+    )
 
 
 def library_path(build: Path, library: str, corner: str) -> Path:
@@ -401,3 +469,33 @@ def write_summary(targets: list[Target], build: Path):
         path = build / "lib" / corner / "characterisation.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(summary(members), indent=1, default=float) + "\n")
+
+
+# the sign-off command compares only the standard cells with the kit's tables
+KIT_COMPARED = ("sg13g2_io",)
+
+
+def compare_with_kit(project: Project, targets: list[Target], written: list[Path], build: Path) -> list[dict]:
+    results = []
+    seen = set()
+    for target in targets:
+        corner, library = target.corner, target.cell.library
+        path = library_path(build, library, corner.name)
+        if library not in KIT_COMPARED or path not in written or path in seen:
+            continue
+        seen.add(path)
+        kit_path = kit.kit_liberty(project.kit, library, corner)
+        entries, left_out = comparison.compare(liberty.read(path), kit.read_kit_liberty(kit_path))
+        comparison.write_csv(path.parent / "kit_comparison.csv", entries)
+        result = {
+            "library": path.stem,
+            "corner": corner.name,
+            "kit": kit_path.name,
+            "entries": len(entries),
+            "left_out": left_out,
+            "median_error_pct": comparison.median_error_pct(entries),
+            "limit_pct": project.reference_plain_pct,
+        }
+        (path.parent / "kit_comparison.json").write_text(json.dumps(result, indent=1) + "\n")
+        results.append(result)
+    return results

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ebbxt import characterise, pending, project
+from ebbxt import characterise, pending, project, study
 
 
 def split(text: str | None) -> list[str] | None:
@@ -20,6 +20,16 @@ def run_characterise(arguments) -> int:
     for path in written:
         print(f"wrote {path}")
 
+    above = 0
+    for result in characterise.compare_with_kit(config, targets, written, build):
+        failed = result["median_error_pct"] > result["limit_pct"]
+        above += failed
+        print(
+            f"{'FAIL' if failed else 'pass'} {result['library']}: median error against {result['kit']} "
+            f"{result['median_error_pct']:.2f}% over {result['entries']} entries (limit {result['limit_pct']:g}%)",
+            file=sys.stderr if failed else sys.stdout,
+        )
+
     listed = pending.rows(arguments.project)
     unlisted = 0
     for target in targets:
@@ -29,7 +39,25 @@ def run_characterise(arguments) -> int:
         known = pending.names(key, listed)
         unlisted += not known
         print(f"{'listed' if known else 'NEW'} miss {key}: {target.miss}", file=sys.stderr)
-    return 1 if unlisted else 0
+    return 1 if unlisted or above else 0
+
+
+def run_pad_options(arguments) -> int:
+    config = project.load(arguments.project)
+    result = study.pad_options(config, Path(arguments.project) / arguments.build, arguments.jobs)
+    for key, options in sorted(result["finished_with"].items()):
+        print(f"finished on the kit netlist: {key} with '{options}'")
+    for kind in ("pad_effects", "netlist_difference", "core_effects"):
+        for key, item in sorted(result[kind].items()):
+            if "failures" in item:
+                print(f"{kind} {key}: failed: {item['failures'][0]}")
+            else:
+                print(
+                    f"{kind} {key}: delay {item['delay_pct']:.3f}% ({item['delay_ps']:.2f} ps), "
+                    f"slew {item['slew_pct']:.3f}% ({item['slew_ps']:.2f} ps) over {item['points']} points"
+                )
+    print(f"decision: {result['decision']}, because {result['reason']}")
+    return 0
 
 
 def main(argv=None) -> int:
@@ -42,6 +70,11 @@ def main(argv=None) -> int:
     command.add_argument("--build", default="build", help="build folder, relative to the project")
     command.add_argument("--project", default=".", help="project root holding signoff/ebbxt.toml")
     command.set_defaults(handler=run_characterise)
+    command = commands.add_parser("pad-options", help="study ngspice options for the kit's pad netlists")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the core count)")
+    command.add_argument("--build", default="build", help="build folder, relative to the project")
+    command.add_argument("--project", default=".", help="project root holding signoff/ebbxt.toml")
+    command.set_defaults(handler=run_pad_options)
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)

@@ -58,6 +58,16 @@ THRESHOLD_ATTRIBUTES = {
 }
 
 
+def supply_voltage(corner: Corner, name: str, ground: bool) -> float:
+    if ground:
+        return 0.0
+    if name == "vdd":
+        return corner.vdd
+    if name in corner.params:
+        return float(corner.params[name])
+    raise KitError(f"corner {corner.name} gives no voltage for supply {name}")
+
+
 def root(kit: str) -> Path:
     if kit != "ihp-sg13g2":
         raise KitError(f"unknown kit {kit!r}: ebbxt knows only ihp-sg13g2")

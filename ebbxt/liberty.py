@@ -179,6 +179,8 @@ class InputPin:
     rise_capacitance: float
     fall_capacitance: float
     max_transition: float
+    supplies: tuple[str, str] | None = None
+    is_pad: bool = False
 
 
 @dataclass
@@ -199,6 +201,10 @@ class CellView:
     function: str
     max_capacitance: float
     arcs: list[TimingArc]
+    output_supplies: tuple[str, str] | None = None
+    output_is_pad: bool = False
+    pg_pins: tuple[tuple[str, str, str], ...] = ()
+    pad_cell: bool = False
 
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -263,12 +269,30 @@ def table_lines(name: str, template: str, arc: TimingArc, indent: str) -> list[s
     return lines
 
 
+def pin_supply_lines(supplies: tuple[str, str] | None, is_pad: bool) -> list[str]:
+    lines = ["      is_pad : true;"] if is_pad else []
+    if supplies is not None:
+        lines += [f"      related_power_pin : {supplies[0]};", f"      related_ground_pin : {supplies[1]};"]
+    return lines
+
+
 def cell_lines(cell: CellView) -> list[str]:
-    lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};"]
+    lines = [f"  cell ({cell.name}) {{"]
+    if cell.pad_cell:
+        lines.append("    pad_cell : true;")
+    lines.append(f"    area : {number(cell.area)};")
+    for name, kind, voltage in cell.pg_pins:
+        lines += [
+            f"    pg_pin ({name}) {{",
+            f"      pg_type : {kind};",
+            f"      voltage_name : {voltage};",
+            "    }",
+        ]
     for pin in cell.inputs:
         lines += [
             f"    pin ({pin.name}) {{",
             "      direction : input;",
+            *pin_supply_lines(pin.supplies, pin.is_pad),
             f"      capacitance : {number(pin.capacitance)};",
             f"      rise_capacitance : {number(pin.rise_capacitance)};",
             f"      fall_capacitance : {number(pin.fall_capacitance)};",
@@ -278,6 +302,7 @@ def cell_lines(cell: CellView) -> list[str]:
     lines += [
         f"    pin ({cell.output}) {{",
         "      direction : output;",
+        *pin_supply_lines(cell.output_supplies, cell.output_is_pad),
         f'      function : "{cell.function}";',
         f"      max_capacitance : {number(cell.max_capacitance)};",
     ]

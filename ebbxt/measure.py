@@ -55,9 +55,11 @@ def require_settled(time, values, level: float, tolerance: float, at: float, nam
         raise MeasureError(f"{name} is {value:.4g} V at {at:.4g}, not settled at {level:.4g} V")
 
 
-def delay(time, input_wave, output_wave, swing, input_rising, output_rising, thresholds: Thresholds, start, end):
-    input_level = swing * (thresholds.input_rise if input_rising else thresholds.input_fall)
-    output_level = swing * (thresholds.output_rise if output_rising else thresholds.output_fall)
+def delay(
+    time, input_wave, output_wave, input_swing, output_swing, input_rising, output_rising, thresholds: Thresholds, start, end
+):
+    input_level = input_swing * (thresholds.input_rise if input_rising else thresholds.input_fall)
+    output_level = output_swing * (thresholds.output_rise if output_rising else thresholds.output_fall)
     input_time = crossing(time, input_wave, input_level, input_rising, start, end)
     output_time = crossing(time, output_wave, output_level, output_rising, start, end)
     return output_time - input_time

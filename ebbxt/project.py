@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ebbxt.kit import Corner
@@ -20,6 +20,14 @@ class Project:
     spice_options: str
     arc_error_pct: float
     arc_error_ps: float
+    reference_plain_pct: float
+    netlists: dict[str, str] = field(default_factory=dict)
+
+    def netlist(self, cell: str, corner: str) -> Path | None:
+        pattern = self.netlists.get(cell)
+        if pattern is None:
+            return None
+        return self.root / pattern.replace("{cell}", cell).replace("{corner}", corner)
 
     def corner(self, name: str) -> Corner:
         for corner in self.corners:
@@ -69,6 +77,10 @@ def load(root=".") -> Project:
             for entry in data["corner"]
         ]
         limits = data["limits"]
+        netlists = {}
+        for entry in data.get("cell", []):
+            if "netlist" in entry:
+                netlists[entry["name"]] = entry["netlist"]
         return Project(
             root=root,
             kit=data["kit"],
@@ -77,6 +89,8 @@ def load(root=".") -> Project:
             spice_options=data.get("spice", {}).get("options", ""),
             arc_error_pct=float(limits["arc_error_pct"]),
             arc_error_ps=float(limits["arc_error_ps"]),
+            reference_plain_pct=float(limits["reference_plain_pct"]),
+            netlists=netlists,
         )
     except KeyError as error:
         raise ProjectError(f"{source} and its includes: missing key {error}") from None

@@ -1,6 +1,6 @@
 import pytest
 
-from ebbxt import cells
+from ebbxt import cells, liberty
 from ebbxt.kit import Corner
 
 TYP = Corner("typ", "tt", 1.2, 25, {"iovdd": 3.3})
@@ -63,3 +63,47 @@ def test_unknown_cells_fail():
         cells.describe("ihp-sg13g2", "sg13g2_inv_3", TYP)
     with pytest.raises(cells.CellError):
         cells.describe("ihp-sg13g2", "nokit_inv_1", TYP)
+
+
+def test_output_pad_supplies_come_from_its_pg_pins():
+    cell = cells.describe("ihp-sg13g2", "sg13g2_IOPadOut4mA", TYP)
+    assert cell.ports == ("vss", "vdd", "iovss", "iovdd", "c2p", "pad")
+    assert cell.supplies == {"iovdd": "iovdd", "iovss": "iovss", "vdd": "vdd", "vss": "vss"}
+    assert cell.grounds == {"iovss", "vss"}
+    assert cell.pin_supplies == {"pad": ("iovdd", "iovss"), "c2p": ("vdd", "vss")}
+    assert cell.pads == ("pad",) and cell.pad_cell
+    assert cell.swing("c2p", TYP) == 1.2 and cell.swing("pad", TYP) == 3.3
+    assert cell.supply_sources(TYP) == ["Viovdd iovdd 0 3.3", "Viovss iovss 0 0", "Vvdd vdd 0 1.2", "Vvss vss 0 0"]
+
+
+def test_input_pad_swings_from_iovdd_to_vdd():
+    slow = Corner("slow", "ss", 1.08, 125, {"iovdd": 3.0})
+    cell = cells.describe("ihp-sg13g2", "sg13g2_IOPadIn", slow)
+    assert cell.inputs == ("pad",) and cell.output == "p2c"
+    assert cell.swing("pad", slow) == 3.0 and cell.swing("p2c", slow) == 1.08
+
+
+def test_core_cells_keep_vdd_and_vss():
+    cell = cells.describe("ihp-sg13g2", "sg13g2_inv_4", TYP)
+    assert cell.supplies == {"VDD": "vdd", "VSS": "vss"} and cell.pg_pins == ()
+    assert cell.swing("Y", TYP) == 1.2 and not cell.pad_cell
+
+
+def kit_cell(pg_type: str, related: str = "vdd") -> "liberty.Group":
+    text = f"""library (nokit) {{
+  cell (pad_x) {{
+    pg_pin (vdd) {{ pg_type : primary_power; voltage_name : vdd; }}
+    pg_pin (vss) {{ pg_type : {pg_type}; voltage_name : vss; }}
+    pin (a) {{ direction : input; related_power_pin : {related}; related_ground_pin : vss; }}
+    pin (y) {{ direction : output; function : "a"; }}
+  }}
+}}"""
+    return liberty.parse(text, "nokit.lib").child("cell", "pad_x")
+
+
+def test_a_supply_of_an_unknown_kind_or_a_stray_port_fails():
+    assert cells.supply_ports(kit_cell("primary_ground"), ("vdd", "vss", "a", "y"), ["a", "y"])[1] == {"vss"}
+    with pytest.raises(cells.CellError, match="pg_type 'backup_ground'"):
+        cells.supply_ports(kit_cell("backup_ground"), ("vdd", "vss", "a", "y"), ["a", "y"])
+    with pytest.raises(cells.CellError, match=r"ports \['bias'\]"):
+        cells.supply_ports(kit_cell("primary_ground"), ("vdd", "vss", "bias", "a", "y"), ["a", "y"])

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ebbxt import cells, characterise, kit, measure, project, raw, spice
+from ebbxt import cells, characterise, kit, measure, netlists, project, raw, spice
 from ebbxt.characterise import Target
 from ebbxt.kit import Corner
 
@@ -171,12 +171,38 @@ def fake_batch(settled_from_window):
     return run_batch
 
 
-def probe_plot_at(arc, settle):
+def inverter_output(time, arc, fall_time, rise_time):
+    falling = np.interp(time, [arc.rise_start, arc.rise_start + fall_time], [1.2, 0.0])
+    rising = np.interp(time, [arc.fall_start, arc.fall_start + rise_time], [0.0, 1.2])
+    return np.where(time < arc.fall_start, falling, rising)
+
+
+def probe_plot_at(arc, settle, light_fall=0.1, light_rise=0.1):
+    # instance 0 carries the largest load, instance 1 the smallest
     time = np.linspace(0.0, arc.stop, 20001)
-    falling = np.interp(time, [arc.rise_start, arc.rise_start + settle], [1.2, 0.0])
-    rising = np.interp(time, [arc.fall_start, arc.fall_start + settle], [0.0, 1.2])
-    output = np.where(time < arc.fall_start, falling, rising)
-    return [raw.Plot("probe", "Transient Analysis", "real", ["time", "v(y_0)"], {"time": time * 1e-9, "v(y_0)": output})]
+    data = {
+        "time": time * 1e-9,
+        "v(y_0)": inverter_output(time, arc, settle, settle),
+        "v(y_1)": inverter_output(time, arc, light_fall, light_rise),
+    }
+    return [raw.Plot("probe", "Transient Analysis", "real", list(data), data)]
+
+
+@pytest.mark.parametrize("light_fall, light_rise", [(0.1, 0.3), (0.3, 0.1)])
+def test_the_probe_takes_the_faster_edge_of_the_lightest_load(tmp_path, light_fall, light_rise):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    arc = characterise.ArcRun(grid, 0.0186, [1.2, 0.001], 0.02, 0.031, 3.0, 0.031, 6.0, None)
+    edge = characterise.fastest_output_edge(arc, probe_plot_at(arc, 1.0, light_fall, light_rise))
+    assert edge == pytest.approx(0.1, rel=1e-3)
+
+
+def test_the_step_follows_the_slower_of_ramp_and_output_edge(tmp_path):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    assert characterise.max_step(grid, 0.04, 0.05, 100.0) == pytest.approx(0.04 / characterise.RAMP_STEPS)
+    grid.output_edge = 0.8
+    assert characterise.max_step(grid, 0.04, 0.05, 100.0) == pytest.approx(0.8 / characterise.RAMP_STEPS)
+    assert characterise.max_step(grid, 1.2, 1.0, 100.0) == pytest.approx(1.0 / characterise.RAMP_STEPS)
+    assert characterise.max_step(grid, 0.04, 0.05, 2.0) == pytest.approx(2.0 / characterise.SETTLE_STEPS)
 
 
 def test_the_probe_doubles_its_window_until_the_output_settles(monkeypatch, tmp_path):
@@ -214,3 +240,33 @@ def test_a_missed_cell_is_left_out_of_its_library(tmp_path):
     done.done = False
     assert characterise.write_libraries(config, [done, missed], tmp_path) == []
     assert not path.exists()
+
+
+def pad_target(folder, netlist=None):
+    cell = cells.describe("ihp-sg13g2", "sg13g2_IOPadOut4mA", TYP)
+    thresholds = kit.thresholds("ihp-sg13g2", "sg13g2_io", TYP)
+    return Target(cell, TYP, thresholds, "ihp-sg13g2", "", [0.02, 0.1], [1.0, 2.0], folder, netlist)
+
+
+def test_the_pad_deck_feeds_both_supplies_and_drives_c2p_at_vdd(tmp_path):
+    netlist = tmp_path / "sg13g2_IOPadOut4mA.sp"
+    arc = characterise.arc_run(pad_target(tmp_path, netlist), 0.1, [1.0, 2.0], "check", 10.0)
+    assert arc.rise_ramp == pytest.approx(0.1 / 0.8)
+    for line in ["Viovdd iovdd 0 3.3", "Viovss iovss 0 0", "Vvdd vdd 0 1.2", "Vvss vss 0 0"]:
+        assert line in arc.run.deck.splitlines()
+    assert "Vc2p_1 c2p_1 0 PWL(0 0 0.02n 0 0.145n 1.2 " in arc.run.deck
+    assert "X1 vss vdd iovss iovdd c2p_1 pad_1 sg13g2_IOPadOut4mA" in arc.run.deck
+    assert f'.include "{netlist}"' in arc.run.deck and "sg13g2_io.spi" not in arc.run.deck
+
+
+def test_an_output_pad_swings_to_iovdd_and_is_timed_there(tmp_path):
+    # 4 mA into 1 pF moves 3.3 V in about 0.8 ns, so the pad's 50% point follows c2p by about a nanosecond
+    netlist = netlists.write("ihp-sg13g2", "sg13g2_IOPadOut4mA", "sg13g2_io", tmp_path / "pad.sp")
+    grid = pad_target(tmp_path, netlist)
+    arc = characterise.arc_run(grid, 0.1, [1.0], "pad", 12.0)
+    values = characterise.measure_run(arc, spice.execute(arc.run, "ihp-sg13g2"))[(0.1, 1.0)]
+    for name in ("cell_rise", "cell_fall"):
+        assert 0.6 < values[name] < 2.0
+    # 10/90 of 3.3 V: a 20/80 or 1.2 V reading would be far shorter
+    assert 0.8 < values["rise_transition"] < 2.0 and 0.8 < values["fall_transition"] < 2.0
+    assert 0.02 < values["rise_capacitance"] < 0.08

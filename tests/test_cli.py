@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import pytest
+
 from ebbxt import characterise, cli, project
 
 ROOT = Path(__file__).parent.parent
@@ -15,6 +17,7 @@ def test_characterise_defaults_to_every_signed_off_cell_and_corner(monkeypatch, 
     monkeypatch.setattr(characterise, "characterise", record)
     monkeypatch.setattr(characterise, "write_libraries", lambda *arguments: [])
     monkeypatch.setattr(characterise, "write_summary", lambda *arguments: None)
+    monkeypatch.setattr(characterise, "compare_with_kit", lambda *arguments: [])
     assert cli.main(["characterise", "--project", str(ROOT), "--build", str(tmp_path)]) == 0
     config = project.load(ROOT)
     assert seen["cells"] == config.cells
@@ -34,6 +37,7 @@ def test_a_miss_not_on_the_pending_list_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(characterise, "characterise", lambda *arguments: [Missed()])
     monkeypatch.setattr(characterise, "write_libraries", lambda *arguments: [])
     monkeypatch.setattr(characterise, "write_summary", lambda *arguments: None)
+    monkeypatch.setattr(characterise, "compare_with_kit", lambda *arguments: [])
     assert cli.main(["characterise", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
     assert "NEW miss ebbxt:liberty:sg13g2_inv_8/slow/present" in capsys.readouterr().err
 
@@ -41,3 +45,17 @@ def test_a_miss_not_on_the_pending_list_fails(monkeypatch, tmp_path, capsys):
 def test_an_unknown_corner_is_refused(capsys):
     assert cli.main(["characterise", "--project", str(ROOT), "--corners", "subvt"]) == 2
     assert "unknown corner 'subvt'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("median, status", [(24.99, 0), (25.01, 1)])
+def test_a_kit_median_past_the_limit_fails(monkeypatch, tmp_path, capsys, median, status):
+    result = {"library": "ebbxt_io_typ", "corner": "typ", "kit": "kit.lib", "entries": 42, "left_out": 0}
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments: [])
+    monkeypatch.setattr(characterise, "write_libraries", lambda *arguments: [])
+    monkeypatch.setattr(characterise, "write_summary", lambda *arguments: None)
+    monkeypatch.setattr(
+        characterise, "compare_with_kit", lambda *arguments: [dict(result, median_error_pct=median, limit_pct=25.0)]
+    )
+    assert cli.main(["characterise", "--project", str(ROOT), "--build", str(tmp_path)]) == status
+    output = capsys.readouterr()
+    assert ("FAIL ebbxt_io_typ" in output.err) == bool(status)

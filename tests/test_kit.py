@@ -65,3 +65,12 @@ def test_corner_sections_follow_the_process():
         ("cornerMOShv.lib", "mos_ss"),
     ]
     assert ("cornerRES.lib", "res_typ") in [(path.name, section) for path, section in sections]
+
+
+def test_supply_voltages_come_from_the_corner():
+    corner = Corner("slow", "ss", 1.08, 125, {"iovdd": 3.0})
+    assert kit.supply_voltage(corner, "vdd", False) == 1.08
+    assert kit.supply_voltage(corner, "iovdd", False) == 3.0
+    assert kit.supply_voltage(corner, "iovss", True) == 0.0
+    with pytest.raises(kit.KitError, match="no voltage for supply vcc"):
+        kit.supply_voltage(corner, "vcc", False)

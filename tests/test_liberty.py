@@ -81,3 +81,31 @@ def test_a_missing_point_stops_the_write(tmp_path):
 def test_an_empty_library_is_not_written():
     with pytest.raises(liberty.LibertyError, match="no cell"):
         liberty.library_text("ebbxt_core_typ", kit_header(), [], "test")
+
+
+def test_a_pad_cell_states_its_supplies_on_every_pin():
+    header = kit.read_kit_liberty(kit.kit_liberty("ihp-sg13g2", "sg13g2_io", TYP))
+    pin = liberty.InputPin("c2p", 0.04, 0.041, 0.039, 2.5, ("vdd", "vss"))
+    timing = liberty.TimingArc("c2p", "positive_unate", [0.02, 0.1], [1.0, 2.0, 3.0], arc().tables)
+    pg_pins = (("iovdd", "primary_power", "iovdd"), ("iovss", "primary_ground", "iovss"))
+    pad = liberty.CellView(
+        "sg13g2_IOPadOut4mA", 14400, [pin], "pad", "c2p", 3.0, [timing], ("iovdd", "iovss"), True, pg_pins, True
+    )
+    library = liberty.parse(liberty.library_text("ebbxt_io_typ", header, [pad], "test"))
+    assert library.complex_attributes["voltage_map"][:2] == [["vdd", "1.2"], ["iovdd", "3.3"]]
+    assert library.attributes["slew_upper_threshold_pct_fall"] == "90"
+    written = library.child("cell", "sg13g2_IOPadOut4mA")
+    assert written.attributes["pad_cell"] == "true"
+    assert written.child("pg_pin", "iovss").attributes == {"pg_type": "primary_ground", "voltage_name": "iovss"}
+    output = written.child("pin", "pad")
+    assert output.attributes["is_pad"] == "true"
+    assert (output.attributes["related_power_pin"], output.attributes["related_ground_pin"]) == ("iovdd", "iovss")
+    core = written.child("pin", "c2p")
+    assert "is_pad" not in core.attributes and core.attributes["related_power_pin"] == "vdd"
+
+
+def test_a_core_cell_names_no_supply():
+    written = liberty.parse(liberty.library_text("ebbxt_core_typ", kit_header(), [cell(arc())], "test"))
+    inverter = written.child("cell", "sg13g2_inv_4")
+    assert not inverter.children("pg_pin") and "pad_cell" not in inverter.attributes
+    assert "related_power_pin" not in inverter.child("pin", "Y").attributes

@@ -144,8 +144,8 @@ LIBRARIES = [
 @pytest.mark.parametrize("thresholds, swing, rise_fall_delay, fall_rise_delay, rise_slew, fall_slew", LIBRARIES)
 def test_delay_both_edges(thresholds, swing, rise_fall_delay, fall_rise_delay, rise_slew, fall_slew):
     inputs, outputs = input_wave(swing), output_wave(swing)
-    rising_input = delay(TIME, inputs, outputs, swing, True, False, thresholds, *FIRST_EDGE)
-    falling_input = delay(TIME, inputs, outputs, swing, False, True, thresholds, *SECOND_EDGE)
+    rising_input = delay(TIME, inputs, outputs, swing, swing, True, False, thresholds, *FIRST_EDGE)
+    falling_input = delay(TIME, inputs, outputs, swing, swing, False, True, thresholds, *SECOND_EDGE)
     assert rising_input == pytest.approx(rise_fall_delay, abs=1e-9)
     assert falling_input == pytest.approx(fall_rise_delay, abs=1e-9)
 
@@ -157,12 +157,22 @@ def test_slew_both_edges(thresholds, swing, rise_fall_delay, fall_rise_delay, ri
     assert slew(TIME, outputs, swing, True, thresholds, *SECOND_EDGE) == pytest.approx(rise_slew, abs=1e-9)
 
 
+@pytest.mark.parametrize("input_swing, output_swing", [(1.2, 3.3), (3.3, 1.2)])
+def test_delay_between_supplies_takes_each_pin_at_its_own_swing(input_swing, output_swing):
+    # the input crosses 50% of its swing at 0.5 ns, the output 50% of its own at 2.25 ns
+    time = numpy.linspace(0.0, 4.0, 4001)
+    inputs = numpy.interp(time, [0.0, 1.0], [0.0, input_swing])
+    outputs = numpy.interp(time, [1.5, 3.0], [0.0, output_swing])
+    found = delay(time, inputs, outputs, input_swing, output_swing, True, True, IO, 0.0, 4.0)
+    assert found == pytest.approx(1.75, abs=1e-9)
+
+
 def test_delay_and_slew_fail_on_the_wrong_edge():
     inputs, outputs = input_wave(1.2), output_wave(1.2)
     with pytest.raises(MeasureError):
-        delay(TIME, inputs, outputs, 1.2, True, True, CORE, *FIRST_EDGE)
+        delay(TIME, inputs, outputs, 1.2, 1.2, True, True, CORE, *FIRST_EDGE)
     with pytest.raises(MeasureError):
-        delay(TIME, inputs, outputs, 1.2, False, False, CORE, *FIRST_EDGE)
+        delay(TIME, inputs, outputs, 1.2, 1.2, False, False, CORE, *FIRST_EDGE)
     with pytest.raises(MeasureError):
         slew(TIME, outputs, 1.2, True, CORE, *FIRST_EDGE)
     with pytest.raises(MeasureError):
@@ -191,7 +201,7 @@ def run_crossing(time, values):
 
 
 def run_delay(time, values):
-    return delay(time, input_wave(1.2)[: len(values)], values, 1.2, True, False, CORE, 0.0, 10.0)
+    return delay(time, input_wave(1.2)[: len(values)], values, 1.2, 1.2, True, False, CORE, 0.0, 10.0)
 
 
 def run_slew(time, values):
@@ -308,7 +318,7 @@ def rc_step(tmp_path):
 @pytest.mark.parametrize("rising, window", [(True, (0.0, 11.0)), (False, (11.0, 21.0))])
 def test_rc_delay_is_rc_ln2(rc_step, rising, window):
     time, inputs, outputs = rc_step
-    found = delay(time, inputs, outputs, 1.0, rising, rising, CORE, *window)
+    found = delay(time, inputs, outputs, 1.0, 1.0, rising, rising, CORE, *window)
     assert found == pytest.approx(math.log(2), rel=0.01)
 
 

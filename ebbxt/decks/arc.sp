@@ -3,8 +3,7 @@ ${models}
 ${options}
 .temp ${temp}
 
-Vvdd vdd 0 ${vdd}
-Vvss vss 0 0
+${supplies}
 
 ${instances}
 
