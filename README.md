@@ -4,7 +4,14 @@ ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between n
 
 Every number comes from ebbxt's own ngspice runs on the kit's device models and netlists. No table is copied from a shipped library, and a run that fails stops the table it belongs to.
 
-The first part that is built is the core library: NLDM Liberty for sg13g2_inv_4, sg13g2_inv_8 and sg13g2_buf_1 at the kit's typ, slow and fast corners, signed off against fresh ngspice runs. Everything of the design that is not built yet stands in `signoff/pending`.
+Two libraries are built so far, each at the kit's typ, slow and fast corners and signed off against fresh ngspice runs:
+
+| library | cells | arcs |
+|---|---|---|
+| `ebbxt_core_CORNER.lib` | sg13g2_inv_4, sg13g2_inv_8, sg13g2_buf_1 | A to Y (or X) |
+| `ebbxt_io_CORNER.lib` | sg13g2_IOPadOut4mA, sg13g2_IOPadIn | c2p to pad, pad to p2c |
+
+The pads are simulated on a project netlist in which the kit's antenna and pad diodes keep their junction capacitance but lose their transit time, because the kit netlist stops ngspice 45 transients (see `doc/characterisation.rst`). Everything of the design that is not built yet stands in `signoff/pending`.
 
 ## Set-up
 
@@ -15,7 +22,9 @@ python3 -m pip install . && ebbxt characterise
 python3 -m pip install ".[test]" && python3 -m pytest -q
 ```
 
-`PDK_ROOT` must name the folder that holds `ihp-sg13g2`, and ngspice 45 must be on `PATH`. Runs go to `build/runs/`, libraries to `build/lib/CORNER/`, and each corner's grid and interpolation figures to `build/lib/CORNER/characterisation.json`.
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`, and ngspice 45 must be on `PATH`. Runs go to `build/runs/`, the pads' project netlists to `build/netlists/`, libraries to `build/lib/CORNER/`, and each corner's grid and interpolation figures to `build/lib/CORNER/characterisation.json`. The I/O library of each corner is compared with the kit's `sg13g2_io` tables, and the median error and every compared entry are written to `build/lib/CORNER/kit_comparison.json` and `kit_comparison.csv`. `ebbxt characterise` fails when that median is above the specification's 25%.
+
+`ebbxt pad-options` repeats the study that chose the pads' netlist. It is not part of CI, because the kit netlist's runs that stop take most of an hour.
 
 ## Tools
 
