@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-``ebbxt characterise`` writes NLDM Liberty for kit cells from ngspice runs of the kit's own SPICE netlists. Each corner gets one core library, ``build/lib/CORNER/ebbxt_core_CORNER.lib``, whose header is the header of the kit's ``sg13g2_stdcell`` Liberty of that corner, so units, thresholds and operating conditions are the kit's. The typical library is committed as ``lib/ebbxt_core_typ.lib`` and sign-off checks that it equals the one just built.
+``ebbxt characterise`` writes NLDM Liberty for kit cells from ngspice runs of the kit's own SPICE netlists. Each corner gets a core library, ``build/lib/CORNER/ebbxt_core_CORNER.lib``, and an I/O library, ``build/lib/CORNER/ebbxt_io_CORNER.lib``. Each library keeps the header of the kit Liberty of its cells at that corner (``sg13g2_stdcell`` or ``sg13g2_io``), so units, thresholds, supply voltages and operating conditions are the kit's. The typical libraries are committed as ``lib/ebbxt_core_typ.lib`` and ``lib/ebbxt_io_typ.lib``, and sign-off checks that they equal the ones just built.
 
 Cells and corners
 -----------------
@@ -21,8 +21,14 @@ Cells and corners
    * - sg13g2_buf_1
      - A to X, positive unate
      - as above
+   * - sg13g2_IOPadOut4mA
+     - c2p to pad, positive unate
+     - as above; capacitance of c2p
+   * - sg13g2_IOPadIn
+     - pad to p2c, positive unate
+     - as above; capacitance of pad
 
-The cells are the sign-off configuration's ``[library] cells``, and the corners are the locked ones.
+The cells are the sign-off configuration's ``[library] cells``, and the corners are the locked ones. The I/O cells are simulated on the project netlist described under Pad netlist, which the sign-off configuration names with the ``netlist`` key of each pad's ``[[cell]]`` entry.
 
 .. list-table::
    :header-rows: 1
@@ -31,31 +37,37 @@ The cells are the sign-off configuration's ``[library] cells``, and the corners 
      - device sections
      - vdd (V)
      - temperature (C)
+     - iovdd (V)
      - kit Liberty whose header and index points are used
    * - typ
      - ``mos_tt``
      - 1.20
      - 25
-     - sg13g2_stdcell_typ_1p20V_25C
+     - 3.3
+     - sg13g2_stdcell_typ_1p20V_25C, sg13g2_io_typ_1p2V_3p3V_25C
    * - slow
      - ``mos_ss``
      - 1.08
      - 125
-     - sg13g2_stdcell_slow_1p08V_125C
+     - 3.0
+     - sg13g2_stdcell_slow_1p08V_125C, sg13g2_io_slow_1p08V_3p0V_125C
    * - fast
      - ``mos_ff``
      - 1.32
      - -40
-     - sg13g2_stdcell_fast_1p32V_m40C
+     - 3.6
+     - sg13g2_stdcell_fast_1p32V_m40C, sg13g2_io_fast_1p32V_3p6V_m40C
 
-The MOS models come from ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` with the corner's section, and the resistors, capacitors and diodes from the typical sections (``res_typ``, ``cap_typ``, ``dio_tt``). The kit Liberty of a corner is found by its ``nom_voltage`` and ``nom_temperature``, and exactly one file must match.
+The MOS models come from ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` with the corner's section, and the resistors, capacitors and diodes from the typical sections (``res_typ``, ``cap_typ``, ``dio_tt``). The kit Liberty of a corner is found by its ``nom_voltage`` and ``nom_temperature``, and for the I/O library by its ``voltage_map`` of iovdd too, and exactly one file must match.
 
 Testbench
 ---------
 
-Each run is one deck from the template ``ebbxt/decks/arc.sp``. It holds one instance of the cell for every output load of the run, each with its own input source and an ideal load capacitor. The input is a straight ramp over the whole supply swing, first rising and then falling. A table's input transition is the time between the library's slew thresholds, so the full ramp lasts the transition divided by the threshold span (0.6 for the core library's 20/80 slews). The cell's other supply pins are tied to vdd and vss of the corner.
+Each run is one deck from the template ``ebbxt/decks/arc.sp``. It holds one instance of the cell for every output load of the run, each with its own input source and an ideal load capacitor. The input is a straight ramp over the whole swing of the input pin, first rising and then falling. A table's input transition is the time between the library's slew thresholds, so the full ramp lasts the transition divided by the threshold span (0.6 for the core library's 20/80 slews, 0.8 for the I/O library's 10/90).
 
-The time between the two input edges is set from a probe run of each cell and corner, at the smallest input transition and the largest load. The probe's window starts at 2 ns and is doubled, at most five times, until the output settles within 0.5% of the swing. Every later run gives each edge 1.5 times the probe's settling time plus 50 ps after its ramp ends, and an output that has not settled within 0.5% of its rail before the next edge, or at the end, is an error.
+Every supply pin gets a source of its own. The I/O cells state their supply pins as ``pg_pin`` groups, and each signal pin names its ``related_power_pin`` and ``related_ground_pin``, so a pin swings between the voltages of its own supplies (c2p and p2c to vdd, pad to iovdd). The kit's standard cells state no supply pins, so their ``VDD`` and ``VSS`` ports are tied to vdd and vss of the corner.
+
+The time between the two input edges is set from a probe run of each cell and corner, at the smallest input transition, with the largest and the smallest load. The probe's window starts at 2 ns and is doubled, at most five times, until the output at the largest load settles within 0.5% of its swing. Every later run gives each edge 1.5 times the probe's settling time plus 50 ps after its ramp ends, and an output that has not settled within 0.5% of its rail before the next edge, or at the end, is an error. The faster of the two output edges at the smallest load, taken over the full swing, is the cell's fastest output edge.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +75,7 @@ The time between the two input edges is set from a probe run of each cell and co
    * - setting
      - value
    * - maximum time step
-     - the shorter ramp divided by 40, and at most the settling gap divided by 400
+     - the shorter input ramp or the fastest output edge, whichever is longer, divided by 40, and at most the settling gap divided by 400; the probe uses the ramp alone
    * - step limit
      - ``stop after`` 10 times the stop time over the maximum step, plus 5,000 points
    * - saved vectors
@@ -73,26 +85,49 @@ The time between the two input edges is set from a probe run of each cell and co
    * - threads
      - one a run (``set num_threads=1`` and ``OMP_NUM_THREADS=1``); runs go in parallel up to the core count
 
+ngspice places a time point on every corner of the input ramp, so a straight ramp is resolved exactly whatever the step. The step only has to follow the output. A pad's output at 1 pF takes about a nanosecond, so a step tied to its 25 ps input ramp would cost about 30 times as many points and change nothing: one probe of sg13g2_IOPadOut4mA at typ with a 1 pF load moved its delays and slews by at most 0.18% when the maximum step went from 0.625 ps to 50 ps (a single deck run while the rule was chosen, not committed). For the core cells the fastest output edge is shorter than the shortest input ramp, so their step is unchanged, and their typical library was rebuilt byte for byte.
+
 A run counts only when ngspice exits with 0, its log holds no "Timestep too small", "aborted" or "interrupted", and its raw file ends exactly at the stop time. ngspice 45 ignores ``itl5``, so the step count is limited with ``stop after``, and a run that reaches the limit ends early and fails. A failed run is never replaced. It leaves its cell out of that corner's library, and the cell is listed as a miss.
 
 Measurements
 ------------
 
-Delay is measured from the input's crossing of the library's input threshold to the output's crossing of its output threshold (50% for both in the core library). The output transition is the time between the slew thresholds (20% and 80%), upward for a rising output and downward for a falling one. For an inverting arc the rising input gives ``cell_fall`` and ``fall_transition``, and the falling input gives ``cell_rise`` and ``rise_transition``. All thresholds are read from the kit Liberty's header, and a missing one is an error.
+Delay is measured from the input's crossing of the library's input threshold to the output's crossing of its output threshold (50% for both in both libraries), each taken as a share of its own pin's swing. The output transition is the time between the slew thresholds (20% and 80% in the core library, 10% and 90% in the I/O library), upward for a rising output and downward for a falling one. For an inverting arc the rising input gives ``cell_fall`` and ``fall_transition``, and the falling input gives ``cell_rise`` and ``rise_transition``. All thresholds are read from the kit Liberty's header, and a missing one is an error.
 
-Pin capacitance is charge over swing. The input source current is integrated over each edge, from the start of the edge to the start of the next, and divided by vdd. It is measured at the smallest input transition and the smallest load of the kit's grid. ``rise_capacitance`` and ``fall_capacitance`` are the two edges, and ``capacitance`` is their mean. The sign-off command compares capacitance only within a factor of 1.35, so the method is held tighter by ebbxt's own test, which measures a 50 fF capacitor driven through a resistor to within 1%.
+Pin capacitance is charge over swing. The input source current is integrated over each edge, from the start of the edge to the start of the next, and divided by the swing of the input pin (vdd for c2p, iovdd for the pad of sg13g2_IOPadIn). It is measured at the smallest input transition and the smallest load of the kit's grid. ``rise_capacitance`` and ``fall_capacitance`` are the two edges, and ``capacitance`` is their mean. The sign-off command compares capacitance only within a factor of 1.35, so the method is held tighter by ebbxt's own test, which measures a 50 fF capacitor driven through a resistor to within 1%.
 
 Grid
 ----
 
 Tables start from the kit cell's own index points at that corner (seven input transitions and seven loads). The midpoint of every interval of each axis is simulated too, and the table is judged by bilinear interpolation at every midpoint and at the centre of every cell of the grid. Where the interpolated value misses the simulated one by more than half of the sign-off bound (the larger of 5% and 2 ps), the midpoint is added to the grid. A miss at a centre is mended along the axis whose new point alone brings it within the share, or along both when neither does. The grid grows until every check passes. A cell and corner that would need more than 24 points on an axis is left out of its library and listed as a miss with its worst share of the bound.
 
+Pad netlist
+-----------
+
+The kit netlists of the pads do not finish an ngspice 45 transient. The antenna and pad diodes (``dantenna`` and ``dpantenna``, in the clamps, the secondary protection and the DCN and DCP diodes of every pad) stop it with "Timestep too small" near zero bias. The same trouble is open upstream in the kit as the issue titled "SG13G2_IOPad ngspice transient trouble with diode instance". The diode cards combine a transit time of 701 ns (``darea`` and ``dperim``), a series resistance and a soft breakdown.
+
+The pads are therefore characterised and signed off on a project netlist in which only the diodes are changed. ``ebbxt characterise`` writes it for each cell that has a ``netlist`` key, to ``build/netlists/CELL.sp``, from the kit's ``sg13g2_io.spi`` and the diode cards of the kit's ``diodes.lib``. The generator is ``ebbxt/netlists.py``, and nothing it writes is committed. The netlist holds the cell's subcircuit with every subcircuit it uses, and each instance of ``dantenna`` or ``dpantenna`` is bound to a copy of that diode (``ebbxt_dantenna_cj`` or ``ebbxt_dpantenna_cj``). The copy keeps the kit's geometry expressions and every parameter of its model cards but the transit time ``tt``. A diode of a pad stays reverse-biased or at zero bias while the pad swings between its rails, where the diffusion charge that ``tt`` sets is nil, so the junction capacitance is what the copy keeps. The kit's files are never edited.
+
+``tests/test_netlists.py`` holds the generator's tests. One of them drives a copied ``dantenna`` of the size used in the DCN diode (1.26 um by 27.78 um) from 1.6 V to 1.7 V of reverse bias in ngspice and compares the charge it takes with the charge integrated by hand from the area and perimeter capacitances of the kit's cards. The two agree within 1% (about 24 fF).
+
+Pad simulation study
+~~~~~~~~~~~~~~~~~~~~
+
+The architecture allows a set of ngspice options, written once in ``[spice] options``, in place of the project netlist, if its effect on every delay stays below 0.5%. ``ebbxt pad-options`` measures this. Its reference is the project netlist at ngspice's default options, which finishes every run. The kit netlist is run at the kit's own index points of both pads at every corner (7 input transitions by 6 loads, 42 decks in all) under each option set in turn, from the mildest, until every case has finished once. The option set that finishes them all is then measured against the reference on every pad case, and against ngspice's default options on the kit netlists of the three core cells, because ``[spice] options`` reach every run. The runs and their figures go to ``build/study/pad_options/``.
+
+STUDY_RESULTS
+
+Comparison with the kit's I/O tables
+------------------------------------
+
+The sign-off command compares only the standard cells with the kit's own tables, so ``ebbxt characterise`` compares each written I/O library with the kit's ``sg13g2_io`` Liberty of the same corner. At every written grid point that lies inside the kit table's index range, the kit's table is interpolated bilinearly and the relative error of the written value is taken. The median of the absolute errors of all delays and slews must be at most 25%, the specification's bound for plain netlists. A median above it makes ``ebbxt characterise`` fail, and so fails CI. The figures go to ``build/lib/CORNER/kit_comparison.json``, and every compared entry to ``kit_comparison.csv`` beside it. The comparison is ``ebbxt/comparison.py``, with its tests in ``tests/test_comparison.py``.
+
 Results
 -------
 
-The figures below are from the CI run on a clean clone of revision ``34b6fd6``, on two cores (``.ci/run`` under ``taskset -c 0,1``). The grid sizes and worst shares come from ``build/lib/CORNER/characterisation.json``, and the sign-off figures from ``build/signoff/ebbxt/report.json`` of the same run.
+The figures below are from the CI run on a clean clone of revision ``4015308``, on two cores (``.ci/run`` under ``taskset -c 0,1``). The grid sizes and worst shares come from ``build/lib/CORNER/characterisation.json``, the I/O medians from ``build/lib/CORNER/kit_comparison.json``, and the sign-off figures from ``build/signoff/ebbxt/report.json`` of the same run.
 
-The whole ``.ci/run`` of that revision took 408 s, and ``build/runs`` held 964 raw files in 252 MB afterwards.
+The whole ``.ci/run`` of that revision took 763 s, and ``build/runs`` held 1108 raw files in 314 MB afterwards.
 
 .. list-table:: Grids written, and ebbxt's own check between points
    :header-rows: 1
@@ -121,6 +156,18 @@ The whole ``.ci/run`` of that revision took 408 s, and ``build/runs`` held 964 r
      - 4
      - 247
      - 0.50
+   * - sg13g2_IOPadOut4mA
+     - typ
+     - 7 x 6
+     - 1
+     - 143
+     - 0.04
+   * - sg13g2_IOPadIn
+     - typ
+     - 11 x 6
+     - 3
+     - 231
+     - 0.47
    * - sg13g2_inv_4
      - slow
      - 13 x 12
@@ -139,6 +186,18 @@ The whole ``.ci/run`` of that revision took 408 s, and ``build/runs`` held 964 r
      - 4
      - 323
      - 0.49
+   * - sg13g2_IOPadOut4mA
+     - slow
+     - 7 x 6
+     - 1
+     - 143
+     - 0.04
+   * - sg13g2_IOPadIn
+     - slow
+     - 12 x 8
+     - 4
+     - 345
+     - 0.44
    * - sg13g2_inv_4
      - fast
      - 13 x 13
@@ -157,10 +216,24 @@ The whole ``.ci/run`` of that revision took 408 s, and ``build/runs`` held 964 r
      - 3
      - 255
      - 0.48
+   * - sg13g2_IOPadOut4mA
+     - fast
+     - 7 x 6
+     - 1
+     - 143
+     - 0.08
+   * - sg13g2_IOPadIn
+     - fast
+     - 11 x 6
+     - 2
+     - 231
+     - 0.41
+
+The output pad needs no point beyond the kit's, because its delay is nearly linear in load over 1 to 10 pF. The input pad gains input transitions, because the hv inverter that reads the pad is supplied from vdd, so its switching point lies well below 50% of iovdd and its delay changes with the pad ramp.
 
 Every inverter grid gained loads below the kit's second load point, because at large input transitions the output switches while the input is still ramping and the delay rises steeply with the first femtofarads of load. Input transitions were added between most of the kit's points.
 
-The sign-off run simulated each delay and slew table again at one grid point and one point between grid points, and compared the tables with the kit's own ``sg13g2_stdcell`` tables of the corner. Its verdict was ``SIGNOFF PASS``. The worst item of each kind is given by its share of the bound (the larger of 5% and 2 ps).
+The sign-off run simulated each delay and slew table again at one grid point and one point between grid points, and compared the core tables with the kit's own ``sg13g2_stdcell`` tables of the corner. Its verdict was ``SIGNOFF PASS``. The worst item of each kind is given by its share of the bound (the larger of 5% and 2 ps).
 
 .. list-table:: Sign-off figures
    :header-rows: 1
@@ -184,7 +257,55 @@ The sign-off run simulated each delay and slew table again at one grid point and
 
 The written tables are faster than the kit's, by a median of 5% to 6.4%, because they come from the netlists without layout parasitics. Input capacitance agrees with signoff's own charge-over-swing run to within 0.1% at every corner (12.66 fF for sg13g2_inv_4, 24.54 fF for sg13g2_inv_8 and 2.80 fF for sg13g2_buf_1 at typ).
 
+The sign-off command simulates the pads on the same project netlist, with its own ngspice options, and compares none of their tables with the kit's. Its worst items for the pads in the same run were:
+
+.. list-table:: Sign-off figures of the I/O cells
+   :header-rows: 1
+
+   * - corner
+     - worst grid point
+     - worst point between grid points
+   * - typ
+     - IOPadIn fall slew, 317.06 ps against 318.24 ps (-0.4%, 0.07 of the bound)
+     - IOPadIn rise delay, 52.86 ps against 53.28 ps (-0.4 ps, 0.16 of the bound)
+   * - slow
+     - IOPadIn fall slew, 213.08 ps against 214.08 ps (-0.5%, 0.09 of the bound)
+     - IOPadIn rise delay, 46.03 ps against 46.37 ps (-0.3 ps, 0.15 of the bound)
+   * - fast
+     - IOPadIn fall slew, 187.78 ps against 188.84 ps (-0.6%, 0.11 of the bound)
+     - IOPadIn rise delay, -309.28 ps against -307.43 ps (-0.6%, 0.12 of the bound)
+
+The capacitance of c2p is 40.3 fF at typ (38.3 fF at slow, 42.6 fF at fast), and that of the pad of sg13g2_IOPadIn is 111.0 fF (115.1 fF, 107.1 fF). Sign-off's own charge-over-swing runs agree within 0.2%.
+
+.. list-table:: ebbxt's comparison of the I/O tables with the kit's (limit 25%)
+   :header-rows: 1
+
+   * - corner
+     - median error
+     - entries compared
+     - IOPadOut4mA cell_rise, cell_fall
+     - IOPadIn cell_rise, cell_fall
+   * - typ
+     - 5.55%
+     - 432
+     - 5.7%, 8.2%
+     - 78.5%, 1.1%
+   * - slow
+     - 5.54%
+     - 552
+     - 6.7%, 8.6%
+     - 63.8%, 1.8%
+   * - fast
+     - 5.75%
+     - 432
+     - 5.6%, 7.9%
+     - 133.8%, 2.0%
+
+The median of each table is given beside the whole median. The written output pad is faster than the kit's by 6% to 9% in delay, as the core cells are, for want of layout parasitics. The rise delay of sg13g2_IOPadIn is the exception. The kit's cell_rise of that arc hardly changes with the input transition (0.0829 ns to 0.0829 ns over 0.12 ns to 3.5 ns at typ, each row 1 fs above the last) while its cell_fall grows from 0.45 ns to 2.22 ns. A pad input whose switching point lies well below 50% of iovdd must give opposite trends on the two edges, and the written table does: its rise delay falls to -0.79 ns at 3.5 ns and 24 fF, because p2c rises before the pad reaches 50%. The kit's cell_rise table is not used for anything, and the medians above include it as it is.
+
+The capacitance of the pad of sg13g2_IOPadIn (111 fF at typ) is half of the kit's 220.7 fF, and that of c2p (40.3 fF) is within 3% of the kit's 39.2 fF. The pad's own metal and bond pad are not in the kit's netlist, which is a likely cause of the difference that was not checked.
+
 Limitations
 -----------
 
-Only single-input cells are characterised, and only their delay, slew and input capacitance. No power, leakage or timing-check tables are written. Capacitance is measured at one point of the grid. The between-points check of the sign-off command samples one point for each table, so the full midpoint and centre check above is ebbxt's own.
+Only single-input cells are characterised, and only their delay, slew and input capacitance. No power, leakage or timing-check tables are written. Capacitance is measured at one point of the grid. The between-points check of the sign-off command samples one point for each table, so the full midpoint and centre check above is ebbxt's own. The pads are timed on a netlist whose diodes carry no diffusion charge, so a pad driven beyond its rails (a ringing board line) is outside what the tables describe. The three-state and bidirectional pads are not characterised.

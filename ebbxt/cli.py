@@ -53,7 +53,8 @@ def run_pad_options(arguments) -> int:
                 print(f"{kind} {key}: failed: {item['failures'][0]}")
             else:
                 print(
-                    f"{kind} {key}: delay {item['delay_pct']:.3f}% ({item['delay_ps']:.2f} ps), "
+                    f"{kind} {key}{' under ' + repr(item['options']) if 'options' in item else ''}: "
+                    f"delay {item['delay_pct']:.3f}% ({item['delay_ps']:.2f} ps), "
                     f"slew {item['slew_pct']:.3f}% ({item['slew_ps']:.2f} ps) over {item['points']} points"
                 )
     print(f"decision: {result['decision']}, because {result['reason']}")

@@ -140,11 +140,16 @@ def pad_options(project: Project, build: Path, workers: int | None = None) -> di
         key: effect(case["values"], reference[key]) if complete(case, reference[key]) else {"failures": case["failures"][:3]}
         for key, case in pad_cases.items()
     }
-    netlist_difference = {
-        key: effect(case["values"], reference[key])
-        for key, case in ladder.get("", {}).items()
-        if complete(case, reference[key])
-    }
+
+    # each case that finished on the kit netlist, against the project netlist under the same options
+    netlist_difference = {}
+    for options in sorted(set(finished_with.values()), key=CANDIDATES.index):
+        same = [target for target in pads if finished_with.get(target.key) == options]
+        project_cases = grid_runs(same, options, folder / "project" / label(options), workers)
+        for key, case in project_cases.items():
+            if not complete(case, reference[key]):
+                raise StudyError(f"the project netlist of {key} did not finish under '{options}': {case['failures'][:1]}")
+            netlist_difference[key] = {"options": options, **effect(ladder[options][key]["values"], case["values"])}
 
     # the same set on the core cells, against ngspice's default options
     core = kit_targets(project, CORE_CELLS, folder / "core" / "default", None)
