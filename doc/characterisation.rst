@@ -24,6 +24,9 @@ Cells and corners
    * - sg13g2_IOPadOut4mA
      - c2p to pad, positive unate
      - as above; capacitance of c2p
+   * - sg13g2_IOPadOut16mA
+     - c2p to pad, positive unate
+     - as above; capacitance of c2p
    * - sg13g2_IOPadIn
      - pad to p2c, positive unate
      - as above; capacitance of pad
@@ -106,7 +109,7 @@ Pad netlist
 
 The kit netlists of the pads do not finish an ngspice 45 transient. The antenna and pad diodes (``dantenna`` and ``dpantenna``, in the clamps, the secondary protection and the DCN and DCP diodes of every pad) stop it with "Timestep too small" near zero bias. The same trouble is open upstream in the kit as the issue titled "SG13G2_IOPad ngspice transient trouble with diode instance". The diode cards combine a transit time of 701 ns (``darea`` and ``dperim``), a series resistance and a soft breakdown.
 
-The pads are therefore characterised and signed off on a project netlist in which only the diodes are changed. ``ebbxt characterise`` writes it for each cell that has a ``netlist`` key, to ``build/netlists/CELL.sp``, from the kit's ``sg13g2_io.spi`` and the diode cards of the kit's ``diodes.lib``. The generator is ``ebbxt/netlists.py``, and nothing it writes is committed. The netlist holds the cell's subcircuit with every subcircuit it uses, and each instance of ``dantenna`` or ``dpantenna`` is bound to a copy of that diode (``ebbxt_dantenna_cj`` or ``ebbxt_dpantenna_cj``). The copy keeps the kit's geometry expressions and every parameter of its model cards but the transit time ``tt``. A diode of a pad stays reverse-biased or at zero bias while the pad swings between its rails, where the diffusion charge that ``tt`` sets is nil, so the junction capacitance is what the copy keeps. The kit's files are never edited.
+The pads are therefore characterised and signed off on a project netlist in which only the diodes are changed. The study below was run on sg13g2_IOPadOut4mA and sg13g2_IOPadIn. sg13g2_IOPadOut16mA holds the same DCN and DCP diodes and clamp gate diodes, and runs on its project netlist without a study of its own. ``ebbxt characterise`` writes it for each cell that has a ``netlist`` key, to ``build/netlists/CELL.sp``, from the kit's ``sg13g2_io.spi`` and the diode cards of the kit's ``diodes.lib``. The generator is ``ebbxt/netlists.py``, and nothing it writes is committed. The netlist holds the cell's subcircuit with every subcircuit it uses, and each instance of ``dantenna`` or ``dpantenna`` is bound to a copy of that diode (``ebbxt_dantenna_cj`` or ``ebbxt_dpantenna_cj``). The copy keeps the kit's geometry expressions and every parameter of its model cards but the transit time ``tt``. A diode of a pad stays reverse-biased or at zero bias while the pad swings between its rails, where the diffusion charge that ``tt`` sets is nil, so the junction capacitance is what the copy keeps. The kit's files are never edited.
 
 ``tests/test_netlists.py`` holds the generator's tests. One of them drives a copied ``dantenna`` of the size used in the DCN diode (1.26 um by 27.78 um) from 1.6 V to 1.7 V of reverse bias in ngspice and compares the charge it takes with the charge integrated by hand from the area and perimeter capacitances of the kit's cards. The two agree within 1% (about 24 fF).
 
@@ -115,7 +118,73 @@ Pad simulation study
 
 The architecture allows a set of ngspice options, written once in ``[spice] options``, in place of the project netlist, if its effect on every delay stays below 0.5%. ``ebbxt pad-options`` measures this. Its reference is the project netlist at ngspice's default options, which finishes every run. The kit netlist is run at the kit's own index points of both pads at every corner (7 input transitions by 6 loads, 42 decks in all) under each option set in turn, from the mildest, until every case has finished once. The option set that finishes them all is then measured against the reference on every pad case, and against ngspice's default options on the kit netlists of the three core cells, because ``[spice] options`` reach every run. The runs and their figures go to ``build/study/pad_options/``.
 
-STUDY_RESULTS
+The run recorded here is ``ebbxt pad-options`` at revision ``6cd7e55``, on seven cores, which took 38 minutes. Each entry of the first table gives the cases that finished every run of the grid on the kit netlist, with the reason the others stopped.
+
+.. list-table:: The kit netlist under each option set
+   :header-rows: 1
+
+   * - options
+     - cases finished (of 6)
+     - how the others stopped
+   * - ngspice's defaults
+     - none
+     - "Timestep too small", mostly in a diode (``xnclamp.xdgate``, ``xsecondprot.xdn``), or the step limit
+   * - ``gmin=1e-10``
+     - none
+     - as above
+   * - ``gmin=1e-8``
+     - IOPadIn at fast
+     - as above; IOPadOut4mA at fast stops only at its largest input transition
+   * - ``gmin=1e-6``
+     - IOPadIn at typ
+     - every run of IOPadOut4mA at typ and fast finishes, but the pad settles 22 mV (typ) and 25 mV (fast) short of iovdd, outside the 0.5% settling check; IOPadOut4mA and IOPadIn at slow stop with "Timestep too small"
+   * - ``gmin=1e-6 method=gear``
+     - none more
+     - as above
+
+No option set tried lets every pad run finish, so the pads are characterised and signed off on the project netlist, and ``[spice] options`` stays empty. The strongest set would not serve even where it finishes:
+
+.. list-table:: Effect of ``gmin=1e-6 method=gear`` on delay and slew
+   :header-rows: 1
+
+   * - cells
+     - against
+     - largest change of a delay
+     - largest change of a slew
+   * - IOPadIn at typ
+     - the project netlist at default options
+     - 5.36 ps; at most 15.5%, of a delay of -2.3 ps
+     - 1.65 ps; at most 1.3%
+   * - IOPadIn at fast
+     - the project netlist at default options
+     - 3.66 ps; at most 0.69%
+     - 0.75 ps; at most 0.86%
+   * - sg13g2_inv_4, sg13g2_inv_8, sg13g2_buf_1 at typ, slow and fast
+     - the kit netlist at default options
+     - 0.57 ps; at most 0.88% (inv_8 at fast)
+     - 1.86 ps; at most 5.0% (buf_1 at typ)
+
+Every one of these is above the 0.5% that the architecture allows for options shared by every run.
+
+The two pad cases that finished on the kit netlist were run again on the project netlist under the same options, so that only the netlists differ. The largest differences lie at the slowest pad ramp (3.5 ns), where a shift of a few millivolts in the pad input's switching point moves the delay by picoseconds. The cause of the difference was not established.
+
+.. list-table:: Kit netlist against project netlist, same options, 42 points each
+   :header-rows: 1
+
+   * - case
+     - options
+     - largest change of a delay
+     - largest change of a slew
+   * - IOPadIn at fast
+     - ``gmin=1e-8``
+     - 7.41 ps, on a fall delay of 2.10 ns (0.35%)
+     - 1.86 ps; at most 2.3%
+   * - IOPadIn at typ
+     - ``gmin=1e-6``
+     - 6.98 ps, on a rise delay of -0.66 ns (1.1%)
+     - 0.43 ps; at most 0.34%
+
+Each lies inside the sign-off bound of an arc (the larger of 5% and 2 ps).
 
 Comparison with the kit's I/O tables
 ------------------------------------

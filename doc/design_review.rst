@@ -80,8 +80,8 @@ Findings of the first review
      - The pad diode hazard is larger than the plan said
      - gmin 1e-8 finished a 1 pF IOPadOut4mA run but stopped the 10 pF one; IOPadIn at ss stopped with 1e-6
      - medium
-     - An options study against a reference that finishes, with the junction-capacitance netlist as the written fallback.
-     - Not built yet (``plan:study:pad_options``); the I/O library work, step 1, builds it.
+     - The pads are characterised and signed off on a project netlist whose antenna and pad diodes keep the kit's cards without their transit time, given to the sign-off command by the ``netlist`` key. ``ebbxt pad-options`` showed that no option set up to ``gmin=1e-6 method=gear`` lets every pad run finish on the kit netlist, and that the strongest set moves core delays by up to 0.88%, so ``[spice] options`` stays empty.
+     - ``tests/test_netlists.py`` (the generator, and one diode's junction capacitance against a hand calculation from its cards), the pad options study recorded in ``doc/characterisation.rst``, and the CI run, in which every pad run of the three corners finishes and the sign-off command simulates the same netlist.
    * - 12
      - Raw files would outgrow the build folder
      - a pad run that saves every node writes 3.8 MB
@@ -108,8 +108,8 @@ These cases were found by reading the plan. Each is answered with its state in e
      - The case holds for the plan: a pair run holds two routes, while the SPEF grounds every capacitor on the victim. The rule is written into the pending row ``plan:pairs:three_routes``: a victim is simulated with all its paired neighbours present (all held for quiet, all switching for the deltas), the sample gains a three-route case, and closed forms with two neighbours stay listed until they are modelled.
    * - 2
      - The 0.5% check on the pad simulation options compares a run with itself
-     - not built yet
-     - The case holds for the plan: the smallest gmin that completes a 10 pF run is the shared setting itself. The rule is written into ``plan:study:pad_options``: the reference is the junction-capacitance netlist at ngspice's default gmin, and core and subvt runs are held to the same 0.5% against default options. The core library runs today with ngspice's default options, because ``[spice] options`` is empty.
+     - fixed
+     - The case held for the plan. ``ebbxt pad-options`` takes the junction-capacitance netlist at ngspice's default options as the reference for every pad case, and measures the option set on the core cells against default options too. No set tried finished every pad run on the kit netlist, and ``gmin=1e-6 method=gear`` moved core delays by up to 0.88% and slews by up to 5.0%, so the pads run on the junction-capacitance netlist and ``[spice] options`` stays empty for every run. The figures are in ``doc/characterisation.rst``. The sub-threshold corner is not built yet, and it inherits the same empty options.
    * - 3
      - Five of the planned cells never reach the sign-off command
      - fixed

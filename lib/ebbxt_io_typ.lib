@@ -72,6 +72,12 @@ library (ebbxt_io_typ) {
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
     index_2 ("1, 2, 3, 4, 7, 10");
   }
+  lu_table_template (delay_sg13g2_IOPadOut16mA_c2p_7x6) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("1, 3, 7, 9, 12, 15");
+  }
   lu_table_template (delay_sg13g2_IOPadIn_pad_11x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -167,6 +173,100 @@ library (ebbxt_io_typ) {
             "0.942567, 1.7587, 2.58349, 3.40952, 5.8885, 8.36788", \
             "0.943059, 1.75885, 2.58369, 3.40963, 5.88845, 8.36792", \
             "0.944905, 1.75985, 2.58391, 3.4101, 5.88857, 8.36809" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_IOPadOut16mA) {
+    pad_cell : true;
+    area : 14400;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : iovdd;
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : iovss;
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : vdd;
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : vss;
+    }
+    pin (c2p) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      capacitance : 0.0404554;
+      rise_capacitance : 0.0406253;
+      fall_capacitance : 0.0402855;
+      max_transition : 2.5;
+    }
+    pin (pad) {
+      direction : output;
+      is_pad : true;
+      related_power_pin : iovdd;
+      related_ground_pin : iovss;
+      function : "c2p";
+      max_capacitance : 15;
+      timing () {
+        related_pin : "c2p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_sg13g2_IOPadOut16mA_c2p_7x6) {
+          index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+          index_2 ("1, 3, 7, 9, 12, 15");
+          values ( \
+            "1.32312, 1.6114, 2.0696, 2.28835, 2.61377, 2.93798", \
+            "1.35453, 1.64281, 2.101, 2.31976, 2.64517, 2.96938", \
+            "1.38544, 1.67372, 2.13192, 2.35067, 2.67609, 3.0003", \
+            "1.46257, 1.75084, 2.20903, 2.42778, 2.7532, 3.07741", \
+            "1.61733, 1.90563, 2.36382, 2.58257, 2.90799, 3.2322", \
+            "1.92648, 2.21488, 2.67306, 2.89179, 3.21722, 3.5414", \
+            "2.52383, 2.81222, 3.27038, 3.48913, 3.81455, 4.13875" \
+          );
+        }
+        rise_transition (delay_sg13g2_IOPadOut16mA_c2p_7x6) {
+          index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+          index_2 ("1, 3, 7, 9, 12, 15");
+          values ( \
+            "0.469833, 0.887852, 1.72972, 2.16115, 2.8155, 3.47526", \
+            "0.469815, 0.887838, 1.72977, 2.16113, 2.81546, 3.47523", \
+            "0.469851, 0.88782, 1.72976, 2.16114, 2.81546, 3.47523", \
+            "0.469556, 0.8878, 1.72973, 2.16112, 2.8155, 3.4753", \
+            "0.470104, 0.887977, 1.72983, 2.16122, 2.81555, 3.47528", \
+            "0.470662, 0.888452, 1.72996, 2.1613, 2.81563, 3.47536", \
+            "0.470943, 0.888139, 1.72999, 2.16128, 2.81566, 3.47528" \
+          );
+        }
+        cell_fall (delay_sg13g2_IOPadOut16mA_c2p_7x6) {
+          index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+          index_2 ("1, 3, 7, 9, 12, 15");
+          values ( \
+            "1.12222, 1.35298, 1.75232, 1.9519, 2.25676, 2.56556", \
+            "1.13991, 1.37067, 1.76999, 1.96956, 2.2744, 2.58319", \
+            "1.14863, 1.3794, 1.77872, 1.97828, 2.28311, 2.5919", \
+            "1.16343, 1.39419, 1.79349, 1.99304, 2.29785, 2.60664", \
+            "1.18188, 1.41269, 1.81197, 2.0115, 2.3163, 2.62509", \
+            "1.20948, 1.4403, 1.8396, 2.03909, 2.34384, 2.65262", \
+            "1.27118, 1.50208, 1.90134, 2.1008, 2.40555, 2.71434" \
+          );
+        }
+        fall_transition (delay_sg13g2_IOPadOut16mA_c2p_7x6) {
+          index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+          index_2 ("1, 3, 7, 9, 12, 15");
+          values ( \
+            "0.581068, 0.891746, 1.62643, 2.01503, 2.60875, 3.21031", \
+            "0.581324, 0.8919, 1.62656, 2.01514, 2.60882, 3.21036", \
+            "0.581385, 0.891994, 1.62657, 2.01517, 2.60888, 3.21043", \
+            "0.581535, 0.892095, 1.62672, 2.01527, 2.60894, 3.21048", \
+            "0.581726, 0.892428, 1.6269, 2.01544, 2.60903, 3.21056", \
+            "0.582355, 0.893193, 1.62735, 2.01568, 2.60933, 3.21077", \
+            "0.583471, 0.893348, 1.62736, 2.01582, 2.60938, 3.21082" \
           );
         }
       }

@@ -9,7 +9,7 @@ Two libraries are built so far, each at the kit's typ, slow and fast corners and
 | library | cells | arcs |
 |---|---|---|
 | `ebbxt_core_CORNER.lib` | sg13g2_inv_4, sg13g2_inv_8, sg13g2_buf_1 | A to Y (or X) |
-| `ebbxt_io_CORNER.lib` | sg13g2_IOPadOut4mA, sg13g2_IOPadIn | c2p to pad, pad to p2c |
+| `ebbxt_io_CORNER.lib` | sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadIn | c2p to pad, pad to p2c |
 
 The pads are simulated on a project netlist in which the kit's antenna and pad diodes keep their junction capacitance but lose their transit time, because the kit netlist stops ngspice 45 transients (see `doc/characterisation.rst`). Everything of the design that is not built yet stands in `signoff/pending`.
 
