@@ -194,9 +194,9 @@ The sign-off command compares only the standard cells with the kit's own tables,
 Results
 -------
 
-The figures below are from the CI run on a clean clone of revision ``4015308``, on two cores (``.ci/run`` under ``taskset -c 0,1``). The grid sizes and worst shares come from ``build/lib/CORNER/characterisation.json``, the I/O medians from ``build/lib/CORNER/kit_comparison.json``, and the sign-off figures from ``build/signoff/ebbxt/report.json`` of the same run.
+The figures below are from the CI run on a clean clone of revision ``3b9a734``, on two cores (``.ci/run`` under ``taskset -c 0,1``). The grid sizes and worst shares come from ``build/lib/CORNER/characterisation.json``, the I/O medians from ``build/lib/CORNER/kit_comparison.json``, and the sign-off figures from ``build/signoff/ebbxt/report.json`` of the same run.
 
-The whole ``.ci/run`` of that revision took 763 s, and ``build/runs`` held 1108 raw files in 314 MB afterwards.
+The whole ``.ci/run`` of that revision took 1043 s, and ``build/runs`` held 1158 raw files in 337 MB afterwards.
 
 .. list-table:: Grids written, and ebbxt's own check between points
    :header-rows: 1
@@ -231,6 +231,12 @@ The whole ``.ci/run`` of that revision took 763 s, and ``build/runs`` held 1108 
      - 1
      - 143
      - 0.04
+   * - sg13g2_IOPadOut16mA
+     - typ
+     - 7 x 6
+     - 1
+     - 143
+     - 0.18
    * - sg13g2_IOPadIn
      - typ
      - 11 x 6
@@ -261,6 +267,12 @@ The whole ``.ci/run`` of that revision took 763 s, and ``build/runs`` held 1108 
      - 1
      - 143
      - 0.04
+   * - sg13g2_IOPadOut16mA
+     - slow
+     - 7 x 6
+     - 1
+     - 143
+     - 0.19
    * - sg13g2_IOPadIn
      - slow
      - 12 x 8
@@ -291,6 +303,12 @@ The whole ``.ci/run`` of that revision took 763 s, and ``build/runs`` held 1108 
      - 1
      - 143
      - 0.08
+   * - sg13g2_IOPadOut16mA
+     - fast
+     - 7 x 6
+     - 1
+     - 143
+     - 0.20
    * - sg13g2_IOPadIn
      - fast
      - 11 x 6
@@ -298,7 +316,7 @@ The whole ``.ci/run`` of that revision took 763 s, and ``build/runs`` held 1108 
      - 231
      - 0.41
 
-The output pad needs no point beyond the kit's, because its delay is nearly linear in load over 1 to 10 pF. The input pad gains input transitions, because the hv inverter that reads the pad is supplied from vdd, so its switching point lies well below 50% of iovdd and its delay changes with the pad ramp.
+The output pads need no point beyond the kit's, because their delay is nearly linear in load over the kit's range (1 pF to 10 pF for the 4 mA pad, 1 pF to 15 pF for the 16 mA pad). The input pad gains input transitions, because the hv inverter that reads the pad is supplied from vdd, so its switching point lies well below 50% of iovdd and its delay changes with the pad ramp.
 
 Every inverter grid gained loads below the kit's second load point, because at large input transitions the output switches while the input is still ramping and the delay rises steeply with the first femtofarads of load. Input transitions were added between most of the kit's points.
 
@@ -342,9 +360,9 @@ The sign-off command simulates the pads on the same project netlist, with its ow
      - IOPadIn rise delay, 46.03 ps against 46.37 ps (-0.3 ps, 0.15 of the bound)
    * - fast
      - IOPadIn fall slew, 187.78 ps against 188.84 ps (-0.6%, 0.11 of the bound)
-     - IOPadIn rise delay, -309.28 ps against -307.43 ps (-0.6%, 0.12 of the bound)
+     - IOPadOut16mA rise delay, 1399.64 ps against 1411.69 ps (-0.9%, 0.17 of the bound)
 
-The capacitance of c2p is 40.3 fF at typ (38.3 fF at slow, 42.6 fF at fast), and that of the pad of sg13g2_IOPadIn is 111.0 fF (115.1 fF, 107.1 fF). Sign-off's own charge-over-swing runs agree within 0.2%.
+The capacitance of c2p is 40.3 fF at typ (38.3 fF at slow, 42.6 fF at fast) for sg13g2_IOPadOut4mA and 40.5 fF (38.3 fF, 42.6 fF) for sg13g2_IOPadOut16mA, which share their level shifters. That of the pad of sg13g2_IOPadIn is 111.0 fF (115.1 fF, 107.1 fF). Sign-off's own charge-over-swing runs agree within 0.3%.
 
 .. list-table:: ebbxt's comparison of the I/O tables with the kit's (limit 25%)
    :header-rows: 1
@@ -353,24 +371,28 @@ The capacitance of c2p is 40.3 fF at typ (38.3 fF at slow, 42.6 fF at fast), and
      - median error
      - entries compared
      - IOPadOut4mA cell_rise, cell_fall
+     - IOPadOut16mA cell_rise, cell_fall
      - IOPadIn cell_rise, cell_fall
    * - typ
-     - 5.55%
-     - 432
+     - 5.61%
+     - 600
      - 5.7%, 8.2%
+     - 6.4%, 9.2%
      - 78.5%, 1.1%
    * - slow
-     - 5.54%
-     - 552
+     - 5.55%
+     - 720
      - 6.7%, 8.6%
+     - 7.2%, 9.1%
      - 63.8%, 1.8%
    * - fast
-     - 5.75%
-     - 432
+     - 5.90%
+     - 600
      - 5.6%, 7.9%
+     - 6.2%, 9.4%
      - 133.8%, 2.0%
 
-The median of each table is given beside the whole median. The written output pad is faster than the kit's by 6% to 9% in delay, as the core cells are, for want of layout parasitics. The rise delay of sg13g2_IOPadIn is the exception. The kit's cell_rise of that arc hardly changes with the input transition (0.0829 ns to 0.0829 ns over 0.12 ns to 3.5 ns at typ, each row 1 fs above the last) while its cell_fall grows from 0.45 ns to 2.22 ns. A pad input whose switching point lies well below 50% of iovdd must give opposite trends on the two edges, and the written table does: its rise delay falls to -0.79 ns at 3.5 ns and 24 fF, because p2c rises before the pad reaches 50%. The kit's cell_rise table is not used for anything, and the medians above include it as it is.
+The median of each table is given beside the whole median. The written output pads are faster than the kit's by 6% to 9% in delay, as the core cells are, for want of layout parasitics. The rise delay of sg13g2_IOPadIn is the exception. The kit's cell_rise of that arc hardly changes with the input transition (0.0829 ns to 0.0829 ns over 0.12 ns to 3.5 ns at typ, each row 1 fs above the last) while its cell_fall grows from 0.45 ns to 2.22 ns. A pad input whose switching point lies well below 50% of iovdd must give opposite trends on the two edges, and the written table does: its rise delay falls to -0.79 ns at 3.5 ns and 24 fF, because p2c rises before the pad reaches 50%. The kit's cell_rise table is not used for anything, and the medians above include it as it is.
 
 The capacitance of the pad of sg13g2_IOPadIn (111 fF at typ) is half of the kit's 220.7 fF, and that of c2p (40.3 fF) is within 3% of the kit's 39.2 fF. The pad's own metal and bond pad are not in the kit's netlist, which is a likely cause of the difference that was not checked.
 
