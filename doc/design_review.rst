@@ -50,8 +50,8 @@ Findings of the first review
      - The sub-threshold boundaries leave a band with no model
      - at 0.30 V the 20% and 80% crossings fall between 4 Ut and Ut
      - medium
-     - One boundary at 4 Ut, with gamma fitted from 0 to 4 Ut.
-     - Not built yet (``plan:fit:sg13_lv_nmos``, ``plan:fit:sg13_lv_pmos``, ``plan:closed_form:subthreshold``); the device-fit work, step 2, builds the fit.
+     - One boundary at 4 Ut. ``ebbxt fit`` fits B and eta on the points at or above 4 Ut and gamma on the points from 0 to 4 Ut, and the law it writes takes the region of every drain voltage from that one boundary.
+     - ``tests/test_transistor.py`` (points just either side of 4 Ut fall in the sub-linear and the sub-saturation set, and the law switches there) and the fits of ``doc/device_fit.rst``; the closed forms that use the law are not built yet (``plan:closed_form:subthreshold``).
    * - 7
      - The swapped-label fault has no failing item
      - swapping the labels in the shared case table swaps both views, so the closed-form bound passes

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ebbxt import characterise, pending, project, study
+from ebbxt import characterise, pending, project, study, sweep
 
 
 def split(text: str | None) -> list[str] | None:
@@ -61,21 +61,32 @@ def run_pad_options(arguments) -> int:
     return 0
 
 
+def run_fit(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = split(arguments.corners) or [corner.name for corner in config.corners] + [sweep.SUBVT.name]
+    for path in sweep.fit_devices(config, Path(arguments.project) / arguments.build, corners, arguments.jobs):
+        print(f"wrote {path}")
+    return 0
+
+
+def subcommand(commands, name: str, text: str, handler):
+    command = commands.add_parser(name, help=text)
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the core count)")
+    command.add_argument("--build", default="build", help="build folder, relative to the project")
+    command.add_argument("--project", default=".", help="project root holding signoff/ebbxt.toml")
+    command.set_defaults(handler=handler)
+    return command
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ebbxt")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("characterise", help="write NLDM Liberty from ngspice runs")
+    command = subcommand(commands, "characterise", "write NLDM Liberty from ngspice runs", run_characterise)
     command.add_argument("--cells", help="comma-separated cell names (default: the sign-off configuration's cells)")
     command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
-    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the core count)")
-    command.add_argument("--build", default="build", help="build folder, relative to the project")
-    command.add_argument("--project", default=".", help="project root holding signoff/ebbxt.toml")
-    command.set_defaults(handler=run_characterise)
-    command = commands.add_parser("pad-options", help="study ngspice options for the kit's pad netlists")
-    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the core count)")
-    command.add_argument("--build", default="build", help="build folder, relative to the project")
-    command.add_argument("--project", default=".", help="project root holding signoff/ebbxt.toml")
-    command.set_defaults(handler=run_pad_options)
+    command = subcommand(commands, "fit", "fit transistor current models to ngspice sweeps", run_fit)
+    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner and subvt)")
+    subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)

@@ -23,7 +23,8 @@ class Run:
     name: str
     folder: Path
     deck: str
-    stop_time: float
+    # a transient's stop time, which its raw file must reach; a DC sweep has none
+    stop_time: float | None
 
 
 def template(name: str) -> Template:

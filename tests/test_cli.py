@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ebbxt import characterise, cli, project
+from ebbxt import characterise, cli, project, sweep
 
 ROOT = Path(__file__).parent.parent
 
@@ -59,3 +59,15 @@ def test_a_kit_median_past_the_limit_fails(monkeypatch, tmp_path, capsys, median
     assert cli.main(["characterise", "--project", str(ROOT), "--build", str(tmp_path)]) == status
     output = capsys.readouterr()
     assert ("FAIL ebbxt_io_typ" in output.err) == bool(status)
+
+
+def test_fit_defaults_to_every_liberty_corner_and_the_subvt_study(monkeypatch, tmp_path):
+    seen = {}
+
+    def record(config, build, corners, workers):
+        seen["corners"] = corners
+        return []
+
+    monkeypatch.setattr(sweep, "fit_devices", record)
+    assert cli.main(["fit", "--project", str(ROOT), "--build", str(tmp_path)]) == 0
+    assert seen["corners"] == ["typ", "slow", "fast", "subvt"]

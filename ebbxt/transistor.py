@@ -1,0 +1,311 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import constants
+from scipy.optimize import least_squares
+
+
+class FitError(Exception):
+    pass
+
+
+STRONG_MARGIN = 0.1
+SUBTHRESHOLD_MARGIN = 0.05
+PASSES = 10
+ONSET_FRACTION = 0.01
+BOUND_MARGIN = 1e-6
+
+# stop on tight tolerances so that exact data recovers its parameters; smooth sweeps still stop on ftol
+TOLERANCE = 1e-12
+
+# bounds lie far outside every ihp-sg13g2 device, so a fit that reaches one has failed rather than found a device
+BOUNDS = {
+    "VT": (0.05, 1.2),
+    "K": (1e-9, 1e2),
+    "alpha": (0.5, 3.0),
+    "lam": (0.0, 3.0),
+    "B": (1e-20, 1.0),
+    "eta": (1.0, 3.0),
+    "gamma": (1e-20, 1e2),
+}
+LOGARITHMIC = {"K", "B", "gamma"}
+
+
+@dataclass
+class Points:
+    vgs: np.ndarray
+    vds: np.ndarray
+    current: np.ndarray
+
+    def __post_init__(self):
+        self.vgs = np.asarray(self.vgs, dtype=float)
+        self.vds = np.asarray(self.vds, dtype=float)
+        self.current = np.asarray(self.current, dtype=float)
+
+    @property
+    def held_out(self) -> np.ndarray:
+        return np.arange(self.vgs.size) % 3 == 2
+
+
+@dataclass
+class Unseen:
+    count: int
+    median_pct: float
+    max_pct: float
+
+    def as_dict(self) -> dict:
+        return {"count": int(self.count), "median_pct": float(self.median_pct), "max_pct": float(self.max_pct)}
+
+
+@dataclass
+class StrongFit:
+    VT: float
+    K: float
+    alpha: float
+    lam: float
+    unseen: Unseen
+    used: int
+
+    def current(self, vgs, vds) -> np.ndarray:
+        return strong_current(self.VT, self.K, self.alpha, self.lam, vgs, vds)
+
+    def as_dict(self) -> dict:
+        return {
+            "VT": float(self.VT),
+            "K": float(self.K),
+            "alpha": float(self.alpha),
+            "lam": float(self.lam),
+            "unseen": self.unseen.as_dict(),
+            "used": int(self.used),
+        }
+
+
+@dataclass
+class SubthresholdFit:
+    VT: float
+    B: float
+    eta: float
+    gamma: float
+    Ut: float
+    unseen_saturation: Unseen
+    unseen_linear: Unseen
+    used: int
+
+    def current(self, vgs, vds) -> np.ndarray:
+        return subthreshold_current(self.VT, self.B, self.eta, self.gamma, self.Ut, vgs, vds)
+
+    def as_dict(self) -> dict:
+        return {
+            "VT": float(self.VT),
+            "B": float(self.B),
+            "eta": float(self.eta),
+            "gamma": float(self.gamma),
+            "Ut": float(self.Ut),
+            "unseen_saturation": self.unseen_saturation.as_dict(),
+            "unseen_linear": self.unseen_linear.as_dict(),
+            "used": int(self.used),
+        }
+
+
+def thermal_voltage(temperature_c: float) -> float:
+    kelvin = temperature_c + constants.zero_Celsius
+    if not kelvin > 0:
+        raise FitError(f"temperature {temperature_c} C lies below absolute zero")
+    return constants.k * kelvin / constants.e
+
+
+def strong_current(VT, K, alpha, lam, vgs, vds) -> np.ndarray:
+    vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
+    Vov = np.maximum(vgs - VT, 0.0)
+    saturated = K * Vov**alpha * (1 + lam * vds)
+    x = np.divide(vds, Vov, out=np.ones_like(Vov), where=Vov > 0)
+    x = np.minimum(x, 1.0)
+    return saturated * (2 - x) * x
+
+
+def subthreshold_current(VT, B, eta, gamma, Ut, vgs, vds) -> np.ndarray:
+    vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
+    exponential = np.exp((vgs - VT) / (eta * Ut))
+    return np.where(vds >= 4 * Ut, B * exponential, gamma * vds * exponential)
+
+
+def strong_window(points: Points, VT: float) -> np.ndarray:
+    return (points.vgs > VT + STRONG_MARGIN) & (points.vds > 0)
+
+
+def subthreshold_windows(points: Points, VT: float, Ut: float) -> tuple[np.ndarray, np.ndarray]:
+    below = (points.vgs < VT - SUBTHRESHOLD_MARGIN) & (points.current > 0)
+    saturation = below & (points.vds >= 4 * Ut)
+    linear = below & (points.vds > 0) & (points.vds < 4 * Ut)
+    return saturation, linear
+
+
+def unseen_error(model, current, where: str, region: str) -> Unseen:
+    model = np.asarray(model, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if current.size == 0:
+        raise FitError(f"{where}: no held-out point lies in the {region} window")
+    error = 100 * np.abs(model - current) / current
+    return Unseen(int(error.size), float(np.median(error)), float(np.max(error)))
+
+
+def check_points(points: Points, where: str):
+    shapes = {points.vgs.shape, points.vds.shape, points.current.shape}
+    if len(shapes) != 1 or points.vgs.ndim != 1 or points.vgs.size == 0:
+        raise FitError(f"{where}: vgs, vds and current must be one-dimensional arrays of one length")
+    for name in ("vgs", "vds", "current"):
+        values = getattr(points, name)
+        if not np.all(np.isfinite(values)):
+            raise FitError(f"{where}: {name} holds a value that is not finite")
+        if np.any(values < 0):
+            raise FitError(f"{where}: {name} holds a negative value, not a magnitude")
+
+
+def require_points(chosen, parameters: int, where: str, region: str):
+    found = int(np.count_nonzero(chosen))
+    if found < parameters + 1:
+        raise FitError(f"{where}: the {region} window holds {found} fitted points, fewer than {parameters + 1}")
+
+
+def internal(name: str, value: float) -> float:
+    return math.log(value) if name in LOGARITHMIC else value
+
+
+def natural(name: str, value: float) -> float:
+    return math.exp(value) if name in LOGARITHMIC else float(value)
+
+
+def solve(residuals, start: dict, where: str, region: str) -> dict:
+    names = list(start)
+    lower = np.array([internal(name, BOUNDS[name][0]) for name in names])
+    upper = np.array([internal(name, BOUNDS[name][1]) for name in names])
+    margin = BOUND_MARGIN * (upper - lower)
+
+    # clip a start drawn from odd data inside the bounds, which least_squares requires
+    x0 = np.array([internal(name, start[name]) for name in names])
+    x0 = np.clip(x0, lower + 0.01 * (upper - lower), upper - 0.01 * (upper - lower))
+
+    def unpacked(x):
+        return {name: natural(name, value) for name, value in zip(names, x)}
+
+    result = least_squares(
+        lambda x: residuals(unpacked(x)), x0, bounds=(lower, upper), ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE
+    )
+    if not result.success:
+        raise FitError(f"{where}: the {region} fit did not converge ({result.message})")
+
+    # check no parameter rests on a bound
+    fitted = unpacked(result.x)
+    for name, value, low, high, slack in zip(names, result.x, lower, upper, margin):
+        if value - low <= slack or high - value <= slack:
+            bound = BOUNDS[name][0] if value - low <= slack else BOUNDS[name][1]
+            raise FitError(f"{where}: {name} of the {region} fit ends at its bound {bound:g} ({fitted[name]:.6g})")
+    return fitted
+
+
+def threshold_estimate(points: Points, where: str) -> float:
+    # take the smallest Vgs carrying 1% of the largest fitted current: it lies a little above VT
+    # on every sweep, and the window passes then move VT to its fitted value
+    fitting = ~points.held_out
+    current = points.current[fitting]
+    if current.size == 0 or not np.max(current) > 0:
+        raise FitError(f"{where}: no current to estimate VT from")
+    onset = current >= ONSET_FRACTION * np.max(current)
+    return float(np.min(points.vgs[fitting][onset]))
+
+
+def fit_strong(points: Points, where: str, vt_estimate: float | None = None) -> StrongFit:
+    check_points(points, where)
+    fitting = ~points.held_out
+    VT = threshold_estimate(points, where) if vt_estimate is None else float(vt_estimate)
+    if not math.isfinite(VT):
+        raise FitError(f"{where}: VT estimate {VT} is not finite")
+
+    window = strong_window(points, VT)
+    for _ in range(PASSES):
+        if np.any(points.current[window] <= 0):
+            raise FitError(f"{where}: the strong-inversion window holds a current that is not positive")
+        chosen = window & fitting
+        require_points(chosen, 4, where, "strong-inversion")
+        vgs, vds, current = points.vgs[chosen], points.vds[chosen], points.current[chosen]
+
+        # start the scale from the data
+        alpha, lam = 1.5, 0.1
+        K = math.exp(np.mean(np.log(current / strong_current(VT, 1.0, alpha, lam, vgs, vds))))
+        start = {"VT": VT, "K": K, "alpha": alpha, "lam": lam}
+
+        def residuals(p):
+            return (strong_current(p["VT"], p["K"], p["alpha"], p["lam"], vgs, vds) - current) / current
+
+        fitted = solve(residuals, start, where, "strong-inversion")
+
+        # recompute the window with the fitted VT
+        VT = fitted["VT"]
+        settled = strong_window(points, VT)
+        if np.array_equal(settled, window):
+            break
+        window = settled
+    else:
+        raise FitError(f"{where}: the strong-inversion window did not settle in {PASSES} passes")
+
+    unseen = window & points.held_out
+    model = strong_current(VT, fitted["K"], fitted["alpha"], fitted["lam"], points.vgs[unseen], points.vds[unseen])
+    return StrongFit(
+        VT=VT,
+        K=fitted["K"],
+        alpha=fitted["alpha"],
+        lam=fitted["lam"],
+        unseen=unseen_error(model, points.current[unseen], where, "strong-inversion"),
+        used=int(np.count_nonzero(window & fitting)),
+    )
+
+
+def fit_subthreshold(points: Points, VT: float, temperature_c: float, where: str) -> SubthresholdFit:
+    check_points(points, where)
+    if not (math.isfinite(VT) and VT > 0):
+        raise FitError(f"{where}: VT {VT} is not a positive voltage")
+    Ut = thermal_voltage(temperature_c)
+    saturation, linear = subthreshold_windows(points, VT, Ut)
+    fitting = ~points.held_out
+
+    # fit the sub-saturation current
+    chosen = saturation & fitting
+    require_points(chosen, 2, where, "sub-saturation")
+    vgs, log_current = points.vgs[chosen], np.log(points.current[chosen])
+    eta = 1.5
+    B = math.exp(np.mean(log_current - (vgs - VT) / (eta * Ut)))
+
+    def saturation_residuals(p):
+        return np.log(p["B"]) + (vgs - VT) / (p["eta"] * Ut) - log_current
+
+    fitted = solve(saturation_residuals, {"B": B, "eta": eta}, where, "sub-saturation")
+    B, eta = fitted["B"], fitted["eta"]
+
+    # fit the sub-linear conductance
+    chosen_linear = linear & fitting
+    require_points(chosen_linear, 1, where, "sub-linear")
+    vgs, vds = points.vgs[chosen_linear], points.vds[chosen_linear]
+    log_current = np.log(points.current[chosen_linear])
+    gamma = math.exp(np.mean(log_current - np.log(vds) - (vgs - VT) / (eta * Ut)))
+
+    def linear_residuals(p):
+        return np.log(p["gamma"]) + np.log(vds) + (vgs - VT) / (eta * Ut) - log_current
+
+    gamma = solve(linear_residuals, {"gamma": gamma}, where, "sub-linear")["gamma"]
+
+    def unseen(window, region):
+        held = window & points.held_out
+        model = subthreshold_current(VT, B, eta, gamma, Ut, points.vgs[held], points.vds[held])
+        return unseen_error(model, points.current[held], where, region)
+
+    return SubthresholdFit(
+        VT=float(VT),
+        B=B,
+        eta=eta,
+        gamma=gamma,
+        Ut=Ut,
+        unseen_saturation=unseen(saturation, "sub-saturation"),
+        unseen_linear=unseen(linear, "sub-linear"),
+        used=int(np.count_nonzero(chosen) + np.count_nonzero(chosen_linear)),
+    )

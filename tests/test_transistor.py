@@ -1,0 +1,249 @@
+import json
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ebbxt import transistor
+from ebbxt.transistor import (
+    FitError,
+    Points,
+    fit_strong,
+    fit_subthreshold,
+    strong_current,
+    strong_window,
+    subthreshold_current,
+    subthreshold_windows,
+    thermal_voltage,
+    unseen_error,
+)
+
+WHERE = "sg13_lv_nmos/tt/25C"
+NMOS = {"VT": 0.35, "K": 2.5e-3, "alpha": 1.3, "lam": 0.08}
+PMOS = {"VT": 0.42, "K": 0.9e-3, "alpha": 1.6, "lam": 0.15}
+SUB_NMOS = {"VT": 0.35, "B": 2e-7, "eta": 1.3, "gamma": 4e-6}
+SUB_PMOS = {"VT": 0.42, "B": 6e-8, "eta": 1.55, "gamma": 1.5e-6}
+
+
+def kelvin_ut(temperature_c):
+    return 1.380649e-23 * (temperature_c + 273.15) / 1.602176634e-19
+
+
+def sweeps(gate_steps, drain_levels, drain_steps, gate_levels):
+    vgs = np.concatenate([gate_steps for _ in drain_levels] + [np.full(drain_steps.size, g) for g in gate_levels])
+    vds = np.concatenate([np.full(gate_steps.size, d) for d in drain_levels] + [drain_steps for _ in gate_levels])
+    return vgs, vds
+
+
+def strong_points(p):
+    steps = np.round(np.arange(121) * 0.01, 2)
+    vgs, vds = sweeps(steps, (0.3, 0.6, 0.9, 1.2), steps, (0.5, 0.7, 0.9, 1.2))
+    return Points(vgs, vds, strong_current(p["VT"], p["K"], p["alpha"], p["lam"], vgs, vds))
+
+
+def subthreshold_points(p, Ut):
+    vgs, vds = sweeps(np.round(np.arange(61) * 0.01, 2), (0.3, 0.6, 1.2), np.round(np.arange(61) * 0.005, 3), (0.1, 0.2, 0.25))
+    return Points(vgs, vds, subthreshold_current(p["VT"], p["B"], p["eta"], p["gamma"], Ut, vgs, vds))
+
+
+def held_out_times_ten(points):
+    current = points.current.copy()
+    current[points.held_out] *= 10
+    return Points(points.vgs, points.vds, current)
+
+
+def keep_held_out_outside(points, inside):
+    # keep two inside points for each outside one, so that every index % 3 == 2 falls outside the window
+    outside_order = list(np.flatnonzero(~inside))
+    inside_order = list(np.flatnonzero(inside))[: 2 * len(outside_order)]
+    order = []
+    while inside_order or outside_order:
+        source = outside_order if len(order) % 3 == 2 or not inside_order else inside_order
+        order.append(source.pop(0))
+    return Points(points.vgs[order], points.vds[order], points.current[order])
+
+
+# recovering known parameters
+
+
+@pytest.mark.parametrize("known", [NMOS, PMOS], ids=["nmos", "pmos"])
+def test_strong_fit_recovers_known_parameters(known):
+    points = strong_points(known)
+    fit = fit_strong(points, WHERE)
+    for name, value in known.items():
+        assert getattr(fit, name) == pytest.approx(value, rel=1e-3), name
+    assert fit.unseen.max_pct < 1e-6
+    assert fit.used + fit.unseen.count == np.count_nonzero(strong_window(points, fit.VT))
+    assert json.loads(json.dumps(fit.as_dict()))["unseen"]["count"] == fit.unseen.count
+
+
+@pytest.mark.parametrize("temperature", [25.0, 125.0])
+@pytest.mark.parametrize("known", [SUB_NMOS, SUB_PMOS], ids=["nmos", "pmos"])
+def test_subthreshold_fit_recovers_known_parameters(known, temperature):
+    Ut = kelvin_ut(temperature)
+    fit = fit_subthreshold(subthreshold_points(known, Ut), known["VT"], temperature, WHERE)
+    assert fit.Ut == pytest.approx(Ut, rel=1e-9)
+    for name in ("B", "eta", "gamma"):
+        assert getattr(fit, name) == pytest.approx(known[name], rel=1e-3), name
+    assert fit.unseen_saturation.count > 0 and fit.unseen_linear.count > 0
+    assert type(fit.as_dict()["used"]) is int
+
+
+def test_strong_current_by_hand_in_both_regions():
+    saturated = 2.5e-3 * 0.6**1.3
+    model = strong_current(0.35, 2.5e-3, 1.3, 0.08, [0.95, 0.95, 0.95, 0.3], [1.2, 0.6, 0.3, 1.2])
+    expected = [saturated * 1.096, saturated * 1.048, saturated * 1.024 * 0.75, 0.0]
+    assert model == pytest.approx(expected, rel=1e-12)
+
+
+def test_thermal_voltage_at_room_and_hot():
+    assert thermal_voltage(25.0) == pytest.approx(0.025693, rel=1e-4)
+    assert thermal_voltage(125.0) == pytest.approx(0.034310, rel=1e-4)
+
+
+# window edges
+
+
+def test_strong_window_starts_just_above_vt_plus_100_mv():
+    VT = 0.35
+    points = Points([VT + 0.1 - 1e-6, VT + 0.1 + 1e-6], [0.6, 0.6], [1e-4, 1e-4])
+    assert strong_window(points, VT).tolist() == [False, True]
+
+
+def test_subthreshold_window_ends_just_below_vt_minus_50_mv():
+    VT, Ut = 0.42, kelvin_ut(25.0)
+    points = Points([VT - 0.05 - 1e-6, VT - 0.05 + 1e-6], [0.6, 0.6], [1e-9, 1e-9])
+    saturation, linear = subthreshold_windows(points, VT, Ut)
+    assert saturation.tolist() == [True, False]
+    assert linear.tolist() == [False, False]
+
+
+def test_four_ut_splits_sub_linear_from_sub_saturation():
+    VT, Ut = 0.35, kelvin_ut(25.0)
+    vds = [4 * Ut - 1e-6, 4 * Ut, 4 * Ut + 1e-6]
+    saturation, linear = subthreshold_windows(Points([0.1, 0.1, 0.1], vds, [1e-9, 1e-9, 1e-9]), VT, Ut)
+    assert saturation.tolist() == [False, True, True]
+    assert linear.tolist() == [True, False, False]
+
+    exponential = math.exp((0.1 - VT) / (1.3 * Ut))
+    model = subthreshold_current(VT, 2e-7, 1.3, 4e-6, Ut, [0.1, 0.1, 0.1], vds)
+    assert model == pytest.approx([4e-6 * vds[0] * exponential, 2e-7 * exponential, 2e-7 * exponential], rel=1e-12)
+
+
+# held-out points
+
+
+def test_held_out_mask_picks_every_third_point_from_index_two():
+    points = Points(np.ones(10), np.ones(10), np.ones(10))
+    assert np.flatnonzero(points.held_out).tolist() == [2, 5, 8]
+
+
+def test_held_out_currents_change_the_strong_error_but_not_the_fit():
+    points = strong_points(NMOS)
+    fit = fit_strong(points, WHERE)
+    perturbed = fit_strong(held_out_times_ten(points), WHERE)
+    assert (perturbed.VT, perturbed.K, perturbed.alpha, perturbed.lam) == (fit.VT, fit.K, fit.alpha, fit.lam)
+    assert perturbed.unseen.median_pct == pytest.approx(90.0, rel=1e-6)
+    assert fit.unseen.median_pct < 1e-6
+
+
+def test_held_out_currents_change_the_subthreshold_error_but_not_the_fit():
+    points = subthreshold_points(SUB_PMOS, kelvin_ut(25.0))
+    fit = fit_subthreshold(points, SUB_PMOS["VT"], 25.0, WHERE)
+    perturbed = fit_subthreshold(held_out_times_ten(points), SUB_PMOS["VT"], 25.0, WHERE)
+    assert (perturbed.B, perturbed.eta, perturbed.gamma) == (fit.B, fit.eta, fit.gamma)
+    assert perturbed.unseen_saturation.max_pct == pytest.approx(90.0, rel=1e-6)
+    assert perturbed.unseen_linear.max_pct == pytest.approx(90.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("model", [[1.3, 0.95, 1.1], [1.1, 0.95, 1.3]], ids=["largest first", "largest last"])
+def test_unseen_error_picks_the_largest(model):
+    unseen = unseen_error(model, [1.0, 1.0, 1.0], WHERE, "strong-inversion")
+    assert unseen.count == 3
+    assert unseen.max_pct == pytest.approx(30.0)
+    assert unseen.median_pct == pytest.approx(10.0)
+
+
+# failures
+
+
+def test_alpha_beyond_its_bound_fails():
+    with pytest.raises(FitError, match=f"{WHERE}: alpha .* bound 3"):
+        fit_strong(strong_points({**NMOS, "alpha": 3.5}), WHERE)
+
+
+def test_eta_beyond_its_bound_fails():
+    Ut = kelvin_ut(25.0)
+    with pytest.raises(FitError, match=f"{WHERE}: eta .* bound 3"):
+        fit_subthreshold(subthreshold_points({**SUB_NMOS, "eta": 3.4}, Ut), SUB_NMOS["VT"], 25.0, WHERE)
+
+
+def test_a_fit_that_does_not_converge_fails(monkeypatch):
+    def stalled(fun, x0, **options):
+        return SimpleNamespace(success=False, x=x0, message="stalled")
+
+    monkeypatch.setattr(transistor, "least_squares", stalled)
+    with pytest.raises(FitError, match=f"{WHERE}: the strong-inversion fit did not converge"):
+        fit_strong(strong_points(NMOS), WHERE)
+    with pytest.raises(FitError, match=f"{WHERE}: the sub-saturation fit did not converge"):
+        fit_subthreshold(subthreshold_points(SUB_NMOS, kelvin_ut(25.0)), SUB_NMOS["VT"], 25.0, WHERE)
+
+
+def test_a_window_that_never_settles_fails(monkeypatch):
+    passes = []
+
+    def swinging(fun, x0, **options):
+        passes.append(x0)
+        x = np.array(x0, dtype=float)
+        x[0] = 0.3 if len(passes) % 2 else 0.4
+        return SimpleNamespace(success=True, x=x, message="")
+
+    monkeypatch.setattr(transistor, "least_squares", swinging)
+    with pytest.raises(FitError, match="did not settle in 10 passes"):
+        fit_strong(strong_points(NMOS), WHERE)
+    assert len(passes) == 10
+
+
+def test_too_few_points_fail():
+    points = strong_points(NMOS)
+    few = Points(points.vgs[-6:], points.vds[-6:], points.current[-6:])
+    with pytest.raises(FitError, match="strong-inversion window holds 4 fitted points"):
+        fit_strong(few, WHERE, vt_estimate=0.35)
+
+    Ut = kelvin_ut(25.0)
+    points = subthreshold_points(SUB_NMOS, Ut)
+    no_linear = Points(points.vgs[points.vds >= 0.3], points.vds[points.vds >= 0.3], points.current[points.vds >= 0.3])
+    with pytest.raises(FitError, match="sub-linear window holds 0 fitted points"):
+        fit_subthreshold(no_linear, SUB_NMOS["VT"], 25.0, WHERE)
+
+
+@pytest.mark.parametrize("field", ["vgs", "vds", "current"])
+@pytest.mark.parametrize("value, reason", [(math.nan, "not finite"), (-1e-3, "negative")])
+def test_nan_or_negative_input_fails(field, value, reason):
+    points = strong_points(NMOS)
+    getattr(points, field)[700] = value
+    with pytest.raises(FitError, match=f"{WHERE}: {field} holds a .*{reason}"):
+        fit_strong(points, WHERE)
+    with pytest.raises(FitError, match=reason):
+        fit_subthreshold(points, 0.35, 25.0, WHERE)
+
+
+def test_zero_current_inside_the_strong_window_fails():
+    points = strong_points(NMOS)
+    points.current[700] = 0.0
+    with pytest.raises(FitError, match="not positive"):
+        fit_strong(points, WHERE)
+
+
+def test_no_held_out_point_in_the_window_fails():
+    points = strong_points(NMOS)
+    hidden = keep_held_out_outside(points, strong_window(points, NMOS["VT"]))
+    with pytest.raises(FitError, match=f"{WHERE}: no held-out point lies in the strong-inversion window"):
+        fit_strong(hidden, WHERE)
+
+    Ut = kelvin_ut(25.0)
+    points = subthreshold_points(SUB_NMOS, Ut)
+    hidden = keep_held_out_outside(points, subthreshold_windows(points, SUB_NMOS["VT"], Ut)[1])
+    with pytest.raises(FitError, match=f"{WHERE}: no held-out point lies in the sub-linear window"):
+        fit_subthreshold(hidden, SUB_NMOS["VT"], 25.0, WHERE)
