@@ -97,7 +97,7 @@ The Liberty corners (typ, slow and fast) are swept at their own supply and tempe
 Results
 -------
 
-The figures below are from ``build/fit/CORNER.json`` of the CI run on a clean clone of revision ``FIT_REVISION``. In the largest-error columns each entry is the worst single held-out point of its window.
+The figures below are from ``build/fit/CORNER.json`` of the CI run on a clean clone of revision ``5f66aa0``. In the largest-error columns each entry is the worst single held-out point of its window.
 
 .. list-table:: Strong-inversion fit
    :header-rows: 1
