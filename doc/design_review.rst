@@ -21,13 +21,13 @@ Findings of the first review
      - inv_4 into 300 um of Metal3 into IOPadOut4mA at 1 pF: Cc cut 1000 times moves the path by 2.7% (rise) and 2.4% (fall)
      - high
      - The fault goes into the SPEF writer and is caught by the check of the 1 x SPEF's grounded Cc against the hand figure of the sample pair, and again by the 10% bound on the in path.
-     - Not built yet (``plan:routes:spef``, ``plan:fault:cc_unit_in_spef``), with the route parasitics and SPEF; no issue is filed for it yet.
+     - The per-unit-length Cc of Metal3 at the sample's geometry is held to a hand calculation from the ITF in ``tests/test_parasitics.py``. The SPEF writer, its check against the hand figure and the fault are not built yet (``plan:routes:spef``, ``plan:fault:cc_unit_in_spef``); no issue is filed for them yet.
    * - 2
      - The second method for parasitics cannot judge them
      - setRC.tcl gives 1.54 ohm/um for Metal3 where RPSQ/W gives 0.44, and one fitted total with no coupling term
      - medium
      - R, Cc and the total are held to a hand calculation from the typical ITF (10%) and to the kit's OpenRCX pattern rules (factor 1.5); setRC.tcl is not used.
-     - Not built yet (``plan:routes:parasitics``); no issue is filed for it yet.
+     - ``tests/test_parasitics.py``: R, Cg and Cc of Metal3 at 0.2 um and 0.21 um within 10% of a hand calculation written out from the ITF, and Cc and the total of every route layer within a factor of 1.5 of the kit's OpenRCX rules, read by ``ebbxt/openrcx.py``. The figures are in ``doc/routes.rst``.
    * - 3
      - Out of phase at the pads is not out of phase at the stage the closed form models
      - IOPadIn's p2c rises in about 0.08 ns and falls in about 0.45 ns, so the two edges need not overlap
@@ -75,7 +75,7 @@ Findings of the first review
      - IOPadIn into 300 um into buf_1 at typ: +93 ps at a 0.12 ns pad ramp, -119 ps at 1.2 ns
      - high
      - The in path starts from a fixed 0.12 ns pad ramp and ends at the receiver's output; route sets with a quiet path under 40 ps are refused.
-     - Not built yet (``plan:routes:route_set``, ``plan:paths:in``); no issue is filed for it yet.
+     - The route-set reader refuses an in route whose pad ramp is not 0.12 ns (``tests/test_routeset.py``). The refusal of a quiet path under 40 ps needs the direct runs and is not built yet (``plan:routes:quiet_floor``, ``plan:paths:in``).
    * - 11
      - The pad diode hazard is larger than the plan said
      - gmin 1e-8 finished a 1 pF IOPadOut4mA run but stopped the 10 pF one; IOPadIn at ss stopped with 1e-6
@@ -105,7 +105,7 @@ These cases were found by reading the plan. Each is answered with its state in e
    * - 1
      - A route with a neighbour on each side is analysed with only one of them
      - not built yet
-     - The case holds for the plan: a pair run holds two routes, while the SPEF grounds every capacitor on the victim. The rule is written into the pending row ``plan:pairs:three_routes``: a victim is simulated with all its paired neighbours present (all held for quiet, all switching for the deltas), the sample gains a three-route case, and closed forms with two neighbours stay listed until they are modelled.
+     - The case holds for the plan: a pair run holds two routes, while the SPEF grounds every capacitor on the victim. The sample route set now holds a three-route case (``bus_left``, ``bus_middle``, ``bus_right``, 500 um on Metal3), and its route network gives the middle route one Cc of 60.9 fF to each neighbour (``tests/test_routes.py``). The rule for the direct runs is written into the pending row ``plan:pairs:three_routes``: a victim is simulated with all its paired neighbours present (all held for quiet, all switching for the deltas), and closed forms with two neighbours stay listed until they are modelled.
    * - 2
      - The 0.5% check on the pad simulation options compares a run with itself
      - fixed

@@ -2,7 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from ebbxt import characterise, pending, project, study, sweep
+from ebbxt import characterise, pending, project, routes, study, sweep
+
+
+ROUTE_SET = "tests/cases/ring_sample.toml"
 
 
 def split(text: str | None) -> list[str] | None:
@@ -40,6 +43,23 @@ def run_characterise(arguments) -> int:
         unlisted += not known
         print(f"{'listed' if known else 'NEW'} miss {key}: {target.miss}", file=sys.stderr)
     return 1 if unlisted or above else 0
+
+
+def run_routes(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    root = Path(arguments.project)
+    written, left_out = routes.write_networks(config, root / arguments.route_set, corners, root / arguments.build)
+    for path in written:
+        print(f"wrote {path}")
+    listed = pending.rows(arguments.project)
+    unlisted = 0
+    for name, reason in left_out.items():
+        key = f"ebbxt:routes:{name}"
+        known = pending.names(key, listed)
+        unlisted += not known
+        print(f"{'listed' if known else 'NEW'} route left out {key}: {reason}", file=sys.stderr)
+    return 1 if unlisted else 0
 
 
 def run_pad_options(arguments) -> int:
@@ -86,6 +106,9 @@ def main(argv=None) -> int:
     command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
     command = subcommand(commands, "fit", "fit transistor current models to ngspice sweeps", run_fit)
     command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner and subvt)")
+    command = subcommand(commands, "routes", "write the route networks of a route set for every corner", run_routes)
+    command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
+    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
     subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)
     arguments = parser.parse_args(argv)
     try:

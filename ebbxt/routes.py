@@ -1,0 +1,118 @@
+import json
+import math
+from dataclasses import asdict
+from pathlib import Path
+
+from ebbxt import characterise, liberty, parasitics, routeset, stack
+from ebbxt.project import Project
+
+
+class RoutesError(Exception):
+    pass
+
+
+def corner_cells(build: Path, corner: str) -> dict[str, liberty.Group]:
+    cells = {}
+    for library in characterise.LIBRARY_NAMES:
+        path = characterise.library_path(build, library, corner)
+        if path.is_file():
+            for cell in liberty.read(path).children("cell"):
+                cells[cell.name] = cell
+    return cells
+
+
+def only_pin(cell: liberty.Group, direction: str) -> liberty.Group:
+    found = [pin for pin in cell.children("pin") if pin.attributes.get("direction") == direction]
+    if len(found) != 1:
+        raise RoutesError(f"cell {cell.name} has {len(found)} {direction} pins in its written Liberty, not one")
+    return found[0]
+
+
+def route_ground(metal: stack.Stack, routes: routeset.RouteSet, route: routeset.Route) -> float:
+    # a pair shields one side of the route over its run-together length; the first pair takes
+    # one side and the second the other, because a route in a ring has a neighbour on each side
+    sides = [(pair.spacing, pair.length) for _, pair in routes.neighbours(route.name)]
+    sides += [(math.inf, 0.0)] * (2 - len(sides))
+    (left, left_length), (right, right_length) = sides
+
+    # sum the stretches between the ends of the pairs
+    cuts = sorted({0.0, left_length, right_length, route.length})
+    total = 0.0
+    for start, end in zip(cuts, cuts[1:]):
+        left_spacing = left if end <= left_length else math.inf
+        right_spacing = right if end <= right_length else math.inf
+        total += parasitics.ground(metal, route.layer, route.width, left_spacing, right_spacing) * (end - start)
+    return total
+
+
+def pair_coupling(metal: stack.Stack, routes: routeset.RouteSet, pair: routeset.Pair) -> float:
+    # the expression is nearly flat in width, so a pair of two widths takes their mean
+    first, second = routes.routes[pair.first], routes.routes[pair.second]
+    width = (first.width + second.width) / 2
+    return parasitics.line(metal, first.layer, width, pair.spacing).coupling * pair.length
+
+
+def network(metal: stack.Stack, routes: routeset.RouteSet, cells: dict[str, liberty.Group]) -> dict:
+    # a route whose cell the corner's libraries lack is left out, and so is every route paired with it
+    left_out = {}
+    for route in routes.routes.values():
+        missing = [name for name in (route.driver, route.end) if name not in cells]
+        if missing:
+            left_out[route.name] = f"{', '.join(missing)} not in this corner's libraries"
+    for route in routes.routes.values():
+        if route.name not in left_out:
+            gone = [other for other, _ in routes.neighbours(route.name) if other in left_out]
+            if gone:
+                left_out[route.name] = f"paired with {', '.join(gone)}, which is left out"
+
+    entries = []
+    for route in routes.routes.values():
+        if route.name in left_out:
+            continue
+        driver, end = cells[route.driver], cells[route.end]
+        end_pin = only_pin(end, "input")
+        entries.append(
+            {
+                "name": route.name,
+                "kind": route.kind,
+                "driver": {"cell": route.driver, "pin": only_pin(driver, "output").name},
+                "end": {"cell": route.end, "pin": end_pin.name},
+                "layer": route.layer,
+                "width_um": route.width,
+                "length_um": route.length,
+                "input_transition_ns": route.input_transition,
+                "board_load_pf": route.board_load,
+                "pad_ramp_ns": route.pad_ramp,
+                "resistance_ohm": parasitics.resistance(metal, route.layer, route.width) * route.length,
+                "ground_ff": route_ground(metal, routes, route),
+                "end_pin_ff": end_pin.number("capacitance") * 1000,
+                "coupling_ff": {other: pair_coupling(metal, routes, pair) for other, pair in routes.neighbours(route.name)},
+            }
+        )
+    return {"routes": entries, "left_out": left_out}
+
+
+def write_networks(project: Project, path: Path, corner_names: list[str], build: Path) -> tuple[list[Path], dict]:
+    metal = stack.kit_stack(project.kit)
+    routes = routeset.read(path, metal)
+    written, left_out = [], {}
+    for name in corner_names:
+        corner = project.corner(name)
+        cells = corner_cells(build, corner.name)
+        if not cells:
+            raise RoutesError(f"corner {corner.name} has no written library under {build / 'lib' / corner.name}")
+        result = network(metal, routes, cells)
+        layers = sorted({route.layer for route in routes.routes.values()})
+        result["per_um_at_minimum"] = {}
+        for layer in layers:
+            wire = metal.conductor(layer)
+            figures = parasitics.line(metal, layer, wire.min_width, wire.min_spacing)
+            result["per_um_at_minimum"][layer] = {**asdict(figures), "total": figures.total}
+        result.update(route_set=routes.name, source=routes.source, corner=corner.name, itf=metal.source)
+        target = build / "routes" / corner.name / f"{routes.name}.json"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(json.dumps(result, indent=1) + "\n")
+        written.append(target)
+        for route, reason in result["left_out"].items():
+            left_out[f"{routes.name}/{corner.name}/{route}"] = reason
+    return written, left_out

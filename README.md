@@ -15,16 +15,18 @@ The pads are simulated on a project netlist in which the kit's antenna and pad d
 
 ## Set-up
 
-These two commands do all the set-up on a fresh machine. The first characterises the default cells (the sign-off configuration's cells at every Liberty corner) and fits the drivers' transistor models, the second runs the tests.
+These two commands do all the set-up on a fresh machine. The first characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models and writes the route networks of the embedded route set, the second runs the tests.
 
 ```sh
-python3 -m pip install . && ebbxt characterise && ebbxt fit
+python3 -m pip install . && ebbxt characterise && ebbxt fit && ebbxt routes tests/cases/ring_sample.toml
 python3 -m pip install ".[test]" && python3 -m pytest -q
 ```
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`, and ngspice 45 must be on `PATH`. Runs go to `build/runs/`, the pads' project netlists to `build/netlists/`, libraries to `build/lib/CORNER/`, and each corner's grid and interpolation figures to `build/lib/CORNER/characterisation.json`. The I/O library of each corner is compared with the kit's `sg13g2_io` tables, and the median error and every compared entry are written to `build/lib/CORNER/kit_comparison.json` and `kit_comparison.csv`. `ebbxt characterise` fails when that median is above the specification's 25%.
 
 `ebbxt fit` sweeps the output-stage transistors of sg13g2_inv_4, sg13g2_inv_8 and sg13g2_IOPadIn at every Liberty corner and at the sub-threshold study supply, and writes the fitted strong-inversion and sub-threshold parameters to `build/fit/CORNER.json` (see `doc/device_fit.rst`).
+
+`ebbxt routes ROUTESET` reads a route set (the embedded default is `tests/cases/ring_sample.toml`), computes each route's resistance, ground capacitance and coupling capacitances from the kit's typical ITF, and writes the route network of every corner to `build/routes/CORNER/ROUTESET.json` (see `doc/routes.rst`).
 
 `ebbxt pad-options` repeats the study that chose the pads' netlist. It is not part of CI, because the kit netlist's runs that stop take most of an hour.
 
@@ -60,4 +62,5 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 |---|---|
 | `doc/characterisation.rst` | how a cell is characterised, with the sign-off figures of each corner |
 | `doc/device_fit.rst` | the transistor models of the closed forms, fitted to ngspice sweeps, with their errors on unseen bias points |
+| `doc/routes.rst` | the route-set format, the per-unit-length parasitics and their two references, and the route network |
 | `doc/design_review.rst` | the project's table of design-review findings and the tests or runs that cover them |
