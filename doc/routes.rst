@@ -177,7 +177,7 @@ The second is the kit's OpenRCX pattern rules, ``libs.tech/librelane/openrcx/IHP
      - 0.0639, 0.0594, 0.1826
      - 0.83, 1.39
 
-The figures are from ``tests/test_parasitics.py`` and ``ebbxt routes`` at revision ``ROUTES_REVISION``, printed by the same functions. The hand calculation gives the same Metal3 figures to the last digit shown (0.44 ohm/um, 0.0549 and 0.1217 fF/um). The ground capacitances are 2.0 to 2.7 times the rules' fringe, and the totals 17% to 39% above the rules'.
+The figures are from ``tests/test_parasitics.py`` and ``ebbxt routes`` at revision ``4e4d732``, printed by the same functions. The hand calculation gives the same Metal3 figures to the last digit shown (0.44 ohm/um, 0.0549 and 0.1217 fF/um). The ground capacitances are 2.0 to 2.7 times the rules' fringe, and the totals 17% to 39% above the rules'.
 
 The rules file has features that limit it as a reference. For Metal2 to Metal5 it gives a coupling only at the smallest distance (0.21 um) and zero beyond, while its fringe jumps at 0.42 um, so it can judge only the minimum spacing of those layers. Its TopMetal1 patterns use a width and distance of 1.64 um, where the ITF gives 1.5 um as both minimums. The resistance in its capacitance patterns is half of RPSQ / w. The OpenROAD platform's ``setRC.tcl`` holds one fitted total and no coupling term, and is not used.
 
