@@ -32,8 +32,8 @@ Findings of the first review
      - Out of phase at the pads is not out of phase at the stage the closed form models
      - IOPadIn's p2c rises in about 0.08 ns and falls in about 0.45 ns, so the two edges need not overlap
      - high
-     - Phase is defined at the last stage's input, and the aggressor is skewed from quiet runs so that both last-stage inputs cross 50% together; the closed form reads per-cell stage tables.
-     - Not built yet (``plan:pairs:stage_tables``, ``plan:pairs:direct_runs``); no issue is filed for it yet.
+     - Phase is defined at the last stage's input, and the aggressor is skewed from quiet runs so that both last-stage inputs cross 50% together; the closed form reads per-cell stage tables. ``ebbxt simulate`` finds each driver's last-stage input in its netlist (the net on the gates of the devices whose drains are the output: A of an inverter, net1 of sg13g2_buf_1, Xleveldown.padres_n of sg13g2_IOPadIn) and shifts each aggressor by the difference of the two routes' quiet last-stage times. Phase itself is judged at the far nodes, so that a mixed pair of an inverting and a non-inverting driver is aligned the right way round.
+     - ``tests/test_sweep.py`` (the last-stage nets) and ``tests/test_pairs.py`` (phase at the far nodes for every mix of senses), and the pair runs of CI, figures in ``doc/pairs.rst``. The stage tables of the closed forms are not built yet (``plan:pairs:stage_tables``).
    * - 4
      - Slow input ramps fall outside the region order
      - inv_4 at typ, 0.1 ns ramp, 100 ohm, 40 fF: saturation exit at 0.248 ns, ramp end at 0.267 ns
@@ -56,8 +56,8 @@ Findings of the first review
      - The swapped-label fault has no failing item
      - swapping the labels in the shared case table swaps both views, so the closed-form bound passes
      - high
-     - A sign check that fails CI on every minimum-spacing pair, and a closed-form check that fails on any miss the pending list does not already name.
-     - Not built yet (``plan:pairs:direct_runs``, ``plan:fault:swapped_phase_labels``); no issue is filed for it yet.
+     - A sign check that fails CI on every minimum-spacing pair, and a closed-form check that fails on any miss the pending list does not already name. ``ebbxt signs`` holds every aligned in-phase delta of a minimum-spacing pair below -2 ps and every out-of-phase delta above +2 ps at every corner, and fails on any miss that ``signoff/pending`` does not name. The labels live in one table, ``ebbxt/cases.py``.
+     - The fault entry ``swapped_phase_labels`` of the sign-off configuration (its patch swaps the two labels, and the sign check of the smallest pair run fails), and ``tests/test_pairs.py`` (just past -2 ps and +2 ps, and a hand calculation of two coupled lines that a swapped label fails). The in pair at slow gives +1.99 ps out of phase on its rising edge and stands in ``signoff/pending``. The closed-form check is not built yet.
    * - 8
      - A left-out cell voids every path at its corner
      - IOPadOut4mA left out of the slow library: OpenSTA makes a black box and reports no path
@@ -75,7 +75,7 @@ Findings of the first review
      - IOPadIn into 300 um into buf_1 at typ: +93 ps at a 0.12 ns pad ramp, -119 ps at 1.2 ns
      - high
      - The in path starts from a fixed 0.12 ns pad ramp and ends at the receiver's output; route sets with a quiet path under 40 ps are refused.
-     - The route-set reader refuses an in route whose pad ramp is not 0.12 ns (``tests/test_routeset.py``). The refusal of a quiet path under 40 ps needs the direct runs and is not built yet (``plan:routes:quiet_floor``, ``plan:paths:in``).
+     - The route-set reader refuses an in route whose pad ramp is not 0.12 ns (``tests/test_routeset.py``), and ``ebbxt simulate`` refuses a route set whose quiet path delay is under 40 ps at any corner, naming the route and corner (``tests/test_pairs.py``, just either side of 40 ps). The whole-path bound itself waits for OpenSTA (``plan:sta:opensta``).
    * - 11
      - The pad diode hazard is larger than the plan said
      - gmin 1e-8 finished a 1 pF IOPadOut4mA run but stopped the 10 pF one; IOPadIn at ss stopped with 1e-6
@@ -104,8 +104,8 @@ These cases were found by reading the plan. Each is answered with its state in e
      - answer
    * - 1
      - A route with a neighbour on each side is analysed with only one of them
-     - not built yet
-     - The case holds for the plan: a pair run holds two routes, while the SPEF grounds every capacitor on the victim. The sample route set now holds a three-route case (``bus_left``, ``bus_middle``, ``bus_right``, 500 um on Metal3), and its route network gives the middle route one Cc of 60.9 fF to each neighbour (``tests/test_routes.py``). The rule for the direct runs is written into the pending row ``plan:pairs:three_routes``: a victim is simulated with all its paired neighbours present (all held for quiet, all switching for the deltas), and closed forms with two neighbours stay listed until they are modelled.
+     - fixed for the direct runs; the closed form is not built yet
+     - The case held for the plan. ``ebbxt simulate`` runs every victim among all the routes paired with it, all held for the quiet run and all switching for the deltas, and grounds a neighbour's coupling to a route outside the deck on that neighbour. The sample's three-route case (``bus_left``, ``bus_middle``, ``bus_right``, 500 um on Metal3) gives the middle route an aligned out-of-phase delta of +127.9 ps on its rising input edge at typ, against +6.5 ps for an outer route, whose second side is open (``doc/pairs.rst``). Closed forms with two neighbours stay in ``signoff/pending`` (``plan:pairs:three_routes``) until a three-line form is built.
    * - 2
      - The 0.5% check on the pad simulation options compares a run with itself
      - fixed
@@ -116,5 +116,5 @@ These cases were found by reading the plan. Each is answered with its state in e
      - ``ebbxt characterise`` takes its cells from the sign-off configuration's ``[library] cells`` unless told otherwise, and CI runs it with no cell list, so every claimed cell is characterised at every corner and read by signoff in CI. A cell stays in ``signoff/pending`` until signoff has read its tables. ``tests/test_cli.py`` checks the default.
    * - 4
      - Aligned switching understates how far a neighbour can move the delay
-     - not built yet
-     - The case holds. A single probe run at typ (sg13g2_inv_4 victim through 100 ohm into 90 fF, sg13g2_inv_8 aggressor through 20 ohm into 20 fF, 60 fF between the far nodes, aggressor input stepped in 20 ps at skews from -150 to +240 ps) gave an out-of-phase delta of +59.5 ps with the inputs aligned and +65.1 ps at the worst skew (+80 to +90 ps). The probe deck was not committed. The rule is written into ``plan:pairs:skew_sweep``: the direct runs sweep the aggressor's skew for each victim edge and report the largest positive and negative deltas with their skews beside the aligned figures that judge the closed forms.
+     - fixed
+     - The case held. ``ebbxt simulate`` sweeps the neighbours' skew at typ for each victim edge and switching case (9 skews over twice the quiet delay either side of alignment, then two bisections of the worst interval) and reports the largest and least deltas with their skews beside the aligned ones. In the sample at typ the middle route of the three-route case moves from +127.9 ps aligned to +138.1 ps at a skew of +61 ps out of phase, and from -57.2 ps to -147.2 ps at -122 ps in phase, on its rising input edge (``doc/pairs.rst``). An earlier probe at typ, whose deck was not committed, had given +59.5 ps aligned and +65.1 ps at the worst skew for an sg13g2_inv_4 victim.

@@ -79,7 +79,7 @@ Each route is one lumped section, as in the reference paper: the driver's output
    * - ``input_transition_ns``, ``board_load_pf``, ``pad_ramp_ns``
      - as the route set gives them
 
-The end pin's capacitance is the only figure that changes with the corner. A route whose driver or end cell is missing from a corner's written libraries is left out of that corner, and so is every route paired with it, because its neighbour's driver is needed to hold or switch the neighbour. ``ebbxt routes`` lists each one, and fails when ``signoff/pending`` does not name it as ``ebbxt:routes:ROUTESET/CORNER/ROUTE``.
+The end pin's capacitance is the only figure that changes with the corner. A route whose driver or end cell is missing from a corner's written libraries is left out of that corner, and so is every route paired with it, because its neighbour's driver is needed to hold or switch the neighbour. ``ebbxt routes`` lists each one, and fails when ``signoff/pending`` does not name it as ``routes:ROUTESET/CORNER/ROUTE``.
 
 Metal stack
 -----------

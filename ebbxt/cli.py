@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ebbxt import characterise, pending, project, routes, study, sweep
+from ebbxt import characterise, pairs, pending, project, routes, stack, study, sweep
 
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
@@ -55,11 +55,59 @@ def run_routes(arguments) -> int:
     listed = pending.rows(arguments.project)
     unlisted = 0
     for name, reason in left_out.items():
-        key = f"ebbxt:routes:{name}"
+        key = f"routes:{name}"
         known = pending.names(key, listed)
         unlisted += not known
         print(f"{'listed' if known else 'NEW'} route left out {key}: {reason}", file=sys.stderr)
     return 1 if unlisted else 0
+
+
+def run_simulate(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    skew_corners = split(arguments.skew_corners) or []
+    name = Path(arguments.route_set).stem
+    for path in pairs.simulate(config, name, corners, skew_corners, Path(arguments.project) / arguments.build, arguments.jobs):
+        print(f"wrote {path}")
+    return 0
+
+
+def run_signs(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    root = Path(arguments.project)
+    metal = stack.kit_stack(config.kit)
+    checked, failures = pairs.sign_check(root / arguments.route_set, corners, root / arguments.build, metal)
+    listed = pending.rows(arguments.project)
+    unlisted = 0
+    for name, message in failures:
+        key = f"signs:{name}"
+        known = pending.names(key, listed)
+        unlisted += not known
+        print(f"sign check failed{' (listed)' if known else ''}: {key}: {message}", file=sys.stderr)
+    if not checked:
+        print("sign check failed: no delta was checked", file=sys.stderr)
+        return 1
+    if unlisted:
+        return 1
+    print(f"sign check passed: {checked} deltas of minimum-spacing pairs, {len(failures)} listed misses")
+    return 0
+
+
+def run_all(arguments) -> int:
+    # each step that exists, in order; a step that fails stops the rest
+    steps = [
+        (run_characterise, {"cells": None, "corners": arguments.corners}),
+        (run_fit, {"corners": arguments.corners}),
+        (run_routes, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        (run_simulate, {"route_set": arguments.route_set, "corners": arguments.corners, "skew_corners": arguments.skew_corners}),
+        (run_signs, {"route_set": arguments.route_set, "corners": arguments.corners}),
+    ]
+    for handler, values in steps:
+        status = handler(argparse.Namespace(**{**vars(arguments), **values}))
+        if status:
+            return status
+    return 0
 
 
 def run_pad_options(arguments) -> int:
@@ -109,6 +157,17 @@ def main(argv=None) -> int:
     command = subcommand(commands, "routes", "write the route networks of a route set for every corner", run_routes)
     command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
     command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
+    command = subcommand(commands, "simulate", "run the direct ngspice pair runs of a route set", run_simulate)
+    command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
+    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
+    command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
+    command = subcommand(commands, "signs", "check the signs of the aligned deltas of minimum-spacing pairs", run_signs)
+    command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
+    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
+    command = subcommand(commands, "run", "characterise, fit, write the route networks, simulate and check", run_all)
+    command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
+    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
+    command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
     subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)
     arguments = parser.parse_args(argv)
     try:

@@ -103,7 +103,9 @@ def junction_models(diode_text: str, source: str) -> tuple[list[str], list[str]]
     return definitions, models
 
 
-def junction_netlist(kit_name: str, cell: str, library: str) -> str:
+def junction_netlist(kit_name: str, cell: str | tuple[str, ...], library: str) -> str:
+    # several cells share one netlist in a deck, so each subcircuit and card is written once
+    names = (cell,) if isinstance(cell, str) else tuple(cell)
     netlist_path = kit.netlist(kit_name, library)
     diode_path = kit.root(kit_name) / DIODE_LIBRARY
     if not diode_path.is_file():
@@ -112,27 +114,34 @@ def junction_netlist(kit_name: str, cell: str, library: str) -> str:
     definitions, models = junction_models(diode_path.read_text(), str(diode_path))
 
     lines = [
-        f"* {cell} with the kit's antenna and pad diodes as junction capacitance",
+        f"* {', '.join(names)} with the kit's antenna and pad diodes as junction capacitance",
         f"* written by ebbxt from {library} and the diode cards of the kit, without their transit time",
         *models,
         *definitions,
     ]
-    replaced = 0
-    for name in hierarchy(blocks, cell):
-        for line in blocks[name]:
-            target = instance_target(line)
-            if target in JUNCTION_DIODES:
-                words = line.split()
-                words[words.index(target)] = JUNCTION_DIODES[target]
-                line = " ".join(words)
-                replaced += 1
-            lines.append(line)
-    if replaced == 0:
-        raise NetlistError(f"cell {cell} holds no dantenna or dpantenna diode to replace")
+    written = []
+    for top in names:
+        replaced = 0
+        for name in hierarchy(blocks, top):
+            for line in blocks[name]:
+                if instance_target(line) in JUNCTION_DIODES:
+                    replaced += 1
+            if name in written:
+                continue
+            written.append(name)
+            for line in blocks[name]:
+                target = instance_target(line)
+                if target in JUNCTION_DIODES:
+                    words = line.split()
+                    words[words.index(target)] = JUNCTION_DIODES[target]
+                    line = " ".join(words)
+                lines.append(line)
+        if replaced == 0:
+            raise NetlistError(f"cell {top} holds no dantenna or dpantenna diode to replace")
     return "\n".join(lines) + "\n"
 
 
-def write(kit_name: str, cell: str, library: str, path: Path) -> Path:
+def write(kit_name: str, cell: str | tuple[str, ...], library: str, path: Path) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(junction_netlist(kit_name, cell, library))

@@ -30,6 +30,8 @@ class Device:
     w: float
     l: float
     ng: int
+    # the gate's net, by its path below the cell
+    gate: str = ""
 
     @property
     def kind(self) -> str:
@@ -78,7 +80,7 @@ def output_stage(kit_name: str, cell_name: str, library: str, output: str) -> li
                     except KeyError as error:
                         raise SweepError(f"{cell_name}: device {path}{line.split()[0]} has no {error}") from None
                     ng = int(spice_number(parameters.get("ng", "1")))
-                    found.append(Device(cell_name, path + line.split()[0], model, w, l, ng))
+                    found.append(Device(cell_name, path + line.split()[0], model, w, l, ng, path + nodes[1]))
                 continue
             target = netlists.instance_target(line)
             if target in blocks:
@@ -93,6 +95,13 @@ def output_stage(kit_name: str, cell_name: str, library: str, output: str) -> li
     if kinds != ["nmos", "pmos"]:
         raise SweepError(f"{cell_name}: the output {output} is driven by {kinds or 'no device'}, not one nmos and one pmos")
     return found
+
+
+def last_stage_input(kit_name: str, cell_name: str, library: str, output: str) -> str:
+    gates = {device.gate for device in output_stage(kit_name, cell_name, library, output)}
+    if len(gates) != 1:
+        raise SweepError(f"{cell_name}: the output stage's gates lie on {sorted(gates)}, not one net")
+    return gates.pop()
 
 
 def drain_voltages(supply: float, Ut: float) -> list[float]:

@@ -139,3 +139,13 @@ def test_one_pad_diode_has_the_junction_capacitance_of_its_model_cards(tmp_path)
     delivered = -measure.charge(plot.time, plot["i(vk)"], 0.0, 1e-9)
     assert by_hand == pytest.approx(24.0e-15, rel=0.05)
     assert delivered / (high - low) == pytest.approx(by_hand, rel=0.01)
+
+
+def test_two_pads_share_one_netlist_with_each_subcircuit_once():
+    text = netlists.junction_netlist(KIT, ("sg13g2_IOPadOut4mA", "sg13g2_IOPadIn"), "sg13g2_io")
+    names = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert len(names) == len(set(names))
+    assert {"sg13g2_IOPadOut4mA", "sg13g2_IOPadIn", "sg13g2_DCNDiode", "ebbxt_dantenna_cj"} <= set(names)
+    assert text.count(".model darea_cj") == 1
+    single = netlists.junction_netlist(KIT, "sg13g2_IOPadIn", "sg13g2_io")
+    assert single.splitlines()[2:] == [line for line in single.splitlines()[2:] if line in text.splitlines()]

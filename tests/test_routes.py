@@ -91,4 +91,4 @@ def test_a_corner_without_libraries_fails(tmp_path):
 def test_a_left_out_route_not_on_the_pending_list_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(routes, "write_networks", lambda *arguments: ([], {"ring_sample/slow/out_victim": "sg13g2_IOPadOut4mA not in this corner's libraries"}))
     assert cli.main(["routes", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
-    assert "NEW route left out ebbxt:routes:ring_sample/slow/out_victim" in capsys.readouterr().err
+    assert "NEW route left out routes:ring_sample/slow/out_victim" in capsys.readouterr().err

@@ -24,7 +24,7 @@ def test_garbled_spice_numbers_fail(text):
 
 def test_the_inverter_output_stage_is_read_from_the_kit_netlist():
     devices = {device.kind: device for device in sweep.output_stage(KIT, "sg13g2_inv_4", "sg13g2_stdcell", "Y")}
-    assert devices["nmos"] == sweep.Device("sg13g2_inv_4", "XN0", "sg13_lv_nmos", 2.96e-6, 130e-9, 4)
+    assert devices["nmos"] == sweep.Device("sg13g2_inv_4", "XN0", "sg13_lv_nmos", 2.96e-6, 130e-9, 4, "A")
     assert devices["pmos"].w == pytest.approx(4.48e-6) and devices["pmos"].ng == 4
 
 
@@ -110,3 +110,15 @@ def test_a_fitted_threshold_and_saturation_current_match_the_raw_data(tmp_path):
     # the law misses this point by about 10%, inside the largest error the fit reports on unseen points
     assert abs(law / raw_current - 1) * 100 <= fit.unseen.max_pct
     assert 0.5e-3 < raw_current < 3e-3
+
+
+@pytest.mark.parametrize(
+    "cell, library, output, net",
+    [
+        ("sg13g2_inv_4", "sg13g2_stdcell", "Y", "A"),
+        ("sg13g2_buf_1", "sg13g2_stdcell", "X", "net1"),
+        ("sg13g2_IOPadIn", "sg13g2_io", "p2c", "Xleveldown.padres_n"),
+    ],
+)
+def test_the_last_stage_input_is_the_net_on_the_output_stage_gates(cell, library, output, net):
+    assert sweep.last_stage_input(KIT, cell, library, output) == net

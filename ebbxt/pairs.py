@@ -1,0 +1,621 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ebbxt import cases, cells, kit, measure, netlists, raw, routeset, spice, sweep
+from ebbxt.cells import Cell
+from ebbxt.kit import Corner
+from ebbxt.project import Project
+
+LEAD_NS = 0.05
+PROBE_GAP_NS = 2.0
+PROBE_DOUBLINGS = 5
+GAP_FACTOR = 1.5
+GAP_MARGIN_NS = 0.05
+SETTLE_SHARE = 0.005
+RAMP_STEPS = 40
+SETTLE_STEPS = 400
+STEP_LIMIT_FACTOR = 10
+STAGE_THRESHOLD = 0.5
+# the skew sweep spans this many quiet delays either side of alignment
+SKEW_SPAN = 2.0
+SKEW_POINTS = 9
+SKEW_BISECTIONS = 2
+# the architecture's limits: the sign check on minimum-spacing pairs, and the floor on a quiet path
+SIGN_LIMIT_PS = 2.0
+QUIET_FLOOR_PS = 40.0
+
+
+class PairError(Exception):
+    pass
+
+
+@dataclass
+class Member:
+    name: str
+    label: str
+    route: dict
+    driver: Cell
+    end: Cell
+    stage: str
+    corner: Corner
+    driver_thresholds: kit.Thresholds
+    end_thresholds: kit.Thresholds
+
+    @property
+    def positive(self) -> bool:
+        return self.driver.arcs[0].sense == "positive_unate"
+
+    @property
+    def input_swing(self) -> float:
+        return self.driver.swing(self.driver.inputs[0], self.corner)
+
+    @property
+    def far_swing(self) -> float:
+        return self.end.swing(self.end.inputs[0], self.corner)
+
+    @property
+    def out_swing(self) -> float:
+        return self.end.swing(self.end.output, self.corner)
+
+    @property
+    def stage_swing(self) -> float:
+        return self.driver.swing(self.driver.output, self.corner)
+
+    @property
+    def ramp(self) -> float:
+        # an in route starts from the pad ramp, the others from their input transition, each over the full swing
+        transition = self.route["pad_ramp_ns"] or self.route["input_transition_ns"]
+        return transition / self.driver_thresholds.slew_span_rise
+
+    def node(self, part: str) -> str:
+        return f"{self.label}_{part}"
+
+    @property
+    def stage_vector(self) -> str:
+        if self.stage == self.driver.inputs[0]:
+            return f"v({self.node('in')})"
+        return f"v(x{self.node('drv')}.{self.stage.lower()})"
+
+
+@dataclass
+class Edge:
+    start: float
+    rising: bool
+
+
+@dataclass
+class PairRun:
+    victim: Member
+    members: list[Member]
+    case: str
+    edges: dict[str, list[Edge]]
+    levels: dict[str, float]
+    stop: float
+    run: spice.Run
+
+
+def instance(name: str, cell: Cell, pins: dict[str, str]) -> str:
+    ports = []
+    for port in cell.ports:
+        if port in pins:
+            ports.append(pins[port])
+        elif port in cell.supplies:
+            ports.append(cell.supplies[port])
+        else:
+            raise PairError(f"{cell.name}: port {port} has no net in the pair deck")
+    return f"X{name} {' '.join(ports)} {cell.name}"
+
+
+def moment(time: float) -> float:
+    # edges of two sources a few zeptoseconds apart stop ngspice with "Timestep too small", so times are kept to 1 fs
+    return round(time, 6)
+
+
+def source(member: Member, level: float, edges: list[Edge]) -> str:
+    swing, ramp = member.input_swing, member.ramp
+    points = [(0.0, level)]
+    value = level
+    for edge in sorted(edges, key=lambda edge: edge.start):
+        target = swing if edge.rising else 0.0
+        if target == value:
+            raise PairError(f"{member.name}: an edge at {edge.start:.4g} ns does not change the input")
+        points += [(moment(edge.start), value), (moment(edge.start + ramp), target)]
+        value = target
+    text = " ".join(f"{time:.12g}n {voltage:g}" for time, voltage in points)
+    return f"V{member.node('in')} {member.node('in')} 0 PWL({text})"
+
+
+def route_lines(member: Member, level: float, edges: list[Edge], grounded: float) -> list[str]:
+    route, driver, end = member.route, member.driver, member.end
+    lines = [
+        source(member, level, edges),
+        instance(member.node("drv"), driver, {driver.inputs[0]: member.node("in"), driver.output: member.node("near")}),
+        f"R{member.node('route')} {member.node('near')} {member.node('far')} {route['resistance_ohm']:.6g}",
+        f"C{member.node('ground')} {member.node('far')} 0 {route['ground_ff'] + grounded:.6g}f",
+        instance(member.node("end"), end, {end.inputs[0]: member.node("far"), end.output: member.node("out")}),
+    ]
+    if route["board_load_pf"]:
+        lines.append(f"C{member.node('board')} {member.node('out')} 0 {route['board_load_pf']:.6g}p")
+    return lines
+
+
+def couplings(members: list[Member]) -> tuple[list[str], dict[str, float]]:
+    # a coupling to a route outside the deck is grounded on its own far node
+    labels = {member.name: member for member in members}
+    lines, grounded, seen = [], {member.name: 0.0 for member in members}, set()
+    for member in members:
+        for other, value in member.route["coupling_ff"].items():
+            if other not in labels:
+                grounded[member.name] += value
+            elif frozenset((member.name, other)) not in seen:
+                seen.add(frozenset((member.name, other)))
+                near, far = member.node("far"), labels[other].node("far")
+                lines.append(f"C{member.label}_{labels[other].label} {near} {far} {value:.6g}f")
+    return lines, grounded
+
+
+def vectors(members: list[Member], victim: Member) -> list[str]:
+    names = []
+    for member in members:
+        names += [f"v({member.node('in')})", f"v({member.node('far')})", f"v({member.node('out')})"]
+    names.append(victim.stage_vector)
+    return names
+
+
+def pair_run(
+    project: Project, netlist_files: list[Path], victim: Member, members: list[Member], case: str,
+    edges: dict[str, list[Edge]], levels: dict[str, float], gap: float, folder: Path,
+) -> PairRun:
+    corner = victim.corner
+    last = max((edge.start for member_edges in edges.values() for edge in member_edges), default=LEAD_NS)
+    stop = last + max(member.ramp for member in members) + gap
+    step = min(min(member.ramp for member in members) / RAMP_STEPS, gap / SETTLE_STEPS)
+    coupling_lines, grounded = couplings(members)
+    lines = []
+    for member in members:
+        lines += route_lines(member, levels[member.name], edges.get(member.name, []), grounded[member.name])
+    lines += coupling_lines
+    supplies = sorted({line for member in members for cell in (member.driver, member.end) for line in cell.supply_sources(corner)})
+    deck = spice.render(
+        "pair.sp",
+        victim=victim.name,
+        corner=corner.name,
+        case=case,
+        models=spice.models_block(project.kit, corner, netlist_files),
+        options=spice.options_line(project.spice_options),
+        temp=f"{corner.temp:g}",
+        supplies="\n".join(supplies),
+        routes="\n".join(lines),
+        step_limit=int(STEP_LIMIT_FACTOR * stop / step) + 5000,
+        step=f"{step:.4g}n",
+        stop=f"{stop:.12g}n",
+        max_step=f"{step:.4g}n",
+        vectors=" ".join(vectors(members, victim)),
+    )
+    name = f"{corner.name}/{victim.name}/{folder.name}"
+    return PairRun(victim, members, case, edges, levels, stop, spice.Run(name, folder, deck, stop * 1e-9))
+
+
+def direction(rising: bool) -> str:
+    return "rise" if rising else "fall"
+
+
+def level_at(member: Member, level: float, edges: list[Edge], time: float) -> float:
+    # the input level just before the given time
+    for edge in sorted(edges, key=lambda edge: edge.start):
+        if edge.start < time - 1e-6:
+            level = member.input_swing if edge.rising else 0.0
+    return level
+
+
+def expected(member: Member, input_level: float) -> tuple[float, float]:
+    high = input_level > member.input_swing / 2
+    far_high = high == member.positive
+    out_high = far_high == (member.end.arcs[0].sense == "positive_unate")
+    return (member.far_swing if far_high else 0.0), (member.out_swing if out_high else 0.0)
+
+
+def require_settled(run: PairRun, plot: raw.Plot, time: np.ndarray):
+    # every far node and end output must rest on its rail before the second edges start and at the end;
+    # the first edges are not checked, because a skewed neighbour may already disturb the victim there
+    second = min(sorted(edges, key=lambda edge: edge.start)[1].start for edges in run.edges.values())
+    for member in run.members:
+        edges = run.edges.get(member.name, [])
+        for instant in (second, run.stop):
+            level = level_at(member, run.levels[member.name], edges, instant)
+            far, out = expected(member, level)
+            for vector, value, swing in (("far", far, member.far_swing), ("out", out, member.out_swing)):
+                name = member.node(vector)
+                measure.require_settled(time, plot[f"v({name})"], value, SETTLE_SHARE * swing, instant, name)
+
+
+def windows(run: PairRun) -> list[tuple[Edge, float]]:
+    edges = sorted(run.edges[run.victim.name], key=lambda edge: edge.start)
+    ends = [edge.start for edge in edges[1:]] + [run.stop]
+    return list(zip(edges, ends))
+
+
+def measure_edges(run: PairRun, plots: list[raw.Plot]) -> dict[str, dict]:
+    victim = run.victim
+    plot = plots[-1]
+    time = plot.time * 1e9
+    require_settled(run, plot, time)
+    driver, end = victim.driver_thresholds, victim.end_thresholds
+    results = {}
+    for edge, stop in windows(run):
+        rising = edge.rising
+        far_rising = rising == victim.positive
+        out_rising = far_rising == (victim.end.arcs[0].sense == "positive_unate")
+        input_level = victim.input_swing * (driver.input_rise if rising else driver.input_fall)
+        far_level = victim.far_swing * (end.input_rise if far_rising else end.input_fall)
+        out_level = victim.out_swing * (end.output_rise if out_rising else end.output_fall)
+        start = measure.crossing(time, plot[f"v({victim.node('in')})"], input_level, rising, edge.start, stop)
+        far = measure.crossing(time, plot[f"v({victim.node('far')})"], far_level, far_rising, edge.start, stop)
+        out = measure.crossing(time, plot[f"v({victim.node('out')})"], out_level, out_rising, edge.start, stop)
+        # the output stage inverts, so its input moves against the route's far node
+        stage = measure.crossing(
+            time, plot[victim.stage_vector], STAGE_THRESHOLD * victim.stage_swing, not far_rising, edge.start, stop
+        )
+        results[direction(rising)] = {"delay_ns": far - start, "path_delay_ns": out - start, "stage_ns": stage - edge.start}
+    return results
+
+
+def glitch_peaks(run: PairRun, plots: list[raw.Plot]) -> dict[str, float]:
+    victim = run.victim
+    plot = plots[-1]
+    time = plot.time * 1e9
+    neighbours = [member for member in run.members if member.name != victim.name]
+    rail, _ = expected(victim, run.levels[victim.name])
+    far = plot[f"v({victim.node('far')})"]
+    aggressor = neighbours[0]
+    edges = sorted(run.edges[aggressor.name], key=lambda edge: edge.start)
+    ends = [edge.start for edge in edges[1:]] + [run.stop]
+    peaks = {}
+    for edge, stop in zip(edges, ends):
+        inside = (time >= edge.start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise PairError(f"{run.run.name}: no points between {edge.start:.4g} and {stop:.4g} ns")
+        far_rising = edge.rising == aggressor.positive
+        peaks[f"aggressor_{direction(far_rising)}"] = float(np.max(np.abs(far[inside] - rail)))
+    measure.require_settled(time, far, rail, SETTLE_SHARE * victim.far_swing, run.stop, victim.node("far"))
+    return peaks
+
+
+def settle_time(run: PairRun, plots: list[raw.Plot]) -> float | None:
+    # the time after each victim edge until its far node and end output stay on their new rails
+    victim = run.victim
+    plot = plots[-1]
+    time = plot.time * 1e9
+    latest = 0.0
+    for edge, stop in windows(run):
+        level = victim.input_swing if edge.rising else 0.0
+        for vector, value, swing in zip(("far", "out"), expected(victim, level), (victim.far_swing, victim.out_swing)):
+            wave = plot[f"v({victim.node(vector)})"]
+            inside = (time >= edge.start) & (time <= stop)
+            away = np.flatnonzero(np.abs(wave[inside] - value) > SETTLE_SHARE * swing)
+            if away.size == 0:
+                raise PairError(f"{run.run.name}: {victim.node(vector)} never left its rail")
+            if abs(np.interp(stop, time, wave) - value) > SETTLE_SHARE * swing:
+                return None
+            latest = max(latest, time[inside][away[-1]] - edge.start)
+    return latest
+
+
+def aggressor_rising(victim: Member, aggressor: Member, case: str, victim_rising: bool) -> bool:
+    # phase is a matter of the far nodes: the aggressor's output moves with the victim's or against it
+    victim_output = victim_rising == victim.positive
+    output = victim_output if cases.SWITCHING[case] > 0 else not victim_output
+    return output == aggressor.positive
+
+
+def switching_edges(
+    victim: Member, neighbours: list[Member], case: str, stages: dict[str, dict], gap: float, skews: dict[str, float]
+) -> tuple[dict[str, list[Edge]], dict[str, float]]:
+    # each aggressor is shifted so that its last-stage input crosses 50% with the victim's, plus the skew
+    plan = {}
+    for member in neighbours:
+        plan[member.name] = []
+        for rising in (True, False):
+            own = aggressor_rising(victim, member, case, rising)
+            shift = stages[victim.name][direction(rising)] - stages[member.name][direction(own)] + skews[direction(rising)]
+            plan[member.name].append((own, shift))
+    lead = LEAD_NS + max([0.0] + [-shift for steps in plan.values() for _, shift in steps])
+    first = lead
+    second = first + victim.ramp + gap
+    edges = {victim.name: [Edge(first, True), Edge(second, False)]}
+    levels = {victim.name: 0.0}
+    for member in neighbours:
+        (rising_one, shift_one), (rising_two, shift_two) = plan[member.name]
+        edges[member.name] = [Edge(first + shift_one, rising_one), Edge(second + shift_two, rising_two)]
+        levels[member.name] = 0.0 if rising_one else member.input_swing
+    return edges, levels
+
+
+def quiet_edges(victim: Member, neighbours: list[Member], gap: float):
+    first = LEAD_NS
+    edges = {victim.name: [Edge(first, True), Edge(first + victim.ramp + gap, False)]}
+    levels = {member.name: 0.0 for member in [victim, *neighbours]}
+    return edges, levels
+
+
+def glitch_edges(victim: Member, neighbours: list[Member], victim_high: bool, gap: float):
+    # every neighbour's far node rises, then falls, while the victim's input is held
+    first = LEAD_NS
+    second = first + max(member.ramp for member in neighbours) + gap
+    edges, levels = {}, {victim.name: victim.input_swing if victim_high else 0.0}
+    for member in neighbours:
+        rising = member.positive
+        edges[member.name] = [Edge(first, rising), Edge(second, not rising)]
+        levels[member.name] = 0.0 if rising else member.input_swing
+    return edges, levels
+
+
+def skew_points(span: float) -> list[float]:
+    return [float(value) for value in np.linspace(-span, span, SKEW_POINTS)]
+
+
+def worst(points: dict[float, float], case: str) -> float:
+    # the skew of the largest delta in the case's own sense: up for out of phase, down for in phase
+    sense = 1.0 if cases.SWITCHING[case] < 0 else -1.0
+    return max(points, key=lambda skew: sense * points[skew])
+
+
+def bisect(points: dict[float, float], case: str) -> float:
+    skews = sorted(points)
+    index = skews.index(worst(points, case))
+    sense = 1.0 if cases.SWITCHING[case] < 0 else -1.0
+    sides = [i for i in (index - 1, index + 1) if 0 <= i < len(skews)]
+    other = max(sides, key=lambda i: sense * points[skews[i]])
+    return (skews[index] + skews[other]) / 2
+
+
+def extremes(points: dict[float, float]) -> dict:
+    largest = max(points, key=lambda skew: points[skew])
+    least = min(points, key=lambda skew: points[skew])
+    return {
+        "largest_ps": points[largest],
+        "largest_skew_ns": largest,
+        "least_ps": points[least],
+        "least_skew_ns": least,
+        "points": [[skew, points[skew]] for skew in sorted(points)],
+    }
+
+
+def sign_failures(deltas: dict[str, float], where: str) -> list[tuple[str, str]]:
+    # deltas are keyed CASE/EDGE; each failure comes back under the key WHERE/CASE/EDGE with its message
+    failures = []
+    for name, delta in deltas.items():
+        case = name.split("/")[0]
+        if case == "in_phase" and not delta < -SIGN_LIMIT_PS:
+            failures.append((f"{where}/{name}", f"in-phase delta {delta:+.2f} ps is not below -{SIGN_LIMIT_PS:g} ps"))
+        if case == "out_of_phase" and not delta > SIGN_LIMIT_PS:
+            failures.append((f"{where}/{name}", f"out-of-phase delta {delta:+.2f} ps is not above +{SIGN_LIMIT_PS:g} ps"))
+    return failures
+
+
+def quiet_floor_failures(quiet: dict[str, dict], where: str) -> list[str]:
+    failures = []
+    for edge, values in quiet.items():
+        delay_ps = values["path_delay_ns"] * 1000
+        if not delay_ps >= QUIET_FLOOR_PS:
+            failures.append(f"{where}: the quiet path delay of the {edge} edge is {delay_ps:.1f} ps, under {QUIET_FLOOR_PS:g} ps")
+    return failures
+
+
+def build_members(project: Project, network: dict, corner: Corner) -> dict[str, Member]:
+    members = {}
+    for entry in network["routes"]:
+        driver = cells.describe(project.kit, entry["driver"]["cell"], corner)
+        end = cells.describe(project.kit, entry["end"]["cell"], corner)
+        stage = sweep.last_stage_input(project.kit, driver.name, driver.library, driver.output)
+        members[entry["name"]] = Member(
+            entry["name"], "", entry, driver, end, stage, corner,
+            kit.thresholds(project.kit, driver.library, corner), kit.thresholds(project.kit, end.library, corner),
+        )
+    return members
+
+
+def group(members: dict[str, Member], victim: str) -> tuple[Member, list[Member]]:
+    chosen = members[victim]
+    missing = [name for name in chosen.route["coupling_ff"] if name not in members]
+    if missing:
+        raise PairError(f"route {victim} is paired with {', '.join(missing)}, which the route network lacks")
+    neighbours = [
+        Member(**{**members[name].__dict__, "label": f"n{index}"})
+        for index, name in enumerate(chosen.route["coupling_ff"], start=1)
+    ]
+    return Member(**{**chosen.__dict__, "label": "v"}), neighbours
+
+
+def netlist_files(project: Project, members: dict[str, Member], build: Path, name: str) -> list[Path]:
+    # the pads run on their junction-capacitance netlist, all pads of the deck in one file
+    files = [kit.netlist(project.kit, "sg13g2_stdcell")]
+    pads = sorted({cell.name for member in members.values() for cell in (member.driver, member.end) if cell.library != "sg13g2_stdcell"})
+    unlisted = [pad for pad in pads if pad not in project.netlists]
+    if unlisted:
+        raise PairError(f"{', '.join(unlisted)} has no netlist key in the sign-off configuration")
+    if pads:
+        files.append(netlists.write(project.kit, tuple(pads), "sg13g2_io", build / "netlists" / f"{name}_pads.sp").resolve())
+    return files
+
+
+def execute(runs: list[PairRun], project: Project, label: str, workers: int | None) -> dict[str, list[raw.Plot]]:
+    if not runs:
+        return {}
+    results, failures = spice.execute_all([run.run for run in runs], project.kit, label, workers)
+    if failures:
+        raise PairError(f"{len(failures)} pair runs failed; the first: {next(iter(failures.values()))}")
+    return results
+
+
+def measured(run: PairRun, plots: list[raw.Plot], how) -> dict:
+    try:
+        return how(run, plots)
+    except (measure.MeasureError, raw.RawError) as error:
+        raise PairError(f"{run.run.name} ({run.run.folder / 'deck.sp'}): {error}") from None
+
+
+def simulate_corner(
+    project: Project, network: dict, corner: Corner, build: Path, name: str, skew: bool, workers: int | None
+) -> dict:
+    members = build_members(project, network, corner)
+    files = netlist_files(project, members, build, name)
+    folder = build / "runs" / "pairs" / corner.name
+    groups = {victim: group(members, victim) for victim in members}
+
+    def run_for(case_name, victim, run_name, edges, levels):
+        chosen, neighbours = groups[victim]
+        return pair_run(project, files, chosen, [chosen, *neighbours], case_name, edges, levels, gap, folder / victim / run_name)
+
+    # probe the settling gap with quiet runs
+    gap, waiting, settles = PROBE_GAP_NS, list(members), {}
+    for doubling in range(PROBE_DOUBLINGS + 1):
+        runs = [run_for(cases.QUIET, victim, f"probe_{doubling}", *quiet_edges(*groups[victim], gap)) for victim in waiting]
+        results = execute(runs, project, f"{corner.name} pair probes of {gap:g} ns", workers)
+        waiting = []
+        for run in runs:
+            settle = measured(run, results[run.run.name], settle_time)
+            if settle is None:
+                waiting.append(run.victim.name)
+            else:
+                settles[run.victim.name] = settle
+        if not waiting:
+            break
+        gap *= 2
+    if waiting:
+        raise PairError(f"at {corner.name}, {', '.join(waiting)} did not settle within {gap / 2:g} ns")
+    gap = GAP_FACTOR * max(settles.values()) + GAP_MARGIN_NS
+
+    # quiet runs, which also give each route's last-stage timing
+    runs = [run_for(cases.QUIET, victim, "quiet", *quiet_edges(*groups[victim], gap)) for victim in members]
+    results = execute(runs, project, f"{corner.name} quiet runs", workers)
+    report = {victim: {"neighbours": list(members[victim].route["coupling_ff"])} for victim in members}
+    stages = {}
+    floor = []
+    for run in runs:
+        values = measured(run, results[run.run.name], measure_edges)
+        report[run.victim.name][cases.QUIET] = {**values, "run": str(run.run.folder.relative_to(build))}
+        stages[run.victim.name] = {edge: values[edge]["stage_ns"] for edge in values}
+        floor += quiet_floor_failures(values, f"route {run.victim.name} at {corner.name}")
+    if floor:
+        raise PairError("the route set is refused: " + "; ".join(floor))
+
+    # aligned switching runs and glitch runs
+    runs = []
+    aligned = {"rise": 0.0, "fall": 0.0}
+    for victim in members:
+        for case in cases.SWITCHING:
+            runs.append(run_for(case, victim, case, *switching_edges(*groups[victim], case, stages, gap, aligned)))
+        for high in (False, True):
+            run_name = "glitch_high" if high else "glitch_low"
+            runs.append(run_for("glitch", victim, run_name, *glitch_edges(*groups[victim], high, gap)))
+    results = execute(runs, project, f"{corner.name} switching runs", workers)
+    for run in runs:
+        victim = run.victim.name
+        if run.case in cases.SWITCHING:
+            values = measured(run, results[run.run.name], measure_edges)
+            quiet = report[victim][cases.QUIET]
+            report[victim][run.case] = {
+                edge: {"delay_ns": values[edge]["delay_ns"], "delta_ps": 1000 * (values[edge]["delay_ns"] - quiet[edge]["delay_ns"])}
+                for edge in values
+            }
+            report[victim][run.case]["run"] = str(run.run.folder.relative_to(build))
+        else:
+            peaks = measured(run, results[run.run.name], glitch_peaks)
+            held = "victim_high" if run.run.folder.name == "glitch_high" else "victim_low"
+            report[victim].setdefault("glitch", {})[held] = {**peaks, "run": str(run.run.folder.relative_to(build))}
+
+    if skew:
+        sweep_skews(project, members, groups, report, stages, gap, run_for, corner, build, workers)
+    return {"route_set": name, "corner": corner.name, "gap_ns": gap, "victims": report, "left_out": network["left_out"]}
+
+
+def sweep_skews(project, members, groups, report, stages, gap, run_for, corner, build, workers):
+    # a fixed count of skews around alignment, then a fixed count of bisections of the worst interval
+    spans = {
+        victim: {edge: SKEW_SPAN * max(report[victim][cases.QUIET][edge]["delay_ns"], 0.01) for edge in ("rise", "fall")}
+        for victim in members
+    }
+    points = {(victim, case): {"rise": {}, "fall": {}} for victim in members for case in cases.SWITCHING}
+    folders = {key: [] for key in points}
+    for step in range(SKEW_POINTS + SKEW_BISECTIONS):
+        runs, skews_of = [], {}
+        for (victim, case), found in points.items():
+            if step < SKEW_POINTS:
+                skews = {edge: skew_points(spans[victim][edge])[step] for edge in found}
+            else:
+                skews = {edge: bisect(found[edge], case) for edge in found}
+            run = run_for(case, victim, f"skew_{case}_{step}", *switching_edges(*groups[victim], case, stages, gap, skews))
+            runs.append(run)
+            skews_of[run.run.name] = skews
+        results = execute(runs, project, f"{corner.name} skew runs, step {step + 1} of {SKEW_POINTS + SKEW_BISECTIONS}", workers)
+        for run in runs:
+            values = measured(run, results[run.run.name], measure_edges)
+            key = (run.victim.name, run.case)
+            quiet = report[run.victim.name][cases.QUIET]
+            for edge in values:
+                points[key][edge][skews_of[run.run.name][edge]] = 1000 * (values[edge]["delay_ns"] - quiet[edge]["delay_ns"])
+            folders[key].append(str(run.run.folder.relative_to(build)))
+    for (victim, case), found in points.items():
+        report[victim].setdefault("skew", {})[case] = {edge: extremes(found[edge]) for edge in found}
+        report[victim]["skew"][case]["runs"] = folders[(victim, case)]
+
+
+def simulate(project: Project, name: str, corner_names: list[str], skew_corners: list[str], build: Path, workers: int | None = None) -> list[Path]:
+    written = []
+    for corner_name in corner_names:
+        corner = project.corner(corner_name)
+        path = build / "routes" / corner.name / f"{name}.json"
+        if not path.is_file():
+            raise PairError(f"no route network {path}; run ebbxt routes first")
+        network = json.loads(path.read_text())
+        result = simulate_corner(project, network, corner, build, name, corner.name in skew_corners, workers)
+        target = build / "paths" / corner.name / f"{name}.json"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(json.dumps(result, indent=1) + "\n")
+        written.append(target)
+    return written
+
+
+def minimum_spacing_victims(path: Path, metal) -> set[str]:
+    routes = routeset.read(path, metal)
+    found = set()
+    for pair in routes.pairs:
+        if abs(pair.spacing - metal.conductor(routes.routes[pair.first].layer).min_spacing) < 1e-9:
+            found |= {pair.first, pair.second}
+    return found
+
+
+def sign_check(path: Path, corner_names: list[str], build: Path, metal) -> tuple[int, list[tuple[str, str]]]:
+    # every victim of a minimum-spacing pair, both edges, every corner; a missing figure fails
+    victims = minimum_spacing_victims(path, metal)
+    name = Path(path).stem
+    checked, failures = 0, []
+    for corner in corner_names:
+        result_path = build / "paths" / corner / f"{name}.json"
+        if not result_path.is_file():
+            failures.append((f"{name}/{corner}", f"no pair results in {result_path}"))
+            continue
+        result = json.loads(result_path.read_text())
+        for victim in sorted(victims):
+            if victim in result["left_out"]:
+                continue
+            where = f"{name}/{corner}/{victim}"
+            report = result["victims"].get(victim)
+            if report is None:
+                failures.append((where, "no pair results"))
+                continue
+            deltas = {}
+            for case in cases.SWITCHING:
+                for edge in ("rise", "fall"):
+                    figure = report.get(case, {}).get(edge, {}).get("delta_ps")
+                    if figure is None:
+                        failures.append((f"{where}/{case}/{edge}", "no delta"))
+                    else:
+                        deltas[f"{case}/{edge}"] = figure
+            checked += len(deltas)
+            failures += sign_failures(deltas, where)
+    return checked, failures

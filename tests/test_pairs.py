@@ -1,0 +1,175 @@
+import json
+import math
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ebbxt import cases, measure, pairs, project, raw, routes, routeset, spice, stack
+from tests.test_routes import written_cells
+
+ROOT = Path(__file__).parent.parent
+SAMPLE = Path(__file__).parent / "cases" / "ring_sample.toml"
+METAL = stack.kit_stack("ihp-sg13g2")
+
+
+def two_lines_deck(case: str) -> str:
+    # two identical lines driven through R by ideal steps, coupled at their far nodes
+    aggressor_rises = cases.SWITCHING[case] > 0
+    start, end = ("0", "1") if aggressor_rises else ("1", "0")
+    return "\n".join(
+        [
+            f"* two coupled RC lines, {case}",
+            "Vv v_in 0 PWL(0 0 1n 0 1.001n 1)",
+            f"Va a_in 0 PWL(0 {start} 1n {start} 1.001n {end})",
+            "Rv v_in v_far 1k",
+            "Ra a_in a_far 1k",
+            "Cv v_far 0 100f",
+            "Ca a_far 0 100f",
+            "Cc v_far a_far 50f",
+            ".control",
+            "tran 0.1p 3n 0 0.1p",
+            "write out.raw v(v_in) v(v_far)",
+            "quit",
+            ".endc",
+            ".end",
+        ]
+    )
+
+
+@pytest.mark.parametrize("case, by_hand", [("in_phase", 1e3 * 100e-15 * math.log(2)), ("out_of_phase", 1e3 * (100e-15 + 2 * 50e-15) * math.log(2))])
+def test_two_coupled_lines_by_hand(tmp_path, case, by_hand):
+    [plot] = spice.execute(spice.Run(case, tmp_path / case, two_lines_deck(case), 3e-9), "ihp-sg13g2")
+    time = plot.time * 1e9
+    found = measure.delay(time, plot["v(v_in)"], plot["v(v_far)"], 1.0, 1.0, True, True, SimpleNamespace(input_rise=0.5, output_rise=0.5), 0.5, 3.0)
+    assert found * 1e-9 == pytest.approx(by_hand, rel=0.01)
+
+
+@pytest.mark.parametrize(
+    "deltas, failed",
+    [
+        ({"in_phase/rise": -2.01, "out_of_phase/rise": 2.01}, []),
+        ({"in_phase/rise": -1.99, "out_of_phase/rise": 2.01}, ["x/in_phase/rise"]),
+        ({"in_phase/rise": -2.01, "out_of_phase/rise": 1.99}, ["x/out_of_phase/rise"]),
+        ({"in_phase/fall": 3.0, "out_of_phase/fall": -3.0}, ["x/in_phase/fall", "x/out_of_phase/fall"]),
+    ],
+)
+def test_the_sign_check_limits(deltas, failed):
+    assert [key for key, _ in pairs.sign_failures(deltas, "x")] == failed
+
+
+@pytest.mark.parametrize("delay, refused", [(0.03999, True), (0.04, False), (0.2, False)])
+def test_the_quiet_path_floor(delay, refused):
+    quiet = {"rise": {"path_delay_ns": 0.2}, "fall": {"path_delay_ns": delay}}
+    failures = pairs.quiet_floor_failures(quiet, "route r at typ")
+    assert bool(failures) == refused
+    if refused:
+        assert "route r at typ: the quiet path delay of the fall edge is 40.0 ps, under 40 ps" == failures[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_skew_and_extremes_with_unequal_deltas_in_both_orders(order):
+    skews = [-0.2, -0.1, 0.0, 0.1, 0.2][::order]
+    deltas = [5.0, 30.0, 20.0, 41.0, 10.0][::order]
+    points = dict(zip(skews, deltas))
+    assert pairs.worst(points, "out_of_phase") == 0.1
+    assert pairs.worst(points, "in_phase") == -0.2
+    assert pairs.bisect(points, "out_of_phase") == pytest.approx(0.05)
+    assert pairs.bisect(points, "in_phase") == pytest.approx(-0.15)
+    found = pairs.extremes(points)
+    assert (found["largest_ps"], found["largest_skew_ns"], found["least_ps"], found["least_skew_ns"]) == (41.0, 0.1, 5.0, -0.2)
+    assert [skew for skew, _ in found["points"]] == sorted(skews)
+
+
+def test_skew_points_are_symmetric_about_alignment():
+    points = pairs.skew_points(0.1)
+    assert len(points) == pairs.SKEW_POINTS and points[0] == -0.1 and points[-1] == 0.1
+    assert points[pairs.SKEW_POINTS // 2] == 0.0
+
+
+@pytest.mark.parametrize("victim_positive, aggressor_positive", [(False, False), (False, True), (True, False)])
+def test_phase_is_judged_at_the_far_nodes(victim_positive, aggressor_positive):
+    victim, aggressor = SimpleNamespace(positive=victim_positive), SimpleNamespace(positive=aggressor_positive)
+    for rising in (True, False):
+        victim_far = rising == victim_positive
+        same = pairs.aggressor_rising(victim, aggressor, "in_phase", rising) == aggressor_positive
+        other = pairs.aggressor_rising(victim, aggressor, "out_of_phase", rising) == aggressor_positive
+        assert same == victim_far and other == (not victim_far)
+
+
+def sample_members(corner_name="typ"):
+    config = project.load(ROOT)
+    corner = config.corner(corner_name)
+    network = routes.network(METAL, routeset.read(SAMPLE, METAL), written_cells())
+    return config, corner, pairs.build_members(config, network, corner)
+
+
+def test_a_coupling_to_a_route_outside_the_deck_is_grounded():
+    _, _, members = sample_members()
+    victim, neighbours = pairs.group(members, "bus_left")
+    lines, grounded = pairs.couplings([victim, *neighbours])
+    assert lines == [f"Cv_n1 v_far n1_far {victim.route['coupling_ff']['bus_middle']:.6g}f"]
+    assert grounded["bus_middle"] == pytest.approx(members["bus_middle"].route["coupling_ff"]["bus_right"])
+    assert grounded["bus_left"] == 0.0
+
+
+def test_the_input_source_ramps_over_the_pin_swing_and_refuses_a_dead_edge():
+    _, _, members = sample_members()
+    victim, _ = pairs.group(members, "in_victim")
+    assert victim.ramp == pytest.approx(0.12 / 0.8)
+    line = pairs.source(victim, 0.0, [pairs.Edge(0.05, True), pairs.Edge(2.0, False)])
+    assert line == "Vv_in v_in 0 PWL(0n 0 0.05n 0 0.2n 3.3 2n 3.3 2.15n 0)"
+    with pytest.raises(pairs.PairError, match="does not change the input"):
+        pairs.source(victim, 3.3, [pairs.Edge(0.05, True)])
+    assert victim.stage_vector == "v(xv_drv.xleveldown.padres_n)"
+
+
+def test_a_truncated_or_incomplete_pair_run_fails(tmp_path):
+    config, corner, members = sample_members()
+    victim, neighbours = pairs.group(members, "core_victim")
+    edges, levels = pairs.quiet_edges(victim, neighbours, 2.0)
+    files = pairs.netlist_files(config, {victim.name: victim}, tmp_path, "test")
+    run = pairs.pair_run(config, files, victim, [victim, *neighbours], cases.QUIET, edges, levels, 2.0, tmp_path / "short")
+    # the run stops at 2 ns of its stop time
+    run.run.deck = re.sub(r"^tran (\S+) (\S+) ", r"tran \1 2n ", run.run.deck, flags=re.M)
+    with pytest.raises(pairs.PairError, match="pair runs failed"):
+        pairs.execute([run], config, "test", 1)
+
+    plot = raw.Plot("pair", "Transient Analysis", "real", ["time", "v(v_in)"], {"time": np.linspace(0, 1e-9, 3), "v(v_in)": np.zeros(3)})
+    with pytest.raises(pairs.PairError, match="no vector"):
+        pairs.measured(run, [plot], pairs.measure_edges)
+
+
+def results(tmp_path, corner, victims, left_out=()):
+    path = tmp_path / "paths" / corner / "ring_sample.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"victims": victims, "left_out": {name: "gone" for name in left_out}}))
+
+
+def deltas(in_phase, out_of_phase):
+    return {
+        "in_phase": {"rise": {"delta_ps": in_phase}, "fall": {"delta_ps": in_phase}},
+        "out_of_phase": {"rise": {"delta_ps": out_of_phase}, "fall": {"delta_ps": out_of_phase}},
+    }
+
+
+def test_the_sign_check_reads_every_victim_of_a_minimum_spacing_pair(tmp_path):
+    names = [route for route in routeset.read(SAMPLE, METAL).routes]
+    results(tmp_path, "typ", {name: deltas(-5.0, 5.0) for name in names})
+    checked, failures = pairs.sign_check(SAMPLE, ["typ"], tmp_path, METAL)
+    assert checked == 4 * len(names) and failures == []
+
+    victims = {name: deltas(-5.0, 5.0) for name in names}
+    victims["bus_middle"]["out_of_phase"]["fall"]["delta_ps"] = 1.0
+    del victims["core_victim"]["in_phase"]["rise"]
+    del victims["in_victim"]
+    results(tmp_path, "typ", victims, left_out=["out_victim"])
+    checked, failures = pairs.sign_check(SAMPLE, ["typ", "slow"], tmp_path, METAL)
+    keys = [key for key, _ in failures]
+    assert "ring_sample/typ/bus_middle/out_of_phase/fall" in keys
+    assert "ring_sample/typ/core_victim/in_phase/rise" in keys
+    assert "ring_sample/typ/in_victim" in keys
+    assert "ring_sample/slow" in keys
+    assert not any("out_victim" in key for key in keys)

@@ -15,10 +15,10 @@ The pads are simulated on a project netlist in which the kit's antenna and pad d
 
 ## Set-up
 
-These two commands do all the set-up on a fresh machine. The first characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models and writes the route networks of the embedded route set, the second runs the tests.
+These two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs and checks the signs of their deltas. The second runs the tests.
 
 ```sh
-python3 -m pip install . && ebbxt characterise && ebbxt fit && ebbxt routes tests/cases/ring_sample.toml
+python3 -m pip install . && ebbxt run tests/cases/ring_sample.toml
 python3 -m pip install ".[test]" && python3 -m pytest -q
 ```
 
@@ -27,6 +27,8 @@ python3 -m pip install ".[test]" && python3 -m pytest -q
 `ebbxt fit` sweeps the output-stage transistors of sg13g2_inv_4, sg13g2_inv_8 and sg13g2_IOPadIn at every Liberty corner and at the sub-threshold study supply, and writes the fitted strong-inversion and sub-threshold parameters to `build/fit/CORNER.json` (see `doc/device_fit.rst`).
 
 `ebbxt routes ROUTESET` reads a route set (the embedded default is `tests/cases/ring_sample.toml`), computes each route's resistance, ground capacitance and coupling capacitances from the kit's typical ITF, and writes the route network of every corner to `build/routes/CORNER/ROUTESET.json` (see `doc/routes.rst`).
+
+`ebbxt simulate ROUTESET` runs the direct ngspice pair runs of every victim with all its paired neighbours: quiet, in phase, out of phase (aligned at the last stage's input) and glitch at every corner, and the aggressors' skew sweep at typ. It writes `build/paths/CORNER/ROUTESET.json`, each figure with the run folder that made it (see `doc/pairs.rst`). `ebbxt signs ROUTESET` checks that every aligned in-phase delta of a minimum-spacing pair is below -2 ps and every out-of-phase delta above +2 ps, and fails on any miss that `signoff/pending` does not name. `ebbxt run ROUTESET` runs characterise, fit, routes, simulate and signs in that order, and stops at the first step that fails.
 
 `ebbxt pad-options` repeats the study that chose the pads' netlist. It is not part of CI, because the kit netlist's runs that stop take most of an hour.
 
@@ -63,4 +65,5 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 | `doc/characterisation.rst` | how a cell is characterised, with the sign-off figures of each corner |
 | `doc/device_fit.rst` | the transistor models of the closed forms, fitted to ngspice sweeps, with their errors on unseen bias points |
 | `doc/routes.rst` | the route-set format, the per-unit-length parasitics and their two references, and the route network |
+| `doc/pairs.rst` | the direct pair runs, their alignment, the skew sweep and the sign check, with the sample's figures |
 | `doc/design_review.rst` | the project's table of design-review findings and the tests or runs that cover them |
