@@ -107,3 +107,28 @@ def test_a_supply_of_an_unknown_kind_or_a_stray_port_fails():
         cells.supply_ports(kit_cell("backup_ground"), ("vdd", "vss", "a", "y"), ["a", "y"])
     with pytest.raises(cells.CellError, match=r"ports \['bias'\]"):
         cells.supply_ports(kit_cell("primary_ground"), ("vdd", "vss", "bias", "a", "y"), ["a", "y"])
+
+
+@pytest.mark.parametrize("value, result", [(1, 0), (0, 1)])
+def test_a_postfix_quote_negates(value, result):
+    assert cells.evaluate("A'", {"A": value}) == result
+    assert cells.evaluate("(A)''", {"A": value}) == value
+
+
+def test_the_kit_grid_comes_from_the_cell_rise_table(monkeypatch):
+    # a kit cell whose cell_rise indices differ from its other tables'
+    text = """library (nokit) {
+  cell (sg13g2_inv_4) {
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        rise_transition (t) { index_1 ("0.5, 0.6"); index_2 ("0.7, 0.8"); values ("1, 2", "3, 4"); }
+        cell_rise (t) { index_1 ("0.1, 0.2"); index_2 ("0.3, 0.4"); values ("1, 2", "3, 4"); }
+      }
+    }
+  }
+}"""
+    cell = cells.describe("ihp-sg13g2", "sg13g2_inv_4", TYP)
+    monkeypatch.setattr(cells.kit, "read_kit_liberty", lambda path: liberty.parse(text, "nokit.lib"))
+    assert cells.kit_grid("ihp-sg13g2", cell, TYP) == ([0.1, 0.2], [0.3, 0.4])

@@ -270,3 +270,23 @@ def test_an_output_pad_swings_to_iovdd_and_is_timed_there(tmp_path):
     # 10/90 of 3.3 V: a 20/80 or 1.2 V reading would be far shorter
     assert 0.8 < values["rise_transition"] < 2.0 and 0.8 < values["fall_transition"] < 2.0
     assert 0.02 < values["rise_capacitance"] < 0.08
+
+
+def test_the_written_output_takes_the_largest_load_as_its_max_capacitance():
+    view = characterise.cell_view(written_target())
+    assert view.max_capacitance == 0.0936
+    assert view.inputs[0].max_transition == 0.0966
+
+
+def written_target():
+    grid = target(lambda s, l: 0.01 + s + l, [0.0186, 0.0966], [0.001, 0.0936])
+    grid.known[(0.0186, 0.001)].update(rise_capacitance=0.0126, fall_capacitance=0.0124)
+    return grid
+
+
+def test_the_gap_is_one_and_a_half_settling_times_and_50_ps(monkeypatch, tmp_path):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    monkeypatch.setattr(characterise, "run_batch", fake_batch(0.0))
+    characterise.probe([grid], 1)
+    settle = 1.0 * (1 - characterise.SETTLE_SHARE)
+    assert grid.gap == pytest.approx(1.5 * settle + 0.05, abs=0.01)

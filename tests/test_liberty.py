@@ -109,3 +109,19 @@ def test_a_core_cell_names_no_supply():
     inverter = written.child("cell", "sg13g2_inv_4")
     assert not inverter.children("pg_pin") and "pad_cell" not in inverter.attributes
     assert "related_power_pin" not in inverter.child("pin", "Y").attributes
+
+
+def test_a_library_cut_inside_an_attribute_fails_cleanly():
+    with pytest.raises(liberty.LibertyError, match="unexpected end of file"):
+        liberty.parse("library (x) {\n  cell (inv", "cut.lib")
+
+
+def test_an_attribute_without_its_semicolon_ends_at_its_line():
+    library = liberty.parse("library (x) {\n  time_unit : 1ns\n  voltage_unit : 1V;\n  nom_voltage : 1.2\n  ;\n}")
+    assert library.attributes == {"time_unit": "1ns", "voltage_unit": "1V", "nom_voltage": "1.2"}
+
+
+def test_the_last_row_of_a_written_table_takes_no_comma():
+    lines = liberty.table_lines("cell_rise", "t", arc(), "")
+    rows = [line for line in lines if line.startswith('    "')]
+    assert rows == ['    "0.01, 0.02, 0.03", \\', '    "0.04, 0.05, 0.06" \\']

@@ -359,3 +359,14 @@ def test_capacitance_of_the_wrong_sign_fails(capacitor_step, rising, window):
 def test_settled_check_outside_the_run_fails():
     with pytest.raises(MeasureError, match="outside the run"):
         require_settled(TIME, output_wave(1.2), 1.2, 0.012, 10.5, "out")
+
+
+def test_a_two_point_waveform_is_enough():
+    assert crossing(numpy.array([0.0, 1.0]), numpy.array([0.0, 1.0]), 0.25, True, 0.0, 1.0) == pytest.approx(0.25)
+    with pytest.raises(MeasureError, match="fewer than two points"):
+        crossing(numpy.array([0.0]), numpy.array([0.0]), 0.25, True, 0.0, 1.0)
+
+
+def test_a_value_exactly_at_the_tolerance_is_settled():
+    values = numpy.full(TIME.shape, 0.5)
+    require_settled(TIME, values, 0.0, 0.5, 5.0, "out")

@@ -114,3 +114,21 @@ def test_missing_vector_names_it():
 def test_missing_file_raises_raw_error():
     with pytest.raises(RawError, match="missing.raw"):
         read_raw(CASES / "missing.raw")
+
+
+def test_a_file_that_ends_after_a_header_line_says_so(tmp_path):
+    path = tmp_path / "short.raw"
+    path.write_bytes(b"Title: rc step\nDate: today\n")
+    with pytest.raises(RawError, match="file ends inside the header, before 'Plotname:'"):
+        read_raw(path)
+
+
+def test_wrong_point_indices_name_the_last_index(tmp_path):
+    path = tmp_path / "indices.raw"
+    path.write_text(
+        "Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
+        "Variables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\nValues:\n"
+        " 0\t0.0\n\t1.0\n 1\t1e-9\n\t2.0\n 5\t2e-9\n\t3.0\n"
+    )
+    with pytest.raises(RawError, match="not 0 to 2"):
+        read_raw(path)
