@@ -1,0 +1,419 @@
+Pair runs
+=========
+
+The direct ngspice runs are the reference that judges the closed forms and OpenSTA, and they are never adjusted. ``ebbxt simulate`` runs them for every route of a route set as a victim, among every route that the set pairs with it, and writes ``build/paths/CORNER/ROUTESET.json``. Each figure there names the run folder that made it.
+
+Deck
+----
+
+Each run is one deck from the template ``ebbxt/decks/pair.sp``, built from the route network of the corner (``doc/routes.rst``). For the victim and each of its neighbours the deck holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - what is simulated
+   * - input
+     - a straight ramp over the input pin's swing, at the route's input transition over the driver library's slew thresholds; an in route starts from the 0.12 ns pad ramp
+   * - driver
+     - the kit netlist of the core driver, or the junction-capacitance netlist of the pad that its library was characterised on
+   * - route
+     - R from the driver's output to the far node, and the route's ground capacitance at the far node
+   * - end cell
+     - a real instance of sg13g2_buf_1, or of the output pad with the route's board load on its pad pin
+   * - coupling
+     - one capacitor between the victim's far node and each neighbour's; a neighbour's coupling to a route outside the deck is grounded on its own far node
+
+Only the inputs, far nodes and end outputs of every route, and the victim's last-stage input, are saved. The maximum step is the shortest input ramp over 40, and at most the settling gap over 400, and the step count is limited as in characterisation. A run that fails, or whose far nodes and end outputs have not settled on their rails before the second edges and at the end, stops the command with the deck named.
+
+Cases
+-----
+
+The cases of a victim are listed below. The labels and the sense of the neighbours' edges live in one table, ``ebbxt/cases.py``, which every view reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - victim input
+     - neighbours
+   * - quiet
+     - rises, then falls
+     - inputs held low, so that each driver output stays on its rail
+   * - in phase
+     - rises, then falls
+     - far nodes switch the same way as the victim's, aligned
+   * - out of phase
+     - rises, then falls
+     - far nodes switch the other way, aligned
+   * - glitch
+     - held low, then in a second run held high
+     - far nodes rise, then fall
+
+Phase is judged at the far nodes, so a neighbour's input edge follows from the sense of its driver. The alignment is at the input of each driver's last stage, the net on the gates of the devices whose drains are the output (A of an inverter, net1 of sg13g2_buf_1, Xleveldown.padres_n of sg13g2_IOPadIn), found in the cell's netlist. The quiet run of each route gives the time from its input edge to its last-stage input's 50% crossing, and each neighbour's input edge is shifted by the difference, so that both last-stage inputs cross 50% together.
+
+The delay of a victim edge runs from the victim driver's input at its 50% to the end cell's input (the far node) at its 50%, with thresholds read from the kit Liberty header of each pin's library and taken on each pin's own swing. The delta of a case is its delay minus the quiet delay of the same edge. The path delay runs on to the end cell's output. The glitch peak is the largest excursion of the victim's far node from its rail while the neighbours switch, in volts.
+
+The time between the two edges of a run is set from quiet probe runs, as in characterisation: a window of 2 ns doubled until every victim's far node and end output settle within 0.5% of their swing, then 1.5 times the longest settling time plus 50 ps. Edge times are rounded to 1 fs, because two sources whose edges lie a few zeptoseconds apart stop ngspice with "Timestep too small".
+
+Skew sweep
+----------
+
+Aligned switching judges the closed forms, but it is not the worst case. At the skew corners (typ in CI) each victim edge and switching case is run again with the neighbours shifted from alignment by 9 skews spread evenly over twice the quiet delay to the far node either side, and then at the midpoint of the worst interval twice over (the interval beside the largest delta for out of phase and the least for in phase). The largest and least deltas are reported with their skews beside the aligned ones. A positive skew delays the neighbours.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - rule
+     - where
+   * - sign check
+     - on every victim of a pair at minimum spacing, at every corner and both edges, the aligned in-phase delta must be below -2 ps and the out-of-phase delta above +2 ps; a missing figure fails
+     - ``ebbxt signs``, which fails on any miss that ``signoff/pending`` does not name
+   * - quiet floor
+     - a route set whose quiet path delay is under 40 ps at any corner is refused, with the route and corner named, because 10% of it would lie below the 2 ps floor of an arc
+     - ``ebbxt simulate``
+   * - swapped labels
+     - the patch ``tests/faults/swapped_phase_labels.patch`` swaps the two labels in ``ebbxt/cases.py``, and the sign check of ``tests/cases/sign_pair.toml`` at typ must fail
+     - the fault entry ``swapped_phase_labels`` of the sign-off configuration
+
+``tests/test_pairs.py`` holds their tests, and a hand calculation that judges the case table and the delay measurement: two identical lines of 1 kohm and 100 fF, driven by ideal steps, with 50 fF between their far nodes, give R C ln 2 in phase and R (C + 2 Cc) ln 2 out of phase within 1%.
+
+Results
+-------
+
+The figures below are from ``build/paths/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``4ac75cb``, on two cores (``.ci/run`` under ``taskset -c 0,1``). That run took 1698 s in all, and its pair runs left 378 raw files in 193 MB. The settling gaps between the two edges of a run were 15.7 ns at typ, 24.9 ns at slow and 11.0 ns at fast, set by the out pairs' 5 pF board loads.
+
+.. list-table:: Quiet delays, aligned deltas and glitch peaks
+   :header-rows: 1
+
+   * - corner
+     - victim
+     - quiet delay to the far node, rise, fall (ps)
+     - quiet path delay, rise, fall (ps)
+     - in-phase delta, rise, fall (ps)
+     - out-of-phase delta, rise, fall (ps)
+     - glitch peak, victim low: aggressor rise, fall; victim high: rise, fall (mV)
+   * - typ
+     - core_victim
+     - 86.0, 95.2
+     - 154.1, 168.5
+     - -24.3, -29.4
+     - +35.7, +49.1
+     - 213, 268, 177, 192
+   * - typ
+     - core_aggressor
+     - 64.9, 69.8
+     - 123.3, 129.9
+     - -8.4, -10.3
+     - +5.0, +9.8
+     - 113, 144, 90, 108
+   * - typ
+     - out_victim
+     - 126.9, 146.5
+     - 2997.4, 3402.0
+     - -36.8, -47.7
+     - +55.0, +82.7
+     - 194, 228, 172, 189
+   * - typ
+     - out_aggressor
+     - 89.7, 98.8
+     - 2951.7, 3282.5
+     - -9.9, -13.1
+     - +8.8, +19.0
+     - 114, 139, 98, 116
+   * - typ
+     - in_victim
+     - 106.0, 478.5
+     - 180.2, 560.3
+     - -22.5, -33.2
+     - +2.9, +39.2
+     - 122, 83, 158, 126
+   * - typ
+     - in_aggressor
+     - 106.0, 478.5
+     - 180.2, 560.3
+     - -22.5, -33.2
+     - +2.9, +39.2
+     - 122, 83, 158, 126
+   * - typ
+     - bus_left
+     - 80.8, 88.4
+     - 149.9, 160.9
+     - -8.2, -10.2
+     - +6.5, +13.9
+     - 117, 147, 98, 119
+   * - typ
+     - bus_middle
+     - 121.9, 144.8
+     - 214.4, 246.7
+     - -57.2, -75.7
+     - +127.9, +159.7
+     - 439, 548, 416, 427
+   * - typ
+     - bus_right
+     - 80.8, 88.4
+     - 149.9, 160.9
+     - -8.2, -10.2
+     - +6.5, +13.9
+     - 117, 147, 98, 119
+   * - slow
+     - core_victim
+     - 114.6, 126.7
+     - 225.2, 246.0
+     - -34.9, -42.5
+     - +62.1, +76.5
+     - 197, 254, 173, 178
+   * - slow
+     - core_aggressor
+     - 82.8, 88.4
+     - 172.4, 183.6
+     - -9.5, -11.4
+     - +6.6, +12.0
+     - 91, 114, 72, 81
+   * - slow
+     - out_victim
+     - 179.2, 203.1
+     - 5126.9, 5535.7
+     - -62.3, -75.2
+     - +98.1, +128.5
+     - 174, 211, 156, 166
+   * - slow
+     - out_aggressor
+     - 115.8, 127.6
+     - 5052.5, 5328.5
+     - -14.4, -18.6
+     - +12.9, +23.1
+     - 90, 108, 76, 85
+   * - slow
+     - in_victim
+     - 163.8, 718.3
+     - 285.0, 851.5
+     - -34.4, -52.9
+     - +2.0, +62.2
+     - 100, 64, 130, 101
+   * - slow
+     - in_aggressor
+     - 163.8, 718.3
+     - 285.0, 851.5
+     - -34.4, -52.9
+     - +2.0, +62.2
+     - 100, 64, 130, 101
+   * - slow
+     - bus_left
+     - 103.6, 113.2
+     - 210.4, 228.0
+     - -10.9, -14.0
+     - +9.7, +17.3
+     - 90, 109, 74, 84
+   * - slow
+     - bus_middle
+     - 176.4, 204.7
+     - 327.1, 370.4
+     - -93.5, -116.9
+     - +211.9, +245.5
+     - 391, 518, 401, 379
+   * - slow
+     - bus_right
+     - 103.6, 113.2
+     - 210.4, 228.0
+     - -10.9, -14.0
+     - +9.7, +17.3
+     - 90, 109, 74, 84
+   * - fast
+     - core_victim
+     - 69.2, 73.3
+     - 113.9, 119.7
+     - -21.3, -24.4
+     - +25.1, +31.6
+     - 215, 256, 191, 204
+   * - fast
+     - core_aggressor
+     - 51.0, 52.7
+     - 91.5, 94.0
+     - -7.7, -9.0
+     - +4.9, +7.1
+     - 128, 152, 112, 127
+   * - fast
+     - out_victim
+     - 100.8, 109.3
+     - 2037.6, 2324.5
+     - -26.3, -31.5
+     - +37.4, +52.4
+     - 205, 227, 192, 203
+   * - fast
+     - out_aggressor
+     - 74.3, 78.2
+     - 2006.7, 2259.0
+     - -9.2, -11.1
+     - +8.9, +14.5
+     - 138, 156, 128, 143
+   * - fast
+     - in_victim
+     - 67.1, 321.3
+     - 114.7, 372.4
+     - -14.6, -21.6
+     - +3.7, +27.8
+     - 161, 115, 185, 150
+   * - fast
+     - in_aggressor
+     - 67.1, 321.3
+     - 114.7, 372.4
+     - -14.6, -21.6
+     - +3.7, +27.8
+     - 161, 115, 185, 150
+   * - fast
+     - bus_left
+     - 65.4, 68.9
+     - 112.7, 117.3
+     - -7.7, -9.1
+     - +6.7, +10.7
+     - 147, 171, 134, 152
+   * - fast
+     - bus_middle
+     - 95.6, 105.9
+     - 154.9, 169.7
+     - -44.9, -53.9
+     - +86.7, +104.3
+     - 471, 545, 453, 462
+   * - fast
+     - bus_right
+     - 65.4, 68.9
+     - 112.7, 117.3
+     - -7.7, -9.1
+     - +6.7, +10.7
+     - 147, 171, 134, 152
+
+Each pair of the sample is listed both ways round. The routes of the in pair and the two outer routes of the three-route case are identical in pairs, so their figures are too. The quiet delay runs from the driver's input to the far node, and the path delay on to the end cell's output (the pad pin of an out route, with its 5 pF).
+
+The middle route of the three-route case, with a neighbour on each side and the weaker driver (sg13g2_inv_4 against two sg13g2_inv_8), moves the most: +127.9 ps out of phase and -57.2 ps in phase on its rising input edge at typ, about 1.05 times and 0.47 times its quiet delay to the far node. A route driven by sg13g2_inv_8 beside one driven by sg13g2_inv_4 moves by a few picoseconds only.
+
+.. list-table:: Skew sweep at typ
+   :header-rows: 1
+
+   * - victim
+     - input edge
+     - out of phase, aligned (ps)
+     - out of phase, largest (ps, at skew)
+     - in phase, aligned (ps)
+     - in phase, least (ps, at skew)
+   * - core_victim
+     - rise
+     - +35.7
+     - +36.1 at -11 ps
+     - -24.3
+     - -46.5 at -65 ps
+   * - core_victim
+     - fall
+     - +49.1
+     - +52.7 at +36 ps
+     - -29.4
+     - -50.0 at -59 ps
+   * - core_aggressor
+     - rise
+     - +5.0
+     - +14.7 at -57 ps
+     - -8.4
+     - -23.6 at -81 ps
+   * - core_aggressor
+     - fall
+     - +9.8
+     - +21.1 at -44 ps
+     - -10.3
+     - -23.9 at -78 ps
+   * - out_victim
+     - rise
+     - +55.0
+     - +59.0 at -48 ps
+     - -36.8
+     - -53.6 at -95 ps
+   * - out_victim
+     - fall
+     - +82.7
+     - +84.0 at +37 ps
+     - -47.7
+     - -63.7 at -92 ps
+   * - out_aggressor
+     - rise
+     - +8.8
+     - +19.7 at -90 ps
+     - -9.9
+     - -22.6 at -112 ps
+   * - out_aggressor
+     - fall
+     - +19.0
+     - +31.2 at -62 ps
+     - -13.1
+     - -23.9 at -99 ps
+   * - in_victim
+     - rise
+     - +2.9
+     - +28.0 at -119 ps
+     - -22.5
+     - -32.5 at -53 ps
+   * - in_victim
+     - fall
+     - +39.2
+     - +39.2 at +0 ps
+     - -33.2
+     - -54.9 at -120 ps
+   * - in_aggressor
+     - rise
+     - +2.9
+     - +28.0 at -119 ps
+     - -22.5
+     - -32.5 at -53 ps
+   * - in_aggressor
+     - fall
+     - +39.2
+     - +39.2 at +0 ps
+     - -33.2
+     - -54.9 at -120 ps
+   * - bus_left
+     - rise
+     - +6.5
+     - +17.5 at -101 ps
+     - -8.2
+     - -24.3 at -111 ps
+   * - bus_left
+     - fall
+     - +13.9
+     - +28.9 at -77 ps
+     - -10.2
+     - -24.2 at -110 ps
+   * - bus_middle
+     - rise
+     - +127.9
+     - +138.1 at +61 ps
+     - -57.2
+     - -147.2 at -122 ps
+   * - bus_middle
+     - fall
+     - +159.7
+     - +176.0 at +72 ps
+     - -75.7
+     - -148.9 at -127 ps
+   * - bus_right
+     - rise
+     - +6.5
+     - +17.5 at -101 ps
+     - -8.2
+     - -24.3 at -111 ps
+   * - bus_right
+     - fall
+     - +13.9
+     - +28.9 at -77 ps
+     - -10.2
+     - -24.2 at -110 ps
+
+A negative skew makes the neighbours switch first. Out of phase, the largest delta of a victim driven by sg13g2_inv_4 beside one neighbour (core_victim, out_victim) lies within 4 ps of the aligned one. The victims driven by sg13g2_inv_8, whose neighbour is the weaker driver, gain 9.7 ps to 15.0 ps more when the neighbour switches 44 ps to 101 ps earlier, and the middle route of the three gains 10.2 ps and 16.3 ps when its neighbours switch 61 ps and 72 ps later. In phase, the least delta of every victim lies 53 ps to 127 ps before alignment, 10 ps to 90 ps below the aligned one, because a neighbour that switches first has already moved the victim's far node its own way. The in pair's rising edge shows +2.9 ps out of phase when aligned and +28.0 ps at a skew of -119 ps, because its aggressor's slow falling p2c must start well before the victim's fast rising one to oppose it. Its falling edge is worst when aligned.
+
+The sign check passed on 106 of the 108 aligned deltas of the three corners. The two misses are the two views of the in pair's rising edge at slow, +1.99 ps out of phase against the +2 ps of the check, and stand in ``signoff/pending`` with that figure. The planted swapped-label fault made the sign check fail on all 8 deltas of ``tests/cases/sign_pair.toml`` at typ in the sign-off run of the same CI run.
+
+Limitations
+-----------
+
+The sub-threshold corner has no pair runs yet. A victim is run with its own neighbours only, and a neighbour's coupling to a third route is grounded. The skew sweep moves all neighbours of a victim together. The glitch runs hold the victim's input at each rail and switch the neighbours aligned with each other, with no skew sweep.
