@@ -146,6 +146,13 @@ def subcommand(commands, name: str, text: str, handler):
     return command
 
 
+def route_set_command(commands, name: str, text: str, handler):
+    command = subcommand(commands, name, text, handler)
+    command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
+    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
+    return command
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ebbxt")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -154,19 +161,11 @@ def main(argv=None) -> int:
     command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
     command = subcommand(commands, "fit", "fit transistor current models to ngspice sweeps", run_fit)
     command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner and subvt)")
-    command = subcommand(commands, "routes", "write the route networks of a route set for every corner", run_routes)
-    command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
-    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
-    command = subcommand(commands, "simulate", "run the direct ngspice pair runs of a route set", run_simulate)
-    command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
-    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
+    route_set_command(commands, "routes", "write the route networks of a route set for every corner", run_routes)
+    command = route_set_command(commands, "simulate", "run the direct ngspice pair runs of a route set", run_simulate)
     command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
-    command = subcommand(commands, "signs", "check the signs of the aligned deltas of minimum-spacing pairs", run_signs)
-    command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
-    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
-    command = subcommand(commands, "run", "characterise, fit, write the route networks, simulate and check", run_all)
-    command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
-    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
+    route_set_command(commands, "signs", "check the signs of the aligned deltas of minimum-spacing pairs", run_signs)
+    command = route_set_command(commands, "run", "characterise, fit, write the route networks, simulate and check", run_all)
     command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
     subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)
     arguments = parser.parse_args(argv)
