@@ -417,7 +417,7 @@ The figures below are from ``build/fit/CORNER.json`` of the CI run on a clean cl
 
 sg13g2_inv_8 has twice the fingers of sg13g2_inv_4 at the same finger width, and its fitted K, B and gamma are twice those of sg13g2_inv_4 at equal VT, alpha, lambda and eta.
 
-Both laws leave errors of the size the table shows, although every fit converged inside its bounds. The fitted alpha lies near 2 for every device. The window starts 0.1 V above VT, where the device is still in moderate inversion, and the relative residuals weigh those points as much as the points near the supply. For sg13g2_inv_4 at typ, the five worst held-out points of the strong-inversion fit lie within 0.17 V of the window's lower edge (a check of that one cell, run while this document was written). The sub-threshold law holds no dependence on drain voltage, while the kit's devices carry a drain-induced lowering of the barrier, so its error above 4 Ut grows with the span of drain voltage: at the 0.3 V study supply it is 6% to 15% in the median, and at the Liberty corners, whose sweeps reach 1.08 V to 1.32 V, 17% to 30%. Below 4 Ut the linear law stands in for 1 - exp(-Vds/Ut), which it meets only near zero, and its error is about 25% in the median at every corner.
+Both laws leave errors of the size the table shows, although every fit converged inside its bounds. The fitted alpha lies near 2 for every device. The window starts 0.1 V above VT, where the device is still in moderate inversion, and the relative residuals weigh those points as much as the points near the supply. For sg13g2_inv_4 at typ, the five worst held-out points of the strong-inversion fit lie within 0.17 V of the window's lower edge (a check of that one cell, run while this document was written). The sub-threshold law holds no dependence on drain voltage, while the kit's devices do: in the typical sweep of sg13g2_inv_4's NMOS at Vgs = 0.2 V the current rises from 5.7 nA at Vds = 0.3 V to 15.2 nA at 1.2 V (a run of ``sweep.sweep_run`` at the same revision). The law's error above 4 Ut therefore grows with the span of drain voltage: at the 0.3 V study supply it is 6% to 15% in the median, and at the Liberty corners, whose sweeps reach 1.08 V to 1.32 V, 17% to 30%. Below 4 Ut the linear law stands in for 1 - exp(-Vds/Ut), which it meets only near zero, and its error is about 25% in the median at every corner.
 
 Limitations
 -----------

@@ -163,6 +163,11 @@ def points(plots: list[raw.Plot], device: Device, corner: Corner) -> transistor.
     return transistor.Points(np.concatenate(vgs), np.concatenate(vds), np.concatenate(current))
 
 
+def require_below_threshold(supply: float, threshold: float, where: str):
+    if not supply < threshold:
+        raise SweepError(f"{where}: the study supply {supply:g} V is not below the fitted threshold {threshold:.3f} V")
+
+
 def fit_devices(project: Project, build: Path, corner_names: list[str], workers: int | None = None) -> list[Path]:
     corners = [project.corner(name) for name in corner_names if name != SUBVT.name]
     if SUBVT.name in corner_names:
@@ -193,8 +198,7 @@ def fit_devices(project: Project, build: Path, corner_names: list[str], workers:
             entry = {**asdict(device)}
             if corner is SUBVT:
                 threshold = fits[(typical[0].name, device)].VT
-                if SUBVT.vdd >= threshold:
-                    raise SweepError(f"{where}: the study supply {SUBVT.vdd} V is not below the fitted threshold {threshold:.3f} V")
+                require_below_threshold(SUBVT.vdd, threshold, where)
             else:
                 strong = transistor.fit_strong(data, where)
                 fits[(corner.name, device)] = strong

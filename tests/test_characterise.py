@@ -290,3 +290,27 @@ def test_the_gap_is_one_and_a_half_settling_times_and_50_ps(monkeypatch, tmp_pat
     characterise.probe([grid], 1)
     settle = 1.0 * (1 - characterise.SETTLE_SHARE)
     assert grid.gap == pytest.approx(1.5 * settle + 0.05, abs=0.01)
+
+
+def test_only_the_written_io_library_is_compared_with_the_kit(tmp_path):
+    config = project.load(Path(__file__).parent.parent)
+    cell = cells.describe("ihp-sg13g2", "sg13g2_IOPadIn", TYP)
+    slews, loads = cells.kit_grid("ihp-sg13g2", cell, TYP)
+    pad = Target(cell, TYP, kit.thresholds("ihp-sg13g2", "sg13g2_io", TYP), "ihp-sg13g2", "", slews, loads, tmp_path)
+    for s in slews:
+        for l in loads:
+            pad.known[(s, l)] = {name: 0.1 + s + l for name in TABLES}
+    pad.known[(slews[0], loads[0])].update(rise_capacitance=0.11, fall_capacitance=0.11)
+    pad.done = True
+    core = written_target()
+    core.done = True
+
+    written = characterise.write_libraries(config, [core, pad], tmp_path)
+    assert [path.name for path in written] == ["ebbxt_core_typ.lib", "ebbxt_io_typ.lib"]
+    [result] = characterise.compare_with_kit(config, [core, pad], written, tmp_path)
+    assert result["library"] == "ebbxt_io_typ" and result["entries"] == 4 * len(slews) * len(loads)
+    rows = (tmp_path / "lib" / "typ" / "kit_comparison.csv").read_text().splitlines()
+    errors = sorted(abs(float(row.split(",")[-1])) for row in rows[1:])
+    assert len(errors) == result["entries"]
+    assert result["median_error_pct"] == pytest.approx(float(np.median(errors)), rel=1e-3)
+    assert characterise.compare_with_kit(config, [core, pad], written[:1], tmp_path) == []

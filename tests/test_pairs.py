@@ -173,3 +173,74 @@ def test_the_sign_check_reads_every_victim_of_a_minimum_spacing_pair(tmp_path):
     assert "ring_sample/typ/in_victim" in keys
     assert "ring_sample/slow" in keys
     assert not any("out_victim" in key for key in keys)
+
+
+def ramp(time, points):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def synthetic_run(members, victim_name, edges, levels, stop):
+    victim, neighbours = pairs.group(members, victim_name)
+    run = spice.Run("synthetic", Path("synthetic"), "", stop * 1e-9)
+    return pairs.PairRun(victim, [victim, *neighbours], cases.QUIET, edges, levels, stop, run)
+
+
+def quiet_plot(time, far_fall=(1.1, 1.3), far_rise=(5.1, 5.5)):
+    # core_victim: an inverter into sg13g2_buf_1, its neighbour's input held low
+    data = {
+        "time": time * 1e-9,
+        "v(v_in)": ramp(time, [(0, 0), (1.0, 0), (1.161, 1.2), (5.0, 1.2), (5.161, 0), (10, 0)]),
+        "v(v_far)": ramp(time, [(0, 1.2), (far_fall[0], 1.2), (far_fall[1], 0), (far_rise[0], 0), (far_rise[1], 1.2), (10, 1.2)]),
+        "v(v_out)": ramp(time, [(0, 1.2), (1.3, 1.2), (1.5, 0), (5.4, 0), (5.6, 1.2), (10, 1.2)]),
+        "v(n1_in)": np.zeros_like(time),
+        "v(n1_far)": np.full_like(time, 1.2),
+        "v(n1_out)": np.full_like(time, 1.2),
+    }
+    return [raw.Plot("pair", "Transient Analysis", "real", list(data), data)]
+
+
+@pytest.mark.parametrize("far_fall, far_rise", [((1.1, 1.3), (5.1, 5.5)), ((1.1, 1.5), (5.1, 5.3))])
+def test_edge_delays_land_on_their_input_edge(far_fall, far_rise):
+    _, _, members = sample_members()
+    edges = {"core_victim": [pairs.Edge(1.0, True), pairs.Edge(5.0, False)]}
+    run = synthetic_run(members, "core_victim", edges, {"core_victim": 0.0, "core_aggressor": 0.0}, 10.0)
+    time = np.linspace(0, 10, 100001)
+    found = pairs.measure_edges(run, quiet_plot(time, far_fall, far_rise))
+    # the input crosses 50% 80.5 ps into each ramp; the far node 50% lies at the middle of its own ramp
+    assert found["rise"]["delay_ns"] == pytest.approx(sum(far_fall) / 2 - 1.0805, abs=1e-6)
+    assert found["fall"]["delay_ns"] == pytest.approx(sum(far_rise) / 2 - 5.0805, abs=1e-6)
+    assert found["rise"]["path_delay_ns"] == pytest.approx(1.4 - 1.0805, abs=1e-6)
+    assert found["fall"]["stage_ns"] == pytest.approx(0.0805, abs=1e-6)
+
+
+def test_the_settling_time_is_the_slowest_node_and_an_unsettled_window_asks_for_more():
+    _, _, members = sample_members()
+    edges = {"core_victim": [pairs.Edge(1.0, True), pairs.Edge(5.0, False)]}
+    levels = {"core_victim": 0.0, "core_aggressor": 0.0}
+    time = np.linspace(0, 10, 100001)
+    settle = pairs.settle_time(synthetic_run(members, "core_victim", edges, levels, 10.0), quiet_plot(time))
+    assert settle == pytest.approx(0.6, abs=0.002)
+    assert pairs.settle_time(synthetic_run(members, "core_victim", edges, levels, 5.55), quiet_plot(time)) is None
+
+
+@pytest.mark.parametrize("up, down", [(0.10, 0.25), (0.25, 0.10)])
+def test_glitch_peaks_follow_the_neighbours_far_node(up, down):
+    _, _, members = sample_members()
+    victim, neighbours = pairs.group(members, "core_victim")
+    edges, levels = pairs.glitch_edges(victim, neighbours, False, 3.0)
+    run = synthetic_run(members, "core_victim", edges, levels, 8.0)
+    (first, second) = [edge.start for edge in edges["core_aggressor"]]
+    time = np.linspace(0, 8, 80001)
+    # the victim's input is low, so its inverter holds the far node at 1.2 V; the aggressor's far node rises first
+    far = ramp(time, [(0, 1.2), (first, 1.2), (first + 0.1, 1.2 + up), (first + 0.5, 1.2), (second, 1.2), (second + 0.1, 1.2 - down), (second + 0.5, 1.2), (8, 1.2)])
+    data = {"time": time * 1e-9, "v(v_far)": far}
+    peaks = pairs.glitch_peaks(run, [raw.Plot("glitch", "Transient Analysis", "real", list(data), data)])
+    assert peaks == pytest.approx({"aggressor_rise": up, "aggressor_fall": down})
+
+
+def test_a_pad_without_a_netlist_key_is_refused(tmp_path):
+    config, _, members = sample_members()
+    config.netlists.pop("sg13g2_IOPadIn")
+    with pytest.raises(pairs.PairError, match="sg13g2_IOPadIn has no netlist key"):
+        pairs.netlist_files(config, members, tmp_path, "test")

@@ -122,3 +122,9 @@ def test_a_fitted_threshold_and_saturation_current_match_the_raw_data(tmp_path):
 )
 def test_the_last_stage_input_is_the_net_on_the_output_stage_gates(cell, library, output, net):
     assert sweep.last_stage_input(KIT, cell, library, output) == net
+
+
+def test_the_study_supply_must_lie_below_the_threshold():
+    sweep.require_below_threshold(0.3, 0.3001, "nmos at subvt")
+    with pytest.raises(sweep.SweepError, match="nmos at subvt: the study supply 0.3 V is not below the fitted threshold 0.300 V"):
+        sweep.require_below_threshold(0.3, 0.3, "nmos at subvt")
