@@ -85,7 +85,14 @@ def max_step(target: Target, rise_ramp: float, fall_ramp: float, gap: float) -> 
     return min(edge / RAMP_STEPS, gap / SETTLE_STEPS)
 
 
-def arc_run(target: Target, slew: float, loads: list[float], name: str, gap: float) -> ArcRun:
+def instance_vector(net: str, index: int = 0) -> str:
+    # a net inside the cell instance of the load with this index, by its path below the cell
+    return f"v(x{index}.{net.lower()})"
+
+
+def arc_run(
+    target: Target, slew: float, loads: list[float], name: str, gap: float, inner: tuple[str, ...] = ()
+) -> ArcRun:
     cell, corner, thresholds = target.cell, target.corner, target.thresholds
     if len(cell.inputs) != 1:
         raise CharacteriseError(f"{cell.name}: cells with side inputs are not characterised yet")
@@ -115,6 +122,7 @@ def arc_run(target: Target, slew: float, loads: list[float], name: str, gap: flo
         vectors += [f"v({nodes[pin]})", f"v({nodes[cell.output]})"]
         if j == 0:
             vectors.append(f"i({source.lower()})")
+            vectors += [instance_vector(net) for net in inner]
 
     netlist = target.netlist or kit.netlist(target.kit_name, cell.library)
     deck = spice.render(

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ebbxt import characterise, pairs, pending, project, routes, stack, study, sweep
+from ebbxt import characterise, crosstalk, pairs, pending, project, routes, stack, stages, study, sweep
 
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
@@ -21,6 +21,8 @@ def run_characterise(arguments) -> int:
     written = characterise.write_libraries(config, targets, build)
     characterise.write_summary(targets, build)
     for path in written:
+        print(f"wrote {path}")
+    for path in stages.write_tables(config, targets, build, arguments.jobs):
         print(f"wrote {path}")
 
     above = 0
@@ -94,6 +96,46 @@ def run_signs(arguments) -> int:
     return 0
 
 
+def run_closed_form(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    name = Path(arguments.route_set).stem
+    for path in crosstalk.write_forms(config, name, corners, Path(arguments.project) / arguments.build):
+        print(f"wrote {path}")
+    return 0
+
+
+def run_closed_form_check(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    name = Path(arguments.route_set).stem
+    compared, problems = crosstalk.check(config, name, corners, Path(arguments.project) / arguments.build)
+    listed = pending.rows(arguments.project)
+    unlisted = 0
+    for entry in crosstalk.misses(compared):
+        key = f"closed_form:{entry['key']}"
+        known = pending.names(key, listed)
+        unlisted += not known
+        print(
+            f"{'listed' if known else 'NEW'} miss {key}: closed-form delta {entry['closed_delta_ps']:+.2f} ps, "
+            f"direct {entry['direct_delta_ps']:+.2f} ps, error {entry['delta_error_ps']:+.2f} ps over a bound of {entry['bound_ps']:.2f} ps",
+            file=sys.stderr,
+        )
+    stale = crosstalk.stale_rows(compared, listed, name, corners)
+    for key in stale:
+        print(f"closed-form check failed: {key} is listed in {pending.PENDING} but no case under it misses", file=sys.stderr)
+    for problem in problems:
+        print(f"closed-form check failed: {problem}", file=sys.stderr)
+    for corner, figures in crosstalk.corner_summaries(compared).items():
+        worst = figures["worst_claimed"]
+        text = f"{worst['delta_error_ps']:+.2f} ps ({worst['key']})" if worst else "none claimed"
+        print(f"closed-form check at {corner}: {figures['claimed']} of {figures['judged']} cases claimed; worst claimed delta error {text}")
+    if unlisted or stale or problems:
+        return 1
+    print("closed-form check passed: every miss is listed")
+    return 0
+
+
 def run_all(arguments) -> int:
     # each step that exists, in order; a step that fails stops the rest
     steps = [
@@ -102,6 +144,8 @@ def run_all(arguments) -> int:
         (run_routes, {"route_set": arguments.route_set, "corners": arguments.corners}),
         (run_simulate, {"route_set": arguments.route_set, "corners": arguments.corners, "skew_corners": arguments.skew_corners}),
         (run_signs, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        (run_closed_form, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        (run_closed_form_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
     ]
     for handler, values in steps:
         status = handler(argparse.Namespace(**{**vars(arguments), **values}))
@@ -165,7 +209,9 @@ def main(argv=None) -> int:
     command = route_set_command(commands, "simulate", "run the direct ngspice pair runs of a route set", run_simulate)
     command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
     route_set_command(commands, "signs", "check the signs of the aligned deltas of minimum-spacing pairs", run_signs)
-    command = route_set_command(commands, "run", "characterise, fit, write the route networks, simulate and check", run_all)
+    route_set_command(commands, "closed-form", "compute the closed-form cases of every two-line victim", run_closed_form)
+    route_set_command(commands, "closed-form-check", "judge the closed-form deltas against the direct runs", run_closed_form_check)
+    command = route_set_command(commands, "run", "characterise, fit, write the route networks, simulate, compute the closed forms and check", run_all)
     command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
     subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)
     arguments = parser.parse_args(argv)

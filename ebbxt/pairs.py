@@ -238,7 +238,7 @@ def windows(run: PairRun) -> list[tuple[Edge, float]]:
     return list(zip(edges, ends))
 
 
-def measure_edges(run: PairRun, plots: list[raw.Plot]) -> dict[str, dict]:
+def measure_edges(run: PairRun, plots: list[raw.Plot], transitions: bool = True) -> dict[str, dict]:
     victim = run.victim
     plot = plots[-1]
     time = plot.time * 1e9
@@ -260,7 +260,16 @@ def measure_edges(run: PairRun, plots: list[raw.Plot]) -> dict[str, dict]:
             time, plot[victim.stage_vector], STAGE_THRESHOLD * victim.stage_swing, not far_rising, edge.start, stop
         )
         results[direction(rising)] = {"delay_ns": far - start, "path_delay_ns": out - start, "stage_ns": stage - edge.start}
+        if transitions:
+            # the far node's transition is the driver's output transition, at the driver library's thresholds
+            results[direction(rising)]["transition_ns"] = measure.slew(
+                time, plot[f"v({victim.node('far')})"], victim.far_swing, far_rising, driver, edge.start, stop
+            )
     return results
+
+
+def skewed_edges(run: PairRun, plots: list[raw.Plot]) -> dict[str, dict]:
+    return measure_edges(run, plots, transitions=False)
 
 
 def glitch_peaks(run: PairRun, plots: list[raw.Plot]) -> dict[str, float]:
@@ -519,7 +528,11 @@ def simulate_corner(
             values = measured(run, results[run.run.name], measure_edges)
             quiet = report[victim][cases.QUIET]
             report[victim][run.case] = {
-                edge: {"delay_ns": values[edge]["delay_ns"], "delta_ps": 1000 * (values[edge]["delay_ns"] - quiet[edge]["delay_ns"])}
+                edge: {
+                    "delay_ns": values[edge]["delay_ns"],
+                    "transition_ns": values[edge]["transition_ns"],
+                    "delta_ps": 1000 * (values[edge]["delay_ns"] - quiet[edge]["delay_ns"]),
+                }
                 for edge in values
             }
             report[victim][run.case]["run"] = str(run.run.folder.relative_to(build))
@@ -553,7 +566,8 @@ def sweep_skews(project, members, groups, report, stages, gap, run_for, corner, 
             skews_of[run.run.name] = skews
         results = execute(runs, project, f"{corner.name} skew runs, step {step + 1} of {SKEW_POINTS + SKEW_BISECTIONS}", workers)
         for run in runs:
-            values = measured(run, results[run.run.name], measure_edges)
+            # a skewed neighbour can move the victim's far node past a slew threshold before its own edge
+            values = measured(run, results[run.run.name], skewed_edges)
             key = (run.victim.name, run.case)
             quiet = report[run.victim.name][cases.QUIET]
             for edge in values:

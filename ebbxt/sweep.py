@@ -1,6 +1,6 @@
 import json
 import re
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +32,8 @@ class Device:
     ng: int
     # the gate's net, by its path below the cell
     gate: str = ""
+    # the instance's parameter words as the netlist line gives them
+    parameters: str = field(default="", compare=False)
 
     @property
     def kind(self) -> str:
@@ -52,13 +54,14 @@ def spice_number(text: str) -> float:
     return value * SCALES.get(suffix[:1], 1.0)
 
 
-def device_line(line: str) -> tuple[list[str], str, dict[str, str]] | None:
+def device_line(line: str) -> tuple[list[str], str, dict[str, str], str] | None:
     words = line.split()
     names = [word for word in words[1:] if "=" not in word]
     if not names or names[-1] not in MOS_MODELS:
         return None
-    parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-    return names[:-1], names[-1], parameters
+    assignments = [word for word in words[1:] if "=" in word]
+    parameters = dict(word.lower().split("=", 1) for word in assignments)
+    return names[:-1], names[-1], parameters, " ".join(assignments)
 
 
 def output_stage(kit_name: str, cell_name: str, library: str, output: str) -> list[Device]:
@@ -73,14 +76,14 @@ def output_stage(kit_name: str, cell_name: str, library: str, output: str) -> li
         for line in blocks[name][1:-1]:
             device = device_line(line)
             if device is not None:
-                nodes, model, parameters = device
+                nodes, model, parameters, words = device
                 if nodes[0] == net:
                     try:
                         w, l = spice_number(parameters["w"]), spice_number(parameters["l"])
                     except KeyError as error:
                         raise SweepError(f"{cell_name}: device {path}{line.split()[0]} has no {error}") from None
                     ng = int(spice_number(parameters.get("ng", "1")))
-                    found.append(Device(cell_name, path + line.split()[0], model, w, l, ng, path + nodes[1]))
+                    found.append(Device(cell_name, path + line.split()[0], model, w, l, ng, path + nodes[1], words))
                 continue
             target = netlists.instance_target(line)
             if target in blocks:
@@ -195,7 +198,7 @@ def fit_devices(project: Project, build: Path, corner_names: list[str], workers:
         for device in devices:
             where = f"{device.model} of {device.cell} ({device.path}) at {corner.name}"
             data = points(results[runs[(corner.name, device)].name], device, corner)
-            entry = {**asdict(device)}
+            entry = {key: value for key, value in asdict(device).items() if key != "parameters"}
             if corner is SUBVT:
                 threshold = fits[(typical[0].name, device)].VT
                 require_below_threshold(SUBVT.vdd, threshold, where)

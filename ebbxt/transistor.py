@@ -25,6 +25,7 @@ BOUNDS = {
     "K": (1e-9, 1e2),
     "alpha": (0.5, 3.0),
     "lam": (0.0, 3.0),
+    "Pv": (0.05, 5.0),
     "B": (1e-20, 1.0),
     "eta": (1.0, 3.0),
     "gamma": (1e-20, 1e2),
@@ -64,11 +65,15 @@ class StrongFit:
     K: float
     alpha: float
     lam: float
+    Pv: float
     unseen: Unseen
     used: int
 
     def current(self, vgs, vds) -> np.ndarray:
-        return strong_current(self.VT, self.K, self.alpha, self.lam, vgs, vds)
+        return strong_current(self.VT, self.K, self.alpha, self.lam, self.Pv, vgs, vds)
+
+    def saturation_voltage(self, vgs) -> np.ndarray:
+        return saturation_voltage(self.VT, self.alpha, self.Pv, vgs)
 
     def as_dict(self) -> dict:
         return {
@@ -76,6 +81,7 @@ class StrongFit:
             "K": float(self.K),
             "alpha": float(self.alpha),
             "lam": float(self.lam),
+            "Pv": float(self.Pv),
             "unseen": self.unseen.as_dict(),
             "used": int(self.used),
         }
@@ -115,11 +121,17 @@ def thermal_voltage(temperature_c: float) -> float:
     return constants.k * kelvin / constants.e
 
 
-def strong_current(VT, K, alpha, lam, vgs, vds) -> np.ndarray:
+def saturation_voltage(VT, alpha, Pv, vgs) -> np.ndarray:
+    Vov = np.maximum(np.asarray(vgs, dtype=float) - VT, 0.0)
+    return Pv * Vov ** (alpha / 2)
+
+
+def strong_current(VT, K, alpha, lam, Pv, vgs, vds) -> np.ndarray:
     vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
     Vov = np.maximum(vgs - VT, 0.0)
+    Vdsat = saturation_voltage(VT, alpha, Pv, vgs)
     saturated = K * Vov**alpha * (1 + lam * vds)
-    x = np.divide(vds, Vov, out=np.ones_like(Vov), where=Vov > 0)
+    x = np.divide(vds, Vdsat, out=np.ones_like(Vdsat), where=Vdsat > 0)
     x = np.minimum(x, 1.0)
     return saturated * (2 - x) * x
 
@@ -227,16 +239,16 @@ def fit_strong(points: Points, where: str, vt_estimate: float | None = None) -> 
         if np.any(points.current[window] <= 0):
             raise FitError(f"{where}: the strong-inversion window holds a current that is not positive")
         chosen = window & fitting
-        require_points(chosen, 4, where, "strong-inversion")
+        require_points(chosen, 5, where, "strong-inversion")
         vgs, vds, current = points.vgs[chosen], points.vds[chosen], points.current[chosen]
 
         # start the scale from the data
-        alpha, lam = 1.5, 0.1
-        K = math.exp(np.mean(np.log(current / strong_current(VT, 1.0, alpha, lam, vgs, vds))))
-        start = {"VT": VT, "K": K, "alpha": alpha, "lam": lam}
+        alpha, lam, Pv = 1.5, 0.1, 1.0
+        K = math.exp(np.mean(np.log(current / strong_current(VT, 1.0, alpha, lam, Pv, vgs, vds))))
+        start = {"VT": VT, "K": K, "alpha": alpha, "lam": lam, "Pv": Pv}
 
         def residuals(p):
-            return (strong_current(p["VT"], p["K"], p["alpha"], p["lam"], vgs, vds) - current) / current
+            return (strong_current(p["VT"], p["K"], p["alpha"], p["lam"], p["Pv"], vgs, vds) - current) / current
 
         fitted = solve(residuals, start, where, "strong-inversion")
 
@@ -250,12 +262,13 @@ def fit_strong(points: Points, where: str, vt_estimate: float | None = None) -> 
         raise FitError(f"{where}: the strong-inversion window did not settle in {PASSES} passes")
 
     unseen = window & points.held_out
-    model = strong_current(VT, fitted["K"], fitted["alpha"], fitted["lam"], points.vgs[unseen], points.vds[unseen])
+    model = strong_current(VT, fitted["K"], fitted["alpha"], fitted["lam"], fitted["Pv"], points.vgs[unseen], points.vds[unseen])
     return StrongFit(
         VT=VT,
         K=fitted["K"],
         alpha=fitted["alpha"],
         lam=fitted["lam"],
+        Pv=fitted["Pv"],
         unseen=unseen_error(model, points.current[unseen], where, "strong-inversion"),
         used=int(np.count_nonzero(window & fitting)),
     )

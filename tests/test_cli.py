@@ -73,10 +73,13 @@ def test_fit_defaults_to_every_liberty_corner_and_the_subvt_study(monkeypatch, t
     assert seen["corners"] == ["typ", "slow", "fast", "subvt"]
 
 
-@pytest.mark.parametrize("failing, ran", [(None, ["characterise", "fit", "routes", "simulate", "signs"]), ("routes", ["characterise", "fit", "routes"])])
+STEPS = ["characterise", "fit", "routes", "simulate", "signs", "closed_form", "closed_form_check"]
+
+
+@pytest.mark.parametrize("failing, ran", [(None, STEPS), ("routes", STEPS[:3]), ("closed_form", STEPS[:6])])
 def test_run_takes_the_steps_in_order_and_stops_at_a_failure(monkeypatch, tmp_path, failing, ran):
     seen = []
-    for step in ("characterise", "fit", "routes", "simulate", "signs"):
+    for step in STEPS:
         monkeypatch.setattr(cli, f"run_{step}", lambda arguments, step=step: seen.append(step) or int(step == failing))
     assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path)]) == int(failing is not None)
     assert seen == ran

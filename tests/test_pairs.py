@@ -212,6 +212,9 @@ def test_edge_delays_land_on_their_input_edge(far_fall, far_rise):
     assert found["fall"]["delay_ns"] == pytest.approx(sum(far_rise) / 2 - 5.0805, abs=1e-6)
     assert found["rise"]["path_delay_ns"] == pytest.approx(1.4 - 1.0805, abs=1e-6)
     assert found["fall"]["stage_ns"] == pytest.approx(0.0805, abs=1e-6)
+    # sg13g2_stdcell's 20/80 slews of a linear far-node edge are 0.6 of its full ramp
+    assert found["rise"]["transition_ns"] == pytest.approx(0.6 * (far_fall[1] - far_fall[0]), abs=1e-6)
+    assert found["fall"]["transition_ns"] == pytest.approx(0.6 * (far_rise[1] - far_rise[0]), abs=1e-6)
 
 
 def test_the_settling_time_is_the_slowest_node_and_an_unsettled_window_asks_for_more():

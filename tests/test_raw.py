@@ -85,7 +85,24 @@ def test_good_fixture_reads():
     assert plot.variables == ["time", "v(in)", "v(out)"]
 
 
+# complex.raw and complex_ascii.raw are ngspice's AC analysis of R = 1k and C = 1p at 0.1, 1 and 10 GHz,
+# written in binary and in ascii by make_complex.py beside them
+@pytest.mark.parametrize("name", ["complex.raw", "complex_ascii.raw"])
+def test_complex_fixture_reads(name):
+    [plot] = read_raw(CASES / name)
+    assert plot.name == "AC Analysis" and plot.flags == "complex"
+    assert plot.variables == ["frequency", "v(out)", "i(vin)"]
+    frequency = plot["frequency"].real
+    numpy.testing.assert_allclose(frequency, [1e8, 1e9, 1e10], rtol=1e-12)
+    expected = 1 / (1 + 2j * numpy.pi * frequency * 1e-9)
+    numpy.testing.assert_allclose(plot["v(out)"], expected, rtol=1e-9)
+    # the source current flows from its positive node through the source
+    numpy.testing.assert_allclose(plot["i(vin)"], -(1 - expected) / 1e3, rtol=1e-9)
+
+
 @pytest.mark.parametrize("name, message", [
+    ("complex_cut.raw", "cut inside the data"),
+    ("complex_one_part.raw", "complex value without exactly one comma"),
     ("cut.raw", "cut inside the data"),
     ("wrong_count.raw", "No. Variables is 4 but 3"),
     ("trailing.raw", "extra bytes"),

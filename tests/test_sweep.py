@@ -26,12 +26,14 @@ def test_the_inverter_output_stage_is_read_from_the_kit_netlist():
     devices = {device.kind: device for device in sweep.output_stage(KIT, "sg13g2_inv_4", "sg13g2_stdcell", "Y")}
     assert devices["nmos"] == sweep.Device("sg13g2_inv_4", "XN0", "sg13_lv_nmos", 2.96e-6, 130e-9, 4, "A")
     assert devices["pmos"].w == pytest.approx(4.48e-6) and devices["pmos"].ng == 4
+    assert devices["nmos"].parameters == "w=2.96u l=130.00n ng=4 ad=5.624e-13 as=7.844e-13 pd=4.48e-06 ps=6.56e-06 m=1"
 
 
 def test_the_input_pad_output_stage_is_found_through_its_hierarchy():
     devices = sweep.output_stage(KIT, "sg13g2_IOPadIn", "sg13g2_io", "p2c")
     assert sorted(device.path for device in devices) == ["Xleveldown.Xn_lvinv", "Xleveldown.Xp_lvinv"]
     assert {device.ng for device in devices} == {1}
+    assert sorted(device.parameters for device in devices) == ["l=0.13um w=2.75um", "l=0.13um w=4.75um"]
 
 
 def test_an_output_not_driven_by_one_device_pair_fails():
@@ -93,13 +95,14 @@ def test_a_fitted_threshold_and_saturation_current_match_the_raw_data(tmp_path):
 
     # threshold by hand from two saturated points of the sweep at vds = vdd and the fitted exponent:
     # (I1 / I2) ** (1 / alpha) = (V1 - VT) / (V2 - VT)
+    assert fit.saturation_voltage(1.2) < 1.2
     last = plots[len(sweep.drain_voltages(1.2, transistor.thermal_voltage(25.0))) - 1]
     gate, current = last["v(g)"], -last["i(vd)"]
     low, high = np.flatnonzero(np.isclose(gate, 0.8))[0], np.flatnonzero(np.isclose(gate, 1.2))[0]
     ratio = (current[low] / current[high]) ** (1 / fit.alpha)
     by_hand = (gate[low] - ratio * gate[high]) / (1 - ratio)
     # the law is fitted over the whole window, so one pair of points sets VT some tens of
-    # millivolts away (72 mV here); 0.1 V still tells a halved or doubled threshold
+    # millivolts away (28 mV here); 0.1 V still tells a halved or doubled threshold
     assert fit.VT == pytest.approx(by_hand, abs=0.1)
 
     # saturation current at vgs = vds = vdd, from the raw file and from the fitted law
@@ -107,7 +110,7 @@ def test_a_fitted_threshold_and_saturation_current_match_the_raw_data(tmp_path):
     assert last["v(g)"][-1] == pytest.approx(1.2) and last["v(d)"][-1] == pytest.approx(1.2)
     law = fit.K * (1.2 - fit.VT) ** fit.alpha * (1 + fit.lam * 1.2)
     assert law == pytest.approx(float(fit.current(np.array([1.2]), np.array([1.2]))[0]))
-    # the law misses this point by about 10%, inside the largest error the fit reports on unseen points
+    # the law misses this point by about 16%, inside the largest error the fit reports on unseen points
     assert abs(law / raw_current - 1) * 100 <= fit.unseen.max_pct
     assert 0.5e-3 < raw_current < 3e-3
 

@@ -11,6 +11,7 @@ from ebbxt.transistor import (
     Points,
     fit_strong,
     fit_subthreshold,
+    saturation_voltage,
     strong_current,
     strong_window,
     subthreshold_current,
@@ -20,8 +21,8 @@ from ebbxt.transistor import (
 )
 
 WHERE = "sg13_lv_nmos/tt/25C"
-NMOS = {"VT": 0.35, "K": 2.5e-3, "alpha": 1.3, "lam": 0.08}
-PMOS = {"VT": 0.42, "K": 0.9e-3, "alpha": 1.6, "lam": 0.15}
+NMOS = {"VT": 0.35, "K": 2.5e-3, "alpha": 1.3, "lam": 0.08, "Pv": 0.5}
+PMOS = {"VT": 0.42, "K": 0.9e-3, "alpha": 1.6, "lam": 0.15, "Pv": 0.65}
 SUB_NMOS = {"VT": 0.35, "B": 2e-7, "eta": 1.3, "gamma": 4e-6}
 SUB_PMOS = {"VT": 0.42, "B": 6e-8, "eta": 1.55, "gamma": 1.5e-6}
 
@@ -39,7 +40,7 @@ def sweeps(gate_steps, drain_levels, drain_steps, gate_levels):
 def strong_points(p):
     steps = np.round(np.arange(121) * 0.01, 2)
     vgs, vds = sweeps(steps, (0.3, 0.6, 0.9, 1.2), steps, (0.5, 0.7, 0.9, 1.2))
-    return Points(vgs, vds, strong_current(p["VT"], p["K"], p["alpha"], p["lam"], vgs, vds))
+    return Points(vgs, vds, strong_current(p["VT"], p["K"], p["alpha"], p["lam"], p["Pv"], vgs, vds))
 
 
 def subthreshold_points(p, Ut):
@@ -91,10 +92,23 @@ def test_subthreshold_fit_recovers_known_parameters(known, temperature):
 
 
 def test_strong_current_by_hand_in_both_regions():
-    saturated = 2.5e-3 * 0.6**1.3
-    model = strong_current(0.35, 2.5e-3, 1.3, 0.08, [0.95, 0.95, 0.95, 0.3], [1.2, 0.6, 0.3, 1.2])
-    expected = [saturated * 1.096, saturated * 1.048, saturated * 1.024 * 0.75, 0.0]
+    # Vov = 1.0061 - 0.35 = 0.6561 = 0.9^4, so Vov^1.5 = 0.9^6 = 0.531441 and Vov^0.75 = 0.9^3 = 0.729;
+    # Vdsat = 0.5 * 0.729 = 0.3645, so Vds = 0.5 lies between Vdsat and Vov and is saturated
+    saturated = 2.5e-3 * 0.531441
+    assert saturation_voltage(0.35, 1.5, 0.5, 1.0061) == pytest.approx(0.3645, rel=1e-12)
+    model = strong_current(0.35, 2.5e-3, 1.5, 0.08, 0.5, [1.0061, 1.0061, 1.0061, 0.3], [1.2, 0.5, 0.18225, 1.2])
+    # 1 + 0.08 Vds is 1.096, 1.04 and 1.01458; x = 0.18225 / 0.3645 = 0.5 in the linear region, so (2 - x) x = 0.75
+    expected = [saturated * 1.096, saturated * 1.04, saturated * 1.01458 * 0.75, 0.0]
     assert model == pytest.approx(expected, rel=1e-12)
+
+
+def test_pv_of_one_and_alpha_of_two_give_the_square_law():
+    VT, K, lam = 0.42, 0.9e-3, 0.15
+    vgs, vds = np.meshgrid(np.linspace(0.0, 1.2, 25), np.linspace(0.0, 1.2, 25))
+    Vov = np.maximum(vgs - VT, 0.0)
+    square = K * (1 + lam * vds) * np.where(vds < Vov, (2 * Vov - vds) * vds, Vov**2)
+    assert strong_current(VT, K, 2.0, lam, 1.0, vgs, vds) == pytest.approx(square, rel=1e-12, abs=0.0)
+    assert saturation_voltage(VT, 2.0, 1.0, vgs) == pytest.approx(Vov, rel=1e-12, abs=0.0)
 
 
 def test_thermal_voltage_at_room_and_hot():
@@ -143,7 +157,7 @@ def test_held_out_currents_change_the_strong_error_but_not_the_fit():
     points = strong_points(NMOS)
     fit = fit_strong(points, WHERE)
     perturbed = fit_strong(held_out_times_ten(points), WHERE)
-    assert (perturbed.VT, perturbed.K, perturbed.alpha, perturbed.lam) == (fit.VT, fit.K, fit.alpha, fit.lam)
+    assert (perturbed.VT, perturbed.K, perturbed.alpha, perturbed.lam, perturbed.Pv) == (fit.VT, fit.K, fit.alpha, fit.lam, fit.Pv)
     assert perturbed.unseen.median_pct == pytest.approx(90.0, rel=1e-6)
     assert fit.unseen.median_pct < 1e-6
 
@@ -171,6 +185,20 @@ def test_unseen_error_picks_the_largest(model):
 def test_alpha_beyond_its_bound_fails():
     with pytest.raises(FitError, match=f"{WHERE}: alpha .* bound 3"):
         fit_strong(strong_points({**NMOS, "alpha": 3.5}), WHERE)
+
+
+@pytest.mark.parametrize("inside, outside, bound", [(0.055, 0.045, "0.05"), (4.9, 5.5, "5")], ids=["low", "high"])
+def test_pv_beyond_its_bound_fails(inside, outside, bound):
+    assert fit_strong(strong_points({**NMOS, "Pv": inside}), WHERE).Pv == pytest.approx(inside, rel=1e-3)
+    with pytest.raises(FitError, match=f"{WHERE}: Pv .* bound {bound} "):
+        fit_strong(strong_points({**NMOS, "Pv": outside}), WHERE)
+
+
+def test_saturation_voltage_of_a_fit_follows_its_parameters():
+    fit = fit_strong(strong_points(PMOS), WHERE)
+    assert fit.saturation_voltage(1.2) == pytest.approx(0.65 * (1.2 - 0.42) ** 0.8, rel=1e-3)
+    assert fit.saturation_voltage(0.3) == 0.0
+    assert json.loads(json.dumps(fit.as_dict()))["Pv"] == fit.Pv
 
 
 def test_eta_beyond_its_bound_fails():
@@ -207,8 +235,8 @@ def test_a_window_that_never_settles_fails(monkeypatch):
 
 def test_too_few_points_fail():
     points = strong_points(NMOS)
-    few = Points(points.vgs[-6:], points.vds[-6:], points.current[-6:])
-    with pytest.raises(FitError, match="strong-inversion window holds 4 fitted points"):
+    few = Points(points.vgs[-7:], points.vds[-7:], points.current[-7:])
+    with pytest.raises(FitError, match="strong-inversion window holds 5 fitted points, fewer than 6"):
         fit_strong(few, WHERE, vt_estimate=0.35)
 
     Ut = kelvin_ut(25.0)

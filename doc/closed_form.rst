@@ -1,0 +1,170 @@
+Closed forms
+============
+
+The closed forms give the crosstalk delta of a route without a simulator run. They follow the reference paper's method (Dhiman and Chandel, Dynamic Crosstalk Analysis in Coupled Interconnects for Ultra-Low Power Applications, Sections 2 and 3 and Appendices 1 and 2): two CMOS drivers on capacitively coupled lumped RC lines, solved region by region while each driver's active transistor is first a current source and then a conductance. The text copy of the paper lost its equations, so the derivation below is written anew from the paper's circuit, regions and boundary conditions, with the strong-inversion currents of ``doc/device_fit.rst`` in place of the paper's sub-threshold currents.
+
+``ebbxt closed-form ROUTESET`` computes every aligned quiet, in-phase and out-of-phase case of every victim with one neighbour, both victim edges, at every Liberty corner, and writes ``build/closed_form/CORNER/ROUTESET.json``. It reads the route network, the device fit, and the stage tables that ``ebbxt characterise`` writes, and never the pair runs. ``ebbxt closed-form-check ROUTESET`` then judges each delta against the direct pair runs (``doc/pairs.rst``). ``ebbxt run`` takes both steps after the sign check.
+
+Circuit
+-------
+
+Each line k (the victim is line 1, its neighbour line 2) is the last stage of its driver, a near node, the route resistance and a far node. The same network is simulated by the pair runs, where the far node carries a real receiver instead of its capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - symbol
+     - meaning
+     - taken from
+   * - Vn_k, Vf_k
+     - near (driver output) and far (receiver input) node voltages
+     -
+   * - R_k
+     - route resistance
+     - the route network, ``doc/routes.rst``
+   * - C_k
+     - far-node capacitance to ground: the route's ground capacitance, its couplings to routes outside the pair (grounded), and the receiver's input capacitance to 50% of its swing
+     - the route network and the receiver's stage file
+   * - Cc
+     - coupling capacitance between the two far nodes
+     - the route network
+   * - Co_k
+     - the driver's output capacitance on the near node
+     - a small-signal run of the output stage's devices
+   * - Cgd_k
+     - the gate-drain feed-through capacitance of the output stage
+     - the same run
+   * - Vin_k(t)
+     - the last stage's input, a straight ramp of full-swing time T_k over the stage supply VDD that crosses 50% at t = 0
+     - the driver's stage table at the route's input transition
+   * - I_k
+     - the active transistor's current (the NMOS for a falling output, the PMOS for a rising one)
+     - the fitted alpha-power law
+
+Kirchhoff's current law at the four nodes gives
+
+.. code-block:: text
+
+   Co_k dVn_k/dt = -(Vn_k - Vf_k)/R_k + s_k I_k + Cgd_k dVin_k/dt
+   C_1 dVf_1/dt + Cc (dVf_1/dt - dVf_2/dt) = (Vn_1 - Vf_1)/R_1
+   C_2 dVf_2/dt + Cc (dVf_2/dt - dVf_1/dt) = (Vn_2 - Vf_2)/R_2
+
+with s_k = -1 for a falling output and +1 for a rising one, and Vds the drain-source voltage of the active device (Vn for the NMOS, VDD - Vn for the PMOS). The inactive device of each inverter is left out, as in the paper. In matrix form, with x = (Vn_1, Vf_1, Vn_2, Vf_2),
+
+.. code-block:: text
+
+   C dx/dt = -G x + f(t)
+
+where C holds the capacitances (Cc off the diagonal), G the route conductances and every driver conductance, and f(t) every source term. Within one region G is constant and f(t) is a sum of constant vectors and at most one term per driver of the form b (t - t_on)^alpha.
+
+Driver model
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - when
+     - current of the active device
+   * - idle, off
+     - before the ramp, and while Vin is below VT
+     - none (the feed-through Cgd dVin/dt flows during the whole ramp)
+   * - saturated, ramping
+     - Vin ramps and Vds is above the saturation voltage
+     - K (S (t - t_on))^alpha (1 + lambda Vds*), with S = VDD / T and Vds* frozen over the region
+   * - saturated
+     - after the ramp, Vds above the saturation voltage
+     - K Vov^alpha (1 + lambda Vds), exact, since it is linear in Vds
+   * - linear, ramping
+     - the device left saturation while Vin still ramps (the slow order)
+     - g Vds, with g the least-squares conductance of the linear-region law averaged over the region's stretch of the ramp
+   * - linear
+     - after the ramp, below the saturation voltage
+     - the law's chord over the piece of drain voltage that holds Vds (three pieces)
+   * - held
+     - a quiet neighbour
+     - g_hold (V_rail - Vn), with g_hold = 2 K Vov^alpha / Vdsat, the law's slope at Vds = 0
+
+The law is the alpha-power law of Sakurai and Newton fitted in ``doc/device_fit.rst``, with Vov = Vgs - VT and the saturation voltage Vdsat = Pv Vov^(alpha/2). Below Vdsat the law is K Vov^alpha (1 + lambda Vds)(2 - x) x with x = Vds / Vdsat. The least-squares conductance of that law over 0 to Vdsat is
+
+.. code-block:: text
+
+   g(Vov) = K Vov^alpha / Vdsat (5/4 + 9/10 lambda Vdsat)
+
+and its time average while Vov ramps from V_a to V_b follows from integrating the two powers of Vov in closed form. After the ramp the linear law is split at 2 Vdsat/3 and Vdsat/3, and each piece is replaced by its chord, so that the current is continuous at every edge, and the final state is the rail.
+
+The (1 + lambda Vds) factor of a ramping saturated driver multiplies a time-varying current, so it is frozen: first at the region's starting Vds, then at the mean of the starting and ending Vds of that first solution, and the region is solved again. Two passes are taken.
+
+Regions
+-------
+
+The events of a driver are its ramp start, the time t_on at which Vin crosses VT, the ramp end, its saturation exit (Vds falls to Vdsat(t)) and the edges between its linear pieces. A region lasts from one event of either driver to the next. The region order is therefore chosen per driver by its computed exit against its ramp end: in the fast order (the paper's Section 3) a driver is saturated through its whole ramp, leaves saturation after it, and ends in the coupled linear system; in the slow order (the paper's Appendices 1 and 2) it leaves saturation while its input still ramps. For two drivers the orders combine freely, so the paper's Regions 1 to 4 are the case in which both drivers are fast. An exit exactly at the ramp end is the boundary of the two orders, and the delay is continuous across it (a test).
+
+Within a region, nodes without capacitance are eliminated by their own equations (a driver without output capacitance, which the tests use), and the rest is solved through the generalised eigenvalue problem G v = w C v. Since C is symmetric and positive definite and G symmetric, the decay rates w are real and not negative, and with V^T C V = I the modal coordinates y = V^T C x obey y' = -w y + V^T f(t). Each mode has the closed-form solution
+
+.. code-block:: text
+
+   y(t) = exp(-w h) y(t_a) + b0 (1 - exp(-w h)) / w + b1 [J(t - t_on) - exp(-w h) J(t_a - t_on)]
+   J(u) = u^(alpha+1) / (alpha+1) 1F1(1; alpha+2; -w u)
+
+with h = t - t_a the time into the region, b0 and b1 the modal weights of the constant and the power term, and 1F1 Kummer's confluent hypergeometric function, which gives the integral of exp(-w(u - s)) s^alpha from 0 to u. With w = 0 the constant term is b0 h and J(u) is u^(alpha+1)/(alpha+1). When every driver is linear or held, the last region runs to infinity, and the paper's Region 4, the coupled linear system through its two eigenvalues, is the special case without output capacitance.
+
+Each crossing (a saturation exit, a piece edge, a far node at a threshold) is found by bracketing inside the region that holds it: the region is sampled at 65 points (an open-ended region at steps doubling from 0.1 ps, 60 times), the first sample past the level brackets the root, and Brent's method finds it to 1e-9 ns. A crossing that lies in no region is an error, and so is a region count above 16.
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - victim
+     - neighbour
+   * - quiet
+     - switching
+     - held by its on device on the rail its input keeps (input low, as in the pair runs)
+   * - in phase
+     - switching
+     - switching so that its far node moves the same way, aligned at t = 0
+   * - out of phase
+     - switching
+     - switching so that its far node moves the other way, aligned at t = 0
+
+The sense of the neighbour's edge comes from the same table of cases that the pair runs read (``ebbxt/cases.py``). Both last-stage inputs cross 50% at t = 0, which is the alignment of the pair runs. The victim's delay is the stage table's arrival (from the driver's input at 50% to its last stage's input at 50%) plus the far node's crossing of the receiver library's input threshold. Its transition is taken at the driver library's slew thresholds, like the pair runs' far-node transition. The delta of a case is its delay minus the quiet delay of the same edge, so the stage arrival cancels.
+
+The receiver's input capacitance depends on how fast its input moves, so it is read from the receiver's input table at the transition that the line alone gives, with its couplings grounded: a first solution with the capacitance at the table's fastest point gives that transition at the receiver library's slew thresholds.
+
+Inputs from the project's runs
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+     - file
+   * - VT, K, alpha, lambda, Pv of each output-stage device
+     - the device sweeps of ``ebbxt fit``
+     - ``build/fit/CORNER.json``
+   * - stage arrival and ramp against the cell's input transition
+     - single-cell transient runs without coupling at the cell's characterisation input transitions and smallest load, saving the last stage's input (A of an inverter, Xleveldown.padres_n of sg13g2_IOPadIn)
+     - ``build/stages/CORNER/CELL.json`` (``stage``)
+   * - receiver input capacitance to 50% of its swing
+     - the same runs: the charge from the ramp's start to the input's 50% crossing over half the swing
+     - the same file (``input``)
+   * - Co and Cgd of the output stage
+     - an AC run at 100 MHz of the output stage's two devices with their netlist parameters: Co is the drain's capacitance with the gate held, averaged over the drain at its starting rail, a quarter of the swing from it and 50%, with the gate at its final level; Cgd is the gate-to-drain transcapacitance averaged over the gate at 25%, 50% and 75% with the drain at its starting rail
+     - the same file (``output_stage``)
+
+The stage files are written by ``ebbxt characterise`` for every characterised cell; a cell whose output is not driven by one NMOS and one PMOS (the output pads) has only its input table.
+
+Check against the direct runs
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bound
+     - limit
+   * - closed-form delta against the direct delta of the same case
+     - within 5% of the direct delta or 2 ps, whichever is larger

@@ -1,0 +1,326 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from ebbxt import cases, pairs, pending, stages, sweep
+from ebbxt.closed_form import ClosedFormError, Line, Resistor, Solution, Switching, Transistor, solve
+from ebbxt.kit import Corner
+from ebbxt.pairs import Member
+from ebbxt.project import Project
+
+GENERATED_BY = "ebbxt closed-form"
+EDGES = ("rise", "fall")
+# the architecture's bound on a closed-form delta against the direct runs
+DELTA_LIMIT_PCT = 5.0
+DELTA_LIMIT_PS = 2.0
+
+
+def read_json(path: Path, what: str) -> dict:
+    if not path.is_file():
+        raise ClosedFormError(f"no {what} {path}")
+    try:
+        content = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ClosedFormError(f"{path}: the {what} is not JSON ({error})") from None
+    if not isinstance(content, dict):
+        raise ClosedFormError(f"{path}: the {what} is not a JSON object")
+    return content
+
+
+def transistors(fit: dict, cell: str, where: str) -> dict[str, Transistor]:
+    # the fitted strong-inversion law of each output-stage device, K in mA
+    found = {}
+    try:
+        for entry in fit["devices"]:
+            if entry["cell"] != cell:
+                continue
+            if entry["model"] not in sweep.MOS_MODELS:
+                raise ValueError(f"model {entry['model']!r} is none of the kit's {', '.join(sweep.MOS_MODELS)}")
+            kind = entry["model"].rsplit("_", 1)[1]
+            if kind in found:
+                raise ValueError(f"{cell} has two {kind} devices")
+            law = entry["strong_inversion"]
+            values = [float(law[name]) for name in ("VT", "K", "alpha", "lam", "Pv")]
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError(f"the {kind} law holds a value that is not finite")
+            VT, K, alpha, lam, Pv = values
+            found[kind] = Transistor(VT, 1e3 * K, alpha, lam, Pv)
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ClosedFormError(f"{where}: the fit is garbled ({type(error).__name__}: {error})") from None
+    missing = sorted({"nmos", "pmos"} - set(found))
+    if missing:
+        raise ClosedFormError(f"{where}: the fit holds no {' or '.join(missing)} of {cell}")
+    return found
+
+
+@dataclass
+class Inputs:
+    build: Path
+    corner: Corner
+    fit: dict
+    cache: dict
+
+    def stage_file(self, cell: str) -> dict:
+        if cell not in self.cache:
+            self.cache[cell] = read_json(stages.table_path(self.build, self.corner.name, cell), f"stage table of {cell}")
+        return self.cache[cell]
+
+    def figure(self, cell: str, part: str, edge: str, transition: float, figures) -> dict:
+        content = self.stage_file(cell)
+        try:
+            return stages.stage_at(content.get(part), edge, transition, figures)
+        except stages.StageError as error:
+            raise ClosedFormError(f"{cell} at {self.corner.name}, {part} table: {error}") from None
+
+    def output_stage(self, cell: str, falling: bool) -> tuple[float, float]:
+        entry = self.stage_file(cell).get("output_stage")
+        key = "output_fall" if falling else "output_rise"
+        try:
+            figures = entry[key]
+            capacitance, feedthrough = float(figures[stages.OUTPUT_CAPACITANCE]), float(figures[stages.FEEDTHROUGH])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ClosedFormError(f"{cell} at {self.corner.name}: no output-stage {key} figures ({error})") from None
+        if not (capacitance > 0 and feedthrough >= 0):
+            raise ClosedFormError(f"{cell} at {self.corner.name}: output-stage figures {capacitance}, {feedthrough} fF")
+        return 1e-3 * capacitance, 1e-3 * feedthrough
+
+
+def input_transition(member: Member) -> float:
+    return member.route["pad_ramp_ns"] or member.route["input_transition_ns"]
+
+
+def switching(member: Member, rising: bool, inputs: Inputs) -> tuple[Switching, float]:
+    # the driver's last stage for an input edge, and the arrival of that stage's input after the cell's
+    edge = pairs.direction(rising)
+    falling = rising != member.positive
+    stage = inputs.figure(member.driver.name, "stage", edge, input_transition(member), stages.FIGURES)
+    devices = transistors(inputs.fit, member.driver.name, f"{member.name} at {inputs.corner.name}")
+    capacitance, feedthrough = inputs.output_stage(member.driver.name, falling)
+    driver = Switching(
+        devices["nmos" if falling else "pmos"], member.stage_swing, stage["ramp_ns"], falling, capacitance, feedthrough
+    )
+    return driver, stage["arrival_ns"]
+
+
+def held(member: Member, inputs: Inputs) -> Resistor:
+    # the quiet neighbour's input rests low, so its output rests high unless the cell is positive unate
+    high = not member.positive
+    devices = transistors(inputs.fit, member.driver.name, f"{member.name} at {inputs.corner.name}")
+    device = devices["pmos" if high else "nmos"]
+    swing = member.stage_swing
+    capacitance, _ = inputs.output_stage(member.driver.name, not high)
+    rail = swing if high else 0.0
+    return Resistor(device.hold(swing - device.VT), rail, rail, capacitance)
+
+
+def far_levels(member: Member, far_rising: bool) -> dict[str, float]:
+    driver, end = member.driver_thresholds, member.end_thresholds
+    swing = member.far_swing
+    if far_rising:
+        return {"delay": swing * end.input_rise, "first": swing * driver.slew_lower_rise, "second": swing * driver.slew_upper_rise}
+    return {"delay": swing * end.input_fall, "first": swing * driver.slew_upper_fall, "second": swing * driver.slew_lower_fall}
+
+
+def far_edge(solution: Solution, line: int, levels: dict[str, float], far_rising: bool) -> dict[str, float]:
+    falling = not far_rising
+    times = {name: solution.crossing(line, level, falling) for name, level in levels.items()}
+    return {"crossing_ns": times["delay"], "transition_ns": times["second"] - times["first"]}
+
+
+def grounded_coupling(member: Member, inside: set[str]) -> float:
+    return sum(value for other, value in member.route["coupling_ff"].items() if other not in inside)
+
+
+class Network:
+    def __init__(self, members: dict[str, Member], inputs: Inputs):
+        self.members, self.inputs = members, inputs
+        self.receivers = {}
+
+    def receiver(self, member: Member, far_rising: bool) -> float:
+        # the receiver's input capacitance to 50%, at the transition of its own line alone
+        key = (member.name, far_rising)
+        if key in self.receivers:
+            return self.receivers[key]
+        end, edge = member.end.name, pairs.direction(far_rising)
+        table = self.inputs.stage_file(end).get("input") or {}
+        transitions = table.get("input_transitions_ns") or []
+        if not transitions:
+            raise ClosedFormError(f"{end} at {self.inputs.corner.name}: the input table holds no transitions")
+        capacitance = self.inputs.figure(end, "input", edge, transitions[0], stages.INPUT_FIGURES)["input_capacitance_pf"]
+        rising = far_rising == member.positive
+        driver, _ = switching(member, rising, self.inputs)
+        ground = 1e-3 * (member.route["ground_ff"] + sum(member.route["coupling_ff"].values()))
+        alone = solve([Line(driver, 1e-3 * member.route["resistance_ohm"], ground + capacitance)])
+        thresholds, swing = member.end_thresholds, member.far_swing
+        if far_rising:
+            low, high = swing * thresholds.slew_lower_rise, swing * thresholds.slew_upper_rise
+            transition = alone.crossing(0, high, False) - alone.crossing(0, low, False)
+        else:
+            high, low = swing * thresholds.slew_upper_fall, swing * thresholds.slew_lower_fall
+            transition = alone.crossing(0, low, True) - alone.crossing(0, high, True)
+        capacitance = self.inputs.figure(end, "input", edge, transition, stages.INPUT_FIGURES)["input_capacitance_pf"]
+        self.receivers[key] = capacitance
+        return capacitance
+
+    def line(self, member: Member, driver, far_rising: bool, inside: set[str]) -> Line:
+        ground = 1e-3 * (member.route["ground_ff"] + grounded_coupling(member, inside))
+        return Line(driver, 1e-3 * member.route["resistance_ohm"], ground + self.receiver(member, far_rising))
+
+    def case(self, victim: Member, aggressor: Member, case: str, rising: bool) -> dict:
+        inside = {victim.name, aggressor.name}
+        far_rising = rising == victim.positive
+        driver, arrival = switching(victim, rising, self.inputs)
+        if case == cases.QUIET:
+            other = held(aggressor, self.inputs)
+            other_far_rising = not aggressor.positive
+        else:
+            other_rising = pairs.aggressor_rising(victim, aggressor, case, rising)
+            other, _ = switching(aggressor, other_rising, self.inputs)
+            other_far_rising = other_rising == aggressor.positive
+        lines = [self.line(victim, driver, far_rising, inside), self.line(aggressor, other, other_far_rising, inside)]
+        coupling = 1e-3 * victim.route["coupling_ff"][aggressor.name]
+        solution = solve(lines, coupling)
+        edge = far_edge(solution, 0, far_levels(victim, far_rising), far_rising)
+        return {
+            "delay_ns": arrival + edge["crossing_ns"],
+            "transition_ns": edge["transition_ns"],
+            "stage_arrival_ns": arrival,
+            "order": solution.order(0),
+            "aggressor_order": solution.order(1),
+            "regions": solution.summary(),
+        }
+
+
+def victim_cases(network: Network, victim: Member, aggressor: Member) -> dict:
+    report = {"neighbour": aggressor.name}
+    for case in cases.CASES:
+        report[case] = {pairs.direction(rising): network.case(victim, aggressor, case, rising) for rising in (True, False)}
+    for case in cases.SWITCHING:
+        for edge in EDGES:
+            figures = report[case][edge]
+            figures["delta_ps"] = 1000 * (figures["delay_ns"] - report[cases.QUIET][edge]["delay_ns"])
+    return report
+
+
+def corner_forms(project: Project, network_data: dict, corner: Corner, build: Path) -> dict:
+    fit = read_json(build / "fit" / f"{corner.name}.json", "device fit")
+    inputs = Inputs(build, corner, fit, {})
+    members = pairs.build_members(project, network_data, corner)
+    network = Network(members, inputs)
+    victims, not_two_line = {}, {}
+    for name, member in members.items():
+        neighbours = list(member.route["coupling_ff"])
+        if len(neighbours) != 1:
+            not_two_line[name] = f"{len(neighbours)} neighbours; the closed forms describe a victim with one"
+            continue
+        if neighbours[0] not in members:
+            raise ClosedFormError(f"route {name} is paired with {neighbours[0]}, which the route network lacks")
+        victims[name] = victim_cases(network, member, members[neighbours[0]])
+    return {
+        "generated_by": GENERATED_BY,
+        "route_set": network_data.get("route_set"),
+        "corner": corner.name,
+        "victims": victims,
+        "not_two_line": not_two_line,
+        "left_out": network_data.get("left_out", {}),
+    }
+
+
+def write_forms(project: Project, name: str, corner_names: list[str], build: Path) -> list[Path]:
+    written = []
+    for corner_name in corner_names:
+        corner = project.corner(corner_name)
+        network_data = read_json(build / "routes" / corner.name / f"{name}.json", "route network")
+        result = corner_forms(project, network_data, corner, build)
+        target = build / "closed_form" / corner.name / f"{name}.json"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(json.dumps(result, indent=1) + "\n")
+        written.append(target)
+    return written
+
+
+def delta_bound(direct_ps: float) -> float:
+    return max(DELTA_LIMIT_PCT / 100 * abs(direct_ps), DELTA_LIMIT_PS)
+
+
+def compare_corner(forms: dict, direct: dict, where: str) -> list[dict]:
+    # every switching case of every two-line victim against its direct run; a missing figure fails
+    compared = []
+    for content, what in ((forms, "closed-form result"), (direct, "direct pair result")):
+        if not isinstance(content.get("victims"), dict):
+            raise ClosedFormError(f"{where}: the {what} holds no victims")
+    for victim, report in sorted(forms["victims"].items()):
+        measured = direct["victims"].get(victim)
+        if measured is None:
+            raise ClosedFormError(f"{where}: no direct runs of {victim}")
+        for case in cases.CASES:
+            for edge in EDGES:
+                try:
+                    closed, run = report[case][edge], measured[case][edge]
+                    quiet_run = measured[cases.QUIET][edge]
+                    entry = {
+                        "key": f"{where}/{victim}/{case}/{edge}",
+                        "case": case,
+                        "delay_error_ps": 1000 * (closed["delay_ns"] - run["delay_ns"]),
+                        "transition_error_ps": 1000 * (closed["transition_ns"] - run["transition_ns"]),
+                    }
+                    if case in cases.SWITCHING:
+                        direct_delta = 1000 * (run["delay_ns"] - quiet_run["delay_ns"])
+                        if abs(direct_delta - run["delta_ps"]) > 1e-6:
+                            raise ClosedFormError(f"{where}/{victim}/{case}/{edge}: the direct delta disagrees with its delays")
+                        error = closed["delta_ps"] - direct_delta
+                        entry.update(
+                            closed_delta_ps=closed["delta_ps"], direct_delta_ps=direct_delta, delta_error_ps=error,
+                            bound_ps=delta_bound(direct_delta), claimed=abs(error) <= delta_bound(direct_delta),
+                        )
+                except (KeyError, TypeError) as error:
+                    raise ClosedFormError(f"{where}/{victim}/{case}/{edge}: a figure is missing ({error})") from None
+                compared.append(entry)
+    return compared
+
+
+def check(project: Project, name: str, corner_names: list[str], build: Path) -> tuple[list[dict], list[str]]:
+    compared, problems = [], []
+    for corner in corner_names:
+        forms = read_json(build / "closed_form" / corner / f"{name}.json", "closed-form result")
+        direct = read_json(build / "paths" / corner / f"{name}.json", "direct pair result")
+        found = compare_corner(forms, direct, f"{name}/{corner}")
+        target = build / "closed_form" / corner / f"{name}.check.json"
+        target.write_text(json.dumps({"route_set": name, "corner": corner, "cases": found}, indent=1) + "\n")
+        compared += found
+    if not any("claimed" in entry for entry in compared):
+        problems.append("no switching case was compared")
+    return compared, problems
+
+
+def misses(compared: list[dict]) -> list[dict]:
+    return [entry for entry in compared if entry.get("claimed") is False]
+
+
+def stale_rows(compared: list[dict], listed: dict[str, str], name: str, corner_names: list[str]) -> list[str]:
+    # a closed_form row of a checked corner under which no case misses
+    missed = {f"closed_form:{entry['key']}" for entry in misses(compared)}
+    stale = []
+    for key in listed:
+        if key.startswith(f"closed_form:{name}/") and key.split("/")[1] in corner_names:
+            if not any(pending.names(found, {key: ""}) for found in missed):
+                stale.append(key)
+    return stale
+
+
+def corner_summaries(compared: list[dict]) -> dict[str, dict]:
+    # per corner: cases judged and claimed, and the claimed case of the largest delta error
+    summaries = {}
+    for entry in compared:
+        if "claimed" not in entry:
+            continue
+        corner = entry["key"].split("/")[1]
+        figures = summaries.setdefault(corner, {"judged": 0, "claimed": 0, "worst_claimed": None})
+        figures["judged"] += 1
+        if entry["claimed"]:
+            figures["claimed"] += 1
+            worst = figures["worst_claimed"]
+            if worst is None or abs(entry["delta_error_ps"]) > abs(worst["delta_error_ps"]):
+                figures["worst_claimed"] = entry
+    return summaries

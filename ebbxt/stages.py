@@ -1,0 +1,353 @@
+import json
+import math
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from ebbxt import characterise, measure, raw, spice, sweep
+from ebbxt.characterise import ArcRun, Target
+from ebbxt.kit import Corner, Thresholds
+from ebbxt.project import Project
+
+GENERATED_BY = "ebbxt characterise"
+EDGES = ("rise", "fall")
+FIGURES = ("arrival_ns", "ramp_ns")
+INPUT_FIGURES = ("input_capacitance_pf",)
+STAGE_THRESHOLD = 0.5
+# the receiver's input capacitance is its charge to this share of the input swing
+CHARGE_THRESHOLD = 0.5
+# well below the corner frequency of any output stage, so the source currents are capacitive
+AC_FREQUENCY_HZ = 1e8
+# shares of the swing away from the drain's initial rail, and shares of the swing at the gate
+DRAIN_SHARES = (0.0, 0.25, 0.5)
+GATE_SHARES = (0.25, 0.5, 0.75)
+OUTPUT_EDGES = ("output_fall", "output_rise")
+OUTPUT_CAPACITANCE = "output_capacitance_ff"
+FEEDTHROUGH = "feedthrough_ff"
+AC_TOLERANCE = 1e-9
+
+
+class StageError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Bias:
+    edge: str
+    figure: str
+    gate: float
+    drain: float
+
+    @property
+    def on_drain(self) -> bool:
+        return self.figure == OUTPUT_CAPACITANCE
+
+
+@dataclass
+class Plan:
+    target: Target
+    path: Path
+    folder: Path
+    node: str | None = None
+    vector: str | None = None
+    reason: str | None = None
+    arcs: list[ArcRun] = field(default_factory=list)
+    devices: list[sweep.Device] = field(default_factory=list)
+    ac: spice.Run | None = None
+
+
+def table_path(build: Path, corner: str, cell: str) -> Path:
+    return build / "stages" / corner / f"{cell}.json"
+
+
+def edge_figures(
+    time, input_wave, stage_wave, current, input_swing: float, stage_swing: float, thresholds: Thresholds,
+    input_rising: bool, stage_rising: bool, start: float, end: float,
+) -> dict[str, float]:
+    input_level = input_swing * (thresholds.input_rise if input_rising else thresholds.input_fall)
+    input_time = measure.crossing(time, input_wave, input_level, input_rising, start, end)
+    stage_time = measure.crossing(time, stage_wave, STAGE_THRESHOLD * stage_swing, stage_rising, start, end)
+
+    span = thresholds.slew_span_rise if stage_rising else thresholds.slew_span_fall
+    ramp = measure.slew(time, stage_wave, stage_swing, stage_rising, thresholds, start, end) / span
+    figures = input_figures(time, input_wave, current, input_swing, input_rising, start, end)
+    return {"arrival_ns": stage_time - input_time, "ramp_ns": ramp, **figures}
+
+
+def input_figures(time, input_wave, current, input_swing: float, input_rising: bool, start: float, end: float) -> dict[str, float]:
+    # charge from the start of the ramp to the input's own midpoint
+    half_swing = CHARGE_THRESHOLD * input_swing
+    midpoint = measure.crossing(time, input_wave, half_swing, input_rising, start, end)
+    return {"input_capacitance_pf": measure.capacitance(time, current, half_swing, input_rising, start, midpoint)}
+
+
+def measure_stage(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None) -> dict[str, dict[str, float]]:
+    target = arc.target
+    cell, corner = target.cell, target.corner
+    pin = cell.inputs[0].lower()
+    input_swing = cell.swing(cell.inputs[0], corner)
+    stage_swing = cell.swing(cell.output, corner)
+    positive = cell.arcs[0].sense == "positive_unate"
+    tolerance = characterise.SETTLE_SHARE * stage_swing
+    results = {}
+    try:
+        plot = plots[-1]
+        time = plot.time * 1e9
+        input_wave = plot[f"v({pin}_0)"]
+        output_wave = plot[f"v({cell.output.lower()}_0)"]
+        stage_wave = None if stage_vector is None else plot[stage_vector]
+        # current in mA over a time axis in ns gives charge in pC, so capacitance in pF
+        current = plot[f"i(v{pin}_0)"] * 1e3
+        for edge, start, end in (("rise", arc.rise_start, arc.fall_start), ("fall", arc.fall_start, arc.stop)):
+            input_rising = edge == "rise"
+            output_rising = input_rising == positive
+            # the last stage inverts, so its input moves against the cell's output
+            stage_rising = not output_rising
+            if stage_wave is None:
+                results[edge] = input_figures(time, input_wave, current, input_swing, input_rising, start, end)
+                continue
+            stage_start, stage_end = (0.0, stage_swing) if stage_rising else (stage_swing, 0.0)
+            measure.require_settled(time, stage_wave, stage_start, tolerance, start, stage_vector)
+            measure.require_settled(time, stage_wave, stage_end, tolerance, end, stage_vector)
+            measure.require_settled(time, output_wave, stage_start, tolerance, end, cell.output)
+            results[edge] = edge_figures(
+                time, input_wave, stage_wave, current, input_swing, stage_swing, target.thresholds,
+                input_rising, stage_rising, start, end,
+            )
+    except (raw.RawError, measure.MeasureError, IndexError) as error:
+        raise StageError(f"{arc.run.name}: {error}") from None
+    return results
+
+
+def stage_at(table: dict, edge: str, transition_ns: float, figures: tuple[str, ...] = FIGURES) -> dict[str, float]:
+    if not isinstance(table, dict):
+        raise StageError("the cell has no stage table")
+    if edge not in EDGES:
+        raise StageError(f"edge {edge!r} is neither rise nor fall")
+    try:
+        axis = np.asarray(table["input_transitions_ns"], dtype=float)
+        columns = {figure: np.asarray(table[edge][figure], dtype=float) for figure in figures}
+    except KeyError as error:
+        raise StageError(f"the stage table has no {error}") from None
+    except (TypeError, ValueError) as error:
+        raise StageError(f"the stage table holds a value that is not a number: {error}") from None
+    if axis.ndim != 1 or axis.size < 2:
+        raise StageError(f"the stage table holds {axis.size} input transitions, fewer than two")
+    for figure, column in columns.items():
+        if column.shape != axis.shape:
+            raise StageError(f"{edge} {figure} holds {column.size} values for {axis.size} input transitions")
+    if not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+        raise StageError("the stage table's input transitions do not increase")
+    if not axis[0] <= transition_ns <= axis[-1]:
+        raise StageError(
+            f"input transition {transition_ns:.4g} ns lies outside the stage table's {axis[0]:.4g} to {axis[-1]:.4g} ns"
+        )
+    return {figure: float(np.interp(transition_ns, axis, column)) for figure, column in columns.items()}
+
+
+def biases(supply: float) -> list[Bias]:
+    points = []
+    # output_fall: the nmos pulls the drain down from the supply while its gate rises from 0
+    for edge, drain_start, gate_start in (("output_fall", supply, 0.0), ("output_rise", 0.0, supply)):
+        drain_end, gate_end = supply - drain_start, supply - gate_start
+        for share in DRAIN_SHARES:
+            drain = drain_start + share * (drain_end - drain_start)
+            points.append(Bias(edge, OUTPUT_CAPACITANCE, gate_end, round(drain, 6)))
+        for share in GATE_SHARES:
+            gate = gate_start + share * (gate_end - gate_start)
+            points.append(Bias(edge, FEEDTHROUGH, round(gate, 6), drain_start))
+    return points
+
+
+def analyses(points: list[Bias]) -> list[str]:
+    lines = []
+    for bias in points:
+        lines += [
+            f"alter vg dc = {bias.gate:.6g}",
+            f"alter vd dc = {bias.drain:.6g}",
+            f"alter vd acmag = {int(bias.on_drain)}",
+            f"alter vg acmag = {int(not bias.on_drain)}",
+            f"ac lin 1 {AC_FREQUENCY_HZ:.0f} {AC_FREQUENCY_HZ:.0f}",
+            "write out.raw v(g) v(d) i(vd)",
+        ]
+    return lines
+
+
+def device_lines(devices: list[sweep.Device]) -> list[str]:
+    if sorted(device.kind for device in devices) != ["nmos", "pmos"]:
+        raise StageError(f"an output stage needs one nmos and one pmos, not {[device.path for device in devices]}")
+    lines = []
+    for device in sorted(devices, key=lambda device: device.kind):
+        if not device.parameters:
+            raise StageError(f"{device.cell} {device.path}: the instance has no parameters")
+        if device.kind == "nmos":
+            lines.append(f"Xnmos d g 0 0 {device.model} {device.parameters}")
+        else:
+            lines.append(f"Xpmos d g supply supply {device.model} {device.parameters}")
+    return lines
+
+
+def ac_deck(cell_name: str, corner: Corner, models: str, options: str, supply: float, devices: list[str]) -> str:
+    return spice.render(
+        "stage_ac.sp",
+        cell=cell_name,
+        frequency=f"{AC_FREQUENCY_HZ:g}",
+        corner=corner.name,
+        models=models,
+        options=options,
+        temp=f"{corner.temp:g}",
+        supply=f"{supply:g}",
+        devices="\n".join(devices),
+        analyses="\n".join(analyses(biases(supply))),
+    )
+
+
+def ac_run(target: Target, devices: list[sweep.Device], folder: Path) -> spice.Run:
+    cell, corner = target.cell, target.corner
+    deck = ac_deck(
+        cell.name,
+        corner,
+        spice.models_block(target.kit_name, corner, []),
+        spice.options_line(target.options),
+        cell.swing(cell.output, corner),
+        device_lines(devices),
+    )
+    return spice.Run(f"{target.key}/output_stage", folder, deck, None)
+
+
+def capacitances(plots: list[raw.Plot], points: list[Bias], where: str) -> dict[str, dict]:
+    if len(plots) != len(points):
+        raise StageError(f"{where}: {len(plots)} AC analyses in the raw file, expected {len(points)}")
+    omega = 2 * math.pi * AC_FREQUENCY_HZ
+    values = {}
+    for plot, bias in zip(plots, points):
+        at = f"{where}: gate {bias.gate:g} V, drain {bias.drain:g} V"
+        try:
+            frequency, gate, drain, current = (plot[name] for name in ("frequency", "v(g)", "v(d)", "i(vd)"))
+        except raw.RawError as error:
+            raise StageError(f"{at}: {error}") from None
+        if frequency.size != 1 or abs(frequency[0] - AC_FREQUENCY_HZ) > AC_TOLERANCE * AC_FREQUENCY_HZ:
+            raise StageError(f"{at}: the analysis is not at {AC_FREQUENCY_HZ:g} Hz alone")
+        drive = (1.0, 0.0) if bias.on_drain else (0.0, 1.0)
+        if abs(drain[0] - drive[0]) > AC_TOLERANCE or abs(gate[0] - drive[1]) > AC_TOLERANCE:
+            raise StageError(f"{at}: the small-signal drive is not on the {'drain' if bias.on_drain else 'gate'} alone")
+        # ngspice gives the current from d through the source, so the current into the drain is its negative
+        into_drain = -complex(current[0])
+        susceptance = into_drain.imag if bias.on_drain else -into_drain.imag
+        value = susceptance / omega * 1e15
+        if not math.isfinite(value) or value <= 0:
+            raise StageError(f"{at}: {bias.figure} is {value:.4g} fF, not positive")
+        values.setdefault(bias.edge, {}).setdefault(bias.figure, []).append((bias, value))
+
+    result = {}
+    for edge in OUTPUT_EDGES:
+        output_points = values[edge][OUTPUT_CAPACITANCE]
+        feedthrough_points = values[edge][FEEDTHROUGH]
+        result[edge] = {
+            OUTPUT_CAPACITANCE: float(np.mean([value for _, value in output_points])),
+            FEEDTHROUGH: float(np.mean([value for _, value in feedthrough_points])),
+            "gate_for_output_capacitance_v": output_points[0][0].gate,
+            "drain_biases_v": [bias.drain for bias, _ in output_points],
+            "output_capacitance_points_ff": [value for _, value in output_points],
+            "drain_for_feedthrough_v": feedthrough_points[0][0].drain,
+            "gate_biases_v": [bias.gate for bias, _ in feedthrough_points],
+            "feedthrough_points_ff": [value for _, value in feedthrough_points],
+        }
+    return result
+
+
+def plan_target(target: Target, build: Path) -> Plan:
+    cell, corner = target.cell, target.corner
+    folder = build / "runs" / "stages" / corner.name / cell.name
+    plan = Plan(target, table_path(build, corner.name, cell.name), folder)
+    try:
+        plan.node = sweep.last_stage_input(target.kit_name, cell.name, cell.library, cell.output)
+    except sweep.SweepError as error:
+        plan.reason = str(error)
+    # every cell's runs give its input capacitance, and a driver's also its stage table
+    pin = cell.inputs[0]
+    inner = () if plan.node in (None, pin) else (plan.node,)
+    if plan.node is not None:
+        plan.vector = f"v({pin.lower()}_0)" if plan.node == pin else characterise.instance_vector(plan.node)
+    local = replace(target, folder=folder)
+    load = min(target.loads)
+    plan.arcs = [
+        characterise.arc_run(local, slew, [load], f"transition_{index}", target.gap, inner)
+        for index, slew in enumerate(target.slews)
+    ]
+    if cell.name in sweep.FIT_CELLS:
+        plan.devices = sweep.output_stage(target.kit_name, cell.name, cell.library, cell.output)
+        plan.ac = ac_run(target, plan.devices, folder / "output_stage")
+    return plan
+
+
+def stage_table(plan: Plan, results: dict, build: Path, figures: tuple[str, ...]) -> dict:
+    target = plan.target
+    cell, corner = target.cell, target.corner
+    table = {
+        "input_pin": cell.inputs[0],
+        "stage_node": plan.node,
+        "vector": plan.vector,
+        "load_pf": plan.arcs[0].loads[0],
+        "input_swing_v": cell.swing(cell.inputs[0], corner),
+        "stage_swing_v": cell.swing(cell.output, corner),
+        "input_transitions_ns": [arc.slew for arc in plan.arcs],
+        "rise": {figure: [] for figure in figures},
+        "fall": {figure: [] for figure in figures},
+        "run_folder": str(plan.folder.relative_to(build)),
+    }
+    for arc in plan.arcs:
+        found = measure_stage(arc, results[arc.run.name], plan.vector)
+        for edge in EDGES:
+            for figure in figures:
+                table[edge][figure].append(found[edge][figure])
+    return table
+
+
+def output_stage_entry(plan: Plan, results: dict, build: Path) -> dict:
+    target = plan.target
+    supply = target.cell.swing(target.cell.output, target.corner)
+    entry = {
+        "devices": [{"path": device.path, "model": device.model, "parameters": device.parameters} for device in plan.devices],
+        "supply_v": supply,
+        "frequency_hz": AC_FREQUENCY_HZ,
+        **capacitances(results[plan.ac.name], biases(supply), plan.ac.name),
+        "run_folder": str(plan.ac.folder.relative_to(build)),
+    }
+    return entry
+
+
+def write_tables(project: Project, targets: list[Target], build: Path, workers) -> list[Path]:
+    plans = []
+    for target in targets:
+        if target.miss is not None or not target.done:
+            table_path(build, target.corner.name, target.cell.name).unlink(missing_ok=True)
+            continue
+        plans.append(plan_target(target, build))
+
+    runs = [arc.run for plan in plans for arc in plan.arcs] + [plan.ac for plan in plans if plan.ac is not None]
+    if not runs:
+        results = {}
+    else:
+        results, failures = spice.execute_all(runs, project.kit, "stage tables", workers)
+        if failures:
+            raise StageError("stage runs failed: " + "; ".join(failures[name] for name in sorted(failures)))
+
+    written = []
+    for plan in plans:
+        target = plan.target
+        content = {
+            "generated_by": GENERATED_BY,
+            "cell": target.cell.name,
+            "corner": target.corner.name,
+            "library": target.cell.library,
+            "input": stage_table(plan, results, build, INPUT_FIGURES),
+            "stage": stage_table(plan, results, build, FIGURES) if plan.vector is not None else None,
+            "stage_reason": plan.reason,
+            "output_stage": output_stage_entry(plan, results, build) if plan.ac is not None else None,
+        }
+        plan.path.parent.mkdir(parents=True, exist_ok=True)
+        plan.path.write_text(json.dumps(content, indent=1, default=float) + "\n")
+        written.append(plan.path)
+    return written

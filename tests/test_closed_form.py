@@ -1,0 +1,342 @@
+import math
+
+import numpy as np
+import pytest
+from scipy import integrate, optimize
+
+from ebbxt.closed_form import (
+    ROOT_TOLERANCE_NS,
+    ClosedFormError,
+    Line,
+    Region,
+    Resistor,
+    Switching,
+    Term,
+    Transistor,
+    response,
+    solve,
+)
+from ebbxt.crosstalk import delta_bound
+
+SWING = 1.2
+# close to the typ fit of sg13g2_inv_4's output stage, with a saturation voltage law added
+NMOS = Transistor(0.43, 2.1, 2.15, 0.05, 0.7)
+PMOS = Transistor(0.40, 1.3, 2.05, 0.2, 0.8)
+OUTPUT_CAPACITANCE = 0.005
+FEEDTHROUGH = 0.004
+
+
+def stepped(falling: bool, resistance: float) -> Resistor:
+    # a driver resistance switched to the other rail at t = 0, with no capacitance of its own
+    rail, initial = (0.0, SWING) if falling else (SWING, 0.0)
+    return Resistor(1 / resistance, rail, initial, 0.0)
+
+
+def switching(falling: bool, ramp: float = 0.1, transistor: Transistor | None = None) -> Switching:
+    device = transistor or (NMOS if falling else PMOS)
+    return Switching(device, SWING, ramp, falling, OUTPUT_CAPACITANCE, FEEDTHROUGH)
+
+
+def held(high: bool, scale: float = 1.0) -> Resistor:
+    device = PMOS if high else NMOS
+    rail = SWING if high else 0.0
+    return Resistor(scale * device.hold(SWING - device.VT), rail, rail, OUTPUT_CAPACITANCE)
+
+
+# hand calculation with step drivers
+
+Rd, Rr, C, Cc = 0.2, 0.1, 0.05, 0.03
+
+
+@pytest.mark.parametrize("victim", [0, 1])
+def test_out_of_phase_steps_cross_at_the_doubled_coupling_time_constant(victim):
+    lines = [Line(stepped(True, Rd), Rr, C), Line(stepped(False, Rd), Rr, C)]
+    found = solve(lines, Cc).crossing(victim, SWING / 2, falling=victim == 0)
+
+    expected = (Rd + Rr) * (C + 2 * Cc) * math.log(2)
+    assert found == pytest.approx(expected, rel=1e-3)
+
+    # doubled coupling and swapped phase
+    for wrong in ((Rd + Rr) * (C + 4 * Cc) * math.log(2), (Rd + Rr) * C * math.log(2)):
+        assert abs(found / wrong - 1) > 1e-3
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_in_phase_steps_cross_at_the_ground_time_constant(falling):
+    lines = [Line(stepped(falling, Rd), Rr, C), Line(stepped(falling, Rd), Rr, C)]
+    solution = solve(lines, Cc)
+    assert solution.order(0) == "held"
+    assert solution.exits == {}
+    found = solution.crossing(0, SWING / 2, falling)
+    assert found == pytest.approx((Rd + Rr) * C * math.log(2), rel=1e-3)
+
+
+# modal response against quadrature
+
+POWER = 2.1
+
+
+@pytest.mark.parametrize("origin, start, t", [(0.0, 0.02, 0.1), (0.03, 0.01, 0.1), (0.0, 0.0, 0.05)])
+def test_power_response_matches_quadrature(origin, start, t):
+    w = np.array([0.0, 5.0, 500.0])
+    found = response(w, Term(np.zeros(1), origin, POWER), start, t)
+    for rate, value in zip(w, found):
+        expected, _ = integrate.quad(
+            lambda s: math.exp(-rate * (t - s)) * max(s - origin, 0.0) ** POWER,
+            start, t, epsabs=0.0, epsrel=1e-12, limit=200,
+        )
+        assert value == pytest.approx(expected, rel=1e-9)
+
+
+def test_constant_response_matches_its_formula():
+    w = np.array([0.0, 5.0, 500.0])
+    start, t = 0.02, 0.1
+    found = response(w, Term(np.zeros(1)), start, t)
+    h = t - start
+    expected = [h, (1 - math.exp(-5.0 * h)) / 5.0, (1 - math.exp(-500.0 * h)) / 500.0]
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+# one region against solve_ivp
+
+REGION_CAPACITANCE = np.array([[0.01, 0.0, 0.0], [0.0, 0.08, -0.03], [0.0, -0.03, 0.06]])
+REGION_CONDUCTANCE = np.array([[15.0, -10.0, 0.0], [-10.0, 10.0, 0.0], [0.0, 0.0, 4.0]])
+
+
+@pytest.mark.parametrize("origin", [0.01, 0.02, 0.05])
+def test_region_state_matches_a_numerical_integration(origin):
+    terms = [Term(np.array([3.0, 0.0, 1.0])), Term(np.array([-40.0, 0.0, 0.0]), origin, POWER)]
+    initial = np.array([1.2, 1.2, 0.0])
+    start, end = 0.02, 0.5
+    region = Region(start, end, REGION_CAPACITANCE, REGION_CONDUCTANCE, terms, initial, ["saturated_ramp"])
+
+    inverse = np.linalg.inv(REGION_CAPACITANCE)
+
+    def derivative(t, x):
+        forcing = sum(term.vector * max(t - term.origin, 0.0) ** term.power if term.origin is not None else term.vector for term in terms)
+        return inverse @ (forcing - REGION_CONDUCTANCE @ x)
+
+    reference = integrate.solve_ivp(derivative, (start, end), initial, method="Radau", rtol=1e-11, atol=1e-13, dense_output=True)
+    for t in (0.03, 0.08, 0.2, 0.5):
+        assert region.state(t) == pytest.approx(reference.sol(t), rel=1e-6, abs=1e-9)
+
+
+# saturation exit at the ramp's end
+
+
+def alone(capacitance: float):
+    driver = switching(True)
+    return solve([Line(driver, 0.1, capacitance)]), driver
+
+
+def test_exit_at_the_ramp_end_is_fast_and_the_crossing_is_continuous():
+    capacitance = optimize.brentq(lambda c: alone(c)[0].exits[0] - alone(c)[1].end, 0.005, 0.1, xtol=1e-15, rtol=1e-15)
+
+    solution, driver = alone(capacitance)
+    assert abs(solution.exits[0] - driver.end) <= ROOT_TOLERANCE_NS
+    assert solution.order(0) == "fast"
+
+    below, _ = alone(capacitance * (1 - 1e-6))
+    above, _ = alone(capacitance * (1 + 1e-6))
+    assert below.order(0) == "slow"
+    assert above.order(0) == "fast"
+
+    crossings = [found.crossing(0, SWING / 2, True) for found in (below, solution, above)]
+    # the 50% point lies after the ramp, where the two orders differ
+    assert crossings[0] > driver.end
+    assert abs(crossings[1] - crossings[0]) < 1e-6
+    assert abs(crossings[2] - crossings[1]) < 1e-6
+
+
+# unequal drivers in both orders
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_swapped_lines_give_each_physical_line_the_same_edge(falling):
+    base = NMOS if falling else PMOS
+    weak = switching(falling, transistor=base)
+    strong = switching(falling, transistor=Transistor(base.VT, 2 * base.K, base.alpha, base.lam, base.Pv))
+    first = solve([Line(weak, 0.1, 0.03), Line(strong, 0.1, 0.03)], 0.02)
+    second = solve([Line(strong, 0.1, 0.03), Line(weak, 0.1, 0.03)], 0.02)
+
+    for level in (0.2 * SWING, 0.5 * SWING, 0.8 * SWING):
+        assert first.crossing(0, level, falling) == pytest.approx(second.crossing(1, level, falling), abs=1e-8)
+        assert first.crossing(1, level, falling) == pytest.approx(second.crossing(0, level, falling), abs=1e-8)
+    assert first.exits[0] == pytest.approx(second.exits[1], abs=1e-8)
+    assert first.exits[1] == pytest.approx(second.exits[0], abs=1e-8)
+
+    # the stronger driver leaves saturation first and crosses first
+    assert first.exits[1] < first.exits[0]
+    assert second.exits[0] < second.exits[1]
+    assert first.crossing(1, SWING / 2, falling) < first.crossing(0, SWING / 2, falling)
+
+
+# refused inputs
+
+
+@pytest.mark.parametrize("falling, level", [(False, 1.3), (True, -0.1)])
+def test_a_level_beyond_the_final_rail_is_in_no_region(falling, level):
+    solution = solve([Line(switching(falling), 0.15, 0.04)])
+    with pytest.raises(ClosedFormError, match="no region"):
+        solution.crossing(0, level, falling)
+
+
+def test_a_level_beyond_the_starting_rail_is_in_no_region():
+    solution = solve([Line(switching(True), 0.15, 0.04)])
+    with pytest.raises(ClosedFormError, match="no region"):
+        solution.crossing(0, 1.3, True)
+
+
+@pytest.mark.parametrize("ramp", [0.0, -0.1, math.nan])
+def test_a_ramp_that_is_not_positive_is_refused(ramp):
+    with pytest.raises(ClosedFormError, match="not positive"):
+        switching(True, ramp=ramp)
+
+
+def test_a_short_positive_ramp_is_solved():
+    solution = solve([Line(switching(True, ramp=1e-6), 0.15, 0.04)])
+    assert solution.order(0) == "fast"
+
+
+@pytest.mark.parametrize("VT", [0.0, -0.1, SWING, 1.3])
+def test_a_threshold_outside_the_swing_is_refused(VT):
+    with pytest.raises(ClosedFormError, match="inside the stage swing"):
+        switching(True, transistor=Transistor(VT, 2.1, 2.15, 0.05, 0.7))
+
+
+@pytest.mark.parametrize("VT", [0.01, 1.19])
+def test_a_threshold_just_inside_the_swing_is_solved(VT):
+    solution = solve([Line(switching(True, transistor=Transistor(VT, 2.1, 2.15, 0.05, 0.7)), 0.15, 0.04)])
+    assert 0 < solution.crossing(0, SWING / 2, True) < math.inf
+
+
+@pytest.mark.parametrize("resistance", [0.0, -0.1])
+def test_a_line_without_resistance_is_refused(resistance):
+    with pytest.raises(ClosedFormError, match="route resistance"):
+        solve([Line(switching(True), resistance, 0.04)])
+
+
+def test_three_lines_are_refused_and_none_too():
+    lines = [Line(switching(True), 0.15, 0.04) for _ in range(3)]
+    with pytest.raises(ClosedFormError, match="one or two lines"):
+        solve(lines, 0.02)
+    with pytest.raises(ClosedFormError, match="one or two lines"):
+        solve([], 0.02)
+
+
+# physical sense
+
+ROUTE_RESISTANCE, FAR_CAPACITANCE, COUPLING_CAPACITANCE = 0.15, 0.04, 0.03
+
+
+def victim_crossing(falling: bool, aggressor) -> float:
+    lines = [Line(switching(falling), ROUTE_RESISTANCE, FAR_CAPACITANCE), Line(aggressor, ROUTE_RESISTANCE, FAR_CAPACITANCE)]
+    solution = solve(lines, COUPLING_CAPACITANCE)
+    return solution.crossing(0, SWING / 2, falling)
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_out_of_phase_is_later_than_quiet_which_is_later_than_in_phase(falling):
+    in_phase = victim_crossing(falling, switching(falling))
+    quiet = victim_crossing(falling, held(high=True))
+    out_of_phase = victim_crossing(falling, switching(not falling))
+    assert in_phase < quiet < out_of_phase
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_a_firmer_quiet_neighbour_moves_the_victim_only_a_little(falling):
+    quiet = victim_crossing(falling, held(high=True))
+    firmer = victim_crossing(falling, held(high=True, scale=2.0))
+    out_of_phase = victim_crossing(falling, switching(not falling))
+    # a firmer neighbour holds its side of Cc closer to ground, so the victim is a little slower
+    assert quiet < firmer < quiet + 0.1 * (out_of_phase - quiet)
+    assert firmer < 1.02 * quiet
+
+
+# closed forms against a numerical integration of the same quasi-static drivers
+
+
+def law(transistor: Transistor, Vov: float, Vds: float) -> float:
+    if Vov <= 0:
+        return 0.0
+    x = min(Vds / (transistor.Pv * Vov ** (transistor.alpha / 2)), 1.0)
+    return transistor.K * Vov**transistor.alpha * (1 + transistor.lam * Vds) * (2 - x) * x
+
+
+def simulate(lines: list[Line], coupling: float, end: float):
+    capacitance = np.diag([value for line in lines for value in (line.driver.output_capacitance, line.capacitance)])
+    capacitance[1, 1] += coupling
+    capacitance[3, 3] += coupling
+    capacitance[1, 3] = capacitance[3, 1] = -coupling
+    inverse = np.linalg.inv(capacitance)
+
+    def derivative(t, x):
+        current = np.zeros(4)
+        for k, line in enumerate(lines):
+            near, far = 2 * k, 2 * k + 1
+            route = (x[near] - x[far]) / line.resistance
+            current[near] -= route
+            current[far] += route
+            driver = line.driver
+            if isinstance(driver, Resistor):
+                current[near] += driver.conductance * (driver.rail - x[near])
+                continue
+            # the input's swing so far, which is the gate drive of either device
+            drive = SWING * min(max((t - driver.start) / driver.ramp, 0.0), 1.0)
+            if driver.start <= t < driver.end:
+                current[near] += driver.feedthrough * driver.slope * (1 if driver.falling else -1)
+            Vov = drive - driver.transistor.VT
+            if driver.falling:
+                current[near] -= law(driver.transistor, Vov, x[near])
+            else:
+                current[near] += law(driver.transistor, Vov, SWING - x[near])
+        return inverse @ current
+
+    initial = np.array([value for line in lines for value in (line.driver.initial, line.driver.initial)], dtype=float)
+    begin = min(line.driver.start for line in lines if isinstance(line.driver, Switching))
+    return integrate.solve_ivp(derivative, (begin, end), initial, method="LSODA", rtol=1e-10, atol=1e-12, dense_output=True, max_step=1e-3)
+
+
+def simulated_crossing(result, node: int, level: float) -> float:
+    times = np.linspace(result.t[0], result.t[-1], 20001)
+    values = result.sol(times)[node] - level
+    index = int(np.nonzero(np.sign(values) != np.sign(values[0]))[0][0])
+    return optimize.brentq(lambda t: result.sol(t)[node] - level, times[index - 1], times[index])
+
+
+def simulated_exit(result, driver: Switching) -> float:
+    times = np.linspace(driver.on, result.t[-1], 20001)
+    near = result.sol(times)[0]
+    Vov = np.clip(SWING * (times - driver.start) / driver.ramp - driver.transistor.VT, 0.0, SWING - driver.transistor.VT)
+    Vds = near if driver.falling else SWING - near
+    margin = Vds - driver.transistor.Pv * Vov ** (driver.transistor.alpha / 2)
+    return float(times[np.nonzero(margin <= 0)[0][0]])
+
+
+@pytest.mark.parametrize("falling, ramp", [(True, 0.02), (False, 0.3)])
+def test_delay_transition_exit_and_delta_match_a_numerical_integration(falling, ramp):
+    # the closed forms' chords and mean conductances stand in for the law, so a small gap remains
+    low, high = 0.2 * SWING, 0.8 * SWING
+    aggressors = {"quiet": held(high=True), "in_phase": switching(falling, ramp), "out_of_phase": switching(not falling, ramp)}
+    delays = {}
+    for case, aggressor in aggressors.items():
+        victim = switching(falling, ramp)
+        lines = [Line(victim, ROUTE_RESISTANCE, FAR_CAPACITANCE), Line(aggressor, ROUTE_RESISTANCE, FAR_CAPACITANCE)]
+        solution = solve(lines, COUPLING_CAPACITANCE)
+        result = simulate(lines, COUPLING_CAPACITANCE, 0.6)
+
+        closed = solution.crossing(0, SWING / 2, falling)
+        simulated = simulated_crossing(result, 1, SWING / 2)
+        assert closed == pytest.approx(simulated, rel=0.01)
+        delays[case] = (closed, simulated)
+
+        closed_transition = abs(solution.crossing(0, low, falling) - solution.crossing(0, high, falling))
+        simulated_transition = abs(simulated_crossing(result, 1, low) - simulated_crossing(result, 1, high))
+        assert closed_transition == pytest.approx(simulated_transition, rel=0.05)
+
+        assert solution.exits[0] == pytest.approx(simulated_exit(result, victim), abs=1e-3)
+
+    for case in ("in_phase", "out_of_phase"):
+        closed_delta = 1000 * (delays[case][0] - delays["quiet"][0])
+        simulated_delta = 1000 * (delays[case][1] - delays["quiet"][1])
+        assert abs(closed_delta - simulated_delta) <= delta_bound(simulated_delta)

@@ -1,0 +1,344 @@
+import copy
+import json
+
+import pytest
+
+from ebbxt import stages
+from ebbxt.closed_form import ClosedFormError
+from ebbxt.crosstalk import Inputs, compare_corner, corner_summaries, delta_bound, read_json, stale_rows, transistors
+from ebbxt.kit import Corner
+
+CELL = "sg13g2_inv_4"
+TYP = Corner("typ", "tt", 1.2, 25)
+
+
+def device(model, K=0.0021, cell=CELL, **changes):
+    law = {"VT": 0.43, "K": K, "alpha": 2.15, "lam": 0.05, "Pv": 0.7, **changes}
+    return {"cell": cell, "model": model, "strong_inversion": law}
+
+
+# fitted devices
+
+
+def test_transistors_convert_K_from_A_to_mA():
+    fit = {"devices": [device("sg13_lv_nmos", K=0.0021), device("sg13_lv_pmos", K=0.0013)]}
+    found = transistors(fit, CELL, "typ")
+    assert found["nmos"].K == pytest.approx(2.1, rel=1e-12)
+    assert found["pmos"].K == pytest.approx(1.3, rel=1e-12)
+    assert (found["nmos"].VT, found["nmos"].alpha, found["nmos"].lam, found["nmos"].Pv) == (0.43, 2.15, 0.05, 0.7)
+
+
+@pytest.mark.parametrize(
+    "fit, message",
+    [
+        ({"devices": [device("sg13_lv_nmos")]}, "no pmos"),
+        ({"devices": [device("sg13_lv_nmos"), device("sg13_lv_pmos", cell="sg13g2_inv_8")]}, "no pmos"),
+        ({"devices": []}, "no nmos or pmos"),
+        ({"devices": [device("sg13_lv_nmos", K="abc"), device("sg13_lv_pmos")]}, "garbled"),
+        ({"devices": [device("sg13_lv_nmos", K=None), device("sg13_lv_pmos")]}, "garbled"),
+        ({"devices": [device("sg13_lv_nmos", Pv=None), device("sg13_lv_pmos")]}, "garbled"),
+        ({"devices": [{"cell": CELL, "model": "sg13_lv_nmos"}, device("sg13_lv_pmos")]}, "garbled"),
+        ({}, "garbled"),
+        ([], "garbled"),
+    ],
+)
+def test_missing_or_garbled_fits_are_refused(fit, message):
+    with pytest.raises(ClosedFormError, match=message):
+        transistors(fit, CELL, "typ")
+
+
+def test_a_fit_without_Pv_is_refused():
+    entry = device("sg13_lv_nmos")
+    del entry["strong_inversion"]["Pv"]
+    with pytest.raises(ClosedFormError, match="garbled"):
+        transistors({"devices": [entry, device("sg13_lv_pmos")]}, CELL, "typ")
+
+
+def test_a_model_name_without_prefix_is_refused():
+    with pytest.raises(ClosedFormError, match="garbled"):
+        transistors({"devices": [device("nmos"), device("sg13_lv_pmos")]}, CELL, "typ")
+
+
+# json reader
+
+
+@pytest.mark.parametrize(
+    "text, message", [("{not json", "not JSON"), ("", "not JSON"), ("[1, 2]", "not a JSON object"), ('"typ"', "not a JSON object")]
+)
+def test_garbled_json_is_refused(tmp_path, text, message):
+    path = tmp_path / "typ.json"
+    path.write_text(text)
+    with pytest.raises(ClosedFormError, match=message):
+        read_json(path, "device fit")
+
+
+def test_missing_json_is_refused(tmp_path):
+    with pytest.raises(ClosedFormError, match="no device fit"):
+        read_json(tmp_path / "typ.json", "device fit")
+    with pytest.raises(ClosedFormError, match="no device fit"):
+        read_json(tmp_path, "device fit")
+
+
+def test_a_file_that_is_not_text_is_refused(tmp_path):
+    path = tmp_path / "typ.json"
+    path.write_bytes(b"\xff\xfe{}")
+    with pytest.raises(ClosedFormError, match="not JSON"):
+        read_json(path, "device fit")
+
+
+def test_a_json_object_is_read(tmp_path):
+    path = tmp_path / "typ.json"
+    path.write_text('{"devices": []}')
+    assert read_json(path, "device fit") == {"devices": []}
+
+
+# delta bound
+
+
+@pytest.mark.parametrize("direct, bound", [(100.0, 5.0), (-100.0, 5.0), (41.0, 2.05), (40.0, 2.0), (39.0, 2.0), (10.0, 2.0), (0.0, 2.0)])
+def test_delta_bound_is_five_percent_or_two_ps(direct, bound):
+    assert delta_bound(direct) == pytest.approx(bound, rel=1e-12)
+
+
+# closed forms against direct runs
+
+QUIET_NS = 1.0
+
+
+def results(deltas: dict[str, float], closed_deltas: dict[str, float]) -> tuple[dict, dict]:
+    # the same quiet delay in both; each switching case moves the direct delay by its delta
+    direct, forms = {}, {}
+    for case in ("quiet", "in_phase", "out_of_phase"):
+        direct[case], forms[case] = {}, {}
+        for edge in ("rise", "fall"):
+            delta = deltas.get(case, 0.0)
+            closed = closed_deltas.get(case, 0.0)
+            direct[case][edge] = {"delay_ns": QUIET_NS + delta / 1000, "transition_ns": 0.1, "delta_ps": delta}
+            forms[case][edge] = {"delay_ns": QUIET_NS + closed / 1000, "transition_ns": 0.1}
+            if case != "quiet":
+                forms[case][edge]["delta_ps"] = closed
+    return {"victims": {"a": forms}}, {"victims": {"a": direct}}
+
+
+def claimed(compared: list[dict], case: str) -> bool:
+    return next(entry for entry in compared if entry["case"] == case and entry["key"].endswith("/fall"))["claimed"]
+
+
+@pytest.mark.parametrize(
+    "direct, error, kept",
+    [
+        (100.0, 5.01, False), (100.0, 4.99, True), (100.0, -5.01, False), (100.0, -4.99, True),
+        (-100.0, 5.01, False), (-100.0, -4.99, True),
+        (10.0, 2.01, False), (10.0, 1.99, True), (-10.0, -2.01, False), (-10.0, 1.99, True),
+        (50.0, 2.49, True), (50.0, 2.51, False),
+    ],
+)
+def test_a_case_just_past_the_bound_misses(direct, error, kept):
+    forms, runs = results({"out_of_phase": direct}, {"out_of_phase": direct + error})
+    compared = compare_corner(forms, runs, "ring/typ")
+    assert claimed(compared, "out_of_phase") is kept
+    assert claimed(compared, "in_phase") is True
+
+
+def test_compared_figures_match_a_hand_calculation():
+    forms, runs = results({"out_of_phase": 60.0}, {"out_of_phase": 63.0})
+    forms["victims"]["a"]["quiet"]["fall"]["delay_ns"] = 1.004
+    forms["victims"]["a"]["quiet"]["fall"]["transition_ns"] = 0.107
+    runs["victims"]["a"]["out_of_phase"]["fall"]["transition_ns"] = 0.095
+    compared = {entry["key"]: entry for entry in compare_corner(forms, runs, "ring/typ")}
+
+    quiet = compared["ring/typ/a/quiet/fall"]
+    assert quiet["delay_error_ps"] == pytest.approx(4.0)
+    assert quiet["transition_error_ps"] == pytest.approx(7.0)
+    assert "claimed" not in quiet
+
+    switching = compared["ring/typ/a/out_of_phase/fall"]
+    assert switching["delay_error_ps"] == pytest.approx(3.0)
+    assert switching["transition_error_ps"] == pytest.approx(5.0)
+    assert switching["direct_delta_ps"] == pytest.approx(60.0)
+    assert switching["closed_delta_ps"] == pytest.approx(63.0)
+    assert switching["delta_error_ps"] == pytest.approx(3.0)
+    assert switching["bound_ps"] == pytest.approx(3.0)
+    assert len(compared) == 6
+
+
+def test_a_victim_without_direct_runs_is_refused():
+    forms, runs = results({}, {})
+    forms["victims"]["b"] = copy.deepcopy(forms["victims"]["a"])
+    with pytest.raises(ClosedFormError, match="no direct runs of b"):
+        compare_corner(forms, runs, "ring/typ")
+
+
+@pytest.mark.parametrize(
+    "side, path",
+    [
+        ("forms", ("out_of_phase", "fall", "delta_ps")),
+        ("forms", ("in_phase", "rise", "delay_ns")),
+        ("runs", ("quiet", "rise", "delay_ns")),
+        ("runs", ("out_of_phase", "fall", "transition_ns")),
+        ("runs", ("in_phase", "fall")),
+        ("runs", ("in_phase",)),
+    ],
+)
+def test_a_missing_figure_is_refused(side, path):
+    forms, runs = results({"out_of_phase": 60.0}, {"out_of_phase": 61.0})
+    target = (forms if side == "forms" else runs)["victims"]["a"]
+    for key in path[:-1]:
+        target = target[key]
+    del target[path[-1]]
+    with pytest.raises(ClosedFormError, match="missing"):
+        compare_corner(forms, runs, "ring/typ")
+
+
+def test_a_figure_that_is_not_a_number_is_refused():
+    forms, runs = results({"out_of_phase": 60.0}, {"out_of_phase": 61.0})
+    runs["victims"]["a"]["out_of_phase"]["rise"]["delay_ns"] = None
+    with pytest.raises(ClosedFormError, match="missing"):
+        compare_corner(forms, runs, "ring/typ")
+
+
+def test_a_result_without_victims_is_refused():
+    forms, _ = results({}, {})
+    with pytest.raises(ClosedFormError):
+        compare_corner(forms, {"corner": "typ"}, "ring/typ")
+
+
+# corner summaries
+
+
+def entry(corner, case, error, kept=True, victim="a", edge="fall"):
+    return {"key": f"ring/{corner}/{victim}/{case}/{edge}", "case": case, "delta_error_ps": error, "claimed": kept}
+
+
+@pytest.mark.parametrize("errors, worst", [((-3.0, 2.0), -3.0), ((2.0, -3.0), -3.0), ((3.0, -2.0), 3.0), ((-2.0, 3.0), 3.0)])
+def test_corner_summary_picks_the_largest_claimed_error(errors, worst):
+    compared = [
+        {"key": "ring/typ/a/quiet/fall", "case": "quiet", "delay_error_ps": 50.0},
+        entry("typ", "in_phase", errors[0]),
+        entry("typ", "out_of_phase", -9.0, kept=False),
+        entry("typ", "out_of_phase", errors[1], edge="rise"),
+        entry("slow", "out_of_phase", 1.0),
+    ]
+    summaries = corner_summaries(compared)
+    assert summaries["typ"]["worst_claimed"]["delta_error_ps"] == worst
+    assert (summaries["typ"]["judged"], summaries["typ"]["claimed"]) == (3, 2)
+    assert summaries["slow"]["worst_claimed"]["delta_error_ps"] == 1.0
+    assert set(summaries) == {"typ", "slow"}
+
+
+def test_corner_summary_without_a_claimed_case_names_none():
+    summaries = corner_summaries([entry("typ", "in_phase", 4.0, kept=False)])
+    assert summaries["typ"] == {"judged": 1, "claimed": 0, "worst_claimed": None}
+
+
+# stale pending rows
+
+
+def test_stale_rows_are_those_under_which_nothing_misses():
+    compared = [
+        entry("typ", "out_of_phase", 6.0, kept=False, victim="a"),
+        entry("typ", "in_phase", 1.0, kept=True, victim="a"),
+        entry("typ", "out_of_phase", 7.0, kept=False, victim="b"),
+    ]
+    listed = {
+        "closed_form:ring/typ/a/out_of_phase/fall": "misses by 6 ps",
+        "closed_form:ring/typ/b/*": "misses by 7 ps",
+        "closed_form:ring/typ/a/in_phase/fall": "passes now",
+        "closed_form:ring/typ/c/*": "nothing of c misses",
+        "closed_form:ring/slow/a/in_phase/fall": "slow is not checked",
+        "closed_form:other/typ/a/in_phase/fall": "another route set",
+        "ebbxt:liberty:sg13g2_inv_8/typ/present": "not a closed-form row",
+    }
+    stale = stale_rows(compared, listed, "ring", ["typ"])
+    assert sorted(stale) == ["closed_form:ring/typ/a/in_phase/fall", "closed_form:ring/typ/c/*"]
+
+
+def test_no_row_is_stale_when_every_row_names_a_miss():
+    compared = [entry("typ", "out_of_phase", 6.0, kept=False)]
+    assert stale_rows(compared, {"closed_form:ring/typ/*": "misses"}, "ring", ["typ"]) == []
+    assert stale_rows(compared, {"closed_form:ring/typ/*": "misses"}, "ring", ["slow"]) == []
+
+
+# stage files
+
+
+def stage_content(capacitance=4.75, feedthrough=4.16):
+    table = {
+        "input_transitions_ns": [0.1, 0.3],
+        "rise": {"arrival_ns": [0.01, 0.03], "ramp_ns": [0.1, 0.2]},
+        "fall": {"arrival_ns": [0.02, 0.06], "ramp_ns": [0.15, 0.35]},
+    }
+    figures = {"output_capacitance_ff": capacitance, "feedthrough_ff": feedthrough}
+    return {"stage": table, "output_stage": {"output_fall": figures, "output_rise": dict(figures)}}
+
+
+def inputs(tmp_path, content=None, text=None) -> Inputs:
+    path = stages.table_path(tmp_path, TYP.name, CELL)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if content is not None or text is not None:
+        path.write_text(text if text is not None else json.dumps(content))
+    return Inputs(tmp_path, TYP, {}, {})
+
+
+def test_stage_figures_are_read_in_pF_and_ns(tmp_path):
+    found = inputs(tmp_path, stage_content())
+    assert found.output_stage(CELL, True) == pytest.approx((0.00475, 0.00416), rel=1e-12)
+    figure = found.figure(CELL, "stage", "fall", 0.2, stages.FIGURES)
+    assert figure == pytest.approx({"arrival_ns": 0.04, "ramp_ns": 0.25}, rel=1e-12)
+
+
+def test_zero_feedthrough_is_read(tmp_path):
+    assert inputs(tmp_path, stage_content(feedthrough=0.0)).output_stage(CELL, False) == (0.00475, 0.0)
+
+
+@pytest.mark.parametrize("text", [None, "{not json", "[]"])
+def test_a_missing_or_garbled_stage_file_is_refused(tmp_path, text):
+    found = inputs(tmp_path, text=text)
+    with pytest.raises(ClosedFormError):
+        found.output_stage(CELL, True)
+    with pytest.raises(ClosedFormError):
+        found.figure(CELL, "stage", "fall", 0.2, stages.FIGURES)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda content: content.pop("output_stage"),
+        lambda content: content["output_stage"].pop("output_fall"),
+        lambda content: content["output_stage"]["output_fall"].pop("feedthrough_ff"),
+        lambda content: content["output_stage"]["output_fall"].update(output_capacitance_ff="abc"),
+        lambda content: content["output_stage"]["output_fall"].update(output_capacitance_ff=0.0),
+        lambda content: content["output_stage"]["output_fall"].update(feedthrough_ff=-0.01),
+        lambda content: content.update(output_stage=None),
+    ],
+)
+def test_garbled_output_stage_figures_are_refused(tmp_path, change):
+    content = stage_content()
+    change(content)
+    with pytest.raises(ClosedFormError, match="output-stage"):
+        inputs(tmp_path, content).output_stage(CELL, True)
+
+
+@pytest.mark.parametrize(
+    "change, transition",
+    [
+        (lambda content: content.pop("stage"), 0.2),
+        (lambda content: content["stage"]["fall"].pop("ramp_ns"), 0.2),
+        (lambda content: content["stage"]["fall"].update(ramp_ns=["abc", 0.35]), 0.2),
+        (lambda content: content["stage"]["fall"].update(ramp_ns=[0.15]), 0.2),
+        (lambda content: None, 0.31),
+        (lambda content: None, 0.09),
+    ],
+)
+def test_garbled_stage_tables_are_refused(tmp_path, change, transition):
+    content = stage_content()
+    change(content)
+    with pytest.raises(ClosedFormError, match=f"{CELL} at typ, stage table"):
+        inputs(tmp_path, content).figure(CELL, "stage", "fall", transition, stages.FIGURES)
+
+
+def test_a_stage_file_is_read_once(tmp_path):
+    found = inputs(tmp_path, stage_content())
+    found.output_stage(CELL, True)
+    stages.table_path(tmp_path, TYP.name, CELL).write_text("{not json")
+    assert found.figure(CELL, "stage", "rise", 0.1, stages.FIGURES)["arrival_ns"] == pytest.approx(0.01)

@@ -1,0 +1,298 @@
+import math
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ebbxt import cells, characterise, kit, measure, raw, spice, stages, sweep
+from ebbxt.characterise import Target
+from ebbxt.kit import Corner, Thresholds
+
+KIT = "ihp-sg13g2"
+TYP = Corner("typ", "tt", 1.2, 25, {"iovdd": 3.3})
+# unequal input and slew thresholds, so that each figure shows which one it used
+THRESHOLDS = Thresholds(0.4, 0.6, 0.5, 0.5, 0.1, 0.9, 0.2, 0.8)
+
+
+def target(name: str, folder: Path, slews=(0.1, 0.3), loads=(0.01, 0.1)) -> Target:
+    cell = cells.describe(KIT, name, TYP)
+    result = Target(cell, TYP, kit.thresholds(KIT, cell.library, TYP), KIT, "", list(slews), list(loads), folder)
+    result.gap, result.done = 1.0, True
+    return result
+
+
+def ramp(time, start, duration, low, high):
+    return low + (high - low) * np.clip((time - start) / duration, 0.0, 1.0)
+
+
+# sweep an input 0 to 1.2 V in 0.5 ns from 1 ns; the stage node settles exponentially from 1.3 ns
+TIME = np.linspace(0.0, 10.0, 100001)
+TAU = 0.2
+PROJECT = SimpleNamespace(kit=KIT)
+
+
+def rising_edge(current_sign=1.0):
+    input_wave = ramp(TIME, 1.0, 0.5, 0.0, 1.2)
+    stage_wave = np.where(TIME < 1.3, 0.0, 1.2 * (1 - np.exp(-(TIME - 1.3) / TAU)))
+    # 10 fF to the input's midpoint at 1.25 ns and past it, then three times as much
+    current = np.where((TIME >= 0.9) & (TIME < 1.3), 0.024, 0.0) + np.where((TIME >= 1.3) & (TIME < 1.5), 0.072, 0.0)
+    return input_wave, stage_wave, -current_sign * current
+
+
+def test_edge_figures_match_the_hand_figures():
+    input_wave, stage_wave, current = rising_edge()
+    found = stages.edge_figures(TIME, input_wave, stage_wave, current, 1.2, 1.2, THRESHOLDS, True, True, 1.0, 5.0)
+    # the input crosses its 40% threshold at 1.2 ns, the stage node its 50% at 1.3 + tau ln 2
+    assert found["arrival_ns"] == pytest.approx(1.3 + TAU * math.log(2) - 1.2, abs=1e-5)
+    # a rising stage node is timed between 10% and 90%, tau ln 9 over a span of 0.8
+    assert found["ramp_ns"] == pytest.approx(TAU * math.log(9) / 0.8, rel=1e-4)
+    assert found["input_capacitance_pf"] == pytest.approx(0.01, rel=1e-3)
+
+
+def test_a_falling_stage_takes_the_fall_thresholds():
+    input_wave, stage_wave, current = rising_edge()
+    falling_input, falling_stage = 1.2 - input_wave, 1.2 - stage_wave
+    found = stages.edge_figures(TIME, falling_input, falling_stage, -current, 1.2, 1.2, THRESHOLDS, False, False, 1.0, 5.0)
+    # the input crosses its 60% fall threshold at 1.2 ns; the stage falls from 80% to 20% in tau ln 4
+    assert found["arrival_ns"] == pytest.approx(1.3 + TAU * math.log(2) - 1.2, abs=1e-5)
+    assert found["ramp_ns"] == pytest.approx(TAU * math.log(4) / 0.6, rel=1e-4)
+    assert found["input_capacitance_pf"] == pytest.approx(0.01, rel=1e-3)
+
+
+def test_a_charge_of_the_wrong_sign_fails():
+    input_wave, stage_wave, current = rising_edge(current_sign=-1.0)
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        stages.edge_figures(TIME, input_wave, stage_wave, current, 1.2, 1.2, THRESHOLDS, True, True, 1.0, 5.0)
+
+
+def inverter_plot(arc, drop=None, flip=False):
+    # the inverter's stage node is its input, driven as the deck drives it, into 10 fF
+    time = np.linspace(0.0, arc.stop, 20001)
+    up = ramp(time, arc.rise_start, arc.rise_ramp, 0.0, 1.2)
+    down = ramp(time, arc.fall_start, arc.fall_ramp, 0.0, 1.2)
+    input_wave = up - down
+    output_wave = 1.2 - ramp(time, arc.rise_start + 0.05, 0.1, 0.0, 1.2) + ramp(time, arc.fall_start + 0.05, 0.1, 0.0, 1.2)
+    current = -0.01 * np.gradient(input_wave, time) * (-1 if flip else 1)
+    data = {"time": time * 1e-9, "v(a_0)": input_wave, "v(y_0)": output_wave, "i(va_0)": current * 1e-3}
+    data.pop(drop, None)
+    return [raw.Plot("synthetic", "Transient Analysis", "real", list(data), data)]
+
+
+def test_an_inverter_stage_arrives_with_its_input_and_ramps_with_it(tmp_path):
+    arc = characterise.arc_run(target("sg13g2_inv_4", tmp_path), 0.15, [0.01], "synthetic", 1.0)
+    found = stages.measure_stage(arc, inverter_plot(arc), "v(a_0)")
+    for edge in stages.EDGES:
+        assert found[edge]["arrival_ns"] == pytest.approx(0.0, abs=1e-9)
+        assert found[edge]["ramp_ns"] == pytest.approx(0.15 / 0.6, rel=1e-3)
+        assert found[edge]["input_capacitance_pf"] == pytest.approx(0.01, rel=1e-3)
+
+
+def test_a_cell_without_a_stage_node_gives_its_input_capacitance_alone(tmp_path):
+    arc = characterise.arc_run(target("sg13g2_inv_4", tmp_path), 0.15, [0.01], "synthetic", 1.0)
+    found = stages.measure_stage(arc, inverter_plot(arc), None)
+    for edge in stages.EDGES:
+        assert found[edge] == {"input_capacitance_pf": pytest.approx(0.01, rel=1e-3)}
+
+
+@pytest.mark.parametrize("drop", ["v(a_0)", "v(y_0)", "i(va_0)"])
+def test_a_missing_vector_fails(tmp_path, drop):
+    arc = characterise.arc_run(target("sg13g2_inv_4", tmp_path), 0.15, [0.01], "synthetic", 1.0)
+    with pytest.raises(stages.StageError, match=rf"synthetic: .*'{re.escape(drop)}'"):
+        stages.measure_stage(arc, inverter_plot(arc, drop=drop), "v(a_0)")
+
+
+def test_a_stage_charge_of_the_wrong_sign_fails(tmp_path):
+    arc = characterise.arc_run(target("sg13g2_inv_4", tmp_path), 0.15, [0.01], "synthetic", 1.0)
+    with pytest.raises(stages.StageError, match="rising input edge moved charge of the wrong sign"):
+        stages.measure_stage(arc, inverter_plot(arc, flip=True), "v(a_0)")
+
+
+def test_a_stage_node_that_has_not_settled_fails(tmp_path):
+    arc = characterise.arc_run(target("sg13g2_inv_4", tmp_path), 0.15, [0.01], "synthetic", 1.0)
+    [plot] = inverter_plot(arc)
+    plot.data["v(a_0)"] = np.minimum(plot.data["v(a_0)"], 1.1)
+    with pytest.raises(stages.StageError, match="not settled"):
+        stages.measure_stage(arc, [plot], "v(a_0)")
+
+
+TABLE = {
+    "input_transitions_ns": [0.1, 0.3, 0.9],
+    "rise": {"arrival_ns": [0.05, 0.08, 0.2], "ramp_ns": [0.2, 0.5, 1.6], "input_capacitance_pf": [0.011, 0.012, 0.014]},
+    "fall": {"arrival_ns": [0.4, 0.45, 0.7], "ramp_ns": [0.21, 0.52, 1.7], "input_capacitance_pf": [0.013, 0.015, 0.019]},
+}
+
+
+@pytest.mark.parametrize(
+    "edge, transition, expected",
+    [
+        ("rise", 0.2, (0.065, 0.35, 0.0115)),
+        ("fall", 0.2, (0.425, 0.365, 0.014)),
+        # the last interval, three quarters of the way from 0.3 to 0.9
+        ("rise", 0.75, (0.17, 1.325, 0.0135)),
+        ("fall", 0.75, (0.6375, 1.405, 0.018)),
+        ("rise", 0.1, (0.05, 0.2, 0.011)),
+        ("fall", 0.9, (0.7, 1.7, 0.019)),
+    ],
+)
+def test_stage_at_interpolates_in_transition(edge, transition, expected):
+    found = stages.stage_at(TABLE, edge, transition, stages.FIGURES + stages.INPUT_FIGURES)
+    assert [found[figure] for figure in stages.FIGURES + stages.INPUT_FIGURES] == pytest.approx(list(expected), rel=1e-12)
+
+
+@pytest.mark.parametrize("transition", [0.0999, 0.9001, float("nan")])
+def test_stage_at_does_not_extrapolate(transition):
+    with pytest.raises(stages.StageError, match="outside the stage table"):
+        stages.stage_at(TABLE, "rise", transition)
+
+
+def short_table():
+    return {"input_transitions_ns": [0.1], "rise": {figure: [1.0] for figure in stages.FIGURES}}
+
+
+def unequal_table():
+    return {**TABLE, "fall": {**TABLE["fall"], "ramp_ns": [0.21, 0.52]}}
+
+
+def missing_table():
+    return {"input_transitions_ns": TABLE["input_transitions_ns"], "rise": TABLE["rise"]}
+
+
+def unordered_table():
+    return {**TABLE, "input_transitions_ns": [0.1, 0.9, 0.3]}
+
+
+@pytest.mark.parametrize(
+    "table, edge, message",
+    [
+        (short_table(), "rise", "fewer than two"),
+        (unequal_table(), "fall", "fall ramp_ns holds 2 values for 3"),
+        (missing_table(), "fall", "no 'fall'"),
+        (unordered_table(), "rise", "do not increase"),
+        ({**TABLE, "input_transitions_ns": [0.1, "x", 0.9]}, "rise", "not a number"),
+        (TABLE, "both", "neither rise nor fall"),
+        (None, "rise", "no stage table"),
+    ],
+)
+def test_a_garbled_stage_table_fails(table, edge, message):
+    with pytest.raises(stages.StageError, match=message):
+        stages.stage_at(table, edge, 0.5)
+
+
+def test_the_biases_start_at_the_initial_rail():
+    found = {(bias.edge, bias.figure): [] for bias in stages.biases(1.2)}
+    for bias in stages.biases(1.2):
+        found[(bias.edge, bias.figure)].append((bias.gate, bias.drain))
+    assert found[("output_fall", "output_capacitance_ff")] == [(1.2, 1.2), (1.2, 0.9), (1.2, 0.6)]
+    assert found[("output_fall", "feedthrough_ff")] == [(0.3, 1.2), (0.6, 1.2), (0.9, 1.2)]
+    assert found[("output_rise", "output_capacitance_ff")] == [(0.0, 0.0), (0.0, 0.3), (0.0, 0.6)]
+    assert found[("output_rise", "feedthrough_ff")] == [(0.9, 0.0), (0.6, 0.0), (0.3, 0.0)]
+
+
+def test_the_output_stage_is_instanced_as_the_kit_netlist_gives_it():
+    devices = sweep.output_stage(KIT, "sg13g2_inv_4", "sg13g2_stdcell", "Y")
+    assert stages.device_lines(devices) == [
+        "Xnmos d g 0 0 sg13_lv_nmos w=2.96u l=130.00n ng=4 ad=5.624e-13 as=7.844e-13 pd=4.48e-06 ps=6.56e-06 m=1",
+        "Xpmos d g supply supply sg13_lv_pmos w=4.48u l=130.00n ng=4 ad=8.512e-13 as=1.187e-12 pd=6e-06 ps=8.84e-06 m=1",
+    ]
+
+
+def test_a_device_without_its_parameters_fails():
+    devices = [sweep.Device("c", "XN0", "sg13_lv_nmos", 1e-6, 1.3e-7, 1), sweep.Device("c", "XP0", "sg13_lv_pmos", 1e-6, 1.3e-7, 1)]
+    with pytest.raises(stages.StageError, match="XN0: the instance has no parameters"):
+        stages.device_lines(devices)
+    with pytest.raises(stages.StageError, match="one nmos and one pmos"):
+        stages.device_lines(devices[:1])
+
+
+def test_linear_capacitors_give_their_own_values(tmp_path):
+    # 10 fF from gate to drain and 20 fF from drain to ground, run through the stage deck
+    deck = stages.ac_deck("linear capacitors", TYP, "", "", 1.2, ["Cgate_drain g d 10f", "Cdrain d 0 20f"])
+    plots = spice.execute(spice.Run("linear", tmp_path, deck, None), KIT)
+    found = stages.capacitances(plots, stages.biases(1.2), "linear")
+    for edge in stages.OUTPUT_EDGES:
+        assert found[edge]["output_capacitance_points_ff"] == pytest.approx([30.0] * 3, rel=0.01)
+        assert found[edge]["feedthrough_points_ff"] == pytest.approx([10.0] * 3, rel=0.01)
+        assert found[edge]["output_capacitance_ff"] == pytest.approx(30.0, rel=0.01)
+        assert found[edge]["feedthrough_ff"] == pytest.approx(10.0, rel=0.01)
+
+
+def ac_plots(scale_drain=1.0, scale_gate=1.0, drive_both=False):
+    # 30 fF at the drain and 10 fF of feed-through, with ngspice's sign of the source current
+    omega = 2 * math.pi * stages.AC_FREQUENCY_HZ
+    plots = []
+    for bias in stages.biases(1.2):
+        if bias.on_drain:
+            current = -1j * omega * 30e-15 * scale_drain
+        else:
+            current = 1j * omega * 10e-15 * scale_gate
+        drain, gate = (1.0, float(drive_both)) if bias.on_drain else (0.0, 1.0)
+        data = {
+            "frequency": np.array([stages.AC_FREQUENCY_HZ + 0j]),
+            "v(g)": np.array([gate + 0j]),
+            "v(d)": np.array([drain + 0j]),
+            "i(vd)": np.array([current]),
+        }
+        plots.append(raw.Plot("synthetic", "AC Analysis", "complex", list(data), data))
+    return plots
+
+
+def test_synthetic_currents_give_the_hand_capacitances():
+    found = stages.capacitances(ac_plots(), stages.biases(1.2), "synthetic")
+    assert found["output_fall"]["output_capacitance_ff"] == pytest.approx(30.0, rel=1e-12)
+    assert found["output_rise"]["feedthrough_ff"] == pytest.approx(10.0, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "plots, message",
+    [
+        (ac_plots(scale_gate=-1.0), "feedthrough_ff is -10 fF, not positive"),
+        (ac_plots(scale_drain=-1.0), "output_capacitance_ff is -30 fF, not positive"),
+        (ac_plots(drive_both=True), "not on the drain alone"),
+        (ac_plots()[:-1], "11 AC analyses in the raw file, expected 12"),
+    ],
+)
+def test_a_wrong_capacitance_fails(plots, message):
+    with pytest.raises(stages.StageError, match=message):
+        stages.capacitances(plots, stages.biases(1.2), "synthetic")
+
+
+def test_an_output_pad_has_its_input_runs_but_no_stage_and_no_output_stage(tmp_path):
+    plan = stages.plan_target(target("sg13g2_IOPadOut4mA", tmp_path / "runs", loads=(1.0,)), tmp_path)
+    assert plan.vector is None and plan.ac is None
+    assert "not one nmos and one pmos" in plan.reason
+    assert len(plan.arcs) > 0
+    assert "write out.raw v(c2p_0) v(pad_0) i(vc2p_0)\n" in plan.arcs[0].run.deck
+
+
+def test_the_input_pad_saves_its_inner_stage_node(tmp_path):
+    pad = target("sg13g2_IOPadIn", tmp_path / "runs", slews=(0.12, 0.5, 1.2), loads=(0.005, 0.05))
+    plan = stages.plan_target(pad, tmp_path)
+    assert plan.vector == "v(x0.xleveldown.padres_n)"
+    assert [arc.slew for arc in plan.arcs] == [0.12, 0.5, 1.2]
+    assert {arc.loads[0] for arc in plan.arcs} == {0.005}
+    assert plan.arcs[0].run.folder == tmp_path / "runs" / "stages" / "typ" / "sg13g2_IOPadIn" / "transition_0"
+    assert "write out.raw v(pad_0) v(p2c_0) i(vpad_0) v(x0.xleveldown.padres_n)" in plan.arcs[0].run.deck
+    assert plan.ac.folder == tmp_path / "runs" / "stages" / "typ" / "sg13g2_IOPadIn" / "output_stage"
+    assert "Xpmos d g supply supply sg13_lv_pmos l=0.13um w=4.75um" in plan.ac.deck
+
+
+def test_a_failed_run_stops_the_tables(monkeypatch, tmp_path):
+    def fail(runs, kit_name, label, workers):
+        return {}, {runs[0].name: f"run {runs[0].name} failed"}
+
+    monkeypatch.setattr(spice, "execute_all", fail)
+    with pytest.raises(stages.StageError, match="stage runs failed: run sg13g2_inv_4/typ/transition_0 failed"):
+        stages.write_tables(PROJECT, [target("sg13g2_inv_4", tmp_path)], tmp_path, 1)
+    assert not (tmp_path / "stages").exists()
+
+
+def test_a_missed_cell_loses_its_old_table(tmp_path):
+    missed = target("sg13g2_inv_4", tmp_path)
+    missed.miss = "the grid was still growing"
+    old = stages.table_path(tmp_path, "typ", "sg13g2_inv_4")
+    old.parent.mkdir(parents=True)
+    old.write_text("{}")
+    assert stages.write_tables(PROJECT, [missed], tmp_path, 1) == []
+    assert not old.exists()
