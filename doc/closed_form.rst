@@ -168,3 +168,55 @@ Check against the direct runs
      - limit
    * - closed-form delta against the direct delta of the same case
      - within 5% of the direct delta or 2 ps, whichever is larger
+
+Every aligned in-phase and out-of-phase case of every victim with one neighbour is judged, on both victim edges and at every Liberty corner. A case within the bound is claimed. A case that misses is left out of the claimed set and stands in ``signoff/pending`` by name (``closed_form:ROUTESET/CORNER/VICTIM/CASE/EDGE``) with its measured error, and ``ebbxt closed-form-check`` fails on any miss that the pending list does not name, and on any pending row of a checked corner under which no case misses. The delay error and the far-node transition error of every case, quiet included, are reported beside the delta. Every comparison is written to ``build/closed_form/CORNER/ROUTESET.check.json``.
+
+A victim with two neighbours (``bus_middle`` in the sample) is not described by the two-line form. It is recorded under ``not_two_line`` in the result and stays in ``signoff/pending`` as ``plan:pairs:three_routes`` until a three-line form is built.
+
+Results
+-------
+
+The tables below are from ``build/closed_form/CORNER/ring_sample.check.json`` of the CI run on a clean clone of revision ``ff96cd0``, written out by ``doc/closed_form_table.py``. Errors are closed form minus direct run. ``in_victim`` and ``in_aggressor`` are the same route twice, and so are ``bus_left`` and ``bus_right``, so their figures repeat.
+
+.. list-table:: Summary
+   :header-rows: 1
+
+SUMMARY
+
+.. list-table:: Deltas of every judged case
+   :header-rows: 1
+
+CASES
+
+The misses have two sources. The in pair misses at every corner: the last-stage input of sg13g2_IOPadIn is the output of the pad's level shifter, far from the straight ramp that the closed form assumes, above all on its slow edge (a 10%-90% ramp of about 0.49 ns at typ). The weak sg13g2_inv_4 victims against the stronger sg13g2_inv_8 neighbours miss out of phase, and at slow also in phase, by up to about 7 ps with the closed form's delta too small in magnitude. A quasi-static numerical integration of the same circuit at typ, with a table of the kit device's own current from a dense DC grid of sg13g2_inv_4's devices, matched the direct deltas of ``core_victim`` within 1.2 ps, while the same integration with a law of the fitted form, fitted to that grid, missed its out-of-phase deltas by 2.6 ps and 3.5 ps (scripts run outside the project while this document was written, not part of CI). Most of the remaining error of those cases is therefore the law's, not the region method's.
+
+The paper reports its errors on delays, not on deltas, against SPICE runs of a 65 nm predictive model in sub-threshold. They are given here for comparison only and are never used as limits.
+
+.. list-table:: The paper's own figures (its Section 4 and Conclusions)
+   :header-rows: 1
+
+   * - figure
+     - aggressor
+     - victim
+   * - in-phase propagation delay, average / largest error (fast ramps)
+     - 3.34% / 6.99%
+     - 1.71% / 2.75%
+   * - out-of-phase propagation delay, average / largest error (fast ramps)
+     - 3.44% / 6.15%
+     - 2% / 3.91%
+   * - saturation-exit timing, average / largest error, in phase
+     - 5.197% / 8.120%
+     - 4.571% / 7.445%
+   * - saturation-exit timing, average / largest error, out of phase
+     - 4.257% / 9.827%
+     - 4.613% / 7.662%
+
+Speed
+-----
+
+``benchmarks/closed_form_speed.py`` runs, one after the other on one core, the quiet and aligned out-of-phase pair decks of ``core_victim`` at typ from ``build/runs/pairs`` three times, and the closed form of the same two cases twenty times, and takes the fastest of each. A pair deck holds both victim edges, so the two runs give two deltas and their time is halved. With ``taskset -c 7`` at revision SPEEDREV on this machine the ngspice runs took NGSPICE s for one delta and the closed form CLOSED s, a ratio of RATIO. The closed form is Python with NumPy and SciPy, and most of its time goes to the bracketing samples of Kummer's function.
+
+Not built yet
+-------------
+
+The sub-threshold version with the paper's current law (``plan:closed_form:subthreshold``), the glitch peak from the coupled system (``plan:closed_form:glitch``), a three-line form for a victim with two neighbours (``plan:pairs:three_routes``), and the closed forms at the sub-threshold study corner (``plan:study:subvt``) stand in ``signoff/pending``.

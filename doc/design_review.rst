@@ -33,13 +33,13 @@ Findings of the first review
      - IOPadIn's p2c rises in about 0.08 ns and falls in about 0.45 ns, so the two edges need not overlap
      - high
      - Phase is defined at the last stage's input, and the aggressor is skewed from quiet runs so that both last-stage inputs cross 50% together; the closed form reads per-cell stage tables. ``ebbxt simulate`` finds each driver's last-stage input in its netlist (the net on the gates of the devices whose drains are the output: A of an inverter, net1 of sg13g2_buf_1, Xleveldown.padres_n of sg13g2_IOPadIn) and shifts each aggressor by the difference of the two routes' quiet last-stage times. Phase itself is judged at the far nodes, so that a mixed pair of an inverting and a non-inverting driver is aligned the right way round.
-     - ``tests/test_sweep.py`` (the last-stage nets) and ``tests/test_pairs.py`` (phase at the far nodes for every mix of senses), and the pair runs of CI, figures in ``doc/pairs.rst``. The stage tables of the closed forms are not built yet (``plan:pairs:stage_tables``).
+     - ``tests/test_sweep.py`` (the last-stage nets) and ``tests/test_pairs.py`` (phase at the far nodes for every mix of senses), and the pair runs of CI, figures in ``doc/pairs.rst``. The stage tables that ``ebbxt characterise`` writes (``build/stages/CORNER/CELL.json``) give the closed forms each driver's last-stage arrival and ramp, and the closed forms align both last-stage inputs at their 50% points; ``tests/test_stages.py`` and the closed-form figures of ``doc/closed_form.rst``. The in pair is where the closed forms miss most (the pad's last-stage input is far from a straight ramp), and its misses stand in ``signoff/pending``.
    * - 4
      - Slow input ramps fall outside the region order
      - inv_4 at typ, 0.1 ns ramp, 100 ohm, 40 fF: saturation exit at 0.248 ns, ramp end at 0.267 ns
      - high
      - The paper's slow-ramp order is chosen per driver from its exit time; the exit exactly at the ramp's end is a test.
-     - Not built yet (``plan:closed_form:strong_inversion``); no issue is filed for it yet.
+     - ``ebbxt/closed_form.py`` takes each driver's regions from its own events, so the order follows from the computed exit against the ramp end, and both orders occur in the sample (``doc/closed_form.rst``). ``tests/test_closed_form.py`` finds the load at which the exit falls exactly at the ramp end, and checks the order on both sides of it and that the delay is continuous across it.
    * - 5
      - The sub-threshold corner has no path that can run
      - every path holds an I/O cell that needs iovdd
@@ -57,7 +57,7 @@ Findings of the first review
      - swapping the labels in the shared case table swaps both views, so the closed-form bound passes
      - high
      - A sign check that fails CI on every minimum-spacing pair, and a closed-form check that fails on any miss the pending list does not already name. ``ebbxt signs`` holds every aligned in-phase delta of a minimum-spacing pair below -2 ps and every out-of-phase delta above +2 ps at every corner, and fails on any miss that ``signoff/pending`` does not name. The labels live in one table, ``ebbxt/cases.py``.
-     - The fault entry ``swapped_phase_labels`` of the sign-off configuration (its patch swaps the two labels, and the sign check of the smallest pair run fails), and ``tests/test_pairs.py`` (just past -2 ps and +2 ps, and a hand calculation of two coupled lines that a swapped label fails). The in pair at slow gives +1.99 ps out of phase on its rising edge and stands in ``signoff/pending``. The closed-form check is not built yet.
+     - The fault entry ``swapped_phase_labels`` of the sign-off configuration (its patch swaps the two labels, and the sign check of the smallest pair run fails), and ``tests/test_pairs.py`` (just past -2 ps and +2 ps, and a hand calculation of two coupled lines that a swapped label fails). The in pair at slow gives +1.99 ps out of phase on its rising edge and stands in ``signoff/pending``. ``ebbxt closed-form-check`` fails on every closed-form miss that ``signoff/pending`` does not name and on every pending row under which nothing misses; ``tests/test_crosstalk.py`` holds cases just past the 5% and the 2 ps limits.
    * - 8
      - A left-out cell voids every path at its corner
      - IOPadOut4mA left out of the slow library: OpenSTA makes a black box and reports no path
@@ -104,8 +104,8 @@ These cases were found by reading the plan. Each is answered with its state in e
      - answer
    * - 1
      - A route with a neighbour on each side is analysed with only one of them
-     - fixed for the direct runs; the closed form is not built yet
-     - The case held for the plan. ``ebbxt simulate`` runs every victim among all the routes paired with it, all held for the quiet run and all switching for the deltas, and grounds a neighbour's coupling to a route outside the deck on that neighbour. The sample's three-route case (``bus_left``, ``bus_middle``, ``bus_right``, 500 um on Metal3) gives the middle route an aligned out-of-phase delta of +127.9 ps on its rising input edge at typ, against +6.5 ps for an outer route, whose second side is open (``doc/pairs.rst``). Closed forms with two neighbours stay in ``signoff/pending`` (``plan:pairs:three_routes``) until a three-line form is built.
+     - fixed for the direct runs; the two-line closed form leaves a victim with two neighbours out
+     - The case held for the plan. ``ebbxt simulate`` runs every victim among all the routes paired with it, all held for the quiet run and all switching for the deltas, and grounds a neighbour's coupling to a route outside the deck on that neighbour. The sample's three-route case (``bus_left``, ``bus_middle``, ``bus_right``, 500 um on Metal3) gives the middle route an aligned out-of-phase delta of +127.9 ps on its rising input edge at typ, against +6.5 ps for an outer route, whose second side is open (``doc/pairs.rst``). ``ebbxt closed-form`` computes only victims with one neighbour and records the middle route under ``not_two_line``; closed forms with two neighbours stay in ``signoff/pending`` (``plan:pairs:three_routes``) until a three-line form is built.
    * - 2
      - The 0.5% check on the pad simulation options compares a run with itself
      - fixed

@@ -52,7 +52,7 @@ The cases of a victim are listed below. The labels and the sense of the neighbou
 
 Phase is judged at the far nodes, so a neighbour's input edge follows from the sense of its driver. The alignment is at the input of each driver's last stage, the net on the gates of the devices whose drains are the output (A of an inverter, net1 of sg13g2_buf_1, Xleveldown.padres_n of sg13g2_IOPadIn), found in the cell's netlist. The quiet run of each route gives the time from its input edge to its last-stage input's 50% crossing, and each neighbour's input edge is shifted by the difference, so that both last-stage inputs cross 50% together.
 
-The delay of a victim edge runs from the victim driver's input at its 50% to the end cell's input (the far node) at its 50%, with thresholds read from the kit Liberty header of each pin's library and taken on each pin's own swing. The delta of a case is its delay minus the quiet delay of the same edge. The path delay runs on to the end cell's output. The glitch peak is the largest excursion of the victim's far node from its rail while the neighbours switch, in volts.
+The delay of a victim edge runs from the victim driver's input at its 50% to the end cell's input (the far node) at its 50%, with thresholds read from the kit Liberty header of each pin's library and taken on each pin's own swing. The delta of a case is its delay minus the quiet delay of the same edge. The path delay runs on to the end cell's output. In the quiet and aligned runs the far node's transition is measured too, at the driver library's slew thresholds, because it is the driver's output transition; the skew runs leave it out, since a skewed neighbour can carry the far node past a slew threshold before the victim's own edge. The glitch peak is the largest excursion of the victim's far node from its rail while the neighbours switch, in volts.
 
 The time between the two edges of a run is set from quiet probe runs, as in characterisation: a window of 2 ns doubled until every victim's far node and end output settle within 0.5% of their swing, then 1.5 times the longest settling time plus 50 ps. Edge times are rounded to 1 fs, because two sources whose edges lie a few zeptoseconds apart stop ngspice with "Timestep too small".
 

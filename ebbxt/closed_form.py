@@ -150,19 +150,19 @@ class Term:
         return max(t - self.origin, 0.0) ** self.power
 
 
-def response(w: np.ndarray, term: Term, start: float, t: float) -> np.ndarray:
-    # the modal response to one term over [start, t] from zero, y' = -w y + term
-    h = t - start
+def response(w: np.ndarray, term: Term, start: float, t) -> np.ndarray:
+    # the modal response to one term over [start, t] from zero, y' = -w y + term; one row per time
+    h = np.multiply.outer(np.asarray(t, dtype=float) - start, np.ones_like(w))
     if term.origin is None:
         return np.where(w > 0, -np.expm1(-w * h) / np.where(w > 0, w, 1.0), h)
     p = term.power
 
     def J(u):
         # a region may open up to the root tolerance before its term's origin
-        u = max(u, 0.0)
+        u = np.maximum(u, 0.0)
         return u ** (p + 1) / (p + 1) * special.hyp1f1(1.0, p + 2.0, -w * u)
 
-    return J(t - term.origin) - np.exp(-w * h) * J(start - term.origin)
+    return J(h + (start - term.origin)) - np.exp(-w * h) * J(np.full_like(h, start - term.origin))
 
 
 class Region:
@@ -196,37 +196,43 @@ class Region:
         self.modal = [V.T @ (term.vector[c] - coupling @ self.algebraic @ term.vector[a]) for term in terms]
 
     def state(self, t: float) -> np.ndarray:
-        if t < self.start - ROOT_TOLERANCE_NS:
-            raise ClosedFormError(f"time {t:.6g} ns lies before the region that starts at {self.start:.6g} ns")
-        y = np.exp(-self.w * (t - self.start)) * self.y0
+        return self.states(np.array([t]))[0]
+
+    def states(self, times) -> np.ndarray:
+        # the node voltages at each time, one row per time
+        times = np.asarray(times, dtype=float)
+        if np.any(times < self.start - ROOT_TOLERANCE_NS):
+            raise ClosedFormError(f"time {np.min(times):.6g} ns lies before the region that starts at {self.start:.6g} ns")
+        y = np.exp(-np.multiply.outer(times - self.start, self.w)) * self.y0
         for modal, term in zip(self.modal, self.terms):
-            y = y + modal * response(self.w, term, self.start, t)
-        x = np.empty(self.dynamic.size)
-        x[self.dynamic] = self.V @ y
+            y = y + modal * response(self.w, term, self.start, times)
+        x = np.empty((times.size, self.dynamic.size))
+        x[:, self.dynamic] = y @ self.V.T
         if (~self.dynamic).any():
-            forcing = sum(term.vector[~self.dynamic] * term.value(t) for term in self.terms)
-            x[~self.dynamic] = self.algebraic @ (forcing - self.coupling_ac @ x[self.dynamic])
+            forcing = sum(np.multiply.outer([term.value(t) for t in times], term.vector[~self.dynamic]) for term in self.terms)
+            x[:, ~self.dynamic] = (forcing - x[:, self.dynamic] @ self.coupling_ac.T) @ self.algebraic.T
         return x
 
 
 def first_root(function, start: float, end: float) -> float | None:
-    # the first time in [start, end] where function falls to zero or below, bracketed on a grid
+    # the first time in [start, end] where function falls to zero or below, bracketed on a grid;
+    # function takes an array of times
     if end == math.inf:
         grid = np.concatenate(([start], start + OPEN_STEP_NS * 2.0 ** np.arange(OPEN_DOUBLINGS)))
     else:
         grid = np.linspace(start, end, BRACKET_POINTS + 1)
-    values = [function(grid[0])]
-    if values[0] <= 0:
+    values = np.asarray(function(grid), dtype=float)
+    past = np.flatnonzero(values <= 0)
+    if past.size == 0:
+        return None
+    i = int(past[0])
+    if i == 0:
         return float(start)
-    for i in range(1, grid.size):
-        values.append(function(grid[i]))
-        if values[-1] <= 0:
-            if end == math.inf:
-                return first_root(function, float(grid[i - 1]), float(grid[i]))
-            if values[-1] == 0:
-                return float(grid[i])
-            return float(optimize.brentq(function, grid[i - 1], grid[i], xtol=ROOT_TOLERANCE_NS))
-    return None
+    if end == math.inf:
+        return first_root(function, float(grid[i - 1]), float(grid[i]))
+    if values[i] == 0:
+        return float(grid[i])
+    return float(optimize.brentq(lambda t: float(function(np.array([t]))[0]), grid[i - 1], grid[i], xtol=ROOT_TOLERANCE_NS))
 
 
 @dataclass
@@ -242,9 +248,6 @@ class Solution:
                 return region.state(max(t, region.start))
         raise ClosedFormError(f"time {t:.6g} ns lies after the last region")
 
-    def far(self, line: int, t: float) -> float:
-        return float(self.state(t)[2 * line + 1])
-
     def crossing(self, line: int, level: float, falling: bool) -> float:
         # the far node's first crossing of the level, found inside the region that holds it
         node = 2 * line + 1
@@ -256,7 +259,7 @@ class Solution:
         if not sign * (first.state(first.start)[node] - level) > 0 or not sign * (final - level) < -FINAL_MARGIN_V:
             raise ClosedFormError(f"the {edge} crossing of {level:.4g} V on line {line} lies in no region")
         for region in self.regions:
-            found = first_root(lambda t: sign * (region.state(t)[node] - level), region.start, region.end)
+            found = first_root(lambda t: sign * (region.states(t)[:, node] - level), region.start, region.end)
             if found is not None:
                 return found
         raise ClosedFormError(f"the {edge} crossing of {level:.4g} V on line {line} lies in no region")
@@ -363,12 +366,12 @@ def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors
 def boundary_function(driver, mode: str, region: Region, k: int):
     # the drain voltage's margin above the edge that ends the driver's present mode, or None
     if mode.startswith("saturated"):
-        return lambda s: float(driver.vds(region.state(s)[2 * k]) - driver.boundary(s))
+        return lambda s: driver.vds(region.states(s)[:, 2 * k]) - driver.boundary(s)
     if mode.startswith("linear_") and mode != "linear_ramp":
         index = int(mode.split("_")[1])
         if index < LINEAR_PIECES - 1:
             low = driver.transistor.piece(driver.full_overdrive, index)[0]
-            return lambda s: float(driver.vds(region.state(s)[2 * k]) - low)
+            return lambda s: driver.vds(region.states(s)[:, 2 * k]) - low
     return None
 
 

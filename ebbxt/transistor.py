@@ -247,10 +247,14 @@ def fit_strong(points: Points, where: str, vt_estimate: float | None = None) -> 
         K = math.exp(np.mean(np.log(current / strong_current(VT, 1.0, alpha, lam, Pv, vgs, vds))))
         start = {"VT": VT, "K": K, "alpha": alpha, "lam": lam, "Pv": Pv}
 
-        def residuals(p):
-            return (strong_current(p["VT"], p["K"], p["alpha"], p["lam"], p["Pv"], vgs, vds) - current) / current
+        def residuals(scale):
+            return lambda p: (strong_current(p["VT"], p["K"], p["alpha"], p["lam"], p["Pv"], vgs, vds) - current) / scale
 
-        fitted = solve(residuals, start, where, "strong-inversion")
+        # fit relative errors first, then weigh each point by the square root of its current, because
+        # relative residuals let the moderate-inversion points near the window's edge outweigh the large
+        # currents that switch a line
+        fitted = solve(residuals(current), start, where, "strong-inversion")
+        fitted = solve(residuals(np.sqrt(current * np.max(current))), fitted, where, "strong-inversion")
 
         # recompute the window with the fitted VT
         VT = fitted["VT"]

@@ -221,16 +221,17 @@ def test_a_fit_that_does_not_converge_fails(monkeypatch):
 def test_a_window_that_never_settles_fails(monkeypatch):
     passes = []
 
+    # each pass solves twice, relative and then weighted residuals, and VT swings from pass to pass
     def swinging(fun, x0, **options):
         passes.append(x0)
         x = np.array(x0, dtype=float)
-        x[0] = 0.3 if len(passes) % 2 else 0.4
+        x[0] = 0.3 if (len(passes) + 1) // 2 % 2 else 0.4
         return SimpleNamespace(success=True, x=x, message="")
 
     monkeypatch.setattr(transistor, "least_squares", swinging)
     with pytest.raises(FitError, match="did not settle in 10 passes"):
         fit_strong(strong_points(NMOS), WHERE)
-    assert len(passes) == 10
+    assert len(passes) == 20
 
 
 def test_too_few_points_fail():
