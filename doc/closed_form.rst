@@ -176,19 +176,916 @@ A victim with two neighbours (``bus_middle`` in the sample) is not described by 
 Results
 -------
 
-The tables below are from ``build/closed_form/CORNER/ring_sample.check.json`` of the CI run on a clean clone of revision ``ff96cd0``, written out by ``doc/closed_form_table.py``. Errors are closed form minus direct run. ``in_victim`` and ``in_aggressor`` are the same route twice, and so are ``bus_left`` and ``bus_right``, so their figures repeat.
+The tables below are from ``build/closed_form/CORNER/ring_sample.check.json`` of ``ebbxt run`` on a clean clone of revision ``15dd0b9``, written out by ``doc/closed_form_table.py``. Errors are closed form minus direct run. ``in_victim`` and ``in_aggressor`` are the same route twice, and so are ``bus_left`` and ``bus_right``, so their figures repeat.
 
 .. list-table:: Summary
    :header-rows: 1
 
-SUMMARY
+   * - corner
+     - cases
+     - claimed
+     - worst claimed delta error (ps)
+     - size of the delay error, median / largest (ps)
+     - size of the transition error, median / largest (ps)
+   * - typ
+     - 32
+     - 23
+     - +1.80 (core_aggressor/in_phase/fall)
+     - 1.8 / 16.4
+     - 7.1 / 32.5
+   * - slow
+     - 32
+     - 24
+     - +2.37 (out_victim/out_of_phase/rise)
+     - 3.3 / 28.5
+     - 5.4 / 60.9
+   * - fast
+     - 32
+     - 25
+     - -1.62 (in_aggressor/in_phase/fall)
+     - 0.8 / 7.3
+     - 3.8 / 18.0
 
 .. list-table:: Deltas of every judged case
    :header-rows: 1
 
-CASES
+   * - corner
+     - victim
+     - case
+     - edge
+     - closed form (ps)
+     - direct (ps)
+     - error (ps)
+     - bound (ps)
+     - claimed
+   * - typ
+     - bus_left
+     - in phase
+     - rise
+     - -7.5
+     - -8.2
+     - +0.7
+     - 2.0
+     - yes
+   * - typ
+     - bus_left
+     - in phase
+     - fall
+     - -9.3
+     - -10.2
+     - +0.9
+     - 2.0
+     - yes
+   * - typ
+     - bus_left
+     - out of phase
+     - rise
+     - +6.8
+     - +6.5
+     - +0.3
+     - 2.0
+     - yes
+   * - typ
+     - bus_left
+     - out of phase
+     - fall
+     - +14.4
+     - +13.9
+     - +0.4
+     - 2.0
+     - yes
+   * - typ
+     - bus_right
+     - in phase
+     - rise
+     - -7.5
+     - -8.2
+     - +0.7
+     - 2.0
+     - yes
+   * - typ
+     - bus_right
+     - in phase
+     - fall
+     - -9.3
+     - -10.2
+     - +0.9
+     - 2.0
+     - yes
+   * - typ
+     - bus_right
+     - out of phase
+     - rise
+     - +6.8
+     - +6.5
+     - +0.3
+     - 2.0
+     - yes
+   * - typ
+     - bus_right
+     - out of phase
+     - fall
+     - +14.4
+     - +13.9
+     - +0.4
+     - 2.0
+     - yes
+   * - typ
+     - core_aggressor
+     - in phase
+     - rise
+     - -7.3
+     - -8.4
+     - +1.2
+     - 2.0
+     - yes
+   * - typ
+     - core_aggressor
+     - in phase
+     - fall
+     - -8.5
+     - -10.3
+     - +1.8
+     - 2.0
+     - yes
+   * - typ
+     - core_aggressor
+     - out of phase
+     - rise
+     - +5.4
+     - +5.0
+     - +0.4
+     - 2.0
+     - yes
+   * - typ
+     - core_aggressor
+     - out of phase
+     - fall
+     - +9.7
+     - +9.8
+     - -0.1
+     - 2.0
+     - yes
+   * - typ
+     - core_victim
+     - in phase
+     - rise
+     - -23.3
+     - -24.3
+     - +0.9
+     - 2.0
+     - yes
+   * - typ
+     - core_victim
+     - in phase
+     - fall
+     - -28.6
+     - -29.4
+     - +0.9
+     - 2.0
+     - yes
+   * - typ
+     - core_victim
+     - out of phase
+     - rise
+     - +34.9
+     - +35.7
+     - -0.8
+     - 2.0
+     - yes
+   * - typ
+     - core_victim
+     - out of phase
+     - fall
+     - +47.6
+     - +49.1
+     - -1.5
+     - 2.5
+     - yes
+   * - typ
+     - in_aggressor
+     - in phase
+     - rise
+     - -19.9
+     - -22.5
+     - +2.6
+     - 2.0
+     - no
+   * - typ
+     - in_aggressor
+     - in phase
+     - fall
+     - -35.8
+     - -33.2
+     - -2.6
+     - 2.0
+     - no
+   * - typ
+     - in_aggressor
+     - out of phase
+     - rise
+     - -1.2
+     - +2.9
+     - -4.1
+     - 2.0
+     - no
+   * - typ
+     - in_aggressor
+     - out of phase
+     - fall
+     - +47.6
+     - +39.2
+     - +8.4
+     - 2.0
+     - no
+   * - typ
+     - in_victim
+     - in phase
+     - rise
+     - -19.9
+     - -22.5
+     - +2.6
+     - 2.0
+     - no
+   * - typ
+     - in_victim
+     - in phase
+     - fall
+     - -35.8
+     - -33.2
+     - -2.6
+     - 2.0
+     - no
+   * - typ
+     - in_victim
+     - out of phase
+     - rise
+     - -1.2
+     - +2.9
+     - -4.1
+     - 2.0
+     - no
+   * - typ
+     - in_victim
+     - out of phase
+     - fall
+     - +47.6
+     - +39.2
+     - +8.4
+     - 2.0
+     - no
+   * - typ
+     - out_aggressor
+     - in phase
+     - rise
+     - -9.2
+     - -9.9
+     - +0.7
+     - 2.0
+     - yes
+   * - typ
+     - out_aggressor
+     - in phase
+     - fall
+     - -12.1
+     - -13.1
+     - +1.0
+     - 2.0
+     - yes
+   * - typ
+     - out_aggressor
+     - out of phase
+     - rise
+     - +9.2
+     - +8.8
+     - +0.4
+     - 2.0
+     - yes
+   * - typ
+     - out_aggressor
+     - out of phase
+     - fall
+     - +19.2
+     - +19.0
+     - +0.1
+     - 2.0
+     - yes
+   * - typ
+     - out_victim
+     - in phase
+     - rise
+     - -36.3
+     - -36.8
+     - +0.5
+     - 2.0
+     - yes
+   * - typ
+     - out_victim
+     - in phase
+     - fall
+     - -47.1
+     - -47.7
+     - +0.6
+     - 2.4
+     - yes
+   * - typ
+     - out_victim
+     - out of phase
+     - rise
+     - +58.3
+     - +55.0
+     - +3.2
+     - 2.8
+     - no
+   * - typ
+     - out_victim
+     - out of phase
+     - fall
+     - +81.7
+     - +82.7
+     - -1.0
+     - 4.1
+     - yes
+   * - slow
+     - bus_left
+     - in phase
+     - rise
+     - -10.7
+     - -10.9
+     - +0.2
+     - 2.0
+     - yes
+   * - slow
+     - bus_left
+     - in phase
+     - fall
+     - -13.2
+     - -14.0
+     - +0.8
+     - 2.0
+     - yes
+   * - slow
+     - bus_left
+     - out of phase
+     - rise
+     - +10.4
+     - +9.7
+     - +0.7
+     - 2.0
+     - yes
+   * - slow
+     - bus_left
+     - out of phase
+     - fall
+     - +18.5
+     - +17.3
+     - +1.3
+     - 2.0
+     - yes
+   * - slow
+     - bus_right
+     - in phase
+     - rise
+     - -10.7
+     - -10.9
+     - +0.2
+     - 2.0
+     - yes
+   * - slow
+     - bus_right
+     - in phase
+     - fall
+     - -13.2
+     - -14.0
+     - +0.8
+     - 2.0
+     - yes
+   * - slow
+     - bus_right
+     - out of phase
+     - rise
+     - +10.4
+     - +9.7
+     - +0.7
+     - 2.0
+     - yes
+   * - slow
+     - bus_right
+     - out of phase
+     - fall
+     - +18.5
+     - +17.3
+     - +1.3
+     - 2.0
+     - yes
+   * - slow
+     - core_aggressor
+     - in phase
+     - rise
+     - -8.4
+     - -9.5
+     - +1.2
+     - 2.0
+     - yes
+   * - slow
+     - core_aggressor
+     - in phase
+     - fall
+     - -10.4
+     - -11.4
+     - +1.0
+     - 2.0
+     - yes
+   * - slow
+     - core_aggressor
+     - out of phase
+     - rise
+     - +7.5
+     - +6.6
+     - +0.9
+     - 2.0
+     - yes
+   * - slow
+     - core_aggressor
+     - out of phase
+     - fall
+     - +13.3
+     - +12.0
+     - +1.3
+     - 2.0
+     - yes
+   * - slow
+     - core_victim
+     - in phase
+     - rise
+     - -33.9
+     - -34.9
+     - +1.0
+     - 2.0
+     - yes
+   * - slow
+     - core_victim
+     - in phase
+     - fall
+     - -41.5
+     - -42.5
+     - +1.0
+     - 2.1
+     - yes
+   * - slow
+     - core_victim
+     - out of phase
+     - rise
+     - +60.3
+     - +62.1
+     - -1.9
+     - 3.1
+     - yes
+   * - slow
+     - core_victim
+     - out of phase
+     - fall
+     - +74.5
+     - +76.5
+     - -2.1
+     - 3.8
+     - yes
+   * - slow
+     - in_aggressor
+     - in phase
+     - rise
+     - -32.2
+     - -34.4
+     - +2.2
+     - 2.0
+     - no
+   * - slow
+     - in_aggressor
+     - in phase
+     - fall
+     - -56.4
+     - -52.9
+     - -3.5
+     - 2.6
+     - no
+   * - slow
+     - in_aggressor
+     - out of phase
+     - rise
+     - -5.4
+     - +2.0
+     - -7.4
+     - 2.0
+     - no
+   * - slow
+     - in_aggressor
+     - out of phase
+     - fall
+     - +71.2
+     - +62.2
+     - +9.0
+     - 3.1
+     - no
+   * - slow
+     - in_victim
+     - in phase
+     - rise
+     - -32.2
+     - -34.4
+     - +2.2
+     - 2.0
+     - no
+   * - slow
+     - in_victim
+     - in phase
+     - fall
+     - -56.4
+     - -52.9
+     - -3.5
+     - 2.6
+     - no
+   * - slow
+     - in_victim
+     - out of phase
+     - rise
+     - -5.4
+     - +2.0
+     - -7.4
+     - 2.0
+     - no
+   * - slow
+     - in_victim
+     - out of phase
+     - fall
+     - +71.2
+     - +62.2
+     - +9.0
+     - 3.1
+     - no
+   * - slow
+     - out_aggressor
+     - in phase
+     - rise
+     - -14.0
+     - -14.4
+     - +0.5
+     - 2.0
+     - yes
+   * - slow
+     - out_aggressor
+     - in phase
+     - fall
+     - -17.2
+     - -18.6
+     - +1.4
+     - 2.0
+     - yes
+   * - slow
+     - out_aggressor
+     - out of phase
+     - rise
+     - +13.5
+     - +12.9
+     - +0.6
+     - 2.0
+     - yes
+   * - slow
+     - out_aggressor
+     - out of phase
+     - fall
+     - +24.3
+     - +23.1
+     - +1.2
+     - 2.0
+     - yes
+   * - slow
+     - out_victim
+     - in phase
+     - rise
+     - -60.9
+     - -62.3
+     - +1.4
+     - 3.1
+     - yes
+   * - slow
+     - out_victim
+     - in phase
+     - fall
+     - -73.7
+     - -75.2
+     - +1.5
+     - 3.8
+     - yes
+   * - slow
+     - out_victim
+     - out of phase
+     - rise
+     - +100.4
+     - +98.1
+     - +2.4
+     - 4.9
+     - yes
+   * - slow
+     - out_victim
+     - out of phase
+     - fall
+     - +126.7
+     - +128.5
+     - -1.8
+     - 6.4
+     - yes
+   * - fast
+     - bus_left
+     - in phase
+     - rise
+     - -7.0
+     - -7.7
+     - +0.7
+     - 2.0
+     - yes
+   * - fast
+     - bus_left
+     - in phase
+     - fall
+     - -8.3
+     - -9.1
+     - +0.8
+     - 2.0
+     - yes
+   * - fast
+     - bus_left
+     - out of phase
+     - rise
+     - +7.0
+     - +6.7
+     - +0.3
+     - 2.0
+     - yes
+   * - fast
+     - bus_left
+     - out of phase
+     - fall
+     - +11.1
+     - +10.7
+     - +0.4
+     - 2.0
+     - yes
+   * - fast
+     - bus_right
+     - in phase
+     - rise
+     - -7.0
+     - -7.7
+     - +0.7
+     - 2.0
+     - yes
+   * - fast
+     - bus_right
+     - in phase
+     - fall
+     - -8.3
+     - -9.1
+     - +0.8
+     - 2.0
+     - yes
+   * - fast
+     - bus_right
+     - out of phase
+     - rise
+     - +7.0
+     - +6.7
+     - +0.3
+     - 2.0
+     - yes
+   * - fast
+     - bus_right
+     - out of phase
+     - fall
+     - +11.1
+     - +10.7
+     - +0.4
+     - 2.0
+     - yes
+   * - fast
+     - core_aggressor
+     - in phase
+     - rise
+     - -6.9
+     - -7.7
+     - +0.8
+     - 2.0
+     - yes
+   * - fast
+     - core_aggressor
+     - in phase
+     - fall
+     - -7.8
+     - -9.0
+     - +1.2
+     - 2.0
+     - yes
+   * - fast
+     - core_aggressor
+     - out of phase
+     - rise
+     - +5.3
+     - +4.9
+     - +0.4
+     - 2.0
+     - yes
+   * - fast
+     - core_aggressor
+     - out of phase
+     - fall
+     - +6.6
+     - +7.1
+     - -0.5
+     - 2.0
+     - yes
+   * - fast
+     - core_victim
+     - in phase
+     - rise
+     - -20.8
+     - -21.3
+     - +0.5
+     - 2.0
+     - yes
+   * - fast
+     - core_victim
+     - in phase
+     - fall
+     - -23.3
+     - -24.4
+     - +1.1
+     - 2.0
+     - yes
+   * - fast
+     - core_victim
+     - out of phase
+     - rise
+     - +24.9
+     - +25.1
+     - -0.2
+     - 2.0
+     - yes
+   * - fast
+     - core_victim
+     - out of phase
+     - fall
+     - +31.7
+     - +31.6
+     - +0.1
+     - 2.0
+     - yes
+   * - fast
+     - in_aggressor
+     - in phase
+     - rise
+     - -12.2
+     - -14.6
+     - +2.4
+     - 2.0
+     - no
+   * - fast
+     - in_aggressor
+     - in phase
+     - fall
+     - -23.2
+     - -21.6
+     - -1.6
+     - 2.0
+     - yes
+   * - fast
+     - in_aggressor
+     - out of phase
+     - rise
+     - +1.7
+     - +3.7
+     - -2.1
+     - 2.0
+     - no
+   * - fast
+     - in_aggressor
+     - out of phase
+     - fall
+     - +33.3
+     - +27.8
+     - +5.6
+     - 2.0
+     - no
+   * - fast
+     - in_victim
+     - in phase
+     - rise
+     - -12.2
+     - -14.6
+     - +2.4
+     - 2.0
+     - no
+   * - fast
+     - in_victim
+     - in phase
+     - fall
+     - -23.2
+     - -21.6
+     - -1.6
+     - 2.0
+     - yes
+   * - fast
+     - in_victim
+     - out of phase
+     - rise
+     - +1.7
+     - +3.7
+     - -2.1
+     - 2.0
+     - no
+   * - fast
+     - in_victim
+     - out of phase
+     - fall
+     - +33.3
+     - +27.8
+     - +5.6
+     - 2.0
+     - no
+   * - fast
+     - out_aggressor
+     - in phase
+     - rise
+     - -8.7
+     - -9.2
+     - +0.6
+     - 2.0
+     - yes
+   * - fast
+     - out_aggressor
+     - in phase
+     - fall
+     - -10.4
+     - -11.1
+     - +0.7
+     - 2.0
+     - yes
+   * - fast
+     - out_aggressor
+     - out of phase
+     - rise
+     - +9.2
+     - +8.9
+     - +0.3
+     - 2.0
+     - yes
+   * - fast
+     - out_aggressor
+     - out of phase
+     - fall
+     - +13.8
+     - +14.5
+     - -0.7
+     - 2.0
+     - yes
+   * - fast
+     - out_victim
+     - in phase
+     - rise
+     - -25.7
+     - -26.3
+     - +0.6
+     - 2.0
+     - yes
+   * - fast
+     - out_victim
+     - in phase
+     - fall
+     - -31.0
+     - -31.5
+     - +0.5
+     - 2.0
+     - yes
+   * - fast
+     - out_victim
+     - out of phase
+     - rise
+     - +40.1
+     - +37.4
+     - +2.7
+     - 2.0
+     - no
+   * - fast
+     - out_victim
+     - out of phase
+     - fall
+     - +52.2
+     - +52.4
+     - -0.2
+     - 2.6
+     - yes
 
-The misses have two sources. The in pair misses at every corner: the last-stage input of sg13g2_IOPadIn is the output of the pad's level shifter, far from the straight ramp that the closed form assumes, above all on its slow edge (a 10%-90% ramp of about 0.49 ns at typ). The weak sg13g2_inv_4 victims against the stronger sg13g2_inv_8 neighbours miss out of phase, and at slow also in phase, by up to about 7 ps with the closed form's delta too small in magnitude. A quasi-static numerical integration of the same circuit at typ, with a table of the kit device's own current from a dense DC grid of sg13g2_inv_4's devices, matched the direct deltas of ``core_victim`` within 1.2 ps, while the same integration with a law of the fitted form, fitted to that grid, missed its out-of-phase deltas by 2.6 ps and 3.5 ps (scripts run outside the project while this document was written, not part of CI). Most of the remaining error of those cases is therefore the law's, not the region method's.
+Most misses are in the in pair, at every corner. The closed form takes the last stage's input of sg13g2_IOPadIn as a straight ramp from the single-cell stage table, but that net (Xleveldown.padres_n) is driven by the pad's level shifter, which is weak, so the stage's own gate-drain capacitance feeds the coupled output back into it. In the pair runs at typ, after the pad's falling edge, the net's 70% crossing lies 0.419 ns after the pad's 50% crossing in the quiet run, 0.442 ns in phase and 0.395 ns out of phase, while its 50% crossing moves by under 1 ps (read from the raw files of ``runs/pairs/typ/in_victim``). Its rise is not straight either: the four 20% steps from 10% to 90% take 65, 69, 92 and 175 ps in the quiet run. A closed form that models the level shifter's drive would be needed to claim these cases.
+
+The remaining misses are ``out_victim`` out of phase on its rising input edge. The law's error dominates elsewhere: a quasi-static numerical integration of the same circuit at typ, with a table of the kit device's own current from a dense DC grid of sg13g2_inv_4's devices, matched the direct deltas of ``core_victim`` within 1.2 ps, while the same integration with a law of the fitted form fitted with relative residuals to that grid missed its out-of-phase deltas by 2.6 ps and 3.5 ps (scripts run outside the project while this document was written, not part of CI).
 
 The paper reports its errors on delays, not on deltas, against SPICE runs of a 65 nm predictive model in sub-threshold. They are given here for comparison only and are never used as limits.
 
@@ -214,7 +1111,7 @@ The paper reports its errors on delays, not on deltas, against SPICE runs of a 6
 Speed
 -----
 
-``benchmarks/closed_form_speed.py`` runs, one after the other on one core, the quiet and aligned out-of-phase pair decks of ``core_victim`` at typ from ``build/runs/pairs`` three times, and the closed form of the same two cases twenty times, and takes the fastest of each. A pair deck holds both victim edges, so the two runs give two deltas and their time is halved. With ``taskset -c 7`` at revision SPEEDREV on this machine the ngspice runs took NGSPICE s for one delta and the closed form CLOSED s, a ratio of RATIO. The closed form is Python with NumPy and SciPy, and most of its time goes to the bracketing samples of Kummer's function.
+``benchmarks/closed_form_speed.py`` runs, one after the other on one core, the quiet and aligned out-of-phase pair decks of ``core_victim`` at typ from ``build/runs/pairs`` three times, and the closed form of the same two cases twenty times, and takes the fastest of each. A pair deck holds both victim edges, so the two runs give two deltas and their time is halved. With ``taskset -c 7`` at revision ``15dd0b9`` on this machine, after ``ebbxt run`` on a clean clone of that revision, the ngspice runs took 1.52 s for one delta and the closed form 0.033 s, a ratio of 46. The closed form is Python with NumPy and SciPy.
 
 Not built yet
 -------------

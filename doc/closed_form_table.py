@@ -16,7 +16,7 @@ def rows(table: list[list[str]]) -> str:
 
 
 def summary(checks: dict[str, list[dict]]) -> str:
-    table = [["corner", "cases", "claimed", "worst claimed delta error (ps)", "delay error, median / largest (ps)", "transition error, median / largest (ps)"]]
+    table = [["corner", "cases", "claimed", "worst claimed delta error (ps)", "size of the delay error, median / largest (ps)", "size of the transition error, median / largest (ps)"]]
     for corner, cases in checks.items():
         switching = [case for case in cases if "claimed" in case]
         claimed = [case for case in switching if case["claimed"]]

@@ -33,7 +33,7 @@ Findings of the first review
      - IOPadIn's p2c rises in about 0.08 ns and falls in about 0.45 ns, so the two edges need not overlap
      - high
      - Phase is defined at the last stage's input, and the aggressor is skewed from quiet runs so that both last-stage inputs cross 50% together; the closed form reads per-cell stage tables. ``ebbxt simulate`` finds each driver's last-stage input in its netlist (the net on the gates of the devices whose drains are the output: A of an inverter, net1 of sg13g2_buf_1, Xleveldown.padres_n of sg13g2_IOPadIn) and shifts each aggressor by the difference of the two routes' quiet last-stage times. Phase itself is judged at the far nodes, so that a mixed pair of an inverting and a non-inverting driver is aligned the right way round.
-     - ``tests/test_sweep.py`` (the last-stage nets) and ``tests/test_pairs.py`` (phase at the far nodes for every mix of senses), and the pair runs of CI, figures in ``doc/pairs.rst``. The stage tables that ``ebbxt characterise`` writes (``build/stages/CORNER/CELL.json``) give the closed forms each driver's last-stage arrival and ramp, and the closed forms align both last-stage inputs at their 50% points; ``tests/test_stages.py`` and the closed-form figures of ``doc/closed_form.rst``. The in pair is where the closed forms miss most (the pad's last-stage input is far from a straight ramp), and its misses stand in ``signoff/pending``.
+     - ``tests/test_sweep.py`` (the last-stage nets) and ``tests/test_pairs.py`` (phase at the far nodes for every mix of senses), and the pair runs of CI, figures in ``doc/pairs.rst``. The stage tables that ``ebbxt characterise`` writes (``build/stages/CORNER/CELL.json``) give the closed forms each driver's last-stage arrival and ramp, and the closed forms align both last-stage inputs at their 50% points; ``tests/test_stages.py`` and the closed-form figures of ``doc/closed_form.rst``. The in pair is where the closed forms miss most, because the pad's last-stage input is driven by its weak level shifter and moves with the coupled output, while the closed form takes it from a single-cell run; its misses stand in ``signoff/pending`` and ``doc/closed_form.rst`` gives the measured figures.
    * - 4
      - Slow input ramps fall outside the region order
      - inv_4 at typ, 0.1 ns ramp, 100 ohm, 40 fF: saturation exit at 0.248 ns, ramp end at 0.267 ns

@@ -89,7 +89,7 @@ The sub-threshold law is the reference paper's, with a single region boundary at
 
 VT is the strong-inversion VT of the same device and corner. B is the current at Vgs = VT and gamma the sub-linear conductance there.
 
-Every third bias point (the third, sixth and so on, in the order of the sweeps) is never used by any fit. Each fit reports its error on those points inside its own window: their count, and the median and largest absolute relative error. The fits use SciPy's ``least_squares`` with fixed starting points and residuals of the logarithm for the sub-threshold law. The strong-inversion law is fitted in each window pass with relative residuals first, and then again from that result with each residual divided by the square root of the point's current times the window's largest current. Relative residuals alone let the moderate-inversion points near the window's lower edge weigh as much as the points near the supply, which carry the current that switches a line. With the second step, ``ebbxt closed-form-check`` on the sample missed 24 of 96 cases instead of 30 (runs of revision ``ff96cd0`` and of the next revision, which added the step). A fit that does not converge, or whose parameter ends at one of its bounds, stops the command with a message that names the device and corner. The bounds lie far outside the kit's devices, so reaching one means that the fit failed:
+Every third bias point (the third, sixth and so on, in the order of the sweeps) is never used by any fit. Each fit reports its error on those points inside its own window: their count, and the median and largest absolute relative error. The fits use SciPy's ``least_squares`` with fixed starting points and residuals of the logarithm for the sub-threshold law. The strong-inversion law is fitted in each window pass with relative residuals first, and then again from that result with each residual divided by the square root of the point's current times the window's largest current. Relative residuals alone let the moderate-inversion points near the window's lower edge weigh as much as the points near the supply, which carry the current that switches a line. With the second step, ``ebbxt closed-form-check`` on the sample missed 24 of 96 cases instead of 30 (runs of revisions ``ff96cd0`` and ``15dd0b9``). A fit that does not converge, or whose parameter ends at one of its bounds, stops the command with a message that names the device and corner. The bounds lie far outside the kit's devices, so reaching one means that the fit failed:
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ The Liberty corners (typ, slow and fast) are swept at their own supply and tempe
 Results
 -------
 
-The tables give the figures from ``build/fit/CORNER.json`` of the CI run on a clean clone of revision ``ff96cd0``. In the largest-error columns each entry is the worst single held-out point of its window. The sub-threshold fit takes its VT from the strong-inversion fit, so its figures follow the law as well. The earlier law, whose region boundary was Vds = Vov, left a held-out median error of 7.9% to 12.2% in strong inversion at the Liberty corners (the CI run on a clean clone of revision ``5f66aa0``).
+The tables give the figures from ``build/fit/CORNER.json`` of ``ebbxt run`` on a clean clone of revision ``15dd0b9``. In the largest-error columns each entry is the worst single held-out point of its window. The sub-threshold fit takes its VT from the strong-inversion fit, so its figures follow the law as well. The earlier law, whose region boundary was Vds = Vov, left a held-out median error of 7.9% to 12.2% in strong inversion at the Liberty corners (the CI run on a clean clone of revision ``5f66aa0``).
 
 .. list-table:: Strong-inversion fit
    :header-rows: 1
@@ -173,147 +173,147 @@ The tables give the figures from ``build/fit/CORNER.json`` of the CI run on a cl
    * - typ
      - sg13g2_inv_4 XP0
      - 0.431
-     - 0.828
-     - 1.76
-     - 0.802
-     - 0.617
-     - 4.1 / 22.9 (316)
+     - 0.908
+     - 1.74
+     - 0.582
+     - 0.669
+     - 2.7 / 29.8 (316)
    * - typ
      - sg13g2_inv_4 XN0
-     - 0.449
-     - 1.173
-     - 1.93
-     - 0.834
-     - 0.523
-     - 6.3 / 45.1 (314)
+     - 0.460
+     - 1.350
+     - 1.84
+     - 0.483
+     - 0.557
+     - 3.2 / 54.8 (309)
    * - typ
      - sg13g2_inv_8 XN0
-     - 0.449
-     - 2.347
-     - 1.93
-     - 0.834
-     - 0.523
-     - 6.3 / 45.1 (314)
+     - 0.460
+     - 2.700
+     - 1.84
+     - 0.483
+     - 0.557
+     - 3.2 / 54.8 (309)
    * - typ
      - sg13g2_inv_8 XP0
      - 0.431
-     - 1.656
-     - 1.76
-     - 0.802
-     - 0.617
-     - 4.1 / 22.9 (316)
+     - 1.817
+     - 1.74
+     - 0.582
+     - 0.669
+     - 2.7 / 29.8 (316)
    * - typ
      - sg13g2_IOPadIn Xleveldown.Xn_lvinv
-     - 0.451
-     - 1.283
-     - 1.84
-     - 0.675
-     - 0.543
-     - 5.4 / 40.7 (312)
+     - 0.458
+     - 1.429
+     - 1.77
+     - 0.410
+     - 0.568
+     - 3.2 / 53.3 (312)
    * - typ
      - sg13g2_IOPadIn Xleveldown.Xp_lvinv
-     - 0.432
-     - 0.832
-     - 1.71
-     - 0.828
-     - 0.615
-     - 4.1 / 22.5 (316)
+     - 0.431
+     - 0.914
+     - 1.70
+     - 0.603
+     - 0.667
+     - 2.7 / 29.2 (316)
    * - slow
      - sg13g2_inv_4 XP0
-     - 0.369
-     - 0.580
-     - 2.04
-     - 1.006
-     - 0.582
-     - 4.8 / 32.5 (319)
-   * - slow
-     - sg13g2_inv_4 XN0
-     - 0.392
-     - 0.689
-     - 2.13
-     - 1.352
-     - 0.440
-     - 8.7 / 62.1 (314)
-   * - slow
-     - sg13g2_inv_8 XN0
-     - 0.392
-     - 1.378
-     - 2.13
-     - 1.352
-     - 0.440
-     - 8.7 / 62.1 (314)
-   * - slow
-     - sg13g2_inv_8 XP0
-     - 0.369
-     - 1.160
-     - 2.04
-     - 1.006
-     - 0.582
-     - 4.8 / 32.5 (319)
-   * - slow
-     - sg13g2_IOPadIn Xleveldown.Xn_lvinv
-     - 0.392
-     - 0.748
-     - 2.00
-     - 1.144
-     - 0.455
-     - 8.6 / 56.5 (314)
-   * - slow
-     - sg13g2_IOPadIn Xleveldown.Xp_lvinv
-     - 0.377
-     - 0.576
+     - 0.382
+     - 0.661
      - 1.94
-     - 1.016
-     - 0.573
-     - 4.9 / 30.6 (316)
+     - 0.661
+     - 0.641
+     - 3.0 / 38.1 (316)
+   * - slow
+     - sg13g2_inv_4 XN0
+     - 0.409
+     - 0.895
+     - 2.00
+     - 0.617
+     - 0.519
+     - 4.0 / 81.2 (309)
+   * - slow
+     - sg13g2_inv_8 XN0
+     - 0.409
+     - 1.789
+     - 2.00
+     - 0.617
+     - 0.519
+     - 4.0 / 81.2 (309)
+   * - slow
+     - sg13g2_inv_8 XP0
+     - 0.382
+     - 1.323
+     - 1.94
+     - 0.661
+     - 0.641
+     - 3.0 / 38.1 (316)
+   * - slow
+     - sg13g2_IOPadIn Xleveldown.Xn_lvinv
+     - 0.405
+     - 0.938
+     - 1.90
+     - 0.533
+     - 0.521
+     - 3.7 / 72.8 (309)
+   * - slow
+     - sg13g2_IOPadIn Xleveldown.Xp_lvinv
+     - 0.387
+     - 0.655
+     - 1.86
+     - 0.671
+     - 0.630
+     - 3.0 / 36.9 (314)
    * - fast
      - sg13g2_inv_4 XP0
-     - 0.442
-     - 1.172
-     - 1.66
-     - 0.647
-     - 0.642
-     - 3.3 / 27.5 (326)
+     - 0.441
+     - 1.251
+     - 1.65
+     - 0.507
+     - 0.687
+     - 2.4 / 27.3 (326)
    * - fast
      - sg13g2_inv_4 XN0
-     - 0.480
-     - 1.645
-     - 1.74
-     - 0.558
-     - 0.595
-     - 4.1 / 27.7 (319)
+     - 0.488
+     - 1.735
+     - 1.68
+     - 0.433
+     - 0.610
+     - 3.1 / 29.8 (316)
    * - fast
      - sg13g2_inv_8 XN0
-     - 0.480
-     - 3.291
-     - 1.74
-     - 0.558
-     - 0.595
-     - 4.1 / 27.7 (319)
+     - 0.488
+     - 3.469
+     - 1.68
+     - 0.433
+     - 0.610
+     - 3.1 / 29.8 (316)
    * - fast
      - sg13g2_inv_8 XP0
-     - 0.442
-     - 2.343
-     - 1.66
-     - 0.647
-     - 0.642
-     - 3.3 / 27.5 (326)
+     - 0.441
+     - 2.501
+     - 1.65
+     - 0.507
+     - 0.687
+     - 2.4 / 27.3 (326)
    * - fast
      - sg13g2_IOPadIn Xleveldown.Xn_lvinv
-     - 0.479
-     - 1.763
-     - 1.68
-     - 0.459
-     - 0.616
-     - 3.8 / 26.5 (319)
+     - 0.487
+     - 1.846
+     - 1.62
+     - 0.360
+     - 0.635
+     - 3.0 / 25.4 (316)
    * - fast
      - sg13g2_IOPadIn Xleveldown.Xp_lvinv
-     - 0.436
-     - 1.169
-     - 1.65
-     - 0.686
-     - 0.639
-     - 3.1 / 24.6 (328)
+     - 0.437
+     - 1.257
+     - 1.63
+     - 0.531
+     - 0.688
+     - 2.4 / 26.4 (328)
 
 .. list-table:: Sub-threshold fit
    :header-rows: 1
@@ -327,170 +327,170 @@ The tables give the figures from ``build/fit/CORNER.json`` of the CI run on a cl
      - unseen error below 4 Ut, median / largest, % (points)
    * - typ
      - sg13g2_inv_4 XP0
-     - 8.44
+     - 8.409
      - 1.500
-     - 68.9
+     - 68.61
      - 24.5 / 62.5 (52)
      - 26.7 / 37.8 (39)
    * - typ
      - sg13g2_inv_4 XN0
-     - 9.18
-     - 1.419
-     - 52.3
-     - 21.4 / 80.6 (53)
-     - 24.3 / 43.2 (40)
+     - 10.66
+     - 1.445
+     - 62.2
+     - 29.3 / 156.9 (93)
+     - 25.4 / 35.4 (45)
    * - typ
      - sg13g2_inv_8 XN0
-     - 18.35
-     - 1.419
-     - 104.7
-     - 21.4 / 80.5 (53)
-     - 23.6 / 43.4 (40)
+     - 21.3
+     - 1.445
+     - 124.6
+     - 29.2 / 156.9 (93)
+     - 25.6 / 34.0 (45)
    * - typ
      - sg13g2_inv_8 XP0
-     - 16.89
+     - 16.82
      - 1.500
-     - 137.8
+     - 137.2
      - 24.5 / 62.5 (52)
      - 26.7 / 37.8 (39)
    * - typ
      - sg13g2_IOPadIn Xleveldown.Xn_lvinv
-     - 12.11
+     - 14.72
      - 1.439
-     - 67.1
+     - 81.52
      - 30.7 / 168.1 (91)
      - 24.6 / 35.5 (44)
    * - typ
      - sg13g2_IOPadIn Xleveldown.Xp_lvinv
-     - 9.90
+     - 9.755
      - 1.458
-     - 79.2
+     - 78.02
      - 25.4 / 66.7 (52)
      - 27.1 / 39.1 (39)
    * - slow
      - sg13g2_inv_4 XP0
-     - 2.16
+     - 2.85
      - 1.411
-     - 16.1
-     - 24.3 / 46.7 (48)
-     - 27.1 / 40.3 (36)
+     - 21.39
+     - 24.2 / 46.7 (49)
+     - 27.2 / 41.0 (37)
    * - slow
      - sg13g2_inv_4 XN0
-     - 2.54
-     - 1.273
-     - 13.7
-     - 24.7 / 69.6 (52)
-     - 23.9 / 40.4 (39)
+     - 3.665
+     - 1.275
+     - 19.81
+     - 18.9 / 68.1 (53)
+     - 24.2 / 41.7 (40)
    * - slow
      - sg13g2_inv_8 XN0
-     - 5.08
-     - 1.273
-     - 27.4
-     - 24.7 / 69.6 (52)
-     - 23.9 / 40.4 (39)
+     - 7.33
+     - 1.275
+     - 39.62
+     - 18.9 / 68.1 (53)
+     - 24.2 / 41.7 (40)
    * - slow
      - sg13g2_inv_8 XP0
-     - 4.31
+     - 5.701
      - 1.411
-     - 32.2
-     - 24.3 / 46.7 (48)
-     - 27.1 / 40.3 (36)
+     - 42.78
+     - 24.2 / 46.7 (49)
+     - 27.2 / 41.0 (37)
    * - slow
      - sg13g2_IOPadIn Xleveldown.Xn_lvinv
-     - 4.05
-     - 1.259
-     - 20.6
-     - 25.8 / 76.4 (52)
-     - 23.6 / 40.6 (39)
+     - 5.362
+     - 1.262
+     - 27.39
+     - 19.8 / 74.5 (53)
+     - 24.1 / 42.6 (40)
    * - slow
      - sg13g2_IOPadIn Xleveldown.Xp_lvinv
-     - 2.83
-     - 1.390
-     - 21.0
-     - 24.7 / 48.8 (49)
-     - 27.5 / 41.7 (37)
+     - 3.543
+     - 1.387
+     - 26.21
+     - 21.0 / 48.8 (50)
+     - 26.8 / 41.4 (38)
    * - fast
      - sg13g2_inv_4 XP0
-     - 23.80
+     - 23.54
      - 1.686
-     - 195.5
+     - 193.3
      - 28.3 / 88.1 (48)
      - 25.2 / 37.6 (36)
    * - fast
      - sg13g2_inv_4 XN0
-     - 45.53
+     - 58.74
      - 1.564
-     - 275.9
+     - 356
      - 28.6 / 111.6 (53)
      - 24.2 / 56.7 (40)
    * - fast
      - sg13g2_inv_8 XN0
-     - 90.80
+     - 117.1
      - 1.565
-     - 551.6
+     - 711.6
      - 28.6 / 111.2 (53)
      - 23.8 / 56.8 (40)
    * - fast
      - sg13g2_inv_8 XP0
-     - 47.61
+     - 47.07
      - 1.686
-     - 391.2
+     - 386.8
      - 28.3 / 88.1 (48)
      - 25.2 / 37.7 (36)
    * - fast
      - sg13g2_IOPadIn Xleveldown.Xn_lvinv
-     - 66.54
-     - 1.544
-     - 373.9
-     - 30.3 / 140.7 (52)
-     - 25.1 / 38.7 (39)
+     - 80.95
+     - 1.554
+     - 459.8
+     - 31.4 / 127.4 (53)
+     - 23.4 / 61.7 (40)
    * - fast
      - sg13g2_IOPadIn Xleveldown.Xp_lvinv
-     - 23.51
+     - 24.33
      - 1.620
-     - 185.9
+     - 192.5
      - 29.4 / 95.0 (48)
      - 25.7 / 38.3 (36)
    * - subvt
      - sg13g2_inv_4 XP0
-     - 4.91
+     - 4.889
      - 1.503
-     - 65.5
+     - 65.26
      - 6.3 / 15.0 (251)
      - 26.6 / 59.7 (231)
    * - subvt
      - sg13g2_inv_4 XN0
-     - 4.07
+     - 5.549
      - 1.435
-     - 46.4
+     - 63.26
      - 13.2 / 29.2 (251)
      - 25.4 / 54.5 (231)
    * - subvt
      - sg13g2_inv_8 XN0
-     - 8.14
+     - 11.1
      - 1.435
-     - 92.8
+     - 126.5
      - 13.2 / 29.2 (251)
      - 25.4 / 54.5 (231)
    * - subvt
      - sg13g2_inv_8 XP0
-     - 9.82
+     - 9.776
      - 1.503
-     - 131.0
+     - 130.5
      - 6.3 / 15.0 (251)
      - 26.6 / 59.8 (231)
    * - subvt
      - sg13g2_IOPadIn Xleveldown.Xn_lvinv
-     - 6.39
+     - 7.786
      - 1.420
-     - 71.1
+     - 86.59
      - 14.6 / 31.2 (251)
      - 25.0 / 53.3 (231)
    * - subvt
      - sg13g2_IOPadIn Xleveldown.Xp_lvinv
-     - 5.64
+     - 5.557
      - 1.460
-     - 75.5
+     - 74.35
      - 6.6 / 15.3 (251)
      - 27.1 / 60.5 (231)
 
