@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ebbxt import characterise, cli, project, sweep
+from ebbxt import characterise, cli, crosstalk, project, sweep
 
 ROOT = Path(__file__).parent.parent
 
@@ -83,3 +83,39 @@ def test_run_takes_the_steps_in_order_and_stops_at_a_failure(monkeypatch, tmp_pa
         monkeypatch.setattr(cli, f"run_{step}", lambda arguments, step=step: seen.append(step) or int(step == failing))
     assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path)]) == int(failing is not None)
     assert seen == ran
+
+
+def closed_form_case(key: str, error: float, claimed: bool) -> dict:
+    return {
+        "key": key, "case": key.split("/")[3], "delay_error_ps": error, "transition_error_ps": 0.0,
+        "closed_delta_ps": 10.0 + error, "direct_delta_ps": 10.0, "delta_error_ps": error, "bound_ps": 2.0, "claimed": claimed,
+    }
+
+
+@pytest.mark.parametrize(
+    "rows, status, says",
+    [
+        ("closed_form:ring_sample/typ/a/out_of_phase/rise  listed\n", 0, "listed miss closed_form:ring_sample/typ/a/out_of_phase/rise"),
+        ("", 1, "NEW miss closed_form:ring_sample/typ/a/out_of_phase/rise"),
+        (
+            "closed_form:ring_sample/typ/a/out_of_phase/rise  listed\nclosed_form:ring_sample/typ/a/in_phase/fall  no longer misses\n",
+            1, "closed_form:ring_sample/typ/a/in_phase/fall is listed in signoff/pending but no case under it misses",
+        ),
+    ],
+    ids=["listed", "new", "stale"],
+)
+def test_the_closed_form_check_fails_on_a_new_miss_and_a_stale_row(monkeypatch, tmp_path, capsys, rows, status, says):
+    (tmp_path / "signoff").mkdir()
+    for name in ("ebbxt.toml", "ebbxt.limits.toml"):
+        (tmp_path / "signoff" / name).write_text((ROOT / "signoff" / name).read_text())
+    (tmp_path / "signoff" / "pending").write_text(rows)
+    compared = [
+        closed_form_case("ring_sample/typ/a/out_of_phase/rise", 3.5, False),
+        closed_form_case("ring_sample/typ/a/in_phase/fall", -1.0, True),
+        closed_form_case("ring_sample/typ/a/in_phase/rise", 1.5, True),
+    ]
+    monkeypatch.setattr(crosstalk, "check", lambda *arguments: (compared, []))
+    assert cli.main(["closed-form-check", "--project", str(tmp_path), "--corners", "typ"]) == status
+    output = capsys.readouterr()
+    assert says in output.err
+    assert "closed-form check at typ: 2 of 3 cases claimed; worst claimed delta error +1.50 ps" in output.out
