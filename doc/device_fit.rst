@@ -496,7 +496,7 @@ The tables give the figures from ``build/fit/CORNER.json`` of ``ebbxt run`` on a
 
 sg13g2_inv_8 has twice the fingers of sg13g2_inv_4 at the same finger width, and its fitted K, B and gamma are twice those of sg13g2_inv_4 at equal VT, alpha, lambda, Pv and eta.
 
-Both laws leave errors of the size the tables show, although every fit converged inside its bounds. The fitted alpha lies near 2 for every device with the earlier law. For sg13g2_inv_4 at typ, the five worst held-out points of the strong-inversion fit lie within 0.17 V of the window's lower edge with the earlier law (a check of that one cell, run while this document was written). The factor (1 + lambda Vds) is linear, while the kit's saturated current rises ever more slowly with Vds, so the law overestimates the current of sg13g2_inv_4's NMOS at Vgs = Vds = 1.2 V at typ by 5.6% (from the sweeps of the run named above). The sub-threshold law holds no dependence on drain voltage, while the kit's devices do: in the typical sweep of sg13g2_inv_4's NMOS at Vgs = 0.2 V the current rises from 5.7 nA at Vds = 0.3 V to 15.2 nA at 1.2 V (a run of ``sweep.sweep_run`` at the same revision). The law's error above 4 Ut therefore grows with the span of drain voltage: at the 0.3 V study supply it is 6% to 15% in the median, and at the Liberty corners, whose sweeps reach 1.08 V to 1.32 V, 17% to 30% with the earlier law and 19% to 31% with the present one. Below 4 Ut the linear law stands in for 1 - exp(-Vds/Ut), which it meets only near zero, and its error is about 25% in the median at every corner.
+Both laws leave errors of the size the tables show, although every fit converged inside its bounds. The fitted alpha lies near 2 for every device with the earlier law. For sg13g2_inv_4 at typ, the five worst held-out points of the strong-inversion fit lie within 0.17 V of the window's lower edge with the earlier law (a check of that one cell, run while this document was written). The factor (1 + lambda Vds) is linear, while the kit's saturated current rises ever more slowly with Vds, so the law overestimates the current of sg13g2_inv_4's NMOS at Vgs = Vds = 1.2 V at typ by 5.6% (from the sweeps of the run named above). The sub-threshold law holds no dependence on drain voltage, while the kit's devices do: in the typical sweep of sg13g2_inv_4's NMOS at Vgs = 0.2 V the current rises from 5.7 nA at Vds = 0.3 V to 15.2 nA at 1.2 V (the typical sweeps of the run named above). The law's error above 4 Ut therefore grows with the span of drain voltage: at the 0.3 V study supply it is 6% to 15% in the median, and at the Liberty corners, whose sweeps reach 1.08 V to 1.32 V, 17% to 30% with the earlier law and 19% to 31% with the present one. Below 4 Ut the linear law stands in for 1 - exp(-Vds/Ut), which it meets only near zero, and its error is about 25% in the median at every corner.
 
 Limitations
 -----------

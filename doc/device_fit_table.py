@@ -3,15 +3,9 @@ import json
 import sys
 from pathlib import Path
 
+from closed_form_table import rows
+
 CORNERS = ("typ", "slow", "fast", "subvt")
-
-
-def rows(table: list[list[str]]) -> str:
-    lines = []
-    for row in table:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines)
 
 
 def unseen(figures: dict) -> str:

@@ -3,10 +3,14 @@ import json
 
 import pytest
 
-from ebbxt import stages
+from ebbxt import cases, stages
 from ebbxt.closed_form import ClosedFormError
-from ebbxt.crosstalk import Inputs, compare_corner, corner_summaries, delta_bound, read_json, stale_rows, transistors
+from ebbxt.crosstalk import (
+    Inputs, Network, compare_corner, corner_summaries, delta_bound, far_levels, held, read_json, stale_rows, switching,
+    transistors, victim_cases,
+)
 from ebbxt.kit import Corner
+from tests.test_pairs import sample_members
 
 CELL = "sg13g2_inv_4"
 TYP = Corner("typ", "tt", 1.2, 25)
@@ -342,3 +346,82 @@ def test_a_stage_file_is_read_once(tmp_path):
     found.output_stage(CELL, True)
     stages.table_path(tmp_path, TYP.name, CELL).write_text("{not json")
     assert found.figure(CELL, "stage", "rise", 0.1, stages.FIGURES)["arrival_ns"] == pytest.approx(0.01)
+
+
+# cases built from the sample's routes
+
+
+def sample_inputs(tmp_path, corner):
+    # every driver with a straight 0.2 ns stage ramp that arrives with its input, every receiver 2 fF
+    fit = {"devices": []}
+    for cell, scale in (("sg13g2_inv_4", 1.0), ("sg13g2_inv_8", 2.0), ("sg13g2_IOPadIn", 1.0)):
+        fit["devices"] += [
+            device("sg13_lv_nmos", K=1.2e-3 * scale, cell=cell, VT=0.46, alpha=1.84, lam=0.48, Pv=0.56),
+            device("sg13_lv_pmos", K=0.9e-3 * scale, cell=cell, VT=0.43, alpha=1.74, lam=0.58, Pv=0.67),
+        ]
+    axis = [0.01, 0.5]
+    flat = {"arrival_ns": [0.0, 0.0], "ramp_ns": [0.2, 0.2]}
+    for cell in ("sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_IOPadIn", "sg13g2_buf_1"):
+        figures = {stages.OUTPUT_CAPACITANCE: 5.0, stages.FEEDTHROUGH: 4.0}
+        content = {
+            "stage": {"input_transitions_ns": axis, "rise": flat, "fall": flat},
+            "input": {"input_transitions_ns": axis, "rise": {"input_capacitance_pf": [0.002, 0.002]}, "fall": {"input_capacitance_pf": [0.002, 0.002]}},
+            "output_stage": {"output_fall": figures, "output_rise": figures},
+        }
+        path = stages.table_path(tmp_path, corner.name, cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(content))
+    return Inputs(tmp_path, corner, fit, {})
+
+
+def test_a_quiet_neighbour_is_held_by_the_device_on_its_resting_rail(tmp_path):
+    _, corner, members = sample_members()
+    found = sample_inputs(tmp_path, corner)
+    # an inverter with its input low rests high on its pmos; the input pad, positive unate, rests low on its nmos
+    inverter, pad = held(members["core_aggressor"], found), held(members["in_aggressor"], found)
+    pmos, nmos = transistors(found.fit, "sg13g2_inv_8", "typ")["pmos"], transistors(found.fit, "sg13g2_IOPadIn", "typ")["nmos"]
+    assert (inverter.rail, inverter.initial) == (1.2, 1.2)
+    assert inverter.conductance == pytest.approx(pmos.hold(1.2 - pmos.VT), rel=1e-12)
+    assert (pad.rail, pad.initial) == (0.0, 0.0)
+    assert pad.conductance == pytest.approx(nmos.hold(1.2 - nmos.VT), rel=1e-12)
+
+
+@pytest.mark.parametrize("name, rising, falling", [("core_victim", True, True), ("core_victim", False, False), ("in_victim", True, False), ("in_victim", False, True)])
+def test_the_active_device_follows_the_cells_sense(tmp_path, name, rising, falling):
+    _, corner, members = sample_members()
+    found = sample_inputs(tmp_path, corner)
+    driver, arrival = switching(members[name], rising, found)
+    devices = transistors(found.fit, members[name].driver.name, "typ")
+    assert driver.falling == falling
+    assert driver.transistor == devices["nmos" if falling else "pmos"]
+    assert (driver.ramp, arrival, driver.output_capacitance) == (0.2, 0.0, pytest.approx(0.005))
+
+
+def test_far_levels_take_the_receivers_delay_threshold_and_the_drivers_slew_thresholds():
+    _, _, members = sample_members()
+    # sg13g2_stdcell slews at 20/80, sg13g2_io at 10/90, both delays at 50%
+    assert far_levels(members["core_victim"], False) == pytest.approx({"delay": 0.6, "first": 0.96, "second": 0.24})
+    assert far_levels(members["in_victim"], True) == pytest.approx({"delay": 0.6, "first": 0.12, "second": 1.08})
+
+
+@pytest.mark.parametrize("name", ["core_victim", "in_victim"])
+def test_the_cases_order_in_phase_quiet_out_of_phase_on_both_edges(tmp_path, name):
+    _, corner, members = sample_members()
+    network = Network(members, sample_inputs(tmp_path, corner))
+    victim = members[name]
+    report = victim_cases(network, victim, members[next(iter(victim.route["coupling_ff"]))])
+    for edge in ("rise", "fall"):
+        assert report["in_phase"][edge]["delta_ps"] < -2.0
+        assert report["out_of_phase"][edge]["delta_ps"] > 2.0
+        assert report["out_of_phase"][edge]["delta_ps"] == pytest.approx(
+            1000 * (report["out_of_phase"][edge]["delay_ns"] - report["quiet"][edge]["delay_ns"]), rel=1e-12
+        )
+
+
+def test_the_cases_read_the_shared_table_of_labels(tmp_path, monkeypatch):
+    _, corner, members = sample_members()
+    network = Network(members, sample_inputs(tmp_path, corner))
+    victim = members["core_victim"]
+    monkeypatch.setattr(cases, "SWITCHING", {"in_phase": -1, "out_of_phase": 1})
+    report = victim_cases(network, victim, members["core_aggressor"])
+    assert report["in_phase"]["rise"]["delta_ps"] > 2.0 and report["out_of_phase"]["rise"]["delta_ps"] < -2.0
