@@ -65,7 +65,7 @@ def device_line(line: str) -> tuple[list[str], str, dict[str, str], str] | None:
 
 
 def output_stage(kit_name: str, cell_name: str, library: str, output: str) -> list[Device]:
-    # the devices whose drain is the cell's output, followed down the hierarchy by port
+    # drains on the output, followed down by port
     netlist = kit.netlist(kit_name, library)
     blocks = netlists.subcircuits(netlist.read_text(), str(netlist))
     found = []
@@ -116,15 +116,35 @@ def gate_voltages(supply: float) -> list[float]:
     return [round(value, 4) for value in (supply / 3, supply / 2, 2 * supply / 3, 5 * supply / 6, supply)]
 
 
+def offset_drain_voltages(supply: float, Ut: float) -> list[float]:
+    # three below 4 Ut and three above, between the fitted levels
+    return [round(value, 4) for value in (1.5 * Ut, 2.5 * Ut, 3.5 * Ut, 3 * supply / 8, 5 * supply / 8, 7 * supply / 8)]
+
+
+def offset_gate_voltages(supply: float) -> list[float]:
+    # odd twelfths of the supply, between the fitted levels, moved up half a step onto the offset sweeps' gate grid
+    half_step = supply / SWEEP_POINTS / 2
+    return [round(fraction * supply + half_step, 6) for fraction in (3 / 12, 5 / 12, 7 / 12, 9 / 12, 11 / 12)]
+
+
 def sweep_run(kit_name: str, device: Device, corner: Corner, folder: Path) -> spice.Run:
     supply, sign = corner.vdd, device.sign
     step = supply / SWEEP_POINTS
     Ut = transistor.thermal_voltage(corner.temp)
+    write = "write out.raw v(g) v(d) i(vd)"
+    full = f"0 {sign * supply:g} {sign * step:g}"
+    offset = f"{sign * step / 2:g} {sign * (supply - step / 2):g} {sign * step:g}"
     analyses = []
     for vds in drain_voltages(supply, Ut):
-        analyses += [f"alter vd dc = {sign * vds:g}", f"dc vg 0 {sign * supply:g} {sign * step:g}", "write out.raw v(g) v(d) i(vd)"]
+        analyses += [f"alter vd dc = {sign * vds:g}", f"dc vg {full}", write]
     for vgs in gate_voltages(supply):
-        analyses += [f"alter vg dc = {sign * vgs:g}", f"dc vd 0 {sign * supply:g} {sign * step:g}", "write out.raw v(g) v(d) i(vd)"]
+        analyses += [f"alter vg dc = {sign * vgs:g}", f"dc vd {full}", write]
+
+    # the offset grid comes after the fitted sweeps, so that their points stay exactly as they were
+    for vds in offset_drain_voltages(supply, Ut):
+        analyses += [f"alter vd dc = {sign * vds:g}", f"dc vg {offset}", write]
+    for vgs in offset_gate_voltages(supply):
+        analyses += [f"alter vg dc = {sign * vgs:g}", f"dc vd {offset}", write]
     deck = spice.render(
         "sweep.sp",
         model=device.model,
@@ -142,28 +162,41 @@ def sweep_run(kit_name: str, device: Device, corner: Corner, folder: Path) -> sp
     return spice.Run(name, folder / corner.name / device.cell / device.path, deck, None)
 
 
-def points(plots: list[raw.Plot], device: Device, corner: Corner) -> transistor.Points:
-    supply = corner.vdd
-    expected = len(drain_voltages(supply, transistor.thermal_voltage(corner.temp))) + len(gate_voltages(supply))
-    if len(plots) != expected:
-        raise SweepError(f"{device.cell} {device.path} at {corner.name}: {len(plots)} sweeps in the raw file, expected {expected}")
+def magnitudes(plots: list[raw.Plot], device: Device, supply: float, size: int, where: str) -> transistor.Points:
     vgs, vds, current = [], [], []
     for plot in plots:
         gate, drain, source_current = plot["v(g)"], plot["v(d)"], plot["i(vd)"]
-        if gate.size != SWEEP_POINTS + 1:
-            raise SweepError(f"{device.cell} {device.path} at {corner.name}: a sweep holds {gate.size} points, expected {SWEEP_POINTS + 1}")
+        if gate.size != size:
+            raise SweepError(f"{where}: a sweep holds {gate.size} points, expected {size}")
         # the drain current flows out of the drain source's positive node, so its sign is the device's
         drain_current = -device.sign * source_current
         for values in (gate, drain):
             if np.any(device.sign * values < -1e-9):
-                raise SweepError(f"{device.cell} {device.path} at {corner.name}: a bias has the wrong sign")
-        keep = device.sign * drain > supply / SWEEP_POINTS / 2
+                raise SweepError(f"{where}: a bias has the wrong sign")
+        keep = device.sign * drain > supply / SWEEP_POINTS / 4
         if np.any(drain_current[keep] <= 0):
-            raise SweepError(f"{device.cell} {device.path} at {corner.name}: a drain current flows the wrong way")
+            raise SweepError(f"{where}: a drain current flows the wrong way")
         vgs.append(np.abs(gate[keep]))
         vds.append(np.abs(drain[keep]))
         current.append(drain_current[keep])
     return transistor.Points(np.concatenate(vgs), np.concatenate(vds), np.concatenate(current))
+
+
+def points(plots: list[raw.Plot], device: Device, corner: Corner) -> tuple[transistor.Points, transistor.Points]:
+    supply, Ut = corner.vdd, transistor.thermal_voltage(corner.temp)
+    where = f"{device.cell} {device.path} at {corner.name}"
+    fitted = len(drain_voltages(supply, Ut)) + len(gate_voltages(supply))
+    offset = len(offset_drain_voltages(supply, Ut)) + len(offset_gate_voltages(supply))
+    if len(plots) != fitted + offset:
+        raise SweepError(f"{where}: {len(plots)} sweeps in the raw file, expected {fitted} on the fitted grid and {offset} on the offset grid")
+    grid = magnitudes(plots[:fitted], device, supply, SWEEP_POINTS + 1, where)
+    unseen = magnitudes(plots[fitted:], device, supply, SWEEP_POINTS, where)
+
+    # every fitted gate voltage is a whole number of steps, so an offset one must lie near the middle of a step
+    step = supply / SWEEP_POINTS
+    if np.any(np.abs(unseen.vgs / step % 1 - 0.5) > 0.25):
+        raise SweepError(f"{where}: a gate voltage of the offset grid lies on the fitted grid's steps of {step:g} V")
+    return grid, unseen
 
 
 def require_below_threshold(supply: float, threshold: float, where: str):
@@ -197,7 +230,7 @@ def fit_devices(project: Project, build: Path, corner_names: list[str], workers:
         entries = []
         for device in devices:
             where = f"{device.model} of {device.cell} ({device.path}) at {corner.name}"
-            data = points(results[runs[(corner.name, device)].name], device, corner)
+            data, offset = points(results[runs[(corner.name, device)].name], device, corner)
             entry = {key: value for key, value in asdict(device).items() if key != "parameters"}
             if corner is SUBVT:
                 threshold = fits[(typical[0].name, device)].VT
@@ -205,9 +238,12 @@ def fit_devices(project: Project, build: Path, corner_names: list[str], workers:
             else:
                 strong = transistor.fit_strong(data, where)
                 fits[(corner.name, device)] = strong
-                entry["strong_inversion"] = strong.as_dict()
+                unseen = transistor.strong_unseen(strong, offset, where)
+                entry["strong_inversion"] = {**strong.as_dict(), "unseen": unseen.as_dict()}
                 threshold = strong.VT
-            entry["subthreshold"] = transistor.fit_subthreshold(data, threshold, corner.temp, where).as_dict()
+            weak = transistor.fit_subthreshold(data, threshold, corner.temp, where)
+            saturation, linear = transistor.subthreshold_unseen(weak, offset, where)
+            entry["subthreshold"] = {**weak.as_dict(), "unseen_saturation": saturation.as_dict(), "unseen_linear": linear.as_dict()}
             entries.append(entry)
         path = build / "fit" / f"{corner.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)

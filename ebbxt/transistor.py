@@ -45,12 +45,12 @@ class Points:
         self.current = np.asarray(self.current, dtype=float)
 
     @property
-    def held_out(self) -> np.ndarray:
+    def left_out(self) -> np.ndarray:
         return np.arange(self.vgs.size) % 3 == 2
 
 
 @dataclass
-class Unseen:
+class PointError:
     count: int
     median_pct: float
     max_pct: float
@@ -66,8 +66,9 @@ class StrongFit:
     alpha: float
     lam: float
     Pv: float
-    unseen: Unseen
+    check: PointError
     used: int
+    window: str
 
     def current(self, vgs, vds) -> np.ndarray:
         return strong_current(self.VT, self.K, self.alpha, self.lam, self.Pv, vgs, vds)
@@ -82,8 +83,9 @@ class StrongFit:
             "alpha": float(self.alpha),
             "lam": float(self.lam),
             "Pv": float(self.Pv),
-            "unseen": self.unseen.as_dict(),
+            "check": self.check.as_dict(),
             "used": int(self.used),
+            "window": self.window,
         }
 
 
@@ -94,8 +96,8 @@ class SubthresholdFit:
     eta: float
     gamma: float
     Ut: float
-    unseen_saturation: Unseen
-    unseen_linear: Unseen
+    check_saturation: PointError
+    check_linear: PointError
     used: int
 
     def current(self, vgs, vds) -> np.ndarray:
@@ -108,8 +110,8 @@ class SubthresholdFit:
             "eta": float(self.eta),
             "gamma": float(self.gamma),
             "Ut": float(self.Ut),
-            "unseen_saturation": self.unseen_saturation.as_dict(),
-            "unseen_linear": self.unseen_linear.as_dict(),
+            "check_saturation": self.check_saturation.as_dict(),
+            "check_linear": self.check_linear.as_dict(),
             "used": int(self.used),
         }
 
@@ -153,13 +155,13 @@ def subthreshold_windows(points: Points, VT: float, Ut: float) -> tuple[np.ndarr
     return saturation, linear
 
 
-def unseen_error(model, current, where: str, region: str) -> Unseen:
+def point_error(model, current, where: str, region: str, kind: str) -> PointError:
     model = np.asarray(model, dtype=float)
     current = np.asarray(current, dtype=float)
     if current.size == 0:
-        raise FitError(f"{where}: no held-out point lies in the {region} window")
+        raise FitError(f"{where}: no {kind} point lies in the {region} window")
     error = 100 * np.abs(model - current) / current
-    return Unseen(int(error.size), float(np.median(error)), float(np.max(error)))
+    return PointError(int(error.size), float(np.median(error)), float(np.max(error)))
 
 
 def check_points(points: Points, where: str):
@@ -207,7 +209,7 @@ def solve(residuals, start: dict, where: str, region: str) -> dict:
     if not result.success:
         raise FitError(f"{where}: the {region} fit did not converge ({result.message})")
 
-    # check no parameter rests on a bound
+    # refuse a parameter at a bound
     fitted = unpacked(result.x)
     for name, value, low, high, slack in zip(names, result.x, lower, upper, margin):
         if value - low <= slack or high - value <= slack:
@@ -219,7 +221,7 @@ def solve(residuals, start: dict, where: str, region: str) -> dict:
 def threshold_estimate(points: Points, where: str) -> float:
     # take the smallest Vgs carrying 1% of the largest fitted current: it lies a little above VT
     # on every sweep, and the window passes then move VT to its fitted value
-    fitting = ~points.held_out
+    fitting = ~points.left_out
     current = points.current[fitting]
     if current.size == 0 or not np.max(current) > 0:
         raise FitError(f"{where}: no current to estimate VT from")
@@ -227,54 +229,73 @@ def threshold_estimate(points: Points, where: str) -> float:
     return float(np.min(points.vgs[fitting][onset]))
 
 
+def strong_pass(points: Points, window: np.ndarray, VT: float, where: str) -> dict:
+    if np.any(points.current[window] <= 0):
+        raise FitError(f"{where}: the strong-inversion window holds a current that is not positive")
+    chosen = window & ~points.left_out
+    require_points(chosen, 5, where, "strong-inversion")
+    vgs, vds, current = points.vgs[chosen], points.vds[chosen], points.current[chosen]
+
+    # start the scale from the data
+    alpha, lam, Pv = 1.5, 0.1, 1.0
+    K = math.exp(np.mean(np.log(current / strong_current(VT, 1.0, alpha, lam, Pv, vgs, vds))))
+    start = {"VT": VT, "K": K, "alpha": alpha, "lam": lam, "Pv": Pv}
+
+    def residuals(scale):
+        return lambda p: (strong_current(p["VT"], p["K"], p["alpha"], p["lam"], p["Pv"], vgs, vds) - current) / scale
+
+    # fit relative errors first, then weigh each point by the square root of its current, because
+    # relative residuals let the moderate-inversion points near the window's edge outweigh the large
+    # currents that switch a line
+    fitted = solve(residuals(current), start, where, "strong-inversion")
+    return solve(residuals(np.sqrt(current * np.max(current))), fitted, where, "strong-inversion")
+
+
 def fit_strong(points: Points, where: str, vt_estimate: float | None = None) -> StrongFit:
     check_points(points, where)
-    fitting = ~points.held_out
-    VT = threshold_estimate(points, where) if vt_estimate is None else float(vt_estimate)
-    if not math.isfinite(VT):
-        raise FitError(f"{where}: VT estimate {VT} is not finite")
+    estimate = threshold_estimate(points, where) if vt_estimate is None else float(vt_estimate)
+    if not math.isfinite(estimate):
+        raise FitError(f"{where}: VT estimate {estimate} is not finite")
 
+    # refit until the window stays put
+    VT = estimate
     window = strong_window(points, VT)
+    seen = [window]
     for _ in range(PASSES):
-        if np.any(points.current[window] <= 0):
-            raise FitError(f"{where}: the strong-inversion window holds a current that is not positive")
-        chosen = window & fitting
-        require_points(chosen, 5, where, "strong-inversion")
-        vgs, vds, current = points.vgs[chosen], points.vds[chosen], points.current[chosen]
-
-        # start the scale from the data
-        alpha, lam, Pv = 1.5, 0.1, 1.0
-        K = math.exp(np.mean(np.log(current / strong_current(VT, 1.0, alpha, lam, Pv, vgs, vds))))
-        start = {"VT": VT, "K": K, "alpha": alpha, "lam": lam, "Pv": Pv}
-
-        def residuals(scale):
-            return lambda p: (strong_current(p["VT"], p["K"], p["alpha"], p["lam"], p["Pv"], vgs, vds) - current) / scale
-
-        # fit relative errors first, then weigh each point by the square root of its current, because
-        # relative residuals let the moderate-inversion points near the window's edge outweigh the large
-        # currents that switch a line
-        fitted = solve(residuals(current), start, where, "strong-inversion")
-        fitted = solve(residuals(np.sqrt(current * np.max(current))), fitted, where, "strong-inversion")
-
-        # recompute the window with the fitted VT
+        fitted = strong_pass(points, window, VT, where)
         VT = fitted["VT"]
-        settled = strong_window(points, VT)
-        if np.array_equal(settled, window):
+        following = strong_window(points, VT)
+        if np.array_equal(following, window):
+            status = "settled"
             break
-        window = settled
-    else:
-        raise FitError(f"{where}: the strong-inversion window did not settle in {PASSES} passes")
 
-    unseen = window & points.held_out
-    model = strong_current(VT, fitted["K"], fitted["alpha"], fitted["lam"], fitted["Pv"], points.vgs[unseen], points.vds[unseen])
+        # end a cycle on the union of its windows, refitted from the first estimate, because a VT one
+        # unit in the last place either side of a gate step alternates between two windows on some
+        # machines and settles on others
+        repeat = next((i for i, earlier in enumerate(seen) if np.array_equal(earlier, following)), None)
+        if repeat is not None:
+            cycle = seen[repeat:]
+            window = np.logical_or.reduce(cycle)
+            fitted = strong_pass(points, window, estimate, where)
+            VT = fitted["VT"]
+            status = f"cycle of {len(cycle)} windows"
+            break
+        seen.append(following)
+        window = following
+    else:
+        raise FitError(f"{where}: the strong-inversion window neither settled nor repeated in {PASSES} passes")
+
+    check = window & points.left_out
+    model = strong_current(VT, fitted["K"], fitted["alpha"], fitted["lam"], fitted["Pv"], points.vgs[check], points.vds[check])
     return StrongFit(
         VT=VT,
         K=fitted["K"],
         alpha=fitted["alpha"],
         lam=fitted["lam"],
         Pv=fitted["Pv"],
-        unseen=unseen_error(model, points.current[unseen], where, "strong-inversion"),
-        used=int(np.count_nonzero(window & fitting)),
+        check=point_error(model, points.current[check], where, "strong-inversion", "check"),
+        used=int(np.count_nonzero(window & ~points.left_out)),
+        window=status,
     )
 
 
@@ -284,7 +305,7 @@ def fit_subthreshold(points: Points, VT: float, temperature_c: float, where: str
         raise FitError(f"{where}: VT {VT} is not a positive voltage")
     Ut = thermal_voltage(temperature_c)
     saturation, linear = subthreshold_windows(points, VT, Ut)
-    fitting = ~points.held_out
+    fitting = ~points.left_out
 
     # fit the sub-saturation current
     chosen = saturation & fitting
@@ -311,10 +332,10 @@ def fit_subthreshold(points: Points, VT: float, temperature_c: float, where: str
 
     gamma = solve(linear_residuals, {"gamma": gamma}, where, "sub-linear")["gamma"]
 
-    def unseen(window, region):
-        held = window & points.held_out
-        model = subthreshold_current(VT, B, eta, gamma, Ut, points.vgs[held], points.vds[held])
-        return unseen_error(model, points.current[held], where, region)
+    def check(window, region):
+        left_out = window & points.left_out
+        model = subthreshold_current(VT, B, eta, gamma, Ut, points.vgs[left_out], points.vds[left_out])
+        return point_error(model, points.current[left_out], where, region, "check")
 
     return SubthresholdFit(
         VT=float(VT),
@@ -322,7 +343,24 @@ def fit_subthreshold(points: Points, VT: float, temperature_c: float, where: str
         eta=eta,
         gamma=gamma,
         Ut=Ut,
-        unseen_saturation=unseen(saturation, "sub-saturation"),
-        unseen_linear=unseen(linear, "sub-linear"),
+        check_saturation=check(saturation, "sub-saturation"),
+        check_linear=check(linear, "sub-linear"),
         used=int(np.count_nonzero(chosen) + np.count_nonzero(chosen_linear)),
     )
+
+
+def strong_unseen(fit: StrongFit, points: Points, where: str) -> PointError:
+    check_points(points, where)
+    inside = strong_window(points, fit.VT)
+    if np.any(points.current[inside] <= 0):
+        raise FitError(f"{where}: the strong-inversion window of the offset grid holds a current that is not positive")
+    return point_error(fit.current(points.vgs[inside], points.vds[inside]), points.current[inside], where, "strong-inversion", "offset-grid")
+
+
+def subthreshold_unseen(fit: SubthresholdFit, points: Points, where: str) -> tuple[PointError, PointError]:
+    check_points(points, where)
+    errors = []
+    for inside, region in zip(subthreshold_windows(points, fit.VT, fit.Ut), ("sub-saturation", "sub-linear")):
+        model = fit.current(points.vgs[inside], points.vds[inside])
+        errors.append(point_error(model, points.current[inside], where, region, "offset-grid"))
+    return errors[0], errors[1]

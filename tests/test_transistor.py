@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 from types import SimpleNamespace
@@ -7,17 +8,20 @@ import pytest
 
 from ebbxt import transistor
 from ebbxt.transistor import (
+    STRONG_MARGIN,
     FitError,
     Points,
     fit_strong,
     fit_subthreshold,
+    point_error,
     saturation_voltage,
     strong_current,
+    strong_unseen,
     strong_window,
     subthreshold_current,
+    subthreshold_unseen,
     subthreshold_windows,
     thermal_voltage,
-    unseen_error,
 )
 
 WHERE = "sg13_lv_nmos/tt/25C"
@@ -48,13 +52,39 @@ def subthreshold_points(p, Ut):
     return Points(vgs, vds, subthreshold_current(p["VT"], p["B"], p["eta"], p["gamma"], Ut, vgs, vds))
 
 
-def held_out_times_ten(points):
+# offset grids: other held levels, sweeps moved by half a step
+def offset_strong_points(p):
+    steps = np.arange(120) * 0.01 + 0.005
+    vgs, vds = sweeps(steps, (0.15, 0.45, 0.75, 1.05), steps, (0.605, 0.805, 1.005, 1.105))
+    return Points(vgs, vds, strong_current(p["VT"], p["K"], p["alpha"], p["lam"], p["Pv"], vgs, vds))
+
+
+def offset_subthreshold_points(p, Ut):
+    vgs, vds = sweeps(np.arange(60) * 0.01 + 0.005, (0.04, 0.08, 0.45, 0.9), np.arange(60) * 0.005 + 0.0025, (0.155, 0.225))
+    return Points(vgs, vds, subthreshold_current(p["VT"], p["B"], p["eta"], p["gamma"], Ut, vgs, vds))
+
+
+def scaled(points, where, factor):
     current = points.current.copy()
-    current[points.held_out] *= 10
+    current[where] *= factor
     return Points(points.vgs, points.vds, current)
 
 
-def keep_held_out_outside(points, inside):
+def left_out_times_ten(points):
+    return scaled(points, points.left_out, 10)
+
+
+def knife_edge(step):
+    # the two neighbouring VT values whose window edge VT + 0.1 V falls just below and just above the gate step
+    VT = step - STRONG_MARGIN
+    while VT + STRONG_MARGIN < step:
+        VT = math.nextafter(VT, math.inf)
+    while VT + STRONG_MARGIN >= step:
+        VT = math.nextafter(VT, -math.inf)
+    return VT, math.nextafter(VT, math.inf)
+
+
+def keep_left_out_outside(points, inside):
     # keep two inside points for each outside one, so that every index % 3 == 2 falls outside the window
     outside_order = list(np.flatnonzero(~inside))
     inside_order = list(np.flatnonzero(inside))[: 2 * len(outside_order)]
@@ -74,9 +104,14 @@ def test_strong_fit_recovers_known_parameters(known):
     fit = fit_strong(points, WHERE)
     for name, value in known.items():
         assert getattr(fit, name) == pytest.approx(value, rel=1e-3), name
-    assert fit.unseen.max_pct < 1e-6
-    assert fit.used + fit.unseen.count == np.count_nonzero(strong_window(points, fit.VT))
-    assert json.loads(json.dumps(fit.as_dict()))["unseen"]["count"] == fit.unseen.count
+    assert fit.check.max_pct < 1e-6
+
+    # VT + 0.1 V lies on a gate step, so the fit may end on the window either side of it
+    sides = {np.count_nonzero(strong_window(points, known["VT"] + shift)) for shift in (-1e-9, 1e-9)}
+    assert fit.used + fit.check.count in sides
+    figures = json.loads(json.dumps(fit.as_dict()))
+    assert figures["check"]["count"] == fit.check.count
+    assert figures["window"] in ("settled", "cycle of 2 windows")
 
 
 @pytest.mark.parametrize("temperature", [25.0, 125.0])
@@ -87,7 +122,7 @@ def test_subthreshold_fit_recovers_known_parameters(known, temperature):
     assert fit.Ut == pytest.approx(Ut, rel=1e-9)
     for name in ("B", "eta", "gamma"):
         assert getattr(fit, name) == pytest.approx(known[name], rel=1e-3), name
-    assert fit.unseen_saturation.count > 0 and fit.unseen_linear.count > 0
+    assert fit.check_saturation.count > 0 and fit.check_linear.count > 0
     assert type(fit.as_dict()["used"]) is int
 
 
@@ -145,38 +180,73 @@ def test_four_ut_splits_sub_linear_from_sub_saturation():
     assert model == pytest.approx([4e-6 * vds[0] * exponential, 2e-7 * exponential, 2e-7 * exponential], rel=1e-12)
 
 
-# held-out points
+# check points
 
 
-def test_held_out_mask_picks_every_third_point_from_index_two():
+def test_check_mask_picks_every_third_point_from_index_two():
     points = Points(np.ones(10), np.ones(10), np.ones(10))
-    assert np.flatnonzero(points.held_out).tolist() == [2, 5, 8]
+    assert np.flatnonzero(points.left_out).tolist() == [2, 5, 8]
 
 
-def test_held_out_currents_change_the_strong_error_but_not_the_fit():
+def test_check_currents_change_the_strong_error_but_not_the_fit():
     points = strong_points(NMOS)
     fit = fit_strong(points, WHERE)
-    perturbed = fit_strong(held_out_times_ten(points), WHERE)
+    perturbed = fit_strong(left_out_times_ten(points), WHERE)
     assert (perturbed.VT, perturbed.K, perturbed.alpha, perturbed.lam, perturbed.Pv) == (fit.VT, fit.K, fit.alpha, fit.lam, fit.Pv)
-    assert perturbed.unseen.median_pct == pytest.approx(90.0, rel=1e-6)
-    assert fit.unseen.median_pct < 1e-6
+    assert perturbed.check.median_pct == pytest.approx(90.0, rel=1e-6)
+    assert fit.check.median_pct < 1e-6
 
 
-def test_held_out_currents_change_the_subthreshold_error_but_not_the_fit():
+def test_check_currents_change_the_subthreshold_error_but_not_the_fit():
     points = subthreshold_points(SUB_PMOS, kelvin_ut(25.0))
     fit = fit_subthreshold(points, SUB_PMOS["VT"], 25.0, WHERE)
-    perturbed = fit_subthreshold(held_out_times_ten(points), SUB_PMOS["VT"], 25.0, WHERE)
+    perturbed = fit_subthreshold(left_out_times_ten(points), SUB_PMOS["VT"], 25.0, WHERE)
     assert (perturbed.B, perturbed.eta, perturbed.gamma) == (fit.B, fit.eta, fit.gamma)
-    assert perturbed.unseen_saturation.max_pct == pytest.approx(90.0, rel=1e-6)
-    assert perturbed.unseen_linear.max_pct == pytest.approx(90.0, rel=1e-6)
+    assert perturbed.check_saturation.max_pct == pytest.approx(90.0, rel=1e-6)
+    assert perturbed.check_linear.max_pct == pytest.approx(90.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("model", [[1.3, 0.95, 1.1], [1.1, 0.95, 1.3]], ids=["largest first", "largest last"])
-def test_unseen_error_picks_the_largest(model):
-    unseen = unseen_error(model, [1.0, 1.0, 1.0], WHERE, "strong-inversion")
-    assert unseen.count == 3
-    assert unseen.max_pct == pytest.approx(30.0)
-    assert unseen.median_pct == pytest.approx(10.0)
+def test_point_error_picks_the_largest(model):
+    error = point_error(model, [1.0, 1.0, 1.0], WHERE, "strong-inversion", "check")
+    assert error.count == 3
+    assert error.max_pct == pytest.approx(30.0)
+    assert error.median_pct == pytest.approx(10.0)
+
+
+# offset-grid points
+
+
+@pytest.mark.parametrize("known", [NMOS, PMOS], ids=["nmos", "pmos"])
+def test_offset_points_give_the_strong_laws_own_error(known):
+    fit = fit_strong(strong_points(known), WHERE)
+    offset = offset_strong_points(known)
+    inside = strong_window(offset, fit.VT)
+    exact = strong_unseen(fit, offset, WHERE)
+    assert exact.count == np.count_nonzero(inside) and exact.max_pct < 1e-6
+
+    # a tenth more current on every offset point inside the window is a 1/1.1 error of the law
+    missed = strong_unseen(fit, scaled(offset, inside, 1.1), WHERE)
+    assert missed.median_pct == pytest.approx(100 / 11, rel=1e-6)
+    assert missed.max_pct == pytest.approx(100 / 11, rel=1e-6)
+    assert strong_unseen(fit, scaled(offset, ~inside, 1.1), WHERE).max_pct < 1e-6
+
+
+@pytest.mark.parametrize("known", [SUB_NMOS, SUB_PMOS], ids=["nmos", "pmos"])
+def test_offset_points_give_the_subthreshold_laws_own_error(known):
+    Ut = kelvin_ut(25.0)
+    fit = fit_subthreshold(subthreshold_points(known, Ut), known["VT"], 25.0, WHERE)
+    offset = offset_subthreshold_points(known, Ut)
+    saturation, linear = subthreshold_windows(offset, known["VT"], Ut)
+    exact = subthreshold_unseen(fit, offset, WHERE)
+    assert (exact[0].count, exact[1].count) == (np.count_nonzero(saturation), np.count_nonzero(linear))
+    assert exact[0].max_pct < 1e-6 and exact[1].max_pct < 1e-6
+
+    # scale each region alone, so that each figure is seen to come from its own window
+    high, low = subthreshold_unseen(fit, scaled(offset, saturation, 2.0), WHERE)
+    assert high.median_pct == pytest.approx(50.0, rel=1e-6) and low.max_pct < 1e-6
+    high, low = subthreshold_unseen(fit, scaled(offset, linear, 0.5), WHERE)
+    assert high.max_pct < 1e-6 and low.median_pct == pytest.approx(100.0, rel=1e-6)
 
 
 # failures
@@ -218,20 +288,87 @@ def test_a_fit_that_does_not_converge_fails(monkeypatch):
         fit_subthreshold(subthreshold_points(SUB_NMOS, kelvin_ut(25.0)), SUB_NMOS["VT"], 25.0, WHERE)
 
 
-def test_a_window_that_never_settles_fails(monkeypatch):
+def test_a_window_that_keeps_moving_fails(monkeypatch):
     passes = []
 
-    # each pass solves twice, relative and then weighted residuals, and VT swings from pass to pass
-    def swinging(fun, x0, **options):
+    # each pass solves twice, relative and then weighted residuals, and VT climbs one gate step a pass
+    # without reaching the estimate's window (Vgs above 0.48 V)
+    def climbing(fun, x0, **options):
         passes.append(x0)
         x = np.array(x0, dtype=float)
-        x[0] = 0.3 if (len(passes) + 1) // 2 % 2 else 0.4
+        x[0] = 0.255 + 0.01 * ((len(passes) - 1) // 2)
         return SimpleNamespace(success=True, x=x, message="")
 
-    monkeypatch.setattr(transistor, "least_squares", swinging)
-    with pytest.raises(FitError, match="did not settle in 10 passes"):
+    monkeypatch.setattr(transistor, "least_squares", climbing)
+    with pytest.raises(FitError, match=f"{WHERE}: the strong-inversion window neither settled nor repeated in 10 passes"):
         fit_strong(strong_points(NMOS), WHERE)
     assert len(passes) == 20
+
+
+# windows on a gate step
+
+
+@pytest.mark.parametrize("known, step", [(NMOS, 0.45), (PMOS, 0.52)], ids=["nmos", "pmos"])
+def test_a_vt_either_side_of_a_gate_step_gives_the_same_fit(known, step):
+    below, above = knife_edge(step)
+    assert math.nextafter(below, math.inf) == above
+    assert below + STRONG_MARGIN < step <= above + STRONG_MARGIN
+
+    # each true VT, entered from the onset estimate above VT and from a start below it
+    fits = []
+    for VT in (below, above):
+        points = strong_points({**known, "VT": VT})
+        fits += [fit_strong(points, WHERE), fit_strong(points, WHERE, vt_estimate=VT - 0.05)]
+    for fit in fits:
+        assert fit.VT == pytest.approx(known["VT"], abs=1e-9)
+        assert fit.check.max_pct < 1e-6
+        for name in ("K", "alpha", "lam", "Pv"):
+            assert getattr(fit, name) == pytest.approx(known[name], rel=1e-6), name
+    for first, second in itertools.permutations(fits, 2):
+        for name in ("K", "alpha", "lam", "Pv"):
+            assert getattr(first, name) == pytest.approx(getattr(second, name), rel=1e-9), name
+
+
+def cycling_fit(monkeypatch, order):
+    # VT alternates between the two values of order after each pass's weighted solve, until the
+    # cycle is found; the refit on the union then runs the true solver
+    points = strong_points(NMOS)
+    real_solve = transistor.solve
+    starts = []
+
+    def alternating(residuals, start, where, region):
+        starts.append(dict(start))
+        fitted = real_solve(residuals, start, where, region)
+        if len(starts) <= 6 and len(starts) % 2 == 0:
+            fitted["VT"] = order[(len(starts) // 2 - 1) % 2]
+        return fitted
+
+    monkeypatch.setattr(transistor, "solve", alternating)
+    fit = fit_strong(points, WHERE)
+    return points, fit, starts
+
+
+@pytest.mark.parametrize("order", [(0.30, 0.33), (0.33, 0.30)], ids=["wide first", "narrow first"])
+def test_a_two_window_cycle_ends_on_their_union(monkeypatch, order):
+    points, fit, starts = cycling_fit(monkeypatch, order)
+    assert fit.window == "cycle of 2 windows"
+    assert fit.as_dict()["window"] == "cycle of 2 windows"
+
+    # the passes fit the estimate's window and the two of the cycle, then the union once more from the estimate
+    assert len(starts) == 8
+    estimate = transistor.threshold_estimate(points, WHERE)
+    assert starts[0]["VT"] == starts[6]["VT"] == estimate
+    union = strong_window(points, 0.30) | strong_window(points, 0.33)
+    assert fit.used == np.count_nonzero(union & ~points.left_out)
+    assert fit.check.count == np.count_nonzero(union & points.left_out)
+    for name, value in NMOS.items():
+        assert getattr(fit, name) == pytest.approx(value, rel=1e-6), name
+
+
+def test_a_cycle_ends_the_same_from_either_window(monkeypatch):
+    _, wide, _ = cycling_fit(monkeypatch, (0.30, 0.33))
+    _, narrow, _ = cycling_fit(monkeypatch, (0.33, 0.30))
+    assert wide.as_dict() == narrow.as_dict()
 
 
 def test_too_few_points_fail():
@@ -265,14 +402,40 @@ def test_zero_current_inside_the_strong_window_fails():
         fit_strong(points, WHERE)
 
 
-def test_no_held_out_point_in_the_window_fails():
+def test_no_check_point_in_the_window_fails():
     points = strong_points(NMOS)
-    hidden = keep_held_out_outside(points, strong_window(points, NMOS["VT"]))
-    with pytest.raises(FitError, match=f"{WHERE}: no held-out point lies in the strong-inversion window"):
+    hidden = keep_left_out_outside(points, strong_window(points, NMOS["VT"]))
+    with pytest.raises(FitError, match=f"{WHERE}: no check point lies in the strong-inversion window"):
         fit_strong(hidden, WHERE)
 
     Ut = kelvin_ut(25.0)
     points = subthreshold_points(SUB_NMOS, Ut)
-    hidden = keep_held_out_outside(points, subthreshold_windows(points, SUB_NMOS["VT"], Ut)[1])
-    with pytest.raises(FitError, match=f"{WHERE}: no held-out point lies in the sub-linear window"):
+    hidden = keep_left_out_outside(points, subthreshold_windows(points, SUB_NMOS["VT"], Ut)[1])
+    with pytest.raises(FitError, match=f"{WHERE}: no check point lies in the sub-linear window"):
         fit_subthreshold(hidden, SUB_NMOS["VT"], 25.0, WHERE)
+
+
+def test_an_offset_grid_without_points_in_a_window_fails():
+    fit = fit_strong(strong_points(NMOS), WHERE)
+    offset = offset_strong_points(NMOS)
+    below = offset.vgs < 0.4
+    low = Points(offset.vgs[below], offset.vds[below], offset.current[below])
+    with pytest.raises(FitError, match=f"{WHERE}: no offset-grid point lies in the strong-inversion window"):
+        strong_unseen(fit, low, WHERE)
+
+    Ut = kelvin_ut(25.0)
+    weak = fit_subthreshold(subthreshold_points(SUB_NMOS, Ut), SUB_NMOS["VT"], 25.0, WHERE)
+    offset = offset_subthreshold_points(SUB_NMOS, Ut)
+    high = offset.vds >= 4 * Ut
+    saturated = Points(offset.vgs[high], offset.vds[high], offset.current[high])
+    with pytest.raises(FitError, match=f"{WHERE}: no offset-grid point lies in the sub-linear window"):
+        subthreshold_unseen(weak, saturated, WHERE)
+
+
+@pytest.mark.parametrize("value, reason", [(math.nan, "not finite"), (-1e-3, "negative"), (0.0, "not positive")])
+def test_a_garbled_offset_current_fails(value, reason):
+    fit = fit_strong(strong_points(NMOS), WHERE)
+    offset = offset_strong_points(NMOS)
+    offset.current[np.flatnonzero(strong_window(offset, fit.VT))[0]] = value
+    with pytest.raises(FitError, match=f"{WHERE}: .*{reason}"):
+        strong_unseen(fit, offset, WHERE)
