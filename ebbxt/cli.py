@@ -1,5 +1,6 @@
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from ebbxt import characterise, crosstalk, pairs, pending, project, routes, stack, stages, study, sweep
@@ -12,11 +13,15 @@ def split(text: str | None) -> list[str] | None:
     return [item.strip() for item in text.split(",") if item.strip()] if text else None
 
 
+def every_corner(config) -> list[str]:
+    return [corner.name for corner in config.corners]
+
+
 def run_characterise(arguments) -> int:
     config = project.load(arguments.project)
     build = Path(arguments.project) / arguments.build
     cells = split(arguments.cells) or config.cells
-    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    corners = split(arguments.corners) or every_corner(config)
     targets = characterise.characterise(config, cells, corners, build, arguments.jobs)
     written = characterise.write_libraries(config, targets, build)
     characterise.write_summary(targets, build)
@@ -25,6 +30,7 @@ def run_characterise(arguments) -> int:
     for path in stages.write_tables(config, targets, build, arguments.jobs):
         print(f"wrote {path}")
 
+    # compare with the kit's libraries
     above = 0
     for result in characterise.compare_with_kit(config, targets, written, build):
         failed = result["median_error_pct"] > result["limit_pct"]
@@ -35,6 +41,7 @@ def run_characterise(arguments) -> int:
             file=sys.stderr if failed else sys.stdout,
         )
 
+    # misses against the pending list
     listed = pending.rows(arguments.project)
     unlisted = 0
     for target in targets:
@@ -49,24 +56,28 @@ def run_characterise(arguments) -> int:
 
 def run_routes(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    corners = split(arguments.corners) or every_corner(config)
     root = Path(arguments.project)
+    name = Path(arguments.route_set).stem
     written, left_out = routes.write_networks(config, root / arguments.route_set, corners, root / arguments.build)
     for path in written:
         print(f"wrote {path}")
     listed = pending.rows(arguments.project)
     unlisted = 0
-    for name, reason in left_out.items():
-        key = f"routes:{name}"
+    keys = [f"routes:{route}" for route in left_out]
+    for key, reason in zip(keys, left_out.values()):
         known = pending.names(key, listed)
         unlisted += not known
         print(f"{'listed' if known else 'NEW'} route left out {key}: {reason}", file=sys.stderr)
-    return 1 if unlisted else 0
+    stale = pending.stale(listed, "routes", name, every_corner(config), corners, keys)
+    for key in stale:
+        print(f"route check failed: {key} is listed in {pending.PENDING} but no route under it is left out", file=sys.stderr)
+    return 1 if unlisted or stale else 0
 
 
 def run_simulate(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    corners = split(arguments.corners) or every_corner(config)
     skew_corners = split(arguments.skew_corners) or []
     name = Path(arguments.route_set).stem
     for path in pairs.simulate(config, name, corners, skew_corners, Path(arguments.project) / arguments.build, arguments.jobs):
@@ -76,21 +87,30 @@ def run_simulate(arguments) -> int:
 
 def run_signs(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    corners = split(arguments.corners) or every_corner(config)
     root = Path(arguments.project)
     metal = stack.kit_stack(config.kit)
-    checked, failures = pairs.sign_check(root / arguments.route_set, corners, root / arguments.build, metal)
+    name = Path(arguments.route_set).stem
+    checked, failures, problems = pairs.sign_check(root / arguments.route_set, corners, root / arguments.build, metal)
     listed = pending.rows(arguments.project)
     unlisted = 0
-    for name, message in failures:
-        key = f"signs:{name}"
+    for where, message in failures:
+        key = f"signs:{where}"
         known = pending.names(key, listed)
         unlisted += not known
         print(f"sign check failed{' (listed)' if known else ''}: {key}: {message}", file=sys.stderr)
+    for problem in problems:
+        print(f"sign check failed: {problem}", file=sys.stderr)
+
+    # leave the rows of a corner with a missing figure unjudged, because that corner was not checked whole
+    read = [corner for corner in corners if not any(problem.startswith(f"{name}/{corner}/") or problem.startswith(f"{name}/{corner}:") for problem in problems)]
+    stale = pending.stale(listed, "signs", name, every_corner(config), read, [f"signs:{where}" for where, _ in failures])
+    for key in stale:
+        print(f"sign check failed: {key} is listed in {pending.PENDING} but no delta under it fails", file=sys.stderr)
     if not checked:
         print("sign check failed: no delta was checked", file=sys.stderr)
         return 1
-    if unlisted:
+    if unlisted or stale or problems:
         return 1
     print(f"sign check passed: {checked} deltas of minimum-spacing pairs, {len(failures)} listed misses")
     return 0
@@ -98,7 +118,7 @@ def run_signs(arguments) -> int:
 
 def run_closed_form(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    corners = split(arguments.corners) or every_corner(config)
     name = Path(arguments.route_set).stem
     for path in crosstalk.write_forms(config, name, corners, Path(arguments.project) / arguments.build):
         print(f"wrote {path}")
@@ -107,13 +127,14 @@ def run_closed_form(arguments) -> int:
 
 def run_closed_form_check(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or [corner.name for corner in config.corners]
+    corners = split(arguments.corners) or every_corner(config)
     name = Path(arguments.route_set).stem
     compared, problems = crosstalk.check(config, name, corners, Path(arguments.project) / arguments.build)
     listed = pending.rows(arguments.project)
-    unlisted = 0
+    unlisted, keys = 0, []
     for entry in crosstalk.misses(compared):
         key = f"closed_form:{entry['key']}"
+        keys.append(key)
         known = pending.names(key, listed)
         unlisted += not known
         print(
@@ -121,7 +142,7 @@ def run_closed_form_check(arguments) -> int:
             f"direct {entry['direct_delta_ps']:+.2f} ps, error {entry['delta_error_ps']:+.2f} ps over a bound of {entry['bound_ps']:.2f} ps",
             file=sys.stderr,
         )
-    stale = crosstalk.stale_rows(compared, listed, name, corners)
+    stale = pending.stale(listed, "closed_form", name, every_corner(config), corners, keys)
     for key in stale:
         print(f"closed-form check failed: {key} is listed in {pending.PENDING} but no case under it misses", file=sys.stderr)
     for problem in problems:
@@ -137,18 +158,25 @@ def run_closed_form_check(arguments) -> int:
 
 
 def run_all(arguments) -> int:
-    # each step that exists, in order; a step that fails stops the rest
+    # every step in order
     steps = [
-        (run_characterise, {"cells": None, "corners": arguments.corners}),
-        (run_fit, {"corners": arguments.corners}),
-        (run_routes, {"route_set": arguments.route_set, "corners": arguments.corners}),
-        (run_simulate, {"route_set": arguments.route_set, "corners": arguments.corners, "skew_corners": arguments.skew_corners}),
-        (run_signs, {"route_set": arguments.route_set, "corners": arguments.corners}),
-        (run_closed_form, {"route_set": arguments.route_set, "corners": arguments.corners}),
-        (run_closed_form_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        ("characterise", run_characterise, {"cells": None, "corners": arguments.corners}),
+        ("fit", run_fit, {"corners": arguments.corners}),
+        ("routes", run_routes, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        ("simulate", run_simulate, {"route_set": arguments.route_set, "corners": arguments.corners, "skew_corners": arguments.skew_corners}),
+        ("signs", run_signs, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        ("closed-form", run_closed_form, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        ("closed-form-check", run_closed_form_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
     ]
-    for handler, values in steps:
-        status = handler(argparse.Namespace(**{**vars(arguments), **values}))
+
+    # time each step
+    for name, handler, values in steps:
+        started = time.monotonic()
+        try:
+            status = handler(argparse.Namespace(**{**vars(arguments), **values}))
+        finally:
+            # flush, because a piped stdout is block-buffered and would print the line after later stderr in a CI log
+            print(f"ebbxt run: {name} took {time.monotonic() - started:.0f} s", flush=True)
         if status:
             return status
     return 0
@@ -175,7 +203,7 @@ def run_pad_options(arguments) -> int:
 
 def run_fit(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or [corner.name for corner in config.corners] + [sweep.SUBVT.name]
+    corners = split(arguments.corners) or every_corner(config) + [sweep.SUBVT.name]
     for path in sweep.fit_devices(config, Path(arguments.project) / arguments.build, corners, arguments.jobs):
         print(f"wrote {path}")
     return 0

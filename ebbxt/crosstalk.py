@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ebbxt import cases, pairs, pending, stages, sweep
+from ebbxt import cases, pairs, stages, sweep
 from ebbxt.closed_form import ClosedFormError, Line, Resistor, Solution, Switching, Transistor, solve
 from ebbxt.kit import Corner
 from ebbxt.pairs import Member
@@ -11,7 +11,7 @@ from ebbxt.project import Project
 
 GENERATED_BY = "ebbxt closed-form"
 EDGES = ("rise", "fall")
-# the architecture's bound on a closed-form delta against the direct runs
+# the specification's delta bound
 DELTA_LIMIT_PCT = 5.0
 DELTA_LIMIT_PS = 2.0
 
@@ -29,7 +29,6 @@ def read_json(path: Path, what: str) -> dict:
 
 
 def transistors(fit: dict, cell: str, where: str) -> dict[str, Transistor]:
-    # the fitted strong-inversion law of each output-stage device, K in mA
     found = {}
     try:
         for entry in fit["devices"]:
@@ -45,6 +44,8 @@ def transistors(fit: dict, cell: str, where: str) -> dict[str, Transistor]:
             if not all(math.isfinite(value) for value in values):
                 raise ValueError(f"the {kind} law holds a value that is not finite")
             VT, K, alpha, lam, Pv = values
+
+            # scale K by 1e3 from the fit's A to the closed forms' mA
             found[kind] = Transistor(VT, 1e3 * K, alpha, lam, Pv)
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ClosedFormError(f"{where}: the fit is garbled ({type(error).__name__}: {error})") from None
@@ -91,7 +92,7 @@ def input_transition(member: Member) -> float:
 
 
 def switching(member: Member, rising: bool, inputs: Inputs) -> tuple[Switching, float]:
-    # the driver's last stage for an input edge, and the arrival of that stage's input after the cell's
+    # last stage and its arrival
     edge = pairs.direction(rising)
     falling = rising != member.positive
     stage = inputs.figure(member.driver.name, "stage", edge, input_transition(member), stages.FIGURES)
@@ -104,7 +105,7 @@ def switching(member: Member, rising: bool, inputs: Inputs) -> tuple[Switching, 
 
 
 def held(member: Member, inputs: Inputs) -> Resistor:
-    # the quiet neighbour's input rests low, so its output rests high unless the cell is positive unate
+    # take the quiet neighbour's input as low, so that its output rests high unless the cell is positive unate
     high = not member.positive
     devices = transistors(inputs.fit, member.driver.name, f"{member.name} at {inputs.corner.name}")
     device = devices["pmos" if high else "nmos"]
@@ -138,16 +139,20 @@ class Network:
         self.receivers = {}
 
     def receiver(self, member: Member, far_rising: bool) -> float:
-        # the receiver's input capacitance to 50%, at the transition of its own line alone
+        # take the receiver's capacitance to 50% at the transition of its own line alone, the same in every case
         key = (member.name, far_rising)
         if key in self.receivers:
             return self.receivers[key]
+
+        # guess at the first transition
         end, edge = member.end.name, pairs.direction(far_rising)
         table = self.inputs.stage_file(end).get("input") or {}
         transitions = table.get("input_transitions_ns") or []
         if not transitions:
             raise ClosedFormError(f"{end} at {self.inputs.corner.name}: the input table holds no transitions")
         capacitance = self.inputs.figure(end, "input", edge, transitions[0], stages.INPUT_FIGURES)["input_capacitance_pf"]
+
+        # transition of the line alone
         rising = far_rising == member.positive
         driver, _ = switching(member, rising, self.inputs)
         ground = 1e-3 * (member.route["ground_ff"] + sum(member.route["coupling_ff"].values()))
@@ -159,6 +164,8 @@ class Network:
         else:
             high, low = swing * thresholds.slew_upper_fall, swing * thresholds.slew_lower_fall
             transition = alone.crossing(0, low, True) - alone.crossing(0, high, True)
+
+        # capacitance at that transition
         capacitance = self.inputs.figure(end, "input", edge, transition, stages.INPUT_FIGURES)["input_capacitance_pf"]
         self.receivers[key] = capacitance
         return capacitance
@@ -168,6 +175,7 @@ class Network:
         return Line(driver, 1e-3 * member.route["resistance_ohm"], ground + self.receiver(member, far_rising))
 
     def case(self, victim: Member, aggressor: Member, case: str, rising: bool) -> dict:
+        # drivers of the two lines
         inside = {victim.name, aggressor.name}
         far_rising = rising == victim.positive
         driver, arrival = switching(victim, rising, self.inputs)
@@ -178,6 +186,8 @@ class Network:
             other_rising = pairs.aggressor_rising(victim, aggressor, case, rising)
             other, _ = switching(aggressor, other_rising, self.inputs)
             other_far_rising = other_rising == aggressor.positive
+
+        # solve the coupled pair
         lines = [self.line(victim, driver, far_rising, inside), self.line(aggressor, other, other_far_rising, inside)]
         coupling = 1e-3 * victim.route["coupling_ff"][aggressor.name]
         solution = solve(lines, coupling)
@@ -193,9 +203,12 @@ class Network:
 
 
 def victim_cases(network: Network, victim: Member, aggressor: Member) -> dict:
+    # every case and edge
     report = {"neighbour": aggressor.name}
     for case in cases.CASES:
         report[case] = {pairs.direction(rising): network.case(victim, aggressor, case, rising) for rising in (True, False)}
+
+    # deltas against the quiet case
     for case in cases.SWITCHING:
         for edge in EDGES:
             figures = report[case][edge]
@@ -245,11 +258,12 @@ def delta_bound(direct_ps: float) -> float:
 
 
 def compare_corner(forms: dict, direct: dict, where: str) -> list[dict]:
-    # every switching case of every two-line victim against its direct run; a missing figure fails
-    compared = []
     for content, what in ((forms, "closed-form result"), (direct, "direct pair result")):
         if not isinstance(content.get("victims"), dict):
             raise ClosedFormError(f"{where}: the {what} holds no victims")
+
+    # cases against direct runs
+    compared = []
     for victim, report in sorted(forms["victims"].items()):
         measured = direct["victims"].get(victim)
         if measured is None:
@@ -298,19 +312,8 @@ def misses(compared: list[dict]) -> list[dict]:
     return [entry for entry in compared if entry.get("claimed") is False]
 
 
-def stale_rows(compared: list[dict], listed: dict[str, str], name: str, corner_names: list[str]) -> list[str]:
-    # a closed_form row of a checked corner under which no case misses
-    missed = {f"closed_form:{entry['key']}" for entry in misses(compared)}
-    stale = []
-    for key in listed:
-        if key.startswith(f"closed_form:{name}/") and key.split("/")[1] in corner_names:
-            if not any(pending.names(found, {key: ""}) for found in missed):
-                stale.append(key)
-    return stale
-
-
 def corner_summaries(compared: list[dict]) -> dict[str, dict]:
-    # per corner: cases judged and claimed, and the claimed case of the largest delta error
+    # counts and worst per corner
     summaries = {}
     for entry in compared:
         if "claimed" not in entry:

@@ -10,20 +10,12 @@ from ebbxt.kit import Corner
 from ebbxt.project import Project
 
 LEAD_NS = 0.05
-PROBE_GAP_NS = 2.0
-PROBE_DOUBLINGS = 5
-GAP_FACTOR = 1.5
-GAP_MARGIN_NS = 0.05
-SETTLE_SHARE = 0.005
-RAMP_STEPS = 40
-SETTLE_STEPS = 400
-STEP_LIMIT_FACTOR = 10
 STAGE_THRESHOLD = 0.5
-# the skew sweep spans this many quiet delays either side of alignment
+# skew sweep in quiet delays
 SKEW_SPAN = 2.0
 SKEW_POINTS = 9
 SKEW_BISECTIONS = 2
-# the architecture's limits: the sign check on minimum-spacing pairs, and the floor on a quiet path
+# the specification's limits
 SIGN_LIMIT_PS = 2.0
 QUIET_FLOOR_PS = 40.0
 
@@ -66,7 +58,7 @@ class Member:
 
     @property
     def ramp(self) -> float:
-        # an in route starts from the pad ramp, the others from their input transition, each over the full swing
+        # pad ramp on in routes
         transition = self.route["pad_ramp_ns"] or self.route["input_transition_ns"]
         return transition / self.driver_thresholds.slew_span_rise
 
@@ -110,7 +102,8 @@ def instance(name: str, cell: Cell, pins: dict[str, str]) -> str:
 
 
 def moment(time: float) -> float:
-    # edges of two sources a few zeptoseconds apart stop ngspice with "Timestep too small", so times are kept to 1 fs
+    # round edge times to 1 fs, because edges of two sources a few zeptoseconds apart stop ngspice
+    # with "Timestep too small"
     return round(time, 6)
 
 
@@ -143,7 +136,7 @@ def route_lines(member: Member, level: float, edges: list[Edge], grounded: float
 
 
 def couplings(members: list[Member]) -> tuple[list[str], dict[str, float]]:
-    # a coupling to a route outside the deck is grounded on its own far node
+    # ground couplings outside the deck
     labels = {member.name: member for member in members}
     lines, grounded, seen = [], {member.name: 0.0 for member in members}, set()
     for member in members:
@@ -169,15 +162,20 @@ def pair_run(
     project: Project, netlist_files: list[Path], victim: Member, members: list[Member], case: str,
     edges: dict[str, list[Edge]], levels: dict[str, float], gap: float, folder: Path,
 ) -> PairRun:
+    # window and step
     corner = victim.corner
     last = max((edge.start for member_edges in edges.values() for edge in member_edges), default=LEAD_NS)
     stop = last + max(member.ramp for member in members) + gap
-    step = min(min(member.ramp for member in members) / RAMP_STEPS, gap / SETTLE_STEPS)
+    step = min(min(member.ramp for member in members) / spice.RAMP_STEPS, gap / spice.SETTLE_STEPS)
+
+    # routes and couplings
     coupling_lines, grounded = couplings(members)
     lines = []
     for member in members:
         lines += route_lines(member, levels[member.name], edges.get(member.name, []), grounded[member.name])
     lines += coupling_lines
+
+    # render the pair deck
     supplies = sorted({line for member in members for cell in (member.driver, member.end) for line in cell.supply_sources(corner)})
     deck = spice.render(
         "pair.sp",
@@ -189,7 +187,7 @@ def pair_run(
         temp=f"{corner.temp:g}",
         supplies="\n".join(supplies),
         routes="\n".join(lines),
-        step_limit=int(STEP_LIMIT_FACTOR * stop / step) + 5000,
+        step_limit=int(spice.STEP_LIMIT_FACTOR * stop / step) + 5000,
         step=f"{step:.4g}n",
         stop=f"{stop:.12g}n",
         max_step=f"{step:.4g}n",
@@ -204,7 +202,7 @@ def direction(rising: bool) -> str:
 
 
 def level_at(member: Member, level: float, edges: list[Edge], time: float) -> float:
-    # the input level just before the given time
+    # input level just before time
     for edge in sorted(edges, key=lambda edge: edge.start):
         if edge.start < time - 1e-6:
             level = member.input_swing if edge.rising else 0.0
@@ -219,8 +217,7 @@ def expected(member: Member, input_level: float) -> tuple[float, float]:
 
 
 def require_settled(run: PairRun, plot: raw.Plot, time: np.ndarray):
-    # every far node and end output must rest on its rail before the second edges start and at the end;
-    # the first edges are not checked, because a skewed neighbour may already disturb the victim there
+    # skip the first edges, because a skewed neighbour may already disturb the victim there
     second = min(sorted(edges, key=lambda edge: edge.start)[1].start for edges in run.edges.values())
     for member in run.members:
         edges = run.edges.get(member.name, [])
@@ -229,7 +226,7 @@ def require_settled(run: PairRun, plot: raw.Plot, time: np.ndarray):
             far, out = expected(member, level)
             for vector, value, swing in (("far", far, member.far_swing), ("out", out, member.out_swing)):
                 name = member.node(vector)
-                measure.require_settled(time, plot[f"v({name})"], value, SETTLE_SHARE * swing, instant, name)
+                measure.require_settled(time, plot[f"v({name})"], value, spice.SETTLE_SHARE * swing, instant, name)
 
 
 def windows(run: PairRun) -> list[tuple[Edge, float]]:
@@ -255,13 +252,14 @@ def measure_edges(run: PairRun, plots: list[raw.Plot], transitions: bool = True)
         start = measure.crossing(time, plot[f"v({victim.node('in')})"], input_level, rising, edge.start, stop)
         far = measure.crossing(time, plot[f"v({victim.node('far')})"], far_level, far_rising, edge.start, stop)
         out = measure.crossing(time, plot[f"v({victim.node('out')})"], out_level, out_rising, edge.start, stop)
-        # the output stage inverts, so its input moves against the route's far node
+        # the output stage inverts
         stage = measure.crossing(
             time, plot[victim.stage_vector], STAGE_THRESHOLD * victim.stage_swing, not far_rising, edge.start, stop
         )
         results[direction(rising)] = {"delay_ns": far - start, "path_delay_ns": out - start, "stage_ns": stage - edge.start}
         if transitions:
-            # the far node's transition is the driver's output transition, at the driver library's thresholds
+            # measure the far node at the driver library's thresholds, because its transition is the
+            # driver's output transition
             results[direction(rising)]["transition_ns"] = measure.slew(
                 time, plot[f"v({victim.node('far')})"], victim.far_swing, far_rising, driver, edge.start, stop
             )
@@ -289,12 +287,11 @@ def glitch_peaks(run: PairRun, plots: list[raw.Plot]) -> dict[str, float]:
             raise PairError(f"{run.run.name}: no points between {edge.start:.4g} and {stop:.4g} ns")
         far_rising = edge.rising == aggressor.positive
         peaks[f"aggressor_{direction(far_rising)}"] = float(np.max(np.abs(far[inside] - rail)))
-    measure.require_settled(time, far, rail, SETTLE_SHARE * victim.far_swing, run.stop, victim.node("far"))
+    measure.require_settled(time, far, rail, spice.SETTLE_SHARE * victim.far_swing, run.stop, victim.node("far"))
     return peaks
 
 
 def settle_time(run: PairRun, plots: list[raw.Plot]) -> float | None:
-    # the time after each victim edge until its far node and end output stay on their new rails
     victim = run.victim
     plot = plots[-1]
     time = plot.time * 1e9
@@ -304,17 +301,17 @@ def settle_time(run: PairRun, plots: list[raw.Plot]) -> float | None:
         for vector, value, swing in zip(("far", "out"), expected(victim, level), (victim.far_swing, victim.out_swing)):
             wave = plot[f"v({victim.node(vector)})"]
             inside = (time >= edge.start) & (time <= stop)
-            away = np.flatnonzero(np.abs(wave[inside] - value) > SETTLE_SHARE * swing)
+            away = np.flatnonzero(np.abs(wave[inside] - value) > spice.SETTLE_SHARE * swing)
             if away.size == 0:
                 raise PairError(f"{run.run.name}: {victim.node(vector)} never left its rail")
-            if abs(np.interp(stop, time, wave) - value) > SETTLE_SHARE * swing:
+            if abs(np.interp(stop, time, wave) - value) > spice.SETTLE_SHARE * swing:
                 return None
             latest = max(latest, time[inside][away[-1]] - edge.start)
     return latest
 
 
 def aggressor_rising(victim: Member, aggressor: Member, case: str, victim_rising: bool) -> bool:
-    # phase is a matter of the far nodes: the aggressor's output moves with the victim's or against it
+    # phase at the far nodes
     victim_output = victim_rising == victim.positive
     output = victim_output if cases.SWITCHING[case] > 0 else not victim_output
     return output == aggressor.positive
@@ -323,7 +320,7 @@ def aggressor_rising(victim: Member, aggressor: Member, case: str, victim_rising
 def switching_edges(
     victim: Member, neighbours: list[Member], case: str, stages: dict[str, dict], gap: float, skews: dict[str, float]
 ) -> tuple[dict[str, list[Edge]], dict[str, float]]:
-    # each aggressor is shifted so that its last-stage input crosses 50% with the victim's, plus the skew
+    # shift each aggressor so that its last-stage input crosses 50% with the victim's, plus the skew
     plan = {}
     for member in neighbours:
         plan[member.name] = []
@@ -331,6 +328,8 @@ def switching_edges(
             own = aggressor_rising(victim, member, case, rising)
             shift = stages[victim.name][direction(rising)] - stages[member.name][direction(own)] + skews[direction(rising)]
             plan[member.name].append((own, shift))
+
+    # start after the earliest aggressor
     lead = LEAD_NS + max([0.0] + [-shift for steps in plan.values() for _, shift in steps])
     first = lead
     second = first + victim.ramp + gap
@@ -351,7 +350,7 @@ def quiet_edges(victim: Member, neighbours: list[Member], gap: float):
 
 
 def glitch_edges(victim: Member, neighbours: list[Member], victim_high: bool, gap: float):
-    # every neighbour's far node rises, then falls, while the victim's input is held
+    # neighbours' far nodes rise first
     first = LEAD_NS
     second = first + max(member.ramp for member in neighbours) + gap
     edges, levels = {}, {victim.name: victim.input_swing if victim_high else 0.0}
@@ -367,7 +366,7 @@ def skew_points(span: float) -> list[float]:
 
 
 def worst(points: dict[float, float], case: str) -> float:
-    # the skew of the largest delta in the case's own sense: up for out of phase, down for in phase
+    # worst in the case's sense
     sense = 1.0 if cases.SWITCHING[case] < 0 else -1.0
     return max(points, key=lambda skew: sense * points[skew])
 
@@ -394,7 +393,7 @@ def extremes(points: dict[float, float]) -> dict:
 
 
 def sign_failures(deltas: dict[str, float], where: str) -> list[tuple[str, str]]:
-    # deltas are keyed CASE/EDGE; each failure comes back under the key WHERE/CASE/EDGE with its message
+    # deltas keyed case/edge
     failures = []
     for name, delta in deltas.items():
         case = name.split("/")[0]
@@ -440,7 +439,7 @@ def group(members: dict[str, Member], victim: str) -> tuple[Member, list[Member]
 
 
 def netlist_files(project: Project, members: dict[str, Member], build: Path, name: str) -> list[Path]:
-    # the pads run on their junction-capacitance netlist, all pads of the deck in one file
+    # one pad netlist a deck
     files = [kit.netlist(project.kit, "sg13g2_stdcell")]
     pads = sorted({cell.name for member in members.values() for cell in (member.driver, member.end) if cell.library != "sg13g2_stdcell"})
     unlisted = [pad for pad in pads if pad not in project.netlists]
@@ -470,6 +469,7 @@ def measured(run: PairRun, plots: list[raw.Plot], how) -> dict:
 def simulate_corner(
     project: Project, network: dict, corner: Corner, build: Path, name: str, skew: bool, workers: int | None
 ) -> dict:
+    # members and their decks
     members = build_members(project, network, corner)
     files = netlist_files(project, members, build, name)
     folder = build / "runs" / "pairs" / corner.name
@@ -479,9 +479,9 @@ def simulate_corner(
         chosen, neighbours = groups[victim]
         return pair_run(project, files, chosen, [chosen, *neighbours], case_name, edges, levels, gap, folder / victim / run_name)
 
-    # probe the settling gap with quiet runs
-    gap, waiting, settles = PROBE_GAP_NS, list(members), {}
-    for doubling in range(PROBE_DOUBLINGS + 1):
+    # probe the settling gap
+    gap, waiting, settles = spice.PROBE_GAP_NS, list(members), {}
+    for doubling in range(spice.PROBE_DOUBLINGS + 1):
         runs = [run_for(cases.QUIET, victim, f"probe_{doubling}", *quiet_edges(*groups[victim], gap)) for victim in waiting]
         results = execute(runs, project, f"{corner.name} pair probes of {gap:g} ns", workers)
         waiting = []
@@ -496,9 +496,9 @@ def simulate_corner(
         gap *= 2
     if waiting:
         raise PairError(f"at {corner.name}, {', '.join(waiting)} did not settle within {gap / 2:g} ns")
-    gap = GAP_FACTOR * max(settles.values()) + GAP_MARGIN_NS
+    gap = spice.GAP_FACTOR * max(settles.values()) + spice.GAP_MARGIN_NS
 
-    # quiet runs, which also give each route's last-stage timing
+    # quiet runs and stage timing
     runs = [run_for(cases.QUIET, victim, "quiet", *quiet_edges(*groups[victim], gap)) for victim in members]
     results = execute(runs, project, f"{corner.name} quiet runs", workers)
     report = {victim: {"neighbours": list(members[victim].route["coupling_ff"])} for victim in members}
@@ -512,7 +512,7 @@ def simulate_corner(
     if floor:
         raise PairError("the route set is refused: " + "; ".join(floor))
 
-    # aligned switching runs and glitch runs
+    # aligned switching and glitch runs
     runs = []
     aligned = {"rise": 0.0, "fall": 0.0}
     for victim in members:
@@ -547,7 +547,7 @@ def simulate_corner(
 
 
 def sweep_skews(project, members, groups, report, stages, gap, run_for, corner, build, workers):
-    # a fixed count of skews around alignment, then a fixed count of bisections of the worst interval
+    # fixed skews then bisections
     spans = {
         victim: {edge: SKEW_SPAN * max(report[victim][cases.QUIET][edge]["delay_ns"], 0.01) for edge in ("rise", "fall")}
         for victim in members
@@ -566,13 +566,16 @@ def sweep_skews(project, members, groups, report, stages, gap, run_for, corner, 
             skews_of[run.run.name] = skews
         results = execute(runs, project, f"{corner.name} skew runs, step {step + 1} of {SKEW_POINTS + SKEW_BISECTIONS}", workers)
         for run in runs:
-            # a skewed neighbour can move the victim's far node past a slew threshold before its own edge
+            # skip the transitions, because a skewed neighbour can move the victim's far node past a slew
+            # threshold before its own edge
             values = measured(run, results[run.run.name], skewed_edges)
             key = (run.victim.name, run.case)
             quiet = report[run.victim.name][cases.QUIET]
             for edge in values:
                 points[key][edge][skews_of[run.run.name][edge]] = 1000 * (values[edge]["delay_ns"] - quiet[edge]["delay_ns"])
             folders[key].append(str(run.run.folder.relative_to(build)))
+
+    # report the extremes
     for (victim, case), found in points.items():
         report[victim].setdefault("skew", {})[case] = {edge: extremes(found[edge]) for edge in found}
         report[victim]["skew"][case]["runs"] = folders[(victim, case)]
@@ -603,15 +606,15 @@ def minimum_spacing_victims(path: Path, metal) -> set[str]:
     return found
 
 
-def sign_check(path: Path, corner_names: list[str], build: Path, metal) -> tuple[int, list[tuple[str, str]]]:
-    # every victim of a minimum-spacing pair, both edges, every corner; a missing figure fails
+def sign_check(path: Path, corner_names: list[str], build: Path, metal) -> tuple[int, list[tuple[str, str]], list[str]]:
+    # report a missing figure as a problem, not a miss, so that no pending row can stand for it
     victims = minimum_spacing_victims(path, metal)
     name = Path(path).stem
-    checked, failures = 0, []
+    checked, failures, problems = 0, [], []
     for corner in corner_names:
         result_path = build / "paths" / corner / f"{name}.json"
         if not result_path.is_file():
-            failures.append((f"{name}/{corner}", f"no pair results in {result_path}"))
+            problems.append(f"{name}/{corner}: no pair results in {result_path}")
             continue
         result = json.loads(result_path.read_text())
         for victim in sorted(victims):
@@ -620,16 +623,16 @@ def sign_check(path: Path, corner_names: list[str], build: Path, metal) -> tuple
             where = f"{name}/{corner}/{victim}"
             report = result["victims"].get(victim)
             if report is None:
-                failures.append((where, "no pair results"))
+                problems.append(f"{where}: no pair results")
                 continue
             deltas = {}
             for case in cases.SWITCHING:
                 for edge in ("rise", "fall"):
                     figure = report.get(case, {}).get(edge, {}).get("delta_ps")
                     if figure is None:
-                        failures.append((f"{where}/{case}/{edge}", "no delta"))
+                        problems.append(f"{where}/{case}/{edge}: no delta")
                     else:
                         deltas[f"{case}/{edge}"] = figure
             checked += len(deltas)
             failures += sign_failures(deltas, where)
-    return checked, failures
+    return checked, failures, problems

@@ -1,7 +1,10 @@
+import re
 from fnmatch import fnmatchcase
 from pathlib import Path
 
 PENDING = "signoff/pending"
+# fnmatch bracket class or character
+TOKEN = re.compile(r"\[!?\]?[^\]]*\]|.", re.S)
 
 
 class PendingError(Exception):
@@ -28,3 +31,30 @@ def rows(root=".") -> dict[str, str]:
 
 def names(key: str, entries: dict[str, str]) -> bool:
     return any(fnmatchcase(key, pattern) for pattern in entries)
+
+
+def begins(pattern: str, prefix: str) -> bool:
+    # try every leading run of the pattern's tokens against the prefix, because fnmatch's * also matches "/" and the
+    # corner part of a pattern alone does not show the corners it reaches
+    tokens = TOKEN.findall(pattern)
+    return any(fnmatchcase(prefix, "".join(tokens[:end])) for end in range(len(tokens) + 1))
+
+
+def reaches(pattern: str, route_set: str, corner: str) -> bool:
+    return fnmatchcase(f"{route_set}/{corner}", pattern) or begins(pattern, f"{route_set}/{corner}/")
+
+
+def stale(entries: dict[str, str], kind: str, route_set: str, corners: list[str], checked: list[str], missed: list[str]) -> list[str]:
+    head, found = f"{kind}:{route_set}", []
+    for row in entries:
+        # rows of this route set
+        if row != head and not row.startswith(head + "/"):
+            continue
+
+        # leave alone a row that reaches a corner the run did not check, because its miss may lie there
+        pattern = row[len(kind) + 1:]
+        if any(reaches(pattern, route_set, corner) for corner in corners if corner not in checked):
+            continue
+        if not any(fnmatchcase(key, row) for key in missed):
+            found.append(row)
+    return found

@@ -1,8 +1,9 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from ebbxt import characterise, cli, crosstalk, project, sweep
+from ebbxt import characterise, cli, crosstalk, pairs, project, routes, stack, sweep
 
 ROOT = Path(__file__).parent.parent
 
@@ -85,6 +86,26 @@ def test_run_takes_the_steps_in_order_and_stops_at_a_failure(monkeypatch, tmp_pa
     assert seen == ran
 
 
+@pytest.mark.parametrize("failing, ran", [(None, STEPS), ("signs", STEPS[:5]), ("characterise", STEPS[:1])])
+@pytest.mark.parametrize("raises", [False, True], ids=["status", "error"])
+def test_run_prints_each_step_time_up_to_a_failure(monkeypatch, tmp_path, capsys, failing, ran, raises):
+    seconds = dict(zip(STEPS, [812, 3, 40, 1500, 1, 2, 5]))
+    clock = iter([moment for name in STEPS for moment in (100.0, 100.0 + seconds[name])])
+    monkeypatch.setattr(cli, "time", SimpleNamespace(monotonic=lambda: next(clock)))
+
+    def step(arguments, name):
+        if name == failing and raises:
+            raise crosstalk.ClosedFormError(f"{name} failed")
+        return int(name == failing)
+
+    for name in STEPS:
+        monkeypatch.setattr(cli, f"run_{name}", lambda arguments, name=name: step(arguments, name))
+    status = cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path)])
+    assert status == (0 if failing is None else 2 if raises else 1)
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("ebbxt run:")]
+    assert lines == [f"ebbxt run: {name.replace('_', '-')} took {seconds[name]} s" for name in ran]
+
+
 def closed_form_case(key: str, error: float, claimed: bool) -> dict:
     return {
         "key": key, "case": key.split("/")[3], "delay_error_ps": error, "transition_error_ps": 0.0,
@@ -92,30 +113,129 @@ def closed_form_case(key: str, error: float, claimed: bool) -> dict:
     }
 
 
-@pytest.mark.parametrize(
-    "rows, status, says",
-    [
-        ("closed_form:ring_sample/typ/a/out_of_phase/rise  listed\n", 0, "listed miss closed_form:ring_sample/typ/a/out_of_phase/rise"),
-        ("", 1, "NEW miss closed_form:ring_sample/typ/a/out_of_phase/rise"),
-        (
-            "closed_form:ring_sample/typ/a/out_of_phase/rise  listed\nclosed_form:ring_sample/typ/a/in_phase/fall  no longer misses\n",
-            1, "closed_form:ring_sample/typ/a/in_phase/fall is listed in signoff/pending but no case under it misses",
-        ),
-    ],
-    ids=["listed", "new", "stale"],
-)
-def test_the_closed_form_check_fails_on_a_new_miss_and_a_stale_row(monkeypatch, tmp_path, capsys, rows, status, says):
+def project_with(tmp_path, rows: list[str]) -> Path:
     (tmp_path / "signoff").mkdir()
     for name in ("ebbxt.toml", "ebbxt.limits.toml"):
         (tmp_path / "signoff" / name).write_text((ROOT / "signoff" / name).read_text())
-    (tmp_path / "signoff" / "pending").write_text(rows)
+    (tmp_path / "signoff" / "pending").write_text("".join(f"{row}  a reason\n" for row in rows))
+    return tmp_path
+
+
+def ran(corners: list[str], keys: list[str]) -> list[str]:
+    return [key for key in keys if key.split("/")[1] in corners]
+
+
+def fake_closed_form_check(monkeypatch, misses: list[str]):
+    def check(config, name, corners, build):
+        found = [closed_form_case(key, 3.5, False) for key in ran(corners, misses)]
+        found += [closed_form_case(f"{name}/{corner}/a/in_phase/fall", -1.0, True) for corner in corners]
+        return found, []
+
+    monkeypatch.setattr(crosstalk, "check", check)
+
+
+def fake_signs(monkeypatch, misses: list[str]):
+    def check(path, corners, build, metal):
+        return 8 * len(corners), [(key, "out-of-phase delta +1.99 ps is not above +2 ps") for key in ran(corners, misses)], []
+
+    monkeypatch.setattr(stack, "kit_stack", lambda kit: None)
+    monkeypatch.setattr(pairs, "sign_check", check)
+
+
+def fake_routes(monkeypatch, misses: list[str]):
+    def write(config, path, corners, build):
+        return [], {key: "sg13g2_IOPadOut16mA not in this corner's libraries" for key in ran(corners, misses)}
+
+    monkeypatch.setattr(routes, "write_networks", write)
+
+
+# per command: its fake, a miss at slow, a row with nothing under it at typ, and what a new miss prints
+COMMANDS = {
+    "closed-form-check": (
+        fake_closed_form_check, "closed_form:ring_sample/slow/a/out_of_phase/rise", "closed_form:ring_sample/typ/a/in_phase/fall",
+        "NEW miss closed_form:ring_sample/slow/a/out_of_phase/rise",
+    ),
+    "signs": (
+        fake_signs, "signs:ring_sample/slow/in_victim/out_of_phase/rise", "signs:ring_sample/typ/in_victim/in_phase/rise",
+        "sign check failed: signs:ring_sample/slow/in_victim/out_of_phase/rise",
+    ),
+    "routes": (
+        fake_routes, "routes:ring_sample/slow/out_victim", "routes:ring_sample/typ/in_victim",
+        "NEW route left out routes:ring_sample/slow/out_victim",
+    ),
+}
+EVERY = "typ,slow,fast"
+
+
+def at_every_corner(key: str) -> str:
+    return key.replace("/slow/", "/*/").replace("/typ/", "/*/")
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+@pytest.mark.parametrize(
+    "rows, corners, status, stale",
+    [
+        (["miss"], EVERY, 0, None),
+        ([], EVERY, 1, None),
+        (["miss", "other"], EVERY, 1, "other"),
+        (["miss", "other"], "slow,fast", 0, None),
+        (["every miss"], EVERY, 0, None),
+        (["every miss", "every other"], EVERY, 1, "every other"),
+        (["every miss", "every other"], "typ,fast", 0, None),
+        (["every other"], "typ,fast", 0, None),
+    ],
+    ids=[
+        "listed", "new", "stale", "stale-corner-not-run", "wildcard", "wildcard-stale", "wildcard-corner-not-run",
+        "wildcard-alone-corner-not-run",
+    ],
+)
+def test_a_new_miss_and_a_stale_row_fail(monkeypatch, tmp_path, capsys, command, rows, corners, status, stale):
+    fake, miss, other, new = COMMANDS[command]
+    keys = {"miss": miss, "other": other, "every miss": at_every_corner(miss), "every other": at_every_corner(other)}
+    fake(monkeypatch, [miss.split(":", 1)[1]])
+    root = project_with(tmp_path, [keys[row] for row in rows])
+    assert cli.main([command, "--project", str(root), "--build", str(tmp_path / "build"), "--corners", corners]) == status
+    output = capsys.readouterr()
+    assert (new in output.err) == (not rows)
+    if stale is None:
+        assert "is listed in signoff/pending but" not in output.err
+    else:
+        assert f"{keys[stale]} is listed in signoff/pending but no" in output.err
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_rows_of_another_route_set_or_a_route_set_pattern_are_left_alone(monkeypatch, tmp_path, capsys, command):
+    fake, miss, other, _ = COMMANDS[command]
+    kind = miss.split(":", 1)[0]
+    fake(monkeypatch, [miss.split(":", 1)[1]])
+    rows = [miss, other.replace("ring_sample/", "ring_large/"), other.replace("ring_sample/", "ring_*/"), f"{kind}:*"]
+    root = project_with(tmp_path, rows)
+    assert cli.main([command, "--project", str(root), "--build", str(tmp_path / "build"), "--corners", EVERY]) == 0
+    assert "is listed in signoff/pending but" not in capsys.readouterr().err
+
+
+def test_a_corner_without_pair_results_fails_even_when_listed_and_leaves_its_rows_unjudged(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(stack, "kit_stack", lambda kit: None)
+    monkeypatch.setattr(pairs, "sign_check", lambda *arguments: (16, [], ["ring_sample/fast: no pair results in build/paths/fast"]))
+    rows = ["signs:ring_sample/fast", "signs:ring_sample/*", "signs:ring_sample/fast/in_victim/out_of_phase/rise"]
+    root = project_with(tmp_path, rows)
+    assert cli.main(["signs", "--project", str(root), "--build", str(tmp_path / "build"), "--corners", EVERY]) == 1
+    output = capsys.readouterr()
+    assert "sign check failed: ring_sample/fast: no pair results" in output.err
+    assert "is listed in signoff/pending but" not in output.err
+    assert "sign check passed" not in output.out
+
+
+@pytest.mark.parametrize("errors, worst", [((-1.0, 1.5), "+1.50"), ((1.5, -1.0), "+1.50"), ((-1.75, 1.5), "-1.75"), ((1.5, -1.75), "-1.75")])
+def test_the_closed_form_check_prints_the_largest_claimed_error(monkeypatch, tmp_path, capsys, errors, worst):
     compared = [
         closed_form_case("ring_sample/typ/a/out_of_phase/rise", 3.5, False),
-        closed_form_case("ring_sample/typ/a/in_phase/fall", -1.0, True),
-        closed_form_case("ring_sample/typ/a/in_phase/rise", 1.5, True),
+        closed_form_case("ring_sample/typ/a/in_phase/fall", errors[0], True),
+        closed_form_case("ring_sample/typ/a/in_phase/rise", errors[1], True),
     ]
     monkeypatch.setattr(crosstalk, "check", lambda *arguments: (compared, []))
-    assert cli.main(["closed-form-check", "--project", str(tmp_path), "--corners", "typ"]) == status
+    root = project_with(tmp_path, ["closed_form:ring_sample/typ/a/out_of_phase/rise"])
+    assert cli.main(["closed-form-check", "--project", str(root), "--corners", "typ"]) == 0
     output = capsys.readouterr()
-    assert says in output.err
-    assert "closed-form check at typ: 2 of 3 cases claimed; worst claimed delta error +1.50 ps" in output.out
+    assert "listed miss closed_form:ring_sample/typ/a/out_of_phase/rise" in output.err
+    assert f"closed-form check at typ: 2 of 3 cases claimed; worst claimed delta error {worst} ps" in output.out

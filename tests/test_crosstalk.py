@@ -6,7 +6,7 @@ import pytest
 from ebbxt import cases, stages
 from ebbxt.closed_form import ClosedFormError
 from ebbxt.crosstalk import (
-    Inputs, Network, compare_corner, corner_summaries, delta_bound, far_levels, held, read_json, stale_rows, switching,
+    Inputs, Network, check, compare_corner, corner_summaries, delta_bound, far_levels, held, read_json, switching,
     transistors, victim_cases,
 )
 from ebbxt.kit import Corner
@@ -207,6 +207,48 @@ def test_a_result_without_victims_is_refused():
         compare_corner(forms, {"corner": "typ"}, "ring/typ")
 
 
+# the check over corners
+
+
+def write_results(build, corner: str, forms: dict, runs: dict):
+    for folder, content in (("closed_form", forms), ("paths", runs)):
+        path = build / folder / corner / "ring.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(content))
+
+
+def test_the_check_writes_each_corners_cases_beside_its_closed_form_result(tmp_path):
+    write_results(tmp_path, "typ", *results({"out_of_phase": 60.0}, {"out_of_phase": 63.0}))
+    write_results(tmp_path, "slow", *results({"out_of_phase": 90.0}, {"out_of_phase": 80.0}))
+    compared, problems = check(None, "ring", ["typ", "slow"], tmp_path)
+    assert problems == []
+
+    for corner in ("typ", "slow"):
+        written = json.loads((tmp_path / "closed_form" / corner / "ring.check.json").read_text())
+        cases_here = [entry for entry in compared if entry["key"].startswith(f"ring/{corner}/")]
+        assert written == {"route_set": "ring", "corner": corner, "cases": cases_here}
+        assert len(cases_here) == 6
+    files = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*"))
+    assert files == [
+        "closed_form", "closed_form/slow", "closed_form/slow/ring.check.json", "closed_form/slow/ring.json",
+        "closed_form/typ", "closed_form/typ/ring.check.json", "closed_form/typ/ring.json",
+        "paths", "paths/slow", "paths/slow/ring.json", "paths/typ", "paths/typ/ring.json",
+    ]
+
+
+@pytest.mark.parametrize("folder, message", [("closed_form", "no closed-form result"), ("paths", "no direct pair result")])
+def test_the_check_refuses_a_corner_without_results(tmp_path, folder, message):
+    write_results(tmp_path, "typ", *results({}, {}))
+    (tmp_path / folder / "typ" / "ring.json").unlink()
+    with pytest.raises(ClosedFormError, match=message):
+        check(None, "ring", ["typ"], tmp_path)
+
+
+def test_the_check_of_victims_without_switching_cases_is_a_problem(tmp_path):
+    write_results(tmp_path, "typ", {"victims": {}}, {"victims": {}})
+    assert check(None, "ring", ["typ"], tmp_path) == ([], ["no switching case was compared"])
+
+
 # corner summaries
 
 
@@ -233,34 +275,6 @@ def test_corner_summary_picks_the_largest_claimed_error(errors, worst):
 def test_corner_summary_without_a_claimed_case_names_none():
     summaries = corner_summaries([entry("typ", "in_phase", 4.0, kept=False)])
     assert summaries["typ"] == {"judged": 1, "claimed": 0, "worst_claimed": None}
-
-
-# stale pending rows
-
-
-def test_stale_rows_are_those_under_which_nothing_misses():
-    compared = [
-        entry("typ", "out_of_phase", 6.0, kept=False, victim="a"),
-        entry("typ", "in_phase", 1.0, kept=True, victim="a"),
-        entry("typ", "out_of_phase", 7.0, kept=False, victim="b"),
-    ]
-    listed = {
-        "closed_form:ring/typ/a/out_of_phase/fall": "misses by 6 ps",
-        "closed_form:ring/typ/b/*": "misses by 7 ps",
-        "closed_form:ring/typ/a/in_phase/fall": "passes now",
-        "closed_form:ring/typ/c/*": "nothing of c misses",
-        "closed_form:ring/slow/a/in_phase/fall": "slow is not checked",
-        "closed_form:other/typ/a/in_phase/fall": "another route set",
-        "ebbxt:liberty:sg13g2_inv_8/typ/present": "not a closed-form row",
-    }
-    stale = stale_rows(compared, listed, "ring", ["typ"])
-    assert sorted(stale) == ["closed_form:ring/typ/a/in_phase/fall", "closed_form:ring/typ/c/*"]
-
-
-def test_no_row_is_stale_when_every_row_names_a_miss():
-    compared = [entry("typ", "out_of_phase", 6.0, kept=False)]
-    assert stale_rows(compared, {"closed_form:ring/typ/*": "misses"}, "ring", ["typ"]) == []
-    assert stale_rows(compared, {"closed_form:ring/typ/*": "misses"}, "ring", ["slow"]) == []
 
 
 # stage files

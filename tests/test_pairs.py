@@ -114,6 +114,14 @@ def test_a_coupling_to_a_route_outside_the_deck_is_grounded():
     assert grounded["bus_middle"] == pytest.approx(members["bus_middle"].route["coupling_ff"]["bus_right"])
     assert grounded["bus_left"] == 0.0
 
+    # the neighbour's far node carries its own ground and its coupling to bus_right
+    middle = neighbours[0]
+    lines = pairs.route_lines(middle, 0.0, [], grounded["bus_middle"])
+    [ground] = [line for line in lines if line.startswith("Cn1_ground ")]
+    assert ground.startswith("Cn1_ground n1_far 0 ") and ground.endswith("f")
+    farad = float(ground.split()[-1][:-1])
+    assert farad == pytest.approx(middle.route["ground_ff"] + middle.route["coupling_ff"]["bus_right"], rel=1e-5)
+
 
 def test_the_input_source_ramps_over_the_pin_swing_and_refuses_a_dead_edge():
     _, _, members = sample_members()
@@ -158,21 +166,20 @@ def deltas(in_phase, out_of_phase):
 def test_the_sign_check_reads_every_victim_of_a_minimum_spacing_pair(tmp_path):
     names = [route for route in routeset.read(SAMPLE, METAL).routes]
     results(tmp_path, "typ", {name: deltas(-5.0, 5.0) for name in names})
-    checked, failures = pairs.sign_check(SAMPLE, ["typ"], tmp_path, METAL)
-    assert checked == 4 * len(names) and failures == []
+    checked, failures, problems = pairs.sign_check(SAMPLE, ["typ"], tmp_path, METAL)
+    assert checked == 4 * len(names) and failures == [] and problems == []
 
     victims = {name: deltas(-5.0, 5.0) for name in names}
     victims["bus_middle"]["out_of_phase"]["fall"]["delta_ps"] = 1.0
     del victims["core_victim"]["in_phase"]["rise"]
     del victims["in_victim"]
     results(tmp_path, "typ", victims, left_out=["out_victim"])
-    checked, failures = pairs.sign_check(SAMPLE, ["typ", "slow"], tmp_path, METAL)
-    keys = [key for key, _ in failures]
-    assert "ring_sample/typ/bus_middle/out_of_phase/fall" in keys
-    assert "ring_sample/typ/core_victim/in_phase/rise" in keys
-    assert "ring_sample/typ/in_victim" in keys
-    assert "ring_sample/slow" in keys
-    assert not any("out_victim" in key for key in keys)
+    checked, failures, problems = pairs.sign_check(SAMPLE, ["typ", "slow"], tmp_path, METAL)
+    assert [key for key, _ in failures] == ["ring_sample/typ/bus_middle/out_of_phase/fall"]
+    assert any(problem.startswith("ring_sample/typ/core_victim/in_phase/rise: no delta") for problem in problems)
+    assert "ring_sample/typ/in_victim: no pair results" in problems
+    assert any(problem.startswith("ring_sample/slow: no pair results") for problem in problems)
+    assert not any("out_victim" in problem for problem in problems)
 
 
 def ramp(time, points):
@@ -227,14 +234,19 @@ def test_the_settling_time_is_the_slowest_node_and_an_unsettled_window_asks_for_
     assert pairs.settle_time(synthetic_run(members, "core_victim", edges, levels, 5.55), quiet_plot(time)) is None
 
 
-@pytest.mark.parametrize("up, down", [(0.10, 0.25), (0.25, 0.10)])
-def test_glitch_peaks_follow_the_neighbours_far_node(up, down):
+def glitch_run():
+    # core_victim held low, its aggressor rising then falling, over 8 ns
     _, _, members = sample_members()
     victim, neighbours = pairs.group(members, "core_victim")
     edges, levels = pairs.glitch_edges(victim, neighbours, False, 3.0)
     run = synthetic_run(members, "core_victim", edges, levels, 8.0)
-    (first, second) = [edge.start for edge in edges["core_aggressor"]]
-    time = np.linspace(0, 8, 80001)
+    first, second = [edge.start for edge in edges["core_aggressor"]]
+    return run, first, second, np.linspace(0, 8, 80001)
+
+
+@pytest.mark.parametrize("up, down", [(0.10, 0.25), (0.25, 0.10)])
+def test_glitch_peaks_follow_the_neighbours_far_node(up, down):
+    run, first, second, time = glitch_run()
     # the victim's input is low, so its inverter holds the far node at 1.2 V; the aggressor's far node rises first
     far = ramp(time, [(0, 1.2), (first, 1.2), (first + 0.1, 1.2 + up), (first + 0.5, 1.2), (second, 1.2), (second + 0.1, 1.2 - down), (second + 0.5, 1.2), (8, 1.2)])
     data = {"time": time * 1e-9, "v(v_far)": far}
@@ -242,8 +254,190 @@ def test_glitch_peaks_follow_the_neighbours_far_node(up, down):
     assert peaks == pytest.approx({"aggressor_rise": up, "aggressor_fall": down})
 
 
+@pytest.mark.parametrize("offset, settled", [(0.0059, True), (-0.0059, True), (0.0061, False), (-0.0061, False)])
+def test_a_glitch_run_ends_with_the_victim_within_half_a_percent_of_its_rail(offset, settled):
+    run, first, second, time = glitch_run()
+
+    # sg13g2_buf_1's input swings 1.2 V, so the far node must end within 6 mV of its 1.2 V rail
+    far = ramp(time, [(0, 1.2), (first, 1.2), (first + 0.1, 1.3), (first + 0.5, 1.2), (second, 1.2), (second + 0.1, 1.1), (second + 0.5, 1.2), (7.9, 1.2), (8, 1.2 + offset)])
+    data = {"time": time * 1e-9, "v(v_far)": far}
+    plots = [raw.Plot("glitch", "Transient Analysis", "real", list(data), data)]
+    if settled:
+        assert pairs.glitch_peaks(run, plots) == pytest.approx({"aggressor_rise": 0.1, "aggressor_fall": 0.1})
+    else:
+        with pytest.raises(measure.MeasureError, match="v_far is .* not settled at 1.2 V"):
+            pairs.glitch_peaks(run, plots)
+
+
+STAGES = {"core_victim": {"rise": 0.08, "fall": 0.09}, "core_aggressor": {"rise": 0.05, "fall": 0.07}}
+
+
+@pytest.mark.parametrize(
+    "case, aggressor_first_rising, shifts",
+    [
+        # victim's rising input: 0.08 - 0.07 (aggressor input falls) - 0.2; falling: 0.09 - 0.05 + 0.1
+        ("out_of_phase", False, (-0.19, 0.14)),
+        # victim's rising input: 0.08 - 0.05 (aggressor input rises) - 0.2; falling: 0.09 - 0.07 + 0.1
+        ("in_phase", True, (-0.17, 0.12)),
+    ],
+)
+def test_each_neighbour_edge_is_aligned_at_the_last_stage_plus_the_skew(case, aggressor_first_rising, shifts):
+    _, _, members = sample_members()
+    victim, neighbours = pairs.group(members, "core_victim")
+    edges, levels = pairs.switching_edges(victim, neighbours, case, STAGES, 3.0, {"rise": -0.2, "fall": 0.1})
+
+    # the earlier neighbour edge starts at the lead, so every edge lies inside the run
+    first = pairs.LEAD_NS - shifts[0]
+    second = first + victim.ramp + 3.0
+    assert [(edge.start, edge.rising) for edge in edges["core_victim"]] == [(pytest.approx(first), True), (pytest.approx(second), False)]
+    aggressor = [(edge.start, edge.rising) for edge in edges["core_aggressor"]]
+    assert aggressor == [(pytest.approx(first + shifts[0]), aggressor_first_rising), (pytest.approx(second + shifts[1]), not aggressor_first_rising)]
+    assert levels == {"core_victim": 0.0, "core_aggressor": 0.0 if aggressor_first_rising else 1.2}
+
+
 def test_a_pad_without_a_netlist_key_is_refused(tmp_path):
     config, _, members = sample_members()
     config.netlists.pop("sg13g2_IOPadIn")
     with pytest.raises(pairs.PairError, match="sg13g2_IOPadIn has no netlist key"):
         pairs.netlist_files(config, members, tmp_path, "test")
+
+
+class Stop(Exception):
+    pass
+
+
+def core_network():
+    network = routes.network(METAL, routeset.read(SAMPLE, METAL), written_cells())
+    network["routes"] = [entry for entry in network["routes"] if entry["name"] in ("core_victim", "core_aggressor")]
+    return network
+
+
+def fake_runner(monkeypatch, measure_with) -> list:
+    # no ngspice: every run comes back empty and is measured by measure_with(run, how)
+    calls = []
+
+    def execute(runs, config, label, workers):
+        calls.append((label, runs))
+        return {run.run.name: [] for run in runs}
+
+    monkeypatch.setattr(pairs, "execute", execute)
+    monkeypatch.setattr(pairs, "measured", lambda run, plots, how: measure_with(run, how))
+    return calls
+
+
+def window(run) -> float:
+    first, second = run.edges[run.victim.name]
+    return second.start - first.start - run.victim.ramp
+
+
+def settling(settles: dict[str, float]):
+    def measure_with(run, how):
+        if how is not pairs.settle_time:
+            raise Stop
+        need = settles[run.victim.name]
+        return need if need <= window(run) else None
+
+    return measure_with
+
+
+@pytest.mark.parametrize("slow, fast", [("core_victim", "core_aggressor"), ("core_aggressor", "core_victim")])
+def test_the_probe_doubles_for_the_unsettled_route_and_the_gap_follows_the_slowest(monkeypatch, tmp_path, slow, fast):
+    config, corner, _ = sample_members()
+    first = spice.PROBE_GAP_NS
+    settles = {slow: 1.5 * first, fast: 0.5 * first}
+    calls = fake_runner(monkeypatch, settling(settles))
+    with pytest.raises(Stop):
+        pairs.simulate_corner(config, core_network(), corner, tmp_path, "ring_sample", False, 1)
+
+    # the slow route alone is probed again, in a window twice as long
+    probes = [(label, sorted(run.victim.name for run in runs), [window(run) for run in runs]) for label, runs in calls[:-1]]
+    assert probes == [
+        (f"typ pair probes of {first:g} ns", sorted(settles), pytest.approx([first, first])),
+        (f"typ pair probes of {2 * first:g} ns", [slow], pytest.approx([2 * first])),
+    ]
+
+    # the quiet runs use 1.5 times the slowest settling time plus 50 ps
+    label, runs = calls[-1]
+    assert label == "typ quiet runs"
+    assert [window(run) for run in runs] == pytest.approx([1.5 * settles[slow] + 0.05] * 2)
+
+
+def test_a_route_that_never_settles_is_refused_with_the_last_window(monkeypatch, tmp_path):
+    config, corner, _ = sample_members()
+    calls = fake_runner(monkeypatch, settling({"core_victim": math.inf, "core_aggressor": 0.5 * spice.PROBE_GAP_NS}))
+    with pytest.raises(pairs.PairError) as error:
+        pairs.simulate_corner(config, core_network(), corner, tmp_path, "ring_sample", False, 1)
+    windows = [window(runs[0]) for _, runs in calls]
+    assert len(windows) == spice.PROBE_DOUBLINGS + 1
+    assert windows[1:] == pytest.approx([2 * earlier for earlier in windows[:-1]])
+    assert str(error.value) == f"at typ, core_victim did not settle within {windows[-1]:g} ns"
+
+
+def tent(peak_skew: float, peak_ps: float, sense: float):
+    # a delta in ps that falls by 100 ps per ns of skew away from its peak, or rises for sense -1
+    return lambda skew: peak_ps - sense * 100 * abs(skew - peak_skew)
+
+
+SWEEPS = {
+    # quiet delay 0.1 ns, so 9 skews from -0.2 to 0.2 ns; out of phase peaks at +0.06 ns, so the best skew 0.05
+    # and its better side 0.1 give 0.075, then 0.05 and 0.075 give 0.0625
+    ("out_of_phase", "rise"): (tent(0.06, 40.0, 1), [0.075, 0.0625], (39.75, 0.0625), (14.0, -0.2)),
+    ("in_phase", "rise"): (tent(-0.13, -30.0, -1), [-0.125, -0.1375], (3.0, 0.2), (-29.5, -0.125)),
+    # quiet delay 0.125 ns, so 9 skews from -0.25 to 0.25 ns
+    ("out_of_phase", "fall"): (tent(-0.02, 50.0, 1), [-0.03125, -0.015625], (49.5625, -0.015625), (23.0, 0.25)),
+    ("in_phase", "fall"): (tent(0.1, -20.0, -1), [0.09375, 0.109375], (15.0, -0.25), (-19.375, 0.09375)),
+}
+
+
+def test_the_skew_sweep_runs_nine_skews_then_bisects_the_worst_interval_twice(monkeypatch, tmp_path):
+    _, _, members = sample_members()
+    groups = {"core_victim": pairs.group(members, "core_victim")}
+    quiet = {"rise": {"delay_ns": 0.1}, "fall": {"delay_ns": 0.125}}
+    report = {"core_victim": {cases.QUIET: quiet}}
+    swept = {key: [] for key in SWEEPS}
+
+    def run_for(case, victim, run_name, edges, levels):
+        return SimpleNamespace(victim=groups[victim][0], case=case, edges=edges, run=SimpleNamespace(name=f"{victim}/{run_name}", folder=tmp_path / "runs" / victim / run_name))
+
+    def measure_with(run, how):
+        # read the skew back from the edges: the neighbour's edge less the victim's, less the alignment
+        assert how is pairs.skewed_edges
+        values = {}
+        for index, edge in enumerate(("rise", "fall")):
+            victim, aggressor = run.edges["core_victim"][index], run.edges["core_aggressor"][index]
+            aligned = STAGES["core_victim"][edge] - STAGES["core_aggressor"][pairs.direction(aggressor.rising)]
+            skew = aggressor.start - victim.start - aligned
+            swept[(run.case, edge)].append(skew)
+            values[edge] = {"delay_ns": quiet[edge]["delay_ns"] + SWEEPS[(run.case, edge)][0](skew) / 1000}
+        return values
+
+    calls = fake_runner(monkeypatch, measure_with)
+    pairs.sweep_skews(None, {"core_victim": None}, groups, report, STAGES, 3.0, run_for, SimpleNamespace(name="typ"), tmp_path, 1)
+    assert [label for label, _ in calls] == [f"typ skew runs, step {step} of 11" for step in range(1, 12)]
+
+    for (case, edge), (_, bisections, largest, least) in SWEEPS.items():
+        span = 2 * quiet[edge]["delay_ns"]
+        assert swept[(case, edge)] == pytest.approx([span * (i - 4) / 4 for i in range(9)] + bisections)
+        found = report["core_victim"]["skew"][case][edge]
+        assert (found["largest_ps"], found["largest_skew_ns"]) == pytest.approx(largest)
+        assert (found["least_ps"], found["least_skew_ns"]) == pytest.approx(least)
+        assert len(found["points"]) == 11
+    assert report["core_victim"]["skew"]["in_phase"]["runs"] == [f"runs/core_victim/skew_in_phase_{step}" for step in range(11)]
+
+
+def test_the_pair_runs_read_the_network_that_the_routes_step_writes(monkeypatch, tmp_path):
+    config = project.load(ROOT)
+    monkeypatch.setattr(routes, "corner_cells", lambda build, corner: written_cells())
+    [written], _ = routes.write_networks(config, SAMPLE, ["typ"], tmp_path)
+
+    read = []
+
+    def simulate_corner(config, network, corner, build, name, skew, workers):
+        read.append(network)
+        return {"corner": corner.name}
+
+    monkeypatch.setattr(pairs, "simulate_corner", simulate_corner)
+    assert pairs.simulate(config, "ring_sample", ["typ"], [], tmp_path) == [tmp_path / "paths" / "typ" / "ring_sample.json"]
+    assert read == [json.loads(written.read_text())]
+    with pytest.raises(pairs.PairError, match="no route network .*slow.*; run ebbxt routes first"):
+        pairs.simulate(config, "ring_sample", ["slow"], [], tmp_path)
