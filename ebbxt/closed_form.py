@@ -4,18 +4,21 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import linalg, optimize, special
 
-# units throughout: V, mA, kohm, pF, ns, so that mA = pF V / ns and kohm pF = ns
+# work in V, mA, kohm, pF and ns, so that mA = pF V / ns and kohm pF = ns
+
+# root bracketing
 BRACKET_POINTS = 64
-# an open-ended region is searched in steps that double from this one, this many times
 OPEN_STEP_NS = 1e-4
 OPEN_DOUBLINGS = 60
-# the frozen (1 + lam Vds) factor of a ramping saturated driver is settled in this many passes
-LAMBDA_PASSES = 2
-# after its input ramp a linear driver follows the fitted law through this many straight pieces
-LINEAR_PIECES = 3
-MAX_REGIONS = 16
 ROOT_TOLERANCE_NS = 1e-9
-# the last region's state this long after its start stands for its final value
+
+# driver laws
+LAMBDA_PASSES = 2
+LINEAR_PIECES = 3
+
+# region count and end
+MAX_REGIONS = 16
+# take the last region's state 1 ms after its start as its final value, far beyond any time constant of a route
 FINAL_TIME_NS = 1e6
 FINAL_MARGIN_V = 1e-9
 
@@ -27,8 +30,7 @@ class ClosedFormError(Exception):
 @dataclass(frozen=True)
 class Transistor:
     VT: float
-    # mA / V^alpha
-    K: float
+    K: float  # mA / V^alpha
     alpha: float
     lam: float
     Pv: float
@@ -40,19 +42,22 @@ class Transistor:
         return self.K * Vov**self.alpha
 
     def conductance(self, Vov: float) -> float:
-        # least squares of g Vds on the fitted linear-region law over 0 <= Vds <= Vdsat
+        # fit g Vds to the linear-region law by least squares over 0 <= Vds <= Vdsat, which gives the 1.25 and 0.9
         return 1.25 * self.K / self.Pv * Vov ** (self.alpha / 2) + 0.9 * self.lam * self.K * Vov**self.alpha
 
     def mean_conductance(self, low: float, high: float) -> float:
-        # the conductance's time average while Vov ramps linearly from low to high
+        # average over the Vov ramp
         if high - low < 1e-12:
             return self.conductance(high)
-        a, b = self.alpha + 1, self.alpha / 2 + 1
-        integral = 1.25 / self.Pv * (high**b - low**b) / b + 0.9 * self.lam * (high**a - low**a) / a
+        lam_power, slope_power = self.alpha + 1, self.alpha / 2 + 1
+        integral = (
+            1.25 / self.Pv * (high**slope_power - low**slope_power) / slope_power
+            + 0.9 * self.lam * (high**lam_power - low**lam_power) / lam_power
+        )
         return self.K * integral / (high - low)
 
     def hold(self, Vov: float) -> float:
-        # the slope of the linear-region law at Vds = 0, for a driver that holds its rail
+        # slope at zero drain voltage
         return 2 * self.K / self.Pv * Vov ** (self.alpha / 2)
 
     def current(self, Vov: float, Vds: float) -> float:
@@ -61,7 +66,7 @@ class Transistor:
         return self.saturation(Vov) * (1 + self.lam * Vds) * (2 - x) * x
 
     def piece(self, Vov: float, index: int) -> tuple[float, float, float]:
-        # the chord of the linear-region law over one piece: its lower drain voltage, slope and offset
+        # chord over one piece
         Vdsat = float(self.saturation_voltage(Vov))
         high = Vdsat * (LINEAR_PIECES - index) / LINEAR_PIECES
         low = Vdsat * (LINEAR_PIECES - index - 1) / LINEAR_PIECES
@@ -72,7 +77,7 @@ class Transistor:
 @dataclass
 class Switching:
     transistor: Transistor
-    # the stage's supply (V) and its input's full-swing ramp (ns), crossing 50% at centre
+    # ramp is the input's full-swing time, not a slew between thresholds, and the input crosses 50% at centre
     swing: float
     ramp: float
     falling: bool
@@ -114,7 +119,7 @@ class Switching:
         return np.clip(self.slope * (np.asarray(t, dtype=float) - self.on), 0.0, self.full_overdrive)
 
     def boundary(self, t) -> np.ndarray:
-        # the drain voltage below which the device leaves saturation
+        # drain voltage at saturation edge
         return self.transistor.saturation_voltage(self.overdrive(t))
 
     def vds(self, near) -> np.ndarray:
@@ -123,8 +128,8 @@ class Switching:
 
 @dataclass
 class Resistor:
-    # a driver held in its linear region: a conductance (mS) to its rail, from a node that starts at initial
-    conductance: float
+    # driver holding its rail
+    conductance: float  # mS
     rail: float
     initial: float
     output_capacitance: float = 0.0
@@ -139,7 +144,7 @@ class Line:
 
 @dataclass
 class Term:
-    # a forcing current vector times 1, or times (t - origin)^power from origin on
+    # vector times (t - origin)^power
     vector: np.ndarray
     origin: float | None = None
     power: float = 0.0
@@ -151,77 +156,88 @@ class Term:
 
 
 def response(w: np.ndarray, term: Term, start: float, t) -> np.ndarray:
-    # the modal response to one term over [start, t] from zero, y' = -w y + term; one row per time
-    h = np.multiply.outer(np.asarray(t, dtype=float) - start, np.ones_like(w))
+    # modal response from zero
+    elapsed = np.multiply.outer(np.asarray(t, dtype=float) - start, np.ones_like(w))
     if term.origin is None:
-        return np.where(w > 0, -np.expm1(-w * h) / np.where(w > 0, w, 1.0), h)
-    p = term.power
+        return np.where(w > 0, -np.expm1(-w * elapsed) / np.where(w > 0, w, 1.0), elapsed)
+    power = term.power
 
     def J(u):
-        # a region may open up to the root tolerance before its term's origin
+        # clamp at zero, because a region may open up to the root tolerance before its term's origin
         u = np.maximum(u, 0.0)
-        return u ** (p + 1) / (p + 1) * special.hyp1f1(1.0, p + 2.0, -w * u)
+        return u ** (power + 1) / (power + 1) * special.hyp1f1(1.0, power + 2.0, -w * u)
 
-    return J(h + (start - term.origin)) - np.exp(-w * h) * J(np.full_like(h, start - term.origin))
+    return J(elapsed + (start - term.origin)) - np.exp(-w * elapsed) * J(np.full_like(elapsed, start - term.origin))
 
 
 class Region:
     def __init__(self, start, end, capacitance, conductance, terms, state, modes):
         self.start, self.end, self.modes = start, end, modes
-        dynamic = np.any(capacitance != 0, axis=1)
-        if not dynamic.any():
+        dynamic_nodes = np.any(capacitance != 0, axis=1)
+        if not dynamic_nodes.any():
             raise ClosedFormError("the network has no capacitance")
-        self.dynamic = dynamic
-        c, a = dynamic, ~dynamic
+        self.dynamic = dynamic_nodes
+        algebraic_nodes = ~dynamic_nodes
         G = conductance
-        if a.any():
+
+        # eliminate the nodes without capacitance
+        if algebraic_nodes.any():
             try:
-                self.algebraic = np.linalg.inv(G[np.ix_(a, a)])
+                self.algebraic = np.linalg.inv(G[np.ix_(algebraic_nodes, algebraic_nodes)])
             except np.linalg.LinAlgError:
                 raise ClosedFormError("a node without capacitance has no conductance") from None
-            coupling = G[np.ix_(c, a)]
-            reduced = G[np.ix_(c, c)] - coupling @ self.algebraic @ G[np.ix_(a, c)]
+            coupling = G[np.ix_(dynamic_nodes, algebraic_nodes)]
+            reduced = G[np.ix_(dynamic_nodes, dynamic_nodes)] - coupling @ self.algebraic @ G[np.ix_(algebraic_nodes, dynamic_nodes)]
         else:
             self.algebraic = np.zeros((0, 0))
-            coupling = np.zeros((int(c.sum()), 0))
+            coupling = np.zeros((int(dynamic_nodes.sum()), 0))
             reduced = G
-        self.coupling_ac = G[np.ix_(a, c)]
+        self.algebraic_coupling = G[np.ix_(algebraic_nodes, dynamic_nodes)]
         self.terms = terms
-        capacitive = capacitance[np.ix_(c, c)]
+
+        # modes of the reduced network
+        capacitive = capacitance[np.ix_(dynamic_nodes, dynamic_nodes)]
         w, V = linalg.eigh((reduced + reduced.T) / 2, capacitive)
         if np.any(w < -1e-9 * max(1.0, np.max(np.abs(w)))):
             raise ClosedFormError("the region's network has a growing mode")
         self.w, self.V = np.maximum(w, 0.0), V
-        self.y0 = V.T @ capacitive @ state[c]
-        self.modal = [V.T @ (term.vector[c] - coupling @ self.algebraic @ term.vector[a]) for term in terms]
+        self.y0 = V.T @ capacitive @ state[dynamic_nodes]
+        self.modal = [
+            V.T @ (term.vector[dynamic_nodes] - coupling @ self.algebraic @ term.vector[algebraic_nodes]) for term in terms
+        ]
 
     def state(self, t: float) -> np.ndarray:
         return self.states(np.array([t]))[0]
 
     def states(self, times) -> np.ndarray:
-        # the node voltages at each time, one row per time
+        # one row per time
         times = np.asarray(times, dtype=float)
         if np.any(times < self.start - ROOT_TOLERANCE_NS):
             raise ClosedFormError(f"time {np.min(times):.6g} ns lies before the region that starts at {self.start:.6g} ns")
+
+        # modal solution
         y = np.exp(-np.multiply.outer(times - self.start, self.w)) * self.y0
         for modal, term in zip(self.modal, self.terms):
             y = y + modal * response(self.w, term, self.start, times)
+
+        # node voltages
         x = np.empty((times.size, self.dynamic.size))
         x[:, self.dynamic] = y @ self.V.T
         if (~self.dynamic).any():
             forcing = sum(np.multiply.outer([term.value(t) for t in times], term.vector[~self.dynamic]) for term in self.terms)
-            x[:, ~self.dynamic] = (forcing - x[:, self.dynamic] @ self.coupling_ac.T) @ self.algebraic.T
+            x[:, ~self.dynamic] = (forcing - x[:, self.dynamic] @ self.algebraic_coupling.T) @ self.algebraic.T
         return x
 
 
 def first_root(function, start: float, end: float) -> float | None:
-    # the first time in [start, end] where function falls to zero or below, bracketed on a grid;
-    # function takes an array of times
+    # bracket on a grid
     if end == math.inf:
         grid = np.concatenate(([start], start + OPEN_STEP_NS * 2.0 ** np.arange(OPEN_DOUBLINGS)))
     else:
         grid = np.linspace(start, end, BRACKET_POINTS + 1)
     values = np.asarray(function(grid), dtype=float)
+
+    # refine the first bracket
     past = np.flatnonzero(values <= 0)
     if past.size == 0:
         return None
@@ -239,7 +255,7 @@ def first_root(function, start: float, end: float) -> float | None:
 class Solution:
     lines: list[Line]
     regions: list[Region] = field(default_factory=list)
-    # per line: the time its driver left saturation, if it switched
+    # saturation exit time per line
     exits: dict[int, float] = field(default_factory=dict)
 
     def state(self, t: float) -> np.ndarray:
@@ -249,15 +265,17 @@ class Solution:
         raise ClosedFormError(f"time {t:.6g} ns lies after the last region")
 
     def crossing(self, line: int, level: float, falling: bool) -> float:
-        # the far node's first crossing of the level, found inside the region that holds it
         node = 2 * line + 1
         sign = 1.0 if falling else -1.0
         edge = "falling" if falling else "rising"
         first, last = self.regions[0], self.regions[-1]
-        # a level the node starts beyond, or only reaches as its final rail, lies in no region
+
+        # refuse a level the node starts beyond or reaches only as its final rail, because no region holds that crossing
         final = last.state(last.start + FINAL_TIME_NS)[node]
         if not sign * (first.state(first.start)[node] - level) > 0 or not sign * (final - level) < -FINAL_MARGIN_V:
             raise ClosedFormError(f"the {edge} crossing of {level:.4g} V on line {line} lies in no region")
+
+        # first region that holds it
         for region in self.regions:
             found = first_root(lambda t: sign * (region.states(t)[:, node] - level), region.start, region.end)
             if found is not None:
@@ -265,7 +283,7 @@ class Solution:
         raise ClosedFormError(f"the {edge} crossing of {level:.4g} V on line {line} lies in no region")
 
     def order(self, line: int) -> str:
-        # fast: the driver leaves saturation after its input ramp; slow: before it
+        # a fast input ends its ramp before the driver leaves saturation, a slow one after
         driver = self.lines[line].driver
         if not isinstance(driver, Switching):
             return "held"
@@ -290,7 +308,7 @@ def capacitance_matrix(lines: list[Line], coupling: float) -> np.ndarray:
 
 
 def piece_at(driver, near: float, known: int) -> int:
-    # pieces are only ever left downwards; a drain voltage on a piece's lower edge has left it
+    # move only downwards through the pieces, and count a drain voltage on a piece's lower edge as past it
     Vds = float(driver.vds(near))
     index = known
     while index < LINEAR_PIECES - 1 and Vds <= driver.transistor.piece(driver.full_overdrive, index)[0] + 1e-12:
@@ -301,7 +319,7 @@ def piece_at(driver, near: float, known: int) -> int:
 def mode_at(driver, t: float, near: float, left: bool, known: int = 0) -> str:
     if isinstance(driver, Resistor):
         return "held"
-    # an event closer than the root tolerance has happened, as in scheduled
+    # count an event within the root tolerance as past, as scheduled does
     if t < driver.start - ROOT_TOLERANCE_NS:
         return "idle"
     if t < driver.on - ROOT_TOLERANCE_NS:
@@ -319,13 +337,15 @@ def scheduled(driver, t: float) -> float:
     return min(later, default=math.inf)
 
 
-def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors: list[float]):
+def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors: dict[int, float]):
     size = 2 * len(lines)
     G = np.zeros((size, size))
     constant = np.zeros(size)
     terms = []
     for k, (line, mode) in enumerate(zip(lines, modes)):
         near, far = 2 * k, 2 * k + 1
+
+        # stamp the route resistance
         if not line.resistance > 0:
             raise ClosedFormError(f"line {k} has a route resistance of {line.resistance} kohm")
         g = 1.0 / line.resistance
@@ -333,6 +353,8 @@ def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors
         G[far, far] += g
         G[near, far] -= g
         G[far, near] -= g
+
+        # stamp the driver by mode
         driver = line.driver
         if mode == "held":
             G[near, near] += driver.conductance
@@ -341,7 +363,8 @@ def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors
         transistor, sign = driver.transistor, (-1.0 if driver.falling else 1.0)
         rail = 0.0 if driver.falling else driver.swing
         if mode in ("off", "saturated_ramp", "linear_ramp"):
-            # gate-drain feed-through while the stage input ramps; the input moves against the output
+            # add the gate-drain feed-through while the stage input ramps, because the input moves against the output
+            # and briefly pushes it the wrong way
             constant[near] += -sign * driver.feedthrough * driver.slope
         if mode == "saturated_ramp":
             vector = np.zeros(size)
@@ -364,20 +387,22 @@ def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors
 
 
 def boundary_function(driver, mode: str, region: Region, k: int):
-    # the drain voltage's margin above the edge that ends the driver's present mode, or None
+    # margin to the mode's edge
     if mode.startswith("saturated"):
-        return lambda s: driver.vds(region.states(s)[:, 2 * k]) - driver.boundary(s)
+        return lambda times: driver.vds(region.states(times)[:, 2 * k]) - driver.boundary(times)
     if mode.startswith("linear_") and mode != "linear_ramp":
         index = int(mode.split("_")[1])
         if index < LINEAR_PIECES - 1:
             low = driver.transistor.piece(driver.full_overdrive, index)[0]
-            return lambda s: driver.vds(region.states(s)[:, 2 * k]) - low
+            return lambda times: driver.vds(region.states(times)[:, 2 * k]) - low
     return None
 
 
 def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
     if len(lines) not in (1, 2):
         raise ClosedFormError(f"the closed forms describe one or two lines, not {len(lines)}")
+
+    # initial state
     C = capacitance_matrix(lines, coupling)
     drivers = [line.driver for line in lines]
     starts = [driver.start for driver in drivers if isinstance(driver, Switching)]
@@ -388,11 +413,14 @@ def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
     solution = Solution(lines)
 
     for _ in range(MAX_REGIONS):
+        # modes at the region start
         modes = [mode_at(driver, t, x[2 * k], left[k], pieces[k]) for k, driver in enumerate(drivers)]
         pieces = [int(mode.split("_")[1]) if mode.startswith("linear_") and mode != "linear_ramp" else pieces[k] for k, mode in enumerate(modes)]
         upcoming = min(scheduled(driver, t) for driver in drivers)
         saturated = [k for k, mode in enumerate(modes) if mode.startswith("saturated")]
-        factors = [1 + driver.transistor.lam * float(driver.vds(x[2 * k])) if k in saturated else 1.0 for k, driver in enumerate(drivers)]
+        factors = {k: 1 + drivers[k].transistor.lam * float(drivers[k].vds(x[2 * k])) for k in saturated}
+
+        # region to the next event
         for _ in range(LAMBDA_PASSES):
             G, terms = stamp(lines, modes, t, upcoming, factors)
             region = Region(t, upcoming, C, G, terms, x, modes)
@@ -402,24 +430,25 @@ def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
                 found = None if margin is None else first_root(margin, t, end)
                 if found is not None and found < end:
                     end, changing = found, k
-            if end == math.inf and any(boundary_function(d, m, region, k) for k, (d, m) in enumerate(zip(drivers, modes))):
+            if end == math.inf and any(boundary_function(driver, mode, region, k) for k, (driver, mode) in enumerate(zip(drivers, modes))):
                 raise ClosedFormError("a driver never reaches the edge of its present mode")
-            # settle the frozen lam factor on the mean drain voltage over the region
+
+            # freeze (1 + lam Vds) at the mean drain voltage over the region, because the ramping term has a closed form only with it constant
             ending = region.state(end) if end < math.inf else x
-            factors = [
-                1 + driver.transistor.lam * float(driver.vds((x[2 * k] + ending[2 * k]) / 2)) if k in saturated else 1.0
-                for k, driver in enumerate(drivers)
-            ]
+            factors = {k: 1 + drivers[k].transistor.lam * float(drivers[k].vds((x[2 * k] + ending[2 * k]) / 2)) for k in saturated}
             if not any(mode == "saturated_ramp" for mode in modes):
                 break
         region.end = end
-        # an exit at the very start of a region leaves it empty
+
+        # drop a region that an exit at its very start leaves empty, unless it is the first
         if end - t > ROOT_TOLERANCE_NS or not solution.regions:
             solution.regions.append(region)
         if end == math.inf:
-            if any(not isinstance(d, Resistor) and k not in solution.exits for k, d in enumerate(drivers)):
+            if any(not isinstance(driver, Resistor) and k not in solution.exits for k, driver in enumerate(drivers)):
                 raise ClosedFormError("the last region is reached with a driver that never left saturation")
             return solution
+
+        # mode changes at the region end
         x = region.state(end)
         if changing is not None:
             if modes[changing].startswith("saturated"):

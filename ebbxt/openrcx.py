@@ -18,11 +18,15 @@ LAYER_COUNT = re.compile(r"LayerCount (\d+)$")
 DENSITY_RATE = re.compile(r"DensityRate (\d+)((?: \S+)*)$")
 MODEL = re.compile(r"(END )?DensityModel (\d+)$")
 
-# multiply the file's capacitances by 1000: OpenRCX counts wire length in nm, so they are fF per nm (pF per um)
+# multiply the file's capacitances by 1000, because OpenRCX counts wire length in nm and so gives fF per nm
 FF_PER_UM = 1000.0
 
 # accept a distance within a picometre of a row, so that a computed spacing such as 0.1 + 0.11 still meets 0.21
 SLACK = 1e-6
+
+# accept a width within half a nanometre of a pattern's, because the rules write every length to the nanometre at
+# most, and refuse one further away rather than take the nearest pattern
+WIDTH_SLACK = 0.0005
 
 
 class RulesError(Exception):
@@ -34,8 +38,7 @@ class Row:
     distance: float
     coupling: float
     fringe: float
-    # the file's own unit, ohm per nm
-    resistance: float
+    resistance: float  # ohm per nm, as the file gives it
 
 
 @dataclass
@@ -58,24 +61,30 @@ class Rules:
     patterns: list[Pattern]
     source: str = "rules"
 
-    # kind None asks for the plain OVER, UNDER or OVERUNDER pattern, which over and under tell apart;
-    # DIAGUNDER and RESOVER patterns must be asked for by kind
-    def pattern(self, metal: int, over: int | None, under: int | None, kind: str | None = None) -> Pattern:
+    # kind None asks for the plain OVER, UNDER or OVERUNDER pattern, which over and under tell apart, so a
+    # DIAGUNDER or RESOVER pattern must be asked for by kind; width None asks for the only width held
+    def pattern(
+        self, metal: int, over: int | None, under: int | None, width: float | None = None, kind: str | None = None
+    ) -> Pattern:
         kinds = PLAIN_KINDS if kind is None else (kind,)
-        found = [
+        named = [
             pattern
             for pattern in self.patterns
             if pattern.metal == metal and pattern.over == over and pattern.under == under and pattern.kind in kinds
         ]
         asked = pattern_name(metal, kind, over, under)
-        if not found:
+        if not named:
             raise RulesError(f"{self.source}: no pattern {asked}")
+        found = named if width is None else [pattern for pattern in named if abs(pattern.width - width) <= WIDTH_SLACK]
+        if not found:
+            held = ", ".join(f"{pattern.width:g}" for pattern in named)
+            raise RulesError(f"{self.source}: {asked} is given {held} um wide, not {width:g} um")
         if len(found) > 1:
             raise RulesError(f"{self.source}: {len(found)} patterns {asked}, not one")
         return found[0]
 
-    def at(self, metal: int, over: int | None, under: int | None, distance: float, kind: str | None = None) -> Row:
-        pattern = self.pattern(metal, over, under, kind)
+    def at(self, metal: int, over: int | None, under: int | None, width: float, distance: float, kind: str | None = None) -> Row:
+        pattern = self.pattern(metal, over, under, width, kind)
         rows = pattern.rows
         if not rows:
             raise RulesError(f"{self.source}: {pattern.name} has no rows")
@@ -241,7 +250,7 @@ class Reader:
         metal, word, first, second = match.groups()
         metal = int(metal)
 
-        # the pattern must match its section
+        # match the section
         section_metal, kind = self.section
         overunder = kind == "OVERUNDER"
         if metal != section_metal or word != ("OVER" if overunder else kind) or (second is not None) != overunder:
@@ -268,7 +277,7 @@ class Reader:
             self.fail(number, f"width {width_text} is not in the section's WIDTH Table")
         metal, kind, over, under = self.pattern
 
-        # read the rows up to END DIST
+        # read the data rows
         table = []
         while True:
             if self.index == len(self.lines):
@@ -284,14 +293,14 @@ class Reader:
             if len(words) != 4 or values is None:
                 self.fail(row_number, f"data row {line!r} does not hold four numbers")
 
-            # RESOVER rows give the distances to both neighbours, so only the other kinds must increase
+            # require rising distances except in RESOVER rows, which give the distances to both neighbours
             if kind != "RESOVER" and table and values[0] <= table[-1][0]:
                 self.fail(row_number, f"distance {values[0]:g} does not follow {table[-1][0]:g}")
             table.append(values)
         if len(table) != count:
             self.fail(number, f"DIST count {count} but {len(table)} rows follow")
 
-        # drop the rows of a RESOVER pattern: they hold two neighbour distances and no capacitance
+        # drop the rows of a RESOVER pattern, which hold two neighbour distances and no capacitance
         rows = []
         if kind != "RESOVER":
             rows = [

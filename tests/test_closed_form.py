@@ -340,3 +340,42 @@ def test_delay_transition_exit_and_delta_match_a_numerical_integration(falling, 
         closed_delta = 1000 * (delays[case][0] - delays["quiet"][0])
         simulated_delta = 1000 * (delays[case][1] - delays["quiet"][1])
         assert abs(closed_delta - simulated_delta) <= delta_bound(simulated_delta)
+
+
+# the linear-region law's conductances against numerical fits of current()
+
+
+def fitted_conductance(transistor: Transistor, Vov: float) -> float:
+    # least squares of g Vds on the law over 0 <= Vds <= Vdsat
+    Vdsat = float(transistor.saturation_voltage(Vov))
+    product, _ = integrate.quad(lambda Vds: transistor.current(Vov, Vds) * Vds, 0.0, Vdsat, epsabs=0.0, epsrel=1e-12)
+    square, _ = integrate.quad(lambda Vds: Vds * Vds, 0.0, Vdsat, epsabs=0.0, epsrel=1e-12)
+    return product / square
+
+
+@pytest.mark.parametrize("transistor", [NMOS, PMOS], ids=["nmos", "pmos"])
+@pytest.mark.parametrize("Vov", [0.25, SWING - 0.43, 1.6])
+def test_conductance_is_the_least_squares_fit_of_the_law(transistor, Vov):
+    assert transistor.conductance(Vov) == pytest.approx(fitted_conductance(transistor, Vov), rel=1e-9)
+
+
+@pytest.mark.parametrize("transistor", [NMOS, PMOS], ids=["nmos", "pmos"])
+@pytest.mark.parametrize("low, high", [(0.05, SWING - 0.43), (0.3, 0.6), (0.9, 1.6)])
+def test_mean_conductance_is_the_time_average_over_a_ramp(transistor, low, high):
+    # a linear ramp of Vov spends equal time on equal steps, so the time average is the mean over Vov
+    total, _ = integrate.quad(lambda Vov: fitted_conductance(transistor, Vov), low, high, epsabs=0.0, epsrel=1e-11)
+    assert transistor.mean_conductance(low, high) == pytest.approx(total / (high - low), rel=1e-9)
+
+
+@pytest.mark.parametrize("width", [0.0, 0.5e-12, 2e-12])
+def test_mean_conductance_of_a_ramp_without_width_is_the_conductance(width):
+    # the closed expression loses its digits to cancellation as the ramp narrows
+    assert NMOS.mean_conductance(0.5, 0.5 + width) == pytest.approx(NMOS.conductance(0.5), rel=1e-3)
+
+
+@pytest.mark.parametrize("transistor", [NMOS, PMOS], ids=["nmos", "pmos"])
+@pytest.mark.parametrize("Vov", [0.25, SWING - 0.43, 1.6])
+def test_hold_is_the_slope_of_the_law_at_zero_drain_voltage(transistor, Vov):
+    step = 1e-7
+    slope = (transistor.current(Vov, step) - transistor.current(Vov, 0.0)) / step
+    assert transistor.hold(Vov) == pytest.approx(slope, rel=1e-5)

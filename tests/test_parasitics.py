@@ -28,6 +28,31 @@ def test_metal3_at_minimum_width_and_spacing_by_hand():
     assert found.total == pytest.approx(ground + 2 * coupling, rel=0.10)
 
 
+def test_each_term_of_the_wong_lee_and_ma_expressions_by_hand():
+    # Metal3 at 0.2 um wide and 0.21 um apart, 0.49 um thick and 0.54 um from each plane:
+    #   sidewall    1.41 (0.49 / 0.21) exp(-0.84 / 4.5354) = 3.29 x exp(-0.185210) = 3.29 x 0.830930 = 2.73376
+    #   fringe      2.37 (0.2 / 0.2651)^0.28 (0.54 / 2.4216)^0.76 exp(-0.42 / 3.45)
+    #             = 2.37 x 0.754432^0.28 x 0.222993^0.76 x exp(-0.121739)
+    #             = 2.37 x 0.924131 x 0.319670 x 0.885379 = 0.619887
+    #   plate       0.2 / 0.54 = 0.370370
+    #   one edge    1.02 (0.21 / 0.5016)^1.77 (0.49 / 2.9362)^0.07 = 1.02 x 0.214139 x 0.882203 = 0.192692
+    #   open edge   1.02 x 0.882203 = 0.899847
+    #   epsilon     8.8541878128e-3 x 4.1 = 0.0363022 fF/um
+    #   Cc          0.0363022 x (2.73376 + 0.619887) = 0.121745 fF/um
+    #   Cg          2 x 0.0363022 x (0.370370 + 2 x 0.192692) = 0.0548711 fF/um
+    w, s, t, h = 0.2, 0.21, 0.49, 0.54
+    sidewall = parasitics.coupling(w, t, s, h) - parasitics.coupling(w, 0.0, s, h)
+    assert sidewall == pytest.approx(2.73376, rel=1e-5)
+    assert parasitics.coupling(w, 0.0, s, h) == pytest.approx(0.619887, rel=1e-5)
+    assert parasitics.side_fringe(t, s, h) == pytest.approx(0.192692, rel=1e-5)
+    assert parasitics.side_fringe(t, math.inf, h) == pytest.approx(0.899847, rel=1e-5)
+    assert parasitics.plane_ground(w, t, h, s, s) == pytest.approx(0.370370 + 2 * 0.192692, rel=1e-5)
+    assert parasitics.plane_ground(w, t, h, s, math.inf) == pytest.approx(0.370370 + 0.192692 + 0.899847, rel=1e-5)
+
+    found = parasitics.line(METAL, "Metal3", w, s)
+    assert (found.coupling, found.ground) == pytest.approx((0.121745, 0.0548711), rel=1e-5)
+
+
 def test_the_planes_of_each_routing_layer():
     gaps = {}
     for name in parasitics.ROUTE_LAYERS:
@@ -75,7 +100,7 @@ def test_each_route_layer_against_the_kit_openrcx_rules(layer):
     below, above = number[layer] - 1, number[layer] + 1
     pattern = rules.pattern(number[layer], below, above)
     spacing = pattern.rows[0].distance
-    row = rules.at(number[layer], below, above, spacing)
+    row = rules.at(number[layer], below, above, pattern.width, spacing)
     found = parasitics.line(METAL, layer, pattern.width, spacing)
     for ours, theirs in ((found.coupling, row.coupling), (found.total, row.fringe + 2 * row.coupling)):
         assert 1 / 1.5 <= ours / theirs <= 1.5

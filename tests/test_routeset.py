@@ -228,3 +228,20 @@ def test_garbled_toml_names_its_line(metals):
 def test_a_route_that_is_no_table_fails(metals, name, match):
     with pytest.raises(RouteSetError, match=match):
         routeset.read(CASES / "routesets" / name, metals)
+
+
+def inline(name: str, **changes) -> str:
+    values = {"name": name, "kind": "core", **BY_KIND["core"], "layer": "Metal3", "width": 0.2, "length": 300.0, **changes}
+    return "{" + ", ".join(f"{key} = {json.dumps(value)}" for key, value in values.items()) + "}"
+
+
+def test_a_set_of_inline_tables_reads_and_a_refusal_names_its_array(tmp_path, metals):
+    pair_line = 'pair = [{routes = ["a", "b"], spacing = 0.21, length = 300.0}]'
+    found = read(tmp_path, metals, f"route = [\n  {inline('a')},\n  {inline('b')},\n]\n{pair_line}\n")
+    assert list(found.routes) == ["a", "b"] and found.pairs[0].spacing == 0.21
+
+    # no [[route]] header gives the entry's line, so the message names the line of the array
+    path = write(tmp_path, f"route = [\n  {inline('a')},\n  {inline('b', width=0.1999)},\n]\n{pair_line}\n")
+    with pytest.raises(RouteSetError) as error:
+        routeset.read(path, metals)
+    assert str(error.value) == f"{path}:1: route 'b': width = 0.1999 um is below the Metal3 minimum of 0.2 um"

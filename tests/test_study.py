@@ -1,6 +1,12 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
 import pytest
 
-from ebbxt import study
+from ebbxt import project, study
+
+ROOT = Path(__file__).parent.parent
 
 TABLES = (*study.DELAYS, *study.SLEWS)
 
@@ -64,3 +70,46 @@ def test_no_measured_effect_fails():
 def test_labels_name_a_folder():
     assert study.label("") == "default"
     assert study.label("gmin=1e-6 method=gear") == "gmin_1e-6_method_gear"
+
+
+@dataclass(frozen=True)
+class FakeTarget:
+    key: str
+    netlist: Path | None
+    miss: str | None = None
+
+
+def fake_grid_runs(needs: dict[str, str], calls: list):
+    # the project netlist finishes under every set, the kit netlist of a pad only from the set it needs
+    def grid_runs(targets, options, folder, workers):
+        calls.append(folder)
+        cases = {}
+        for target in targets:
+            cell = target.key.split("/")[0]
+            finishes = cell not in needs or target.netlist is not None or study.CANDIDATES.index(options) >= study.CANDIDATES.index(needs[cell])
+            value = 1.0 if options == "" else 1.001
+            cases[target.key] = {"values": grid({(0.1, 1.0): value}), "failures": []} if finishes else {"values": {}, "failures": ["Timestep too small"]}
+        return cases
+
+    return grid_runs
+
+
+@pytest.mark.parametrize("needs", [{"sg13g2_IOPadOut4mA": "", "sg13g2_IOPadIn": "gmin=1e-8"}, {"sg13g2_IOPadOut4mA": "gmin=1e-8", "sg13g2_IOPadIn": ""}])
+def test_the_study_takes_the_set_that_finishes_every_pad_and_writes_its_figures(monkeypatch, tmp_path, needs):
+    calls = []
+    monkeypatch.setattr(study.netlists, "write", lambda kit_name, name, library, path: path)
+    monkeypatch.setattr(study.characterise, "probe", lambda targets, workers: None)
+    monkeypatch.setattr(study, "kit_targets", lambda config, names, folder, netlist_folder: [FakeTarget(f"{name}/typ", netlist_folder and netlist_folder / f"{name}.sp") for name in names])
+    monkeypatch.setattr(study, "grid_runs", fake_grid_runs(needs, calls))
+    result = study.pad_options(project.load(ROOT), tmp_path)
+
+    assert result["finished_with"] == {f"{cell}/typ": options for cell, options in needs.items()}
+    assert result["chosen"] == result["measured"] == "gmin=1e-8"
+    assert list(result["ladder"]) == ["default", "gmin_1e-10", "gmin_1e-8"]
+    assert result["pad_effects"]["sg13g2_IOPadIn/typ"]["delay_pct"] == pytest.approx(0.1)
+    assert result["decision"] == "options"
+
+    # the runs and their figures go under build/study/pad_options
+    folder = tmp_path / "study" / "pad_options"
+    assert all(call.is_relative_to(folder) for call in calls)
+    assert json.loads((folder / "pad_options.json").read_text()) == json.loads(json.dumps(result))
