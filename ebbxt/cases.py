@@ -1,4 +1,4 @@
+QUIET = "quiet"
 # the neighbours' far-node edge against the victim's in each switching case: the same edge or the other one
 SWITCHING = {"in_phase": 1, "out_of_phase": -1}
-QUIET = "quiet"
 CASES = (QUIET, *SWITCHING)

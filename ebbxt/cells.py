@@ -56,6 +56,7 @@ FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z_0-9]*|[01]|[!'()*&+|^])")
 
 
 def evaluate(function: str, values: dict[str, int]) -> int:
+    # tokenise the function
     tokens = []
     position = 0
     text = function.strip()
@@ -65,6 +66,8 @@ def evaluate(function: str, values: dict[str, int]) -> int:
             raise CellError(f"cannot read function {function!r} at {text[position:]!r}")
         tokens.append(match.group(1))
         position = match.end()
+
+    # evaluate by recursive descent
     index = 0
 
     def peek():
@@ -170,7 +173,7 @@ LEF = {
     "sg13g2_stdcell": "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
     "sg13g2_io": "libs.ref/sg13g2_io/lef/sg13g2_io.lef",
 }
-# the kit's standard cells state no pg_pin, so their supply ports are known by name
+# know the core supply ports by name, because the kit's standard cells state no pg_pin
 CORE_SUPPLIES = {"VDD": ("vdd", "primary_power"), "VSS": ("vss", "primary_ground")}
 
 
@@ -183,6 +186,7 @@ def library_of(name: str) -> str:
 
 
 def describe(kit_name: str, name: str, corner: Corner) -> Cell:
+    # pins and arcs
     library = library_of(name)
     kit_library = kit.read_kit_liberty(kit.kit_liberty(kit_name, library, corner))
     try:
@@ -207,6 +211,7 @@ def describe(kit_name: str, name: str, corner: Corner) -> Cell:
         if arc.sense == "non_unate":
             raise CellError(f"cell {name}: arc {arc.related_pin} to {arc.pin} is not unate")
 
+    # area and subcircuit ports
     lef_path = kit.root(kit_name) / LEF[library]
     sizes = lef_sizes(lef_path)
     if name not in sizes:
@@ -216,6 +221,7 @@ def describe(kit_name: str, name: str, corner: Corner) -> Cell:
         if pin not in ports:
             raise CellError(f"cell {name}: pin {pin} is not a port of its subcircuit")
 
+    # supplies and pad pins
     supplies, grounds = supply_ports(kit_cell, ports, [*inputs, output.name])
     pg_pins = tuple(
         (pin.name, pin.attributes["pg_type"], supplies[pin.name]) for pin in kit_cell.children("pg_pin")

@@ -11,14 +11,6 @@ from ebbxt.project import Project
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 LEAD_NS = 0.02
-SETTLE_SHARE = 0.005
-PROBE_GAP_NS = 2.0
-PROBE_DOUBLINGS = 5
-GAP_FACTOR = 1.5
-GAP_MARGIN_NS = 0.05
-RAMP_STEPS = 40
-SETTLE_STEPS = 400
-STEP_LIMIT_FACTOR = 10
 REFINE_SHARE = 0.5
 MAX_POINTS = 24
 
@@ -69,8 +61,8 @@ class ArcRun:
 
 
 def midpoints(axis):
-    # rounded as Liberty writes them, so a point added to the grid is the point simulated
-    return [float(f"{(a + b) / 2:.6g}") for a, b in zip(axis, axis[1:])]
+    # round as Liberty writes them, so that a point added to the grid is the point simulated
+    return [float(f"{(lower + upper) / 2:.6g}") for lower, upper in zip(axis, axis[1:])]
 
 
 def check_points(axis):
@@ -78,21 +70,21 @@ def check_points(axis):
 
 
 def max_step(target: Target, rise_ramp: float, fall_ramp: float, gap: float) -> float:
-    # the step follows the slower of the input ramp and the cell's fastest output edge, because
-    # ngspice places a point on every corner of the ramp and a pad's output is far slower than
-    # its input; the probe, which measures that edge, follows the ramp alone
+    # follow the slower of the input ramp and the fastest output edge, because ngspice already places
+    # a point on every corner of the ramp and a pad's output is far slower than its input; the probe,
+    # which measures that edge, follows the ramp alone
     edge = max(min(rise_ramp, fall_ramp), target.output_edge or 0.0)
-    return min(edge / RAMP_STEPS, gap / SETTLE_STEPS)
+    return min(edge / spice.RAMP_STEPS, gap / spice.SETTLE_STEPS)
 
 
 def instance_vector(net: str, index: int = 0) -> str:
-    # a net inside the cell instance of the load with this index, by its path below the cell
     return f"v(x{index}.{net.lower()})"
 
 
 def arc_run(
     target: Target, slew: float, loads: list[float], name: str, gap: float, inner: tuple[str, ...] = ()
 ) -> ArcRun:
+    # time the two input edges
     cell, corner, thresholds = target.cell, target.corner, target.thresholds
     if len(cell.inputs) != 1:
         raise CharacteriseError(f"{cell.name}: cells with side inputs are not characterised yet")
@@ -105,6 +97,7 @@ def arc_run(
     stop = fall_start + fall_ramp + gap
     step = max_step(target, rise_ramp, fall_ramp, gap)
 
+    # one instance a load
     lines, vectors = [], []
     for j, load in enumerate(loads):
         nodes = {pin: f"{pin.lower()}_{j}", cell.output: f"{cell.output.lower()}_{j}"}
@@ -124,6 +117,7 @@ def arc_run(
             vectors.append(f"i({source.lower()})")
             vectors += [instance_vector(net) for net in inner]
 
+    # render the arc deck
     netlist = target.netlist or kit.netlist(target.kit_name, cell.library)
     deck = spice.render(
         "arc.sp",
@@ -135,7 +129,7 @@ def arc_run(
         temp=f"{corner.temp:g}",
         supplies="\n".join(cell.supply_sources(corner)),
         instances="\n".join(lines),
-        step_limit=int(STEP_LIMIT_FACTOR * stop / step) + 5000,
+        step_limit=int(spice.STEP_LIMIT_FACTOR * stop / step) + 5000,
         step=f"{step:.4g}n",
         stop=f"{stop:.12g}n",
         max_step=f"{step:.4g}n",
@@ -154,7 +148,7 @@ def measure_run(arc: ArcRun, plots: list[raw.Plot]) -> dict:
     time = plot.time * 1e9
     positive = cell.arcs[0].sense == "positive_unate"
     pin = cell.inputs[0].lower()
-    tolerance = SETTLE_SHARE * output_swing
+    tolerance = spice.SETTLE_SHARE * output_swing
     first, second = ("rise", "fall") if positive else ("fall", "rise")
     start_level = 0.0 if positive else output_swing
     swings = (input_swing, output_swing)
@@ -163,10 +157,13 @@ def measure_run(arc: ArcRun, plots: list[raw.Plot]) -> dict:
         output_name = f"{cell.output.lower()}_{j}"
         input_wave = plot[f"v({pin}_{j})"]
         output_wave = plot[f"v({output_name})"]
+
+        # require settled outputs
         measure.require_settled(time, output_wave, start_level, tolerance, arc.rise_start, output_name)
         measure.require_settled(time, output_wave, output_swing - start_level, tolerance, arc.fall_start, output_name)
         measure.require_settled(time, output_wave, start_level, tolerance, arc.stop, output_name)
 
+        # measure both edges
         first_edge = (arc.rise_start, arc.fall_start)
         second_edge = (arc.fall_start, arc.stop)
         values = {
@@ -178,7 +175,7 @@ def measure_run(arc: ArcRun, plots: list[raw.Plot]) -> dict:
             f"{second}_transition": measure.slew(time, output_wave, output_swing, not positive, thresholds, *second_edge),
         }
         if j == 0:
-            # current in mA over a time axis in ns gives charge in pC, so capacitance in pF
+            # milliamps for charge in picocoulombs
             current = plot[f"i(v{pin}_{j})"] * 1e3
             values["rise_capacitance"] = measure.capacitance(time, current, input_swing, True, 0.0, arc.fall_start)
             values["fall_capacitance"] = measure.capacitance(
@@ -195,7 +192,7 @@ def settle_time(arc: ArcRun, plots: list[raw.Plot]) -> float | None:
     output = plot[f"v({target.cell.output.lower()}_0)"]
     swing = target.cell.swing(target.cell.output, target.corner)
     positive = target.cell.arcs[0].sense == "positive_unate"
-    tolerance = SETTLE_SHARE * swing
+    tolerance = spice.SETTLE_SHARE * swing
     latest = 0.0
     for start, end, level in (
         (arc.rise_start, arc.fall_start, swing if positive else 0.0),
@@ -236,14 +233,14 @@ def fastest_output_edge(arc: ArcRun, plots: list[raw.Plot]) -> float:
 
 
 def probe(targets: list[Target], workers: int | None):
-    # the largest load sets the settling gap, the smallest the cell's fastest output edge
-    gap = PROBE_GAP_NS
+    # take the settling gap from the largest load and the fastest output edge from the smallest
+    gap = spice.PROBE_GAP_NS
     pending = list(targets)
-    for doubling in range(PROBE_DOUBLINGS + 1):
+    for doubling in range(spice.PROBE_DOUBLINGS + 1):
         arcs = [
-            arc_run(t, min(t.slews), [max(t.loads), min(t.loads)], f"probe_{doubling}", gap)
-            for t in pending
-            if t.active
+            arc_run(target, min(target.slews), [max(target.loads), min(target.loads)], f"probe_{doubling}", gap)
+            for target in pending
+            if target.active
         ]
         results = run_batch(arcs, f"probe windows of {gap:g} ns", workers)
         pending = []
@@ -254,7 +251,7 @@ def probe(targets: list[Target], workers: int | None):
             if settle is None:
                 pending.append(arc.target)
                 continue
-            arc.target.gap = GAP_FACTOR * settle + GAP_MARGIN_NS
+            arc.target.gap = spice.GAP_FACTOR * settle + spice.GAP_MARGIN_NS
             try:
                 arc.target.output_edge = fastest_output_edge(arc, results[arc.run.name])
             except measure.MeasureError as error:
@@ -266,17 +263,17 @@ def probe(targets: list[Target], workers: int | None):
         target.miss = f"output not settled within {gap / 2:g} ns of the input edge at the largest load"
 
 
-def centre_remedies(target: Target, name: str, s: float, l: float, error_pct: float, error_ps: float):
-    # a centre point that misses is mended along the axis whose added point alone would
-    # bring it inside the share, judged from the simulated edge midpoints around it
-    i = np.searchsorted(target.slews, s)
-    j = np.searchsorted(target.loads, l)
+def centre_remedies(target: Target, name: str, slew: float, load: float, error_pct: float, error_ps: float):
+    # mend a centre point that misses along the axis whose added point alone would bring it
+    # inside the share, judged from the simulated edge midpoints around it
+    i = np.searchsorted(target.slews, slew)
+    j = np.searchsorted(target.loads, load)
     low_slew, high_slew = target.slews[i - 1], target.slews[i]
     low_load, high_load = target.loads[j - 1], target.loads[j]
-    value = target.known[(s, l)][name]
+    value = target.known[(slew, load)][name]
     allowed = tables.allowed_error(value, error_pct, error_ps) * REFINE_SHARE
-    after_slew = abs((target.known[(s, low_load)][name] + target.known[(s, high_load)][name]) / 2 - value)
-    after_load = abs((target.known[(low_slew, l)][name] + target.known[(high_slew, l)][name]) / 2 - value)
+    after_slew = abs((target.known[(slew, low_load)][name] + target.known[(slew, high_load)][name]) / 2 - value)
+    after_load = abs((target.known[(low_slew, load)][name] + target.known[(high_slew, load)][name]) / 2 - value)
     if after_slew <= allowed and after_load <= allowed:
         return after_slew <= after_load, after_load < after_slew
     return after_slew <= allowed, after_load <= allowed
@@ -287,29 +284,29 @@ def refine(target: Target, error_pct: float, error_ps: float) -> tuple[set, set]
     slews, loads = target.slews, target.loads
     worst = {}
     for name in TABLES:
-        grid = np.array([[target.known[(s, l)][name] for l in loads] for s in slews])
+        grid = np.array([[target.known[(slew, load)][name] for load in loads] for slew in slews])
         worst_ratio, worst_point = 0.0, None
-        for s in check_points(slews):
-            for l in check_points(loads):
-                if s in slews and l in loads:
+        for slew in check_points(slews):
+            for load in check_points(loads):
+                if slew in slews and load in loads:
                     continue
-                simulated = target.known[(s, l)][name]
-                estimate = tables.bilinear(slews, loads, grid, s, l)
+                simulated = target.known[(slew, load)][name]
+                estimate = tables.bilinear(slews, loads, grid, slew, load)
                 ratio = abs(estimate - simulated) / tables.allowed_error(simulated, error_pct, error_ps)
                 if ratio > worst_ratio:
-                    worst_ratio, worst_point = ratio, (s, l, simulated, estimate)
+                    worst_ratio, worst_point = ratio, (slew, load, simulated, estimate)
                 if ratio <= REFINE_SHARE:
                     continue
-                if s in slews:
-                    add_loads.add(l)
-                elif l in loads:
-                    add_slews.add(s)
+                if slew in slews:
+                    add_loads.add(load)
+                elif load in loads:
+                    add_slews.add(slew)
                 else:
-                    slew_fixes, load_fixes = centre_remedies(target, name, s, l, error_pct, error_ps)
+                    slew_fixes, load_fixes = centre_remedies(target, name, slew, load, error_pct, error_ps)
                     if slew_fixes or not load_fixes:
-                        add_slews.add(s)
+                        add_slews.add(slew)
                     if load_fixes or not slew_fixes:
-                        add_loads.add(l)
+                        add_loads.add(load)
         worst[name] = {"share_of_bound": worst_ratio, "point": worst_point}
     target.worst_between = worst
     return add_slews, add_loads
@@ -317,10 +314,10 @@ def refine(target: Target, error_pct: float, error_ps: float) -> tuple[set, set]
 
 def missing_points(target: Target) -> dict[float, list[float]]:
     needed = {}
-    for s in check_points(target.slews):
-        loads = [l for l in check_points(target.loads) if (s, l) not in target.known]
+    for slew in check_points(target.slews):
+        loads = [load for load in check_points(target.loads) if (slew, load) not in target.known]
         if loads:
-            needed[s] = loads
+            needed[slew] = loads
     return needed
 
 
@@ -341,7 +338,8 @@ def build_targets(project: Project, cell_names, corner_names, build: Path) -> li
 
 
 def write_netlists(targets: list[Target]):
-    # a cell with a netlist key is simulated on the kit netlist with its diodes as junction capacitance
+    # simulate a cell with a netlist key on the kit netlist with its diodes as junction capacitance,
+    # because the kit's antenna and pad diodes stop ngspice 45 transients with "Timestep too small"
     written = set()
     for target in targets:
         if target.netlist is not None and target.netlist not in written:
@@ -365,10 +363,12 @@ def grow(target: Target, error_pct: float, error_ps: float):
 
 
 def characterise(project: Project, cell_names, corner_names, build: Path, workers: int | None = None):
+    # set up and probe
     targets = build_targets(project, cell_names, corner_names, build)
     write_netlists(targets)
     probe(targets, workers)
 
+    # grow the grids
     for round_number in range(1, MAX_POINTS + 1):
         arcs = []
         for target in targets:
@@ -412,7 +412,7 @@ def cell_view(target: Target) -> liberty.CellView:
     )
     arc = cell.arcs[0]
     grids = {
-        name: [[target.known[(s, l)][name] for l in loads] for s in slews] for name in TABLES
+        name: [[target.known[(slew, load)][name] for load in loads] for slew in slews] for name in TABLES
     }
     timing = liberty.TimingArc(arc.related_pin, arc.sense, list(slews), list(loads), grids)
     return liberty.CellView(
@@ -442,7 +442,7 @@ def write_libraries(project: Project, targets: list[Target], build: Path) -> lis
         groups.setdefault((target.corner, target.cell.library), []).append(target)
     for (corner, library), members in groups.items():
         path = library_path(build, library, corner.name)
-        views = [cell_view(t) for t in members if t.done and t.miss is None]
+        views = [cell_view(member) for member in members if member.done and member.miss is None]
         if not views:
             path.unlink(missing_ok=True)
             continue
@@ -479,7 +479,7 @@ def write_summary(targets: list[Target], build: Path):
         path.write_text(json.dumps(summary(members), indent=1, default=float) + "\n")
 
 
-# the sign-off command compares only the standard cells with the kit's tables
+# compare only the I/O library here, because the sign-off command compares the standard cells with the kit's tables
 KIT_COMPARED = ("sg13g2_io",)
 
 

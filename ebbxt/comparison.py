@@ -33,17 +33,19 @@ class Entry:
 
 
 def grid(library: liberty.Group, table: liberty.Group):
+    # check the template axes
     template = library.child("lu_table_template", table.name)
     variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
     if variables != AXES:
         raise liberty.LibertyError(f"template {table.name} has axes {variables}, not {AXES}")
 
-    # the table's own indices override the template's
+    # indices from table or template
     axes = []
     for attribute in ("index_1", "index_2"):
         source = table if attribute in table.complex_attributes else template
         axes.append(tables.check_axis(source.floats(attribute), attribute))
 
+    # values on the grid
     if "values" not in table.complex_attributes:
         raise liberty.LibertyError(f"{table.kind} has no values")
     rows = []
@@ -72,11 +74,13 @@ def read_table(library: liberty.Group, timing: liberty.Group, name: str, where: 
 
 
 def kit_arc(kit_cell: liberty.Group, pin: str, timing: liberty.Group, where: str) -> liberty.Group:
+    # find the kit pin
     try:
         kit_pin = kit_cell.child("pin", pin)
     except liberty.LibertyError:
         raise ComparisonError(f"{where}: the kit cell has no pin {pin}") from None
 
+    # match the kit arc
     related = timing.attributes["related_pin"].split()
     timing_type = timing.attributes.get("timing_type")
     matches = []
@@ -133,7 +137,7 @@ def compare(written: liberty.Group, kit: liberty.Group) -> tuple[list[Entry], in
                 where = f"{cell.name} pin {pin.name} from {related_pin}"
                 kit_timing = kit_arc(kit_cell, pin.name, timing, where)
 
-                # compare each table the written arc holds
+                # compare each written table
                 for name in liberty.TABLE_NAMES:
                     if not timing.children(name):
                         continue

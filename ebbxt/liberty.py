@@ -134,6 +134,7 @@ def parse(text: str, source: str = "<text>") -> Group:
                     group.quoted.add(name)
                 while peek() not in (";", "}", None):
                     value.append(unquote(take()))
+                    # end a simple attribute with its line, so that one missing its semicolon does not run into the next
                     if peek() is not None and stream[position][1] != name_line and peek() != ";":
                         break
                 if not value:
@@ -155,6 +156,7 @@ def parse(text: str, source: str = "<text>") -> Group:
                 fail(f"attribute {name} is followed by {peek()!r}")
         take("}")
 
+    # read the library group
     kind = take()
     if kind != "library":
         fail(f"not a Liberty library: starts with {kind!r}", at=0)

@@ -40,7 +40,8 @@ def crossing(time, values, level, rising: bool, start: float, end: float) -> flo
 
 
 def within_run(time, moment: float) -> float:
-    # a time read back from ngspice in other units can differ from the deck's in the last digit
+    # allow a billionth of the run either side, because a time read back from ngspice in other units
+    # can differ from the deck's in the last digit
     slack = 1e-9 * (time[-1] - time[0])
     if not time[0] - slack <= moment <= time[-1] + slack:
         raise MeasureError(f"time {moment:.4g} lies outside the run")

@@ -57,7 +57,7 @@ def instance_target(line: str) -> str | None:
 
 
 def hierarchy(blocks: dict[str, list[str]], top: str) -> list[str]:
-    # children before parents, so every subcircuit is defined before its first use
+    # children before their parents
     order = []
 
     def visit(name, path):
@@ -94,6 +94,8 @@ def junction_models(diode_text: str, source: str) -> tuple[list[str], list[str]]
                 model = words[3].lower()
                 if model not in cards:
                     raise NetlistError(f"{source}: diode {kit_name} uses model {model}, which has no card")
+                # drop the transit time, which together with the series resistance and soft breakdown
+                # stops ngspice 45 transients near zero bias
                 parameters = TRANSIT_TIME.sub("", cards[model]).strip()
                 models.append(f".model {model}{MODEL_SUFFIX} d ({parameters})")
                 words[3] = model + MODEL_SUFFIX
@@ -104,7 +106,7 @@ def junction_models(diode_text: str, source: str) -> tuple[list[str], list[str]]
 
 
 def junction_netlist(kit_name: str, cell: str | tuple[str, ...], library: str) -> str:
-    # several cells share one netlist in a deck, so each subcircuit and card is written once
+    # read netlist and diodes
     names = (cell,) if isinstance(cell, str) else tuple(cell)
     netlist_path = kit.netlist(kit_name, library)
     diode_path = kit.root(kit_name) / DIODE_LIBRARY
@@ -113,12 +115,15 @@ def junction_netlist(kit_name: str, cell: str | tuple[str, ...], library: str) -
     blocks = subcircuits(netlist_path.read_text(), str(netlist_path))
     definitions, models = junction_models(diode_path.read_text(), str(diode_path))
 
+    # header and diode cards
     lines = [
         f"* {', '.join(names)} with the kit's antenna and pad diodes as junction capacitance",
         f"* written by ebbxt from {library} and the diode cards of the kit, without their transit time",
         *models,
         *definitions,
     ]
+
+    # each subcircuit once
     written = []
     for top in names:
         replaced = 0

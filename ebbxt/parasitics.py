@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from ebbxt.stack import Conductor, Stack, StackError
 
 EPSILON_0 = 8.8541878128e-3  # fF/um
-# the layers that have a routing plane above and below, as the expressions assume
+# layers with planes above and below
 ROUTE_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
@@ -32,13 +32,13 @@ class LineFigures:
 
 
 def series(parts: list[tuple[float, float]]) -> tuple[float, float]:
-    # stacked dielectrics between a wire and a plane act as one of the same gap and series permittivity
+    # series permittivity of the stack
     gap = sum(thickness for thickness, _ in parts)
     return gap, gap / sum(thickness / permittivity for thickness, permittivity in parts)
 
 
 def planes(stack: Stack, layer: str) -> tuple[Conductor, Plane, Plane, float]:
-    # each conductor sits at the bottom of the dielectric listed just above it in the ITF
+    # place each conductor at the bottom of the dielectric listed just above it in the ITF
     if layer not in ROUTE_LAYERS:
         raise ParasiticsError(f"{layer} has no routing plane on both sides; routes use {', '.join(ROUTE_LAYERS)}")
     wire = stack.conductor(layer)
@@ -46,12 +46,14 @@ def planes(stack: Stack, layer: str) -> tuple[Conductor, Plane, Plane, float]:
     if not above or not below or upper is None or lower is None:
         raise ParasiticsError(f"{stack.source}: {layer} lacks a dielectric or a conductor above or below it")
 
+    # dielectrics up to the upper plane
     embedding = above[0]
     if embedding.thickness <= wire.thickness:
         raise ParasiticsError(f"{stack.source}: {embedding.name} is no thicker than the {layer} it holds")
     up_parts = [(embedding.thickness - wire.thickness, embedding.permittivity)]
     up_parts += [(layer.thickness, layer.permittivity) for layer in above[1:]]
 
+    # dielectrics down to the lower plane
     lower_wire = stack.conductors[lower]
     if below[-1].thickness <= lower_wire.thickness:
         raise ParasiticsError(f"{stack.source}: {below[-1].name} is no thicker than the {lower} it holds")
@@ -62,7 +64,7 @@ def planes(stack: Stack, layer: str) -> tuple[Conductor, Plane, Plane, float]:
 
 
 def side_fringe(t: float, s: float, h: float) -> float:
-    # half of the fringe term of Wong, Lee and Ma, for one side; a side with no neighbour has s = inf
+    # half of the fringe term of Wong, Lee and Ma for one side, with s = inf for a side without a neighbour
     shield = 1.0 if math.isinf(s) else (s / (s + 0.54 * h)) ** 1.77
     return 1.02 * shield * (t / (t + 4.53 * h)) ** 0.07
 
@@ -106,7 +108,7 @@ def line(stack: Stack, layer: str, width: float, spacing: float) -> LineFigures:
         raise ParasiticsError(str(error)) from None
     check_geometry(wire, width, spacing)
 
-    # the coupling expression assumes equal planes, so unequal ones are averaged
+    # average the coupling over the two planes, because the expression assumes equal ones
     between = sum(coupling(width, wire.thickness, spacing, plane.gap) for plane in (upper, lower)) / 2
     return LineFigures(
         resistance=resistance(stack, layer, width),

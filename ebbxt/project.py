@@ -51,6 +51,7 @@ def merged(root: Path, relative: str) -> dict:
     included = data.pop("include", [])
     for name in [included] if isinstance(included, str) else included:
         part = merged(root, name)
+        # the including file wins
         for key, value in part.items():
             if isinstance(value, list) and isinstance(data.get(key), list):
                 data[key] = data[key] + value

@@ -38,6 +38,7 @@ class Plot:
 
 
 def read_raw(path: str | PathLike, stop_time: float | None = None) -> list[Plot]:
+    # read the whole file
     path = Path(path)
     try:
         content = path.read_bytes()
@@ -46,6 +47,7 @@ def read_raw(path: str | PathLike, stop_time: float | None = None) -> list[Plot]
     if not content:
         raise RawError(f"{path}: empty file, not a raw file")
 
+    # read every plot
     plots = []
     offset = 0
     while offset < len(content):
@@ -57,6 +59,7 @@ def read_raw(path: str | PathLike, stop_time: float | None = None) -> list[Plot]
         plot, offset = _read_plot(content, offset, path, len(plots) + 1)
         plots.append(plot)
 
+    # check the stop time
     if stop_time is not None:
         for number, plot in enumerate(plots, 1):
             _check_stop(plot, stop_time, path, number)
@@ -95,6 +98,7 @@ def _read_plot(content: bytes, offset: int, path: Path, number: int) -> tuple[Pl
                 f"{where}: expected '{HEADER_KEYS[expected]}:' line, found {line[:60]!r}"
             )
 
+    # data type and counts
     flags = header["Flags"]
     if "complex" in flags.split():
         dtype = numpy.dtype("<c16")
@@ -124,11 +128,13 @@ def _read_plot(content: bytes, offset: int, path: Path, number: int) -> tuple[Pl
             f"{where}: No. Variables is {variable_count} but {len(variables)} variables are listed"
         )
 
+    # read the data
     if line == "Binary:":
         table, offset = _read_binary(content, offset, dtype, point_count, variable_count, where)
     else:
         table, offset = _read_ascii(content, offset, dtype, point_count, variable_count, where)
 
+    # one vector a name
     data = {}
     for column, name in enumerate(variables):
         vector = table[:, column].copy()
@@ -165,11 +171,12 @@ def _read_binary(
 def _read_ascii(
     content: bytes, offset: int, dtype: numpy.dtype, point_count: int, variable_count: int, where: str
 ) -> tuple[numpy.ndarray, int]:
-    # the data runs to the next plot's Title line or to the end of the file
+    # data to the next plot
     end = content.find(b"\nTitle:", offset - 1)
     end = len(content) if end < 0 else end + 1
     tokens = content[offset:end].split()
 
+    # count and index the points
     row = variable_count + 1
     if len(tokens) != point_count * row:
         too_few = len(tokens) < point_count * row
@@ -183,6 +190,7 @@ def _read_ascii(
         raise RawError(f"{where}: point indices in the Values block are not 0 to {point_count - 1}")
     values = [token for index, token in enumerate(tokens) if index % row]
 
+    # parse real or complex values
     try:
         if dtype.kind == "c":
             parts = [value.split(b",") for value in values]

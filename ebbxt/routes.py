@@ -29,13 +29,13 @@ def only_pin(cell: liberty.Group, direction: str) -> liberty.Group:
 
 
 def route_ground(metal: stack.Stack, routes: routeset.RouteSet, route: routeset.Route) -> float:
-    # a pair shields one side of the route over its run-together length; the first pair takes
-    # one side and the second the other, because a route in a ring has a neighbour on each side
+    # give the first pair one side of the route and the second pair the other, because a route in a ring has a
+    # neighbour on each side; a pair shields its side over its run-together length only
     sides = [(pair.spacing, pair.length) for _, pair in routes.neighbours(route.name)]
     sides += [(math.inf, 0.0)] * (2 - len(sides))
     (left, left_length), (right, right_length) = sides
 
-    # sum the stretches between the ends of the pairs
+    # stretches between pair ends
     cuts = sorted({0.0, left_length, right_length, route.length})
     total = 0.0
     for start, end in zip(cuts, cuts[1:]):
@@ -46,14 +46,14 @@ def route_ground(metal: stack.Stack, routes: routeset.RouteSet, route: routeset.
 
 
 def pair_coupling(metal: stack.Stack, routes: routeset.RouteSet, pair: routeset.Pair) -> float:
-    # the expression is nearly flat in width, so a pair of two widths takes their mean
+    # take the mean of two unequal widths, because the coupling expression is nearly flat in width
     first, second = routes.routes[pair.first], routes.routes[pair.second]
     width = (first.width + second.width) / 2
     return parasitics.line(metal, first.layer, width, pair.spacing).coupling * pair.length
 
 
 def network(metal: stack.Stack, routes: routeset.RouteSet, cells: dict[str, liberty.Group]) -> dict:
-    # a route whose cell the corner's libraries lack is left out, and so is every route paired with it
+    # left-out routes and their pairs
     left_out = {}
     for route in routes.routes.values():
         missing = [name for name in (route.driver, route.end) if name not in cells]
@@ -65,6 +65,7 @@ def network(metal: stack.Stack, routes: routeset.RouteSet, cells: dict[str, libe
             if gone:
                 left_out[route.name] = f"paired with {', '.join(gone)}, which is left out"
 
+    # entries of the kept routes
     entries = []
     for route in routes.routes.values():
         if route.name in left_out:
@@ -102,12 +103,16 @@ def write_networks(project: Project, path: Path, corner_names: list[str], build:
         if not cells:
             raise RoutesError(f"corner {corner.name} has no written library under {build / 'lib' / corner.name}")
         result = network(metal, routes, cells)
+
+        # per-um figures at minimum geometry
         layers = sorted({route.layer for route in routes.routes.values()})
         result["per_um_at_minimum"] = {}
         for layer in layers:
             wire = metal.conductor(layer)
             figures = parasitics.line(metal, layer, wire.min_width, wire.min_spacing)
             result["per_um_at_minimum"][layer] = {**asdict(figures), "total": figures.total}
+
+        # write the corner's network
         result.update(route_set=routes.name, source=routes.source, corner=corner.name, itf=metal.source)
         target = build / "routes" / corner.name / f"{routes.name}.json"
         target.parent.mkdir(parents=True, exist_ok=True)

@@ -21,8 +21,8 @@ ROLES = {
     "core": (("core driver", CORE_DRIVERS), ("core receiver", CORE_RECEIVERS)),
 }
 
-# Refuse any other pad ramp: a slower ramp puts the input pad's switching point
-# so far below 50% that the path delay can turn negative.
+# refuse any other pad ramp, because a slower ramp puts the input pad's switching point so far below 50% that the
+# path delay can turn negative
 PAD_RAMP = 0.12
 
 ROUTE_KEYS = {
@@ -95,7 +95,7 @@ def bare(key: str) -> str:
 
 
 class Lines:
-    # Find each key again in the text by its table header, because tomllib gives no positions.
+    # find each key again in the text by its table header, because tomllib gives no positions
     def __init__(self, text: str):
         self.lines = text.splitlines()
         self.headers = []
@@ -203,7 +203,7 @@ class Reader:
         header = self.lines.table("route", index)
         self.check_keys("route", index, where, entry, ROUTE_KEYS)
 
-        # check the keys of the kind
+        # check the kind's keys
         for key in ROUTE_REQUIRED:
             if key not in entry:
                 self.fail(header, f"{where}: no key {key!r}")
@@ -229,7 +229,7 @@ class Reader:
         self.check_cell(index, where, "driver", entry["driver"], kind, driver_role, drivers)
         self.check_cell(index, where, "end", entry["end"], kind, end_role, ends)
 
-        # check the layer and the numbers
+        # check layer and numbers
         try:
             conductor = self.stack.conductor(entry["layer"])
         except StackError as error:
@@ -290,12 +290,12 @@ class Reader:
             if {earlier.first, earlier.second} == {first, second}:
                 self.fail(routes_line, f"{where}: routes pair the same two routes as pair {number}")
         for name in names:
-            numbers = [str(n) for n, earlier in enumerate(pairs, start=1) if name in (earlier.first, earlier.second)]
+            numbers = [str(number) for number, earlier in enumerate(pairs, start=1) if name in (earlier.first, earlier.second)]
             if len(numbers) >= 2:
                 after = " and ".join(numbers)
                 self.fail(routes_line, f"{where}: routes gives {name!r} a third pair, after pairs {after}")
 
-        # check the spacing and the run-together length
+        # check spacing and length
         self.positive("pair", index, where, entry, "spacing")
         self.positive("pair", index, where, entry, "length")
         conductor = self.stack.conductor(routes[first].layer)
@@ -324,11 +324,13 @@ class Reader:
         if not route_entries:
             self.fail(None, "no [[route]] table")
 
+        # read the routes
         routes = {}
         for index, entry in enumerate(route_entries):
             route = self.route(index, entry, routes)
             routes[route.name] = route
 
+        # read the pairs
         pairs = []
         for index, entry in enumerate(pair_entries):
             pairs.append(self.pair(index, entry, routes, pairs))

@@ -13,6 +13,17 @@ from ebbxt.kit import Corner
 FAILURE_MARKS = ("timestep too small", "aborted", "interrupted")
 LOG_TAIL_LINES = 12
 
+# transient run constants
+SETTLE_SHARE = 0.005
+PROBE_GAP_NS = 2.0
+PROBE_DOUBLINGS = 5
+GAP_FACTOR = 1.5
+GAP_MARGIN_NS = 0.05
+RAMP_STEPS = 40
+SETTLE_STEPS = 400
+# limit the step count with "stop after", because ngspice 45 ignores itl5
+STEP_LIMIT_FACTOR = 10
+
 
 class SpiceError(Exception):
     pass
@@ -23,7 +34,6 @@ class Run:
     name: str
     folder: Path
     deck: str
-    # a transient's stop time, which its raw file must reach; a DC sweep has none
     stop_time: float | None
 
 
@@ -62,6 +72,7 @@ def log_tail(log: str) -> str:
 
 
 def execute(run: Run, kit_name: str) -> list[raw.Plot]:
+    # write a fresh run folder
     run.folder.mkdir(parents=True, exist_ok=True)
     deck_path = run.folder / "deck.sp"
     raw_path = run.folder / "out.raw"
@@ -71,6 +82,7 @@ def execute(run: Run, kit_name: str) -> list[raw.Plot]:
     deck_path.write_text(run.deck)
     (run.folder / ".spiceinit").write_text(spiceinit(kit_name))
 
+    # one thread a run
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
         result = subprocess.run(
@@ -82,6 +94,7 @@ def execute(run: Run, kit_name: str) -> list[raw.Plot]:
         )
     log_text = log_path.read_text(errors="replace")
 
+    # judge the run
     problem = None
     if result.returncode != 0:
         problem = f"ngspice exited with {result.returncode}"
@@ -92,6 +105,8 @@ def execute(run: Run, kit_name: str) -> list[raw.Plot]:
                 problem = f"the log holds {mark!r}"
                 break
     if problem is None:
+        # hold a transient to its stop time, because ngspice 45 can stop early, exit with 0
+        # and still leave a consistent raw file
         try:
             return raw.read_raw(raw_path, stop_time=run.stop_time)
         except (raw.RawError, FileNotFoundError) as error:

@@ -33,7 +33,7 @@ class Conductor:
 @dataclass
 class Stack:
     source: str
-    # top to bottom, as the ITF lists them
+    # top to bottom
     layers: list[Dielectric | Conductor]
 
     @property
@@ -47,7 +47,7 @@ class Stack:
         return self.conductors[name]
 
     def neighbours(self, name: str) -> tuple[list[Dielectric], list[Dielectric], str | None, str | None]:
-        # the dielectrics between a layer and the conductors next above and below it
+        # dielectrics to the next conductors
         self.conductor(name)
         index = next(i for i, layer in enumerate(self.layers) if layer.name == name)
         above, below = [], []

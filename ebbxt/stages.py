@@ -15,11 +15,12 @@ EDGES = ("rise", "fall")
 FIGURES = ("arrival_ns", "ramp_ns")
 INPUT_FIGURES = ("input_capacitance_pf",)
 STAGE_THRESHOLD = 0.5
-# the receiver's input capacitance is its charge to this share of the input swing
+# take the receiver's input capacitance as its charge up to this share of the input swing,
+# not over the whole edge
 CHARGE_THRESHOLD = 0.5
-# well below the corner frequency of any output stage, so the source currents are capacitive
+# stay well below the corner frequency of any output stage, so that the source currents are capacitive
 AC_FREQUENCY_HZ = 1e8
-# shares of the swing away from the drain's initial rail, and shares of the swing at the gate
+# bias points as swing shares
 DRAIN_SHARES = (0.0, 0.25, 0.5)
 GATE_SHARES = (0.25, 0.5, 0.75)
 OUTPUT_EDGES = ("output_fall", "output_rise")
@@ -65,10 +66,12 @@ def edge_figures(
     time, input_wave, stage_wave, current, input_swing: float, stage_swing: float, thresholds: Thresholds,
     input_rising: bool, stage_rising: bool, start: float, end: float,
 ) -> dict[str, float]:
+    # arrival at the stage
     input_level = input_swing * (thresholds.input_rise if input_rising else thresholds.input_fall)
     input_time = measure.crossing(time, input_wave, input_level, input_rising, start, end)
     stage_time = measure.crossing(time, stage_wave, STAGE_THRESHOLD * stage_swing, stage_rising, start, end)
 
+    # stage ramp and input charge
     span = thresholds.slew_span_rise if stage_rising else thresholds.slew_span_fall
     ramp = measure.slew(time, stage_wave, stage_swing, stage_rising, thresholds, start, end) / span
     figures = input_figures(time, input_wave, current, input_swing, input_rising, start, end)
@@ -76,7 +79,6 @@ def edge_figures(
 
 
 def input_figures(time, input_wave, current, input_swing: float, input_rising: bool, start: float, end: float) -> dict[str, float]:
-    # charge from the start of the ramp to the input's own midpoint
     half_swing = CHARGE_THRESHOLD * input_swing
     midpoint = measure.crossing(time, input_wave, half_swing, input_rising, start, end)
     return {"input_capacitance_pf": measure.capacitance(time, current, half_swing, input_rising, start, midpoint)}
@@ -89,7 +91,7 @@ def measure_stage(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None) 
     input_swing = cell.swing(cell.inputs[0], corner)
     stage_swing = cell.swing(cell.output, corner)
     positive = cell.arcs[0].sense == "positive_unate"
-    tolerance = characterise.SETTLE_SHARE * stage_swing
+    tolerance = spice.SETTLE_SHARE * stage_swing
     results = {}
     try:
         plot = plots[-1]
@@ -97,20 +99,23 @@ def measure_stage(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None) 
         input_wave = plot[f"v({pin}_0)"]
         output_wave = plot[f"v({cell.output.lower()}_0)"]
         stage_wave = None if stage_vector is None else plot[stage_vector]
-        # current in mA over a time axis in ns gives charge in pC, so capacitance in pF
+        # milliamps for charge in picocoulombs
         current = plot[f"i(v{pin}_0)"] * 1e3
         for edge, start, end in (("rise", arc.rise_start, arc.fall_start), ("fall", arc.fall_start, arc.stop)):
             input_rising = edge == "rise"
             output_rising = input_rising == positive
-            # the last stage inverts, so its input moves against the cell's output
+            # the last stage inverts
             stage_rising = not output_rising
             if stage_wave is None:
                 results[edge] = input_figures(time, input_wave, current, input_swing, input_rising, start, end)
                 continue
             stage_start, stage_end = (0.0, stage_swing) if stage_rising else (stage_swing, 0.0)
+
+            # require settled nodes
             measure.require_settled(time, stage_wave, stage_start, tolerance, start, stage_vector)
             measure.require_settled(time, stage_wave, stage_end, tolerance, end, stage_vector)
             measure.require_settled(time, output_wave, stage_start, tolerance, end, cell.output)
+
             results[edge] = edge_figures(
                 time, input_wave, stage_wave, current, input_swing, stage_swing, target.thresholds,
                 input_rising, stage_rising, start, end,
@@ -148,7 +153,7 @@ def stage_at(table: dict, edge: str, transition_ns: float, figures: tuple[str, .
 
 def biases(supply: float) -> list[Bias]:
     points = []
-    # output_fall: the nmos pulls the drain down from the supply while its gate rises from 0
+    # output_fall drives the nmos
     for edge, drain_start, gate_start in (("output_fall", supply, 0.0), ("output_rise", 0.0, supply)):
         drain_end, gate_end = supply - drain_start, supply - gate_start
         for share in DRAIN_SHARES:
@@ -219,6 +224,8 @@ def ac_run(target: Target, devices: list[sweep.Device], folder: Path) -> spice.R
 def capacitances(plots: list[raw.Plot], points: list[Bias], where: str) -> dict[str, dict]:
     if len(plots) != len(points):
         raise StageError(f"{where}: {len(plots)} AC analyses in the raw file, expected {len(points)}")
+
+    # capacitance at each bias
     omega = 2 * math.pi * AC_FREQUENCY_HZ
     values = {}
     for plot, bias in zip(plots, points):
@@ -240,6 +247,7 @@ def capacitances(plots: list[raw.Plot], points: list[Bias], where: str) -> dict[
             raise StageError(f"{at}: {bias.figure} is {value:.4g} fF, not positive")
         values.setdefault(bias.edge, {}).setdefault(bias.figure, []).append((bias, value))
 
+    # average over the biases
     result = {}
     for edge in OUTPUT_EDGES:
         output_points = values[edge][OUTPUT_CAPACITANCE]
@@ -258,6 +266,7 @@ def capacitances(plots: list[raw.Plot], points: list[Bias], where: str) -> dict[
 
 
 def plan_target(target: Target, build: Path) -> Plan:
+    # find the last stage
     cell, corner = target.cell, target.corner
     folder = build / "runs" / "stages" / corner.name / cell.name
     plan = Plan(target, table_path(build, corner.name, cell.name), folder)
@@ -265,7 +274,8 @@ def plan_target(target: Target, build: Path) -> Plan:
         plan.node = sweep.last_stage_input(target.kit_name, cell.name, cell.library, cell.output)
     except sweep.SweepError as error:
         plan.reason = str(error)
-    # every cell's runs give its input capacitance, and a driver's also its stage table
+
+    # input capacitance and stage runs
     pin = cell.inputs[0]
     inner = () if plan.node in (None, pin) else (plan.node,)
     if plan.node is not None:
@@ -276,6 +286,8 @@ def plan_target(target: Target, build: Path) -> Plan:
         characterise.arc_run(local, slew, [load], f"transition_{index}", target.gap, inner)
         for index, slew in enumerate(target.slews)
     ]
+
+    # output stage capacitances
     if cell.name in sweep.FIT_CELLS:
         plan.devices = sweep.output_stage(target.kit_name, cell.name, cell.library, cell.output)
         plan.ac = ac_run(target, plan.devices, folder / "output_stage")
@@ -319,6 +331,7 @@ def output_stage_entry(plan: Plan, results: dict, build: Path) -> dict:
 
 
 def write_tables(project: Project, targets: list[Target], build: Path, workers) -> list[Path]:
+    # prepare each finished cell
     plans = []
     for target in targets:
         if target.miss is not None or not target.done:
@@ -326,6 +339,7 @@ def write_tables(project: Project, targets: list[Target], build: Path, workers) 
             continue
         plans.append(plan_target(target, build))
 
+    # run the stage decks
     runs = [arc.run for plan in plans for arc in plan.arcs] + [plan.ac for plan in plans if plan.ac is not None]
     if not runs:
         results = {}
@@ -334,6 +348,7 @@ def write_tables(project: Project, targets: list[Target], build: Path, workers) 
         if failures:
             raise StageError("stage runs failed: " + "; ".join(failures[name] for name in sorted(failures)))
 
+    # one table a cell
     written = []
     for plan in plans:
         target = plan.target

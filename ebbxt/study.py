@@ -10,9 +10,9 @@ from ebbxt.project import Project
 
 PAD_CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadIn")
 CORE_CELLS = ("sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_buf_1")
-# mildest first; the study takes the first set under which every pad run of the grid finishes
+# order the sets mildest first, because the study takes the first under which every pad run of the grid finishes
 CANDIDATES = ("", "gmin=1e-10", "gmin=1e-8", "gmin=1e-6", "gmin=1e-6 method=gear")
-# the architecture's bound on the effect of shared options, as a share of delay
+# the specification's option effect bound
 EFFECT_LIMIT_PCT = 0.5
 DELAYS = ("cell_rise", "cell_fall")
 SLEWS = ("rise_transition", "fall_transition")
@@ -40,7 +40,7 @@ def kit_targets(project: Project, names, folder: Path, netlist_folder: Path | No
 
 
 def grid_runs(targets: list[Target], options: str, folder: Path, workers: int | None) -> dict[str, dict]:
-    # every kit grid point of each target under one option set; a case holds its values or its failures
+    # grid points under one set
     arcs = []
     for reference in targets:
         target = replace(reference, options=options, folder=folder / reference.corner.name / reference.cell.name)
@@ -48,6 +48,7 @@ def grid_runs(targets: list[Target], options: str, folder: Path, workers: int | 
             arcs.append(characterise.arc_run(target, slew, target.loads, f"grid_{index}", target.gap))
     results, failures = spice.execute_all([arc.run for arc in arcs], arcs[0].target.kit_name, f"options {label(options)}", workers)
 
+    # values or failures per case
     cases = {}
     for arc in arcs:
         case = cases.setdefault(arc.target.key, {"values": {}, "failures": []})
@@ -62,7 +63,7 @@ def grid_runs(targets: list[Target], options: str, folder: Path, workers: int | 
 
 
 def effect(values: dict, reference: dict) -> dict:
-    # the largest change of any delay and any slew against the reference, at the same grid points
+    # largest delay and slew change
     if set(values) != set(reference):
         raise StudyError("the compared runs cover different grid points")
     worst = {"delay_pct": 0.0, "delay_ps": 0.0, "slew_pct": 0.0, "slew_ps": 0.0, "point": None}
@@ -101,7 +102,7 @@ def decide(chosen: str | None, unfinished: list[str], effects: dict[str, dict]) 
 def pad_options(project: Project, build: Path, workers: int | None = None) -> dict:
     folder = build / "study" / "pad_options"
 
-    # reference: the junction-capacitance netlist at ngspice's default options
+    # reference netlist at default options
     netlist_folder = folder / "netlists"
     for name in PAD_CELLS:
         netlists.write(project.kit, name, cells.describe(project.kit, name, project.corners[0]).library, netlist_folder / f"{name}.sp")
@@ -116,7 +117,7 @@ def pad_options(project: Project, build: Path, workers: int | None = None) -> di
             raise StudyError(f"the reference run of {key} failed: {case['failures'][0]}")
     reference = {key: case["values"] for key, case in reference.items()}
 
-    # the kit netlist under each option set, mildest first, until every case has finished once
+    # ladder of option sets
     kit_pads = [replace(target, netlist=None) for target in pads]
     ladder, finished_with = {}, {}
     for options in CANDIDATES:
@@ -131,7 +132,7 @@ def pad_options(project: Project, build: Path, workers: int | None = None) -> di
     chosen = None if unfinished else max(finished_with.values(), key=CANDIDATES.index)
     measured = chosen if chosen is not None else CANDIDATES[-1]
 
-    # the measured set on every pad case, against the reference
+    # measured set against the reference
     pad_cases = dict(ladder.get(measured, {}))
     rest = [target for target in kit_pads if target.key not in pad_cases]
     if rest:
@@ -141,7 +142,7 @@ def pad_options(project: Project, build: Path, workers: int | None = None) -> di
         for key, case in pad_cases.items()
     }
 
-    # each case that finished on the kit netlist, against the project netlist under the same options
+    # kit against project netlist
     netlist_difference = {}
     for options in sorted(set(finished_with.values()), key=CANDIDATES.index):
         same = [target for target in pads if finished_with.get(target.key) == options]
@@ -151,7 +152,7 @@ def pad_options(project: Project, build: Path, workers: int | None = None) -> di
                 raise StudyError(f"the project netlist of {key} did not finish under '{options}': {case['failures'][:1]}")
             netlist_difference[key] = {"options": options, **effect(ladder[options][key]["values"], case["values"])}
 
-    # the same set on the core cells, against ngspice's default options
+    # core cells against default options
     core = kit_targets(project, CORE_CELLS, folder / "core" / "default", None)
     characterise.probe(core, workers)
     core_default = grid_runs(core, "", folder / "core" / "default", workers)
@@ -166,6 +167,7 @@ def pad_options(project: Project, build: Path, workers: int | None = None) -> di
 
     decision, reason = decide(chosen, unfinished, {**pad_effects, **core_effects})
 
+    # write the study
     result = {
         "candidates": list(CANDIDATES),
         "finished_with": finished_with,

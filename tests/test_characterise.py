@@ -15,9 +15,9 @@ def target(function, slews, loads, folder=Path("unused")):
     cell = cells.describe("ihp-sg13g2", "sg13g2_inv_4", TYP)
     thresholds = kit.thresholds("ihp-sg13g2", "sg13g2_stdcell", TYP)
     result = Target(cell, TYP, thresholds, "ihp-sg13g2", "", list(slews), list(loads), folder)
-    for s in characterise.check_points(slews):
-        for l in characterise.check_points(loads):
-            result.known[(s, l)] = {name: function(s, l) for name in TABLES}
+    for slew in characterise.check_points(slews):
+        for load in characterise.check_points(loads):
+            result.known[(slew, load)] = {name: function(slew, load) for name in TABLES}
     return result
 
 
@@ -127,7 +127,7 @@ def probe_arc(tmp_path):
 @pytest.mark.parametrize("rise_settle, fall_settle", [(1.0, 2.0), (2.0, 1.0)])
 def test_the_probe_takes_the_slower_edge(tmp_path, rise_settle, fall_settle):
     settle = characterise.settle_time(probe_arc(tmp_path), probe_plot(rise_settle, fall_settle))
-    share = 1 - characterise.SETTLE_SHARE
+    share = 1 - spice.SETTLE_SHARE
     # the second edge's output starts 50 ps after its window opens
     assert settle == pytest.approx(max(rise_settle * share, 0.05 + fall_settle * share), abs=0.002)
 
@@ -198,11 +198,11 @@ def test_the_probe_takes_the_faster_edge_of_the_lightest_load(tmp_path, light_fa
 
 def test_the_step_follows_the_slower_of_ramp_and_output_edge(tmp_path):
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
-    assert characterise.max_step(grid, 0.04, 0.05, 100.0) == pytest.approx(0.04 / characterise.RAMP_STEPS)
+    assert characterise.max_step(grid, 0.04, 0.05, 100.0) == pytest.approx(0.04 / spice.RAMP_STEPS)
     grid.output_edge = 0.8
-    assert characterise.max_step(grid, 0.04, 0.05, 100.0) == pytest.approx(0.8 / characterise.RAMP_STEPS)
-    assert characterise.max_step(grid, 1.2, 1.0, 100.0) == pytest.approx(1.0 / characterise.RAMP_STEPS)
-    assert characterise.max_step(grid, 0.04, 0.05, 2.0) == pytest.approx(2.0 / characterise.SETTLE_STEPS)
+    assert characterise.max_step(grid, 0.04, 0.05, 100.0) == pytest.approx(0.8 / spice.RAMP_STEPS)
+    assert characterise.max_step(grid, 1.2, 1.0, 100.0) == pytest.approx(1.0 / spice.RAMP_STEPS)
+    assert characterise.max_step(grid, 0.04, 0.05, 2.0) == pytest.approx(2.0 / spice.SETTLE_STEPS)
 
 
 def test_the_probe_doubles_its_window_until_the_output_settles(monkeypatch, tmp_path):
@@ -210,11 +210,11 @@ def test_the_probe_doubles_its_window_until_the_output_settles(monkeypatch, tmp_
     monkeypatch.setattr(characterise, "run_batch", fake_batch(7.9))
     characterise.probe([grid], 1)
     assert grid.miss is None
-    assert grid.gap == pytest.approx(characterise.GAP_FACTOR * 1.0 * (1 - characterise.SETTLE_SHARE) + characterise.GAP_MARGIN_NS, abs=0.01)
+    assert grid.gap == pytest.approx(spice.GAP_FACTOR * 1.0 * (1 - spice.SETTLE_SHARE) + spice.GAP_MARGIN_NS, abs=0.01)
 
 
 def test_a_probe_that_never_settles_is_a_miss(monkeypatch, tmp_path):
-    widest = characterise.PROBE_GAP_NS * 2**characterise.PROBE_DOUBLINGS
+    widest = spice.PROBE_GAP_NS * 2**spice.PROBE_DOUBLINGS
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
     monkeypatch.setattr(characterise, "run_batch", fake_batch(widest * 1.01))
     characterise.probe([grid], 1)
@@ -288,7 +288,7 @@ def test_the_gap_is_one_and_a_half_settling_times_and_50_ps(monkeypatch, tmp_pat
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
     monkeypatch.setattr(characterise, "run_batch", fake_batch(0.0))
     characterise.probe([grid], 1)
-    settle = 1.0 * (1 - characterise.SETTLE_SHARE)
+    settle = 1.0 * (1 - spice.SETTLE_SHARE)
     assert grid.gap == pytest.approx(1.5 * settle + 0.05, abs=0.01)
 
 
@@ -297,9 +297,9 @@ def test_only_the_written_io_library_is_compared_with_the_kit(tmp_path):
     cell = cells.describe("ihp-sg13g2", "sg13g2_IOPadIn", TYP)
     slews, loads = cells.kit_grid("ihp-sg13g2", cell, TYP)
     pad = Target(cell, TYP, kit.thresholds("ihp-sg13g2", "sg13g2_io", TYP), "ihp-sg13g2", "", slews, loads, tmp_path)
-    for s in slews:
-        for l in loads:
-            pad.known[(s, l)] = {name: 0.1 + s + l for name in TABLES}
+    for slew in slews:
+        for load in loads:
+            pad.known[(slew, load)] = {name: 0.1 + slew + load for name in TABLES}
     pad.known[(slews[0], loads[0])].update(rise_capacitance=0.11, fall_capacitance=0.11)
     pad.done = True
     core = written_target()
