@@ -88,7 +88,7 @@ The time between the two input edges is set from a probe run of each cell and co
    * - threads
      - one a run (``set num_threads=1`` and ``OMP_NUM_THREADS=1``); runs go in parallel up to the core count
 
-ngspice places a time point on every corner of the input ramp, so a straight ramp is resolved exactly whatever the step. The step only has to follow the output. A pad's output at 1 pF takes about a nanosecond, so a step tied to its 25 ps input ramp would cost about 30 times as many points and change nothing: one probe of sg13g2_IOPadOut4mA at typ with a 1 pF load moved its delays and slews by at most 0.18% when the maximum step went from 0.625 ps to 50 ps (a single deck run while the rule was chosen, not committed). For the core cells the fastest output edge is shorter than the shortest input ramp, so their step is unchanged, and their typical library was rebuilt byte for byte.
+ngspice places a time point on every corner of the input ramp, so a straight ramp is resolved exactly whatever the step. The step only has to follow the output. The output of sg13g2_IOPadOut4mA at 1 pF and typ takes 0.94 ns to 1.03 ns between its slew thresholds (the committed typical I/O library), so a step tied to the pad's shortest input ramp of 25 ps would spend most of its points where the output hardly moves. The core cells are the other way round. At the smallest input transition (18.6 ps) and the smallest load, their output transitions in the committed typical core library are 5.5 ps to 14.2 ps, so their step still follows the input ramp. That library was written before this rule, and it passed the sign-off's check against the library rebuilt in the CI run described under Results.
 
 A run counts only when ngspice exits with 0, its log holds no "Timestep too small", "aborted" or "interrupted", and its raw file ends exactly at the stop time. ngspice 45 ignores ``itl5``, so the step count is limited with ``stop after``, and a run that reaches the limit ends early and fails. A failed run is never replaced. It leaves its cell out of that corner's library, and the cell is listed as a miss.
 
@@ -107,7 +107,7 @@ Tables start from the kit cell's own index points at that corner (seven input tr
 Pad netlist
 -----------
 
-The kit netlists of the pads do not finish an ngspice 45 transient. The antenna and pad diodes (``dantenna`` and ``dpantenna``, in the clamps, the secondary protection and the DCN and DCP diodes of every pad) stop it with "Timestep too small" near zero bias. The same trouble is open upstream in the kit as the issue titled "SG13G2_IOPad ngspice transient trouble with diode instance". The diode cards combine a transit time of 701 ns (``darea`` and ``dperim``), a series resistance and a soft breakdown.
+The kit netlists of the pads do not finish an ngspice 45 transient. The antenna and pad diodes (``dantenna`` and ``dpantenna``, in the clamps, the secondary protection and the DCN and DCP diodes of every pad) stop it with "Timestep too small" near zero bias. The same trouble is open upstream as issue 921 of the kit's repository (IHP-GmbH/IHP-Open-PDK), "SG13G2_IOPad ngspice transient trouble with diode instance". The diode cards combine a transit time of 701 ns (``darea`` and ``dperim``), a series resistance and a soft breakdown.
 
 The pads are therefore characterised and signed off on a project netlist in which only the diodes are changed. The study below was run on sg13g2_IOPadOut4mA and sg13g2_IOPadIn. sg13g2_IOPadOut16mA holds the same DCN and DCP diodes and clamp gate diodes, and runs on its project netlist without a study of its own. ``ebbxt characterise`` writes it for each cell that has a ``netlist`` key, to ``build/netlists/CELL.sp``, from the kit's ``sg13g2_io.spi`` and the diode cards of the kit's ``diodes.lib``. The generator is ``ebbxt/netlists.py``, and nothing it writes is committed. The netlist holds the cell's subcircuit with every subcircuit it uses, and each instance of ``dantenna`` or ``dpantenna`` is bound to a copy of that diode (``ebbxt_dantenna_cj`` or ``ebbxt_dpantenna_cj``). The copy keeps the kit's geometry expressions and every parameter of its model cards but the transit time ``tt``. A diode of a pad stays reverse-biased or at zero bias while the pad swings between its rails, where the diffusion charge that ``tt`` sets is nil, so the junction capacitance is what the copy keeps. The kit's files are never edited.
 
@@ -116,7 +116,7 @@ The pads are therefore characterised and signed off on a project netlist in whic
 Pad simulation study
 ~~~~~~~~~~~~~~~~~~~~
 
-The architecture allows a set of ngspice options, written once in ``[spice] options``, in place of the project netlist, if its effect on every delay stays below 0.5%. ``ebbxt pad-options`` measures this. Its reference is the project netlist at ngspice's default options, which finishes every run. The kit netlist is run at the kit's own index points of both pads at every corner (7 input transitions by 6 loads, 42 decks in all) under each option set in turn, from the mildest, until every case has finished once. The option set that finishes them all is then measured against the reference on every pad case, and against ngspice's default options on the kit netlists of the three core cells, because ``[spice] options`` reach every run. The runs and their figures go to ``build/study/pad_options/``.
+The specification allows a set of ngspice options, written once in ``[spice] options``, in place of the project netlist, if its effect on every delay stays below 0.5%. ``ebbxt pad-options`` measures this. Its reference is the project netlist at ngspice's default options, which finishes every run. The kit netlist is run at the kit's own index points of both pads at every corner (7 input transitions by 6 loads, 42 decks in all) under each option set in turn, from the mildest, until every case has finished once. The option set that finishes them all is then measured against the reference on every pad case, and against ngspice's default options on the kit netlists of the three core cells, because ``[spice] options`` reach every run. The runs and their figures go to ``build/study/pad_options/``.
 
 The run recorded here is ``ebbxt pad-options`` at revision ``6cd7e55``, on seven cores, which took 38 minutes. Each entry of the first table gives the cases that finished every run of the grid on the kit netlist, with the reason the others stopped.
 
@@ -164,7 +164,7 @@ No option set tried lets every pad run finish, so the pads are characterised and
      - 0.57 ps; at most 0.88% (inv_8 at fast)
      - 1.86 ps; at most 5.0% (buf_1 at typ)
 
-Every one of these is above the 0.5% that the architecture allows for options shared by every run.
+Every one of these is above the specification's 0.5% for options shared by every run.
 
 The two pad cases that finished on the kit netlist were run again on the project netlist under the same options, so that only the netlists differ. The largest differences lie at the slowest pad ramp (3.5 ns), where a shift of a few millivolts in the pad input's switching point moves the delay by picoseconds. The cause of the difference was not established.
 
@@ -196,7 +196,7 @@ Results
 
 The figures below are from the CI run on a clean clone of revision ``3b9a734``, on two cores (``.ci/run`` under ``taskset -c 0,1``). The grid sizes and worst shares come from ``build/lib/CORNER/characterisation.json``, the I/O medians from ``build/lib/CORNER/kit_comparison.json``, and the sign-off figures from ``build/signoff/ebbxt/report.json`` of the same run.
 
-The whole ``.ci/run`` of that revision took 1043 s, and ``build/runs`` held 1158 raw files in 337 MB afterwards.
+The whole ``.ci/run`` of that revision took 1043 s, and ``build/runs`` held 1158 raw files in 337 MB afterwards. The CI run on a clean clone of revision ``900d71e`` gave the same grids, refinement rounds, points simulated, worst shares and medians, and its characterisation left the same 1158 raw files in 337 MB in ``build/runs/characterise``.
 
 .. list-table:: Grids written, and ebbxt's own check between points
    :header-rows: 1
@@ -394,7 +394,7 @@ The capacitance of c2p is 40.3 fF at typ (38.3 fF at slow, 42.6 fF at fast) for 
 
 The median of each table is given beside the whole median. The written output pads are faster than the kit's by 6% to 9% in delay, as the core cells are, for want of layout parasitics. The rise delay of sg13g2_IOPadIn is the exception. The kit's cell_rise of that arc hardly changes with the input transition (0.0829 ns to 0.0829 ns over 0.12 ns to 3.5 ns at typ, each row 1 fs above the last) while its cell_fall grows from 0.45 ns to 2.22 ns. A pad input whose switching point lies well below 50% of iovdd must give opposite trends on the two edges, and the written table does: its rise delay falls to -0.79 ns at 3.5 ns and 24 fF, because p2c rises before the pad reaches 50%. The kit's cell_rise table is not used for anything, and the medians above include it as it is.
 
-The capacitance of the pad of sg13g2_IOPadIn (111 fF at typ) is half of the kit's 220.7 fF, and that of c2p (40.3 fF) is within 3% of the kit's 39.2 fF. The pad's own metal and bond pad are not in the kit's netlist, which is a likely cause of the difference that was not checked.
+The capacitance of the pad of sg13g2_IOPadIn (111 fF at typ) is half of the kit's 220.7 fF, and that of c2p (40.3 fF) is within 3% of the kit's 39.2 fF. The kit's netlist holds neither the pad's metal nor its bond pad, which may explain the difference. That was not checked.
 
 Limitations
 -----------

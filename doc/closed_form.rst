@@ -1,45 +1,66 @@
 Closed forms
 ============
 
-The closed forms give the crosstalk delta of a route without a simulator run. They follow the reference paper's method (Dhiman and Chandel, Dynamic Crosstalk Analysis in Coupled Interconnects for Ultra-Low Power Applications, Sections 2 and 3 and Appendices 1 and 2): two CMOS drivers on capacitively coupled lumped RC lines, solved region by region while each driver's active transistor is first a current source and then a conductance. The text copy of the paper lost its equations, so the derivation below is written anew from the paper's circuit, regions and boundary conditions, with the strong-inversion currents of ``doc/device_fit.rst`` in place of the paper's sub-threshold currents.
+The closed forms give the crosstalk delta of a coupled route without a simulator run. They follow the region-by-region method of Dynamic Crosstalk Analysis in Coupled Interconnects for Ultra-Low Power Applications, Section 3 and Appendices 1 and 2. Two CMOS drivers switch capacitively coupled lumped RC lines, and the active transistor of each driver is a current source while it is saturated and a conductance after it leaves saturation. The derivation below is written from the paper's circuit, regions and boundary conditions. The paper's sub-threshold currents are replaced by the strong-inversion law described in *Device fit*, and the circuit gains the driver's output capacitance, its gate-drain feed-through and the receiver's input capacitance.
 
-``ebbxt closed-form ROUTESET`` computes every aligned quiet, in-phase and out-of-phase case of every victim with one neighbour, both victim edges, at every Liberty corner, and writes ``build/closed_form/CORNER/ROUTESET.json``. It reads the route network, the device fit, and the stage tables that ``ebbxt characterise`` writes, and never the pair runs. ``ebbxt closed-form-check ROUTESET`` then judges each delta against the direct pair runs (``doc/pairs.rst``). ``ebbxt run`` takes both steps after the sign check.
+``ebbxt closed-form ROUTESET`` computes the aligned quiet, in-phase and out-of-phase cases of every victim with one neighbour, on both victim edges and at every Liberty corner, and writes ``build/closed_form/CORNER/ROUTESET.json``. It reads the route network, the device fit and the stage tables written by ``ebbxt characterise``, and never the pair runs. ``ebbxt closed-form-check ROUTESET`` then judges each delta against the direct pair runs described in *Pair runs*. ``ebbxt run`` takes both steps after the sign check. The solver works in V, mA, kohm, pF and ns.
 
 Circuit
 -------
 
-Each line k (the victim is line 1, its neighbour line 2) is the last stage of its driver, a near node, the route resistance and a far node. The same network is simulated by the pair runs, where the far node carries a real receiver instead of its capacitance.
+Each line k consists of the last stage of its driver, a near node, the route resistance and a far node. Line 1 is the victim and line 2 its neighbour. The pair runs simulate the same network with a real receiver on the far node.
 
-.. list-table::
+.. list-table:: Symbols
    :header-rows: 1
 
    * - symbol
      - meaning
      - taken from
    * - Vn_k, Vf_k
-     - near (driver output) and far (receiver input) node voltages
-     -
+     - voltage of the near node (the driver's output) and of the far node (the receiver's input)
+     - the solution
    * - R_k
      - route resistance
-     - the route network, ``doc/routes.rst``
+     - the route network (*Routes*)
    * - C_k
-     - far-node capacitance to ground: the route's ground capacitance, its couplings to routes outside the pair (grounded), and the receiver's input capacitance to 50% of its swing
+     - far-node capacitance to ground, which is the route's ground capacitance, its couplings to routes outside the pair (grounded) and the receiver's input capacitance to 50% of its swing
      - the route network and the receiver's stage file
    * - Cc
      - coupling capacitance between the two far nodes
      - the route network
    * - Co_k
-     - the driver's output capacitance on the near node
-     - a small-signal run of the output stage's devices
+     - output capacitance of the driver on the near node
+     - the output-stage AC run
    * - Cgd_k
-     - the gate-drain feed-through capacitance of the output stage
-     - the same run
-   * - Vin_k(t)
-     - the last stage's input, a straight ramp of full-swing time T_k over the stage supply VDD that crosses 50% at t = 0
+     - gate-drain feed-through capacitance of the output stage
+     - the output-stage AC run
+   * - VDD
+     - supply of the last stage, which is also the swing of its input
+     - the driver's output pin at the corner
+   * - Vin_k(t), T_k
+     - input of the last stage, a straight ramp of full-swing time T_k that crosses 50% at t = 0
      - the driver's stage table at the route's input transition
-   * - I_k
-     - the active transistor's current (the NMOS for a falling output, the PMOS for a rising one)
-     - the fitted alpha-power law
+   * - t_on
+     - the time at which Vin_k crosses VT
+     - Vin_k(t)
+   * - s_k
+     - -1 for a falling output, +1 for a rising one
+     - the case
+   * - I_k, Vds
+     - current and drain-source voltage of the active transistor (the NMOS for a falling output, with Vds = Vn_k, and the PMOS for a rising one, with Vds = VDD - Vn_k)
+     - the driver model
+   * - VT, K, alpha, lambda, Pv
+     - threshold voltage, current factor, velocity-saturation index, channel-length modulation and saturation-voltage factor of the alpha-power law
+     - the device fit (*Device fit*)
+   * - Vov, Vdsat
+     - overdrive Vgs - VT, and saturation voltage Pv Vov^(alpha/2)
+     - the law
+   * - g, g_hold
+     - conductance of a linear driver while its input ramps, and of a quiet neighbour that holds its rail
+     - the law
+   * - w
+     - decay rates of the coupled network in one region
+     - the network
 
 Kirchhoff's current law at the four nodes gives
 
@@ -49,72 +70,79 @@ Kirchhoff's current law at the four nodes gives
    C_1 dVf_1/dt + Cc (dVf_1/dt - dVf_2/dt) = (Vn_1 - Vf_1)/R_1
    C_2 dVf_2/dt + Cc (dVf_2/dt - dVf_1/dt) = (Vn_2 - Vf_2)/R_2
 
-with s_k = -1 for a falling output and +1 for a rising one, and Vds the drain-source voltage of the active device (Vn for the NMOS, VDD - Vn for the PMOS). The inactive device of each inverter is left out, as in the paper. In matrix form, with x = (Vn_1, Vf_1, Vn_2, Vf_2),
+The inactive transistor of each driver is left out, as in the paper. With x = (Vn_1, Vf_1, Vn_2, Vf_2) the system reads
 
 .. code-block:: text
 
    C dx/dt = -G x + f(t)
 
-where C holds the capacitances (Cc off the diagonal), G the route conductances and every driver conductance, and f(t) every source term. Within one region G is constant and f(t) is a sum of constant vectors and at most one term per driver of the form b (t - t_on)^alpha.
+where C holds the capacitances (Cc off the diagonal), G the route conductances and every driver conductance, and f(t) every source term. Within one region G is constant, and f(t) is a sum of constant vectors and at most one term per driver of the form b (t - t_on)^alpha.
 
 Driver model
 ------------
 
-.. list-table::
+The active transistor is quasi-static and follows the alpha-power law of Sakurai and Newton as fitted in *Device fit*. Below Vdsat the law is K Vov^alpha (1 + lambda Vds)(2 - x) x with x = Vds / Vdsat, and above it K Vov^alpha (1 + lambda Vds).
+
+.. list-table:: Driver modes
    :header-rows: 1
 
    * - mode
      - when
-     - current of the active device
-   * - idle, off
-     - before the ramp, and while Vin is below VT
-     - none (the feed-through Cgd dVin/dt flows during the whole ramp)
+     - current of the active transistor
+   * - idle
+     - before the input ramp
+     - none
+   * - off
+     - the input ramps below VT
+     - none
    * - saturated, ramping
-     - Vin ramps and Vds is above the saturation voltage
-     - K (S (t - t_on))^alpha (1 + lambda Vds*), with S = VDD / T and Vds* frozen over the region
+     - the input ramps and Vds lies above Vdsat
+     - K (S (t - t_on))^alpha (1 + lambda Vds*), with S = VDD / T_k and Vds* frozen over the region
    * - saturated
-     - after the ramp, Vds above the saturation voltage
-     - K Vov^alpha (1 + lambda Vds), exact, since it is linear in Vds
+     - after the ramp, with Vds above Vdsat
+     - K Vov^alpha (1 + lambda Vds), exact because it is linear in Vds
    * - linear, ramping
-     - the device left saturation while Vin still ramps (the slow order)
-     - g Vds, with g the least-squares conductance of the linear-region law averaged over the region's stretch of the ramp
+     - the transistor has left saturation while its input still ramps
+     - g Vds, with g the least-squares conductance of the law averaged over the region's part of the ramp
    * - linear
-     - after the ramp, below the saturation voltage
-     - the law's chord over the piece of drain voltage that holds Vds (three pieces)
+     - after the ramp, below Vdsat
+     - the law's chord over the piece of drain voltage that holds Vds
    * - held
      - a quiet neighbour
-     - g_hold (V_rail - Vn), with g_hold = 2 K Vov^alpha / Vdsat, the law's slope at Vds = 0
+     - g_hold (V_rail - Vn), with g_hold = 2 K Vov^alpha / Vdsat, the law's slope at Vds = 0 with the full overdrive
 
-The law is the alpha-power law of Sakurai and Newton fitted in ``doc/device_fit.rst``, with Vov = Vgs - VT and the saturation voltage Vdsat = Pv Vov^(alpha/2). Below Vdsat the law is K Vov^alpha (1 + lambda Vds)(2 - x) x with x = Vds / Vdsat. The least-squares conductance of that law over 0 to Vdsat is
+The feed-through Cgd_k dVin_k/dt flows in every mode while the input ramps. The least-squares conductance of the law over 0 to Vdsat is
 
 .. code-block:: text
 
    g(Vov) = K Vov^alpha / Vdsat (5/4 + 9/10 lambda Vdsat)
 
-and its time average while Vov ramps from V_a to V_b follows from integrating the two powers of Vov in closed form. After the ramp the linear law is split at 2 Vdsat/3 and Vdsat/3, and each piece is replaced by its chord, so that the current is continuous at every edge, and the final state is the rail.
+and its time average while Vov ramps from V_a to V_b follows from integrating the two powers of Vov in closed form. After the ramp the linear law is split into equal pieces of drain voltage below Vdsat, and each piece is replaced by its chord, so that the current is continuous at every edge and the final state is the rail.
 
-The (1 + lambda Vds) factor of a ramping saturated driver multiplies a time-varying current, so it is frozen: first at the region's starting Vds, then at the mean of the starting and ending Vds of that first solution, and the region is solved again. Two passes are taken.
+The factor (1 + lambda Vds) of a ramping saturated driver multiplies a current that changes with time, so it is frozen. It is first taken at the region's starting Vds, then at the mean of the starting and ending Vds of that first solution, and the region is solved again.
 
 Regions
 -------
 
-The events of a driver are its ramp start, the time t_on at which Vin crosses VT, the ramp end, its saturation exit (Vds falls to Vdsat(t)) and the edges between its linear pieces. A region lasts from one event of either driver to the next. The region order is therefore chosen per driver by its computed exit against its ramp end: in the fast order (the paper's Section 3) a driver is saturated through its whole ramp, leaves saturation after it, and ends in the coupled linear system; in the slow order (the paper's Appendices 1 and 2) it leaves saturation while its input still ramps. For two drivers the orders combine freely, so the paper's Regions 1 to 4 are the case in which both drivers are fast. An exit exactly at the ramp end is the boundary of the two orders, and the delay is continuous across it (a test).
+The events of a driver are its ramp start, t_on, its ramp end, its saturation exit (Vds falls to Vdsat(t)) and the edges between its linear pieces. A region lasts from one event of either driver to the next.
 
-Within a region, nodes without capacitance are eliminated by their own equations (a driver without output capacitance, which the tests use), and the rest is solved through the generalised eigenvalue problem G v = w C v. Since C is symmetric and positive definite and G symmetric, the decay rates w are real and not negative, and with V^T C V = I the modal coordinates y = V^T C x obey y' = -w y + V^T f(t). Each mode has the closed-form solution
+The order of the regions is chosen for each driver from its computed saturation exit against its ramp end. In the fast order of the paper's Section 3 a driver stays saturated through its whole ramp and leaves saturation after it. In the slow order of the paper's Appendices 1 and 2 it leaves saturation while its input still ramps. Most of the kit's grid is slow in this sense, so the slow order is ordinary operation. For two drivers the orders combine freely, and the paper's Regions 1 to 4 are the case in which both drivers are fast. An exit exactly at the ramp end counts as fast, and a test checks that the delay is continuous across that boundary.
+
+Within a region, a node without capacitance (a driver without output capacitance, which the tests use) is eliminated by its own equation. The rest is solved through the generalised eigenvalue problem G v = w C v. C is symmetric and positive definite and G is symmetric, so the decay rates w are real and not negative. With V^T C V = I, the modal coordinates y = V^T C x obey y' = -w y + V^T f(t), and each mode has the solution
 
 .. code-block:: text
 
    y(t) = exp(-w h) y(t_a) + b0 (1 - exp(-w h)) / w + b1 [J(t - t_on) - exp(-w h) J(t_a - t_on)]
    J(u) = u^(alpha+1) / (alpha+1) 1F1(1; alpha+2; -w u)
 
-with h = t - t_a the time into the region, b0 and b1 the modal weights of the constant and the power term, and 1F1 Kummer's confluent hypergeometric function, which gives the integral of exp(-w(u - s)) s^alpha from 0 to u. With w = 0 the constant term is b0 h and J(u) is u^(alpha+1)/(alpha+1). When every driver is linear or held, the last region runs to infinity, and the paper's Region 4, the coupled linear system through its two eigenvalues, is the special case without output capacitance.
+with h = t - t_a the time into the region, b0 and b1 the modal weights of the constant and the power term, and 1F1 Kummer's confluent hypergeometric function, which gives the integral of exp(-w(u - s)) s^alpha from 0 to u. With w = 0 the constant term is b0 h and J(u) is u^(alpha+1)/(alpha+1). When every driver is linear or held, the last region runs to infinity. The paper's Region 4, the coupled linear system through its two eigenvalues, is the special case of that region without output capacitance.
 
-Each crossing (a saturation exit, a piece edge, a far node at a threshold) is found by bracketing inside the region that holds it: the region is sampled at 65 points (an open-ended region at steps doubling from 0.1 ps, 60 times), the first sample past the level brackets the root, and Brent's method finds it to 1e-9 ns. A crossing that lies in no region is an error, and so is a region count above 16.
+Each crossing (a saturation exit, a piece edge, a far node at a threshold) is found by bracketing inside the region that holds it. The region is sampled on a grid, the first sample past the level brackets the root, and Brent's method finds it. A crossing that lies in no region is an error.
 
 Cases
 -----
 
-.. list-table::
+.. list-table:: Cases
    :header-rows: 1
 
    * - case
@@ -122,7 +150,7 @@ Cases
      - neighbour
    * - quiet
      - switching
-     - held by its on device on the rail its input keeps (input low, as in the pair runs)
+     - held by its on transistor on the rail that its input keeps (input low, as in the pair runs)
    * - in phase
      - switching
      - switching so that its far node moves the same way, aligned at t = 0
@@ -130,59 +158,115 @@ Cases
      - switching
      - switching so that its far node moves the other way, aligned at t = 0
 
-The sense of the neighbour's edge comes from the same table of cases that the pair runs read (``ebbxt/cases.py``). Both last-stage inputs cross 50% at t = 0, which is the alignment of the pair runs. The victim's delay is the stage table's arrival (from the driver's input at 50% to its last stage's input at 50%) plus the far node's crossing of the receiver library's input threshold. Its transition is taken at the driver library's slew thresholds, like the pair runs' far-node transition. The delta of a case is its delay minus the quiet delay of the same edge, so the stage arrival cancels.
+The sense of the neighbour's edge comes from the table of cases that the pair runs read (``ebbxt/cases.py``). Both last-stage inputs cross 50% at t = 0, which is the alignment of the pair runs.
 
-The receiver's input capacitance depends on how fast its input moves, so it is read from the receiver's input table at the transition that the line alone gives, with its couplings grounded: a first solution with the capacitance at the table's fastest point gives that transition at the receiver library's slew thresholds.
+The victim's delay is the stage table's arrival (from the driver's input at 50% to its last stage's input at 50%) plus the far node's crossing of the receiver library's input threshold. Its transition is taken at the driver library's slew thresholds, like the far-node transition of the pair runs. The delta of a case is its delay minus the quiet delay of the same edge, so the stage arrival cancels.
+
+The receiver's input capacitance depends on how fast its input moves. It is read from the receiver's input table at the transition that its line gives alone, with every coupling grounded. That transition comes from a first solution with the capacitance at the table's fastest point, measured at the receiver library's slew thresholds.
 
 Inputs from the project's runs
 ------------------------------
 
-.. list-table::
+.. list-table:: Inputs
    :header-rows: 1
 
    * - figure
      - run
      - file
-   * - VT, K, alpha, lambda, Pv of each output-stage device
+   * - VT, K, alpha, lambda and Pv of each output-stage transistor
      - the device sweeps of ``ebbxt fit``
      - ``build/fit/CORNER.json``
    * - stage arrival and ramp against the cell's input transition
-     - single-cell transient runs without coupling at the cell's characterisation input transitions and smallest load, saving the last stage's input (A of an inverter, Xleveldown.padres_n of sg13g2_IOPadIn)
+     - single-cell transient runs without coupling, at the cell's characterisation input transitions and smallest load, saving the last stage's input (A of an inverter, Xleveldown.padres_n of sg13g2_IOPadIn)
      - ``build/stages/CORNER/CELL.json`` (``stage``)
    * - receiver input capacitance to 50% of its swing
-     - the same runs: the charge from the ramp's start to the input's 50% crossing over half the swing
+     - the same runs, as the charge from the ramp's start to the input's 50% crossing over half the swing
      - the same file (``input``)
    * - Co and Cgd of the output stage
-     - an AC run at 100 MHz of the output stage's two devices with their netlist parameters: Co is the drain's capacitance with the gate held, averaged over the drain at its starting rail, a quarter of the swing from it and 50%, with the gate at its final level; Cgd is the gate-to-drain transcapacitance averaged over the gate at 25%, 50% and 75% with the drain at its starting rail
+     - an AC run at 100 MHz of the output stage's two transistors with their netlist parameters. Co is the drain's capacitance with the gate at its final level, averaged over the drain at its starting rail, a quarter of the swing from it and 50%. Cgd is the gate-to-drain transcapacitance with the drain at its starting rail, averaged over the gate at 25%, 50% and 75%.
      - the same file (``output_stage``)
 
-The stage files are written by ``ebbxt characterise`` for every characterised cell; a cell whose output is not driven by one NMOS and one PMOS (the output pads) has only its input table.
+``ebbxt characterise`` writes a stage file for every characterised cell. A cell whose output is not driven by one NMOS and one PMOS (the output pads) has only its input table.
+
+Solver constants
+----------------
+
+.. list-table:: Constants of ``ebbxt/closed_form.py``
+   :header-rows: 1
+
+   * - constant
+     - value
+     - meaning
+   * - ``BRACKET_POINTS``
+     - 64
+     - intervals of the grid on which a finite region is searched for a crossing (65 samples)
+   * - ``OPEN_STEP_NS``
+     - 1e-4 (0.1 ps)
+     - offset from the region's start of the first point of the grid on which an open-ended region is searched
+   * - ``OPEN_DOUBLINGS``
+     - 60
+     - points of that grid, each at twice the offset of the one before. The interval that brackets the crossing is then searched as a finite region.
+   * - ``ROOT_TOLERANCE_NS``
+     - 1e-9
+     - tolerance of Brent's method on a crossing time. An event closer than this counts as past, and a region shorter than this is dropped.
+   * - ``LAMBDA_PASSES``
+     - 2
+     - passes that settle the frozen factor (1 + lambda Vds*) of a ramping saturated driver
+   * - ``LINEAR_PIECES``
+     - 3
+     - chords that stand for the linear law after the input ramp (edges at 2 Vdsat/3 and Vdsat/3)
+   * - ``MAX_REGIONS``
+     - 16
+     - largest number of regions in one solution. A solution that needs more is an error.
+   * - ``FINAL_TIME_NS``
+     - 1e6
+     - time after the start of the last region at which its state stands for the final value
+   * - ``FINAL_MARGIN_V``
+     - 1e-9
+     - margin by which a far node's final value must pass a level for the crossing to lie in a region
+   * - (in ``Transistor.mean_conductance``)
+     - 1e-12 V
+     - an overdrive span below this takes the conductance at its upper end instead of the time average
+   * - (in ``piece_at``)
+     - 1e-12 V
+     - a drain voltage this close above a piece's lower edge has left the piece
+   * - (in ``Region``)
+     - 1e-9
+     - a decay rate below -1e-9 times the size of the largest rate (at least 1) is a growing mode and an error. A negative rate above that is taken as 0.
+
+The two constants of ``ebbxt/crosstalk.py`` that shape a result, ``DELTA_LIMIT_PCT`` and ``DELTA_LIMIT_PS``, hold the specification's bound given under Check against the direct runs.
 
 Check against the direct runs
 -----------------------------
 
-.. list-table::
+.. list-table:: Bound of the specification
    :header-rows: 1
 
    * - bound
      - limit
+     - constants
    * - closed-form delta against the direct delta of the same case
      - within 5% of the direct delta or 2 ps, whichever is larger
+     - ``DELTA_LIMIT_PCT``, ``DELTA_LIMIT_PS``
 
-Every aligned in-phase and out-of-phase case of every victim with one neighbour is judged, on both victim edges and at every Liberty corner. A case within the bound is claimed. A case that misses is left out of the claimed set and stands in ``signoff/pending`` by name (``closed_form:ROUTESET/CORNER/VICTIM/CASE/EDGE``) with its measured error, and ``ebbxt closed-form-check`` fails on any miss that the pending list does not name, and on any pending row of a checked corner under which no case misses. The delay error and the far-node transition error of every case, quiet included, are reported beside the delta. Every comparison is written to ``build/closed_form/CORNER/ROUTESET.check.json``.
+Every aligned in-phase and out-of-phase case of every victim with one neighbour is judged, on both victim edges and at every Liberty corner. A case within the bound is claimed. A case that misses is left out of the claimed set and stands in ``signoff/pending`` by name (``closed_form:ROUTESET/CORNER/VICTIM/CASE/EDGE``) with its measured error. ``ebbxt closed-form-check`` fails on any miss that the pending list does not name, and on any ``closed_form`` row of the route set under which no case misses. A row whose corner part is a pattern is judged only when every corner that it can match was checked in the run, because its miss may lie at a corner that was not. The delay error and the far-node transition error of every case, quiet included, are reported beside the delta. Every comparison is written to ``build/closed_form/CORNER/ROUTESET.check.json``.
 
-A victim with two neighbours (``bus_middle`` in the sample) is not described by the two-line form. It is recorded under ``not_two_line`` in the result and stays in ``signoff/pending`` as ``plan:pairs:three_routes`` until a three-line form is built.
+A victim with two neighbours (``bus_middle`` in the sample) is not described by the two-line form. It is recorded under ``not_two_line`` in the result.
 
 Results
 -------
 
-The tables below are from ``build/closed_form/CORNER/ring_sample.check.json`` of ``ebbxt run`` on a clean clone of revision ``15dd0b9``, written out by ``doc/closed_form_table.py``. Errors are closed form minus direct run. ``in_victim`` and ``in_aggressor`` are the same route twice, and so are ``bus_left`` and ``bus_right``, so their figures repeat.
+The errors are closed form minus direct run. In the sample, ``in_victim`` and ``in_aggressor`` are the same route twice, and so are ``bus_left`` and ``bus_right``, so their figures repeat.
+
+.. begin of the part written by doc/closed_form_table.py
+
+The rest of this section, up to the remarks on the misses, is generated by ``doc/closed_form_table.py`` from ``build/closed_form/CORNER/ring_sample.check.json`` of the route set ring_sample at typ, slow and fast, from the CI run on a clean clone of revision ``900d71e``.
 
 .. list-table:: Summary
    :header-rows: 1
 
    * - corner
-     - cases
+     - cases judged
      - claimed
      - worst claimed delta error (ps)
      - size of the delay error, median / largest (ps)
@@ -206,888 +290,123 @@ The tables below are from ``build/closed_form/CORNER/ring_sample.check.json`` of
      - 0.8 / 7.3
      - 3.8 / 18.0
 
-.. list-table:: Deltas of every judged case
-   :header-rows: 1
+.. csv-table:: Misses
+   :header: corner,victim,case,edge,closed form (ps),direct (ps),error (ps),bound (ps)
 
-   * - corner
-     - victim
-     - case
-     - edge
-     - closed form (ps)
-     - direct (ps)
-     - error (ps)
-     - bound (ps)
-     - claimed
-   * - typ
-     - bus_left
-     - in phase
-     - rise
-     - -7.5
-     - -8.2
-     - +0.7
-     - 2.0
-     - yes
-   * - typ
-     - bus_left
-     - in phase
-     - fall
-     - -9.3
-     - -10.2
-     - +0.9
-     - 2.0
-     - yes
-   * - typ
-     - bus_left
-     - out of phase
-     - rise
-     - +6.8
-     - +6.5
-     - +0.3
-     - 2.0
-     - yes
-   * - typ
-     - bus_left
-     - out of phase
-     - fall
-     - +14.4
-     - +13.9
-     - +0.4
-     - 2.0
-     - yes
-   * - typ
-     - bus_right
-     - in phase
-     - rise
-     - -7.5
-     - -8.2
-     - +0.7
-     - 2.0
-     - yes
-   * - typ
-     - bus_right
-     - in phase
-     - fall
-     - -9.3
-     - -10.2
-     - +0.9
-     - 2.0
-     - yes
-   * - typ
-     - bus_right
-     - out of phase
-     - rise
-     - +6.8
-     - +6.5
-     - +0.3
-     - 2.0
-     - yes
-   * - typ
-     - bus_right
-     - out of phase
-     - fall
-     - +14.4
-     - +13.9
-     - +0.4
-     - 2.0
-     - yes
-   * - typ
-     - core_aggressor
-     - in phase
-     - rise
-     - -7.3
-     - -8.4
-     - +1.2
-     - 2.0
-     - yes
-   * - typ
-     - core_aggressor
-     - in phase
-     - fall
-     - -8.5
-     - -10.3
-     - +1.8
-     - 2.0
-     - yes
-   * - typ
-     - core_aggressor
-     - out of phase
-     - rise
-     - +5.4
-     - +5.0
-     - +0.4
-     - 2.0
-     - yes
-   * - typ
-     - core_aggressor
-     - out of phase
-     - fall
-     - +9.7
-     - +9.8
-     - -0.1
-     - 2.0
-     - yes
-   * - typ
-     - core_victim
-     - in phase
-     - rise
-     - -23.3
-     - -24.3
-     - +0.9
-     - 2.0
-     - yes
-   * - typ
-     - core_victim
-     - in phase
-     - fall
-     - -28.6
-     - -29.4
-     - +0.9
-     - 2.0
-     - yes
-   * - typ
-     - core_victim
-     - out of phase
-     - rise
-     - +34.9
-     - +35.7
-     - -0.8
-     - 2.0
-     - yes
-   * - typ
-     - core_victim
-     - out of phase
-     - fall
-     - +47.6
-     - +49.1
-     - -1.5
-     - 2.5
-     - yes
-   * - typ
-     - in_aggressor
-     - in phase
-     - rise
-     - -19.9
-     - -22.5
-     - +2.6
-     - 2.0
-     - no
-   * - typ
-     - in_aggressor
-     - in phase
-     - fall
-     - -35.8
-     - -33.2
-     - -2.6
-     - 2.0
-     - no
-   * - typ
-     - in_aggressor
-     - out of phase
-     - rise
-     - -1.2
-     - +2.9
-     - -4.1
-     - 2.0
-     - no
-   * - typ
-     - in_aggressor
-     - out of phase
-     - fall
-     - +47.6
-     - +39.2
-     - +8.4
-     - 2.0
-     - no
-   * - typ
-     - in_victim
-     - in phase
-     - rise
-     - -19.9
-     - -22.5
-     - +2.6
-     - 2.0
-     - no
-   * - typ
-     - in_victim
-     - in phase
-     - fall
-     - -35.8
-     - -33.2
-     - -2.6
-     - 2.0
-     - no
-   * - typ
-     - in_victim
-     - out of phase
-     - rise
-     - -1.2
-     - +2.9
-     - -4.1
-     - 2.0
-     - no
-   * - typ
-     - in_victim
-     - out of phase
-     - fall
-     - +47.6
-     - +39.2
-     - +8.4
-     - 2.0
-     - no
-   * - typ
-     - out_aggressor
-     - in phase
-     - rise
-     - -9.2
-     - -9.9
-     - +0.7
-     - 2.0
-     - yes
-   * - typ
-     - out_aggressor
-     - in phase
-     - fall
-     - -12.1
-     - -13.1
-     - +1.0
-     - 2.0
-     - yes
-   * - typ
-     - out_aggressor
-     - out of phase
-     - rise
-     - +9.2
-     - +8.8
-     - +0.4
-     - 2.0
-     - yes
-   * - typ
-     - out_aggressor
-     - out of phase
-     - fall
-     - +19.2
-     - +19.0
-     - +0.1
-     - 2.0
-     - yes
-   * - typ
-     - out_victim
-     - in phase
-     - rise
-     - -36.3
-     - -36.8
-     - +0.5
-     - 2.0
-     - yes
-   * - typ
-     - out_victim
-     - in phase
-     - fall
-     - -47.1
-     - -47.7
-     - +0.6
-     - 2.4
-     - yes
-   * - typ
-     - out_victim
-     - out of phase
-     - rise
-     - +58.3
-     - +55.0
-     - +3.2
-     - 2.8
-     - no
-   * - typ
-     - out_victim
-     - out of phase
-     - fall
-     - +81.7
-     - +82.7
-     - -1.0
-     - 4.1
-     - yes
-   * - slow
-     - bus_left
-     - in phase
-     - rise
-     - -10.7
-     - -10.9
-     - +0.2
-     - 2.0
-     - yes
-   * - slow
-     - bus_left
-     - in phase
-     - fall
-     - -13.2
-     - -14.0
-     - +0.8
-     - 2.0
-     - yes
-   * - slow
-     - bus_left
-     - out of phase
-     - rise
-     - +10.4
-     - +9.7
-     - +0.7
-     - 2.0
-     - yes
-   * - slow
-     - bus_left
-     - out of phase
-     - fall
-     - +18.5
-     - +17.3
-     - +1.3
-     - 2.0
-     - yes
-   * - slow
-     - bus_right
-     - in phase
-     - rise
-     - -10.7
-     - -10.9
-     - +0.2
-     - 2.0
-     - yes
-   * - slow
-     - bus_right
-     - in phase
-     - fall
-     - -13.2
-     - -14.0
-     - +0.8
-     - 2.0
-     - yes
-   * - slow
-     - bus_right
-     - out of phase
-     - rise
-     - +10.4
-     - +9.7
-     - +0.7
-     - 2.0
-     - yes
-   * - slow
-     - bus_right
-     - out of phase
-     - fall
-     - +18.5
-     - +17.3
-     - +1.3
-     - 2.0
-     - yes
-   * - slow
-     - core_aggressor
-     - in phase
-     - rise
-     - -8.4
-     - -9.5
-     - +1.2
-     - 2.0
-     - yes
-   * - slow
-     - core_aggressor
-     - in phase
-     - fall
-     - -10.4
-     - -11.4
-     - +1.0
-     - 2.0
-     - yes
-   * - slow
-     - core_aggressor
-     - out of phase
-     - rise
-     - +7.5
-     - +6.6
-     - +0.9
-     - 2.0
-     - yes
-   * - slow
-     - core_aggressor
-     - out of phase
-     - fall
-     - +13.3
-     - +12.0
-     - +1.3
-     - 2.0
-     - yes
-   * - slow
-     - core_victim
-     - in phase
-     - rise
-     - -33.9
-     - -34.9
-     - +1.0
-     - 2.0
-     - yes
-   * - slow
-     - core_victim
-     - in phase
-     - fall
-     - -41.5
-     - -42.5
-     - +1.0
-     - 2.1
-     - yes
-   * - slow
-     - core_victim
-     - out of phase
-     - rise
-     - +60.3
-     - +62.1
-     - -1.9
-     - 3.1
-     - yes
-   * - slow
-     - core_victim
-     - out of phase
-     - fall
-     - +74.5
-     - +76.5
-     - -2.1
-     - 3.8
-     - yes
-   * - slow
-     - in_aggressor
-     - in phase
-     - rise
-     - -32.2
-     - -34.4
-     - +2.2
-     - 2.0
-     - no
-   * - slow
-     - in_aggressor
-     - in phase
-     - fall
-     - -56.4
-     - -52.9
-     - -3.5
-     - 2.6
-     - no
-   * - slow
-     - in_aggressor
-     - out of phase
-     - rise
-     - -5.4
-     - +2.0
-     - -7.4
-     - 2.0
-     - no
-   * - slow
-     - in_aggressor
-     - out of phase
-     - fall
-     - +71.2
-     - +62.2
-     - +9.0
-     - 3.1
-     - no
-   * - slow
-     - in_victim
-     - in phase
-     - rise
-     - -32.2
-     - -34.4
-     - +2.2
-     - 2.0
-     - no
-   * - slow
-     - in_victim
-     - in phase
-     - fall
-     - -56.4
-     - -52.9
-     - -3.5
-     - 2.6
-     - no
-   * - slow
-     - in_victim
-     - out of phase
-     - rise
-     - -5.4
-     - +2.0
-     - -7.4
-     - 2.0
-     - no
-   * - slow
-     - in_victim
-     - out of phase
-     - fall
-     - +71.2
-     - +62.2
-     - +9.0
-     - 3.1
-     - no
-   * - slow
-     - out_aggressor
-     - in phase
-     - rise
-     - -14.0
-     - -14.4
-     - +0.5
-     - 2.0
-     - yes
-   * - slow
-     - out_aggressor
-     - in phase
-     - fall
-     - -17.2
-     - -18.6
-     - +1.4
-     - 2.0
-     - yes
-   * - slow
-     - out_aggressor
-     - out of phase
-     - rise
-     - +13.5
-     - +12.9
-     - +0.6
-     - 2.0
-     - yes
-   * - slow
-     - out_aggressor
-     - out of phase
-     - fall
-     - +24.3
-     - +23.1
-     - +1.2
-     - 2.0
-     - yes
-   * - slow
-     - out_victim
-     - in phase
-     - rise
-     - -60.9
-     - -62.3
-     - +1.4
-     - 3.1
-     - yes
-   * - slow
-     - out_victim
-     - in phase
-     - fall
-     - -73.7
-     - -75.2
-     - +1.5
-     - 3.8
-     - yes
-   * - slow
-     - out_victim
-     - out of phase
-     - rise
-     - +100.4
-     - +98.1
-     - +2.4
-     - 4.9
-     - yes
-   * - slow
-     - out_victim
-     - out of phase
-     - fall
-     - +126.7
-     - +128.5
-     - -1.8
-     - 6.4
-     - yes
-   * - fast
-     - bus_left
-     - in phase
-     - rise
-     - -7.0
-     - -7.7
-     - +0.7
-     - 2.0
-     - yes
-   * - fast
-     - bus_left
-     - in phase
-     - fall
-     - -8.3
-     - -9.1
-     - +0.8
-     - 2.0
-     - yes
-   * - fast
-     - bus_left
-     - out of phase
-     - rise
-     - +7.0
-     - +6.7
-     - +0.3
-     - 2.0
-     - yes
-   * - fast
-     - bus_left
-     - out of phase
-     - fall
-     - +11.1
-     - +10.7
-     - +0.4
-     - 2.0
-     - yes
-   * - fast
-     - bus_right
-     - in phase
-     - rise
-     - -7.0
-     - -7.7
-     - +0.7
-     - 2.0
-     - yes
-   * - fast
-     - bus_right
-     - in phase
-     - fall
-     - -8.3
-     - -9.1
-     - +0.8
-     - 2.0
-     - yes
-   * - fast
-     - bus_right
-     - out of phase
-     - rise
-     - +7.0
-     - +6.7
-     - +0.3
-     - 2.0
-     - yes
-   * - fast
-     - bus_right
-     - out of phase
-     - fall
-     - +11.1
-     - +10.7
-     - +0.4
-     - 2.0
-     - yes
-   * - fast
-     - core_aggressor
-     - in phase
-     - rise
-     - -6.9
-     - -7.7
-     - +0.8
-     - 2.0
-     - yes
-   * - fast
-     - core_aggressor
-     - in phase
-     - fall
-     - -7.8
-     - -9.0
-     - +1.2
-     - 2.0
-     - yes
-   * - fast
-     - core_aggressor
-     - out of phase
-     - rise
-     - +5.3
-     - +4.9
-     - +0.4
-     - 2.0
-     - yes
-   * - fast
-     - core_aggressor
-     - out of phase
-     - fall
-     - +6.6
-     - +7.1
-     - -0.5
-     - 2.0
-     - yes
-   * - fast
-     - core_victim
-     - in phase
-     - rise
-     - -20.8
-     - -21.3
-     - +0.5
-     - 2.0
-     - yes
-   * - fast
-     - core_victim
-     - in phase
-     - fall
-     - -23.3
-     - -24.4
-     - +1.1
-     - 2.0
-     - yes
-   * - fast
-     - core_victim
-     - out of phase
-     - rise
-     - +24.9
-     - +25.1
-     - -0.2
-     - 2.0
-     - yes
-   * - fast
-     - core_victim
-     - out of phase
-     - fall
-     - +31.7
-     - +31.6
-     - +0.1
-     - 2.0
-     - yes
-   * - fast
-     - in_aggressor
-     - in phase
-     - rise
-     - -12.2
-     - -14.6
-     - +2.4
-     - 2.0
-     - no
-   * - fast
-     - in_aggressor
-     - in phase
-     - fall
-     - -23.2
-     - -21.6
-     - -1.6
-     - 2.0
-     - yes
-   * - fast
-     - in_aggressor
-     - out of phase
-     - rise
-     - +1.7
-     - +3.7
-     - -2.1
-     - 2.0
-     - no
-   * - fast
-     - in_aggressor
-     - out of phase
-     - fall
-     - +33.3
-     - +27.8
-     - +5.6
-     - 2.0
-     - no
-   * - fast
-     - in_victim
-     - in phase
-     - rise
-     - -12.2
-     - -14.6
-     - +2.4
-     - 2.0
-     - no
-   * - fast
-     - in_victim
-     - in phase
-     - fall
-     - -23.2
-     - -21.6
-     - -1.6
-     - 2.0
-     - yes
-   * - fast
-     - in_victim
-     - out of phase
-     - rise
-     - +1.7
-     - +3.7
-     - -2.1
-     - 2.0
-     - no
-   * - fast
-     - in_victim
-     - out of phase
-     - fall
-     - +33.3
-     - +27.8
-     - +5.6
-     - 2.0
-     - no
-   * - fast
-     - out_aggressor
-     - in phase
-     - rise
-     - -8.7
-     - -9.2
-     - +0.6
-     - 2.0
-     - yes
-   * - fast
-     - out_aggressor
-     - in phase
-     - fall
-     - -10.4
-     - -11.1
-     - +0.7
-     - 2.0
-     - yes
-   * - fast
-     - out_aggressor
-     - out of phase
-     - rise
-     - +9.2
-     - +8.9
-     - +0.3
-     - 2.0
-     - yes
-   * - fast
-     - out_aggressor
-     - out of phase
-     - fall
-     - +13.8
-     - +14.5
-     - -0.7
-     - 2.0
-     - yes
-   * - fast
-     - out_victim
-     - in phase
-     - rise
-     - -25.7
-     - -26.3
-     - +0.6
-     - 2.0
-     - yes
-   * - fast
-     - out_victim
-     - in phase
-     - fall
-     - -31.0
-     - -31.5
-     - +0.5
-     - 2.0
-     - yes
-   * - fast
-     - out_victim
-     - out of phase
-     - rise
-     - +40.1
-     - +37.4
-     - +2.7
-     - 2.0
-     - no
-   * - fast
-     - out_victim
-     - out of phase
-     - fall
-     - +52.2
-     - +52.4
-     - -0.2
-     - 2.6
-     - yes
+   typ,in_aggressor,in phase,rise,-19.93,-22.54,+2.61,2.00
+   typ,in_aggressor,in phase,fall,-35.82,-33.24,-2.58,2.00
+   typ,in_aggressor,out of phase,rise,-1.23,+2.90,-4.13,2.00
+   typ,in_aggressor,out of phase,fall,+47.58,+39.20,+8.38,2.00
+   typ,in_victim,in phase,rise,-19.93,-22.54,+2.61,2.00
+   typ,in_victim,in phase,fall,-35.82,-33.24,-2.58,2.00
+   typ,in_victim,out of phase,rise,-1.23,+2.90,-4.13,2.00
+   typ,in_victim,out of phase,fall,+47.58,+39.20,+8.38,2.00
+   typ,out_victim,out of phase,rise,+58.25,+55.00,+3.25,2.75
+   slow,in_aggressor,in phase,rise,-32.22,-34.44,+2.22,2.00
+   slow,in_aggressor,in phase,fall,-56.37,-52.91,-3.45,2.65
+   slow,in_aggressor,out of phase,rise,-5.37,+1.99,-7.36,2.00
+   slow,in_aggressor,out of phase,fall,+71.19,+62.16,+9.03,3.11
+   slow,in_victim,in phase,rise,-32.22,-34.44,+2.22,2.00
+   slow,in_victim,in phase,fall,-56.37,-52.91,-3.45,2.65
+   slow,in_victim,out of phase,rise,-5.37,+1.99,-7.36,2.00
+   slow,in_victim,out of phase,fall,+71.19,+62.16,+9.03,3.11
+   fast,in_aggressor,in phase,rise,-12.21,-14.57,+2.36,2.00
+   fast,in_aggressor,out of phase,rise,+1.67,+3.73,-2.06,2.00
+   fast,in_aggressor,out of phase,fall,+33.34,+27.77,+5.57,2.00
+   fast,in_victim,in phase,rise,-12.21,-14.57,+2.36,2.00
+   fast,in_victim,out of phase,rise,+1.67,+3.73,-2.06,2.00
+   fast,in_victim,out of phase,fall,+33.34,+27.77,+5.57,2.00
+   fast,out_victim,out of phase,rise,+40.09,+37.40,+2.69,2.00
 
-Most misses are in the in pair, at every corner. The closed form takes the last stage's input of sg13g2_IOPadIn as a straight ramp from the single-cell stage table, but that net (Xleveldown.padres_n) is driven by the pad's level shifter, which is weak, so the stage's own gate-drain capacitance feeds the coupled output back into it. In the pair runs at typ, after the pad's falling edge, the net's 70% crossing lies 0.419 ns after the pad's 50% crossing in the quiet run, 0.442 ns in phase and 0.395 ns out of phase, while its 50% crossing moves by under 1 ps (read from the raw files of ``runs/pairs/typ/in_victim``). Its rise is not straight either: the four 20% steps from 10% to 90% take 65, 69, 92 and 175 ps in the quiet run. A closed form that models the level shifter's drive would be needed to claim these cases.
+.. csv-table:: Claimed cases at typ
+   :header: victim,case,edge,closed form (ps),direct (ps),error (ps),bound (ps)
 
-The remaining misses are ``out_victim`` out of phase on its rising input edge. The law's error dominates elsewhere: a quasi-static numerical integration of the same circuit at typ, with a table of the kit device's own current from a dense DC grid of sg13g2_inv_4's devices, matched the direct deltas of ``core_victim`` within 1.2 ps, while the same integration with a law of the fitted form fitted with relative residuals to that grid missed its out-of-phase deltas by 2.6 ps and 3.5 ps (scripts run outside the project while this document was written, not part of CI).
+   bus_left,in phase,rise,-7.46,-8.16,+0.70,2.00
+   bus_left,in phase,fall,-9.26,-10.21,+0.94,2.00
+   bus_left,out of phase,rise,+6.79,+6.48,+0.31,2.00
+   bus_left,out of phase,fall,+14.38,+13.93,+0.45,2.00
+   bus_right,in phase,rise,-7.46,-8.16,+0.70,2.00
+   bus_right,in phase,fall,-9.26,-10.21,+0.94,2.00
+   bus_right,out of phase,rise,+6.79,+6.48,+0.31,2.00
+   bus_right,out of phase,fall,+14.38,+13.93,+0.45,2.00
+   core_aggressor,in phase,rise,-7.25,-8.40,+1.15,2.00
+   core_aggressor,in phase,fall,-8.49,-10.29,+1.80,2.00
+   core_aggressor,out of phase,rise,+5.41,+5.01,+0.40,2.00
+   core_aggressor,out of phase,fall,+9.70,+9.85,-0.15,2.00
+   core_victim,in phase,rise,-23.31,-24.25,+0.95,2.00
+   core_victim,in phase,fall,-28.55,-29.42,+0.87,2.00
+   core_victim,out of phase,rise,+34.94,+35.72,-0.78,2.00
+   core_victim,out of phase,fall,+47.60,+49.06,-1.46,2.45
+   out_aggressor,in phase,rise,-9.15,-9.86,+0.70,2.00
+   out_aggressor,in phase,fall,-12.11,-13.13,+1.03,2.00
+   out_aggressor,out of phase,rise,+9.18,+8.75,+0.43,2.00
+   out_aggressor,out of phase,fall,+19.16,+19.01,+0.14,2.00
+   out_victim,in phase,rise,-36.28,-36.76,+0.48,2.00
+   out_victim,in phase,fall,-47.13,-47.74,+0.61,2.39
+   out_victim,out of phase,fall,+81.74,+82.70,-0.96,4.13
 
-The paper reports its errors on delays, not on deltas, against SPICE runs of a 65 nm predictive model in sub-threshold. They are given here for comparison only and are never used as limits.
+.. csv-table:: Claimed cases at slow
+   :header: victim,case,edge,closed form (ps),direct (ps),error (ps),bound (ps)
+
+   bus_left,in phase,rise,-10.70,-10.94,+0.24,2.00
+   bus_left,in phase,fall,-13.20,-14.01,+0.81,2.00
+   bus_left,out of phase,rise,+10.39,+9.66,+0.73,2.00
+   bus_left,out of phase,fall,+18.53,+17.28,+1.26,2.00
+   bus_right,in phase,rise,-10.70,-10.94,+0.24,2.00
+   bus_right,in phase,fall,-13.20,-14.01,+0.81,2.00
+   bus_right,out of phase,rise,+10.39,+9.66,+0.73,2.00
+   bus_right,out of phase,fall,+18.53,+17.28,+1.26,2.00
+   core_aggressor,in phase,rise,-8.36,-9.51,+1.15,2.00
+   core_aggressor,in phase,fall,-10.41,-11.37,+0.97,2.00
+   core_aggressor,out of phase,rise,+7.49,+6.56,+0.93,2.00
+   core_aggressor,out of phase,fall,+13.34,+12.04,+1.30,2.00
+   core_victim,in phase,rise,-33.89,-34.93,+1.05,2.00
+   core_victim,in phase,fall,-41.49,-42.52,+1.02,2.13
+   core_victim,out of phase,rise,+60.27,+62.13,-1.85,3.11
+   core_victim,out of phase,fall,+74.46,+76.54,-2.08,3.83
+   out_aggressor,in phase,rise,-13.96,-14.43,+0.47,2.00
+   out_aggressor,in phase,fall,-17.23,-18.59,+1.36,2.00
+   out_aggressor,out of phase,rise,+13.54,+12.91,+0.63,2.00
+   out_aggressor,out of phase,fall,+24.26,+23.07,+1.19,2.00
+   out_victim,in phase,rise,-60.87,-62.29,+1.42,3.11
+   out_victim,in phase,fall,-73.68,-75.21,+1.53,3.76
+   out_victim,out of phase,rise,+100.42,+98.05,+2.37,4.90
+   out_victim,out of phase,fall,+126.70,+128.47,-1.77,6.42
+
+.. csv-table:: Claimed cases at fast
+   :header: victim,case,edge,closed form (ps),direct (ps),error (ps),bound (ps)
+
+   bus_left,in phase,rise,-6.98,-7.70,+0.72,2.00
+   bus_left,in phase,fall,-8.30,-9.09,+0.79,2.00
+   bus_left,out of phase,rise,+6.96,+6.68,+0.28,2.00
+   bus_left,out of phase,fall,+11.12,+10.72,+0.41,2.00
+   bus_right,in phase,rise,-6.98,-7.70,+0.72,2.00
+   bus_right,in phase,fall,-8.30,-9.09,+0.79,2.00
+   bus_right,out of phase,rise,+6.96,+6.68,+0.28,2.00
+   bus_right,out of phase,fall,+11.12,+10.72,+0.41,2.00
+   core_aggressor,in phase,rise,-6.85,-7.69,+0.83,2.00
+   core_aggressor,in phase,fall,-7.85,-9.00,+1.16,2.00
+   core_aggressor,out of phase,rise,+5.27,+4.89,+0.38,2.00
+   core_aggressor,out of phase,fall,+6.61,+7.11,-0.51,2.00
+   core_victim,in phase,rise,-20.80,-21.34,+0.54,2.00
+   core_victim,in phase,fall,-23.34,-24.39,+1.06,2.00
+   core_victim,out of phase,rise,+24.85,+25.05,-0.20,2.00
+   core_victim,out of phase,fall,+31.71,+31.60,+0.11,2.00
+   in_aggressor,in phase,fall,-23.17,-21.55,-1.62,2.00
+   in_victim,in phase,fall,-23.17,-21.55,-1.62,2.00
+   out_aggressor,in phase,rise,-8.65,-9.23,+0.58,2.00
+   out_aggressor,in phase,fall,-10.42,-11.10,+0.67,2.00
+   out_aggressor,out of phase,rise,+9.19,+8.91,+0.28,2.00
+   out_aggressor,out of phase,fall,+13.79,+14.52,-0.74,2.00
+   out_victim,in phase,rise,-25.66,-26.28,+0.62,2.00
+   out_victim,in phase,fall,-31.03,-31.51,+0.48,2.00
+   out_victim,out of phase,fall,+52.24,+52.40,-0.16,2.62
+
+.. end of the part written by doc/closed_form_table.py
+
+Most misses are in the in pair, at every corner. The closed form takes the last stage's input of sg13g2_IOPadIn (Xleveldown.padres_n) as a straight ramp from the single-cell stage table. That net is driven by the pad's level shifter, which is weak, and the output stage's gate-drain capacitance couples the output, which the neighbour moves, back onto it. The net's waveform is therefore neither straight nor the same in the three cases. The other misses are ``out_victim`` out of phase on its rising input edge. Its receiver is the c2p pin of sg13g2_IOPadOut4mA, whose input capacitance changes over the swing while the pad's first stage switches, and which the closed form takes as a constant to 50% of the swing.
+
+The paper reports its errors on delays, not on deltas, against SPICE runs of its own sub-threshold buffers. Its figures are given here for comparison only and are never used as limits.
 
 .. list-table:: The paper's own figures (its Section 4 and Conclusions)
    :header-rows: 1
@@ -1111,9 +430,9 @@ The paper reports its errors on delays, not on deltas, against SPICE runs of a 6
 Speed
 -----
 
-``benchmarks/closed_form_speed.py`` runs, one after the other on one core, the quiet and aligned out-of-phase pair decks of ``core_victim`` at typ from ``build/runs/pairs`` three times, and the closed form of the same two cases twenty times, and takes the fastest of each. A pair deck holds both victim edges, so the two runs give two deltas and their time is halved. With ``taskset -c 7`` at revision ``15dd0b9`` on this machine, after ``ebbxt run`` on a clean clone of that revision, the ngspice runs took 1.52 s for one delta and the closed form 0.033 s, a ratio of 46. The closed form is Python with NumPy and SciPy.
+``benchmarks/closed_form_speed.py`` runs, one after the other on one core, the quiet and aligned out-of-phase pair decks of ``core_victim`` at typ from ``build/runs/pairs`` three times, and the closed form of the same two cases twenty times, and takes the fastest of each. A pair deck holds both victim edges, so the two runs give two deltas and their time is halved. Run with ``taskset -c 7`` at revision ``15dd0b9``, after ``ebbxt run`` on a clean clone of that revision, the ngspice runs took 1.52 s for one delta and the closed form 0.033 s, a ratio of 46. The closed form is Python with NumPy and SciPy.
 
 Not built yet
 -------------
 
-The sub-threshold version with the paper's current law (``plan:closed_form:subthreshold``), the glitch peak from the coupled system (``plan:closed_form:glitch``), a three-line form for a victim with two neighbours (``plan:pairs:three_routes``), and the closed forms at the sub-threshold study corner (``plan:study:subvt``) stand in ``signoff/pending``.
+The sub-threshold version with the paper's current law (``plan:closed_form:subthreshold``) and its variant with a drain-induced barrier lowering term (``plan:closed_form:subthreshold_dibl``), the closed forms at the sub-threshold study corner (``plan:study:subvt``), the glitch peak from the coupled system (``plan:closed_form:glitch``), a three-line form for a victim with two neighbours (``plan:pairs:three_routes``), the driven last-stage input of sg13g2_IOPadIn (``plan:closed_form:driven_stage_input``) and the receiver's charge-against-voltage model (``plan:closed_form:receiver_charge``) stand in ``signoff/pending``.

@@ -1,7 +1,31 @@
 Design review
 =============
 
-This table follows each finding of the design review of the first plan to its fix in ebbxt and to the test or run that covers it. A finding whose part is not built yet names the pending row that holds it and the piece of work that will build it. The second table holds the cases of the second review of the plan.
+This table follows each finding of the design reviews to its fix in ebbxt and to the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it. The findings keep the numbers that the reviews gave them.
+
+The runs named below are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - command
+     - where its figures are recorded
+   * - CI run of ``3b9a734``
+     - ``.ci/run`` on a clean clone, two cores
+     - Characterisation, Results
+   * - CI run of ``4ac75cb``
+     - ``.ci/run`` on a clean clone, two cores
+     - Pair runs, Results
+   * - first CI run of ``900d71e``
+     - ``env -u HOME taskset -c 0,1 bash .ci/run`` on a clean clone
+     - finding 18 below
+   * - second CI run of ``900d71e``
+     - ``.ci/run`` on a clean clone, on the shared machine
+     - finding 18 below; Characterisation, Results; Pair runs, Results; Routes, Sample route set
+   * - pad options study at ``6cd7e55``
+     - ``ebbxt pad-options``, seven cores
+     - Characterisation, Pad simulation study
 
 Findings of the first review
 ----------------------------
@@ -18,103 +42,161 @@ Findings of the first review
      - covered by
    * - 1
      - Cc in the wrong unit is not caught by the whole-path bound
-     - inv_4 into 300 um of Metal3 into IOPadOut4mA at 1 pF: Cc cut 1000 times moves the path by 2.7% (rise) and 2.4% (fall)
+     - Cc cut 1000 times on sg13g2_inv_4 into 300 um of Metal3 into sg13g2_IOPadOut4mA at 1 pF moves the out path by less than the 10% bound, and a slip in the shared route network moves all three views together
      - high
-     - The fault goes into the SPEF writer and is caught by the check of the 1 x SPEF's grounded Cc against the hand figure of the sample pair, and again by the 10% bound on the in path.
-     - The per-unit-length Cc of Metal3 at the sample's geometry is held to a hand calculation from the ITF in ``tests/test_parasitics.py``. The SPEF writer, its check against the hand figure and the fault are not built yet (``plan:routes:spef``, ``plan:fault:cc_unit_in_spef``); no issue is filed for them yet.
+     - The per-unit-length R, Cg and Cc are held to a hand calculation from the ITF and to the kit's OpenRCX rules. The SPEF writer, the check of the 1 x SPEF's grounded Cc against the hand figure of the sample pair, and the fault entry that plants the unit slip in the SPEF writer are not built yet.
+     - ``tests/test_parasitics.py`` for the per-unit-length figures. The rest stands in ``signoff/pending`` as ``plan:routes:spef`` and ``plan:fault:cc_unit_in_spef``.
    * - 2
      - The second method for parasitics cannot judge them
-     - setRC.tcl gives 1.54 ohm/um for Metal3 where RPSQ/W gives 0.44, and one fitted total with no coupling term
+     - the ihp-sg13g2 ``setRC.tcl`` of the OpenROAD flow scripts gives 1.54 ohm/um for Metal3, where RPSQ / w gives 0.44 ohm/um at 0.2 um, and one fitted total of 0.183 fF/um with no coupling term
      - medium
-     - R, Cc and the total are held to a hand calculation from the typical ITF (10%) and to the kit's OpenRCX pattern rules (factor 1.5); setRC.tcl is not used.
-     - ``tests/test_parasitics.py``: R, Cg and Cc of Metal3 at 0.2 um and 0.21 um within 10% of a hand calculation written out from the ITF, and Cc and the total of every route layer within a factor of 1.5 of the kit's OpenRCX rules, read by ``ebbxt/openrcx.py``. The figures are in ``doc/routes.rst``.
+     - R, Cg and Cc are held to a hand calculation from the typical ITF, and Cc and the total to the kit's OpenRCX pattern rules, read by ``ebbxt/openrcx.py``. ``setRC.tcl`` is not used.
+     - ``tests/test_parasitics.py``, with the figures in the References section of the routes document.
    * - 3
      - Out of phase at the pads is not out of phase at the stage the closed form models
-     - IOPadIn's p2c rises in about 0.08 ns and falls in about 0.45 ns, so the two edges need not overlap
+     - sg13g2_IOPadIn's p2c rises much sooner after the pad than it falls (106.0 ps and 478.5 ps from the pad to the far node of in_victim at typ, in the CI run of ``4ac75cb``), so with both pads switched together the victim's edge can be over before the aggressor's starts
      - high
-     - Phase is defined at the last stage's input, and the aggressor is skewed from quiet runs so that both last-stage inputs cross 50% together; the closed form reads per-cell stage tables. ``ebbxt simulate`` finds each driver's last-stage input in its netlist (the net on the gates of the devices whose drains are the output: A of an inverter, net1 of sg13g2_buf_1, Xleveldown.padres_n of sg13g2_IOPadIn) and shifts each aggressor by the difference of the two routes' quiet last-stage times. Phase itself is judged at the far nodes, so that a mixed pair of an inverting and a non-inverting driver is aligned the right way round.
-     - ``tests/test_sweep.py`` (the last-stage nets) and ``tests/test_pairs.py`` (phase at the far nodes for every mix of senses), and the pair runs of CI, figures in ``doc/pairs.rst``. The stage tables that ``ebbxt characterise`` writes (``build/stages/CORNER/CELL.json``) give the closed forms each driver's last-stage arrival and ramp, and the closed forms align both last-stage inputs at their 50% points; ``tests/test_stages.py`` and the closed-form figures of ``doc/closed_form.rst``. The in pair is where the closed forms miss most, because the pad's last-stage input is driven by its weak level shifter and moves with the coupled output, while the closed form takes it from a single-cell run; its misses stand in ``signoff/pending`` and ``doc/closed_form.rst`` gives the measured figures.
+     - ``ebbxt simulate`` finds each driver's last-stage input in its netlist (the net on the gates of the devices whose drains are the output) and shifts each neighbour by the difference of the quiet last-stage times, so that both last-stage inputs cross 50% together. Phase is judged at the far nodes, so a pair of an inverting and a non-inverting driver is aligned the right way round. The closed forms read the last-stage arrival and ramp of each driver from the stage files that ``ebbxt characterise`` writes, and align the same way.
+     - ``tests/test_sweep.py`` (the last-stage nets), ``tests/test_pairs.py`` (phase at the far nodes for every mix of senses), ``tests/test_stages.py``, and the pair runs in the CI run of ``4ac75cb``. The in pair's closed-form misses stand in ``signoff/pending`` under ``plan:closed_form:driven_stage_input``, with the figures in the Results section of the closed-form document.
    * - 4
      - Slow input ramps fall outside the region order
-     - inv_4 at typ, 0.1 ns ramp, 100 ohm, 40 fF: saturation exit at 0.248 ns, ramp end at 0.267 ns
+     - sg13g2_inv_4 at typ with a 0.1 ns input ramp into 100 ohm and 40 fF leaves saturation before its input ramp ends, which no region of the fast order describes
      - high
-     - The paper's slow-ramp order is chosen per driver from its exit time; the exit exactly at the ramp's end is a test.
-     - ``ebbxt/closed_form.py`` takes each driver's regions from its own events, so the order follows from the computed exit against the ramp end, and both orders occur in the sample (``doc/closed_form.rst``). ``tests/test_closed_form.py`` finds the load at which the exit falls exactly at the ramp end, and checks the order on both sides of it and that the delay is continuous across it.
+     - ``ebbxt/closed_form.py`` takes each driver's regions from its own events, so the fast or slow order follows from the computed saturation exit against the end of the input ramp.
+     - ``tests/test_closed_form.py`` finds the load at which the exit falls exactly at the ramp's end, and checks the order on both sides of it and that the delay is continuous across it. Both orders occur in the sample (Closed forms, Results).
    * - 5
      - The sub-threshold corner has no path that can run
      - every path holds an I/O cell that needs iovdd
      - high
-     - A core path kind is the only kind at subvt; the I/O paths at subvt are listed as not applicable.
-     - Not built yet (``plan:paths:core/subvt``); the not-applicable rows ``plan:paths:in/subvt`` and ``plan:paths:out/subvt`` stand in the pending list with their reason.
+     - A route set has a core kind, from a core driver to a core receiver, which is the only kind that can run at subvt. ebbxt runs no pair at subvt yet, and the I/O paths at subvt are listed as not applicable.
+     - Not built yet (``plan:paths:core/subvt``). The rows ``plan:paths:in/subvt`` and ``plan:paths:out/subvt`` stand in ``signoff/pending`` with their reason.
    * - 6
      - The sub-threshold boundaries leave a band with no model
-     - at 0.30 V the 20% and 80% crossings fall between 4 Ut and Ut
+     - boundaries at Ut (26 mV) and 4 Ut (103 mV) at 25 C leave the band between them without a model, and at a 0.30 V supply the 20% and 80% crossings put 60 mV across the active device, inside that band
      - medium
      - One boundary at 4 Ut. ``ebbxt fit`` fits B and eta on the points at or above 4 Ut and gamma on the points from 0 to 4 Ut, and the law it writes takes the region of every drain voltage from that one boundary.
-     - ``tests/test_transistor.py`` (points just either side of 4 Ut fall in the sub-linear and the sub-saturation set, and the law switches there) and the fits of ``doc/device_fit.rst``; the closed forms that use the law are not built yet (``plan:closed_form:subthreshold``).
+     - ``tests/test_transistor.py`` (points just either side of 4 Ut fall in the sub-linear and the sub-saturation set) and the fits of the device fit document. The closed forms that use the law are not built yet (``plan:closed_form:subthreshold``).
    * - 7
      - The swapped-label fault has no failing item
      - swapping the labels in the shared case table swaps both views, so the closed-form bound passes
      - high
-     - A sign check that fails CI on every minimum-spacing pair, and a closed-form check that fails on any miss the pending list does not already name. ``ebbxt signs`` holds every aligned in-phase delta of a minimum-spacing pair below -2 ps and every out-of-phase delta above +2 ps at every corner, and fails on any miss that ``signoff/pending`` does not name. The labels live in one table, ``ebbxt/cases.py``.
-     - The fault entry ``swapped_phase_labels`` of the sign-off configuration (its patch swaps the two labels, and the sign check of the smallest pair run fails), and ``tests/test_pairs.py`` (just past -2 ps and +2 ps, and a hand calculation of two coupled lines that a swapped label fails). The in pair at slow gives +1.99 ps out of phase on its rising edge and stands in ``signoff/pending``. ``ebbxt closed-form-check`` fails on every closed-form miss that ``signoff/pending`` does not name and on every pending row under which nothing misses; ``tests/test_crosstalk.py`` holds cases just past the 5% and the 2 ps limits.
+     - The labels live in one table, ``ebbxt/cases.py``. ``ebbxt signs`` holds every aligned in-phase delta of a minimum-spacing pair below -2 ps and every out-of-phase delta above +2 ps at every corner, and fails on any miss that ``signoff/pending`` does not name, on a missing delta whatever the list says, and on a ``signs`` row under which nothing fails. ``ebbxt closed-form-check`` fails on every closed-form miss that ``signoff/pending`` does not name and on every pending row under which nothing misses.
+     - The fault entry ``swapped_phase_labels`` of the sign-off configuration, which made the sign check fail on all 8 deltas of ``tests/cases/sign_pair.toml`` at typ in the CI run of ``4ac75cb``. ``tests/test_pairs.py`` (just past -2 ps and +2 ps, and a hand calculation of two coupled lines that a swapped label fails) and ``tests/test_crosstalk.py`` (just past the 5% and the 2 ps limits). The in pair's rising edge at slow misses the sign check and stands in ``signoff/pending`` with its figure.
    * - 8
      - A left-out cell voids every path at its corner
-     - IOPadOut4mA left out of the slow library: OpenSTA makes a black box and reports no path
+     - with sg13g2_IOPadOut4mA left out of the slow library, OpenSTA makes a black box of it and reports no path
      - high
-     - The characteriser leaves a missing cell out of its corner's library and names it as ``ebbxt:liberty:CELL/CORNER/present``; ``ebbxt characterise`` fails when the pending list does not name it. The harness, SDC and SPEF written per corner are not built yet.
-     - ``tests/test_characterise.py`` (a missed cell is left out of its library, and a grid past its point limit or a probe that never settles is a miss) and ``tests/test_cli.py`` (a miss not on the pending list fails); the per-corner harness is not built yet (``plan:routes:harness``).
+     - The characteriser leaves a missed cell out of its corner's library and names it as ``ebbxt:liberty:CELL/CORNER/present``, and ``ebbxt characterise`` fails when ``signoff/pending`` does not name it. ``ebbxt routes`` leaves out of a corner every route through a cell missing from that corner's libraries, with every route paired with it, and fails when ``signoff/pending`` does not name it. The harness, SDC and SPEF written per corner are not built yet.
+     - ``tests/test_characterise.py`` (a missed cell is left out of its library, and a grid past its point limit or a probe that never settles is a miss), ``tests/test_cli.py`` (a miss not on the pending list fails) and ``tests/test_routes.py`` (a route through a missing cell is left out with its neighbours, and a left-out route not on the pending list fails). The harness stands in ``signoff/pending`` as ``plan:routes:harness``.
    * - 9
      - A run that stops early leaves a valid-looking raw file
-     - IOPadOut4mA at typ, 1 pF, stopped at 2.525 ns with a consistent 529-point raw file
+     - a run stopped by ngspice's step limit leaves a consistent raw file that ends before the stop time, ngspice 45 can exit with 0 after it, and it ignores ``itl5``
      - high
      - A run is complete only when its raw file reaches the stop time and its log holds no "Timestep too small", "aborted" or "interrupted". The step count is limited with ngspice's ``stop after``, and a run that reaches it ends early and so fails.
      - ``tests/test_raw.py`` (a run stopped with ``stop after`` reads, and fails once its stop time is given) and ``tests/test_spice.py`` (the runner fails on an early stop, a short ``tran``, a missing raw file and a rejected deck).
    * - 10
      - The whole-path bound cannot judge an in path near zero delay
-     - IOPadIn into 300 um into buf_1 at typ: +93 ps at a 0.12 ns pad ramp, -119 ps at 1.2 ns
+     - the delay of sg13g2_IOPadIn from the pad at 50% changes sign with the pad ramp (its written rise delay falls to -0.79 ns at a 3.5 ns ramp and 24 fF at typ, Characterisation, Comparison with the kit's I/O tables)
      - high
-     - The in path starts from a fixed 0.12 ns pad ramp and ends at the receiver's output; route sets with a quiet path under 40 ps are refused.
-     - The route-set reader refuses an in route whose pad ramp is not 0.12 ns (``tests/test_routeset.py``), and ``ebbxt simulate`` refuses a route set whose quiet path delay is under 40 ps at any corner, naming the route and corner (``tests/test_pairs.py``, just either side of 40 ps). The whole-path bound itself waits for OpenSTA (``plan:sta:opensta``).
+     - The in path starts from a fixed 0.12 ns pad ramp and ends at the receiver's output. A route set whose quiet path delay is under 40 ps at any corner is refused.
+     - The route-set reader refuses an in route whose pad ramp is not 0.12 ns (``tests/test_routeset.py``), and ``ebbxt simulate`` refuses a route set whose quiet path delay is under 40 ps, naming the route and corner (``tests/test_pairs.py``, just either side of 40 ps). The whole-path bound itself waits for OpenSTA (``plan:sta:opensta``).
    * - 11
-     - The pad diode hazard is larger than the plan said
-     - gmin 1e-8 finished a 1 pF IOPadOut4mA run but stopped the 10 pF one; IOPadIn at ss stopped with 1e-6
+     - The pad diode hazard is larger than first thought
+     - no ngspice option set up to ``gmin=1e-6 method=gear`` lets every pad run finish on the kit netlist, and sg13g2_IOPadOut4mA and sg13g2_IOPadIn at slow still stop with "Timestep too small" at ``gmin=1e-6`` (pad options study at ``6cd7e55``)
      - medium
-     - The pads are characterised and signed off on a project netlist whose antenna and pad diodes keep the kit's cards without their transit time, given to the sign-off command by the ``netlist`` key. ``ebbxt pad-options`` showed that no option set up to ``gmin=1e-6 method=gear`` lets every pad run finish on the kit netlist, and that the strongest set moves core delays by up to 0.88%, so ``[spice] options`` stays empty.
-     - ``tests/test_netlists.py`` (the generator, and one diode's junction capacitance against a hand calculation from its cards), the pad options study recorded in ``doc/characterisation.rst``, and the CI run, in which every pad run of the three corners finishes and the sign-off command simulates the same netlist.
+     - The pads are characterised and signed off on a project netlist whose antenna and pad diodes keep the kit's cards without their transit time, given to the sign-off command by the ``netlist`` key. ``[spice] options`` stays empty, because the strongest option set moves core delays by more than the specification's 0.5%.
+     - ``tests/test_netlists.py`` (the generator, and one diode's junction capacitance against a hand calculation from its cards), the pad options study at ``6cd7e55``, and the CI run of ``3b9a734``, in which every pad run of the three corners finished and the sign-off command simulated the same netlist.
    * - 12
      - Raw files would outgrow the build folder
-     - a pad run that saves every node writes 3.8 MB
+     - a deck that saves every node of a pad's netlist writes a raw file that grows with the netlist's node count, in every run of a characterisation
      - medium
-     - Each arc deck writes only the input and output of each instance and the source current of the one instance whose capacitance is measured.
-     - The CI run; ``tests/test_characterise.py`` checks the deck. The arc decks of a whole characterisation left 964 raw files in ``build/runs`` in the run recorded in ``doc/characterisation.rst``.
+     - Each arc deck saves only the input and output of each instance and the source current of the one instance whose capacitance is measured. Each pair deck saves only the inputs, far nodes and end outputs of every route and the victim's last-stage input.
+     - ``tests/test_characterise.py`` checks the arc deck's saved vectors. In the CI run of ``3b9a734`` the whole characterisation left 1158 raw files in 337 MB in ``build/runs``, and in the CI run of ``4ac75cb`` the pair runs left 378 raw files in 193 MB.
 
-Cases of the second review
---------------------------
-
-These cases were found by reading the plan. Each is answered with its state in ebbxt.
+Findings of the second review
+-----------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 22 14 60
+   :widths: 4 18 22 7 27 22
 
    * - #
-     - case
-     - state
-     - answer
-   * - 1
-     - A route with a neighbour on each side is analysed with only one of them
-     - fixed for the direct runs; the two-line closed form leaves a victim with two neighbours out
-     - The case held for the plan. ``ebbxt simulate`` runs every victim among all the routes paired with it, all held for the quiet run and all switching for the deltas, and grounds a neighbour's coupling to a route outside the deck on that neighbour. The sample's three-route case (``bus_left``, ``bus_middle``, ``bus_right``, 500 um on Metal3) gives the middle route an aligned out-of-phase delta of +127.9 ps on its rising input edge at typ, against +6.5 ps for an outer route, whose second side is open (``doc/pairs.rst``). ``ebbxt closed-form`` computes only victims with one neighbour and records the middle route under ``not_two_line``; closed forms with two neighbours stay in ``signoff/pending`` (``plan:pairs:three_routes``) until a three-line form is built.
-   * - 2
-     - The 0.5% check on the pad simulation options compares a run with itself
-     - fixed
-     - The case held for the plan. ``ebbxt pad-options`` takes the junction-capacitance netlist at ngspice's default options as the reference for every pad case, and measures the option set on the core cells against default options too. No set tried finished every pad run on the kit netlist, and ``gmin=1e-6 method=gear`` moved core delays by up to 0.88% and slews by up to 5.0%, so the pads run on the junction-capacitance netlist and ``[spice] options`` stays empty for every run. The figures are in ``doc/characterisation.rst``. The sub-threshold corner is not built yet, and it inherits the same empty options.
-   * - 3
-     - Five of the planned cells never reach the sign-off command
-     - fixed
-     - ``ebbxt characterise`` takes its cells from the sign-off configuration's ``[library] cells`` unless told otherwise, and CI runs it with no cell list, so every claimed cell is characterised at every corner and read by signoff in CI. A cell stays in ``signoff/pending`` until signoff has read its tables. ``tests/test_cli.py`` checks the default.
-   * - 4
-     - Aligned switching understates how far a neighbour can move the delay
-     - fixed
-     - The case held. ``ebbxt simulate`` sweeps the neighbours' skew at typ for each victim edge and switching case (9 skews over twice the quiet delay either side of alignment, then two bisections of the worst interval) and reports the largest and least deltas with their skews beside the aligned ones. In the sample at typ the middle route of the three-route case moves from +127.9 ps aligned to +138.1 ps at a skew of +61 ps out of phase, and from -57.2 ps to -147.2 ps at -122 ps in phase, on its rising input edge (``doc/pairs.rst``). An earlier probe at typ, whose deck was not committed, had given +59.5 ps aligned and +65.1 ps at the worst skew for an sg13g2_inv_4 victim.
+     - finding
+     - failing case
+     - severity
+     - fix in ebbxt
+     - covered by
+   * - 13
+     - A victim with a neighbour on each side was analysed with one of them
+     - of three routes side by side on Metal3, the middle one was simulated with one neighbour while the SPEF grounds its coupling to both, so the direct run and OpenSTA would time different circuits
+     - high
+     - ``ebbxt simulate`` runs every victim among all the routes paired with it, all held for the quiet run and all switching for the deltas, and grounds a neighbour's coupling to a route outside the deck on that neighbour. ``ebbxt closed-form`` computes only victims with one neighbour and records the middle route under ``not_two_line``.
+     - The sample's three-route case (``bus_left``, ``bus_middle``, ``bus_right``, 500 um on Metal3). In the CI run of ``4ac75cb`` the middle route's aligned out-of-phase delta on its rising input edge at typ was +127.9 ps, against +6.5 ps for an outer route, whose second side is open. The closed form with two neighbours stands in ``signoff/pending`` as ``plan:pairs:three_routes``.
+   * - 14
+     - The pad options were measured against themselves
+     - the smallest gmin that completes a pad run is the shared setting itself, so its measured effect is nil whatever the error, and the core runs inherit it unchecked
+     - high
+     - ``ebbxt pad-options`` takes the junction-capacitance netlist at ngspice's default options as the reference for every pad case, and measures the option set on the core cells against default options too. The pads run on the junction-capacitance netlist, and ``[spice] options`` stays empty, so every run uses ngspice's default options.
+     - The pad options study at ``6cd7e55`` (Characterisation, Pad simulation study).
+   * - 15
+     - Cells outside the CI sample were never signed off
+     - a core driver taken off the pending list while CI never writes its tables would ship under ``SIGNOFF PASS``
+     - high
+     - ``ebbxt characterise`` takes its cells from the sign-off configuration's ``[library] cells`` unless told otherwise, and CI runs it with no cell list, so every claimed cell is characterised at every corner and read by the sign-off command in CI. A cell stays in ``signoff/pending`` until the sign-off command has read its tables.
+     - ``tests/test_cli.py`` checks the default, and the CI run of ``3b9a734`` characterised all six claimed cells at the three corners.
+   * - 16
+     - Aligned switching understates the worst delta
+     - a neighbour that switches while the victim is near its 50% point moves the delay further than an aligned one
+     - medium
+     - ``ebbxt simulate`` sweeps the neighbours' skew at typ for each victim edge and switching case (9 skews over twice the quiet delay either side of alignment, then two bisections of the worst interval) and reports the largest and least deltas with their skews beside the aligned ones, which alone judge the closed forms.
+     - The skew sweep of the sample. In the CI run of ``4ac75cb`` the middle route of the three-route case moved, on its rising input edge at typ, from +127.9 ps aligned to +138.1 ps at a skew of +61 ps out of phase, and from -57.2 ps to -147.2 ps at -122 ps in phase.
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 27 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix in ebbxt
+     - covered by
+   * - 17
+     - The sub-threshold pair runs cannot start, and would not fit in CI
+     - at 0.3 V the core pair's far node settles after the last window of the settling probes (2 ns doubled five times, 64 ns), and a step small enough for its edges makes each run long
+     - high
+     - ebbxt runs no pair at subvt yet, so neither the probe nor the step has a sub-threshold rule.
+     - ``plan:paths:core/subvt`` and ``plan:study:subvt`` in ``signoff/pending``.
+   * - 18
+     - CI had no time to spare
+     - the two CI runs of ``900d71e`` took 2014 s and 2869 s, so the spread between runs on a shared machine takes up most of the 20 minutes that the specification keeps to spare out of 60
+     - high
+     - ``.ci/run`` prints the time and exit status of each of its three steps, so the cost of every change is measured.
+     - The step times printed by ``.ci/run``.
+   * - 19
+     - The glitch peak search would return the feed-through dip
+     - with core_victim held low and its sg13g2_inv_8 neighbour rising at typ, the gate-drain feed-through makes the victim's far node dip the other way inside the neighbour's ramp before its peak, so the first zero of slope is the dip
+     - high
+     - ebbxt computes no glitch peak in closed form yet. Glitch peaks come from the direct runs alone.
+     - ``plan:closed_form:glitch`` in ``signoff/pending``.
+   * - 20
+     - The SDF read-back cannot equal the first run
+     - OpenSTA's ``write_sdf`` writes 3 digits by default, 1 ps at the kit's 1 ns time unit, so a path of three or four arcs can move by 2 ps
+     - medium
+     - ebbxt runs no OpenSTA and writes no SDF yet.
+     - ``plan:sta:opensta`` in ``signoff/pending``.
+   * - 21
+     - The report would stop on figures that are never made
+     - the skew sweep runs only at typ, the two-neighbour closed form is not built and OpenSTA does not run at subvt, so a report that stops on any missing figure fails at slow
+     - medium
+     - ebbxt writes no report yet.
+     - ``plan:report:markdown`` in ``signoff/pending``.
+   * - 22
+     - A cycle rule that keeps the window it ends on differs between machines
+     - the strong-inversion window takes the points above VT + 0.1 V, so a fitted VT one unit in the last place below 0.46 V takes in the 0.56 V column and a VT of 0.46 V leaves it out, and a fit whose windows alternate between the two ends on either one by the machine's last digit
+     - not graded
+     - When the strong-inversion window returns to one already seen, the fit ends on the union of every window of the cycle, refitted once, and the fit file says so.
+     - ``tests/test_transistor.py``: ``test_a_vt_either_side_of_a_gate_step_gives_the_same_fit``, ``test_a_two_window_cycle_ends_on_their_union``, ``test_a_cycle_ends_the_same_from_either_window`` and ``test_a_window_that_keeps_moving_fails``.

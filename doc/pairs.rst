@@ -6,7 +6,7 @@ The direct ngspice runs are the reference that judges the closed forms and OpenS
 Deck
 ----
 
-Each run is one deck from the template ``ebbxt/decks/pair.sp``, built from the route network of the corner (``doc/routes.rst``). For the victim and each of its neighbours the deck holds:
+Each run is one deck from the template ``ebbxt/decks/pair.sp``, built from the route network of the corner (Routes, Route network). For the victim and each of its neighbours the deck holds:
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ Phase is judged at the far nodes, so a neighbour's input edge follows from the s
 
 The delay of a victim edge runs from the victim driver's input at its 50% to the end cell's input (the far node) at its 50%, with thresholds read from the kit Liberty header of each pin's library and taken on each pin's own swing. The delta of a case is its delay minus the quiet delay of the same edge. The path delay runs on to the end cell's output. In the quiet and aligned runs the far node's transition is measured too, at the driver library's slew thresholds, because it is the driver's output transition; the skew runs leave it out, since a skewed neighbour can carry the far node past a slew threshold before the victim's own edge. The glitch peak is the largest excursion of the victim's far node from its rail while the neighbours switch, in volts.
 
-The time between the two edges of a run is set from quiet probe runs, as in characterisation: a window of 2 ns doubled until every victim's far node and end output settle within 0.5% of their swing, then 1.5 times the longest settling time plus 50 ps. Edge times are rounded to 1 fs, because two sources whose edges lie a few zeptoseconds apart stop ngspice with "Timestep too small".
+The time between the two edges of a run is set from quiet probe runs, as in characterisation: a window of 2 ns doubled until every victim's far node and end output settle within 0.5% of their swing, then 1.5 times the longest settling time plus 50 ps. The window is doubled at most five times, to 64 ns, and a route that has not settled by then is refused with that window named. Edge times are rounded to 1 fs, because two sources whose edges lie a few zeptoseconds apart stop ngspice with "Timestep too small".
 
 Skew sweep
 ----------
@@ -72,7 +72,7 @@ Checks
      - where
    * - sign check
      - on every victim of a pair at minimum spacing, at every corner and both edges, the aligned in-phase delta must be below -2 ps and the out-of-phase delta above +2 ps; a missing figure fails
-     - ``ebbxt signs``, which fails on any miss that ``signoff/pending`` does not name
+     - ``ebbxt signs``, which fails on any miss that ``signoff/pending`` does not name, on a missing delta or pair result whatever the list says, and on a ``signs`` row under which nothing fails
    * - quiet floor
      - a route set whose quiet path delay is under 40 ps at any corner is refused, with the route and corner named, because 10% of it would lie below the 2 ps floor of an arc
      - ``ebbxt simulate``
@@ -85,7 +85,7 @@ Checks
 Results
 -------
 
-The figures below are from ``build/paths/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``4ac75cb``, on two cores (``.ci/run`` under ``taskset -c 0,1``). That run took 1698 s in all, and its pair runs left 378 raw files in 193 MB. The settling gaps between the two edges of a run were 15.7 ns at typ, 24.9 ns at slow and 11.0 ns at fast, set by the out pairs' 5 pF board loads.
+The figures below are from ``build/paths/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``4ac75cb``, on two cores (``.ci/run`` under ``taskset -c 0,1``). That run took 1698 s in all, and its pair runs left 378 raw files in 193 MB. The settling gaps between the two edges of a run were 15.7 ns at typ, 24.9 ns at slow and 11.0 ns at fast, set by the out pairs' 5 pF board loads. The CI run on a clean clone of revision ``900d71e`` gave every figure of the two tables below again to the digits shown, the same settling gaps, the same result of the sign check, and the same 378 raw files in 193 MB.
 
 .. list-table:: Quiet delays, aligned deltas and glitch peaks
    :header-rows: 1

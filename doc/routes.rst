@@ -54,12 +54,12 @@ A route set is a TOML file of ``[[route]]`` and ``[[pair]]`` tables. The embedde
    * - core receiver
      - sg13g2_buf_1
 
-The reader refuses, with a message that names the file, the key and its line: an unknown key, a missing or mistyped key, a cell that is not in the kit, a kit cell that does not fit the route's role, an unknown layer, a length, width, spacing, input transition or board load of zero or less, a width or spacing below the layer's minimum from the ITF, a route paired with itself or with an unknown route, the same pair twice in either order, a run-together length longer than either route, a pair across two layers, a route with more than two pairs (a route in a ring has one neighbour on each side), two routes of one name, and a pad ramp other than 0.12 ns. A missing file and garbled TOML fail too. The refusal of a route set whose quiet path delay is under 40 ps needs the direct runs, and is not built yet.
+The reader refuses, with a message that names the file, the key and its line: an unknown key, a missing or mistyped key, a cell that is not in the kit, a kit cell that does not fit the route's role, an unknown layer, a length, width, spacing, input transition or board load of zero or less, a width or spacing below the layer's minimum from the ITF, a route paired with itself or with an unknown route, the same pair twice in either order, a run-together length longer than either route, a pair across two layers, a route with more than two pairs (a route in a ring has one neighbour on each side), two routes of one name, and a pad ramp other than 0.12 ns. A missing file and garbled TOML fail too. A route set whose quiet path delay is under 40 ps is refused by ``ebbxt simulate``, because only the direct runs give that delay (Pair runs, Checks).
 
 Route network
 -------------
 
-Each route is one lumped section, as in the reference paper: the driver's output pin, a series resistance R, and at the far node the route's ground capacitance, the input capacitance of the end cell's pin, and one coupling capacitance to the far node of each route paired with it.
+Each route is one lumped section, as in the reference paper, "Dynamic Crosstalk Analysis in Coupled Interconnects for Ultra-Low Power Applications": the driver's output pin, a series resistance R, and at the far node the route's ground capacitance, the input capacitance of the end cell's pin, and one coupling capacitance to the far node of each route paired with it.
 
 .. list-table:: One route in ``build/routes/CORNER/ROUTESET.json``
    :header-rows: 1
@@ -79,7 +79,7 @@ Each route is one lumped section, as in the reference paper: the driver's output
    * - ``input_transition_ns``, ``board_load_pf``, ``pad_ramp_ns``
      - as the route set gives them
 
-The end pin's capacitance is the only figure that changes with the corner. A route whose driver or end cell is missing from a corner's written libraries is left out of that corner, and so is every route paired with it, because its neighbour's driver is needed to hold or switch the neighbour. ``ebbxt routes`` lists each one, and fails when ``signoff/pending`` does not name it as ``routes:ROUTESET/CORNER/ROUTE``.
+The end pin's capacitance is the only figure that changes with the corner. A route whose driver or end cell is missing from a corner's written libraries is left out of that corner, and so is every route paired with it, because its neighbour's driver is needed to hold or switch the neighbour. ``ebbxt routes`` lists each one, and fails when ``signoff/pending`` does not name it as ``routes:ROUTESET/CORNER/ROUTE``, or when a ``routes`` row of the route set names nothing that is left out.
 
 Metal stack
 -----------
@@ -102,7 +102,7 @@ The figures come from the kit's typical ITF, ``libs.tech/parasitics/itf/sg13g2_t
    * - RPSQ
      - sheet resistance from the ITF (ohm per square)
 
-The resistance per unit length is RPSQ / w. The capacitances are the expressions of Wong, Lee and Ma for a wire between two planes with a neighbour on each side, which the reference paper cites in its Appendix 3. The text copy of the paper lost its equations, and the expressions are empirical fits to field solutions, so they cannot be derived again. They are restated here as ebbxt uses them. Per plane, the ground capacitance per unit length is
+The resistance per unit length is RPSQ / w. The capacitances are the expressions of Wong, Lee and Ma for a wire between two planes with a neighbour on each side, which the reference paper cites in its Appendix 3. The expressions are empirical fits to field solutions, and they are restated here as ebbxt uses them. Per plane, the ground capacitance per unit length is
 
    Cg / epsilon = w/h + 2.04 (s / (s + 0.54 h))^1.77 (t / (t + 4.53 h))^0.07
 
@@ -179,12 +179,12 @@ The second is the kit's OpenRCX pattern rules, ``libs.tech/librelane/openrcx/IHP
 
 The figures are from ``tests/test_parasitics.py`` and ``ebbxt routes`` at revision ``4e4d732``, printed by the same functions. The hand calculation gives the same Metal3 figures to the last digit shown (0.44 ohm/um, 0.0549 and 0.1217 fF/um). The ground capacitances are 2.0 to 2.7 times the rules' fringe, and the totals 17% to 39% above the rules'.
 
-The rules file has features that limit it as a reference. For Metal2 to Metal5 it gives a coupling only at the smallest distance (0.21 um) and zero beyond, while its fringe jumps at 0.42 um, so it can judge only the minimum spacing of those layers. Its TopMetal1 patterns use a width and distance of 1.64 um, where the ITF gives 1.5 um as both minimums. The resistance in its capacitance patterns is half of RPSQ / w. The OpenROAD platform's ``setRC.tcl`` holds one fitted total and no coupling term, and is not used.
+The rules file has features that limit it as a reference. For Metal2 to Metal5 it gives a coupling only at the smallest distance (0.21 um) and zero beyond, while its fringe jumps at 0.42 um, so it can judge only the minimum spacing of those layers. Its TopMetal1 patterns use a width and distance of 1.64 um, where the ITF gives 1.5 um as both minimums. The reader takes a pattern only at a width that the rules hold to within half a nanometre, the precision of their own figures, and refuses any other width, so TopMetal1 at its minimum width cannot be judged against the rules. The resistance in its capacitance patterns is half of RPSQ / w. The OpenROAD platform's ``setRC.tcl`` holds one fitted total and no coupling term, and is not used.
 
 Sample route set
 ----------------
 
-``tests/cases/ring_sample.toml`` holds four cases on Metal3 at 0.2 um width and 0.21 um spacing: a core pair (sg13g2_inv_4 and sg13g2_inv_8 into sg13g2_buf_1, 300 um), an out pair (the same drivers into sg13g2_IOPadOut4mA with 5 pF on the pad, 500 um), an in pair (sg13g2_IOPadIn into sg13g2_buf_1, 300 um) and three core routes side by side (500 um), the middle one paired with both others. At 500 um each pair couples 60.9 fF, and the middle route of the three carries two such capacitors and 27.4 fF to ground, against 53.1 fF for each outer route, whose other side is open.
+``tests/cases/ring_sample.toml`` holds four cases on Metal3 at 0.2 um width and 0.21 um spacing: a core pair (sg13g2_inv_4 and sg13g2_inv_8 into sg13g2_buf_1, 300 um), an out pair (the same drivers into sg13g2_IOPadOut4mA with 5 pF on the pad, 500 um), an in pair (sg13g2_IOPadIn into sg13g2_buf_1, 300 um) and three core routes side by side (500 um), the middle one paired with both others. At 500 um each pair couples 60.9 fF, and the middle route of the three carries two such capacitors and 27.4 fF to ground, against 53.1 fF for each outer route, whose other side is open. These figures are from ``build/routes/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``900d71e``, and they are the same at every corner.
 
 Limitations
 -----------
