@@ -166,7 +166,7 @@ The Liberty corners (typ, slow and fast) are swept at their own supply and tempe
 Results
 -------
 
-The tables give the figures from ``build/fit/CORNER.json`` of ``ebbxt fit`` run on the working tree of revision ``900d71e`` with the offset grid added, which is not a clean clone. Its parameters and check figures equal, to the digits printed, those of ``ebbxt run`` on a clean clone of revision ``15dd0b9``. Each error entry gives the median and the largest absolute relative error in percent, with the count of points in parentheses, and the largest is the worst single point of its window. The sub-threshold fit takes its VT from the strong-inversion fit, so its figures follow the law as well.
+The tables give the figures from ``build/fit/CORNER.json`` of the CI run on a clean clone of revision ``ea5ce40`` (``.ci/run`` on two cores), written by ``doc/device_fit_table.py``. Its parameters and check figures equal, to the digits printed, those of ``ebbxt run`` on a clean clone of revision ``15dd0b9``. Each error entry gives the median and the largest absolute relative error in percent, with the count of points in parentheses, and the largest is the worst single point of its window. The sub-threshold fit takes its VT from the strong-inversion fit, so its figures follow the law as well.
 
 .. list-table:: Strong-inversion fit
    :header-rows: 1
