@@ -70,7 +70,7 @@ Each run is one deck from the template ``ebbxt/decks/arc.sp``. It holds one inst
 
 Every supply pin gets a source of its own. The I/O cells state their supply pins as ``pg_pin`` groups, and each signal pin names its ``related_power_pin`` and ``related_ground_pin``, so a pin swings between the voltages of its own supplies (c2p and p2c to vdd, pad to iovdd). The kit's standard cells state no supply pins, so their ``VDD`` and ``VSS`` ports are tied to vdd and vss of the corner.
 
-The time between the two input edges is set from a probe run of each cell and corner, at the smallest input transition, with the largest and the smallest load. The probe's window starts at 2 ns and is doubled, at most five times, until the output at the largest load settles within 0.5% of its swing. Every later run gives each edge 1.5 times the probe's settling time plus 50 ps after its ramp ends, and an output that has not settled within 0.5% of its rail before the next edge, or at the end, is an error. The faster of the two output edges at the smallest load, taken over the full swing, is the cell's fastest output edge.
+The time between the two input edges is set from a probe run of each cell and corner, at the smallest input transition, with the largest and the smallest load. The probe's window starts at 2 ns and is doubled, at most five times, until the outputs at both loads settle within 0.5% of their swing. The probe only measures settling, so its maximum step is its window over 400. Every later run gives each edge 1.5 times the settling time at the largest load plus 50 ps after its ramp ends, and an output that has not settled within 0.5% of its rail before the next edge, or at the end, is an error. A second probe, with the smallest load alone and a step of the input ramp over 40, runs over 1.5 times the settling time at the smallest load plus 50 ps, and the faster of its two output edges, taken over the full swing, is the cell's fastest output edge.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ The time between the two input edges is set from a probe run of each cell and co
    * - setting
      - value
    * - maximum time step
-     - the shorter input ramp or the fastest output edge, whichever is longer, divided by 40, and at most the settling gap divided by 400; the probe uses the ramp alone
+     - the shorter input ramp or the fastest output edge, whichever is longer, divided by 40, and at most the settling gap divided by 400; the settling probe uses its window divided by 400, and the edge probe the ramp alone
    * - step limit
      - ``stop after`` 10 times the stop time over the maximum step, plus 5,000 points
    * - saved vectors

@@ -24,7 +24,7 @@ Each run is one deck from the template ``ebbxt/decks/pair.sp``, built from the r
    * - coupling
      - one capacitor between the victim's far node and each neighbour's; a neighbour's coupling to a route outside the deck is grounded on its own far node
 
-Only the inputs, far nodes and end outputs of every route, and the victim's last-stage input, are saved. The maximum step is the shortest input ramp over 40, and at most the settling gap over 400, and the step count is limited as in characterisation. A run that fails, or whose far nodes and end outputs have not settled on their rails before the second edges and at the end, stops the command with the deck named.
+Only the inputs, far nodes and end outputs of every route, and the victim's last-stage input, are saved. The maximum step is the shortest input ramp over 40, and at most the settling gap over 400, and the step count is limited as in characterisation. A probe run only measures when the victim settles, so its maximum step is its window over 400. A run that fails, or whose far nodes and end outputs have not settled on their rails before the second edges and at the end, stops the command with the deck named.
 
 Cases
 -----
@@ -55,6 +55,8 @@ Phase is judged at the far nodes, so a neighbour's input edge follows from the s
 The delay of a victim edge runs from the victim driver's input at its 50% to the end cell's input (the far node) at its 50%, with thresholds read from the kit Liberty header of each pin's library and taken on each pin's own swing. The delta of a case is its delay minus the quiet delay of the same edge. The path delay runs on to the end cell's output. In the quiet and aligned runs the far node's transition is measured too, at the driver library's slew thresholds, because it is the driver's output transition; the skew runs leave it out, since a skewed neighbour can carry the far node past a slew threshold before the victim's own edge. The glitch peak is the largest excursion of the victim's far node from its rail while the neighbours switch, in volts.
 
 The time between the two edges of a run is set from quiet probe runs, as in characterisation: a window of 2 ns doubled until every victim's far node and end output settle within 0.5% of their swing, then 1.5 times the longest settling time plus 50 ps. The window is doubled at most five times, to 64 ns, and a route that has not settled by then is refused with that window named. Edge times are rounded to 1 fs, because two sources whose edges lie a few zeptoseconds apart stop ngspice with "Timestep too small".
+
+Two victims whose decks describe the same circuit share one set of runs. The circuits are compared from the members' electrical description (driver and end cells, input ramp, route resistance and capacitances, board load, the couplings inside the deck and the couplings that the deck grounds), exactly and in any order of the neighbours, never by name. The first victim in route-set order is simulated, and the other takes every figure with the run folder that made it. Each corner's result names such victims in its ``same_as`` map. In the sample, ``in_aggressor`` shares the runs of ``in_victim`` and ``bus_right`` those of ``bus_left``.
 
 Skew sweep
 ----------

@@ -69,12 +69,24 @@ def check_points(axis):
     return sorted(set(axis) | set(midpoints(axis)))
 
 
+def ramps(target: Target, slew: float) -> tuple[float, float]:
+    return slew / target.thresholds.slew_span_rise, slew / target.thresholds.slew_span_fall
+
+
 def max_step(target: Target, rise_ramp: float, fall_ramp: float, gap: float) -> float:
     # follow the slower of the input ramp and the fastest output edge, because ngspice already places
-    # a point on every corner of the ramp and a pad's output is far slower than its input; the probe,
-    # which measures that edge, follows the ramp alone
+    # a point on every corner of the ramp and a pad's output is far slower than its input
     edge = max(min(rise_ramp, fall_ramp), target.output_edge or 0.0)
     return min(edge / spice.RAMP_STEPS, gap / spice.SETTLE_STEPS)
+
+
+def settle_step(window: float) -> float:
+    return window / spice.SETTLE_STEPS
+
+
+def edge_step(target: Target, slew: float) -> float:
+    # follow the input ramp alone, because the output edge is still unknown
+    return min(ramps(target, slew)) / spice.RAMP_STEPS
 
 
 def instance_vector(net: str, index: int = 0) -> str:
@@ -82,20 +94,26 @@ def instance_vector(net: str, index: int = 0) -> str:
 
 
 def arc_run(
-    target: Target, slew: float, loads: list[float], name: str, gap: float, inner: tuple[str, ...] = ()
+    target: Target,
+    slew: float,
+    loads: list[float],
+    name: str,
+    gap: float,
+    inner: tuple[str, ...] = (),
+    step: float | None = None,
 ) -> ArcRun:
     # time the two input edges
-    cell, corner, thresholds = target.cell, target.corner, target.thresholds
+    cell, corner = target.cell, target.corner
     if len(cell.inputs) != 1:
         raise CharacteriseError(f"{cell.name}: cells with side inputs are not characterised yet")
     pin = cell.inputs[0]
     swing = cell.swing(pin, corner)
-    rise_ramp = slew / thresholds.slew_span_rise
-    fall_ramp = slew / thresholds.slew_span_fall
+    rise_ramp, fall_ramp = ramps(target, slew)
     rise_start = LEAD_NS
     fall_start = rise_start + rise_ramp + gap
     stop = fall_start + fall_ramp + gap
-    step = max_step(target, rise_ramp, fall_ramp, gap)
+    if step is None:
+        step = max_step(target, rise_ramp, fall_ramp, gap)
 
     # one instance a load
     lines, vectors = [], []
@@ -185,11 +203,11 @@ def measure_run(arc: ArcRun, plots: list[raw.Plot]) -> dict:
     return results
 
 
-def settle_time(arc: ArcRun, plots: list[raw.Plot]) -> float | None:
+def settle_time(arc: ArcRun, plots: list[raw.Plot], index: int = 0) -> float | None:
     target = arc.target
     plot = plots[-1]
     time = plot.time * 1e9
-    output = plot[f"v({target.cell.output.lower()}_0)"]
+    output = plot[f"v({target.cell.output.lower()}_{index})"]
     swing = target.cell.swing(target.cell.output, target.corner)
     positive = target.cell.arcs[0].sense == "positive_unate"
     tolerance = spice.SETTLE_SHARE * swing
@@ -223,7 +241,7 @@ def fastest_output_edge(arc: ArcRun, plots: list[raw.Plot]) -> float:
     cell, thresholds = target.cell, target.thresholds
     plot = plots[-1]
     time = plot.time * 1e9
-    output = plot[f"v({cell.output.lower()}_1)"]
+    output = plot[f"v({cell.output.lower()}_0)"]
     swing = cell.swing(cell.output, target.corner)
     positive = cell.arcs[0].sense == "positive_unate"
     first = measure.slew(time, output, swing, positive, thresholds, arc.rise_start, arc.fall_start)
@@ -232,35 +250,62 @@ def fastest_output_edge(arc: ArcRun, plots: list[raw.Plot]) -> float:
     return min(rise / thresholds.slew_span_rise, fall / thresholds.slew_span_fall)
 
 
-def probe(targets: list[Target], workers: int | None):
-    # take the settling gap from the largest load and the fastest output edge from the smallest
+def settling_probe(targets: list[Target], workers: int | None) -> list[tuple[Target, float]]:
+    # step at the window alone, because only the edge probe needs the ramp's fine step, which over
+    # a whole pad window costs tens of thousands of points
     gap = spice.PROBE_GAP_NS
-    pending = list(targets)
+    pending = [(target, "largest") for target in targets]
+    windows = []
     for doubling in range(spice.PROBE_DOUBLINGS + 1):
-        arcs = [
-            arc_run(target, min(target.slews), [max(target.loads), min(target.loads)], f"probe_{doubling}", gap)
-            for target in pending
-            if target.active
-        ]
+        arcs = []
+        for target, _ in pending:
+            if target.active:
+                loads = [max(target.loads), min(target.loads)]
+                arcs.append(arc_run(target, min(target.slews), loads, f"probe_{doubling}", gap, step=settle_step(gap)))
         results = run_batch(arcs, f"probe windows of {gap:g} ns", workers)
         pending = []
         for arc in arcs:
             if arc.run.name not in results or not arc.target.active:
                 continue
-            settle = settle_time(arc, results[arc.run.name])
-            if settle is None:
-                pending.append(arc.target)
+
+            # gap from the largest load, edge window from the smallest
+            heavy = settle_time(arc, results[arc.run.name], 0)
+            light = settle_time(arc, results[arc.run.name], 1)
+            if heavy is None or light is None:
+                pending.append((arc.target, "largest" if heavy is None else "smallest"))
                 continue
-            arc.target.gap = spice.GAP_FACTOR * settle + spice.GAP_MARGIN_NS
-            try:
-                arc.target.output_edge = fastest_output_edge(arc, results[arc.run.name])
-            except measure.MeasureError as error:
-                arc.target.miss = f"{arc.run.name}: {error}"
+            arc.target.gap = spice.GAP_FACTOR * heavy + spice.GAP_MARGIN_NS
+            windows.append((arc.target, spice.GAP_FACTOR * light + spice.GAP_MARGIN_NS))
         if not pending:
-            return
+            return windows
         gap *= 2
-    for target in pending:
-        target.miss = f"output not settled within {gap / 2:g} ns of the input edge at the largest load"
+    for target, load in pending:
+        target.miss = f"output not settled within {gap / 2:g} ns of the input edge at the {load} load"
+    return windows
+
+
+def edge_probe(windows: list[tuple[Target, float]], workers: int | None):
+    arcs = []
+    for target, window in windows:
+        if target.active:
+            slew = min(target.slews)
+            arcs.append(arc_run(target, slew, [min(target.loads)], "edge_probe", window, step=edge_step(target, slew)))
+    results = run_batch(arcs, "edge probes", workers)
+    for arc in arcs:
+        if arc.run.name not in results or not arc.target.active:
+            continue
+        window = arc.fall_start - arc.rise_start - arc.rise_ramp
+        try:
+            if settle_time(arc, results[arc.run.name]) is None:
+                arc.target.miss = f"{arc.run.name}: output not settled within its window of {window:.4g} ns"
+                continue
+            arc.target.output_edge = fastest_output_edge(arc, results[arc.run.name])
+        except (CharacteriseError, measure.MeasureError, raw.RawError) as error:
+            arc.target.miss = f"{arc.run.name}: {error}"
+
+
+def probe(targets: list[Target], workers: int | None):
+    edge_probe(settling_probe(targets, workers), workers)
 
 
 def centre_remedies(target: Target, name: str, slew: float, load: float, error_pct: float, error_ps: float):

@@ -1,3 +1,5 @@
+import copy
+import itertools
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -135,19 +137,59 @@ def route_lines(member: Member, level: float, edges: list[Edge], grounded: float
     return lines
 
 
+def coupling_values(members: list[Member]) -> tuple[list[tuple[int, int, float]], list[list[float]]]:
+    # inside by position, outside by member
+    position = {member.name: index for index, member in enumerate(members)}
+    inside, outside, seen = [], [[] for _ in members], set()
+    for index, member in enumerate(members):
+        for other, value in member.route["coupling_ff"].items():
+            if other not in position:
+                outside[index].append(value)
+            elif frozenset((index, position[other])) not in seen:
+                seen.add(frozenset((index, position[other])))
+                inside.append((index, position[other], value))
+    return inside, outside
+
+
 def couplings(members: list[Member]) -> tuple[list[str], dict[str, float]]:
     # ground couplings outside the deck
-    labels = {member.name: member for member in members}
-    lines, grounded, seen = [], {member.name: 0.0 for member in members}, set()
-    for member in members:
-        for other, value in member.route["coupling_ff"].items():
-            if other not in labels:
-                grounded[member.name] += value
-            elif frozenset((member.name, other)) not in seen:
-                seen.add(frozenset((member.name, other)))
-                near, far = member.node("far"), labels[other].node("far")
-                lines.append(f"C{member.label}_{labels[other].label} {near} {far} {value:.6g}f")
+    inside, outside = coupling_values(members)
+    lines = []
+    for first, second, value in inside:
+        near, far = members[first], members[second]
+        lines.append(f"C{near.label}_{far.label} {near.node('far')} {far.node('far')} {value:.6g}f")
+    grounded = {member.name: sum(values, 0.0) for member, values in zip(members, outside)}
     return lines, grounded
+
+
+def circuit(members: list[Member]) -> tuple:
+    # the deck's circuit in this order
+    inside, outside = coupling_values(members)
+    parts = tuple(
+        (
+            member.driver.name, member.end.name, member.ramp, member.route["resistance_ohm"],
+            member.route["ground_ff"], member.route["board_load_pf"], tuple(sorted(values)),
+        )
+        for member, values in zip(members, outside)
+    )
+    return parts, frozenset((frozenset((first, second)), value) for first, second, value in inside)
+
+
+def deck_key(victim: Member, neighbours: list[Member]) -> frozenset:
+    # any order of the neighbours
+    return frozenset(circuit([victim, *order]) for order in itertools.permutations(neighbours))
+
+
+def shared_runs(groups: dict[str, tuple[Member, list[Member]]]) -> dict[str, str]:
+    # first victim of each circuit runs
+    first_of, same_as = {}, {}
+    for victim, (chosen, neighbours) in groups.items():
+        key = deck_key(chosen, neighbours)
+        if key in first_of:
+            same_as[victim] = first_of[key]
+        else:
+            first_of[key] = victim
+    return same_as
 
 
 def vectors(members: list[Member], victim: Member) -> list[str]:
@@ -160,13 +202,16 @@ def vectors(members: list[Member], victim: Member) -> list[str]:
 
 def pair_run(
     project: Project, netlist_files: list[Path], victim: Member, members: list[Member], case: str,
-    edges: dict[str, list[Edge]], levels: dict[str, float], gap: float, folder: Path,
+    edges: dict[str, list[Edge]], levels: dict[str, float], gap: float, folder: Path, probe: bool = False,
 ) -> PairRun:
     # window and step
     corner = victim.corner
     last = max((edge.start for member_edges in edges.values() for edge in member_edges), default=LEAD_NS)
     stop = last + max(member.ramp for member in members) + gap
-    step = min(min(member.ramp for member in members) / spice.RAMP_STEPS, gap / spice.SETTLE_STEPS)
+    step = gap / spice.SETTLE_STEPS
+    # step a probe over the window alone, because it reads only when the far node and end output settle
+    if not probe:
+        step = min(min(member.ramp for member in members) / spice.RAMP_STEPS, step)
 
     # routes and couplings
     coupling_lines, grounded = couplings(members)
@@ -474,15 +519,22 @@ def simulate_corner(
     files = netlist_files(project, members, build, name)
     folder = build / "runs" / "pairs" / corner.name
     groups = {victim: group(members, victim) for victim in members}
+    same_as = shared_runs(groups)
+    simulated = [victim for victim in members if victim not in same_as]
 
-    def run_for(case_name, victim, run_name, edges, levels):
+    def run_for(case_name, victim, run_name, edges, levels, probe=False):
         chosen, neighbours = groups[victim]
-        return pair_run(project, files, chosen, [chosen, *neighbours], case_name, edges, levels, gap, folder / victim / run_name)
+        return pair_run(
+            project, files, chosen, [chosen, *neighbours], case_name, edges, levels, gap, folder / victim / run_name, probe
+        )
 
     # probe the settling gap
-    gap, waiting, settles = spice.PROBE_GAP_NS, list(members), {}
+    gap, waiting, settles = spice.PROBE_GAP_NS, list(simulated), {}
     for doubling in range(spice.PROBE_DOUBLINGS + 1):
-        runs = [run_for(cases.QUIET, victim, f"probe_{doubling}", *quiet_edges(*groups[victim], gap)) for victim in waiting]
+        runs = [
+            run_for(cases.QUIET, victim, f"probe_{doubling}", *quiet_edges(*groups[victim], gap), probe=True)
+            for victim in waiting
+        ]
         results = execute(runs, project, f"{corner.name} pair probes of {gap:g} ns", workers)
         waiting = []
         for run in runs:
@@ -499,23 +551,25 @@ def simulate_corner(
     gap = spice.GAP_FACTOR * max(settles.values()) + spice.GAP_MARGIN_NS
 
     # quiet runs and stage timing
-    runs = [run_for(cases.QUIET, victim, "quiet", *quiet_edges(*groups[victim], gap)) for victim in members]
+    runs = [run_for(cases.QUIET, victim, "quiet", *quiet_edges(*groups[victim], gap)) for victim in simulated]
     results = execute(runs, project, f"{corner.name} quiet runs", workers)
     report = {victim: {"neighbours": list(members[victim].route["coupling_ff"])} for victim in members}
-    stages = {}
-    floor = []
+    quiet_values = {}
     for run in runs:
-        values = measured(run, results[run.run.name], measure_edges)
-        report[run.victim.name][cases.QUIET] = {**values, "run": str(run.run.folder.relative_to(build))}
-        stages[run.victim.name] = {edge: values[edge]["stage_ns"] for edge in values}
-        floor += quiet_floor_failures(values, f"route {run.victim.name} at {corner.name}")
+        quiet_values[run.victim.name] = measured(run, results[run.run.name], measure_edges)
+        report[run.victim.name][cases.QUIET] = {**quiet_values[run.victim.name], "run": str(run.run.folder.relative_to(build))}
+    stages, floor = {}, []
+    for victim in members:
+        values = quiet_values[same_as.get(victim, victim)]
+        stages[victim] = {edge: values[edge]["stage_ns"] for edge in values}
+        floor += quiet_floor_failures(values, f"route {victim} at {corner.name}")
     if floor:
         raise PairError("the route set is refused: " + "; ".join(floor))
 
     # aligned switching and glitch runs
     runs = []
     aligned = {"rise": 0.0, "fall": 0.0}
-    for victim in members:
+    for victim in simulated:
         for case in cases.SWITCHING:
             runs.append(run_for(case, victim, case, *switching_edges(*groups[victim], case, stages, gap, aligned)))
         for high in (False, True):
@@ -542,17 +596,24 @@ def simulate_corner(
             report[victim].setdefault("glitch", {})[held] = {**peaks, "run": str(run.run.folder.relative_to(build))}
 
     if skew:
-        sweep_skews(project, members, groups, report, stages, gap, run_for, corner, build, workers)
-    return {"route_set": name, "corner": corner.name, "gap_ns": gap, "victims": report, "left_out": network["left_out"]}
+        sweep_skews(project, simulated, groups, report, stages, gap, run_for, corner, build, workers)
+
+    # figures of the shared runs
+    for victim, first in same_as.items():
+        report[victim].update(copy.deepcopy({key: value for key, value in report[first].items() if key != "neighbours"}))
+    return {
+        "route_set": name, "corner": corner.name, "gap_ns": gap, "victims": report, "same_as": same_as,
+        "left_out": network["left_out"],
+    }
 
 
-def sweep_skews(project, members, groups, report, stages, gap, run_for, corner, build, workers):
+def sweep_skews(project, victims, groups, report, stages, gap, run_for, corner, build, workers):
     # fixed skews then bisections
     spans = {
         victim: {edge: SKEW_SPAN * max(report[victim][cases.QUIET][edge]["delay_ns"], 0.01) for edge in ("rise", "fall")}
-        for victim in members
+        for victim in victims
     }
-    points = {(victim, case): {"rise": {}, "fall": {}} for victim in members for case in cases.SWITCHING}
+    points = {(victim, case): {"rise": {}, "fall": {}} for victim in victims for case in cases.SWITCHING}
     folders = {key: [] for key in points}
     for step in range(SKEW_POINTS + SKEW_BISECTIONS):
         runs, skews_of = [], {}

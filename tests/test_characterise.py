@@ -159,40 +159,46 @@ def test_a_grid_that_passes_is_done():
     assert grid.done and grid.miss is None
 
 
-def fake_batch(settled_from_window):
-    # a probe whose output settles only once its window is at least the given width
+def fake_batch(settled_from_window, light=(0.1, 0.1), edge=None, decks=None):
+    # a settling probe whose largest load settles in 1 ns once its window is at least the given width,
+    # and an edge probe whose output has the smallest load's edges unless edge gives them from its span
     def run_batch(arcs, label, workers):
         results = {}
         for arc in arcs:
+            if decks is not None:
+                decks.append(arc)
             gap = arc.fall_start - arc.rise_start - arc.rise_ramp
-            settle = 1.0 if gap >= settled_from_window else 2 * gap
-            results[arc.run.name] = probe_plot_at(arc, settle)
+            if arc.run.name.endswith("/edge_probe"):
+                outputs = [edge(arc.rise_ramp + gap) if edge else light]
+            else:
+                settle = 1.0 if gap >= settled_from_window else 2 * gap
+                outputs = [(settle, settle), light]
+            results[arc.run.name] = probe_plot_at(arc, outputs)
         return results
     return run_batch
 
 
 def inverter_output(time, arc, fall_time, rise_time):
     falling = np.interp(time, [arc.rise_start, arc.rise_start + fall_time], [1.2, 0.0])
-    rising = np.interp(time, [arc.fall_start, arc.fall_start + rise_time], [0.0, 1.2])
+    low = np.interp(arc.fall_start, [arc.rise_start, arc.rise_start + fall_time], [1.2, 0.0])
+    rising = np.interp(time, [arc.fall_start, arc.fall_start + rise_time], [low, 1.2])
     return np.where(time < arc.fall_start, falling, rising)
 
 
-def probe_plot_at(arc, settle, light_fall=0.1, light_rise=0.1):
-    # instance 0 carries the largest load, instance 1 the smallest
-    time = np.linspace(0.0, arc.stop, 20001)
-    data = {
-        "time": time * 1e-9,
-        "v(y_0)": inverter_output(time, arc, settle, settle),
-        "v(y_1)": inverter_output(time, arc, light_fall, light_rise),
-    }
+def probe_plot_at(arc, outputs):
+    # one (fall, rise) pair an instance, with a point on each input edge as ngspice places one
+    time = np.union1d(np.linspace(0.0, arc.stop, 20001), [arc.rise_start, arc.fall_start])
+    data = {"time": time * 1e-9}
+    for j, (fall_time, rise_time) in enumerate(outputs):
+        data[f"v(y_{j})"] = inverter_output(time, arc, fall_time, rise_time)
     return [raw.Plot("probe", "Transient Analysis", "real", list(data), data)]
 
 
 @pytest.mark.parametrize("light_fall, light_rise", [(0.1, 0.3), (0.3, 0.1)])
 def test_the_probe_takes_the_faster_edge_of_the_lightest_load(tmp_path, light_fall, light_rise):
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
-    arc = characterise.ArcRun(grid, 0.0186, [1.2, 0.001], 0.02, 0.031, 3.0, 0.031, 6.0, None)
-    edge = characterise.fastest_output_edge(arc, probe_plot_at(arc, 1.0, light_fall, light_rise))
+    arc = characterise.ArcRun(grid, 0.0186, [0.001], 0.02, 0.031, 3.0, 0.031, 6.0, None)
+    edge = characterise.fastest_output_edge(arc, probe_plot_at(arc, [(light_fall, light_rise)]))
     assert edge == pytest.approx(0.1, rel=1e-3)
 
 
@@ -207,18 +213,123 @@ def test_the_step_follows_the_slower_of_ramp_and_output_edge(tmp_path):
 
 def test_the_probe_doubles_its_window_until_the_output_settles(monkeypatch, tmp_path):
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
-    monkeypatch.setattr(characterise, "run_batch", fake_batch(7.9))
+    decks = []
+    monkeypatch.setattr(characterise, "run_batch", fake_batch(7.9, decks=decks))
     characterise.probe([grid], 1)
     assert grid.miss is None
     assert grid.gap == pytest.approx(spice.GAP_FACTOR * 1.0 * (1 - spice.SETTLE_SHARE) + spice.GAP_MARGIN_NS, abs=0.01)
+    assert [arc.run.name.split("/")[-1] for arc in decks] == ["probe_0", "probe_1", "probe_2", "edge_probe"]
+    assert [arc.fall_start - arc.rise_start - arc.rise_ramp for arc in decks[:3]] == pytest.approx([2.0, 4.0, 8.0])
+
+
+def tran_step(arc):
+    [line] = [line for line in arc.run.deck.splitlines() if line.startswith("tran ")]
+    step, stop, start, max_step = line.split()[1:]
+    assert step == max_step and start == "0"
+    return float(max_step.removesuffix("n"))
+
+
+def test_the_settling_probe_steps_at_its_window_and_the_edge_probe_at_the_ramp(monkeypatch, tmp_path):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    decks = []
+    monkeypatch.setattr(characterise, "run_batch", fake_batch(3.9, decks=decks))
+    characterise.probe([grid], 1)
+    first, second, edge = decks
+
+    # coarse settling decks, largest load first
+    assert tran_step(first) == pytest.approx(2.0 / spice.SETTLE_STEPS)
+    assert tran_step(second) == pytest.approx(4.0 / spice.SETTLE_STEPS)
+    assert "Cload_0 y_0 0 1.2p" in first.run.deck and "Cload_1 y_1 0 0.001p" in first.run.deck
+    assert first.run.folder == tmp_path / "probe_0" and first.slew == 0.0186
+
+    # one fine edge deck at the smallest load and slew
+    assert tran_step(edge) == pytest.approx(0.0186 / 0.6 / spice.RAMP_STEPS)
+    assert edge.loads == [0.001] and edge.slew == 0.0186 and "X1 " not in edge.run.deck
+    assert "Cload_0 y_0 0 0.001p" in edge.run.deck
+    assert edge.run.folder == tmp_path / "edge_probe" and edge.run.name == "sg13g2_inv_4/typ/edge_probe"
+
+
+@pytest.mark.parametrize("light_fall, light_rise", [(0.2, 0.6), (0.6, 0.2)])
+def test_the_gap_follows_the_largest_load_and_the_edge_the_smallest(monkeypatch, tmp_path, light_fall, light_rise):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    decks = []
+    monkeypatch.setattr(characterise, "run_batch", fake_batch(0.0, (light_fall, light_rise), decks=decks))
+    characterise.probe([grid], 1)
+    share = 1 - spice.SETTLE_SHARE
+    assert grid.miss is None
+    assert grid.gap == pytest.approx(spice.GAP_FACTOR * 1.0 * share + spice.GAP_MARGIN_NS, abs=0.01)
+
+    # the edge window from the slower of the smallest load's edges
+    edge = decks[-1]
+    window = edge.fall_start - edge.rise_start - edge.rise_ramp
+    assert window == pytest.approx(spice.GAP_FACTOR * 0.6 * share + spice.GAP_MARGIN_NS, abs=0.01)
+    assert grid.output_edge == pytest.approx(0.2, rel=1e-3)
+
+
+def test_a_smallest_load_that_never_settles_is_a_miss(monkeypatch, tmp_path):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    decks = []
+    monkeypatch.setattr(characterise, "run_batch", fake_batch(0.0, (100.0, 0.1), decks=decks))
+    characterise.probe([grid], 1)
+    assert grid.gap is None and grid.output_edge is None
+    assert grid.miss == "output not settled within 64 ns of the input edge at the smallest load"
+    assert len(decks) == spice.PROBE_DOUBLINGS + 1
+
+
+@pytest.mark.parametrize("share, settled", [(0.99, True), (1.02, False)])
+def test_an_edge_probe_that_does_not_settle_in_its_window_is_a_miss(monkeypatch, tmp_path, share, settled):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    monkeypatch.setattr(characterise, "run_batch", fake_batch(0.0, edge=lambda span: (share * span, 0.1)))
+    characterise.probe([grid], 1)
+    assert grid.gap is not None
+    if settled:
+        assert grid.miss is None and grid.output_edge == pytest.approx(0.1, rel=1e-3)
+    else:
+        assert grid.output_edge is None
+        assert grid.miss.startswith("sg13g2_inv_4/typ/edge_probe: output not settled within its window")
+
+
+def flat_output(plot):
+    plot.data["v(y_0)"] = np.zeros(plot.time.size)
+
+
+def garbled_output(plot):
+    plot.data["v(y_0)"][plot.data["v(y_0)"].size // 2] = np.nan
+
+
+def lost_output(plot):
+    del plot.data["v(y_0)"]
+
+
+@pytest.mark.parametrize(
+    "spoil, message",
+    [(flat_output, "never left its rail"), (garbled_output, "not finite"), (lost_output, "no vector 'v(y_0)'")],
+)
+def test_an_edge_probe_that_cannot_measure_its_edge_is_a_miss(monkeypatch, tmp_path, spoil, message):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    batch = fake_batch(0.0)
+
+    def spoiled_batch(arcs, label, workers):
+        results = batch(arcs, label, workers)
+        for arc in arcs:
+            if arc.run.name.endswith("/edge_probe"):
+                spoil(results[arc.run.name][-1])
+        return results
+
+    monkeypatch.setattr(characterise, "run_batch", spoiled_batch)
+    characterise.probe([grid], 1)
+    assert grid.gap is not None and grid.output_edge is None
+    assert grid.miss.startswith("sg13g2_inv_4/typ/edge_probe: ") and message in grid.miss
 
 
 def test_a_probe_that_never_settles_is_a_miss(monkeypatch, tmp_path):
     widest = spice.PROBE_GAP_NS * 2**spice.PROBE_DOUBLINGS
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
-    monkeypatch.setattr(characterise, "run_batch", fake_batch(widest * 1.01))
+    decks = []
+    monkeypatch.setattr(characterise, "run_batch", fake_batch(widest * 1.01, decks=decks))
     characterise.probe([grid], 1)
-    assert grid.gap is None and "not settled within 64 ns" in grid.miss
+    assert grid.gap is None and "not settled within 64 ns" in grid.miss and "largest load" in grid.miss
+    assert not any(arc.run.name.endswith("/edge_probe") for arc in decks)
     settling = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
     monkeypatch.setattr(characterise, "run_batch", fake_batch(widest * 0.99))
     characterise.probe([settling], 1)

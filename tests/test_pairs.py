@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import re
@@ -441,3 +442,191 @@ def test_the_pair_runs_read_the_network_that_the_routes_step_writes(monkeypatch,
     assert read == [json.loads(written.read_text())]
     with pytest.raises(pairs.PairError, match="no route network .*slow.*; run ebbxt routes first"):
         pairs.simulate(config, "ring_sample", ["slow"], [], tmp_path)
+
+
+def figures(settle: float = 0.5, path_delay: float = 0.2):
+    # each measurement gives figures of its own, so that a shared figure can be told from a fresh one
+    count = itertools.count(1)
+
+    def measure_with(run, how):
+        if how is pairs.settle_time:
+            return settle if settle <= window(run) else None
+        if how is pairs.glitch_peaks:
+            return {"aggressor_rise": next(count) / 1000, "aggressor_fall": next(count) / 1000}
+        values = {}
+        for edge in ("rise", "fall"):
+            values[edge] = {"delay_ns": 0.1 + next(count) / 1e6, "path_delay_ns": path_delay, "stage_ns": 0.08}
+            if how is pairs.measure_edges:
+                values[edge]["transition_ns"] = 0.05
+        return values
+
+    return measure_with
+
+
+def max_step(run) -> str:
+    [line] = [line for line in run.run.deck.splitlines() if line.startswith("tran ")]
+    return line.split()[-1]
+
+
+def test_a_probe_steps_over_its_window_and_every_other_deck_over_the_fastest_ramp(monkeypatch, tmp_path):
+    config, corner, members = sample_members()
+    settle = 1.5 * spice.PROBE_GAP_NS
+    calls = fake_runner(monkeypatch, figures(settle))
+    pairs.simulate_corner(config, core_network(), corner, tmp_path, "ring_sample", False, 1)
+
+    # both routes probed over 2 ns, then over 4 ns
+    probes = [run for label, runs in calls if "probes" in label for run in runs]
+    assert [window(run) for run in probes] == pytest.approx([2.0, 2.0, 4.0, 4.0])
+    assert [max_step(run) for run in probes] == [f"{window(run) / spice.SETTLE_STEPS:.4g}n" for run in probes]
+
+    # the quiet, aligned and glitch decks step over the fastest ramp, finer than the gap asks
+    ramp = members["core_victim"].ramp
+    gap = spice.GAP_FACTOR * settle + spice.GAP_MARGIN_NS
+    assert ramp / spice.RAMP_STEPS < spice.PROBE_GAP_NS / spice.SETTLE_STEPS < gap / spice.SETTLE_STEPS
+    others = [run for label, runs in calls if "probes" not in label for run in runs]
+    assert sorted({run.case for run in others}) == sorted([cases.QUIET, *cases.SWITCHING, "glitch"])
+    assert {max_step(run) for run in others} == {f"{ramp / spice.RAMP_STEPS:.4g}n"}
+
+
+def sample_network(*names: str) -> dict:
+    network = routes.network(METAL, routeset.read(SAMPLE, METAL), written_cells())
+    if names:
+        network["routes"] = [entry for entry in network["routes"] if entry["name"] in names]
+    return network
+
+
+def core_routes(tmp_path, lines: dict[str, tuple[str, float, float]], paired: list[tuple[str, str, float]]) -> dict:
+    # core routes on Metal3 into sg13g2_buf_1, each given its driver, width and length; pairs at 0.21 um
+    text = []
+    for name, (driver, width, length) in lines.items():
+        text += [
+            "[[route]]", f'name = "{name}"', 'kind = "core"', f'driver = "{driver}"', 'end = "sg13g2_buf_1"',
+            'layer = "Metal3"', f"width = {width}", f"length = {length}", "input_transition = 0.0966", "",
+        ]
+    for first, second, length in paired:
+        text += ["[[pair]]", f'routes = ["{first}", "{second}"]', "spacing = 0.21", f"length = {length}", ""]
+    path = tmp_path / "routes.toml"
+    path.write_text("\n".join(text))
+    return routes.network(METAL, routeset.read(path, METAL), written_cells())
+
+
+def simulated(monkeypatch, tmp_path, network: dict, skew: bool = False) -> tuple[dict, list[str], list]:
+    config, corner, _ = sample_members()
+    calls = fake_runner(monkeypatch, figures())
+    result = pairs.simulate_corner(config, network, corner, tmp_path, "ring_sample", skew, 1)
+    ran = sorted({run.victim.name for _, runs in calls for run in runs})
+    return result, ran, calls
+
+
+def folders(entry) -> list[str]:
+    # every run folder that a report entry names
+    if not isinstance(entry, dict):
+        return []
+    found = []
+    for key, value in entry.items():
+        if key == "run":
+            found.append(value)
+        elif key == "runs":
+            found += value
+        else:
+            found += folders(value)
+    return found
+
+
+def test_the_in_pair_runs_once_and_both_victims_report_its_figures(monkeypatch, tmp_path):
+    result, ran, calls = simulated(monkeypatch, tmp_path, sample_network("in_victim", "in_aggressor"), skew=True)
+
+    # one probe, one quiet run, four aligned and glitch runs and 22 skew runs
+    assert ran == ["in_victim"]
+    assert sum(len(runs) for _, runs in calls) == 1 + 1 + 4 + 2 * (pairs.SKEW_POINTS + pairs.SKEW_BISECTIONS)
+    assert result["same_as"] == {"in_aggressor": "in_victim"}
+
+    # every entry of the second victim is the first one's, with its run folders
+    victim, aggressor = result["victims"]["in_victim"], result["victims"]["in_aggressor"]
+    assert (victim.pop("neighbours"), aggressor.pop("neighbours")) == (["in_aggressor"], ["in_victim"])
+    assert aggressor == victim
+    assert sorted(aggressor) == sorted([cases.QUIET, *cases.SWITCHING, "glitch", "skew"])
+    found = folders(aggressor)
+    assert len(found) == 1 + 2 + 2 + 2 * (pairs.SKEW_POINTS + pairs.SKEW_BISECTIONS)
+    assert all(folder.startswith("runs/pairs/typ/in_victim/") for folder in found)
+
+
+def test_a_quiet_path_under_the_floor_names_every_victim_that_shares_the_run(monkeypatch, tmp_path):
+    config, corner, _ = sample_members()
+    calls = fake_runner(monkeypatch, figures(path_delay=0.0399))
+    with pytest.raises(pairs.PairError) as error:
+        pairs.simulate_corner(config, sample_network("in_victim", "in_aggressor"), corner, tmp_path, "ring_sample", False, 1)
+    assert [run.victim.name for _, runs in calls for run in runs] == ["in_victim", "in_victim"]
+    assert str(error.value) == "the route set is refused: " + "; ".join(
+        f"route {victim} at typ: the quiet path delay of the {edge} edge is 39.9 ps, under 40 ps"
+        for victim in ("in_victim", "in_aggressor")
+        for edge in ("rise", "fall")
+    )
+
+
+def test_the_sample_runs_its_outer_bus_routes_and_its_in_pair_once(monkeypatch, tmp_path):
+    network = sample_network()
+    result, ran, _ = simulated(monkeypatch, tmp_path, network)
+    assert result["same_as"] == {"in_aggressor": "in_victim", "bus_right": "bus_left"}
+    assert ran == sorted(set(entry["name"] for entry in network["routes"]) - {"in_aggressor", "bus_right"})
+    assert list(result["victims"]) == [entry["name"] for entry in network["routes"]]
+    right, left = result["victims"]["bus_right"], result["victims"]["bus_left"]
+    assert {**right, "neighbours": ["bus_middle"]} == left
+
+
+@pytest.mark.parametrize("length, same_as", [(300.0, {"b": "a"}), (400.0, {})])
+def test_a_mirrored_pair_runs_once_unless_the_lengths_differ(monkeypatch, tmp_path, length, same_as):
+    network = core_routes(tmp_path, {"a": ("sg13g2_inv_4", 0.2, 300.0), "b": ("sg13g2_inv_4", 0.2, length)}, [("a", "b", 300.0)])
+    result, ran, _ = simulated(monkeypatch, tmp_path, network)
+    assert result["same_as"] == same_as
+    assert ran == sorted({"a", "b"} - set(same_as))
+
+
+@pytest.mark.parametrize(
+    "driver, same_as", [("sg13g2_inv_8", {"b": "a", "m2": "m1"}), ("sg13g2_inv_4", {"m2": "b"})]
+)
+def test_routes_whose_neighbours_have_other_cells_run_twice(monkeypatch, tmp_path, driver, same_as):
+    lines = {
+        "a": ("sg13g2_inv_4", 0.2, 300.0), "m1": ("sg13g2_inv_8", 0.2, 300.0),
+        "b": ("sg13g2_inv_4", 0.2, 300.0), "m2": (driver, 0.2, 300.0),
+    }
+    network = core_routes(tmp_path, lines, [("a", "m1", 300.0), ("b", "m2", 300.0)])
+    result, ran, _ = simulated(monkeypatch, tmp_path, network)
+    assert result["same_as"] == same_as
+    assert ran == sorted(set(lines) - set(same_as))
+
+
+@pytest.mark.parametrize(
+    "width, same_as", [(0.2, {"d": "a", "b": "a", "m2": "m1", "c": "a"}), (0.3, {"d": "a"})]
+)
+def test_routes_whose_neighbours_couple_otherwise_outside_the_deck_run_twice(monkeypatch, tmp_path, width, same_as):
+    # m2's coupling to c is grounded in b's deck, and a wider c raises it alone
+    lines = {
+        "a": ("sg13g2_inv_4", 0.2, 300.0), "m1": ("sg13g2_inv_4", 0.2, 300.0), "d": ("sg13g2_inv_4", 0.2, 300.0),
+        "b": ("sg13g2_inv_4", 0.2, 300.0), "m2": ("sg13g2_inv_4", 0.2, 300.0), "c": ("sg13g2_inv_4", width, 300.0),
+    }
+    network = core_routes(tmp_path, lines, [("a", "m1", 300.0), ("m1", "d", 300.0), ("b", "m2", 300.0), ("m2", "c", 300.0)])
+    entries = {entry["name"]: entry for entry in network["routes"]}
+    assert entries["m2"]["ground_ff"] == entries["m1"]["ground_ff"]
+    assert (entries["m2"]["coupling_ff"]["c"] == entries["m1"]["coupling_ff"]["d"]) == (width == 0.2)
+
+    result, ran, _ = simulated(monkeypatch, tmp_path, network)
+    assert result["same_as"] == same_as
+    assert ran == sorted(set(lines) - set(same_as))
+
+
+def test_neighbours_listed_in_another_order_share_the_runs(monkeypatch, tmp_path):
+    lines = {
+        "x": ("sg13g2_inv_4", 0.2, 300.0), "p": ("sg13g2_inv_8", 0.2, 300.0), "q": ("sg13g2_inv_4", 0.2, 300.0),
+        "y": ("sg13g2_inv_4", 0.2, 300.0), "r": ("sg13g2_inv_4", 0.2, 300.0), "s": ("sg13g2_inv_8", 0.2, 300.0),
+    }
+    network = core_routes(tmp_path, lines, [("x", "p", 300.0), ("x", "q", 300.0), ("y", "r", 300.0), ("y", "s", 300.0)])
+    config, corner, _ = sample_members()
+    members = pairs.build_members(config, network, corner)
+    x, y = pairs.group(members, "x"), pairs.group(members, "y")
+    assert pairs.circuit([x[0], *x[1]]) != pairs.circuit([y[0], *y[1]])
+    assert pairs.deck_key(*x) == pairs.deck_key(*y)
+
+    result, ran, _ = simulated(monkeypatch, tmp_path, network)
+    assert result["same_as"] == {"y": "x", "r": "q", "s": "p"}
+    assert ran == ["p", "q", "x"]
