@@ -196,7 +196,7 @@ Results
 
 The figures below are from the CI run on a clean clone of revision ``3b9a734``, on two cores (``.ci/run`` under ``taskset -c 0,1``). The grid sizes and worst shares come from ``build/lib/CORNER/characterisation.json``, the I/O medians from ``build/lib/CORNER/kit_comparison.json``, and the sign-off figures from ``build/signoff/ebbxt/report.json`` of the same run.
 
-The whole ``.ci/run`` of that revision took 1043 s, and ``build/runs`` held 1158 raw files in 337 MB afterwards. The CI run on a clean clone of revision ``900d71e`` gave the same grids, refinement rounds, points simulated, worst shares and medians, and its characterisation left the same 1158 raw files in 337 MB in ``build/runs/characterise``.
+The whole ``.ci/run`` of that revision took 1043 s, and ``build/runs`` held 1158 raw files in 337 MB afterwards. The CI run on a clean clone of revision ``900d71e`` gave the same grids, refinement rounds, points simulated, worst shares and medians, and its characterisation left the same 1158 raw files in 337 MB in ``build/runs/characterise``. The CI run on a clean clone of revision ``5bce885``, whose settling probe takes its step from the window and whose fastest output edge comes from a probe of its own, read each settling gap about 0.3% shorter. Its tables differ from those of ``900d71e`` by at most 0.41% (the largest, an entry of the typical core library, went from 36.49 ps to 36.34 ps), its grids, rounds and points are the same except that sg13g2_buf_1 at fast gained a load (8 x 10 in 4 rounds, 285 points, worst share 0.39), and the worst shares of the table above move by at most 0.05. Its characterisation left 1191 raw files in 300 MB in ``build/runs/characterise``.
 
 .. list-table:: Grids written, and ebbxt's own check between points
    :header-rows: 1

@@ -87,7 +87,7 @@ Checks
 Results
 -------
 
-The figures below are from ``build/paths/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``4ac75cb``, on two cores (``.ci/run`` under ``taskset -c 0,1``). That run took 1698 s in all, and its pair runs left 378 raw files in 193 MB. The settling gaps between the two edges of a run were 15.7 ns at typ, 24.9 ns at slow and 11.0 ns at fast, set by the out pairs' 5 pF board loads. The CI run on a clean clone of revision ``900d71e`` gave every figure of the two tables below again to the digits shown, the same settling gaps, the same result of the sign check, and the same 378 raw files in 193 MB.
+The figures below are from ``build/paths/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``4ac75cb``, on two cores (``.ci/run`` under ``taskset -c 0,1``). That run took 1698 s in all, and its pair runs left 378 raw files in 193 MB. The settling gaps between the two edges of a run were 15.7 ns at typ, 24.9 ns at slow and 11.0 ns at fast, set by the out pairs' 5 pF board loads. The CI run on a clean clone of revision ``900d71e`` gave every figure of the two tables below again to the digits shown, the same settling gaps, the same result of the sign check, and the same 378 raw files in 193 MB. The CI run on a clean clone of revision ``5bce885``, whose probes take their step from the window and whose identical victims share their runs, gave settling gaps of 15.7 ns, 24.8 ns and 11.0 ns, and every figure of the two tables again to the digits shown but the quiet falling path delay of out_aggressor at slow, 5328.4 ps. Its pair runs left 298 raw files in 147 MB.
 
 .. list-table:: Quiet delays, aligned deltas and glitch peaks
    :header-rows: 1

@@ -80,13 +80,13 @@ library (ebbxt_core_typ) {
             "0.0280883, 0.0346992, 0.040104, 0.0489495, 0.0623992, 0.0817071, 0.113871, 0.157046, 0.228261, 0.347318, 0.545583, 0.875909", \
             "0.0342407, 0.0431353, 0.0506005, 0.0629751, 0.0819558, 0.109376, 0.147523, 0.190675, 0.261881, 0.380948, 0.579251, 0.909603", \
             "0.0384513, 0.04912, 0.0581658, 0.0730475, 0.0964293, 0.130576, 0.177975, 0.224569, 0.295763, 0.414798, 0.613094, 0.943462", \
-            "0.0416758, 0.0538238, 0.0639099, 0.081219, 0.10819, 0.147976, 0.203561, 0.257613, 0.32973, 0.448738, 0.646997, 0.977343", \
-            "0.046329, 0.0607415, 0.0730662, 0.0937038, 0.12669, 0.175891, 0.245705, 0.313631, 0.397611, 0.516843, 0.715059, 1.04536", \
-            "0.0496019, 0.0658656, 0.079813, 0.103523, 0.141215, 0.198238, 0.279964, 0.360041, 0.458953, 0.585016, 0.783203, 1.11344", \
-            "0.0535567, 0.0730409, 0.0896331, 0.117959, 0.163567, 0.233184, 0.334584, 0.435358, 0.560344, 0.716142, 0.919494, 1.24965", \
-            "0.0558205, 0.0776522, 0.0964872, 0.128603, 0.180547, 0.260402, 0.377966, 0.496047, 0.643582, 0.827655, 1.05564, 1.38599", \
-            "0.0572471, 0.08288, 0.105121, 0.143389, 0.205664, 0.302073, 0.445678, 0.591992, 0.777369, 1.01049, 1.29892, 1.65863", \
-            "0.0563959, 0.0849489, 0.109915, 0.153064, 0.223639, 0.333529, 0.49831, 0.667645, 0.884292, 1.15921, 1.50062, 1.92238" \
+            "0.0416411, 0.0538133, 0.0639353, 0.0811879, 0.108163, 0.147952, 0.203548, 0.257605, 0.32973, 0.448738, 0.646999, 0.977342", \
+            "0.0462905, 0.0607114, 0.0730317, 0.09372, 0.126662, 0.175914, 0.245697, 0.313615, 0.397605, 0.516842, 0.715058, 1.04536", \
+            "0.0495543, 0.0658399, 0.0797931, 0.103485, 0.141253, 0.198213, 0.279949, 0.360028, 0.458957, 0.585016, 0.783205, 1.11344", \
+            "0.053586, 0.0730003, 0.0896212, 0.117961, 0.163603, 0.233154, 0.334599, 0.435341, 0.560346, 0.716132, 0.919493, 1.24965", \
+            "0.0557846, 0.0777054, 0.0964581, 0.128624, 0.180553, 0.260403, 0.37795, 0.496027, 0.643565, 0.827668, 1.05564, 1.38599", \
+            "0.0572289, 0.0828932, 0.105138, 0.143387, 0.205626, 0.302056, 0.445669, 0.591995, 0.777388, 1.01047, 1.29893, 1.65863", \
+            "0.0564231, 0.0849912, 0.109943, 0.153083, 0.223602, 0.333517, 0.498328, 0.667632, 0.884293, 1.15921, 1.50062, 1.92238" \
           );
         }
         rise_transition (delay_sg13g2_inv_4_A_13x12) {
@@ -99,13 +99,13 @@ library (ebbxt_core_typ) {
             "0.0220718, 0.0260698, 0.0293848, 0.0346569, 0.042856, 0.0590119, 0.0994602, 0.16071, 0.263806, 0.436439, 0.724167, 1.20371", \
             "0.0319477, 0.0376348, 0.0421415, 0.0498331, 0.0612416, 0.0780395, 0.110705, 0.164351, 0.263839, 0.436459, 0.72418, 1.20372", \
             "0.0399628, 0.047318, 0.0530323, 0.0622165, 0.0766235, 0.0971951, 0.128043, 0.17537, 0.266994, 0.436465, 0.724195, 1.20372", \
-            "0.0478033, 0.0558987, 0.0623149, 0.0734033, 0.0900878, 0.11439, 0.148419, 0.190759, 0.275415, 0.43711, 0.724198, 1.20374", \
-            "0.0608487, 0.0706125, 0.0787429, 0.0923852, 0.113467, 0.144099, 0.186346, 0.228811, 0.30192, 0.448586, 0.724222, 1.20375", \
-            "0.0725952, 0.0837855, 0.093424, 0.109226, 0.133771, 0.169903, 0.219875, 0.268814, 0.336609, 0.470265, 0.729724, 1.20372", \
-            "0.0949352, 0.108395, 0.11976, 0.139083, 0.169682, 0.214848, 0.27848, 0.33979, 0.416751, 0.532107, 0.76349, 1.20705", \
-            "0.115708, 0.130785, 0.143834, 0.166178, 0.20143, 0.254467, 0.329513, 0.402163, 0.492039, 0.608233, 0.816665, 1.22981", \
-            "0.15565, 0.173356, 0.188844, 0.215475, 0.258497, 0.323898, 0.418036, 0.510649, 0.624372, 0.766586, 0.956313, 1.31838", \
-            "0.19432, 0.213604, 0.230792, 0.261035, 0.310262, 0.385749, 0.495615, 0.604939, 0.740084, 0.907622, 1.1182, 1.44279" \
+            "0.0478116, 0.0557969, 0.0623126, 0.0733357, 0.0901512, 0.114358, 0.148474, 0.190725, 0.275416, 0.437125, 0.72421, 1.20375", \
+            "0.0609825, 0.0706403, 0.0786183, 0.0922873, 0.113436, 0.144054, 0.186424, 0.228784, 0.30196, 0.44859, 0.724216, 1.20374", \
+            "0.0726304, 0.0837294, 0.0934718, 0.1092, 0.133863, 0.169852, 0.219921, 0.268898, 0.336627, 0.470245, 0.729746, 1.20374", \
+            "0.0947619, 0.108315, 0.11985, 0.139064, 0.169653, 0.214879, 0.278399, 0.339812, 0.416753, 0.532108, 0.763496, 1.20706", \
+            "0.115823, 0.130965, 0.143872, 0.166169, 0.201399, 0.254404, 0.3295, 0.402261, 0.492045, 0.608268, 0.816632, 1.22982", \
+            "0.155751, 0.173245, 0.18874, 0.215546, 0.258569, 0.32387, 0.41808, 0.51068, 0.624401, 0.76657, 0.956336, 1.31838", \
+            "0.194358, 0.2134, 0.230824, 0.260955, 0.310252, 0.385675, 0.495602, 0.604885, 0.740124, 0.907595, 1.1182, 1.44281" \
           );
         }
         cell_fall (delay_sg13g2_inv_4_A_13x12) {
@@ -118,13 +118,13 @@ library (ebbxt_core_typ) {
             "0.0286399, 0.0345537, 0.0393443, 0.0471659, 0.0589852, 0.0758792, 0.10182, 0.136181, 0.192853, 0.287601, 0.445405, 0.70833", \
             "0.0362255, 0.0443896, 0.0511469, 0.0622972, 0.0791384, 0.103362, 0.136734, 0.1715, 0.228131, 0.322881, 0.480698, 0.743635", \
             "0.0418002, 0.051706, 0.0600259, 0.0736084, 0.0946182, 0.124934, 0.1667, 0.20708, 0.263709, 0.358395, 0.516181, 0.779108", \
-            "0.0463309, 0.0577272, 0.0674163, 0.0830576, 0.107613, 0.143043, 0.192268, 0.239695, 0.299396, 0.393988, 0.551713, 0.814614", \
-            "0.0538466, 0.067528, 0.0790427, 0.0984982, 0.128601, 0.173089, 0.235307, 0.295227, 0.368825, 0.465507, 0.623084, 0.885886", \
-            "0.059891, 0.0755671, 0.08875, 0.110803, 0.145822, 0.197844, 0.271111, 0.34215, 0.429152, 0.537216, 0.694601, 0.957241", \
-            "0.069391, 0.0880415, 0.103909, 0.130781, 0.173519, 0.237801, 0.329835, 0.419958, 0.530627, 0.667467, 0.837832, 1.10009", \
-            "0.0769165, 0.0980461, 0.116128, 0.146892, 0.195925, 0.27035, 0.377901, 0.484242, 0.615616, 0.778073, 0.97771, 1.24323", \
-            "0.0889295, 0.113944, 0.135496, 0.17233, 0.231785, 0.322639, 0.455688, 0.589018, 0.755672, 0.962857, 1.217, 1.52936", \
-            "0.0986084, 0.126589, 0.150892, 0.192671, 0.260436, 0.364788, 0.518819, 0.674453, 0.870727, 1.1166, 1.41888, 1.78926" \
+            "0.0463211, 0.0577024, 0.0673754, 0.0830275, 0.107581, 0.143058, 0.192257, 0.239718, 0.299396, 0.393988, 0.551715, 0.814612", \
+            "0.0538774, 0.0675596, 0.0790524, 0.0984617, 0.128579, 0.173098, 0.235288, 0.295242, 0.36881, 0.465508, 0.623083, 0.885886", \
+            "0.0599497, 0.0755626, 0.0887632, 0.110821, 0.145795, 0.197811, 0.27112, 0.342181, 0.429146, 0.537216, 0.694601, 0.957242", \
+            "0.0694652, 0.0880083, 0.103904, 0.130779, 0.17354, 0.237798, 0.329821, 0.419936, 0.530615, 0.66747, 0.837832, 1.10009", \
+            "0.0769737, 0.0980271, 0.116168, 0.146871, 0.195951, 0.270323, 0.377881, 0.484218, 0.61561, 0.778051, 0.977704, 1.24323", \
+            "0.0889137, 0.113908, 0.13554, 0.172353, 0.231758, 0.322674, 0.45572, 0.589042, 0.755647, 0.962869, 1.21701, 1.52936", \
+            "0.0986511, 0.126608, 0.150937, 0.192704, 0.260452, 0.364818, 0.518788, 0.674471, 0.870727, 1.11661, 1.41888, 1.78926" \
           );
         }
         fall_transition (delay_sg13g2_inv_4_A_13x12) {
@@ -137,13 +137,13 @@ library (ebbxt_core_typ) {
             "0.0190174, 0.0223135, 0.0248878, 0.029142, 0.0355249, 0.0465279, 0.0748975, 0.119255, 0.195806, 0.324025, 0.537723, 0.893889", \
             "0.0287532, 0.033286, 0.0372499, 0.0433508, 0.052417, 0.0654758, 0.0873682, 0.12473, 0.196166, 0.324055, 0.537739, 0.893898", \
             "0.036902, 0.042821, 0.0478305, 0.0554575, 0.0668359, 0.0829323, 0.105811, 0.137369, 0.201519, 0.324097, 0.537757, 0.89391", \
-            "0.0445594, 0.0509918, 0.057144, 0.0663801, 0.0799898, 0.0989514, 0.125295, 0.153767, 0.211726, 0.326619, 0.537756, 0.893914", \
-            "0.0574876, 0.0659081, 0.0731886, 0.0848376, 0.102264, 0.126764, 0.160122, 0.192624, 0.240719, 0.341967, 0.539129, 0.893916", \
-            "0.0690956, 0.079608, 0.0876819, 0.101404, 0.122047, 0.151643, 0.191297, 0.229179, 0.277625, 0.366719, 0.549227, 0.893929", \
-            "0.0912905, 0.103967, 0.114311, 0.131501, 0.157754, 0.195372, 0.246537, 0.294898, 0.354336, 0.433434, 0.589949, 0.904086", \
-            "0.112244, 0.126588, 0.138648, 0.158502, 0.189599, 0.234221, 0.295584, 0.353422, 0.423637, 0.512025, 0.648533, 0.934911", \
-            "0.152135, 0.169072, 0.183696, 0.2083, 0.246806, 0.303355, 0.381834, 0.456791, 0.547001, 0.657717, 0.797162, 1.03573", \
-            "0.190763, 0.209501, 0.225953, 0.254181, 0.298841, 0.365267, 0.458377, 0.548126, 0.656519, 0.78834, 0.950854, 1.17003" \
+            "0.0444899, 0.0510381, 0.0570771, 0.0664267, 0.0799457, 0.0989143, 0.125353, 0.153769, 0.211725, 0.326634, 0.537772, 0.893925", \
+            "0.0575078, 0.0657408, 0.073173, 0.0848287, 0.102175, 0.126789, 0.160154, 0.19256, 0.240737, 0.342005, 0.53909, 0.893899", \
+            "0.0690394, 0.0795548, 0.0877256, 0.10143, 0.122048, 0.151593, 0.191288, 0.229268, 0.2776, 0.366727, 0.549258, 0.893927", \
+            "0.0911361, 0.103821, 0.11437, 0.131399, 0.157658, 0.195343, 0.246553, 0.29493, 0.354347, 0.433446, 0.589974, 0.90405", \
+            "0.112226, 0.126437, 0.138621, 0.158619, 0.189596, 0.234258, 0.295582, 0.353409, 0.423604, 0.512018, 0.648505, 0.934917", \
+            "0.15207, 0.169037, 0.183599, 0.208308, 0.246836, 0.303338, 0.381872, 0.456771, 0.547013, 0.657724, 0.797159, 1.03574", \
+            "0.190616, 0.209431, 0.225935, 0.254038, 0.298795, 0.3652, 0.458431, 0.548118, 0.656525, 0.788289, 0.950805, 1.17005" \
           );
         }
       }
@@ -269,10 +269,10 @@ library (ebbxt_core_typ) {
             "0.0451458, 0.0544567, 0.0628381, 0.0788464, 0.110076, 0.153187, 0.224287, 0.343228, 0.541404, 0.871666", \
             "0.0772215, 0.0865364, 0.0948195, 0.110762, 0.142087, 0.185331, 0.256555, 0.375589, 0.573826, 0.904126", \
             "0.099622, 0.109775, 0.118289, 0.134297, 0.165629, 0.20877, 0.279959, 0.399002, 0.597248, 0.927561", \
-            "0.130976, 0.143146, 0.152415, 0.168782, 0.199908, 0.243053, 0.314194, 0.433094, 0.63126, 0.961531", \
-            "0.173279, 0.188352, 0.199333, 0.217097, 0.248424, 0.291258, 0.362232, 0.481199, 0.679234, 1.00932", \
-            "0.229733, 0.248667, 0.262604, 0.283987, 0.317448, 0.360274, 0.430901, 0.549526, 0.747462, 1.07761", \
-            "0.304853, 0.328621, 0.346594, 0.374205, 0.414666, 0.460254, 0.531601, 0.650862, 0.849079, 1.17894" \
+            "0.130959, 0.143137, 0.15243, 0.168789, 0.199907, 0.24305, 0.314221, 0.433094, 0.63125, 0.961531", \
+            "0.17329, 0.188372, 0.199332, 0.217099, 0.24843, 0.291259, 0.362229, 0.481199, 0.679234, 1.00932", \
+            "0.229708, 0.248667, 0.262606, 0.283978, 0.317442, 0.360264, 0.430906, 0.549521, 0.747464, 1.07761", \
+            "0.304828, 0.328609, 0.346575, 0.374192, 0.414659, 0.460245, 0.531604, 0.650854, 0.84908, 1.17894" \
           );
         }
         rise_transition (delay_sg13g2_buf_1_A_7x10) {
@@ -282,23 +282,23 @@ library (ebbxt_core_typ) {
             "0.0141542, 0.0246486, 0.0355066, 0.0576139, 0.102235, 0.164537, 0.26762, 0.440245, 0.727969, 1.20752", \
             "0.0162388, 0.0257427, 0.0360335, 0.0577863, 0.102274, 0.164549, 0.267629, 0.440253, 0.727973, 1.20752", \
             "0.02062, 0.0289959, 0.0384963, 0.0592044, 0.102851, 0.164765, 0.267649, 0.440263, 0.727981, 1.20752", \
-            "0.0291885, 0.0357601, 0.0443847, 0.0625688, 0.104489, 0.165902, 0.268355, 0.440547, 0.727977, 1.20754", \
-            "0.0372518, 0.0458628, 0.0535529, 0.0696102, 0.108193, 0.167691, 0.269621, 0.441565, 0.728659, 1.2077", \
-            "0.051597, 0.0618087, 0.0693961, 0.0837653, 0.117629, 0.172955, 0.27246, 0.443472, 0.730148, 1.20874", \
-            "0.0742272, 0.0863134, 0.0961228, 0.111451, 0.140934, 0.189387, 0.282843, 0.450191, 0.734634, 1.21142" \
+            "0.0292096, 0.0357736, 0.0443634, 0.0625647, 0.10447, 0.165864, 0.268348, 0.44052, 0.728018, 1.20755", \
+            "0.0373614, 0.0459269, 0.0535131, 0.0695972, 0.108159, 0.167701, 0.269621, 0.441566, 0.728654, 1.20769", \
+            "0.0516009, 0.0618279, 0.0692146, 0.0837756, 0.117687, 0.172937, 0.272472, 0.443478, 0.730146, 1.20874", \
+            "0.0742062, 0.0862005, 0.0960909, 0.111475, 0.140992, 0.189538, 0.282804, 0.450184, 0.734647, 1.21141" \
           );
         }
         cell_fall (delay_sg13g2_buf_1_A_7x10) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0494175, 0.0581085, 0.0653827, 0.0786331, 0.103786, 0.138229, 0.194908, 0.289641, 0.447425, 0.710178", \
-            "0.0805894, 0.0894102, 0.0967445, 0.110084, 0.135367, 0.169913, 0.226674, 0.321466, 0.479287, 0.742095", \
-            "0.101927, 0.111671, 0.119475, 0.13329, 0.158938, 0.19342, 0.250127, 0.344901, 0.502716, 0.765546", \
-            "0.130789, 0.14219, 0.15076, 0.165281, 0.191172, 0.225996, 0.283054, 0.37765, 0.535311, 0.798094", \
-            "0.167592, 0.181338, 0.191513, 0.207485, 0.234255, 0.268997, 0.325754, 0.420698, 0.578718, 0.841225", \
-            "0.211931, 0.22927, 0.241886, 0.260983, 0.290541, 0.326207, 0.382957, 0.477541, 0.635214, 0.89821", \
-            "0.262346, 0.283857, 0.300139, 0.32477, 0.360734, 0.400253, 0.458955, 0.554742, 0.713194, 0.976044" \
+            "0.0494175, 0.0581085, 0.0653827, 0.0786331, 0.103786, 0.138229, 0.194908, 0.289641, 0.447425, 0.710176", \
+            "0.0805894, 0.0894102, 0.0967445, 0.110084, 0.135367, 0.169913, 0.226674, 0.321466, 0.479287, 0.742094", \
+            "0.101927, 0.111671, 0.119475, 0.13329, 0.158938, 0.19342, 0.250127, 0.344901, 0.502716, 0.765545", \
+            "0.130776, 0.142179, 0.150773, 0.165285, 0.191168, 0.225996, 0.28305, 0.377644, 0.535308, 0.798092", \
+            "0.167573, 0.181322, 0.191499, 0.207478, 0.234258, 0.268993, 0.325749, 0.420695, 0.578718, 0.841225", \
+            "0.211968, 0.229238, 0.241853, 0.260978, 0.290542, 0.32621, 0.382957, 0.477542, 0.635218, 0.89821", \
+            "0.262308, 0.283885, 0.300199, 0.324799, 0.360724, 0.400249, 0.458953, 0.554738, 0.713196, 0.976041" \
           );
         }
         fall_transition (delay_sg13g2_buf_1_A_7x10) {
@@ -308,10 +308,10 @@ library (ebbxt_core_typ) {
             "0.0136556, 0.0215922, 0.0295071, 0.0455492, 0.078237, 0.124293, 0.200774, 0.328958, 0.542638, 0.898792", \
             "0.015682, 0.0228577, 0.0303219, 0.045909, 0.0783551, 0.124335, 0.20078, 0.328962, 0.542642, 0.898795", \
             "0.0194838, 0.0263754, 0.0335801, 0.0483892, 0.0796504, 0.124919, 0.200861, 0.328981, 0.542657, 0.898802", \
-            "0.0279711, 0.0333276, 0.0399826, 0.0524526, 0.0824589, 0.127239, 0.202445, 0.329762, 0.5427, 0.898821", \
-            "0.0364914, 0.0430323, 0.0485255, 0.0605012, 0.087629, 0.130062, 0.204484, 0.331751, 0.544334, 0.899532", \
-            "0.0505889, 0.058008, 0.0643654, 0.0751276, 0.0989223, 0.137844, 0.208924, 0.334212, 0.546417, 0.901492", \
-            "0.0725033, 0.0821917, 0.0894259, 0.101364, 0.123308, 0.157121, 0.222911, 0.343859, 0.552978, 0.905504" \
+            "0.0280065, 0.0333285, 0.0400193, 0.0524417, 0.0825075, 0.127092, 0.202454, 0.329802, 0.542726, 0.898836", \
+            "0.0363412, 0.0429581, 0.0485287, 0.060439, 0.0876517, 0.13004, 0.204509, 0.331751, 0.544332, 0.899533", \
+            "0.0504253, 0.058105, 0.0644663, 0.0751768, 0.0989072, 0.13785, 0.208911, 0.334192, 0.546438, 0.901492", \
+            "0.0725627, 0.0822289, 0.0894348, 0.101469, 0.123285, 0.157112, 0.22293, 0.34386, 0.552978, 0.90552" \
           );
         }
       }

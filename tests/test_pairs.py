@@ -373,6 +373,9 @@ def test_a_route_that_never_settles_is_refused_with_the_last_window(monkeypatch,
     assert windows[1:] == pytest.approx([2 * earlier for earlier in windows[:-1]])
     assert str(error.value) == f"at typ, core_victim did not settle within {windows[-1]:g} ns"
 
+    # the pair runs document gives the refusal at 64 ns
+    assert windows[-1] == pytest.approx(64.0)
+
 
 def tent(peak_skew: float, peak_ps: float, sense: float):
     # a delta in ps that falls by 100 ps per ns of skew away from its peak, or rises for sense -1

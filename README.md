@@ -34,7 +34,7 @@ python3 -m pip install ".[test]" && python3 -m pytest -q
 
 `ebbxt closed-form ROUTESET` computes, region by region in closed form, every aligned quiet, in-phase and out-of-phase case of every victim with one neighbour, and writes `build/closed_form/CORNER/ROUTESET.json`. It reads the route network, the fit and the stage files, never the pair runs. `ebbxt closed-form-check ROUTESET` compares each delta with the direct run of the same case, claims the cases within the specification's bound, and writes every comparison to `build/closed_form/CORNER/ROUTESET.check.json`. It fails on a miss that `signoff/pending` does not name and on a pending row under which nothing misses. The closed-form document gives the forms, the bound and the results. `python3 benchmarks/closed_form_speed.py` times one closed-form delta against the ngspice runs of the same case, and is not part of CI.
 
-`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form and closed-form-check in that order, and stops at the first step that fails.
+`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form and closed-form-check in that order, prints the time of each, and stops at the first step that fails.
 
 `ebbxt pad-options` repeats the study that chose the pads' netlist (Characterisation, Pad simulation study). It is not part of CI, because the kit netlist's runs that stop make it longer than the CI budget allows.
 
@@ -66,7 +66,7 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 
 ## CI
 
-`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`.
+`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `5bce885` took 2185 s on two cores (`taskset -c 0,1`): 2050 s for the main job (characterise 1416 s, simulate 604 s), 75 s for the tests and 49 s for the sign-off.
 
 ## Documents
 
