@@ -106,12 +106,16 @@ def test_strong_fit_recovers_known_parameters(known):
         assert getattr(fit, name) == pytest.approx(value, rel=1e-3), name
     assert fit.check.max_pct < 1e-6
 
-    # VT + 0.1 V lies on a gate step, so the fit may end on the window either side of it
-    sides = {np.count_nonzero(strong_window(points, known["VT"] + shift)) for shift in (-1e-9, 1e-9)}
-    assert fit.used + fit.check.count in sides
+    # VT + 0.1 V lies on a gate step, so the fit settles on the window of its own VT or ends a cycle on
+    # the union of the windows either side of the step, which is the larger
     figures = json.loads(json.dumps(fit.as_dict()))
     assert figures["check"]["count"] == fit.check.count
-    assert figures["window"] in ("settled", "cycle of 2 windows")
+    if figures["window"] == "settled":
+        assert fit.used + fit.check.count == np.count_nonzero(strong_window(points, fit.VT))
+    else:
+        assert figures["window"] == "cycle of 2 windows"
+        sides = [np.count_nonzero(strong_window(points, known["VT"] + shift)) for shift in (-1e-9, 1e-9)]
+        assert fit.used + fit.check.count == max(sides)
 
 
 @pytest.mark.parametrize("temperature", [25.0, 125.0])
