@@ -31,6 +31,7 @@ class Target:
     folder: Path
     netlist: Path | None = None
     gap: float | None = None
+    settles: tuple[tuple[float, float], tuple[float, float]] | None = None
     output_edge: float | None = None
     known: dict = field(default_factory=dict)
     worst_between: dict = field(default_factory=dict)
@@ -113,7 +114,9 @@ def arc_run(
     fall_start = rise_start + rise_ramp + gap
     stop = fall_start + fall_ramp + gap
     if step is None:
-        step = max_step(target, rise_ramp, fall_ramp, gap)
+        # a window shorter than the target's gap keeps the gap's step, so that a load's figures
+        # do not hang on the deck it shares
+        step = max_step(target, rise_ramp, fall_ramp, target.gap or gap)
 
     # one instance a load
     lines, vectors = [], []
@@ -275,6 +278,7 @@ def settling_probe(targets: list[Target], workers: int | None) -> list[tuple[Tar
                 pending.append((arc.target, "largest" if heavy is None else "smallest"))
                 continue
             arc.target.gap = spice.GAP_FACTOR * heavy + spice.GAP_MARGIN_NS
+            arc.target.settles = ((arc.loads[1], light), (arc.loads[0], heavy))
             windows.append((arc.target, spice.GAP_FACTOR * light + spice.GAP_MARGIN_NS))
         if not pending:
             return windows
@@ -306,6 +310,72 @@ def edge_probe(windows: list[tuple[Target, float]], workers: int | None):
 
 def probe(targets: list[Target], workers: int | None):
     edge_probe(settling_probe(targets, workers), workers)
+
+
+def own_windows(target: Target) -> bool:
+    # give each load its own window only where the cell's output edges are slower than its fastest
+    # input ramp, because there the step follows the output edge; elsewhere the output edges are
+    # resolved by the time points that the loads of one deck share
+    fastest_ramp = min(ramps(target, min(target.slews)))
+    return target.settles is not None and target.output_edge is not None and target.output_edge > fastest_ramp
+
+
+def band(target: Target, load: float) -> int:
+    # shorten the gap by the band ratio while the shorter window still holds the load's own,
+    # estimated on the line through the probe's settling times at the smallest and largest loads
+    if not own_windows(target):
+        return 0
+    (light_load, light), (heavy_load, heavy) = target.settles
+    share = 1.0
+    if heavy_load > light_load:
+        share = min(max((load - light_load) / (heavy_load - light_load), 0.0), 1.0)
+    needed = spice.GAP_FACTOR * (light + (heavy - light) * share) + spice.GAP_MARGIN_NS
+    count = 0
+    while target.gap / spice.BAND_RATIO ** (count + 1) >= needed:
+        count += 1
+    return count
+
+
+def window_runs(target: Target, slew: float, loads: list[float], name: str) -> list[ArcRun]:
+    # one deck a band, so that a light load does not run for the heaviest load's window
+    bands = {}
+    for load in loads:
+        bands.setdefault(band(target, load), []).append(load)
+    return [
+        arc_run(target, slew, members, f"{name}_b{count}", target.gap / spice.BAND_RATIO**count)
+        for count, members in sorted(bands.items())
+    ]
+
+
+def widened(arc: ArcRun) -> ArcRun | None:
+    # the same deck at twice its window, up to the target's gap
+    window = arc.fall_start - arc.rise_start - arc.rise_ramp
+    if window >= arc.target.gap * (1 - 1e-9):
+        return None
+    wider = min(2 * window, arc.target.gap)
+    return arc_run(arc.target, arc.slew, arc.loads, f"{arc.run.folder.name}_x2", wider)
+
+
+def run_round(arcs: list[ArcRun], label: str, workers: int | None):
+    # measure every deck; one whose output has not settled runs again at twice its window,
+    # and fails as before once its window is the target's gap
+    while arcs:
+        results = run_batch(arcs, label, workers)
+        again = []
+        for arc in arcs:
+            if arc.run.name not in results or not arc.target.active:
+                continue
+            try:
+                arc.target.known.update(measure_run(arc, results[arc.run.name]))
+            except measure.NotSettledError as error:
+                wider = widened(arc)
+                if wider is None:
+                    arc.target.miss = f"{arc.run.name}: {error}"
+                else:
+                    again.append(wider)
+            except (measure.MeasureError, raw.RawError) as error:
+                arc.target.miss = f"{arc.run.name}: {error}"
+        arcs, label = again, f"{label}, wider windows"
 
 
 def centre_remedies(target: Target, name: str, slew: float, load: float, error_pct: float, error_ps: float):
@@ -421,16 +491,10 @@ def characterise(project: Project, cell_names, corner_names, build: Path, worker
                 continue
             target.rounds = round_number
             for index, (slew, loads) in enumerate(sorted(missing_points(target).items())):
-                arcs.append(arc_run(target, slew, loads, f"round_{round_number}_{index}", target.gap))
+                arcs += window_runs(target, slew, loads, f"round_{round_number}_{index}")
         if not arcs:
             break
-        results = run_batch(arcs, f"characterise round {round_number}", workers)
-        for arc in arcs:
-            if arc.run.name in results and arc.target.active:
-                try:
-                    arc.target.known.update(measure_run(arc, results[arc.run.name]))
-                except (measure.MeasureError, raw.RawError) as error:
-                    arc.target.miss = f"{arc.run.name}: {error}"
+        run_round(arcs, f"characterise round {round_number}", workers)
         for target in targets:
             if target.active:
                 grow(target, project.arc_error_pct, project.arc_error_ps)

@@ -1,4 +1,5 @@
 import argparse
+import resource
 import sys
 import time
 from pathlib import Path
@@ -7,6 +8,17 @@ from ebbxt import characterise, crosstalk, pairs, pending, project, routes, stac
 
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
+
+
+def spent() -> tuple[float, float]:
+    # wall clock, and the CPU time of finished child processes, which are ngspice runs alone
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.monotonic(), children.ru_utime + children.ru_stime
+
+
+def cost_line(label: str, started: tuple[float, float]) -> str:
+    wall, cpu = (now - then for now, then in zip(spent(), started))
+    return f"{label} took {wall:.0f} s, ngspice CPU {cpu:.0f} s"
 
 
 def split(text: str | None) -> list[str] | None:
@@ -171,12 +183,12 @@ def run_all(arguments) -> int:
 
     # time each step
     for name, handler, values in steps:
-        started = time.monotonic()
+        started = spent()
         try:
             status = handler(argparse.Namespace(**{**vars(arguments), **values}))
         finally:
             # flush, because a piped stdout is block-buffered and would print the line after later stderr in a CI log
-            print(f"ebbxt run: {name} took {time.monotonic() - started:.0f} s", flush=True)
+            print(cost_line(f"ebbxt run: {name}", started), flush=True)
         if status:
             return status
     return 0
@@ -243,6 +255,7 @@ def main(argv=None) -> int:
     command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
     subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)
     arguments = parser.parse_args(argv)
+    started = spent()
     try:
         return arguments.handler(arguments)
     except Exception as error:
@@ -250,6 +263,8 @@ def main(argv=None) -> int:
             print(f"ebbxt: {error}", file=sys.stderr)
             return 2
         raise
+    finally:
+        print(cost_line(f"ebbxt {arguments.command}", started), flush=True)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,10 @@ class MeasureError(Exception):
     pass
 
 
+class NotSettledError(MeasureError):
+    pass
+
+
 def waveform(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -53,7 +57,7 @@ def require_settled(time, values, level: float, tolerance: float, at: float, nam
     at = within_run(time, at)
     value = float(np.interp(at, time, values))
     if abs(value - level) > tolerance:
-        raise MeasureError(f"{name} is {value:.4g} V at {at:.4g}, not settled at {level:.4g} V")
+        raise NotSettledError(f"{name} is {value:.4g} V at {at:.4g}, not settled at {level:.4g} V")
 
 
 def delay(

@@ -203,12 +203,13 @@ def vectors(members: list[Member], victim: Member) -> list[str]:
 def pair_run(
     project: Project, netlist_files: list[Path], victim: Member, members: list[Member], case: str,
     edges: dict[str, list[Edge]], levels: dict[str, float], gap: float, folder: Path, probe: bool = False,
+    step_gap: float | None = None,
 ) -> PairRun:
     # window and step
     corner = victim.corner
     last = max((edge.start for member_edges in edges.values() for edge in member_edges), default=LEAD_NS)
     stop = last + max(member.ramp for member in members) + gap
-    step = gap / spice.SETTLE_STEPS
+    step = (step_gap or gap) / spice.SETTLE_STEPS
     # step a probe over the window alone, because it reads only when the far node and end output settle
     if not probe:
         step = min(min(member.ramp for member in members) / spice.RAMP_STEPS, step)
@@ -512,7 +513,8 @@ def measured(run: PairRun, plots: list[raw.Plot], how) -> dict:
 
 
 def simulate_corner(
-    project: Project, network: dict, corner: Corner, build: Path, name: str, skew: bool, workers: int | None
+    project: Project, network: dict, corner: Corner, build: Path, name: str, skew: bool, workers: int | None,
+    starts: dict[str, float] | None = None,
 ) -> dict:
     # members and their decks
     members = build_members(project, network, corner)
@@ -521,21 +523,27 @@ def simulate_corner(
     groups = {victim: group(members, victim) for victim in members}
     same_as = shared_runs(groups)
     simulated = [victim for victim in members if victim not in same_as]
+    windows = {victim: (starts or {}).get(victim, spice.PROBE_GAP_NS) for victim in simulated}
+    gaps = {}
 
     def run_for(case_name, victim, run_name, edges, levels, probe=False):
+        # a victim's own window, at the step of the corner's longest, so that its figures do not
+        # hang on the windows of the other victims
         chosen, neighbours = groups[victim]
+        window, step_gap = (windows[victim], None) if probe else (gaps[victim], max(gaps.values()))
         return pair_run(
-            project, files, chosen, [chosen, *neighbours], case_name, edges, levels, gap, folder / victim / run_name, probe
+            project, files, chosen, [chosen, *neighbours], case_name, edges, levels, window, folder / victim / run_name,
+            probe, step_gap,
         )
 
-    # probe the settling gap
-    gap, waiting, settles = spice.PROBE_GAP_NS, list(simulated), {}
+    # probe each victim's settling time, from its gap at the corner before where there is one
+    waiting, settles = list(simulated), {}
     for doubling in range(spice.PROBE_DOUBLINGS + 1):
         runs = [
-            run_for(cases.QUIET, victim, f"probe_{doubling}", *quiet_edges(*groups[victim], gap), probe=True)
+            run_for(cases.QUIET, victim, f"probe_{doubling}", *quiet_edges(*groups[victim], windows[victim]), probe=True)
             for victim in waiting
         ]
-        results = execute(runs, project, f"{corner.name} pair probes of {gap:g} ns", workers)
+        results = execute(runs, project, f"{corner.name} pair probes, pass {doubling + 1}", workers)
         waiting = []
         for run in runs:
             settle = measured(run, results[run.run.name], settle_time)
@@ -545,13 +553,15 @@ def simulate_corner(
                 settles[run.victim.name] = settle
         if not waiting:
             break
-        gap *= 2
+        for victim in waiting:
+            windows[victim] *= 2
     if waiting:
-        raise PairError(f"at {corner.name}, {', '.join(waiting)} did not settle within {gap / 2:g} ns")
-    gap = spice.GAP_FACTOR * max(settles.values()) + spice.GAP_MARGIN_NS
+        refused = "; ".join(f"{victim} did not settle within {windows[victim] / 2:g} ns" for victim in waiting)
+        raise PairError(f"at {corner.name}, {refused}")
+    gaps.update({victim: spice.GAP_FACTOR * settles[victim] + spice.GAP_MARGIN_NS for victim in simulated})
 
     # quiet runs and stage timing
-    runs = [run_for(cases.QUIET, victim, "quiet", *quiet_edges(*groups[victim], gap)) for victim in simulated]
+    runs = [run_for(cases.QUIET, victim, "quiet", *quiet_edges(*groups[victim], gaps[victim])) for victim in simulated]
     results = execute(runs, project, f"{corner.name} quiet runs", workers)
     report = {victim: {"neighbours": list(members[victim].route["coupling_ff"])} for victim in members}
     quiet_values = {}
@@ -571,10 +581,10 @@ def simulate_corner(
     aligned = {"rise": 0.0, "fall": 0.0}
     for victim in simulated:
         for case in cases.SWITCHING:
-            runs.append(run_for(case, victim, case, *switching_edges(*groups[victim], case, stages, gap, aligned)))
+            runs.append(run_for(case, victim, case, *switching_edges(*groups[victim], case, stages, gaps[victim], aligned)))
         for high in (False, True):
             run_name = "glitch_high" if high else "glitch_low"
-            runs.append(run_for("glitch", victim, run_name, *glitch_edges(*groups[victim], high, gap)))
+            runs.append(run_for("glitch", victim, run_name, *glitch_edges(*groups[victim], high, gaps[victim])))
     results = execute(runs, project, f"{corner.name} switching runs", workers)
     for run in runs:
         victim = run.victim.name
@@ -596,18 +606,19 @@ def simulate_corner(
             report[victim].setdefault("glitch", {})[held] = {**peaks, "run": str(run.run.folder.relative_to(build))}
 
     if skew:
-        sweep_skews(project, simulated, groups, report, stages, gap, run_for, corner, build, workers)
+        sweep_skews(project, simulated, groups, report, stages, gaps, run_for, corner, build, workers)
 
     # figures of the shared runs
     for victim, first in same_as.items():
         report[victim].update(copy.deepcopy({key: value for key, value in report[first].items() if key != "neighbours"}))
     return {
-        "route_set": name, "corner": corner.name, "gap_ns": gap, "victims": report, "same_as": same_as,
+        "route_set": name, "corner": corner.name, "gap_ns": max(gaps.values()),
+        "gaps_ns": {victim: gaps[same_as.get(victim, victim)] for victim in members}, "victims": report, "same_as": same_as,
         "left_out": network["left_out"],
     }
 
 
-def sweep_skews(project, victims, groups, report, stages, gap, run_for, corner, build, workers):
+def sweep_skews(project, victims, groups, report, stages, gaps, run_for, corner, build, workers):
     # fixed skews then bisections
     spans = {
         victim: {edge: SKEW_SPAN * max(report[victim][cases.QUIET][edge]["delay_ns"], 0.01) for edge in ("rise", "fall")}
@@ -622,7 +633,7 @@ def sweep_skews(project, victims, groups, report, stages, gap, run_for, corner, 
                 skews = {edge: skew_points(spans[victim][edge])[step] for edge in found}
             else:
                 skews = {edge: bisect(found[edge], case) for edge in found}
-            run = run_for(case, victim, f"skew_{case}_{step}", *switching_edges(*groups[victim], case, stages, gap, skews))
+            run = run_for(case, victim, f"skew_{case}_{step}", *switching_edges(*groups[victim], case, stages, gaps[victim], skews))
             runs.append(run)
             skews_of[run.run.name] = skews
         results = execute(runs, project, f"{corner.name} skew runs, step {step + 1} of {SKEW_POINTS + SKEW_BISECTIONS}", workers)
@@ -643,14 +654,15 @@ def sweep_skews(project, victims, groups, report, stages, gap, run_for, corner, 
 
 
 def simulate(project: Project, name: str, corner_names: list[str], skew_corners: list[str], build: Path, workers: int | None = None) -> list[Path]:
-    written = []
+    written, starts = [], None
     for corner_name in corner_names:
         corner = project.corner(corner_name)
         path = build / "routes" / corner.name / f"{name}.json"
         if not path.is_file():
             raise PairError(f"no route network {path}; run ebbxt routes first")
         network = json.loads(path.read_text())
-        result = simulate_corner(project, network, corner, build, name, corner.name in skew_corners, workers)
+        result = simulate_corner(project, network, corner, build, name, corner.name in skew_corners, workers, starts)
+        starts = result.get("gaps_ns")
         target = build / "paths" / corner.name / f"{name}.json"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(json.dumps(result, indent=1) + "\n")

@@ -19,6 +19,8 @@ PROBE_GAP_NS = 2.0
 PROBE_DOUBLINGS = 5
 GAP_FACTOR = 1.5
 GAP_MARGIN_NS = 0.05
+# each shorter window of a deck's loads is the next longer one over this ratio
+BAND_RATIO = 2**0.5
 RAMP_STEPS = 40
 SETTLE_STEPS = 400
 # limit the step count with "stop after", because ngspice 45 ignores itl5

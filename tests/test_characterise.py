@@ -425,3 +425,109 @@ def test_only_the_written_io_library_is_compared_with_the_kit(tmp_path):
     assert len(errors) == result["entries"]
     assert result["median_error_pct"] == pytest.approx(float(np.median(errors)), rel=1e-3)
     assert characterise.compare_with_kit(config, [core, pad], written[:1], tmp_path) == []
+
+
+def windowed(tmp_path, light=0.4, heavy=4.0):
+    # a probed target: 0.4 ns to settle at 0.001 pF and 4 ns at 1.2 pF, with output edges slower than its ramps
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    grid.known = {}
+    grid.gap = spice.GAP_FACTOR * heavy + spice.GAP_MARGIN_NS
+    grid.settles = ((0.001, light), (1.2, heavy))
+    grid.output_edge = 0.05
+    return grid
+
+
+def window_of(arc):
+    return arc.fall_start - arc.rise_start - arc.rise_ramp
+
+
+def needed(grid, load):
+    (light_load, light), (heavy_load, heavy) = grid.settles
+    return spice.GAP_FACTOR * (light + (heavy - light) * (load - light_load) / (heavy_load - light_load)) + spice.GAP_MARGIN_NS
+
+
+def load_needing(grid, share):
+    # the load whose estimated window is the given share of the gap
+    light_need, heavy_need = needed(grid, 0.001), needed(grid, 1.2)
+    return 0.001 + (1.2 - 0.001) * (share * grid.gap - light_need) / (heavy_need - light_need)
+
+
+@pytest.mark.parametrize("share, count", [(1.0, 0), (0.7072, 0), (0.7071, 1), (0.5001, 1), (0.4999, 2), (0.2499, 4)])
+def test_a_load_shortens_the_gap_while_the_shorter_window_holds_its_estimate(tmp_path, share, count):
+    grid = windowed(tmp_path)
+    assert characterise.band(grid, load_needing(grid, share)) == count
+
+
+def test_a_load_outside_the_probed_loads_keeps_the_nearer_estimate(tmp_path):
+    grid = windowed(tmp_path)
+    assert characterise.band(grid, 5.0) == 0
+    assert characterise.band(grid, 0.0) == characterise.band(grid, 0.001) == 6
+
+
+@pytest.mark.parametrize("change", ["settles", "output_edge"])
+def test_a_target_without_settling_times_or_with_fast_output_edges_runs_every_load_at_its_gap(tmp_path, change):
+    grid = windowed(tmp_path)
+    # an output edge just faster than the 31 ps input ramp
+    setattr(grid, change, None if change == "settles" else 0.0186 / 0.6 - 1e-4)
+    [arc] = characterise.window_runs(grid, 0.0186, [0.001, 0.3, 1.2], "round_1_0")
+    assert window_of(arc) == pytest.approx(grid.gap) and arc.loads == [0.001, 0.3, 1.2]
+    grid.output_edge = 0.0186 / 0.6 + 1e-4
+    assert len(characterise.window_runs(grid, 0.0186, [0.001, 0.3, 1.2], "round_1_0")) == (3 if change == "output_edge" else 1)
+
+
+def test_each_band_runs_its_own_deck_at_the_gap_step(tmp_path):
+    grid = windowed(tmp_path)
+    arcs = characterise.window_runs(grid, 0.0186, [0.001, 0.3, 0.6, 0.9, 1.2], "round_1_0")
+    assert [(arc.run.folder.name, arc.loads) for arc in arcs] == [
+        ("round_1_0_b0", [0.9, 1.2]), ("round_1_0_b1", [0.6]), ("round_1_0_b3", [0.3]), ("round_1_0_b6", [0.001]),
+    ]
+    assert [window_of(arc) for arc in arcs] == pytest.approx([grid.gap * 2 ** (-k / 2) for k in (0, 1, 3, 6)])
+    for arc, load in zip(arcs, (1.2, 0.6, 0.3, 0.001)):
+        assert window_of(arc) >= needed(grid, load) - 1e-9
+    full = characterise.arc_run(grid, 0.0186, [1.2], "full", grid.gap)
+    assert {tran_step(arc) for arc in arcs} == {tran_step(full)}
+
+
+def settling_round(monkeypatch, settles, decks):
+    # decks whose loads settle in the given time once the window holds it
+    def run_batch(arcs, label, workers):
+        decks.extend(arcs)
+        return {arc.run.name: [] for arc in arcs}
+
+    def measure_run(arc, plots):
+        late = [load for load in arc.loads if settles(load) > window_of(arc)]
+        if late:
+            raise measure.NotSettledError(f"y_0 is 0.6 V at {arc.fall_start:.4g}, not settled at 0 V")
+        return {(arc.slew, load): {name: load for name in TABLES} for load in arc.loads}
+
+    monkeypatch.setattr(characterise, "run_batch", run_batch)
+    monkeypatch.setattr(characterise, "measure_run", measure_run)
+
+
+@pytest.mark.parametrize("late, names", [(-1e-3, ["round_1_0_b6"]), (1e-3, ["round_1_0_b6", "round_1_0_b6_x2"])])
+def test_a_window_just_short_of_the_settling_time_doubles_once(monkeypatch, tmp_path, late, names):
+    grid = windowed(tmp_path)
+    decks = []
+    settling_round(monkeypatch, lambda load: grid.gap / 8 + late, decks)
+    characterise.run_round(characterise.window_runs(grid, 0.0186, [0.001], "round_1_0"), "round 1", 1)
+    assert [arc.run.folder.name for arc in decks] == names
+    assert [window_of(arc) for arc in decks] == pytest.approx([grid.gap / 8, grid.gap / 4][: len(names)])
+    assert grid.miss is None and grid.known[(0.0186, 0.001)]["cell_rise"] == 0.001
+
+
+def test_a_deck_not_settled_at_the_gap_is_a_miss(monkeypatch, tmp_path):
+    grid = windowed(tmp_path)
+    decks = []
+    settling_round(monkeypatch, lambda load: grid.gap * 1.01 if load > 1 else 0.1, decks)
+    characterise.run_round(characterise.window_runs(grid, 0.0186, [0.001, 1.2], "round_1_0"), "round 1", 1)
+    assert [arc.run.folder.name for arc in decks] == ["round_1_0_b0", "round_1_0_b6"]
+    assert grid.miss == "sg13g2_inv_4/typ/round_1_0_b0: y_0 is 0.6 V at 6.101, not settled at 0 V"
+
+
+def test_a_deck_short_of_the_gap_widens_up_to_the_gap_and_no_further(monkeypatch, tmp_path):
+    grid = windowed(tmp_path)
+    decks = []
+    settling_round(monkeypatch, lambda load: grid.gap * 0.99, decks)
+    characterise.run_round(characterise.window_runs(grid, 0.0186, [0.001], "round_1_0"), "round 1", 1)
+    assert [window_of(arc) for arc in decks] == pytest.approx([grid.gap / 8, grid.gap / 4, grid.gap / 2, grid.gap])
+    assert grid.miss is None

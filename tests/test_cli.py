@@ -1,5 +1,7 @@
+import re
+import subprocess
+import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
@@ -90,8 +92,11 @@ def test_run_takes_the_steps_in_order_and_stops_at_a_failure(monkeypatch, tmp_pa
 @pytest.mark.parametrize("raises", [False, True], ids=["status", "error"])
 def test_run_prints_each_step_time_up_to_a_failure(monkeypatch, tmp_path, capsys, failing, ran, raises):
     seconds = dict(zip(STEPS, [812, 3, 40, 1500, 1, 2, 5]))
-    clock = iter([moment for name in STEPS for moment in (100.0, 100.0 + seconds[name])])
-    monkeypatch.setattr(cli, "time", SimpleNamespace(monotonic=lambda: next(clock)))
+    cpu = dict(zip(STEPS, [1610, 6, 0, 2980, 0, 0, 0]))
+    # the whole command's start and end, each step's in between
+    moments = [(100.0, 7.0)] + [moment for name in STEPS for moment in ((100.0, 7.0), (100.0 + seconds[name], 7.0 + cpu[name]))]
+    clock = iter(moments + [(100.0, 7.0)] * 2)
+    monkeypatch.setattr(cli, "spent", lambda: next(clock))
 
     def step(arguments, name):
         if name == failing and raises:
@@ -103,7 +108,28 @@ def test_run_prints_each_step_time_up_to_a_failure(monkeypatch, tmp_path, capsys
     status = cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path)])
     assert status == (0 if failing is None else 2 if raises else 1)
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("ebbxt run:")]
-    assert lines == [f"ebbxt run: {name.replace('_', '-')} took {seconds[name]} s" for name in ran]
+    assert lines == [f"ebbxt run: {name.replace('_', '-')} took {seconds[name]} s, ngspice CPU {cpu[name]} s" for name in ran]
+
+
+def test_a_command_counts_the_cpu_time_of_its_child_processes(capsys):
+    # a child that spends a known CPU time, read back from its own process clock
+    started = cli.spent()
+    child = subprocess.run(
+        [sys.executable, "-c", "import time\nwhile time.process_time() < 0.3: pass\nprint(time.process_time())"],
+        capture_output=True, text=True, check=True,
+    )
+    own = float(child.stdout)
+    wall, cpu = (now - then for now, then in zip(cli.spent(), started))
+    assert own <= cpu < own + 0.3
+    assert wall >= cpu - 0.05
+    line = cli.cost_line("ebbxt fit", started)
+    assert re.fullmatch(r"ebbxt fit took \d+ s, ngspice CPU \d+ s", line)
+
+
+def test_a_lone_command_prints_its_cost_even_when_it_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(cli, "run_fit", lambda arguments: 1)
+    assert cli.main(["fit", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
+    assert re.fullmatch(r"ebbxt fit took \d+ s, ngspice CPU \d+ s", capsys.readouterr().out.strip())
 
 
 def closed_form_case(key: str, error: float, claimed: bool) -> dict:

@@ -342,8 +342,8 @@ def settling(settles: dict[str, float]):
 
 
 @pytest.mark.parametrize("slow, fast", [("core_victim", "core_aggressor"), ("core_aggressor", "core_victim")])
-def test_the_probe_doubles_for_the_unsettled_route_and_the_gap_follows_the_slowest(monkeypatch, tmp_path, slow, fast):
-    config, corner, _ = sample_members()
+def test_the_probe_doubles_for_the_unsettled_route_and_each_route_runs_at_its_own_gap(monkeypatch, tmp_path, slow, fast):
+    config, corner, members = sample_members()
     first = spice.PROBE_GAP_NS
     settles = {slow: 1.5 * first, fast: 0.5 * first}
     calls = fake_runner(monkeypatch, settling(settles))
@@ -353,14 +353,55 @@ def test_the_probe_doubles_for_the_unsettled_route_and_the_gap_follows_the_slowe
     # the slow route alone is probed again, in a window twice as long
     probes = [(label, sorted(run.victim.name for run in runs), [window(run) for run in runs]) for label, runs in calls[:-1]]
     assert probes == [
-        (f"typ pair probes of {first:g} ns", sorted(settles), pytest.approx([first, first])),
-        (f"typ pair probes of {2 * first:g} ns", [slow], pytest.approx([2 * first])),
+        ("typ pair probes, pass 1", sorted(settles), pytest.approx([first, first])),
+        ("typ pair probes, pass 2", [slow], pytest.approx([2 * first])),
     ]
 
-    # the quiet runs use 1.5 times the slowest settling time plus 50 ps
+    # each route's quiet run uses 1.5 times its own settling time plus 50 ps, at the step of the longest
     label, runs = calls[-1]
     assert label == "typ quiet runs"
-    assert [window(run) for run in runs] == pytest.approx([1.5 * settles[slow] + 0.05] * 2)
+    assert {run.victim.name: window(run) for run in runs} == pytest.approx({name: 1.5 * settles[name] + 0.05 for name in settles})
+    longest = (1.5 * settles[slow] + 0.05) / spice.SETTLE_STEPS
+    ramp = min(members[name].ramp for name in settles) / spice.RAMP_STEPS
+    assert {max_step(run) for run in runs} == {f"{min(longest, ramp):.4g}n"}
+
+
+@pytest.mark.parametrize(
+    "start, settle, passes",
+    [
+        # an estimate just short of the settling time doubles once, one past it runs once
+        (3.0, 3.0 + 1e-3, [3.0, 6.0]),
+        (3.0, 3.0 - 1e-3, [3.0]),
+        # no estimate starts at today's 2 ns
+        (None, 3.0, [2.0, 4.0]),
+    ],
+)
+def test_the_probe_starts_from_the_gap_of_the_corner_before(monkeypatch, tmp_path, start, settle, passes):
+    config, corner, _ = sample_members()
+    calls = fake_runner(monkeypatch, settling({"core_victim": settle, "core_aggressor": 0.5}))
+    starts = None if start is None else {"core_victim": start}
+    with pytest.raises(Stop):
+        pairs.simulate_corner(config, core_network(), corner, tmp_path, "ring_sample", False, 1, starts)
+    probed = [window(run) for _, runs in calls[:-1] for run in runs if run.victim.name == "core_victim"]
+    assert probed == pytest.approx(passes)
+    assert [window(run) for _, runs in calls[:-1] for run in runs if run.victim.name == "core_aggressor"] == [2.0]
+
+
+def test_each_corner_starts_its_probe_from_the_gaps_of_the_corner_before(monkeypatch, tmp_path):
+    config = project.load(ROOT)
+    for corner in ("typ", "slow", "fast"):
+        path = tmp_path / "routes" / corner / "ring_sample.json"
+        path.parent.mkdir(parents=True)
+        path.write_text("{}")
+    seen = []
+
+    def simulate_corner(config, network, corner, build, name, skew, workers, starts):
+        seen.append((corner.name, starts))
+        return {"corner": corner.name, "gaps_ns": {"core_victim": len(seen) + 0.5}}
+
+    monkeypatch.setattr(pairs, "simulate_corner", simulate_corner)
+    pairs.simulate(config, "ring_sample", ["typ", "slow", "fast"], [], tmp_path)
+    assert seen == [("typ", None), ("slow", {"core_victim": 1.5}), ("fast", {"core_victim": 2.5})]
 
 
 def test_a_route_that_never_settles_is_refused_with_the_last_window(monkeypatch, tmp_path):
@@ -368,7 +409,7 @@ def test_a_route_that_never_settles_is_refused_with_the_last_window(monkeypatch,
     calls = fake_runner(monkeypatch, settling({"core_victim": math.inf, "core_aggressor": 0.5 * spice.PROBE_GAP_NS}))
     with pytest.raises(pairs.PairError) as error:
         pairs.simulate_corner(config, core_network(), corner, tmp_path, "ring_sample", False, 1)
-    windows = [window(runs[0]) for _, runs in calls]
+    windows = [window(runs[-1]) for _, runs in calls]
     assert len(windows) == spice.PROBE_DOUBLINGS + 1
     assert windows[1:] == pytest.approx([2 * earlier for earlier in windows[:-1]])
     assert str(error.value) == f"at typ, core_victim did not settle within {windows[-1]:g} ns"
@@ -416,7 +457,7 @@ def test_the_skew_sweep_runs_nine_skews_then_bisects_the_worst_interval_twice(mo
         return values
 
     calls = fake_runner(monkeypatch, measure_with)
-    pairs.sweep_skews(None, {"core_victim": None}, groups, report, STAGES, 3.0, run_for, SimpleNamespace(name="typ"), tmp_path, 1)
+    pairs.sweep_skews(None, {"core_victim": None}, groups, report, STAGES, {"core_victim": 3.0}, run_for, SimpleNamespace(name="typ"), tmp_path, 1)
     assert [label for label, _ in calls] == [f"typ skew runs, step {step} of 11" for step in range(1, 12)]
 
     for (case, edge), (_, bisections, largest, least) in SWEEPS.items():
@@ -436,7 +477,7 @@ def test_the_pair_runs_read_the_network_that_the_routes_step_writes(monkeypatch,
 
     read = []
 
-    def simulate_corner(config, network, corner, build, name, skew, workers):
+    def simulate_corner(config, network, corner, build, name, skew, workers, starts):
         read.append(network)
         return {"corner": corner.name}
 

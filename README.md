@@ -34,7 +34,7 @@ python3 -m pip install ".[test]" && python3 -m pytest -q
 
 `ebbxt closed-form ROUTESET` computes, region by region in closed form, every aligned quiet, in-phase and out-of-phase case of every victim with one neighbour, and writes `build/closed_form/CORNER/ROUTESET.json`. It reads the route network, the fit and the stage files, never the pair runs. `ebbxt closed-form-check ROUTESET` compares each delta with the direct run of the same case, claims the cases within the specification's bound, and writes every comparison to `build/closed_form/CORNER/ROUTESET.check.json`. It fails on a miss that `signoff/pending` does not name and on a pending row under which nothing misses. The closed-form document gives the forms, the bound and the results. `python3 benchmarks/closed_form_speed.py` times one closed-form delta against the ngspice runs of the same case, and is not part of CI.
 
-`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form and closed-form-check in that order, prints the time of each, and stops at the first step that fails.
+`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form and closed-form-check in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
 
 `ebbxt pad-options` repeats the study that chose the pads' netlist (Characterisation, Pad simulation study). It is not part of CI, because the kit netlist's runs that stop make it longer than the CI budget allows.
 
