@@ -312,18 +312,18 @@ def probe(targets: list[Target], workers: int | None):
     edge_probe(settling_probe(targets, workers), workers)
 
 
-def own_windows(target: Target) -> bool:
-    # give each load its own window only where the cell's output edges are slower than its fastest
-    # input ramp, because there the step follows the output edge; elsewhere the output edges are
-    # resolved by the time points that the loads of one deck share
-    fastest_ramp = min(ramps(target, min(target.slews)))
-    return target.settles is not None and target.output_edge is not None and target.output_edge > fastest_ramp
+def own_windows(target: Target, slew: float) -> bool:
+    # give each load its own window only where the step follows the cell's fastest output edge
+    # rather than the input ramp; elsewhere the output edges are resolved by the time points that
+    # the loads of one deck share, and splitting the deck moves the figures
+    edge = target.output_edge
+    return target.settles is not None and edge is not None and edge >= min(ramps(target, slew))
 
 
 def band(target: Target, load: float) -> int:
     # shorten the gap by the band ratio while the shorter window still holds the load's own,
     # estimated on the line through the probe's settling times at the smallest and largest loads
-    if not own_windows(target):
+    if target.settles is None:
         return 0
     (light_load, light), (heavy_load, heavy) = target.settles
     share = 1.0
@@ -340,7 +340,7 @@ def window_runs(target: Target, slew: float, loads: list[float], name: str) -> l
     # one deck a band, so that a light load does not run for the heaviest load's window
     bands = {}
     for load in loads:
-        bands.setdefault(band(target, load), []).append(load)
+        bands.setdefault(band(target, load) if own_windows(target, slew) else 0, []).append(load)
     return [
         arc_run(target, slew, members, f"{name}_b{count}", target.gap / spice.BAND_RATIO**count)
         for count, members in sorted(bands.items())

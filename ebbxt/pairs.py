@@ -375,10 +375,12 @@ def switching_edges(
             shift = stages[victim.name][direction(rising)] - stages[member.name][direction(own)] + skews[direction(rising)]
             plan[member.name].append((own, shift))
 
-    # start after the earliest aggressor
+    # start after the earliest aggressor, and start the second edges a gap after the last first edge ends
     lead = LEAD_NS + max([0.0] + [-shift for steps in plan.values() for _, shift in steps])
     first = lead
-    second = first + victim.ramp + gap
+    first_end = max([victim.ramp] + [plan[member.name][0][1] + member.ramp for member in neighbours])
+    second_lead = max([0.0] + [-plan[member.name][1][1] for member in neighbours])
+    second = first + first_end + second_lead + gap
     edges = {victim.name: [Edge(first, True), Edge(second, False)]}
     levels = {victim.name: 0.0}
     for member in neighbours:
@@ -512,6 +514,15 @@ def measured(run: PairRun, plots: list[raw.Plot], how) -> dict:
         raise PairError(f"{run.run.name} ({run.run.folder / 'deck.sp'}): {error}") from None
 
 
+def start_doubling(estimate: float | None) -> int:
+    # the longest window of the doubling sequence from 2 ns that the estimate still holds, so that
+    # a probe only runs windows that the whole sequence would run
+    doubling = 0
+    while estimate is not None and doubling < spice.PROBE_DOUBLINGS and spice.PROBE_GAP_NS * 2 ** (doubling + 1) <= estimate:
+        doubling += 1
+    return doubling
+
+
 def simulate_corner(
     project: Project, network: dict, corner: Corner, build: Path, name: str, skew: bool, workers: int | None,
     starts: dict[str, float] | None = None,
@@ -523,8 +534,7 @@ def simulate_corner(
     groups = {victim: group(members, victim) for victim in members}
     same_as = shared_runs(groups)
     simulated = [victim for victim in members if victim not in same_as]
-    windows = {victim: (starts or {}).get(victim, spice.PROBE_GAP_NS) for victim in simulated}
-    gaps = {}
+    windows, gaps = {}, {}
 
     def run_for(case_name, victim, run_name, edges, levels, probe=False):
         # a victim's own window, at the step of the corner's longest, so that its figures do not
@@ -536,14 +546,18 @@ def simulate_corner(
             probe, step_gap,
         )
 
-    # probe each victim's settling time, from its gap at the corner before where there is one
-    waiting, settles = list(simulated), {}
-    for doubling in range(spice.PROBE_DOUBLINGS + 1):
+    # probe each route's settling time, from its gap at the corner before where there is one
+    doublings = {victim: start_doubling((starts or {}).get(victim)) for victim in simulated}
+    waiting, settles, passes = list(simulated), {}, 0
+    while waiting:
+        passes += 1
+        for victim in waiting:
+            windows[victim] = spice.PROBE_GAP_NS * 2 ** doublings[victim]
         runs = [
-            run_for(cases.QUIET, victim, f"probe_{doubling}", *quiet_edges(*groups[victim], windows[victim]), probe=True)
+            run_for(cases.QUIET, victim, f"probe_{doublings[victim]}", *quiet_edges(*groups[victim], windows[victim]), probe=True)
             for victim in waiting
         ]
-        results = execute(runs, project, f"{corner.name} pair probes, pass {doubling + 1}", workers)
+        results = execute(runs, project, f"{corner.name} pair probes, pass {passes}", workers)
         waiting = []
         for run in runs:
             settle = measured(run, results[run.run.name], settle_time)
@@ -551,14 +565,17 @@ def simulate_corner(
                 waiting.append(run.victim.name)
             else:
                 settles[run.victim.name] = settle
-        if not waiting:
-            break
+        refused = [victim for victim in waiting if doublings[victim] == spice.PROBE_DOUBLINGS]
+        if refused:
+            raise PairError(f"at {corner.name}, {', '.join(refused)} did not settle within {spice.PROBE_GAP_NS * 2**spice.PROBE_DOUBLINGS:g} ns")
         for victim in waiting:
-            windows[victim] *= 2
-    if waiting:
-        refused = "; ".join(f"{victim} did not settle within {windows[victim] / 2:g} ns" for victim in waiting)
-        raise PairError(f"at {corner.name}, {refused}")
-    gaps.update({victim: spice.GAP_FACTOR * settles[victim] + spice.GAP_MARGIN_NS for victim in simulated})
+            doublings[victim] += 1
+
+    # a deck's gap holds the slowest of its routes, because its neighbours switch too
+    for victim in simulated:
+        chosen, neighbours = groups[victim]
+        slowest = max(settles[same_as.get(member.name, member.name)] for member in [chosen, *neighbours])
+        gaps[victim] = spice.GAP_FACTOR * slowest + spice.GAP_MARGIN_NS
 
     # quiet runs and stage timing
     runs = [run_for(cases.QUIET, victim, "quiet", *quiet_edges(*groups[victim], gaps[victim])) for victim in simulated]

@@ -475,6 +475,14 @@ def test_a_target_without_settling_times_or_with_fast_output_edges_runs_every_lo
     assert len(characterise.window_runs(grid, 0.0186, [0.001, 0.3, 1.2], "round_1_0")) == (3 if change == "output_edge" else 1)
 
 
+@pytest.mark.parametrize("slew, decks", [(0.0186, 3), (0.05 * 0.6, 3), (0.05 * 0.6 + 1e-4, 1), (0.0966, 1)])
+def test_loads_split_only_at_transitions_whose_step_follows_the_output_edge(tmp_path, slew, decks):
+    # the 50 ps output edge against the ramp, the transition over 0.6
+    grid = windowed(tmp_path)
+    grid.slews = [0.0186, 0.0966]
+    assert len(characterise.window_runs(grid, slew, [0.001, 0.3, 1.2], "round_1_0")) == decks
+
+
 def test_each_band_runs_its_own_deck_at_the_gap_step(tmp_path):
     grid = windowed(tmp_path)
     arcs = characterise.window_runs(grid, 0.0186, [0.001, 0.3, 0.6, 0.9, 1.2], "round_1_0")

@@ -296,6 +296,19 @@ def test_each_neighbour_edge_is_aligned_at_the_last_stage_plus_the_skew(case, ag
     assert levels == {"core_victim": 0.0, "core_aggressor": 0.0 if aggressor_first_rising else 1.2}
 
 
+@pytest.mark.parametrize("case", ["in_phase", "out_of_phase"])
+@pytest.mark.parametrize("skews", [(-0.2, 0.1), (0.3, -0.3), (0.3, 0.3), (-0.3, -0.3)])
+def test_the_second_edges_start_a_gap_after_every_first_edge_has_ended(case, skews):
+    _, _, members = sample_members()
+    victim, neighbours = pairs.group(members, "core_victim")
+    edges, _ = pairs.switching_edges(victim, neighbours, case, STAGES, 3.0, dict(zip(("rise", "fall"), skews)))
+    ramps = {member.name: member.ramp for member in [victim, *neighbours]}
+    first_end = max(own[0].start + ramps[name] for name, own in edges.items())
+    second_start = min(own[1].start for own in edges.values())
+    assert second_start - first_end == pytest.approx(3.0)
+    assert min(own[0].start for own in edges.values()) >= pairs.LEAD_NS - 1e-12
+
+
 def test_a_pad_without_a_netlist_key_is_refused(tmp_path):
     config, _, members = sample_members()
     config.netlists.pop("sg13g2_IOPadIn")
@@ -357,23 +370,47 @@ def test_the_probe_doubles_for_the_unsettled_route_and_each_route_runs_at_its_ow
         ("typ pair probes, pass 2", [slow], pytest.approx([2 * first])),
     ]
 
-    # each route's quiet run uses 1.5 times its own settling time plus 50 ps, at the step of the longest
+    # both routes of the pair run 1.5 times the slower settling time plus 50 ps
     label, runs = calls[-1]
     assert label == "typ quiet runs"
-    assert {run.victim.name: window(run) for run in runs} == pytest.approx({name: 1.5 * settles[name] + 0.05 for name in settles})
-    longest = (1.5 * settles[slow] + 0.05) / spice.SETTLE_STEPS
-    ramp = min(members[name].ramp for name in settles) / spice.RAMP_STEPS
-    assert {max_step(run) for run in runs} == {f"{min(longest, ramp):.4g}n"}
+    assert [window(run) for run in runs] == pytest.approx([1.5 * settles[slow] + 0.05] * 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_pair_runs_at_the_gap_of_its_slower_route_and_the_step_of_the_longest(monkeypatch, tmp_path, order):
+    config, corner, members = sample_members()
+    names = ("core_victim", "core_aggressor", "in_victim", "in_aggressor")
+    # the in routes are identical, so they settle alike
+    settles = dict(zip(names, (0.5, 0.8)[::order] + (2.0, 2.0)))
+    calls = fake_runner(monkeypatch, settling(settles))
+    with pytest.raises(Stop):
+        pairs.simulate_corner(config, sample_network(*names), corner, tmp_path, "ring_sample", False, 1)
+    label, runs = calls[-1]
+    assert label == "typ quiet runs"
+
+    # the identical in routes share one run; each pair's gap follows its slower route
+    gaps = {name: 1.5 * max(settles[name], settles[other]) + 0.05 for name, other in zip(names, names[1::-1] + names[:1:-1])}
+    assert {run.victim.name: window(run) for run in runs} == pytest.approx({name: gaps[name] for name in (run.victim.name for run in runs)})
+    assert len({round(window(run), 9) for run in runs}) == 2
+    longest = max(gaps.values()) / spice.SETTLE_STEPS
+    for run in runs:
+        ramp = min(member.ramp for member in run.members) / spice.RAMP_STEPS
+        assert max_step(run) == f"{min(longest, ramp):.4g}n"
 
 
 @pytest.mark.parametrize(
     "start, settle, passes",
     [
         # an estimate just short of the settling time doubles once, one past it runs once
-        (3.0, 3.0 + 1e-3, [3.0, 6.0]),
-        (3.0, 3.0 - 1e-3, [3.0]),
-        # no estimate starts at today's 2 ns
+        (4.0, 4.0 + 1e-3, [4.0, 8.0]),
+        (4.0, 4.0 - 1e-3, [4.0]),
+        # an estimate between two windows of the sequence starts at the shorter
+        (7.9, 4.0 - 1e-3, [4.0]),
+        (8.0, 4.0 - 1e-3, [8.0]),
+        # no estimate, or one below 2 ns, starts at today's 2 ns; one past 64 ns at 64 ns
         (None, 3.0, [2.0, 4.0]),
+        (1.0, 3.0, [2.0, 4.0]),
+        (500.0, 3.0, [64.0]),
     ],
 )
 def test_the_probe_starts_from_the_gap_of_the_corner_before(monkeypatch, tmp_path, start, settle, passes):
@@ -382,9 +419,18 @@ def test_the_probe_starts_from_the_gap_of_the_corner_before(monkeypatch, tmp_pat
     starts = None if start is None else {"core_victim": start}
     with pytest.raises(Stop):
         pairs.simulate_corner(config, core_network(), corner, tmp_path, "ring_sample", False, 1, starts)
-    probed = [window(run) for _, runs in calls[:-1] for run in runs if run.victim.name == "core_victim"]
-    assert probed == pytest.approx(passes)
+    probed = [run for _, runs in calls[:-1] for run in runs if run.victim.name == "core_victim"]
+    assert [window(run) for run in probed] == pytest.approx(passes)
+    assert [run.run.folder.name for run in probed] == [f"probe_{round(math.log2(value / 2.0))}" for value in passes]
     assert [window(run) for _, runs in calls[:-1] for run in runs if run.victim.name == "core_aggressor"] == [2.0]
+
+
+def test_a_probe_started_late_is_still_refused_at_64_ns(monkeypatch, tmp_path):
+    config, corner, _ = sample_members()
+    calls = fake_runner(monkeypatch, settling({"core_victim": math.inf, "core_aggressor": 0.5}))
+    with pytest.raises(pairs.PairError, match="^at typ, core_victim did not settle within 64 ns$"):
+        pairs.simulate_corner(config, core_network(), corner, tmp_path, "ring_sample", False, 1, {"core_victim": 20.0})
+    assert [window(runs[0]) for _, runs in calls] == pytest.approx([16.0, 32.0, 64.0])
 
 
 def test_each_corner_starts_its_probe_from_the_gaps_of_the_corner_before(monkeypatch, tmp_path):
