@@ -72,6 +72,8 @@ Every supply pin gets a source of its own. The I/O cells state their supply pins
 
 The time between the two input edges is set from a probe run of each cell and corner, at the smallest input transition, with the largest and the smallest load. The probe's window starts at 2 ns and is doubled, at most five times, until the outputs at both loads settle within 0.5% of their swing. The probe only measures settling, so its maximum step is its window over 400. Every later run gives each edge 1.5 times the settling time at the largest load plus 50 ps after its ramp ends, and an output that has not settled within 0.5% of its rail before the next edge, or at the end, is an error. A second probe, with the smallest load alone and a step of the input ramp over 40, runs over 1.5 times the settling time at the smallest load plus 50 ps, and the faster of its two output edges, taken over the full swing, is the cell's fastest output edge.
 
+Where the step follows the cell's fastest output edge, because that edge is at least as long as the input ramp of the run, the light loads of the run do not wait for the heaviest. This holds for the output pads at their shorter input transitions. Each load's settling time is estimated on the straight line through the probe's settling times at the smallest and the largest load, and the loads are split into bands. A band's window is the gap divided by the square root of 2 as many times as still leaves 1.5 times the estimate plus 50 ps, and each band runs as a deck of its own at the maximum step of the full gap. A deck whose output has not settled is run again at twice its window, up to the gap, and an output that has not settled at the gap is an error as before. Where the step follows the input ramp, which holds for sg13g2_IOPadIn at every input transition and for the core cells at all but the smallest input transition of sg13g2_buf_1 at slow, every load of the run stays in one deck at the gap. Their output edges are then resolved by the time points that the whole deck places, and the step study below shows how far their figures depend on those points.
+
 .. list-table::
    :header-rows: 1
 
@@ -89,6 +91,29 @@ The time between the two input edges is set from a probe run of each cell and co
      - one a run (``set num_threads=1`` and ``OMP_NUM_THREADS=1``); runs go in parallel up to the core count
 
 ngspice places a time point on every corner of the input ramp, so a straight ramp is resolved exactly whatever the step. The step only has to follow the output. The output of sg13g2_IOPadOut4mA at 1 pF and typ takes 0.94 ns to 1.03 ns between its slew thresholds (the committed typical I/O library), so a step tied to the pad's shortest input ramp of 25 ps would spend most of its points where the output hardly moves. The core cells are the other way round. At the smallest input transition (18.6 ps) and the smallest load, their output transitions in the committed typical core library are 5.5 ps to 14.2 ps, so their step still follows the input ramp. That library was written before this rule, and it passed the sign-off's check against the library rebuilt in the CI run described under Results.
+
+Step study
+~~~~~~~~~~
+
+``python3 benchmarks/step_study.py`` probes sg13g2_IOPadOut16mA and sg13g2_inv_4 at typ as characterisation does, runs one point of each at today's maximum step, at half of it and at twice it, and writes the changes to ``build/step_study.json``. It is not part of CI. The figures below are from its run at revision ``b35de61``, on a clean clone. Each change is against today's step, and the largest of the four tables is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - today's step
+     - half the step
+     - twice the step
+   * - sg13g2_IOPadOut16mA, 0.02 ns, 1 pF
+     - 14.67 ps
+     - +0.089% (cell_fall)
+     - +0.105% (rise_transition)
+   * - sg13g2_inv_4, 0.3294 ns, 0.001 pF
+     - 13.38 ps
+     - -1.91% (fall_transition), -1.85% (rise_transition)
+     - +14.6% (fall_transition), +8.8% (rise_transition)
+
+Neither point agrees within 0.1% at twice the step, so the step is kept. The pad point moves by less than 0.1% at half the step, so the pads' step follows their output edge closely enough. The core point does not: its output edge (tens of picoseconds) is faster than its input ramp (0.55 ns), which sets its step, and its transitions move by about 2% at half the step. That is inside the sign-off bound of an arc (the larger of 5% and 2 ps), but the core tables at the middle input transitions hang on the time points of the deck that holds them, so the core cells' decks are not split into bands, and the step that would follow their output edges stands in ``signoff/pending`` as ``plan:step:core_output_edge``.
 
 A run counts only when ngspice exits with 0, its log holds no "Timestep too small", "aborted" or "interrupted", and its raw file ends exactly at the stop time. ngspice 45 ignores ``itl5``, so the step count is limited with ``stop after``, and a run that reaches the limit ends early and fails. A failed run is never replaced. It leaves its cell out of that corner's library, and the cell is listed as a miss.
 
@@ -196,7 +221,7 @@ Results
 
 The figures below are from the CI run on a clean clone of revision ``3b9a734``, on two cores (``.ci/run`` under ``taskset -c 0,1``). The grid sizes and worst shares come from ``build/lib/CORNER/characterisation.json``, the I/O medians from ``build/lib/CORNER/kit_comparison.json``, and the sign-off figures from ``build/signoff/ebbxt/report.json`` of the same run.
 
-The whole ``.ci/run`` of that revision took 1043 s, and ``build/runs`` held 1158 raw files in 337 MB afterwards. The CI run on a clean clone of revision ``900d71e`` gave the same grids, refinement rounds, points simulated, worst shares and medians, and its characterisation left the same 1158 raw files in 337 MB in ``build/runs/characterise``. The CI run on a clean clone of revision ``5bce885``, whose settling probe takes its step from the window and whose fastest output edge comes from a probe of its own, read each settling gap about 0.3% shorter. Its tables differ from those of ``900d71e`` by at most 0.41% (the largest, an entry of the typical core library, went from 36.49 ps to 36.34 ps), its grids, rounds and points are the same except that sg13g2_buf_1 at fast gained a load (8 x 10 in 4 rounds, 285 points, worst share 0.39), and the worst shares of the table above move by at most 0.05. Its characterisation left 1191 raw files in 300 MB in ``build/runs/characterise``.
+The whole ``.ci/run`` of that revision took 1043 s, and ``build/runs`` held 1158 raw files in 337 MB afterwards. The CI run on a clean clone of revision ``900d71e`` gave the same grids, refinement rounds, points simulated, worst shares and medians, and its characterisation left the same 1158 raw files in 337 MB in ``build/runs/characterise``. The CI run on a clean clone of revision ``5bce885``, whose settling probe takes its step from the window and whose fastest output edge comes from a probe of its own, read each settling gap about 0.3% shorter. Its tables differ from those of ``900d71e`` by at most 0.41% (the largest, an entry of the typical core library, went from 36.49 ps to 36.34 ps), its grids, rounds and points are the same except that sg13g2_buf_1 at fast gained a load (8 x 10 in 4 rounds, 285 points, worst share 0.39), and the worst shares of the table above move by at most 0.05. Its characterisation left 1191 raw files in 300 MB in ``build/runs/characterise``. The CI run on a clean clone of revision ``b35de61``, whose output pads run each band of loads in a deck of its own window, gave the same grids, rounds, points, worst shares and medians as the CI run of ``045bf1f`` on the same machine, and tables within 0.097% of it (the largest, the c2p capacitance of sg13g2_IOPadOut4mA at slow, went from 38.29 fF to 38.33 fF, because its smallest load now runs in a shorter window). Its characterisation took 712 s against 876 s, and left 1423 raw files in 297 MB in ``build/runs/characterise``.
 
 .. list-table:: Grids written, and ebbxt's own check between points
    :header-rows: 1

@@ -174,8 +174,8 @@ Findings of the third review
      - CI had no time to spare
      - the two CI runs of ``900d71e`` took 2014 s and 2869 s, and the CI run of ``ea5ce40`` took 2718 s, of which characterisation took 1775 s, so the spread between runs on a shared machine takes up most of the 20 minutes that the specification keeps to spare out of 60
      - high
-     - ``.ci/run`` prints the time and exit status of each of its three steps, and ``ebbxt run`` the time of each of its own. The settling probes take their step from the window, which cut the output pads' probes from 904 to 95 ngspice CPU-seconds, and victims whose decks describe the same circuit share one set of pair runs. The CI run of ``5bce885`` took 2185 s on the same two cores, with characterisation at 1416 s and the pair runs at 604 s.
-     - The step times printed by ``.ci/run`` and ``ebbxt run``.
+     - ``.ci/run`` prints the time and exit status of each of its three steps, and ``ebbxt run`` the time of each of its own. The settling probes take their step from the window, which cut the output pads' probes from 904 to 95 ngspice CPU-seconds, and victims whose decks describe the same circuit share one set of pair runs. The CI run of ``5bce885`` took 2185 s on the same two cores, with characterisation at 1416 s and the pair runs at 604 s. Since ``b35de61`` every ``ebbxt`` command prints its ngspice CPU time beside its wall time, the output pads run each band of loads in a deck of its own window where their step follows the output edge, each pair deck runs at the gap of its own routes, and each pair probe starts from the gap of the corner before. The CI run of ``b35de61`` took 1081 s on two cores, against 1396 s for ``045bf1f`` on the same machine (characterisation 712 s against 876 s, pair runs 256 s against 415 s).
+     - The step times printed by ``.ci/run`` and ``ebbxt run``, and the CI runs of ``045bf1f`` and ``b35de61`` on one machine.
    * - 19
      - The glitch peak search would return the feed-through dip
      - with core_victim held low and its sg13g2_inv_8 neighbour rising at typ, the gate-drain feed-through makes the victim's far node dip the other way inside the neighbour's ramp before its peak, so the first zero of slope is the dip

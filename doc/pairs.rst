@@ -24,7 +24,7 @@ Each run is one deck from the template ``ebbxt/decks/pair.sp``, built from the r
    * - coupling
      - one capacitor between the victim's far node and each neighbour's; a neighbour's coupling to a route outside the deck is grounded on its own far node
 
-Only the inputs, far nodes and end outputs of every route, and the victim's last-stage input, are saved. The maximum step is the shortest input ramp over 40, and at most the settling gap over 400, and the step count is limited as in characterisation. A probe run only measures when the victim settles, so its maximum step is its window over 400. A run that fails, or whose far nodes and end outputs have not settled on their rails before the second edges and at the end, stops the command with the deck named.
+Only the inputs, far nodes and end outputs of every route, and the victim's last-stage input, are saved. The maximum step is the shortest input ramp over 40, and at most the corner's longest settling gap over 400, and the step count is limited as in characterisation. A probe run only measures when the victim settles, so its maximum step is its window over 400. A run that fails, or whose far nodes and end outputs have not settled on their rails before the second edges and at the end, stops the command with the deck named.
 
 Cases
 -----
@@ -54,7 +54,7 @@ Phase is judged at the far nodes, so a neighbour's input edge follows from the s
 
 The delay of a victim edge runs from the victim driver's input at its 50% to the end cell's input (the far node) at its 50%, with thresholds read from the kit Liberty header of each pin's library and taken on each pin's own swing. The delta of a case is its delay minus the quiet delay of the same edge. The path delay runs on to the end cell's output. In the quiet and aligned runs the far node's transition is measured too, at the driver library's slew thresholds, because it is the driver's output transition; the skew runs leave it out, since a skewed neighbour can carry the far node past a slew threshold before the victim's own edge. The glitch peak is the largest excursion of the victim's far node from its rail while the neighbours switch, in volts.
 
-The time between the two edges of a run is set from quiet probe runs, as in characterisation: a window of 2 ns doubled until every victim's far node and end output settle within 0.5% of their swing, then 1.5 times the longest settling time plus 50 ps. The window is doubled at most five times, to 64 ns, and a route that has not settled by then is refused with that window named. Edge times are rounded to 1 fs, because two sources whose edges lie a few zeptoseconds apart stop ngspice with "Timestep too small".
+The time between the two edges of a run is set from quiet probe runs, as in characterisation. Each route is probed as a victim, in a window doubled until its far node and end output settle within 0.5% of their swing. The probe window starts at the route's gap at the corner simulated before, and at 2 ns at the first corner. It is doubled at most five times (from 2 ns, to 64 ns), and a route that has not settled by then is refused with that window named. A victim's gap is 1.5 times the longest settling time among the routes of its deck plus 50 ps, because its neighbours switch too. In a switching run the second edges start that gap after the last first edge has ended, so a neighbour shifted by the alignment or the skew still settles before them. Every run keeps the maximum step of the corner's longest gap, so that a victim's figures do not depend on the gaps of the other decks at its corner. The gaps go to ``gaps_ns`` of the paths file, and the longest to ``gap_ns``. Edge times are rounded to 1 fs, because two sources whose edges lie a few zeptoseconds apart stop ngspice with "Timestep too small".
 
 Two victims whose decks describe the same circuit share one set of runs. The circuits are compared from the members' electrical description (driver and end cells, input ramp, route resistance and capacitances, board load, the couplings inside the deck and the couplings that the deck grounds), exactly and in any order of the neighbours, never by name. The first victim in route-set order is simulated, and the other takes every figure with the run folder that made it. Each corner's result names such victims in its ``same_as`` map. In the sample, ``in_aggressor`` shares the runs of ``in_victim`` and ``bus_right`` those of ``bus_left``.
 
@@ -87,7 +87,7 @@ Checks
 Results
 -------
 
-The figures below are from ``build/paths/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``4ac75cb``, on two cores (``.ci/run`` under ``taskset -c 0,1``). That run took 1698 s in all, and its pair runs left 378 raw files in 193 MB. The settling gaps between the two edges of a run were 15.7 ns at typ, 24.9 ns at slow and 11.0 ns at fast, set by the out pairs' 5 pF board loads. The CI run on a clean clone of revision ``900d71e`` gave every figure of the two tables below again to the digits shown, the same settling gaps, the same result of the sign check, and the same 378 raw files in 193 MB. The CI run on a clean clone of revision ``5bce885``, whose probes take their step from the window and whose identical victims share their runs, gave settling gaps of 15.7 ns, 24.8 ns and 11.0 ns, and every figure of the two tables again to the digits shown but the quiet falling path delay of out_aggressor at slow, 5328.4 ps. Its pair runs left 298 raw files in 147 MB.
+The figures below are from ``build/paths/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``4ac75cb``, on two cores (``.ci/run`` under ``taskset -c 0,1``). That run took 1698 s in all, and its pair runs left 378 raw files in 193 MB. The settling gaps between the two edges of a run were 15.7 ns at typ, 24.9 ns at slow and 11.0 ns at fast, set by the out pairs' 5 pF board loads. The CI run on a clean clone of revision ``900d71e`` gave every figure of the two tables below again to the digits shown, the same settling gaps, the same result of the sign check, and the same 378 raw files in 193 MB. The CI run on a clean clone of revision ``5bce885``, whose probes take their step from the window and whose identical victims share their runs, gave settling gaps of 15.7 ns, 24.8 ns and 11.0 ns, and every figure of the two tables again to the digits shown but the quiet falling path delay of out_aggressor at slow, 5328.4 ps. Its pair runs left 298 raw files in 147 MB. The CI run on a clean clone of revision ``b35de61``, whose decks each take the gap of their own routes, gave gaps of 0.67 ns (the core pair), 1.19 ns (the in pair), 1.28 ns (the three-route case) and 15.68 ns (the out pair) at typ, 0.86 ns to 24.79 ns at slow and 0.54 ns to 10.96 ns at fast. It moved no delay, transition, delta or skew figure of ``900d71e`` by more than 0.025 ps, and no glitch peak by more than 0.1 mV. Its pair runs took 256 s against 415 s for ``045bf1f`` on the same machine, and left 290 raw files in 53 MB.
 
 .. list-table:: Quiet delays, aligned deltas and glitch peaks
    :header-rows: 1

@@ -66,7 +66,7 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 
 ## CI
 
-`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `5bce885` took 2185 s on two cores (`taskset -c 0,1`): 2050 s for the main job (characterise 1416 s, simulate 604 s), 75 s for the tests and 49 s for the sign-off.
+`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `b35de61` took 1081 s on two cores (`taskset -c 0,1`): 989 s for the main job (characterise 712 s with 1394 ngspice CPU-seconds, simulate 256 s with 503), 56 s for the tests and 29 s for the sign-off. A clean-clone CI run of `045bf1f` on the same machine took 1396 s (characterise 876 s, simulate 415 s).
 
 ## Documents
 
