@@ -23,7 +23,7 @@ Each line k consists of the last stage of its driver, a near node, the route res
      - route resistance
      - the route network (*Routes*)
    * - C_k
-     - far-node capacitance to ground, which is the route's ground capacitance, its couplings to routes outside the pair (grounded) and the receiver's input capacitance to 50% of its swing
+     - far-node capacitance to ground, which is the route's ground capacitance, its couplings to routes outside the pair (grounded) and the receiver's input capacitance to 50% of its swing, or that of the band of its charge against voltage that holds the far node's voltage (Cases)
      - the route network and the receiver's stage file
    * - Cc
      - coupling capacitance between the two far nodes
@@ -164,6 +164,18 @@ The victim's delay is the stage table's arrival (from the driver's input at 50% 
 
 The receiver's input capacitance depends on how fast its input moves. It is read from the receiver's input table at the transition that its line gives alone, with every coupling grounded. That transition comes from a first solution with the capacitance at the table's fastest point, measured at the receiver library's slew thresholds.
 
+The receiver's input charge also depends on the input's voltage where its first stage switches (the c2p pin of sg13g2_IOPadOut4mA takes up far more charge per volt near 0.45 V than near its rails). The input table therefore holds, for each edge and input transition, the charge that has flowed into the pin from the start of the edge to the crossing of each tenth of the swing (10% to 90%). At the transition of its line alone, the incremental capacitance of each interval between two such levels is the charge that flowed in it over its voltage. Where the largest of these capacitances exceeds the least by more than the share below, the receiver is modelled by its charge against voltage: the far node's ground capacitance becomes the route's own plus the receiver's capacitance of the band that holds the far node's voltage, with band edges at the nine levels. The band below 10% of a rising edge takes the charge from the edge's start to 10%, and the band above 90% of a falling edge the charge from its start to 90%. The other outer band repeats its neighbour. A far node that reaches a band edge ends its region, and the next region starts from the same node voltages with the capacitance of the band it enters. Otherwise the receiver is the constant capacitance to 50% of its swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - share of spread that makes a receiver banded (``RECEIVER_SHARE`` of ``ebbxt/crosstalk.py``)
+     - 20% of the least band capacitance
+   * - margin past a band edge (``BAND_MARGIN_V`` of ``ebbxt/closed_form.py``)
+     - 1e-9 V, so that a region that opens on an edge does not close at once
+
 Inputs from the project's runs
 ------------------------------
 
@@ -179,8 +191,8 @@ Inputs from the project's runs
    * - stage arrival and ramp against the cell's input transition
      - single-cell transient runs without coupling, at the cell's characterisation input transitions and smallest load, saving the last stage's input (A of an inverter, Xleveldown.padres_n of sg13g2_IOPadIn)
      - ``build/stages/CORNER/CELL.json`` (``stage``)
-   * - receiver input capacitance to 50% of its swing
-     - the same runs, as the charge from the ramp's start to the input's 50% crossing over half the swing
+   * - receiver input capacitance to 50% of its swing, and its charge at each tenth of the swing
+     - the same runs, as the charge from the ramp's start to the input's 50% crossing over half the swing, and to each crossing from 10% to 90%
      - the same file (``input``)
    * - Co and Cgd of the output stage
      - an AC run at 100 MHz of the output stage's two transistors with their netlist parameters. Co is the drain's capacitance with the gate at its final level, averaged over the drain at its starting rail, a quarter of the swing from it and 50%. Cgd is the gate-to-drain transcapacitance with the drain at its starting rail, averaged over the gate at 25%, 50% and 75%.
@@ -216,7 +228,7 @@ Solver constants
      - 3
      - chords that stand for the linear law after the input ramp (edges at 2 Vdsat/3 and Vdsat/3)
    * - ``MAX_REGIONS``
-     - 16
+     - 48
      - largest number of regions in one solution. A solution that needs more is an error.
    * - ``FINAL_TIME_NS``
      - 1e6

@@ -1,45 +1,81 @@
 Device fit
 ==========
 
-The closed forms describe each driver's output stage with a current law whose parameters come from ngspice sweeps of the kit's own device models. ``ebbxt fit`` sweeps the output-stage transistors of the core drivers and of the input pad's core-side inverter, fits a strong-inversion law and the reference paper's sub-threshold law to each, and writes the parameters to ``build/fit/CORNER.json``. Every fit reports its error on check points left out of the fit, and on an offset grid of bias points that no choice of the laws has seen.
+The closed forms describe each driver's output stage with a current law whose parameters come from ngspice sweeps of the kit's own device models. ``ebbxt fit`` sweeps the output-stage transistors of the core drivers and of the input pad's core-side inverter, and the hv inverter of the input pad's level shifter, which drives the gates of that output stage. It fits a strong-inversion law and the reference paper's sub-threshold law to each, and writes the parameters to ``build/fit/CORNER.json``. Every fit reports its error on check points left out of the fit, and on an offset grid of bias points that no choice of the laws has seen.
 
 Devices
 -------
 
-The devices are those whose drain is the cell's output pin, followed down the kit netlist's hierarchy. Their width, length and finger count are read from the netlist.
+Devices of two roles are fitted. The output stage of a cell is the pair of devices whose drain is the cell's output pin, followed down the kit netlist's hierarchy. In an I/O cell (one that the kit Liberty marks as a pad cell) the net that the output stage's gates share, its last-stage input, is driven inside the cell, and the devices that drive it are fitted as well. They are every MOS device with either end of its channel on that net, found on the cell's netlist flattened through every level of its hierarchy. Either end is taken because the kit writes the level shifter's hv inverter with its source node on the net that it drives (``Xn_hvinv vss padres padres_n vss sg13_hv_nmos``), so a search of the first node alone finds no driver. The width, length and finger count of every device are read from the netlist.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - device
+     - role
      - model
      - w (um)
      - l (nm)
      - fingers
    * - sg13g2_inv_4
      - XN0, XP0
+     - output stage
      - sg13_lv_nmos, sg13_lv_pmos
      - 2.96, 4.48
      - 130
      - 4
    * - sg13g2_inv_8
      - XN0, XP0
+     - output stage
      - sg13_lv_nmos, sg13_lv_pmos
      - 5.92, 8.96
      - 130
      - 8
    * - sg13g2_IOPadIn
      - Xleveldown.Xn_lvinv, Xleveldown.Xp_lvinv
+     - output stage
      - sg13_lv_nmos, sg13_lv_pmos
      - 2.75, 4.75
      - 130
      - 1
+   * - sg13g2_IOPadIn
+     - Xleveldown.Xn_hvinv, Xleveldown.Xp_hvinv
+     - last-stage input driver, on Xleveldown.padres_n
+     - sg13_hv_nmos, sg13_hv_pmos
+     - 2.65, 4.65
+     - 450
+     - 1
+
+The command stops with a message on a last-stage input that no device drives, on a net that the netlist does not hold, and on a netlist that cannot be read: a subcircuit left open, an instance whose node count differs from the ports of its subcircuit or from the nodes of the kit device that it names, an instance of anything other than a subcircuit of the netlist or one of the kit's MOS devices, resistors and antenna diodes, or a device without w or l.
+
+Bias ranges
+-----------
+
+Each device is swept over the gate and drain voltages that it sees in its cell. The source is the end of the channel that lies on a supply port of the cell, and the other end is the drain. The swing of a net is read from the flattened netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - swing
+   * - supply port
+     - its level at the corner
+   * - signal pin
+     - 0 V to the supply that the kit Liberty names as the pin's related power pin, or vdd where none is named
+   * - any other net
+     - the lowest to the highest level of every net that reaches it through a MOS channel or one of the kit's resistors
+
+The gate span G is the largest gate-source voltage over the gate's swing in the device's conducting sense (positive for an NMOS, negative for a PMOS, taken as a magnitude), and the drain span D is found in the same way from the drain's swing. For every output stage both spans are the corner's vdd.
+
+The level shifter of sg13g2_IOPadIn is supplied from vdd, not iovdd. Its gates (Xleveldown.padres) follow the pad through the resistor of the secondary protection and swing over iovdd, and its drains are the last-stage input, which swings over vdd. The hv NMOS is therefore swept to Vgs = iovdd and Vds = vdd. The hv PMOS conducts only while its gate lies below vdd. With the pad above vdd its gate-source voltage is positive, up to iovdd less vdd, and the device is off. A law of magnitudes cannot hold that polarity, so its sweep ends at a gate-source voltage of -vdd and leaves the off part of the swing out. The Results section gives both spans of the level shifter at every corner.
+
+A device with no end or both ends of its channel on a supply, a bulk that is not at the level of its source (the sweep deck ties the two), or a span that is not positive stops the command.
 
 Sweeps
 ------
 
-Each device and corner is one deck from the template ``ebbxt/decks/sweep.sp``, with source and bulk at 0 V and the gate and drain driven by sources. A PMOS device is biased with negative voltages, and every fit takes magnitudes, so one law serves both polarities. The deck holds two grids of DC sweeps, written in this order into one raw file. The fitted grid has twelve sweeps of 121 points from 0 V to the supply V in steps of V/120. The offset grid has eleven sweeps of 120 points from half a step to V less half a step, held at levels that are none of the fitted grid's:
+Each device and corner is one deck from the template ``ebbxt/decks/sweep.sp``, with source and bulk at 0 V and the gate and drain driven by sources. A PMOS device is biased with negative voltages, and every fit takes magnitudes, so one law serves both polarities. The deck holds two grids of DC sweeps, written in this order into one raw file. The fitted grid has twelve sweeps of 121 points from 0 V to the span, in steps of G/120 for the gate and D/120 for the drain. The offset grid has eleven sweeps of 120 points from half a step to the span less half a step, held at levels that are none of the fitted grid's:
 
 .. list-table::
    :header-rows: 1
@@ -49,18 +85,18 @@ Each device and corner is one deck from the template ``ebbxt/decks/sweep.sp``, w
      - held at
    * - fitted
      - drain current against gate voltage
-     - drain voltages Ut, 2 Ut, 3 Ut, V/4, V/2, 3V/4 and V
+     - drain voltages Ut, 2 Ut, 3 Ut, D/4, D/2, 3D/4 and D
    * - fitted
      - drain current against drain voltage
-     - gate voltages V/3, V/2, 2V/3, 5V/6 and V
+     - gate voltages G/3, G/2, 2G/3, 5G/6 and G
    * - offset
      - drain current against gate voltage
-     - drain voltages 1.5 Ut, 2.5 Ut, 3.5 Ut, 3V/8, 5V/8 and 7V/8
+     - drain voltages 1.5 Ut, 2.5 Ut, 3.5 Ut, 3D/8, 5D/8 and 7D/8
    * - offset
      - drain current against drain voltage
-     - gate voltages 3V/12, 5V/12, 7V/12, 9V/12 and 11V/12, each raised by half a step
+     - gate voltages 3G/12, 5G/12, 7G/12, 9G/12 and 11G/12, each raised by half a step
 
-Ut is kT/q at the corner's temperature. Every gate voltage of the fitted grid is a whole number of steps and every gate voltage of the offset grid lies half a step off, so no offset point repeats a fitted one. The offset sweeps follow the fitted ones in the deck, so the fitted points are exactly those of a deck without them, and the offset grid adds eleven DC sweeps to each deck but no ngspice run. The point at zero drain voltage of each fitted drain sweep carries no current and is left out. A raw file with another count of sweeps or points, a bias of the wrong sign, a drain current that flows the wrong way, or an offset gate voltage on the fitted grid's steps is an error.
+Ut is kT/q at the corner's temperature. Every gate voltage of the fitted grid is a whole number of steps and every gate voltage of the offset grid lies half a step off, so no offset point repeats a fitted one. The offset sweeps follow the fitted ones in the deck, so the fitted points are exactly those of a deck without them, and the offset grid adds eleven DC sweeps to each deck but no ngspice run. The point at zero drain voltage of each fitted drain sweep carries no current and is left out. A raw file with another count of sweeps or points, a fitted grid whose largest gate or drain voltage is not its span, a bias of the wrong sign, a drain current that flows the wrong way, or an offset gate voltage on the fitted grid's steps is an error.
 
 Models
 ------
@@ -77,7 +113,7 @@ With Vov = Vgs - VT, the strong-inversion law is the alpha-power law of Sakurai 
    * - linear, Vds < Vdsat
      - K Vov^alpha (1 + lambda Vds) (2 - x) x, with x = Vds / Vdsat
 
-The kit's devices saturate well below Vov, so Vdsat is fitted as a law of its own. At typ, the fitted Vdsat of sg13g2_inv_4's NMOS at Vgs = 1.2 V is 0.422 V, against Vov = 0.740 V, and the Results tables give Vdsat at the supply for every device and corner. The earlier law, whose region boundary was Vds = Vov, left a median check error of 7.9% to 12.2% in strong inversion at the Liberty corners (the CI run on a clean clone of revision ``5f66aa0``), against 2.4% to 4.0% for the present law. With Pv = 1 and alpha = 2, Vdsat equals Vov and the law is the square law.
+The kit's devices saturate well below Vov, so Vdsat is fitted as a law of its own. At typ, the fitted Vdsat of sg13g2_inv_4's NMOS at Vgs = 1.2 V is 0.422 V, against Vov = 0.740 V, and the Results tables give Vdsat at the largest swept gate voltage (the supply for every output stage) for every device and corner. The earlier law, whose region boundary was Vds = Vov, left a median check error of 7.9% to 12.2% in strong inversion at the Liberty corners (the CI run on a clean clone of revision ``5f66aa0``), against 2.4% to 4.0% for the present law. With Pv = 1 and alpha = 2, Vdsat equals Vov and the law is the square law.
 
 The strong-inversion law is fitted on the points with Vgs above VT + 0.1 V. The window depends on VT, so the fit starts from the smallest gate voltage that carries 1% of the largest current and refits on the window of each fitted VT. It stops when a pass returns the window that it was fitted on, and the fit records its window as ``settled``. A fitted VT within a few units in the last place of a gate step less 0.1 V can move that step into and out of the window from pass to pass, and whether it does depends on the machine's floating-point arithmetic. A pass that returns to any earlier window therefore ends the passes on the union of every window of the cycle, refitted once from the first estimate of VT, so that the result does not depend on the window where the cycle was entered. The fit then records its window as ``cycle of N windows``, with N the number of windows in the cycle. A window that neither settles nor returns to an earlier one within ten passes stops the command with a message.
 
@@ -161,12 +197,42 @@ Every third bias point of the fitted grid (the third, sixth and so on, in the or
 Corners
 -------
 
-The Liberty corners (typ, slow and fast) are swept at their own supply and temperature. The sub-threshold study corner, subvt, is swept at tt, 25 C and a supply of 0.3 V, which the command checks against the VT fitted at typ for every device. Its sweeps hold no point of strong inversion, so only the sub-threshold law is fitted there, with the VT of the typical fit.
+The Liberty corners (typ, slow and fast) are swept at their own supplies and temperature. The sub-threshold study corner, subvt, is swept at tt, 25 C and a supply of 0.3 V, which the command checks against the VT fitted at typ for every device. Its sweeps hold no point of strong inversion, so only the sub-threshold law is fitted there, with the VT of the typical fit. The drivers of a last-stage input are fitted at the Liberty corners alone, because every I/O cell needs iovdd and its hv stages do not switch at the study supply.
+
+Fit file
+--------
+
+``build/fit/CORNER.json`` holds the corner and two lists with one entry for each device. The list ``devices`` holds the output stages, and the list ``stage_input_drivers`` holds the drivers of the last-stage inputs. The drivers are kept apart because the closed forms take every entry of a cell in ``devices`` as that cell's output stage. The file of subvt has no list ``stage_input_drivers``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - content
+   * - cell, path, model
+     - the cell, the device's instance path below the cell, and its model
+   * - w, l, ng
+     - width and length in m, and the finger count
+   * - gate
+     - the gate's net, by its path below the cell
+   * - role
+     - ``output stage`` or ``last-stage input driver``
+   * - bias
+     - the source's net (``source``) and level in V (``source_voltage``), the drain's net (``drain``), the lowest and highest level of the gate and the drain in V (``gate_swing``, ``drain_swing``), and the spans G and D in V (``swept_vgs``, ``swept_vds``)
+   * - strong_inversion
+     - the strong-inversion law with its check and offset-grid errors, left out at subvt
+   * - subthreshold
+     - the sub-threshold law with its check and offset-grid errors above and below 4 Ut
 
 Results
 -------
 
-The tables give the figures from ``build/fit/CORNER.json`` of the CI run on a clean clone of revision ``ea5ce40`` (``.ci/run`` on two cores), written by ``doc/device_fit_table.py``. Its parameters and check figures equal, to the digits printed, those of ``ebbxt run`` on a clean clone of revision ``15dd0b9``. Each error entry gives the median and the largest absolute relative error in percent, with the count of points in parentheses, and the largest is the worst single point of its window. The sub-threshold fit takes its VT from the strong-inversion fit, so its figures follow the law as well.
+Each error entry gives the median and the largest absolute relative error in percent, with the count of points in parentheses, and the largest is the worst single point of its window. The sub-threshold fit takes its VT from the strong-inversion fit, so its figures follow the law as well.
+
+Output stages
+~~~~~~~~~~~~~
+
+The tables give the figures from ``build/fit/CORNER.json`` of the CI run on a clean clone of revision ``ea5ce40`` (``.ci/run`` on two cores), written by ``doc/device_fit_table.py``. Its parameters and check figures equal, to the digits printed, those of ``ebbxt run`` on a clean clone of revision ``15dd0b9``, and every figure of these tables equals, to the digits printed, that of the run named under Level shifter below.
 
 .. list-table:: Strong-inversion fit
    :header-rows: 1
@@ -683,7 +749,237 @@ Both laws leave errors of the size the tables show, although every fit converged
 
 The sub-threshold law holds no dependence on drain voltage, while the kit's devices do. In the typical sweep of sg13g2_inv_4's NMOS at Vgs = 0.2 V the current rises from 5.7 nA at Vds = 0.3 V to 15.2 nA at 1.2 V. The law's error above 4 Ut therefore grows with the span of drain voltage. At the 0.3 V study supply its median is 6% to 15% on the check points and 5% to 11% on the offset grid, and at the Liberty corners, whose sweeps reach 1.08 V to 1.32 V, it is 19% to 31% and 19% to 32%. At every Liberty corner the largest error above 4 Ut on the offset grid lies at the lowest drain voltage above 4 Ut of its drain sweep at Vgs = V/4 plus half a step, where the law carries 1.6 to 3.2 times the device's current. Where the fitted grid's lowest gate level, V/3, lies above VT - 0.05 V (every device at slow and fast, and the PMOS devices at typ), the fitted grid holds no point above 4 Ut below Vds = V/4, so its check points never sample that part of the region. Below 4 Ut the linear law stands in for 1 - exp(-Vds/Ut), which it meets only near zero. Its median error is about 25% on the check points at every corner and 15% to 21% on the offset grid, whose drain levels lie at other fractions of Ut. These figures come from the sweeps of the run named above.
 
+Level shifter
+~~~~~~~~~~~~~
+
+The tables give the figures of the level shifter of sg13g2_IOPadIn from ``build/fit/CORNER.json`` of ``ebbxt fit`` on the work tree of revision ``b35de61`` with the changes that add the fit of the last-stage input drivers, written by ``doc/device_fit_table.py``. The remarks below come from the sweeps of the same run. The spans G and D are those described under Bias ranges.
+
+.. list-table:: Bias ranges of the level shifter
+   :header-rows: 1
+
+   * - corner
+     - device
+     - source, level (V)
+     - gate swing (V)
+     - drain swing (V)
+     - gate span G (V)
+     - drain span D (V)
+   * - typ
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - vss, 0
+     - 0 to 3.3
+     - 0 to 1.2
+     - 3.3
+     - 1.2
+   * - typ
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - vdd, 1.2
+     - 0 to 3.3
+     - 0 to 1.2
+     - 1.2
+     - 1.2
+   * - slow
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - vss, 0
+     - 0 to 3
+     - 0 to 1.08
+     - 3
+     - 1.08
+   * - slow
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - vdd, 1.08
+     - 0 to 3
+     - 0 to 1.08
+     - 1.08
+     - 1.08
+   * - fast
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - vss, 0
+     - 0 to 3.6
+     - 0 to 1.32
+     - 3.6
+     - 1.32
+   * - fast
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - vdd, 1.32
+     - 0 to 3.6
+     - 0 to 1.32
+     - 1.32
+     - 1.32
+
+.. list-table:: Strong-inversion fit of the level shifter
+   :header-rows: 1
+
+   * - corner
+     - device
+     - VT (V)
+     - K (mA/V^alpha)
+     - alpha
+     - lambda (1/V)
+     - Pv (V^(1-alpha/2))
+     - Vdsat at the largest swept Vgs (V)
+     - window
+   * - typ
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - 0.861
+     - 0.354
+     - 1.04
+     - 0.315
+     - 0.612
+     - 0.975
+     - settled
+   * - typ
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - 0.547
+     - 0.131
+     - 2.19
+     - 0.158
+     - 0.614
+     - 0.385
+     - settled
+   * - slow
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - 0.786
+     - 0.219
+     - 1.26
+     - 0.275
+     - 0.628
+     - 1.039
+     - settled
+   * - slow
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - 0.396
+     - 0.080
+     - 2.63
+     - 0.184
+     - 0.572
+     - 0.347
+     - settled
+   * - fast
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - 0.859
+     - 0.509
+     - 0.94
+     - 0.256
+     - 0.617
+     - 0.989
+     - settled
+   * - fast
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - 0.574
+     - 0.174
+     - 2.07
+     - 0.146
+     - 0.621
+     - 0.459
+     - settled
+
+.. list-table:: Sub-threshold fit of the level shifter
+   :header-rows: 1
+
+   * - corner
+     - device
+     - B (uA)
+     - eta
+     - gamma (uA/V)
+   * - typ
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - 424.8
+     - 1.506
+     - 4632
+   * - typ
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - 0.1688
+     - 1.526
+     - 2.616
+   * - slow
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - 27.44
+     - 1.528
+     - 266.4
+   * - slow
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - 0.04744
+     - 1.653
+     - 0.555
+   * - fast
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - 4910
+     - 1.533
+     - 5.602e+04
+   * - fast
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - 0.2736
+     - 1.490
+     - 4.95
+
+.. list-table:: Fit errors of the level shifter, median / largest, % (points)
+   :header-rows: 1
+
+   * - corner
+     - device
+     - strong inversion, check
+     - strong inversion, unseen
+     - above 4 Ut, check
+     - above 4 Ut, unseen
+     - below 4 Ut, check
+     - below 4 Ut, unseen
+   * - typ
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - 2.4 / 25.6 (401)
+     - 2.5 / 23.5 (990)
+     - 29.2 / 431.4 (40)
+     - 30.9 / 301.1 (87)
+     - 32.3 / 436.5 (30)
+     - 32.5 / 480.8 (87)
+   * - typ
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - 2.3 / 22.0 (251)
+     - 2.7 / 19.7 (690)
+     - 4.1 / 12.5 (103)
+     - 3.4 / 15.7 (260)
+     - 30.0 / 48.4 (53)
+     - 23.1 / 72.0 (160)
+   * - slow
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - 3.0 / 25.6 (398)
+     - 2.9 / 30.8 (990)
+     - 14.3 / 84.7 (40)
+     - 9.7 / 58.9 (87)
+     - 25.2 / 57.9 (30)
+     - 26.4 / 129.1 (87)
+   * - slow
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - 3.1 / 57.7 (312)
+     - 2.8 / 33.9 (750)
+     - 4.3 / 15.6 (52)
+     - 3.0 / 16.9 (219)
+     - 29.6 / 45.6 (39)
+     - 24.0 / 66.8 (129)
+   * - fast
+     - sg13g2_IOPadIn Xleveldown.Xn_hvinv
+     - 2.1 / 26.8 (408)
+     - 2.0 / 24.5 (1008)
+     - 53.1 / 1183.5 (36)
+     - 53.3 / 1637.7 (81)
+     - 56.4 / 1284.1 (27)
+     - 52.6 / 2476.9 (81)
+   * - fast
+     - sg13g2_IOPadIn Xleveldown.Xp_hvinv
+     - 2.3 / 18.1 (258)
+     - 2.4 / 19.7 (714)
+     - 6.7 / 45.4 (102)
+     - 7.5 / 46.6 (257)
+     - 26.5 / 53.0 (50)
+     - 24.6 / 74.6 (151)
+
+The hv PMOS charges the last-stage input on the pad's falling edge. With its gate-source voltage at the span G (the corner's vdd), its sweep carries 60.02 uA at a drain-source voltage of 1.2 V and 57.10 uA at 0.6 V at typ, 34.21 uA and 32.59 uA at slow (1.08 V and 0.54 V), and 111.48 uA and 105.27 uA at fast (1.32 V and 0.66 V). Its current therefore falls by 4.7% to 5.6% from D to D/2, and the strong-inversion law meets these six points within 3%. Its strong-inversion median error is 2.3% to 3.1% on the check points and 2.4% to 2.8% on the offset grid.
+
+The hv NMOS is swept to a gate-source voltage of iovdd. Over that span its strong-inversion law has alpha of 0.94 to 1.26, close to linear in Vov, with a median error of 2.1% to 3.0% on the check points and 2.0% to 2.9% on the offset grid.
+
+Above 4 Ut the sub-threshold law fits the hv PMOS with a median error of 3.0% to 7.5% on the offset grid, and below 4 Ut with 23.1% to 24.6%. It misses the hv NMOS by a median of 9.7% to 53.3% above 4 Ut on the offset grid, and at worst by 1637.7% above 4 Ut and 2476.9% below it, both at fast. The law takes VT from the strong-inversion fit, 0.861 V at typ, and is fitted below VT - 0.05 V. In the typical sweep at a drain-source voltage of 1.2 V the current rises by 1.33 decades from a gate-source voltage of 0.44 V to 0.55 V but by only 0.62 decades from 0.66 V to 0.77 V. The window therefore reaches well past the exponential region, and B, the law's current at VT, is 425 uA against 32.6 uA in the same sweep. The hv NMOS pulls the last-stage input down with its gate at iovdd, far above VT, where its strong-inversion law holds.
+
 Limitations
 -----------
 
-Only the lv devices of the drivers named above are fitted. The hv devices of the output pads' last stage are not fitted yet and stand in ``signoff/pending``. The fit's errors are reported, not bounded. The closed forms built on these laws are judged against the direct runs, which is where the laws' errors will show.
+The output stages of the drivers named above and the level shifter that drives the last-stage input of sg13g2_IOPadIn are fitted. The hv devices of the output pads' last stage are not fitted yet and stand in ``signoff/pending``. The sub-threshold law of the level shifter's hv NMOS is written with the errors given above. The fit's errors are reported, not bounded. The closed forms built on these laws are judged against the direct runs, which is where the laws' errors will show.

@@ -17,7 +17,11 @@ LAMBDA_PASSES = 2
 LINEAR_PIECES = 3
 
 # region count and end
-MAX_REGIONS = 16
+MAX_REGIONS = 64
+# count a receiver's node as past a band edge only this far beyond it, or beyond its voltage at the region's start
+# where a crossing time found within the root tolerance leaves it short of the edge, so that a region that opens
+# on an edge does not close at once
+BAND_MARGIN_V = 1e-9
 # take the last region's state 1 ms after its start as its final value, far beyond any time constant of a route
 FINAL_TIME_NS = 1e6
 FINAL_MARGIN_V = 1e-9
@@ -135,11 +139,31 @@ class Resistor:
     output_capacitance: float = 0.0
 
 
+@dataclass(frozen=True)
+class Receiver:
+    # capacitance in bands of the far node's voltage: capacitances[i] below edges[i], the last above edges[-1]
+    edges: tuple[float, ...]
+    capacitances: tuple[float, ...]
+
+    def __post_init__(self):
+        if len(self.capacitances) != len(self.edges) + 1:
+            raise ClosedFormError(f"a receiver with {len(self.edges)} band edges needs {len(self.edges) + 1} capacitances")
+        if np.any(np.diff(self.edges) <= 0):
+            raise ClosedFormError("a receiver's band edges do not rise")
+        if not all(value > 0 for value in self.capacitances):
+            raise ClosedFormError(f"a receiver's band capacitances {self.capacitances} are not all positive")
+
+    def band(self, voltage: float) -> int:
+        return int(np.searchsorted(self.edges, voltage, side="right"))
+
+
 @dataclass
 class Line:
     driver: Switching | Resistor
     resistance: float
+    # ground capacitance of the far node, without a receiver given by bands
     capacitance: float
+    receiver: Receiver | None = None
 
 
 @dataclass
@@ -293,12 +317,14 @@ class Solution:
         return [{"start_ns": region.start, "end_ns": region.end, "modes": list(region.modes)} for region in self.regions]
 
 
-def capacitance_matrix(lines: list[Line], coupling: float) -> np.ndarray:
+def capacitance_matrix(lines: list[Line], coupling: float, bands: list[int] | None = None) -> np.ndarray:
     size = 2 * len(lines)
     C = np.zeros((size, size))
     for k, line in enumerate(lines):
         C[2 * k, 2 * k] = line.driver.output_capacitance
         C[2 * k + 1, 2 * k + 1] = line.capacitance
+        if line.receiver is not None:
+            C[2 * k + 1, 2 * k + 1] += line.receiver.capacitances[bands[k]]
     if len(lines) == 2:
         C[1, 1] += coupling
         C[3, 3] += coupling
@@ -398,18 +424,33 @@ def boundary_function(driver, mode: str, region: Region, k: int):
     return None
 
 
+def band_functions(line: Line, band: int, region: Region, k: int, start: float) -> list[tuple[int, object]]:
+    # margins to the edges of the receiver's present band, with the band each leads to
+    receiver = line.receiver
+    if receiver is None:
+        return []
+    found = []
+    if band > 0:
+        low = min(receiver.edges[band - 1], start) - BAND_MARGIN_V
+        found.append((band - 1, lambda times: region.states(times)[:, 2 * k + 1] - low))
+    if band < len(receiver.edges):
+        high = max(receiver.edges[band], start) + BAND_MARGIN_V
+        found.append((band + 1, lambda times: high - region.states(times)[:, 2 * k + 1]))
+    return found
+
+
 def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
     if len(lines) not in (1, 2):
         raise ClosedFormError(f"the closed forms describe one or two lines, not {len(lines)}")
 
     # initial state
-    C = capacitance_matrix(lines, coupling)
     drivers = [line.driver for line in lines]
     starts = [driver.start for driver in drivers if isinstance(driver, Switching)]
     t = min(starts, default=0.0)
     x = np.array([value for driver in drivers for value in (driver.initial, driver.initial)], dtype=float)
     left = [False] * len(lines)
     pieces = [0] * len(lines)
+    bands = [0 if line.receiver is None else line.receiver.band(x[2 * k + 1]) for k, line in enumerate(lines)]
     solution = Solution(lines)
 
     for _ in range(MAX_REGIONS):
@@ -421,15 +462,21 @@ def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
         factors = {k: 1 + drivers[k].transistor.lam * float(drivers[k].vds(x[2 * k])) for k in saturated}
 
         # region to the next event
+        C = capacitance_matrix(lines, coupling, bands)
         for _ in range(LAMBDA_PASSES):
             G, terms = stamp(lines, modes, t, upcoming, factors)
             region = Region(t, upcoming, C, G, terms, x, modes)
-            end, changing = upcoming, None
+            end, changing, crossing = upcoming, None, None
             for k, (driver, mode) in enumerate(zip(drivers, modes)):
                 margin = boundary_function(driver, mode, region, k)
                 found = None if margin is None else first_root(margin, t, end)
                 if found is not None and found < end:
                     end, changing = found, k
+            for k, line in enumerate(lines):
+                for band, margin in band_functions(line, bands[k], region, k, float(x[2 * k + 1])):
+                    found = first_root(margin, t, end)
+                    if found is not None and found < end:
+                        end, changing, crossing = found, None, (k, band)
             if end == math.inf and any(boundary_function(driver, mode, region, k) for k, (driver, mode) in enumerate(zip(drivers, modes))):
                 raise ClosedFormError("a driver never reaches the edge of its present mode")
 
@@ -448,8 +495,10 @@ def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
                 raise ClosedFormError("the last region is reached with a driver that never left saturation")
             return solution
 
-        # mode changes at the region end
+        # band and mode changes at the region end
         x = region.state(end)
+        if crossing is not None:
+            bands[crossing[0]] = crossing[1]
         if changing is not None:
             if modes[changing].startswith("saturated"):
                 left[changing] = True

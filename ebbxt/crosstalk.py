@@ -3,8 +3,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from ebbxt import cases, pairs, stages, sweep
-from ebbxt.closed_form import ClosedFormError, Line, Resistor, Solution, Switching, Transistor, solve
+from ebbxt.closed_form import ClosedFormError, Line, Receiver, Resistor, Solution, Switching, Transistor, solve
 from ebbxt.kit import Corner
 from ebbxt.pairs import Member
 from ebbxt.project import Project
@@ -14,6 +16,9 @@ EDGES = ("rise", "fall")
 # the specification's delta bound
 DELTA_LIMIT_PCT = 5.0
 DELTA_LIMIT_PS = 2.0
+# a receiver whose incremental capacitance over the swing spreads by more than this share of its least
+# is modelled by its charge against voltage
+RECEIVER_SHARE = 0.2
 
 
 def read_json(path: Path, what: str) -> dict:
@@ -115,6 +120,18 @@ def held(member: Member, inputs: Inputs) -> Resistor:
     return Resistor(device.hold(swing - device.VT), rail, rail, capacitance)
 
 
+def banded(shares, charges, swing: float, rising: bool) -> Receiver | None:
+    # incremental capacitance between the shares, and from the edge's start to its first share
+    steps = np.abs(np.diff(charges)) / (np.diff(shares) * swing)
+    if steps.max() / steps.min() - 1 <= RECEIVER_SHARE:
+        return None
+    if rising:
+        outer = (charges[0] / (shares[0] * swing), steps[-1])
+    else:
+        outer = (steps[0], charges[-1] / ((1 - shares[-1]) * swing))
+    return Receiver(tuple(float(share * swing) for share in shares), (outer[0], *map(float, steps), outer[1]))
+
+
 def far_levels(member: Member, far_rising: bool) -> dict[str, float]:
     driver, end = member.driver_thresholds, member.end_thresholds
     swing = member.far_swing
@@ -138,7 +155,7 @@ class Network:
         self.members, self.inputs = members, inputs
         self.receivers = {}
 
-    def receiver(self, member: Member, far_rising: bool) -> float:
+    def receiver(self, member: Member, far_rising: bool) -> tuple[float, Receiver | None]:
         # take the receiver's capacitance to 50% at the transition of its own line alone, the same in every case
         key = (member.name, far_rising)
         if key in self.receivers:
@@ -165,14 +182,21 @@ class Network:
             high, low = swing * thresholds.slew_upper_fall, swing * thresholds.slew_lower_fall
             transition = alone.crossing(0, low, True) - alone.crossing(0, high, True)
 
-        # capacitance at that transition
+        # capacitance at that transition, or its charge against voltage where it spreads
         capacitance = self.inputs.figure(end, "input", edge, transition, stages.INPUT_FIGURES)["input_capacitance_pf"]
-        self.receivers[key] = capacitance
-        return capacitance
+        try:
+            shares, charges = stages.charge_at(table, edge, transition)
+        except stages.StageError as error:
+            raise ClosedFormError(f"{end} at {self.inputs.corner.name}, input table: {error}") from None
+        self.receivers[key] = capacitance, banded(shares, charges, swing, far_rising)
+        return self.receivers[key]
 
     def line(self, member: Member, driver, far_rising: bool, inside: set[str]) -> Line:
         ground = 1e-3 * (member.route["ground_ff"] + grounded_coupling(member, inside))
-        return Line(driver, 1e-3 * member.route["resistance_ohm"], ground + self.receiver(member, far_rising))
+        capacitance, receiver = self.receiver(member, far_rising)
+        if receiver is None:
+            return Line(driver, 1e-3 * member.route["resistance_ohm"], ground + capacitance)
+        return Line(driver, 1e-3 * member.route["resistance_ohm"], ground, receiver)
 
     def case(self, victim: Member, aggressor: Member, case: str, rising: bool) -> dict:
         # drivers of the two lines

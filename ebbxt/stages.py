@@ -14,6 +14,9 @@ GENERATED_BY = "ebbxt characterise"
 EDGES = ("rise", "fall")
 FIGURES = ("arrival_ns", "ramp_ns")
 INPUT_FIGURES = ("input_capacitance_pf",)
+INPUT_CHARGE = "input_charge_pc"
+# input voltages, as shares of the input swing, at which the receiver's charge is read
+CHARGE_SHARES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 STAGE_THRESHOLD = 0.5
 # take the receiver's input capacitance as its charge up to this share of the input swing,
 # not over the whole edge
@@ -78,10 +81,50 @@ def edge_figures(
     return {"arrival_ns": stage_time - input_time, "ramp_ns": ramp, **figures}
 
 
-def input_figures(time, input_wave, current, input_swing: float, input_rising: bool, start: float, end: float) -> dict[str, float]:
+def input_figures(time, input_wave, current, input_swing: float, input_rising: bool, start: float, end: float) -> dict:
     half_swing = CHARGE_THRESHOLD * input_swing
     midpoint = measure.crossing(time, input_wave, half_swing, input_rising, start, end)
-    return {"input_capacitance_pf": measure.capacitance(time, current, half_swing, input_rising, start, midpoint)}
+    return {
+        "input_capacitance_pf": measure.capacitance(time, current, half_swing, input_rising, start, midpoint),
+        INPUT_CHARGE: input_charge(time, input_wave, current, input_swing, input_rising, start, end),
+    }
+
+
+def input_charge(time, input_wave, current, input_swing: float, input_rising: bool, start: float, end: float) -> list[float]:
+    # charge moved through the pin from the edge's start to each share of the swing, in the order of the shares
+    charges = []
+    for share in CHARGE_SHARES:
+        moment = measure.crossing(time, input_wave, share * input_swing, input_rising, start, end)
+        travelled = (share if input_rising else 1 - share) * input_swing
+        charges.append(measure.capacitance(time, current, travelled, input_rising, start, moment) * travelled)
+    return charges
+
+
+def charge_at(table: dict, edge: str, transition_ns: float) -> tuple[np.ndarray, np.ndarray]:
+    # the shares and the charge at each, interpolated in input transition
+    if not isinstance(table, dict):
+        raise StageError("the cell has no input table")
+    try:
+        shares = np.asarray(table["charge_shares"], dtype=float)
+        axis = np.asarray(table["input_transitions_ns"], dtype=float)
+        charges = np.asarray(table[edge][INPUT_CHARGE], dtype=float)
+    except KeyError as error:
+        raise StageError(f"the input table has no {error}") from None
+    except (TypeError, ValueError) as error:
+        raise StageError(f"the input table holds a charge that is not a number: {error}") from None
+    if shares.ndim != 1 or shares.size < 2 or np.any(np.diff(shares) <= 0) or shares[0] <= 0 or shares[-1] >= 1:
+        raise StageError("the input table's charge shares do not rise inside the swing")
+    if charges.shape != (axis.size, shares.size):
+        raise StageError(f"{edge} {INPUT_CHARGE} holds {charges.shape} values for {axis.size} transitions by {shares.size} shares")
+    if axis.size < 2 or np.any(np.diff(axis) <= 0):
+        raise StageError("the input table's input transitions do not increase")
+    if not axis[0] <= transition_ns <= axis[-1]:
+        raise StageError(f"input transition {transition_ns:.4g} ns lies outside the input table's {axis[0]:.4g} to {axis[-1]:.4g} ns")
+    # the charge grows along the edge, upwards in share for a rise and downwards for a fall
+    growth = np.diff(charges, axis=1) if edge == "rise" else -np.diff(charges, axis=1)
+    if not np.all(np.isfinite(charges)) or np.any(charges <= 0) or np.any(growth <= 0):
+        raise StageError(f"the {edge} charge does not grow along the edge")
+    return shares, np.array([np.interp(transition_ns, axis, column) for column in charges.T])
 
 
 def measure_stage(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None) -> dict[str, dict[str, float]]:
@@ -357,7 +400,7 @@ def write_tables(project: Project, targets: list[Target], build: Path, workers) 
             "cell": target.cell.name,
             "corner": target.corner.name,
             "library": target.cell.library,
-            "input": stage_table(plan, results, build, INPUT_FIGURES),
+            "input": {**stage_table(plan, results, build, INPUT_FIGURES + (INPUT_CHARGE,)), "charge_shares": list(CHARGE_SHARES)},
             "stage": stage_table(plan, results, build, FIGURES) if plan.vector is not None else None,
             "stage_reason": plan.reason,
             "output_stage": output_stage_entry(plan, results, build) if plan.ac is not None else None,

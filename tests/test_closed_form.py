@@ -8,6 +8,7 @@ from ebbxt.closed_form import (
     ROOT_TOLERANCE_NS,
     ClosedFormError,
     Line,
+    Receiver,
     Region,
     Resistor,
     Switching,
@@ -379,3 +380,52 @@ def test_hold_is_the_slope_of_the_law_at_zero_drain_voltage(transistor, Vov):
     step = 1e-7
     slope = (transistor.current(Vov, step) - transistor.current(Vov, 0.0)) / step
     assert transistor.hold(Vov) == pytest.approx(slope, rel=1e-5)
+
+
+@pytest.mark.parametrize("falling", [False, True])
+@pytest.mark.parametrize("low, high", [(0.02, 0.06), (0.06, 0.02)])
+def test_a_receiver_whose_capacitance_steps_at_half_swing_charges_in_two_exponentials(falling, low, high):
+    # 0.2 kohm driver and 0.1 kohm route into 10 fF of route and a receiver of low below 0.6 V and high above
+    receiver = Receiver((0.6,), (low, high))
+    solution = solve([Line(stepped(falling, 0.2), 0.1, 0.01, receiver)])
+    resistance = 0.3
+    first, second = (0.01 + low, 0.01 + high) if not falling else (0.01 + high, 0.01 + low)
+    half = resistance * first * math.log(2)
+    # a quarter of the swing either side of the step
+    near, far = (0.3, 0.9) if not falling else (0.9, 0.3)
+    assert solution.crossing(0, near, falling) == pytest.approx(resistance * first * math.log(4 / 3), rel=1e-6)
+    assert solution.crossing(0, far, falling) == pytest.approx(half + resistance * second * math.log(2), rel=1e-6)
+    assert len(solution.regions) == 2
+
+
+@pytest.mark.parametrize("driver, tolerance", [(stepped(True, 0.2), 1e-9), (switching(True), 3e-4)])
+def test_a_receiver_of_equal_bands_is_a_constant_capacitance(driver, tolerance):
+    # a switching driver freezes (1 + lam Vds) once a region, so the band edges' extra regions move it by a fraction of a picosecond
+    banded = solve([Line(driver, 0.15, 0.01, Receiver((0.3, 0.6, 0.9), (0.02,) * 4))], 0.0)
+    constant = solve([Line(driver, 0.15, 0.03)], 0.0)
+    for level in (0.9, 0.6, 0.3):
+        assert banded.crossing(0, level, True) == pytest.approx(constant.crossing(0, level, True), abs=tolerance)
+
+
+def test_a_coupled_quiet_line_crosses_its_receivers_bands_both_ways():
+    # the quiet neighbour's far node bumps up through 0.05 V and back, so its receiver band steps twice
+    victim = Line(switching(False), 0.15, 0.02)
+    quiet = Line(held(False), 0.15, 0.01, Receiver((0.05,), (0.01, 0.03)))
+    solution = solve([victim, quiet], 0.03)
+    peak = max(solution.state(t)[3] for t in np.linspace(0.0, 0.5, 501))
+    assert peak > 0.05
+    assert solution.state(5.0)[3] < 0.05
+    assert len(solution.regions) >= 4
+
+
+@pytest.mark.parametrize(
+    "edges, capacitances, message",
+    [
+        ((0.6,), (0.01,), "needs 2 capacitances"),
+        ((0.6, 0.3), (0.01, 0.02, 0.03), "do not rise"),
+        ((0.6,), (0.01, 0.0), "not all positive"),
+    ],
+)
+def test_a_garbled_receiver_is_refused(edges, capacitances, message):
+    with pytest.raises(ClosedFormError, match=message):
+        Receiver(edges, capacitances)

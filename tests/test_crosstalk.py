@@ -1,12 +1,13 @@
 import copy
 import json
 
+import numpy as np
 import pytest
 
 from ebbxt import cases, stages
 from ebbxt.closed_form import ClosedFormError
 from ebbxt.crosstalk import (
-    Inputs, Network, check, compare_corner, corner_summaries, delta_bound, far_levels, held, read_json, switching,
+    Inputs, Network, banded, check, compare_corner, corner_summaries, delta_bound, far_levels, held, read_json, switching,
     transistors, victim_cases,
 )
 from ebbxt.kit import Corner
@@ -365,6 +366,11 @@ def test_a_stage_file_is_read_once(tmp_path):
 # cases built from the sample's routes
 
 
+def flat_charge(rising: bool, capacitance: float = 0.002, swing: float = 1.2):
+    shares = np.array(stages.CHARGE_SHARES)
+    return capacitance * swing * (shares if rising else 1 - shares)
+
+
 def sample_inputs(tmp_path, corner):
     # every driver with a straight 0.2 ns stage ramp that arrives with its input, every receiver 2 fF
     fit = {"devices": []}
@@ -379,7 +385,12 @@ def sample_inputs(tmp_path, corner):
         figures = {stages.OUTPUT_CAPACITANCE: 5.0, stages.FEEDTHROUGH: 4.0}
         content = {
             "stage": {"input_transitions_ns": axis, "rise": flat, "fall": flat},
-            "input": {"input_transitions_ns": axis, "rise": {"input_capacitance_pf": [0.002, 0.002]}, "fall": {"input_capacitance_pf": [0.002, 0.002]}},
+            "input": {
+                "input_transitions_ns": axis,
+                "charge_shares": list(stages.CHARGE_SHARES),
+                "rise": {"input_capacitance_pf": [0.002, 0.002], stages.INPUT_CHARGE: [list(flat_charge(True))] * 2},
+                "fall": {"input_capacitance_pf": [0.002, 0.002], stages.INPUT_CHARGE: [list(flat_charge(False))] * 2},
+            },
             "output_stage": {"output_fall": figures, "output_rise": figures},
         }
         path = stages.table_path(tmp_path, corner.name, cell)
@@ -439,3 +450,46 @@ def test_the_cases_read_the_shared_table_of_labels(tmp_path, monkeypatch):
     monkeypatch.setattr(cases, "SWITCHING", {"in_phase": -1, "out_of_phase": 1})
     report = victim_cases(network, victim, members["core_aggressor"])
     assert report["in_phase"]["rise"]["delta_ps"] > 2.0 and report["out_of_phase"]["rise"]["delta_ps"] < -2.0
+
+
+SHARES = np.array([0.25, 0.5, 0.75])
+
+
+@pytest.mark.parametrize("spread, banded_model", [(0.1999, False), (0.2001, True)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_receiver_is_banded_only_past_the_share(spread, banded_model, order):
+    # incremental capacitances of 10 fF and 10 fF times (1 + spread) between the shares, in either order
+    steps = np.array([0.01, 0.01 * (1 + spread)])[::order]
+    charges = 0.01 * 0.25 * 1.2 + np.concatenate(([0.0], np.cumsum(steps * 0.25 * 1.2)))
+    found = banded(SHARES, charges, 1.2, True)
+    assert (found is not None) == banded_model
+    if banded_model:
+        assert found.edges == pytest.approx((0.3, 0.6, 0.9))
+        assert found.capacitances == pytest.approx((0.01, *steps, steps[-1]))
+
+
+def test_a_falling_receivers_outer_band_is_its_charge_from_the_rail():
+    # the fall's charge counts down from the swing: 3 fC to 0.75, then 20 fF and 40 fF between the shares
+    charges = np.array([3e-3 + 0.04 * 0.3 + 0.02 * 0.3, 3e-3 + 0.02 * 0.3, 3e-3])
+    found = banded(SHARES, charges, 1.2, False)
+    assert found.capacitances == pytest.approx((0.04, 0.04, 0.02, 3e-3 / 0.3))
+
+
+def test_a_receiver_whose_charge_spreads_is_given_to_its_line_in_bands(tmp_path):
+    _, corner, members = sample_members()
+    inputs = sample_inputs(tmp_path, corner)
+    path = stages.table_path(tmp_path, corner.name, "sg13g2_buf_1")
+    content = json.loads(path.read_text())
+    # 2 fF below half the swing and 6 fF above, on the rising edge
+    shares = np.array(stages.CHARGE_SHARES)
+    stepped = np.where(shares <= 0.5, 0.002 * 1.2 * shares, 0.002 * 0.6 + 0.006 * 1.2 * (shares - 0.5))
+    content["input"]["rise"][stages.INPUT_CHARGE] = [list(stepped)] * 2
+    path.write_text(json.dumps(content))
+    network = Network(members, inputs)
+    victim = members["core_victim"]
+    driver, _ = switching(victim, False, inputs)
+    rising = network.line(victim, driver, True, {victim.name})
+    falling = network.line(victim, driver, False, {victim.name})
+    assert rising.receiver is not None and falling.receiver is None
+    assert rising.receiver.capacitances[0] == pytest.approx(0.002) and rising.receiver.capacitances[-1] == pytest.approx(0.006)
+    assert falling.capacitance == pytest.approx(rising.capacitance + 0.002)

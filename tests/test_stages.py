@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from pathlib import Path
@@ -92,8 +93,83 @@ def test_an_inverter_stage_arrives_with_its_input_and_ramps_with_it(tmp_path):
 def test_a_cell_without_a_stage_node_gives_its_input_capacitance_alone(tmp_path):
     arc = characterise.arc_run(target("sg13g2_inv_4", tmp_path), 0.15, [0.01], "synthetic", 1.0)
     found = stages.measure_stage(arc, inverter_plot(arc), None)
+    shares = np.array(stages.CHARGE_SHARES)
+    travelled = {"rise": shares, "fall": 1 - shares}
     for edge in stages.EDGES:
-        assert found[edge] == {"input_capacitance_pf": pytest.approx(0.01, rel=1e-3)}
+        assert found[edge] == {
+            "input_capacitance_pf": pytest.approx(0.01, rel=1e-3),
+            stages.INPUT_CHARGE: pytest.approx(list(0.01 * 1.2 * travelled[edge]), rel=2e-3),
+        }
+
+
+def test_the_charge_follows_a_capacitance_that_steps_with_the_voltage(tmp_path):
+    # 10 fF below 0.6 V and 30 fF above, so the charge at 0.9 of 1.2 V is 6 + 9 fC rising and 9 fC falling
+    arc = characterise.arc_run(target("sg13g2_inv_4", tmp_path), 0.15, [0.01], "synthetic", 1.0)
+    [plot] = inverter_plot(arc)
+    wave = plot.data["v(a_0)"]
+    time = plot.data["time"] * 1e9
+    plot.data["i(va_0)"] = -np.where(wave < 0.6, 0.01, 0.03) * np.gradient(wave, time) * 1e-3
+    found = stages.measure_stage(arc, [plot], None)
+    levels = 1.2 * np.array(stages.CHARGE_SHARES)
+    rising = np.where(levels <= 0.6, 0.01 * levels, 0.006 + 0.03 * (levels - 0.6))
+    falling = np.where(levels >= 0.6, 0.03 * (1.2 - levels), 0.018 + 0.01 * (0.6 - levels))
+    assert found["rise"][stages.INPUT_CHARGE] == pytest.approx(list(rising), rel=5e-3)
+    assert found["fall"][stages.INPUT_CHARGE] == pytest.approx(list(falling), rel=5e-3)
+
+
+CHARGES = {
+    "input_transitions_ns": [0.1, 0.3, 0.9],
+    "charge_shares": [0.25, 0.5, 0.75],
+    "rise": {stages.INPUT_CHARGE: [[1.0, 2.0, 4.0], [1.2, 2.5, 4.1], [1.6, 3.1, 5.3]]},
+    "fall": {stages.INPUT_CHARGE: [[4.0, 2.0, 1.0], [4.4, 2.6, 1.1], [5.0, 3.0, 1.5]]},
+}
+
+
+@pytest.mark.parametrize(
+    "edge, transition, expected",
+    [
+        ("rise", 0.2, (1.1, 2.25, 4.05)),
+        ("fall", 0.2, (4.2, 2.3, 1.05)),
+        # the last interval, three quarters of the way from 0.3 to 0.9
+        ("rise", 0.75, (1.5, 2.95, 5.0)),
+        ("fall", 0.75, (4.85, 2.9, 1.4)),
+    ],
+)
+def test_the_charge_is_interpolated_in_transition_at_each_share(edge, transition, expected):
+    shares, charges = stages.charge_at(CHARGES, edge, transition)
+    assert list(shares) == [0.25, 0.5, 0.75]
+    assert list(charges) == pytest.approx(list(expected), rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda table: table.pop("charge_shares"), "no 'charge_shares'"),
+        (lambda table: table["rise"].pop(stages.INPUT_CHARGE), "no 'input_charge_pc'"),
+        (lambda table: table["rise"][stages.INPUT_CHARGE].pop(), r"holds \(2, 3\) values for 3 transitions by 3 shares"),
+        (lambda table: table["rise"][stages.INPUT_CHARGE][0].__setitem__(1, "x"), "not a number"),
+        (lambda table: table.__setitem__("charge_shares", [0.5, 0.25, 0.75]), "do not rise inside the swing"),
+        (lambda table: table.__setitem__("charge_shares", [0.0, 0.5, 0.75]), "do not rise inside the swing"),
+        (lambda table: table["rise"][stages.INPUT_CHARGE][0].__setitem__(2, 1.5), "does not grow along the edge"),
+        (lambda table: table["rise"][stages.INPUT_CHARGE][0].__setitem__(0, -1.0), "does not grow along the edge"),
+    ],
+)
+def test_a_garbled_charge_table_fails(change, message):
+    table = json.loads(json.dumps(CHARGES))
+    change(table)
+    with pytest.raises(stages.StageError, match=message):
+        stages.charge_at(table, "rise", 0.2)
+
+
+def test_a_falling_charge_that_grows_with_the_share_fails():
+    with pytest.raises(stages.StageError, match="fall charge does not grow along the edge"):
+        stages.charge_at({**CHARGES, "fall": CHARGES["rise"]}, "fall", 0.2)
+
+
+@pytest.mark.parametrize("transition", [0.0999, 0.9001])
+def test_a_charge_outside_the_transitions_fails(transition):
+    with pytest.raises(stages.StageError, match="outside the input table"):
+        stages.charge_at(CHARGES, "rise", transition)
 
 
 @pytest.mark.parametrize("drop", ["v(a_0)", "v(y_0)", "i(va_0)"])
@@ -296,3 +372,34 @@ def test_a_missed_cell_loses_its_old_table(tmp_path):
     old.write_text("{}")
     assert stages.write_tables(PROJECT, [missed], tmp_path, 1) == []
     assert not old.exists()
+
+
+def ac_input_capacitance(tmp_path, cell, bias: float) -> float:
+    # a second simulation: the pin's small-signal capacitance at a DC bias, from an AC run at 100 MHz
+    nets = {cell.inputs[0]: "a", cell.output: "out"}
+    ports = " ".join(nets.get(port) or cell.supplies[port] for port in cell.ports)
+    deck = "\n".join([
+        f"* {cell.name} input capacitance at {bias:g} V",
+        spice.models_block(KIT, TYP, [kit.netlist(KIT, cell.library)]),
+        ".temp 25",
+        *cell.supply_sources(TYP),
+        f"Va a 0 dc {bias:g} ac 1",
+        f"X0 {ports} {cell.name}",
+        "Cload out 0 1f",
+        ".control", "ac lin 1 1e8 1e8", "write out.raw v(a) i(va)", "quit", ".endc", ".end", "",
+    ])
+    [plot] = spice.execute(spice.Run(f"ac {bias:g}", tmp_path / f"ac_{bias:g}", deck, None), KIT)
+    return abs(complex(plot["i(va)"][0]).imag) / (2 * math.pi * 1e8) * 1e12
+
+
+@pytest.mark.parametrize("edge, low, high", [("rise", 0.1, 0.2), ("fall", 0.8, 0.9)])
+def test_the_charge_between_two_shares_agrees_with_the_small_signal_capacitance(tmp_path, edge, low, high):
+    # a 2 ns ramp into sg13g2_buf_1, read where its first stage does not switch yet
+    grid = target("sg13g2_buf_1", tmp_path, slews=(1.2,), loads=(0.001,))
+    arc = characterise.arc_run(grid, 1.2, [0.001], "charge", 2.0)
+    plots = spice.execute(arc.run, KIT)
+    found = stages.measure_stage(arc, plots, None)[edge][stages.INPUT_CHARGE]
+    shares = list(stages.CHARGE_SHARES)
+    steps = abs(found[shares.index(high)] - found[shares.index(low)]) / ((high - low) * 1.2)
+    reference = ac_input_capacitance(tmp_path, grid.cell, (low + high) / 2 * 1.2)
+    assert steps == pytest.approx(reference, rel=0.05)
