@@ -176,6 +176,33 @@ The receiver's input charge also depends on the input's voltage where its first 
    * - margin past a band edge (``BAND_MARGIN_V`` of ``ebbxt/closed_form.py``)
      - 1e-9 V, so that a region that opens on an edge does not close at once
 
+Driven last-stage input
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Where a driver's last-stage input is a net inside the cell (Xleveldown.padres_n of sg13g2_IOPadIn), the stage that drives it is weak, and the output stage's gate-drain capacitance couples the output, which the neighbour moves, back onto it. That net is taken as a node whose waveform is its single-cell waveform g_sc(t) plus a deviation Δg, driven by the departure Δv of the driver's output (the near node) from its single-cell waveform:
+
+.. math::
+
+   \frac{d\,\Delta g}{dt} = -r\,\Delta g + k\,\frac{d\,\Delta v}{dt}, \qquad \Delta g = 0 \text{ where the node has travelled 2\% of its swing}
+
+.. list-table::
+   :header-rows: 1
+
+   * - symbol
+     - meaning
+     - source
+   * - g_sc(t), v_sc(t)
+     - the stage node's and the output's single-cell waveforms at the smallest load, sampled at 21 shares of the node's travel from 2% to 98%, with t = 0 at the node's 50% crossing
+     - single-cell runs (``driven_input`` of the stage file)
+   * - k
+     - share of the node's capacitance that goes to the output, large-signal
+     - regression over the difference of the single-cell runs at the smallest and the largest load
+   * - r
+     - the node's recovery rate, the drive's conductance over the node's capacitance (near 0 where the drive is a current source, as the level shifter's hv PMOS is on the pad's falling edge)
+     - the same regression
+
+The solution starts from the single-cell waveform (Δg = 0). Each of eight passes integrates Δg from the coupled output of the pass before, exactly for a Δv that is linear between the points of a grid of 401 points over the node's sampled travel, takes the deviation halfway from that of the pass before, and solves the lines again with the stage input g_sc + Δg as a piecewise-linear drive. The drive is the travel held from falling back, taken at nine evenly spaced levels of its travel from 2% to 98% and carried on to both rails along its first and last pieces. Every point of the drive is an event that ends a region. On a saturated piece whose overdrive is a + b (t - t1), the driver's current is K b^alpha (t - t0)^alpha, with t0 = t1 - a/b where the piece's overdrive would reach zero, so each piece keeps the closed form of the straight ramp. A last pass that still moves the victim's far-node crossing by more than 0.1 ps leaves the case undecided, and the command fails. The neighbour's stage input is shifted by the victim's stage crossing less its own, each taken in that route's quiet case, so that the two are aligned as the pair runs align them.
+
 Inputs from the project's runs
 ------------------------------
 
@@ -194,6 +221,9 @@ Inputs from the project's runs
    * - receiver input capacitance to 50% of its swing, and its charge at each tenth of the swing
      - the same runs, as the charge from the ramp's start to the input's 50% crossing over half the swing, and to each crossing from 10% to 90%
      - the same file (``input``)
+   * - the stage node's and the output's waveforms at 21 shares of the node's travel, and k and r, against the cell's input transition, for a driver whose last-stage input is a net inside the cell
+     - the single-cell runs above at the smallest load and the same runs at the largest load of the cell's grid
+     - the same file (``driven_input``)
    * - Co and Cgd of the output stage
      - an AC run at 100 MHz of the output stage's two transistors with their netlist parameters. Co is the drain's capacitance with the gate at its final level, averaged over the drain at its starting rail, a quarter of the swing from it and 50%. Cgd is the gate-to-drain transcapacitance with the drain at its starting rail, averaged over the gate at 25%, 50% and 75%.
      - the same file (``output_stage``)
@@ -245,6 +275,28 @@ Solver constants
    * - (in ``Region``)
      - 1e-9
      - a decay rate below -1e-9 times the size of the largest rate (at least 1) is a growing mode and an error. A negative rate above that is taken as 0.
+
+.. list-table:: Constants of ``ebbxt/crosstalk.py`` for a driven last-stage input
+   :header-rows: 1
+
+   * - constant
+     - value
+     - meaning
+   * - ``DRIVEN_PASSES``
+     - 8
+     - passes after the one from the single-cell waveform
+   * - ``DRIVEN_RELAXATION``
+     - 0.5
+     - share of the step from one pass's deviation to the next that is taken, because on a current-source drive whole steps alternate about the answer and close on it slowly
+   * - ``DRIVEN_SETTLED_NS``
+     - 1e-4 (0.1 ps)
+     - largest move of the victim's far-node crossing in the last pass
+   * - ``DRIVE_PIECES``
+     - 8
+     - pieces of the drive between 2% and 98% of its travel
+   * - ``DRIVE_GRID``
+     - 400
+     - intervals of the grid on which Δg is integrated
 
 The two constants of ``ebbxt/crosstalk.py`` that shape a result, ``DELTA_LIMIT_PCT`` and ``DELTA_LIMIT_PS``, hold the specification's bound given under Check against the direct runs.
 
@@ -416,7 +468,7 @@ The rest of this section, up to the remarks on the misses, is generated by ``doc
 
 .. end of the part written by doc/closed_form_table.py
 
-Most misses are in the in pair, at every corner. The closed form takes the last stage's input of sg13g2_IOPadIn (Xleveldown.padres_n) as a straight ramp from the single-cell stage table. That net is driven by the pad's level shifter, which is weak, and the output stage's gate-drain capacitance couples the output, which the neighbour moves, back onto it. The net's waveform is therefore neither straight nor the same in the three cases. The other misses are ``out_victim`` out of phase on its rising input edge. Its receiver is the c2p pin of sg13g2_IOPadOut4mA, whose input capacitance changes over the swing while the pad's first stage switches, and which the closed form takes as a constant to 50% of the swing.
+The misses that remain are in the in pair, one case at each corner (the same case twice, from either route). They lie within 0.6 ps of the bound. The driven input's recovery rate r is one figure for the whole edge, fitted over both the current-source phase of the level shifter's hv PMOS and the later part where it conducts like a resistance, and its prediction of a run at a third load misses that run's own 50% crossing of the stage node by 0.47 ps at typ on the pad's falling edge (the test of the driven-input figures against a third load in ``tests/test_stages.py``, which runs ngspice), about the size of these misses beyond the bound.
 
 The paper reports its errors on delays, not on deltas, against SPICE runs of its own sub-threshold buffers. Its figures are given here for comparison only and are never used as limits.
 
@@ -447,4 +499,4 @@ Speed
 Not built yet
 -------------
 
-The sub-threshold version with the paper's current law (``plan:closed_form:subthreshold``) and its variant with a drain-induced barrier lowering term (``plan:closed_form:subthreshold_dibl``), the closed forms at the sub-threshold study corner (``plan:study:subvt``), the glitch peak from the coupled system (``plan:closed_form:glitch``), a three-line form for a victim with two neighbours (``plan:pairs:three_routes``), the driven last-stage input of sg13g2_IOPadIn (``plan:closed_form:driven_stage_input``) and the receiver's charge-against-voltage model (``plan:closed_form:receiver_charge``) stand in ``signoff/pending``.
+The sub-threshold version with the paper's current law (``plan:closed_form:subthreshold``) and its variant with a drain-induced barrier lowering term (``plan:closed_form:subthreshold_dibl``), the closed forms at the sub-threshold study corner (``plan:study:subvt``), the glitch peak from the coupled system (``plan:closed_form:glitch``), and a three-line form for a victim with two neighbours (``plan:pairs:three_routes``) stand in ``signoff/pending``.

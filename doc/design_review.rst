@@ -56,8 +56,8 @@ Findings of the first review
      - Out of phase at the pads is not out of phase at the stage the closed form models
      - sg13g2_IOPadIn's p2c rises much sooner after the pad than it falls (106.0 ps and 478.5 ps from the pad to the far node of in_victim at typ, in the CI run of ``4ac75cb``), so with both pads switched together the victim's edge can be over before the aggressor's starts
      - high
-     - ``ebbxt simulate`` finds each driver's last-stage input in its netlist (the net on the gates of the devices whose drains are the output) and shifts each neighbour by the difference of the quiet last-stage times, so that both last-stage inputs cross 50% together. Phase is judged at the far nodes, so a pair of an inverting and a non-inverting driver is aligned the right way round. The closed forms read the last-stage arrival and ramp of each driver from the stage files that ``ebbxt characterise`` writes, and align the same way.
-     - ``tests/test_sweep.py`` (the last-stage nets), ``tests/test_pairs.py`` (phase at the far nodes for every mix of senses), ``tests/test_stages.py``, and the pair runs in the CI run of ``4ac75cb``. The in pair's closed-form misses stand in ``signoff/pending`` under ``plan:closed_form:driven_stage_input``, with the figures in the Results section of the closed-form document.
+     - ``ebbxt simulate`` finds each driver's last-stage input in its netlist (the net on the gates of the devices whose drains are the output) and shifts each neighbour by the difference of the quiet last-stage times, so that both last-stage inputs cross 50% together. Phase is judged at the far nodes, so a pair of an inverting and a non-inverting driver is aligned the right way round. The closed forms read the last-stage arrival and ramp of each driver from the stage files that ``ebbxt characterise`` writes, and align the same way. Where the last-stage input is a net inside the cell, as in sg13g2_IOPadIn, the closed forms model it as a driven node: its single-cell waveform plus a deviation that the output's departure from its own single-cell waveform drives through the node's feedback share and recovery rate, both fitted from single-cell runs at two loads, refined in a fixed number of passes. Each neighbour is aligned at its stage crossing in its own quiet case, as the pair runs align it.
+     - ``tests/test_sweep.py`` (the last-stage nets), ``tests/test_pairs.py`` (phase at the far nodes for every mix of senses), ``tests/test_stages.py`` (the driven-input figures against a run at a third load), ``tests/test_crosstalk.py`` (the passes, the alignment and the refusal of an undecided case), and the pair runs in the CI run of ``4ac75cb``. The in pair's remaining closed-form misses stand in ``signoff/pending`` by name, with the figures in the Results section of the closed-form document.
    * - 4
      - Slow input ramps fall outside the region order
      - sg13g2_inv_4 at typ with a 0.1 ns input ramp into 100 ohm and 40 fF leaves saturation before its input ramp ends, which no region of the fast order describes

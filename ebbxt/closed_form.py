@@ -88,28 +88,50 @@ class Switching:
     output_capacitance: float
     feedthrough: float
     centre: float = 0.0
+    # a piecewise-linear drive in place of the straight ramp: times and the input's travel from its
+    # starting rail, rising from 0 to the swing
+    points: tuple[tuple[float, float], ...] | None = None
 
     def __post_init__(self):
-        if not self.ramp > 0:
-            raise ClosedFormError(f"a stage input ramp of {self.ramp} ns is not positive")
         if not 0 < self.transistor.VT < self.swing:
             raise ClosedFormError(f"VT {self.transistor.VT:.3f} V does not lie inside the stage swing of {self.swing:g} V")
+        if self.points is None:
+            if not self.ramp > 0:
+                raise ClosedFormError(f"a stage input ramp of {self.ramp} ns is not positive")
+            start = self.centre - self.ramp / 2
+            self.points = ((start, 0.0), (start + self.ramp, self.swing))
+        times, travel = (np.array(column, dtype=float) for column in zip(*self.points))
+        if times.size < 2 or np.any(np.diff(times) <= 0):
+            raise ClosedFormError("a stage input's times do not increase")
+        if np.any(np.diff(travel) < 0) or abs(travel[0]) > 1e-12 or abs(travel[-1] - self.swing) > 1e-12:
+            raise ClosedFormError(f"a stage input does not travel steadily from 0 to its swing of {self.swing:g} V")
+        self.times, self.travel = times, travel
+        self.ramp = float(times[-1] - times[0])
 
     @property
     def start(self) -> float:
-        return self.centre - self.ramp / 2
+        return float(self.times[0])
 
     @property
     def end(self) -> float:
-        return self.start + self.ramp
+        return float(self.times[-1])
 
     @property
     def on(self) -> float:
-        return self.start + self.ramp * self.transistor.VT / self.swing
+        # first time the travel reaches VT
+        VT = self.transistor.VT
+        i = int(np.flatnonzero(self.travel >= VT)[0])
+        low, high = self.travel[i - 1], self.travel[i]
+        return float(self.times[i - 1] + (VT - low) / (high - low) * (self.times[i] - self.times[i - 1]))
 
     @property
-    def slope(self) -> float:
-        return self.swing / self.ramp
+    def breaks(self) -> list[float]:
+        return [float(t) for t in self.times]
+
+    def slope(self, t: float) -> float:
+        # slope of the piece that starts at or before t
+        i = int(np.clip(np.searchsorted(self.times, t + ROOT_TOLERANCE_NS, side="right") - 1, 0, self.times.size - 2))
+        return float((self.travel[i + 1] - self.travel[i]) / (self.times[i + 1] - self.times[i]))
 
     @property
     def initial(self) -> float:
@@ -120,7 +142,7 @@ class Switching:
         return self.swing - self.transistor.VT
 
     def overdrive(self, t) -> np.ndarray:
-        return np.clip(self.slope * (np.asarray(t, dtype=float) - self.on), 0.0, self.full_overdrive)
+        return np.clip(np.interp(np.asarray(t, dtype=float), self.times, self.travel) - self.transistor.VT, 0.0, self.full_overdrive)
 
     def boundary(self, t) -> np.ndarray:
         # drain voltage at saturation edge
@@ -128,6 +150,9 @@ class Switching:
 
     def vds(self, near) -> np.ndarray:
         return np.asarray(near) if self.falling else self.swing - np.asarray(near)
+
+    def crossing_time(self, travel: float) -> float:
+        return float(np.interp(travel, self.travel, self.times))
 
 
 @dataclass
@@ -288,6 +313,16 @@ class Solution:
                 return region.state(max(t, region.start))
         raise ClosedFormError(f"time {t:.6g} ns lies after the last region")
 
+    def near(self, line: int, times) -> np.ndarray:
+        # the driver's output at each time, its starting level before the first region
+        first = self.regions[0]
+        values = np.full(len(times), first.state(first.start)[2 * line], dtype=float)
+        for region in self.regions:
+            inside = (np.asarray(times) >= region.start) & (np.asarray(times) <= region.end)
+            if inside.any():
+                values[inside] = region.states(np.asarray(times)[inside])[:, 2 * line]
+        return values
+
     def crossing(self, line: int, level: float, falling: bool) -> float:
         node = 2 * line + 1
         sign = 1.0 if falling else -1.0
@@ -359,7 +394,7 @@ def mode_at(driver, t: float, near: float, left: bool, known: int = 0) -> str:
 def scheduled(driver, t: float) -> float:
     if isinstance(driver, Resistor):
         return math.inf
-    later = [moment for moment in (driver.start, driver.on, driver.end) if moment > t + ROOT_TOLERANCE_NS]
+    later = [moment for moment in (driver.on, *driver.breaks) if moment > t + ROOT_TOLERANCE_NS]
     return min(later, default=math.inf)
 
 
@@ -391,11 +426,17 @@ def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors
         if mode in ("off", "saturated_ramp", "linear_ramp"):
             # add the gate-drain feed-through while the stage input ramps, because the input moves against the output
             # and briefly pushes it the wrong way
-            constant[near] += -sign * driver.feedthrough * driver.slope
+            constant[near] += -sign * driver.feedthrough * driver.slope(start)
         if mode == "saturated_ramp":
-            vector = np.zeros(size)
-            vector[near] = sign * transistor.K * factors[k] * driver.slope**transistor.alpha
-            terms.append(Term(vector, driver.on, transistor.alpha))
+            # the piece's overdrive a + b (t - start) as b^alpha (t - origin)^alpha, or a constant on a flat piece
+            a, b = float(driver.overdrive(start)), driver.slope(start)
+            current = sign * transistor.K * factors[k]
+            if b > 0:
+                vector = np.zeros(size)
+                vector[near] = current * b**transistor.alpha
+                terms.append(Term(vector, start - a / b, transistor.alpha))
+            else:
+                constant[near] += current * a**transistor.alpha
         elif mode == "saturated":
             current = transistor.saturation(driver.full_overdrive)
             G[near, near] += current * transistor.lam

@@ -19,6 +19,16 @@ DELTA_LIMIT_PS = 2.0
 # a receiver whose incremental capacitance over the swing spreads by more than this share of its least
 # is modelled by its charge against voltage
 RECEIVER_SHARE = 0.2
+# a driven last-stage input: passes, each from the coupled output of the one before, and the largest
+# move of the victim's far-node crossing that the last pass may make
+DRIVEN_PASSES = 8
+DRIVEN_SETTLED_NS = 1e-4
+# take each pass's deviation halfway from the last one, because on a current-source drive the passes
+# alternate about the answer and, taken whole, close on it slowly
+DRIVEN_RELAXATION = 0.5
+# pieces of a driven stage input, and points of the grid on which its deviation is integrated
+DRIVE_PIECES = 8
+DRIVE_GRID = 400
 
 
 def read_json(path: Path, what: str) -> dict:
@@ -109,6 +119,60 @@ def switching(member: Member, rising: bool, inputs: Inputs) -> tuple[Switching, 
     return driver, stage["arrival_ns"]
 
 
+@dataclass
+class DrivenInput:
+    # a last-stage input driven inside the cell: its single-cell travel and output against time, with t = 0 at
+    # its 50% crossing, the share of its capacitance to the output and its recovery rate
+    times: np.ndarray
+    travel: np.ndarray
+    output: np.ndarray
+    share: float
+    recovery: float
+    # the node rises when its travel grows
+    rising: bool
+
+    def points(self, swing: float, deviation=None, shift: float = 0.0) -> tuple[tuple[float, float], ...]:
+        # travel on a fine grid, kept from falling back, then resampled at even steps of travel
+        grid = np.linspace(self.times[0], self.times[-1], DRIVE_GRID + 1)
+        travel = np.interp(grid, self.times, self.travel)
+        if deviation is not None:
+            travel = travel + (deviation if self.rising else -deviation)
+        travel = np.minimum(np.maximum.accumulate(travel), swing)
+        levels = np.linspace(travel[0], travel[-1], DRIVE_PIECES + 1)
+        indices = np.minimum(np.searchsorted(travel, levels, side="left"), grid.size - 1)
+        times = []
+        for level, i in zip(levels, indices):
+            if i == 0 or travel[i] == travel[i - 1]:
+                times.append(grid[i])
+            else:
+                times.append(grid[i - 1] + (level - travel[i - 1]) / (travel[i] - travel[i - 1]) * (grid[i] - grid[i - 1]))
+        times = np.array(times)
+        if np.any(np.diff(times) <= 0):
+            raise ClosedFormError("a driven stage input stalls over a whole piece of its travel")
+
+        # carry the first and last pieces on to the rails
+        first = (levels[1] - levels[0]) / (times[1] - times[0])
+        last = (levels[-1] - levels[-2]) / (times[-1] - times[-2])
+        start, end = times[0] - levels[0] / first, times[-1] + (swing - levels[-1]) / last
+        pieces = [(start, 0.0), *zip(times[1:-1], levels[1:-1]), (end, swing)]
+        return tuple((float(t + shift), float(level)) for t, level in pieces)
+
+
+def driven_input(member: Member, rising: bool, inputs: Inputs, falling: bool) -> DrivenInput | None:
+    # a driver whose last-stage input is its own pin has no driven input
+    content = inputs.stage_file(member.driver.name)
+    section = content.get("driven_input")
+    if not section:
+        return None
+    try:
+        found = stages.driven_at(section, pairs.direction(rising), input_transition(member))
+    except stages.StageError as error:
+        raise ClosedFormError(f"{member.driver.name} at {inputs.corner.name}, driven input table: {error}") from None
+    swing = member.stage_swing
+    # the last stage inverts, so a falling output has a rising stage input
+    return DrivenInput(found.times, found.levels * swing, found.output, found.share, found.recovery, falling)
+
+
 def held(member: Member, inputs: Inputs) -> Resistor:
     # take the quiet neighbour's input as low, so that its output rests high unless the cell is positive unate
     high = not member.positive
@@ -132,6 +196,14 @@ def banded(shares, charges, swing: float, rising: bool) -> Receiver | None:
     return Receiver(tuple(float(share * swing) for share in shares), (outer[0], *map(float, steps), outer[1]))
 
 
+def driven_deviation(data: DrivenInput, solution: Solution, k: int) -> np.ndarray:
+    # the output's departure from its single-cell waveform, fed back onto the stage input
+    grid = np.linspace(data.times[0], data.times[-1], DRIVE_GRID + 1)
+    near = solution.near(k, grid)
+    delta_output = near - np.interp(grid, data.times, data.output)
+    return stages.deviation(grid, delta_output, data.share, data.recovery)
+
+
 def far_levels(member: Member, far_rising: bool) -> dict[str, float]:
     driver, end = member.driver_thresholds, member.end_thresholds
     swing = member.far_swing
@@ -153,7 +225,7 @@ def grounded_coupling(member: Member, inside: set[str]) -> float:
 class Network:
     def __init__(self, members: dict[str, Member], inputs: Inputs):
         self.members, self.inputs = members, inputs
-        self.receivers = {}
+        self.receivers, self.cases = {}, {}
 
     def receiver(self, member: Member, far_rising: bool) -> tuple[float, Receiver | None]:
         # take the receiver's capacitance to 50% at the transition of its own line alone, the same in every case
@@ -199,10 +271,16 @@ class Network:
         return Line(driver, 1e-3 * member.route["resistance_ohm"], ground, receiver)
 
     def case(self, victim: Member, aggressor: Member, case: str, rising: bool) -> dict:
+        key = (victim.name, aggressor.name, case, rising)
+        if key in self.cases:
+            return self.cases[key]
+
         # drivers of the two lines
         inside = {victim.name, aggressor.name}
         far_rising = rising == victim.positive
         driver, arrival = switching(victim, rising, self.inputs)
+        driven = [driven_input(victim, rising, self.inputs, driver.falling), None]
+        shifts = [0.0, 0.0]
         if case == cases.QUIET:
             other = held(aggressor, self.inputs)
             other_far_rising = not aggressor.positive
@@ -210,20 +288,61 @@ class Network:
             other_rising = pairs.aggressor_rising(victim, aggressor, case, rising)
             other, _ = switching(aggressor, other_rising, self.inputs)
             other_far_rising = other_rising == aggressor.positive
+            driven[1] = driven_input(aggressor, other_rising, self.inputs, other.falling)
+            # align the stage inputs where the pair runs do, at their crossings in each route's quiet case
+            shifts[1] = self.stage_crossing(victim, aggressor, rising) - self.stage_crossing(aggressor, victim, other_rising)
 
         # solve the coupled pair
         lines = [self.line(victim, driver, far_rising, inside), self.line(aggressor, other, other_far_rising, inside)]
         coupling = 1e-3 * victim.route["coupling_ff"][aggressor.name]
-        solution = solve(lines, coupling)
-        edge = far_edge(solution, 0, far_levels(victim, far_rising), far_rising)
-        return {
+        levels = far_levels(victim, far_rising)
+        solution, passes = self.solve_driven(lines, coupling, driven, shifts, levels, far_rising)
+        edge = far_edge(solution, 0, levels, far_rising)
+        result = {
             "delay_ns": arrival + edge["crossing_ns"],
             "transition_ns": edge["transition_ns"],
             "stage_arrival_ns": arrival,
             "order": solution.order(0),
             "aggressor_order": solution.order(1),
             "regions": solution.summary(),
+            **passes,
         }
+        self.cases[key] = result
+        return result
+
+    def stage_crossing(self, member: Member, neighbour: Member, rising: bool) -> float:
+        # the stage input's 50% crossing in the member's own quiet case, 0 where it is a straight ramp
+        found = self.case(member, neighbour, cases.QUIET, rising)
+        return found.get("stage_crossing_ns", 0.0)
+
+    def solve_driven(self, lines, coupling, driven, shifts, levels, far_rising):
+        # a straight ramp, or passes of the driven input from its single-cell waveform on
+        if not any(driven):
+            return solve(lines, coupling), {}
+        solution, crossings, deviations = None, [], [None, None]
+        for _ in range(DRIVEN_PASSES + 1):
+            for k, data in enumerate(driven):
+                if data is None:
+                    continue
+                driver = lines[k].driver
+                if solution is not None:
+                    found = driven_deviation(data, solution, k)
+                    last = found if deviations[k] is None else deviations[k]
+                    deviations[k] = last + DRIVEN_RELAXATION * (found - last) if deviations[k] is not None else DRIVEN_RELAXATION * found
+                points = data.points(driver.swing, deviations[k], shifts[k])
+                lines[k] = Line(
+                    Switching(driver.transistor, driver.swing, driver.ramp, driver.falling, driver.output_capacitance, driver.feedthrough, points=points),
+                    lines[k].resistance, lines[k].capacitance, lines[k].receiver,
+                )
+            solution = solve(lines, coupling)
+            crossings.append(solution.crossing(0, levels["delay"], not far_rising))
+        change = abs(crossings[-1] - crossings[-2])
+        if change > DRIVEN_SETTLED_NS:
+            raise ClosedFormError(f"the driven stage input still moves the far-node crossing by {1000 * change:.3g} ps in its last pass")
+        figures = {"driven_passes": DRIVEN_PASSES, "last_pass_change_ps": 1000 * change}
+        if driven[0] is not None:
+            figures["stage_crossing_ns"] = lines[0].driver.crossing_time(lines[0].driver.swing / 2)
+        return solution, figures
 
 
 def victim_cases(network: Network, victim: Member, aggressor: Member) -> dict:

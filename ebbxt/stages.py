@@ -2,8 +2,10 @@ import json
 import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
+from scipy import optimize
 
 from ebbxt import characterise, measure, raw, spice, sweep
 from ebbxt.characterise import ArcRun, Target
@@ -30,10 +32,30 @@ OUTPUT_EDGES = ("output_fall", "output_rise")
 OUTPUT_CAPACITANCE = "output_capacitance_ff"
 FEEDTHROUGH = "feedthrough_ff"
 AC_TOLERANCE = 1e-9
+DRIVEN = "driven_input"
+# shares of the stage node's travel from its starting rail at which its waveform is sampled; the first and
+# last also bound the window of the feedback fit
+DRIVEN_LEVELS = (
+    0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98,
+)
+# limits of an undecided feedback fit: the output's difference between the loads as a share of its swing,
+# the condition number of the fit with its columns scaled to unit length, and the root-mean-square
+# residual as a share of the largest stage difference
+DRIVEN_OUTPUT_SHARE = 0.05
+DRIVEN_CONDITION_LIMIT = 100.0
+DRIVEN_RESIDUAL_SHARE = 0.3
 
 
 class StageError(Exception):
     pass
+
+
+class Driven(NamedTuple):
+    levels: np.ndarray
+    times: np.ndarray
+    output: np.ndarray
+    share: float
+    recovery: float
 
 
 @dataclass(frozen=True)
@@ -57,6 +79,7 @@ class Plan:
     vector: str | None = None
     reason: str | None = None
     arcs: list[ArcRun] = field(default_factory=list)
+    heavy_arcs: list[ArcRun] = field(default_factory=list)
     devices: list[sweep.Device] = field(default_factory=list)
     ac: spice.Run | None = None
 
@@ -134,7 +157,6 @@ def measure_stage(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None) 
     input_swing = cell.swing(cell.inputs[0], corner)
     stage_swing = cell.swing(cell.output, corner)
     positive = cell.arcs[0].sense == "positive_unate"
-    tolerance = spice.SETTLE_SHARE * stage_swing
     results = {}
     try:
         plot = plots[-1]
@@ -152,13 +174,7 @@ def measure_stage(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None) 
             if stage_wave is None:
                 results[edge] = input_figures(time, input_wave, current, input_swing, input_rising, start, end)
                 continue
-            stage_start, stage_end = (0.0, stage_swing) if stage_rising else (stage_swing, 0.0)
-
-            # require settled nodes
-            measure.require_settled(time, stage_wave, stage_start, tolerance, start, stage_vector)
-            measure.require_settled(time, stage_wave, stage_end, tolerance, end, stage_vector)
-            measure.require_settled(time, output_wave, stage_start, tolerance, end, cell.output)
-
+            require_settled_edge(time, stage_wave, output_wave, stage_swing, stage_rising, start, end, (stage_vector, cell.output))
             results[edge] = edge_figures(
                 time, input_wave, stage_wave, current, input_swing, stage_swing, target.thresholds,
                 input_rising, stage_rising, start, end,
@@ -166,6 +182,180 @@ def measure_stage(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None) 
     except (raw.RawError, measure.MeasureError, IndexError) as error:
         raise StageError(f"{arc.run.name}: {error}") from None
     return results
+
+
+def require_settled_edge(time, stage_wave, output_wave, swing: float, stage_rising: bool, start: float, end: float, names):
+    tolerance = spice.SETTLE_SHARE * swing
+    stage_start, stage_end = (0.0, swing) if stage_rising else (swing, 0.0)
+    measure.require_settled(time, stage_wave, stage_start, tolerance, start, names[0])
+    measure.require_settled(time, stage_wave, stage_end, tolerance, end, names[0])
+    measure.require_settled(time, output_wave, stage_start, tolerance, end, names[1])
+
+
+def travel_level(share: float, swing: float, stage_rising: bool) -> float:
+    return (share if stage_rising else 1 - share) * swing
+
+
+def driven_samples(time, stage_wave, output_wave, swing: float, stage_rising: bool, start: float, end: float):
+    # the first crossing of each level, timed from the 50% crossing, and the output there
+    moments = np.array([
+        measure.crossing(time, stage_wave, travel_level(share, swing, stage_rising), stage_rising, start, end)
+        for share in DRIVEN_LEVELS
+    ])
+    middle = measure.crossing(time, stage_wave, STAGE_THRESHOLD * swing, stage_rising, start, end)
+    return moments - middle, np.interp(moments, time, output_wave)
+
+
+def feedback(small, large, swing: float, stage_rising: bool, start: float, end: float) -> tuple[float, float]:
+    # common window and time points
+    first, last = (travel_level(share, swing, stage_rising) for share in (DRIVEN_LEVELS[0], DRIVEN_LEVELS[-1]))
+    begin = min(measure.crossing(run[0], run[1], first, stage_rising, start, end) for run in (small, large))
+    finish = max(measure.crossing(run[0], run[1], last, stage_rising, start, end) for run in (small, large))
+    time = np.union1d(small[0], large[0])
+    time = np.union1d(time[(time > begin) & (time < finish)], [begin, finish])
+
+    # differences of the large-load run from the small-load run
+    stage_difference = np.interp(time, large[0], large[1]) - np.interp(time, small[0], small[1])
+    output_difference = np.interp(time, large[0], large[2]) - np.interp(time, small[0], small[2])
+    stage_change = stage_difference - stage_difference[0]
+    output_change = output_difference - output_difference[0]
+    if np.max(np.abs(output_change)) < DRIVEN_OUTPUT_SHARE * swing:
+        raise StageError(
+            f"the output differs by at most {np.max(np.abs(output_change)):.3g} V between the loads, "
+            f"below {DRIVEN_OUTPUT_SHARE:g} of its swing"
+        )
+
+    # fit the stage change to k times the output change less r times its integral, with r >= 0
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (stage_change[1:] + stage_change[:-1]) * np.diff(time))))
+    matrix = np.column_stack([output_change, -integral])
+    lengths = np.linalg.norm(matrix, axis=0)
+    if np.any(lengths == 0) or np.linalg.cond(matrix / lengths) > DRIVEN_CONDITION_LIMIT:
+        raise StageError("the stage node's difference between the loads does not separate its feedback from its recovery")
+    solution = optimize.lsq_linear(matrix / lengths, stage_change, bounds=([-np.inf, 0.0], [np.inf, np.inf]))
+    if not solution.success:
+        raise StageError(f"the feedback fit failed: {solution.message}")
+    share, recovery = (float(value) for value in solution.x / lengths)
+
+    # judge the fit
+    residual = math.sqrt(np.mean((stage_change - matrix @ [share, recovery]) ** 2))
+    size = float(np.max(np.abs(stage_change)))
+    if residual > DRIVEN_RESIDUAL_SHARE * size:
+        raise StageError(f"the feedback fit leaves {1000 * residual:.3g} mV rms against a stage difference of {1000 * size:.3g} mV")
+    if not 0 < share < 1:
+        raise StageError(f"the feedback share {share:.4g} lies outside 0 to 1")
+    return share, recovery
+
+
+def measure_driven(small: ArcRun, large: ArcRun, results: dict, stage_vector: str) -> dict[str, dict]:
+    cell, corner = small.target.cell, small.target.corner
+    swing = cell.swing(cell.output, corner)
+    positive = cell.arcs[0].sense == "positive_unate"
+    found = {}
+    try:
+        runs = []
+        for arc in (small, large):
+            plot = results[arc.run.name][-1]
+            runs.append((plot.time * 1e9, plot[stage_vector], plot[f"v({cell.output.lower()}_0)"]))
+        for edge, start, end in (("rise", small.rise_start, small.fall_start), ("fall", small.fall_start, small.stop)):
+            # the last stage inverts
+            stage_rising = (edge == "rise") != positive
+            for run in runs:
+                require_settled_edge(*run, swing, stage_rising, start, end, (stage_vector, cell.output))
+            times, outputs = driven_samples(*runs[0], swing, stage_rising, start, end)
+            try:
+                share, recovery = feedback(runs[0], runs[1], swing, stage_rising, start, end)
+            except StageError as error:
+                raise StageError(f"{edge} edge against {large.run.name}: {error}") from None
+            found[edge] = {
+                "times_ns": times.tolist(),
+                "output_v": outputs.tolist(),
+                "feedback_share": share,
+                "recovery_per_ns": recovery,
+            }
+    except (raw.RawError, measure.MeasureError, IndexError, StageError) as error:
+        raise StageError(f"{small.run.name}: {error}") from None
+    return found
+
+
+def driven_at(table: dict, edge: str, transition_ns: float) -> Driven:
+    # the sampled stage waveform, its output, feedback share and recovery rate, interpolated in input transition
+    if not isinstance(table, dict):
+        raise StageError("the cell has no driven-input table")
+    if edge not in EDGES:
+        raise StageError(f"edge {edge!r} is neither rise nor fall")
+    try:
+        levels = np.asarray(table["levels"], dtype=float)
+        loads = np.asarray(table["loads_pf"], dtype=float)
+        axis = np.asarray(table["input_transitions_ns"], dtype=float)
+        times = np.asarray(table[edge]["times_ns"], dtype=float)
+        outputs = np.asarray(table[edge]["output_v"], dtype=float)
+        shares = np.asarray(table[edge]["feedback_share"], dtype=float)
+        recoveries = np.asarray(table[edge]["recovery_per_ns"], dtype=float)
+    except KeyError as error:
+        raise StageError(f"the driven-input table has no {error}") from None
+    except (TypeError, ValueError) as error:
+        raise StageError(f"the driven-input table holds a value that is not a number: {error}") from None
+
+    # shapes and ranges
+    if levels.ndim != 1 or levels.size < 2 or np.any(np.diff(levels) <= 0) or not (0 < levels[0] and levels[-1] < 1):
+        raise StageError("the driven-input table's levels do not rise inside the swing")
+    if loads.shape != (2,) or not 0 < loads[0] < loads[1]:
+        raise StageError(f"the driven-input table's loads {loads.tolist()} are not a smaller and a larger load")
+    if axis.ndim != 1 or axis.size < 2 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+        raise StageError("the driven-input table's input transitions do not increase")
+    for name, values, shape in (
+        ("times_ns", times, (axis.size, levels.size)),
+        ("output_v", outputs, (axis.size, levels.size)),
+        ("feedback_share", shares, (axis.size,)),
+        ("recovery_per_ns", recoveries, (axis.size,)),
+    ):
+        if values.shape != shape:
+            raise StageError(f"{edge} {name} holds {values.shape} values, not {shape}")
+        if not np.all(np.isfinite(values)):
+            raise StageError(f"{edge} {name} holds a value that is not finite")
+    if np.any(np.diff(times, axis=1) <= 0):
+        raise StageError(f"the {edge} times do not increase along the levels")
+    if np.any(shares <= 0) or np.any(shares >= 1):
+        raise StageError(f"a {edge} feedback share lies outside 0 to 1")
+    if np.any(recoveries < 0):
+        raise StageError(f"a {edge} recovery rate is negative")
+    if not axis[0] <= transition_ns <= axis[-1]:
+        raise StageError(
+            f"input transition {transition_ns:.4g} ns lies outside the driven-input table's {axis[0]:.4g} to {axis[-1]:.4g} ns"
+        )
+
+    # each sample on its own
+    def at(column):
+        return float(np.interp(transition_ns, axis, column))
+
+    return Driven(
+        levels,
+        np.array([at(column) for column in times.T]),
+        np.array([at(column) for column in outputs.T]),
+        at(shares),
+        at(recoveries),
+    )
+
+
+def deviation(times, delta_output, share: float, recovery: float) -> np.ndarray:
+    # exact for an output difference that is linear between the time points, from no deviation at the first
+    times = np.asarray(times, dtype=float)
+    delta_output = np.asarray(delta_output, dtype=float)
+    if times.ndim != 1 or times.shape != delta_output.shape or times.size < 1:
+        raise StageError("the times and the output difference differ in length or are empty")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(delta_output)) or np.any(np.diff(times) < 0):
+        raise StageError("the times run backwards or a value is not finite")
+    if not math.isfinite(share) or not math.isfinite(recovery) or recovery < 0:
+        raise StageError(
+            f"feedback share {share:.4g} and recovery rate {recovery:.4g} per ns are not a finite share and a rate of at least 0"
+        )
+    result = np.zeros(times.size)
+    for i in range(1, times.size):
+        x = recovery * (times[i] - times[i - 1])
+        # the ramp's gain (1 - e^-x) / x tends to 1 as x goes to 0
+        gain = -math.expm1(-x) / x if x > 0 else 1.0
+        result[i] = result[i - 1] * math.exp(-x) + share * (delta_output[i] - delta_output[i - 1]) * gain
+    return result
 
 
 def stage_at(table: dict, edge: str, transition_ns: float, figures: tuple[str, ...] = FIGURES) -> dict[str, float]:
@@ -330,6 +520,14 @@ def plan_target(target: Target, build: Path) -> Plan:
         for index, slew in enumerate(target.slews)
     ]
 
+    # the same runs at the largest load, for a stage input inside the cell
+    if inner:
+        heavy = max(target.loads)
+        plan.heavy_arcs = [
+            characterise.arc_run(local, slew, [heavy], f"transition_{index}_largest_load", target.gap, inner)
+            for index, slew in enumerate(target.slews)
+        ]
+
     # output stage capacitances
     if cell.name in sweep.FIT_CELLS:
         plan.devices = sweep.output_stage(target.kit_name, cell.name, cell.library, cell.output)
@@ -360,6 +558,23 @@ def stage_table(plan: Plan, results: dict, build: Path, figures: tuple[str, ...]
     return table
 
 
+def driven_table(plan: Plan, results: dict, build: Path) -> dict:
+    table = {
+        "loads_pf": [plan.arcs[0].loads[0], plan.heavy_arcs[0].loads[0]],
+        "input_transitions_ns": [arc.slew for arc in plan.arcs],
+        "levels": list(DRIVEN_LEVELS),
+        "rise": {},
+        "fall": {},
+        "run_folder": str(plan.folder.relative_to(build)),
+    }
+    for small, large in zip(plan.arcs, plan.heavy_arcs):
+        found = measure_driven(small, large, results, plan.vector)
+        for edge in EDGES:
+            for name, value in found[edge].items():
+                table[edge].setdefault(name, []).append(value)
+    return table
+
+
 def output_stage_entry(plan: Plan, results: dict, build: Path) -> dict:
     target = plan.target
     supply = target.cell.swing(target.cell.output, target.corner)
@@ -383,7 +598,8 @@ def write_tables(project: Project, targets: list[Target], build: Path, workers) 
         plans.append(plan_target(target, build))
 
     # run the stage decks
-    runs = [arc.run for plan in plans for arc in plan.arcs] + [plan.ac for plan in plans if plan.ac is not None]
+    runs = [arc.run for plan in plans for arc in plan.arcs + plan.heavy_arcs]
+    runs += [plan.ac for plan in plans if plan.ac is not None]
     if not runs:
         results = {}
     else:
@@ -403,6 +619,7 @@ def write_tables(project: Project, targets: list[Target], build: Path, workers) 
             "input": {**stage_table(plan, results, build, INPUT_FIGURES + (INPUT_CHARGE,)), "charge_shares": list(CHARGE_SHARES)},
             "stage": stage_table(plan, results, build, FIGURES) if plan.vector is not None else None,
             "stage_reason": plan.reason,
+            DRIVEN: driven_table(plan, results, build) if plan.heavy_arcs else None,
             "output_stage": output_stage_entry(plan, results, build) if plan.ac is not None else None,
         }
         plan.path.parent.mkdir(parents=True, exist_ok=True)

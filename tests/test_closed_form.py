@@ -283,9 +283,11 @@ def simulate(lines: list[Line], coupling: float, end: float):
                 current[near] += driver.conductance * (driver.rail - x[near])
                 continue
             # the input's swing so far, which is the gate drive of either device
-            drive = SWING * min(max((t - driver.start) / driver.ramp, 0.0), 1.0)
+            drive = float(np.interp(t, driver.times, driver.travel))
             if driver.start <= t < driver.end:
-                current[near] += driver.feedthrough * driver.slope * (1 if driver.falling else -1)
+                piece = min(np.searchsorted(driver.times, t, side="right") - 1, driver.times.size - 2)
+                slope = (driver.travel[piece + 1] - driver.travel[piece]) / (driver.times[piece + 1] - driver.times[piece])
+                current[near] += driver.feedthrough * slope * (1 if driver.falling else -1)
             Vov = drive - driver.transistor.VT
             if driver.falling:
                 current[near] -= law(driver.transistor, Vov, x[near])
@@ -429,3 +431,45 @@ def test_a_coupled_quiet_line_crosses_its_receivers_bands_both_ways():
 def test_a_garbled_receiver_is_refused(edges, capacitances, message):
     with pytest.raises(ClosedFormError, match=message):
         Receiver(edges, capacitances)
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_a_two_point_drive_is_the_straight_ramp(falling):
+    straight = switching(falling, 0.1)
+    pieces = Switching(straight.transistor, SWING, 0.1, falling, OUTPUT_CAPACITANCE, FEEDTHROUGH, points=((-0.05, 0.0), (0.05, SWING)))
+    quiet = held(high=True)
+    a = solve([Line(straight, ROUTE_RESISTANCE, FAR_CAPACITANCE), Line(quiet, ROUTE_RESISTANCE, FAR_CAPACITANCE)], COUPLING_CAPACITANCE)
+    b = solve([Line(pieces, ROUTE_RESISTANCE, FAR_CAPACITANCE), Line(quiet, ROUTE_RESISTANCE, FAR_CAPACITANCE)], COUPLING_CAPACITANCE)
+    for level in (0.2 * SWING, 0.5 * SWING, 0.8 * SWING):
+        assert a.crossing(0, level, falling) == pytest.approx(b.crossing(0, level, falling), abs=1e-9)
+
+
+@pytest.mark.parametrize("falling", [True, False])
+@pytest.mark.parametrize("stall", [0.0, 0.25])
+def test_a_bent_drive_matches_a_numerical_integration(falling, stall):
+    # a stage input that stalls at 0.5 V for 100 ps, or climbs only by stall volts in that time
+    points = ((-0.1, 0.0), (-0.04, 0.5), (0.06, 0.5 + stall), (0.12, SWING))
+    device = NMOS if falling else PMOS
+    lines = [
+        Line(Switching(device, SWING, 0.22, falling, OUTPUT_CAPACITANCE, FEEDTHROUGH, points=points), ROUTE_RESISTANCE, FAR_CAPACITANCE),
+        Line(held(high=True), ROUTE_RESISTANCE, FAR_CAPACITANCE),
+    ]
+    solution = solve(lines, COUPLING_CAPACITANCE)
+    result = simulate(lines, COUPLING_CAPACITANCE, 0.8)
+    for level in (0.2 * SWING, 0.5 * SWING, 0.8 * SWING):
+        assert solution.crossing(0, level, falling) == pytest.approx(simulated_crossing(result, 1, level), rel=0.01)
+
+
+@pytest.mark.parametrize(
+    "points, message",
+    [
+        (((0.0, 0.0), (0.0, SWING)), "times do not increase"),
+        (((0.0, 0.0), (0.1, 0.8), (0.2, 0.6), (0.3, SWING)), "travel steadily"),
+        (((0.0, 0.1), (0.1, SWING)), "travel steadily"),
+        (((0.0, 0.0), (0.1, 1.0)), "travel steadily"),
+        (((0.0, 0.0),), "times do not increase"),
+    ],
+)
+def test_a_garbled_drive_is_refused(points, message):
+    with pytest.raises(ClosedFormError, match=message):
+        Switching(NMOS, SWING, 0.1, True, OUTPUT_CAPACITANCE, FEEDTHROUGH, points=points)

@@ -4,7 +4,7 @@ import json
 import numpy as np
 import pytest
 
-from ebbxt import cases, stages
+from ebbxt import cases, crosstalk, pairs, stages
 from ebbxt.closed_form import ClosedFormError
 from ebbxt.crosstalk import (
     Inputs, Network, banded, check, compare_corner, corner_summaries, delta_bound, far_levels, held, read_json, switching,
@@ -493,3 +493,111 @@ def test_a_receiver_whose_charge_spreads_is_given_to_its_line_in_bands(tmp_path)
     assert rising.receiver is not None and falling.receiver is None
     assert rising.receiver.capacitances[0] == pytest.approx(0.002) and rising.receiver.capacitances[-1] == pytest.approx(0.006)
     assert falling.capacitance == pytest.approx(rising.capacitance + 0.002)
+
+
+def driven_section(share: float, recovery: float, ramp: float = 0.2):
+    # a stage input whose single-cell travel is a straight ramp, and an output that moves in the middle of it,
+    # up on the input pad's rising edge and down on its falling one
+    levels = np.array(stages.DRIVEN_LEVELS)
+    times = list((levels - 0.5) * ramp)
+    rising = 1.2 * np.clip((levels - 0.3) / 0.4, 0.0, 1.0)
+    section = {"loads_pf": [0.024, 0.24], "input_transitions_ns": [0.01, 0.5], "levels": list(levels)}
+    for edge, output in (("rise", rising), ("fall", 1.2 - rising)):
+        section[edge] = {
+            "times_ns": [times, times],
+            "output_v": [list(output)] * 2,
+            "feedback_share": [share, share],
+            "recovery_per_ns": [recovery, recovery],
+        }
+    return section
+
+
+def with_driven_pad(tmp_path, corner, section):
+    inputs = sample_inputs(tmp_path, corner)
+    path = stages.table_path(tmp_path, corner.name, "sg13g2_IOPadIn")
+    content = json.loads(path.read_text())
+    content[stages.DRIVEN] = section
+    path.write_text(json.dumps(content))
+    return inputs
+
+
+def in_pair_deltas(tmp_path, section) -> dict:
+    _, corner, members = sample_members()
+    network = Network(members, with_driven_pad(tmp_path, corner, section))
+    report = victim_cases(network, members["in_victim"], members["in_aggressor"])
+    return {(case, edge): report[case][edge]["delta_ps"] for case in ("in_phase", "out_of_phase") for edge in ("rise", "fall")}
+
+
+def test_a_driven_input_without_deviation_is_its_single_cell_travel_in_even_pieces():
+    data = crosstalk.DrivenInput(np.array([-0.1, 0.0, 0.1]), np.array([0.024, 0.6, 1.176]), np.zeros(3), 0.25, 1.0, True)
+    points = data.points(1.2)
+    assert len(points) == crosstalk.DRIVE_PIECES + 1
+    times, travel = np.array(points).T
+    # the straight travel carried on to both rails: 0 V at -0.1 - 0.024 / 5.76 ns and 1.2 V as far after
+    assert times[0] == pytest.approx(-0.1 - 0.024 / 5.76) and times[-1] == pytest.approx(0.1 + 0.024 / 5.76)
+    assert travel == pytest.approx(np.interp(times, [-0.1 - 0.024 / 5.76, 0.1 + 0.024 / 5.76], [0.0, 1.2]))
+    shifted = np.array(data.points(1.2, None, 0.03)).T
+    assert shifted[0] == pytest.approx(times + 0.03) and shifted[1] == pytest.approx(travel)
+
+
+def test_a_deviation_that_falls_back_is_held_and_a_falling_node_travels_the_other_way():
+    data = crosstalk.DrivenInput(np.array([-0.1, 0.1]), np.array([0.0, 1.2]), np.zeros(2), 0.25, 1.0, True)
+    grid = np.linspace(-0.1, 0.1, crosstalk.DRIVE_GRID + 1)
+    dip = np.where(grid > 0.0, -0.3, 0.0)
+    times, travel = np.array(data.points(1.2, dip)).T
+    assert np.all(np.diff(travel) >= 0) and np.all(np.diff(times) > 0)
+    falling = crosstalk.DrivenInput(np.array([-0.1, 0.1]), np.array([0.0, 1.2]), np.zeros(2), 0.25, 1.0, False)
+    late = np.array(falling.points(1.2, -dip)).T
+    assert late == pytest.approx(np.array([times, travel]))
+
+
+def test_a_driven_input_without_feedback_is_near_its_straight_ramp(tmp_path):
+    # the even pieces split the regions, and the lambda factor frozen over each region moves a delta by tenths of a picosecond
+    straight = in_pair_deltas(tmp_path / "straight", None)
+    driven = in_pair_deltas(tmp_path / "driven", driven_section(1e-9, 5.0))
+    assert driven == pytest.approx(straight, abs=0.5)
+
+
+def test_the_output_fed_back_onto_a_current_driven_stage_input_shrinks_both_deltas(tmp_path):
+    # a faster output pulls the stage input back through Cgd, and a slower one pushes it on
+    plain = in_pair_deltas(tmp_path / "plain", driven_section(1e-9, 0.0))
+    fed = in_pair_deltas(tmp_path / "fed", driven_section(0.25, 0.0))
+    for key in plain:
+        assert abs(fed[key]) < abs(plain[key]) - 0.5
+
+
+def test_a_driven_input_that_has_not_settled_in_its_passes_is_undecided(tmp_path, monkeypatch):
+    monkeypatch.setattr(crosstalk, "DRIVEN_PASSES", 1)
+    with pytest.raises(ClosedFormError, match="still moves the far-node crossing by .* ps in its last pass"):
+        in_pair_deltas(tmp_path, driven_section(0.25, 0.0))
+
+
+def test_a_garbled_driven_input_is_refused(tmp_path):
+    section = driven_section(0.25, 0.0)
+    section["rise"]["feedback_share"] = [1.5, 1.5]
+    with pytest.raises(ClosedFormError, match="sg13g2_IOPadIn at typ, driven input table"):
+        in_pair_deltas(tmp_path, section)
+
+
+def test_the_neighbour_is_aligned_at_its_own_quiet_stage_crossing(tmp_path):
+    # only the aggressor's stage input is driven, so its drive moves by the victim's quiet crossing less its own
+    _, corner, members = sample_members()
+    network = Network(members, with_driven_pad(tmp_path, corner, driven_section(0.25, 0.0)))
+    victim, aggressor = members["core_victim"], members["core_aggressor"]
+    aggressor.driver = members["in_victim"].driver
+    other_rising = pairs.aggressor_rising(victim, aggressor, "in_phase", True)
+    own = network.case(aggressor, victim, cases.QUIET, other_rising)["stage_crossing_ns"]
+    seen = []
+    original = crosstalk.DrivenInput.points
+
+    def spy(self, swing, deviation=None, shift=0.0):
+        seen.append(shift)
+        return original(self, swing, deviation, shift)
+
+    crosstalk.DrivenInput.points = spy
+    try:
+        network.case(victim, aggressor, "in_phase", True)
+    finally:
+        crosstalk.DrivenInput.points = original
+    assert own != 0.0
+    assert seen and all(shift == pytest.approx(-own) for shift in seen)

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ebbxt import cells, characterise, kit, measure, raw, spice, stages, sweep
+from ebbxt import cells, characterise, kit, measure, netlists, raw, spice, stages, sweep
 from ebbxt.characterise import Target
 from ebbxt.kit import Corner, Thresholds
 
@@ -354,6 +354,24 @@ def test_the_input_pad_saves_its_inner_stage_node(tmp_path):
     assert "Xpmos d g supply supply sg13_lv_pmos l=0.13um w=4.75um" in plan.ac.deck
 
 
+def test_the_input_pad_runs_its_stage_again_at_the_largest_load(tmp_path):
+    # loads out of order, so that the largest is not the last
+    pad = target("sg13g2_IOPadIn", tmp_path / "runs", slews=(0.12, 0.5, 1.2), loads=(0.005, 0.05, 0.02))
+    plan = stages.plan_target(pad, tmp_path)
+    assert [arc.slew for arc in plan.heavy_arcs] == [0.12, 0.5, 1.2]
+    assert {arc.loads[0] for arc in plan.heavy_arcs} == {0.05}
+    assert plan.heavy_arcs[2].run.folder.name == "transition_2_largest_load"
+    assert "write out.raw v(pad_0) v(p2c_0) i(vpad_0) v(x0.xleveldown.padres_n)" in plan.heavy_arcs[0].run.deck
+    # the same window and step as the smallest load's run
+    for small, large in zip(plan.arcs, plan.heavy_arcs):
+        assert (small.rise_start, small.fall_start, small.stop) == (large.rise_start, large.fall_start, large.stop)
+        assert re.findall("^tran .*$", small.run.deck, re.M) == re.findall("^tran .*$", large.run.deck, re.M) != []
+
+
+def test_a_cell_whose_stage_input_is_its_pin_has_no_second_load(tmp_path):
+    assert stages.plan_target(target("sg13g2_inv_4", tmp_path / "runs"), tmp_path).heavy_arcs == []
+
+
 def test_a_failed_run_stops_the_tables(monkeypatch, tmp_path):
     def fail(runs, kit_name, label, workers):
         return {}, {runs[0].name: f"run {runs[0].name} failed"}
@@ -403,3 +421,195 @@ def test_the_charge_between_two_shares_agrees_with_the_small_signal_capacitance(
     steps = abs(found[shares.index(high)] - found[shares.index(low)]) / ((high - low) * 1.2)
     reference = ac_input_capacitance(tmp_path, grid.cell, (low + high) / 2 * 1.2)
     assert steps == pytest.approx(reference, rel=0.05)
+
+
+def test_a_ramp_through_a_node_with_a_resistance_to_its_drive_gives_the_hand_deviation():
+    # steps of up to 2.8 time constants, which an explicit step would miss by far more than 1%
+    k, r, slope = 0.3, 4.0, 2.0
+    times = np.array([0.0, 0.05, 0.3, 0.31, 0.8, 1.5])
+    found = stages.deviation(times, slope * times, k, r)
+    assert list(found) == pytest.approx(list(k * slope / r * (1 - np.exp(-r * times))), rel=0.01)
+
+
+def test_a_node_without_recovery_follows_the_output_by_its_share():
+    times = np.array([0.0, 0.1, 0.4, 0.4, 0.9])
+    delta_output = np.array([0.1, 0.5, -0.2, 0.3, 0.3])
+    assert list(stages.deviation(times, delta_output, 0.25, 0.0)) == pytest.approx(list(0.25 * (delta_output - 0.1)), abs=1e-15)
+
+
+@pytest.mark.parametrize(
+    "times, delta_output, recovery, message",
+    [
+        ([0.0, 0.2, 0.1], [0.0, 0.1, 0.2], 1.0, "run backwards"),
+        ([0.0, 0.1, float("nan")], [0.0, 0.1, 0.2], 1.0, "not finite"),
+        ([0.0, 0.1], [0.0, 0.1, 0.2], 1.0, "differ in length"),
+        ([0.0, 0.1, 0.2], [0.0, 0.1, 0.2], -1.0, "rate of at least 0"),
+    ],
+)
+def test_a_garbled_deviation_input_fails(times, delta_output, recovery, message):
+    with pytest.raises(stages.StageError, match=message):
+        stages.deviation(times, delta_output, 0.3, recovery)
+
+
+# a stage node that rises from 0.2 ns with a 0.3 ns time constant while the output falls in 0.3 ns at the small
+# load and 0.9 ns at the large one
+FIT_TIME = np.linspace(0.0, 3.0, 3001)
+
+
+def synthetic_runs(share, recovery, stage_rising=True, spread=1.0, wiggle=0.0):
+    stage = 1.2 * (1 - np.exp(-np.clip(FIT_TIME - 0.2, 0.0, None) / 0.3))
+    small = 1.2 - ramp(FIT_TIME, 0.5, 0.3, 0.0, 1.2)
+    large = small + spread * (ramp(FIT_TIME, 0.5, 0.3, 0.0, 1.2) - ramp(FIT_TIME, 0.5, 0.9, 0.0, 1.2))
+    if not stage_rising:
+        stage, small, large = 1.2 - stage, 1.2 - small, 1.2 - large
+    pushed = stage + stages.deviation(FIT_TIME, large - small, share, recovery) + wiggle * np.sin(2 * np.pi * FIT_TIME / 0.2)
+    return (FIT_TIME, stage, small), (FIT_TIME, pushed, large)
+
+
+@pytest.mark.parametrize("stage_rising, share, recovery", [(True, 0.25, 3.0), (False, 0.3, 40.0), (True, 0.2, 0.0)])
+def test_the_feedback_fit_recovers_the_share_and_recovery_it_was_made_with(stage_rising, share, recovery):
+    small, large = synthetic_runs(share, recovery, stage_rising)
+    found = stages.feedback(small, large, 1.2, stage_rising, 0.0, 3.0)
+    assert found == pytest.approx((share, recovery), rel=2e-3, abs=2e-3)
+
+
+@pytest.mark.parametrize("spread, passes", [(0.049 * 1.5, False), (0.051 * 1.5, True)])
+def test_an_output_difference_below_its_share_of_the_swing_is_undecided(spread, passes):
+    # the output difference peaks at two thirds of the swing before it is scaled
+    small, large = synthetic_runs(0.25, 3.0, spread=spread)
+    if passes:
+        assert stages.feedback(small, large, 1.2, True, 0.0, 3.0) == pytest.approx((0.25, 3.0), rel=2e-3)
+    else:
+        with pytest.raises(stages.StageError, match="below 0.05 of its swing"):
+            stages.feedback(small, large, 1.2, True, 0.0, 3.0)
+
+
+@pytest.mark.parametrize(
+    "runs, message",
+    [
+        (synthetic_runs(1.5, 3.0), "share 1.5 lies outside 0 to 1"),
+        (synthetic_runs(-0.2, 3.0), "lies outside 0 to 1"),
+        (synthetic_runs(0.0, 3.0), "does not separate"),
+        (synthetic_runs(0.25, 3.0, wiggle=0.05), "leaves"),
+        ((synthetic_runs(0.25, 3.0)[0],) * 2, "differs by at most 0 V"),
+    ],
+)
+def test_an_undecided_feedback_fit_fails(runs, message):
+    with pytest.raises(stages.StageError, match=message):
+        stages.feedback(*runs, 1.2, True, 0.0, 3.0)
+
+
+DRIVEN = {
+    "loads_pf": [0.024, 0.24],
+    "input_transitions_ns": [0.1, 0.3, 0.9],
+    "levels": [0.1, 0.5, 0.9],
+    "rise": {
+        "times_ns": [[-0.1, 0.0, 0.2], [-0.3, 0.0, 0.4], [-0.5, 0.0, 1.0]],
+        "output_v": [[0.01, 0.2, 1.1], [0.03, 0.3, 1.0], [0.07, 0.6, 0.9]],
+        "feedback_share": [0.2, 0.3, 0.5],
+        "recovery_per_ns": [80.0, 40.0, 8.0],
+    },
+    "fall": {
+        "times_ns": [[-0.2, 0.0, 0.1], [-0.4, 0.0, 0.3], [-0.8, 0.0, 0.5]],
+        "output_v": [[1.2, 1.1, 0.3], [1.19, 1.0, 0.5], [1.15, 0.8, 0.7]],
+        "feedback_share": [0.24, 0.22, 0.26],
+        "recovery_per_ns": [4.0, 3.0, 1.0],
+    },
+}
+
+
+@pytest.mark.parametrize(
+    "edge, transition, expected",
+    [
+        ("rise", 0.2, ((-0.2, 0.0, 0.3), (0.02, 0.25, 1.05), 0.25, 60.0)),
+        ("fall", 0.2, ((-0.3, 0.0, 0.2), (1.195, 1.05, 0.4), 0.23, 3.5)),
+        # the last interval, three quarters of the way from 0.3 to 0.9
+        ("rise", 0.75, ((-0.45, 0.0, 0.85), (0.06, 0.525, 0.925), 0.45, 16.0)),
+        ("fall", 0.75, ((-0.7, 0.0, 0.45), (1.16, 0.85, 0.65), 0.25, 1.5)),
+    ],
+)
+def test_the_driven_input_is_interpolated_in_transition_at_each_level(edge, transition, expected):
+    found = stages.driven_at(DRIVEN, edge, transition)
+    times, outputs, share, recovery = expected
+    assert list(found.levels) == [0.1, 0.5, 0.9]
+    assert list(found.times) == pytest.approx(list(times), rel=1e-12, abs=1e-15)
+    assert list(found.output) == pytest.approx(list(outputs), rel=1e-12)
+    assert (found.share, found.recovery) == pytest.approx((share, recovery), rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda table: table.pop("levels"), "no 'levels'"),
+        (lambda table: table.pop("rise"), "no 'rise'"),
+        (lambda table: table["rise"].pop("recovery_per_ns"), "no 'recovery_per_ns'"),
+        (lambda table: table["rise"]["times_ns"][1].__setitem__(0, "x"), "not a number"),
+        (lambda table: table["rise"]["output_v"][2].pop(), "not a number|output_v holds"),
+        (lambda table: table["rise"]["output_v"].pop(), r"output_v holds \(2, 3\) values, not \(3, 3\)"),
+        (lambda table: table["rise"]["feedback_share"].append(0.3), r"feedback_share holds \(4,\) values, not \(3,\)"),
+        (lambda table: table["rise"]["output_v"][0].__setitem__(1, float("inf")), "output_v holds a value that is not finite"),
+        (lambda table: table["rise"]["times_ns"][2].__setitem__(1, -0.5), "rise times do not increase"),
+        (lambda table: table["rise"]["feedback_share"].__setitem__(1, 1.0), "feedback share lies outside 0 to 1"),
+        (lambda table: table["rise"]["feedback_share"].__setitem__(0, 0.0), "feedback share lies outside 0 to 1"),
+        (lambda table: table["rise"]["recovery_per_ns"].__setitem__(2, -0.1), "recovery rate is negative"),
+        (lambda table: table.__setitem__("levels", [0.1, 0.9, 0.5]), "levels do not rise inside the swing"),
+        (lambda table: table.__setitem__("levels", [0.0, 0.5, 0.9]), "levels do not rise inside the swing"),
+        (lambda table: table.__setitem__("loads_pf", [0.24, 0.024]), "not a smaller and a larger load"),
+        (lambda table: table.__setitem__("input_transitions_ns", [0.1, 0.9, 0.3]), "transitions do not increase"),
+    ],
+)
+def test_a_garbled_driven_input_table_fails(change, message):
+    table = json.loads(json.dumps(DRIVEN))
+    change(table)
+    with pytest.raises(stages.StageError, match=message):
+        stages.driven_at(table, "rise", 0.2)
+
+
+@pytest.mark.parametrize(
+    "table, edge, transition, message",
+    [
+        (None, "rise", 0.2, "no driven-input table"),
+        (DRIVEN, "both", 0.2, "neither rise nor fall"),
+        (DRIVEN, "rise", 0.0999, "outside the driven-input table"),
+        (DRIVEN, "fall", 0.9001, "outside the driven-input table"),
+    ],
+)
+def test_a_driven_input_asked_outside_its_table_fails(table, edge, transition, message):
+    with pytest.raises(stages.StageError, match=message):
+        stages.driven_at(table, edge, transition)
+
+
+def stage_crossing(start, time, stage, output, driven=None, third=None):
+    # the rising stage node's 50% crossing on the pad's falling edge, moved to a third load's output if given
+    if third is not None:
+        stage = stage + stages.deviation(time, np.interp(time, third[0], third[2]) - output, driven.share, driven.recovery)
+    return measure.crossing(time, stage, 0.6, True, start, time[-1])
+
+
+def test_the_fitted_feedback_predicts_the_stage_node_at_a_third_load(tmp_path):
+    # a second simulation at 0.096 pF against the 0.024 pF run moved by the feedback fitted from 0.024 and 0.24 pF
+    pad = target("sg13g2_IOPadIn", tmp_path / "runs", slews=(0.12, 0.24), loads=(0.024, 0.24))
+    pad.netlist = netlists.write(KIT, "sg13g2_IOPadIn", "sg13g2_io", tmp_path / "pad.sp")
+    pad.gap = 2.0
+    [path] = stages.write_tables(PROJECT, [pad], tmp_path, None)
+    content = json.loads(path.read_text())
+    vector = content["stage"]["vector"]
+    [small] = raw.read_raw(tmp_path / content["stage"]["run_folder"] / "transition_0" / "out.raw")
+    arc = characterise.arc_run(pad, 0.12, [0.096], "third_load", pad.gap, ("Xleveldown.padres_n",))
+    [third] = spice.execute(arc.run, KIT)
+
+    # predicted and simulated crossings
+    small_run = (arc.fall_start, small.time * 1e9, small[vector], small["v(p2c_0)"])
+    third_run = (third.time * 1e9, third[vector], third["v(p2c_0)"])
+    driven = stages.driven_at(content[stages.DRIVEN], "fall", 0.12)
+    simulated = stage_crossing(arc.fall_start, *third_run)
+    error = stage_crossing(*small_run, driven, third_run) - simulated
+
+    # measured at typ: the crossing moves -2.0 ps from the small load and the prediction misses by +0.47 ps,
+    # while twice the share misses by -0.87 ps, half of it by +1.21 ps and the rising edge's fit by +1.33 ps
+    tolerance = 0.0007
+    assert simulated - stage_crossing(*small_run) < -0.0015
+    assert abs(error) < tolerance
+    rising = stages.driven_at(content[stages.DRIVEN], "rise", 0.12)
+    for wrong in (driven._replace(share=2 * driven.share), driven._replace(share=driven.share / 2), rising):
+        assert abs(stage_crossing(*small_run, wrong, third_run) - simulated) > tolerance
