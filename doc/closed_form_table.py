@@ -12,6 +12,7 @@ DOCUMENT = Path(__file__).with_name("closed_form.rst")
 BEGIN = ".. begin of the part written by doc/closed_form_table.py"
 END = ".. end of the part written by doc/closed_form_table.py"
 CASE_COLUMNS = ["victim", "case", "edge", "closed form (ps)", "direct (ps)", "error (ps)", "bound (ps)"]
+GLITCH_COLUMNS = ["victim", "held", "neighbour's far node", "closed form (mV)", "direct (mV)", "error (mV)", "bound (mV)"]
 
 
 def rows(table: list[list[str]]) -> str:
@@ -51,12 +52,42 @@ def case_row(case: dict) -> list[str]:
     ]
 
 
+def glitch_row(case: dict) -> list[str]:
+    _, _, victim, held, edge = case["key"].split("/")
+    return [
+        victim, held.replace("_", " "), edge.replace("aggressor_", ""), f"{case['closed_peak_mv']:.1f}", f"{case['direct_peak_mv']:.1f}",
+        f"{case['glitch_error_mv']:+.1f}", f"{case['bound_mv']:.0f}",
+    ]
+
+
+def glitches(checks: dict[str, list[dict]]) -> str:
+    table = [["corner", "peaks judged", "claimed", "worst claimed error (mV)", "size of the error, median / largest (mV)"]]
+    for corner, cases in checks.items():
+        judged = [case for case in cases if case["case"] == "glitch"]
+        claimed = [case for case in judged if case["claimed"]]
+        sizes = [abs(case["glitch_error_mv"]) for case in judged]
+        if claimed:
+            worst = max(claimed, key=lambda case: abs(case["glitch_error_mv"]))
+            worst_text = f"{worst['glitch_error_mv']:+.1f} ({'/'.join(worst['key'].split('/')[2:])})"
+        else:
+            worst_text = "none claimed"
+        table.append([corner, str(len(judged)), str(len(claimed)), worst_text, f"{statistics.median(sizes):.1f} / {max(sizes):.1f}"])
+    parts = [".. list-table:: Glitch peaks\n   :header-rows: 1\n\n" + rows(table)]
+    misses = [[corner, *glitch_row(case)] for corner, cases in checks.items() for case in cases if case["case"] == "glitch" and not case["claimed"]]
+    parts.append(csv_table("Glitch misses", ["corner", *GLITCH_COLUMNS], misses) if misses else "No glitch peak missed the bound.")
+    for corner, cases in checks.items():
+        table = [glitch_row(case) for case in cases if case["case"] == "glitch" and case["claimed"]]
+        parts.append(csv_table(f"Claimed glitch peaks at {corner}", GLITCH_COLUMNS, table) if table else f"No glitch peak is claimed at {corner}.")
+    return "\n\n".join(parts)
+
+
 def summary(checks: dict[str, list[dict]]) -> str:
     table = [[
         "corner", "cases judged", "claimed", "worst claimed delta error (ps)",
         "size of the delay error, median / largest (ps)", "size of the transition error, median / largest (ps)",
     ]]
     for corner, cases in checks.items():
+        cases = [case for case in cases if case["case"] != "glitch"]
         judged = [case for case in cases if "claimed" in case]
         claimed = [case for case in judged if case["claimed"]]
         delays = [abs(case["delay_error_ps"]) for case in cases]
@@ -74,7 +105,9 @@ def summary(checks: dict[str, list[dict]]) -> str:
 
 
 def missed(checks: dict[str, list[dict]]) -> str:
-    table = [[corner, *case_row(case)] for corner, cases in checks.items() for case in cases if case.get("claimed") is False]
+    table = [
+        [corner, *case_row(case)] for corner, cases in checks.items() for case in cases if case["case"] != "glitch" and case.get("claimed") is False
+    ]
     if not table:
         return "No judged case missed the bound."
     return csv_table("Misses", ["corner", *CASE_COLUMNS], table)
@@ -83,7 +116,7 @@ def missed(checks: dict[str, list[dict]]) -> str:
 def claimed(checks: dict[str, list[dict]]) -> str:
     tables = []
     for corner, cases in checks.items():
-        table = [case_row(case) for case in cases if case.get("claimed")]
+        table = [case_row(case) for case in cases if case["case"] != "glitch" and case.get("claimed")]
         tables.append(csv_table(f"Claimed cases at {corner}", CASE_COLUMNS, table) if table else f"No case is claimed at {corner}.")
     return "\n\n".join(tables)
 
@@ -95,7 +128,7 @@ def generated(checks: dict[str, list[dict]], route_set: str, run: str) -> str:
         f"from ``build/closed_form/CORNER/{route_set}.check.json`` of the route set {route_set} at {corners}, "
         f"from {run}."
     )
-    return "\n\n".join([source, summary(checks), missed(checks), claimed(checks)])
+    return "\n\n".join([source, summary(checks), missed(checks), claimed(checks), glitches(checks)])
 
 
 def rewrite(document: Path, part: str) -> None:

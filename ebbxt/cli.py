@@ -149,11 +149,17 @@ def run_closed_form_check(arguments) -> int:
         keys.append(key)
         known = pending.names(key, listed)
         unlisted += not known
-        print(
-            f"{'listed' if known else 'NEW'} miss {key}: closed-form delta {entry['closed_delta_ps']:+.2f} ps, "
-            f"direct {entry['direct_delta_ps']:+.2f} ps, error {entry['delta_error_ps']:+.2f} ps over a bound of {entry['bound_ps']:.2f} ps",
-            file=sys.stderr,
-        )
+        if entry["case"] == "glitch":
+            figures = (
+                f"closed-form peak {entry['closed_peak_mv']:.1f} mV, direct {entry['direct_peak_mv']:.1f} mV, "
+                f"error {entry['glitch_error_mv']:+.1f} mV over a bound of {entry['bound_mv']:.0f} mV"
+            )
+        else:
+            figures = (
+                f"closed-form delta {entry['closed_delta_ps']:+.2f} ps, direct {entry['direct_delta_ps']:+.2f} ps, "
+                f"error {entry['delta_error_ps']:+.2f} ps over a bound of {entry['bound_ps']:.2f} ps"
+            )
+        print(f"{'listed' if known else 'NEW'} miss {key}: {figures}", file=sys.stderr)
     stale = pending.stale(listed, "closed_form", name, every_corner(config), corners, keys)
     for key in stale:
         print(f"closed-form check failed: {key} is listed in {pending.PENDING} but no case under it misses", file=sys.stderr)
@@ -163,6 +169,10 @@ def run_closed_form_check(arguments) -> int:
         worst = figures["worst_claimed"]
         text = f"{worst['delta_error_ps']:+.2f} ps ({worst['key']})" if worst else "none claimed"
         print(f"closed-form check at {corner}: {figures['claimed']} of {figures['judged']} cases claimed; worst claimed delta error {text}")
+    for corner, figures in crosstalk.corner_summaries(compared, glitch=True).items():
+        worst = figures["worst_claimed"]
+        text = f"{worst['glitch_error_mv']:+.1f} mV ({worst['key']})" if worst else "none claimed"
+        print(f"closed-form check at {corner}: {figures['claimed']} of {figures['judged']} glitch peaks claimed; worst claimed peak error {text}")
     if unlisted or stale or problems:
         return 1
     print("closed-form check passed: every miss is listed")

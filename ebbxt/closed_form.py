@@ -15,9 +15,14 @@ ROOT_TOLERANCE_NS = 1e-9
 # driver laws
 LAMBDA_PASSES = 2
 LINEAR_PIECES = 3
+# a holding device's drain voltage stays near zero, where the law bends most, so its chords are finer
+HOLD_PIECES = 24
 
 # region count and end
 MAX_REGIONS = 64
+# a glitch peak is searched on this many intervals of each region, and the last region over this many of its slowest time constants
+PEAK_POINTS = 256
+PEAK_TIME_CONSTANTS = 20.0
 # count a receiver's node as past a band edge only this far beyond it, or beyond its voltage at the region's start
 # where a crossing time found within the root tolerance leaves it short of the edge, so that a region that opens
 # on an edge does not close at once
@@ -69,11 +74,11 @@ class Transistor:
         x = min(Vds / Vdsat, 1.0)
         return self.saturation(Vov) * (1 + self.lam * Vds) * (2 - x) * x
 
-    def piece(self, Vov: float, index: int) -> tuple[float, float, float]:
-        # chord over one piece
+    def piece(self, Vov: float, index: int, count: int = LINEAR_PIECES) -> tuple[float, float, float]:
+        # chord over one of count pieces, the first at the top
         Vdsat = float(self.saturation_voltage(Vov))
-        high = Vdsat * (LINEAR_PIECES - index) / LINEAR_PIECES
-        low = Vdsat * (LINEAR_PIECES - index - 1) / LINEAR_PIECES
+        high = Vdsat * (count - index) / count
+        low = Vdsat * (count - index - 1) / count
         slope = (self.current(Vov, high) - self.current(Vov, low)) / (high - low)
         return low, slope, self.current(Vov, low) - slope * low
 
@@ -153,6 +158,58 @@ class Switching:
 
     def crossing_time(self, travel: float) -> float:
         return float(np.interp(travel, self.travel, self.times))
+
+
+@dataclass
+class Holding:
+    # an output stage holding its rail through its active device at full overdrive, on the fitted law's chords
+    # in either direction of its drain voltage, and saturated past Vdsat
+    transistor: Transistor
+    swing: float
+    # True where the nmos holds the output low
+    falling: bool
+    output_capacitance: float
+    feedthrough: float = 0.0
+
+    def __post_init__(self):
+        if not 0 < self.transistor.VT < self.swing:
+            raise ClosedFormError(f"VT {self.transistor.VT:.3f} V does not lie inside the stage swing of {self.swing:g} V")
+
+    @property
+    def initial(self) -> float:
+        return 0.0 if self.falling else self.swing
+
+    @property
+    def full_overdrive(self) -> float:
+        return self.swing - self.transistor.VT
+
+    def vds(self, near) -> np.ndarray:
+        return np.asarray(near) if self.falling else self.swing - np.asarray(near)
+
+    pieces: int = HOLD_PIECES
+
+    def edges(self, piece: int) -> tuple[float, float]:
+        # drain voltages that bound a piece, the saturated one (-1) above Vdsat
+        Vdsat = float(self.transistor.saturation_voltage(self.full_overdrive))
+        if piece < 0:
+            return Vdsat, math.inf
+        return Vdsat * (self.pieces - piece - 1) / self.pieces, Vdsat * (self.pieces - piece) / self.pieces
+
+    def mode(self, piece: int) -> str:
+        return "saturated" if piece < 0 else f"linear_{piece}"
+
+
+def holding_functions(driver: Holding, piece: int, region, k: int, start: float) -> list[tuple[int, object]]:
+    # margins to the edges of the holding device's present piece, with the piece each leads to
+    low, high = driver.edges(piece)
+    found = []
+    if piece != driver.pieces - 1:
+        below = min(low, start) - BAND_MARGIN_V
+        found.append((piece + 1 if piece >= 0 else 0, lambda times: driver.vds(region.states(times)[:, 2 * k]) - below))
+    if math.isfinite(high):
+        above = max(high, start) + BAND_MARGIN_V
+        found.append((piece - 1 if piece > 0 else -1, lambda times: above - driver.vds(region.states(times)[:, 2 * k])))
+    return found
 
 
 @dataclass
@@ -313,6 +370,35 @@ class Solution:
                 return region.state(max(t, region.start))
         raise ClosedFormError(f"time {t:.6g} ns lies after the last region")
 
+    def peak(self, line: int, rail: float, upward: bool) -> tuple[float, float]:
+        # largest excursion of the far node from its rail in the given direction, over every zero of slope
+        # and the ends of every region; the last region is searched until its state stands still
+        node, sign = 2 * line + 1, 1.0 if upward else -1.0
+        best = (0.0, self.regions[0].start)
+        for region in self.regions:
+            end = region.end
+            if end == math.inf:
+                slowest = np.min(region.w[region.w > 0]) if np.any(region.w > 0) else 0.0
+                if slowest == 0:
+                    raise ClosedFormError("the last region has no decaying mode to end the peak search")
+                end = region.start + PEAK_TIME_CONSTANTS / slowest
+            grid = np.linspace(region.start, end, PEAK_POINTS + 1)
+            excursion = sign * (region.states(grid)[:, node] - rail)
+            candidates = [0, grid.size - 1]
+            candidates += [i for i in range(1, grid.size - 1) if excursion[i] >= excursion[i - 1] and excursion[i] >= excursion[i + 1]]
+            for i in candidates:
+                moment, value = float(grid[i]), float(excursion[i])
+                if 0 < i < grid.size - 1:
+                    found = optimize.minimize_scalar(
+                        lambda u: -sign * (region.state(u)[node] - rail), bounds=(grid[i - 1], grid[i + 1]), method="bounded",
+                        options={"xatol": ROOT_TOLERANCE_NS},
+                    )
+                    if -found.fun > value:
+                        moment, value = float(found.x), float(-found.fun)
+                if value > best[0]:
+                    best = (value, moment)
+        return best
+
     def near(self, line: int, times) -> np.ndarray:
         # the driver's output at each time, its starting level before the first region
         first = self.regions[0]
@@ -392,7 +478,7 @@ def mode_at(driver, t: float, near: float, left: bool, known: int = 0) -> str:
 
 
 def scheduled(driver, t: float) -> float:
-    if isinstance(driver, Resistor):
+    if isinstance(driver, (Resistor, Holding)):
         return math.inf
     later = [moment for moment in (driver.on, *driver.breaks) if moment > t + ROOT_TOLERANCE_NS]
     return min(later, default=math.inf)
@@ -447,14 +533,17 @@ def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors
             G[near, near] += conductance
             constant[near] += conductance * rail
         elif mode.startswith("linear_"):
-            _, slope, offset = transistor.piece(driver.full_overdrive, int(mode.split("_")[1]))
+            count = driver.pieces if isinstance(driver, Holding) else LINEAR_PIECES
+            _, slope, offset = transistor.piece(driver.full_overdrive, int(mode.split("_")[1]), count)
             G[near, near] += slope
             constant[near] += slope * rail + sign * offset
     return G, [Term(constant), *terms]
 
 
 def boundary_function(driver, mode: str, region: Region, k: int):
-    # margin to the mode's edge
+    # margin to the mode's edge, where a holding device's pieces have functions of their own
+    if isinstance(driver, Holding):
+        return None
     if mode.startswith("saturated"):
         return lambda times: driver.vds(region.states(times)[:, 2 * k]) - driver.boundary(times)
     if mode.startswith("linear_") and mode != "linear_ramp":
@@ -490,13 +579,16 @@ def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
     t = min(starts, default=0.0)
     x = np.array([value for driver in drivers for value in (driver.initial, driver.initial)], dtype=float)
     left = [False] * len(lines)
-    pieces = [0] * len(lines)
+    pieces = [driver.pieces - 1 if isinstance(driver, Holding) else 0 for driver in drivers]
     bands = [0 if line.receiver is None else line.receiver.band(x[2 * k + 1]) for k, line in enumerate(lines)]
     solution = Solution(lines)
 
     for _ in range(MAX_REGIONS):
         # modes at the region start
-        modes = [mode_at(driver, t, x[2 * k], left[k], pieces[k]) for k, driver in enumerate(drivers)]
+        modes = [
+            driver.mode(pieces[k]) if isinstance(driver, Holding) else mode_at(driver, t, x[2 * k], left[k], pieces[k])
+            for k, driver in enumerate(drivers)
+        ]
         pieces = [int(mode.split("_")[1]) if mode.startswith("linear_") and mode != "linear_ramp" else pieces[k] for k, mode in enumerate(modes)]
         upcoming = min(scheduled(driver, t) for driver in drivers)
         saturated = [k for k, mode in enumerate(modes) if mode.startswith("saturated")]
@@ -518,6 +610,11 @@ def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
                     found = first_root(margin, t, end)
                     if found is not None and found < end:
                         end, changing, crossing = found, None, (k, band)
+                if isinstance(line.driver, Holding):
+                    for piece, margin in holding_functions(line.driver, pieces[k], region, k, float(line.driver.vds(x[2 * k]))):
+                        found = first_root(margin, t, end)
+                        if found is not None and found < end:
+                            end, changing, crossing = found, None, (k, ("piece", piece))
             if end == math.inf and any(boundary_function(driver, mode, region, k) for k, (driver, mode) in enumerate(zip(drivers, modes))):
                 raise ClosedFormError("a driver never reaches the edge of its present mode")
 
@@ -532,14 +629,18 @@ def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
         if end - t > ROOT_TOLERANCE_NS or not solution.regions:
             solution.regions.append(region)
         if end == math.inf:
-            if any(not isinstance(driver, Resistor) and k not in solution.exits for k, driver in enumerate(drivers)):
+            if any(isinstance(driver, Switching) and k not in solution.exits for k, driver in enumerate(drivers)):
                 raise ClosedFormError("the last region is reached with a driver that never left saturation")
             return solution
 
         # band and mode changes at the region end
         x = region.state(end)
         if crossing is not None:
-            bands[crossing[0]] = crossing[1]
+            k, change = crossing
+            if isinstance(change, tuple):
+                pieces[k] = change[1]
+            else:
+                bands[k] = change
         if changing is not None:
             if modes[changing].startswith("saturated"):
                 left[changing] = True

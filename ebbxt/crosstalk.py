@@ -6,16 +6,19 @@ from pathlib import Path
 import numpy as np
 
 from ebbxt import cases, pairs, stages, sweep
-from ebbxt.closed_form import ClosedFormError, Line, Receiver, Resistor, Solution, Switching, Transistor, solve
+from ebbxt.closed_form import ClosedFormError, Holding, Line, Receiver, Resistor, Solution, Switching, Transistor, solve
 from ebbxt.kit import Corner
 from ebbxt.pairs import Member
 from ebbxt.project import Project
 
 GENERATED_BY = "ebbxt closed-form"
 EDGES = ("rise", "fall")
-# the specification's delta bound
+# the specification's delta bound and glitch bound
 DELTA_LIMIT_PCT = 5.0
 DELTA_LIMIT_PS = 2.0
+GLITCH_LIMIT_MV = 20.0
+# the direct runs' names of a held victim, by its input level
+HELD = {False: "victim_low", True: "victim_high"}
 # a receiver whose incremental capacitance over the swing spreads by more than this share of its least
 # is modelled by its charge against voltage
 RECEIVER_SHARE = 0.2
@@ -173,6 +176,14 @@ def driven_input(member: Member, rising: bool, inputs: Inputs, falling: bool) ->
     return DrivenInput(found.times, found.levels * swing, found.output, found.share, found.recovery, falling)
 
 
+def holding(member: Member, input_high: bool, inputs: Inputs) -> Holding:
+    # the output stage's device that holds the far node's rail, at full overdrive
+    far_high = input_high == member.positive
+    devices = transistors(inputs.fit, member.driver.name, f"{member.name} at {inputs.corner.name}")
+    capacitance, _ = inputs.output_stage(member.driver.name, not far_high)
+    return Holding(devices["pmos" if far_high else "nmos"], member.stage_swing, not far_high, capacitance)
+
+
 def held(member: Member, inputs: Inputs) -> Resistor:
     # take the quiet neighbour's input as low, so that its output rests high unless the cell is positive unate
     high = not member.positive
@@ -310,6 +321,30 @@ class Network:
         self.cases[key] = result
         return result
 
+    def glitch(self, victim: Member, aggressor: Member, input_high: bool, aggressor_far_rising: bool) -> dict:
+        # the held victim and the switching neighbour, with the neighbour's input edge that moves its far node so
+        inside = {victim.name, aggressor.name}
+        holder = holding(victim, input_high, self.inputs)
+        far_high = input_high == victim.positive
+        other_rising = aggressor_far_rising == aggressor.positive
+        other, _ = switching(aggressor, other_rising, self.inputs)
+
+        # a driven stage input of the neighbour takes its drive from the neighbour's own quiet case, whose
+        # neighbour is held as the victim is here
+        if driven_input(aggressor, other_rising, self.inputs, other.falling) is not None:
+            points = self.case(aggressor, victim, cases.QUIET, other_rising)["stage_points"]
+            other = Switching(
+                other.transistor, other.swing, other.ramp, other.falling, other.output_capacitance, other.feedthrough,
+                points=tuple((float(t), float(travel)) for t, travel in points),
+            )
+
+        # the victim's receiver is read on the edge its far node bumps towards
+        lines = [self.line(victim, holder, aggressor_far_rising, inside), self.line(aggressor, other, aggressor_far_rising, inside)]
+        solution = solve(lines, 1e-3 * victim.route["coupling_ff"][aggressor.name])
+        rail = victim.far_swing if far_high else 0.0
+        peak, moment = solution.peak(0, rail, aggressor_far_rising)
+        return {"peak_v": peak, "peak_ns": moment, "regions": len(solution.regions)}
+
     def stage_crossing(self, member: Member, neighbour: Member, rising: bool) -> float:
         # the stage input's 50% crossing in the member's own quiet case, 0 where it is a straight ramp
         found = self.case(member, neighbour, cases.QUIET, rising)
@@ -342,6 +377,7 @@ class Network:
         figures = {"driven_passes": DRIVEN_PASSES, "last_pass_change_ps": 1000 * change}
         if driven[0] is not None:
             figures["stage_crossing_ns"] = lines[0].driver.crossing_time(lines[0].driver.swing / 2)
+            figures["stage_points"] = [list(point) for point in lines[0].driver.points]
         return solution, figures
 
 
@@ -356,6 +392,12 @@ def victim_cases(network: Network, victim: Member, aggressor: Member) -> dict:
         for edge in EDGES:
             figures = report[case][edge]
             figures["delta_ps"] = 1000 * (figures["delay_ns"] - report[cases.QUIET][edge]["delay_ns"])
+
+    # glitch peaks of the held victim, named as the direct runs name them
+    report["glitch"] = {
+        HELD[high]: {f"aggressor_{pairs.direction(far_rising)}": network.glitch(victim, aggressor, high, far_rising) for far_rising in (True, False)}
+        for high in (False, True)
+    }
     return report
 
 
@@ -434,6 +476,28 @@ def compare_corner(forms: dict, direct: dict, where: str) -> list[dict]:
                 except (KeyError, TypeError) as error:
                     raise ClosedFormError(f"{where}/{victim}/{case}/{edge}: a figure is missing ({error})") from None
                 compared.append(entry)
+        compared += compare_glitches(report, measured, f"{where}/{victim}")
+    return compared
+
+
+def compare_glitches(report: dict, measured: dict, where: str) -> list[dict]:
+    # each held victim and neighbour edge against the direct peak
+    compared = []
+    for held_name in HELD.values():
+        for edge in EDGES:
+            name = f"aggressor_{edge}"
+            try:
+                closed = float(report["glitch"][held_name][name]["peak_v"])
+                direct = float(measured["glitch"][held_name][name])
+            except (KeyError, TypeError, ValueError) as error:
+                raise ClosedFormError(f"{where}/{held_name}/{name}: a glitch peak is missing or garbled ({error})") from None
+            if not (math.isfinite(closed) and math.isfinite(direct) and direct >= 0):
+                raise ClosedFormError(f"{where}/{held_name}/{name}: the glitch peaks {closed} and {direct} V are not both finite and the direct one positive")
+            error_mv = 1000 * (closed - direct)
+            compared.append({
+                "key": f"{where}/{held_name}/{name}", "case": "glitch", "closed_peak_mv": 1000 * closed, "direct_peak_mv": 1000 * direct,
+                "glitch_error_mv": error_mv, "bound_mv": GLITCH_LIMIT_MV, "claimed": abs(error_mv) <= GLITCH_LIMIT_MV,
+            })
     return compared
 
 
@@ -455,11 +519,11 @@ def misses(compared: list[dict]) -> list[dict]:
     return [entry for entry in compared if entry.get("claimed") is False]
 
 
-def corner_summaries(compared: list[dict]) -> dict[str, dict]:
-    # counts and worst per corner
-    summaries = {}
+def corner_summaries(compared: list[dict], glitch: bool = False) -> dict[str, dict]:
+    # counts and worst per corner, of the deltas or of the glitch peaks
+    summaries, error_name = {}, "glitch_error_mv" if glitch else "delta_error_ps"
     for entry in compared:
-        if "claimed" not in entry:
+        if "claimed" not in entry or (entry["case"] == "glitch") != glitch:
             continue
         corner = entry["key"].split("/")[1]
         figures = summaries.setdefault(corner, {"judged": 0, "claimed": 0, "worst_claimed": None})
@@ -467,6 +531,6 @@ def corner_summaries(compared: list[dict]) -> dict[str, dict]:
         if entry["claimed"]:
             figures["claimed"] += 1
             worst = figures["worst_claimed"]
-            if worst is None or abs(entry["delta_error_ps"]) > abs(worst["delta_error_ps"]):
+            if worst is None or abs(entry[error_name]) > abs(worst[error_name]):
                 figures["worst_claimed"] = entry
     return summaries

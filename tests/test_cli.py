@@ -265,3 +265,29 @@ def test_the_closed_form_check_prints_the_largest_claimed_error(monkeypatch, tmp
     output = capsys.readouterr()
     assert "listed miss closed_form:ring_sample/typ/a/out_of_phase/rise" in output.err
     assert f"closed-form check at typ: 2 of 3 cases claimed; worst claimed delta error {worst} ps" in output.out
+
+
+def glitch_case(key: str, error: float, claimed: bool) -> dict:
+    return {
+        "key": key, "case": "glitch", "closed_peak_mv": 150.0 + error, "direct_peak_mv": 150.0, "glitch_error_mv": error,
+        "bound_mv": 20.0, "claimed": claimed,
+    }
+
+
+def test_the_closed_form_check_prints_glitch_misses_and_their_worst_claimed_peak(monkeypatch, tmp_path, capsys):
+    compared = [
+        closed_form_case("ring_sample/typ/a/in_phase/fall", 1.0, True),
+        glitch_case("ring_sample/typ/a/victim_low/aggressor_rise", 22.6, False),
+        glitch_case("ring_sample/typ/a/victim_low/aggressor_fall", -7.25, True),
+        glitch_case("ring_sample/typ/a/victim_high/aggressor_rise", 4.0, True),
+    ]
+    monkeypatch.setattr(crosstalk, "check", lambda *arguments: (compared, []))
+    root = project_with(tmp_path, [])
+    assert cli.main(["closed-form-check", "--project", str(root), "--corners", "typ"]) == 1
+    output = capsys.readouterr()
+    assert (
+        "NEW miss closed_form:ring_sample/typ/a/victim_low/aggressor_rise: closed-form peak 172.6 mV, direct 150.0 mV, "
+        "error +22.6 mV over a bound of 20 mV"
+    ) in output.err
+    assert "closed-form check at typ: 1 of 1 cases claimed" in output.out
+    assert "closed-form check at typ: 2 of 3 glitch peaks claimed; worst claimed peak error -7.2 mV" in output.out

@@ -7,6 +7,7 @@ from scipy import integrate, optimize
 from ebbxt.closed_form import (
     ROOT_TOLERANCE_NS,
     ClosedFormError,
+    Holding,
     Line,
     Receiver,
     Region,
@@ -282,6 +283,12 @@ def simulate(lines: list[Line], coupling: float, end: float):
             if isinstance(driver, Resistor):
                 current[near] += driver.conductance * (driver.rail - x[near])
                 continue
+            if isinstance(driver, Holding):
+                if driver.falling:
+                    current[near] -= law(driver.transistor, driver.full_overdrive, x[near])
+                else:
+                    current[near] += law(driver.transistor, driver.full_overdrive, SWING - x[near])
+                continue
             # the input's swing so far, which is the gate drive of either device
             drive = float(np.interp(t, driver.times, driver.travel))
             if driver.start <= t < driver.end:
@@ -296,7 +303,7 @@ def simulate(lines: list[Line], coupling: float, end: float):
         return inverse @ current
 
     initial = np.array([value for line in lines for value in (line.driver.initial, line.driver.initial)], dtype=float)
-    begin = min(line.driver.start for line in lines if isinstance(line.driver, Switching))
+    begin = min((line.driver.start for line in lines if isinstance(line.driver, Switching)), default=0.0)
     return integrate.solve_ivp(derivative, (begin, end), initial, method="LSODA", rtol=1e-10, atol=1e-12, dense_output=True, max_step=1e-3)
 
 
@@ -473,3 +480,81 @@ def test_a_bent_drive_matches_a_numerical_integration(falling, stall):
 def test_a_garbled_drive_is_refused(points, message):
     with pytest.raises(ClosedFormError, match=message):
         Switching(NMOS, SWING, 0.1, True, OUTPUT_CAPACITANCE, FEEDTHROUGH, points=points)
+
+
+# glitch peaks
+
+
+def two_pole_peak(victim_resistance, aggressor_resistance, victim_capacitance, aggressor_capacitance, coupling):
+    # a step of the swing through the aggressor's resistance, the victim held at 0 V through its own: the victim's far
+    # node is a1 (e^-l1 t - e^-l2 t), whose peak lies at ln(l2 / l1) / (l2 - l1)
+    C = np.array([[victim_capacitance + coupling, -coupling], [-coupling, aggressor_capacitance + coupling]])
+    G = np.diag([1 / victim_resistance, 1 / aggressor_resistance])
+    rates, modes = np.linalg.eig(np.linalg.solve(C, G))
+    order = np.argsort(rates)
+    rates, modes = rates[order].real, modes[:, order].real
+    weights = np.linalg.solve(modes, -np.array([0.0, SWING]))
+    a1 = weights[0] * modes[0, 0]
+    moment = math.log(rates[1] / rates[0]) / (rates[1] - rates[0])
+    return a1 * (math.exp(-rates[0] * moment) - math.exp(-rates[1] * moment)), moment
+
+
+def stepped_pair():
+    # 0.2 kohm and 0.15 kohm drivers on 0.1 kohm routes, 20 fF and 30 fF to ground, 25 fF coupled
+    victim = Line(Resistor(1 / 0.2, 0.0, 0.0, 0.0), 0.1, 0.02)
+    aggressor = Line(stepped(False, 0.15), 0.1, 0.03)
+    return [victim, aggressor], 0.025
+
+
+def test_a_glitch_between_two_rc_lines_matches_the_hand_calculation():
+    lines, coupling = stepped_pair()
+    peak, moment = solve(lines, coupling).peak(0, 0.0, True)
+    expected, expected_moment = two_pole_peak(0.3, 0.25, 0.02, 0.03, coupling)
+    assert peak == pytest.approx(expected, abs=5e-4)
+    assert peak == pytest.approx(expected, rel=1e-6) and moment == pytest.approx(expected_moment, rel=1e-5)
+
+
+def test_a_glitch_between_two_rc_lines_matches_a_numerical_integration():
+    # the same two far nodes, each behind its driver and route resistance in series
+    lines, coupling = stepped_pair()
+    peak, _ = solve(lines, coupling).peak(0, 0.0, True)
+    C = np.array([[0.02 + coupling, -coupling], [-coupling, 0.03 + coupling]])
+    inverse = np.linalg.inv(C)
+
+    def derivative(t, x):
+        return inverse @ np.array([-x[0] / 0.3, (SWING - x[1]) / 0.25])
+
+    result = integrate.solve_ivp(derivative, (0.0, 0.2), [0.0, 0.0], method="LSODA", rtol=1e-10, atol=1e-12, dense_output=True)
+    times = np.linspace(0.0, 0.2, 200001)
+    assert peak == pytest.approx(float(np.max(result.sol(times)[0])), abs=5e-4)
+
+
+@pytest.mark.parametrize("high", [False, True])
+def test_the_glitch_peak_follows_the_dip_that_the_feed_through_makes_first(high):
+    # a held victim and a neighbour whose gate-drain feed-through first pushes its output the other way
+    holder = Holding(PMOS if high else NMOS, SWING, not high, OUTPUT_CAPACITANCE)
+    aggressor = Switching(NMOS if high else PMOS, SWING, 0.1, high, OUTPUT_CAPACITANCE, 0.02)
+    lines = [Line(holder, ROUTE_RESISTANCE, FAR_CAPACITANCE), Line(aggressor, ROUTE_RESISTANCE, FAR_CAPACITANCE)]
+    solution = solve(lines, COUPLING_CAPACITANCE)
+    rail, upward = (SWING, False) if high else (0.0, True)
+    peak, moment = solution.peak(0, rail, upward)
+    result = simulate(lines, COUPLING_CAPACITANCE, 1.0)
+    times = np.linspace(aggressor.start, 1.0, 100001)
+    excursion = (1 if upward else -1) * (result.sol(times)[1] - rail)
+
+    # the first zero of slope is the dip, and the peak comes after it
+    first = int(np.flatnonzero(np.diff(np.sign(np.diff(excursion))) != 0)[0]) + 1
+    assert excursion[first] < -1e-3 and times[first] < moment
+    assert peak == pytest.approx(float(np.max(excursion)), rel=0.02)
+    assert peak > 0.05
+
+
+def test_a_holding_device_steps_through_its_chords_both_ways():
+    # the victim's near node rises past several chords of its nmos and comes back to its rail
+    holder = Holding(NMOS, SWING, True, OUTPUT_CAPACITANCE)
+    aggressor = Switching(PMOS, SWING, 0.02, False, OUTPUT_CAPACITANCE, FEEDTHROUGH)
+    solution = solve([Line(holder, 0.05, 0.01), Line(aggressor, 0.05, 0.01)], 0.08)
+    pieces = [mode for region in solution.regions for mode in region.modes[:1]]
+    assert pieces[0] == f"linear_{holder.pieces - 1}" and pieces[-1] == f"linear_{holder.pieces - 1}"
+    assert min(int(mode.split("_")[1]) for mode in pieces) < holder.pieces - 2
+    assert abs(solution.state(5.0)[0]) < 1e-3

@@ -110,9 +110,15 @@ def test_delta_bound_is_five_percent_or_two_ps(direct, bound):
 QUIET_NS = 1.0
 
 
-def results(deltas: dict[str, float], closed_deltas: dict[str, float]) -> tuple[dict, dict]:
-    # the same quiet delay in both; each switching case moves the direct delay by its delta
+def results(deltas: dict[str, float], closed_deltas: dict[str, float], peak_error_mv: float = 0.0) -> tuple[dict, dict]:
+    # the same quiet delay in both; each switching case moves the direct delay by its delta, and every closed-form
+    # glitch peak lies the given error above the direct 150 mV
     direct, forms = {}, {}
+    direct["glitch"] = {held: {"aggressor_rise": 0.15, "aggressor_fall": 0.15} for held in ("victim_low", "victim_high")}
+    forms["glitch"] = {
+        held: {edge: {"peak_v": 0.15 + peak_error_mv / 1000} for edge in ("aggressor_rise", "aggressor_fall")}
+        for held in ("victim_low", "victim_high")
+    }
     for case in ("quiet", "in_phase", "out_of_phase"):
         direct[case], forms[case] = {}, {}
         for edge in ("rise", "fall"):
@@ -164,7 +170,7 @@ def test_compared_figures_match_a_hand_calculation():
     assert switching["closed_delta_ps"] == pytest.approx(63.0)
     assert switching["delta_error_ps"] == pytest.approx(3.0)
     assert switching["bound_ps"] == pytest.approx(3.0)
-    assert len(compared) == 6
+    assert len(compared) == 10
 
 
 def test_a_victim_without_direct_runs_is_refused():
@@ -228,7 +234,7 @@ def test_the_check_writes_each_corners_cases_beside_its_closed_form_result(tmp_p
         written = json.loads((tmp_path / "closed_form" / corner / "ring.check.json").read_text())
         cases_here = [entry for entry in compared if entry["key"].startswith(f"ring/{corner}/")]
         assert written == {"route_set": "ring", "corner": corner, "cases": cases_here}
-        assert len(cases_here) == 6
+        assert len(cases_here) == 10
     files = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*"))
     assert files == [
         "closed_form", "closed_form/slow", "closed_form/slow/ring.check.json", "closed_form/slow/ring.json",
@@ -601,3 +607,44 @@ def test_the_neighbour_is_aligned_at_its_own_quiet_stage_crossing(tmp_path):
         crosstalk.DrivenInput.points = original
     assert own != 0.0
     assert seen and all(shift == pytest.approx(-own) for shift in seen)
+
+
+@pytest.mark.parametrize("error, kept", [(20.01, False), (19.99, True), (-20.01, False), (-19.99, True)])
+def test_a_glitch_peak_just_past_20_mv_misses(error, kept):
+    forms, runs = results({}, {}, peak_error_mv=error)
+    glitches = [entry for entry in compare_corner(forms, runs, "ring/typ") if entry["case"] == "glitch"]
+    assert len(glitches) == 4 and all(entry["claimed"] is kept for entry in glitches)
+    assert glitches[0]["key"] == "ring/typ/a/victim_low/aggressor_rise"
+    assert glitches[0]["glitch_error_mv"] == pytest.approx(error) and glitches[0]["direct_peak_mv"] == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize(
+    "side, change",
+    [
+        ("runs", lambda glitch: glitch["victim_high"].pop("aggressor_fall")),
+        ("runs", lambda glitch: glitch["victim_low"].__setitem__("aggressor_rise", "x")),
+        ("runs", lambda glitch: glitch["victim_low"].__setitem__("aggressor_rise", -0.01)),
+        ("runs", lambda glitch: glitch.pop("victim_high")),
+        ("forms", lambda glitch: glitch["victim_low"]["aggressor_rise"].pop("peak_v")),
+        ("forms", lambda glitch: glitch["victim_low"]["aggressor_fall"].__setitem__("peak_v", float("nan"))),
+    ],
+)
+def test_a_missing_or_garbled_glitch_peak_is_refused(side, change):
+    forms, runs = results({}, {})
+    change((forms if side == "forms" else runs)["victims"]["a"]["glitch"])
+    with pytest.raises(ClosedFormError, match="glitch peak"):
+        compare_corner(forms, runs, "ring/typ")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_claimed_glitch_is_the_largest_error_either_way(order):
+    errors = [3.0, -12.5, 7.0, 25.0][::order]
+    compared = [
+        {"key": f"ring/typ/a/victim_low/{name}", "case": "glitch", "glitch_error_mv": error, "claimed": abs(error) <= 20.0}
+        for name, error in zip(("w", "x", "y", "z"), errors)
+    ]
+    compared.append({"key": "ring/typ/a/in_phase/rise", "case": "in_phase", "delta_error_ps": 1.0, "claimed": True})
+    summary = corner_summaries(compared, glitch=True)["typ"]
+    assert (summary["judged"], summary["claimed"]) == (4, 3)
+    assert summary["worst_claimed"]["glitch_error_mv"] == -12.5
+    assert corner_summaries(compared)["typ"]["judged"] == 1
