@@ -180,8 +180,8 @@ Findings of the third review
      - The glitch peak search would return the feed-through dip
      - with core_victim held low and its sg13g2_inv_8 neighbour rising at typ, the gate-drain feed-through makes the victim's far node dip the other way inside the neighbour's ramp before its peak, so the first zero of slope is the dip
      - high
-     - ebbxt computes no glitch peak in closed form yet. Glitch peaks come from the direct runs alone.
-     - ``plan:closed_form:glitch`` in ``signoff/pending``.
+     - The closed-form peak is the largest excursion in the direction of the neighbour's far node over every local extremum and every region end, not the first zero of slope.
+     - ``tests/test_closed_form.py`` (a held victim whose far node dips before its peak, against a numerical integration of the same circuit, on both rails), and the glitch peaks of the closed-form check in the CI run named in the Results section of the closed-form document.
    * - 20
      - The SDF read-back cannot equal the first run
      - OpenSTA's ``write_sdf`` writes 3 digits by default, 1 ps at the kit's 1 ns time unit, so a path of three or four arcs can move by 2 ps

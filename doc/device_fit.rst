@@ -752,7 +752,7 @@ The sub-threshold law holds no dependence on drain voltage, while the kit's devi
 Level shifter
 ~~~~~~~~~~~~~
 
-The tables give the figures of the level shifter of sg13g2_IOPadIn from ``build/fit/CORNER.json`` of ``ebbxt fit`` on the work tree of revision ``b35de61`` with the changes that add the fit of the last-stage input drivers, written by ``doc/device_fit_table.py``. The remarks below come from the sweeps of the same run. The spans G and D are those described under Bias ranges.
+The tables give the figures of the level shifter of sg13g2_IOPadIn from ``build/fit/CORNER.json`` of the CI run on a clean clone of revision ``a3190dc``, written by ``doc/device_fit_table.py``. The remarks below come from the sweeps of the same run. The spans G and D are those described under Bias ranges.
 
 .. list-table:: Bias ranges of the level shifter
    :header-rows: 1
@@ -982,4 +982,4 @@ Above 4 Ut the sub-threshold law fits the hv PMOS with a median error of 3.0% to
 Limitations
 -----------
 
-The output stages of the drivers named above and the level shifter that drives the last-stage input of sg13g2_IOPadIn are fitted. The hv devices of the output pads' last stage are not fitted yet and stand in ``signoff/pending``. The sub-threshold law of the level shifter's hv NMOS is written with the errors given above. The fit's errors are reported, not bounded. The closed forms built on these laws are judged against the direct runs, which is where the laws' errors will show.
+The output stages of the drivers named above and the level shifter that drives the last-stage input of sg13g2_IOPadIn are fitted. The hv devices of the output pads' last stage are not fitted, because no closed form drives a route from an output pad. The sub-threshold law of the level shifter's hv NMOS is written with the errors given above, and stands in ``signoff/pending`` (``plan:fit:sg13_hv_nmos/subthreshold``). The closed forms do not read the level shifter's laws yet (``plan:closed_form:driven_stage_law``). The fit's errors are reported, not bounded. The closed forms built on these laws are judged against the direct runs, which is where the laws' errors will show.

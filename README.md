@@ -1,6 +1,6 @@
 # ebbxt
 
-ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, and the strong-inversion closed forms with their check against the direct runs. Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the static timing view (SPEF, harness, OpenSTA and Yosys), the sub-threshold, glitch and three-line closed forms, the pair runs of the sub-threshold corner, the report, and the cells and corners not yet characterised.
+ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, and the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs. Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the static timing view (SPEF, harness, OpenSTA and Yosys), the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, the report, and the cells and corners not yet characterised.
 
 Every number comes from ebbxt's own ngspice runs on the kit's device models and netlists. No table is copied from a shipped library, and a run that fails stops the table it belongs to.
 
@@ -32,7 +32,7 @@ python3 -m pip install ".[test]" && python3 -m pytest -q
 
 `ebbxt simulate ROUTESET` runs the direct ngspice pair runs of every victim with all its paired neighbours: quiet, in phase, out of phase (aligned at the last stage's input) and glitch at every corner, and the aggressors' skew sweep at typ. It writes `build/paths/CORNER/ROUTESET.json`, each figure with the run folder that made it. `ebbxt signs ROUTESET` checks the sign of every aligned delta of a minimum-spacing pair and fails on any miss that `signoff/pending` does not name. The pair runs document gives the cases and the rule of the sign check.
 
-`ebbxt closed-form ROUTESET` computes, region by region in closed form, every aligned quiet, in-phase and out-of-phase case of every victim with one neighbour, and writes `build/closed_form/CORNER/ROUTESET.json`. It reads the route network, the fit and the stage files, never the pair runs. `ebbxt closed-form-check ROUTESET` compares each delta with the direct run of the same case, claims the cases within the specification's bound, and writes every comparison to `build/closed_form/CORNER/ROUTESET.check.json`. It fails on a miss that `signoff/pending` does not name and on a pending row under which nothing misses. The closed-form document gives the forms, the bound and the results. `python3 benchmarks/closed_form_speed.py` times one closed-form delta against the ngspice runs of the same case, and is not part of CI.
+`ebbxt closed-form ROUTESET` computes, region by region in closed form, every aligned quiet, in-phase and out-of-phase case and every glitch peak of every victim with one neighbour, and writes `build/closed_form/CORNER/ROUTESET.json`. It reads the route network, the fit and the stage files, never the pair runs. `ebbxt closed-form-check ROUTESET` compares each delta and glitch peak with the direct run of the same case, claims the cases within the specification's bound, and writes every comparison to `build/closed_form/CORNER/ROUTESET.check.json`. It fails on a miss that `signoff/pending` does not name and on a pending row under which nothing misses. The closed-form document gives the forms, the bound and the results. `python3 benchmarks/closed_form_speed.py` times one closed-form delta against the ngspice runs of the same case, and is not part of CI.
 
 `ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form and closed-form-check in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
 
@@ -66,7 +66,7 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 
 ## CI
 
-`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `b35de61` took 1081 s on two cores (`taskset -c 0,1`): 989 s for the main job (characterise 712 s with 1394 ngspice CPU-seconds, simulate 256 s with 503), 56 s for the tests and 29 s for the sign-off. A clean-clone CI run of `045bf1f` on the same machine took 1396 s (characterise 876 s, simulate 415 s).
+`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `a3190dc` took 1132 s on two cores (`taskset -c 0,1`): 1039 s for the main job (characterise 701 s with 1371 ngspice CPU-seconds, simulate 262 s with 514, closed-form 57 s), 53 s for the tests and 32 s for the sign-off. A clean-clone CI run of `045bf1f` on the same machine took 1396 s (characterise 876 s, simulate 415 s).
 
 ## Documents
 
