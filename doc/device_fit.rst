@@ -221,6 +221,8 @@ Fit file
      - the source's net (``source``) and level in V (``source_voltage``), the drain's net (``drain``), the lowest and highest level of the gate and the drain in V (``gate_swing``, ``drain_swing``), and the spans G and D in V (``swept_vgs``, ``swept_vds``)
    * - strong_inversion
      - the strong-inversion law with its check and offset-grid errors, left out at subvt
+   * - hold_sweep
+     - for an output stage at a Liberty corner, the drain sweep of the fitted grid at the largest gate voltage (``vgs``), as drain voltages in V (``vds``) and currents in A (``current``), from 0 V; the glitch closed forms hold a victim's rail on it
    * - subthreshold
      - the sub-threshold law with its check and offset-grid errors above and below 4 Ut
 

@@ -170,10 +170,29 @@ class Holding:
     falling: bool
     output_capacitance: float
     feedthrough: float = 0.0
+    # the device's own drain sweep at full overdrive, drain voltages and currents, for the chords below Vdsat
+    curve: tuple[tuple[float, ...], tuple[float, ...]] | None = None
 
     def __post_init__(self):
         if not 0 < self.transistor.VT < self.swing:
             raise ClosedFormError(f"VT {self.transistor.VT:.3f} V does not lie inside the stage swing of {self.swing:g} V")
+        if self.curve is not None:
+            vds, current = (np.asarray(column, dtype=float) for column in self.curve)
+            Vdsat = float(self.transistor.saturation_voltage(self.full_overdrive))
+            if vds.shape != current.shape or vds.size < 2 or np.any(np.diff(vds) <= 0) or vds[0] != 0 or vds[-1] < Vdsat:
+                raise ClosedFormError(f"a holding device's sweep does not run from 0 V up to its Vdsat of {Vdsat:.3f} V")
+            if not np.all(np.isfinite(current)) or np.any(current < 0) or current[0] != 0:
+                raise ClosedFormError("a holding device's sweep holds a current that is negative, not finite or not 0 at 0 V")
+
+    def chord(self, piece: int) -> tuple[float, float, float]:
+        # lower edge, slope and offset of a piece, from the sweep where there is one and from the law otherwise
+        if self.curve is None:
+            return self.transistor.piece(self.full_overdrive, piece, self.pieces)
+        low, high = self.edges(piece)
+        vds, current = self.curve
+        low_current, high_current = np.interp([low, high], vds, current)
+        slope = (high_current - low_current) / (high - low)
+        return low, float(slope), float(low_current - slope * low)
 
     @property
     def initial(self) -> float:
@@ -533,8 +552,11 @@ def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors
             G[near, near] += conductance
             constant[near] += conductance * rail
         elif mode.startswith("linear_"):
-            count = driver.pieces if isinstance(driver, Holding) else LINEAR_PIECES
-            _, slope, offset = transistor.piece(driver.full_overdrive, int(mode.split("_")[1]), count)
+            index = int(mode.split("_")[1])
+            if isinstance(driver, Holding):
+                _, slope, offset = driver.chord(index)
+            else:
+                _, slope, offset = transistor.piece(driver.full_overdrive, index)
             G[near, near] += slope
             constant[near] += slope * rail + sign * offset
     return G, [Term(constant), *terms]

@@ -176,12 +176,27 @@ def driven_input(member: Member, rising: bool, inputs: Inputs, falling: bool) ->
     return DrivenInput(found.times, found.levels * swing, found.output, found.share, found.recovery, falling)
 
 
+def hold_sweep(fit: dict, cell: str, kind: str, where: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    # the output-stage device's drain sweep at full overdrive, in V and mA
+    try:
+        [entry] = [entry for entry in fit["devices"] if entry["cell"] == cell and entry["model"].endswith(kind)]
+        sweep_figures = entry["hold_sweep"]
+        vds = tuple(float(value) for value in sweep_figures["vds"])
+        current = tuple(1e3 * float(value) for value in sweep_figures["current"])
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ClosedFormError(f"{where}: the fit holds no drain sweep at full overdrive of the {kind} of {cell} ({type(error).__name__}: {error})") from None
+    return vds, current
+
+
 def holding(member: Member, input_high: bool, inputs: Inputs) -> Holding:
     # the output stage's device that holds the far node's rail, at full overdrive
     far_high = input_high == member.positive
-    devices = transistors(inputs.fit, member.driver.name, f"{member.name} at {inputs.corner.name}")
+    where = f"{member.name} at {inputs.corner.name}"
+    devices = transistors(inputs.fit, member.driver.name, where)
     capacitance, _ = inputs.output_stage(member.driver.name, not far_high)
-    return Holding(devices["pmos" if far_high else "nmos"], member.stage_swing, not far_high, capacitance)
+    kind = "pmos" if far_high else "nmos"
+    curve = hold_sweep(inputs.fit, member.driver.name, kind, where)
+    return Holding(devices[kind], member.stage_swing, not far_high, capacitance, curve=curve)
 
 
 def held(member: Member, inputs: Inputs) -> Resistor:

@@ -379,6 +379,16 @@ def points(plots: list[raw.Plot], device: Device, corner: Corner, bias: Bias) ->
     return grid, unseen
 
 
+def hold_sweep(data: transistor.Points, gate_span: float, where: str) -> dict:
+    # the drain sweep at the largest gate voltage, where an output stage that holds its rail works
+    at = np.abs(data.vgs - gate_span) < gate_span / SWEEP_POINTS / 4
+    if np.count_nonzero(at) < SWEEP_POINTS // 2:
+        raise SweepError(f"{where}: the fitted grid holds {np.count_nonzero(at)} points at a gate voltage of {gate_span:g} V")
+    order = np.argsort(data.vds[at])
+    vds, current = data.vds[at][order], data.current[at][order]
+    return {"vgs": gate_span, "vds": [0.0, *map(float, vds)], "current": [0.0, *map(float, current)]}
+
+
 def require_below_threshold(supply: float, threshold: float, where: str):
     if not supply < threshold:
         raise SweepError(f"{where}: the study supply {supply:g} V is not below the fitted threshold {threshold:.3f} V")
@@ -430,6 +440,8 @@ def fit_devices(project: Project, build: Path, corner_names: list[str], workers:
             fits[(corner.name, device)] = strong
             unseen = transistor.strong_unseen(strong, offset, where)
             entry["strong_inversion"] = {**strong.as_dict(), "unseen": unseen.as_dict()}
+            if device.role == OUTPUT_STAGE:
+                entry["hold_sweep"] = hold_sweep(data, bias.gate_span, where)
             threshold = strong.VT
         weak = transistor.fit_subthreshold(data, threshold, corner.temp, where)
         saturation, linear = transistor.subthreshold_unseen(weak, offset, where)

@@ -558,3 +558,47 @@ def test_a_holding_device_steps_through_its_chords_both_ways():
     assert pieces[0] == f"linear_{holder.pieces - 1}" and pieces[-1] == f"linear_{holder.pieces - 1}"
     assert min(int(mode.split("_")[1]) for mode in pieces) < holder.pieces - 2
     assert abs(solution.state(5.0)[0]) < 1e-3
+
+
+def law_curve(transistor: Transistor, points: int = 121):
+    vds = tuple(SWING * step / (points - 1) for step in range(points))
+    return vds, tuple(transistor.current(SWING - transistor.VT, value) for value in vds)
+
+
+def test_a_holding_device_on_a_sweep_of_its_own_law_keeps_the_laws_chords_at_its_points():
+    # chord edges that fall on the sweep's points give the law's own chords
+    plain = Holding(NMOS, SWING, True, OUTPUT_CAPACITANCE, pieces=2)
+    Vdsat = float(NMOS.saturation_voltage(SWING - NMOS.VT))
+    vds = (0.0, Vdsat / 2, Vdsat, SWING)
+    swept = Holding(NMOS, SWING, True, OUTPUT_CAPACITANCE, pieces=2, curve=(vds, tuple(NMOS.current(SWING - NMOS.VT, v) for v in vds)))
+    for piece in (0, 1):
+        assert swept.chord(piece) == pytest.approx(plain.chord(piece), rel=1e-12)
+
+
+def test_a_holding_device_follows_a_sweep_that_carries_more_current():
+    # a sweep 10% above the law holds the rail harder, so the glitch is smaller
+    vds, current = law_curve(NMOS)
+    stronger = (vds, tuple(1.1 * value for value in current))
+    peaks = []
+    for curve in (law_curve(NMOS), stronger):
+        holder = Holding(NMOS, SWING, True, OUTPUT_CAPACITANCE, curve=curve)
+        aggressor = Switching(PMOS, SWING, 0.1, False, OUTPUT_CAPACITANCE, FEEDTHROUGH)
+        lines = [Line(holder, ROUTE_RESISTANCE, FAR_CAPACITANCE), Line(aggressor, ROUTE_RESISTANCE, FAR_CAPACITANCE)]
+        peaks.append(solve(lines, COUPLING_CAPACITANCE).peak(0, 0.0, True)[0])
+    assert peaks[1] < peaks[0] - 1e-3
+
+
+@pytest.mark.parametrize(
+    "curve, message",
+    [
+        (((0.0, 0.1), (0.0, 0.1)), "up to its Vdsat"),
+        (((0.0, 0.5, 0.4, 1.2), (0.0, 0.1, 0.2, 0.3)), "up to its Vdsat"),
+        (((0.1, 0.5, 1.2), (0.0, 0.1, 0.2)), "up to its Vdsat"),
+        (((0.0, 0.5, 1.2), (0.0, -0.1, 0.2)), "negative"),
+        (((0.0, 0.5, 1.2), (0.01, 0.1, 0.2)), "not 0 at 0 V"),
+        (((0.0, 0.5, 1.2), (0.0, 0.1)), "up to its Vdsat"),
+    ],
+)
+def test_a_garbled_holding_sweep_is_refused(curve, message):
+    with pytest.raises(ClosedFormError, match=message):
+        Holding(NMOS, SWING, True, OUTPUT_CAPACITANCE, curve=curve)

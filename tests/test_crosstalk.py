@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from ebbxt import cases, crosstalk, pairs, stages
-from ebbxt.closed_form import ClosedFormError
+from ebbxt.closed_form import ClosedFormError, Transistor
 from ebbxt.crosstalk import (
     Inputs, Network, banded, check, compare_corner, corner_summaries, delta_bound, far_levels, held, read_json, switching,
     transistors, victim_cases,
@@ -18,8 +18,14 @@ TYP = Corner("typ", "tt", 1.2, 25)
 
 
 def device(model, K=0.0021, cell=CELL, **changes):
+    # with a drain sweep at full overdrive that follows the law itself, in A, where the law is whole
     law = {"VT": 0.43, "K": K, "alpha": 2.15, "lam": 0.05, "Pv": 0.7, **changes}
-    return {"cell": cell, "model": model, "strong_inversion": law}
+    entry = {"cell": cell, "model": model, "strong_inversion": law}
+    if all(isinstance(value, float) for value in law.values()):
+        found = Transistor(law["VT"], law["K"], law["alpha"], law["lam"], law["Pv"])
+        vds = [1.2 * step / 120 for step in range(121)]
+        entry["hold_sweep"] = {"vgs": 1.2, "vds": vds, "current": [found.current(1.2 - law["VT"], value) for value in vds]}
+    return entry
 
 
 # fitted devices

@@ -497,3 +497,46 @@ def test_the_offset_grid_changes_the_unseen_figures_but_not_the_fit(tmp_path, mo
                 assert after[law][name]["count"] == before[law][name]["count"]
                 assert after[law][name]["median_pct"] == pytest.approx(20.0, rel=1e-6)
                 assert after[law][name]["max_pct"] == pytest.approx(20.0, rel=1e-6)
+
+
+def grid_points(gate_span: float = 1.2, drop: int = 0) -> transistor.Points:
+    # drain sweeps at five gate voltages, the largest of them the span, with a current that tells them apart
+    vgs, vds, current = [], [], []
+    for gate in sweep.gate_voltages(gate_span):
+        drains = np.linspace(gate_span / sweep.SWEEP_POINTS, gate_span, sweep.SWEEP_POINTS)[: sweep.SWEEP_POINTS - drop]
+        vgs += [gate] * drains.size
+        vds += list(drains)
+        current += list(1e-3 * gate * drains)
+    return transistor.Points(np.array(vgs), np.array(vds), np.array(current))
+
+
+def test_the_hold_sweep_is_the_drain_sweep_at_the_largest_gate_voltage():
+    found = sweep.hold_sweep(grid_points(), 1.2, "test")
+    assert found["vgs"] == 1.2
+    assert found["vds"][0] == 0.0 and found["current"][0] == 0.0
+    assert len(found["vds"]) == sweep.SWEEP_POINTS + 1
+    assert found["current"][1:] == pytest.approx([1e-3 * 1.2 * value for value in found["vds"][1:]])
+    assert np.all(np.diff(found["vds"]) > 0)
+
+
+def test_a_hold_sweep_with_too_few_points_at_the_span_fails():
+    with pytest.raises(sweep.SweepError, match="points at a gate voltage of 1.2 V"):
+        sweep.hold_sweep(grid_points(drop=sweep.SWEEP_POINTS - sweep.SWEEP_POINTS // 2 + 1), 1.2, "test")
+    with pytest.raises(sweep.SweepError, match="points at a gate voltage of 1.3 V"):
+        sweep.hold_sweep(grid_points(), 1.3, "test")
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda entry: entry.pop("hold_sweep"),
+        lambda entry: entry["hold_sweep"].pop("current"),
+        lambda entry: entry["hold_sweep"].__setitem__("vds", "x"),
+    ],
+)
+def test_a_missing_or_garbled_hold_sweep_is_refused_by_the_closed_forms(change):
+    entry = {"cell": "c", "model": "sg13_lv_nmos", "hold_sweep": {"vgs": 1.2, "vds": [0.0, 0.6, 1.2], "current": [0.0, 1e-4, 2e-4]}}
+    assert crosstalk.hold_sweep({"devices": [entry]}, "c", "nmos", "test") == ((0.0, 0.6, 1.2), (0.0, 0.1, 0.2))
+    change(entry)
+    with pytest.raises(crosstalk.ClosedFormError, match="no drain sweep at full overdrive of the nmos of c"):
+        crosstalk.hold_sweep({"devices": [entry]}, "c", "nmos", "test")
