@@ -12,6 +12,7 @@ from ebbxt.closed_form import (
     Receiver,
     Region,
     Resistor,
+    Solution,
     Switching,
     Term,
     Transistor,
@@ -602,3 +603,37 @@ def test_a_holding_device_follows_a_sweep_that_carries_more_current():
 def test_a_garbled_holding_sweep_is_refused(curve, message):
     with pytest.raises(ClosedFormError, match=message):
         Holding(NMOS, SWING, True, OUTPUT_CAPACITANCE, curve=curve)
+
+
+class Bumps:
+    # a region whose far node of line 0 has two bumps of the given heights at 1 ns and 3 ns, and a dip at 2 ns
+    def __init__(self, first: float, second: float, end: float = 5.0):
+        self.start, self.end, self.w = 0.0, end, np.array([1.0])
+        self.first, self.second = first, second
+
+    def states(self, times):
+        times = np.atleast_1d(np.asarray(times, dtype=float))
+        far = self.first * np.exp(-((times - 1) / 0.2) ** 2) + self.second * np.exp(-((times - 3) / 0.2) ** 2) - 0.05 * np.exp(-((times - 2) / 0.2) ** 2)
+        return np.column_stack([np.zeros_like(far), far])
+
+    def state(self, t):
+        return self.states(t)[0]
+
+
+@pytest.mark.parametrize("first, second, moment", [(0.1, 0.2, 3.0), (0.2, 0.1, 1.0)])
+def test_the_glitch_peak_is_the_larger_of_two_bumps_in_either_order(first, second, moment):
+    solution = Solution([])
+    solution.regions = [Bumps(first, second)]
+    peak, found = solution.peak(0, 0.0, True)
+    assert peak == pytest.approx(max(first, second), rel=1e-6) and found == pytest.approx(moment, abs=1e-4)
+    dip, _ = solution.peak(0, 0.0, False)
+    assert dip == pytest.approx(0.05, rel=1e-3)
+
+
+def test_a_peak_at_a_region_end_counts():
+    # the first region ends while its far node still rises, and the second falls from there
+    solution = Solution([])
+    rising, falling = Bumps(0.0, 0.2, end=3.0), Bumps(0.0, 0.2)
+    falling.start = 3.0
+    solution.regions = [rising, falling]
+    assert solution.peak(0, 0.0, True) == pytest.approx((0.2, 3.0), rel=1e-6)

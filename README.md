@@ -66,7 +66,7 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 
 ## CI
 
-`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `a3190dc` took 1132 s on two cores (`taskset -c 0,1`): 1039 s for the main job (characterise 701 s with 1371 ngspice CPU-seconds, simulate 262 s with 514, closed-form 57 s), 53 s for the tests and 32 s for the sign-off. A clean-clone CI run of `045bf1f` on the same machine took 1396 s (characterise 876 s, simulate 415 s).
+`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `ed4483e` took 1144 s on two cores (`taskset -c 0,1`): 1054 s for the main job (characterise 733 s with 1431 ngspice CPU-seconds, simulate 240 s with 472, closed-form 62 s), 52 s for the tests and 30 s for the sign-off. A clean-clone CI run of `045bf1f` on the same machine took 1396 s (characterise 876 s, simulate 415 s).
 
 ## Documents
 
