@@ -979,7 +979,7 @@ The hv PMOS charges the last-stage input on the pad's falling edge. With its gat
 
 The hv NMOS is swept to a gate-source voltage of iovdd. Over that span its strong-inversion law has alpha of 0.94 to 1.26, close to linear in Vov, with a median error of 2.1% to 3.0% on the check points and 2.0% to 2.9% on the offset grid.
 
-Above 4 Ut the sub-threshold law fits the hv PMOS with a median error of 3.0% to 7.5% on the offset grid, and below 4 Ut with 23.1% to 24.6%. It misses the hv NMOS by a median of 9.7% to 53.3% above 4 Ut on the offset grid, and at worst by 1637.7% above 4 Ut and 2476.9% below it, both at fast. The law takes VT from the strong-inversion fit, 0.861 V at typ, and is fitted below VT - 0.05 V. In the typical sweep at a drain-source voltage of 1.2 V the current rises by 1.33 decades from a gate-source voltage of 0.44 V to 0.55 V but by only 0.62 decades from 0.66 V to 0.77 V. The window therefore reaches well past the exponential region, and B, the law's current at VT, is 425 uA against 32.6 uA in the same sweep. The hv NMOS pulls the last-stage input down with its gate at iovdd, far above VT, where its strong-inversion law holds.
+Above 4 Ut the sub-threshold law fits the hv PMOS with a median error of 3.0% to 7.5% on the offset grid, and below 4 Ut with 23.1% to 24.6%. It misses the hv NMOS by a median of 9.7% to 53.3% above 4 Ut on the offset grid, and at worst by 1637.7% above 4 Ut and 2476.9% below it, both at fast. The law takes VT from the strong-inversion fit, 0.861 V at typ, and is fitted below VT - 0.05 V. In the typical sweep at a drain-source voltage of 1.2 V the current rises by 1.33 decades from a gate-source voltage of 0.44 V to 0.55 V but by only 0.62 decades from 0.66 V to 0.77 V. The window therefore reaches well past the exponential region, and B, the law's current at VT, is 425 uA against 32.6 uA in the same sweep (its current at VT, interpolated on a log scale between the sweep's points). The hv NMOS pulls the last-stage input down with its gate at iovdd, far above VT, where its strong-inversion law holds.
 
 Limitations
 -----------

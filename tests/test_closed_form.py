@@ -637,3 +637,12 @@ def test_a_peak_at_a_region_end_counts():
     falling.start = 3.0
     solution.regions = [rising, falling]
     assert solution.peak(0, 0.0, True) == pytest.approx((0.2, 3.0), rel=1e-6)
+
+
+def test_a_peak_search_whose_last_region_never_decays_is_refused():
+    solution = Solution([])
+    region = Bumps(0.1, 0.2, end=math.inf)
+    region.w = np.array([0.0])
+    solution.regions = [region]
+    with pytest.raises(ClosedFormError, match="no decaying mode"):
+        solution.peak(0, 0.0, True)

@@ -654,3 +654,28 @@ def test_the_worst_claimed_glitch_is_the_largest_error_either_way(order):
     assert (summary["judged"], summary["claimed"]) == (4, 3)
     assert summary["worst_claimed"]["glitch_error_mv"] == -12.5
     assert corner_summaries(compared)["typ"]["judged"] == 1
+
+
+def test_a_driven_input_that_stalls_over_a_whole_piece_is_refused():
+    # a deviation that cancels the whole travel leaves every level at one time
+    data = crosstalk.DrivenInput(np.array([-0.1, 0.1]), np.array([0.024, 1.176]), np.zeros(2), 0.25, 1.0, True)
+    grid = np.linspace(-0.1, 0.1, crosstalk.DRIVE_GRID + 1)
+    flat = 0.024 - np.interp(grid, [-0.1, 0.1], [0.024, 1.176])
+    with pytest.raises(ClosedFormError, match="stalls over a whole piece"):
+        data.points(1.2, flat)
+    # the same deviation through half the window leaves a drive that still travels
+    assert len(data.points(1.2, np.where(grid < 0.0, flat, flat[crosstalk.DRIVE_GRID // 2]))) == crosstalk.DRIVE_PIECES + 1
+
+
+def test_a_garbled_receiver_charge_table_is_refused(tmp_path):
+    _, corner, members = sample_members()
+    inputs = sample_inputs(tmp_path, corner)
+    path = stages.table_path(tmp_path, corner.name, "sg13g2_buf_1")
+    content = json.loads(path.read_text())
+    content["input"]["rise"][stages.INPUT_CHARGE] = [[0.001] * len(stages.CHARGE_SHARES)] * 2
+    path.write_text(json.dumps(content))
+    network = Network(members, inputs)
+    victim = members["core_victim"]
+    driver, _ = switching(victim, False, inputs)
+    with pytest.raises(ClosedFormError, match="sg13g2_buf_1 at typ, input table: the rise charge does not grow"):
+        network.line(victim, driver, True, {victim.name})
