@@ -332,7 +332,7 @@ Check against the direct runs
      - within 5% of the direct delta or 2 ps, whichever is larger
      - ``DELTA_LIMIT_PCT``, ``DELTA_LIMIT_PS``
 
-Every aligned in-phase and out-of-phase case of every victim with one neighbour is judged, on both victim edges and at every Liberty corner. A case within the bound is claimed. A case that misses is left out of the claimed set and stands in ``signoff/pending`` by name (``closed_form:ROUTESET/CORNER/VICTIM/CASE/EDGE``) with its measured error. ``ebbxt closed-form-check`` fails on any miss that the pending list does not name, and on any ``closed_form`` row of the route set under which no case misses. A row whose corner part is a pattern is judged only when every corner that it can match was checked in the run, because its miss may lie at a corner that was not. The delay error and the far-node transition error of every case, quiet included, are reported beside the delta. Every comparison is written to ``build/closed_form/CORNER/ROUTESET.check.json``.
+Every aligned in-phase and out-of-phase case of every victim with one neighbour is judged, on both victim edges and at every Liberty corner. A case within the bound is claimed. A case that misses is left out of the claimed set and stands in ``signoff/pending`` by name (``closed_form:ROUTESET/CORNER/VICTIM/CASE/EDGE``) with its measured error. ``ebbxt closed-form-check`` fails on any miss that the pending list does not name, and on any ``closed_form`` row of the route set under which no case misses. A row belongs to the route set when its route-set part (up to its first ``/``), read as a pattern, matches the route set's name, so ``closed_form:ring_*/typ/in_victim/*`` is judged with ``ring_sample``. A row whose corner part is a pattern is judged only when every corner that it can match was checked in the run, because its miss may lie at a corner that was not. A ``*`` also matches ``/``, so a star in the route-set part reaches every corner and its row is judged only in a run of every corner. The delay error and the far-node transition error of every case, quiet included, are reported beside the delta. Every comparison is written to ``build/closed_form/CORNER/ROUTESET.check.json``.
 
 A victim with two neighbours (``bus_middle`` in the sample) is not described by the two-line form. It is recorded under ``not_two_line`` in the result.
 

@@ -3,8 +3,9 @@ from fnmatch import fnmatchcase
 from pathlib import Path
 
 PENDING = "signoff/pending"
-# fnmatch bracket class or character
-TOKEN = re.compile(r"\[!?\]?[^\]]*\]|.", re.S)
+# fnmatch bracket class or character; the quantifiers do not give back, as fnmatch does not, so that a "[" which
+# opens no class is a token of its own
+TOKEN = re.compile(r"\[!?+\]?+[^\]]*+\]|.", re.S)
 
 
 class PendingError(Exception):
@@ -15,8 +16,14 @@ def rows(root=".") -> dict[str, str]:
     path = Path(root) / PENDING
     if not path.is_file():
         raise PendingError(f"{path}: no such file")
+    data = path.read_bytes()
+    try:
+        lines = data.decode("utf-8").split("\n")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise PendingError(f"{path}:{line}: not UTF-8 text ({error.reason} at byte {error.start})") from None
     entries = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(lines, start=1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
@@ -25,6 +32,8 @@ def rows(root=".") -> dict[str, str]:
             raise PendingError(f"{path}:{number}: row {parts[0]!r} has no reason")
         if parts[0] in entries:
             raise PendingError(f"{path}:{number}: row {parts[0]!r} is listed twice")
+        if "[" in TOKEN.findall(parts[0]):
+            raise PendingError(f"{path}:{number}: row {parts[0]!r} has a '[' that closes no character class")
         entries[parts[0]] = parts[1]
     return entries
 
@@ -40,19 +49,26 @@ def begins(pattern: str, prefix: str) -> bool:
     return any(fnmatchcase(prefix, "".join(tokens[:end])) for end in range(len(tokens) + 1))
 
 
+def route_set_part(pattern: str) -> str:
+    tokens = TOKEN.findall(pattern)
+    return "".join(tokens[:tokens.index("/")] if "/" in tokens else tokens)
+
+
 def reaches(pattern: str, route_set: str, corner: str) -> bool:
     return fnmatchcase(f"{route_set}/{corner}", pattern) or begins(pattern, f"{route_set}/{corner}/")
 
 
 def stale(entries: dict[str, str], kind: str, route_set: str, corners: list[str], checked: list[str], missed: list[str]) -> list[str]:
-    head, found = f"{kind}:{route_set}", []
+    found = []
     for row in entries:
-        # rows of this route set
-        if row != head and not row.startswith(head + "/"):
+        # rows of the kind whose route-set part matches this route set
+        if not row.startswith(f"{kind}:"):
+            continue
+        pattern = row[len(kind) + 1:]
+        if not fnmatchcase(route_set, route_set_part(pattern)):
             continue
 
         # leave alone a row that reaches a corner the run did not check, because its miss may lie there
-        pattern = row[len(kind) + 1:]
         if any(reaches(pattern, route_set, corner) for corner in corners if corner not in checked):
             continue
         if not any(fnmatchcase(key, row) for key in missed):

@@ -230,11 +230,11 @@ def test_a_new_miss_and_a_stale_row_fail(monkeypatch, tmp_path, capsys, command,
 
 
 @pytest.mark.parametrize("command", COMMANDS)
-def test_rows_of_another_route_set_or_a_route_set_pattern_are_left_alone(monkeypatch, tmp_path, capsys, command):
+def test_rows_of_another_route_set_are_left_alone(monkeypatch, tmp_path, capsys, command):
     fake, miss, other, _ = COMMANDS[command]
     kind = miss.split(":", 1)[0]
     fake(monkeypatch, [miss.split(":", 1)[1]])
-    rows = [miss, other.replace("ring_sample/", "ring_large/"), other.replace("ring_sample/", "ring_*/"), f"{kind}:*"]
+    rows = [miss, other.replace("ring_sample/", "ring_large/"), other.replace("ring_sample/", "ring_l*/"), f"{kind}:*"]
     root = project_with(tmp_path, rows)
     assert cli.main([command, "--project", str(root), "--build", str(tmp_path / "build"), "--corners", EVERY]) == 0
     assert "is listed in signoff/pending but" not in capsys.readouterr().err
