@@ -561,6 +561,26 @@ def write_libraries(project: Project, targets: list[Target], build: Path) -> lis
     return written
 
 
+def outputs(cell_names, corner_names, build: Path) -> list[Path]:
+    # the libraries that hold the cells, and each corner's summary and comparison with the kit
+    libraries = sorted({cells.library_of(name) for name in cell_names})
+    found = []
+    for corner in corner_names:
+        found += [library_path(build, library, corner) for library in libraries]
+        found.append(summary_path(build, corner))
+        if any(library in KIT_COMPARED for library in libraries):
+            found += [comparison_path(build, corner, suffix) for suffix in (".json", ".csv")]
+    return found
+
+
+def summary_path(build: Path, corner: str) -> Path:
+    return build / "lib" / corner / "characterisation.json"
+
+
+def comparison_path(build: Path, corner: str, suffix: str) -> Path:
+    return build / "lib" / corner / f"kit_comparison{suffix}"
+
+
 def summary(targets: list[Target]) -> dict:
     entries = {}
     for target in targets:
@@ -583,7 +603,7 @@ def write_summary(targets: list[Target], build: Path):
     for target in targets:
         by_corner.setdefault(target.corner.name, []).append(target)
     for corner, members in by_corner.items():
-        path = build / "lib" / corner / "characterisation.json"
+        path = summary_path(build, corner)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(summary(members), indent=1, default=float) + "\n")
 
@@ -603,7 +623,7 @@ def compare_with_kit(project: Project, targets: list[Target], written: list[Path
         seen.add(path)
         kit_path = kit.kit_liberty(project.kit, library, corner)
         entries, left_out = comparison.compare(liberty.read(path), kit.read_kit_liberty(kit_path))
-        comparison.write_csv(path.parent / "kit_comparison.csv", entries)
+        comparison.write_csv(comparison_path(build, corner.name, ".csv"), entries)
         result = {
             "library": path.stem,
             "corner": corner.name,
@@ -613,6 +633,6 @@ def compare_with_kit(project: Project, targets: list[Target], written: list[Path
             "median_error_pct": comparison.median_error_pct(entries),
             "limit_pct": project.reference_plain_pct,
         }
-        (path.parent / "kit_comparison.json").write_text(json.dumps(result, indent=1) + "\n")
+        comparison_path(build, corner.name, ".json").write_text(json.dumps(result, indent=1) + "\n")
         results.append(result)
     return results

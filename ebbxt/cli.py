@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from ebbxt import characterise, crosstalk, pairs, pending, project, routes, stack, stages, study, sweep
+from ebbxt import characterise, crosstalk, files, pairs, pending, project, routes, stack, stages, study, sweep
 
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
@@ -21,30 +21,57 @@ def cost_line(label: str, started: tuple[float, float]) -> str:
     return f"{label} took {wall:.0f} s, ngspice CPU {cpu:.0f} s"
 
 
-def split(text: str | None) -> list[str] | None:
-    return [item.strip() for item in text.split(",") if item.strip()] if text else None
+def split(text: str | None) -> list[str]:
+    return [item.strip() for item in text.split(",") if item.strip()] if text else []
+
+
+def names(text: str) -> list[str]:
+    found = split(text)
+    if not found:
+        raise argparse.ArgumentTypeError("the list is empty; leave the option out for the defaults")
+    return found
+
+
+def positive(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is not a positive number of runs")
+    return value
 
 
 def every_corner(config) -> list[str]:
     return [corner.name for corner in config.corners]
 
 
+def known_corners(config, chosen: list[str], extra: tuple[str, ...] = ()) -> list[str]:
+    known = every_corner(config) + list(extra)
+    for name in chosen:
+        if name not in known:
+            raise project.ProjectError(f"unknown corner {name!r}; the corners are {', '.join(known)}")
+    return chosen
+
+
 def run_characterise(arguments) -> int:
     config = project.load(arguments.project)
     build = Path(arguments.project) / arguments.build
-    cells = split(arguments.cells) or config.cells
-    corners = split(arguments.corners) or every_corner(config)
-    targets = characterise.characterise(config, cells, corners, build, arguments.jobs)
-    written = characterise.write_libraries(config, targets, build)
-    characterise.write_summary(targets, build)
-    for path in written:
-        print(f"wrote {path}")
-    for path in stages.write_tables(config, targets, build, arguments.jobs):
+    cells = arguments.cells or config.cells
+    corners = known_corners(config, arguments.corners or every_corner(config))
+    outputs = characterise.outputs(cells, corners, build) + [stages.table_path(build, corner, cell) for corner in corners for cell in cells]
+    with files.replacing(outputs):
+        targets = characterise.characterise(config, cells, corners, build, arguments.jobs)
+        written = characterise.write_libraries(config, targets, build)
+        characterise.write_summary(targets, build)
+        tables = stages.write_tables(config, targets, build, arguments.jobs)
+        compared = characterise.compare_with_kit(config, targets, written, build)
+    for path in written + tables:
         print(f"wrote {path}")
 
-    # compare with the kit's libraries
+    # judge the comparison with the kit's libraries
     above = 0
-    for result in characterise.compare_with_kit(config, targets, written, build):
+    for result in compared:
         failed = result["median_error_pct"] > result["limit_pct"]
         above += failed
         print(
@@ -68,7 +95,7 @@ def run_characterise(arguments) -> int:
 
 def run_routes(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or every_corner(config)
+    corners = known_corners(config, arguments.corners or every_corner(config))
     root = Path(arguments.project)
     name = Path(arguments.route_set).stem
     written, left_out = routes.write_networks(config, root / arguments.route_set, corners, root / arguments.build)
@@ -89,8 +116,8 @@ def run_routes(arguments) -> int:
 
 def run_simulate(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or every_corner(config)
-    skew_corners = split(arguments.skew_corners) or []
+    corners = known_corners(config, arguments.corners or every_corner(config))
+    skew_corners = known_corners(config, split(arguments.skew_corners))
     name = Path(arguments.route_set).stem
     for path in pairs.simulate(config, name, corners, skew_corners, Path(arguments.project) / arguments.build, arguments.jobs):
         print(f"wrote {path}")
@@ -99,7 +126,7 @@ def run_simulate(arguments) -> int:
 
 def run_signs(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or every_corner(config)
+    corners = known_corners(config, arguments.corners or every_corner(config))
     root = Path(arguments.project)
     metal = stack.kit_stack(config.kit)
     name = Path(arguments.route_set).stem
@@ -130,7 +157,7 @@ def run_signs(arguments) -> int:
 
 def run_closed_form(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or every_corner(config)
+    corners = known_corners(config, arguments.corners or every_corner(config))
     name = Path(arguments.route_set).stem
     for path in crosstalk.write_forms(config, name, corners, Path(arguments.project) / arguments.build):
         print(f"wrote {path}")
@@ -139,7 +166,7 @@ def run_closed_form(arguments) -> int:
 
 def run_closed_form_check(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or every_corner(config)
+    corners = known_corners(config, arguments.corners or every_corner(config))
     name = Path(arguments.route_set).stem
     compared, problems = crosstalk.check(config, name, corners, Path(arguments.project) / arguments.build)
     listed = pending.rows(arguments.project)
@@ -180,6 +207,10 @@ def run_closed_form_check(arguments) -> int:
 
 
 def run_all(arguments) -> int:
+    # refuse an unknown corner before the first step, which takes the longest
+    config = project.load(arguments.project)
+    known_corners(config, (arguments.corners or []) + split(arguments.skew_corners))
+
     # every step in order
     steps = [
         ("characterise", run_characterise, {"cells": None, "corners": arguments.corners}),
@@ -225,7 +256,7 @@ def run_pad_options(arguments) -> int:
 
 def run_fit(arguments) -> int:
     config = project.load(arguments.project)
-    corners = split(arguments.corners) or every_corner(config) + [sweep.SUBVT.name]
+    corners = known_corners(config, arguments.corners or every_corner(config) + [sweep.SUBVT.name], (sweep.SUBVT.name,))
     for path in sweep.fit_devices(config, Path(arguments.project) / arguments.build, corners, arguments.jobs):
         print(f"wrote {path}")
     return 0
@@ -233,7 +264,7 @@ def run_fit(arguments) -> int:
 
 def subcommand(commands, name: str, text: str, handler):
     command = commands.add_parser(name, help=text)
-    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the core count)")
+    command.add_argument("--jobs", type=positive, help="ngspice runs at once (default: the core count)")
     command.add_argument("--build", default="build", help="build folder, relative to the project")
     command.add_argument("--project", default=".", help="project root holding signoff/ebbxt.toml")
     command.set_defaults(handler=handler)
@@ -243,7 +274,7 @@ def subcommand(commands, name: str, text: str, handler):
 def route_set_command(commands, name: str, text: str, handler):
     command = subcommand(commands, name, text, handler)
     command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
-    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
+    command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner)")
     return command
 
 
@@ -251,10 +282,10 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ebbxt")
     commands = parser.add_subparsers(dest="command", required=True)
     command = subcommand(commands, "characterise", "write NLDM Liberty from ngspice runs", run_characterise)
-    command.add_argument("--cells", help="comma-separated cell names (default: the sign-off configuration's cells)")
-    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner)")
+    command.add_argument("--cells", type=names, help="comma-separated cell names (default: the sign-off configuration's cells)")
+    command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner)")
     command = subcommand(commands, "fit", "fit transistor current models to ngspice sweeps", run_fit)
-    command.add_argument("--corners", help="comma-separated corner names (default: every Liberty corner and subvt)")
+    command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner and subvt)")
     route_set_command(commands, "routes", "write the route networks of a route set for every corner", run_routes)
     command = route_set_command(commands, "simulate", "run the direct ngspice pair runs of a route set", run_simulate)
     command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ebbxt import cases, pairs, stages, sweep
+from ebbxt import cases, files, pairs, routes, stages, sweep
 from ebbxt.closed_form import ClosedFormError, Holding, Line, Receiver, Resistor, Solution, Switching, Transistor, solve
 from ebbxt.kit import Corner
 from ebbxt.pairs import Member
@@ -34,16 +34,8 @@ DRIVE_PIECES = 8
 DRIVE_GRID = 400
 
 
-def read_json(path: Path, what: str) -> dict:
-    if not path.is_file():
-        raise ClosedFormError(f"no {what} {path}")
-    try:
-        content = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ClosedFormError(f"{path}: the {what} is not JSON ({error})") from None
-    if not isinstance(content, dict):
-        raise ClosedFormError(f"{path}: the {what} is not a JSON object")
-    return content
+def read_json(path: Path, what: str, writer: str | None = None) -> dict:
+    return files.read_json(path, what, ClosedFormError, writer)
 
 
 def transistors(fit: dict, cell: str, where: str) -> dict[str, Transistor]:
@@ -80,9 +72,16 @@ class Inputs:
     fit: dict
     cache: dict
 
+    @property
+    def fit_path(self) -> Path:
+        return sweep.fit_path(self.build, self.corner.name)
+
+    def where(self, cell: str) -> str:
+        return f"{stages.table_path(self.build, self.corner.name, cell)}: {cell} at {self.corner.name}"
+
     def stage_file(self, cell: str) -> dict:
         if cell not in self.cache:
-            self.cache[cell] = read_json(stages.table_path(self.build, self.corner.name, cell), f"stage table of {cell}")
+            self.cache[cell] = read_json(stages.table_path(self.build, self.corner.name, cell), f"stage table of {cell}", "characterise")
         return self.cache[cell]
 
     def figure(self, cell: str, part: str, edge: str, transition: float, figures) -> dict:
@@ -90,7 +89,7 @@ class Inputs:
         try:
             return stages.stage_at(content.get(part), edge, transition, figures)
         except stages.StageError as error:
-            raise ClosedFormError(f"{cell} at {self.corner.name}, {part} table: {error}") from None
+            raise ClosedFormError(f"{self.where(cell)}, {part} table: {error}") from None
 
     def output_stage(self, cell: str, falling: bool) -> tuple[float, float]:
         entry = self.stage_file(cell).get("output_stage")
@@ -99,9 +98,9 @@ class Inputs:
             figures = entry[key]
             capacitance, feedthrough = float(figures[stages.OUTPUT_CAPACITANCE]), float(figures[stages.FEEDTHROUGH])
         except (KeyError, TypeError, ValueError) as error:
-            raise ClosedFormError(f"{cell} at {self.corner.name}: no output-stage {key} figures ({error})") from None
+            raise ClosedFormError(f"{self.where(cell)}: no output-stage {key} figures ({error})") from None
         if not (capacitance > 0 and feedthrough >= 0):
-            raise ClosedFormError(f"{cell} at {self.corner.name}: output-stage figures {capacitance}, {feedthrough} fF")
+            raise ClosedFormError(f"{self.where(cell)}: output-stage figures {capacitance}, {feedthrough} fF")
         return 1e-3 * capacitance, 1e-3 * feedthrough
 
 
@@ -114,7 +113,7 @@ def switching(member: Member, rising: bool, inputs: Inputs) -> tuple[Switching, 
     edge = pairs.direction(rising)
     falling = rising != member.positive
     stage = inputs.figure(member.driver.name, "stage", edge, input_transition(member), stages.FIGURES)
-    devices = transistors(inputs.fit, member.driver.name, f"{member.name} at {inputs.corner.name}")
+    devices = transistors(inputs.fit, member.driver.name, f"{inputs.fit_path}, {member.name} at {inputs.corner.name}")
     capacitance, feedthrough = inputs.output_stage(member.driver.name, falling)
     driver = Switching(
         devices["nmos" if falling else "pmos"], member.stage_swing, stage["ramp_ns"], falling, capacitance, feedthrough
@@ -170,7 +169,7 @@ def driven_input(member: Member, rising: bool, inputs: Inputs, falling: bool) ->
     try:
         found = stages.driven_at(section, pairs.direction(rising), input_transition(member))
     except stages.StageError as error:
-        raise ClosedFormError(f"{member.driver.name} at {inputs.corner.name}, driven input table: {error}") from None
+        raise ClosedFormError(f"{inputs.where(member.driver.name)}, driven input table: {error}") from None
     swing = member.stage_swing
     # the last stage inverts, so a falling output has a rising stage input
     return DrivenInput(found.times, found.levels * swing, found.output, found.share, found.recovery, falling)
@@ -191,7 +190,7 @@ def hold_sweep(fit: dict, cell: str, kind: str, where: str) -> tuple[tuple[float
 def holding(member: Member, input_high: bool, inputs: Inputs) -> Holding:
     # the output stage's device that holds the far node's rail, at full overdrive
     far_high = input_high == member.positive
-    where = f"{member.name} at {inputs.corner.name}"
+    where = f"{inputs.fit_path}, {member.name} at {inputs.corner.name}"
     devices = transistors(inputs.fit, member.driver.name, where)
     capacitance, _ = inputs.output_stage(member.driver.name, not far_high)
     kind = "pmos" if far_high else "nmos"
@@ -202,7 +201,7 @@ def holding(member: Member, input_high: bool, inputs: Inputs) -> Holding:
 def held(member: Member, inputs: Inputs) -> Resistor:
     # take the quiet neighbour's input as low, so that its output rests high unless the cell is positive unate
     high = not member.positive
-    devices = transistors(inputs.fit, member.driver.name, f"{member.name} at {inputs.corner.name}")
+    devices = transistors(inputs.fit, member.driver.name, f"{inputs.fit_path}, {member.name} at {inputs.corner.name}")
     device = devices["pmos" if high else "nmos"]
     swing = member.stage_swing
     capacitance, _ = inputs.output_stage(member.driver.name, not high)
@@ -261,10 +260,10 @@ class Network:
 
         # guess at the first transition
         end, edge = member.end.name, pairs.direction(far_rising)
-        table = self.inputs.stage_file(end).get("input") or {}
-        transitions = table.get("input_transitions_ns") or []
-        if not transitions:
-            raise ClosedFormError(f"{end} at {self.inputs.corner.name}: the input table holds no transitions")
+        table = self.inputs.stage_file(end).get("input")
+        transitions = table.get("input_transitions_ns") if isinstance(table, dict) else None
+        if not isinstance(transitions, list) or not transitions:
+            raise ClosedFormError(f"{self.inputs.where(end)}: the input table holds no transitions")
         capacitance = self.inputs.figure(end, "input", edge, transitions[0], stages.INPUT_FIGURES)["input_capacitance_pf"]
 
         # transition of the line alone
@@ -285,7 +284,7 @@ class Network:
         try:
             shares, charges = stages.charge_at(table, edge, transition)
         except stages.StageError as error:
-            raise ClosedFormError(f"{end} at {self.inputs.corner.name}, input table: {error}") from None
+            raise ClosedFormError(f"{self.inputs.where(end)}, input table: {error}") from None
         self.receivers[key] = capacitance, banded(shares, charges, swing, far_rising)
         return self.receivers[key]
 
@@ -417,7 +416,10 @@ def victim_cases(network: Network, victim: Member, aggressor: Member) -> dict:
 
 
 def corner_forms(project: Project, network_data: dict, corner: Corner, build: Path) -> dict:
-    fit = read_json(build / "fit" / f"{corner.name}.json", "device fit")
+    path = sweep.fit_path(build, corner.name)
+    fit = read_json(path, "device fit", "fit")
+    if not isinstance(fit.get("devices"), list) or not fit["devices"]:
+        raise ClosedFormError(f"{path}: the device fit's 'devices' is missing, empty or not a list")
     inputs = Inputs(build, corner, fit, {})
     members = pairs.build_members(project, network_data, corner)
     network = Network(members, inputs)
@@ -440,16 +442,21 @@ def corner_forms(project: Project, network_data: dict, corner: Corner, build: Pa
     }
 
 
+def result_path(build: Path, corner: str, name: str, suffix: str = "") -> Path:
+    return build / "closed_form" / corner / f"{name}{suffix}.json"
+
+
 def write_forms(project: Project, name: str, corner_names: list[str], build: Path) -> list[Path]:
+    corners = [project.corner(corner_name) for corner_name in corner_names]
     written = []
-    for corner_name in corner_names:
-        corner = project.corner(corner_name)
-        network_data = read_json(build / "routes" / corner.name / f"{name}.json", "route network")
-        result = corner_forms(project, network_data, corner, build)
-        target = build / "closed_form" / corner.name / f"{name}.json"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(json.dumps(result, indent=1) + "\n")
-        written.append(target)
+    with files.replacing(result_path(build, corner.name, name) for corner in corners):
+        for corner in corners:
+            network_data = routes.read_network(routes.network_path(build, corner.name, name), ClosedFormError)
+            result = corner_forms(project, network_data, corner, build)
+            target = result_path(build, corner.name, name)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(json.dumps(result, indent=1) + "\n")
+            written.append(target)
     return written
 
 
@@ -518,13 +525,18 @@ def compare_glitches(report: dict, measured: dict, where: str) -> list[dict]:
 
 def check(project: Project, name: str, corner_names: list[str], build: Path) -> tuple[list[dict], list[str]]:
     compared, problems = [], []
-    for corner in corner_names:
-        forms = read_json(build / "closed_form" / corner / f"{name}.json", "closed-form result")
-        direct = read_json(build / "paths" / corner / f"{name}.json", "direct pair result")
-        found = compare_corner(forms, direct, f"{name}/{corner}")
-        target = build / "closed_form" / corner / f"{name}.check.json"
-        target.write_text(json.dumps({"route_set": name, "corner": corner, "cases": found}, indent=1) + "\n")
-        compared += found
+    with files.replacing(result_path(build, corner, name, ".check") for corner in corner_names):
+        for corner in corner_names:
+            forms_path, direct_path = result_path(build, corner, name), pairs.result_path(build, corner, name)
+            forms = read_json(forms_path, "closed-form result", "closed-form")
+            direct = read_json(direct_path, "direct pair result", "simulate")
+            try:
+                found = compare_corner(forms, direct, f"{name}/{corner}")
+            except ClosedFormError as error:
+                raise ClosedFormError(f"{forms_path} against {direct_path}: {error}") from None
+            target = result_path(build, corner, name, ".check")
+            target.write_text(json.dumps({"route_set": name, "corner": corner, "cases": found}, indent=1) + "\n")
+            compared += found
     if not any("claimed" in entry for entry in compared):
         problems.append("no switching case was compared")
     return compared, problems

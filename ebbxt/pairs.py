@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ebbxt import cases, cells, kit, measure, netlists, raw, routeset, spice, sweep
+from ebbxt import cases, cells, files, kit, measure, netlists, raw, routes, routeset, spice, sweep
 from ebbxt.cells import Cell
 from ebbxt.kit import Corner
 from ebbxt.project import Project
@@ -670,20 +670,22 @@ def sweep_skews(project, victims, groups, report, stages, gaps, run_for, corner,
         report[victim]["skew"][case]["runs"] = folders[(victim, case)]
 
 
+def result_path(build: Path, corner: str, name: str) -> Path:
+    return build / "paths" / corner / f"{name}.json"
+
+
 def simulate(project: Project, name: str, corner_names: list[str], skew_corners: list[str], build: Path, workers: int | None = None) -> list[Path]:
+    corners = [project.corner(corner_name) for corner_name in corner_names]
     written, starts = [], None
-    for corner_name in corner_names:
-        corner = project.corner(corner_name)
-        path = build / "routes" / corner.name / f"{name}.json"
-        if not path.is_file():
-            raise PairError(f"no route network {path}; run ebbxt routes first")
-        network = json.loads(path.read_text())
-        result = simulate_corner(project, network, corner, build, name, corner.name in skew_corners, workers, starts)
-        starts = result.get("gaps_ns")
-        target = build / "paths" / corner.name / f"{name}.json"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(json.dumps(result, indent=1) + "\n")
-        written.append(target)
+    with files.replacing(result_path(build, corner.name, name) for corner in corners):
+        for corner in corners:
+            network = routes.read_network(routes.network_path(build, corner.name, name), PairError)
+            result = simulate_corner(project, network, corner, build, name, corner.name in skew_corners, workers, starts)
+            starts = result.get("gaps_ns")
+            target = result_path(build, corner.name, name)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(json.dumps(result, indent=1) + "\n")
+            written.append(target)
     return written
 
 
@@ -696,31 +698,47 @@ def minimum_spacing_victims(path: Path, metal) -> set[str]:
     return found
 
 
+def figure_at(content: dict, keys: tuple[str, ...], path: Path):
+    # the figure under the keys, None where a key is missing
+    for depth, key in enumerate(keys):
+        if not isinstance(content, dict):
+            raise PairError(f"{path}: {'/'.join(keys[:depth])} is not a table")
+        if key not in content:
+            return None
+        content = content[key]
+    return content
+
+
 def sign_check(path: Path, corner_names: list[str], build: Path, metal) -> tuple[int, list[tuple[str, str]], list[str]]:
     # report a missing figure as a problem, not a miss, so that no pending row can stand for it
     victims = minimum_spacing_victims(path, metal)
     name = Path(path).stem
     checked, failures, problems = 0, [], []
     for corner in corner_names:
-        result_path = build / "paths" / corner / f"{name}.json"
-        if not result_path.is_file():
-            problems.append(f"{name}/{corner}: no pair results in {result_path}")
+        result_file = result_path(build, corner, name)
+        if not result_file.is_file():
+            problems.append(f"{name}/{corner}: no pair results in {result_file}")
             continue
-        result = json.loads(result_path.read_text())
+        result = files.read_json(result_file, "pair result", PairError)
+        for key in ("victims", "left_out"):
+            if not isinstance(result.get(key), dict):
+                raise PairError(f"{result_file}: the pair result has no table {key!r}")
         for victim in sorted(victims):
             if victim in result["left_out"]:
                 continue
             where = f"{name}/{corner}/{victim}"
-            report = result["victims"].get(victim)
-            if report is None:
+            if victim not in result["victims"]:
                 problems.append(f"{where}: no pair results")
                 continue
             deltas = {}
             for case in cases.SWITCHING:
                 for edge in ("rise", "fall"):
-                    figure = report.get(case, {}).get(edge, {}).get("delta_ps")
+                    keys = ("victims", victim, case, edge, "delta_ps")
+                    figure = figure_at(result, keys, result_file)
                     if figure is None:
                         problems.append(f"{where}/{case}/{edge}: no delta")
+                    elif not routes.number(figure):
+                        raise PairError(f"{result_file}: {'/'.join(keys)} is {figure!r}, not a number")
                     else:
                         deltas[f"{case}/{edge}"] = figure
             checked += len(deltas)

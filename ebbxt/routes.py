@@ -3,8 +3,13 @@ import math
 from dataclasses import asdict
 from pathlib import Path
 
-from ebbxt import characterise, liberty, parasitics, routeset, stack
+from ebbxt import characterise, files, liberty, parasitics, routeset, stack
+from ebbxt.kit import Corner
 from ebbxt.project import Project
+
+# figures of a route entry that must be numbers, and those that may be null
+ROUTE_FIGURES = ("resistance_ohm", "ground_ff")
+ROUTE_OPTIONAL = ("board_load_pf", "pad_ramp_ns", "input_transition_ns")
 
 
 class RoutesError(Exception):
@@ -93,15 +98,25 @@ def network(metal: stack.Stack, routes: routeset.RouteSet, cells: dict[str, libe
     return {"routes": entries, "left_out": left_out}
 
 
+def network_path(build: Path, corner: str, name: str) -> Path:
+    return build / "routes" / corner / f"{name}.json"
+
+
 def write_networks(project: Project, path: Path, corner_names: list[str], build: Path) -> tuple[list[Path], dict]:
+    corners = [project.corner(name) for name in corner_names]
+    with files.replacing(network_path(build, corner.name, Path(path).stem) for corner in corners):
+        return corner_networks(project, path, corners, build)
+
+
+def corner_networks(project: Project, path: Path, corners: list[Corner], build: Path) -> tuple[list[Path], dict]:
     metal = stack.kit_stack(project.kit)
     routes = routeset.read(path, metal)
     written, left_out = [], {}
-    for name in corner_names:
-        corner = project.corner(name)
+    for corner in corners:
         cells = corner_cells(build, corner.name)
         if not cells:
-            raise RoutesError(f"corner {corner.name} has no written library under {build / 'lib' / corner.name}")
+            expected = " or ".join(str(characterise.library_path(build, library, corner.name)) for library in characterise.LIBRARY_NAMES)
+            raise RoutesError(f"corner {corner.name} has no written library {expected}; run ebbxt characterise first")
         result = network(metal, routes, cells)
 
         # per-um figures at minimum geometry
@@ -114,10 +129,54 @@ def write_networks(project: Project, path: Path, corner_names: list[str], build:
 
         # write the corner's network
         result.update(route_set=routes.name, source=routes.source, corner=corner.name, itf=metal.source)
-        target = build / "routes" / corner.name / f"{routes.name}.json"
+        target = network_path(build, corner.name, routes.name)
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(json.dumps(result, indent=1) + "\n")
         written.append(target)
         for route, reason in result["left_out"].items():
             left_out[f"{routes.name}/{corner.name}/{route}"] = reason
     return written, left_out
+
+
+def number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def route_problem(entry) -> str | None:
+    if not isinstance(entry, dict):
+        return "the entry is not a table"
+    if not isinstance(entry.get("name"), str):
+        return "'name' is missing or not a string"
+    for end in ("driver", "end"):
+        if not isinstance(entry.get(end), dict) or not isinstance(entry[end].get("cell"), str):
+            return f"{end!r} names no cell"
+    for key in ROUTE_FIGURES + ROUTE_OPTIONAL:
+        if key not in entry:
+            return f"{key!r} is missing"
+        value = entry[key]
+        if not (number(value) and value >= 0 or value is None and key in ROUTE_OPTIONAL):
+            return f"{key!r} is {value!r}, not a number of at least 0"
+    if not (entry["pad_ramp_ns"] or entry["input_transition_ns"]):
+        return "neither 'pad_ramp_ns' nor 'input_transition_ns' is above 0"
+    coupling = entry.get("coupling_ff")
+    if not isinstance(coupling, dict) or not all(number(value) and value >= 0 for value in coupling.values()):
+        return "'coupling_ff' is not a table of numbers of at least 0"
+    return None
+
+
+def read_network(path: Path, error: type[Exception]) -> dict:
+    network = files.read_json(path, "route network", error, "routes")
+    entries, left_out = network.get("routes"), network.get("left_out")
+    if not isinstance(entries, list):
+        raise error(f"{path}: the route network has no list 'routes'")
+    if not isinstance(left_out, dict):
+        raise error(f"{path}: the route network has no table 'left_out'")
+    if not entries:
+        reasons = "; ".join(f"{route}: {reason}" for route, reason in left_out.items()) or "none is listed as left out"
+        raise error(f"{path}: the route network holds no route ({reasons})")
+    for index, entry in enumerate(entries, start=1):
+        problem = route_problem(entry)
+        if problem:
+            name = entry.get("name") if isinstance(entry, dict) else None
+            raise error(f"{path}: route {name if isinstance(name, str) else index}: {problem}")
+    return network

@@ -372,6 +372,8 @@ def read(path, stack: Stack) -> RouteSet:
         text = path.read_text(encoding="utf-8")
     except UnicodeDecodeError as error:
         raise RouteSetError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+    if text.startswith("\ufeff"):
+        raise RouteSetError(f"{path}: the file starts with a UTF-8 byte-order mark, which the TOML reader refuses; save it without one")
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ebbxt import cells, kit, netlists, raw, spice, transistor
+from ebbxt import cells, files, kit, netlists, raw, spice, transistor
 from ebbxt.kit import Corner
 from ebbxt.project import Project
 
@@ -403,7 +403,15 @@ def fit_devices(project: Project, build: Path, corner_names: list[str], workers:
         raise SweepError("the subvt fit takes its thresholds from a corner at tt and 25 C, and the project has none")
     if SUBVT in corners and typical[0] not in corners:
         corners.insert(0, typical[0])
+    with files.replacing(fit_path(build, corner.name) for corner in corners):
+        return fit_corners(project, build, corners, typical, workers)
 
+
+def fit_path(build: Path, corner: str) -> Path:
+    return build / "fit" / f"{corner}.json"
+
+
+def fit_corners(project: Project, build: Path, corners: list[Corner], typical: list[Corner], workers: int | None) -> list[Path]:
     # output stages and stage-input drivers
     described = {name: cells.describe(project.kit, name, project.corners[0]) for name in FIT_CELLS}
     devices, drivers = [], []
@@ -455,7 +463,7 @@ def fit_devices(project: Project, build: Path, corner_names: list[str], workers:
         content = {"corner": asdict(corner), "devices": [fitted(corner, device) for device in devices]}
         if corner is not SUBVT:
             content["stage_input_drivers"] = [fitted(corner, device) for device in drivers]
-        path = build / "fit" / f"{corner.name}.json"
+        path = fit_path(build, corner.name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(content, indent=1) + "\n")
         written.append(path)

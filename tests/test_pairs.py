@@ -438,7 +438,7 @@ def test_each_corner_starts_its_probe_from_the_gaps_of_the_corner_before(monkeyp
     for corner in ("typ", "slow", "fast"):
         path = tmp_path / "routes" / corner / "ring_sample.json"
         path.parent.mkdir(parents=True)
-        path.write_text("{}")
+        path.write_text(json.dumps(sample_network()))
     seen = []
 
     def simulate_corner(config, network, corner, build, name, skew, workers, starts):
