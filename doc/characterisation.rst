@@ -70,7 +70,7 @@ Each run is one deck from the template ``ebbxt/decks/arc.sp``. It holds one inst
 
 Every supply pin gets a source of its own. The I/O cells state their supply pins as ``pg_pin`` groups, and each signal pin names its ``related_power_pin`` and ``related_ground_pin``, so a pin swings between the voltages of its own supplies (c2p and p2c to vdd, pad to iovdd). The kit's standard cells state no supply pins, so their ``VDD`` and ``VSS`` ports are tied to vdd and vss of the corner.
 
-The time between the two input edges is set from a probe run of each cell and corner, at the smallest input transition, with the largest and the smallest load. The probe's window starts at 2 ns and is doubled, at most five times, until the outputs at both loads settle within 0.5% of their swing. The probe only measures settling, so its maximum step is its window over 400. Every later run gives each edge 1.5 times the settling time at the largest load plus 50 ps after its ramp ends, and an output that has not settled within 0.5% of its rail before the next edge, or at the end, is an error. A second probe, with the smallest load alone and a step of the input ramp over 40, runs over 1.5 times the settling time at the smallest load plus 50 ps, and the faster of its two output edges, taken over the full swing, is the cell's fastest output edge.
+The time between the two input edges is set from a probe run of each cell and corner, at the smallest input transition, with the largest and the smallest load. The probe's window starts at 2 ns and is doubled, at most five times, until the outputs at both loads settle within 0.5% of their swing. The probe only measures settling, so its maximum step is its window over 400. Every later run gives each edge 1.5 times the settling time at the largest load plus 50 ps after its ramp ends, and an output that has not settled within 0.5% of its rail before the next edge, or at the end, is an error. A second probe, with the smallest load alone and a step of the input ramp over 40, runs over 1.5 times the settling time at the smallest load plus 50 ps, and the faster of its two output edges, taken over the full swing, is the cell's fastest output edge. An output that already rests on the rail that an input edge drives it to, in either probe, makes the cell a miss at that corner. The miss names the deck, the output and input edges and the load, and the other cells of the run go on.
 
 Where the step follows the cell's fastest output edge, because that edge is at least as long as the input ramp of the run, the light loads of the run do not wait for the heaviest. This holds for the output pads at their shorter input transitions. Each load's settling time is estimated on the straight line through the probe's settling times at the smallest and the largest load, and the loads are split into bands. A band's window is the gap divided by the square root of 2 as many times as still leaves 1.5 times the estimate plus 50 ps, and each band runs as a deck of its own at the maximum step of the full gap. A deck whose output has not settled is run again at twice its window, up to the gap, and an output that has not settled at the gap is an error as before. Where the step follows the input ramp, which holds for sg13g2_IOPadIn at every input transition and for the core cells at all but the smallest input transition of sg13g2_buf_1 at slow, every load of the run stays in one deck at the gap. Their output edges are then resolved by the time points that the whole deck places, and the step study below shows how far their figures depend on those points.
 

@@ -87,7 +87,7 @@ Findings of the first review
      - with sg13g2_IOPadOut4mA left out of the slow library, OpenSTA makes a black box of it and reports no path
      - high
      - The characteriser leaves a missed cell out of its corner's library and names it as ``ebbxt:liberty:CELL/CORNER/present``, and ``ebbxt characterise`` fails when ``signoff/pending`` does not name it. ``ebbxt routes`` leaves out of a corner every route through a cell missing from that corner's libraries, with every route paired with it, and fails when ``signoff/pending`` does not name it. The harness, SDC and SPEF written per corner are not built yet.
-     - ``tests/test_characterise.py`` (a missed cell is left out of its library, and a grid past its point limit or a probe that never settles is a miss), ``tests/test_cli.py`` (a miss not on the pending list fails) and ``tests/test_routes.py`` (a route through a missing cell is left out with its neighbours, and a left-out route not on the pending list fails). The harness stands in ``signoff/pending`` as ``plan:routes:harness``.
+     - ``tests/test_characterise.py`` (a missed cell is left out of its library, and a grid past its point limit, a probe that never settles or a probe whose output stays on its rail is a miss), ``tests/test_cli.py`` (a miss not on the pending list fails, and a cell whose probe output stays on its rail fails the command while the other cell is written) and ``tests/test_routes.py`` (a route through a missing cell is left out with its neighbours, and a left-out route not on the pending list fails). The harness stands in ``signoff/pending`` as ``plan:routes:harness``.
    * - 9
      - A run that stops early leaves a valid-looking raw file
      - a run stopped by ngspice's step limit leaves a consistent raw file that ends before the stop time, ngspice 45 can exit with 0 after it, and it ignores ``itl5``

@@ -206,6 +206,10 @@ def measure_run(arc: ArcRun, plots: list[raw.Plot]) -> dict:
     return results
 
 
+def edge_name(rising: bool) -> str:
+    return "rising" if rising else "falling"
+
+
 def settle_time(arc: ArcRun, plots: list[raw.Plot], index: int = 0) -> float | None:
     target = arc.target
     plot = plots[-1]
@@ -215,14 +219,16 @@ def settle_time(arc: ArcRun, plots: list[raw.Plot], index: int = 0) -> float | N
     positive = target.cell.arcs[0].sense == "positive_unate"
     tolerance = spice.SETTLE_SHARE * swing
     latest = 0.0
-    for start, end, level in (
-        (arc.rise_start, arc.fall_start, swing if positive else 0.0),
-        (arc.fall_start, arc.stop, 0.0 if positive else swing),
-    ):
+    for start, end, input_rising in ((arc.rise_start, arc.fall_start, True), (arc.fall_start, arc.stop, False)):
+        output_rising = input_rising == positive
+        level = swing if output_rising else 0.0
         inside = (time >= start) & (time <= end)
         away = np.flatnonzero(np.abs(output[inside] - level) > tolerance)
         if away.size == 0:
-            raise CharacteriseError(f"{target.key}: the output never left its rail on an edge of the probe")
+            raise CharacteriseError(
+                f"the output never left its rail on its {edge_name(output_rising)} edge, after the input's "
+                f"{edge_name(input_rising)} edge, at {arc.loads[index]:g} pF"
+            )
         if abs(np.interp(end, time, output) - level) > tolerance:
             return None
         latest = max(latest, time[inside][away[-1]] - start)
@@ -272,8 +278,12 @@ def settling_probe(targets: list[Target], workers: int | None) -> list[tuple[Tar
                 continue
 
             # gap from the largest load, edge window from the smallest
-            heavy = settle_time(arc, results[arc.run.name], 0)
-            light = settle_time(arc, results[arc.run.name], 1)
+            try:
+                heavy = settle_time(arc, results[arc.run.name], 0)
+                light = settle_time(arc, results[arc.run.name], 1)
+            except (CharacteriseError, raw.RawError) as error:
+                arc.target.miss = f"{arc.run.name}: {error}"
+                continue
             if heavy is None or light is None:
                 pending.append((arc.target, "largest" if heavy is None else "smallest"))
                 continue

@@ -322,6 +322,56 @@ def test_an_edge_probe_that_cannot_measure_its_edge_is_a_miss(monkeypatch, tmp_p
     assert grid.miss.startswith("sg13g2_inv_4/typ/edge_probe: ") and message in grid.miss
 
 
+def stuck_in_probes(batch, cell, index, rail):
+    # the given instance's output held at a rail in every settling probe deck of the cell
+    def run_batch(arcs, label, workers):
+        results = batch(arcs, label, workers)
+        for arc in arcs:
+            if arc.run.name.startswith(f"{cell}/typ/probe_"):
+                plot = results[arc.run.name][-1]
+                plot.data[f"v(y_{index})"] = np.full(plot.time.size, rail)
+        return results
+    return run_batch
+
+
+@pytest.mark.parametrize("index, load", [(0, "1.2 pF"), (1, "0.001 pF")])
+def test_a_probe_output_that_stays_on_its_rail_is_a_miss_naming_its_edge_and_load(monkeypatch, tmp_path, index, load):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    decks = []
+    monkeypatch.setattr(characterise, "run_batch", stuck_in_probes(fake_batch(0.0, decks=decks), "sg13g2_inv_4", index, 0.0))
+    characterise.probe([grid], 1)
+    assert grid.miss == (
+        f"sg13g2_inv_4/typ/probe_0: the output never left its rail on its falling edge, after the input's rising edge, at {load}"
+    )
+    assert grid.gap is None and grid.settles is None and grid.output_edge is None
+    assert [arc.run.name for arc in decks] == ["sg13g2_inv_4/typ/probe_0"]
+
+
+def test_a_positive_unate_output_on_its_rail_names_its_rising_edge(tmp_path):
+    grid = pad_target(tmp_path)
+    arc = characterise.ArcRun(grid, 0.02, [2.0, 1.0], 1.0, 0.025, 5.0, 0.025, 8.0, None)
+    time = np.linspace(0.0, 8.0, 8001)
+    data = {"time": time * 1e-9, "v(pad_0)": np.full(time.size, 3.3)}
+    plots = [raw.Plot("probe", "Transient Analysis", "real", list(data), data)]
+    with pytest.raises(characterise.CharacteriseError) as error:
+        characterise.settle_time(arc, plots)
+    assert str(error.value) == "the output never left its rail on its rising edge, after the input's rising edge, at 2 pF"
+
+
+def test_a_target_whose_probe_output_stays_on_its_rail_leaves_the_others_their_windows(monkeypatch, tmp_path):
+    stuck = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    stuck.cell = cells.describe("ihp-sg13g2", "sg13g2_inv_8", TYP)
+    moving = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    decks = []
+    monkeypatch.setattr(characterise, "run_batch", stuck_in_probes(fake_batch(0.0, decks=decks), "sg13g2_inv_8", 0, 0.0))
+    characterise.probe([stuck, moving], 1)
+    assert stuck.miss.startswith("sg13g2_inv_8/typ/probe_0: the output never left its rail")
+    assert moving.miss is None
+    assert moving.gap == pytest.approx(spice.GAP_FACTOR * (1 - spice.SETTLE_SHARE) + spice.GAP_MARGIN_NS, abs=0.01)
+    assert moving.output_edge == pytest.approx(0.1, rel=1e-3)
+    assert [arc.run.name for arc in decks] == ["sg13g2_inv_8/typ/probe_0", "sg13g2_inv_4/typ/probe_0", "sg13g2_inv_4/typ/edge_probe"]
+
+
 def test_a_probe_that_never_settles_is_a_miss(monkeypatch, tmp_path):
     widest = spice.PROBE_GAP_NS * 2**spice.PROBE_DOUBLINGS
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)

@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 import sys
@@ -5,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ebbxt import characterise, cli, crosstalk, pairs, project, routes, stack, sweep
+from ebbxt import characterise, cli, crosstalk, pairs, project, routes, stack, stages, sweep
+from tests.test_characterise import TABLES, fake_batch, stuck_in_probes
 
 ROOT = Path(__file__).parent.parent
 
@@ -43,6 +45,24 @@ def test_a_miss_not_on_the_pending_list_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(characterise, "compare_with_kit", lambda *arguments: [])
     assert cli.main(["characterise", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
     assert "NEW miss ebbxt:liberty:sg13g2_inv_8/slow/present" in capsys.readouterr().err
+
+
+def test_a_cell_whose_probe_output_stays_on_its_rail_is_a_new_miss_and_the_other_cell_is_written(monkeypatch, tmp_path, capsys):
+    def measure_run(arc, plots):
+        figures = {"rise_capacitance": 0.0126, "fall_capacitance": 0.0124}
+        return {(arc.slew, load): {**{name: 0.01 + arc.slew + load for name in TABLES}, **figures} for load in arc.loads}
+
+    monkeypatch.setattr(characterise, "run_batch", stuck_in_probes(fake_batch(0.0), "sg13g2_inv_8", 0, 0.0))
+    monkeypatch.setattr(characterise, "measure_run", measure_run)
+    monkeypatch.setattr(stages, "write_tables", lambda *arguments: [])
+    cells = "sg13g2_inv_8,sg13g2_inv_4"
+    assert cli.main(["characterise", "--project", str(ROOT), "--build", str(tmp_path), "--cells", cells, "--corners", "typ"]) == 1
+    miss = "NEW miss ebbxt:liberty:sg13g2_inv_8/typ/present: sg13g2_inv_8/typ/probe_0: the output never left its rail"
+    assert miss in capsys.readouterr().err
+    text = (tmp_path / "lib" / "typ" / "ebbxt_core_typ.lib").read_text()
+    assert "cell (sg13g2_inv_4)" in text and "sg13g2_inv_8" not in text
+    summary = json.loads((tmp_path / "lib" / "typ" / "characterisation.json").read_text())
+    assert summary["sg13g2_inv_4/typ"]["written"] and not summary["sg13g2_inv_8/typ"]["written"]
 
 
 def test_an_unknown_corner_is_refused(capsys):
