@@ -134,7 +134,7 @@ The sub-threshold law is the reference paper's, with a single region boundary at
 
 VT is the strong-inversion VT of the same device and corner. B is the current at Vgs = VT and gamma the sub-linear conductance there.
 
-Every third bias point of the fitted grid (the third, sixth and so on, in the order of the sweeps) is left out of every fit. The laws and their weighting were chosen with the errors on these points in view, so they are check points rather than unseen ones. The unseen points are those of the offset grid, which never enter a fit or a choice of the laws. Each fit reports its error on the check points inside its own window and on the offset points inside the same window, taken with the fitted VT: their count, and the median and largest absolute relative error. The fits use SciPy's ``least_squares`` with fixed starting points and residuals of the logarithm for the sub-threshold law. The strong-inversion law is fitted in each window pass with relative residuals first, and then again from that result with each residual divided by the square root of the point's current times the window's largest current. Relative residuals alone let the moderate-inversion points near the window's lower edge weigh as much as the points near the supply, which carry the current that switches a line. With the second step, ``ebbxt closed-form-check`` on the sample missed 24 of 96 cases instead of 30 (runs of revisions ``ff96cd0`` and ``15dd0b9``). A fit that does not converge, or whose parameter ends at one of its bounds, stops the command with a message that names the device and corner. The bounds lie far outside the kit's devices, so reaching one means that the fit failed:
+Every third bias point of the fitted grid (the third, sixth and so on, in the order of the sweeps) is left out of every fit. The laws and their weighting were chosen with the errors on these points in view, so they are check points rather than unseen ones. The unseen points are those of the offset grid, which never enter a fit or a choice of the laws. Each fit reports its error on the check points inside its own window and on the offset points inside the same window, taken with the fitted VT: their count, and the median and largest absolute relative error. The fits use SciPy's ``least_squares`` with fixed starting points and residuals of the logarithm for the sub-threshold law. These residuals are linear in log B and 1/eta, so the fit of B and eta has a single minimum, which it reaches from any start inside the bounds. The strong-inversion law is fitted in each window pass with relative residuals first, and then again from that result with each residual divided by the square root of the point's current times the window's largest current. Relative residuals alone let the moderate-inversion points near the window's lower edge weigh as much as the points near the supply, which carry the current that switches a line. With the second step, ``ebbxt closed-form-check`` on the sample missed 24 of 96 cases instead of 30 (runs of revisions ``ff96cd0`` and ``15dd0b9``). A fit that does not converge, or whose parameter ends at one of its bounds, stops the command with a message that names the device and corner. The bounds lie far outside the kit's devices, so reaching one means that the fit failed:
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ Every third bias point of the fitted grid (the third, sixth and so on, in the or
      - A
      - 1e-20
      - 1
-     - from the data with eta at its start
+     - 1e-9
    * - eta
      - sub-threshold
      - none

@@ -414,18 +414,17 @@ def skew_points(span: float) -> list[float]:
 
 
 def worst(points: dict[float, float], case: str) -> float:
-    # worst in the case's sense
-    sense = 1.0 if cases.SWITCHING[case] < 0 else -1.0
-    return max(points, key=lambda skew: sense * points[skew])
+    # the largest delta out of phase, the least in phase
+    pick = max if cases.SWITCHING[case] < 0 else min
+    return pick(points, key=points.get)
 
 
 def bisect(points: dict[float, float], case: str) -> float:
+    # halfway to the worse neighbour of the worst skew
     skews = sorted(points)
     index = skews.index(worst(points, case))
-    sense = 1.0 if cases.SWITCHING[case] < 0 else -1.0
-    sides = [i for i in (index - 1, index + 1) if 0 <= i < len(skews)]
-    other = max(sides, key=lambda i: sense * points[skews[i]])
-    return (skews[index] + skews[other]) / 2
+    sides = {skews[i]: points[skews[i]] for i in (index - 1, index + 1) if 0 <= i < len(skews)}
+    return (skews[index] + worst(sides, case)) / 2
 
 
 def extremes(points: dict[float, float]) -> dict:

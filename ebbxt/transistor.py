@@ -31,6 +31,7 @@ BOUNDS = {
     "gamma": (1e-20, 1e2),
 }
 LOGARITHMIC = {"K", "B", "gamma"}
+SUBTHRESHOLD_START = {"B": 1e-9, "eta": 1.5}
 
 
 @dataclass
@@ -311,13 +312,13 @@ def fit_subthreshold(points: Points, VT: float, temperature_c: float, where: str
     chosen = saturation & fitting
     require_points(chosen, 2, where, "sub-saturation")
     vgs, log_current = points.vgs[chosen], np.log(points.current[chosen])
-    eta = 1.5
-    B = math.exp(np.mean(log_current - (vgs - VT) / (eta * Ut)))
 
     def saturation_residuals(p):
         return np.log(p["B"]) + (vgs - VT) / (p["eta"] * Ut) - log_current
 
-    fitted = solve(saturation_residuals, {"B": B, "eta": eta}, where, "sub-saturation")
+    # start each device at the same point, because residuals linear in log B and 1 / eta have a single minimum,
+    # which any start inside the bounds reaches
+    fitted = solve(saturation_residuals, SUBTHRESHOLD_START, where, "sub-saturation")
     B, eta = fitted["B"], fitted["eta"]
 
     # fit the sub-linear conductance

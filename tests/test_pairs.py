@@ -84,6 +84,20 @@ def test_worst_skew_and_extremes_with_unequal_deltas_in_both_orders(order):
     assert [skew for skew, _ in found["points"]] == sorted(skews)
 
 
+@pytest.mark.parametrize(
+    "case, deltas, middle",
+    [
+        ("out_of_phase", [5.0, 20.0, 41.0, 30.0, 10.0], 0.05),
+        ("out_of_phase", [5.0, 30.0, 41.0, 20.0, 10.0], -0.05),
+        ("in_phase", [-5.0, -20.0, -41.0, -30.0, -10.0], 0.05),
+        ("in_phase", [-5.0, -30.0, -41.0, -20.0, -10.0], -0.05),
+    ],
+)
+def test_the_bisection_halves_toward_the_worse_neighbour_on_either_side(case, deltas, middle):
+    points = dict(zip([-0.2, -0.1, 0.0, 0.1, 0.2], deltas))
+    assert pairs.bisect(points, case) == pytest.approx(middle)
+
+
 def test_skew_points_are_symmetric_about_alignment():
     points = pairs.skew_points(0.1)
     assert len(points) == pairs.SKEW_POINTS and points[0] == -0.1 and points[-1] == 0.1

@@ -130,6 +130,13 @@ def test_subthreshold_fit_recovers_known_parameters(known, temperature):
     assert type(fit.as_dict()["used"]) is int
 
 
+@pytest.mark.parametrize("B, eta", [(1e-15, 1.1), (1e-4, 2.8)])
+def test_the_subthreshold_fit_reaches_a_device_far_from_its_start(B, eta):
+    known = {**SUB_NMOS, "B": B, "eta": eta}
+    fit = fit_subthreshold(subthreshold_points(known, kelvin_ut(25.0)), known["VT"], 25.0, WHERE)
+    assert (fit.B, fit.eta) == pytest.approx((B, eta), rel=1e-9)
+
+
 def test_strong_current_by_hand_in_both_regions():
     # Vov = 1.0061 - 0.35 = 0.6561 = 0.9^4, so Vov^1.5 = 0.9^6 = 0.531441 and Vov^0.75 = 0.9^3 = 0.729;
     # Vdsat = 0.5 * 0.729 = 0.3645, so Vds = 0.5 lies between Vdsat and Vov and is saturated
