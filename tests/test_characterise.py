@@ -91,6 +91,14 @@ def test_the_arc_deck_ramps_over_the_whole_swing(tmp_path):
     assert "write out.raw v(a_0) v(y_0) i(va_0) v(a_1) v(y_1)\n" in arc.run.deck
 
 
+def test_the_arc_deck_allows_ten_times_its_steps_and_5000_more(tmp_path):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 0.0936], tmp_path)
+    arc = characterise.arc_run(grid, 0.0966, [0.001], "limit", 2.0, step=0.05)
+    # 4.342 ns at 0.05 ns is 86.8 steps
+    assert arc.stop == pytest.approx(4.342)
+    assert "\nstop after 5868\n" in arc.run.deck
+
+
 def test_inverter_edges_land_in_their_tables(tmp_path):
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 0.0936], tmp_path)
     arc = characterise.arc_run(grid, 0.0966, [0.001, 0.0936], "edges", 2.0)

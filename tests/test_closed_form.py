@@ -124,6 +124,21 @@ def test_region_state_matches_a_numerical_integration(origin):
         assert region.state(t) == pytest.approx(reference.sol(t), rel=1e-6, abs=1e-9)
 
 
+@pytest.mark.parametrize(
+    "conductances, growing",
+    [((-0.99e-9,), False), ((-1.01e-9,), True), ((-0.99e-6, 1e3), False), ((-1.01e-6, 1e3), True)],
+)
+def test_a_mode_just_past_the_growing_tolerance_is_refused(conductances, growing):
+    # the tolerance scales with the fastest mode beyond a rate of 1 per ns
+    size = len(conductances)
+    arguments = (0.0, 1.0, np.eye(size), np.diag(conductances), [Term(np.zeros(size))], np.zeros(size), ["held"] * size)
+    if growing:
+        with pytest.raises(ClosedFormError, match="growing mode"):
+            Region(*arguments)
+    else:
+        assert Region(*arguments).w[0] == 0.0
+
+
 # saturation exit at the ramp's end
 
 
@@ -132,8 +147,13 @@ def alone(capacitance: float):
     return solve([Line(driver, 0.1, capacitance)]), driver
 
 
+def exit_at_the_ramp_end() -> float:
+    # far-node capacitance at which the driver leaves saturation as its ramp ends
+    return optimize.brentq(lambda c: alone(c)[0].exits[0] - alone(c)[1].end, 0.005, 0.1, xtol=1e-15, rtol=1e-15)
+
+
 def test_exit_at_the_ramp_end_is_fast_and_the_crossing_is_continuous():
-    capacitance = optimize.brentq(lambda c: alone(c)[0].exits[0] - alone(c)[1].end, 0.005, 0.1, xtol=1e-15, rtol=1e-15)
+    capacitance = exit_at_the_ramp_end()
 
     solution, driver = alone(capacitance)
     assert abs(solution.exits[0] - driver.end) <= ROOT_TOLERANCE_NS
@@ -149,6 +169,13 @@ def test_exit_at_the_ramp_end_is_fast_and_the_crossing_is_continuous():
     assert crossings[0] > driver.end
     assert abs(crossings[1] - crossings[0]) < 1e-6
     assert abs(crossings[2] - crossings[1]) < 1e-6
+
+
+def test_a_region_that_an_exit_at_its_start_leaves_empty_is_dropped():
+    # the saturated region that opens as the ramp ends closes at once
+    solution, driver = alone(exit_at_the_ramp_end())
+    assert [region.modes[0] for region in solution.regions] == ["off", "saturated_ramp", "linear_0", "linear_1", "linear_2"]
+    assert solution.regions[1].end == solution.regions[2].start == pytest.approx(driver.end, abs=ROOT_TOLERANCE_NS)
 
 
 # unequal drivers in both orders
@@ -559,6 +586,15 @@ def test_a_holding_device_steps_through_its_chords_both_ways():
     assert pieces[0] == f"linear_{holder.pieces - 1}" and pieces[-1] == f"linear_{holder.pieces - 1}"
     assert min(int(mode.split("_")[1]) for mode in pieces) < holder.pieces - 2
     assert abs(solution.state(5.0)[0]) < 1e-3
+
+
+def test_a_holding_device_on_the_second_line_steps_through_the_same_chords():
+    holder = Holding(NMOS, SWING, True, OUTPUT_CAPACITANCE)
+    aggressor = Switching(PMOS, SWING, 0.02, False, OUTPUT_CAPACITANCE, FEEDTHROUGH)
+    first = solve([Line(holder, 0.05, 0.01), Line(aggressor, 0.05, 0.01)], 0.08)
+    second = solve([Line(aggressor, 0.05, 0.01), Line(holder, 0.05, 0.01)], 0.08)
+    assert [region.modes[1] for region in second.regions] == [region.modes[0] for region in first.regions]
+    assert second.peak(1, 0.0, True) == pytest.approx(first.peak(0, 0.0, True), abs=ROOT_TOLERANCE_NS)
 
 
 def law_curve(transistor: Transistor, points: int = 121):

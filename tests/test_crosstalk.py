@@ -4,14 +4,15 @@ import json
 import numpy as np
 import pytest
 
-from ebbxt import cases, crosstalk, pairs, stages
+from ebbxt import cases, crosstalk, pairs, routes, routeset, stages
 from ebbxt.closed_form import ClosedFormError, Transistor
 from ebbxt.crosstalk import (
     Inputs, Network, banded, check, compare_corner, corner_summaries, delta_bound, far_levels, held, read_json, switching,
     transistors, victim_cases,
 )
 from ebbxt.kit import Corner
-from tests.test_pairs import sample_members
+from tests.test_pairs import METAL, SAMPLE, sample_members
+from tests.test_routes import written_cells
 
 CELL = "sg13g2_inv_4"
 TYP = Corner("typ", "tt", 1.2, 25)
@@ -462,6 +463,31 @@ def test_the_cases_read_the_shared_table_of_labels(tmp_path, monkeypatch):
     monkeypatch.setattr(cases, "SWITCHING", {"in_phase": -1, "out_of_phase": 1})
     report = victim_cases(network, victim, members["core_aggressor"])
     assert report["in_phase"]["rise"]["delta_ps"] > 2.0 and report["out_of_phase"]["rise"]["delta_ps"] < -2.0
+
+
+def sample_forms(tmp_path, monkeypatch, left_out=()):
+    # the sample's route network with each victim's cases reduced to the neighbour it was paired with
+    config, corner, _ = sample_members()
+    network = routes.network(METAL, routeset.read(SAMPLE, METAL), written_cells())
+    network["routes"] = [entry for entry in network["routes"] if entry["name"] not in left_out]
+    (tmp_path / "fit").mkdir()
+    (tmp_path / "fit" / "typ.json").write_text(json.dumps({"devices": []}))
+    monkeypatch.setattr(crosstalk, "victim_cases", lambda network, victim, aggressor: {"neighbour": aggressor.name})
+    return crosstalk.corner_forms(config, network, corner, tmp_path)
+
+
+def test_a_victim_with_one_neighbour_gets_the_two_line_forms_and_one_with_two_is_set_aside(tmp_path, monkeypatch):
+    result = sample_forms(tmp_path, monkeypatch)
+    assert {name: report["neighbour"] for name, report in result["victims"].items()} == {
+        "core_victim": "core_aggressor", "core_aggressor": "core_victim", "out_victim": "out_aggressor", "out_aggressor": "out_victim",
+        "in_victim": "in_aggressor", "in_aggressor": "in_victim", "bus_left": "bus_middle", "bus_right": "bus_middle",
+    }
+    assert result["not_two_line"] == {"bus_middle": "2 neighbours; the closed forms describe a victim with one"}
+
+
+def test_a_victim_paired_with_a_route_outside_the_network_is_refused(tmp_path, monkeypatch):
+    with pytest.raises(ClosedFormError, match="route bus_left is paired with bus_middle, which the route network lacks"):
+        sample_forms(tmp_path, monkeypatch, left_out=("bus_middle",))
 
 
 SHARES = np.array([0.25, 0.5, 0.75])

@@ -249,6 +249,28 @@ def test_the_settling_time_is_the_slowest_node_and_an_unsettled_window_asks_for_
     assert pairs.settle_time(synthetic_run(members, "core_victim", edges, levels, 5.55), quiet_plot(time)) is None
 
 
+def settling_run():
+    _, _, members = sample_members()
+    edges = {"core_victim": [pairs.Edge(1.0, True), pairs.Edge(5.0, False)]}
+    levels = {"core_victim": 0.0, "core_aggressor": 0.0}
+    return synthetic_run(members, "core_victim", edges, levels, 10.0), np.linspace(0, 10, 100001)
+
+
+def test_a_node_that_steps_one_point_after_its_edge_counts_as_away_at_the_edge():
+    run, time = settling_run()
+    # the far node reaches its new rail at the point after the rising input's edge, and the other nodes settle later
+    assert pairs.settle_time(run, quiet_plot(time, far_fall=(1.0, 1.0001))) == pytest.approx(0.6, abs=0.002)
+
+
+def test_a_node_that_never_leaves_its_rail_fails():
+    run, time = settling_run()
+    # the far node already rests on the rail that the rising input drives it to
+    plots = quiet_plot(time)
+    plots[0].data["v(v_far)"] = np.where(time < 5.0, 0.0, plots[0].data["v(v_far)"])
+    with pytest.raises(pairs.PairError, match="v_far never left its rail"):
+        pairs.settle_time(run, plots)
+
+
 def glitch_run():
     # core_victim held low, its aggressor rising then falling, over 8 ns
     _, _, members = sample_members()

@@ -554,6 +554,7 @@ def test_the_driven_input_is_interpolated_in_transition_at_each_level(edge, tran
         (lambda table: table["rise"]["recovery_per_ns"].__setitem__(2, -0.1), "recovery rate is negative"),
         (lambda table: table.__setitem__("levels", [0.1, 0.9, 0.5]), "levels do not rise inside the swing"),
         (lambda table: table.__setitem__("levels", [0.0, 0.5, 0.9]), "levels do not rise inside the swing"),
+        (lambda table: table.__setitem__("levels", [0.1, 0.5, 1.0]), "levels do not rise inside the swing"),
         (lambda table: table.__setitem__("loads_pf", [0.24, 0.024]), "not a smaller and a larger load"),
         (lambda table: table.__setitem__("input_transitions_ns", [0.1, 0.9, 0.3]), "transitions do not increase"),
     ],
@@ -563,6 +564,12 @@ def test_a_garbled_driven_input_table_fails(change, message):
     change(table)
     with pytest.raises(stages.StageError, match=message):
         stages.driven_at(table, "rise", 0.2)
+
+
+def test_driven_levels_just_inside_the_swing_are_read():
+    table = json.loads(json.dumps(DRIVEN))
+    table["levels"] = [1e-4, 0.5, 1 - 1e-4]
+    assert list(stages.driven_at(table, "rise", 0.2).levels) == [1e-4, 0.5, 1 - 1e-4]
 
 
 @pytest.mark.parametrize(

@@ -137,6 +137,15 @@ def test_the_subthreshold_fit_reaches_a_device_far_from_its_start(B, eta):
     assert (fit.B, fit.eta) == pytest.approx((B, eta), rel=1e-9)
 
 
+def test_the_subthreshold_fit_counts_the_fitted_points_of_both_windows():
+    Ut = kelvin_ut(25.0)
+    points = subthreshold_points(SUB_NMOS, Ut)
+    fit = fit_subthreshold(points, SUB_NMOS["VT"], 25.0, WHERE)
+    saturation, linear = subthreshold_windows(points, fit.VT, Ut)
+    assert np.count_nonzero(saturation & ~points.left_out) > 0 and np.count_nonzero(linear & ~points.left_out) > 0
+    assert fit.used + fit.check_saturation.count + fit.check_linear.count == np.count_nonzero(saturation | linear)
+
+
 def test_strong_current_by_hand_in_both_regions():
     # Vov = 1.0061 - 0.35 = 0.6561 = 0.9^4, so Vov^1.5 = 0.9^6 = 0.531441 and Vov^0.75 = 0.9^3 = 0.729;
     # Vdsat = 0.5 * 0.729 = 0.3645, so Vds = 0.5 lies between Vdsat and Vov and is saturated
