@@ -471,7 +471,7 @@ def sample_forms(tmp_path, monkeypatch, left_out=()):
     network = routes.network(METAL, routeset.read(SAMPLE, METAL), written_cells())
     network["routes"] = [entry for entry in network["routes"] if entry["name"] not in left_out]
     (tmp_path / "fit").mkdir()
-    (tmp_path / "fit" / "typ.json").write_text(json.dumps({"devices": []}))
+    (tmp_path / "fit" / "typ.json").write_text(json.dumps({"devices": [{"cell": "not read, because victim_cases is replaced"}]}))
     monkeypatch.setattr(crosstalk, "victim_cases", lambda network, victim, aggressor: {"neighbour": aggressor.name})
     return crosstalk.corner_forms(config, network, corner, tmp_path)
 
