@@ -377,8 +377,10 @@ class Network:
                 driver = lines[k].driver
                 if solution is not None:
                     found = driven_deviation(data, solution, k)
-                    last = found if deviations[k] is None else deviations[k]
-                    deviations[k] = last + DRIVEN_RELAXATION * (found - last) if deviations[k] is not None else DRIVEN_RELAXATION * found
+                    if deviations[k] is None:
+                        deviations[k] = DRIVEN_RELAXATION * found
+                    else:
+                        deviations[k] = deviations[k] + DRIVEN_RELAXATION * (found - deviations[k])
                 points = data.points(driver.swing, deviations[k], shifts[k])
                 lines[k] = Line(
                     Switching(driver.transistor, driver.swing, driver.ramp, driver.falling, driver.output_capacitance, driver.feedthrough, points=points),
