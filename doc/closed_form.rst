@@ -164,36 +164,14 @@ The victim's delay is the stage table's arrival (from the driver's input at 50% 
 
 The receiver's input capacitance depends on how fast its input moves. It is read from the receiver's input table at the transition that its line gives alone, with every coupling grounded. That transition comes from a first solution with the capacitance at the table's fastest point, measured at the receiver library's slew thresholds.
 
-The receiver's input charge also depends on the input's voltage where its first stage switches (the c2p pin of sg13g2_IOPadOut4mA takes up far more charge per volt near 0.45 V than near its rails). The input table therefore holds, for each edge and input transition, the charge that has flowed into the pin from the start of the edge to the crossing of each tenth of the swing (10% to 90%). At the transition of its line alone, the incremental capacitance of each interval between two such levels is the charge that flowed in it over its voltage. Where the largest of these capacitances exceeds the least by more than the share below, the receiver is modelled by its charge against voltage: the far node's ground capacitance becomes the route's own plus the receiver's capacitance of the band that holds the far node's voltage, with band edges at the nine levels. The band below 10% of a rising edge takes the charge from the edge's start to 10%, and the band above 90% of a falling edge the charge from its start to 90%. The other outer band repeats its neighbour. A far node that reaches a band edge ends its region, and the next region starts from the same node voltages with the capacitance of the band it enters. Otherwise the receiver is the constant capacitance to 50% of its swing.
-
-.. list-table::
-   :header-rows: 1
-
-   * - setting
-     - value
-   * - share of spread that makes a receiver banded (``RECEIVER_SHARE`` of ``ebbxt/crosstalk.py``)
-     - 20% of the least band capacitance
-   * - margin past a band edge (``BAND_MARGIN_V`` of ``ebbxt/closed_form.py``)
-     - 1e-9 V, so that a region that opens on an edge does not close at once
+The receiver's input charge also depends on the input's voltage where its first stage switches (the c2p pin of sg13g2_IOPadOut4mA takes up far more charge per volt near 0.45 V than near its rails). The input table therefore holds, for each edge and input transition, the charge that has flowed into the pin from the start of the edge to the crossing of each tenth of the swing (10% to 90%). At the transition of its line alone, the incremental capacitance of each interval between two such levels is the charge that flowed in it over its voltage. Where the largest of these capacitances exceeds the least by more than a set share of the least (``RECEIVER_SHARE`` under Solver constants), the receiver is modelled by its charge against voltage: the far node's ground capacitance becomes the route's own plus the receiver's capacitance of the band that holds the far node's voltage, with band edges at the nine levels. The band below 10% of a rising edge takes the charge from the edge's start to 10%, and the band above 90% of a falling edge the charge from its start to 90%. The other outer band repeats its neighbour. A far node that reaches a band edge ends its region, and the next region starts from the same node voltages with the capacitance of the band it enters. Otherwise the receiver is the constant capacitance to 50% of its swing.
 
 Glitch peak
 ~~~~~~~~~~~
 
-The glitch cases hold the victim's input at a rail and switch its neighbour, as the direct glitch runs do, and name the victim by its input level (victim low, victim high) and the neighbour by the direction of its far node. The victim's output stage holds its far node's rail through the device that is on, at full overdrive: 24 chords between 0 and Vdsat of that device's own drain sweep at full overdrive from ``ebbxt fit`` (``hold_sweep`` in the fit file), chosen by the device's drain voltage in either direction, and the fitted saturated law above Vdsat. The sweep is taken rather than the fitted law because the law carries 4.5% to 13.1% less current than the sweep at drain voltages of 20 to 100 mV (the output stages of sg13g2_inv_4 and sg13g2_inv_8 at the three corners, in the CI run on a clean clone of revision ``a3190dc``), where a holding device works, and with the law's chords three of that run's 96 peaks lay 1.7 to 2.6 mV past the bound. Each chord edge that the near node crosses ends a region. The neighbour is the switching driver of the delay cases, with its stage table's ramp, its gate-drain feed-through and its inactive device off while its input is below threshold. A neighbour with a driven last-stage input takes the drive that its own quiet case converged on, since its neighbour is held in that case too. The receivers are those of the delay cases, the victim's read on the edge that its far node bumps towards.
+The glitch cases hold the victim's input at a rail and switch its neighbour, as the direct glitch runs do, and name the victim by its input level (victim low, victim high) and the neighbour by the direction of its far node. The victim's output stage holds its far node's rail through the device that is on, at full overdrive: chords (``HOLD_PIECES``) between 0 and Vdsat of that device's own drain sweep at full overdrive from ``ebbxt fit`` (``hold_sweep`` in the fit file), chosen by the device's drain voltage in either direction, and the fitted saturated law above Vdsat. The sweep is taken rather than the fitted law because the law carries 4.5% to 13.1% less current than the sweep at drain voltages of 20 to 100 mV (the output stages of sg13g2_inv_4 and sg13g2_inv_8 at the three corners, in the CI run on a clean clone of revision ``a3190dc``), where a holding device works, and with the law's chords three of that run's 96 peaks lay 1.7 to 2.6 mV past the bound and the largest error was +22.6 mV. With 12 chords of the sweep the four peaks of core_victim at typ lay up to 1.6 mV higher than with 24, and with 48 up to 0.7 mV lower (its glitch cases computed again with the chord count changed, on the build of the CI run on a clean clone of revision ``ed4483e``). Each chord edge that the near node crosses ends a region. The neighbour is the switching driver of the delay cases, with its stage table's ramp, its gate-drain feed-through and its inactive device off while its input is below threshold. A neighbour with a driven last-stage input takes the drive that its own quiet case converged on, since its neighbour is held in that case too. The receivers are those of the delay cases, the victim's read on the edge that its far node bumps towards.
 
-The peak is the largest excursion of the victim's far node from its rail in the direction of the neighbour's far node. Every region is sampled on 256 intervals, and each local largest excursion and each region end is a candidate, refined by a bounded search to 1e-9 ns. The last region is searched over 20 of its slowest time constants. The feed-through makes the far node dip the other way inside the neighbour's input ramp before it peaks, so the first zero of slope is not the peak. The closed-form peak is judged against the direct run's largest excursion of the same case, within 20 mV, the specification's bound.
-
-.. list-table::
-   :header-rows: 1
-
-   * - setting
-     - value
-   * - chords of a holding device (``HOLD_PIECES`` of ``ebbxt/closed_form.py``)
-     - 24; with 12 the four peaks of core_victim at typ lay up to 1.6 mV higher, and with 48 up to 0.7 mV lower (its glitch cases computed again with the chord count changed, on the build of the CI run on a clean clone of revision ``ed4483e``)
-   * - intervals of a region's peak search (``PEAK_POINTS``)
-     - 256
-   * - time constants of the last region's peak search (``PEAK_TIME_CONSTANTS``)
-     - 20
+The peak is the largest excursion of the victim's far node from its rail in the direction of the neighbour's far node. Every region is sampled on an even grid (``PEAK_POINTS``), and each local largest excursion and each region end is a candidate, refined by a bounded search to the root tolerance (``ROOT_TOLERANCE_NS``). The last region, which never ends, is searched up to a number of its slowest time constants after its start (``PEAK_TIME_CONSTANTS``). The feed-through makes the far node dip the other way inside the neighbour's input ramp before it peaks, so the first zero of slope is not the peak. The closed-form peak is judged against the direct run's largest excursion of the same case, within the specification's bound given under Check against the direct runs.
 
 Driven last-stage input
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -220,7 +198,7 @@ Where a driver's last-stage input is a net inside the cell (Xleveldown.padres_n 
      - the node's recovery rate, the drive's conductance over the node's capacitance (near 0 where the drive is a current source, as the level shifter's hv PMOS is on the pad's falling edge)
      - the same regression
 
-The solution starts from the single-cell waveform (Δg = 0). Each of eight passes integrates Δg from the coupled output of the pass before, exactly for a Δv that is linear between the points of a grid of 401 points over the node's sampled travel, takes the deviation halfway from that of the pass before, and solves the lines again with the stage input g_sc + Δg as a piecewise-linear drive. The drive is the travel held from falling back, taken at nine evenly spaced levels of its travel from 2% to 98% and carried on to both rails along its first and last pieces. Every point of the drive is an event that ends a region. On a saturated piece whose overdrive is a + b (t - t1), the driver's current is K b^alpha (t - t0)^alpha, with t0 = t1 - a/b where the piece's overdrive would reach zero, so each piece keeps the closed form of the straight ramp. A last pass that still moves the victim's far-node crossing by more than 0.1 ps leaves the case undecided, and the command fails. The neighbour's stage input is shifted by the victim's stage crossing less its own, each taken in that route's quiet case, so that the two are aligned as the pair runs align them.
+The solution starts from the single-cell waveform (Δg = 0). Each of a fixed number of passes (``DRIVEN_PASSES``) integrates Δg from the coupled output of the pass before, exactly for a Δv that is linear between the points of an even grid over the node's sampled travel (``DRIVE_GRID``), moves the deviation a set share of the way from that of the pass before (``DRIVEN_RELAXATION``), and solves the lines again with the stage input g_sc + Δg as a piecewise-linear drive. The drive is the travel held from falling back, taken at evenly spaced levels of its travel from 2% to 98% (``DRIVE_PIECES``) and carried on to both rails along its first and last pieces. Every point of the drive is an event that ends a region. On a saturated piece whose overdrive is a + b (t - t1), the driver's current is K b^alpha (t - t0)^alpha, with t0 = t1 - a/b where the piece's overdrive would reach zero, so each piece keeps the closed form of the straight ramp. A last pass that still moves the victim's far-node crossing by more than ``DRIVEN_SETTLED_NS`` leaves the case undecided, and the command fails. The neighbour's stage input is shifted by the victim's stage crossing less its own, each taken in that route's quiet case, so that the two are aligned as the pair runs align them.
 
 Inputs from the project's runs
 ------------------------------
@@ -252,72 +230,109 @@ Inputs from the project's runs
 Solver constants
 ----------------
 
-.. list-table:: Constants of ``ebbxt/closed_form.py``
+Every constant that sets how the closed forms are solved is given below, from ``ebbxt/closed_form.py`` and ``ebbxt/crosstalk.py``.
+
+.. list-table:: Solver constants
    :header-rows: 1
 
    * - constant
      - value
+     - unit
      - meaning
    * - ``BRACKET_POINTS``
      - 64
+     - none
      - intervals of the grid on which a finite region is searched for a crossing (65 samples)
    * - ``OPEN_STEP_NS``
-     - 1e-4 (0.1 ps)
+     - 1e-4
+     - ns
      - offset from the region's start of the first point of the grid on which an open-ended region is searched
    * - ``OPEN_DOUBLINGS``
      - 60
+     - none
      - points of that grid, each at twice the offset of the one before. The interval that brackets the crossing is then searched as a finite region.
    * - ``ROOT_TOLERANCE_NS``
      - 1e-9
-     - tolerance of Brent's method on a crossing time. An event closer than this counts as past, and a region shorter than this is dropped.
+     - ns
+     - tolerance of Brent's method on a crossing time and of the bounded search for a glitch peak. An event closer than this counts as past, and a region shorter than this is dropped.
    * - ``LAMBDA_PASSES``
      - 2
+     - none
      - passes that settle the frozen factor (1 + lambda Vds*) of a ramping saturated driver
    * - ``LINEAR_PIECES``
      - 3
+     - none
      - chords that stand for the linear law after the input ramp (edges at 2 Vdsat/3 and Vdsat/3)
+   * - ``HOLD_PIECES``
+     - 24
+     - none
+     - chords of a holding device's drain sweep between 0 and Vdsat, finer than those of a switching driver because a holding device works near zero drain voltage, where the law bends most
+   * - ``OVERDRIVE_SPAN_V``
+     - 1e-12
+     - V
+     - an overdrive span below this takes the conductance at its upper end instead of the time average
+   * - ``PIECE_EDGE_V``
+     - 1e-12
+     - V
+     - a drain voltage this close above a piece's lower edge has left the piece
+   * - ``TRAVEL_TOLERANCE_V``
+     - 1e-12
+     - V
+     - largest offset of a stage input's travel from 0 at its first point and from its swing at its last
    * - ``MAX_REGIONS``
-     - 48
+     - 64
+     - none
      - largest number of regions in one solution. A solution that needs more is an error.
+   * - ``GROWING_RATE_SHARE``
+     - 1e-9
+     - none
+     - a decay rate below minus this share of the size of the largest rate (at least 1) is a growing mode and an error. A negative rate above that is taken as 0.
+   * - ``PEAK_POINTS``
+     - 256
+     - none
+     - intervals of the grid on which each region is sampled in the glitch peak search
+   * - ``PEAK_TIME_CONSTANTS``
+     - 20
+     - none
+     - slowest time constants of the last region, after its start, over which the glitch peak is searched
+   * - ``BAND_MARGIN_V``
+     - 1e-9
+     - V
+     - margin past a band edge of a banded receiver, so that a region that opens on an edge does not close at once
    * - ``FINAL_TIME_NS``
      - 1e6
+     - ns
      - time after the start of the last region at which its state stands for the final value
    * - ``FINAL_MARGIN_V``
      - 1e-9
+     - V
      - margin by which a far node's final value must pass a level for the crossing to lie in a region
-   * - (in ``Transistor.mean_conductance``)
-     - 1e-12 V
-     - an overdrive span below this takes the conductance at its upper end instead of the time average
-   * - (in ``piece_at``)
-     - 1e-12 V
-     - a drain voltage this close above a piece's lower edge has left the piece
-   * - (in ``Region``)
-     - 1e-9
-     - a decay rate below -1e-9 times the size of the largest rate (at least 1) is a growing mode and an error. A negative rate above that is taken as 0.
-
-.. list-table:: Constants of ``ebbxt/crosstalk.py`` for a driven last-stage input
-   :header-rows: 1
-
-   * - constant
-     - value
-     - meaning
+   * - ``RECEIVER_SHARE``
+     - 0.2
+     - none
+     - spread of a receiver's band capacitances, as a share of the least, above which the receiver is modelled by its charge against voltage
    * - ``DRIVEN_PASSES``
      - 8
-     - passes after the one from the single-cell waveform
+     - none
+     - passes of a driven last-stage input after the one from the single-cell waveform
    * - ``DRIVEN_RELAXATION``
      - 0.5
+     - none
      - share of the step from one pass's deviation to the next that is taken, because on a current-source drive whole steps alternate about the answer and close on it slowly
    * - ``DRIVEN_SETTLED_NS``
-     - 1e-4 (0.1 ps)
+     - 1e-4
+     - ns
      - largest move of the victim's far-node crossing in the last pass
    * - ``DRIVE_PIECES``
      - 8
+     - none
      - pieces of the drive between 2% and 98% of its travel
    * - ``DRIVE_GRID``
      - 400
+     - none
      - intervals of the grid on which Δg is integrated
 
-The two constants of ``ebbxt/crosstalk.py`` that shape a result, ``DELTA_LIMIT_PCT`` and ``DELTA_LIMIT_PS``, hold the specification's bound given under Check against the direct runs.
+The specification's bounds, ``DELTA_LIMIT_PCT``, ``DELTA_LIMIT_PS`` and ``GLITCH_LIMIT_MV`` of ``ebbxt/crosstalk.py``, are given under Check against the direct runs.
 
 Check against the direct runs
 -----------------------------
@@ -331,6 +346,9 @@ Check against the direct runs
    * - closed-form delta against the direct delta of the same case
      - within 5% of the direct delta or 2 ps, whichever is larger
      - ``DELTA_LIMIT_PCT``, ``DELTA_LIMIT_PS``
+   * - closed-form glitch peak against the direct run's largest excursion of the same case
+     - within 20 mV
+     - ``GLITCH_LIMIT_MV``
 
 Every aligned in-phase and out-of-phase case of every victim with one neighbour is judged, on both victim edges and at every Liberty corner. A case within the bound is claimed. A case that misses is left out of the claimed set and stands in ``signoff/pending`` by name (``closed_form:ROUTESET/CORNER/VICTIM/CASE/EDGE``) with its measured error. ``ebbxt closed-form-check`` fails on any miss that the pending list does not name, and on any ``closed_form`` row of the route set under which no case misses. A row whose corner part is a pattern is judged only when every corner that it can match was checked in the run, because its miss may lie at a corner that was not. The delay error and the far-node transition error of every case, quiet included, are reported beside the delta. Every comparison is written to ``build/closed_form/CORNER/ROUTESET.check.json``.
 
@@ -621,9 +639,9 @@ No glitch peak missed the bound.
 
 .. end of the part written by doc/closed_form_table.py
 
-The misses that remain are in the in pair, one case at each corner (the same case twice, from either route). They lie within 0.6 ps of the bound. The driven input's recovery rate r is one figure for the whole edge, fitted over both the current-source phase of the level shifter's hv PMOS and the later part where it conducts like a resistance, and its prediction of a run at a third load misses that run's own 50% crossing of the stage node by 0.47 ps at typ on the pad's falling edge (the test of the driven-input figures against a third load in ``tests/test_stages.py``, which runs ngspice), about the size of these misses beyond the bound. The level shifter's fitted hv law as the node's drive over the whole edge stands in ``signoff/pending`` (``plan:closed_form:driven_stage_law``).
+The misses that remain are in the in pair, one case at each corner (the same case twice, from either route). They lie within 0.6 ps of the bound. The driven input's recovery rate r is one figure for the whole edge, fitted over both the current-source phase of the level shifter's hv PMOS and the later part where it conducts like a resistance, and its prediction of a run at a third load misses that run's own 50% crossing of the stage node by 0.47 ps at typ on the pad's falling edge (in the ngspice runs of the test that predicts the stage node of sg13g2_IOPadIn at a third load, 0.096 pF, from the figures fitted at 0.024 pF and 0.24 pF), about the size of these misses beyond the bound. The level shifter's fitted hv law as the node's drive over the whole edge stands in ``signoff/pending`` (``plan:closed_form:driven_stage_law``).
 
-Every glitch peak is claimed. 80 of the 96 closed-form peaks lie above their direct ones, and the largest errors are those of core_victim held low with its sg13g2_inv_8 neighbour rising (+13.3 to +14.6 mV). With the sweep's chords in place of the law's, the largest error went from +22.6 mV (the CI run of ``a3190dc``) to +14.6 mV. The rest of that bias is not explained yet.
+Every glitch peak is claimed. 80 of the 96 closed-form peaks lie above their direct ones, and the largest errors are those of core_victim held low with its sg13g2_inv_8 neighbour rising (+13.3 to +14.6 mV). The cause of that bias is not established.
 
 The paper reports its errors on delays, not on deltas, against SPICE runs of its own sub-threshold buffers. Its figures are given here for comparison only and are never used as limits.
 

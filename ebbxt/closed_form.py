@@ -17,9 +17,13 @@ LAMBDA_PASSES = 2
 LINEAR_PIECES = 3
 # a holding device's drain voltage stays near zero, where the law bends most, so its chords are finer
 HOLD_PIECES = 24
+OVERDRIVE_SPAN_V = 1e-12
+PIECE_EDGE_V = 1e-12
+TRAVEL_TOLERANCE_V = 1e-12
 
 # region count and end
 MAX_REGIONS = 64
+GROWING_RATE_SHARE = 1e-9
 # a glitch peak is searched on this many intervals of each region, and the last region over this many of its slowest time constants
 PEAK_POINTS = 256
 PEAK_TIME_CONSTANTS = 20.0
@@ -56,7 +60,7 @@ class Transistor:
 
     def mean_conductance(self, low: float, high: float) -> float:
         # average over the Vov ramp
-        if high - low < 1e-12:
+        if high - low < OVERDRIVE_SPAN_V:
             return self.conductance(high)
         lam_power, slope_power = self.alpha + 1, self.alpha / 2 + 1
         integral = (
@@ -108,7 +112,7 @@ class Switching:
         times, travel = (np.array(column, dtype=float) for column in zip(*self.points))
         if times.size < 2 or np.any(np.diff(times) <= 0):
             raise ClosedFormError("a stage input's times do not increase")
-        if np.any(np.diff(travel) < 0) or abs(travel[0]) > 1e-12 or abs(travel[-1] - self.swing) > 1e-12:
+        if np.any(np.diff(travel) < 0) or abs(travel[0]) > TRAVEL_TOLERANCE_V or abs(travel[-1] - self.swing) > TRAVEL_TOLERANCE_V:
             raise ClosedFormError(f"a stage input does not travel steadily from 0 to its swing of {self.swing:g} V")
         self.times, self.travel = times, travel
         self.ramp = float(times[-1] - times[0])
@@ -323,7 +327,7 @@ class Region:
         # modes of the reduced network
         capacitive = capacitance[np.ix_(dynamic_nodes, dynamic_nodes)]
         w, V = linalg.eigh((reduced + reduced.T) / 2, capacitive)
-        if np.any(w < -1e-9 * max(1.0, np.max(np.abs(w)))):
+        if np.any(w < -GROWING_RATE_SHARE * max(1.0, np.max(np.abs(w)))):
             raise ClosedFormError("the region's network has a growing mode")
         self.w, self.V = np.maximum(w, 0.0), V
         self.y0 = V.T @ capacitive @ state[dynamic_nodes]
@@ -390,8 +394,9 @@ class Solution:
         raise ClosedFormError(f"time {t:.6g} ns lies after the last region")
 
     def peak(self, line: int, rail: float, upward: bool) -> tuple[float, float]:
-        # largest excursion of the far node from its rail in the given direction, over every zero of slope
-        # and the ends of every region; the last region is searched until its state stands still
+        # largest excursion of the far node from its rail in the given direction, over every local largest
+        # excursion on each region's grid and the ends of every region; the last region, which never ends, is
+        # searched up to PEAK_TIME_CONSTANTS of its slowest time constant after its start
         node, sign = 2 * line + 1, 1.0 if upward else -1.0
         best = (0.0, self.regions[0].start)
         for region in self.regions:
@@ -477,7 +482,7 @@ def piece_at(driver, near: float, known: int) -> int:
     # move only downwards through the pieces, and count a drain voltage on a piece's lower edge as past it
     Vds = float(driver.vds(near))
     index = known
-    while index < LINEAR_PIECES - 1 and Vds <= driver.transistor.piece(driver.full_overdrive, index)[0] + 1e-12:
+    while index < LINEAR_PIECES - 1 and Vds <= driver.transistor.piece(driver.full_overdrive, index)[0] + PIECE_EDGE_V:
         index += 1
     return index
 
