@@ -300,7 +300,7 @@ def offset_gate_voltages(span: float) -> list[float]:
     return [round(fraction * span + half_step, 6) for fraction in (3 / 12, 5 / 12, 7 / 12, 9 / 12, 11 / 12)]
 
 
-def sweep_run(kit_name: str, device: Device, corner: Corner, folder: Path, bias: Bias) -> spice.Run:
+def sweep_run(kit_name: str, device: Device, corner: Corner, folder: Path, bias: Bias, options: str = "") -> spice.Run:
     gate_span, drain_span, sign = bias.gate_span, bias.drain_span, device.sign
     gate_step, drain_step = gate_span / SWEEP_POINTS, drain_span / SWEEP_POINTS
     Ut = transistor.thermal_voltage(corner.temp)
@@ -330,6 +330,7 @@ def sweep_run(kit_name: str, device: Device, corner: Corner, folder: Path, bias:
         ng=device.ng,
         corner=corner.name,
         models=spice.models_block(kit_name, corner, []),
+        options=spice.options_line(options),
         temp=f"{corner.temp:g}",
         analyses="\n".join(analyses),
     )
@@ -419,7 +420,10 @@ def fit_devices(project: Project, build: Path, corner_names: list[str], workers:
     plan += [(corner, device) for corner in corners if corner is not SUBVT for device in drivers]
     biases = {(corner.name, device): device_bias(project.kit, described[device.cell], device, corner) for corner, device in plan}
     folder = build / "runs" / "fit"
-    runs = {(corner.name, device): sweep_run(project.kit, device, corner, folder, biases[(corner.name, device)]) for corner, device in plan}
+    runs = {
+        (corner.name, device): sweep_run(project.kit, device, corner, folder, biases[(corner.name, device)], project.spice_options)
+        for corner, device in plan
+    }
     results, failures = spice.execute_all(list(runs.values()), project.kit, "device sweeps", workers)
     if failures:
         raise SweepError("device sweeps failed: " + "; ".join(failures.values()))

@@ -1,9 +1,11 @@
 import re
+from dataclasses import replace
+from importlib import resources
 from pathlib import Path
 
 import pytest
 
-from ebbxt import closed_form, crosstalk
+from ebbxt import closed_form, crosstalk, project, spice, sweep
 
 ROOT = Path(__file__).parent.parent
 CLOSED_FORM = ROOT / "doc" / "closed_form.rst"
@@ -226,3 +228,28 @@ def test_a_bound_is_held_to_its_limit_and_cannot_hide_a_constant(document):
         "the bound table names PEAK_POINTS, which is no bound of ebbxt/crosstalk.py",
         "the row '``PEAK_POINTS``' names no solver constant",
     ]
+
+
+def test_every_deck_template_takes_the_project_options():
+    templates = [path for path in resources.files("ebbxt.decks").iterdir() if path.name.endswith(".sp")]
+    assert sorted(path.name for path in templates) == ["arc.sp", "pair.sp", "stage_ac.sp", "sweep.sp"]
+    for path in templates:
+        assert "${options}" in path.read_text().splitlines(), path.name
+
+
+@pytest.mark.parametrize("options, line", [("gmin=1e-10", ".option gmin=1e-10"), ("", None)])
+def test_the_device_sweeps_carry_the_project_options(tmp_path, monkeypatch, options, line):
+    decks = []
+
+    def stop(runs, kit_name, label, workers=None):
+        decks.extend(run.deck for run in runs)
+        return {}, {"every run": "stopped by the test"}
+
+    monkeypatch.setattr(spice, "execute_all", stop)
+    config = replace(project.load(ROOT), spice_options=options)
+    with pytest.raises(sweep.SweepError, match="stopped by the test"):
+        sweep.fit_devices(config, tmp_path, ["typ"])
+    assert len(decks) == 8
+    for deck in decks:
+        written = [text for text in deck.splitlines() if text.startswith(".option")]
+        assert written == ([line] if line else [])

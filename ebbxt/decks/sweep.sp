@@ -1,5 +1,6 @@
 * ${model} of ${cell} (${device}), w=${w} l=${l} ng=${ng}, corner ${corner}
 ${models}
+${options}
 .temp ${temp}
 
 Vd d 0 0
