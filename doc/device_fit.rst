@@ -1,7 +1,7 @@
 Device fit
 ==========
 
-The closed forms describe each driver's output stage with a current law whose parameters come from ngspice sweeps of the kit's own device models. ``ebbxt fit`` sweeps the output-stage transistors of the core drivers and of the input pad's core-side inverter, and the hv inverter of the input pad's level shifter, which drives the gates of that output stage. It fits a strong-inversion law and the reference paper's sub-threshold law to each, and writes the parameters to ``build/fit/CORNER.json``. Every fit reports its error on check points left out of the fit, and on an offset grid of bias points that no choice of the laws has seen.
+The closed forms describe each driver's output stage with a current law whose parameters come from ngspice sweeps of the kit's own device models. ``ebbxt fit`` sweeps the output-stage transistors of the core drivers and of the input pad's core-side inverter, and the hv inverter of the input pad's level shifter, which drives the gates of that output stage. It fits a strong-inversion law and the reference paper's sub-threshold law to each, and writes the parameters to ``build/fit/CORNER.json``. Every fit reports its error on check points left out of the fit, and on an offset grid of bias points left out of every fit.
 
 Devices
 -------
@@ -134,7 +134,7 @@ The sub-threshold law is the reference paper's, with a single region boundary at
 
 VT is the strong-inversion VT of the same device and corner. B is the current at Vgs = VT and gamma the sub-linear conductance there.
 
-Every third bias point of the fitted grid (the third, sixth and so on, in the order of the sweeps) is left out of every fit. The laws and their weighting were chosen with the errors on these points in view, so they are check points rather than unseen ones. The unseen points are those of the offset grid, which never enter a fit or a choice of the laws. Each fit reports its error on the check points inside its own window and on the offset points inside the same window, taken with the fitted VT: their count, and the median and largest absolute relative error. The fits use SciPy's ``least_squares`` with fixed starting points and residuals of the logarithm for the sub-threshold law. The strong-inversion law is fitted in each window pass with relative residuals first, and then again from that result with each residual divided by the square root of the point's current times the window's largest current. Relative residuals alone let the moderate-inversion points near the window's lower edge weigh as much as the points near the supply, which carry the current that switches a line. With the second step, ``ebbxt closed-form-check`` on the sample missed 24 of 96 cases instead of 30 (runs of revisions ``ff96cd0`` and ``15dd0b9``). A fit that does not converge, or whose parameter ends at one of its bounds, stops the command with a message that names the device and corner. The bounds lie far outside the kit's devices, so reaching one means that the fit failed:
+Every third bias point of the fitted grid (the third, sixth and so on, in the order of the sweeps) is left out of every fit. These are the check points, and the laws and their weighting were chosen with the errors on them in view. The points of the offset grid are left out of every fit too. The form of both laws and the weighting of the strong-inversion fit were fixed before the offset grid was added, and neither has changed since. Each fit reports its error on the check points inside its own window and on the offset points inside the same window, taken with the fitted VT: their count, and the median and largest absolute relative error. The fits use SciPy's ``least_squares`` with fixed starting points and residuals of the logarithm for the sub-threshold law. The strong-inversion law is fitted in each window pass with relative residuals first, and then again from that result with each residual divided by the square root of the point's current times the window's largest current. Relative residuals alone let the moderate-inversion points near the window's lower edge weigh as much as the points near the supply, which carry the current that switches a line. With the second step, ``ebbxt closed-form-check`` on the sample missed 24 of 96 cases instead of 30 (runs of revisions ``ff96cd0`` and ``15dd0b9``). A fit that does not converge, or whose parameter ends at one of its bounds, stops the command with a message that names the device and corner. The bounds lie far outside the kit's devices, so reaching one means that the fit failed:
 
 .. list-table::
    :header-rows: 1
@@ -546,11 +546,11 @@ The tables give the figures from ``build/fit/CORNER.json`` of the CI run on a cl
    * - corner
      - device
      - strong inversion, check
-     - strong inversion, unseen
+     - strong inversion, offset grid
      - above 4 Ut, check
-     - above 4 Ut, unseen
+     - above 4 Ut, offset grid
      - below 4 Ut, check
-     - below 4 Ut, unseen
+     - below 4 Ut, offset grid
    * - typ
      - sg13g2_inv_4 XP0
      - 2.7 / 29.8 (316)
@@ -921,11 +921,11 @@ The tables give the figures of the level shifter of sg13g2_IOPadIn from ``build/
    * - corner
      - device
      - strong inversion, check
-     - strong inversion, unseen
+     - strong inversion, offset grid
      - above 4 Ut, check
-     - above 4 Ut, unseen
+     - above 4 Ut, offset grid
      - below 4 Ut, check
-     - below 4 Ut, unseen
+     - below 4 Ut, offset grid
    * - typ
      - sg13g2_IOPadIn Xleveldown.Xn_hvinv
      - 2.4 / 25.6 (401)

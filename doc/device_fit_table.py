@@ -20,8 +20,8 @@ def law_tables(fits: dict[str, dict], key: str, saturation_header: str) -> tuple
     strong = [["corner", "device", "VT (V)", "K (mA/V^alpha)", "alpha", "lambda (1/V)", "Pv (V^(1-alpha/2))", saturation_header, "window"]]
     weak = [["corner", "device", "B (uA)", "eta", "gamma (uA/V)"]]
     errors = [[
-        "corner", "device", "strong inversion, check", "strong inversion, unseen", "above 4 Ut, check", "above 4 Ut, unseen",
-        "below 4 Ut, check", "below 4 Ut, unseen",
+        "corner", "device", "strong inversion, check", "strong inversion, offset grid", "above 4 Ut, check", "above 4 Ut, offset grid",
+        "below 4 Ut, check", "below 4 Ut, offset grid",
     ]]
     for corner, content in fits.items():
         for entry in content.get(key, []):
@@ -36,10 +36,10 @@ def law_tables(fits: dict[str, dict], key: str, saturation_header: str) -> tuple
                 ])
             sub = entry["subthreshold"]
             weak.append([corner, device, f"{1e6 * sub['B']:.4g}", f"{sub['eta']:.3f}", f"{1e6 * sub['gamma']:.4g}"])
-            strong_errors = [error(law["check"]), error(law["unseen"])] if law is not None else ["not fitted", "not fitted"]
+            strong_errors = [error(law["check"]), error(law["offset_grid"])] if law is not None else ["not fitted", "not fitted"]
             errors.append([
-                corner, device, *strong_errors, error(sub["check_saturation"]), error(sub["unseen_saturation"]),
-                error(sub["check_linear"]), error(sub["unseen_linear"]),
+                corner, device, *strong_errors, error(sub["check_saturation"]), error(sub["offset_grid_saturation"]),
+                error(sub["check_linear"]), error(sub["offset_grid_linear"]),
             ])
     return rows(strong), rows(weak), rows(errors)
 

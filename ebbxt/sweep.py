@@ -366,7 +366,7 @@ def points(plots: list[raw.Plot], device: Device, corner: Corner, bias: Bias) ->
     if len(plots) != fitted + offset:
         raise SweepError(f"{where}: {len(plots)} sweeps in the raw file, expected {fitted} on the fitted grid and {offset} on the offset grid")
     grid = magnitudes(plots[:fitted], device, drain_span, SWEEP_POINTS + 1, where)
-    unseen = magnitudes(plots[fitted:], device, drain_span, SWEEP_POINTS, where)
+    offset_points = magnitudes(plots[fitted:], device, drain_span, SWEEP_POINTS, where)
 
     # hold the fitted grid to its spans, because a deck swept over other spans gives the same counts
     for name, span, top in (("gate", gate_span, grid.vgs.max()), ("drain", drain_span, grid.vds.max())):
@@ -375,9 +375,9 @@ def points(plots: list[raw.Plot], device: Device, corner: Corner, bias: Bias) ->
 
     # every fitted gate voltage is a whole number of steps, so an offset one must lie near the middle of a step
     step = gate_span / SWEEP_POINTS
-    if np.any(np.abs(unseen.vgs / step % 1 - 0.5) > 0.25):
+    if np.any(np.abs(offset_points.vgs / step % 1 - 0.5) > 0.25):
         raise SweepError(f"{where}: a gate voltage of the offset grid lies on the fitted grid's steps of {step:g} V")
-    return grid, unseen
+    return grid, offset_points
 
 
 def hold_sweep(data: transistor.Points, gate_span: float, where: str) -> dict:
@@ -442,14 +442,14 @@ def fit_devices(project: Project, build: Path, corner_names: list[str], workers:
         else:
             strong = transistor.fit_strong(data, where)
             fits[(corner.name, device)] = strong
-            unseen = transistor.strong_unseen(strong, offset, where)
-            entry["strong_inversion"] = {**strong.as_dict(), "unseen": unseen.as_dict()}
+            offset_error = transistor.strong_offset_grid_error(strong, offset, where)
+            entry["strong_inversion"] = {**strong.as_dict(), "offset_grid": offset_error.as_dict()}
             if device.role == OUTPUT_STAGE:
                 entry["hold_sweep"] = hold_sweep(data, bias.gate_span, where)
             threshold = strong.VT
         weak = transistor.fit_subthreshold(data, threshold, corner.temp, where)
-        saturation, linear = transistor.subthreshold_unseen(weak, offset, where)
-        entry["subthreshold"] = {**weak.as_dict(), "unseen_saturation": saturation.as_dict(), "unseen_linear": linear.as_dict()}
+        saturation, linear = transistor.subthreshold_offset_grid_errors(weak, offset, where)
+        entry["subthreshold"] = {**weak.as_dict(), "offset_grid_saturation": saturation.as_dict(), "offset_grid_linear": linear.as_dict()}
         return entry
 
     # write the drivers into a list of their own, because the closed forms take every entry of a cell

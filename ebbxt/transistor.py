@@ -349,7 +349,7 @@ def fit_subthreshold(points: Points, VT: float, temperature_c: float, where: str
     )
 
 
-def strong_unseen(fit: StrongFit, points: Points, where: str) -> PointError:
+def strong_offset_grid_error(fit: StrongFit, points: Points, where: str) -> PointError:
     check_points(points, where)
     inside = strong_window(points, fit.VT)
     if np.any(points.current[inside] <= 0):
@@ -357,7 +357,7 @@ def strong_unseen(fit: StrongFit, points: Points, where: str) -> PointError:
     return point_error(fit.current(points.vgs[inside], points.vds[inside]), points.current[inside], where, "strong-inversion", "offset-grid")
 
 
-def subthreshold_unseen(fit: SubthresholdFit, points: Points, where: str) -> tuple[PointError, PointError]:
+def subthreshold_offset_grid_errors(fit: SubthresholdFit, points: Points, where: str) -> tuple[PointError, PointError]:
     check_points(points, where)
     errors = []
     for inside, region in zip(subthreshold_windows(points, fit.VT, fit.Ut), ("sub-saturation", "sub-linear")):

@@ -372,7 +372,7 @@ def test_the_level_shifters_laws_match_their_sweeps(tmp_path):
         assert max(np.abs(plot["v(d)"]).max() for plot in plots) == pytest.approx(bias.drain_span)
         found, offset = sweep.points(plots, device, TYP, bias)
         fit = transistor.fit_strong(found, run.name)
-        assert transistor.strong_unseen(fit, offset, run.name).count > 0
+        assert transistor.strong_offset_grid_error(fit, offset, run.name).count > 0
         transistor.fit_subthreshold(found, fit.VT, TYP.temp, run.name)
         fits.append((fit, plots))
 
@@ -463,12 +463,12 @@ def test_the_fit_of_every_device_is_written_to_build_fit_by_corner(tmp_path, mon
             assert law[name] == pytest.approx(LAW[name], rel=1e-6), name
         assert law["window"] == "settled"
         assert law["check"]["count"] > 0 and law["check"]["max_pct"] < 1e-6
-        assert law["unseen"]["count"] > 0 and law["unseen"]["max_pct"] < 1e-6
+        assert law["offset_grid"]["count"] > 0 and law["offset_grid"]["max_pct"] < 1e-6
     for entry in typical["devices"] + drivers + study["devices"]:
         weak = entry["subthreshold"]
         for name in ("B", "eta", "gamma"):
             assert weak[name] == pytest.approx(LAW[name], rel=1e-6), name
-        for figures in ("check_saturation", "check_linear", "unseen_saturation", "unseen_linear"):
+        for figures in ("check_saturation", "check_linear", "offset_grid_saturation", "offset_grid_linear"):
             assert weak[figures]["count"] > 0 and weak[figures]["max_pct"] < 1e-6, figures
     assert all("strong_inversion" not in entry for entry in study["devices"])
 
@@ -478,7 +478,7 @@ def test_the_fit_of_every_device_is_written_to_build_fit_by_corner(tmp_path, mon
     assert crosstalk.transistors(typical, "sg13g2_IOPadIn", "pad at typ")["pmos"].VT == pytest.approx(LAW["VT"], rel=1e-6)
 
 
-def test_the_offset_grid_changes_the_unseen_figures_but_not_the_fit(tmp_path, monkeypatch):
+def test_the_offset_grid_changes_its_own_figures_but_not_the_fit(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "execute_all", simulated())
     exact = json.loads(sweep.fit_devices(project.load(ROOT), tmp_path / "exact", ["typ"])[0].read_text())
     monkeypatch.setattr(spice, "execute_all", simulated(offset_factor=1.25))
@@ -489,11 +489,11 @@ def test_the_offset_grid_changes_the_unseen_figures_but_not_the_fit(tmp_path, mo
     assert len(pairs) == 8
     for before, after in pairs:
         for law in ("strong_inversion", "subthreshold"):
-            unseen = [name for name in after[law] if name.startswith("unseen")]
-            assert {name: value for name, value in after[law].items() if name not in unseen} == {
-                name: value for name, value in before[law].items() if name not in unseen
+            offset_grid = [name for name in after[law] if name.startswith("offset_grid")]
+            assert {name: value for name, value in after[law].items() if name not in offset_grid} == {
+                name: value for name, value in before[law].items() if name not in offset_grid
             }
-            for name in unseen:
+            for name in offset_grid:
                 assert after[law][name]["count"] == before[law][name]["count"]
                 assert after[law][name]["median_pct"] == pytest.approx(20.0, rel=1e-6)
                 assert after[law][name]["max_pct"] == pytest.approx(20.0, rel=1e-6)

@@ -16,10 +16,10 @@ from ebbxt.transistor import (
     point_error,
     saturation_voltage,
     strong_current,
-    strong_unseen,
+    strong_offset_grid_error,
     strong_window,
     subthreshold_current,
-    subthreshold_unseen,
+    subthreshold_offset_grid_errors,
     subthreshold_windows,
     thermal_voltage,
 )
@@ -226,14 +226,14 @@ def test_offset_points_give_the_strong_laws_own_error(known):
     fit = fit_strong(strong_points(known), WHERE)
     offset = offset_strong_points(known)
     inside = strong_window(offset, fit.VT)
-    exact = strong_unseen(fit, offset, WHERE)
+    exact = strong_offset_grid_error(fit, offset, WHERE)
     assert exact.count == np.count_nonzero(inside) and exact.max_pct < 1e-6
 
     # a tenth more current on every offset point inside the window is a 1/1.1 error of the law
-    missed = strong_unseen(fit, scaled(offset, inside, 1.1), WHERE)
+    missed = strong_offset_grid_error(fit, scaled(offset, inside, 1.1), WHERE)
     assert missed.median_pct == pytest.approx(100 / 11, rel=1e-6)
     assert missed.max_pct == pytest.approx(100 / 11, rel=1e-6)
-    assert strong_unseen(fit, scaled(offset, ~inside, 1.1), WHERE).max_pct < 1e-6
+    assert strong_offset_grid_error(fit, scaled(offset, ~inside, 1.1), WHERE).max_pct < 1e-6
 
 
 @pytest.mark.parametrize("known", [SUB_NMOS, SUB_PMOS], ids=["nmos", "pmos"])
@@ -242,14 +242,14 @@ def test_offset_points_give_the_subthreshold_laws_own_error(known):
     fit = fit_subthreshold(subthreshold_points(known, Ut), known["VT"], 25.0, WHERE)
     offset = offset_subthreshold_points(known, Ut)
     saturation, linear = subthreshold_windows(offset, known["VT"], Ut)
-    exact = subthreshold_unseen(fit, offset, WHERE)
+    exact = subthreshold_offset_grid_errors(fit, offset, WHERE)
     assert (exact[0].count, exact[1].count) == (np.count_nonzero(saturation), np.count_nonzero(linear))
     assert exact[0].max_pct < 1e-6 and exact[1].max_pct < 1e-6
 
     # scale each region alone, so that each figure is seen to come from its own window
-    high, low = subthreshold_unseen(fit, scaled(offset, saturation, 2.0), WHERE)
+    high, low = subthreshold_offset_grid_errors(fit, scaled(offset, saturation, 2.0), WHERE)
     assert high.median_pct == pytest.approx(50.0, rel=1e-6) and low.max_pct < 1e-6
-    high, low = subthreshold_unseen(fit, scaled(offset, linear, 0.5), WHERE)
+    high, low = subthreshold_offset_grid_errors(fit, scaled(offset, linear, 0.5), WHERE)
     assert high.max_pct < 1e-6 and low.median_pct == pytest.approx(100.0, rel=1e-6)
 
 
@@ -425,7 +425,7 @@ def test_an_offset_grid_without_points_in_a_window_fails():
     below = offset.vgs < 0.4
     low = Points(offset.vgs[below], offset.vds[below], offset.current[below])
     with pytest.raises(FitError, match=f"{WHERE}: no offset-grid point lies in the strong-inversion window"):
-        strong_unseen(fit, low, WHERE)
+        strong_offset_grid_error(fit, low, WHERE)
 
     Ut = kelvin_ut(25.0)
     weak = fit_subthreshold(subthreshold_points(SUB_NMOS, Ut), SUB_NMOS["VT"], 25.0, WHERE)
@@ -433,7 +433,7 @@ def test_an_offset_grid_without_points_in_a_window_fails():
     high = offset.vds >= 4 * Ut
     saturated = Points(offset.vgs[high], offset.vds[high], offset.current[high])
     with pytest.raises(FitError, match=f"{WHERE}: no offset-grid point lies in the sub-linear window"):
-        subthreshold_unseen(weak, saturated, WHERE)
+        subthreshold_offset_grid_errors(weak, saturated, WHERE)
 
 
 @pytest.mark.parametrize("value, reason", [(math.nan, "not finite"), (-1e-3, "negative"), (0.0, "not positive")])
@@ -442,4 +442,4 @@ def test_a_garbled_offset_current_fails(value, reason):
     offset = offset_strong_points(NMOS)
     offset.current[np.flatnonzero(strong_window(offset, fit.VT))[0]] = value
     with pytest.raises(FitError, match=f"{WHERE}: .*{reason}"):
-        strong_unseen(fit, offset, WHERE)
+        strong_offset_grid_error(fit, offset, WHERE)
