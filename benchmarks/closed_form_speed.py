@@ -1,9 +1,10 @@
 import json
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+from revision import head_revision
 
 from ebbxt import crosstalk, pairs, project, spice
 
@@ -19,6 +20,7 @@ def spice_seconds(config, deck: Path, folder: Path) -> float:
 
 
 def main(victim: str = "core_victim", corner_name: str = "typ") -> int:
+    revision = head_revision()
     config = project.load(".")
     build = Path("build")
     corner = config.corner(corner_name)
@@ -47,7 +49,6 @@ def main(victim: str = "core_victim", corner_name: str = "typ") -> int:
         network.case(member, aggressor, "out_of_phase", True)
         closed.append(time.perf_counter() - started)
 
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     result = {
         "victim": victim,
         "corner": corner.name,

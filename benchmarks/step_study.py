@@ -2,6 +2,8 @@ import json
 import sys
 from pathlib import Path
 
+from revision import head_revision
+
 from ebbxt import characterise, measure, project, raw, spice
 
 # one pad point and one core point, each a kit grid point at typ
@@ -19,6 +21,7 @@ def point_runs(target, slew: float, load: float) -> list[tuple[float, float, cha
 
 
 def main(corner_name: str = "typ") -> int:
+    revision = head_revision()
     config = project.load(".")
     build = Path("build")
     names = [name for name, _, _ in POINTS]
@@ -63,7 +66,8 @@ def main(corner_name: str = "typ") -> int:
                 f"{target.key} at {slew:g} ns, {load:g} pF: step {today_step:.4g} ns against {step:.4g} ns, "
                 f"largest change {changes[worst]:+.3f}% ({worst})"
             )
-    (build / "step_study.json").write_text(json.dumps(report, indent=1) + "\n")
+    result = {"revision": revision, "points": report}
+    (build / "step_study.json").write_text(json.dumps(result, indent=1) + "\n")
     return 0
 
 
