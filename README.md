@@ -22,7 +22,7 @@ python3 -m pip install . && ebbxt run tests/cases/ring_sample.toml
 python3 -m pip install ".[test]" && python3 -m pytest -q
 ```
 
-`PDK_ROOT` must name the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machine, which `.ci/run` takes when `PDK_ROOT` is unset), and ngspice 45 must be on `PATH`. Runs go to `build/runs/`, the pads' project netlists to `build/netlists/`, libraries to `build/lib/CORNER/`, and each corner's grid and interpolation figures to `build/lib/CORNER/characterisation.json`. The I/O library of each corner is compared with the kit's `sg13g2_io` tables, and the median error and every compared entry are written to `build/lib/CORNER/kit_comparison.json` and `kit_comparison.csv`. `ebbxt characterise` fails when that median is above the specification's bound (Characterisation, Comparison with the kit's I/O tables).
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machine, which `.ci/run` takes when `PDK_ROOT` is unset), and ngspice 45 must be on `PATH`. Runs go to `build/runs/`, the pads' project netlists to `build/netlists/`, libraries to `build/lib/CORNER/`, and each corner's grid and interpolation figures to `build/lib/CORNER/characterisation.json`. `pip install .` leaves setuptools' own build files in `build/setuptools/`. The I/O library of each corner is compared with the kit's `sg13g2_io` tables, and the median error and every compared entry are written to `build/lib/CORNER/kit_comparison.json` and `kit_comparison.csv`. `ebbxt characterise` fails when that median is above the specification's bound (Characterisation, Comparison with the kit's I/O tables).
 
 `ebbxt characterise` also writes a stage file for every characterised cell, `build/stages/CORNER/CELL.json`: the arrival and ramp of the cell's last-stage input and its input capacitance to 50% of the swing and its input charge at each tenth of the swing against its input transition, from single-cell runs, for a cell whose last-stage input is a net inside it that net's waveform and its feedback from the output, from single-cell runs at the smallest and largest load, and for the drivers the output stage's capacitance and gate-drain feed-through from a small-signal run.
 
