@@ -95,7 +95,7 @@ ngspice places a time point on every corner of the input ramp, so a straight ram
 Step study
 ~~~~~~~~~~
 
-``python3 benchmarks/step_study.py`` probes sg13g2_IOPadOut16mA and sg13g2_inv_4 at typ as characterisation does, runs one point of each at today's maximum step, at half of it and at twice it, and writes the changes to ``build/step_study.json``. It is not part of CI. The figures below are from its run at revision ``b35de61``, on a clean clone. Each change is against today's step, and the largest of the four tables is given.
+``python3 benchmarks/step_study.py`` probes sg13g2_IOPadOut16mA and sg13g2_inv_4 at typ as characterisation does, runs one point of each at today's maximum step, at half of it and at twice it, and writes the changes to ``build/step_study.json`` with the revision it ran at. It is not part of CI. The figures below are from its run at revision ``b35de61``, on a clean clone. Each change is against today's step, and the largest of the four tables is given.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The kit netlists of the pads do not finish an ngspice 45 transient. The antenna 
 
 The pads are therefore characterised and signed off on a project netlist in which only the diodes are changed. The study below was run on sg13g2_IOPadOut4mA and sg13g2_IOPadIn. sg13g2_IOPadOut16mA holds the same DCN and DCP diodes and clamp gate diodes, and runs on its project netlist without a study of its own. ``ebbxt characterise`` writes it for each cell that has a ``netlist`` key, to ``build/netlists/CELL.sp``, from the kit's ``sg13g2_io.spi`` and the diode cards of the kit's ``diodes.lib``. The generator is ``ebbxt/netlists.py``, and nothing it writes is committed. The netlist holds the cell's subcircuit with every subcircuit it uses, and each instance of ``dantenna`` or ``dpantenna`` is bound to a copy of that diode (``ebbxt_dantenna_cj`` or ``ebbxt_dpantenna_cj``). The copy keeps the kit's geometry expressions and every parameter of its model cards but the transit time ``tt``. A diode of a pad stays reverse-biased or at zero bias while the pad swings between its rails, where the diffusion charge that ``tt`` sets is nil, so the junction capacitance is what the copy keeps. The kit's files are never edited.
 
-``tests/test_netlists.py`` holds the generator's tests. One of them drives a copied ``dantenna`` of the size used in the DCN diode (1.26 um by 27.78 um) from 1.6 V to 1.7 V of reverse bias in ngspice and compares the charge it takes with the charge integrated by hand from the area and perimeter capacitances of the kit's cards. The two agree within 1% (about 24 fF).
+``tests/test_netlists.py`` holds the generator's tests. One of them drives a copied ``dantenna`` of the size used in the DCN diode (1.26 um by 27.78 um) from 1.6 V to 1.7 V of reverse bias in ngspice and compares the charge it takes with the charge integrated by hand from the area and perimeter capacitances of the kit's cards. In that test's ngspice run at revision ``3c377d7`` the diode took 20.49 fF (its charge over the 0.1 V step), against 23.71 fF by hand, 13.6% less. The cause of the difference was not established.
 
 Pad simulation study
 ~~~~~~~~~~~~~~~~~~~~
@@ -221,7 +221,7 @@ Results
 
 The figures below are from the CI run on a clean clone of revision ``3b9a734``, on two cores (``.ci/run`` under ``taskset -c 0,1``). The grid sizes and worst shares come from ``build/lib/CORNER/characterisation.json``, the I/O medians from ``build/lib/CORNER/kit_comparison.json``, and the sign-off figures from ``build/signoff/ebbxt/report.json`` of the same run.
 
-The whole ``.ci/run`` of that revision took 1043 s, and ``build/runs`` held 1158 raw files in 337 MB afterwards. The CI run on a clean clone of revision ``900d71e`` gave the same grids, refinement rounds, points simulated, worst shares and medians, and its characterisation left the same 1158 raw files in 337 MB in ``build/runs/characterise``. The CI run on a clean clone of revision ``5bce885``, whose settling probe takes its step from the window and whose fastest output edge comes from a probe of its own, read each settling gap about 0.3% shorter. Its tables differ from those of ``900d71e`` by at most 0.41% (the largest, an entry of the typical core library, went from 36.49 ps to 36.34 ps), its grids, rounds and points are the same except that sg13g2_buf_1 at fast gained a load (8 x 10 in 4 rounds, 285 points, worst share 0.39), and the worst shares of the table above move by at most 0.05. Its characterisation left 1191 raw files in 300 MB in ``build/runs/characterise``. The CI run on a clean clone of revision ``b35de61``, whose output pads run each band of loads in a deck of its own window, gave the same grids, rounds, points, worst shares and medians as the CI run of ``045bf1f`` on the same machine, and tables within 0.097% of it (the largest, the c2p capacitance of sg13g2_IOPadOut4mA at slow, went from 38.29 fF to 38.33 fF, because its smallest load now runs in a shorter window). Its characterisation took 712 s against 876 s, and left 1423 raw files in 297 MB in ``build/runs/characterise``.
+In that run ``build/runs`` held 1158 raw files in 337 MB.
 
 .. list-table:: Grids written, and ebbxt's own check between points
    :header-rows: 1

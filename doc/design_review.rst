@@ -1,32 +1,6 @@
 Design review
 =============
 
-This table follows each finding of the design reviews to its fix in ebbxt and to the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it. The findings keep the numbers that the reviews gave them.
-
-The runs named below are these:
-
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - command
-     - where its figures are recorded
-   * - CI run of ``3b9a734``
-     - ``.ci/run`` on a clean clone, two cores
-     - Characterisation, Results
-   * - CI run of ``4ac75cb``
-     - ``.ci/run`` on a clean clone, two cores
-     - Pair runs, Results
-   * - first CI run of ``900d71e``
-     - ``env -u HOME taskset -c 0,1 bash .ci/run`` on a clean clone
-     - finding 18 below
-   * - second CI run of ``900d71e``
-     - ``.ci/run`` on a clean clone, on the shared machine
-     - finding 18 below; Characterisation, Results; Pair runs, Results; Routes, Sample route set
-   * - pad options study at ``6cd7e55``
-     - ``ebbxt pad-options``, seven cores
-     - Characterisation, Pad simulation study
-
 Findings of the first review
 ----------------------------
 
@@ -44,8 +18,8 @@ Findings of the first review
      - Cc in the wrong unit is not caught by the whole-path bound
      - Cc cut 1000 times on sg13g2_inv_4 into 300 um of Metal3 into sg13g2_IOPadOut4mA at 1 pF moves the out path by less than the 10% bound, and a slip in the shared route network moves all three views together
      - high
-     - The per-unit-length R, Cg and Cc are held to a hand calculation from the ITF and to the kit's OpenRCX rules. The SPEF writer, the check of the 1 x SPEF's grounded Cc against the hand figure of the sample pair, and the fault entry that plants the unit slip in the SPEF writer are not built yet.
-     - ``tests/test_parasitics.py`` for the per-unit-length figures. The rest stands in ``signoff/pending`` as ``plan:routes:spef`` and ``plan:fault:cc_unit_in_spef``.
+     - ``ebbxt routes`` computes R, Cg and Cc per unit length from the kit's typical ITF and writes each route's figures from them. The tests hold the per-unit-length figures to a hand calculation and to the kit's OpenRCX pattern rules, and the route network to the per-unit-length figures, so a unit slip in the shared route network fails these tests. ebbxt writes no SPEF and runs no OpenSTA yet, so the whole-path bound, the SPEF's grounded Cc and a planted unit slip in the SPEF writer are pending.
+     - ``tests/test_parasitics.py`` (R, Cg and Cc of Metal3 at minimum width and spacing against a hand calculation from the ITF, and Cc and the total of every routing layer against the kit's OpenRCX rules) and ``tests/test_routes.py`` (each route's couplings and ground capacitance as the per-unit-length figures times its length). Pending in ``signoff/pending``: the SPEF writer (``plan:routes:spef``), the fault entry with its check of the 1 x SPEF's grounded Cc against the hand figure (``plan:fault:cc_unit_in_spef``) and the whole-path bound in OpenSTA (``plan:sta:opensta``).
    * - 2
      - The second method for parasitics cannot judge them
      - the ihp-sg13g2 ``setRC.tcl`` of the OpenROAD flow scripts gives 1.54 ohm/um for Metal3, where RPSQ / w gives 0.44 ohm/um at 0.2 um, and one fitted total of 0.183 fF/um with no coupling term
@@ -86,8 +60,8 @@ Findings of the first review
      - A left-out cell voids every path at its corner
      - with sg13g2_IOPadOut4mA left out of the slow library, OpenSTA makes a black box of it and reports no path
      - high
-     - The characteriser leaves a missed cell out of its corner's library and names it as ``ebbxt:liberty:CELL/CORNER/present``, and ``ebbxt characterise`` fails when ``signoff/pending`` does not name it. ``ebbxt routes`` leaves out of a corner every route through a cell missing from that corner's libraries, with every route paired with it, and fails when ``signoff/pending`` does not name it. The harness, SDC and SPEF written per corner are not built yet.
-     - ``tests/test_characterise.py`` (a missed cell is left out of its library, and a grid past its point limit or a probe that never settles is a miss), ``tests/test_cli.py`` (a miss not on the pending list fails) and ``tests/test_routes.py`` (a route through a missing cell is left out with its neighbours, and a left-out route not on the pending list fails). The harness stands in ``signoff/pending`` as ``plan:routes:harness``.
+     - ``ebbxt characterise`` leaves a missed cell out of its corner's library, names it as ``ebbxt:liberty:CELL/CORNER/present``, and fails when ``signoff/pending`` does not name it. ``ebbxt routes`` leaves out of a corner's route network every route through a cell missing from that corner's libraries, with every route paired with it, and fails when ``signoff/pending`` does not name it, so no pair run or closed form of that corner reaches the missing cell. ebbxt writes no harness, SDC or SPEF and runs no OpenSTA yet.
+     - ``tests/test_characterise.py`` (a missed cell is left out of its library, and a grid past its point limit or a probe that never settles is a miss), ``tests/test_cli.py`` (a miss not on the pending list fails) and ``tests/test_routes.py`` (a route through a missing cell is left out with its neighbours, and a left-out route not on the pending list fails). Pending in ``signoff/pending``: the harness and SDC written per corner from the cells that corner's libraries hold (``plan:routes:harness``), the SPEF (``plan:routes:spef``) and OpenSTA (``plan:sta:opensta``).
    * - 9
      - A run that stops early leaves a valid-looking raw file
      - a run stopped by ngspice's step limit leaves a consistent raw file that ends before the stop time, ngspice 45 can exit with 0 after it, and it ignores ``itl5``
@@ -111,7 +85,7 @@ Findings of the first review
      - a deck that saves every node of a pad's netlist writes a raw file that grows with the netlist's node count, in every run of a characterisation
      - medium
      - Each arc deck saves only the input and output of each instance and the source current of the one instance whose capacitance is measured. Each pair deck saves only the inputs, far nodes and end outputs of every route and the victim's last-stage input.
-     - ``tests/test_characterise.py`` checks the arc deck's saved vectors. In the CI run of ``3b9a734`` the whole characterisation left 1158 raw files in 337 MB in ``build/runs``, and in the CI run of ``4ac75cb`` the pair runs left 378 raw files in 193 MB.
+     - ``tests/test_characterise.py`` checks the arc deck's saved vectors. The raw files that the CI runs left are given in Characterisation, Results and in Pair runs, Results.
 
 Findings of the second review
 -----------------------------
@@ -174,8 +148,8 @@ Findings of the third review
      - CI had no time to spare
      - the two CI runs of ``900d71e`` took 2014 s and 2869 s, and the CI run of ``ea5ce40`` took 2718 s, of which characterisation took 1775 s, so the spread between runs on a shared machine takes up most of the 20 minutes that the specification keeps to spare out of 60
      - high
-     - ``.ci/run`` prints the time and exit status of each of its three steps, and ``ebbxt run`` the time of each of its own. The settling probes take their step from the window, which cut the output pads' probes from 904 to 95 ngspice CPU-seconds, and victims whose decks describe the same circuit share one set of pair runs. The CI run of ``5bce885`` took 2185 s on the same two cores, with characterisation at 1416 s and the pair runs at 604 s. Since ``b35de61`` every ``ebbxt`` command prints its ngspice CPU time beside its wall time, the output pads run each band of loads in a deck of its own window where their step follows the output edge, each pair deck runs at the gap of its own routes, and each pair probe starts from the gap of the corner before. The CI run of ``b35de61`` took 1081 s on two cores, against 1396 s for ``045bf1f`` on the same machine (characterisation 712 s against 876 s, pair runs 256 s against 415 s).
-     - The step times printed by ``.ci/run`` and ``ebbxt run``, and the CI runs of ``045bf1f`` and ``b35de61`` on one machine.
+     - ``.ci/run`` prints the time and exit status of each of its three steps, ``ebbxt run`` the time of each of its own, and every ``ebbxt`` command its ngspice CPU time beside its wall time. The settling probes take their step from the window, victims whose decks describe the same circuit share one set of pair runs, the output pads run each band of loads in a deck of its own window where their step follows the output edge, each pair deck runs at the gap of its own routes, and each pair probe starts from the gap of the corner before.
+     - The step times printed by ``.ci/run`` and ``ebbxt run``, and the time of the CI run given in the CI section of the README.
    * - 19
      - The glitch peak search would return the feed-through dip
      - with core_victim held low and its sg13g2_inv_8 neighbour rising at typ, the gate-drain feed-through makes the victim's far node dip the other way inside the neighbour's ramp before its peak, so the first zero of slope is the dip

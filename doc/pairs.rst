@@ -87,7 +87,9 @@ Checks
 Results
 -------
 
-The figures below are from ``build/paths/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``4ac75cb``, on two cores (``.ci/run`` under ``taskset -c 0,1``). That run took 1698 s in all, and its pair runs left 378 raw files in 193 MB. The settling gaps between the two edges of a run were 15.7 ns at typ, 24.9 ns at slow and 11.0 ns at fast, set by the out pairs' 5 pF board loads. The CI run on a clean clone of revision ``900d71e`` gave every figure of the two tables below again to the digits shown, the same settling gaps, the same result of the sign check, and the same 378 raw files in 193 MB. The CI run on a clean clone of revision ``5bce885``, whose probes take their step from the window and whose identical victims share their runs, gave settling gaps of 15.7 ns, 24.8 ns and 11.0 ns, and every figure of the two tables again to the digits shown but the quiet falling path delay of out_aggressor at slow, 5328.4 ps. Its pair runs left 298 raw files in 147 MB. The CI run on a clean clone of revision ``b35de61``, whose decks each take the gap of their own routes, gave gaps of 0.67 ns (the core pair), 1.19 ns (the in pair), 1.28 ns (the three-route case) and 15.68 ns (the out pair) at typ, 0.86 ns to 24.79 ns at slow and 0.54 ns to 10.96 ns at fast. It moved no delay, transition, delta or skew figure of ``900d71e`` by more than 0.025 ps, and no glitch peak by more than 0.1 mV. Its pair runs took 256 s against 415 s for ``045bf1f`` on the same machine, and left 290 raw files in 53 MB.
+The tables of quiet delays, aligned deltas and glitch peaks and of the skew sweep are from ``build/paths/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``4ac75cb``, on two cores (``.ci/run`` under ``taskset -c 0,1``).
+
+In the CI run on a clean clone of revision ``b35de61`` the gaps between the two edges of a run were 0.67 ns (the core pair), 1.19 ns (the in pair), 1.28 ns (the three-route case) and 15.68 ns (the out pair) at typ, 0.86 ns to 24.79 ns at slow and 0.54 ns to 10.96 ns at fast, and the pair runs left 290 raw files in 53 MB.
 
 .. list-table:: Quiet delays, aligned deltas and glitch peaks
    :header-rows: 1
@@ -413,7 +415,7 @@ The middle route of the three-route case, with a neighbour on each side and the 
 
 A negative skew makes the neighbours switch first. Out of phase, the largest delta of a victim driven by sg13g2_inv_4 beside one neighbour (core_victim, out_victim) lies within 4 ps of the aligned one. The victims driven by sg13g2_inv_8, whose neighbour is the weaker driver, gain 9.7 ps to 15.0 ps more when the neighbour switches 44 ps to 101 ps earlier, and the middle route of the three gains 10.2 ps and 16.3 ps when its neighbours switch 61 ps and 72 ps later. In phase, the least delta of every victim lies 53 ps to 127 ps before alignment, 10 ps to 90 ps below the aligned one, because a neighbour that switches first has already moved the victim's far node its own way. The in pair's rising edge shows +2.9 ps out of phase when aligned and +28.0 ps at a skew of -119 ps, because its aggressor's slow falling p2c must start well before the victim's fast rising one to oppose it. Its falling edge is worst when aligned.
 
-The sign check passed on 106 of the 108 aligned deltas of the three corners. The two misses are the two views of the in pair's rising edge at slow, +1.99 ps out of phase against the +2 ps of the check, and stand in ``signoff/pending`` with that figure. The planted swapped-label fault made the sign check fail on all 8 deltas of ``tests/cases/sign_pair.toml`` at typ in the sign-off run of the same CI run.
+In the CI run of ``4ac75cb`` the sign check passed on 106 of the 108 aligned deltas of the three corners. The two misses are the two views of the in pair's rising edge at slow, +1.99 ps out of phase against the +2 ps of the check, and stand in ``signoff/pending`` with that figure. The planted swapped-label fault made the sign check fail on all 8 deltas of ``tests/cases/sign_pair.toml`` at typ in the sign-off run of that CI run.
 
 Limitations
 -----------

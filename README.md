@@ -28,11 +28,19 @@ python3 -m pip install ".[test]" && python3 -m pytest -q
 
 `ebbxt fit` sweeps the output-stage transistors of sg13g2_inv_4, sg13g2_inv_8 and sg13g2_IOPadIn at every Liberty corner and at the sub-threshold study supply, and the hv level shifter that drives the last-stage input of sg13g2_IOPadIn at every Liberty corner, and writes the fitted strong-inversion and sub-threshold parameters to `build/fit/CORNER.json`, as the device fit document describes.
 
-`ebbxt routes ROUTESET` reads a route set (the embedded default is `tests/cases/ring_sample.toml`), computes each route's resistance, ground capacitance and coupling capacitances from the kit's typical ITF, and writes the route network of every corner to `build/routes/CORNER/ROUTESET.json`, as the routes document describes.
+`ebbxt routes ROUTESET` reads a route set (the embedded default is `tests/cases/ring_sample.toml`), computes each route's resistance, ground capacitance and coupling capacitances from the kit's typical ITF, and writes the route network of every corner to `build/routes/CORNER/ROUTESET.json`, as the routes document describes. It needs the libraries that `ebbxt characterise` writes to `build/lib/CORNER/`, because it takes each receiver's pin capacitance from them and leaves out of a corner every route through a cell that the corner's libraries lack.
 
 `ebbxt simulate ROUTESET` runs the direct ngspice pair runs of every victim with all its paired neighbours: quiet, in phase, out of phase (aligned at the last stage's input) and glitch at every corner, and the aggressors' skew sweep at typ. It writes `build/paths/CORNER/ROUTESET.json`, each figure with the run folder that made it. `ebbxt signs ROUTESET` checks the sign of every aligned delta of a minimum-spacing pair and fails on any miss that `signoff/pending` does not name. The pair runs document gives the cases and the rule of the sign check.
 
-`ebbxt closed-form ROUTESET` computes, region by region in closed form, every aligned quiet, in-phase and out-of-phase case and every glitch peak of every victim with one neighbour, and writes `build/closed_form/CORNER/ROUTESET.json`. It reads the route network, the fit and the stage files, never the pair runs. `ebbxt closed-form-check ROUTESET` compares each delta and glitch peak with the direct run of the same case, claims the cases within the specification's bound, and writes every comparison to `build/closed_form/CORNER/ROUTESET.check.json`. It fails on a miss that `signoff/pending` does not name and on a pending row under which nothing misses. The closed-form document gives the forms, the bound and the results. `python3 benchmarks/closed_form_speed.py` times one closed-form delta against the ngspice runs of the same case, and is not part of CI.
+`ebbxt closed-form ROUTESET` computes, region by region in closed form, every aligned quiet, in-phase and out-of-phase case and every glitch peak of every victim with one neighbour, and writes `build/closed_form/CORNER/ROUTESET.json`. It reads the route network, the fit and the stage files, never the pair runs. `ebbxt closed-form-check ROUTESET` compares each delta and glitch peak with the direct run of the same case and writes every comparison to `build/closed_form/CORNER/ROUTESET.check.json`. A case is claimed when its closed-form figure lies within the specification's bound of the direct one (Closed forms, Check against the direct runs). Every other case is a miss, which the command prints and which must stand in `signoff/pending` by name. The command fails on a miss that `signoff/pending` does not name and on a pending row under which nothing misses. The closed-form document gives the forms, the bound and the results. `python3 benchmarks/closed_form_speed.py` times one closed-form delta against the ngspice runs of the same case, and is not part of CI.
+
+A route's delta can be read from these files of each corner, where VICTIM is the route, CASE is `in_phase` or `out_of_phase` and EDGE is `rise` or `fall` (the victim's input edge):
+
+| file | written by | delta of a route |
+|---|---|---|
+| `build/paths/CORNER/ROUTESET.json` | `ebbxt simulate` (direct runs) | `victims.VICTIM.CASE.EDGE.delta_ps`, and the skew sweep's `largest_ps` and `least_ps` under `victims.VICTIM.skew.CASE.EDGE` |
+| `build/closed_form/CORNER/ROUTESET.json` | `ebbxt closed-form` | `victims.VICTIM.CASE.EDGE.delta_ps` |
+| `build/closed_form/CORNER/ROUTESET.check.json` | `ebbxt closed-form-check` | the entry of `cases` whose `key` is `ROUTESET/CORNER/VICTIM/CASE/EDGE`, with `closed_delta_ps`, `direct_delta_ps`, `delta_error_ps`, `bound_ps` and `claimed` |
 
 `ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form and closed-form-check in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
 
@@ -66,14 +74,14 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 
 ## CI
 
-`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `ed4483e` took 1144 s on two cores (`taskset -c 0,1`): 1054 s for the main job (characterise 733 s with 1431 ngspice CPU-seconds, simulate 240 s with 472, closed-form 62 s), 52 s for the tests and 30 s for the sign-off. A clean-clone CI run of `045bf1f` on the same machine took 1396 s (characterise 876 s, simulate 415 s).
+`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `ed4483e` took 1144 s on two cores (`taskset -c 0,1`): 1054 s for the main job (characterise 733 s with 1431 ngspice CPU-seconds, simulate 240 s with 472, closed-form 62 s), 52 s for the tests and 30 s for the sign-off.
 
 ## Documents
 
 | document | contents |
 |---|---|
 | `doc/characterisation.rst` | how a cell is characterised, with the sign-off figures of each corner |
-| `doc/device_fit.rst` | the transistor models of the closed forms, fitted to ngspice sweeps, with their errors on unseen bias points |
+| `doc/device_fit.rst` | the transistor models of the closed forms, fitted to ngspice sweeps, with their errors on check points and on an offset grid of bias points left out of every fit |
 | `doc/closed_form.rst` | the strong-inversion closed forms of two coupled routes, region by region, and their check against the direct runs |
 | `doc/routes.rst` | the route-set format, the per-unit-length parasitics and their two references, and the route network |
 | `doc/pairs.rst` | the direct pair runs, their alignment, the skew sweep and the sign check, with the sample's figures |
