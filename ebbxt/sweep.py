@@ -300,7 +300,7 @@ def offset_gate_voltages(span: float) -> list[float]:
     return [round(fraction * span + half_step, 6) for fraction in (3 / 12, 5 / 12, 7 / 12, 9 / 12, 11 / 12)]
 
 
-def sweep_run(kit_name: str, device: Device, corner: Corner, folder: Path, bias: Bias) -> spice.Run:
+def sweep_run(kit_name: str, device: Device, corner: Corner, folder: Path, bias: Bias, options: str = "") -> spice.Run:
     gate_span, drain_span, sign = bias.gate_span, bias.drain_span, device.sign
     gate_step, drain_step = gate_span / SWEEP_POINTS, drain_span / SWEEP_POINTS
     Ut = transistor.thermal_voltage(corner.temp)
@@ -330,6 +330,7 @@ def sweep_run(kit_name: str, device: Device, corner: Corner, folder: Path, bias:
         ng=device.ng,
         corner=corner.name,
         models=spice.models_block(kit_name, corner, []),
+        options=spice.options_line(options),
         temp=f"{corner.temp:g}",
         analyses="\n".join(analyses),
     )
@@ -365,7 +366,7 @@ def points(plots: list[raw.Plot], device: Device, corner: Corner, bias: Bias) ->
     if len(plots) != fitted + offset:
         raise SweepError(f"{where}: {len(plots)} sweeps in the raw file, expected {fitted} on the fitted grid and {offset} on the offset grid")
     grid = magnitudes(plots[:fitted], device, drain_span, SWEEP_POINTS + 1, where)
-    unseen = magnitudes(plots[fitted:], device, drain_span, SWEEP_POINTS, where)
+    offset_points = magnitudes(plots[fitted:], device, drain_span, SWEEP_POINTS, where)
 
     # hold the fitted grid to its spans, because a deck swept over other spans gives the same counts
     for name, span, top in (("gate", gate_span, grid.vgs.max()), ("drain", drain_span, grid.vds.max())):
@@ -374,9 +375,9 @@ def points(plots: list[raw.Plot], device: Device, corner: Corner, bias: Bias) ->
 
     # every fitted gate voltage is a whole number of steps, so an offset one must lie near the middle of a step
     step = gate_span / SWEEP_POINTS
-    if np.any(np.abs(unseen.vgs / step % 1 - 0.5) > 0.25):
+    if np.any(np.abs(offset_points.vgs / step % 1 - 0.5) > 0.25):
         raise SweepError(f"{where}: a gate voltage of the offset grid lies on the fitted grid's steps of {step:g} V")
-    return grid, unseen
+    return grid, offset_points
 
 
 def hold_sweep(data: transistor.Points, gate_span: float, where: str) -> dict:
@@ -427,7 +428,10 @@ def fit_corners(project: Project, build: Path, corners: list[Corner], typical: l
     plan += [(corner, device) for corner in corners if corner is not SUBVT for device in drivers]
     biases = {(corner.name, device): device_bias(project.kit, described[device.cell], device, corner) for corner, device in plan}
     folder = build / "runs" / "fit"
-    runs = {(corner.name, device): sweep_run(project.kit, device, corner, folder, biases[(corner.name, device)]) for corner, device in plan}
+    runs = {
+        (corner.name, device): sweep_run(project.kit, device, corner, folder, biases[(corner.name, device)], project.spice_options)
+        for corner, device in plan
+    }
     results, failures = spice.execute_all(list(runs.values()), project.kit, "device sweeps", workers)
     if failures:
         raise SweepError("device sweeps failed: " + "; ".join(failures.values()))
@@ -446,14 +450,14 @@ def fit_corners(project: Project, build: Path, corners: list[Corner], typical: l
         else:
             strong = transistor.fit_strong(data, where)
             fits[(corner.name, device)] = strong
-            unseen = transistor.strong_unseen(strong, offset, where)
-            entry["strong_inversion"] = {**strong.as_dict(), "unseen": unseen.as_dict()}
+            offset_error = transistor.strong_offset_grid_error(strong, offset, where)
+            entry["strong_inversion"] = {**strong.as_dict(), "offset_grid": offset_error.as_dict()}
             if device.role == OUTPUT_STAGE:
                 entry["hold_sweep"] = hold_sweep(data, bias.gate_span, where)
             threshold = strong.VT
         weak = transistor.fit_subthreshold(data, threshold, corner.temp, where)
-        saturation, linear = transistor.subthreshold_unseen(weak, offset, where)
-        entry["subthreshold"] = {**weak.as_dict(), "unseen_saturation": saturation.as_dict(), "unseen_linear": linear.as_dict()}
+        saturation, linear = transistor.subthreshold_offset_grid_errors(weak, offset, where)
+        entry["subthreshold"] = {**weak.as_dict(), "offset_grid_saturation": saturation.as_dict(), "offset_grid_linear": linear.as_dict()}
         return entry
 
     # write the drivers into a list of their own, because the closed forms take every entry of a cell
