@@ -18,8 +18,8 @@ Findings of the first review
      - Cc in the wrong unit is not caught by the whole-path bound
      - Cc cut 1000 times on sg13g2_inv_4 into 300 um of Metal3 into sg13g2_IOPadOut4mA at 1 pF moves the out path by less than the 10% bound, and a slip in the shared route network moves all three views together
      - high
-     - ``ebbxt routes`` computes R, Cg and Cc per unit length from the kit's typical ITF and writes each route's figures from them. The tests hold the per-unit-length figures to a hand calculation and to the kit's OpenRCX pattern rules, and the route network to the per-unit-length figures, so a unit slip in the shared route network fails these tests. ebbxt writes no SPEF and runs no OpenSTA yet, so the whole-path bound, the SPEF's grounded Cc and a planted unit slip in the SPEF writer are pending.
-     - ``tests/test_parasitics.py`` (R, Cg and Cc of Metal3 at minimum width and spacing against a hand calculation from the ITF, and Cc and the total of every routing layer against the kit's OpenRCX rules) and ``tests/test_routes.py`` (each route's couplings and ground capacitance as the per-unit-length figures times its length). Pending in ``signoff/pending``: the SPEF writer (``plan:routes:spef``), the fault entry with its check of the 1 x SPEF's grounded Cc against the hand figure (``plan:fault:cc_unit_in_spef``) and the whole-path bound in OpenSTA (``plan:sta:opensta``).
+     - ``ebbxt routes`` computes R, Cg and Cc per unit length from the kit's typical ITF and writes each route's figures from them. The tests hold the per-unit-length figures to a hand calculation and to the kit's OpenRCX pattern rules, and the route network to the per-unit-length figures, so a unit slip in the shared route network fails these tests. ``ebbxt sta-check`` holds the resistance, the ground capacitance and each grounded Cc of every route at the hand geometry in the 1 x SPEF to the hand figures within 1%, and each path's OpenSTA delay at 1 x to the quiet direct run within 10%.
+     - ``tests/test_parasitics.py`` (R, Cg and Cc of Metal3 at minimum width and spacing against a hand calculation from the ITF, and Cc and the total of every routing layer against the kit's OpenRCX rules) ``tests/test_routes.py`` (each route's couplings and ground capacitance as the per-unit-length figures times its length) and ``tests/test_sta.py`` (the hand check just either side of 1%, and a coupling written in pF failing it). The fault entry ``cc_unit_in_spef`` of the sign-off configuration plants the unit slip in the SPEF writer and must fail the hand check (Static timing, Checks).
    * - 2
      - The second method for parasitics cannot judge them
      - the ihp-sg13g2 ``setRC.tcl`` of the OpenROAD flow scripts gives 1.54 ohm/um for Metal3, where RPSQ / w gives 0.44 ohm/um at 0.2 um, and one fitted total of 0.183 fF/um with no coupling term
@@ -60,8 +60,8 @@ Findings of the first review
      - A left-out cell voids every path at its corner
      - with sg13g2_IOPadOut4mA left out of the slow library, OpenSTA makes a black box of it and reports no path
      - high
-     - ``ebbxt characterise`` leaves a missed cell out of its corner's library, names it as ``ebbxt:liberty:CELL/CORNER/present``, and fails when ``signoff/pending`` does not name it. ``ebbxt routes`` leaves out of a corner's route network every route through a cell missing from that corner's libraries, with every route paired with it, and fails when ``signoff/pending`` does not name it, so no pair run or closed form of that corner reaches the missing cell. ebbxt writes no harness, SDC or SPEF and runs no OpenSTA yet.
-     - ``tests/test_characterise.py`` (a missed cell is left out of its library, and a grid past its point limit, a probe that never settles or a probe whose output stays on its rail is a miss), ``tests/test_cli.py`` (a miss not on the pending list fails, and a cell whose probe output stays on its rail fails the command while the other cell is written) and ``tests/test_routes.py`` (a route through a missing cell is left out with its neighbours, and a left-out route not on the pending list fails). Pending in ``signoff/pending``: the harness and SDC written per corner from the cells that corner's libraries hold (``plan:routes:harness``), the SPEF (``plan:routes:spef``) and OpenSTA (``plan:sta:opensta``).
+     - ``ebbxt characterise`` leaves a missed cell out of its corner's library, names it as ``ebbxt:liberty:CELL/CORNER/present``, and fails when ``signoff/pending`` does not name it. ``ebbxt routes`` leaves out of a corner's route network every route through a cell missing from that corner's libraries, with every route paired with it, and fails when ``signoff/pending`` does not name it, so no pair run, closed form, harness, SDC or SPEF of that corner reaches the missing cell. ``ebbxt sta`` checks each corner's harness against that corner's libraries with Yosys's ``hierarchy -check`` and fails on any warning in OpenSTA's log, so a cell that no library holds cannot become a black box.
+     - ``tests/test_characterise.py`` (a missed cell is left out of its library, and a grid past its point limit, a probe that never settles or a probe whose output stays on its rail is a miss), ``tests/test_cli.py`` (a miss not on the pending list fails, and a cell whose probe output stays on its rail fails the command while the other cell is written) ``tests/test_routes.py`` (a route through a missing cell is left out with its neighbours, and a left-out route not on the pending list fails) and ``tests/test_sta.py`` (a log with a warning or an error fails).
    * - 9
      - A run that stops early leaves a valid-looking raw file
      - a run stopped by ngspice's step limit leaves a consistent raw file that ends before the stop time, ngspice 45 can exit with 0 after it, and it ignores ``itl5``
@@ -73,7 +73,7 @@ Findings of the first review
      - the delay of sg13g2_IOPadIn from the pad at 50% changes sign with the pad ramp (its written rise delay falls to -0.79 ns at a 3.5 ns ramp and 24 fF at typ, Characterisation, Comparison with the kit's I/O tables)
      - high
      - The in path starts from a fixed 0.12 ns pad ramp and ends at the receiver's output. A route set whose quiet path delay is under 40 ps at any corner is refused.
-     - The route-set reader refuses an in route whose pad ramp is not 0.12 ns (``tests/test_routeset.py``), and ``ebbxt simulate`` refuses a route set whose quiet path delay is under 40 ps, naming the route and corner (``tests/test_pairs.py``, just either side of 40 ps). The whole-path bound itself waits for OpenSTA (``plan:sta:opensta``).
+     - The route-set reader refuses an in route whose pad ramp is not 0.12 ns (``tests/test_routeset.py``), and ``ebbxt simulate`` refuses a route set whose quiet path delay is under 40 ps, naming the route and corner (``tests/test_pairs.py``, just either side of 40 ps). ``ebbxt sta-check`` judges the in path from the pad pin to the receiver's output (``tests/test_sta.py``, just either side of 10%, and Static timing, Results).
    * - 11
      - The pad diode hazard is larger than first thought
      - no ngspice option set up to ``gmin=1e-6 method=gear`` lets every pad run finish on the kit netlist, and sg13g2_IOPadOut4mA and sg13g2_IOPadIn at slow still stop with "Timestep too small" at ``gmin=1e-6`` (pad options study at ``6cd7e55``)
@@ -160,8 +160,8 @@ Findings of the third review
      - The SDF read-back cannot equal the first run
      - OpenSTA's ``write_sdf`` writes 3 digits by default, 1 ps at the kit's 1 ns time unit, so a path of three or four arcs can move by 2 ps
      - medium
-     - ebbxt runs no OpenSTA and writes no SDF yet.
-     - ``plan:sta:opensta`` in ``signoff/pending``.
+     - ``ebbxt sta`` writes SDF with six digits and reads it back into a second OpenSTA run, whose every arc must agree with the first within half a unit of the sixth digit, plus a unit in the last place of OpenSTA's single-precision figures.
+     - ``tests/test_sta.py`` (an arc 0.389 units of the sixth digit off reads back, one 0.51 units off either way fails, and OpenSTA's run on the committed typical libraries, whose arcs are not whole picoseconds), and the read-back of every path in the CI run named in Static timing, Results.
    * - 21
      - The report would stop on figures that are never made
      - the skew sweep runs only at typ, the two-neighbour closed form is not built and OpenSTA does not run at subvt, so a report that stops on any missing figure fails at slow

@@ -49,6 +49,9 @@ The cases of a victim are listed below. The labels and the sense of the neighbou
    * - glitch
      - held low, then in a second run held high
      - far nodes rise, then fall
+   * - grounded
+     - rises, then falls
+     - left out, with each of the victim's couplings grounded at 1 x on its far node, which is the circuit of the 1 x SPEF (Static timing, Checks)
 
 Phase is judged at the far nodes, so a neighbour's input edge follows from the sense of its driver. The alignment is at the input of each driver's last stage, the net on the gates of the devices whose drains are the output (A of an inverter, net1 of sg13g2_buf_1, Xleveldown.padres_n of sg13g2_IOPadIn), found in the cell's netlist. The quiet run of each route gives the time from its input edge to its last-stage input's 50% crossing, and each neighbour's input edge is shifted by the difference, so that both last-stage inputs cross 50% together.
 

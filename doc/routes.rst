@@ -181,6 +181,30 @@ The figures are from ``tests/test_parasitics.py`` and ``ebbxt routes`` at revisi
 
 The rules file has features that limit it as a reference. For Metal2 to Metal5 it gives a coupling only at the smallest distance (0.21 um) and zero beyond, while its fringe jumps at 0.42 um, so it can judge only the minimum spacing of those layers. Its TopMetal1 patterns use a width and distance of 1.64 um, where the ITF gives 1.5 um as both minimums. The reader takes a pattern only at a width that the rules hold to within half a nanometre, the precision of their own figures, and refuses any other width, so TopMetal1 at its minimum width cannot be judged against the rules. The resistance in its capacitance patterns is half of RPSQ / w. The OpenROAD platform's ``setRC.tcl`` holds one fitted total and no coupling term, and is not used.
 
+Hand figures of the sample
+--------------------------
+
+The hand calculation for Metal3, 0.2 um wide with its neighbours 0.21 um away, gives the figures below, term by term from the expressions above (t = 0.49 um, h = 0.54 um, epsilon = 8.8541878128e-3 x 4.1 = 0.0363022 fF/um). The ground capacitance depends on how many of the route's sides a neighbour shields, so it is given for a route with one pair (one edge open) and for a route with two. The hand check of the written SPEF holds each route of a route set at this geometry to these figures (Static timing, Checks).
+
+.. list-table:: Hand figures, Metal3 at 0.2 um width and 0.21 um spacing
+   :header-rows: 1
+
+   * - figure
+     - per um
+     - terms
+   * - R
+     - 0.440 ohm
+     - RPSQ / w = 0.088 / 0.2
+   * - Cc
+     - 0.12174 fF
+     - epsilon (sidewall + fringe) = 0.0363022 x (2.73376 + 0.619887)
+   * - Cg, both sides shielded
+     - 0.054871 fF
+     - 2 epsilon (plate + 2 x shielded edge) = 2 x 0.0363022 x (0.370370 + 2 x 0.192692)
+   * - Cg, one side open
+     - 0.10621 fF
+     - 2 epsilon (plate + shielded edge + open edge) = 2 x 0.0363022 x (0.370370 + 0.192692 + 0.899847)
+
 Sample route set
 ----------------
 

@@ -2,3 +2,5 @@ QUIET = "quiet"
 # the neighbours' far-node edge against the victim's in each switching case: the same edge or the other one
 SWITCHING = {"in_phase": 1, "out_of_phase": -1}
 CASES = (QUIET, *SWITCHING)
+# the victim alone with every coupling grounded at 1 x, the circuit that OpenSTA times
+GROUNDED = "grounded"

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from ebbxt import characterise, crosstalk, files, pairs, pending, project, routes, stack, stages, study, sweep
+from ebbxt import characterise, crosstalk, files, pairs, pending, project, routes, routeset, sta, stack, stages, study, sweep
 
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
@@ -206,6 +206,73 @@ def run_closed_form_check(arguments) -> int:
     return 0
 
 
+def run_sta(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = known_corners(config, arguments.corners or every_corner(config))
+    name = Path(arguments.route_set).stem
+    for path in sta.time_paths(config, name, corners, Path(arguments.project) / arguments.build):
+        print(f"wrote {path}")
+    return 0
+
+
+def run_sta_check(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = known_corners(config, arguments.corners or every_corner(config))
+    root = Path(arguments.project)
+    name = Path(arguments.route_set).stem
+    routes = routeset.read(root / arguments.route_set, stack.kit_stack(config.kit))
+    paths, hand = sta.check(routes, name, corners, root / arguments.build)
+
+    # the hand check of the 1 x SPEF
+    missed = [entry for entry in hand if not entry["passed"]]
+    for entry in missed:
+        print(
+            f"SPEF hand check failed: {entry['key']}: written {entry['written']:.6g}, hand {entry['hand']:.6g}, "
+            f"error {entry['error_pct']:+.2f}% over a bound of {sta.HAND_LIMIT_PCT:g}%",
+            file=sys.stderr,
+        )
+    if not missed:
+        print(f"SPEF hand check passed: {len(hand)} figures within {sta.HAND_LIMIT_PCT:g}%")
+
+    # whole paths against the pending list, and the coupling window
+    listed = pending.rows(arguments.project)
+    unlisted, keys = 0, []
+    for entry in paths:
+        if entry["passed"]:
+            print(
+                f"pass path {entry['key']}: OpenSTA {1000 * entry['timed_ns']:.2f} ps, direct {1000 * entry['direct_ns']:.2f} ps, "
+                f"error {entry['error_pct']:+.2f}%; against its grounded circuit {1000 * entry['grounded_ns']:.2f} ps, {entry['tool_error_pct']:+.2f}%"
+            )
+            continue
+        key = f"sta:{entry['key']}"
+        keys.append(key)
+        known = pending.names(key, listed)
+        unlisted += not known
+        print(
+            f"{'listed' if known else 'NEW'} miss {key}: OpenSTA {1000 * entry['timed_ns']:.2f} ps, direct {1000 * entry['direct_ns']:.2f} ps, "
+            f"error {entry['error_pct']:+.2f}% over a bound of {sta.PATH_LIMIT_PCT:g}%; against its grounded circuit "
+            f"{1000 * entry['grounded_ns']:.2f} ps, {entry['tool_error_pct']:+.2f}%",
+            file=sys.stderr,
+        )
+    for entry in paths:
+        if entry["outside_window"]:
+            low, high = entry["window_ps"]
+            print(
+                f"finding {entry['key']}: direct deltas {entry['direct_deltas_ps'][0]:+.2f} and {entry['direct_deltas_ps'][1]:+.2f} ps "
+                f"lie outside OpenSTA's 0 x to 2 x window of {low:+.2f} to {high:+.2f} ps"
+            )
+    stale = pending.stale(listed, "sta", name, every_corner(config), corners, keys)
+    for key in stale:
+        print(f"static timing check failed: {key} is listed in {pending.PENDING} but no path under it misses", file=sys.stderr)
+    worst = sta.worst(paths, "error_pct")
+    print(f"whole-path gate: {len(paths) - len(keys)} of {len(paths)} paths within {sta.PATH_LIMIT_PCT:g}%; worst {worst['error_pct']:+.2f}% ({worst['key']})")
+    if missed or unlisted or stale:
+        print("static timing check failed", file=sys.stderr)
+        return 1
+    print("static timing check passed: the SPEF meets its hand figures and every path miss is listed")
+    return 0
+
+
 def run_all(arguments) -> int:
     # refuse an unknown corner before the first step, which takes the longest
     config = project.load(arguments.project)
@@ -220,6 +287,8 @@ def run_all(arguments) -> int:
         ("signs", run_signs, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("closed-form", run_closed_form, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("closed-form-check", run_closed_form_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        ("sta", run_sta, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        ("sta-check", run_sta_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
     ]
 
     # time each step
@@ -292,6 +361,8 @@ def main(argv=None) -> int:
     route_set_command(commands, "signs", "check the signs of the aligned deltas of minimum-spacing pairs", run_signs)
     route_set_command(commands, "closed-form", "compute the closed-form cases of every two-line victim", run_closed_form)
     route_set_command(commands, "closed-form-check", "judge the closed-form deltas against the direct runs", run_closed_form_check)
+    route_set_command(commands, "sta", "time every path with OpenSTA at 0, 1 and 2 times the coupling", run_sta)
+    route_set_command(commands, "sta-check", "judge the OpenSTA paths against the direct runs and the SPEF by hand", run_sta_check)
     command = route_set_command(commands, "run", "characterise, fit, write the route networks, simulate, compute the closed forms and check", run_all)
     command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
     subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)

@@ -592,6 +592,16 @@ def simulate_corner(
     if floor:
         raise PairError("the route set is refused: " + "; ".join(floor))
 
+    # each victim alone with its couplings grounded
+    runs = []
+    for victim in simulated:
+        chosen = groups[victim][0]
+        edges, levels = quiet_edges(chosen, [], gaps[victim])
+        runs.append(pair_run(project, files, chosen, [chosen], cases.GROUNDED, edges, levels, gaps[victim], folder / victim / cases.GROUNDED, step_gap=max(gaps.values())))
+    results = execute(runs, project, f"{corner.name} grounded runs", workers)
+    for run in runs:
+        report[run.victim.name][cases.GROUNDED] = {**measured(run, results[run.run.name], measure_edges), "run": str(run.run.folder.relative_to(build))}
+
     # aligned switching and glitch runs
     runs = []
     aligned = {"rise": 0.0, "fall": 0.0}

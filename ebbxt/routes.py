@@ -3,7 +3,7 @@ import math
 from dataclasses import asdict
 from pathlib import Path
 
-from ebbxt import characterise, files, liberty, parasitics, routeset, stack
+from ebbxt import characterise, files, harness, liberty, parasitics, routeset, spef, stack
 from ebbxt.kit import Corner
 from ebbxt.project import Project
 
@@ -81,8 +81,8 @@ def network(metal: stack.Stack, routes: routeset.RouteSet, cells: dict[str, libe
             {
                 "name": route.name,
                 "kind": route.kind,
-                "driver": {"cell": route.driver, "pin": only_pin(driver, "output").name},
-                "end": {"cell": route.end, "pin": end_pin.name},
+                "driver": {"cell": route.driver, "pin": only_pin(driver, "output").name, "input": only_pin(driver, "input").name},
+                "end": {"cell": route.end, "pin": end_pin.name, "output": only_pin(end, "output").name},
                 "layer": route.layer,
                 "width_um": route.width,
                 "length_um": route.length,
@@ -102,9 +102,15 @@ def network_path(build: Path, corner: str, name: str) -> Path:
     return build / "routes" / corner / f"{name}.json"
 
 
+def outputs(build: Path, corner: str, name: str) -> list[Path]:
+    # the network and its static-timing view
+    folder = build / "routes" / corner
+    return [network_path(build, corner, name), *harness.paths(folder, name), *(folder / spef.file_name(name, factor) for factor in spef.FACTORS)]
+
+
 def write_networks(project: Project, path: Path, corner_names: list[str], build: Path) -> tuple[list[Path], dict]:
     corners = [project.corner(name) for name in corner_names]
-    with files.replacing(network_path(build, corner.name, Path(path).stem) for corner in corners):
+    with files.replacing(output for corner in corners for output in outputs(build, corner.name, Path(path).stem)):
         return corner_networks(project, path, corners, build)
 
 
@@ -133,6 +139,10 @@ def corner_networks(project: Project, path: Path, corners: list[Corner], build: 
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(json.dumps(result, indent=1) + "\n")
         written.append(target)
+
+        # the static-timing view of the same network
+        written += harness.write(result, target.parent)
+        written += spef.write(result, target.parent)
         for route, reason in result["left_out"].items():
             left_out[f"{routes.name}/{corner.name}/{route}"] = reason
     return written, left_out

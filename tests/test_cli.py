@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ebbxt import characterise, cli, crosstalk, pairs, project, routes, stack, stages, sweep
+from ebbxt import characterise, cli, crosstalk, pairs, project, routes, routeset, sta, stack, stages, sweep
 from tests.test_characterise import TABLES, fake_batch, stuck_in_probes
 
 ROOT = Path(__file__).parent.parent
@@ -96,7 +96,7 @@ def test_fit_defaults_to_every_liberty_corner_and_the_subvt_study(monkeypatch, t
     assert seen["corners"] == ["typ", "slow", "fast", "subvt"]
 
 
-STEPS = ["characterise", "fit", "routes", "simulate", "signs", "closed_form", "closed_form_check"]
+STEPS = ["characterise", "fit", "routes", "simulate", "signs", "closed_form", "closed_form_check", "sta", "sta_check"]
 
 
 @pytest.mark.parametrize("failing, ran", [(None, STEPS), ("routes", STEPS[:3]), ("closed_form", STEPS[:6])])
@@ -111,8 +111,8 @@ def test_run_takes_the_steps_in_order_and_stops_at_a_failure(monkeypatch, tmp_pa
 @pytest.mark.parametrize("failing, ran", [(None, STEPS), ("signs", STEPS[:5]), ("characterise", STEPS[:1])])
 @pytest.mark.parametrize("raises", [False, True], ids=["status", "error"])
 def test_run_prints_each_step_time_up_to_a_failure(monkeypatch, tmp_path, capsys, failing, ran, raises):
-    seconds = dict(zip(STEPS, [812, 3, 40, 1500, 1, 2, 5]))
-    cpu = dict(zip(STEPS, [1610, 6, 0, 2980, 0, 0, 0]))
+    seconds = dict(zip(STEPS, [812, 3, 40, 1500, 1, 2, 5, 4, 1]))
+    cpu = dict(zip(STEPS, [1610, 6, 0, 2980, 0, 0, 0, 3, 0]))
     # the whole command's start and end, each step's in between
     moments = [(100.0, 7.0)] + [moment for name in STEPS for moment in ((100.0, 7.0), (100.0 + seconds[name], 7.0 + cpu[name]))]
     clock = iter(moments + [(100.0, 7.0)] * 2)
@@ -195,6 +195,29 @@ def fake_routes(monkeypatch, misses: list[str]):
     monkeypatch.setattr(routes, "write_networks", write)
 
 
+def timed_path(key: str, passed: bool) -> dict:
+    return {
+        "key": key, "timed_ns": 0.165 if passed else 0.2, "direct_ns": 0.15, "error_pct": 10.0 if passed else 33.3,
+        "grounded_ns": 0.16, "tool_error_pct": 3.1 if passed else 25.0,
+        "passed": passed, "window_ps": [-10.0, 10.0], "direct_deltas_ps": [-5.0, 5.0], "outside_window": False,
+    }
+
+
+def hand_figure(key: str, passed: bool) -> dict:
+    return {"key": key, "written": 36.5 if passed else 0.0365, "hand": 36.52, "error_pct": 0.0 if passed else -99.9, "passed": passed}
+
+
+def fake_sta_check(monkeypatch, misses: list[str], hand_passes: bool = True):
+    def check(routes_read, name, corners, build):
+        found = [timed_path(key, False) for key in ran(corners, misses)]
+        found += [timed_path(f"{name}/{corner}/a/fall", True) for corner in corners]
+        return found, [hand_figure(f"{name}/{corner}/a/coupling_ff/b", hand_passes) for corner in corners]
+
+    monkeypatch.setattr(stack, "kit_stack", lambda kit: None)
+    monkeypatch.setattr(routeset, "read", lambda path, metal: None)
+    monkeypatch.setattr(sta, "check", check)
+
+
 # per command: its fake, a miss at slow, a row with nothing under it at typ, and what a new miss prints
 COMMANDS = {
     "closed-form-check": (
@@ -208,6 +231,10 @@ COMMANDS = {
     "routes": (
         fake_routes, "routes:ring_sample/slow/out_victim", "routes:ring_sample/typ/in_victim",
         "NEW route left out routes:ring_sample/slow/out_victim",
+    ),
+    "sta-check": (
+        fake_sta_check, "sta:ring_sample/slow/bus_middle/rise", "sta:ring_sample/typ/bus_left/fall",
+        "NEW miss sta:ring_sample/slow/bus_middle/rise",
     ),
 }
 EVERY = "typ,slow,fast"
@@ -311,3 +338,12 @@ def test_the_closed_form_check_prints_glitch_misses_and_their_worst_claimed_peak
     ) in output.err
     assert "closed-form check at typ: 1 of 1 cases claimed" in output.out
     assert "closed-form check at typ: 2 of 3 glitch peaks claimed; worst claimed peak error -7.2 mV" in output.out
+
+
+def test_a_spef_that_misses_its_hand_figures_fails(monkeypatch, tmp_path, capsys):
+    fake_sta_check(monkeypatch, [], hand_passes=False)
+    root = project_with(tmp_path, [])
+    assert cli.main(["sta-check", "--project", str(root), "--build", str(tmp_path / "build"), "--corners", "typ"]) == 1
+    output = capsys.readouterr()
+    assert "SPEF hand check failed: ring_sample/typ/a/coupling_ff/b: written 0.0365, hand 36.52" in output.err
+    assert "static timing check passed" not in output.out

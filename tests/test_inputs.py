@@ -285,15 +285,16 @@ def test_a_failed_routes_step_leaves_no_network_and_says_it_wrote_none(monkeypat
     libraries = {"typ": written_cells(), "slow": written_cells(), "fast": written_cells()}
     monkeypatch.setattr(routes, "corner_cells", lambda build, corner: libraries[corner])
     status, out, err = ebbxt(capsys, "routes", "--build", str(tmp_path))
-    assert files_under(tmp_path) == [f"routes/{corner}/ring_sample.json" for corner in sorted(EVERY)]
-    assert out.count("wrote ") == 3
+    views = ["cc0.spef", "cc1.spef", "cc2.spef", "json", "sdc", "v"]
+    assert files_under(tmp_path) == [f"routes/{corner}/ring_sample.{view}" for corner in sorted(EVERY) for view in views]
+    assert out.count("wrote ") == 3 * len(views)
 
     # slow loses its libraries, so the step fails there after writing typ
     libraries["slow"] = {}
     status, out, err = ebbxt(capsys, "routes", "--build", str(tmp_path), "--corners", "typ,slow")
     assert status == 2 and "corner slow has no written library" in err
     assert "wrote " not in out
-    assert files_under(tmp_path) == ["routes/fast/ring_sample.json"]
+    assert files_under(tmp_path) == [f"routes/fast/ring_sample.{view}" for view in views]
 
 
 def test_a_failed_simulate_step_leaves_no_pair_results(monkeypatch, tmp_path, capsys):

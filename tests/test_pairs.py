@@ -555,7 +555,10 @@ def test_the_skew_sweep_runs_nine_skews_then_bisects_the_worst_interval_twice(mo
 def test_the_pair_runs_read_the_network_that_the_routes_step_writes(monkeypatch, tmp_path):
     config = project.load(ROOT)
     monkeypatch.setattr(routes, "corner_cells", lambda build, corner: written_cells())
-    [written], _ = routes.write_networks(config, SAMPLE, ["typ"], tmp_path)
+    paths, _ = routes.write_networks(config, SAMPLE, ["typ"], tmp_path)
+    names = ["ring_sample.json", "ring_sample.v", "ring_sample.sdc", *(f"ring_sample.cc{factor}.spef" for factor in (0, 1, 2))]
+    assert [path.name for path in paths] == names
+    written = paths[0]
 
     read = []
 
@@ -610,7 +613,7 @@ def test_a_probe_steps_over_its_window_and_every_other_deck_over_the_fastest_ram
     gap = spice.GAP_FACTOR * settle + spice.GAP_MARGIN_NS
     assert ramp / spice.RAMP_STEPS < spice.PROBE_GAP_NS / spice.SETTLE_STEPS < gap / spice.SETTLE_STEPS
     others = [run for label, runs in calls if "probes" not in label for run in runs]
-    assert sorted({run.case for run in others}) == sorted([cases.QUIET, *cases.SWITCHING, "glitch"])
+    assert sorted({run.case for run in others}) == sorted([cases.QUIET, cases.GROUNDED, *cases.SWITCHING, "glitch"])
     assert {max_step(run) for run in others} == {f"{ramp / spice.RAMP_STEPS:.4g}n"}
 
 
@@ -662,18 +665,18 @@ def folders(entry) -> list[str]:
 def test_the_in_pair_runs_once_and_both_victims_report_its_figures(monkeypatch, tmp_path):
     result, ran, calls = simulated(monkeypatch, tmp_path, sample_network("in_victim", "in_aggressor"), skew=True)
 
-    # one probe, one quiet run, four aligned and glitch runs and 22 skew runs
+    # one probe, one quiet run, one grounded run, four aligned and glitch runs and 22 skew runs
     assert ran == ["in_victim"]
-    assert sum(len(runs) for _, runs in calls) == 1 + 1 + 4 + 2 * (pairs.SKEW_POINTS + pairs.SKEW_BISECTIONS)
+    assert sum(len(runs) for _, runs in calls) == 1 + 1 + 1 + 4 + 2 * (pairs.SKEW_POINTS + pairs.SKEW_BISECTIONS)
     assert result["same_as"] == {"in_aggressor": "in_victim"}
 
     # every entry of the second victim is the first one's, with its run folders
     victim, aggressor = result["victims"]["in_victim"], result["victims"]["in_aggressor"]
     assert (victim.pop("neighbours"), aggressor.pop("neighbours")) == (["in_aggressor"], ["in_victim"])
     assert aggressor == victim
-    assert sorted(aggressor) == sorted([cases.QUIET, *cases.SWITCHING, "glitch", "skew"])
+    assert sorted(aggressor) == sorted([cases.QUIET, cases.GROUNDED, *cases.SWITCHING, "glitch", "skew"])
     found = folders(aggressor)
-    assert len(found) == 1 + 2 + 2 + 2 * (pairs.SKEW_POINTS + pairs.SKEW_BISECTIONS)
+    assert len(found) == 1 + 1 + 2 + 2 + 2 * (pairs.SKEW_POINTS + pairs.SKEW_BISECTIONS)
     assert all(folder.startswith("runs/pairs/typ/in_victim/") for folder in found)
 
 

@@ -47,11 +47,11 @@ def test_the_middle_route_of_three_couples_to_both_neighbours():
 def test_each_route_carries_its_pins_and_resistance():
     found = by_name(routes.network(METAL, routeset.read(SAMPLE, METAL), written_cells()))
     out = found["out_victim"]
-    assert out["driver"] == {"cell": "sg13g2_inv_4", "pin": "Y"}
-    assert out["end"] == {"cell": "sg13g2_IOPadOut4mA", "pin": "c2p"}
+    assert out["driver"] == {"cell": "sg13g2_inv_4", "pin": "Y", "input": "A"}
+    assert out["end"] == {"cell": "sg13g2_IOPadOut4mA", "pin": "c2p", "output": "pad"}
     assert out["end_pin_ff"] == pytest.approx(40.3) and out["board_load_pf"] == 5.0
     assert out["resistance_ohm"] == pytest.approx(0.088 / 0.2 * 500)
-    assert found["in_victim"]["driver"] == {"cell": "sg13g2_IOPadIn", "pin": "p2c"}
+    assert found["in_victim"]["driver"] == {"cell": "sg13g2_IOPadIn", "pin": "p2c", "input": "pad"}
     assert found["in_victim"]["pad_ramp_ns"] == 0.12
 
 

@@ -1,6 +1,6 @@
 # ebbxt
 
-ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, and the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs. Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the static timing view (SPEF, harness, OpenSTA and Yosys), the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, the report, and the cells and corners not yet characterised.
+ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs, and the static timing view (harness, SDC and SPEF per corner, OpenSTA with SDF written and read back, and the whole-path check against the direct runs). Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the Yosys mapping onto the core library, the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, the report, and the cells and corners not yet characterised.
 
 Every number comes from ebbxt's own ngspice runs on the kit's device models and netlists. No table is copied from a shipped library, and a run that fails stops the table it belongs to.
 
@@ -15,7 +15,7 @@ The pads are simulated on a project netlist in which the kit's antenna and pad d
 
 ## Set-up
 
-With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs. The second runs the tests.
+With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs, and times every path with OpenSTA and judges it against the direct runs. The second runs the tests.
 
 ```sh
 python3 -m pip install . && ebbxt run tests/cases/ring_sample.toml
@@ -28,7 +28,7 @@ python3 -m pip install ".[test]" && python3 -m pytest -q
 
 `ebbxt fit` sweeps the output-stage transistors of sg13g2_inv_4, sg13g2_inv_8 and sg13g2_IOPadIn at every Liberty corner and at the sub-threshold study supply, and the hv level shifter that drives the last-stage input of sg13g2_IOPadIn at every Liberty corner, and writes the fitted strong-inversion and sub-threshold parameters to `build/fit/CORNER.json`, as the device fit document describes.
 
-`ebbxt routes ROUTESET` reads a route set (the embedded default is `tests/cases/ring_sample.toml`), computes each route's resistance, ground capacitance and coupling capacitances from the kit's typical ITF, and writes the route network of every corner to `build/routes/CORNER/ROUTESET.json`, as the routes document describes. It needs the libraries that `ebbxt characterise` writes to `build/lib/CORNER/`, because it takes each receiver's pin capacitance from them and leaves out of a corner every route through a cell that the corner's libraries lack.
+`ebbxt routes ROUTESET` reads a route set (the embedded default is `tests/cases/ring_sample.toml`), computes each route's resistance, ground capacitance and coupling capacitances from the kit's typical ITF, and writes the route network of every corner to `build/routes/CORNER/ROUTESET.json`, as the routes document describes. Beside it, it writes the static-timing view of the same network: a Verilog harness (`ROUTESET.v`), an SDC (`ROUTESET.sdc`) and three SPEF files in which each coupling capacitor is grounded at 0, 1 and 2 times its value (`ROUTESET.cc0.spef` to `ROUTESET.cc2.spef`). It needs the libraries that `ebbxt characterise` writes to `build/lib/CORNER/`, because it takes each receiver's pin capacitance from them and leaves out of a corner every route through a cell that the corner's libraries lack.
 
 `ebbxt simulate ROUTESET` runs the direct ngspice pair runs of every victim with all its paired neighbours: quiet, in phase, out of phase (aligned at the last stage's input) and glitch at every corner, and the aggressors' skew sweep at typ. It writes `build/paths/CORNER/ROUTESET.json`, each figure with the run folder that made it. `ebbxt signs ROUTESET` checks the sign of every aligned delta of a minimum-spacing pair and fails on any miss that `signoff/pending` does not name. The pair runs document gives the cases and the rule of the sign check.
 
@@ -42,7 +42,9 @@ A route's delta can be read from these files of each corner, where VICTIM is the
 | `build/closed_form/CORNER/ROUTESET.json` | `ebbxt closed-form` | `victims.VICTIM.CASE.EDGE.delta_ps` |
 | `build/closed_form/CORNER/ROUTESET.check.json` | `ebbxt closed-form-check` | the entry of `cases` whose `key` is `ROUTESET/CORNER/VICTIM/CASE/EDGE`, with `closed_delta_ps`, `direct_delta_ps`, `delta_error_ps`, `bound_ps` and `claimed` |
 
-`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form and closed-form-check in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
+`ebbxt sta ROUTESET` checks the harness's hierarchy against each corner's libraries with Yosys, times every path with OpenSTA (`sta/time_paths.tcl`) from each of the three SPEF files, writes SDF with six digits and reads it back into a second run, and writes `build/sta/CORNER/ROUTESET.json`. `ebbxt sta-check ROUTESET` checks the 1 x SPEF against the hand figures of the routes document and judges each path's OpenSTA delay at 1 x against the quiet direct run, within the specification's 10%. It writes `build/sta/CORNER/ROUTESET.check.json` and fails on a SPEF figure off its hand figure, on a path miss that `signoff/pending` does not name and on a pending row under which nothing misses. The static timing document gives the files, the runs and the results.
+
+`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta and sta-check in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
 
 `ebbxt pad-options` repeats the study that chose the pads' netlist (Characterisation, Pad simulation study). It is not part of CI, because the kit netlist's runs that stop make it longer than the CI budget allows.
 
@@ -54,7 +56,7 @@ A route's delta can be read from these files of each corner, where VICTIM is the
 | ngspice | 45 | every simulation, in batch mode, one thread a run |
 | IHP SG13G2 kit | standard-cell Liberty revision 0.1.4 of Tue Nov 4 2025, I/O Liberty revision 0.0.1 of Wed May 8 2024, CHANGELOG top entry "[Unreleased] - 2024-10-14", under `$PDK_ROOT` (`/opt/pdk`) | device models, cell netlists, Liberty headers and index points |
 | signoff | 1.6c | the project's sign-off |
-| OpenSTA, Yosys | 3.1.0, 0.69 | run by signoff to read the written Liberty |
+| OpenSTA, Yosys | 3.1.0, 0.69 | run by ebbxt to time the paths and check the harness's hierarchy, and by signoff to read the written Liberty |
 
 The kit states no release number of its own, so it is named by the revision and date in the headers of its Liberty files (`libs.ref/sg13g2_stdcell/lib/*.lib` and `libs.ref/sg13g2_io/lib/*.lib`) and by the top entry of its `CHANGELOG.md`.
 
@@ -85,4 +87,5 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 | `doc/closed_form.rst` | the strong-inversion closed forms of two coupled routes, region by region, and their check against the direct runs |
 | `doc/routes.rst` | the route-set format, the per-unit-length parasitics and their two references, and the route network |
 | `doc/pairs.rst` | the direct pair runs, their alignment, the skew sweep and the sign check, with the sample's figures |
+| `doc/static_timing.rst` | the harness, SDC and SPEF, the OpenSTA runs and their check against the direct runs, with the sample's figures |
 | `doc/design_review.rst` | the project's table of design-review findings and the tests or runs that cover them |
