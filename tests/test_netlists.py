@@ -128,17 +128,19 @@ def test_one_pad_diode_has_the_junction_capacitance_of_its_model_cards(tmp_path)
             f"X1 0 k ebbxt_dantenna_cj l={length}u w={width}u",
             ".control",
             "stop after 100000",
-            "tran 1p 1n 0 1p",
+            "tran 1p 3n 0 1p",
             "write out.raw v(k) i(vk)",
             "quit",
             ".endc",
             ".end",
         ]
     )
-    [plot] = spice.execute(spice.Run("diode", tmp_path, deck, 1e-9), KIT)
-    delivered = -measure.charge(plot.time, plot["i(vk)"], 0.0, 1e-9)
-    assert by_hand == pytest.approx(24.0e-15, rel=0.05)
-    assert delivered / (high - low) == pytest.approx(by_hand, rel=0.01)
+    # integrate for 2 ns past the 1 ns ramp, because the cards' series resistance (2.193e5 ohm over the area,
+    # 6.3 kohm here) delays the junction by about 0.15 ns and a charge taken at the ramp's end falls 15% short
+    [plot] = spice.execute(spice.Run("diode", tmp_path, deck, 3e-9), KIT)
+    delivered = -measure.charge(plot.time, plot["i(vk)"], 0.0, 3e-9)
+    assert by_hand == pytest.approx(23.7e-15, rel=0.01, abs=0)
+    assert delivered / (high - low) == pytest.approx(by_hand, rel=0.01, abs=0)
 
 
 def test_two_pads_share_one_netlist_with_each_subcircuit_once():
