@@ -136,7 +136,7 @@ The kit netlists of the pads do not finish an ngspice 45 transient. The antenna 
 
 The pads are therefore characterised and signed off on a project netlist in which only the diodes are changed. The study below was run on sg13g2_IOPadOut4mA and sg13g2_IOPadIn. sg13g2_IOPadOut16mA holds the same DCN and DCP diodes and clamp gate diodes, and runs on its project netlist without a study of its own. ``ebbxt characterise`` writes it for each cell that has a ``netlist`` key, to ``build/netlists/CELL.sp``, from the kit's ``sg13g2_io.spi`` and the diode cards of the kit's ``diodes.lib``. The generator is ``ebbxt/netlists.py``, and nothing it writes is committed. The netlist holds the cell's subcircuit with every subcircuit it uses, and each instance of ``dantenna`` or ``dpantenna`` is bound to a copy of that diode (``ebbxt_dantenna_cj`` or ``ebbxt_dpantenna_cj``). The copy keeps the kit's geometry expressions and every parameter of its model cards but the transit time ``tt``. A diode of a pad stays reverse-biased or at zero bias while the pad swings between its rails, where the diffusion charge that ``tt`` sets is nil, so the junction capacitance is what the copy keeps. The kit's files are never edited.
 
-``tests/test_netlists.py`` holds the generator's tests. One of them drives a copied ``dantenna`` of the size used in the DCN diode (1.26 um by 27.78 um) from 1.6 V to 1.7 V of reverse bias over 1 ns in ngspice, and compares the charge it takes, integrated for 2 ns after the ramp ends, with the charge integrated by hand from the area and perimeter capacitances of the kit's cards, within 1%. The cards' series resistance (2.193e5 ohm over the diode's area, 6.3 kohm here) delays the junction by about 0.15 ns, so a charge taken at the end of the ramp falls short. Runs of that deck at revision ``3b9a06a`` 23.72 fF (the charge over the 0.1 V step) against 23.71 fF by hand, and 20.49 fF with the charge taken at the end of the ramp.
+``tests/test_netlists.py`` holds the generator's tests. One of them drives a copied ``dantenna`` of the size used in the DCN diode (1.26 um by 27.78 um) from 1.6 V to 1.7 V of reverse bias over 1 ns in ngspice, and compares the charge it takes, integrated for 2 ns after the ramp ends, with the charge integrated by hand from the area and perimeter capacitances of the kit's cards, within 1%. The cards' series resistance (2.193e5 ohm over the diode's area, 6.3 kohm here) delays the junction by about 0.15 ns, so a charge taken at the end of the ramp falls short. Runs of that deck at revision ``3b9a06a`` gave 23.72 fF (the charge over the 0.1 V step) against 23.71 fF by hand, and 20.49 fF with the charge taken at the end of the ramp.
 
 Pad simulation study
 ~~~~~~~~~~~~~~~~~~~~
