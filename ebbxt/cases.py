@@ -1,4 +1,4 @@
 QUIET = "quiet"
-# the neighbours' far-node edge against the victim's in each switching case: the same edge or the other one
+# neighbours' far-node edge against the victim's: 1 the same, -1 the opposite
 SWITCHING = {"in_phase": 1, "out_of_phase": -1}
 CASES = (QUIET, *SWITCHING)

@@ -114,11 +114,10 @@ def arc_run(
     fall_start = rise_start + rise_ramp + gap
     stop = fall_start + fall_ramp + gap
     if step is None:
-        # a window shorter than the target's gap keeps the gap's step, so that a load's figures
-        # do not hang on the deck it shares
+        # keep the gap's step in a shorter window, so that a load's figures do not hang on the deck it shares
         step = max_step(target, rise_ramp, fall_ramp, target.gap or gap)
 
-    # one instance a load
+    # one instance per load
     lines, vectors = [], []
     for j, load in enumerate(loads):
         nodes = {pin: f"{pin.lower()}_{j}", cell.output: f"{cell.output.lower()}_{j}"}
@@ -277,7 +276,7 @@ def settling_probe(targets: list[Target], workers: int | None) -> list[tuple[Tar
             if arc.run.name not in results or not arc.target.active:
                 continue
 
-            # gap from the largest load, edge window from the smallest
+            # gap and edge window
             try:
                 heavy = settle_time(arc, results[arc.run.name], 0)
                 light = settle_time(arc, results[arc.run.name], 1)
@@ -323,9 +322,8 @@ def probe(targets: list[Target], workers: int | None):
 
 
 def own_windows(target: Target, slew: float) -> bool:
-    # give each load its own window only where the step follows the cell's fastest output edge
-    # rather than the input ramp; elsewhere the output edges are resolved by the time points that
-    # the loads of one deck share, and splitting the deck moves the figures
+    # give each load its own window only where the step follows the fastest output edge, because elsewhere the
+    # time points that the loads of one deck share resolve their edges, and splitting the deck moves the figures
     edge = target.output_edge
     return target.settles is not None and edge is not None and edge >= min(ramps(target, slew))
 
@@ -347,7 +345,7 @@ def band(target: Target, load: float) -> int:
 
 
 def window_runs(target: Target, slew: float, loads: list[float], name: str) -> list[ArcRun]:
-    # one deck a band, so that a light load does not run for the heaviest load's window
+    # one deck per band, so that a light load does not run for the heaviest load's window
     bands = {}
     for load in loads:
         bands.setdefault(band(target, load) if own_windows(target, slew) else 0, []).append(load)
@@ -358,7 +356,6 @@ def window_runs(target: Target, slew: float, loads: list[float], name: str) -> l
 
 
 def widened(arc: ArcRun) -> ArcRun | None:
-    # the same deck at twice its window, up to the target's gap
     window = arc.fall_start - arc.rise_start - arc.rise_ramp
     if window >= arc.target.gap * (1 - 1e-9):
         return None
@@ -367,8 +364,6 @@ def widened(arc: ArcRun) -> ArcRun | None:
 
 
 def run_round(arcs: list[ArcRun], label: str, workers: int | None):
-    # measure every deck; one whose output has not settled runs again at twice its window,
-    # and fails as before once its window is the target's gap
     while arcs:
         results = run_batch(arcs, label, workers)
         again = []
@@ -572,7 +567,6 @@ def write_libraries(project: Project, targets: list[Target], build: Path) -> lis
 
 
 def outputs(cell_names, corner_names, build: Path) -> list[Path]:
-    # the libraries that hold the cells, and each corner's summary and comparison with the kit
     libraries = sorted({cells.library_of(name) for name in cell_names})
     found = []
     for corner in corner_names:

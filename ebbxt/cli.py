@@ -11,7 +11,7 @@ ROUTE_SET = "tests/cases/ring_sample.toml"
 
 
 def spent() -> tuple[float, float]:
-    # wall clock, and the CPU time of finished child processes, which are ngspice runs alone
+    # read the CPU time of finished children, which are the ngspice runs alone
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return time.monotonic(), children.ru_utime + children.ru_stime
 
@@ -69,7 +69,7 @@ def run_characterise(arguments) -> int:
     for path in written + tables:
         print(f"wrote {path}")
 
-    # judge the comparison with the kit's libraries
+    # judge the kit comparison
     above = 0
     for result in compared:
         failed = result["median_error_pct"] > result["limit_pct"]

@@ -15,7 +15,7 @@ ROOT_TOLERANCE_NS = 1e-9
 # driver laws
 LAMBDA_PASSES = 2
 LINEAR_PIECES = 3
-# a holding device's drain voltage stays near zero, where the law bends most, so its chords are finer
+# cut a holding device's law finer, because its drain voltage stays near zero, where the law bends most
 HOLD_PIECES = 24
 OVERDRIVE_SPAN_V = 1e-12
 PIECE_EDGE_V = 1e-12
@@ -24,7 +24,7 @@ TRAVEL_TOLERANCE_V = 1e-12
 # region count and end
 MAX_REGIONS = 64
 GROWING_RATE_SHARE = 1e-9
-# a glitch peak is searched on this many intervals of each region, and the last region over this many of its slowest time constants
+# search a glitch peak on this many intervals of each region, and the last region over this many of its slowest time constants
 PEAK_POINTS = 256
 PEAK_TIME_CONSTANTS = 20.0
 # count a receiver's node as past a band edge only this far beyond it, or beyond its voltage at the region's start
@@ -59,7 +59,6 @@ class Transistor:
         return 1.25 * self.K / self.Pv * Vov ** (self.alpha / 2) + 0.9 * self.lam * self.K * Vov**self.alpha
 
     def mean_conductance(self, low: float, high: float) -> float:
-        # average over the Vov ramp
         if high - low < OVERDRIVE_SPAN_V:
             return self.conductance(high)
         lam_power, slope_power = self.alpha + 1, self.alpha / 2 + 1
@@ -79,7 +78,7 @@ class Transistor:
         return self.saturation(Vov) * (1 + self.lam * Vds) * (2 - x) * x
 
     def piece(self, Vov: float, index: int, count: int = LINEAR_PIECES) -> tuple[float, float, float]:
-        # chord over one of count pieces, the first at the top
+        # pieces numbered down from Vdsat
         Vdsat = float(self.saturation_voltage(Vov))
         high = Vdsat * (count - index) / count
         low = Vdsat * (count - index - 1) / count
@@ -127,7 +126,6 @@ class Switching:
 
     @property
     def on(self) -> float:
-        # first time the travel reaches VT
         VT = self.transistor.VT
         i = int(np.flatnonzero(self.travel >= VT)[0])
         low, high = self.travel[i - 1], self.travel[i]
@@ -138,7 +136,6 @@ class Switching:
         return [float(t) for t in self.times]
 
     def slope(self, t: float) -> float:
-        # slope of the piece that starts at or before t
         i = int(np.clip(np.searchsorted(self.times, t + ROOT_TOLERANCE_NS, side="right") - 1, 0, self.times.size - 2))
         return float((self.travel[i + 1] - self.travel[i]) / (self.times[i + 1] - self.times[i]))
 
@@ -154,7 +151,6 @@ class Switching:
         return np.clip(np.interp(np.asarray(t, dtype=float), self.times, self.travel) - self.transistor.VT, 0.0, self.full_overdrive)
 
     def boundary(self, t) -> np.ndarray:
-        # drain voltage at saturation edge
         return self.transistor.saturation_voltage(self.overdrive(t))
 
     def vds(self, near) -> np.ndarray:
@@ -189,7 +185,6 @@ class Holding:
                 raise ClosedFormError("a holding device's sweep holds a current that is negative, not finite or not 0 at 0 V")
 
     def chord(self, piece: int) -> tuple[float, float, float]:
-        # lower edge, slope and offset of a piece, from the sweep where there is one and from the law otherwise
         if self.curve is None:
             return self.transistor.piece(self.full_overdrive, piece, self.pieces)
         low, high = self.edges(piece)
@@ -212,7 +207,7 @@ class Holding:
     pieces: int = HOLD_PIECES
 
     def edges(self, piece: int) -> tuple[float, float]:
-        # drain voltages that bound a piece, the saturated one (-1) above Vdsat
+        # piece -1 is saturated
         Vdsat = float(self.transistor.saturation_voltage(self.full_overdrive))
         if piece < 0:
             return Vdsat, math.inf
@@ -339,7 +334,6 @@ class Region:
         return self.states(np.array([t]))[0]
 
     def states(self, times) -> np.ndarray:
-        # one row per time
         times = np.asarray(times, dtype=float)
         if np.any(times < self.start - ROOT_TOLERANCE_NS):
             raise ClosedFormError(f"time {np.min(times):.6g} ns lies before the region that starts at {self.start:.6g} ns")
@@ -394,9 +388,6 @@ class Solution:
         raise ClosedFormError(f"time {t:.6g} ns lies after the last region")
 
     def peak(self, line: int, rail: float, upward: bool) -> tuple[float, float]:
-        # largest excursion of the far node from its rail in the given direction, over every local largest
-        # excursion on each region's grid and the ends of every region; the last region, which never ends, is
-        # searched up to PEAK_TIME_CONSTANTS of its slowest time constant after its start
         node, sign = 2 * line + 1, 1.0 if upward else -1.0
         best = (0.0, self.regions[0].start)
         for region in self.regions:
@@ -424,7 +415,6 @@ class Solution:
         return best
 
     def near(self, line: int, times) -> np.ndarray:
-        # the driver's output at each time, its starting level before the first region
         first = self.regions[0]
         values = np.full(len(times), first.state(first.start)[2 * line], dtype=float)
         for region in self.regions:
@@ -568,7 +558,7 @@ def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors
 
 
 def boundary_function(driver, mode: str, region: Region, k: int):
-    # margin to the mode's edge, where a holding device's pieces have functions of their own
+    # a holding device's pieces have functions of their own
     if isinstance(driver, Holding):
         return None
     if mode.startswith("saturated"):
@@ -660,7 +650,7 @@ def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
                 raise ClosedFormError("the last region is reached with a driver that never left saturation")
             return solution
 
-        # band and mode changes at the region end
+        # band and mode changes
         x = region.state(end)
         if crossing is not None:
             k, change = crossing

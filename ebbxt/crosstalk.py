@@ -13,14 +13,14 @@ from ebbxt.project import Project
 
 GENERATED_BY = "ebbxt closed-form"
 EDGES = ("rise", "fall")
-# the specification's delta bound and glitch bound
+# specification bounds
 DELTA_LIMIT_PCT = 5.0
 DELTA_LIMIT_PS = 2.0
 GLITCH_LIMIT_MV = 20.0
-# the direct runs' names of a held victim, by its input level
+# direct-run names by input level
 HELD = {False: "victim_low", True: "victim_high"}
-# a receiver whose incremental capacitance over the swing spreads by more than this share of its least
-# is modelled by its charge against voltage
+# model a receiver by its charge against voltage where its incremental capacitance over the swing spreads by
+# more than this share of its least
 RECEIVER_SHARE = 0.2
 # a driven last-stage input: passes, each from the coupled output of the one before, and the largest
 # move of the victim's far-node crossing that the last pass may make
@@ -29,7 +29,7 @@ DRIVEN_SETTLED_NS = 1e-4
 # take each pass's deviation halfway from the last one, because on a current-source drive the passes
 # alternate about the answer and, taken whole, close on it slowly
 DRIVEN_RELAXATION = 0.5
-# pieces of a driven stage input, and points of the grid on which its deviation is integrated
+# driven input pieces and grid
 DRIVE_PIECES = 8
 DRIVE_GRID = 400
 
@@ -109,7 +109,6 @@ def input_transition(member: Member) -> float:
 
 
 def switching(member: Member, rising: bool, inputs: Inputs) -> tuple[Switching, float]:
-    # last stage and its arrival
     edge = pairs.direction(rising)
     falling = rising != member.positive
     stage = inputs.figure(member.driver.name, "stage", edge, input_transition(member), stages.FIGURES)
@@ -134,7 +133,7 @@ class DrivenInput:
     rising: bool
 
     def points(self, swing: float, deviation=None, shift: float = 0.0) -> tuple[tuple[float, float], ...]:
-        # travel on a fine grid, kept from falling back, then resampled at even steps of travel
+        # resample travel at even steps
         grid = np.linspace(self.times[0], self.times[-1], DRIVE_GRID + 1)
         travel = np.interp(grid, self.times, self.travel)
         if deviation is not None:
@@ -152,7 +151,7 @@ class DrivenInput:
         if np.any(np.diff(times) <= 0):
             raise ClosedFormError("a driven stage input stalls over a whole piece of its travel")
 
-        # carry the first and last pieces on to the rails
+        # extend end pieces to rails
         first = (levels[1] - levels[0]) / (times[1] - times[0])
         last = (levels[-1] - levels[-2]) / (times[-1] - times[-2])
         start, end = times[0] - levels[0] / first, times[-1] + (swing - levels[-1]) / last
@@ -161,9 +160,9 @@ class DrivenInput:
 
 
 def driven_input(member: Member, rising: bool, inputs: Inputs, falling: bool) -> DrivenInput | None:
-    # a driver whose last-stage input is its own pin has no driven input
     content = inputs.stage_file(member.driver.name)
     section = content.get("driven_input")
+    # a driver whose last-stage input is its own pin has no driven input
     if not section:
         return None
     try:
@@ -176,11 +175,11 @@ def driven_input(member: Member, rising: bool, inputs: Inputs, falling: bool) ->
 
 
 def hold_sweep(fit: dict, cell: str, kind: str, where: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
-    # the output-stage device's drain sweep at full overdrive, in V and mA
     try:
         [entry] = [entry for entry in fit["devices"] if entry["cell"] == cell and entry["model"].endswith(kind)]
         sweep_figures = entry["hold_sweep"]
         vds = tuple(float(value) for value in sweep_figures["vds"])
+        # scale the currents from the fit's A to the closed forms' mA
         current = tuple(1e3 * float(value) for value in sweep_figures["current"])
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ClosedFormError(f"{where}: the fit holds no drain sweep at full overdrive of the {kind} of {cell} ({type(error).__name__}: {error})") from None
@@ -188,7 +187,6 @@ def hold_sweep(fit: dict, cell: str, kind: str, where: str) -> tuple[tuple[float
 
 
 def holding(member: Member, input_high: bool, inputs: Inputs) -> Holding:
-    # the output stage's device that holds the far node's rail, at full overdrive
     far_high = input_high == member.positive
     where = f"{inputs.fit_path}, {member.name} at {inputs.corner.name}"
     devices = transistors(inputs.fit, member.driver.name, where)
@@ -279,7 +277,7 @@ class Network:
             high, low = swing * thresholds.slew_upper_fall, swing * thresholds.slew_lower_fall
             transition = alone.crossing(0, low, True) - alone.crossing(0, high, True)
 
-        # capacitance at that transition, or its charge against voltage where it spreads
+        # receiver at that transition
         capacitance = self.inputs.figure(end, "input", edge, transition, stages.INPUT_FIGURES)["input_capacitance_pf"]
         try:
             shares, charges = stages.charge_at(table, edge, transition)
@@ -336,15 +334,13 @@ class Network:
         return result
 
     def glitch(self, victim: Member, aggressor: Member, input_high: bool, aggressor_far_rising: bool) -> dict:
-        # the held victim and the switching neighbour, with the neighbour's input edge that moves its far node so
         inside = {victim.name, aggressor.name}
         holder = holding(victim, input_high, self.inputs)
         far_high = input_high == victim.positive
         other_rising = aggressor_far_rising == aggressor.positive
         other, _ = switching(aggressor, other_rising, self.inputs)
 
-        # a driven stage input of the neighbour takes its drive from the neighbour's own quiet case, whose
-        # neighbour is held as the victim is here
+        # take a driven neighbour's stage drive from its own quiet case, whose neighbour is held as the victim is here
         if driven_input(aggressor, other_rising, self.inputs, other.falling) is not None:
             points = self.case(aggressor, victim, cases.QUIET, other_rising)["stage_points"]
             other = Switching(
@@ -352,7 +348,7 @@ class Network:
                 points=tuple((float(t), float(travel)) for t, travel in points),
             )
 
-        # the victim's receiver is read on the edge its far node bumps towards
+        # read the victim's receiver on the edge its far node bumps towards
         lines = [self.line(victim, holder, aggressor_far_rising, inside), self.line(aggressor, other, aggressor_far_rising, inside)]
         solution = solve(lines, 1e-3 * victim.route["coupling_ff"][aggressor.name])
         rail = victim.far_swing if far_high else 0.0
@@ -365,7 +361,6 @@ class Network:
         return found.get("stage_crossing_ns", 0.0)
 
     def solve_driven(self, lines, coupling, driven, shifts, levels, far_rising):
-        # a straight ramp, or passes of the driven input from its single-cell waveform on
         if not any(driven):
             return solve(lines, coupling), {}
         solution, crossings, deviations = None, [], [None, None]
@@ -409,7 +404,7 @@ def victim_cases(network: Network, victim: Member, aggressor: Member) -> dict:
             figures = report[case][edge]
             figures["delta_ps"] = 1000 * (figures["delay_ns"] - report[cases.QUIET][edge]["delay_ns"])
 
-    # glitch peaks of the held victim, named as the direct runs name them
+    # glitch peaks under direct-run names
     report["glitch"] = {
         HELD[high]: {f"aggressor_{pairs.direction(far_rising)}": network.glitch(victim, aggressor, high, far_rising) for far_rising in (True, False)}
         for high in (False, True)
@@ -505,7 +500,6 @@ def compare_corner(forms: dict, direct: dict, where: str) -> list[dict]:
 
 
 def compare_glitches(report: dict, measured: dict, where: str) -> list[dict]:
-    # each held victim and neighbour edge against the direct peak
     compared = []
     for held_name in HELD.values():
         for edge in EDGES:
@@ -549,7 +543,6 @@ def misses(compared: list[dict]) -> list[dict]:
 
 
 def corner_summaries(compared: list[dict], glitch: bool = False) -> dict[str, dict]:
-    # counts and worst per corner, of the deltas or of the glitch peaks
     summaries, error_name = {}, "glitch_error_mv" if glitch else "delta_error_ps"
     for entry in compared:
         if "claimed" not in entry or (entry["case"] == "glitch") != glitch:

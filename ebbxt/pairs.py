@@ -13,11 +13,12 @@ from ebbxt.project import Project
 
 LEAD_NS = 0.05
 STAGE_THRESHOLD = 0.5
-# skew sweep in quiet delays
-SKEW_SPAN = 2.0
+# skew sweep
+SKEW_SPAN = 2.0  # quiet delays either side of zero skew
 SKEW_POINTS = 9
 SKEW_BISECTIONS = 2
-# the specification's limits
+
+# specification limits
 SIGN_LIMIT_PS = 2.0
 QUIET_FLOOR_PS = 40.0
 
@@ -60,7 +61,7 @@ class Member:
 
     @property
     def ramp(self) -> float:
-        # pad ramp on in routes
+        # in routes give a pad ramp, the others an input transition
         transition = self.route["pad_ramp_ns"] or self.route["input_transition_ns"]
         return transition / self.driver_thresholds.slew_span_rise
 
@@ -138,9 +139,9 @@ def route_lines(member: Member, level: float, edges: list[Edge], grounded: float
 
 
 def coupling_values(members: list[Member]) -> tuple[list[tuple[int, int, float]], list[list[float]]]:
-    # inside by position, outside by member
     position = {member.name: index for index, member in enumerate(members)}
     inside, outside, seen = [], [[] for _ in members], set()
+    # record each pair inside the deck once, as both of its members list it
     for index, member in enumerate(members):
         for other, value in member.route["coupling_ff"].items():
             if other not in position:
@@ -152,18 +153,18 @@ def coupling_values(members: list[Member]) -> tuple[list[tuple[int, int, float]]
 
 
 def couplings(members: list[Member]) -> tuple[list[str], dict[str, float]]:
-    # ground couplings outside the deck
     inside, outside = coupling_values(members)
     lines = []
     for first, second, value in inside:
         near, far = members[first], members[second]
         lines.append(f"C{near.label}_{far.label} {near.node('far')} {far.node('far')} {value:.6g}f")
+
+    # ground couplings to outside routes
     grounded = {member.name: sum(values, 0.0) for member, values in zip(members, outside)}
     return lines, grounded
 
 
 def circuit(members: list[Member]) -> tuple:
-    # the deck's circuit in this order
     inside, outside = coupling_values(members)
     parts = tuple(
         (
@@ -176,12 +177,11 @@ def circuit(members: list[Member]) -> tuple:
 
 
 def deck_key(victim: Member, neighbours: list[Member]) -> frozenset:
-    # any order of the neighbours
     return frozenset(circuit([victim, *order]) for order in itertools.permutations(neighbours))
 
 
 def shared_runs(groups: dict[str, tuple[Member, list[Member]]]) -> dict[str, str]:
-    # first victim of each circuit runs
+    # identical decks reuse the first run
     first_of, same_as = {}, {}
     for victim, (chosen, neighbours) in groups.items():
         key = deck_key(chosen, neighbours)
@@ -248,7 +248,6 @@ def direction(rising: bool) -> str:
 
 
 def level_at(member: Member, level: float, edges: list[Edge], time: float) -> float:
-    # input level just before time
     for edge in sorted(edges, key=lambda edge: edge.start):
         if edge.start < time - 1e-6:
             level = member.input_swing if edge.rising else 0.0
@@ -304,8 +303,7 @@ def measure_edges(run: PairRun, plots: list[raw.Plot], transitions: bool = True)
         )
         results[direction(rising)] = {"delay_ns": far - start, "path_delay_ns": out - start, "stage_ns": stage - edge.start}
         if transitions:
-            # measure the far node at the driver library's thresholds, because its transition is the
-            # driver's output transition
+            # measure the far node at the driver library's thresholds, because its transition is the driver's output transition
             results[direction(rising)]["transition_ns"] = measure.slew(
                 time, plot[f"v({victim.node('far')})"], victim.far_swing, far_rising, driver, edge.start, stop
             )
@@ -357,7 +355,7 @@ def settle_time(run: PairRun, plots: list[raw.Plot]) -> float | None:
 
 
 def aggressor_rising(victim: Member, aggressor: Member, case: str, victim_rising: bool) -> bool:
-    # phase at the far nodes
+    # set the phase at the far nodes, because either driver may invert
     victim_output = victim_rising == victim.positive
     output = victim_output if cases.SWITCHING[case] > 0 else not victim_output
     return output == aggressor.positive
@@ -398,10 +396,11 @@ def quiet_edges(victim: Member, neighbours: list[Member], gap: float):
 
 
 def glitch_edges(victim: Member, neighbours: list[Member], victim_high: bool, gap: float):
-    # neighbours' far nodes rise first
     first = LEAD_NS
     second = first + max(member.ramp for member in neighbours) + gap
     edges, levels = {}, {victim.name: victim.input_swing if victim_high else 0.0}
+
+    # neighbours' far nodes rise first
     for member in neighbours:
         rising = member.positive
         edges[member.name] = [Edge(first, rising), Edge(second, not rising)]
@@ -420,7 +419,6 @@ def worst(points: dict[float, float], case: str) -> float:
 
 
 def bisect(points: dict[float, float], case: str) -> float:
-    # halfway to the worse neighbour of the worst skew
     skews = sorted(points)
     index = skews.index(worst(points, case))
     sides = {skews[i]: points[skews[i]] for i in (index - 1, index + 1) if 0 <= i < len(skews)}
@@ -440,7 +438,6 @@ def extremes(points: dict[float, float]) -> dict:
 
 
 def sign_failures(deltas: dict[str, float], where: str) -> list[tuple[str, str]]:
-    # deltas keyed case/edge
     failures = []
     for name, delta in deltas.items():
         case = name.split("/")[0]
@@ -486,7 +483,6 @@ def group(members: dict[str, Member], victim: str) -> tuple[Member, list[Member]
 
 
 def netlist_files(project: Project, members: dict[str, Member], build: Path, name: str) -> list[Path]:
-    # one pad netlist a deck
     files = [kit.netlist(project.kit, "sg13g2_stdcell")]
     pads = sorted({cell.name for member in members.values() for cell in (member.driver, member.end) if cell.library != "sg13g2_stdcell"})
     unlisted = [pad for pad in pads if pad not in project.netlists]
@@ -514,8 +510,8 @@ def measured(run: PairRun, plots: list[raw.Plot], how) -> dict:
 
 
 def start_doubling(estimate: float | None) -> int:
-    # the longest window of the doubling sequence from 2 ns that the estimate still holds, so that
-    # a probe only runs windows that the whole sequence would run
+    # start at the longest window of the doubling sequence from 2 ns that the estimate still holds, so that a
+    # probe runs only windows that the whole sequence would run
     doubling = 0
     while estimate is not None and doubling < spice.PROBE_DOUBLINGS and spice.PROBE_GAP_NS * 2 ** (doubling + 1) <= estimate:
         doubling += 1
@@ -536,8 +532,8 @@ def simulate_corner(
     windows, gaps = {}, {}
 
     def run_for(case_name, victim, run_name, edges, levels, probe=False):
-        # a victim's own window, at the step of the corner's longest, so that its figures do not
-        # hang on the windows of the other victims
+        # give each victim its own window at the step of the corner's longest, so that its figures do not hang
+        # on the windows of the other victims
         chosen, neighbours = groups[victim]
         window, step_gap = (windows[victim], None) if probe else (gaps[victim], max(gaps.values()))
         return pair_run(
@@ -570,7 +566,7 @@ def simulate_corner(
         for victim in waiting:
             doublings[victim] += 1
 
-    # a deck's gap holds the slowest of its routes, because its neighbours switch too
+    # size a deck's gap for the slowest of its routes, because its neighbours switch too
     for victim in simulated:
         chosen, neighbours = groups[victim]
         slowest = max(settles[same_as.get(member.name, member.name)] for member in [chosen, *neighbours])
@@ -624,7 +620,7 @@ def simulate_corner(
     if skew:
         sweep_skews(project, simulated, groups, report, stages, gaps, run_for, corner, build, workers)
 
-    # figures of the shared runs
+    # copy the shared runs' figures
     for victim, first in same_as.items():
         report[victim].update(copy.deepcopy({key: value for key, value in report[first].items() if key != "neighbours"}))
     return {
@@ -698,7 +694,6 @@ def minimum_spacing_victims(path: Path, metal) -> set[str]:
 
 
 def figure_at(content: dict, keys: tuple[str, ...], path: Path):
-    # the figure under the keys, None where a key is missing
     for depth, key in enumerate(keys):
         if not isinstance(content, dict):
             raise PairError(f"{path}: {'/'.join(keys[:depth])} is not a table")

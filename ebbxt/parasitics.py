@@ -32,7 +32,6 @@ class LineFigures:
 
 
 def series(parts: list[tuple[float, float]]) -> tuple[float, float]:
-    # series permittivity of the stack
     gap = sum(thickness for thickness, _ in parts)
     return gap, gap / sum(thickness / permittivity for thickness, permittivity in parts)
 

@@ -61,7 +61,7 @@ def reaches(pattern: str, route_set: str, corner: str) -> bool:
 def stale(entries: dict[str, str], kind: str, route_set: str, corners: list[str], checked: list[str], missed: list[str]) -> list[str]:
     found = []
     for row in entries:
-        # rows of the kind whose route-set part matches this route set
+        # rows of this kind and route set
         if not row.startswith(f"{kind}:"):
             continue
         pattern = row[len(kind) + 1:]

@@ -134,7 +134,7 @@ def _read_plot(content: bytes, offset: int, path: Path, number: int) -> tuple[Pl
     else:
         table, offset = _read_ascii(content, offset, dtype, point_count, variable_count, where)
 
-    # one vector a name
+    # one vector per name
     data = {}
     for column, name in enumerate(variables):
         vector = table[:, column].copy()

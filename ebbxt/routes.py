@@ -7,7 +7,7 @@ from ebbxt import characterise, files, liberty, parasitics, routeset, stack
 from ebbxt.kit import Corner
 from ebbxt.project import Project
 
-# figures of a route entry that must be numbers, and those that may be null
+# required and nullable route figures
 ROUTE_FIGURES = ("resistance_ohm", "ground_ff")
 ROUTE_OPTIONAL = ("board_load_pf", "pad_ramp_ns", "input_transition_ns")
 

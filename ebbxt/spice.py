@@ -84,7 +84,7 @@ def execute(run: Run, kit_name: str) -> list[raw.Plot]:
     deck_path.write_text(run.deck)
     (run.folder / ".spiceinit").write_text(spiceinit(kit_name))
 
-    # one thread a run
+    # one thread per run
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
         result = subprocess.run(

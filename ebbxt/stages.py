@@ -114,7 +114,6 @@ def input_figures(time, input_wave, current, input_swing: float, input_rising: b
 
 
 def input_charge(time, input_wave, current, input_swing: float, input_rising: bool, start: float, end: float) -> list[float]:
-    # charge moved through the pin from the edge's start to each share of the swing, in the order of the shares
     charges = []
     for share in CHARGE_SHARES:
         moment = measure.crossing(time, input_wave, share * input_swing, input_rising, start, end)
@@ -124,7 +123,6 @@ def input_charge(time, input_wave, current, input_swing: float, input_rising: bo
 
 
 def charge_at(table: dict, edge: str, transition_ns: float) -> tuple[np.ndarray, np.ndarray]:
-    # the shares and the charge at each, interpolated in input transition
     if not isinstance(table, dict):
         raise StageError("the cell has no input table")
     try:
@@ -197,7 +195,6 @@ def travel_level(share: float, swing: float, stage_rising: bool) -> float:
 
 
 def driven_samples(time, stage_wave, output_wave, swing: float, stage_rising: bool, start: float, end: float):
-    # the first crossing of each level, timed from the 50% crossing, and the output there
     moments = np.array([
         measure.crossing(time, stage_wave, travel_level(share, swing, stage_rising), stage_rising, start, end)
         for share in DRIVEN_LEVELS
@@ -214,7 +211,7 @@ def feedback(small, large, swing: float, stage_rising: bool, start: float, end: 
     time = np.union1d(small[0], large[0])
     time = np.union1d(time[(time > begin) & (time < finish)], [begin, finish])
 
-    # differences of the large-load run from the small-load run
+    # large-load run less small-load run
     stage_difference = np.interp(time, large[0], large[1]) - np.interp(time, small[0], small[1])
     output_difference = np.interp(time, large[0], large[2]) - np.interp(time, small[0], small[2])
     stage_change = stage_difference - stage_difference[0]
@@ -278,7 +275,6 @@ def measure_driven(small: ArcRun, large: ArcRun, results: dict, stage_vector: st
 
 
 def driven_at(table: dict, edge: str, transition_ns: float) -> Driven:
-    # the sampled stage waveform, its output, feedback share and recovery rate, interpolated in input transition
     if not isinstance(table, dict):
         raise StageError("the cell has no driven-input table")
     if edge not in EDGES:
@@ -324,7 +320,7 @@ def driven_at(table: dict, edge: str, transition_ns: float) -> Driven:
             f"input transition {transition_ns:.4g} ns lies outside the driven-input table's {axis[0]:.4g} to {axis[-1]:.4g} ns"
         )
 
-    # each sample on its own
+    # interpolate sample by sample
     def at(column):
         return float(np.interp(transition_ns, axis, column))
 
@@ -520,7 +516,7 @@ def plan_target(target: Target, build: Path) -> Plan:
         for index, slew in enumerate(target.slews)
     ]
 
-    # the same runs at the largest load, for a stage input inside the cell
+    # largest load, inner stages only
     if inner:
         heavy = max(target.loads)
         plan.heavy_arcs = [
@@ -607,7 +603,7 @@ def write_tables(project: Project, targets: list[Target], build: Path, workers) 
         if failures:
             raise StageError("stage runs failed: " + "; ".join(failures[name] for name in sorted(failures)))
 
-    # one table a cell
+    # one table per cell
     written = []
     for plan in plans:
         target = plan.target

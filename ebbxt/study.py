@@ -63,7 +63,6 @@ def grid_runs(targets: list[Target], options: str, folder: Path, workers: int | 
 
 
 def effect(values: dict, reference: dict) -> dict:
-    # largest delay and slew change
     if set(values) != set(reference):
         raise StudyError("the compared runs cover different grid points")
     worst = {"delay_pct": 0.0, "delay_ps": 0.0, "slew_pct": 0.0, "slew_ps": 0.0, "point": None}

@@ -17,7 +17,7 @@ SWEEP_POINTS = 120
 OUTPUT_STAGE = "output stage"
 STAGE_INPUT_DRIVER = "last-stage input driver"
 RESISTORS = ("rppd", "rsil", "rhigh")
-# the kit's leaf devices by the count of their nodes
+# leaf devices by node count
 LEAVES = {**dict.fromkeys(MOS_MODELS, 4), **dict.fromkeys(RESISTORS, 3), **dict.fromkeys(netlists.JUNCTION_DIODES, 2)}
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.I)
@@ -37,7 +37,7 @@ class Device:
     ng: int
     # the gate's net, by its path below the cell
     gate: str = ""
-    # the instance's parameter words as the netlist line gives them
+    # parameter words as written
     parameters: str = field(default="", compare=False)
     role: str = OUTPUT_STAGE
 
@@ -72,7 +72,7 @@ class Bias:
     source: str
     drain: str
     source_voltage: float
-    # lowest and highest level of each net
+    # lowest and highest levels
     gate_swing: tuple[float, float]
     drain_swing: tuple[float, float]
     sign: float
@@ -315,7 +315,7 @@ def sweep_run(kit_name: str, device: Device, corner: Corner, folder: Path, bias:
     for vgs in gate_voltages(gate_span):
         analyses += [f"alter vg dc = {sign * vgs:g}", f"dc vd {drain_sweep}", write]
 
-    # the offset grid comes after the fitted sweeps, so that their points stay exactly as they were
+    # put the offset grid after the fitted sweeps, so that their points stay exactly as they were
     for vds in offset_drain_voltages(drain_span, Ut):
         analyses += [f"alter vd dc = {sign * vds:g}", f"dc vg {gate_offset}", write]
     for vgs in offset_gate_voltages(gate_span):
