@@ -194,7 +194,7 @@ def inverter_output(time, arc, fall_time, rise_time):
 
 
 def probe_plot_at(arc, outputs):
-    # one (fall, rise) pair an instance, with a point on each input edge as ngspice places one
+    # one (fall, rise) pair per instance, with a point on each input edge as ngspice places one
     time = np.union1d(np.linspace(0.0, arc.stop, 20001), [arc.rise_start, arc.fall_start])
     data = {"time": time * 1e-9}
     for j, (fall_time, rise_time) in enumerate(outputs):
@@ -250,7 +250,7 @@ def test_the_settling_probe_steps_at_its_window_and_the_edge_probe_at_the_ramp(m
     assert "Cload_0 y_0 0 1.2p" in first.run.deck and "Cload_1 y_1 0 0.001p" in first.run.deck
     assert first.run.folder == tmp_path / "probe_0" and first.slew == 0.0186
 
-    # one fine edge deck at the smallest load and slew
+    # one fine edge deck
     assert tran_step(edge) == pytest.approx(0.0186 / 0.6 / spice.RAMP_STEPS)
     assert edge.loads == [0.001] and edge.slew == 0.0186 and "X1 " not in edge.run.deck
     assert "Cload_0 y_0 0 0.001p" in edge.run.deck

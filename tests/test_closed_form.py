@@ -195,7 +195,7 @@ def test_swapped_lines_give_each_physical_line_the_same_edge(falling):
     assert first.exits[0] == pytest.approx(second.exits[1], abs=1e-8)
     assert first.exits[1] == pytest.approx(second.exits[0], abs=1e-8)
 
-    # the stronger driver leaves saturation first and crosses first
+    # stronger driver first
     assert first.exits[1] < first.exits[0]
     assert second.exits[0] < second.exits[1]
     assert first.crossing(1, SWING / 2, falling) < first.crossing(0, SWING / 2, falling)
@@ -578,7 +578,6 @@ def test_the_glitch_peak_follows_the_dip_that_the_feed_through_makes_first(high)
 
 
 def test_a_holding_device_steps_through_its_chords_both_ways():
-    # the victim's near node rises past several chords of its nmos and comes back to its rail
     holder = Holding(NMOS, SWING, True, OUTPUT_CAPACITANCE)
     aggressor = Switching(PMOS, SWING, 0.02, False, OUTPUT_CAPACITANCE, FEEDTHROUGH)
     solution = solve([Line(holder, 0.05, 0.01), Line(aggressor, 0.05, 0.01)], 0.08)

@@ -155,7 +155,7 @@ def test_a_truncated_or_incomplete_pair_run_fails(tmp_path):
     edges, levels = pairs.quiet_edges(victim, neighbours, 2.0)
     files = pairs.netlist_files(config, {victim.name: victim}, tmp_path, "test")
     run = pairs.pair_run(config, files, victim, [victim, *neighbours], cases.QUIET, edges, levels, 2.0, tmp_path / "short")
-    # the run stops at 2 ns of its stop time
+    # cut the run short at 2 ns
     run.run.deck = re.sub(r"^tran (\S+) (\S+) ", r"tran \1 2n ", run.run.deck, flags=re.M)
     with pytest.raises(pairs.PairError, match="pair runs failed"):
         pairs.execute([run], config, "test", 1)
@@ -399,7 +399,7 @@ def test_the_probe_doubles_for_the_unsettled_route_and_each_route_runs_at_its_ow
     with pytest.raises(Stop):
         pairs.simulate_corner(config, core_network(), corner, tmp_path, "ring_sample", False, 1)
 
-    # the slow route alone is probed again, in a window twice as long
+    # probe passes
     probes = [(label, sorted(run.victim.name for run in runs), [window(run) for run in runs]) for label, runs in calls[:-1]]
     assert probes == [
         ("typ pair probes, pass 1", sorted(settles), pytest.approx([first, first])),
@@ -600,7 +600,7 @@ def test_a_probe_steps_over_its_window_and_every_other_deck_over_the_fastest_ram
     calls = fake_runner(monkeypatch, figures(settle))
     pairs.simulate_corner(config, core_network(), corner, tmp_path, "ring_sample", False, 1)
 
-    # both routes probed over 2 ns, then over 4 ns
+    # probe windows and steps
     probes = [run for label, runs in calls if "probes" in label for run in runs]
     assert [window(run) for run in probes] == pytest.approx([2.0, 2.0, 4.0, 4.0])
     assert [max_step(run) for run in probes] == [f"{window(run) / spice.SETTLE_STEPS:.4g}n" for run in probes]
@@ -645,7 +645,6 @@ def simulated(monkeypatch, tmp_path, network: dict, skew: bool = False) -> tuple
 
 
 def folders(entry) -> list[str]:
-    # every run folder that a report entry names
     if not isinstance(entry, dict):
         return []
     found = []
@@ -667,7 +666,7 @@ def test_the_in_pair_runs_once_and_both_victims_report_its_figures(monkeypatch, 
     assert sum(len(runs) for _, runs in calls) == 1 + 1 + 4 + 2 * (pairs.SKEW_POINTS + pairs.SKEW_BISECTIONS)
     assert result["same_as"] == {"in_aggressor": "in_victim"}
 
-    # every entry of the second victim is the first one's, with its run folders
+    # shared figures and folders
     victim, aggressor = result["victims"]["in_victim"], result["victims"]["in_aggressor"]
     assert (victim.pop("neighbours"), aggressor.pop("neighbours")) == (["in_aggressor"], ["in_victim"])
     assert aggressor == victim

@@ -194,7 +194,7 @@ def test_messages_name_the_line(tmp_path, metals):
         routeset.read(path, metals)
     assert str(error.value).startswith(f"{path}:{line_of(path, 'width = 0.1999')}: route 'b': width")
 
-    # a missing key names the header of its table
+    # missing key
     path = write(tmp_path, route("a"), route("b", "out", board_load=None))
     with pytest.raises(RouteSetError) as error:
         routeset.read(path, metals)

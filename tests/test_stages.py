@@ -362,7 +362,7 @@ def test_the_input_pad_runs_its_stage_again_at_the_largest_load(tmp_path):
     assert {arc.loads[0] for arc in plan.heavy_arcs} == {0.05}
     assert plan.heavy_arcs[2].run.folder.name == "transition_2_largest_load"
     assert "write out.raw v(pad_0) v(p2c_0) i(vpad_0) v(x0.xleveldown.padres_n)" in plan.heavy_arcs[0].run.deck
-    # the same window and step as the smallest load's run
+    # same window and step
     for small, large in zip(plan.arcs, plan.heavy_arcs):
         assert (small.rise_start, small.fall_start, small.stop) == (large.rise_start, large.fall_start, large.stop)
         assert re.findall("^tran .*$", small.run.deck, re.M) == re.findall("^tran .*$", large.run.deck, re.M) != []

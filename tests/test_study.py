@@ -109,7 +109,7 @@ def test_the_study_takes_the_set_that_finishes_every_pad_and_writes_its_figures(
     assert result["pad_effects"]["sg13g2_IOPadIn/typ"]["delay_pct"] == pytest.approx(0.1)
     assert result["decision"] == "options"
 
-    # the runs and their figures go under build/study/pad_options
+    # study outputs
     folder = tmp_path / "study" / "pad_options"
     assert all(call.is_relative_to(folder) for call in calls)
     assert json.loads((folder / "pad_options.json").read_text()) == json.loads(json.dumps(result))

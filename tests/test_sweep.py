@@ -152,7 +152,7 @@ def test_the_offset_grid_shares_no_level_with_the_fitted_grid(corner, gate_span)
     # at least three drain levels of each grid lie below 4 Ut for the sub-linear conductance
     for levels in drains:
         assert sum(level < 4 * Ut for level in levels) >= 3
-    # the gate levels of the fitted grid lie on its steps, those of the offset grid half a step off
+    # gate levels against the steps
     assert [round(level / gate_step, 3) % 1 for level in gates[0]] == [0.0] * 5
     assert [round(level / gate_step, 3) % 1 for level in gates[1]] == [0.5] * 5
 
@@ -285,7 +285,7 @@ def test_the_level_shifter_is_swept_over_the_swings_that_it_sees(corner, tmp_pat
     assert (high.source, high.source_voltage, high.gate_swing) == ("vdd", corner.vdd, (0.0, iovdd))
     assert (high.gate_span, high.drain_span) == (corner.vdd, corner.vdd)
 
-    # the nmos sweeps its gate to iovdd in steps of iovdd / 120
+    # nmos sweep deck
     deck = sweep.sweep_run(KIT, nmos, corner, tmp_path, low).deck.splitlines()
     assert f"dc vg 0 {iovdd:g} {iovdd / sweep.SWEEP_POINTS:g}" in deck
     assert f"dc vd 0 {corner.vdd:g} {corner.vdd / sweep.SWEEP_POINTS:g}" in deck
@@ -449,7 +449,7 @@ def test_the_fit_of_every_device_is_written_to_build_fit_by_corner(tmp_path, mon
     assert len(typical["devices"]) == len(study["devices"]) == 6
     assert {entry["role"] for entry in typical["devices"] + study["devices"]} == {"output stage"}
 
-    # the level shifter is fitted at the Liberty corners alone, over the swings that it sees
+    # level shifter entries
     drivers = typical["stage_input_drivers"]
     assert [entry["path"] for entry in drivers] == LEVEL_SHIFTER and "stage_input_drivers" not in study
     assert {(entry["cell"], entry["role"]) for entry in drivers} == {("sg13g2_IOPadIn", "last-stage input driver")}
