@@ -758,3 +758,18 @@ def test_neighbours_listed_in_another_order_share_the_runs(monkeypatch, tmp_path
     result, ran, _ = simulated(monkeypatch, tmp_path, network)
     assert result["same_as"] == {"y": "x", "r": "q", "s": "p"}
     assert ran == ["p", "q", "x"]
+
+
+def test_every_pair_deck_allows_ten_times_its_steps_and_5000_more(monkeypatch, tmp_path):
+    config, corner, members = sample_members()
+    calls = fake_runner(monkeypatch, figures(1.5 * spice.PROBE_GAP_NS))
+    pairs.simulate_corner(config, core_network(), corner, tmp_path, "ring_sample", False, 1)
+    runs = [run for _, batch in calls for run in batch]
+    assert runs
+    for run in runs:
+        [line] = [line for line in run.run.deck.splitlines() if line.startswith("tran ")]
+        step, stop = (float(word.rstrip("n")) for word in line.split()[1:3])
+        [limit] = [line for line in run.run.deck.splitlines() if line.startswith("stop after ")]
+        # the deck gives its step to four digits, so the count it implies may differ by a step in two thousand
+        steps = stop / step
+        assert abs(int(limit.split()[-1]) - (10 * steps + 5000)) <= 10 * steps / 2000 + 1
