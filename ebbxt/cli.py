@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from ebbxt import characterise, crosstalk, files, pairs, pending, project, routes, routeset, sta, stack, stages, study, sweep
+from ebbxt import characterise, crosstalk, files, pairs, pending, project, report, routes, routeset, sta, stack, stages, study, sweep
 
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
@@ -273,6 +273,16 @@ def run_sta_check(arguments) -> int:
     return 0
 
 
+def run_report(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = known_corners(config, arguments.corners or every_corner(config) + [sweep.SUBVT.name], (sweep.SUBVT.name,))
+    skew_corners = known_corners(config, split(arguments.skew_corners))
+    root = Path(arguments.project)
+    for path in report.write(config, root / arguments.route_set, corners, skew_corners, root / arguments.build):
+        print(f"wrote {path}")
+    return 0
+
+
 def run_all(arguments) -> int:
     # refuse an unknown corner before the first step, which takes the longest
     config = project.load(arguments.project)
@@ -289,6 +299,7 @@ def run_all(arguments) -> int:
         ("closed-form-check", run_closed_form_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("sta", run_sta, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("sta-check", run_sta_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        ("report", run_report, {"route_set": arguments.route_set, "corners": arguments.corners, "skew_corners": arguments.skew_corners}),
     ]
 
     # time each step
@@ -340,10 +351,10 @@ def subcommand(commands, name: str, text: str, handler):
     return command
 
 
-def route_set_command(commands, name: str, text: str, handler):
+def route_set_command(commands, name: str, text: str, handler, default_corners: str = "every Liberty corner"):
     command = subcommand(commands, name, text, handler)
     command.add_argument("route_set", nargs="?", default=ROUTE_SET, help=f"route set, relative to the project (default: {ROUTE_SET})")
-    command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner)")
+    command.add_argument("--corners", type=names, help=f"comma-separated corner names (default: {default_corners})")
     return command
 
 
@@ -363,6 +374,10 @@ def main(argv=None) -> int:
     route_set_command(commands, "closed-form-check", "judge the closed-form deltas against the direct runs", run_closed_form_check)
     route_set_command(commands, "sta", "time every path with OpenSTA at 0, 1 and 2 times the coupling", run_sta)
     route_set_command(commands, "sta-check", "judge the OpenSTA paths against the direct runs and the SPEF by hand", run_sta_check)
+    command = route_set_command(
+        commands, "report", "write the Markdown report of a route set with its error histograms", run_report, "every Liberty corner and subvt"
+    )
+    command.add_argument("--skew-corners", default="typ", help="corners at which ebbxt simulate ran the skew sweep (default: typ)")
     command = route_set_command(commands, "run", "characterise, fit, write the route networks, simulate, compute the closed forms and check", run_all)
     command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
     subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)

@@ -38,8 +38,12 @@ def rows(root=".") -> dict[str, str]:
     return entries
 
 
+def naming(key: str, entries: dict[str, str]) -> list[str]:
+    return [pattern for pattern in entries if fnmatchcase(key, pattern)]
+
+
 def names(key: str, entries: dict[str, str]) -> bool:
-    return any(fnmatchcase(key, pattern) for pattern in entries)
+    return bool(naming(key, entries))
 
 
 def begins(pattern: str, prefix: str) -> bool:

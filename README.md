@@ -1,6 +1,6 @@
 # ebbxt
 
-ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs, and the static timing view (harness, SDC and SPEF per corner, OpenSTA with SDF written and read back, and the whole-path check against the direct runs). Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the Yosys mapping onto the core library, the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, the report, and the cells and corners not yet characterised.
+ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs, and the static timing view (harness, SDC and SPEF per corner, OpenSTA with SDF written and read back, and the whole-path check against the direct runs), and the report that sets the three views side by side. Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the Yosys mapping onto the core library, the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, and the cells and corners not yet characterised.
 
 Every number comes from ebbxt's own ngspice runs on the kit's device models and netlists. No table is copied from a shipped library, and a run that fails stops the table it belongs to.
 
@@ -15,7 +15,7 @@ The pads are simulated on a project netlist in which the kit's antenna and pad d
 
 ## Set-up
 
-With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs, and times every path with OpenSTA and judges it against the direct runs. The second runs the tests.
+With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs, times every path with OpenSTA and judges it against the direct runs, and writes the report. The second runs the tests.
 
 ```sh
 python3 -m pip install . && ebbxt run tests/cases/ring_sample.toml
@@ -44,7 +44,9 @@ A route's delta can be read from these files of each corner, where VICTIM is the
 
 `ebbxt sta ROUTESET` checks the harness's hierarchy against each corner's libraries with Yosys, times every path with OpenSTA (`sta/time_paths.tcl`) from each of the three SPEF files, writes SDF with six digits and reads it back into a second run, and writes `build/sta/CORNER/ROUTESET.json`. `ebbxt sta-check ROUTESET` checks the 1 x SPEF against the hand figures of the routes document and judges each path's OpenSTA delay at 1 x against the quiet direct run, within the specification's 10%. It writes `build/sta/CORNER/ROUTESET.check.json` and fails on a SPEF figure off its hand figure, on a path miss that `signoff/pending` does not name and on a pending row under which nothing misses. The static timing document gives the files, the runs and the results.
 
-`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta and sta-check in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
+`ebbxt report ROUTESET` writes `build/report/ROUTESET.md`, which sets the figures of every path at every corner side by side: the quiet delays, the aligned deltas of the direct runs, the closed forms and OpenSTA's 0 x and 2 x window, the worst skewed deltas, the glitch peaks, OpenSTA's path delays at 0, 1 and 2 times the coupling, and each error against its bound, with the file and run folder of every figure and the git revision of its own run. Beside it, it draws the histograms of the closed-form delta errors, glitch peak errors and OpenSTA path errors as PNG, each with its bins in a table, and it ends with every miss and its pending row and with the paper's own error figures. It runs no simulation. The figures that it expects follow the run plan, so a figure that the plan leaves out (the skew sweep away from its corners, the closed form of a victim with two neighbours, anything at the sub-threshold study corner) is printed with its reason and pending row, and a scheduled figure that is missing stops it with its file named. The report document describes it, and `doc/report_sample.md` is a sample.
+
+`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta, sta-check and report in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
 
 `ebbxt pad-options` repeats the study that chose the pads' netlist (Characterisation, Pad simulation study). It is not part of CI, because the kit netlist's runs that stop make it longer than the CI budget allows.
 
@@ -52,7 +54,7 @@ A route's delta can be read from these files of each corner, where VICTIM is the
 
 | tool | version used | role |
 |---|---|---|
-| Python | 3.11.7 | ebbxt itself, with NumPy and SciPy; pytest for the tests |
+| Python | 3.11.7 | ebbxt itself, with NumPy, SciPy and Matplotlib; pytest for the tests |
 | ngspice | 45 | every simulation, in batch mode, one thread a run |
 | IHP SG13G2 kit | standard-cell Liberty revision 0.1.4 of Tue Nov 4 2025, I/O Liberty revision 0.0.1 of Wed May 8 2024, CHANGELOG top entry "[Unreleased] - 2024-10-14", under `$PDK_ROOT` (`/opt/pdk`) | device models, cell netlists, Liberty headers and index points |
 | signoff | 1.6c | the project's sign-off |
@@ -88,4 +90,5 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 | `doc/routes.rst` | the route-set format, the per-unit-length parasitics and their two references, and the route network |
 | `doc/pairs.rst` | the direct pair runs, their alignment, the skew sweep and the sign check, with the sample's figures |
 | `doc/static_timing.rst` | the harness, SDC and SPEF, the OpenSTA runs and their check against the direct runs, with the sample's figures |
+| `doc/report.rst` | the report of a route set, its run plan, its histograms and its sample `doc/report_sample.md` |
 | `doc/design_review.rst` | the project's table of design-review findings and the tests or runs that cover them |
