@@ -10,7 +10,6 @@ def end_port(route: dict) -> str:
 
 
 def verilog(network: dict) -> str:
-    # one path a route: its start port, driver, route net, end cell and end port
     name, routes = network["route_set"], network["routes"]
     ports = [port for route in routes for port in (start_port(route), end_port(route))]
     lines = [
@@ -31,7 +30,7 @@ def verilog(network: dict) -> str:
 
 
 def constraints(network: dict) -> str:
-    # input ramps in the thresholds of the library of the pin they drive, and the board loads on the pads
+    # an input transition is read in the thresholds of the library of the pin it drives
     lines = [f"# {network['route_set']} at the {network['corner']} corner, written by ebbxt routes", ""]
     for route in network["routes"]:
         transition = route["pad_ramp_ns"] or route["input_transition_ns"]

@@ -53,7 +53,7 @@ def net_lines(index: int, route: dict, factor: int) -> list[str]:
 
 
 def text(network: dict, factor: int) -> str:
-    # a route is its resistance from the driver pin to the end pin, with every capacitance at the end pin
+    # every capacitance of a route at its end pin, as in the route network
     name = network["route_set"]
     lines = [
         '*SPEF "IEEE 1481-1998"',

@@ -68,7 +68,7 @@ def trouble(log: str) -> list[str]:
 
 
 def execute(command: list[str], folder: Path, what: str) -> str:
-    # run a tool in its folder and keep its log; a missing tool, a non-zero exit or a warning fails
+    # fail on a warning too, because OpenSTA reads a missing cell or a misspelt group with a warning alone
     if shutil.which(command[0]) is None:
         raise StaError(f"{command[0]} is not on PATH")
     try:
@@ -86,7 +86,7 @@ def execute(command: list[str], folder: Path, what: str) -> str:
 
 
 def parse_report(log: str, routes: list[str], where: str) -> dict[str, dict]:
-    # each marked report: its points and its arrival at the end port
+    # marked reports
     reports, current = {}, None
     for line in log.splitlines():
         mark = MARK.match(line.strip())
@@ -107,7 +107,7 @@ def parse_report(log: str, routes: list[str], where: str) -> dict[str, dict]:
         if arrival and "delay_ns" not in current:
             current["delay_ns"] = float(arrival.group(1))
 
-    # every route on both edges, each with its points
+    # every route on both edges
     for route in routes:
         for edge in EDGES:
             report = reports.get(route, {}).get(edge)
@@ -119,7 +119,6 @@ def parse_report(log: str, routes: list[str], where: str) -> dict[str, dict]:
 
 
 def compare_sdf(first: dict, second: dict, where: str) -> float:
-    # each arc of the read-back run against the first, within half a unit of the last digit written
     worst = 0.0
     for route, edges in first.items():
         for edge, report in edges.items():
@@ -244,8 +243,6 @@ def end_arrival(report: dict, pin: str, where: str) -> float:
 
 
 def judge_paths(timed: dict, direct: dict, where: str) -> list[dict]:
-    # OpenSTA at 1 x against the quiet direct run, beside the run of its own grounded circuit, and its 0 x and
-    # 2 x window against the direct deltas
     compared = []
     try:
         for route, report in sorted(timed["paths"].items()):
@@ -279,7 +276,6 @@ def judge_paths(timed: dict, direct: dict, where: str) -> list[dict]:
 
 
 def hand_routes(routes) -> dict[str, int]:
-    # routes at the hand geometry whose every pair runs their whole length, by their shielded sides
     found = {}
     for route in routes.routes.values():
         pairs = routes.neighbours(route.name)
@@ -291,7 +287,6 @@ def hand_routes(routes) -> dict[str, int]:
 
 
 def hand_check(routes, nets: dict[str, spef.Net], where: str) -> list[dict]:
-    # each route's resistance, ground and grounded couplings in the 1 x SPEF against the hand figures
     compared = []
     for name, sides in sorted(hand_routes(routes).items()):
         route, net = routes.routes[name], nets.get(name)
