@@ -16,6 +16,7 @@ class Arc:
     related_pin: str
     pin: str
     sense: str
+    sides: tuple[tuple[str, int], ...] = ()
 
 
 @dataclass(frozen=True)
@@ -35,11 +36,20 @@ class Cell:
     pads: tuple[str, ...] = ()
     pad_cell: bool = False
 
-    def swing(self, pin: str, corner: Corner) -> float:
-        power, ground = ("vdd", "vss")
+    def rails(self, pin: str) -> tuple[str, str]:
         if pin in self.pin_supplies:
-            power, ground = (self.supplies[port] for port in self.pin_supplies[pin])
+            return tuple(self.supplies[port] for port in self.pin_supplies[pin])
+        return ("vdd", "vss")
+
+    def swing(self, pin: str, corner: Corner) -> float:
+        power, ground = self.rails(pin)
         return kit.supply_voltage(corner, power, False) - kit.supply_voltage(corner, ground, True)
+
+    def arc_from(self, pin: str) -> Arc:
+        for arc in self.arcs:
+            if arc.related_pin == pin:
+                return arc
+        raise CellError(f"cell {self.name} has no arc from {pin}")
 
     def supply_sources(self, corner: Corner) -> list[str]:
         lines = []
@@ -47,9 +57,6 @@ class Cell:
             voltage = kit.supply_voltage(corner, name, name in self.grounds)
             lines.append(f"V{name} {name} 0 {voltage:g}")
         return lines
-
-    def fixed_inputs(self, switching: str) -> dict[str, int]:
-        return {pin: 0 for pin in self.inputs if pin != switching}
 
 
 FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z_0-9]*|[01]|[!'()*&+|^])")
@@ -147,6 +154,25 @@ def arc_sense(function: str, inputs: tuple[str, ...], pin: str) -> str:
     raise CellError(f"function {function!r} does not depend on pin {pin}")
 
 
+def side_levels(function: str, inputs: tuple[str, ...], pin: str) -> dict[str, int]:
+    # the one state of the other inputs in which the output follows the pin
+    others = [name for name in inputs if name != pin]
+    states = []
+    for state in range(2 ** len(others)):
+        values = {name: (state >> i) & 1 for i, name in enumerate(others)}
+        if evaluate(function, {**values, pin: 0}) != evaluate(function, {**values, pin: 1}):
+            states.append(values)
+    if not states:
+        raise CellError(f"function {function!r} does not depend on pin {pin}")
+    if len(states) > 1:
+        listed = ", ".join(" ".join(f"{name}={level}" for name, level in state.items()) for state in states)
+        raise CellError(
+            f"function {function!r} gives pin {pin} no single non-controlling level of its side inputs: "
+            f"the output follows {pin} at {listed}"
+        )
+    return states[0]
+
+
 def subckt_ports(netlist: Path, name: str) -> tuple[str, ...]:
     pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", re.I | re.M)
     match = pattern.search(netlist.read_text())
@@ -206,10 +232,16 @@ def describe(kit_name: str, name: str, corner: Corner) -> Cell:
         raise CellError(f"cell {name}: ebbxt handles one output pin with a function")
     output = outputs[0]
     function = output.attributes["function"]
-    arcs = tuple(Arc(pin, output.name, arc_sense(function, tuple(inputs), pin)) for pin in inputs)
-    for arc in arcs:
-        if arc.sense == "non_unate":
-            raise CellError(f"cell {name}: arc {arc.related_pin} to {arc.pin} is not unate")
+    arcs = []
+    for pin in inputs:
+        sense = arc_sense(function, tuple(inputs), pin)
+        if sense == "non_unate":
+            raise CellError(f"cell {name}: arc {pin} to {output.name} is not unate")
+        try:
+            sides = side_levels(function, tuple(inputs), pin)
+        except CellError as error:
+            raise CellError(f"cell {name}: {error}") from None
+        arcs.append(Arc(pin, output.name, sense, tuple(sides.items())))
 
     # area and subcircuit ports
     lef_path = kit.root(kit_name) / LEF[library]
@@ -245,7 +277,7 @@ def describe(kit_name: str, name: str, corner: Corner) -> Cell:
         output.name,
         function,
         round(sizes[name], 6),
-        arcs,
+        tuple(arcs),
         supplies,
         frozenset(grounds),
         pg_pins,

@@ -30,6 +30,7 @@ class Target:
     loads: list[float]
     folder: Path
     netlist: Path | None = None
+    pin: str | None = None
     gap: float | None = None
     settles: tuple[tuple[float, float], tuple[float, float]] | None = None
     output_edge: float | None = None
@@ -39,9 +40,25 @@ class Target:
     miss: str | None = None
     done: bool = False
 
+    def __post_init__(self):
+        if self.pin is None:
+            if len(self.cell.inputs) != 1:
+                raise CharacteriseError(f"{self.cell.name}: a cell with side inputs is characterised one arc at a time")
+            self.pin = self.cell.inputs[0]
+
+    @property
+    def arc(self) -> cells.Arc:
+        return self.cell.arc_from(self.pin)
+
+    @property
+    def cell_key(self) -> str:
+        return f"{self.cell.name}/{self.corner.name}"
+
     @property
     def key(self) -> str:
-        return f"{self.cell.name}/{self.corner.name}"
+        if len(self.cell.inputs) == 1:
+            return self.cell_key
+        return f"{self.cell_key}/{self.pin}"
 
     @property
     def active(self) -> bool:
@@ -105,9 +122,7 @@ def arc_run(
 ) -> ArcRun:
     # time the two input edges
     cell, corner = target.cell, target.corner
-    if len(cell.inputs) != 1:
-        raise CharacteriseError(f"{cell.name}: cells with side inputs are not characterised yet")
-    pin = cell.inputs[0]
+    pin = target.pin
     swing = cell.swing(pin, corner)
     rise_ramp, fall_ramp = ramps(target, slew)
     rise_start = LEAD_NS
@@ -121,6 +136,9 @@ def arc_run(
     lines, vectors = [], []
     for j, load in enumerate(loads):
         nodes = {pin: f"{pin.lower()}_{j}", cell.output: f"{cell.output.lower()}_{j}"}
+        for side, level in target.arc.sides:
+            power, ground = cell.rails(side)
+            nodes[side] = power if level else ground
         missing = [port for port in cell.ports if port not in nodes and port not in cell.supplies]
         if missing:
             raise CharacteriseError(f"{cell.name}: ports {missing} have no net in the arc deck")
@@ -162,12 +180,12 @@ def arc_run(
 def measure_run(arc: ArcRun, plots: list[raw.Plot]) -> dict:
     target = arc.target
     cell, thresholds = target.cell, target.thresholds
-    input_swing = cell.swing(cell.inputs[0], target.corner)
+    input_swing = cell.swing(target.pin, target.corner)
     output_swing = cell.swing(cell.output, target.corner)
     plot = plots[-1]
     time = plot.time * 1e9
-    positive = cell.arcs[0].sense == "positive_unate"
-    pin = cell.inputs[0].lower()
+    positive = target.arc.sense == "positive_unate"
+    pin = target.pin.lower()
     tolerance = spice.SETTLE_SHARE * output_swing
     first, second = ("rise", "fall") if positive else ("fall", "rise")
     start_level = 0.0 if positive else output_swing
@@ -215,7 +233,7 @@ def settle_time(arc: ArcRun, plots: list[raw.Plot], index: int = 0) -> float | N
     time = plot.time * 1e9
     output = plot[f"v({target.cell.output.lower()}_{index})"]
     swing = target.cell.swing(target.cell.output, target.corner)
-    positive = target.cell.arcs[0].sense == "positive_unate"
+    positive = target.arc.sense == "positive_unate"
     tolerance = spice.SETTLE_SHARE * swing
     latest = 0.0
     for start, end, input_rising in ((arc.rise_start, arc.fall_start, True), (arc.fall_start, arc.stop, False)):
@@ -251,7 +269,7 @@ def fastest_output_edge(arc: ArcRun, plots: list[raw.Plot]) -> float:
     time = plot.time * 1e9
     output = plot[f"v({cell.output.lower()}_0)"]
     swing = cell.swing(cell.output, target.corner)
-    positive = cell.arcs[0].sense == "positive_unate"
+    positive = target.arc.sense == "positive_unate"
     first = measure.slew(time, output, swing, positive, thresholds, arc.rise_start, arc.fall_start)
     second = measure.slew(time, output, swing, not positive, thresholds, arc.fall_start, arc.stop)
     rise, fall = (first, second) if positive else (second, first)
@@ -449,11 +467,17 @@ def build_targets(project: Project, cell_names, corner_names, build: Path) -> li
             cell = cells.describe(project.kit, name, corner)
             thresholds = kit.thresholds(project.kit, cell.library, corner)
             slews, loads = cells.kit_grid(project.kit, cell, corner)
-            folder = build / "runs" / "characterise" / corner.name / cell.name
             netlist = project.netlist(cell.name, corner.name)
-            targets.append(
-                Target(cell, corner, thresholds, project.kit, project.spice_options, slews, loads, folder, netlist)
-            )
+            for arc in cell.arcs:
+                folder = build / "runs" / "characterise" / corner.name / cell.name
+                if len(cell.inputs) > 1:
+                    folder = folder / arc.related_pin
+                targets.append(
+                    Target(
+                        cell, corner, thresholds, project.kit, project.spice_options, list(slews), list(loads),
+                        folder, netlist, arc.related_pin,
+                    )
+                )
     return targets
 
 
@@ -513,30 +537,60 @@ LIBRARY_NAMES = {"sg13g2_stdcell": "ebbxt_core", "sg13g2_io": "ebbxt_io"}
 COMMENT = "NLDM tables from ngspice runs of the kit netlists, written by ebbxt characterise; do not edit"
 
 
-def cell_view(target: Target) -> liberty.CellView:
-    cell = target.cell
-    slews, loads = target.slews, target.loads
-    first = target.known[(slews[0], loads[0])]
-    if "rise_capacitance" not in first:
-        raise CharacteriseError(f"{target.key}: the input capacitance was not measured")
-    rise, fall = first["rise_capacitance"], first["fall_capacitance"]
-    name = cell.inputs[0]
-    pin = liberty.InputPin(
-        name, (rise + fall) / 2, rise, fall, max(slews), cell.pin_supplies.get(name), name in cell.pads
-    )
-    arc = cell.arcs[0]
-    grids = {
-        name: [[target.known[(slew, load)][name] for load in loads] for slew in slews] for name in TABLES
-    }
-    timing = liberty.TimingArc(arc.related_pin, arc.sense, list(slews), list(loads), grids)
+def cell_groups(targets: list[Target]) -> dict[str, list[Target]]:
+    groups = {}
+    for target in targets:
+        groups.setdefault(target.cell_key, []).append(target)
+    return groups
+
+
+def complete(members: list[Target]) -> bool:
+    return all(member.done and member.miss is None for member in members)
+
+
+def misses(targets: list[Target]) -> dict[str, str]:
+    found = {}
+    for key, members in cell_groups(targets).items():
+        missed = [member for member in members if member.miss is not None]
+        if not missed:
+            continue
+        if len(members[0].cell.inputs) == 1:
+            found[key] = missed[0].miss
+        else:
+            found[key] = "; ".join(f"arc from {member.pin}: {member.miss}" for member in missed)
+    return found
+
+
+def cell_view(members: list[Target]) -> liberty.CellView:
+    # one arc per input, each on its own grid, with the pin capacitance from its own runs
+    cell = members[0].cell
+    by_pin = {member.pin: member for member in members}
+    missing = [pin for pin in cell.inputs if pin not in by_pin]
+    if missing or len(by_pin) != len(members):
+        raise CharacteriseError(f"{members[0].cell_key}: the arcs characterised are {sorted(by_pin)}, not one from each of {list(cell.inputs)}")
+    pins, timings = [], []
+    for name in cell.inputs:
+        target = by_pin[name]
+        slews, loads = target.slews, target.loads
+        first = target.known[(slews[0], loads[0])]
+        if "rise_capacitance" not in first:
+            raise CharacteriseError(f"{target.key}: the input capacitance was not measured")
+        rise, fall = first["rise_capacitance"], first["fall_capacitance"]
+        pins.append(
+            liberty.InputPin(name, (rise + fall) / 2, rise, fall, max(slews), cell.pin_supplies.get(name), name in cell.pads)
+        )
+        grids = {
+            table: [[target.known[(slew, load)][table] for load in loads] for slew in slews] for table in TABLES
+        }
+        timings.append(liberty.TimingArc(name, target.arc.sense, list(slews), list(loads), grids))
     return liberty.CellView(
         cell.name,
         cell.area,
-        [pin],
+        pins,
         cell.output,
         cell.function,
-        max(loads),
-        [timing],
+        min(max(by_pin[name].loads) for name in cell.inputs),
+        timings,
         cell.pin_supplies.get(cell.output),
         cell.output in cell.pads,
         cell.pg_pins,
@@ -556,7 +610,7 @@ def write_libraries(project: Project, targets: list[Target], build: Path) -> lis
         groups.setdefault((target.corner, target.cell.library), []).append(target)
     for (corner, library), members in groups.items():
         path = library_path(build, library, corner.name)
-        views = [cell_view(member) for member in members if member.done and member.miss is None]
+        views = [cell_view(group) for group in cell_groups(members).values() if complete(group)]
         if not views:
             path.unlink(missing_ok=True)
             continue
@@ -586,12 +640,15 @@ def comparison_path(build: Path, corner: str, suffix: str) -> Path:
 
 
 def summary(targets: list[Target]) -> dict:
+    written = {key for key, members in cell_groups(targets).items() if complete(members)}
     entries = {}
     for target in targets:
         entries[target.key] = {
             "cell": target.cell.name,
             "corner": target.corner.name,
-            "written": target.done and target.miss is None,
+            "pin": target.pin,
+            "side_inputs": dict(target.arc.sides),
+            "written": target.cell_key in written,
             "miss": target.miss,
             "index_1": target.slews,
             "index_2": target.loads,

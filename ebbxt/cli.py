@@ -83,13 +83,11 @@ def run_characterise(arguments) -> int:
     # misses against the pending list
     listed = pending.rows(arguments.project)
     unlisted = 0
-    for target in targets:
-        if target.miss is None:
-            continue
-        key = f"ebbxt:liberty:{target.cell.name}/{target.corner.name}/present"
+    for cell_key, miss in characterise.misses(targets).items():
+        key = f"ebbxt:liberty:{cell_key}/present"
         known = pending.names(key, listed)
         unlisted += not known
-        print(f"{'listed' if known else 'NEW'} miss {key}: {target.miss}", file=sys.stderr)
+        print(f"{'listed' if known else 'NEW'} miss {key}: {miss}", file=sys.stderr)
     return 1 if unlisted or above else 0
 
 

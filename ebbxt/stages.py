@@ -151,10 +151,10 @@ def charge_at(table: dict, edge: str, transition_ns: float) -> tuple[np.ndarray,
 def measure_stage(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None) -> dict[str, dict[str, float]]:
     target = arc.target
     cell, corner = target.cell, target.corner
-    pin = cell.inputs[0].lower()
-    input_swing = cell.swing(cell.inputs[0], corner)
+    pin = target.pin.lower()
+    input_swing = cell.swing(target.pin, corner)
     stage_swing = cell.swing(cell.output, corner)
-    positive = cell.arcs[0].sense == "positive_unate"
+    positive = target.arc.sense == "positive_unate"
     results = {}
     try:
         plot = plots[-1]
@@ -246,7 +246,7 @@ def feedback(small, large, swing: float, stage_rising: bool, start: float, end: 
 def measure_driven(small: ArcRun, large: ArcRun, results: dict, stage_vector: str) -> dict[str, dict]:
     cell, corner = small.target.cell, small.target.corner
     swing = cell.swing(cell.output, corner)
-    positive = cell.arcs[0].sense == "positive_unate"
+    positive = small.target.arc.sense == "positive_unate"
     found = {}
     try:
         runs = []
@@ -505,7 +505,7 @@ def plan_target(target: Target, build: Path) -> Plan:
         plan.reason = str(error)
 
     # input capacitance and stage runs
-    pin = cell.inputs[0]
+    pin = target.pin
     inner = () if plan.node in (None, pin) else (plan.node,)
     if plan.node is not None:
         plan.vector = f"v({pin.lower()}_0)" if plan.node == pin else characterise.instance_vector(plan.node)
@@ -535,11 +535,11 @@ def stage_table(plan: Plan, results: dict, build: Path, figures: tuple[str, ...]
     target = plan.target
     cell, corner = target.cell, target.corner
     table = {
-        "input_pin": cell.inputs[0],
+        "input_pin": target.pin,
         "stage_node": plan.node,
         "vector": plan.vector,
         "load_pf": plan.arcs[0].loads[0],
-        "input_swing_v": cell.swing(cell.inputs[0], corner),
+        "input_swing_v": cell.swing(target.pin, corner),
         "stage_swing_v": cell.swing(cell.output, corner),
         "input_transitions_ns": [arc.slew for arc in plan.arcs],
         "rise": {figure: [] for figure in figures},
@@ -586,9 +586,10 @@ def output_stage_entry(plan: Plan, results: dict, build: Path) -> dict:
 
 def write_tables(project: Project, targets: list[Target], build: Path, workers) -> list[Path]:
     # prepare each finished cell
+    # write none for a cell with side inputs, because no route drives or ends in one
     plans = []
     for target in targets:
-        if target.miss is not None or not target.done:
+        if target.miss is not None or not target.done or len(target.cell.inputs) > 1:
             table_path(build, target.corner.name, target.cell.name).unlink(missing_ok=True)
             continue
         plans.append(plan_target(target, build))

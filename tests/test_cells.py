@@ -132,3 +132,56 @@ def test_the_kit_grid_comes_from_the_cell_rise_table(monkeypatch):
     cell = cells.describe("ihp-sg13g2", "sg13g2_inv_4", TYP)
     monkeypatch.setattr(cells.kit, "read_kit_liberty", lambda path: liberty.parse(text, "nokit.lib"))
     assert cells.kit_grid("ihp-sg13g2", cell, TYP) == ([0.1, 0.2], [0.3, 0.4])
+
+
+@pytest.mark.parametrize(
+    "function, pin, levels",
+    [
+        ("!(A*B)", "A", {"B": 1}),
+        ("!(A&B)", "B", {"A": 1}),
+        ("!(A+B)", "A", {"B": 0}),
+        ("!(A|B)", "B", {"A": 0}),
+        ("A&B", "A", {"B": 1}),
+        ("A*B*C", "C", {"A": 1, "B": 1}),
+        ("!(A)", "A", {}),
+    ],
+)
+def test_side_inputs_sit_at_their_non_controlling_level(function, pin, levels):
+    inputs = tuple(name for name in ("A", "B", "C") if name in function)
+    assert cells.side_levels(function, inputs, pin) == levels
+
+
+@pytest.mark.parametrize("function", ["A^B", "(A*B)+(!A*!B)", "!((A*C)+B)"])
+def test_a_function_without_one_non_controlling_state_fails(function):
+    with pytest.raises(cells.CellError, match="no single non-controlling level"):
+        cells.side_levels(function, ("A", "B", "C"), "B")
+
+
+@pytest.mark.parametrize("function", ["!(A*", "!(A*B))", "A $ B", "!(A*D)", ""])
+def test_a_garbled_function_gives_no_side_levels(function):
+    with pytest.raises(cells.CellError):
+        cells.side_levels(function, ("A", "B"), "A")
+
+
+def test_a_side_input_that_the_output_ignores_gives_no_side_levels():
+    with pytest.raises(cells.CellError, match="does not depend on pin B"):
+        cells.side_levels("!A", ("A", "B"), "B")
+
+
+def test_kit_two_input_cells_hold_their_other_input_at_its_non_controlling_level():
+    nand = cells.describe("ihp-sg13g2", "sg13g2_nand2_1", TYP)
+    assert nand.function == "!(A*B)" and nand.inputs == ("A", "B") and nand.output == "Y"
+    assert [(arc.related_pin, arc.sense, arc.sides) for arc in nand.arcs] == [
+        ("A", "negative_unate", (("B", 1),)), ("B", "negative_unate", (("A", 1),)),
+    ]
+    nor = cells.describe("ihp-sg13g2", "sg13g2_nor2_1", TYP)
+    assert nor.function == "!(A+B)"
+    assert [arc.sides for arc in nor.arcs] == [(("B", 0),), (("A", 0),)]
+    assert nor.arc_from("B").related_pin == "B"
+    with pytest.raises(cells.CellError, match="no arc from C"):
+        nor.arc_from("C")
+
+
+def test_a_kit_cell_with_a_side_state_that_is_not_single_is_refused():
+    with pytest.raises(cells.CellError, match="sg13g2_a21oi_1: .*no single non-controlling level"):
+        cells.describe("ihp-sg13g2", "sg13g2_a21oi_1", TYP)

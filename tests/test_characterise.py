@@ -1,9 +1,10 @@
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ebbxt import cells, characterise, kit, measure, netlists, project, raw, spice
+from ebbxt import cells, characterise, kit, liberty, measure, netlists, project, raw, spice
 from ebbxt.characterise import Target
 from ebbxt.kit import Corner
 
@@ -442,7 +443,7 @@ def test_an_output_pad_swings_to_iovdd_and_is_timed_there(tmp_path):
 
 
 def test_the_written_output_takes_the_largest_load_as_its_max_capacitance():
-    view = characterise.cell_view(written_target())
+    view = characterise.cell_view([written_target()])
     assert view.max_capacitance == 0.0936
     assert view.inputs[0].max_transition == 0.0966
 
@@ -597,3 +598,120 @@ def test_a_deck_short_of_the_gap_widens_up_to_the_gap_and_no_further(monkeypatch
     characterise.run_round(characterise.window_runs(grid, 0.0186, [0.001], "round_1_0"), "round 1", 1)
     assert [window_of(arc) for arc in decks] == pytest.approx([grid.gap / 8, grid.gap / 4, grid.gap / 2, grid.gap])
     assert grid.miss is None
+
+
+def side_target(name, pin, folder=Path("unused"), slews=(0.0186, 0.0966), loads=(0.001, 0.0936)):
+    cell = cells.describe("ihp-sg13g2", name, TYP)
+    thresholds = kit.thresholds("ihp-sg13g2", "sg13g2_stdcell", TYP)
+    return Target(cell, TYP, thresholds, "ihp-sg13g2", "", list(slews), list(loads), folder, None, pin)
+
+
+@pytest.mark.parametrize(
+    "name, pin, instance",
+    [
+        ("sg13g2_nand2_1", "A", "X0 y_0 a_0 vdd vdd vss sg13g2_nand2_1"),
+        ("sg13g2_nand2_1", "B", "X0 y_0 vdd b_0 vdd vss sg13g2_nand2_1"),
+        ("sg13g2_nor2_1", "A", "X0 y_0 a_0 vss vdd vss sg13g2_nor2_1"),
+        ("sg13g2_nor2_1", "B", "X0 y_0 vss b_0 vdd vss sg13g2_nor2_1"),
+    ],
+)
+def test_the_arc_deck_holds_the_side_input_on_its_non_controlling_rail(tmp_path, name, pin, instance):
+    arc = characterise.arc_run(side_target(name, pin, tmp_path), 0.0966, [0.001], "check", 2.0)
+    net = pin.lower()
+    assert instance in arc.run.deck.splitlines()
+    assert f"V{net}_0 {net}_0 0 PWL(0 0 0.02n 0 0.181n 1.2 " in arc.run.deck
+    assert f"write out.raw v({net}_0) v(y_0) i(v{net}_0)\n" in arc.run.deck
+    assert arc.run.name == f"{name}/typ/{pin}/check"
+
+
+def test_a_cell_with_side_inputs_needs_the_pin_of_its_arc():
+    cell = cells.describe("ihp-sg13g2", "sg13g2_nand2_1", TYP)
+    thresholds = kit.thresholds("ihp-sg13g2", "sg13g2_stdcell", TYP)
+    with pytest.raises(characterise.CharacteriseError, match="one arc at a time"):
+        Target(cell, TYP, thresholds, "ihp-sg13g2", "", [0.0186], [0.001], Path("unused"))
+    with pytest.raises(cells.CellError, match="no arc from C"):
+        side_target("sg13g2_nand2_1", "C").arc
+
+
+@pytest.mark.parametrize("name, pin", [("sg13g2_nand2_1", "A"), ("sg13g2_nor2_1", "B")])
+def test_a_two_input_cell_switches_from_each_pin_and_gives_that_pin_s_capacitance(tmp_path, name, pin):
+    grid = side_target(name, pin, tmp_path)
+    arc = characterise.arc_run(grid, 0.0966, [0.001, 0.0936], "edges", 4.0)
+    values = characterise.measure_run(arc, spice.execute(arc.run, "ihp-sg13g2"))
+    light, heavy = values[(0.0966, 0.001)], values[(0.0966, 0.0936)]
+    for table in TABLES:
+        assert 0 < light[table] < heavy[table]
+    # the kit states about 3 fF for either pin of either cell
+    assert 0.002 < light["rise_capacitance"] < 0.005 and 0.002 < light["fall_capacitance"] < 0.005
+
+
+def test_a_side_input_on_its_controlling_rail_leaves_the_output_still(tmp_path):
+    grid = side_target("sg13g2_nand2_1", "A", tmp_path)
+    # the arc as a constant low side input would give it
+    held_low = replace(grid.cell.arcs[0], sides=(("B", 0),))
+    grid.cell = replace(grid.cell, arcs=(held_low, grid.cell.arcs[1]))
+    arc = characterise.arc_run(grid, 0.0966, [0.001], "controlling", 2.0)
+    assert "X0 y_0 a_0 vss vdd vss sg13g2_nand2_1" in arc.run.deck
+    with pytest.raises(measure.MeasureError):
+        characterise.measure_run(arc, spice.execute(arc.run, "ihp-sg13g2"))
+
+
+def test_each_input_of_a_cell_gets_a_target_and_a_folder_of_its_own(tmp_path):
+    config = project.load(Path(__file__).parent.parent)
+    found = characterise.build_targets(config, ["sg13g2_inv_4", "sg13g2_nor2_1"], ["typ"], tmp_path)
+    assert [(target.key, target.pin) for target in found] == [
+        ("sg13g2_inv_4/typ", "A"), ("sg13g2_nor2_1/typ/A", "A"), ("sg13g2_nor2_1/typ/B", "B"),
+    ]
+    folders = [target.folder.relative_to(tmp_path / "runs" / "characterise" / "typ") for target in found]
+    assert folders == [Path("sg13g2_inv_4"), Path("sg13g2_nor2_1/A"), Path("sg13g2_nor2_1/B")]
+    # each arc grows its own grid
+    found[1].slews.append(3.0)
+    assert 3.0 not in found[2].slews
+
+
+def done_arc(name, pin, capacitance, offset=0.0):
+    grid = side_target(name, pin)
+    for slew in characterise.check_points(grid.slews):
+        for load in characterise.check_points(grid.loads):
+            grid.known[(slew, load)] = {table: 0.01 + offset + slew + load for table in TABLES}
+    grid.known[(0.0186, 0.001)].update(rise_capacitance=capacitance, fall_capacitance=capacitance)
+    grid.done = True
+    return grid
+
+
+def test_a_two_input_cell_is_written_with_an_arc_from_each_pin(tmp_path):
+    config = project.load(Path(__file__).parent.parent)
+    arcs = [done_arc("sg13g2_nand2_1", "A", 0.0029), done_arc("sg13g2_nand2_1", "B", 0.0031, 0.002)]
+    [path] = characterise.write_libraries(config, arcs, tmp_path)
+    written = liberty.read(path).child("cell", "sg13g2_nand2_1")
+    assert written.child("pin", "A").number("capacitance") == pytest.approx(0.0029)
+    assert written.child("pin", "B").number("capacitance") == pytest.approx(0.0031)
+    output = written.child("pin", "Y")
+    assert output.attributes["function"] == "!(A*B)"
+    timings = output.children("timing")
+    assert [(timing.attributes["related_pin"], timing.attributes["timing_sense"]) for timing in timings] == [
+        ("A", "negative_unate"), ("B", "negative_unate"),
+    ]
+    assert timings[1].child("cell_rise", "delay_sg13g2_nand2_1_B_2x2").floats("values")[0] == pytest.approx(0.0316)
+    assert characterise.misses(arcs) == {}
+
+
+def test_a_two_input_cell_with_a_missed_arc_is_left_out_and_named_with_that_arc(tmp_path):
+    config = project.load(Path(__file__).parent.parent)
+    arcs = [done_arc("sg13g2_nor2_1", "A", 0.003), done_arc("sg13g2_nor2_1", "B", 0.003), written_target()]
+    arcs[1].miss = "interpolation between points still at 1.20 of the bound"
+    arcs[2].done = True
+    [path] = characterise.write_libraries(config, arcs, tmp_path)
+    text = path.read_text()
+    assert "cell (sg13g2_inv_4)" in text and "sg13g2_nor2_1" not in text
+    assert characterise.misses(arcs) == {"sg13g2_nor2_1/typ": "arc from B: interpolation between points still at 1.20 of the bound"}
+    summary = characterise.summary(arcs)
+    assert not summary["sg13g2_nor2_1/typ/A"]["written"] and not summary["sg13g2_nor2_1/typ/B"]["written"]
+    assert summary["sg13g2_nor2_1/typ/A"]["side_inputs"] == {"B": 0} and summary["sg13g2_inv_4/typ"]["written"]
+
+
+def test_a_cell_written_without_an_arc_from_each_pin_fails():
+    with pytest.raises(characterise.CharacteriseError, match=r"the arcs characterised are \['A'\], not one from each of \['A', 'B'\]"):
+        characterise.cell_view([done_arc("sg13g2_nand2_1", "A", 0.003)])
+    with pytest.raises(characterise.CharacteriseError, match="not one from each"):
+        characterise.cell_view([done_arc("sg13g2_nand2_1", "A", 0.003), done_arc("sg13g2_nand2_1", "A", 0.003)])

@@ -6,10 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from ebbxt import characterise, cli, crosstalk, pairs, project, routes, routeset, sta, stack, stages, sweep
-from tests.test_characterise import TABLES, fake_batch, stuck_in_probes
+from ebbxt import cells, characterise, cli, crosstalk, pairs, project, routes, routeset, sta, stack, stages, sweep
+from ebbxt.kit import Corner
+from tests.test_characterise import TABLES, fake_batch, side_target, stuck_in_probes, target
 
 ROOT = Path(__file__).parent.parent
+SLOW = Corner("slow", "ss", 1.08, 125, {"iovdd": 3.0})
 
 
 def test_characterise_defaults_to_every_signed_off_cell_and_corner(monkeypatch, tmp_path):
@@ -30,21 +32,33 @@ def test_characterise_defaults_to_every_signed_off_cell_and_corner(monkeypatch, 
 
 
 def test_a_miss_not_on_the_pending_list_fails(monkeypatch, tmp_path, capsys):
-    class Missed:
-        miss = "interpolation between points still at 1.20 of the bound"
+    missed = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 0.0936])
+    missed.cell = cells.describe("ihp-sg13g2", "sg13g2_inv_8", SLOW)
+    missed.corner = SLOW
+    missed.miss = "interpolation between points still at 1.20 of the bound"
 
-        class cell:
-            name = "sg13g2_inv_8"
-
-        class corner:
-            name = "slow"
-
-    monkeypatch.setattr(characterise, "characterise", lambda *arguments: [Missed()])
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments: [missed])
     monkeypatch.setattr(characterise, "write_libraries", lambda *arguments: [])
     monkeypatch.setattr(characterise, "write_summary", lambda *arguments: None)
     monkeypatch.setattr(characterise, "compare_with_kit", lambda *arguments: [])
     assert cli.main(["characterise", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
     assert "NEW miss ebbxt:liberty:sg13g2_inv_8/slow/present" in capsys.readouterr().err
+
+
+def test_a_two_input_cell_is_one_miss_that_names_each_missed_arc(monkeypatch, tmp_path, capsys):
+    arcs = [side_target("sg13g2_nand2_1", pin) for pin in ("A", "B")]
+    arcs[0].miss = "sg13g2_nand2_1/typ/A/probe_0: the output never left its rail"
+    arcs[1].miss = "interpolation between points still at 1.20 of the bound"
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments: arcs)
+    monkeypatch.setattr(characterise, "write_libraries", lambda *arguments: [])
+    monkeypatch.setattr(characterise, "write_summary", lambda *arguments: None)
+    monkeypatch.setattr(characterise, "compare_with_kit", lambda *arguments: [])
+    assert cli.main(["characterise", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
+    [line] = [line for line in capsys.readouterr().err.splitlines() if "miss" in line]
+    assert line == (
+        "NEW miss ebbxt:liberty:sg13g2_nand2_1/typ/present: arc from A: sg13g2_nand2_1/typ/A/probe_0: the output never "
+        "left its rail; arc from B: interpolation between points still at 1.20 of the bound"
+    )
 
 
 def test_a_cell_whose_probe_output_stays_on_its_rail_is_a_new_miss_and_the_other_cell_is_written(monkeypatch, tmp_path, capsys):

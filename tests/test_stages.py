@@ -17,9 +17,9 @@ TYP = Corner("typ", "tt", 1.2, 25, {"iovdd": 3.3})
 THRESHOLDS = Thresholds(0.4, 0.6, 0.5, 0.5, 0.1, 0.9, 0.2, 0.8)
 
 
-def target(name: str, folder: Path, slews=(0.1, 0.3), loads=(0.01, 0.1)) -> Target:
+def target(name: str, folder: Path, pin=None, slews=(0.1, 0.3), loads=(0.01, 0.1)) -> Target:
     cell = cells.describe(KIT, name, TYP)
-    result = Target(cell, TYP, kit.thresholds(KIT, cell.library, TYP), KIT, "", list(slews), list(loads), folder)
+    result = Target(cell, TYP, kit.thresholds(KIT, cell.library, TYP), KIT, "", list(slews), list(loads), folder, None, pin)
     result.gap, result.done = 1.0, True
     return result
 
@@ -389,6 +389,20 @@ def test_a_missed_cell_loses_its_old_table(tmp_path):
     old.parent.mkdir(parents=True)
     old.write_text("{}")
     assert stages.write_tables(PROJECT, [missed], tmp_path, 1) == []
+    assert not old.exists()
+
+
+@pytest.mark.parametrize("name", ["sg13g2_nand2_1", "sg13g2_nor2_1"])
+def test_a_cell_with_side_inputs_gets_no_table_and_loses_its_old_one(monkeypatch, tmp_path, name):
+    def run_nothing(runs, kit_name, label, workers):
+        raise AssertionError(f"{label}: {len(runs)} runs for a cell that no route uses")
+
+    monkeypatch.setattr(spice, "execute_all", run_nothing)
+    old = stages.table_path(tmp_path, "typ", name)
+    old.parent.mkdir(parents=True)
+    old.write_text("{}")
+    arcs = [target(name, tmp_path, pin) for pin in ("A", "B")]
+    assert stages.write_tables(PROJECT, arcs, tmp_path, 1) == []
     assert not old.exists()
 
 
