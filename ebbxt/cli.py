@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from ebbxt import characterise, crosstalk, files, pairs, pending, project, routes, routeset, sta, stack, stages, study, sweep
+from ebbxt import characterise, crosstalk, files, mapping, pairs, pending, project, routes, routeset, sta, stack, stages, study, sweep
 
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
@@ -271,6 +271,18 @@ def run_sta_check(arguments) -> int:
     return 0
 
 
+def run_map(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = known_corners(config, arguments.corners or every_corner(config))
+    root = Path(arguments.project)
+    for path in mapping.map_design(root / arguments.design, corners, root / arguments.build):
+        result = files.read_json(path, "mapping result", mapping.MappingError)
+        counts = ", ".join(f"{count} {cell}" for cell, count in result["cells"].items())
+        print(f"mapped {result['design']} at {result['corner']} onto {result['cell_count']} cells ({counts}); proof {result['proof']['verdict']}")
+        print(f"wrote {path}")
+    return 0
+
+
 def run_all(arguments) -> int:
     # refuse an unknown corner before the first step, which takes the longest
     config = project.load(arguments.project)
@@ -287,6 +299,7 @@ def run_all(arguments) -> int:
         ("closed-form-check", run_closed_form_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("sta", run_sta, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("sta-check", run_sta_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        ("map", run_map, {"design": mapping.DESIGN, "corners": arguments.corners}),
     ]
 
     # time each step
@@ -361,7 +374,10 @@ def main(argv=None) -> int:
     route_set_command(commands, "closed-form-check", "judge the closed-form deltas against the direct runs", run_closed_form_check)
     route_set_command(commands, "sta", "time every path with OpenSTA at 0, 1 and 2 times the coupling", run_sta)
     route_set_command(commands, "sta-check", "judge the OpenSTA paths against the direct runs and the SPEF by hand", run_sta_check)
-    command = route_set_command(commands, "run", "characterise, fit, write the route networks, simulate, compute the closed forms and check", run_all)
+    command = subcommand(commands, "map", "map a design onto each corner's core library with Yosys and prove it equal to its source", run_map)
+    command.add_argument("design", nargs="?", default=mapping.DESIGN, help=f"Verilog design, relative to the project, whose top module is named after the file (default: {mapping.DESIGN})")
+    command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner)")
+    command = route_set_command(commands, "run", "characterise, fit, write the route networks, simulate, compute the closed forms, time, check and map", run_all)
     command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
     subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)
     arguments = parser.parse_args(argv)

@@ -1,0 +1,7 @@
+module equal4 (
+    input  wire [3:0] a,
+    input  wire [3:0] b,
+    output wire       equal
+);
+    assign equal = a == b;
+endmodule
