@@ -21,6 +21,12 @@ Cells and corners
    * - sg13g2_buf_1
      - A to X, positive unate
      - as above
+   * - sg13g2_nand2_1
+     - A to Y and B to Y, negative unate, the other input high
+     - as above, for each arc; capacitance of A and of B
+   * - sg13g2_nor2_1
+     - A to Y and B to Y, negative unate, the other input low
+     - as above, for each arc; capacitance of A and of B
    * - sg13g2_IOPadOut4mA
      - c2p to pad, positive unate
      - as above; capacitance of c2p
@@ -128,6 +134,46 @@ Grid
 ----
 
 Tables start from the kit cell's own index points at that corner (seven input transitions and seven loads). The midpoint of every interval of each axis is simulated too, and the table is judged by bilinear interpolation at every midpoint and at the centre of every cell of the grid. Where the interpolated value misses the simulated one by more than half of the sign-off bound (the larger of 5% and 2 ps), the midpoint is added to the grid. A miss at a centre is mended along the axis whose new point alone brings it within the share, or along both when neither does. The grid grows until every check passes. A cell and corner that would need more than 24 points on an axis is left out of its library and listed as a miss with its worst share of the bound.
+
+Cells with side inputs
+----------------------
+
+A cell with more than one input is characterised one arc at a time. Each arc is a characterisation of its own, with its own probes, its own grid grown from the kit's index points and its own midpoint and centre checks, as described above. The input of the arc is ramped, and every other input of the cell is tied to the supply rail of its non-controlling level.
+
+That level is found from the function of the output pin in the kit Liberty, never from a constant. Every state of the other inputs is evaluated with the arc's input low and high, and the arc is characterised in the one state in which the output follows its input. The timing sense comes from the same function. A function that gives more than one such state, or none, is refused with a message that lists the states. This holds for an exclusive OR and for input B1 of sg13g2_a21oi_1 (``!((A1*A2)+B1)``), which follows in three states of A1 and A2. Sign-off requires the delay of the slowest side state that a timing group's ``when`` allows, and ebbxt writes no ``when`` and picks no slowest state, so such a cell is not characterised.
+
+.. list-table:: Side inputs of the characterised cells
+   :header-rows: 1
+
+   * - cell
+     - function in the kit Liberty
+     - arc
+     - other input held at
+     - timing sense
+   * - sg13g2_nand2_1
+     - ``!(A*B)``
+     - A to Y
+     - B at vdd
+     - negative unate
+   * - sg13g2_nand2_1
+     - ``!(A*B)``
+     - B to Y
+     - A at vdd
+     - negative unate
+   * - sg13g2_nor2_1
+     - ``!(A+B)``
+     - A to Y
+     - B at vss
+     - negative unate
+   * - sg13g2_nor2_1
+     - ``!(A+B)``
+     - B to Y
+     - A at vss
+     - negative unate
+
+The capacitance of each input is measured as charge over swing in the runs of its own arc, with the other input at its non-controlling level. The written cell keeps the kit's pin names and its function string as the kit states it. Each timing group names its ``related_pin`` and has a table template of its own, so the two arcs of a cell can have grids of different sizes. The output's ``max_capacitance`` is the smaller of the arcs' largest loads.
+
+A cell is written only when every arc has passed. A miss of either arc leaves the whole cell out of its corner's library, and the miss ``ebbxt:liberty:CELL/CORNER/present`` names each missed arc (for example "arc from B: interpolation between points still at 1.20 of the bound"). The runs of an arc go to ``build/runs/characterise/CORNER/CELL/PIN/``, and ``characterisation.json`` holds each arc under ``CELL/CORNER/PIN`` with its side inputs. No stage file is written for a cell with side inputs, because no route is driven by one or ends in one.
 
 Pad netlist
 -----------
@@ -421,7 +467,77 @@ The median of each table is given beside the whole median. The written output pa
 
 The capacitance of the pad of sg13g2_IOPadIn (111 fF at typ) is half of the kit's 220.7 fF, and that of c2p (40.3 fF) is within 3% of the kit's 39.2 fF. The kit's netlist holds neither the pad's metal nor its bond pad, which may explain the difference. That was not checked.
 
+Two-input cells
+~~~~~~~~~~~~~~~
+
+sg13g2_nand2_1 and sg13g2_nor2_1 have not yet been through a CI run, so their figures come from a run of ``ebbxt characterise --cells sg13g2_inv_4,sg13g2_inv_8,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_nor2_1 --corners typ --jobs 2`` outside CI, with the characterisation code of revision ``c25cafa``, on two cores of a machine whose other cores were busy. It took 661 s and 1,244 ngspice CPU-seconds. Its tables of the three single-input cells equal those of the committed typical library byte for byte. The CPU time of each arc is the sum of the user and system time of its ngspice runs.
+
+.. list-table:: Grids of the two-input cells at typ, and their cost
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - grid (transitions x loads)
+     - refinement rounds
+     - points simulated
+     - worst interpolation miss, as a share of the bound
+     - ngspice CPU (s)
+   * - sg13g2_nand2_1
+     - A to Y
+     - 13 x 10
+     - 4
+     - 475
+     - 0.49
+     - 171
+   * - sg13g2_nand2_1
+     - B to Y
+     - 12 x 10
+     - 4
+     - 437
+     - 0.46
+     - 176
+   * - sg13g2_nor2_1
+     - A to Y
+     - 11 x 10
+     - 4
+     - 399
+     - 0.49
+     - 242
+   * - sg13g2_nor2_1
+     - B to Y
+     - 14 x 10
+     - 5
+     - 513
+     - 0.41
+     - 281
+
+In the same run sg13g2_inv_4 and sg13g2_inv_8 took 130 s each, sg13g2_buf_1 78 s, and the stage runs of the three 26 s, so the two cells cost 2.6 times as much as the three single-input cells. Each arc costs more than an inverter although it simulates fewer points, because the cell has four devices against the inverter's two and its settling gap is longer. The first deck of each arc of sg13g2_nor2_1, whose output rises through two PMOS devices in series, runs to 21.6 ns, against 13.5 ns for sg13g2_nand2_1 and 10.8 ns for sg13g2_inv_4. The capacitances are 3.75 fF for A and 3.66 fF for B of sg13g2_nand2_1, and 3.63 fF for A and 3.75 fF for B of sg13g2_nor2_1. They lie 19% to 30% above the kit's (2.89 fF and 2.98 fF for the NAND), as the 2.80 fF of sg13g2_buf_1 lies 24% above the kit's 2.26 fF. The sign-off figures of the two cells and their tables at slow and fast come with the next CI run.
+
+Mapping with Yosys
+------------------
+
+``ebbxt map`` maps a small design onto each corner's written core library with ABC, inside Yosys, and proves the mapped netlist equal to its source. ABC refuses a library that holds inverters and buffers alone ("Library with only 2 cell classes cannot be used"), so the mapping needs sg13g2_nand2_1 and sg13g2_nor2_1. The design is ``tests/cases/equal4.v``, a 4-bit equality comparator (``equal = a == b``), whose top module is named after its file. ``ebbxt run`` maps it after ``sta-check``.
+
+.. list-table:: Steps of a corner's run, in ``build/map/CORNER/``
+   :header-rows: 1
+
+   * - step
+     - Yosys commands
+     - files kept
+   * - mapping
+     - ``read_verilog``, ``synth -noabc -flatten``, ``abc -liberty`` with the script ``abc.script``, ``opt_clean``, ``stat -liberty``, ``write_verilog`` and ``write_json``
+     - ``map.ys``, ``abc.script``, ``map.log``, ``mapped.v``, ``mapped.json``
+   * - proof
+     - the source read and flattened as ``gold``; the library read with its functions by ``read_liberty`` and ``mapped.v`` flattened as ``gate``; ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``
+     - ``prove.ys``, ``prove.log``
+
+The result, ``build/map/CORNER/DESIGN.json`` (``equal4.json`` for the default design), gives the mapped cells by kind, their count and the proof's verdict with its count of proven and unproven ``$equiv`` cells. The command fails when Yosys is not on ``PATH`` or exits with a non-zero status, when a log holds a warning or an error line (Yosys's own, one that Yosys ties to a source line, one of ABC's, or a non-zero count of warnings at the end), when the mapped netlist holds a cell that the library lacks or no cell at all, and when the proof does not prove every ``$equiv`` cell. A corner that fails leaves no result of any corner.
+
+The ABC script is Yosys's default script for a Liberty library less its ``scorr`` step, and ``synth`` runs no ABC of its own. ``scorr`` sweeps sequential logic, and on a combinational design it only prints "Warning: The network is combinational", which would fail every run. Yosys is run with ``TMPDIR=/tmp`` and ``TERM=xterm``, because ABC inside Yosys hangs where TERM is unset or dumb and TMPDIR is long.
+
+The run recorded here is ``ebbxt map`` at typ, on the library written by the run of the five core cells under Results. It mapped the comparator onto 21 cells (6 sg13g2_inv_4, 6 sg13g2_nand2_1 and 9 sg13g2_nor2_1), and the proof found its one ``$equiv`` cell proven. That library is committed as ``tests/cases/liberty/ebbxt_core_typ_logic.lib``, and the tests in ``tests/test_mapping.py`` map the design onto it, prove it, and check that a gate swapped in the mapped netlist is not proven and that the library without its two-input cells is refused.
+
 Limitations
 -----------
 
-Only single-input cells are characterised, and only their delay, slew and input capacitance. No power, leakage or timing-check tables are written. Capacitance is measured at one point of the grid. The between-points check of the sign-off command samples one point for each table, so the full midpoint and centre check above is ebbxt's own. The pads are timed on a netlist whose diodes carry no diffusion charge, so a pad driven beyond its rails (a ringing board line) is outside what the tables describe. The three-state and bidirectional pads are not characterised.
+Single-input cells are characterised, and cells with side inputs where one state of the other inputs lets the output follow each input. Only delay, slew and input capacitance are written. No power, leakage or timing-check tables are written. Capacitance is measured at one point of the grid. The between-points check of the sign-off command samples one point for each table, so the full midpoint and centre check above is ebbxt's own. The pads are timed on a netlist whose diodes carry no diffusion charge, so a pad driven beyond its rails (a ringing board line) is outside what the tables describe. The three-state and bidirectional pads are not characterised.

@@ -1,6 +1,6 @@
 # ebbxt
 
-ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs, and the static timing view (harness, SDC and SPEF per corner, OpenSTA with SDF written and read back, and the whole-path check against the direct runs). Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the Yosys mapping onto the core library, the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, the report, and the cells and corners not yet characterised.
+ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs, the static timing view (harness, SDC and SPEF per corner, OpenSTA with SDF written and read back, and the whole-path check against the direct runs), and the Yosys mapping of a small design onto each corner's core library with its proof of equality. Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, the report, and the cells and corners not yet characterised.
 
 Every number comes from ebbxt's own ngspice runs on the kit's device models and netlists. No table is copied from a shipped library, and a run that fails stops the table it belongs to.
 
@@ -9,13 +9,14 @@ The libraries are written at the kit's typ, slow and fast corners and hold these
 | library | cells | arcs |
 |---|---|---|
 | `ebbxt_core_CORNER.lib` | sg13g2_inv_4, sg13g2_inv_8, sg13g2_buf_1 | A to Y (or X) |
+| `ebbxt_core_CORNER.lib` | sg13g2_nand2_1, sg13g2_nor2_1 | A to Y and B to Y, each with the other input at its non-controlling level (high for the NAND, low for the NOR) |
 | `ebbxt_io_CORNER.lib` | sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadIn | c2p to pad, pad to p2c |
 
 The pads are simulated on a project netlist in which the kit's antenna and pad diodes keep their junction capacitance but lose their transit time, because the kit netlist stops ngspice 45 transients (described in the Pad netlist section of the characterisation document).
 
 ## Set-up
 
-With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs, and times every path with OpenSTA and judges it against the direct runs. The second runs the tests.
+With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs, times every path with OpenSTA and judges it against the direct runs, and maps a small design onto each corner's core library with Yosys and proves it equal to its source. The second runs the tests.
 
 ```sh
 python3 -m pip install . && ebbxt run tests/cases/ring_sample.toml
@@ -24,7 +25,7 @@ python3 -m pip install ".[test]" && python3 -m pytest -q
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machine, which `.ci/run` takes when `PDK_ROOT` is unset), and ngspice 45 must be on `PATH`. Runs go to `build/runs/`, the pads' project netlists to `build/netlists/`, libraries to `build/lib/CORNER/`, and each corner's grid and interpolation figures to `build/lib/CORNER/characterisation.json`. `pip install .` leaves setuptools' own build files in `build/setuptools/`. The I/O library of each corner is compared with the kit's `sg13g2_io` tables, and the median error and every compared entry are written to `build/lib/CORNER/kit_comparison.json` and `kit_comparison.csv`. `ebbxt characterise` fails when that median is above the specification's bound (Characterisation, Comparison with the kit's I/O tables).
 
-`ebbxt characterise` also writes a stage file for every characterised cell, `build/stages/CORNER/CELL.json`: the arrival and ramp of the cell's last-stage input and its input capacitance to 50% of the swing and its input charge at each tenth of the swing against its input transition, from single-cell runs, for a cell whose last-stage input is a net inside it that net's waveform and its feedback from the output, from single-cell runs at the smallest and largest load, and for the drivers the output stage's capacitance and gate-drain feed-through from a small-signal run.
+`ebbxt characterise` also writes a stage file for every characterised cell with one input, `build/stages/CORNER/CELL.json`: the arrival and ramp of the cell's last-stage input and its input capacitance to 50% of the swing and its input charge at each tenth of the swing against its input transition, from single-cell runs, for a cell whose last-stage input is a net inside it that net's waveform and its feedback from the output, from single-cell runs at the smallest and largest load, and for the drivers the output stage's capacitance and gate-drain feed-through from a small-signal run.
 
 `ebbxt fit` sweeps the output-stage transistors of sg13g2_inv_4, sg13g2_inv_8 and sg13g2_IOPadIn at every Liberty corner and at the sub-threshold study supply, and the hv level shifter that drives the last-stage input of sg13g2_IOPadIn at every Liberty corner, and writes the fitted strong-inversion and sub-threshold parameters to `build/fit/CORNER.json`, as the device fit document describes.
 
@@ -44,7 +45,9 @@ A route's delta can be read from these files of each corner, where VICTIM is the
 
 `ebbxt sta ROUTESET` checks the harness's hierarchy against each corner's libraries with Yosys, times every path with OpenSTA (`sta/time_paths.tcl`) from each of the three SPEF files, writes SDF with six digits and reads it back into a second run, and writes `build/sta/CORNER/ROUTESET.json`. `ebbxt sta-check ROUTESET` checks the 1 x SPEF against the hand figures of the routes document and judges each path's OpenSTA delay at 1 x against the quiet direct run, within the specification's 10%. It writes `build/sta/CORNER/ROUTESET.check.json` and fails on a SPEF figure off its hand figure, on a path miss that `signoff/pending` does not name and on a pending row under which nothing misses. The static timing document gives the files, the runs and the results.
 
-`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta and sta-check in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
+`ebbxt map [DESIGN]` synthesises a Verilog design (the default is `tests/cases/equal4.v`, a 4-bit equality comparator, whose top module is named after the file), maps it with ABC onto each corner's written core library, and proves the mapped netlist equal to its source with Yosys's equivalence commands. Each corner's scripts, logs and mapped netlist stay in `build/map/CORNER/`, and its cell counts and proof verdict go to `build/map/CORNER/DESIGN.json` (`equal4.json` for the default). The command fails when Yosys is missing, exits non-zero or prints a warning or an error, when the mapped netlist holds a cell that the library lacks, and when the proof leaves any part unproven. The characterisation document describes the flow (Characterisation, Mapping with Yosys).
+
+`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta, sta-check and map in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
 
 `ebbxt pad-options` repeats the study that chose the pads' netlist (Characterisation, Pad simulation study). It is not part of CI, because the kit netlist's runs that stop make it longer than the CI budget allows.
 
@@ -56,7 +59,7 @@ A route's delta can be read from these files of each corner, where VICTIM is the
 | ngspice | 45 | every simulation, in batch mode, one thread a run |
 | IHP SG13G2 kit | standard-cell Liberty revision 0.1.4 of Tue Nov 4 2025, I/O Liberty revision 0.0.1 of Wed May 8 2024, CHANGELOG top entry "[Unreleased] - 2024-10-14", under `$PDK_ROOT` (`/opt/pdk`) | device models, cell netlists, Liberty headers and index points |
 | signoff | 1.6c | the project's sign-off |
-| OpenSTA, Yosys | 3.1.0, 0.69 | run by ebbxt to time the paths and check the harness's hierarchy, and by signoff to read the written Liberty |
+| OpenSTA, Yosys | 3.1.0, 0.69 | run by ebbxt to time the paths, check the harness's hierarchy and map a design onto the core library, and by signoff to read the written Liberty |
 
 The kit states no release number of its own, so it is named by the revision and date in the headers of its Liberty files (`libs.ref/sg13g2_stdcell/lib/*.lib` and `libs.ref/sg13g2_io/lib/*.lib`) and by the top entry of its `CHANGELOG.md`.
 
@@ -82,7 +85,7 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 
 | document | contents |
 |---|---|
-| `doc/characterisation.rst` | how a cell is characterised, with the sign-off figures of each corner |
+| `doc/characterisation.rst` | how a cell is characterised, cells with side inputs among them, with the sign-off figures of each corner, and the Yosys mapping onto the core library |
 | `doc/device_fit.rst` | the transistor models of the closed forms, fitted to ngspice sweeps, with their errors on check points and on an offset grid of bias points left out of every fit |
 | `doc/closed_form.rst` | the strong-inversion closed forms of two coupled routes, region by region, and their check against the direct runs |
 | `doc/routes.rst` | the route-set format, the per-unit-length parasitics and their two references, and the route network |
