@@ -470,12 +470,13 @@ The capacitance of the pad of sg13g2_IOPadIn (111 fF at typ) is half of the kit'
 Two-input cells
 ~~~~~~~~~~~~~~~
 
-sg13g2_nand2_1 and sg13g2_nor2_1 have not yet been through a CI run, so their figures come from a run of ``ebbxt characterise --cells sg13g2_inv_4,sg13g2_inv_8,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_nor2_1 --corners typ --jobs 2`` outside CI, with the characterisation code of revision ``c25cafa``, on two cores of a machine whose other cores were busy. It took 661 s and 1,244 ngspice CPU-seconds. Its tables of the three single-input cells equal those of the committed typical library byte for byte. The CPU time of each arc is the sum of the user and system time of its ngspice runs.
+sg13g2_nand2_1 and sg13g2_nor2_1 have not yet been through a CI run. Their figures come from two runs outside CI with the characterisation code of revision ``c25cafa``, each on two cores of a machine whose other cores were busy: ``ebbxt characterise --cells sg13g2_inv_4,sg13g2_inv_8,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_nor2_1 --jobs 2`` with ``--corners typ``, which took 661 s and 1,244 ngspice CPU-seconds, and the same command with ``--corners slow,fast``, which took 1,402 s and 2,708 ngspice CPU-seconds. The tables of the three single-input cells from these runs equal those of the committed typical library and of a build of the parent revision byte for byte. The CPU time of an arc is the sum of the user and system time of its ngspice runs.
 
-.. list-table:: Grids of the two-input cells at typ, and their cost
+.. list-table:: Grids of the two-input cells, and their cost
    :header-rows: 1
 
    * - cell
+     - corner
      - arc
      - grid (transitions x loads)
      - refinement rounds
@@ -483,6 +484,7 @@ sg13g2_nand2_1 and sg13g2_nor2_1 have not yet been through a CI run, so their fi
      - worst interpolation miss, as a share of the bound
      - ngspice CPU (s)
    * - sg13g2_nand2_1
+     - typ
      - A to Y
      - 13 x 10
      - 4
@@ -490,6 +492,7 @@ sg13g2_nand2_1 and sg13g2_nor2_1 have not yet been through a CI run, so their fi
      - 0.49
      - 171
    * - sg13g2_nand2_1
+     - typ
      - B to Y
      - 12 x 10
      - 4
@@ -497,6 +500,7 @@ sg13g2_nand2_1 and sg13g2_nor2_1 have not yet been through a CI run, so their fi
      - 0.46
      - 176
    * - sg13g2_nor2_1
+     - typ
      - A to Y
      - 11 x 10
      - 4
@@ -504,14 +508,133 @@ sg13g2_nand2_1 and sg13g2_nor2_1 have not yet been through a CI run, so their fi
      - 0.49
      - 242
    * - sg13g2_nor2_1
+     - typ
      - B to Y
      - 14 x 10
      - 5
      - 513
      - 0.41
      - 281
+   * - sg13g2_nand2_1
+     - slow
+     - A to Y
+     - 13 x 10
+     - 5
+     - 475
+     - 0.47
+     - 234
+   * - sg13g2_nand2_1
+     - slow
+     - B to Y
+     - 11 x 10
+     - 5
+     - 399
+     - 0.47
+     - 160
+   * - sg13g2_nor2_1
+     - slow
+     - A to Y
+     - 11 x 10
+     - 4
+     - 399
+     - 0.49
+     - 225
+   * - sg13g2_nor2_1
+     - slow
+     - B to Y
+     - 13 x 10
+     - 4
+     - 475
+     - 0.49
+     - 380
+   * - sg13g2_nand2_1
+     - fast
+     - A to Y
+     - 13 x 11
+     - 5
+     - 525
+     - 0.46
+     - 204
+   * - sg13g2_nand2_1
+     - fast
+     - B to Y
+     - 12 x 10
+     - 4
+     - 437
+     - 0.48
+     - 170
+   * - sg13g2_nor2_1
+     - fast
+     - A to Y
+     - 11 x 10
+     - 5
+     - 399
+     - 0.49
+     - 190
+   * - sg13g2_nor2_1
+     - fast
+     - B to Y
+     - 13 x 11
+     - 5
+     - 525
+     - 0.45
+     - 237
 
-In the same run sg13g2_inv_4 and sg13g2_inv_8 took 130 s each, sg13g2_buf_1 78 s, and the stage runs of the three 26 s, so the two cells cost 2.6 times as much as the three single-input cells. Each arc costs more than an inverter although it simulates fewer points, because the cell has four devices against the inverter's two and its settling gap is longer. The first deck of each arc of sg13g2_nor2_1, whose output rises through two PMOS devices in series, runs to 21.6 ns, against 13.5 ns for sg13g2_nand2_1 and 10.8 ns for sg13g2_inv_4. The capacitances are 3.75 fF for A and 3.66 fF for B of sg13g2_nand2_1, and 3.63 fF for A and 3.75 fF for B of sg13g2_nor2_1. They lie 19% to 30% above the kit's (2.89 fF and 2.98 fF for the NAND), as the 2.80 fF of sg13g2_buf_1 lies 24% above the kit's 2.26 fF. The sign-off figures of the two cells and their tables at slow and fast come with the next CI run.
+Each arc costs more than an inverter although it simulates fewer points, because the cell has four devices against the inverter's two and its settling gap is longer. At typ the first deck of each arc of sg13g2_nor2_1, whose output rises through two PMOS devices in series, runs to 21.6 ns, against 13.5 ns for sg13g2_nand2_1 and 10.8 ns for sg13g2_inv_4.
+
+.. list-table:: ngspice CPU-seconds of each cell in the same runs, with the stage runs of the single-input cells
+   :header-rows: 1
+
+   * - corner
+     - sg13g2_inv_4
+     - sg13g2_inv_8
+     - sg13g2_buf_1
+     - stage runs
+     - sg13g2_nand2_1
+     - sg13g2_nor2_1
+   * - typ
+     - 130
+     - 130
+     - 78
+     - 26
+     - 347
+     - 523
+   * - slow
+     - 175
+     - 174
+     - 110
+     - 36
+     - 394
+     - 605
+   * - fast
+     - 132
+     - 135
+     - 100
+     - 27
+     - 374
+     - 427
+
+The two cells took 2,670 CPU-seconds at the three corners, 2.3 times the 1,164 of the three single-input core cells.
+
+The capacitances at typ are 3.75 fF for A and 3.66 fF for B of sg13g2_nand2_1, and 3.63 fF for A and 3.75 fF for B of sg13g2_nor2_1. They lie 19% to 30% above the kit's (2.89 fF and 2.98 fF for the NAND), as the 2.80 fF of sg13g2_buf_1 lies 24% above the kit's 2.26 fF.
+
+``signoff run signoff/ebbxt.toml --only liberty,arcs,reference`` was run outside CI on the core libraries of these two runs, with the I/O libraries of a build of the parent revision beside them, and passed every item (84 of the liberty check, 270 of the arcs check and the three kit medians, 5.51%, 4.56% and 5.65%). Its worst items of the two-input cells were:
+
+.. list-table:: Sign-off figures of the two-input cells, outside CI
+   :header-rows: 1
+
+   * - corner
+     - worst grid point
+     - worst point between grid points
+   * - typ
+     - nor2_1 A rise delay, 262.77 ps against 264.30 ps (-0.6%, 0.12 of the bound)
+     - nand2_1 A rise delay, 91.84 ps against 93.67 ps (-2.0%, 0.39 of the bound)
+   * - slow
+     - nor2_1 A rise delay, 132.34 ps against 133.57 ps (-0.9%, 0.18 of the bound)
+     - nand2_1 A rise delay, 175.88 ps against 179.40 ps (-2.0%, 0.39 of the bound)
+   * - fast
+     - nand2_1 A rise slew, 85.67 ps against 85.03 ps (+0.8%, 0.15 of the bound)
+     - nand2_1 B fall delay, 69.14 ps against 70.50 ps (-1.9%, 0.38 of the bound)
 
 Mapping with Yosys
 ------------------
@@ -535,7 +658,7 @@ The result, ``build/map/CORNER/DESIGN.json`` (``equal4.json`` for the default de
 
 The ABC script is Yosys's default script for a Liberty library less its ``scorr`` step, and ``synth`` runs no ABC of its own. ``scorr`` sweeps sequential logic, and on a combinational design it only prints "Warning: The network is combinational", which would fail every run. Yosys is run with ``TMPDIR=/tmp`` and ``TERM=xterm``, because ABC inside Yosys hangs where TERM is unset or dumb and TMPDIR is long.
 
-The run recorded here is ``ebbxt map`` at typ, on the library written by the run of the five core cells under Results. It mapped the comparator onto 21 cells (6 sg13g2_inv_4, 6 sg13g2_nand2_1 and 9 sg13g2_nor2_1), and the proof found its one ``$equiv`` cell proven. That library is committed as ``tests/cases/liberty/ebbxt_core_typ_logic.lib``, and the tests in ``tests/test_mapping.py`` map the design onto it, prove it, and check that a gate swapped in the mapped netlist is not proven and that the library without its two-input cells is refused.
+The runs recorded here are ``ebbxt map`` outside CI on the core libraries of the two runs under Two-input cells. At each of typ, slow and fast the comparator was mapped onto 21 cells (6 sg13g2_inv_4, 6 sg13g2_nand2_1 and 9 sg13g2_nor2_1), and the proof found its one ``$equiv`` cell, the output, proven. The typical library is committed as ``tests/cases/liberty/ebbxt_core_typ_logic.lib``, and the tests in ``tests/test_mapping.py`` map the design onto it, prove it, and check that a gate swapped in the mapped netlist is not proven and that the library without its two-input cells is refused.
 
 Limitations
 -----------
