@@ -6,10 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from ebbxt import characterise, cli, crosstalk, pairs, project, routes, routeset, sta, stack, stages, sweep
-from tests.test_characterise import TABLES, fake_batch, stuck_in_probes
+from ebbxt import cells, characterise, cli, crosstalk, pairs, project, routes, routeset, sta, stack, stages, sweep
+from ebbxt.kit import Corner
+from tests.test_characterise import TABLES, fake_batch, side_target, stuck_in_probes, target
 
 ROOT = Path(__file__).parent.parent
+SLOW = Corner("slow", "ss", 1.08, 125, {"iovdd": 3.0})
 
 
 def test_characterise_defaults_to_every_signed_off_cell_and_corner(monkeypatch, tmp_path):
@@ -30,21 +32,33 @@ def test_characterise_defaults_to_every_signed_off_cell_and_corner(monkeypatch, 
 
 
 def test_a_miss_not_on_the_pending_list_fails(monkeypatch, tmp_path, capsys):
-    class Missed:
-        miss = "interpolation between points still at 1.20 of the bound"
+    missed = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 0.0936])
+    missed.cell = cells.describe("ihp-sg13g2", "sg13g2_inv_8", SLOW)
+    missed.corner = SLOW
+    missed.miss = "interpolation between points still at 1.20 of the bound"
 
-        class cell:
-            name = "sg13g2_inv_8"
-
-        class corner:
-            name = "slow"
-
-    monkeypatch.setattr(characterise, "characterise", lambda *arguments: [Missed()])
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments: [missed])
     monkeypatch.setattr(characterise, "write_libraries", lambda *arguments: [])
     monkeypatch.setattr(characterise, "write_summary", lambda *arguments: None)
     monkeypatch.setattr(characterise, "compare_with_kit", lambda *arguments: [])
     assert cli.main(["characterise", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
     assert "NEW miss ebbxt:liberty:sg13g2_inv_8/slow/present" in capsys.readouterr().err
+
+
+def test_a_two_input_cell_is_one_miss_that_names_each_missed_arc(monkeypatch, tmp_path, capsys):
+    arcs = [side_target("sg13g2_nand2_1", pin) for pin in ("A", "B")]
+    arcs[0].miss = "sg13g2_nand2_1/typ/A/probe_0: the output never left its rail"
+    arcs[1].miss = "interpolation between points still at 1.20 of the bound"
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments: arcs)
+    monkeypatch.setattr(characterise, "write_libraries", lambda *arguments: [])
+    monkeypatch.setattr(characterise, "write_summary", lambda *arguments: None)
+    monkeypatch.setattr(characterise, "compare_with_kit", lambda *arguments: [])
+    assert cli.main(["characterise", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
+    [line] = [line for line in capsys.readouterr().err.splitlines() if "miss" in line]
+    assert line == (
+        "NEW miss ebbxt:liberty:sg13g2_nand2_1/typ/present: arc from A: sg13g2_nand2_1/typ/A/probe_0: the output never "
+        "left its rail; arc from B: interpolation between points still at 1.20 of the bound"
+    )
 
 
 def test_a_cell_whose_probe_output_stays_on_its_rail_is_a_new_miss_and_the_other_cell_is_written(monkeypatch, tmp_path, capsys):
@@ -96,10 +110,10 @@ def test_fit_defaults_to_every_liberty_corner_and_the_subvt_study(monkeypatch, t
     assert seen["corners"] == ["typ", "slow", "fast", "subvt"]
 
 
-STEPS = ["characterise", "fit", "routes", "simulate", "signs", "closed_form", "closed_form_check", "sta", "sta_check", "report"]
+STEPS = ["characterise", "fit", "routes", "simulate", "signs", "closed_form", "closed_form_check", "sta", "sta_check", "map", "report"]
 
 
-@pytest.mark.parametrize("failing, ran", [(None, STEPS), ("routes", STEPS[:3]), ("closed_form", STEPS[:6])])
+@pytest.mark.parametrize("failing, ran", [(None, STEPS), ("routes", STEPS[:3]), ("closed_form", STEPS[:6]), ("sta_check", STEPS[:9])])
 def test_run_takes_the_steps_in_order_and_stops_at_a_failure(monkeypatch, tmp_path, failing, ran):
     seen = []
     for step in STEPS:
@@ -121,7 +135,7 @@ def test_run_gives_the_report_the_corners_and_skew_corners_of_the_pair_runs(monk
 @pytest.mark.parametrize("failing, ran", [(None, STEPS), ("signs", STEPS[:5]), ("characterise", STEPS[:1])])
 @pytest.mark.parametrize("raises", [False, True], ids=["status", "error"])
 def test_run_prints_each_step_time_up_to_a_failure(monkeypatch, tmp_path, capsys, failing, ran, raises):
-    seconds = dict(zip(STEPS, [812, 3, 40, 1500, 1, 2, 5, 4, 1, 3]))
+    seconds = dict(zip(STEPS, [812, 3, 40, 1500, 1, 2, 5, 4, 1, 2, 3]))
     cpu = dict(zip(STEPS, [1610, 6, 0, 2980, 0, 0, 0, 3, 0, 0]))
     # the whole command's start and end, each step's in between
     moments = [(100.0, 7.0)] + [moment for name in STEPS for moment in ((100.0, 7.0), (100.0 + seconds[name], 7.0 + cpu[name]))]
