@@ -1,23 +1,16 @@
 import json
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from ebbxt import characterise, files, liberty
+from ebbxt import characterise, files, liberty, sta
 
 GENERATED_BY = "ebbxt map"
 DESIGN = "tests/cases/equal4.v"
 LIBRARY = "sg13g2_stdcell"
-# a run takes a second or two; this only stops a hung one
-TIMEOUT_S = 300
 # give ABC a short temporary folder and a known terminal, because under a long TMPDIR with TERM unset
 # or dumb its run inside Yosys hangs
 ENVIRONMENT = {"TMPDIR": "/tmp", "TERM": "xterm"}
-# Yosys's own lines, those it ties to a source line, ABC's lines and Yosys's closing count of warnings
-TROUBLE = re.compile(r"^\s*(ABC:\s*)?(\S+:\d+:\s*)?(warning|error)\b", re.IGNORECASE)
-WARNING_COUNT = re.compile(r"^Warnings: (\d+) unique messages")
 PROOF = re.compile(r"Found (\d+) \$equiv cells in (\S+):\s*Of those cells (\d+) are proven and (\d+) are unproven\.")
 PROOF_METHOD = "equiv_make, equiv_simple, equiv_induct, equiv_status -assert"
 # map with Yosys's default ABC script for a Liberty library less its scorr, and skip the ABC run inside synth,
@@ -41,42 +34,9 @@ class MappingError(Exception):
     pass
 
 
-def trouble(log: str) -> list[str]:
-    found = []
-    for line in log.splitlines():
-        count = WARNING_COUNT.match(line)
-        if TROUBLE.search(line) or (count and int(count.group(1)) > 0):
-            found.append(line.strip())
-    return found
-
-
 def execute(script: str, folder: Path, name: str, what: str) -> str:
-    # run a Yosys script in its folder and keep script and log; a missing tool, a non-zero exit or a warning fails
-    if shutil.which("yosys") is None:
-        raise MappingError("yosys is not on PATH")
-    script_path = folder / f"{name}.ys"
-    log_path = folder / f"{name}.log"
-    script_path.write_text(script)
-    try:
-        done = subprocess.run(
-            ["yosys", "-s", script_path.name],
-            cwd=folder,
-            capture_output=True,
-            text=True,
-            timeout=TIMEOUT_S,
-            env=dict(os.environ, **ENVIRONMENT),
-        )
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"{what} ran past {TIMEOUT_S} s (script in {script_path})") from None
-    log = done.stdout + done.stderr
-    log_path.write_text(log)
-    if done.returncode != 0:
-        last = log.strip().splitlines()[-1] if log.strip() else "no output"
-        raise MappingError(f"{what} exited with {done.returncode}: {last} (log in {log_path})")
-    found = trouble(log)
-    if found:
-        raise MappingError(f"{what} printed {len(found)} warnings or errors, the first: {found[0]} (log in {log_path})")
-    return log
+    (folder / f"{name}.ys").write_text(script)
+    return sta.execute(["yosys", "-s", f"{name}.ys"], folder, what, MappingError, f"{name}.log", ENVIRONMENT)
 
 
 def map_script(design: Path, top: str, library: Path) -> str:

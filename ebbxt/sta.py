@@ -1,4 +1,5 @@
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -24,7 +25,9 @@ TIMEOUT_S = 300
 MARK = re.compile(r"^ebbxt path (\S+) (rise|fall)$")
 POINT = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\((.+)\)\s*$")
 ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
-TROUBLE = re.compile(r"^\s*(warning|error)\b", re.IGNORECASE)
+# a tool's own lines, those it ties to a source line, ABC's lines inside Yosys, and Yosys's closing count of warnings
+TROUBLE = re.compile(r"^\s*(ABC:\s*)?(\S+:\d+:\s*)?(warning|error)\b", re.IGNORECASE)
+WARNING_COUNT = re.compile(r"^Warnings: (\d+) unique messages")
 
 
 class StaError(Exception):
@@ -64,24 +67,37 @@ def script(run: Run, top: str, root: Path) -> str:
 
 
 def trouble(log: str) -> list[str]:
-    return [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
+    found = []
+    for line in log.splitlines():
+        count = WARNING_COUNT.match(line)
+        if TROUBLE.search(line) or (count and int(count.group(1)) > 0):
+            found.append(line.strip())
+    return found
 
 
-def execute(command: list[str], folder: Path, what: str) -> str:
+def execute(
+    command: list[str], folder: Path, what: str, error: type[Exception] = StaError, log_name: str = "run.log",
+    environment: dict[str, str] | None = None,
+) -> str:
     # fail on a warning too, because OpenSTA reads a missing cell or a misspelt group with a warning alone
     if shutil.which(command[0]) is None:
-        raise StaError(f"{command[0]} is not on PATH")
+        raise error(f"{command[0]} is not on PATH")
+    log_path = folder / log_name
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+        done = subprocess.run(
+            command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S,
+            env=dict(os.environ, **environment) if environment else None,
+        )
     except subprocess.TimeoutExpired:
-        raise StaError(f"{what} ran past {TIMEOUT_S} s (log in {folder})") from None
+        raise error(f"{what} ran past {TIMEOUT_S} s (log in {log_path})") from None
     log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    log_path.write_text(log)
     if done.returncode != 0:
-        raise StaError(f"{what} exited with {done.returncode}: {log.strip().splitlines()[-1] if log.strip() else 'no output'} (log in {folder})")
+        last = log.strip().splitlines()[-1] if log.strip() else "no output"
+        raise error(f"{what} exited with {done.returncode}: {last} (log in {log_path})")
     found = trouble(log)
     if found:
-        raise StaError(f"{what} printed {len(found)} warnings or errors, the first: {found[0]} (log in {folder})")
+        raise error(f"{what} printed {len(found)} warnings or errors, the first: {found[0]} (log in {log_path})")
     return log
 
 

@@ -31,26 +31,6 @@ def without_cells(text: str, names) -> str:
     return text
 
 
-@pytest.mark.parametrize(
-    "line",
-    [
-        "Warning: Replacing memory",
-        "ERROR: Module `foo' not found",
-        "equal4.v:3: Warning: Identifier `\\b' is implicitly declared.",
-        "equal4.v:3: ERROR: syntax error",
-        "ABC: Warning: The network is combinational",
-        "ABC: Error: Current library is not available.",
-        "Warnings: 1 unique messages, 2 total",
-    ],
-)
-def test_a_warning_or_error_line_of_yosys_or_abc_is_trouble(line):
-    assert mapping.trouble(f"read\n{line}\ndone\n") == [line]
-
-
-def test_a_count_of_warnings_or_a_cell_named_after_one_is_no_trouble():
-    assert mapping.trouble("Warnings: 0 unique messages, 0 total\nABC RESULTS:   warning_cell cells: 1\n  $_ERROR_ 1\n") == []
-
-
 def test_a_missing_yosys_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(mapping.MappingError, match="yosys is not on PATH"):

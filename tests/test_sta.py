@@ -70,13 +70,28 @@ def test_a_route_without_its_report_fails():
         sta.parse_report(both_edges(), ["line_a", "line_b"], "here")
 
 
-@pytest.mark.parametrize("line", ["Warning: sg13g2_io.lib line 12, default_fanout_load is 0.0.", "Error: unknown cell", "ERROR: Module x", "  warning: y"])
-def test_a_warning_or_error_line_is_trouble(line):
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Warning: sg13g2_io.lib line 12, default_fanout_load is 0.0.",
+        "Error: unknown cell",
+        "  warning: y",
+        "Warning: Replacing memory",
+        "ERROR: Module `foo' not found",
+        "equal4.v:3: Warning: Identifier `\\b' is implicitly declared.",
+        "equal4.v:3: ERROR: syntax error",
+        "ABC: Warning: The network is combinational",
+        "ABC: Error: Current library is not available.",
+        "Warnings: 1 unique messages, 2 total",
+    ],
+)
+def test_a_warning_or_error_line_of_opensta_yosys_or_abc_is_trouble(line):
     assert sta.trouble(f"read\n{line}\ndone\n") == [line.strip()]
 
 
-def test_a_route_named_after_a_warning_is_no_trouble():
-    assert sta.trouble("   0.1 0.2 0.3 ^ warning_bus_drv/Y (sg13g2_inv_4)\nWarnings: none\n") == []
+def test_a_count_of_warnings_or_a_pin_or_cell_named_after_one_is_no_trouble():
+    assert sta.trouble("   0.1 0.2 0.3 ^ warning_bus_drv/Y (sg13g2_inv_4)\n") == []
+    assert sta.trouble("Warnings: 0 unique messages, 0 total\nABC RESULTS:   warning_cell cells: 1\n  $_ERROR_ 1\n") == []
 
 
 def test_a_missing_tool_or_a_warning_in_its_log_fails(tmp_path):
