@@ -137,7 +137,9 @@ Within a region, a node without capacitance (a driver without output capacitance
 
 with h = t - t_a the time into the region, b0 and b1 the modal weights of the constant and the power term, and 1F1 Kummer's confluent hypergeometric function, which gives the integral of exp(-w(u - s)) s^alpha from 0 to u. With w = 0 the constant term is b0 h and J(u) is u^(alpha+1)/(alpha+1). When every driver is linear or held, the last region runs to infinity. The paper's Region 4, the coupled linear system through its two eigenvalues, is the special case of that region without output capacitance.
 
-Each crossing (a saturation exit, a piece edge, a far node at a threshold) is found by bracketing inside the region that holds it. The region is sampled on a grid, the first sample past the level brackets the root, and Brent's method finds it. A crossing that lies in no region is an error.
+Each crossing (a saturation exit, a piece edge, a band edge of a receiver or of a holding device, a far node at a threshold) is found by bracketing inside the region that holds it. The region's states are computed once on a grid, and the margin to every event of the region is read from that one grid. The first grid point past its level brackets each root, and only the earliest bracket is refined. Its first estimate is the inverse interpolation of time against the margin through the bracket's ends and the grid points on either side of it. The states are then computed at a pair of times one root tolerance apart about the estimate. A pair that straddles the level gives the root, and the states there, by linear interpolation between its two times. A pair that does not narrows the bracket and gives the slope for a Newton step to the next estimate. After a set number of pairs (``REFINE_PROBES``) Brent's method finishes the bracket. A crossing that lies in no region is an error, and a region shorter than the root tolerance is dropped, with its changes taken at its start.
+
+The modes of a region depend only on its C and G. They are computed once for each pair of matrices, and every later region of the same solution, or of a later pass of the same driven last-stage input, with the same pair takes them again. The two passes of the frozen factor (1 + lambda Vds) share the grid and its power-term values as well, because only the term's weight differs between them.
 
 Cases
 -----
@@ -254,7 +256,11 @@ Every constant that sets how the closed forms are solved is given below, from ``
    * - ``ROOT_TOLERANCE_NS``
      - 1e-9
      - ns
-     - tolerance of Brent's method on a crossing time and of the bounded search for a glitch peak. An event closer than this counts as past, and a region shorter than this is dropped.
+     - spacing of each pair of times that brackets a crossing, and tolerance of Brent's method on a crossing time and of the bounded search for a glitch peak. An event closer than this counts as past, and a region shorter than this is dropped.
+   * - ``REFINE_PROBES``
+     - 4
+     - none
+     - pairs of times evaluated about the estimates of a crossing before Brent's method finishes its bracket
    * - ``LAMBDA_PASSES``
      - 2
      - none

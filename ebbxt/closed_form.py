@@ -1,8 +1,11 @@
+import bisect
 import math
 from dataclasses import dataclass, field
+from functools import cached_property
 
 import numpy as np
-from scipy import linalg, optimize, special
+from scipy import optimize, special
+from scipy.linalg import lapack
 
 # work in V, mA, kohm, pF and ns, so that mA = pF V / ns and kohm pF = ns
 
@@ -11,6 +14,7 @@ BRACKET_POINTS = 64
 OPEN_STEP_NS = 1e-4
 OPEN_DOUBLINGS = 60
 ROOT_TOLERANCE_NS = 1e-9
+REFINE_PROBES = 4
 
 # driver laws
 LAMBDA_PASSES = 2
@@ -34,6 +38,11 @@ BAND_MARGIN_V = 1e-9
 # take the last region's state 1 ms after its start as its final value, far beyond any time constant of a route
 FINAL_TIME_NS = 1e6
 FINAL_MARGIN_V = 1e-9
+
+
+# the bracketing grids' steps, the open one's from the region's start
+BRACKET_STEPS = np.arange(BRACKET_POINTS + 1, dtype=float)
+OPEN_GRID = np.concatenate(([0.0], OPEN_STEP_NS * 2.0 ** np.arange(OPEN_DOUBLINGS)))
 
 
 class ClosedFormError(Exception):
@@ -125,7 +134,7 @@ class Switching:
     def end(self) -> float:
         return float(self.times[-1])
 
-    @property
+    @cached_property
     def on(self) -> float:
         # first time the travel reaches VT
         VT = self.transistor.VT
@@ -133,14 +142,17 @@ class Switching:
         low, high = self.travel[i - 1], self.travel[i]
         return float(self.times[i - 1] + (VT - low) / (high - low) * (self.times[i] - self.times[i - 1]))
 
-    @property
+    @cached_property
     def breaks(self) -> list[float]:
         return [float(t) for t in self.times]
 
+    @cached_property
+    def slopes(self) -> list[float]:
+        return [float(value) for value in np.diff(self.travel) / np.diff(self.times)]
+
     def slope(self, t: float) -> float:
         # slope of the piece that starts at or before t
-        i = int(np.clip(np.searchsorted(self.times, t + ROOT_TOLERANCE_NS, side="right") - 1, 0, self.times.size - 2))
-        return float((self.travel[i + 1] - self.travel[i]) / (self.times[i + 1] - self.times[i]))
+        return self.slopes[min(max(bisect.bisect_right(self.breaks, t + ROOT_TOLERANCE_NS) - 1, 0), len(self.slopes) - 1)]
 
     @property
     def initial(self) -> float:
@@ -151,7 +163,7 @@ class Switching:
         return self.swing - self.transistor.VT
 
     def overdrive(self, t) -> np.ndarray:
-        return np.clip(np.interp(np.asarray(t, dtype=float), self.times, self.travel) - self.transistor.VT, 0.0, self.full_overdrive)
+        return np.minimum(np.maximum(np.interp(t, self.times, self.travel) - self.transistor.VT, 0.0), self.full_overdrive)
 
     def boundary(self, t) -> np.ndarray:
         # drain voltage at saturation edge
@@ -222,16 +234,36 @@ class Holding:
         return "saturated" if piece < 0 else f"linear_{piece}"
 
 
-def holding_functions(driver: Holding, piece: int, region, k: int, start: float) -> list[tuple[int, object]]:
+@dataclass(frozen=True)
+class Margin:
+    # sign x[node] + offset, less the saturation edge of a ramping driver where one is given; a region ends at the
+    # first root of any of its margins
+    node: int
+    sign: float
+    offset: float
+    driver: Switching | None = None
+
+    def values(self, times: np.ndarray, states: np.ndarray) -> np.ndarray:
+        found = self.sign * states[:, self.node] + self.offset
+        return found if self.driver is None else found - self.driver.boundary(times)
+
+
+def drain_margin(driver, k: int, level: float, above: bool = True, edge: bool = False) -> Margin:
+    # the driver's drain voltage above a level, or the level above it, where Vds = Vn or VDD - Vn
+    sign, rest = (1.0, 0.0) if driver.falling else (-1.0, driver.swing)
+    if above:
+        return Margin(2 * k, sign, rest - level, driver if edge else None)
+    return Margin(2 * k, -sign, level - rest)
+
+
+def holding_functions(driver: Holding, piece: int, k: int, start: float) -> list[tuple[int, Margin]]:
     # margins to the edges of the holding device's present piece, with the piece each leads to
     low, high = driver.edges(piece)
     found = []
     if piece != driver.pieces - 1:
-        below = min(low, start) - BAND_MARGIN_V
-        found.append((piece + 1 if piece >= 0 else 0, lambda times: driver.vds(region.states(times)[:, 2 * k]) - below))
+        found.append((piece + 1 if piece >= 0 else 0, drain_margin(driver, k, min(low, start) - BAND_MARGIN_V)))
     if math.isfinite(high):
-        above = max(high, start) + BAND_MARGIN_V
-        found.append((piece - 1 if piece > 0 else -1, lambda times: above - driver.vds(region.states(times)[:, 2 * k])))
+        found.append((piece - 1 if piece > 0 else -1, drain_margin(driver, k, max(high, start) + BAND_MARGIN_V, above=False)))
     return found
 
 
@@ -278,106 +310,242 @@ class Term:
     origin: float | None = None
     power: float = 0.0
 
-    def value(self, t: float) -> float:
+    def values(self, times: np.ndarray) -> np.ndarray:
         if self.origin is None:
-            return 1.0
-        return max(t - self.origin, 0.0) ** self.power
+            return np.ones_like(times)
+        return np.maximum(times - self.origin, 0.0) ** self.power
 
 
-def response(w: np.ndarray, term: Term, start: float, t) -> np.ndarray:
-    # modal response from zero
-    elapsed = np.multiply.outer(np.asarray(t, dtype=float) - start, np.ones_like(w))
-    if term.origin is None:
-        return np.where(w > 0, -np.expm1(-w * elapsed) / np.where(w > 0, w, 1.0), elapsed)
-    power = term.power
+def integral(w: np.ndarray, power: float, u) -> np.ndarray:
+    # integral of exp(-w (u - s)) s^power from 0 to u, clamped at zero because a region may open up to the root
+    # tolerance before its term's origin
+    u = np.maximum(u, 0.0)
+    return u ** (power + 1) / (power + 1) * special.hyp1f1(1.0, power + 2.0, -w * u)
 
-    def J(u):
-        # clamp at zero, because a region may open up to the root tolerance before its term's origin
-        u = np.maximum(u, 0.0)
-        return u ** (power + 1) / (power + 1) * special.hyp1f1(1.0, power + 2.0, -w * u)
 
-    return J(elapsed + (start - term.origin)) - np.exp(-w * elapsed) * J(np.full_like(elapsed, start - term.origin))
+@dataclass
+class Decomposition:
+    # modes of one capacitance and conductance, the matrices to modal coordinates from node voltages (weights) and
+    # from source vectors (sources), and the power-term integrals of the regions that share them
+    dynamic: np.ndarray
+    algebraic: np.ndarray
+    algebraic_coupling: np.ndarray
+    w: np.ndarray
+    V: np.ndarray
+    weights: np.ndarray
+    sources: np.ndarray
+    integrals: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.VT = np.ascontiguousarray(self.V.T)
+        self.decaying = self.w > 0
+        self.steady = not self.decaying.all()
+        self.settling_rates = np.where(self.decaying, -self.w, -1.0)
+        self.whole = bool(self.dynamic.all())
+
+
+def decompose(capacitance: np.ndarray, conductance: np.ndarray) -> Decomposition:
+    dynamic_nodes = np.any(capacitance != 0, axis=1)
+    if not dynamic_nodes.any():
+        raise ClosedFormError("the network has no capacitance")
+    algebraic_nodes = ~dynamic_nodes
+    G = conductance
+
+    # eliminate the nodes without capacitance
+    whole = bool(dynamic_nodes.all())
+    if whole:
+        algebraic, reduced, capacitive = np.zeros((0, 0)), G, capacitance
+    else:
+        try:
+            algebraic = np.linalg.inv(G[np.ix_(algebraic_nodes, algebraic_nodes)])
+        except np.linalg.LinAlgError:
+            raise ClosedFormError("a node without capacitance has no conductance") from None
+        coupling = G[np.ix_(dynamic_nodes, algebraic_nodes)]
+        reduced = G[np.ix_(dynamic_nodes, dynamic_nodes)] - coupling @ algebraic @ G[np.ix_(algebraic_nodes, dynamic_nodes)]
+        capacitive = capacitance[np.ix_(dynamic_nodes, dynamic_nodes)]
+
+    # call LAPACK's generalised symmetric solver directly, because scipy's wrapper takes longer than the solve
+    w, V, info = lapack.dsygvd((reduced + reduced.T) / 2, capacitive)
+    if info != 0:
+        raise ClosedFormError(f"the network's modes are not found (LAPACK dsygvd returned {info})")
+    if w[0] < -GROWING_RATE_SHARE * max(1.0, -w[0], w[-1]):
+        raise ClosedFormError("the region's network has a growing mode")
+    if whole:
+        return Decomposition(dynamic_nodes, algebraic, np.zeros((0, G.shape[0])), np.maximum(w, 0.0), V, V.T @ capacitive, V.T)
+    weights = np.zeros((w.size, dynamic_nodes.size))
+    weights[:, dynamic_nodes] = V.T @ capacitive
+    sources = np.zeros((w.size, dynamic_nodes.size))
+    sources[:, dynamic_nodes] = V.T
+    sources[:, algebraic_nodes] = -V.T @ coupling @ algebraic
+    return Decomposition(dynamic_nodes, algebraic, G[np.ix_(algebraic_nodes, dynamic_nodes)], np.maximum(w, 0.0), V, weights, sources)
 
 
 class Region:
-    def __init__(self, start, end, capacitance, conductance, terms, state, modes):
-        self.start, self.end, self.modes = start, end, modes
-        dynamic_nodes = np.any(capacitance != 0, axis=1)
-        if not dynamic_nodes.any():
-            raise ClosedFormError("the network has no capacitance")
-        self.dynamic = dynamic_nodes
-        algebraic_nodes = ~dynamic_nodes
-        G = conductance
+    def __init__(self, start, end, capacitance, conductance, terms, state, modes, decompositions: dict | None = None):
+        self.start, self.end, self.modes, self.terms = start, end, modes, terms
 
-        # eliminate the nodes without capacitance
-        if algebraic_nodes.any():
-            try:
-                self.algebraic = np.linalg.inv(G[np.ix_(algebraic_nodes, algebraic_nodes)])
-            except np.linalg.LinAlgError:
-                raise ClosedFormError("a node without capacitance has no conductance") from None
-            coupling = G[np.ix_(dynamic_nodes, algebraic_nodes)]
-            reduced = G[np.ix_(dynamic_nodes, dynamic_nodes)] - coupling @ self.algebraic @ G[np.ix_(algebraic_nodes, dynamic_nodes)]
-        else:
-            self.algebraic = np.zeros((0, 0))
-            coupling = np.zeros((int(dynamic_nodes.sum()), 0))
-            reduced = G
-        self.algebraic_coupling = G[np.ix_(algebraic_nodes, dynamic_nodes)]
-        self.terms = terms
+        # reuse the modes of an earlier region with the same network
+        key = (capacitance.tobytes(), conductance.tobytes())
+        found = None if decompositions is None else decompositions.get(key)
+        if found is None:
+            found = decompose(capacitance, conductance)
+            if decompositions is not None:
+                decompositions[key] = found
+        self.decomposition, self.w = found, found.w
 
-        # modes of the reduced network
-        capacitive = capacitance[np.ix_(dynamic_nodes, dynamic_nodes)]
-        w, V = linalg.eigh((reduced + reduced.T) / 2, capacitive)
-        if np.any(w < -GROWING_RATE_SHARE * max(1.0, np.max(np.abs(w)))):
-            raise ClosedFormError("the region's network has a growing mode")
-        self.w, self.V = np.maximum(w, 0.0), V
-        self.y0 = V.T @ capacitive @ state[dynamic_nodes]
-        self.modal = [
-            V.T @ (term.vector[dynamic_nodes] - coupling @ self.algebraic @ term.vector[algebraic_nodes]) for term in terms
-        ]
+        # modal weights, the constant terms summed and each power term with its integral at the start
+        self.y0 = found.weights @ state
+        self.constant = 0.0
+        self.powers = []
+        for term in terms:
+            modal = found.sources @ term.vector
+            if term.origin is None:
+                self.constant = self.constant + modal
+            else:
+                offset = start - term.origin
+                initial = found.integrals.get((offset, term.power))
+                if initial is None:
+                    initial = found.integrals[(offset, term.power)] = integral(self.w, term.power, offset)
+                self.powers.append((modal, offset, term.power, initial))
+        self.samples = {}
 
     def state(self, t: float) -> np.ndarray:
         return self.states(np.array([t]))[0]
 
-    def states(self, times) -> np.ndarray:
-        # one row per time
+    def states(self, times, key: tuple | None = None) -> np.ndarray:
+        # one row per time; a grid named by its key shares its power-term integrals with the regions of the same
+        # network, as the passes of a ramping saturated driver do
         times = np.asarray(times, dtype=float)
-        if np.any(times < self.start - ROOT_TOLERANCE_NS):
+        if times.min() < self.start - ROOT_TOLERANCE_NS:
             raise ClosedFormError(f"time {np.min(times):.6g} ns lies before the region that starts at {self.start:.6g} ns")
 
-        # modal solution
-        y = np.exp(-np.multiply.outer(times - self.start, self.w)) * self.y0
-        for modal, term in zip(self.modal, self.terms):
-            y = y + modal * response(self.w, term, self.start, times)
+        # modal solution, where (1 - exp(-w h)) / w is h on a mode that does not decay
+        found = self.decomposition
+        elapsed = (times - self.start)[:, np.newaxis]
+        exponent = elapsed * -found.w
+        decay = np.exp(exponent)
+        settled = np.expm1(exponent) / found.settling_rates
+        if found.steady:
+            settled[:, ~found.decaying] = elapsed
+        y = decay * self.y0 + self.constant * settled
+        for modal, offset, power, initial in self.powers:
+            shared = None if key is None else found.integrals.get((key, offset, power))
+            if shared is None:
+                shared = integral(found.w, power, elapsed + offset)
+                if key is not None:
+                    found.integrals[(key, offset, power)] = shared
+            y += modal * (shared - decay * initial)
 
         # node voltages
-        x = np.empty((times.size, self.dynamic.size))
-        x[:, self.dynamic] = y @ self.V.T
-        if (~self.dynamic).any():
-            forcing = sum(np.multiply.outer([term.value(t) for t in times], term.vector[~self.dynamic]) for term in self.terms)
-            x[:, ~self.dynamic] = (forcing - x[:, self.dynamic] @ self.algebraic_coupling.T) @ self.algebraic.T
+        if found.whole:
+            return y @ found.VT
+        x = np.empty((times.size, found.dynamic.size))
+        x[:, found.dynamic] = y @ found.VT
+        forcing = sum(np.multiply.outer(term.values(times), term.vector[~found.dynamic]) for term in self.terms)
+        x[:, ~found.dynamic] = (forcing - x[:, found.dynamic] @ found.algebraic_coupling.T) @ found.algebraic.T
         return x
 
+    def sample(self, start: float, end: float) -> tuple[np.ndarray, np.ndarray]:
+        # the bracketing grid and its states, kept for the searches that share it
+        key = (start, end)
+        if key not in self.samples:
+            if end == math.inf:
+                grid = start + OPEN_GRID
+            else:
+                grid = BRACKET_STEPS * ((end - start) / BRACKET_POINTS) + start
+                grid[-1] = end
+            self.samples[key] = grid, self.states(grid, key)
+        return self.samples[key]
 
-def first_root(function, start: float, end: float) -> float | None:
-    # bracket on a grid
-    if end == math.inf:
-        grid = np.concatenate(([start], start + OPEN_STEP_NS * 2.0 ** np.arange(OPEN_DOUBLINGS)))
-    else:
-        grid = np.linspace(start, end, BRACKET_POINTS + 1)
-    values = np.asarray(function(grid), dtype=float)
+
+def secant(low: tuple, high: tuple) -> float:
+    return low[0] + low[1] / (low[1] - high[1]) * (high[0] - low[0])
+
+
+def within(low: tuple, high: tuple) -> tuple[float, np.ndarray]:
+    # the root and its states by interpolation across a bracket a few root tolerances wide
+    share = low[1] / (low[1] - high[1])
+    return low[0] + share * (high[0] - low[0]), low[2] + share * (high[2] - low[2])
+
+
+def interpolated(low: tuple, high: tuple, others: list[tuple[float, float]]) -> float:
+    # inverse interpolation of time against value through the bracket and the grid points beside it, or the secant
+    # where two values are equal or the estimate leaves the bracket
+    points = [low[:2], high[:2], *others]
+    values = [value for _, value in points]
+    if len(set(values)) == len(values):
+        found = 0.0
+        for j, (time, value) in enumerate(points):
+            for k, other in enumerate(values):
+                if k != j:
+                    time *= other / (other - value)
+            found += time
+        if low[0] < found < high[0]:
+            return found
+    return secant(low, high)
+
+
+def refine(region: Region, function, low: tuple, high: tuple, others: list[tuple[float, float]] = ()) -> tuple[float, np.ndarray]:
+    # probe a pair of times one root tolerance apart about each estimate, which brackets the root once the estimate
+    # is close and otherwise narrows the bracket and gives the slope for a Newton step; each end of the bracket is a
+    # time, the function's value there and the states
+    half = ROOT_TOLERANCE_NS / 2
+    estimate = interpolated(low, high, others)
+    for _ in range(REFINE_PROBES):
+        if high[0] - low[0] <= 2 * ROOT_TOLERANCE_NS:
+            return within(low, high)
+        centre = min(max(estimate, low[0] + half), high[0] - half)
+        probes = np.array([centre - half, centre + half])
+        states = region.states(probes)
+        before, after = (float(value) for value in function(probes, states))
+        if before > 0 >= after:
+            return within((float(probes[0]), before, states[0]), (float(probes[1]), after, states[1]))
+        if before <= 0:
+            high = float(probes[0]), before, states[0]
+        else:
+            low = float(probes[1]), after, states[1]
+        slope = (after - before) / (probes[1] - probes[0])
+        estimate = centre - (before + after) / 2 / slope if slope < 0 else secant(low, high)
+
+    # Brent's method where the probes do not close in
+    root = optimize.brentq(lambda t: float(function(np.array([t]), region.states(np.array([t])))[0]), low[0], high[0], xtol=ROOT_TOLERANCE_NS)
+    return float(root), region.state(root)
+
+
+def first_root(region: Region, margins: list[Margin], start: float, end: float) -> tuple[float, int, np.ndarray] | None:
+    # earliest first root of any margin on the region's grid of states, the index of that margin and the states
+    # there, the first margin winning a tie
+    grid, states = region.sample(start, end)
+    values = states[:, [margin.node for margin in margins]] * np.array([margin.sign for margin in margins]) + np.array(
+        [margin.offset for margin in margins]
+    )
+    for n, margin in enumerate(margins):
+        if margin.driver is not None:
+            values[:, n] -= margin.driver.boundary(grid)
+    past = values <= 0
+    reached = np.flatnonzero(past.any(axis=0))
+    if reached.size == 0:
+        return None
+    firsts = past.argmax(axis=0)
+    i = int(firsts[reached].min())
+    tied = [int(n) for n in reached if firsts[n] == i]
+    if i == 0:
+        return float(start), tied[0], states[0]
 
     # refine the first bracket
-    past = np.flatnonzero(values <= 0)
-    if past.size == 0:
-        return None
-    i = int(past[0])
-    if i == 0:
-        return float(start)
     if end == math.inf:
-        return first_root(function, float(grid[i - 1]), float(grid[i]))
-    if values[i] == 0:
-        return float(grid[i])
-    return float(optimize.brentq(lambda t: float(function(np.array([t]))[0]), grid[i - 1], grid[i], xtol=ROOT_TOLERANCE_NS))
+        found = first_root(region, [margins[n] for n in tied], float(grid[i - 1]), float(grid[i]))
+        return None if found is None else (found[0], tied[found[1]], found[2])
+    roots = []
+    for n in tied:
+        if values[i, n] == 0:
+            roots.append((float(grid[i]), n, states[i]))
+            continue
+        low, high = (float(grid[i - 1]), float(values[i - 1, n]), states[i - 1]), (float(grid[i]), float(values[i, n]), states[i])
+        others = [(float(grid[j]), float(values[j, n])) for j in (i - 2, i + 1) if 0 <= j < grid.size]
+        root, state = refine(region, margins[n].values, low, high, others)
+        roots.append((root, n, state))
+    return min(roots, key=lambda root: root[:2])
 
 
 @dataclass
@@ -408,8 +576,8 @@ class Solution:
                 end = region.start + PEAK_TIME_CONSTANTS / slowest
             grid = np.linspace(region.start, end, PEAK_POINTS + 1)
             excursion = sign * (region.states(grid)[:, node] - rail)
-            candidates = [0, grid.size - 1]
-            candidates += [i for i in range(1, grid.size - 1) if excursion[i] >= excursion[i - 1] and excursion[i] >= excursion[i + 1]]
+            inner = excursion[1:-1]
+            candidates = [0, grid.size - 1, *(np.flatnonzero((inner >= excursion[:-2]) & (inner >= excursion[2:])) + 1).tolist()]
             for i in candidates:
                 moment, value = float(grid[i]), float(excursion[i])
                 if 0 < i < grid.size - 1:
@@ -425,12 +593,13 @@ class Solution:
 
     def near(self, line: int, times) -> np.ndarray:
         # the driver's output at each time, its starting level before the first region
+        times = np.asarray(times, dtype=float)
         first = self.regions[0]
         values = np.full(len(times), first.state(first.start)[2 * line], dtype=float)
         for region in self.regions:
-            inside = (np.asarray(times) >= region.start) & (np.asarray(times) <= region.end)
+            inside = (times >= region.start) & (times <= region.end)
             if inside.any():
-                values[inside] = region.states(np.asarray(times)[inside])[:, 2 * line]
+                values[inside] = region.states(times[inside])[:, 2 * line]
         return values
 
     def crossing(self, line: int, level: float, falling: bool) -> float:
@@ -446,9 +615,9 @@ class Solution:
 
         # first region that holds it
         for region in self.regions:
-            found = first_root(lambda t: sign * (region.states(t)[:, node] - level), region.start, region.end)
+            found = first_root(region, [Margin(node, sign, -sign * level)], region.start, region.end)
             if found is not None:
-                return found
+                return found[0]
         raise ClosedFormError(f"the {edge} crossing of {level:.4g} V on line {line} lies in no region")
 
     def order(self, line: int) -> str:
@@ -567,36 +736,33 @@ def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors
     return G, [Term(constant), *terms]
 
 
-def boundary_function(driver, mode: str, region: Region, k: int):
+def boundary_function(driver, mode: str, k: int) -> Margin | None:
     # margin to the mode's edge, where a holding device's pieces have functions of their own
     if isinstance(driver, Holding):
         return None
     if mode.startswith("saturated"):
-        return lambda times: driver.vds(region.states(times)[:, 2 * k]) - driver.boundary(times)
+        return drain_margin(driver, k, 0.0, edge=True)
     if mode.startswith("linear_") and mode != "linear_ramp":
         index = int(mode.split("_")[1])
         if index < LINEAR_PIECES - 1:
-            low = driver.transistor.piece(driver.full_overdrive, index)[0]
-            return lambda times: driver.vds(region.states(times)[:, 2 * k]) - low
+            return drain_margin(driver, k, driver.transistor.piece(driver.full_overdrive, index)[0])
     return None
 
 
-def band_functions(line: Line, band: int, region: Region, k: int, start: float) -> list[tuple[int, object]]:
+def band_functions(line: Line, band: int, k: int, start: float) -> list[tuple[int, Margin]]:
     # margins to the edges of the receiver's present band, with the band each leads to
     receiver = line.receiver
     if receiver is None:
         return []
     found = []
     if band > 0:
-        low = min(receiver.edges[band - 1], start) - BAND_MARGIN_V
-        found.append((band - 1, lambda times: region.states(times)[:, 2 * k + 1] - low))
+        found.append((band - 1, Margin(2 * k + 1, 1.0, -(min(receiver.edges[band - 1], start) - BAND_MARGIN_V))))
     if band < len(receiver.edges):
-        high = max(receiver.edges[band], start) + BAND_MARGIN_V
-        found.append((band + 1, lambda times: high - region.states(times)[:, 2 * k + 1]))
+        found.append((band + 1, Margin(2 * k + 1, -1.0, max(receiver.edges[band], start) + BAND_MARGIN_V)))
     return found
 
 
-def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
+def solve(lines: list[Line], coupling: float = 0.0, decompositions: dict | None = None) -> Solution:
     if len(lines) not in (1, 2):
         raise ClosedFormError(f"the closed forms describe one or two lines, not {len(lines)}")
 
@@ -609,6 +775,8 @@ def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
     pieces = [driver.pieces - 1 if isinstance(driver, Holding) else 0 for driver in drivers]
     bands = [0 if line.receiver is None else line.receiver.band(x[2 * k + 1]) for k, line in enumerate(lines)]
     solution = Solution(lines)
+    if decompositions is None:
+        decompositions = {}
 
     for _ in range(MAX_REGIONS):
         # modes at the region start
@@ -621,47 +789,55 @@ def solve(lines: list[Line], coupling: float = 0.0) -> Solution:
         saturated = [k for k, mode in enumerate(modes) if mode.startswith("saturated")]
         factors = {k: 1 + drivers[k].transistor.lam * float(drivers[k].vds(x[2 * k])) for k in saturated}
 
+        # margins to the region's events, with the mode or band change each brings
+        margins = []
+        for k, (driver, mode) in enumerate(zip(drivers, modes)):
+            margin = boundary_function(driver, mode, k)
+            if margin is not None:
+                margins.append((margin, k, None))
+        for k, line in enumerate(lines):
+            for band, margin in band_functions(line, bands[k], k, float(x[2 * k + 1])):
+                margins.append((margin, None, (k, band)))
+            if isinstance(line.driver, Holding):
+                for piece, margin in holding_functions(line.driver, pieces[k], k, float(line.driver.vds(x[2 * k]))):
+                    margins.append((margin, None, (k, ("piece", piece))))
+
         # region to the next event
         C = capacitance_matrix(lines, coupling, bands)
         for _ in range(LAMBDA_PASSES):
             G, terms = stamp(lines, modes, t, upcoming, factors)
-            region = Region(t, upcoming, C, G, terms, x, modes)
-            end, changing, crossing = upcoming, None, None
-            for k, (driver, mode) in enumerate(zip(drivers, modes)):
-                margin = boundary_function(driver, mode, region, k)
-                found = None if margin is None else first_root(margin, t, end)
-                if found is not None and found < end:
-                    end, changing = found, k
-            for k, line in enumerate(lines):
-                for band, margin in band_functions(line, bands[k], region, k, float(x[2 * k + 1])):
-                    found = first_root(margin, t, end)
-                    if found is not None and found < end:
-                        end, changing, crossing = found, None, (k, band)
-                if isinstance(line.driver, Holding):
-                    for piece, margin in holding_functions(line.driver, pieces[k], region, k, float(line.driver.vds(x[2 * k]))):
-                        found = first_root(margin, t, end)
-                        if found is not None and found < end:
-                            end, changing, crossing = found, None, (k, ("piece", piece))
-            if end == math.inf and any(boundary_function(driver, mode, region, k) for k, (driver, mode) in enumerate(zip(drivers, modes))):
+            region = Region(t, upcoming, C, G, terms, x, modes, decompositions)
+            end, changing, crossing, ending = upcoming, None, None, None
+            found = first_root(region, [margin for margin, _, _ in margins], t, end) if margins else None
+            if found is not None and found[0] < end:
+                end, index, ending = found
+                _, changing, crossing = margins[index]
+            elif margins and end < math.inf:
+                ending = region.sample(t, end)[1][-1]
+            if end == math.inf and any(k is not None for _, k, _ in margins):
                 raise ClosedFormError("a driver never reaches the edge of its present mode")
 
             # freeze (1 + lam Vds) at the mean drain voltage over the region, because the ramping term has a closed form only with it constant
-            ending = region.state(end) if end < math.inf else x
+            if ending is None:
+                ending = region.state(end) if end < math.inf else x
             factors = {k: 1 + drivers[k].transistor.lam * float(drivers[k].vds((x[2 * k] + ending[2 * k]) / 2)) for k in saturated}
             if not any(mode == "saturated_ramp" for mode in modes):
                 break
         region.end = end
 
-        # drop a region that an exit at its very start leaves empty, unless it is the first
+        # drop a region that an exit at its very start leaves empty, unless it is the first, and make its changes
+        # at its start so that no gap opens
         if end - t > ROOT_TOLERANCE_NS or not solution.regions:
             solution.regions.append(region)
+        else:
+            end, ending = t, x
         if end == math.inf:
             if any(isinstance(driver, Switching) and k not in solution.exits for k, driver in enumerate(drivers)):
                 raise ClosedFormError("the last region is reached with a driver that never left saturation")
             return solution
 
         # band and mode changes at the region end
-        x = region.state(end)
+        x = ending
         if crossing is not None:
             k, change = crossing
             if isinstance(change, tuple):

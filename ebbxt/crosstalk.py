@@ -368,7 +368,7 @@ class Network:
         # a straight ramp, or passes of the driven input from its single-cell waveform on
         if not any(driven):
             return solve(lines, coupling), {}
-        solution, crossings, deviations = None, [], [None, None]
+        solution, crossings, deviations, decompositions = None, [], [None, None], {}
         for _ in range(DRIVEN_PASSES + 1):
             for k, data in enumerate(driven):
                 if data is None:
@@ -385,7 +385,7 @@ class Network:
                     Switching(driver.transistor, driver.swing, driver.ramp, driver.falling, driver.output_capacitance, driver.feedthrough, points=points),
                     lines[k].resistance, lines[k].capacitance, lines[k].receiver,
                 )
-            solution = solve(lines, coupling)
+            solution = solve(lines, coupling, decompositions)
             crossings.append(solution.crossing(0, levels["delay"], not far_rising))
         change = abs(crossings[-1] - crossings[-2])
         if change > DRIVEN_SETTLED_NS:

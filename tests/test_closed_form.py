@@ -16,7 +16,6 @@ from ebbxt.closed_form import (
     Switching,
     Term,
     Transistor,
-    response,
     solve,
 )
 from ebbxt.crosstalk import delta_bound
@@ -77,13 +76,18 @@ def test_in_phase_steps_cross_at_the_ground_time_constant(falling):
 # modal response against quadrature
 
 POWER = 2.1
+RATES = np.array([0.0, 5.0, 500.0])
+
+
+def uncoupled(start: float, term: Term) -> Region:
+    # three nodes of unit capacitance, each with its own rate, driven by the same term from zero
+    return Region(start, math.inf, np.eye(3), np.diag(RATES), [term], np.zeros(3), ["held"] * 3)
 
 
 @pytest.mark.parametrize("origin, start, t", [(0.0, 0.02, 0.1), (0.03, 0.01, 0.1), (0.0, 0.0, 0.05)])
 def test_power_response_matches_quadrature(origin, start, t):
-    w = np.array([0.0, 5.0, 500.0])
-    found = response(w, Term(np.zeros(1), origin, POWER), start, t)
-    for rate, value in zip(w, found):
+    found = uncoupled(start, Term(np.ones(3), origin, POWER)).state(t)
+    for rate, value in zip(RATES, found):
         expected, _ = integrate.quad(
             lambda s: math.exp(-rate * (t - s)) * max(s - origin, 0.0) ** POWER,
             start, t, epsabs=0.0, epsrel=1e-12, limit=200,
@@ -92,9 +96,8 @@ def test_power_response_matches_quadrature(origin, start, t):
 
 
 def test_constant_response_matches_its_formula():
-    w = np.array([0.0, 5.0, 500.0])
     start, t = 0.02, 0.1
-    found = response(w, Term(np.zeros(1)), start, t)
+    found = uncoupled(start, Term(np.ones(3))).state(t)
     h = t - start
     expected = [h, (1 - math.exp(-5.0 * h)) / 5.0, (1 - math.exp(-500.0 * h)) / 500.0]
     assert found == pytest.approx(expected, rel=1e-12)
