@@ -32,7 +32,7 @@ python3 -m pip install ".[test]" && python3 -m pytest -q
 
 `ebbxt simulate ROUTESET` runs the direct ngspice pair runs of every victim with all its paired neighbours: quiet, in phase, out of phase (aligned at the last stage's input) and glitch at every corner, and the aggressors' skew sweep at typ. It writes `build/paths/CORNER/ROUTESET.json`, each figure with the run folder that made it. `ebbxt signs ROUTESET` checks the sign of every aligned delta of a minimum-spacing pair and fails on any miss that `signoff/pending` does not name. The pair runs document gives the cases and the rule of the sign check.
 
-`ebbxt closed-form ROUTESET` computes, region by region in closed form, every aligned quiet, in-phase and out-of-phase case and every glitch peak of every victim with one neighbour, and writes `build/closed_form/CORNER/ROUTESET.json`. It reads the route network, the fit and the stage files, never the pair runs. `ebbxt closed-form-check ROUTESET` compares each delta and glitch peak with the direct run of the same case and writes every comparison to `build/closed_form/CORNER/ROUTESET.check.json`. A case is claimed when its closed-form figure lies within the specification's bound of the direct one (Closed forms, Check against the direct runs). Every other case is a miss, which the command prints and which must stand in `signoff/pending` by name. The command fails on a miss that `signoff/pending` does not name and on a pending row under which nothing misses. The closed-form document gives the forms, the bound and the results. `python3 benchmarks/closed_form_speed.py` times one closed-form delta against the ngspice runs of the same case, and is not part of CI.
+`ebbxt closed-form ROUTESET` computes, region by region in closed form, every aligned quiet, in-phase and out-of-phase case and every glitch peak of every victim with one neighbour, and writes `build/closed_form/CORNER/ROUTESET.json`. It reads the route network, the fit and the stage files, never the pair runs. `ebbxt closed-form-check ROUTESET` compares each delta and glitch peak with the direct run of the same case and writes every comparison to `build/closed_form/CORNER/ROUTESET.check.json`. A case is claimed when its closed-form figure lies within the specification's bound of the direct one (Closed forms, Check against the direct runs). Every other case is a miss, which the command prints and which must stand in `signoff/pending` by name. The command fails on a miss that `signoff/pending` does not name and on a pending row under which nothing misses. The closed-form document gives the forms, the bound and the results. `python3 benchmarks/closed_form_speed.py` times one delta of every victim with one neighbour at typ, by the closed forms and by the ngspice runs of the same cases, and is not part of CI. `python3 benchmarks/compare_forms.py REFERENCE RESULT` compares two closed-form results, or two of their checks, case by case.
 
 A route's delta can be read from these files of each corner, where VICTIM is the route, CASE is `in_phase` or `out_of_phase` and EDGE is `rise` or `fall` (the victim's input edge):
 
