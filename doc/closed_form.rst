@@ -363,7 +363,7 @@ A victim with two neighbours (``bus_middle`` in the sample) is not described by 
 Results
 -------
 
-The errors are closed form minus direct run. In the sample, ``in_victim`` and ``in_aggressor`` are the same route twice, and so are ``bus_left`` and ``bus_right``, so their figures repeat.
+The errors are closed form minus direct run. In the sample, ``in_victim`` and ``in_aggressor`` are the same route twice, and so are ``bus_left`` and ``bus_right``, so their figures repeat. Each case and glitch is solved once for its circuit (the two routes with their drivers, receivers, couplings and loads), and a route whose circuit repeats another's takes its results, as its pair runs do.
 
 .. begin of the part written by doc/closed_form_table.py
 

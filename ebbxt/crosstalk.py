@@ -250,7 +250,7 @@ def grounded_coupling(member: Member, inside: set[str]) -> float:
 class Network:
     def __init__(self, members: dict[str, Member], inputs: Inputs):
         self.members, self.inputs = members, inputs
-        self.receivers, self.cases = {}, {}
+        self.receivers, self.cases, self.glitches = {}, {}, {}
 
     def receiver(self, member: Member, far_rising: bool) -> tuple[float, Receiver | None]:
         # take the receiver's capacitance to 50% at the transition of its own line alone, the same in every case
@@ -296,7 +296,9 @@ class Network:
         return Line(driver, 1e-3 * member.route["resistance_ohm"], ground, receiver)
 
     def case(self, victim: Member, aggressor: Member, case: str, rising: bool) -> dict:
-        key = (victim.name, aggressor.name, case, rising)
+        # keep each result by its circuit, so that a route whose circuit repeats another's takes its results, as its
+        # pair runs do
+        key = (pairs.deck_key(victim, [aggressor]), case, rising)
         if key in self.cases:
             return self.cases[key]
 
@@ -337,6 +339,9 @@ class Network:
 
     def glitch(self, victim: Member, aggressor: Member, input_high: bool, aggressor_far_rising: bool) -> dict:
         # the held victim and the switching neighbour, with the neighbour's input edge that moves its far node so
+        key = (pairs.deck_key(victim, [aggressor]), input_high, aggressor_far_rising)
+        if key in self.glitches:
+            return self.glitches[key]
         inside = {victim.name, aggressor.name}
         holder = holding(victim, input_high, self.inputs)
         far_high = input_high == victim.positive
@@ -357,7 +362,8 @@ class Network:
         solution = solve(lines, 1e-3 * victim.route["coupling_ff"][aggressor.name])
         rail = victim.far_swing if far_high else 0.0
         peak, moment = solution.peak(0, rail, aggressor_far_rising)
-        return {"peak_v": peak, "peak_ns": moment, "regions": len(solution.regions)}
+        self.glitches[key] = {"peak_v": peak, "peak_ns": moment, "regions": len(solution.regions)}
+        return self.glitches[key]
 
     def stage_crossing(self, member: Member, neighbour: Member, rising: bool) -> float:
         # the stage input's 50% crossing in the member's own quiet case, 0 where it is a straight ramp

@@ -1,11 +1,12 @@
 import copy
+import dataclasses
 import json
 
 import numpy as np
 import pytest
 
 from ebbxt import cases, crosstalk, pairs, routes, routeset, stages
-from ebbxt.closed_form import ClosedFormError, Transistor
+from ebbxt.closed_form import ClosedFormError, Transistor, solve
 from ebbxt.crosstalk import (
     Inputs, Network, banded, check, compare_corner, corner_summaries, delta_bound, far_levels, held, read_json, switching,
     transistors, victim_cases,
@@ -463,6 +464,25 @@ def test_the_cases_read_the_shared_table_of_labels(tmp_path, monkeypatch):
     monkeypatch.setattr(cases, "SWITCHING", {"in_phase": -1, "out_of_phase": 1})
     report = victim_cases(network, victim, members["core_aggressor"])
     assert report["in_phase"]["rise"]["delta_ps"] > 2.0 and report["out_of_phase"]["rise"]["delta_ps"] < -2.0
+
+
+@pytest.mark.parametrize("changed", [None, "resistance_ohm", "ground_ff"])
+def test_a_route_whose_circuit_repeats_anothers_takes_its_results(tmp_path, monkeypatch, changed):
+    # in_aggressor repeats in_victim's circuit unless one of its figures is changed
+    _, corner, members = sample_members()
+    if changed is not None:
+        route = members["in_aggressor"].route
+        members["in_aggressor"] = dataclasses.replace(members["in_aggressor"], route={**route, changed: 1.001 * route[changed]})
+    network = Network(members, sample_inputs(tmp_path, corner))
+    first = victim_cases(network, members["in_victim"], members["in_aggressor"])
+    solves = []
+    monkeypatch.setattr(crosstalk, "solve", lambda *arguments: solves.append(arguments) or solve(*arguments))
+    second = victim_cases(network, members["in_aggressor"], members["in_victim"])
+    assert (first["neighbour"], second["neighbour"]) == ("in_aggressor", "in_victim")
+    if changed is None:
+        assert solves == [] and {**second, "neighbour": "in_aggressor"} == first
+    else:
+        assert solves and second["quiet"]["rise"]["delay_ns"] != first["quiet"]["rise"]["delay_ns"]
 
 
 def sample_forms(tmp_path, monkeypatch, left_out=()):
