@@ -200,7 +200,7 @@ Where a driver's last-stage input is a net inside the cell (Xleveldown.padres_n 
      - the node's recovery rate, the drive's conductance over the node's capacitance (near 0 where the drive is a current source, as the level shifter's hv PMOS is on the pad's falling edge)
      - the same regression
 
-The solution starts from the single-cell waveform (Δg = 0). Each of a fixed number of passes (``DRIVEN_PASSES``) integrates Δg from the coupled output of the pass before, exactly for a Δv that is linear between the points of an even grid over the node's sampled travel (``DRIVE_GRID``), moves the deviation a set share of the way from that of the pass before (``DRIVEN_RELAXATION``), and solves the lines again with the stage input g_sc + Δg as a piecewise-linear drive. The drive is the travel held from falling back, taken at evenly spaced levels of its travel from 2% to 98% (``DRIVE_PIECES``) and carried on to both rails along its first and last pieces. Every point of the drive is an event that ends a region. On a saturated piece whose overdrive is a + b (t - t1), the driver's current is K b^alpha (t - t0)^alpha, with t0 = t1 - a/b where the piece's overdrive would reach zero, so each piece keeps the closed form of the straight ramp. A last pass that still moves the victim's far-node crossing by more than ``DRIVEN_SETTLED_NS`` leaves the case undecided, and the command fails. The neighbour's stage input is shifted by the victim's stage crossing less its own, each taken in that route's quiet case, so that the two are aligned as the pair runs align them.
+The solution starts from the single-cell waveform (Δg = 0). Each of a fixed number of passes (``DRIVEN_PASSES``) integrates Δg from the coupled output of the pass before, exactly for a Δv that is linear between the points of an even grid over the node's sampled travel (``DRIVE_GRID``), moves the deviation a set share of the way from that of the pass before (``DRIVEN_RELAXATION``), and solves the lines again with the stage input g_sc + Δg as a piecewise-linear drive. The drive is the travel held from falling back, taken at evenly spaced levels of its travel from 2% to 98% (``DRIVE_PIECES``) and carried on to both rails along its first and last pieces. Every point of the drive is an event that ends a region. On a saturated piece whose overdrive is a + b (t - t1), the driver's current is K b^alpha (t - t0)^alpha, with t0 = t1 - a/b where the piece's overdrive would reach zero, so each piece keeps the closed form of the straight ramp. A last pass that still moves the victim's far-node crossing by more than ``DRIVEN_SETTLED_NS`` leaves the case undecided, and the command fails. The neighbour's stage input is shifted by the victim's stage crossing less its own, each taken in that route's quiet case, so that the two are aligned as the pair runs align them. A straight ramp crosses 50% at t = 0, so no quiet case is solved for its crossing.
 
 Inputs from the project's runs
 ------------------------------

@@ -366,9 +366,10 @@ class Network:
         return self.glitches[key]
 
     def stage_crossing(self, member: Member, neighbour: Member, rising: bool) -> float:
-        # the stage input's 50% crossing in the member's own quiet case, 0 where it is a straight ramp
-        found = self.case(member, neighbour, cases.QUIET, rising)
-        return found.get("stage_crossing_ns", 0.0)
+        # the stage input's 50% crossing in the member's own quiet case, 0 without solving it where it is a straight ramp
+        if not self.inputs.stage_file(member.driver.name).get("driven_input"):
+            return 0.0
+        return self.case(member, neighbour, cases.QUIET, rising)["stage_crossing_ns"]
 
     def solve_driven(self, lines, coupling, driven, shifts, levels, far_rising):
         # a straight ramp, or passes of the driven input from its single-cell waveform on

@@ -637,6 +637,15 @@ def test_a_garbled_driven_input_is_refused(tmp_path):
         in_pair_deltas(tmp_path, section)
 
 
+def test_a_straight_ramps_stage_crossing_is_0_without_a_solution(tmp_path, monkeypatch):
+    _, corner, members = sample_members()
+    network = Network(members, sample_inputs(tmp_path, corner))
+    solves = []
+    monkeypatch.setattr(crosstalk, "solve", lambda *arguments: solves.append(arguments) or solve(*arguments))
+    assert network.stage_crossing(members["core_aggressor"], members["core_victim"], True) == 0.0
+    assert solves == [] and network.cases == {}
+
+
 def test_the_neighbour_is_aligned_at_its_own_quiet_stage_crossing(tmp_path):
     # only the aggressor's stage input is driven, so its drive moves by the victim's quiet crossing less its own
     _, corner, members = sample_members()
