@@ -673,7 +673,53 @@ The paper reports its errors on delays, not on deltas, against SPICE runs of its
 Speed
 -----
 
-``benchmarks/closed_form_speed.py`` runs, one after the other on one core, the quiet and aligned out-of-phase pair decks of ``core_victim`` at typ from ``build/runs/pairs`` three times, and the closed form of the same two cases twenty times, and takes the fastest of each. A pair deck holds both victim edges, so the two runs give two deltas and their time is halved. Run with ``taskset -c 7`` at revision ``15dd0b9``, after ``ebbxt run`` on a clean clone of that revision, the ngspice runs took 1.52 s for one delta and the closed form 0.033 s, a ratio of 46. The closed form is Python with NumPy and SciPy.
+``benchmarks/closed_form_speed.py BUILD CORNER`` (``build`` and typ by default) times one delta of every victim with one neighbour by ngspice and by the closed forms, one victim after the other, and writes the fastest times, their ratio and the revision it ran at to ``build/benchmark/closed_form_speed.json``. The ngspice side runs the victim's quiet and aligned out-of-phase pair decks from ``build/runs/pairs`` three times. A pair deck holds both victim edges, so the two runs give two deltas and their time is halved. A victim whose circuit repeats another's runs the other's decks, as the pair runs do. The closed-form side computes the quiet and aligned out-of-phase cases of the rising victim edge five times. Each repeat starts from a new network that holds no case, receiver or stage file, so every repeat reads the stage files and solves the receivers, any quiet case that aligns the neighbour and both cases in full. The device fit and the route network are read, and the route members built from the kit's libraries, once before the timing.
+
+.. list-table:: One delta at typ, run with ``taskset -c 7`` at revision ``4d33cc0``, on the build of ``ebbxt run`` at revision ``3c377d7`` with its route networks written again by ``ebbxt routes`` at revision ``5ac1d6a``
+   :header-rows: 1
+
+   * - victim
+     - ngspice (s)
+     - closed form (s)
+     - ratio
+   * - core_victim
+     - 0.668
+     - 0.0865
+     - 7.7
+   * - core_aggressor
+     - 0.583
+     - 0.0745
+     - 7.8
+   * - out_victim
+     - 11.0
+     - 0.0721
+     - 152
+   * - out_aggressor
+     - 11.5
+     - 0.0784
+     - 147
+   * - in_victim
+     - 1.01
+     - 1.23
+     - 0.82
+   * - in_aggressor
+     - 0.926
+     - 1.37
+     - 0.68
+   * - bus_left
+     - 0.642
+     - 0.0727
+     - 8.8
+   * - bus_right
+     - 0.691
+     - 0.0935
+     - 7.4
+
+The closed forms are Python with NumPy and SciPy. The routes of out_victim and out_aggressor end at sg13g2_IOPadOut4mA, and their ngspice runs take about 17 times as long as those of core_victim. A delta of in_victim or in_aggressor solves the pair 27 times, nine passes of the driven last-stage input in each of the quiet case, the out-of-phase case and the neighbour's quiet case that aligns it, so it takes longer than its ngspice runs.
+
+``ebbxt closed-form`` computes the sample at the three corners in 20 s on one core (``taskset -c 7``) at revision ``4d33cc0``, and in 150 s at revision ``5ac1d6a``, both on the same build and in the same session.
+
+``benchmarks/compare_forms.py REFERENCE RESULT`` compares two closed-form results case by case, every delay, transition and delta in ps, every glitch peak in mV and the order of both drivers, or the claims of two checks. It fails on a figure that has moved by more than 0.01 ps or 0.1 mV, on a changed order or claim, on a case that either file lacks and on a file that it cannot read. The results of revision ``4d33cc0`` at the three corners, against those of revision ``3c377d7`` on the same build, lie within 2.5e-7 ps of every delay, 4.6e-7 ps of every transition, 4.5e-7 ps of every delta and 2.7e-7 mV of every glitch peak, and every order, claim and miss is the same.
 
 Not built yet
 -------------
