@@ -137,7 +137,9 @@ Within a region, a node without capacitance (a driver without output capacitance
 
 with h = t - t_a the time into the region, b0 and b1 the modal weights of the constant and the power term, and 1F1 Kummer's confluent hypergeometric function, which gives the integral of exp(-w(u - s)) s^alpha from 0 to u. With w = 0 the constant term is b0 h and J(u) is u^(alpha+1)/(alpha+1). When every driver is linear or held, the last region runs to infinity. The paper's Region 4, the coupled linear system through its two eigenvalues, is the special case of that region without output capacitance.
 
-Each crossing (a saturation exit, a piece edge, a far node at a threshold) is found by bracketing inside the region that holds it. The region is sampled on a grid, the first sample past the level brackets the root, and Brent's method finds it. A crossing that lies in no region is an error.
+Each crossing (a saturation exit, a piece edge, a band edge of a receiver or of a holding device, a far node at a threshold) is found by bracketing inside the region that holds it. The region's states are computed once on a grid, and the margin to every event of the region is read from that one grid. The first grid point past its level brackets each root, and only the earliest bracket is refined. Its first estimate is the inverse interpolation of time against the margin through the bracket's ends and the grid points on either side of it. The states are then computed at a pair of times one root tolerance apart about the estimate. A pair that straddles the level gives the root, and the states there, by linear interpolation between its two times. A pair that does not narrows the bracket and gives the slope for a Newton step to the next estimate. After a set number of pairs (``REFINE_PROBES``) Brent's method finishes the bracket. A crossing that lies in no region is an error, and a region shorter than the root tolerance is dropped, with its changes taken at its start.
+
+The modes of a region depend only on its C and G. They are computed once for each pair of matrices, and every later region of the same solution, or of a later pass of the same driven last-stage input, with the same pair takes them again. The two passes of the frozen factor (1 + lambda Vds) share the grid and its power-term values as well, because only the term's weight differs between them.
 
 Cases
 -----
@@ -198,7 +200,7 @@ Where a driver's last-stage input is a net inside the cell (Xleveldown.padres_n 
      - the node's recovery rate, the drive's conductance over the node's capacitance (near 0 where the drive is a current source, as the level shifter's hv PMOS is on the pad's falling edge)
      - the same regression
 
-The solution starts from the single-cell waveform (Δg = 0). Each of a fixed number of passes (``DRIVEN_PASSES``) integrates Δg from the coupled output of the pass before, exactly for a Δv that is linear between the points of an even grid over the node's sampled travel (``DRIVE_GRID``), moves the deviation a set share of the way from that of the pass before (``DRIVEN_RELAXATION``), and solves the lines again with the stage input g_sc + Δg as a piecewise-linear drive. The drive is the travel held from falling back, taken at evenly spaced levels of its travel from 2% to 98% (``DRIVE_PIECES``) and carried on to both rails along its first and last pieces. Every point of the drive is an event that ends a region. On a saturated piece whose overdrive is a + b (t - t1), the driver's current is K b^alpha (t - t0)^alpha, with t0 = t1 - a/b where the piece's overdrive would reach zero, so each piece keeps the closed form of the straight ramp. A last pass that still moves the victim's far-node crossing by more than ``DRIVEN_SETTLED_NS`` leaves the case undecided, and the command fails. The neighbour's stage input is shifted by the victim's stage crossing less its own, each taken in that route's quiet case, so that the two are aligned as the pair runs align them.
+The solution starts from the single-cell waveform (Δg = 0). Each of a fixed number of passes (``DRIVEN_PASSES``) integrates Δg from the coupled output of the pass before, exactly for a Δv that is linear between the points of an even grid over the node's sampled travel (``DRIVE_GRID``), moves the deviation a set share of the way from that of the pass before (``DRIVEN_RELAXATION``), and solves the lines again with the stage input g_sc + Δg as a piecewise-linear drive. The drive is the travel held from falling back, taken at evenly spaced levels of its travel from 2% to 98% (``DRIVE_PIECES``) and carried on to both rails along its first and last pieces. Every point of the drive is an event that ends a region. On a saturated piece whose overdrive is a + b (t - t1), the driver's current is K b^alpha (t - t0)^alpha, with t0 = t1 - a/b where the piece's overdrive would reach zero, so each piece keeps the closed form of the straight ramp. A last pass that still moves the victim's far-node crossing by more than ``DRIVEN_SETTLED_NS`` leaves the case undecided, and the command fails. The neighbour's stage input is shifted by the victim's stage crossing less its own, each taken in that route's quiet case, so that the two are aligned as the pair runs align them. A straight ramp crosses 50% at t = 0, so no quiet case is solved for its crossing.
 
 Inputs from the project's runs
 ------------------------------
@@ -254,7 +256,11 @@ Every constant that sets how the closed forms are solved is given below, from ``
    * - ``ROOT_TOLERANCE_NS``
      - 1e-9
      - ns
-     - tolerance of Brent's method on a crossing time and of the bounded search for a glitch peak. An event closer than this counts as past, and a region shorter than this is dropped.
+     - spacing of each pair of times that brackets a crossing, and tolerance of Brent's method on a crossing time and of the bounded search for a glitch peak. An event closer than this counts as past, and a region shorter than this is dropped.
+   * - ``REFINE_PROBES``
+     - 4
+     - none
+     - pairs of times evaluated about the estimates of a crossing before Brent's method finishes its bracket
    * - ``LAMBDA_PASSES``
      - 2
      - none
@@ -357,7 +363,7 @@ A victim with two neighbours (``bus_middle`` in the sample) is not described by 
 Results
 -------
 
-The errors are closed form minus direct run. In the sample, ``in_victim`` and ``in_aggressor`` are the same route twice, and so are ``bus_left`` and ``bus_right``, so their figures repeat.
+The errors are closed form minus direct run. In the sample, ``in_victim`` and ``in_aggressor`` are the same route twice, and so are ``bus_left`` and ``bus_right``, so their figures repeat. Each case and glitch is solved once for its circuit (the two routes with their drivers, receivers, couplings and loads), and a route whose circuit repeats another's takes its results, as its pair runs do.
 
 .. begin of the part written by doc/closed_form_table.py
 
@@ -667,7 +673,53 @@ The paper reports its errors on delays, not on deltas, against SPICE runs of its
 Speed
 -----
 
-``benchmarks/closed_form_speed.py`` runs, one after the other on one core, the quiet and aligned out-of-phase pair decks of ``core_victim`` at typ from ``build/runs/pairs`` three times, and the closed form of the same two cases twenty times, and takes the fastest of each. A pair deck holds both victim edges, so the two runs give two deltas and their time is halved. Run with ``taskset -c 7`` at revision ``15dd0b9``, after ``ebbxt run`` on a clean clone of that revision, the ngspice runs took 1.52 s for one delta and the closed form 0.033 s, a ratio of 46. The closed form is Python with NumPy and SciPy.
+``benchmarks/closed_form_speed.py BUILD CORNER`` (``build`` and typ by default) times one delta of every victim with one neighbour by ngspice and by the closed forms, one victim after the other, and writes the fastest times, their ratio and the revision it ran at to ``build/benchmark/closed_form_speed.json``. The ngspice side runs the victim's quiet and aligned out-of-phase pair decks from ``build/runs/pairs`` three times. A pair deck holds both victim edges, so the two runs give two deltas and their time is halved. A victim whose circuit repeats another's runs the other's decks, as the pair runs do. The closed-form side computes the quiet and aligned out-of-phase cases of the rising victim edge five times. Each repeat starts from a new network that holds no case, receiver or stage file, so every repeat reads the stage files and solves the receivers, any quiet case that aligns the neighbour and both cases in full. The device fit and the route network are read, and the route members built from the kit's libraries, once before the timing.
+
+.. list-table:: One delta at typ, run with ``taskset -c 7`` at revision ``4d33cc0``, on the build of ``ebbxt run`` at revision ``3c377d7`` with its route networks written again by ``ebbxt routes`` at revision ``5ac1d6a``
+   :header-rows: 1
+
+   * - victim
+     - ngspice (s)
+     - closed form (s)
+     - ratio
+   * - core_victim
+     - 0.668
+     - 0.0865
+     - 7.7
+   * - core_aggressor
+     - 0.583
+     - 0.0745
+     - 7.8
+   * - out_victim
+     - 11.0
+     - 0.0721
+     - 152
+   * - out_aggressor
+     - 11.5
+     - 0.0784
+     - 147
+   * - in_victim
+     - 1.01
+     - 1.23
+     - 0.82
+   * - in_aggressor
+     - 0.926
+     - 1.37
+     - 0.68
+   * - bus_left
+     - 0.642
+     - 0.0727
+     - 8.8
+   * - bus_right
+     - 0.691
+     - 0.0935
+     - 7.4
+
+The closed forms are Python with NumPy and SciPy. The routes of out_victim and out_aggressor end at sg13g2_IOPadOut4mA, and their ngspice runs take about 17 times as long as those of core_victim. A delta of in_victim or in_aggressor solves the pair 27 times, nine passes of the driven last-stage input in each of the quiet case, the out-of-phase case and the neighbour's quiet case that aligns it, so it takes longer than its ngspice runs.
+
+``ebbxt closed-form`` computes the sample at the three corners in 20 s on one core (``taskset -c 7``) at revision ``4d33cc0``, and in 150 s at revision ``5ac1d6a``, both on the same build and in the same session.
+
+``benchmarks/compare_forms.py REFERENCE RESULT`` compares two closed-form results case by case, every delay, transition and delta in ps, every glitch peak in mV and the order of both drivers, or the claims of two checks. It fails on a figure that has moved by more than 0.01 ps or 0.1 mV, on a changed order or claim, on a case that either file lacks and on a file that it cannot read. The results of revision ``4d33cc0`` at the three corners, against those of revision ``3c377d7`` on the same build, lie within 2.5e-7 ps of every delay, 4.6e-7 ps of every transition, 4.5e-7 ps of every delta and 2.7e-7 mV of every glitch peak, and every order, claim and miss is the same.
 
 Not built yet
 -------------

@@ -248,7 +248,7 @@ def grounded_coupling(member: Member, inside: set[str]) -> float:
 class Network:
     def __init__(self, members: dict[str, Member], inputs: Inputs):
         self.members, self.inputs = members, inputs
-        self.receivers, self.cases = {}, {}
+        self.receivers, self.cases, self.glitches = {}, {}, {}
 
     def receiver(self, member: Member, far_rising: bool) -> tuple[float, Receiver | None]:
         # take the receiver's capacitance to 50% at the transition of its own line alone, the same in every case
@@ -294,7 +294,9 @@ class Network:
         return Line(driver, 1e-3 * member.route["resistance_ohm"], ground, receiver)
 
     def case(self, victim: Member, aggressor: Member, case: str, rising: bool) -> dict:
-        key = (victim.name, aggressor.name, case, rising)
+        # keep each result by its circuit, so that a route whose circuit repeats another's takes its results, as its
+        # pair runs do
+        key = (pairs.deck_key(victim, [aggressor]), case, rising)
         if key in self.cases:
             return self.cases[key]
 
@@ -334,6 +336,10 @@ class Network:
         return result
 
     def glitch(self, victim: Member, aggressor: Member, input_high: bool, aggressor_far_rising: bool) -> dict:
+        # the held victim and the switching neighbour, with the neighbour's input edge that moves its far node so
+        key = (pairs.deck_key(victim, [aggressor]), input_high, aggressor_far_rising)
+        if key in self.glitches:
+            return self.glitches[key]
         inside = {victim.name, aggressor.name}
         holder = holding(victim, input_high, self.inputs)
         far_high = input_high == victim.positive
@@ -353,17 +359,19 @@ class Network:
         solution = solve(lines, 1e-3 * victim.route["coupling_ff"][aggressor.name])
         rail = victim.far_swing if far_high else 0.0
         peak, moment = solution.peak(0, rail, aggressor_far_rising)
-        return {"peak_v": peak, "peak_ns": moment, "regions": len(solution.regions)}
+        self.glitches[key] = {"peak_v": peak, "peak_ns": moment, "regions": len(solution.regions)}
+        return self.glitches[key]
 
     def stage_crossing(self, member: Member, neighbour: Member, rising: bool) -> float:
-        # the stage input's 50% crossing in the member's own quiet case, 0 where it is a straight ramp
-        found = self.case(member, neighbour, cases.QUIET, rising)
-        return found.get("stage_crossing_ns", 0.0)
+        # the stage input's 50% crossing in the member's own quiet case, 0 without solving it where it is a straight ramp
+        if not self.inputs.stage_file(member.driver.name).get("driven_input"):
+            return 0.0
+        return self.case(member, neighbour, cases.QUIET, rising)["stage_crossing_ns"]
 
     def solve_driven(self, lines, coupling, driven, shifts, levels, far_rising):
         if not any(driven):
             return solve(lines, coupling), {}
-        solution, crossings, deviations = None, [], [None, None]
+        solution, crossings, deviations, decompositions = None, [], [None, None], {}
         for _ in range(DRIVEN_PASSES + 1):
             for k, data in enumerate(driven):
                 if data is None:
@@ -380,7 +388,7 @@ class Network:
                     Switching(driver.transistor, driver.swing, driver.ramp, driver.falling, driver.output_capacitance, driver.feedthrough, points=points),
                     lines[k].resistance, lines[k].capacitance, lines[k].receiver,
                 )
-            solution = solve(lines, coupling)
+            solution = solve(lines, coupling, decompositions)
             crossings.append(solution.crossing(0, levels["delay"], not far_rising))
         change = abs(crossings[-1] - crossings[-2])
         if change > DRIVEN_SETTLED_NS:
