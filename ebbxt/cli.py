@@ -54,6 +54,18 @@ def known_corners(config, chosen: list[str], extra: tuple[str, ...] = ()) -> lis
     return chosen
 
 
+def listed_misses(kind: str, misses: list[dict], listed: dict[str, str], figures) -> tuple[int, list[str]]:
+    # each miss with its figures, and whether signoff/pending names it
+    unlisted, keys = 0, []
+    for entry in misses:
+        key = f"{kind}:{entry['key']}"
+        keys.append(key)
+        known = pending.names(key, listed)
+        unlisted += not known
+        print(f"{'listed' if known else 'NEW'} miss {key}: {figures(entry)}", file=sys.stderr)
+    return unlisted, keys
+
+
 def run_characterise(arguments) -> int:
     config = project.load(arguments.project)
     build = Path(arguments.project) / arguments.build
@@ -168,23 +180,19 @@ def run_closed_form_check(arguments) -> int:
     name = Path(arguments.route_set).stem
     compared, problems = crosstalk.check(config, name, corners, Path(arguments.project) / arguments.build)
     listed = pending.rows(arguments.project)
-    unlisted, keys = 0, []
-    for entry in crosstalk.misses(compared):
-        key = f"closed_form:{entry['key']}"
-        keys.append(key)
-        known = pending.names(key, listed)
-        unlisted += not known
+
+    def figures(entry):
         if entry["case"] == "glitch":
-            figures = (
+            return (
                 f"closed-form peak {entry['closed_peak_mv']:.1f} mV, direct {entry['direct_peak_mv']:.1f} mV, "
                 f"error {entry['glitch_error_mv']:+.1f} mV over a bound of {entry['bound_mv']:.0f} mV"
             )
-        else:
-            figures = (
-                f"closed-form delta {entry['closed_delta_ps']:+.2f} ps, direct {entry['direct_delta_ps']:+.2f} ps, "
-                f"error {entry['delta_error_ps']:+.2f} ps over a bound of {entry['bound_ps']:.2f} ps"
-            )
-        print(f"{'listed' if known else 'NEW'} miss {key}: {figures}", file=sys.stderr)
+        return (
+            f"closed-form delta {entry['closed_delta_ps']:+.2f} ps, direct {entry['direct_delta_ps']:+.2f} ps, "
+            f"error {entry['delta_error_ps']:+.2f} ps over a bound of {entry['bound_ps']:.2f} ps"
+        )
+
+    unlisted, keys = listed_misses("closed_form", crosstalk.misses(compared), listed, figures)
     stale = pending.stale(listed, "closed_form", name, every_corner(config), corners, keys)
     for key in stale:
         print(f"closed-form check failed: {key} is listed in {pending.PENDING} but no case under it misses", file=sys.stderr)
@@ -234,24 +242,17 @@ def run_sta_check(arguments) -> int:
 
     # whole paths against the pending list, and the coupling window
     listed = pending.rows(arguments.project)
-    unlisted, keys = 0, []
+
+    def figures(entry):
+        return (
+            f"OpenSTA {1000 * entry['timed_ns']:.2f} ps, direct {1000 * entry['direct_ns']:.2f} ps, error {entry['error_pct']:+.2f}% "
+            f"(bound {sta.PATH_LIMIT_PCT:g}%); against its grounded circuit {1000 * entry['grounded_ns']:.2f} ps, {entry['tool_error_pct']:+.2f}%"
+        )
+
     for entry in paths:
         if entry["passed"]:
-            print(
-                f"pass path {entry['key']}: OpenSTA {1000 * entry['timed_ns']:.2f} ps, direct {1000 * entry['direct_ns']:.2f} ps, "
-                f"error {entry['error_pct']:+.2f}%; against its grounded circuit {1000 * entry['grounded_ns']:.2f} ps, {entry['tool_error_pct']:+.2f}%"
-            )
-            continue
-        key = f"sta:{entry['key']}"
-        keys.append(key)
-        known = pending.names(key, listed)
-        unlisted += not known
-        print(
-            f"{'listed' if known else 'NEW'} miss {key}: OpenSTA {1000 * entry['timed_ns']:.2f} ps, direct {1000 * entry['direct_ns']:.2f} ps, "
-            f"error {entry['error_pct']:+.2f}% over a bound of {sta.PATH_LIMIT_PCT:g}%; against its grounded circuit "
-            f"{1000 * entry['grounded_ns']:.2f} ps, {entry['tool_error_pct']:+.2f}%",
-            file=sys.stderr,
-        )
+            print(f"pass path {entry['key']}: {figures(entry)}")
+    unlisted, keys = listed_misses("sta", [entry for entry in paths if not entry["passed"]], listed, figures)
     for entry in paths:
         if entry["outside_window"]:
             low, high = entry["window_ps"]
