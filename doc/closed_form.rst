@@ -337,6 +337,22 @@ Every constant that sets how the closed forms are solved is given below, from ``
      - 400
      - none
      - intervals of the grid on which Δg is integrated
+   * - ``INTEGRATION_HORIZON``
+     - 20
+     - none
+     - multiple of the closed-form crossing time, or of the input ramp where that is longer, up to which the numerical integration of a sub-threshold case looks for its crossing
+   * - ``RELATIVE_TOLERANCE``
+     - 1e-10
+     - none
+     - relative tolerance of SciPy's solve_ivp in that integration
+   * - ``ABSOLUTE_TOLERANCE_V``
+     - 1e-12
+     - V
+     - absolute tolerance of the same integration on every node voltage
+   * - ``MAX_SEGMENTS``
+     - 400
+     - none
+     - largest number of segments of that integration, each ended by a corner of an input ramp, a boundary of a sub-threshold device or a band edge of a receiver
 
 The specification's bounds, ``DELTA_LIMIT_PCT``, ``DELTA_LIMIT_PS`` and ``GLITCH_LIMIT_MV`` of ``ebbxt/crosstalk.py``, are given under Check against the direct runs.
 
@@ -355,6 +371,9 @@ Check against the direct runs
    * - closed-form glitch peak against the direct run's largest excursion of the same case
      - within 20 mV
      - ``GLITCH_LIMIT_MV``
+   * - closed-form delay of a sub-threshold case against the numerical integration of its own circuit
+     - within 0.5% of the delay
+     - ``INTEGRATION_LIMIT_PCT``
 
 Every aligned in-phase and out-of-phase case of every victim with one neighbour is judged, on both victim edges and at every Liberty corner. A case within the bound is claimed. A case that misses is left out of the claimed set and stands in ``signoff/pending`` by name (``closed_form:ROUTESET/CORNER/VICTIM/CASE/EDGE``) with its measured error. ``ebbxt closed-form-check`` fails on any miss that the pending list does not name, and on any ``closed_form`` row of the route set under which no case misses. A row belongs to the route set when its route-set part (up to its first ``/``), read as a pattern, matches the route set's name, so ``closed_form:ring_*/typ/in_victim/*`` is judged with ``ring_sample``. A row whose corner part is a pattern is judged only when every corner that it can match was checked in the run, because its miss may lie at a corner that was not. A ``*`` also matches ``/``, so a star in the route-set part reaches every corner and its row is judged only in a run of every corner. The delay error and the far-node transition error of every case, quiet included, are reported beside the delta. Every comparison is written to ``build/closed_form/CORNER/ROUTESET.check.json``.
 

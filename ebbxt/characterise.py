@@ -7,12 +7,15 @@ import numpy as np
 from ebbxt import cells, comparison, kit, liberty, measure, netlists, raw, spice, tables
 from ebbxt.cells import Cell
 from ebbxt.kit import Corner, Thresholds
-from ebbxt.project import Project
+from ebbxt.project import STUDY, Project
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 LEAD_NS = 0.02
 REFINE_SHARE = 0.5
 MAX_POINTS = 24
+# the study corner's input transitions continue the kit's index by doubling its last point up to this one, so that a
+# receiver's table holds the far-node edges of a sub-threshold route
+STUDY_TRANSITION_NS = 1000.0
 
 
 class CharacteriseError(Exception):
@@ -276,13 +279,13 @@ def fastest_output_edge(arc: ArcRun, plots: list[raw.Plot]) -> float:
     return min(rise / thresholds.slew_span_rise, fall / thresholds.slew_span_fall)
 
 
-def settling_probe(targets: list[Target], workers: int | None) -> list[tuple[Target, float]]:
+def settling_probe(targets: list[Target], workers: int | None, doublings: int = spice.PROBE_DOUBLINGS) -> list[tuple[Target, float]]:
     # step at the window alone, because only the edge probe needs the ramp's fine step, which over
     # a whole pad window costs tens of thousands of points
     gap = spice.PROBE_GAP_NS
     pending = [(target, "largest") for target in targets]
     windows = []
-    for doubling in range(spice.PROBE_DOUBLINGS + 1):
+    for doubling in range(doublings + 1):
         arcs = []
         for target, _ in pending:
             if target.active:
@@ -315,12 +318,13 @@ def settling_probe(targets: list[Target], workers: int | None) -> list[tuple[Tar
     return windows
 
 
-def edge_probe(windows: list[tuple[Target, float]], workers: int | None):
+def edge_probe(windows: list[tuple[Target, float]], workers: int | None, coarse: bool = False):
     arcs = []
     for target, window in windows:
         if target.active:
             slew = min(target.slews)
-            arcs.append(arc_run(target, slew, [min(target.loads)], "edge_probe", window, step=edge_step(target, slew)))
+            step = settle_step(window) if coarse else edge_step(target, slew)
+            arcs.append(arc_run(target, slew, [min(target.loads)], "edge_probe", window, step=step))
     results = run_batch(arcs, "edge probes", workers)
     for arc in arcs:
         if arc.run.name not in results or not arc.target.active:
@@ -337,6 +341,49 @@ def edge_probe(windows: list[tuple[Target, float]], workers: int | None):
 
 def probe(targets: list[Target], workers: int | None):
     edge_probe(settling_probe(targets, workers), workers)
+
+
+def study_cells(project: Project, names: list[str]) -> dict[str, str]:
+    # the reason each cell cannot run at the study corner, by cell
+    tables = project.kit_corner(STUDY)
+    refused = {}
+    for name in names:
+        cell = cells.describe(project.kit, name, tables)
+        if cell.library != "sg13g2_stdcell":
+            refused[name] = "an I/O cell needs iovdd, and its hv stages do not switch at the study supply"
+        elif len(cell.inputs) != 1:
+            refused[name] = "a cell with side inputs gets no stage table"
+    return refused
+
+
+def study_transitions(index: list[float]) -> list[float]:
+    found = list(index)
+    while found[-1] < STUDY_TRANSITION_NS:
+        found.append(float(f"{2 * found[-1]:.6g}"))
+    return found
+
+
+def study_targets(project: Project, cell_names, build: Path, workers: int | None = None) -> list[Target]:
+    # the kit's typical tables give the pins, thresholds and index, because the kit ships none at the study supply;
+    # only the smallest load is run, because the stage tables need no other
+    tables = project.kit_corner(STUDY)
+    targets = []
+    for name in cell_names:
+        cell = cells.describe(project.kit, name, tables)
+        slews, loads = cells.kit_grid(project.kit, cell, tables)
+        targets.append(
+            Target(
+                cell, STUDY, kit.thresholds(project.kit, cell.library, tables), project.kit, project.spice_options,
+                study_transitions(slews), [min(loads)], build / "runs" / "characterise" / STUDY.name / cell.name,
+            )
+        )
+
+    # probe the output edge at the window's step, because a fortieth of the fastest input ramp over an edge of tens
+    # of nanoseconds takes about 10^5 points
+    edge_probe(settling_probe(targets, workers, spice.STUDY_PROBE_DOUBLINGS), workers, coarse=True)
+    for target in targets:
+        target.done = target.active
+    return targets
 
 
 def own_windows(target: Target, slew: float) -> bool:

@@ -8,6 +8,7 @@ from ebbxt import characterise, crosstalk, files, mapping, pairs, pending, proje
 
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
+STUDY_ROUTE_SET = "tests/cases/subvt_sample.toml"
 
 
 def spent() -> tuple[float, float]:
@@ -46,6 +47,11 @@ def every_corner(config) -> list[str]:
     return [corner.name for corner in config.corners]
 
 
+def row_corners(config, corners: list[str]) -> list[str]:
+    # the corners that a pending row's pattern is judged against: the study corner only in a run that checks it
+    return every_corner(config) + [name for name in corners if name == project.STUDY.name]
+
+
 def known_corners(config, chosen: list[str], extra: tuple[str, ...] = ()) -> list[str]:
     known = every_corner(config) + list(extra)
     for name in chosen:
@@ -58,16 +64,35 @@ def run_characterise(arguments) -> int:
     config = project.load(arguments.project)
     build = Path(arguments.project) / arguments.build
     cells = arguments.cells or config.cells
-    corners = known_corners(config, arguments.corners or every_corner(config))
+    chosen = known_corners(config, arguments.corners or every_corner(config) + [project.STUDY.name], (project.STUDY.name,))
+    corners = [corner for corner in chosen if corner != project.STUDY.name]
+
+    # the study corner's cells: refuse a named cell that cannot run there, and leave such a cell of the defaults out
+    study = []
+    if project.STUDY.name in chosen:
+        refused = characterise.study_cells(config, cells)
+        if arguments.cells and refused:
+            raise characterise.CharacteriseError("; ".join(f"{cell} cannot run at {project.STUDY.name}: {reason}" for cell, reason in refused.items()))
+        for cell, reason in refused.items():
+            print(f"no stage table at {project.STUDY.name} for {cell}: {reason}")
+        study = [cell for cell in cells if cell not in refused]
     outputs = characterise.outputs(cells, corners, build) + [stages.table_path(build, corner, cell) for corner in corners for cell in cells]
+    outputs += [stages.table_path(build, project.STUDY.name, cell) for cell in study]
     with files.replacing(outputs):
-        targets = characterise.characterise(config, cells, corners, build, arguments.jobs)
+        targets = characterise.characterise(config, cells, corners, build, arguments.jobs) if corners else []
         written = characterise.write_libraries(config, targets, build)
         characterise.write_summary(targets, build)
         tables = stages.write_tables(config, targets, build, arguments.jobs)
         compared = characterise.compare_with_kit(config, targets, written, build)
+
+        # stage tables alone at the study corner, because the kit has no tables there to judge a library by
+        study_targets = characterise.study_targets(config, study, build, arguments.jobs) if study else []
+        tables += stages.write_tables(config, study_targets, build, arguments.jobs)
     for path in written + tables:
         print(f"wrote {path}")
+    study_misses = {target.cell.name: target.miss for target in study_targets if target.miss is not None}
+    for cell, miss in study_misses.items():
+        print(f"FAIL stage table of {cell} at {project.STUDY.name}: {miss}", file=sys.stderr)
 
     # judge the kit comparison
     above = 0
@@ -88,12 +113,12 @@ def run_characterise(arguments) -> int:
         known = pending.names(key, listed)
         unlisted += not known
         print(f"{'listed' if known else 'NEW'} miss {key}: {miss}", file=sys.stderr)
-    return 1 if unlisted or above else 0
+    return 1 if unlisted or above or study_misses else 0
 
 
 def run_routes(arguments) -> int:
     config = project.load(arguments.project)
-    corners = known_corners(config, arguments.corners or every_corner(config))
+    corners = known_corners(config, arguments.corners or every_corner(config), (project.STUDY.name,))
     root = Path(arguments.project)
     name = Path(arguments.route_set).stem
     written, left_out = routes.write_networks(config, root / arguments.route_set, corners, root / arguments.build)
@@ -106,7 +131,7 @@ def run_routes(arguments) -> int:
         known = pending.names(key, listed)
         unlisted += not known
         print(f"{'listed' if known else 'NEW'} route left out {key}: {reason}", file=sys.stderr)
-    stale = pending.stale(listed, "routes", name, every_corner(config), corners, keys)
+    stale = pending.stale(listed, "routes", name, row_corners(config, corners), corners, keys)
     for key in stale:
         print(f"route check failed: {key} is listed in {pending.PENDING} but no route under it is left out", file=sys.stderr)
     return 1 if unlisted or stale else 0
@@ -114,7 +139,7 @@ def run_routes(arguments) -> int:
 
 def run_simulate(arguments) -> int:
     config = project.load(arguments.project)
-    corners = known_corners(config, arguments.corners or every_corner(config))
+    corners = known_corners(config, arguments.corners or every_corner(config), (project.STUDY.name,))
     skew_corners = known_corners(config, split(arguments.skew_corners))
     name = Path(arguments.route_set).stem
     for path in pairs.simulate(config, name, corners, skew_corners, Path(arguments.project) / arguments.build, arguments.jobs):
@@ -124,7 +149,7 @@ def run_simulate(arguments) -> int:
 
 def run_signs(arguments) -> int:
     config = project.load(arguments.project)
-    corners = known_corners(config, arguments.corners or every_corner(config))
+    corners = known_corners(config, arguments.corners or every_corner(config), (project.STUDY.name,))
     root = Path(arguments.project)
     metal = stack.kit_stack(config.kit)
     name = Path(arguments.route_set).stem
@@ -141,7 +166,7 @@ def run_signs(arguments) -> int:
 
     # leave the rows of a corner with a missing figure unjudged, because that corner was not checked whole
     read = [corner for corner in corners if not any(problem.startswith(f"{name}/{corner}/") or problem.startswith(f"{name}/{corner}:") for problem in problems)]
-    stale = pending.stale(listed, "signs", name, every_corner(config), read, [f"signs:{where}" for where, _ in failures])
+    stale = pending.stale(listed, "signs", name, row_corners(config, corners), read, [f"signs:{where}" for where, _ in failures])
     for key in stale:
         print(f"sign check failed: {key} is listed in {pending.PENDING} but no delta under it fails", file=sys.stderr)
     if not checked:
@@ -155,7 +180,7 @@ def run_signs(arguments) -> int:
 
 def run_closed_form(arguments) -> int:
     config = project.load(arguments.project)
-    corners = known_corners(config, arguments.corners or every_corner(config))
+    corners = known_corners(config, arguments.corners or every_corner(config), (project.STUDY.name,))
     name = Path(arguments.route_set).stem
     for path in crosstalk.write_forms(config, name, corners, Path(arguments.project) / arguments.build):
         print(f"wrote {path}")
@@ -164,7 +189,7 @@ def run_closed_form(arguments) -> int:
 
 def run_closed_form_check(arguments) -> int:
     config = project.load(arguments.project)
-    corners = known_corners(config, arguments.corners or every_corner(config))
+    corners = known_corners(config, arguments.corners or every_corner(config), (project.STUDY.name,))
     name = Path(arguments.route_set).stem
     compared, problems = crosstalk.check(config, name, corners, Path(arguments.project) / arguments.build)
     listed = pending.rows(arguments.project)
@@ -185,7 +210,7 @@ def run_closed_form_check(arguments) -> int:
                 f"error {entry['delta_error_ps']:+.2f} ps over a bound of {entry['bound_ps']:.2f} ps"
             )
         print(f"{'listed' if known else 'NEW'} miss {key}: {figures}", file=sys.stderr)
-    stale = pending.stale(listed, "closed_form", name, every_corner(config), corners, keys)
+    stale = pending.stale(listed, "closed_form", name, row_corners(config, corners), corners, keys)
     for key in stale:
         print(f"closed-form check failed: {key} is listed in {pending.PENDING} but no case under it misses", file=sys.stderr)
     for problem in problems:
@@ -285,7 +310,7 @@ def run_map(arguments) -> int:
 
 def run_report(arguments) -> int:
     config = project.load(arguments.project)
-    corners = known_corners(config, arguments.corners or every_corner(config) + [sweep.SUBVT.name], (sweep.SUBVT.name,))
+    corners = known_corners(config, arguments.corners or every_corner(config) + [project.STUDY.name], (project.STUDY.name,))
     skew_corners = known_corners(config, split(arguments.skew_corners))
     root = Path(arguments.project)
     for path in report.write(config, root / arguments.route_set, corners, skew_corners, root / arguments.build):
@@ -298,10 +323,14 @@ def run_all(arguments) -> int:
     config = project.load(arguments.project)
     known_corners(config, (arguments.corners or []) + split(arguments.skew_corners))
 
+    # the Liberty corners, and with a study route set the study corner for the cells and fits it needs
+    liberty = arguments.corners or every_corner(config)
+    study = [project.STUDY.name] if arguments.study else []
+
     # every step in order
     steps = [
-        ("characterise", run_characterise, {"cells": None, "corners": arguments.corners}),
-        ("fit", run_fit, {"corners": arguments.corners}),
+        ("characterise", run_characterise, {"cells": None, "corners": liberty + study}),
+        ("fit", run_fit, {"corners": liberty + study}),
         ("routes", run_routes, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("simulate", run_simulate, {"route_set": arguments.route_set, "corners": arguments.corners, "skew_corners": arguments.skew_corners}),
         ("signs", run_signs, {"route_set": arguments.route_set, "corners": arguments.corners}),
@@ -310,8 +339,17 @@ def run_all(arguments) -> int:
         ("sta", run_sta, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("sta-check", run_sta_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("map", run_map, {"design": mapping.DESIGN, "corners": arguments.corners}),
-        ("report", run_report, {"route_set": arguments.route_set, "corners": arguments.corners, "skew_corners": arguments.skew_corners}),
     ]
+    if study:
+        values = {"route_set": arguments.study, "corners": study}
+        steps += [
+            ("study routes", run_routes, values),
+            ("study simulate", run_simulate, {**values, "skew_corners": ""}),
+            ("study signs", run_signs, values),
+            ("study closed-form", run_closed_form, values),
+            ("study closed-form-check", run_closed_form_check, values),
+        ]
+    steps.append(("report", run_report, {"route_set": arguments.route_set, "corners": arguments.corners, "skew_corners": arguments.skew_corners}))
 
     # time each step
     for name, handler, values in steps:
@@ -347,7 +385,7 @@ def run_pad_options(arguments) -> int:
 
 def run_fit(arguments) -> int:
     config = project.load(arguments.project)
-    corners = known_corners(config, arguments.corners or every_corner(config) + [sweep.SUBVT.name], (sweep.SUBVT.name,))
+    corners = known_corners(config, arguments.corners or every_corner(config) + [project.STUDY.name], (project.STUDY.name,))
     for path in sweep.fit_devices(config, Path(arguments.project) / arguments.build, corners, arguments.jobs):
         print(f"wrote {path}")
     return 0
@@ -374,7 +412,7 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     command = subcommand(commands, "characterise", "write NLDM Liberty from ngspice runs", run_characterise)
     command.add_argument("--cells", type=names, help="comma-separated cell names (default: the sign-off configuration's cells)")
-    command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner)")
+    command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner and subvt)")
     command = subcommand(commands, "fit", "fit transistor current models to ngspice sweeps", run_fit)
     command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner and subvt)")
     route_set_command(commands, "routes", "write the route networks of a route set for every corner", run_routes)
@@ -394,6 +432,9 @@ def main(argv=None) -> int:
     command.add_argument("--skew-corners", default="typ", help="corners at which ebbxt simulate ran the skew sweep (default: typ)")
     command = route_set_command(commands, "run", "characterise, fit, write the route networks, simulate, compute the closed forms, time, check, map and report", run_all)
     command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
+    command.add_argument(
+        "--study", default=STUDY_ROUTE_SET, help=f"route set run at the study corner {project.STUDY.name} (default: {STUDY_ROUTE_SET}; empty for none)"
+    )
     subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)
     arguments = parser.parse_args(argv)
     started = spent()

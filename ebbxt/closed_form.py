@@ -57,11 +57,23 @@ class Transistor:
     lam: float
     Pv: float
 
+    # pieces of the linear law after the input ramp, and the least overdrive of a ramping input
+    linear_pieces = LINEAR_PIECES
+    floor = 0.0
+
     def saturation_voltage(self, Vov):
         return self.Pv * np.asarray(Vov, dtype=float) ** (self.alpha / 2)
 
     def saturation(self, Vov: float) -> float:
         return self.K * Vov**self.alpha
+
+    def factor(self, Vds: float) -> float:
+        return 1 + self.lam * Vds
+
+    def saturated_line(self, Vov: float) -> tuple[float, float]:
+        # the saturated current as base + slope Vds
+        current = self.saturation(Vov)
+        return current, current * self.lam
 
     def conductance(self, Vov: float) -> float:
         # fit g Vds to the linear-region law by least squares over 0 <= Vds <= Vdsat, which gives the 1.25 and 0.9
@@ -95,9 +107,72 @@ class Transistor:
         return low, slope, self.current(Vov, low) - slope * low
 
 
+@dataclass(frozen=True)
+class Subthreshold:
+    # the reference paper's law, B exp(Vov / (eta Ut)) (1 + lam (Vds - 4 Ut)) above Vds = 4 Ut and
+    # gamma Vds exp(Vov / (eta Ut)) below it, with Vov = Vgs - VT below 0 over the whole swing; lam is 0 in the paper's form
+    VT: float
+    B: float  # mA
+    eta: float
+    gamma: float  # mA / V
+    Ut: float
+    lam: float = 0.0
+
+    linear_pieces = 1
+    floor = -math.inf
+
+    @property
+    def slope_voltage(self) -> float:
+        return self.eta * self.Ut
+
+    def saturation_voltage(self, Vov):
+        return np.full(np.shape(Vov), 4 * self.Ut)
+
+    def saturation(self, Vov: float) -> float:
+        return self.B * math.exp(Vov / self.slope_voltage)
+
+    def factor(self, Vds: float) -> float:
+        return 1 + self.lam * (Vds - 4 * self.Ut)
+
+    def saturated_line(self, Vov: float) -> tuple[float, float]:
+        current = self.saturation(Vov)
+        return current * (1 - 4 * self.Ut * self.lam), current * self.lam
+
+    def conductance(self, Vov: float) -> float:
+        return self.gamma * math.exp(Vov / self.slope_voltage)
+
+    def mean_conductance(self, low: float, high: float) -> float:
+        # time average of the conductance while the overdrive ramps from low to high
+        if high - low < OVERDRIVE_SPAN_V:
+            return self.conductance(high)
+        span = (high - low) / self.slope_voltage
+        return self.conductance(low) * math.expm1(span) / span
+
+    def hold(self, Vov: float) -> float:
+        return self.conductance(Vov)
+
+    def current(self, Vov: float, Vds: float) -> float:
+        if Vds >= 4 * self.Ut:
+            return self.saturation(Vov) * self.factor(Vds)
+        return self.conductance(Vov) * Vds
+
+    def piece(self, Vov: float, index: int, count: int = 1) -> tuple[float, float, float]:
+        if (index, count) != (0, 1):
+            raise ClosedFormError(f"the sub-threshold law has one linear piece, not piece {index} of {count}")
+        return 0.0, self.conductance(Vov), 0.0
+
+
+def check_swing(transistor, swing: float):
+    if isinstance(transistor, Subthreshold):
+        if not 0 < swing < transistor.VT:
+            raise ClosedFormError(f"the sub-threshold law holds for a stage swing below VT, and {swing:g} V is not below {transistor.VT:.3f} V")
+    elif not 0 < transistor.VT < swing:
+        raise ClosedFormError(f"VT {transistor.VT:.3f} V does not lie inside the stage swing of {swing:g} V")
+
+
 @dataclass
 class Switching:
-    transistor: Transistor
+    transistor: Transistor | Subthreshold
     # ramp is the input's full-swing time, not a slew between thresholds, and the input crosses 50% at centre
     swing: float
     ramp: float
@@ -110,8 +185,7 @@ class Switching:
     points: tuple[tuple[float, float], ...] | None = None
 
     def __post_init__(self):
-        if not 0 < self.transistor.VT < self.swing:
-            raise ClosedFormError(f"VT {self.transistor.VT:.3f} V does not lie inside the stage swing of {self.swing:g} V")
+        check_swing(self.transistor, self.swing)
         if self.points is None:
             if not self.ramp > 0:
                 raise ClosedFormError(f"a stage input ramp of {self.ramp} ns is not positive")
@@ -135,6 +209,9 @@ class Switching:
 
     @cached_property
     def on(self) -> float:
+        # a sub-threshold device conducts from the ramp's start
+        if isinstance(self.transistor, Subthreshold):
+            return self.start
         VT = self.transistor.VT
         i = int(np.flatnonzero(self.travel >= VT)[0])
         low, high = self.travel[i - 1], self.travel[i]
@@ -160,7 +237,7 @@ class Switching:
         return self.swing - self.transistor.VT
 
     def overdrive(self, t) -> np.ndarray:
-        return np.minimum(np.maximum(np.interp(t, self.times, self.travel) - self.transistor.VT, 0.0), self.full_overdrive)
+        return np.minimum(np.maximum(np.interp(t, self.times, self.travel) - self.transistor.VT, self.transistor.floor), self.full_overdrive)
 
     def boundary(self, t) -> np.ndarray:
         return self.transistor.saturation_voltage(self.overdrive(t))
@@ -176,7 +253,7 @@ class Switching:
 class Holding:
     # an output stage holding its rail through its active device at full overdrive, on the fitted law's chords
     # in either direction of its drain voltage, and saturated past Vdsat
-    transistor: Transistor
+    transistor: Transistor | Subthreshold
     swing: float
     # True where the nmos holds the output low
     falling: bool
@@ -186,8 +263,7 @@ class Holding:
     curve: tuple[tuple[float, ...], tuple[float, ...]] | None = None
 
     def __post_init__(self):
-        if not 0 < self.transistor.VT < self.swing:
-            raise ClosedFormError(f"VT {self.transistor.VT:.3f} V does not lie inside the stage swing of {self.swing:g} V")
+        check_swing(self.transistor, self.swing)
         if self.curve is not None:
             vds, current = (np.asarray(column, dtype=float) for column in self.curve)
             Vdsat = float(self.transistor.saturation_voltage(self.full_overdrive))
@@ -300,21 +376,26 @@ class Line:
 
 @dataclass
 class Term:
-    # vector times (t - origin)^power
+    # vector times (t - origin)^power, or times exp(rate (t - origin)) where a rate is given
     vector: np.ndarray
     origin: float | None = None
     power: float = 0.0
+    rate: float | None = None
 
     def values(self, times: np.ndarray) -> np.ndarray:
         if self.origin is None:
             return np.ones_like(times)
+        if self.rate is not None:
+            return np.exp(self.rate * (times - self.origin))
         return np.maximum(times - self.origin, 0.0) ** self.power
 
 
-def integral(w: np.ndarray, power: float, u) -> np.ndarray:
-    # integral of exp(-w (u - s)) s^power from 0 to u, clamped at zero because a region may open up to the root
-    # tolerance before its term's origin
+def integral(w: np.ndarray, power: float, u, rate: float | None = None) -> np.ndarray:
+    # integral of exp(-w (u - s)) s^power, or of exp(-w (u - s)) exp(rate s), from 0 to u, clamped at zero because a
+    # region may open up to the root tolerance before its term's origin
     u = np.maximum(u, 0.0)
+    if rate is not None:
+        return (np.expm1(rate * u) - np.expm1(-w * u)) / (w + rate)
     return u ** (power + 1) / (power + 1) * special.hyp1f1(1.0, power + 2.0, -w * u)
 
 
@@ -398,10 +479,10 @@ class Region:
                 self.constant = self.constant + modal
             else:
                 offset = start - term.origin
-                initial = found.integrals.get((offset, term.power))
+                initial = found.integrals.get((offset, term.power, term.rate))
                 if initial is None:
-                    initial = found.integrals[(offset, term.power)] = integral(self.w, term.power, offset)
-                self.powers.append((modal, offset, term.power, initial))
+                    initial = found.integrals[(offset, term.power, term.rate)] = integral(self.w, term.power, offset, term.rate)
+                self.powers.append((modal, offset, term.power, term.rate, initial))
         self.samples = {}
 
     def state(self, t: float) -> np.ndarray:
@@ -423,12 +504,12 @@ class Region:
         if found.steady:
             settled[:, ~found.decaying] = elapsed
         y = decay * self.y0 + self.constant * settled
-        for modal, offset, power, initial in self.powers:
-            shared = None if key is None else found.integrals.get((key, offset, power))
+        for modal, offset, power, rate, initial in self.powers:
+            shared = None if key is None else found.integrals.get((key, offset, power, rate))
             if shared is None:
-                shared = integral(found.w, power, elapsed + offset)
+                shared = integral(found.w, power, elapsed + offset, rate)
                 if key is not None:
-                    found.integrals[(key, offset, power)] = shared
+                    found.integrals[(key, offset, power, rate)] = shared
             y += modal * (shared - decay * initial)
 
         # node voltages
@@ -643,7 +724,7 @@ def piece_at(driver, near: float, known: int) -> int:
     # move only downwards through the pieces, and count a drain voltage on a piece's lower edge as past it
     Vds = float(driver.vds(near))
     index = known
-    while index < LINEAR_PIECES - 1 and Vds <= driver.transistor.piece(driver.full_overdrive, index)[0] + PIECE_EDGE_V:
+    while index < driver.transistor.linear_pieces - 1 and Vds <= driver.transistor.piece(driver.full_overdrive, index)[0] + PIECE_EDGE_V:
         index += 1
     return index
 
@@ -698,7 +779,17 @@ def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors
             # add the gate-drain feed-through while the stage input ramps, because the input moves against the output
             # and briefly pushes it the wrong way
             constant[near] += -sign * driver.feedthrough * driver.slope(start)
-        if mode == "saturated_ramp":
+        if mode == "saturated_ramp" and isinstance(transistor, Subthreshold):
+            # the piece's overdrive a + b (t - start) as the current's exponential in time, or a constant on a flat piece
+            a, b = float(driver.overdrive(start)), driver.slope(start)
+            current = sign * transistor.saturation(a) * factors[k]
+            if b > 0:
+                vector = np.zeros(size)
+                vector[near] = current
+                terms.append(Term(vector, start, rate=b / transistor.slope_voltage))
+            else:
+                constant[near] += current
+        elif mode == "saturated_ramp":
             # the piece's overdrive a + b (t - start) as b^alpha (t - origin)^alpha, or a constant on a flat piece
             a, b = float(driver.overdrive(start)), driver.slope(start)
             current = sign * transistor.K * factors[k]
@@ -709,9 +800,9 @@ def stamp(lines: list[Line], modes: list[str], start: float, end: float, factors
             else:
                 constant[near] += current * a**transistor.alpha
         elif mode == "saturated":
-            current = transistor.saturation(driver.full_overdrive)
-            G[near, near] += current * transistor.lam
-            constant[near] += sign * current + current * transistor.lam * rail
+            base, slope = transistor.saturated_line(driver.full_overdrive)
+            G[near, near] += slope
+            constant[near] += sign * base + slope * rail
         elif mode == "linear_ramp":
             low, high = driver.overdrive(start), driver.overdrive(min(end, driver.end))
             conductance = transistor.mean_conductance(float(low), float(high))
@@ -736,7 +827,7 @@ def boundary_function(driver, mode: str, k: int) -> Margin | None:
         return drain_margin(driver, k, 0.0, edge=True)
     if mode.startswith("linear_") and mode != "linear_ramp":
         index = int(mode.split("_")[1])
-        if index < LINEAR_PIECES - 1:
+        if index < driver.transistor.linear_pieces - 1:
             return drain_margin(driver, k, driver.transistor.piece(driver.full_overdrive, index)[0])
     return None
 
@@ -779,7 +870,7 @@ def solve(lines: list[Line], coupling: float = 0.0, decompositions: dict | None 
         pieces = [int(mode.split("_")[1]) if mode.startswith("linear_") and mode != "linear_ramp" else pieces[k] for k, mode in enumerate(modes)]
         upcoming = min(scheduled(driver, t) for driver in drivers)
         saturated = [k for k, mode in enumerate(modes) if mode.startswith("saturated")]
-        factors = {k: 1 + drivers[k].transistor.lam * float(drivers[k].vds(x[2 * k])) for k in saturated}
+        factors = {k: drivers[k].transistor.factor(float(drivers[k].vds(x[2 * k]))) for k in saturated}
 
         # margins to the region's events, with the mode or band change each brings
         margins = []
@@ -812,7 +903,7 @@ def solve(lines: list[Line], coupling: float = 0.0, decompositions: dict | None 
             # freeze (1 + lam Vds) at the mean drain voltage over the region, because the ramping term has a closed form only with it constant
             if ending is None:
                 ending = region.state(end) if end < math.inf else x
-            factors = {k: 1 + drivers[k].transistor.lam * float(drivers[k].vds((x[2 * k] + ending[2 * k]) / 2)) for k in saturated}
+            factors = {k: drivers[k].transistor.factor(float(drivers[k].vds((x[2 * k] + ending[2 * k]) / 2))) for k in saturated}
             if not any(mode == "saturated_ramp" for mode in modes):
                 break
         region.end = end

@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from ebbxt import cases, files, pairs, routes, stages, sweep
-from ebbxt.closed_form import ClosedFormError, Holding, Line, Receiver, Resistor, Solution, Switching, Transistor, solve
+from ebbxt import cases, files, integration, pairs, routes, stages, sweep
+from ebbxt.closed_form import ClosedFormError, Holding, Line, Receiver, Resistor, Solution, Subthreshold, Switching, Transistor, solve
 from ebbxt.kit import Corner
 from ebbxt.pairs import Member
-from ebbxt.project import Project
+from ebbxt.project import STUDY, Project
 
 GENERATED_BY = "ebbxt closed-form"
 EDGES = ("rise", "fall")
@@ -32,13 +32,34 @@ DRIVEN_RELAXATION = 0.5
 # driven input pieces and grid
 DRIVE_PIECES = 8
 DRIVE_GRID = 400
+# the laws of the Liberty corners and of the study corner, and the study's variant by its name in the results
+STRONG = "strong_inversion"
+PAPER = "subthreshold"
+VARIANTS = {"dibl": "subthreshold_dibl"}
+# largest difference of a closed-form delay from the numerical integration of its own circuit, in percent of the delay
+INTEGRATION_LIMIT_PCT = 0.5
+# integrate up to this many times the closed-form crossing
+INTEGRATION_HORIZON = 20.0
 
 
 def read_json(path: Path, what: str, writer: str | None = None) -> dict:
     return files.read_json(path, what, ClosedFormError, writer)
 
 
-def transistors(fit: dict, cell: str, where: str) -> dict[str, Transistor]:
+def subthreshold_law(law: dict, kind: str, drain: bool) -> Subthreshold:
+    names = ("VT", "B", "eta", "gamma", "Ut", *(("lam",) if drain else ()))
+    values = [float(law[name]) for name in names]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"the {kind} law holds a value that is not finite")
+    if not all(value > 0 for value in values[:5]) or drain and values[5] < 0:
+        raise ValueError(f"the {kind} law holds a parameter that is not positive")
+
+    # scale B and gamma by 1e3 from the fit's A and A/V to the closed forms' mA and mA/V
+    VT, B, eta, gamma, Ut = values[:5]
+    return Subthreshold(VT, 1e3 * B, eta, 1e3 * gamma, Ut, values[5] if drain else 0.0)
+
+
+def transistors(fit: dict, cell: str, where: str, law_name: str = STRONG) -> dict[str, Transistor | Subthreshold]:
     found = {}
     try:
         for entry in fit["devices"]:
@@ -49,7 +70,10 @@ def transistors(fit: dict, cell: str, where: str) -> dict[str, Transistor]:
             kind = entry["model"].rsplit("_", 1)[1]
             if kind in found:
                 raise ValueError(f"{cell} has two {kind} devices")
-            law = entry["strong_inversion"]
+            law = entry[law_name]
+            if law_name != STRONG:
+                found[kind] = subthreshold_law(law, kind, law_name != PAPER)
+                continue
             values = [float(law[name]) for name in ("VT", "K", "alpha", "lam", "Pv")]
             if not all(math.isfinite(value) for value in values):
                 raise ValueError(f"the {kind} law holds a value that is not finite")
@@ -71,6 +95,14 @@ class Inputs:
     corner: Corner
     fit: dict
     cache: dict
+    law: str = STRONG
+
+    @property
+    def subthreshold(self) -> bool:
+        return self.law != STRONG
+
+    def devices(self, member: Member) -> dict:
+        return transistors(self.fit, member.driver.name, f"{self.fit_path}, {member.name} at {self.corner.name}", self.law)
 
     @property
     def fit_path(self) -> Path:
@@ -112,7 +144,7 @@ def switching(member: Member, rising: bool, inputs: Inputs) -> tuple[Switching, 
     edge = pairs.direction(rising)
     falling = rising != member.positive
     stage = inputs.figure(member.driver.name, "stage", edge, input_transition(member), stages.FIGURES)
-    devices = transistors(inputs.fit, member.driver.name, f"{inputs.fit_path}, {member.name} at {inputs.corner.name}")
+    devices = inputs.devices(member)
     capacitance, feedthrough = inputs.output_stage(member.driver.name, falling)
     driver = Switching(
         devices["nmos" if falling else "pmos"], member.stage_swing, stage["ramp_ns"], falling, capacitance, feedthrough
@@ -164,6 +196,9 @@ def driven_input(member: Member, rising: bool, inputs: Inputs, falling: bool) ->
     section = content.get("driven_input")
     # a driver whose last-stage input is its own pin has no driven input
     if not section:
+        reason = content.get("driven_input_reason")
+        if reason:
+            raise ClosedFormError(f"{inputs.where(member.driver.name)}: the last-stage input is a net inside the cell, and it has no driven-input table ({reason})")
         return None
     try:
         found = stages.driven_at(section, pairs.direction(rising), input_transition(member))
@@ -189,17 +224,22 @@ def hold_sweep(fit: dict, cell: str, kind: str, where: str) -> tuple[tuple[float
 def holding(member: Member, input_high: bool, inputs: Inputs) -> Holding:
     far_high = input_high == member.positive
     where = f"{inputs.fit_path}, {member.name} at {inputs.corner.name}"
-    devices = transistors(inputs.fit, member.driver.name, where)
+    devices = inputs.devices(member)
     capacitance, _ = inputs.output_stage(member.driver.name, not far_high)
     kind = "pmos" if far_high else "nmos"
+    # hold a sub-threshold rail on the law itself, its one conductance below 4 Ut and its current above
+    if inputs.subthreshold:
+        return Holding(devices[kind], member.stage_swing, not far_high, capacitance, pieces=1)
     curve = hold_sweep(inputs.fit, member.driver.name, kind, where)
     return Holding(devices[kind], member.stage_swing, not far_high, capacitance, curve=curve)
 
 
-def held(member: Member, inputs: Inputs) -> Resistor:
+def held(member: Member, inputs: Inputs) -> Resistor | Holding:
     # take the quiet neighbour's input as low, so that its output rests high unless the cell is positive unate
     high = not member.positive
-    devices = transistors(inputs.fit, member.driver.name, f"{inputs.fit_path}, {member.name} at {inputs.corner.name}")
+    if inputs.subthreshold:
+        return holding(member, False, inputs)
+    devices = inputs.devices(member)
     device = devices["pmos" if high else "nmos"]
     swing = member.stage_swing
     capacitance, _ = inputs.output_stage(member.driver.name, not high)
@@ -332,6 +372,18 @@ class Network:
             "regions": solution.summary(),
             **passes,
         }
+
+        # integrate the sub-threshold switching cases numerically, so that a slip in the algebra shows apart from the
+        # law's own error
+        if self.inputs.subthreshold and case in cases.SWITCHING:
+            if any(driven):
+                raise ClosedFormError(f"{victim.name}: the integration of a sub-threshold case takes straight stage inputs")
+            horizon = INTEGRATION_HORIZON * max(edge["crossing_ns"], driver.ramp)
+            found = integration.crossing(lines, coupling, 0, levels["delay"], not far_rising, horizon)
+            result["integration"] = {
+                "crossing_ns": found,
+                "difference_pct": integration.relative_difference(edge["crossing_ns"], found, result["delay_ns"]),
+            }
         self.cases[key] = result
         return result
 
@@ -420,13 +472,7 @@ def victim_cases(network: Network, victim: Member, aggressor: Member) -> dict:
     return report
 
 
-def corner_forms(project: Project, network_data: dict, corner: Corner, build: Path) -> dict:
-    path = sweep.fit_path(build, corner.name)
-    fit = read_json(path, "device fit", "fit")
-    if not isinstance(fit.get("devices"), list) or not fit["devices"]:
-        raise ClosedFormError(f"{path}: the device fit's 'devices' is missing, empty or not a list")
-    inputs = Inputs(build, corner, fit, {})
-    members = pairs.build_members(project, network_data, corner)
+def law_forms(members: dict[str, Member], inputs: Inputs) -> tuple[dict, dict]:
     network = Network(members, inputs)
     victims, not_two_line = {}, {}
     for name, member in members.items():
@@ -437,14 +483,35 @@ def corner_forms(project: Project, network_data: dict, corner: Corner, build: Pa
         if neighbours[0] not in members:
             raise ClosedFormError(f"route {name} is paired with {neighbours[0]}, which the route network lacks")
         victims[name] = victim_cases(network, member, members[neighbours[0]])
-    return {
+    return victims, not_two_line
+
+
+def corner_forms(project: Project, network_data: dict, corner: Corner, build: Path) -> dict:
+    path = sweep.fit_path(build, corner.name)
+    fit = read_json(path, "device fit", "fit")
+    if not isinstance(fit.get("devices"), list) or not fit["devices"]:
+        raise ClosedFormError(f"{path}: the device fit's 'devices' is missing, empty or not a list")
+    members = pairs.build_members(project, network_data, corner)
+
+    # the study corner takes the paper's sub-threshold law and, beside it, each variant
+    study = corner == STUDY
+    law = PAPER if study else STRONG
+    victims, not_two_line = law_forms(members, Inputs(build, corner, fit, {}, law))
+    result = {
         "generated_by": GENERATED_BY,
         "route_set": network_data.get("route_set"),
         "corner": corner.name,
+        "law": law,
         "victims": victims,
         "not_two_line": not_two_line,
         "left_out": network_data.get("left_out", {}),
     }
+    if study:
+        result["variants"] = {
+            name: {"law": variant, "victims": law_forms(members, Inputs(build, corner, fit, {}, variant))[0]}
+            for name, variant in VARIANTS.items()
+        }
+    return result
 
 
 def result_path(build: Path, corner: str, name: str, suffix: str = "") -> Path:
@@ -469,10 +536,13 @@ def delta_bound(direct_ps: float) -> float:
     return max(DELTA_LIMIT_PCT / 100 * abs(direct_ps), DELTA_LIMIT_PS)
 
 
-def compare_corner(forms: dict, direct: dict, where: str) -> list[dict]:
+def compare_corner(forms: dict, direct: dict, where: str, variant: str | None = None) -> list[dict]:
     for content, what in ((forms, "closed-form result"), (direct, "direct pair result")):
         if not isinstance(content.get("victims"), dict):
             raise ClosedFormError(f"{where}: the {what} holds no victims")
+    # a variant's keys end in its name
+    suffix = "" if variant is None else f"/{variant}"
+    integrated = forms.get("law", STRONG) != STRONG
 
     # cases against direct runs
     compared = []
@@ -486,7 +556,7 @@ def compare_corner(forms: dict, direct: dict, where: str) -> list[dict]:
                     closed, run = report[case][edge], measured[case][edge]
                     quiet_run = measured[cases.QUIET][edge]
                     entry = {
-                        "key": f"{where}/{victim}/{case}/{edge}",
+                        "key": f"{where}/{victim}/{case}/{edge}{suffix}",
                         "case": case,
                         "delay_error_ps": 1000 * (closed["delay_ns"] - run["delay_ns"]),
                         "transition_error_ps": 1000 * (closed["transition_ns"] - run["transition_ns"]),
@@ -500,14 +570,38 @@ def compare_corner(forms: dict, direct: dict, where: str) -> list[dict]:
                             closed_delta_ps=closed["delta_ps"], direct_delta_ps=direct_delta, delta_error_ps=error,
                             bound_ps=delta_bound(direct_delta), claimed=abs(error) <= delta_bound(direct_delta),
                         )
+                        if integrated:
+                            entry["integration_difference_pct"] = integration_difference(closed)
                 except (KeyError, TypeError) as error:
-                    raise ClosedFormError(f"{where}/{victim}/{case}/{edge}: a figure is missing ({error})") from None
+                    raise ClosedFormError(f"{where}/{victim}/{case}/{edge}{suffix}: a figure is missing ({error})") from None
+                if variant is not None:
+                    entry["variant"] = variant
                 compared.append(entry)
-        compared += compare_glitches(report, measured, f"{where}/{victim}")
+        glitches = compare_glitches(report, measured, f"{where}/{victim}", suffix)
+        if variant is not None:
+            for entry in glitches:
+                entry["variant"] = variant
+        compared += glitches
     return compared
 
 
-def compare_glitches(report: dict, measured: dict, where: str) -> list[dict]:
+def integration_difference(closed: dict) -> float:
+    figure = closed["integration"]["difference_pct"]
+    if not isinstance(figure, (int, float)) or isinstance(figure, bool) or not math.isfinite(figure):
+        raise TypeError(f"the integration's difference {figure!r} is not a finite number")
+    return float(figure)
+
+
+def integration_problems(compared: list[dict]) -> list[str]:
+    return [
+        f"{entry['key']}: the closed-form delay differs from the numerical integration of its own circuit by "
+        f"{entry['integration_difference_pct']:+.3f}% of the delay, over {INTEGRATION_LIMIT_PCT:g}%"
+        for entry in compared
+        if "integration_difference_pct" in entry and abs(entry["integration_difference_pct"]) > INTEGRATION_LIMIT_PCT
+    ]
+
+
+def compare_glitches(report: dict, measured: dict, where: str, suffix: str = "") -> list[dict]:
     compared = []
     for held_name in HELD.values():
         for edge in EDGES:
@@ -516,12 +610,12 @@ def compare_glitches(report: dict, measured: dict, where: str) -> list[dict]:
                 closed = float(report["glitch"][held_name][name]["peak_v"])
                 direct = float(measured["glitch"][held_name][name])
             except (KeyError, TypeError, ValueError) as error:
-                raise ClosedFormError(f"{where}/{held_name}/{name}: a glitch peak is missing or garbled ({error})") from None
+                raise ClosedFormError(f"{where}/{held_name}/{name}{suffix}: a glitch peak is missing or garbled ({error})") from None
             if not (math.isfinite(closed) and math.isfinite(direct) and direct >= 0):
-                raise ClosedFormError(f"{where}/{held_name}/{name}: the glitch peaks {closed} and {direct} V are not both finite and the direct one positive")
+                raise ClosedFormError(f"{where}/{held_name}/{name}{suffix}: the glitch peaks {closed} and {direct} V are not both finite and the direct one positive")
             error_mv = 1000 * (closed - direct)
             compared.append({
-                "key": f"{where}/{held_name}/{name}", "case": "glitch", "closed_peak_mv": 1000 * closed, "direct_peak_mv": 1000 * direct,
+                "key": f"{where}/{held_name}/{name}{suffix}", "case": "glitch", "closed_peak_mv": 1000 * closed, "direct_peak_mv": 1000 * direct,
                 "glitch_error_mv": error_mv, "bound_mv": GLITCH_LIMIT_MV, "claimed": abs(error_mv) <= GLITCH_LIMIT_MV,
             })
     return compared
@@ -536,6 +630,11 @@ def check(project: Project, name: str, corner_names: list[str], build: Path) -> 
             direct = read_json(direct_path, "direct pair result", "simulate")
             try:
                 found = compare_corner(forms, direct, f"{name}/{corner}")
+                variants = forms.get("variants", {})
+                if not isinstance(variants, dict) or not all(isinstance(content, dict) for content in variants.values()):
+                    raise ClosedFormError(f"{name}/{corner}: the variants are not a table of results")
+                for variant, content in variants.items():
+                    found += compare_corner(content, direct, f"{name}/{corner}", variant)
             except ClosedFormError as error:
                 raise ClosedFormError(f"{forms_path} against {direct_path}: {error}") from None
             target = result_path(build, corner, name, ".check")
@@ -543,6 +642,7 @@ def check(project: Project, name: str, corner_names: list[str], build: Path) -> 
             compared += found
     if not any("claimed" in entry for entry in compared):
         problems.append("no switching case was compared")
+    problems += integration_problems(compared)
     return compared, problems
 
 
@@ -555,7 +655,10 @@ def corner_summaries(compared: list[dict], glitch: bool = False) -> dict[str, di
     for entry in compared:
         if "claimed" not in entry or (entry["case"] == "glitch") != glitch:
             continue
+        # group a variant's entries apart from its corner's own
         corner = entry["key"].split("/")[1]
+        if "variant" in entry:
+            corner = f"{corner} ({entry['variant']})"
         figures = summaries.setdefault(corner, {"judged": 0, "claimed": 0, "worst_claimed": None})
         figures["judged"] += 1
         if entry["claimed"]:

@@ -1,6 +1,7 @@
 import copy
 import itertools
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 from ebbxt import cases, cells, files, kit, measure, netlists, raw, routes, routeset, spice, sweep
 from ebbxt.cells import Cell
 from ebbxt.kit import Corner
-from ebbxt.project import Project
+from ebbxt.project import STUDY, Project
 
 LEAD_NS = 0.05
 STAGE_THRESHOLD = 0.5
@@ -203,16 +204,19 @@ def vectors(members: list[Member], victim: Member) -> list[str]:
 def pair_run(
     project: Project, netlist_files: list[Path], victim: Member, members: list[Member], case: str,
     edges: dict[str, list[Edge]], levels: dict[str, float], gap: float, folder: Path, probe: bool = False,
-    step_gap: float | None = None,
+    step_gap: float | None = None, far_edge: float | None = None,
 ) -> PairRun:
     # window and step
     corner = victim.corner
     last = max((edge.start for member_edges in edges.values() for edge in member_edges), default=LEAD_NS)
     stop = last + max(member.ramp for member in members) + gap
     step = (step_gap or gap) / spice.SETTLE_STEPS
-    # step a probe over the window alone, because it reads only when the far node and end output settle
+    # step a probe over the window alone, because it reads only when the far node and end output settle; follow the
+    # fastest far-node edge where one is given and slower than the input ramp, because ngspice places a point on
+    # every corner of the ramp
     if not probe:
-        step = min(min(member.ramp for member in members) / spice.RAMP_STEPS, step)
+        edge = max(min(member.ramp for member in members), far_edge or 0.0)
+        step = min(edge / spice.RAMP_STEPS, step)
 
     # routes and couplings
     coupling_lines, grounded = couplings(members)
@@ -333,6 +337,41 @@ def glitch_peaks(run: PairRun, plots: list[raw.Plot]) -> dict[str, float]:
         peaks[f"aggressor_{direction(far_rising)}"] = float(np.max(np.abs(far[inside] - rail)))
     measure.require_settled(time, far, rail, spice.SETTLE_SHARE * victim.far_swing, run.stop, victim.node("far"))
     return peaks
+
+
+def fastest_far_edge(run: PairRun, plots: list[raw.Plot]) -> float:
+    # the victim's faster far-node edge over its full swing, from a settled quiet run
+    victim = run.victim
+    plot = plots[-1]
+    time = plot.time * 1e9
+    thresholds = victim.driver_thresholds
+    found = []
+    for edge, stop in windows(run):
+        far_rising = edge.rising == victim.positive
+        span = thresholds.slew_span_rise if far_rising else thresholds.slew_span_fall
+        found.append(measure.slew(time, plot[f"v({victim.node('far')})"], victim.far_swing, far_rising, thresholds, edge.start, stop) / span)
+    return min(found)
+
+
+def study_estimates(members: dict[str, Member], build: Path) -> dict[str, float]:
+    # C V / (2 I) of each route at the study corner, with C its far node's capacitance and I the weaker of its
+    # driver's fitted sub-threshold currents at full gate drive
+    path = sweep.fit_path(build, STUDY.name)
+    fit = files.read_json(path, "device fit", PairError, "fit")
+    estimates = {}
+    for name, member in members.items():
+        swing = member.stage_swing
+        try:
+            laws = [entry["subthreshold"] for entry in fit["devices"] if entry["cell"] == member.driver.name]
+            currents = [float(law["B"]) * math.exp((swing - float(law["VT"])) / (float(law["eta"]) * float(law["Ut"]))) for law in laws]
+        except (KeyError, TypeError, ValueError) as error:
+            raise PairError(f"{path}: the sub-threshold fit of {member.driver.name} is garbled ({type(error).__name__}: {error})") from None
+        if len(currents) != 2 or not all(math.isfinite(current) and current > 0 for current in currents):
+            raise PairError(f"{path}: the fit holds no pair of positive sub-threshold currents for {member.driver.name}")
+        route = member.route
+        capacitance = 1e-15 * (route["ground_ff"] + sum(route["coupling_ff"].values()) + route["end_pin_ff"])
+        estimates[name] = 1e9 * capacitance * member.far_swing / (2 * min(currents))
+    return estimates
 
 
 def settle_time(run: PairRun, plots: list[raw.Plot]) -> float | None:
@@ -458,14 +497,16 @@ def quiet_floor_failures(quiet: dict[str, dict], where: str) -> list[str]:
 
 
 def build_members(project: Project, network: dict, corner: Corner) -> dict[str, Member]:
+    # pins and thresholds from the kit's tables of the corner, or of the Liberty corner that stands in for a study corner
+    tables = project.kit_corner(corner)
     members = {}
     for entry in network["routes"]:
-        driver = cells.describe(project.kit, entry["driver"]["cell"], corner)
-        end = cells.describe(project.kit, entry["end"]["cell"], corner)
+        driver = cells.describe(project.kit, entry["driver"]["cell"], tables)
+        end = cells.describe(project.kit, entry["end"]["cell"], tables)
         stage = sweep.last_stage_input(project.kit, driver.name, driver.library, driver.output)
         members[entry["name"]] = Member(
             entry["name"], "", entry, driver, end, stage, corner,
-            kit.thresholds(project.kit, driver.library, corner), kit.thresholds(project.kit, end.library, corner),
+            kit.thresholds(project.kit, driver.library, tables), kit.thresholds(project.kit, end.library, tables),
         )
     return members
 
@@ -529,25 +570,29 @@ def simulate_corner(
     groups = {victim: group(members, victim) for victim in members}
     same_as = shared_runs(groups)
     simulated = [victim for victim in members if victim not in same_as]
-    windows, gaps = {}, {}
+    windows, gaps, far_edges = {}, {}, {}
 
     def run_for(case_name, victim, run_name, edges, levels, probe=False):
         # give each victim its own window at the step of the corner's longest, so that its figures do not hang
         # on the windows of the other victims
         chosen, neighbours = groups[victim]
         window, step_gap = (windows[victim], None) if probe else (gaps[victim], max(gaps.values()))
+        edge = min((far_edges[same_as.get(member.name, member.name)] for member in [chosen, *neighbours]), default=None) if far_edges else None
         return pair_run(
             project, files, chosen, [chosen, *neighbours], case_name, edges, levels, window, folder / victim / run_name,
-            probe, step_gap,
+            probe, step_gap, edge,
         )
 
-    # probe each route's settling time, from its gap at the corner before where there is one
-    doublings = {victim: start_doubling((starts or {}).get(victim)) for victim in simulated}
+    # probe each route's settling time, from its gap at the corner before where there is one, or at the study corner
+    # from its own C V / (2 I), doubling as far as it must
+    study = corner == STUDY
+    bases = study_estimates({victim: members[victim] for victim in simulated}, build) if study else {}
+    doublings = {victim: 0 if study else start_doubling((starts or {}).get(victim)) for victim in simulated}
     waiting, settles, passes = list(simulated), {}, 0
     while waiting:
         passes += 1
         for victim in waiting:
-            windows[victim] = spice.PROBE_GAP_NS * 2 ** doublings[victim]
+            windows[victim] = bases.get(victim, spice.PROBE_GAP_NS) * 2 ** doublings[victim]
         runs = [
             run_for(cases.QUIET, victim, f"probe_{doublings[victim]}", *quiet_edges(*groups[victim], windows[victim]), probe=True)
             for victim in waiting
@@ -558,9 +603,16 @@ def simulate_corner(
             settle = measured(run, results[run.run.name], settle_time)
             if settle is None:
                 waiting.append(run.victim.name)
-            else:
-                settles[run.victim.name] = settle
+                continue
+            settles[run.victim.name] = settle
+            # step the study corner's runs on the fastest far-node edge, because a fortieth of the input ramp over
+            # hundreds of nanoseconds takes about 10^5 points a run
+            if study:
+                far_edges[run.victim.name] = measured(run, results[run.run.name], fastest_far_edge)
         refused = [victim for victim in waiting if doublings[victim] == spice.PROBE_DOUBLINGS]
+        if study and refused:
+            widest = ", ".join(f"{victim} within {bases[victim] * 2**spice.PROBE_DOUBLINGS:.4g} ns" for victim in refused)
+            raise PairError(f"at {corner.name}, {widest} did not settle")
         if refused:
             raise PairError(f"at {corner.name}, {', '.join(refused)} did not settle within {spice.PROBE_GAP_NS * 2**spice.PROBE_DOUBLINGS:g} ns")
         for victim in waiting:
@@ -593,7 +645,10 @@ def simulate_corner(
     for victim in simulated:
         chosen = groups[victim][0]
         edges, levels = quiet_edges(chosen, [], gaps[victim])
-        runs.append(pair_run(project, files, chosen, [chosen], cases.GROUNDED, edges, levels, gaps[victim], folder / victim / cases.GROUNDED, step_gap=max(gaps.values())))
+        runs.append(pair_run(
+            project, files, chosen, [chosen], cases.GROUNDED, edges, levels, gaps[victim], folder / victim / cases.GROUNDED,
+            step_gap=max(gaps.values()), far_edge=far_edges.get(victim),
+        ))
     results = execute(runs, project, f"{corner.name} grounded runs", workers)
     for run in runs:
         report[run.victim.name][cases.GROUNDED] = {**measured(run, results[run.run.name], measure_edges), "run": str(run.run.folder.relative_to(build))}

@@ -5,6 +5,8 @@ from pathlib import Path
 from ebbxt.kit import Corner
 
 CONFIGURATION = "signoff/ebbxt.toml"
+# the sub-threshold study corner, whose supply lies below every fitted threshold; the kit ships no Liberty there
+STUDY = Corner("subvt", "tt", 0.3, 25.0)
 
 
 class ProjectError(Exception):
@@ -30,11 +32,23 @@ class Project:
         return self.root / pattern.replace("{cell}", cell).replace("{corner}", corner)
 
     def corner(self, name: str) -> Corner:
+        if name == STUDY.name:
+            return STUDY
         for corner in self.corners:
             if corner.name == name:
                 return corner
         known = ", ".join(corner.name for corner in self.corners)
-        raise ProjectError(f"unknown corner {name!r}; the configuration has {known}")
+        raise ProjectError(f"unknown corner {name!r}; the configuration has {known} and the study corner {STUDY.name}")
+
+    def kit_corner(self, corner: Corner) -> Corner:
+        # take the study corner's pins, arcs, thresholds and index points from the Liberty corner of its process and
+        # temperature, because the kit ships no Liberty at its supply
+        if corner != STUDY:
+            return corner
+        for candidate in self.corners:
+            if (candidate.process, candidate.temp) == (STUDY.process, STUDY.temp):
+                return candidate
+        raise ProjectError(f"the study corner {STUDY.name} takes the kit's tables of a corner at {STUDY.process} and {STUDY.temp:g} C, and the configuration has none")
 
 
 def load_toml(path: Path) -> dict:

@@ -135,9 +135,9 @@ class Plan:
         if corner not in self.liberty:
             if view == "sta":
                 return Absent(f"{corner} is a study corner, which has no Liberty, so OpenSTA does not time it", None)
-            if view == "closed_form":
-                return Absent(f"no closed form is built at the study corner {corner}", f"plan:study:{corner}")
-            return Absent(f"no pair run is built at the study corner {corner}", f"plan:paths:{kind}/{corner}")
+            if kind != "core":
+                return Absent(f"no I/O cell runs at the study corner {corner}", f"plan:paths:{kind}/{corner}")
+            return Absent(f"the study corner {corner} runs the core routes of a route set of its own", None)
         if route in self.left_out[corner]:
             reason = f"left out of the route network at {corner}: {self.left_out[corner][route]}"
             return Absent(reason, f"routes:{self.route_set.name}/{corner}/{route}")
@@ -156,7 +156,7 @@ class Plan:
             f"every Liberty corner, and the skew sweep at {', '.join(self.skew_corners) or 'no corner'}."
         )
         if study:
-            text += f" Nothing is run at the study corner {', '.join(study)}."
+            text += f" The study corner {', '.join(study)} runs a route set of its own, so nothing of this one runs there."
         return text
 
 

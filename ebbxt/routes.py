@@ -3,9 +3,9 @@ import math
 from dataclasses import asdict
 from pathlib import Path
 
-from ebbxt import characterise, files, harness, liberty, parasitics, routeset, spef, stack
+from ebbxt import cells, characterise, files, harness, liberty, parasitics, routeset, spef, stack, stages
 from ebbxt.kit import Corner
-from ebbxt.project import Project
+from ebbxt.project import STUDY, Project
 
 # required and nullable route figures
 ROUTE_FIGURES = ("resistance_ohm", "ground_ff")
@@ -24,6 +24,30 @@ def corner_cells(build: Path, corner: str) -> dict[str, liberty.Group]:
             for cell in liberty.read(path).children("cell"):
                 cells[cell.name] = cell
     return cells
+
+
+def study_cells(project: Project, build: Path) -> dict[str, liberty.Group]:
+    # the pins of the kit's typical tables and the input capacitance of the study corner's own stage table, as the
+    # written Liberty gives them at a Liberty corner
+    found = {}
+    for path in sorted((build / "stages" / STUDY.name).glob("*.json")):
+        content = files.read_json(path, "stage table", RoutesError, "characterise")
+        name = content.get("cell")
+        if name != path.stem:
+            raise RoutesError(f"{path}: the stage table names the cell {name!r}, not {path.stem}")
+        cell = cells.describe(project.kit, name, project.kit_corner(STUDY))
+        table = content.get("input")
+        try:
+            rise = stages.stage_at(table, "rise", table["input_transitions_ns"][0], stages.INPUT_FIGURES)["input_capacitance_pf"]
+            fall = stages.stage_at(table, "fall", table["input_transitions_ns"][0], stages.INPUT_FIGURES)["input_capacitance_pf"]
+        except (stages.StageError, KeyError, IndexError, TypeError) as error:
+            raise RoutesError(f"{path}: the input table gives no capacitance ({type(error).__name__}: {error})") from None
+        pins = [
+            liberty.Group("pin", [cell.inputs[0]], {"direction": "input", "capacitance": repr((rise + fall) / 2)}),
+            liberty.Group("pin", [cell.output], {"direction": "output"}),
+        ]
+        found[name] = liberty.Group("cell", [name], groups=pins)
+    return found
 
 
 def only_pin(cell: liberty.Group, direction: str) -> liberty.Group:
@@ -57,13 +81,13 @@ def pair_coupling(metal: stack.Stack, routes: routeset.RouteSet, pair: routeset.
     return parasitics.line(metal, first.layer, width, pair.spacing).coupling * pair.length
 
 
-def network(metal: stack.Stack, routes: routeset.RouteSet, cells: dict[str, liberty.Group]) -> dict:
+def network(metal: stack.Stack, routes: routeset.RouteSet, cells: dict[str, liberty.Group], absent: str = "not in this corner's libraries") -> dict:
     # left-out routes and their pairs
     left_out = {}
     for route in routes.routes.values():
         missing = [name for name in (route.driver, route.end) if name not in cells]
         if missing:
-            left_out[route.name] = f"{', '.join(missing)} not in this corner's libraries"
+            left_out[route.name] = f"{', '.join(missing)} {absent}"
     for route in routes.routes.values():
         if route.name not in left_out:
             gone = [other for other, _ in routes.neighbours(route.name) if other in left_out]
@@ -103,8 +127,10 @@ def network_path(build: Path, corner: str, name: str) -> Path:
 
 
 def outputs(build: Path, corner: str, name: str) -> list[Path]:
-    # the network and its static-timing view
+    # the network and its static-timing view, which the study corner lacks
     folder = build / "routes" / corner
+    if corner == STUDY.name:
+        return [network_path(build, corner, name)]
     return [network_path(build, corner, name), *harness.paths(folder, name), *(folder / spef.file_name(name, factor) for factor in spef.FACTORS)]
 
 
@@ -119,11 +145,13 @@ def corner_networks(project: Project, path: Path, corners: list[Corner], build: 
     routes = routeset.read(path, metal)
     written, left_out = [], {}
     for corner in corners:
-        cells = corner_cells(build, corner.name)
+        study = corner == STUDY
+        cells = study_cells(project, build) if study else corner_cells(build, corner.name)
         if not cells:
             expected = " or ".join(str(characterise.library_path(build, library, corner.name)) for library in characterise.LIBRARY_NAMES)
-            raise RoutesError(f"corner {corner.name} has no written library {expected}; run ebbxt characterise first")
-        result = network(metal, routes, cells)
+            expected = f"stage table in {build / 'stages' / STUDY.name}" if study else f"library {expected}"
+            raise RoutesError(f"corner {corner.name} has no written {expected}; run ebbxt characterise first")
+        result = network(metal, routes, cells, f"has no stage table at {corner.name}" if study else "not in this corner's libraries")
 
         # per-um figures at minimum geometry
         layers = sorted({route.layer for route in routes.routes.values()})
@@ -140,9 +168,10 @@ def corner_networks(project: Project, path: Path, corners: list[Corner], build: 
         target.write_text(json.dumps(result, indent=1) + "\n")
         written.append(target)
 
-        # the static-timing view of the same network
-        written += harness.write(result, target.parent)
-        written += spef.write(result, target.parent)
+        # the static-timing view of the same network, where OpenSTA times it
+        if not study:
+            written += harness.write(result, target.parent)
+            written += spef.write(result, target.parent)
         for route, reason in result["left_out"].items():
             left_out[f"{routes.name}/{corner.name}/{route}"] = reason
     return written, left_out

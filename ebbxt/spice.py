@@ -17,6 +17,8 @@ LOG_TAIL_LINES = 12
 SETTLE_SHARE = 0.005
 PROBE_GAP_NS = 2.0
 PROBE_DOUBLINGS = 5
+# let a probe at the study corner double further, because its edges take hundreds of nanoseconds
+STUDY_PROBE_DOUBLINGS = 10
 GAP_FACTOR = 1.5
 GAP_MARGIN_NS = 0.05
 # each shorter window of a deck's loads is the next longer one over this ratio

@@ -78,6 +78,7 @@ class Plan:
     node: str | None = None
     vector: str | None = None
     reason: str | None = None
+    driven_reason: str | None = None
     arcs: list[ArcRun] = field(default_factory=list)
     heavy_arcs: list[ArcRun] = field(default_factory=list)
     devices: list[sweep.Device] = field(default_factory=list)
@@ -517,7 +518,9 @@ def plan_target(target: Target, build: Path) -> Plan:
     ]
 
     # largest load, inner stages only
-    if inner:
+    if inner and len(set(target.loads)) == 1:
+        plan.driven_reason = f"{cell.name} ran at {target.loads[0]:g} pF alone at {corner.name}, so its feedback between two loads is not measured"
+    elif inner:
         heavy = max(target.loads)
         plan.heavy_arcs = [
             characterise.arc_run(local, slew, [heavy], f"transition_{index}_largest_load", target.gap, inner)
@@ -617,6 +620,7 @@ def write_tables(project: Project, targets: list[Target], build: Path, workers) 
             "stage": stage_table(plan, results, build, FIGURES) if plan.vector is not None else None,
             "stage_reason": plan.reason,
             DRIVEN: driven_table(plan, results, build) if plan.heavy_arcs else None,
+            f"{DRIVEN}_reason": plan.driven_reason,
             "output_stage": output_stage_entry(plan, results, build) if plan.ac is not None else None,
         }
         plan.path.parent.mkdir(parents=True, exist_ok=True)

@@ -7,12 +7,10 @@ import numpy as np
 
 from ebbxt import cells, files, kit, netlists, raw, spice, transistor
 from ebbxt.kit import Corner
-from ebbxt.project import Project
+from ebbxt.project import STUDY, Project
 
 FIT_CELLS = ("sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_IOPadIn")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-# the sub-threshold study runs its core paths at this supply, which must lie below every fitted threshold
-SUBVT = Corner("subvt", "tt", 0.3, 25.0)
 SWEEP_POINTS = 120
 OUTPUT_STAGE = "output stage"
 STAGE_INPUT_DRIVER = "last-stage input driver"
@@ -396,13 +394,13 @@ def require_below_threshold(supply: float, threshold: float, where: str):
 
 
 def fit_devices(project: Project, build: Path, corner_names: list[str], workers: int | None = None) -> list[Path]:
-    corners = [project.corner(name) for name in corner_names if name != SUBVT.name]
-    if SUBVT.name in corner_names:
-        corners.append(SUBVT)
-    typical = [corner for corner in project.corners if corner.process == SUBVT.process and corner.temp == SUBVT.temp]
-    if SUBVT in corners and not typical:
+    corners = [project.corner(name) for name in corner_names if name != STUDY.name]
+    if STUDY.name in corner_names:
+        corners.append(STUDY)
+    typical = [corner for corner in project.corners if corner.process == STUDY.process and corner.temp == STUDY.temp]
+    if STUDY in corners and not typical:
         raise SweepError("the subvt fit takes its thresholds from a corner at tt and 25 C, and the project has none")
-    if SUBVT in corners and typical[0] not in corners:
+    if STUDY in corners and typical[0] not in corners:
         corners.insert(0, typical[0])
     with files.replacing(fit_path(build, corner.name) for corner in corners):
         return fit_corners(project, build, corners, typical, workers)
@@ -425,7 +423,7 @@ def fit_corners(project: Project, build: Path, corners: list[Corner], typical: l
 
     # leave the drivers out at the study corner, where the hv stages do not switch
     plan = [(corner, device) for corner in corners for device in devices]
-    plan += [(corner, device) for corner in corners if corner is not SUBVT for device in drivers]
+    plan += [(corner, device) for corner in corners if corner is not STUDY for device in drivers]
     biases = {(corner.name, device): device_bias(project.kit, described[device.cell], device, corner) for corner, device in plan}
     folder = build / "runs" / "fit"
     runs = {
@@ -444,9 +442,9 @@ def fit_corners(project: Project, build: Path, corners: list[Corner], typical: l
         data, offset = points(results[runs[(corner.name, device)].name], device, corner, bias)
         entry = {key: value for key, value in asdict(device).items() if key != "parameters"}
         entry["bias"] = bias.as_dict()
-        if corner is SUBVT:
+        if corner is STUDY:
             threshold = fits[(typical[0].name, device)].VT
-            require_below_threshold(SUBVT.vdd, threshold, where)
+            require_below_threshold(STUDY.vdd, threshold, where)
         else:
             strong = transistor.fit_strong(data, where)
             fits[(corner.name, device)] = strong
@@ -455,9 +453,13 @@ def fit_corners(project: Project, build: Path, corners: list[Corner], typical: l
             if device.role == OUTPUT_STAGE:
                 entry["hold_sweep"] = hold_sweep(data, bias.gate_span, where)
             threshold = strong.VT
-        weak = transistor.fit_subthreshold(data, threshold, corner.temp, where)
-        saturation, linear = transistor.subthreshold_offset_grid_errors(weak, offset, where)
-        entry["subthreshold"] = {**weak.as_dict(), "offset_grid_saturation": saturation.as_dict(), "offset_grid_linear": linear.as_dict()}
+        # fit the variant with a drain factor at the study corner alone, where the closed forms use it
+        for key, drain in (("subthreshold", False), ("subthreshold_dibl", True)):
+            if drain and corner is not STUDY:
+                continue
+            weak = transistor.fit_subthreshold(data, threshold, corner.temp, where, drain)
+            saturation, linear = transistor.subthreshold_offset_grid_errors(weak, offset, where)
+            entry[key] = {**weak.as_dict(), "offset_grid_saturation": saturation.as_dict(), "offset_grid_linear": linear.as_dict()}
         return entry
 
     # write the drivers into a list of their own, because the closed forms take every entry of a cell
@@ -465,7 +467,7 @@ def fit_corners(project: Project, build: Path, corners: list[Corner], typical: l
     written = []
     for corner in corners:
         content = {"corner": asdict(corner), "devices": [fitted(corner, device) for device in devices]}
-        if corner is not SUBVT:
+        if corner is not STUDY:
             content["stage_input_drivers"] = [fitted(corner, device) for device in drivers]
         path = fit_path(build, corner.name)
         path.parent.mkdir(parents=True, exist_ok=True)

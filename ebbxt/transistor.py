@@ -32,6 +32,9 @@ BOUNDS = {
 }
 LOGARITHMIC = {"K", "B", "gamma"}
 SUBTHRESHOLD_START = {"B": 1e-9, "eta": 1.5}
+# the drain factor of the sub-threshold variant, per volt above 4 Ut, with bounds far outside every ihp-sg13g2 device
+DRAIN_START = {"lam": 1.0}
+DRAIN_BOUNDS = {**BOUNDS, "lam": (0.0, 30.0)}
 
 
 @dataclass
@@ -100,17 +103,24 @@ class SubthresholdFit:
     check_saturation: PointError
     check_linear: PointError
     used: int
+    # the variant's drain factor above 4 Ut; None in the paper's form
+    lam: float | None = None
 
     def current(self, vgs, vds) -> np.ndarray:
-        return subthreshold_current(self.VT, self.B, self.eta, self.gamma, self.Ut, vgs, vds)
+        return subthreshold_current(self.VT, self.B, self.eta, self.gamma, self.Ut, vgs, vds, self.lam or 0.0)
 
     def as_dict(self) -> dict:
-        return {
+        found = {
             "VT": float(self.VT),
             "B": float(self.B),
             "eta": float(self.eta),
             "gamma": float(self.gamma),
             "Ut": float(self.Ut),
+        }
+        if self.lam is not None:
+            found["lam"] = float(self.lam)
+        return {
+            **found,
             "check_saturation": self.check_saturation.as_dict(),
             "check_linear": self.check_linear.as_dict(),
             "used": int(self.used),
@@ -139,10 +149,10 @@ def strong_current(VT, K, alpha, lam, Pv, vgs, vds) -> np.ndarray:
     return saturated * (2 - x) * x
 
 
-def subthreshold_current(VT, B, eta, gamma, Ut, vgs, vds) -> np.ndarray:
+def subthreshold_current(VT, B, eta, gamma, Ut, vgs, vds, lam=0.0) -> np.ndarray:
     vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
     exponential = np.exp((vgs - VT) / (eta * Ut))
-    return np.where(vds >= 4 * Ut, B * exponential, gamma * vds * exponential)
+    return np.where(vds >= 4 * Ut, B * exponential * (1 + lam * (vds - 4 * Ut)), gamma * vds * exponential)
 
 
 def strong_window(points: Points, VT: float) -> np.ndarray:
@@ -191,10 +201,10 @@ def natural(name: str, value: float) -> float:
     return math.exp(value) if name in LOGARITHMIC else float(value)
 
 
-def solve(residuals, start: dict, where: str, region: str) -> dict:
+def solve(residuals, start: dict, where: str, region: str, bounds: dict = BOUNDS) -> dict:
     names = list(start)
-    lower = np.array([internal(name, BOUNDS[name][0]) for name in names])
-    upper = np.array([internal(name, BOUNDS[name][1]) for name in names])
+    lower = np.array([internal(name, bounds[name][0]) for name in names])
+    upper = np.array([internal(name, bounds[name][1]) for name in names])
     margin = BOUND_MARGIN * (upper - lower)
 
     # clip a start drawn from odd data inside the bounds, which least_squares requires
@@ -214,7 +224,7 @@ def solve(residuals, start: dict, where: str, region: str) -> dict:
     fitted = unpacked(result.x)
     for name, value, low, high, slack in zip(names, result.x, lower, upper, margin):
         if value - low <= slack or high - value <= slack:
-            bound = BOUNDS[name][0] if value - low <= slack else BOUNDS[name][1]
+            bound = bounds[name][0] if value - low <= slack else bounds[name][1]
             raise FitError(f"{where}: {name} of the {region} fit ends at its bound {bound:g} ({fitted[name]:.6g})")
     return fitted
 
@@ -300,7 +310,7 @@ def fit_strong(points: Points, where: str, vt_estimate: float | None = None) -> 
     )
 
 
-def fit_subthreshold(points: Points, VT: float, temperature_c: float, where: str) -> SubthresholdFit:
+def fit_subthreshold(points: Points, VT: float, temperature_c: float, where: str, drain: bool = False) -> SubthresholdFit:
     check_points(points, where)
     if not (math.isfinite(VT) and VT > 0):
         raise FitError(f"{where}: VT {VT} is not a positive voltage")
@@ -310,15 +320,23 @@ def fit_subthreshold(points: Points, VT: float, temperature_c: float, where: str
 
     # fit the sub-saturation current
     chosen = saturation & fitting
-    require_points(chosen, 2, where, "sub-saturation")
-    vgs, log_current = points.vgs[chosen], np.log(points.current[chosen])
+    require_points(chosen, 3 if drain else 2, where, "sub-saturation")
+    vgs, vds, log_current = points.vgs[chosen], points.vds[chosen], np.log(points.current[chosen])
 
     def saturation_residuals(p):
         return np.log(p["B"]) + (vgs - VT) / (p["eta"] * Ut) - log_current
 
+    def drain_residuals(p):
+        return saturation_residuals(p) + np.log1p(p["lam"] * (vds - 4 * Ut))
+
     # start each device at the same point, because residuals linear in log B and 1 / eta have a single minimum,
     # which any start inside the bounds reaches
     fitted = solve(saturation_residuals, SUBTHRESHOLD_START, where, "sub-saturation")
+    lam = None
+    if drain:
+        # start the variant from the paper's form
+        fitted = solve(drain_residuals, {**fitted, **DRAIN_START}, where, "sub-saturation with a drain factor", DRAIN_BOUNDS)
+        lam = fitted["lam"]
     B, eta = fitted["B"], fitted["eta"]
 
     # fit the sub-linear conductance
@@ -335,7 +353,7 @@ def fit_subthreshold(points: Points, VT: float, temperature_c: float, where: str
 
     def check(window, region):
         left_out = window & points.left_out
-        model = subthreshold_current(VT, B, eta, gamma, Ut, points.vgs[left_out], points.vds[left_out])
+        model = subthreshold_current(VT, B, eta, gamma, Ut, points.vgs[left_out], points.vds[left_out], lam or 0.0)
         return point_error(model, points.current[left_out], where, region, "check")
 
     return SubthresholdFit(
@@ -347,6 +365,7 @@ def fit_subthreshold(points: Points, VT: float, temperature_c: float, where: str
         check_saturation=check(saturation, "sub-saturation"),
         check_linear=check(linear, "sub-linear"),
         used=int(np.count_nonzero(chosen) + np.count_nonzero(chosen_linear)),
+        lam=lam,
     )
 
 

@@ -21,7 +21,12 @@ def test_characterise_defaults_to_every_signed_off_cell_and_corner(monkeypatch, 
         seen.update(cells=cells, corners=corners)
         return []
 
+    def study(config, cells, build, workers):
+        seen.update(study=cells)
+        return []
+
     monkeypatch.setattr(characterise, "characterise", record)
+    monkeypatch.setattr(characterise, "study_targets", study)
     monkeypatch.setattr(characterise, "write_libraries", lambda *arguments: [])
     monkeypatch.setattr(characterise, "write_summary", lambda *arguments: None)
     monkeypatch.setattr(characterise, "compare_with_kit", lambda *arguments: [])
@@ -29,6 +34,25 @@ def test_characterise_defaults_to_every_signed_off_cell_and_corner(monkeypatch, 
     config = project.load(ROOT)
     assert seen["cells"] == config.cells
     assert seen["corners"] == ["typ", "slow", "fast"]
+    assert seen["study"] == ["sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_buf_1"]
+
+
+def test_an_io_cell_named_at_the_study_corner_is_refused(capsys, tmp_path):
+    arguments = ["characterise", "--project", str(ROOT), "--build", str(tmp_path), "--cells", "sg13g2_inv_4,sg13g2_IOPadIn", "--corners", "subvt"]
+    assert cli.main(arguments) == 2
+    assert "sg13g2_IOPadIn cannot run at subvt: an I/O cell needs iovdd" in capsys.readouterr().err
+    assert not (tmp_path / "stages").exists()
+
+
+def test_a_study_cell_whose_probe_fails_fails_the_command(monkeypatch, tmp_path, capsys):
+    failed = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001])
+    failed.corner = project.STUDY
+    failed.miss = "output not settled within 2048 ns of the input edge at the largest load"
+    monkeypatch.setattr(characterise, "study_targets", lambda *arguments: [failed])
+    arguments = ["characterise", "--project", str(ROOT), "--build", str(tmp_path), "--cells", "sg13g2_inv_4", "--corners", "subvt"]
+    assert cli.main(arguments) == 1
+    assert f"FAIL stage table of sg13g2_inv_4 at subvt: {failed.miss}" in capsys.readouterr().err
+    assert not stages.table_path(tmp_path, "subvt", "sg13g2_inv_4").exists()
 
 
 def test_a_miss_not_on_the_pending_list_fails(monkeypatch, tmp_path, capsys):
@@ -38,6 +62,7 @@ def test_a_miss_not_on_the_pending_list_fails(monkeypatch, tmp_path, capsys):
     missed.miss = "interpolation between points still at 1.20 of the bound"
 
     monkeypatch.setattr(characterise, "characterise", lambda *arguments: [missed])
+    monkeypatch.setattr(characterise, "study_targets", lambda *arguments: [])
     monkeypatch.setattr(characterise, "write_libraries", lambda *arguments: [])
     monkeypatch.setattr(characterise, "write_summary", lambda *arguments: None)
     monkeypatch.setattr(characterise, "compare_with_kit", lambda *arguments: [])
@@ -50,6 +75,7 @@ def test_a_two_input_cell_is_one_miss_that_names_each_missed_arc(monkeypatch, tm
     arcs[0].miss = "sg13g2_nand2_1/typ/A/probe_0: the output never left its rail"
     arcs[1].miss = "interpolation between points still at 1.20 of the bound"
     monkeypatch.setattr(characterise, "characterise", lambda *arguments: arcs)
+    monkeypatch.setattr(characterise, "study_targets", lambda *arguments: [])
     monkeypatch.setattr(characterise, "write_libraries", lambda *arguments: [])
     monkeypatch.setattr(characterise, "write_summary", lambda *arguments: None)
     monkeypatch.setattr(characterise, "compare_with_kit", lambda *arguments: [])
@@ -80,14 +106,15 @@ def test_a_cell_whose_probe_output_stays_on_its_rail_is_a_new_miss_and_the_other
 
 
 def test_an_unknown_corner_is_refused(capsys):
-    assert cli.main(["characterise", "--project", str(ROOT), "--corners", "subvt"]) == 2
-    assert "unknown corner 'subvt'" in capsys.readouterr().err
+    assert cli.main(["characterise", "--project", str(ROOT), "--corners", "nokit"]) == 2
+    assert "unknown corner 'nokit'; the corners are typ, slow, fast, subvt" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("median, status", [(24.99, 0), (25.01, 1)])
 def test_a_kit_median_past_the_limit_fails(monkeypatch, tmp_path, capsys, median, status):
     result = {"library": "ebbxt_io_typ", "corner": "typ", "kit": "kit.lib", "entries": 42, "left_out": 0}
     monkeypatch.setattr(characterise, "characterise", lambda *arguments: [])
+    monkeypatch.setattr(characterise, "study_targets", lambda *arguments: [])
     monkeypatch.setattr(characterise, "write_libraries", lambda *arguments: [])
     monkeypatch.setattr(characterise, "write_summary", lambda *arguments: None)
     monkeypatch.setattr(
@@ -110,49 +137,96 @@ def test_fit_defaults_to_every_liberty_corner_and_the_subvt_study(monkeypatch, t
     assert seen["corners"] == ["typ", "slow", "fast", "subvt"]
 
 
-STEPS = ["characterise", "fit", "routes", "simulate", "signs", "closed_form", "closed_form_check", "sta", "sta_check", "map", "report"]
+HANDLERS = ["characterise", "fit", "routes", "simulate", "signs", "closed_form", "closed_form_check", "sta", "sta_check", "map", "report"]
+# each step of ebbxt run by its printed name, with the handler it calls
+STEPS = [
+    *[(name.replace("_", "-"), name) for name in HANDLERS[:-1]],
+    *[(f"study {name.replace('_', '-')}", name) for name in ("routes", "simulate", "signs", "closed_form", "closed_form_check")],
+    ("report", "report"),
+]
+LABELS = [label for label, _ in STEPS]
 
 
-@pytest.mark.parametrize("failing, ran", [(None, STEPS), ("routes", STEPS[:3]), ("closed_form", STEPS[:6]), ("sta_check", STEPS[:9])])
+def record_steps(monkeypatch, seen: list, failing: str | None = None):
+    # tell a study step from its Liberty namesake by its route set
+    def handler(arguments, name):
+        label = f"study {name.replace('_', '-')}" if arguments.route_set == cli.STUDY_ROUTE_SET else name.replace("_", "-")
+        seen.append((label, arguments))
+        return int(label == failing)
+
+    for name in HANDLERS:
+        monkeypatch.setattr(cli, f"run_{name}", lambda arguments, name=name: handler(arguments, name))
+
+
+@pytest.mark.parametrize(
+    "failing, ran",
+    [(None, LABELS), ("routes", LABELS[:3]), ("closed-form", LABELS[:6]), ("sta-check", LABELS[:9]), ("study simulate", LABELS[:12])],
+)
 def test_run_takes_the_steps_in_order_and_stops_at_a_failure(monkeypatch, tmp_path, failing, ran):
     seen = []
-    for step in STEPS:
-        monkeypatch.setattr(cli, f"run_{step}", lambda arguments, step=step: seen.append(step) or int(step == failing))
+    record_steps(monkeypatch, seen, failing)
     assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path)]) == int(failing is not None)
-    assert seen == ran
+    assert [label for label, _ in seen] == ran
+
+
+def test_run_takes_the_study_corner_into_the_cells_and_fits_and_runs_the_study_route_set_there(monkeypatch, tmp_path):
+    seen = []
+    record_steps(monkeypatch, seen)
+    assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "typ"]) == 0
+    steps = dict(seen)
+    assert steps["characterise"].corners == steps["fit"].corners == ["typ", "subvt"]
+    for label in LABELS[10:15]:
+        assert (steps[label].route_set, steps[label].corners) == (cli.STUDY_ROUTE_SET, ["subvt"])
+    assert steps["study simulate"].skew_corners == ""
+
+
+def test_run_without_a_study_route_set_leaves_the_study_corner_out(monkeypatch, tmp_path):
+    seen = []
+    record_steps(monkeypatch, seen)
+    assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), "--study", ""]) == 0
+    assert [label for label, _ in seen] == LABELS[:10] + ["report"]
+    assert dict(seen)["characterise"].corners == ["typ", "slow", "fast"]
+
+
+def test_run_refuses_the_study_corner_among_its_liberty_corners(monkeypatch, tmp_path, capsys):
+    seen = []
+    record_steps(monkeypatch, seen)
+    assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "typ,subvt"]) == 2
+    assert "unknown corner 'subvt'" in capsys.readouterr().err and not seen
 
 
 @pytest.mark.parametrize("options, corners, skew_corners", [([], None, "typ"), (["--corners", "typ,slow", "--skew-corners", ""], ["typ", "slow"], "")])
 def test_run_gives_the_report_the_corners_and_skew_corners_of_the_pair_runs(monkeypatch, tmp_path, options, corners, skew_corners):
-    seen = {}
-    for step in STEPS:
-        monkeypatch.setattr(cli, f"run_{step}", lambda arguments, step=step: seen.update({step: arguments}) or 0)
+    seen = []
+    record_steps(monkeypatch, seen)
     assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), *options]) == 0
+    steps = dict(seen)
     for step in ("simulate", "report"):
-        assert (seen[step].corners, seen[step].skew_corners, seen[step].route_set) == (corners, skew_corners, cli.ROUTE_SET)
+        assert (steps[step].corners, steps[step].skew_corners, steps[step].route_set) == (corners, skew_corners, cli.ROUTE_SET)
 
 
-@pytest.mark.parametrize("failing, ran", [(None, STEPS), ("signs", STEPS[:5]), ("characterise", STEPS[:1])])
+@pytest.mark.parametrize("failing, ran", [(None, LABELS), ("signs", LABELS[:5]), ("characterise", LABELS[:1]), ("study signs", LABELS[:13])])
 @pytest.mark.parametrize("raises", [False, True], ids=["status", "error"])
 def test_run_prints_each_step_time_up_to_a_failure(monkeypatch, tmp_path, capsys, failing, ran, raises):
-    seconds = dict(zip(STEPS, [812, 3, 40, 1500, 1, 2, 5, 4, 1, 2, 3]))
-    cpu = dict(zip(STEPS, [1610, 6, 0, 2980, 0, 0, 0, 3, 0, 0, 0]))
+    seconds = dict(zip(LABELS, [812, 3, 40, 1500, 1, 2, 5, 4, 1, 2, 6, 9, 7, 8, 11, 3]))
+    cpu = dict(zip(LABELS, [1610, 6, 0, 2980, 0, 0, 0, 3, 0, 0, 0, 17, 0, 0, 0, 0]))
     # the whole command's start and end, each step's in between
-    moments = [(100.0, 7.0)] + [moment for name in STEPS for moment in ((100.0, 7.0), (100.0 + seconds[name], 7.0 + cpu[name]))]
+    moments = [(100.0, 7.0)] + [moment for name in LABELS for moment in ((100.0, 7.0), (100.0 + seconds[name], 7.0 + cpu[name]))]
     clock = iter(moments + [(100.0, 7.0)] * 2)
     monkeypatch.setattr(cli, "spent", lambda: next(clock))
 
     def step(arguments, name):
-        if name == failing and raises:
-            raise crosstalk.ClosedFormError(f"{name} failed")
-        return int(name == failing)
+        label = f"study {name.replace('_', '-')}" if arguments.route_set == cli.STUDY_ROUTE_SET else name.replace("_", "-")
+        if label == failing and raises:
+            raise crosstalk.ClosedFormError(f"{label} failed")
+        return int(label == failing)
 
-    for name in STEPS:
+    for name in HANDLERS:
         monkeypatch.setattr(cli, f"run_{name}", lambda arguments, name=name: step(arguments, name))
     status = cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path)])
     assert status == (0 if failing is None else 2 if raises else 1)
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("ebbxt run:")]
-    assert lines == [f"ebbxt run: {name.replace('_', '-')} took {seconds[name]} s, ngspice CPU {cpu[name]} s" for name in ran]
+    assert lines == [f"ebbxt run: {name} took {seconds[name]} s, ngspice CPU {cpu[name]} s" for name in ran]
 
 
 def test_a_command_counts_the_cpu_time_of_its_child_processes(capsys):

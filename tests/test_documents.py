@@ -5,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from ebbxt import closed_form, crosstalk, project, spice, sweep
+from ebbxt import closed_form, crosstalk, integration, project, spice, sweep
 
 ROOT = Path(__file__).parent.parent
 CLOSED_FORM = ROOT / "doc" / "closed_form.rst"
-MODULES = (closed_form, crosstalk)
+MODULES = (closed_form, crosstalk, integration)
 HEADER = ["constant", "value", "unit", "meaning"]
 UNITS = {"_NS": "ns", "_V": "V"}
 BOUND_UNITS = {"_PCT": "%", "_PS": " ps", "_MV": " mV"}

@@ -242,7 +242,7 @@ def test_empty_skew_corners_still_mean_none(monkeypatch, tmp_path):
 def test_an_unknown_corner_is_named_with_the_known_ones(tmp_path, capsys, command):
     status, out, err = ebbxt(capsys, command, "--build", str(tmp_path), "--corners", "typ,nokit")
     assert status == 2
-    known = "typ, slow, fast, subvt" if command == "fit" else "typ, slow, fast"
+    known = "typ, slow, fast" if command == "run" else "typ, slow, fast, subvt"
     assert f"ebbxt: unknown corner 'nokit'; the corners are {known}\n" in err
     assert files_under(tmp_path) == []
 

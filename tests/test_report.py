@@ -217,15 +217,17 @@ def test_figures_not_scheduled_print_their_reason_and_pending_row(written):
     assert middle["closed form (ps)"] == middle["verdict"] == "not scheduled"
     assert middle["direct (ps)"] != "not scheduled"
     study = table(text, "### Figures not scheduled at subvt")
-    rows = {(values[0], values[1]): values[3] for values in study[1:]}
-    assert rows[("pair runs (quiet, aligned and glitch)", "bus_left, bus_middle, bus_right")].startswith("`plan:paths:core/subvt`")
-    assert rows[("pair runs (quiet, aligned and glitch)", "in_victim, in_aggressor")].startswith("`plan:paths:in/subvt`: not applicable")
-    assert rows[("closed forms (deltas and glitch peaks)", "in_victim, in_aggressor, bus_left, bus_middle, bus_right")].startswith("`plan:study:subvt`")
-    assert rows[("OpenSTA", "in_victim, in_aggressor, bus_left, bus_middle, bus_right")] == "none; the run plan leaves it out"
+    rows = {(values[0], values[1]): values[2:] for values in study[1:]}
+    own = ["the study corner subvt runs the core routes of a route set of its own", "none; the run plan leaves it out"]
+    assert rows[("pair runs (quiet, aligned and glitch)", "bus_left, bus_middle, bus_right")] == own
+    assert rows[("closed forms (deltas and glitch peaks)", "bus_left, bus_middle, bus_right")] == own
+    assert rows[("pair runs (quiet, aligned and glitch)", "in_victim, in_aggressor")][1].startswith("`plan:paths:in/subvt`: not applicable")
+    assert rows[("closed forms (deltas and glitch peaks)", "in_victim, in_aggressor")][1].startswith("`plan:paths:in/subvt`: not applicable")
+    assert rows[("OpenSTA", "in_victim, in_aggressor, bus_left, bus_middle, bus_right")][1] == "none; the run plan leaves it out"
     assert "### Quiet delays and whole paths at subvt" not in text
 
 
-@pytest.mark.parametrize("missing", ["plan:pairs:three_routes", "plan:paths:in/subvt", "plan:study:subvt"])
+@pytest.mark.parametrize("missing", ["plan:pairs:three_routes", "plan:paths:in/subvt"])
 def test_a_figure_left_out_of_the_plan_without_its_pending_row_stops_the_report(root, capsys, missing):
     path = root / "signoff" / "pending"
     path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(missing + " ")))

@@ -11,9 +11,11 @@ ROOT = Path(__file__).parent.parent
 KIT = "ihp-sg13g2"
 TYP = Corner("typ", "tt", 1.2, 25.0, {"iovdd": 3.3})
 LIBERTY_CORNERS = project.load(ROOT).corners
-CORNERS = LIBERTY_CORNERS + [sweep.SUBVT]
+CORNERS = LIBERTY_CORNERS + [project.STUDY]
 LEVEL_SHIFTER = ["Xleveldown.Xn_hvinv", "Xleveldown.Xp_hvinv"]
 LAW = {"VT": 0.353, "K": 2.5e-3, "alpha": 1.3, "lam": 0.08, "Pv": 0.5, "B": 2e-7, "eta": 1.3, "gamma": 4e-6}
+# the drain factor of the study corner's devices above 4 Ut, per volt
+STUDY_DRAIN = 2.2
 
 
 @pytest.mark.parametrize(
@@ -396,7 +398,7 @@ def test_the_study_supply_must_lie_below_the_threshold():
 
 def test_the_study_supply_lies_below_every_threshold_fitted_at_typ(tmp_path):
     config = project.load(ROOT)
-    typical = next(corner for corner in config.corners if (corner.process, corner.temp) == (sweep.SUBVT.process, sweep.SUBVT.temp))
+    typical = next(corner for corner in config.corners if (corner.process, corner.temp) == (project.STUDY.process, project.STUDY.temp))
     devices = []
     for cell, library, output in (("sg13g2_inv_4", "sg13g2_stdcell", "Y"), ("sg13g2_inv_8", "sg13g2_stdcell", "Y"), ("sg13g2_IOPadIn", "sg13g2_io", "p2c")):
         devices += sweep.output_stage(KIT, cell, library, output)
@@ -406,21 +408,23 @@ def test_the_study_supply_lies_below_every_threshold_fitted_at_typ(tmp_path):
     assert not failures
     for device, run in zip(devices, runs):
         fit = transistor.fit_strong(sweep.points(results[run.name], device, typical, core_bias(device, typical))[0], run.name)
-        assert sweep.SUBVT.vdd < fit.VT, run.name
+        assert project.STUDY.vdd < fit.VT, run.name
 
 
-def law_current(vgs, vds, Ut):
+def law_current(vgs, vds, Ut, drain=0.0):
     strong = transistor.strong_current(LAW["VT"], LAW["K"], LAW["alpha"], LAW["lam"], LAW["Pv"], vgs, vds)
-    weak = transistor.subthreshold_current(LAW["VT"], LAW["B"], LAW["eta"], LAW["gamma"], Ut, vgs, vds)
+    weak = transistor.subthreshold_current(LAW["VT"], LAW["B"], LAW["eta"], LAW["gamma"], Ut, vgs, vds, drain)
     return np.where(vgs > LAW["VT"], strong, weak)
 
 
 def simulated(offset_factor=1.0):
-    # plays each deck's DC sweeps on a known law; offset-grid sweeps, which start off zero, carry offset_factor
+    # plays each deck's DC sweeps on a known law, with a drain factor at the study corner; offset-grid sweeps, which
+    # start off zero, carry offset_factor
     def execute_all(runs, kit_name, label, workers=None):
         results = {}
         for run in runs:
             sign = -1.0 if "_pmos of " in run.deck.splitlines()[0] else 1.0
+            factor = STUDY_DRAIN if run.deck.splitlines()[0].endswith(f"corner {project.STUDY.name}") else 0.0
             held, plots = {}, []
             for words in (line.split() for line in run.deck.splitlines()):
                 if words[:1] == [".temp"]:
@@ -431,7 +435,7 @@ def simulated(offset_factor=1.0):
                     start, stop, step = (float(word) for word in words[2:5])
                     axis = start + step * np.arange(round((stop - start) / step) + 1)
                     gate, drain = np.broadcast_arrays(*(axis if name == words[1] else held[name] for name in ("vg", "vd")))
-                    current = law_current(np.abs(gate), np.abs(drain), Ut) * (offset_factor if start else 1.0)
+                    current = law_current(np.abs(gate), np.abs(drain), Ut, factor) * (offset_factor if start else 1.0)
                     data = {"v(g)": gate, "v(d)": drain, "i(vd)": -sign * current}
                     plots.append(raw.Plot("sweep", "DC transfer characteristic", "real", list(data), data))
             results[run.name] = plots
@@ -445,7 +449,7 @@ def test_the_fit_of_every_device_is_written_to_build_fit_by_corner(tmp_path, mon
     written = sweep.fit_devices(project.load(ROOT), tmp_path, ["typ", "subvt"])
     assert written == [tmp_path / "fit" / "typ.json", tmp_path / "fit" / "subvt.json"]
     typical, study = (json.loads(path.read_text()) for path in written)
-    assert typical["corner"]["name"] == "typ" and study["corner"]["vdd"] == sweep.SUBVT.vdd
+    assert typical["corner"]["name"] == "typ" and study["corner"]["vdd"] == project.STUDY.vdd
     assert len(typical["devices"]) == len(study["devices"]) == 6
     assert {entry["role"] for entry in typical["devices"] + study["devices"]} == {"output stage"}
 
@@ -464,13 +468,19 @@ def test_the_fit_of_every_device_is_written_to_build_fit_by_corner(tmp_path, mon
         assert law["window"] == "settled"
         assert law["check"]["count"] > 0 and law["check"]["max_pct"] < 1e-6
         assert law["offset_grid"]["count"] > 0 and law["offset_grid"]["max_pct"] < 1e-6
-    for entry in typical["devices"] + drivers + study["devices"]:
-        weak = entry["subthreshold"]
+    for weak in [entry["subthreshold"] for entry in typical["devices"] + drivers] + [entry["subthreshold_dibl"] for entry in study["devices"]]:
         for name in ("B", "eta", "gamma"):
             assert weak[name] == pytest.approx(LAW[name], rel=1e-6), name
         for figures in ("check_saturation", "check_linear", "offset_grid_saturation", "offset_grid_linear"):
             assert weak[figures]["count"] > 0 and weak[figures]["max_pct"] < 1e-6, figures
     assert all("strong_inversion" not in entry for entry in study["devices"])
+
+    # the drain factor at the study corner alone, which the paper's form leaves as an error above 4 Ut
+    assert all("subthreshold_dibl" not in entry for entry in typical["devices"] + drivers)
+    assert all("lam" not in entry["subthreshold"] for entry in typical["devices"] + drivers + study["devices"])
+    for entry in study["devices"]:
+        assert entry["subthreshold_dibl"]["lam"] == pytest.approx(STUDY_DRAIN, rel=1e-6)
+        assert entry["subthreshold"]["offset_grid_saturation"]["median_pct"] > 1.0
 
     # the closed forms read their laws from the same file, the input pad's output stage without the level shifter
     laws = crosstalk.transistors(typical, "sg13g2_inv_4", "inv_4 at typ")
