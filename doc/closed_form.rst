@@ -277,6 +277,10 @@ Every constant that sets how the closed forms are solved is given below, from ``
      - 1e-12
      - V
      - an overdrive span below this takes the conductance at its upper end instead of the time average
+   * - ``RAMP_PIECE_SHARE``
+     - 0.25
+     - none
+     - share of eta Ut by which a sub-threshold driver's overdrive rises over one linear ramping region, so that its conductance grows by at most exp(0.25) = 1.28 over the region whose time average stands for it
    * - ``PIECE_EDGE_V``
      - 1e-12
      - V

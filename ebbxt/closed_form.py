@@ -22,6 +22,9 @@ LINEAR_PIECES = 3
 # cut a holding device's law finer, because its drain voltage stays near zero, where the law bends most
 HOLD_PIECES = 24
 OVERDRIVE_SPAN_V = 1e-12
+# end a sub-threshold driver's linear ramping region where its overdrive has risen by this share of eta Ut, because its
+# conductance grows by exp(1/4) = 1.28 over such a piece and is averaged over it
+RAMP_PIECE_SHARE = 0.25
 PIECE_EDGE_V = 1e-12
 TRAVEL_TOLERANCE_V = 1e-12
 
@@ -743,6 +746,11 @@ def mode_at(driver, t: float, near: float, left: bool, known: int = 0) -> str:
     return "saturated_ramp" if ramping else "saturated"
 
 
+def ramp_piece_end(driver: Switching, t: float) -> float:
+    travel = driver.transistor.VT + float(driver.overdrive(t)) + RAMP_PIECE_SHARE * driver.transistor.slope_voltage
+    return driver.crossing_time(travel) if travel < driver.swing else math.inf
+
+
 def scheduled(driver, t: float) -> float:
     if isinstance(driver, (Resistor, Holding)):
         return math.inf
@@ -869,6 +877,9 @@ def solve(lines: list[Line], coupling: float = 0.0, decompositions: dict | None 
         ]
         pieces = [int(mode.split("_")[1]) if mode.startswith("linear_") and mode != "linear_ramp" else pieces[k] for k, mode in enumerate(modes)]
         upcoming = min(scheduled(driver, t) for driver in drivers)
+        for driver, mode in zip(drivers, modes):
+            if mode == "linear_ramp" and isinstance(driver.transistor, Subthreshold):
+                upcoming = min(upcoming, ramp_piece_end(driver, t))
         saturated = [k for k, mode in enumerate(modes) if mode.startswith("saturated")]
         factors = {k: drivers[k].transistor.factor(float(drivers[k].vds(x[2 * k]))) for k in saturated}
 

@@ -577,7 +577,9 @@ def simulate_corner(
         # on the windows of the other victims
         chosen, neighbours = groups[victim]
         window, step_gap = (windows[victim], None) if probe else (gaps[victim], max(gaps.values()))
-        edge = min((far_edges[same_as.get(member.name, member.name)] for member in [chosen, *neighbours]), default=None) if far_edges else None
+        edge = None
+        if far_edges and not probe:
+            edge = min(far_edges[same_as.get(member.name, member.name)] for member in [chosen, *neighbours])
         return pair_run(
             project, files, chosen, [chosen, *neighbours], case_name, edges, levels, window, folder / victim / run_name,
             probe, step_gap, edge,

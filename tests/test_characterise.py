@@ -715,3 +715,63 @@ def test_a_cell_written_without_an_arc_from_each_pin_fails():
         characterise.cell_view([done_arc("sg13g2_nand2_1", "A", 0.003)])
     with pytest.raises(characterise.CharacteriseError, match="not one from each"):
         characterise.cell_view([done_arc("sg13g2_nand2_1", "A", 0.003), done_arc("sg13g2_nand2_1", "A", 0.003)])
+
+
+# the study corner
+
+
+def test_the_study_transitions_continue_the_kit_index_by_doubling_past_1000_ns():
+    index = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    found = characterise.study_transitions(index)
+    assert found[:7] == index
+    assert found[7:] == [5.0148, 10.0296, 20.0592, 40.1184, 80.2368, 160.474, 320.948, 641.896, 1283.79]
+    assert found[-2] < characterise.STUDY_TRANSITION_NS <= found[-1]
+    assert characterise.study_transitions([0.5, 1000.0]) == [0.5, 1000.0]
+
+
+def test_only_core_cells_with_one_input_run_at_the_study_corner():
+    refused = characterise.study_cells(project.load(Path(__file__).parent.parent), ["sg13g2_inv_4", "sg13g2_nand2_1", "sg13g2_IOPadIn", "sg13g2_buf_1"])
+    assert list(refused) == ["sg13g2_nand2_1", "sg13g2_IOPadIn"]
+    assert refused["sg13g2_IOPadIn"].startswith("an I/O cell needs iovdd")
+
+
+def study_batch(settled_from_window, decks):
+    # the fake probe runs of fake_batch at the study supply of 0.3 V
+    batch = fake_batch(settled_from_window, decks=decks)
+
+    def run_batch(arcs, label, workers):
+        results = batch(arcs, label, workers)
+        for plots in results.values():
+            for name in plots[0].data:
+                if name.startswith("v("):
+                    plots[0].data[name] = plots[0].data[name] * project.STUDY.vdd / 1.2
+        return results
+
+    return run_batch
+
+
+def test_the_study_targets_run_the_smallest_load_and_probe_its_edge_at_the_windows_step(monkeypatch, tmp_path):
+    decks = []
+    # an output that settles in 1 ns once the window reaches 100 ns
+    monkeypatch.setattr(characterise, "run_batch", study_batch(100.0, decks))
+    [found] = characterise.study_targets(project.load(Path(__file__).parent.parent), ["sg13g2_inv_4"], tmp_path)
+    assert found.corner == project.STUDY and found.done and found.miss is None
+    assert found.loads == [0.001] and found.slews[-1] == 1283.79
+    assert found.folder == tmp_path / "runs" / "characterise" / "subvt" / "sg13g2_inv_4"
+    assert "Vvdd vdd 0 0.3" in decks[0].run.deck and ".lib" in decks[0].run.deck
+
+    # the probe doubles past 64 ns, and the edge probe steps at its window, not at the 31 ps input ramp
+    windows = [arc.fall_start - arc.rise_start - arc.rise_ramp for arc in decks[:-1]]
+    assert windows == pytest.approx([2.0 * 2**doubling for doubling in range(7)])
+    edge = decks[-1]
+    assert edge.run.name.endswith("/edge_probe")
+    assert tran_step(edge) == pytest.approx((edge.fall_start - edge.rise_start - edge.rise_ramp) / spice.SETTLE_STEPS, rel=1e-3)
+
+
+def test_a_study_target_that_never_settles_is_a_miss_at_the_study_doublings(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(characterise, "run_batch", study_batch(1e9, decks))
+    [found] = characterise.study_targets(project.load(Path(__file__).parent.parent), ["sg13g2_inv_4"], tmp_path)
+    widest = spice.PROBE_GAP_NS * 2**spice.STUDY_PROBE_DOUBLINGS
+    assert not found.done and found.miss == f"output not settled within {widest:g} ns of the input edge at the largest load"
+    assert len(decks) == spice.STUDY_PROBE_DOUBLINGS + 1

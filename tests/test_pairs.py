@@ -773,3 +773,121 @@ def test_every_pair_deck_allows_ten_times_its_steps_and_5000_more(monkeypatch, t
         # the deck gives its step to four digits, so the count it implies may differ by a step in two thousand
         steps = stop / step
         assert abs(int(limit.split()[-1]) - (10 * steps + 5000)) <= 10 * steps / 2000 + 1
+
+
+# the study corner
+
+STUDY_FIT = {
+    # B in A, VT, eta and Ut as fitted at 0.3 V
+    "devices": [
+        {"cell": cell, "model": model, "subthreshold": {"VT": VT, "B": B, "eta": eta, "gamma": 1e-4, "Ut": 0.025693}}
+        for cell, scale in (("sg13g2_inv_4", 1.0), ("sg13g2_inv_8", 2.0))
+        for model, VT, B, eta in (("sg13_lv_nmos", 0.4605, 5.549e-6 * scale, 1.435), ("sg13_lv_pmos", 0.4312, 4.889e-6 * scale, 1.503))
+    ]
+}
+
+
+def study_fit(build, fit=STUDY_FIT):
+    path = build / "fit" / "subvt.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(fit))
+
+
+def test_the_study_estimate_is_c_v_over_twice_the_weaker_current(tmp_path):
+    study_fit(tmp_path)
+    _, _, members = sample_members("subvt")
+    found = pairs.study_estimates({name: members[name] for name in ("core_victim", "core_aggressor")}, tmp_path)
+
+    # the weaker device of sg13g2_inv_4 is its nmos, 5.549 uA exp((0.3 - 0.4605) / (1.435 Ut)) = 70.3 nA
+    route = members["core_victim"].route
+    capacitance = route["ground_ff"] + route["coupling_ff"]["core_aggressor"] + route["end_pin_ff"]
+    current = 5.549e-6 * math.exp((0.3 - 0.4605) / (1.435 * 0.025693))
+    assert found["core_victim"] == pytest.approx(capacitance * 1e-15 * 0.3 / (2 * current) * 1e9, rel=1e-12)
+    assert found["core_aggressor"] == pytest.approx(found["core_victim"] / 2, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda fit: fit["devices"].pop(0), "no pair of positive sub-threshold currents for sg13g2_inv_4"),
+        (lambda fit: fit["devices"][0]["subthreshold"].pop("B"), "the sub-threshold fit of sg13g2_inv_4 is garbled"),
+        (lambda fit: fit["devices"][0]["subthreshold"].update(eta="abc"), "the sub-threshold fit of sg13g2_inv_4 is garbled"),
+        (lambda fit: fit["devices"][0]["subthreshold"].update(B=0.0), "no pair of positive sub-threshold currents"),
+        (lambda fit: fit.pop("devices"), "garbled"),
+    ],
+)
+def test_a_missing_or_garbled_study_fit_fails(tmp_path, change, message):
+    fit = json.loads(json.dumps(STUDY_FIT))
+    change(fit)
+    study_fit(tmp_path, fit)
+    _, _, members = sample_members("subvt")
+    with pytest.raises(pairs.PairError, match=message):
+        pairs.study_estimates({"core_victim": members["core_victim"]}, tmp_path)
+
+
+def test_a_study_without_its_fit_fails(tmp_path):
+    _, _, members = sample_members("subvt")
+    with pytest.raises(pairs.PairError, match="no device fit .*subvt.json; run ebbxt fit first"):
+        pairs.study_estimates({"core_victim": members["core_victim"]}, tmp_path)
+
+
+def study_settling(settles: dict[str, float], edges: dict[str, float]):
+    def measure_with(run, how):
+        if how is pairs.settle_time:
+            need = settles[run.victim.name]
+            return need if need <= window(run) else None
+        if how is pairs.fastest_far_edge:
+            return edges[run.victim.name]
+        raise Stop
+
+    return measure_with
+
+
+@pytest.mark.parametrize("factor, passes", [(0.9, 1), (1.1, 2), (2.5, 3)])
+def test_the_study_probe_starts_from_its_estimate_and_doubles_as_far_as_it_must(monkeypatch, tmp_path, factor, passes):
+    study_fit(tmp_path)
+    config, corner, members = sample_members("subvt")
+    estimate = pairs.study_estimates({"core_victim": members["core_victim"]}, tmp_path)["core_victim"]
+    calls = fake_runner(monkeypatch, study_settling({"core_victim": factor * estimate, "core_aggressor": 1.0}, {"core_victim": 90.0, "core_aggressor": 40.0}))
+    with pytest.raises(Stop):
+        pairs.simulate_corner(config, core_network(), corner, tmp_path, "study", False, 1)
+    probed = [run for _, runs in calls[:-1] for run in runs if run.victim.name == "core_victim"]
+    assert [window(run) for run in probed] == pytest.approx([estimate * 2**doubling for doubling in range(passes)])
+
+    # the quiet runs step at the fastest far-node edge of each deck, both routes together, over the step count of an edge
+    quiet = calls[-1][1]
+    gap = spice.GAP_FACTOR * factor * estimate + spice.GAP_MARGIN_NS
+    for run in quiet:
+        expected = min(40.0 / spice.RAMP_STEPS, gap / spice.SETTLE_STEPS)
+        assert re.search(rf"^tran {expected:.4g}n \S+ 0 {expected:.4g}n$", run.run.deck, re.M), run.run.deck
+
+
+def test_a_study_probe_that_never_settles_is_refused_with_its_last_window(monkeypatch, tmp_path):
+    study_fit(tmp_path)
+    config, corner, members = sample_members("subvt")
+    estimate = pairs.study_estimates({"core_victim": members["core_victim"]}, tmp_path)["core_victim"]
+    calls = fake_runner(monkeypatch, study_settling({"core_victim": math.inf, "core_aggressor": 1.0}, {"core_victim": 90.0, "core_aggressor": 40.0}))
+    widest = estimate * 2**spice.PROBE_DOUBLINGS
+    with pytest.raises(pairs.PairError, match=rf"^at subvt, core_victim within {widest:.4g} ns did not settle$"):
+        pairs.simulate_corner(config, core_network(), corner, tmp_path, "study", False, 1)
+    assert len(calls) == spice.PROBE_DOUBLINGS + 1
+
+
+@pytest.mark.parametrize("far_edge, edge", [(None, 0.161), (0.1, 0.161), (0.5, 0.5)])
+def test_the_step_follows_the_far_node_edge_only_where_it_is_slower_than_the_ramp(tmp_path, far_edge, edge):
+    config, corner, members = sample_members()
+    victim, neighbours = pairs.group(members, "core_victim")
+    edges, levels = pairs.quiet_edges(victim, neighbours, 100.0)
+    run = pairs.pair_run(config, [], victim, [victim, *neighbours], cases.QUIET, edges, levels, 100.0, tmp_path, far_edge=far_edge)
+    step = min(edge / spice.RAMP_STEPS, 100.0 / spice.SETTLE_STEPS)
+    assert victim.ramp == pytest.approx(0.161)
+    assert re.search(rf"^tran {step:.4g}n ", run.run.deck, re.M)
+
+
+def test_the_fastest_far_node_edge_is_the_faster_of_the_two_over_its_full_swing():
+    _, _, members = sample_members()
+    edges = {"core_victim": [pairs.Edge(1.0, True), pairs.Edge(5.0, False)]}
+    run = synthetic_run(members, "core_victim", edges, {"core_victim": 0.0, "core_aggressor": 0.0}, 10.0)
+    time = np.linspace(0, 10, 100001)
+    assert pairs.fastest_far_edge(run, quiet_plot(time, (1.1, 1.3), (5.1, 5.5))) == pytest.approx(0.2, abs=1e-6)
+    assert pairs.fastest_far_edge(run, quiet_plot(time, (1.1, 1.5), (5.1, 5.25))) == pytest.approx(0.15, abs=1e-6)

@@ -44,3 +44,19 @@ def test_a_garbled_include_fails(tmp_path):
 def test_an_unknown_corner_is_named(tmp_path):
     with pytest.raises(project.ProjectError, match="unknown corner 'nokit'"):
         project.load(ROOT).corner("nokit")
+
+
+def test_the_study_corner_takes_the_kit_tables_of_the_liberty_corner_at_its_process_and_temperature():
+    config = project.load(ROOT)
+    assert config.corner("subvt") is project.STUDY
+    assert (project.STUDY.process, project.STUDY.vdd, project.STUDY.temp) == ("tt", 0.3, 25.0)
+    assert config.kit_corner(project.STUDY).name == "typ"
+    slow = config.corner("slow")
+    assert config.kit_corner(slow) is slow
+
+
+def test_a_study_corner_without_its_liberty_corner_fails():
+    config = project.load(ROOT)
+    config.corners = [corner for corner in config.corners if corner.name != "typ"]
+    with pytest.raises(project.ProjectError, match="takes the kit's tables of a corner at tt and 25 C, and the configuration has none"):
+        config.kit_corner(project.STUDY)

@@ -1,9 +1,10 @@
+import json
 import math
 from pathlib import Path
 
 import pytest
 
-from ebbxt import cli, liberty, parasitics, routes, routeset, stack
+from ebbxt import cli, liberty, parasitics, routes, routeset, stack, stages
 
 METAL = stack.kit_stack("ihp-sg13g2")
 SAMPLE = Path(__file__).parent / "cases" / "ring_sample.toml"
@@ -92,3 +93,53 @@ def test_a_left_out_route_not_on_the_pending_list_fails(monkeypatch, tmp_path, c
     monkeypatch.setattr(routes, "write_networks", lambda *arguments: ([], {"ring_sample/slow/out_victim": "sg13g2_IOPadOut4mA not in this corner's libraries"}))
     assert cli.main(["routes", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
     assert "NEW route left out routes:ring_sample/slow/out_victim" in capsys.readouterr().err
+
+
+# the study corner
+
+
+def study_stage_file(build: Path, name: str, rise: float, fall: float, **changes):
+    content = {
+        "cell": name,
+        "input": {"input_transitions_ns": [0.0186, 0.0966], "rise": {"input_capacitance_pf": [rise, 2 * rise]}, "fall": {"input_capacitance_pf": [fall, 2 * fall]}},
+        **changes,
+    }
+    path = stages.table_path(build, "subvt", name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(content))
+
+
+def test_the_study_corner_takes_its_cells_from_its_stage_tables_and_writes_no_timing_view(tmp_path):
+    for cell, rise, fall in (("sg13g2_inv_4", 0.0052, 0.0049), ("sg13g2_inv_8", 0.0098, 0.0092), ("sg13g2_buf_1", 0.0014, 0.0013)):
+        study_stage_file(tmp_path, cell, rise, fall)
+    config = cli.project.load(ROOT)
+    written, left_out = routes.write_networks(config, SAMPLE, ["subvt"], tmp_path)
+    assert written == [tmp_path / "routes" / "subvt" / "ring_sample.json"]
+    found = json.loads(written[0].read_text())
+    assert found["corner"] == "subvt"
+    entries = by_name(found)
+    assert sorted(entries) == ["bus_left", "bus_middle", "bus_right", "core_aggressor", "core_victim"]
+    assert entries["core_victim"]["end_pin_ff"] == pytest.approx(1.35)
+    assert entries["core_victim"]["driver"] == {"cell": "sg13g2_inv_4", "pin": "Y", "input": "A"}
+    assert left_out["ring_sample/subvt/out_victim"] == "sg13g2_IOPadOut4mA has no stage table at subvt"
+    assert left_out["ring_sample/subvt/in_victim"] == "sg13g2_IOPadIn has no stage table at subvt"
+
+
+def test_a_study_corner_without_stage_tables_fails(tmp_path):
+    with pytest.raises(routes.RoutesError, match="corner subvt has no written stage table in .*; run ebbxt characterise first"):
+        routes.write_networks(cli.project.load(ROOT), SAMPLE, ["subvt"], tmp_path)
+
+
+@pytest.mark.parametrize(
+    "changes, message",
+    [
+        ({"cell": "sg13g2_inv_8"}, "names the cell 'sg13g2_inv_8', not sg13g2_inv_4"),
+        ({"input": None}, "the input table gives no capacitance"),
+        ({"input": {"input_transitions_ns": []}}, "the input table gives no capacitance"),
+        ({"input": {"input_transitions_ns": [0.0186, 0.0966], "rise": {"input_capacitance_pf": ["abc", 1]}, "fall": {}}}, "the input table gives no capacitance"),
+    ],
+)
+def test_a_garbled_study_stage_table_fails(tmp_path, changes, message):
+    study_stage_file(tmp_path, "sg13g2_inv_4", 0.0052, 0.0049, **changes)
+    with pytest.raises(routes.RoutesError, match=message):
+        routes.study_cells(cli.project.load(ROOT), tmp_path)

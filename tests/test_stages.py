@@ -369,7 +369,16 @@ def test_the_input_pad_runs_its_stage_again_at_the_largest_load(tmp_path):
 
 
 def test_a_cell_whose_stage_input_is_its_pin_has_no_second_load(tmp_path):
-    assert stages.plan_target(target("sg13g2_inv_4", tmp_path / "runs"), tmp_path).heavy_arcs == []
+    plan = stages.plan_target(target("sg13g2_inv_4", tmp_path / "runs"), tmp_path)
+    assert plan.heavy_arcs == [] and plan.driven_reason is None
+
+
+def test_a_cell_with_an_inner_stage_run_at_one_load_names_why_it_has_no_driven_input(tmp_path):
+    # as at the study corner, where only the smallest load runs
+    plan = stages.plan_target(target("sg13g2_buf_1", tmp_path / "runs", loads=(0.001,)), tmp_path)
+    assert plan.vector == "v(x0.net1)" and plan.heavy_arcs == []
+    assert plan.driven_reason == "sg13g2_buf_1 ran at 0.001 pF alone at typ, so its feedback between two loads is not measured"
+    assert stages.plan_target(target("sg13g2_buf_1", tmp_path / "runs", loads=(0.001, 0.01)), tmp_path).driven_reason is None
 
 
 def test_a_failed_run_stops_the_tables(monkeypatch, tmp_path):

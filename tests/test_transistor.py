@@ -459,3 +459,43 @@ def test_a_garbled_offset_current_fails(value, reason):
     offset.current[np.flatnonzero(strong_window(offset, fit.VT))[0]] = value
     with pytest.raises(FitError, match=f"{WHERE}: .*{reason}"):
         strong_offset_grid_error(fit, offset, WHERE)
+
+
+# the sub-threshold variant with a drain factor above 4 Ut
+
+
+def drain_points(p, Ut, lam):
+    vgs, vds = sweeps(np.round(np.arange(61) * 0.01, 2), (0.3, 0.6, 1.2), np.round(np.arange(61) * 0.005, 3), (0.1, 0.2, 0.25))
+    return Points(vgs, vds, subthreshold_current(p["VT"], p["B"], p["eta"], p["gamma"], Ut, vgs, vds, lam))
+
+
+@pytest.mark.parametrize("known, lam", [(SUB_NMOS, 2.9), (SUB_PMOS, 1.3)], ids=["nmos", "pmos"])
+def test_the_drain_factor_variant_recovers_known_parameters_where_the_papers_form_cannot(known, lam):
+    Ut = kelvin_ut(25.0)
+    points = drain_points(known, Ut, lam)
+    fit = fit_subthreshold(points, known["VT"], 25.0, WHERE, drain=True)
+    for name in ("B", "eta", "gamma"):
+        assert getattr(fit, name) == pytest.approx(known[name], rel=1e-6), name
+    assert fit.lam == pytest.approx(lam, rel=1e-6)
+    assert fit.check_saturation.max_pct < 1e-6 and fit.as_dict()["lam"] == fit.lam
+
+    # the paper's form on the same points is left with the drain factor as its error, and writes no factor
+    paper = fit_subthreshold(points, known["VT"], 25.0, WHERE)
+    assert paper.lam is None and "lam" not in paper.as_dict()
+    assert paper.check_saturation.median_pct > 10.0
+
+
+def test_the_drain_factor_starts_at_4_ut():
+    Ut = kelvin_ut(25.0)
+    vds = np.array([4 * Ut - 1e-6, 4 * Ut, 4 * Ut + 0.1])
+    found = subthreshold_current(0.35, 2e-7, 1.3, 4e-6, Ut, 0.35, vds, 2.0)
+    assert found == pytest.approx([4e-6 * (4 * Ut - 1e-6), 2e-7, 2e-7 * 1.2], rel=1e-12)
+
+
+def test_a_drain_factor_at_its_bound_fails():
+    # a device whose current does not rise with its drain voltage ends the factor at 0
+    Ut = kelvin_ut(25.0)
+    with pytest.raises(FitError, match=f"{WHERE}: lam of the sub-saturation with a drain factor fit ends at its bound 0"):
+        fit_subthreshold(subthreshold_points(SUB_NMOS, Ut), SUB_NMOS["VT"], 25.0, WHERE, drain=True)
+    with pytest.raises(FitError, match="lam of the sub-saturation with a drain factor fit ends at its bound 30"):
+        fit_subthreshold(drain_points(SUB_NMOS, Ut, 40.0), SUB_NMOS["VT"], 25.0, WHERE, drain=True)
