@@ -911,7 +911,7 @@ def solve(lines: list[Line], coupling: float = 0.0, decompositions: dict | None 
             if end == math.inf and any(k is not None for _, k, _ in margins):
                 raise ClosedFormError("a driver never reaches the edge of its present mode")
 
-            # freeze (1 + lam Vds) at the mean drain voltage over the region, because the ramping term has a closed form only with it constant
+            # freeze the drain factor at the mean drain voltage over the region, because the ramping term has a closed form only with it constant
             if ending is None:
                 ending = region.state(end) if end < math.inf else x
             factors = {k: drivers[k].transistor.factor(float(drivers[k].vds((x[2 * k] + ending[2 * k]) / 2))) for k in saturated}
