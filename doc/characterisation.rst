@@ -636,6 +636,55 @@ The capacitances at typ are 3.75 fF for A and 3.66 fF for B of sg13g2_nand2_1, a
      - nand2_1 A rise slew, 85.67 ps against 85.03 ps (+0.8%, 0.15 of the bound)
      - nand2_1 B fall delay, 69.14 ps against 70.50 ps (-1.9%, 0.38 of the bound)
 
+Study corner
+------------
+
+At the sub-threshold study corner, subvt (tt, 25 C, 0.3 V), ``ebbxt characterise`` writes stage files and no Liberty, because the kit ships no tables at 0.3 V to judge a library by. It writes them for the core cells with one input among the cells asked for, which with the sign-off configuration's cells are sg13g2_inv_4 and sg13g2_inv_8 (the study's drivers) and sg13g2_buf_1 (its receiver). It leaves every other cell of the default list out with its reason printed, and refuses a cell named with ``--cells`` that cannot run there. ``ebbxt characterise`` takes the study corner with the Liberty corners by default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - at the study corner
+   * - pins, arcs and thresholds
+     - from the kit's typical Liberty (``sg13g2_stdcell`` at tt and 25 C), because the kit has no library at 0.3 V; the thresholds are percentages of each pin's swing, so they hold at any supply
+   * - input transitions
+     - the kit's typical index, continued by doubling its last point (2.5074 ns) up to the first point past 1000 ns (``STUDY_TRANSITION_NS``), 16 points up to 1283.79 ns, so that a receiver's input table holds the far-node edges of a sub-threshold route
+   * - load
+     - the smallest of the kit's typical index (1 fF), the only load that a stage file needs
+   * - settling probe
+     - from 2 ns, doubled at most ten times (``STUDY_PROBE_DOUBLINGS``, to 2048 ns), because the study's edges take tens to hundreds of nanoseconds
+   * - output edge
+     - from an edge probe at the window's own step rather than a fortieth of the fastest input ramp, which over an edge of tens of nanoseconds would take about 10^5 points
+   * - driven-input table
+     - none, because only one load is run; the stage file names the reason in ``driven_input_reason``, and the closed forms refuse such a cell as a driver
+   * - output stage
+     - the AC run of the output stage at 0.3 V, as at the Liberty corners
+
+A probe that does not settle, or a stage run that fails, fails the command with the cell named. In the study steps at revision ``7393a97`` on two cores the corner took 24 s and 39 ngspice CPU-seconds for the three cells, and gave these figures at the smallest input transition:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - input capacitance, rise, fall (fF)
+     - output capacitance, falling, rising output (fF)
+     - gate-drain feed-through, falling, rising output (fF)
+   * - sg13g2_inv_4
+     - 5.23, 4.89
+     - 4.69, 4.70
+     - 3.20, 3.15
+   * - sg13g2_inv_8
+     - 9.84, 9.21
+     - 9.13, 9.14
+     - 6.14, 6.04
+   * - sg13g2_buf_1
+     - 1.40, 1.32
+     - none
+     - none
+
+sg13g2_buf_1's input capacitance rises to 1.66 fF and 1.75 fF at the last input transition, where its first stage switches slowly under the input.
+
 Mapping with Yosys
 ------------------
 

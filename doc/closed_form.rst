@@ -1,9 +1,9 @@
 Closed forms
 ============
 
-The closed forms give the crosstalk delta of a coupled route without a simulator run. They follow the region-by-region method of Dynamic Crosstalk Analysis in Coupled Interconnects for Ultra-Low Power Applications, Section 3 and Appendices 1 and 2. Two CMOS drivers switch capacitively coupled lumped RC lines, and the active transistor of each driver is a current source while it is saturated and a conductance after it leaves saturation. The derivation below is written from the paper's circuit, regions and boundary conditions. The paper's sub-threshold currents are replaced by the strong-inversion law described in *Device fit*, and the circuit gains the driver's output capacitance, its gate-drain feed-through and the receiver's input capacitance.
+The closed forms give the crosstalk delta of a coupled route without a simulator run. They follow the region-by-region method of Dynamic Crosstalk Analysis in Coupled Interconnects for Ultra-Low Power Applications, Section 3 and Appendices 1 and 2. Two CMOS drivers switch capacitively coupled lumped RC lines, and the active transistor of each driver is a current source while it is saturated and a conductance after it leaves saturation. The derivation below is written from the paper's circuit, regions and boundary conditions. At the Liberty corners the paper's sub-threshold currents are replaced by the strong-inversion law described in *Device fit*. At the sub-threshold study corner the paper's own law is used, and beside it a variant with a drain factor (Sub-threshold forms). At every corner the circuit gains the driver's output capacitance, its gate-drain feed-through and the receiver's input capacitance.
 
-``ebbxt closed-form ROUTESET`` computes the aligned quiet, in-phase and out-of-phase cases of every victim with one neighbour, on both victim edges and at every Liberty corner, and writes ``build/closed_form/CORNER/ROUTESET.json``. It reads the route network, the device fit and the stage tables written by ``ebbxt characterise``, and never the pair runs. ``ebbxt closed-form-check ROUTESET`` then judges each delta against the direct pair runs described in *Pair runs*. ``ebbxt run`` takes both steps after the sign check. The solver works in V, mA, kohm, pF and ns.
+``ebbxt closed-form ROUTESET`` computes the aligned quiet, in-phase and out-of-phase cases of every victim with one neighbour, on both victim edges and at every corner asked for, and writes ``build/closed_form/CORNER/ROUTESET.json``. The Liberty corners are the default, and ``ebbxt run`` asks for the study corner subvt with its study route set. It reads the route network, the device fit and the stage tables written by ``ebbxt characterise``, and never the pair runs. ``ebbxt closed-form-check ROUTESET`` then judges each delta against the direct pair runs described in *Pair runs*. ``ebbxt run`` takes both steps after the sign check. The solver works in V, mA, kohm, pF and ns.
 
 Circuit
 -------
@@ -202,6 +202,134 @@ Where a driver's last-stage input is a net inside the cell (Xleveldown.padres_n 
 
 The solution starts from the single-cell waveform (Δg = 0). Each of a fixed number of passes (``DRIVEN_PASSES``) integrates Δg from the coupled output of the pass before, exactly for a Δv that is linear between the points of an even grid over the node's sampled travel (``DRIVE_GRID``), moves the deviation a set share of the way from that of the pass before (``DRIVEN_RELAXATION``), and solves the lines again with the stage input g_sc + Δg as a piecewise-linear drive. The drive is the travel held from falling back, taken at evenly spaced levels of its travel from 2% to 98% (``DRIVE_PIECES``) and carried on to both rails along its first and last pieces. Every point of the drive is an event that ends a region. On a saturated piece whose overdrive is a + b (t - t1), the driver's current is K b^alpha (t - t0)^alpha, with t0 = t1 - a/b where the piece's overdrive would reach zero, so each piece keeps the closed form of the straight ramp. A last pass that still moves the victim's far-node crossing by more than ``DRIVEN_SETTLED_NS`` leaves the case undecided, and the command fails. The neighbour's stage input is shifted by the victim's stage crossing less its own, each taken in that route's quiet case, so that the two are aligned as the pair runs align them. A straight ramp crosses 50% at t = 0, so no quiet case is solved for its crossing.
 
+Sub-threshold forms
+-------------------
+
+At the study corner subvt (tt, 25 C, 0.3 V) the supply lies below the threshold of every output stage, so each active transistor works in weak inversion over its whole swing. It follows the paper's sub-threshold law (its Section 2) with the one region boundary of *Device fit*:
+
+.. list-table:: The paper's law
+   :header-rows: 1
+
+   * - region
+     - current of the active transistor
+   * - sub-saturation, Vds >= 4 Ut
+     - B exp(Vov / (eta Ut))
+   * - sub-linear, Vds < 4 Ut
+     - gamma Vds exp(Vov / (eta Ut))
+
+.. list-table:: Symbols of the sub-threshold forms
+   :header-rows: 1
+
+   * - symbol
+     - meaning
+     - taken from
+   * - B, eta, gamma
+     - current at Vgs = VT, slope factor and sub-linear conductance at Vgs = VT
+     - the study fit (*Device fit*)
+   * - VT, Ut
+     - threshold of the typical fit and thermal voltage at 25 C
+     - the study fit
+   * - Vov
+     - Vin_k - VT, below 0 over the whole swing
+     - Vin_k(t)
+   * - S, k
+     - slope VDD / T_k of the stage input's ramp, and k = S / (eta Ut)
+     - the driver's stage table
+   * - B_on, g_on
+     - B exp((VDD - VT) / (eta Ut)) and gamma exp((VDD - VT) / (eta Ut)), the current and conductance at full gate drive
+     - the law
+   * - lam
+     - drain factor of the variant, per volt above 4 Ut
+     - the study fit's variant
+
+The circuit is that of Circuit above, which is the paper's Fig. 2b with the output capacitance, feed-through and receiver added. Kirchhoff's current law is unchanged, and only the drivers' modes differ.
+
+.. list-table:: Driver modes of the sub-threshold forms
+   :header-rows: 1
+
+   * - mode
+     - when
+     - current of the active transistor
+   * - idle
+     - before the input ramp
+     - none
+   * - sub-saturated, ramping
+     - the input ramps and Vds lies at or above 4 Ut
+     - I_a exp(k (t - t_a)), with I_a = B exp(Vov(t_a) / (eta Ut)) at the region's start t_a
+   * - sub-saturated
+     - after the ramp, with Vds at or above 4 Ut
+     - B_on
+   * - sub-linear, ramping
+     - the transistor has reached 4 Ut while its input still ramps
+     - g Vds, with g the time average of gamma exp(Vov / (eta Ut)) over the region
+   * - sub-linear
+     - after the ramp, below 4 Ut
+     - g_on Vds, exact
+   * - held
+     - a quiet neighbour, or a glitch case's victim
+     - g_on Vds below 4 Ut in either direction of its drain voltage, and B_on above
+
+A linear input ramp makes the sub-saturated current an exponential in time. With the modal coordinates of Regions, each mode obeys y' = -w y + b0 + b_e exp(k (t - t_a)), with b_e the modal weight of I_a, and its solution is
+
+.. code-block:: text
+
+   y(t) = exp(-w h) y(t_a) + b0 (1 - exp(-w h)) / w + b_e (exp(k h) - exp(-w h)) / (w + k)
+
+with h = t - t_a. This is the paper's Region 1 term, (exp(k t) - exp(-w (t - t0)) exp(k t0)) / (w + k) with t0 the region's start. The rate k is positive and w is not negative, so w + k never vanishes, and the code evaluates the bracket as expm1(k h) - expm1(-w h) so that a short region keeps its digits. After the ramp a sub-saturated driver is the constant current B_on, the paper's Region 2. Once its drain voltage falls to 4 Ut it becomes the conductance g_on, the paper's Region 3 for the first driver and Region 4 for both, where the coupled linear system decays through its eigenvalues.
+
+.. list-table:: The paper's regions for fast ramps (its Section 3), for one driver that leaves sub-saturation first
+   :header-rows: 1
+
+   * - region
+     - lasts
+     - first driver
+     - second driver
+   * - 1
+     - while the inputs ramp
+     - sub-saturated, ramping
+     - sub-saturated, ramping
+   * - 2
+     - from the ramps' end to the first driver's exit at 4 Ut
+     - sub-saturated
+     - sub-saturated
+   * - 3
+     - to the second driver's exit
+     - sub-linear
+     - sub-saturated
+   * - 4
+     - after both exits
+     - sub-linear
+     - sub-linear
+
+In phase both active devices are nmos or both pmos (the paper's Case I), and out of phase one is the nmos of one driver and the other the pmos of the other (its Case II, MN1 and MP2). The paper finds the first exit in closed form and the second by Newton-Raphson. Here every exit is a crossing of Vds = 4 Ut, found by the same bracketing as every event, and the order of the regions follows from each driver's own events as in Regions.
+
+With a slow ramp a driver reaches 4 Ut while its input still ramps, as in the paper's Appendices 1 and 2. Its conductance gamma exp(Vov / (eta Ut)) then grows with time, and the modal solution needs a constant one. The region's conductance is therefore its time average over the region's part of the ramp, gamma exp(Vov_a / (eta Ut)) (exp(x) - 1) / x with x the rise of Vov over the region in units of eta Ut, in the way the strong-inversion form takes its time-averaged least-squares conductance. A region of this mode ends where the overdrive has risen by ``RAMP_PIECE_SHARE`` of eta Ut, so that the conductance grows by at most 28% over it. On the test's slow ramp (a 600 ns ramp that leaves sub-saturation 45 ns before its end) this holds the crossings below 4 Ut within 0.18% of the integration below, where one region over the whole ramp left them 1.06% off.
+
+The law's current jumps at the boundary, from gamma 4 Ut exp(Vov / (eta Ut)) below it to B exp(Vov / (eta Ut)) above it, because B and gamma are fitted on either side of it. For every output stage of the study fit B is the smaller, so a falling drain voltage sees its current rise at 4 Ut and goes on falling, and a held device pushed past 4 Ut carries less current above it and is pushed on. No drain voltage is left to chatter at the boundary. A held victim whose drain voltage just reaches 4 Ut has a glitch peak under 1 mV higher than one that just misses it (tests).
+
+A quiet neighbour and a glitch case's held victim stand on the same law at full gate drive, with its two regions. Below 4 Ut in either direction of its drain voltage it is the conductance g_on, and above 4 Ut the current B_on, and a region ends where its drain voltage crosses 4 Ut. Beyond its rail, where the drain voltage is negative, the device swaps its source and drain and conducts exponentially, while the law stays linear. This is one of the causes of the misses at the study corner (Results).
+
+The paper's law holds no dependence on drain voltage above 4 Ut, while the kit's devices have one (*Device fit*). The variant adds a drain factor, linear because the kit's current rises almost linearly over the study swing (sg13g2_inv_4's nmos at Vgs = 0.3 V carries 62.98, 71.42, 80.12 and 89.05 nA at Vds = 0.15, 0.2, 0.25 and 0.3 V, steps that grow by about 3% where an exponential in Vds would grow them by 13%):
+
+.. list-table:: The variant's law
+   :header-rows: 1
+
+   * - region
+     - current of the active transistor
+   * - sub-saturation, Vds >= 4 Ut
+     - B exp(Vov / (eta Ut)) (1 + lam (Vds - 4 Ut))
+   * - sub-linear, Vds < 4 Ut
+     - gamma Vds exp(Vov / (eta Ut))
+
+After the ramp the variant is the constant B_on (1 - 4 Ut lam) and the conductance B_on lam, so it stays exact. While the input ramps the factor multiplies an exponential in time, so it is frozen as the strong-inversion form freezes (1 + lambda Vds), at the region's starting drain voltage and then at the mean of that and the region's end (``LAMBDA_PASSES``). The variant is fitted the same way as the paper's law (*Device fit*), solved by the same code and judged by the same check, and the paper's form is always computed and judged beside it.
+
+Numerical integration of the same circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ebbxt/integration.py`` integrates the same circuit with the same law, without the closed forms' algebra. Each driver's current is the law itself, the exponential of the ramping input and the sub-linear conductance that grows with it. SciPy's solve_ivp (Radau) runs at ``RELATIVE_TOLERANCE`` and ``ABSOLUTE_TOLERANCE_V`` over segments between events, and each segment holds the region of every sub-threshold device and the band of every receiver fixed, so that its right-hand side is smooth. A segment ends at a corner of an input ramp, at a device's drain voltage crossing 4 Ut or at a receiver's band edge, and the integration stops at the far node's crossing of the delay level.
+
+At the study corner ``ebbxt closed-form`` integrates every aligned in-phase and out-of-phase case of both forms this way, and writes the crossing and the difference in percent of the case's delay under ``integration`` of the case. ``ebbxt closed-form-check`` fails when a difference exceeds the bound given under Check against the direct runs, or when a case lacks it, so that a slip in the algebra is told apart from the law's own error against ngspice. A slip planted in a test, the decay dropped from the exponential integral or the drain factor's reference at 4 Ut turned round, fails this bound, while the same cases without it pass.
+
 Inputs from the project's runs
 ------------------------------
 
@@ -214,6 +342,9 @@ Inputs from the project's runs
    * - VT, K, alpha, lambda and Pv of each output-stage transistor
      - the device sweeps of ``ebbxt fit``
      - ``build/fit/CORNER.json``
+   * - B, eta, gamma and Ut of each output-stage transistor at the study corner, and lam of its variant
+     - the device sweeps of ``ebbxt fit`` at 0.3 V
+     - ``build/fit/subvt.json`` (``subthreshold`` and ``subthreshold_dibl``)
    * - stage arrival and ramp against the cell's input transition
      - single-cell transient runs without coupling, at the cell's characterisation input transitions and smallest load, saving the last stage's input (A of an inverter, Xleveldown.padres_n of sg13g2_IOPadIn)
      - ``build/stages/CORNER/CELL.json`` (``stage``)
@@ -227,7 +358,7 @@ Inputs from the project's runs
      - an AC run at 100 MHz of the output stage's two transistors with their netlist parameters. Co is the drain's capacitance with the gate at its final level, averaged over the drain at its starting rail, a quarter of the swing from it and 50%. Cgd is the gate-to-drain transcapacitance with the drain at its starting rail, averaged over the gate at 25%, 50% and 75%.
      - the same file (``output_stage``)
 
-``ebbxt characterise`` writes a stage file for every characterised cell. A cell whose output is not driven by one NMOS and one PMOS (the output pads) has only its input table.
+``ebbxt characterise`` writes a stage file for every characterised cell. A cell whose output is not driven by one NMOS and one PMOS (the output pads) has only its input table. At the study corner it writes the stage files of the study's core cells alone, at the smallest load, so a cell whose last-stage input lies inside it (sg13g2_buf_1) has no driven-input table there and names the reason in ``driven_input_reason``. The closed forms refuse such a cell as a driver.
 
 Solver constants
 ----------------
@@ -379,7 +510,7 @@ Check against the direct runs
      - within 0.5% of the delay
      - ``INTEGRATION_LIMIT_PCT``
 
-Every aligned in-phase and out-of-phase case of every victim with one neighbour is judged, on both victim edges and at every Liberty corner. A case within the bound is claimed. A case that misses is left out of the claimed set and stands in ``signoff/pending`` by name (``closed_form:ROUTESET/CORNER/VICTIM/CASE/EDGE``) with its measured error. ``ebbxt closed-form-check`` fails on any miss that the pending list does not name, and on any ``closed_form`` row of the route set under which no case misses. A row belongs to the route set when its route-set part (up to its first ``/``), read as a pattern, matches the route set's name, so ``closed_form:ring_*/typ/in_victim/*`` is judged with ``ring_sample``. A row whose corner part is a pattern is judged only when every corner that it can match was checked in the run, because its miss may lie at a corner that was not. A ``*`` also matches ``/``, so a star in the route-set part reaches every corner and its row is judged only in a run of every corner. The delay error and the far-node transition error of every case, quiet included, are reported beside the delta. Every comparison is written to ``build/closed_form/CORNER/ROUTESET.check.json``.
+The last bound is the project's own, set with the sub-threshold forms, and the others are the specification's. Every aligned in-phase and out-of-phase case of every victim with one neighbour is judged, on both victim edges and at every corner checked. At the study corner the paper's form and its variant are judged alike, and the variant's keys end in its name (``closed_form:ROUTESET/subvt/VICTIM/CASE/EDGE/dibl``). A case within the bound is claimed. A case that misses is left out of the claimed set and stands in ``signoff/pending`` by name (``closed_form:ROUTESET/CORNER/VICTIM/CASE/EDGE``) with its measured error. ``ebbxt closed-form-check`` fails on any miss that the pending list does not name, and on any ``closed_form`` row of the route set under which no case misses. A row belongs to the route set when its route-set part (up to its first ``/``), read as a pattern, matches the route set's name, so ``closed_form:ring_*/typ/in_victim/*`` is judged with ``ring_sample``. A row whose corner part is a pattern is judged only when every corner that it can match was checked in the run, because its miss may lie at a corner that was not. The corners that a row can match are the Liberty corners, and the study corner in a run that checks it. A ``*`` also matches ``/``, so a star in the route-set part reaches every corner and its row is judged only in a run of every corner. The delay error and the far-node transition error of every case, quiet included, are reported beside the delta. Every comparison is written to ``build/closed_form/CORNER/ROUTESET.check.json``.
 
 A victim with two neighbours (``bus_middle`` in the sample) is not described by the two-line form. It is recorded under ``not_two_line`` in the result.
 
@@ -672,26 +803,311 @@ The misses that remain are in the in pair, one case at each corner (the same cas
 
 Every glitch peak is claimed. 80 of the 96 closed-form peaks lie above their direct ones, and the largest errors are those of core_victim held low with its sg13g2_inv_8 neighbour rising (+13.3 to +14.6 mV). The cause of that bias is not established.
 
-The paper reports its errors on delays, not on deltas, against SPICE runs of its own sub-threshold buffers. Its figures are given here for comparison only and are never used as limits.
+Study corner
+~~~~~~~~~~~~
 
-.. list-table:: The paper's own figures (its Section 4 and Conclusions)
+The figures below come from ``ebbxt closed-form`` and ``ebbxt closed-form-check`` of ``tests/cases/subvt_sample.toml`` at subvt, run at revision ``7393a97`` on a fresh build made by the study steps of ``ebbxt run`` (``ebbxt fit`` and ``ebbxt characterise`` at subvt, then the study route set's routes, pair runs, sign check, closed forms and check) on two cores. At 0.3 V the deltas are tens of nanoseconds, so every bound is 5% of the direct delta.
+
+.. list-table:: Summary at subvt
+   :header-rows: 1
+
+   * - form
+     - cases judged
+     - claimed
+     - worst claimed delta error (ns)
+     - glitch peaks claimed
+     - worst claimed glitch error (mV)
+     - largest difference from the integration (% of the delay)
+   * - the paper's law
+     - 8
+     - 2
+     - -2.85 (core_victim/in_phase/rise)
+     - 6 of 8
+     - +12.9 (core_aggressor/victim_high/aggressor_rise)
+     - 4.2e-9
+   * - the drain-factor variant
+     - 8
+     - 3
+     - +3.53 (core_victim/out_of_phase/rise)
+     - 6 of 8
+     - +11.1 (core_aggressor/victim_high/aggressor_rise)
+     - 1.05e-3
+
+.. list-table:: Aligned deltas at subvt, from the study steps at revision ``7393a97``
+   :header-rows: 1
+
+   * - victim
+     - case
+     - edge
+     - direct (ns)
+     - paper's law (ns)
+     - error (ns)
+     - variant (ns)
+     - error (ns)
+     - bound (ns)
+   * - core_victim
+     - in phase
+     - rise
+     - -87.03
+     - -89.88
+     - -2.85
+     - -86.42
+     - +0.61
+     - 4.35
+   * - core_victim
+     - in phase
+     - fall
+     - -38.16
+     - -37.00
+     - +1.16
+     - -36.41
+     - +1.75
+     - 1.91
+   * - core_victim
+     - out of phase
+     - rise
+     - +114.51
+     - +153.43
+     - +38.91 (miss)
+     - +118.04
+     - +3.53
+     - 5.73
+   * - core_victim
+     - out of phase
+     - fall
+     - +23.68
+     - +19.65
+     - -4.03 (miss)
+     - +25.67
+     - +1.99 (miss)
+     - 1.18
+   * - core_aggressor
+     - in phase
+     - rise
+     - -26.44
+     - -23.97
+     - +2.47 (miss)
+     - -24.35
+     - +2.09 (miss)
+     - 1.32
+   * - core_aggressor
+     - in phase
+     - fall
+     - -11.03
+     - -8.32
+     - +2.72 (miss)
+     - -8.39
+     - +2.65 (miss)
+     - 0.55
+   * - core_aggressor
+     - out of phase
+     - rise
+     - +56.61
+     - +72.67
+     - +16.07 (miss)
+     - +65.75
+     - +9.14 (miss)
+     - 2.83
+   * - core_aggressor
+     - out of phase
+     - fall
+     - -2.05
+     - -0.43
+     - +1.62 (miss)
+     - +0.57
+     - +2.62 (miss)
+     - 0.10
+
+.. list-table:: Glitch peaks at subvt, from the same run
+   :header-rows: 1
+
+   * - victim
+     - held
+     - neighbour's far node
+     - direct (mV)
+     - paper's law (mV)
+     - error (mV)
+     - variant (mV)
+     - error (mV)
+   * - core_victim
+     - victim low
+     - rise
+     - 23.0
+     - 60.0
+     - +37.0 (miss)
+     - 58.5
+     - +35.4 (miss)
+   * - core_victim
+     - victim low
+     - fall
+     - 19.2
+     - 30.3
+     - +11.1
+     - 27.6
+     - +8.4
+   * - core_victim
+     - victim high
+     - rise
+     - 100.9
+     - 94.4
+     - -6.5
+     - 93.3
+     - -7.5
+   * - core_victim
+     - victim high
+     - fall
+     - 25.3
+     - 62.8
+     - +37.5 (miss)
+     - 59.7
+     - +34.4 (miss)
+   * - core_aggressor
+     - victim low
+     - rise
+     - 8.2
+     - 19.9
+     - +11.7
+     - 19.0
+     - +10.7
+   * - core_aggressor
+     - victim low
+     - fall
+     - 7.5
+     - 8.4
+     - +0.8
+     - 8.7
+     - +1.1
+   * - core_aggressor
+     - victim high
+     - rise
+     - 33.8
+     - 46.7
+     - +12.9
+     - 44.9
+     - +11.1
+   * - core_aggressor
+     - victim high
+     - fall
+     - 9.8
+     - 21.8
+     - +12.0
+     - 20.3
+     - +10.5
+
+Every case that misses stands in ``signoff/pending`` by name with its error and cause. The closed forms agree with the numerical integration of their own circuit to far inside its 0.5%, so the misses are the law's own error against ngspice. Three causes were found on this build.
+
+.. list-table:: Causes of the misses at subvt
+   :header-rows: 1
+
+   * - cause
+     - cases
+     - figures that show it
+   * - The paper's law holds no drain-voltage term. Its current is too low at the top of the swing and too high below the middle.
+     - the paper's law on every out-of-phase case, and on core_aggressor in phase
+     - the paper's law's delay errors of up to +17.07% (core_victim out of phase, rising input), against +1.42% with the variant, which claims that case
+   * - A quiet neighbour, or a glitch case's held victim, pushed beyond its rail conducts exponentially with its source and drain swapped, while the law stays linear.
+     - the variant on core_aggressor's falling input edge in phase and out of phase and on core_victim's out of phase, and both forms on the two glitch peaks beyond a rail
+     - sg13g2_inv_8's rising far node lifts its held sg13g2_inv_4 neighbour 59 mV above its rail in the closed form and 23 mV in the quiet pair run, so the variant's quiet delay is 2.40 ns short. The glitch peaks beyond a rail are 58.5 mV and 59.7 mV in the variant against 23.0 mV and 25.3 mV
+   * - The sub-linear law gamma Vds stands for a current that rises as 1 - exp(-Vds / Ut). It carries about 0.7 times the device's current at Vds = Ut and about 1.55 times at 4 Ut (sg13g2_inv_4's output stage at full gate drive).
+     - the variant on core_aggressor's rising input edge, in phase and out of phase
+     - the held neighbour of core_aggressor's quiet case dips 27.5 mV from its rail in the closed form and 19.2 mV in the pair run. Out of phase the neighbour ends its edge near 4 Ut, and the variant's delay error of +7.91 ns falls to +0.97 ns in a probe on the same build with a conductance that meets the sub-saturated current at 4 Ut
+
+The core pair's aligned out-of-phase delta on core_aggressor's falling input edge is negative in the direct runs (-2.05 ns), and the sign check's row stands in ``signoff/pending`` (*Pair runs*, Study corner).
+
+``tests/cases/subvt_ring.toml`` adds the three-route case to the core pair and is run outside CI, at revision ``7393a97`` on the build named above. Its core pair gives the figures above within 0.02 ns. Of the outer routes of the three-route case, which are mirrors, no delta is claimed by either form, and all eight of their glitch peaks are, in both forms (largest error +13.5 mV with the paper's law and +11.7 mV with the variant, both bus_left held high with its neighbour rising). bus_middle has two neighbours and no two-line form.
+
+.. list-table:: Aligned deltas of bus_left (and bus_right, its mirror) at subvt, from the three-route study run outside CI at revision ``7393a97``
+   :header-rows: 1
+
+   * - victim
+     - case
+     - edge
+     - direct (ns)
+     - paper's law (ns)
+     - error (ns)
+     - variant (ns)
+     - error (ns)
+     - bound (ns)
+   * - bus_left
+     - in phase
+     - rise
+     - -34.25
+     - -30.37
+     - +3.89 (miss)
+     - -31.11
+     - +3.14 (miss)
+     - 1.71
+   * - bus_left
+     - in phase
+     - fall
+     - -14.09
+     - -10.64
+     - +3.45 (miss)
+     - -10.77
+     - +3.32 (miss)
+     - 0.70
+   * - bus_left
+     - out of phase
+     - rise
+     - +66.50
+     - +78.64
+     - +12.14 (miss)
+     - +70.77
+     - +4.27 (miss)
+     - 3.32
+   * - bus_left
+     - out of phase
+     - fall
+     - -1.72
+     - +0.49
+     - +2.20 (miss)
+     - +1.59
+     - +3.31 (miss)
+     - 0.09
+
+
+The paper reports its errors on delays, not on deltas, against SPICE runs of its own sub-threshold buffers. Its figures are given here for comparison only and are never used as limits. Beside them stand the errors of ebbxt's delays at subvt in the run named above, over the rising and falling input edges of each route with its neighbour switching. The paper names its lines aggressor and victim, and here each route of the core pair is judged as a victim in turn, so the columns name the routes: core_aggressor is driven by sg13g2_inv_8 and core_victim by sg13g2_inv_4.
+
+.. list-table:: The paper's own figures (its Section 4 and Conclusions) beside ebbxt's at subvt, average / largest error
    :header-rows: 1
 
    * - figure
-     - aggressor
-     - victim
-   * - in-phase propagation delay, average / largest error (fast ramps)
+     - the paper, aggressor
+     - the paper, victim
+     - ebbxt, the paper's law, core_aggressor
+     - ebbxt, the paper's law, core_victim
+     - ebbxt, the variant, core_aggressor
+     - ebbxt, the variant, core_victim
+   * - in-phase propagation delay (fast ramps)
      - 3.34% / 6.99%
      - 1.71% / 2.75%
-   * - out-of-phase propagation delay, average / largest error (fast ramps)
+     - 7.52% / 9.86%
+     - 5.27% / 6.77%
+     - 1.19% / 1.46%
+     - 1.13% / 1.35%
+   * - out-of-phase propagation delay (fast ramps)
      - 3.44% / 6.15%
      - 2% / 3.91%
-   * - saturation-exit timing, average / largest error, in phase
+     - 7.24% / 13.67%
+     - 10.65% / 17.07%
+     - 3.09% / 5.57%
+     - 0.99% / 1.42%
+   * - saturation-exit timing, in phase
      - 5.197% / 8.120%
      - 4.571% / 7.445%
-   * - saturation-exit timing, average / largest error, out of phase
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+   * - saturation-exit timing, out of phase
      - 4.257% / 9.827%
      - 4.613% / 7.662%
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+
+The direct runs measure no time at which a device leaves sub-saturation, so the exit timing is not compared.
 
 Speed
 -----
@@ -747,4 +1163,4 @@ The closed forms are Python with NumPy and SciPy. The routes of out_victim and o
 Not built yet
 -------------
 
-The sub-threshold version with the paper's current law (``plan:closed_form:subthreshold``) and its variant with a drain-induced barrier lowering term (``plan:closed_form:subthreshold_dibl``), the closed forms at the sub-threshold study corner (``plan:study:subvt``), a three-line form for a victim with two neighbours (``plan:pairs:three_routes``) and the level shifter's fitted law as the drive of the driven last-stage input (``plan:closed_form:driven_stage_law``) stand in ``signoff/pending``.
+A three-line form for a victim with two neighbours (``plan:pairs:three_routes``) and the level shifter's fitted law as the drive of the driven last-stage input (``plan:closed_form:driven_stage_law``) stand in ``signoff/pending``.

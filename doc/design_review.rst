@@ -42,14 +42,14 @@ Findings of the first review
      - The sub-threshold corner has no path that can run
      - every path holds an I/O cell that needs iovdd
      - high
-     - A route set has a core kind, from a core driver to a core receiver, which is the only kind that can run at subvt. ebbxt runs no pair at subvt yet, and the I/O paths at subvt are listed as not applicable.
-     - Not built yet (``plan:paths:core/subvt``). The rows ``plan:paths:in/subvt`` and ``plan:paths:out/subvt`` stand in ``signoff/pending`` with their reason.
+     - A route set has a core kind, from a core driver to a core receiver, which is the only kind that can run at subvt. ``ebbxt run`` runs the sample's core pair at subvt through a route set of its own, ``tests/cases/subvt_sample.toml``, with stage tables, route networks, pair runs, sign check and closed forms there, and the three-route case runs at subvt outside CI (``tests/cases/subvt_ring.toml``). The I/O paths at subvt are listed as not applicable.
+     - The study steps of ``ebbxt run`` on ``tests/cases/subvt_sample.toml``, whose run at revision ``7393a97`` is named in the pair runs document (Study corner) and the closed-form document (Results, Study corner). The rows ``plan:paths:in/subvt`` and ``plan:paths:out/subvt`` stand in ``signoff/pending`` with their reason.
    * - 6
      - The sub-threshold boundaries leave a band with no model
      - boundaries at Ut (26 mV) and 4 Ut (103 mV) at 25 C leave the band between them without a model, and at a 0.30 V supply the 20% and 80% crossings put 60 mV across the active device, inside that band
      - medium
      - One boundary at 4 Ut. ``ebbxt fit`` fits B and eta on the points at or above 4 Ut and gamma on the points from 0 to 4 Ut, and the law it writes takes the region of every drain voltage from that one boundary.
-     - ``tests/test_transistor.py`` (points just either side of 4 Ut fall in the sub-linear and the sub-saturation set) and the fits of the device fit document. The closed forms that use the law are not built yet (``plan:closed_form:subthreshold``).
+     - ``tests/test_transistor.py`` (points just either side of 4 Ut fall in the sub-linear and the sub-saturation set, and the variant's drain factor starts at 4 Ut), the fits of the device fit document, and ``tests/test_subthreshold.py``, where the closed forms take the same boundary: a far-node crossing just either side of a driver's exit at 4 Ut lies in the region of its side, a held victim just either side of 4 Ut changes region, and every case agrees with the numerical integration of its circuit.
    * - 7
      - The swapped-label fault has no failing item
      - swapping the labels in the shared case table swaps both views, so the closed-form bound passes
@@ -142,8 +142,8 @@ Findings of the third review
      - The sub-threshold pair runs cannot start, and would not fit in CI
      - at 0.3 V the core pair's far node settles after the last window of the settling probes (2 ns doubled five times, 64 ns), and a step small enough for its edges makes each run long
      - high
-     - ebbxt runs no pair at subvt yet, so neither the probe nor the step has a sub-threshold rule.
-     - ``plan:paths:core/subvt`` and ``plan:study:subvt`` in ``signoff/pending``.
+     - At the study corner the probe window starts at each route's C V / (2 I), with C its far node's capacitance and I the weaker of its driver's fitted sub-threshold currents at full gate drive, and doubles at most five times from there. The maximum step of every run there follows the slower of the shortest input ramp and the fastest far-node edge of the deck's routes, over 40, and at most the corner's longest gap over 400, and ngspice keeps a point on every corner of the input ramps. Only the core pair runs at subvt in CI, through its own route set, and the three-route case runs outside CI. In the study run of revision ``7393a97`` core_victim's probe started at 146.5 ns and settled in its third window, 586 ns, each run took about 830 points at a maximum step of 1.911 ns (a 0.1 ns step moved no delay by more than 7 ps), and the study corner added 52 s and 52 ngspice CPU-seconds to ``ebbxt run`` on two cores.
+     - The study steps of ``ebbxt run``, whose run at revision ``7393a97`` is named in the pair runs document (Study corner) with its cost, and ``tests/test_pairs.py``: ``test_the_study_probe_starts_from_its_estimate_and_doubles_as_far_as_it_must``, ``test_a_study_probe_that_never_settles_is_refused_with_its_last_window``, ``test_the_step_follows_the_far_node_edge_only_where_it_is_slower_than_the_ramp`` and ``test_the_study_estimate_is_c_v_over_twice_the_weaker_current``.
    * - 18
      - CI had no time to spare
      - the two CI runs of ``900d71e`` took 2014 s and 2869 s, and the CI run of ``ea5ce40`` took 2718 s, of which characterisation took 1775 s, so the spread between runs on a shared machine takes up most of the 20 minutes that the specification keeps to spare out of 60

@@ -134,6 +134,23 @@ The sub-threshold law is the reference paper's, with a single region boundary at
 
 VT is the strong-inversion VT of the same device and corner. B is the current at Vgs = VT and gamma the sub-linear conductance there.
 
+At the study corner a variant with a drain factor is fitted beside the paper's law, for the closed forms to judge beside it (*Closed forms*, Sub-threshold forms):
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - drain current
+     - fitted on
+   * - sub-saturation, Vds >= 4 Ut
+     - B exp((Vgs - VT) / (eta Ut)) (1 + lam (Vds - 4 Ut))
+     - B, eta and lam, on the points with Vgs below VT - 0.05 V and Vds >= 4 Ut, from the paper's B and eta and lam = 1/V
+   * - sub-linear, Vds < 4 Ut
+     - gamma Vds exp((Vgs - VT) / (eta Ut))
+     - gamma with the variant's eta held, as for the paper's law
+
+The factor is linear, not the exponential exp(sigma Vds / (eta Ut)) of a barrier-lowering term, because the kit's current rises almost linearly over the study swing and a factor linear in Vds keeps the closed forms exact after the input ramp. The variant's B is the current at Vgs = VT and Vds = 4 Ut. lam has bounds of its own, 0 and 30 per volt, because the study fit's lam of sg13g2_IOPadIn's core-side nmos, 3.19 per volt, lies above the strong-inversion lambda's bound of 3.
+
 Every third bias point of the fitted grid (the third, sixth and so on, in the order of the sweeps) is left out of every fit. These are the check points, and the laws and their weighting were chosen with the errors on them in view. The points of the offset grid are left out of every fit too. The form of both laws and the weighting of the strong-inversion fit were fixed before the offset grid was added, and neither has changed since. Each fit reports its error on the check points inside its own window and on the offset points inside the same window, taken with the fitted VT: their count, and the median and largest absolute relative error. The fits use SciPy's ``least_squares``, with residuals of the logarithm for the sub-threshold law. The sub-saturation fit starts every device from the same B and eta, because these residuals are linear in log B and 1/eta, so the fit has a single minimum, which it reaches from any start inside the bounds. The strong-inversion fit and the sub-linear conductance start from values drawn from the sweep itself. The strong-inversion law is fitted in each window pass with relative residuals first, and then again from that result with each residual divided by the square root of the point's current times the window's largest current. Relative residuals alone let the moderate-inversion points near the window's lower edge weigh as much as the points near the supply, which carry the current that switches a line. With the second step, ``ebbxt closed-form-check`` on the sample missed 24 of 96 cases instead of 30 (runs of revisions ``ff96cd0`` and ``15dd0b9``). A fit that does not converge, or whose parameter ends at one of its bounds, stops the command with a message that names the device and corner. The bounds lie far outside the kit's devices, so reaching one means that the fit failed:
 
 .. list-table::
@@ -193,11 +210,17 @@ Every third bias point of the fitted grid (the third, sixth and so on, in the or
      - 1e-20
      - 100
      - from the data with the fitted eta
+   * - lam
+     - the sub-threshold variant
+     - 1/V
+     - 0
+     - 30
+     - 1
 
 Corners
 -------
 
-The Liberty corners (typ, slow and fast) are swept at their own supplies and temperature. The sub-threshold study corner, subvt, is swept at tt, 25 C and a supply of 0.3 V, which the command checks against the VT fitted at typ for every device. Its sweeps hold no point of strong inversion, so only the sub-threshold law is fitted there, with the VT of the typical fit. The drivers of a last-stage input are fitted at the Liberty corners alone, because every I/O cell needs iovdd and its hv stages do not switch at the study supply.
+The Liberty corners (typ, slow and fast) are swept at their own supplies and temperature. The sub-threshold study corner, subvt, is swept at tt, 25 C and a supply of 0.3 V, which the command checks against the VT fitted at typ for every device. Its sweeps hold no point of strong inversion, so only the sub-threshold law and its variant are fitted there, with the VT of the typical fit. The variant is fitted at the study corner alone, where the closed forms use it. The drivers of a last-stage input are fitted at the Liberty corners alone, because every I/O cell needs iovdd and its hv stages do not switch at the study supply.
 
 Fit file
 --------
@@ -225,6 +248,8 @@ Fit file
      - for an output stage at a Liberty corner, the drain sweep of the fitted grid at the largest gate voltage (``vgs``), as drain voltages in V (``vds``) and currents in A (``current``), from 0 V; the glitch closed forms hold a victim's rail on it
    * - subthreshold
      - the sub-threshold law with its check and offset-grid errors above and below 4 Ut
+   * - subthreshold_dibl
+     - at subvt alone, the variant with its drain factor ``lam`` and the same errors
 
 Results
 -------
@@ -750,6 +775,86 @@ sg13g2_inv_8 has twice the fingers of sg13g2_inv_4 at the same finger width, and
 Both laws leave errors of the size the tables show, although every fit converged inside its bounds. In strong inversion the median error on the offset grid, 2.4% to 3.6%, lies close to that on the check points, 2.4% to 4.0%. The factor (1 + lambda Vds) is linear, while the kit's saturated current rises ever more slowly with Vds, so the law overestimates the current of sg13g2_inv_4's NMOS at Vgs = Vds = 1.2 V at typ by 5.6% (from the sweeps of the run named above).
 
 The sub-threshold law holds no dependence on drain voltage, while the kit's devices do. In the typical sweep of sg13g2_inv_4's NMOS at Vgs = 0.2 V the current rises from 5.7 nA at Vds = 0.3 V to 15.2 nA at 1.2 V. The law's error above 4 Ut therefore grows with the span of drain voltage. At the 0.3 V study supply its median is 6% to 15% on the check points and 5% to 11% on the offset grid, and at the Liberty corners, whose sweeps reach 1.08 V to 1.32 V, it is 19% to 31% and 19% to 32%. At every Liberty corner the largest error above 4 Ut on the offset grid lies at the lowest drain voltage above 4 Ut of its drain sweep at Vgs = V/4 plus half a step, where the law carries 1.6 to 3.2 times the device's current. Where the fitted grid's lowest gate level, V/3, lies above VT - 0.05 V (every device at slow and fast, and the PMOS devices at typ), the fitted grid holds no point above 4 Ut below Vds = V/4, so its check points never sample that part of the region. Below 4 Ut the linear law stands in for 1 - exp(-Vds/Ut), which it meets only near zero. Its median error is about 25% on the check points at every corner and 15% to 21% on the offset grid, whose drain levels lie at other fractions of Ut. These figures come from the sweeps of the run named above.
+
+The variant with a drain factor, fitted at the study corner alone, takes the median error above 4 Ut on the offset grid from 5.3% to 11.0% down to 0.5% to 0.7%. Its figures come from ``build/fit/subvt.json`` of ``ebbxt fit`` at revision ``7393a97``, on the build of the study run named in *Closed forms* (Results, Study corner), whose figures of the paper's law equal those of the tables above to the digits printed. Below 4 Ut both laws share the linear form and keep its error.
+
+.. list-table:: Sub-threshold variant at subvt
+   :header-rows: 1
+
+   * - device
+     - B (uA)
+     - eta
+     - lam (1/V)
+     - gamma (uA/V)
+   * - sg13g2_inv_4 XP0
+     - 4.344
+     - 1.500
+     - 1.293
+     - 66.13
+   * - sg13g2_inv_4 XN0
+     - 4.352
+     - 1.430
+     - 2.928
+     - 65.1
+   * - sg13g2_inv_8 XN0
+     - 8.703
+     - 1.430
+     - 2.928
+     - 130.2
+   * - sg13g2_inv_8 XP0
+     - 8.686
+     - 1.500
+     - 1.293
+     - 132.2
+   * - sg13g2_IOPadIn Xleveldown.Xn_lvinv
+     - 5.992
+     - 1.415
+     - 3.194
+     - 89.26
+   * - sg13g2_IOPadIn Xleveldown.Xp_lvinv
+     - 4.919
+     - 1.458
+     - 1.338
+     - 75.37
+
+.. list-table:: Variant's fit errors at subvt, median / largest, % (points)
+   :header-rows: 1
+
+   * - device
+     - above 4 Ut, check
+     - above 4 Ut, offset grid
+     - below 4 Ut, check
+     - below 4 Ut, offset grid
+   * - sg13g2_inv_4 XP0
+     - 0.5 / 3.2 (251)
+     - 0.5 / 3.4 (755)
+     - 26.2 / 59.6 (231)
+     - 17.4 / 58.0 (565)
+   * - sg13g2_inv_4 XN0
+     - 0.7 / 4.5 (251)
+     - 0.7 / 5.6 (755)
+     - 25.8 / 55.0 (231)
+     - 17.8 / 53.7 (565)
+   * - sg13g2_inv_8 XN0
+     - 0.7 / 4.5 (251)
+     - 0.7 / 5.6 (755)
+     - 25.8 / 55.0 (231)
+     - 17.8 / 53.7 (565)
+   * - sg13g2_inv_8 XP0
+     - 0.5 / 3.2 (251)
+     - 0.5 / 3.3 (755)
+     - 26.3 / 59.6 (231)
+     - 17.4 / 58.0 (565)
+   * - sg13g2_IOPadIn Xleveldown.Xn_lvinv
+     - 0.6 / 4.1 (251)
+     - 0.6 / 5.5 (755)
+     - 25.6 / 53.8 (231)
+     - 17.7 / 52.7 (565)
+   * - sg13g2_IOPadIn Xleveldown.Xp_lvinv
+     - 0.5 / 3.2 (251)
+     - 0.5 / 3.3 (755)
+     - 26.8 / 60.4 (231)
+     - 17.6 / 58.7 (565)
 
 Level shifter
 ~~~~~~~~~~~~~

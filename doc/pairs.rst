@@ -24,7 +24,7 @@ Each run is one deck from the template ``ebbxt/decks/pair.sp``, built from the r
    * - coupling
      - one capacitor between the victim's far node and each neighbour's; a neighbour's coupling to a route outside the deck is grounded on its own far node
 
-Only the inputs, far nodes and end outputs of every route, and the victim's last-stage input, are saved. The maximum step is the shortest input ramp over 40, and at most the corner's longest settling gap over 400, and the step count is limited as in characterisation. A probe run only measures when the victim settles, so its maximum step is its window over 400. A run that fails, or whose far nodes and end outputs have not settled on their rails before the second edges and at the end, stops the command with the deck named.
+Only the inputs, far nodes and end outputs of every route, and the victim's last-stage input, are saved. The maximum step is the shortest input ramp over 40, and at most the corner's longest settling gap over 400, and the step count is limited as in characterisation. At the study corner the maximum step follows the slower of the shortest input ramp and the fastest far-node edge of the deck's routes instead, as characterisation's step follows the output edge (Study corner below). A probe run only measures when the victim settles, so its maximum step is its window over 400. A run that fails, or whose far nodes and end outputs have not settled on their rails before the second edges and at the end, stops the command with the deck named.
 
 Cases
 -----
@@ -57,7 +57,7 @@ Phase is judged at the far nodes, so a neighbour's input edge follows from the s
 
 The delay of a victim edge runs from the victim driver's input at its 50% to the end cell's input (the far node) at its 50%, with thresholds read from the kit Liberty header of each pin's library and taken on each pin's own swing. The delta of a case is its delay minus the quiet delay of the same edge. The path delay runs on to the end cell's output. In the quiet and aligned runs the far node's transition is measured too, at the driver library's slew thresholds, because it is the driver's output transition; the skew runs leave it out, since a skewed neighbour can carry the far node past a slew threshold before the victim's own edge. The glitch peak is the largest excursion of the victim's far node from its rail while the neighbours switch, in volts.
 
-The time between the two edges of a run is set from quiet probe runs, as in characterisation. Each route is probed as a victim, in a window doubled until its far node and end output settle within 0.5% of their swing. The probe window starts at the route's gap at the corner simulated before, and at 2 ns at the first corner. It is doubled at most five times (from 2 ns, to 64 ns), and a route that has not settled by then is refused with that window named. A victim's gap is 1.5 times the longest settling time among the routes of its deck plus 50 ps, because its neighbours switch too. In a switching run the second edges start that gap after the last first edge has ended, so a neighbour shifted by the alignment or the skew still settles before them. Every run keeps the maximum step of the corner's longest gap, so that a victim's figures do not depend on the gaps of the other decks at its corner. The gaps go to ``gaps_ns`` of the paths file, and the longest to ``gap_ns``. Edge times are rounded to 1 fs, because two sources whose edges lie a few zeptoseconds apart stop ngspice with "Timestep too small".
+The time between the two edges of a run is set from quiet probe runs, as in characterisation. Each route is probed as a victim, in a window doubled until its far node and end output settle within 0.5% of their swing. The probe window starts at the route's gap at the corner simulated before, and at 2 ns at the first corner. It is doubled at most five times (from 2 ns, to 64 ns), and a route that has not settled by then is refused with that window named. At the study corner the window starts from the route's own C V / (2 I) and is doubled at most five times from there (Study corner below). A victim's gap is 1.5 times the longest settling time among the routes of its deck plus 50 ps, because its neighbours switch too. In a switching run the second edges start that gap after the last first edge has ended, so a neighbour shifted by the alignment or the skew still settles before them. Every run keeps the maximum step of the corner's longest gap, so that a victim's figures do not depend on the gaps of the other decks at its corner. The gaps go to ``gaps_ns`` of the paths file, and the longest to ``gap_ns``. Edge times are rounded to 1 fs, because two sources whose edges lie a few zeptoseconds apart stop ngspice with "Timestep too small".
 
 Two victims whose decks describe the same circuit share one set of runs. The circuits are compared from the members' electrical description (driver and end cells, input ramp, route resistance and capacitances, board load, the couplings inside the deck and the couplings that the deck grounds), exactly and in any order of the neighbours, never by name. The first victim in route-set order is simulated, and the other takes every figure with the run folder that made it. Each corner's result names such victims in its ``same_as`` map. In the sample, ``in_aggressor`` shares the runs of ``in_victim`` and ``bus_right`` those of ``bus_left``.
 
@@ -420,7 +420,85 @@ A negative skew makes the neighbours switch first. Out of phase, the largest del
 
 In the CI run of ``4ac75cb`` the sign check passed on 106 of the 108 aligned deltas of the three corners. The two misses are the two views of the in pair's rising edge at slow, +1.99 ps out of phase against the +2 ps of the check, and stand in ``signoff/pending`` with that figure. The planted swapped-label fault made the sign check fail on all 8 deltas of ``tests/cases/sign_pair.toml`` at typ in the sign-off run of that CI run.
 
+Study corner
+------------
+
+The sub-threshold study corner, subvt (tt, 25 C, 0.3 V), runs only core routes, because every I/O cell needs iovdd and its hv stages do not switch at a core supply below threshold. ``ebbxt run`` runs the route set ``tests/cases/subvt_sample.toml`` there, which holds the core pair of the sample alone, after the Liberty corners (its ``--study`` option, empty for none). ``tests/cases/subvt_ring.toml`` adds the three-route case and is run outside CI. The pins, arcs and thresholds come from the kit's typical tables, because the kit ships no Liberty at 0.3 V, and the thresholds are percentages of each pin's swing.
+
+At 0.3 V a route's edges last hundreds of nanoseconds. Its probe window therefore starts at C V / (2 I), where C is the far node's capacitance (the route's ground capacitance, every coupling and the receiver's pin capacitance), V the swing and I the weaker of its driver's two sub-threshold currents at full gate drive from the study fit (*Device fit*). The window is doubled at most five times from there, and a route that has not settled then is refused with its last window named. The quiet probe that settles also gives the route's fastest far-node edge over its full swing (its 20% to 80% transition over 0.6). The maximum step of every run at the corner is the slower of the shortest input ramp and the fastest far-node edge of the deck's routes, over 40, and at most the corner's longest gap over 400. ngspice places a point on every corner of the input ramps, so a step far longer than a 0.16 ns input ramp still resolves it.
+
+.. list-table:: The core pair at subvt, from ``ebbxt simulate`` in the study steps at revision ``7393a97`` on two cores (``taskset -c 6,7``)
+   :header-rows: 1
+
+   * - victim
+     - quiet delay to the far node, rise, fall (ns)
+     - far-node transition, rise, fall (ns)
+     - in-phase delta, rise, fall (ns)
+     - out-of-phase delta, rise, fall (ns)
+     - glitch peak, victim low: aggressor rise, fall; victim high: rise, fall (mV)
+   * - core_victim
+     - 158.52, 70.25
+     - 221.57, 89.35
+     - -87.03, -38.16
+     - +114.51, +23.68
+     - 23.0, 19.2, 100.9, 25.3
+   * - core_aggressor
+     - 85.32, 37.86
+     - 118.00, 47.09
+     - -26.44, -11.03
+     - +56.61, -2.05
+     - 8.2, 7.5, 33.8, 9.8
+
+core_victim's first probe window was its estimate of 146.5 ns, and it settled in the third, 586 ns, 509.7 ns after its input edge, which gave a gap of 764.5 ns for both routes. The fastest far-node edge was about 78 ns (core_aggressor's rising far node), so the maximum step was set by the gap, at 1.911 ns, and each run holds about 830 points. The same three decks of core_victim (quiet, in phase, out of phase) run again with a maximum step of 0.1 ns (about 15,300 points) moved no delay by more than 7 ps and no delta by more than 4.4 ps.
+
+core_aggressor's aligned out-of-phase delta on its falling input edge is negative, -2.05 ns. Its far node, driven by sg13g2_inv_8, crosses 50% about 38 ns after its input, while its sg13g2_inv_4 neighbour's crosses about 160 ns after its own, so the neighbour has barely moved when the victim's edge is over. In the quiet run the neighbour is held at its rail by its pmos and rises 23 mV above it as the victim rises. In the out-of-phase run that pmos has turned off, and the neighbour floats up with the victim by 55 mV, so the victim sees less of its coupling than in the quiet run. The sign check fails on it, and the row stands in ``signoff/pending``.
+
+.. list-table:: The three-route case at subvt, from ``ebbxt simulate`` of ``tests/cases/subvt_ring.toml`` outside CI at revision ``7393a97``
+   :header-rows: 1
+
+   * - victim
+     - quiet delay to the far node, rise, fall (ns)
+     - in-phase delta, rise, fall (ns)
+     - out-of-phase delta, rise, fall (ns)
+   * - bus_left, bus_right
+     - 127.91, 56.51
+     - -34.25, -14.09
+     - +66.50, -1.72
+   * - bus_middle
+     - 317.93, 139.74
+     - -242.63, -105.71
+     - +342.39, +171.71
+
+The middle route, sg13g2_inv_4 between two sg13g2_inv_8, moves by up to 1.08 times its quiet delay out of phase and 0.76 times in phase. The outer routes show the core pair's negative out-of-phase delta on their falling input edge (-1.72 ns), for the same reason, and stand in ``signoff/pending``. The core pair in that run lies within 0.02 ns of the figures above in every delta, because its runs keep the step of the set's longest gap.
+
+.. list-table:: Cost of the study corner in the CI sample, on two cores (``taskset -c 6,7``) at revision ``7393a97``
+   :header-rows: 1
+
+   * - step
+     - wall time (s)
+     - ngspice CPU (s)
+   * - ``ebbxt characterise`` at subvt (stage tables of sg13g2_inv_4, sg13g2_inv_8 and sg13g2_buf_1)
+     - 24
+     - 39
+   * - ``ebbxt routes`` of the study route set
+     - 1
+     - 0
+   * - ``ebbxt simulate`` of the study route set
+     - 8
+     - 13
+   * - ``ebbxt signs`` of the study route set
+     - 1
+     - 0
+   * - ``ebbxt closed-form`` of the study route set
+     - 18
+     - 0
+   * - ``ebbxt closed-form-check`` of the study route set
+     - 0
+     - 0
+
+The study fit was part of ``ebbxt fit`` before, and its drain-factor variant adds no run. The study corner therefore adds about 52 s and 52 ngspice CPU-seconds to ``ebbxt run``, and its tests about 40 s to the test step (164 s against 124 s for revision ``1674004``, before the study corner, in one session on the same two cores), together about 1.5 minutes to CI. The three-route case at subvt took 14 s and 25 ngspice CPU-seconds to simulate and 24 s for its closed forms.
+
 Limitations
 -----------
 
-The sub-threshold corner has no pair runs yet. A victim is run with its own neighbours only, and a neighbour's coupling to a third route is grounded. The skew sweep moves all neighbours of a victim together. The glitch runs hold the victim's input at each rail and switch the neighbours aligned with each other, with no skew sweep.
+A victim is run with its own neighbours only, and a neighbour's coupling to a third route is grounded. The skew sweep moves all neighbours of a victim together. The glitch runs hold the victim's input at each rail and switch the neighbours aligned with each other, with no skew sweep.

@@ -35,7 +35,7 @@ Every error and verdict is the one that the check wrote, and never computed agai
 Run plan
 --------
 
-The figures that the report expects follow the run plan of ``ebbxt run``. A corner of the sign-off configuration is a Liberty corner, and the sub-threshold corner ``subvt`` is a study corner.
+The figures that the report expects follow the run plan of ``ebbxt run``. A corner of the sign-off configuration is a Liberty corner, and the sub-threshold corner ``subvt`` is a study corner. ``ebbxt run`` runs a route set of its own at the study corner, so the report of the main route set schedules nothing there.
 
 .. list-table::
    :header-rows: 1
@@ -45,13 +45,13 @@ The figures that the report expects follow the run plan of ``ebbxt run``. A corn
      - left out, with its pending row
    * - pair runs (quiet, aligned and glitch)
      - every route at every Liberty corner
-     - every route at a study corner (``plan:paths:KIND/CORNER``)
+     - every core route at a study corner, with no row, because the study runs its own route set, and every I/O route there (``plan:paths:KIND/CORNER``)
    * - skew sweep
      - every route at the skew corners, typ unless ``--skew-corners`` says otherwise, as for ``ebbxt simulate``
      - the other corners, with no row
    * - closed forms (deltas and glitch peaks)
      - every victim with one neighbour at every Liberty corner
-     - a victim with two or more neighbours (``plan:pairs:three_routes``), a victim with none (no row), and every victim at a study corner (``plan:study:CORNER``)
+     - a victim with two or more neighbours (``plan:pairs:three_routes``), a victim with none (no row), and every victim at a study corner as for the pair runs
    * - OpenSTA
      - every route at every Liberty corner
      - every route at a study corner, which has no Liberty, with no row

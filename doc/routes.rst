@@ -73,13 +73,15 @@ Each route is one lumped section, as in the reference paper, "Dynamic Crosstalk 
    * - ``ground_ff``
      - the ground capacitance of the whole route
    * - ``end_pin_ff``
-     - the end pin's ``capacitance`` from the written Liberty of the corner
+     - the end pin's ``capacitance`` from the written Liberty of the corner, or at the study corner the mean of the rising and falling input capacitance at the first input transition of the end cell's stage file
    * - ``coupling_ff``
      - for each paired route, the coupling capacitance per um times the run-together length
    * - ``input_transition_ns``, ``board_load_pf``, ``pad_ramp_ns``
      - as the route set gives them
 
 The end pin's capacitance is the only figure that changes with the corner. A route whose driver or end cell is missing from a corner's written libraries is left out of that corner, and so is every route paired with it, because its neighbour's driver is needed to hold or switch the neighbour. ``ebbxt routes`` lists each one, and fails when ``signoff/pending`` does not name it as ``routes:ROUTESET/CORNER/ROUTE``, or when a ``routes`` row of the route set names nothing that is left out.
+
+The sub-threshold study corner, subvt, has no Liberty. ``ebbxt routes --corners subvt`` takes its cells from the stage files that ``ebbxt characterise`` writes there (``build/stages/subvt/CELL.json``), with their pins from the kit's typical tables, and leaves out a route whose cell has none. It writes the route network alone, with no harness, SDC or SPEF, because OpenSTA does not time the study corner. ``ebbxt run`` writes it for the study route set ``tests/cases/subvt_sample.toml``, the core pair of the sample.
 
 Metal stack
 -----------
@@ -208,7 +210,7 @@ The hand calculation for Metal3, 0.2 um wide with its neighbours 0.21 um away, g
 Sample route set
 ----------------
 
-``tests/cases/ring_sample.toml`` holds four cases on Metal3 at 0.2 um width and 0.21 um spacing: a core pair (sg13g2_inv_4 and sg13g2_inv_8 into sg13g2_buf_1, 300 um), an out pair (the same drivers into sg13g2_IOPadOut4mA with 5 pF on the pad, 500 um), an in pair (sg13g2_IOPadIn into sg13g2_buf_1, 300 um) and three core routes side by side (500 um), the middle one paired with both others. At 500 um each pair couples 60.9 fF, and the middle route of the three carries two such capacitors and 27.4 fF to ground, against 53.1 fF for each outer route, whose other side is open. These figures are from ``build/routes/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``900d71e``, and they are the same at every corner.
+``tests/cases/subvt_sample.toml`` holds the sample's core pair alone for the study corner, and ``tests/cases/subvt_ring.toml`` its core pair and three-route case, run at the study corner outside CI (*Pair runs*, Study corner). ``tests/cases/ring_sample.toml`` holds four cases on Metal3 at 0.2 um width and 0.21 um spacing: a core pair (sg13g2_inv_4 and sg13g2_inv_8 into sg13g2_buf_1, 300 um), an out pair (the same drivers into sg13g2_IOPadOut4mA with 5 pF on the pad, 500 um), an in pair (sg13g2_IOPadIn into sg13g2_buf_1, 300 um) and three core routes side by side (500 um), the middle one paired with both others. At 500 um each pair couples 60.9 fF, and the middle route of the three carries two such capacitors and 27.4 fF to ground, against 53.1 fF for each outer route, whose other side is open. These figures are from ``build/routes/CORNER/ring_sample.json`` of the CI run on a clean clone of revision ``900d71e``, and they are the same at every corner.
 
 Limitations
 -----------

@@ -1,6 +1,6 @@
 # ebbxt
 
-ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs, the static timing view (harness, SDC and SPEF per corner, OpenSTA with SDF written and read back, and the whole-path check against the direct runs), the Yosys mapping of a small design onto each corner's core library with its proof of equality, and the report that sets the three views side by side. Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, and the cells and corners not yet characterised.
+ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs, the sub-threshold study corner (0.3 V) with its stage tables, the core pair's direct runs and the closed forms with the paper's own current law and a variant with a drain factor, each checked against the direct runs and against a numerical integration of its own circuit, the static timing view (harness, SDC and SPEF per corner, OpenSTA with SDF written and read back, and the whole-path check against the direct runs), the Yosys mapping of a small design onto each corner's core library with its proof of equality, and the report that sets the three views side by side. Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the three-line closed forms, the sub-threshold corner's misses, and the cells and corners not yet characterised.
 
 Every number comes from ebbxt's own ngspice runs on the kit's device models and netlists. No table is copied from a shipped library, and a run that fails stops the table it belongs to.
 
@@ -16,7 +16,7 @@ The pads are simulated on a project netlist in which the kit's antenna and pad d
 
 ## Set-up
 
-With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs, times every path with OpenSTA and judges it against the direct runs, maps a small design onto each corner's core library with Yosys and proves it equal to its source, and writes the report. The second runs the tests.
+With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs, times every path with OpenSTA and judges it against the direct runs, maps a small design onto each corner's core library with Yosys and proves it equal to its source, runs the sample's core pair at the sub-threshold study corner with its closed forms and their check, and writes the report. The second runs the tests.
 
 ```sh
 python3 -m pip install . && ebbxt run tests/cases/ring_sample.toml
@@ -25,9 +25,9 @@ python3 -m pip install ".[test]" && python3 -m pytest -q
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machine, which `.ci/run` takes when `PDK_ROOT` is unset), and ngspice 45 must be on `PATH`. Runs go to `build/runs/`, the pads' project netlists to `build/netlists/`, libraries to `build/lib/CORNER/`, and each corner's grid and interpolation figures to `build/lib/CORNER/characterisation.json`. `pip install .` leaves setuptools' own build files in `build/setuptools/`. The I/O library of each corner is compared with the kit's `sg13g2_io` tables, and the median error and every compared entry are written to `build/lib/CORNER/kit_comparison.json` and `kit_comparison.csv`. `ebbxt characterise` fails when that median is above the specification's bound (Characterisation, Comparison with the kit's I/O tables).
 
-`ebbxt characterise` also writes a stage file for every characterised cell with one input, `build/stages/CORNER/CELL.json`: the arrival and ramp of the cell's last-stage input and its input capacitance to 50% of the swing and its input charge at each tenth of the swing against its input transition, from single-cell runs, for a cell whose last-stage input is a net inside it that net's waveform and its feedback from the output, from single-cell runs at the smallest and largest load, and for the drivers the output stage's capacitance and gate-drain feed-through from a small-signal run.
+`ebbxt characterise` also writes a stage file for every characterised cell with one input, `build/stages/CORNER/CELL.json`: the arrival and ramp of the cell's last-stage input and its input capacitance to 50% of the swing and its input charge at each tenth of the swing against its input transition, from single-cell runs, for a cell whose last-stage input is a net inside it that net's waveform and its feedback from the output, from single-cell runs at the smallest and largest load, and for the drivers the output stage's capacitance and gate-drain feed-through from a small-signal run. At the sub-threshold study corner, subvt (tt, 25 C, 0.3 V), which it takes with the Liberty corners by default, it writes the stage files of the core cells with one input and no Liberty, because the kit has no tables at 0.3 V (Characterisation, Study corner).
 
-`ebbxt fit` sweeps the output-stage transistors of sg13g2_inv_4, sg13g2_inv_8 and sg13g2_IOPadIn at every Liberty corner and at the sub-threshold study supply, and the hv level shifter that drives the last-stage input of sg13g2_IOPadIn at every Liberty corner, and writes the fitted strong-inversion and sub-threshold parameters to `build/fit/CORNER.json`, as the device fit document describes.
+`ebbxt fit` sweeps the output-stage transistors of sg13g2_inv_4, sg13g2_inv_8 and sg13g2_IOPadIn at every Liberty corner and at the sub-threshold study supply, and the hv level shifter that drives the last-stage input of sg13g2_IOPadIn at every Liberty corner, and writes the fitted strong-inversion and sub-threshold parameters to `build/fit/CORNER.json`, as the device fit document describes. At the study supply it also fits the sub-threshold law's variant with a drain factor.
 
 `ebbxt routes ROUTESET` reads a route set (the embedded default is `tests/cases/ring_sample.toml`), computes each route's resistance, ground capacitance and coupling capacitances from the kit's typical ITF, and writes the route network of every corner to `build/routes/CORNER/ROUTESET.json`, as the routes document describes. Beside it, it writes the static-timing view of the same network: a Verilog harness (`ROUTESET.v`), an SDC (`ROUTESET.sdc`) and three SPEF files in which each coupling capacitor is grounded at 0, 1 and 2 times its value (`ROUTESET.cc0.spef` to `ROUTESET.cc2.spef`). It needs the libraries that `ebbxt characterise` writes to `build/lib/CORNER/`, because it takes each receiver's pin capacitance from them and leaves out of a corner every route through a cell that the corner's libraries lack.
 
@@ -49,7 +49,7 @@ A route's delta can be read from these files of each corner, where VICTIM is the
 
 `ebbxt report ROUTESET` writes `build/report/ROUTESET.md`, which sets the figures of every path at every corner side by side: the quiet delays, the aligned deltas of the direct runs, the closed forms and OpenSTA's 0 x and 2 x window, the worst skewed deltas, the glitch peaks, OpenSTA's path delays at 0, 1 and 2 times the coupling, and each error against its bound, with the file and run folder of every figure and the git revision of its own run. Beside it, it draws the histograms of the closed-form delta errors, glitch peak errors and OpenSTA path errors as PNG, each with its bins in a table, and it ends with every miss and its pending row and with the paper's own error figures. It runs no simulation. The figures that it expects follow the run plan, so a figure that the plan leaves out (the skew sweep away from its corners, the closed form of a victim with two neighbours, anything at the sub-threshold study corner) is printed with its reason and pending row, and a scheduled figure that is missing stops it with its file named. The report document describes it, and `doc/report_sample.md` is a sample.
 
-`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta, sta-check, map and report in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
+`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta, sta-check and map, then routes, simulate, signs, closed-form and closed-form-check of the study route set at the study corner, and report, in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. The study route set is `tests/cases/subvt_sample.toml`, the sample's core pair alone, and `--study` names another or, left empty, none. At the study corner `ebbxt closed-form` computes the paper's sub-threshold law and its variant side by side and integrates each switching case numerically, and `ebbxt closed-form-check` judges both forms and fails when a closed form differs from its integration by more than 0.5% of the delay (Closed forms, Sub-threshold forms). `tests/cases/subvt_ring.toml` adds the three-route case and is run at the study corner outside CI. Every command prints the same two times of its own when it ends.
 
 `ebbxt pad-options` repeats the study that chose the pads' netlist (Characterisation, Pad simulation study). It is not part of CI, because the kit netlist's runs that stop make it longer than the CI budget allows.
 
@@ -81,7 +81,7 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 
 ## CI
 
-`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `ed4483e` took 1144 s on two cores (`taskset -c 0,1`): 1054 s for the main job (characterise 733 s with 1431 ngspice CPU-seconds, simulate 240 s with 472, closed-form 62 s), 52 s for the tests and 30 s for the sign-off.
+`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `ed4483e` took 1144 s on two cores (`taskset -c 0,1`): 1054 s for the main job (characterise 733 s with 1431 ngspice CPU-seconds, simulate 240 s with 472, closed-form 62 s), 52 s for the tests and 30 s for the sign-off. The study corner adds about 52 s and 52 ngspice CPU-seconds to the main job and about 40 s to the tests, measured step by step at revision `7393a97` on two cores (Pair runs, Study corner).
 
 ## Documents
 
@@ -89,7 +89,7 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 |---|---|
 | `doc/characterisation.rst` | how a cell is characterised, cells with side inputs among them, with the sign-off figures of each corner, and the Yosys mapping onto the core library |
 | `doc/device_fit.rst` | the transistor models of the closed forms, fitted to ngspice sweeps, with their errors on check points and on an offset grid of bias points left out of every fit |
-| `doc/closed_form.rst` | the strong-inversion closed forms of two coupled routes, region by region, and their check against the direct runs |
+| `doc/closed_form.rst` | the strong-inversion and sub-threshold closed forms of two coupled routes, region by region, their check against the direct runs and the numerical integration of the sub-threshold forms' own circuit |
 | `doc/routes.rst` | the route-set format, the per-unit-length parasitics and their two references, and the route network |
 | `doc/pairs.rst` | the direct pair runs, their alignment, the skew sweep and the sign check, with the sample's figures |
 | `doc/static_timing.rst` | the harness, SDC and SPEF, the OpenSTA runs and their check against the direct runs, with the sample's figures |
