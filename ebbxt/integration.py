@@ -11,7 +11,7 @@ ABSOLUTE_TOLERANCE_V = 1e-12
 MAX_SEGMENTS = 400
 
 
-class Device:
+class Drive:
     # one driver's current into its near node, from the law itself rather than the closed forms' regions
     def __init__(self, driver):
         self.driver = driver
@@ -71,13 +71,45 @@ def breakpoints(lines: list[Line]) -> list[float]:
     return sorted(found)
 
 
+def segment_events(lines: list[Line], drives: list[Drive], regions: list[bool], bands: list[int], far: int, level: float, sense: float):
+    # the level, each sub-threshold device's boundary and each receiver's band edges, with the change each brings
+    def level_event(time, state):
+        return state[far] - level
+
+    level_event.terminal, level_event.direction = True, sense
+    events, changes = [level_event], [None]
+    for k, drive in enumerate(drives):
+        if drive.bounded:
+
+            def boundary_event(time, state, k=k, boundary=4 * drive.driver.transistor.Ut):
+                return drives[k].vds(state[2 * k]) - boundary
+
+            boundary_event.terminal, boundary_event.direction = True, -1.0 if regions[k] else 1.0
+            events.append(boundary_event)
+            changes.append(("region", k))
+    for k, entry in enumerate(lines):
+        receiver = entry.receiver
+        if receiver is None:
+            continue
+        for step, index in ((-1, bands[k] - 1), (1, bands[k])):
+            if 0 <= index < len(receiver.edges):
+
+                def band_event(time, state, k=k, edge=receiver.edges[index]):
+                    return state[2 * k + 1] - edge
+
+                band_event.terminal, band_event.direction = True, float(step)
+                events.append(band_event)
+                changes.append(("band", k, step))
+    return events, changes
+
+
 def crossing(lines: list[Line], coupling: float, line: int, level: float, falling: bool, horizon: float) -> float:
     # the far node's crossing of a level, by solve_ivp at tight tolerances on the same circuit and driver laws as
     # the closed forms, with the region of every sub-threshold device and the band of every receiver held fixed
     # between events so that each segment's right-hand side is smooth
     if len(lines) not in (1, 2):
         raise ClosedFormError(f"the integration describes one or two lines, not {len(lines)}")
-    devices = [Device(entry.driver) for entry in lines]
+    drives = [Drive(entry.driver) for entry in lines]
     G = route_conductance(lines)
     starts = [entry.driver.start for entry in lines if isinstance(entry.driver, Switching)]
     t = min(starts, default=0.0)
@@ -87,7 +119,7 @@ def crossing(lines: list[Line], coupling: float, line: int, level: float, fallin
         raise ClosedFormError(f"line {line} starts at {x[far]:.4g} V, past the level {level:.4g} V")
 
     # fixed states of the first segment
-    saturated = [device.bounded and device.vds(x[2 * k]) >= 4 * device.driver.transistor.Ut for k, device in enumerate(devices)]
+    saturated = [drive.bounded and drive.vds(x[2 * k]) >= 4 * drive.driver.transistor.Ut for k, drive in enumerate(drives)]
     bands = [0 if entry.receiver is None else entry.receiver.band(x[2 * k + 1]) for k, entry in enumerate(lines)]
     corners = [moment for moment in breakpoints(lines) if moment > t] + [horizon]
 
@@ -100,42 +132,11 @@ def crossing(lines: list[Line], coupling: float, line: int, level: float, fallin
 
         def derivative(time, state):
             forcing = np.zeros(state.size)
-            for k, device in enumerate(devices):
-                forcing[2 * k] = device.current(time, state[2 * k], regions[k]) + device.feedthrough(time)
+            for k, drive in enumerate(drives):
+                forcing[2 * k] = drive.current(time, state[2 * k], regions[k]) + drive.feedthrough(time)
             return inverse @ (forcing - G @ state)
 
-        # events: the level, each bounded device's boundary and each receiver's band edges
-        events, changes = [], []
-
-        def level_event(time, state):
-            return state[far] - level
-
-        level_event.terminal, level_event.direction = True, sense
-        events.append(level_event)
-        changes.append(None)
-        for k, device in enumerate(devices):
-            if device.bounded:
-                boundary = 4 * device.driver.transistor.Ut
-
-                def boundary_event(time, state, k=k, boundary=boundary):
-                    return devices[k].vds(state[2 * k]) - boundary
-
-                boundary_event.terminal, boundary_event.direction = True, -1.0 if regions[k] else 1.0
-                events.append(boundary_event)
-                changes.append(("region", k))
-        for k, entry in enumerate(lines):
-            receiver = entry.receiver
-            if receiver is None:
-                continue
-            for step, index in ((-1, bands[k] - 1), (1, bands[k])):
-                if 0 <= index < len(receiver.edges):
-
-                    def band_event(time, state, k=k, edge=receiver.edges[index]):
-                        return state[2 * k + 1] - edge
-
-                    band_event.terminal, band_event.direction = True, float(step)
-                    events.append(band_event)
-                    changes.append(("band", k, step))
+        events, changes = segment_events(lines, drives, regions, bands, far, level, sense)
 
         # one segment to the next corner or event
         end = corners[0]

@@ -86,6 +86,17 @@ def test_the_four_cases_agree_with_the_integration_of_their_circuit(variant, cas
     assert solution.order(0) == solution.order(1) == "fast"
 
 
+@pytest.mark.parametrize("falling", [True, False], ids=["falling", "rising"])
+def test_a_receiver_in_bands_agrees_with_the_integration_through_its_band_edges(falling):
+    # a receiver whose capacitance doubles over the middle third of the swing, on both lines
+    receiver = closed_form.Receiver((0.1, 0.2), (0.002, 0.004, 0.002))
+    lines = [Line(entry.driver, entry.resistance, entry.capacitance, receiver) for entry in pair(falling, "out_of_phase")]
+    solution = solve(lines, COUPLING)
+    assert len(solution.regions) > len(solve(pair(falling, "out_of_phase"), COUPLING).regions)
+    _, found = difference(lines, SWING / 2, falling)
+    assert abs(found) <= crosstalk.INTEGRATION_LIMIT_PCT
+
+
 @pytest.mark.parametrize("case", ["in_phase", "out_of_phase"])
 def test_slow_ramps_agree_with_the_integration_through_the_ramp_averaged_conductance(case):
     # a light, lightly coupled victim leaves sub-saturation while its 600 ns input still ramps
