@@ -305,7 +305,7 @@ In phase both active devices are nmos or both pmos (the paper's Case I), and out
 
 With a slow ramp a driver reaches 4 Ut while its input still ramps, as in the paper's Appendices 1 and 2. Its conductance gamma exp(Vov / (eta Ut)) then grows with time, and the modal solution needs a constant one. The region's conductance is therefore its time average over the region's part of the ramp, gamma exp(Vov_a / (eta Ut)) (exp(x) - 1) / x with x the rise of Vov over the region in units of eta Ut, in the way the strong-inversion form takes its time-averaged least-squares conductance. A region of this mode ends where the overdrive has risen by ``RAMP_PIECE_SHARE`` of eta Ut, so that the conductance grows by at most 28% over it. On the test's slow ramp (a 600 ns ramp that leaves sub-saturation 45 ns before its end) this holds the crossings below 4 Ut within 0.18% of the integration below, where one region over the whole ramp left them 1.06% off.
 
-The law's current jumps at the boundary, from gamma 4 Ut exp(Vov / (eta Ut)) below it to B exp(Vov / (eta Ut)) above it, because B and gamma are fitted on either side of it. For every output stage of the study fit B is the smaller, so a falling drain voltage sees its current rise at 4 Ut and goes on falling, and a held device pushed past 4 Ut carries less current above it and is pushed on. No drain voltage is left to chatter at the boundary. A held victim whose drain voltage just reaches 4 Ut has a glitch peak under 1 mV higher than one that just misses it (tests).
+The law's current jumps at the boundary, from gamma 4 Ut exp(Vov / (eta Ut)) below it to B exp(Vov / (eta Ut)) above it, because B and gamma are fitted on either side of it. For every output stage of the study fit B is the smaller, so a falling drain voltage sees its current rise at 4 Ut and goes on falling, and a held device pushed past 4 Ut carries less current above it and is pushed on. No drain voltage is left to chatter at the boundary. A held victim whose drain voltage just reaches 4 Ut has a glitch peak under 1 mV higher than one that just misses it (``tests/test_subthreshold.py``).
 
 A quiet neighbour and a glitch case's held victim stand on the same law at full gate drive, with its two regions. Below 4 Ut in either direction of its drain voltage it is the conductance g_on, and above 4 Ut the current B_on, and a region ends where its drain voltage crosses 4 Ut. Beyond its rail, where the drain voltage is negative, the device swaps its source and drain and conducts exponentially, while the law stays linear. This is one of the causes of the misses at the study corner (Results).
 
@@ -328,7 +328,7 @@ Numerical integration of the same circuit
 
 ``ebbxt/integration.py`` integrates the same circuit with the same law, without the closed forms' algebra. Each driver's current is the law itself, the exponential of the ramping input and the sub-linear conductance that grows with it. SciPy's solve_ivp (Radau) runs at ``RELATIVE_TOLERANCE`` and ``ABSOLUTE_TOLERANCE_V`` over segments between events, and each segment holds the region of every sub-threshold device and the band of every receiver fixed, so that its right-hand side is smooth. A segment ends at a corner of an input ramp, at a device's drain voltage crossing 4 Ut or at a receiver's band edge, and the integration stops at the far node's crossing of the delay level.
 
-At the study corner ``ebbxt closed-form`` integrates every aligned in-phase and out-of-phase case of both forms this way, and writes the crossing and the difference in percent of the case's delay under ``integration`` of the case. ``ebbxt closed-form-check`` fails when a difference exceeds the bound given under Check against the direct runs, or when a case lacks it, so that a slip in the algebra is told apart from the law's own error against ngspice. A slip planted in a test, the decay dropped from the exponential integral or the drain factor's reference at 4 Ut turned round, fails this bound, while the same cases without it pass.
+At the study corner ``ebbxt closed-form`` integrates every aligned in-phase and out-of-phase case of both forms this way, and writes the crossing and the difference in percent of the case's delay under ``integration`` of the case. ``ebbxt closed-form-check`` fails when a difference exceeds the bound given under Check against the direct runs, or when a case lacks it, so that a slip in the algebra is told apart from the law's own error against ngspice. A slip planted in a test fails this bound, whether the decay is dropped from the exponential integral or the drain factor's reference at 4 Ut is turned round, while the same cases without the slip pass.
 
 Inputs from the project's runs
 ------------------------------
@@ -363,7 +363,7 @@ Inputs from the project's runs
 Solver constants
 ----------------
 
-Every constant that sets how the closed forms are solved is given below, from ``ebbxt/closed_form.py`` and ``ebbxt/crosstalk.py``.
+Every constant that sets how the closed forms are solved is given below, from ``ebbxt/closed_form.py`` and ``ebbxt/crosstalk.py``, and every constant of the numerical integration of the sub-threshold forms, from ``ebbxt/integration.py``.
 
 .. list-table:: Solver constants
    :header-rows: 1
