@@ -67,11 +67,12 @@ def run_characterise(arguments) -> int:
     chosen = known_corners(config, arguments.corners or every_corner(config) + [project.STUDY.name], (project.STUDY.name,))
     corners = [corner for corner in chosen if corner != project.STUDY.name]
 
-    # the study corner's cells: refuse a named cell that cannot run there, and leave such a cell of the defaults out
+    # the study corner's cells: refuse a cell that cannot run there where cells and corners are both named, and
+    # otherwise leave it out
     study = []
     if project.STUDY.name in chosen:
         refused = characterise.study_cells(config, cells)
-        if arguments.cells and refused:
+        if arguments.cells and arguments.corners and refused:
             raise characterise.CharacteriseError("; ".join(f"{cell} cannot run at {project.STUDY.name}: {reason}" for cell, reason in refused.items()))
         for cell, reason in refused.items():
             print(f"no stage table at {project.STUDY.name} for {cell}: {reason}")

@@ -44,6 +44,15 @@ def test_an_io_cell_named_at_the_study_corner_is_refused(capsys, tmp_path):
     assert not (tmp_path / "stages").exists()
 
 
+def test_an_io_cell_named_with_the_default_corners_is_left_out_of_the_study_corner_alone(monkeypatch, tmp_path, capsys):
+    seen = {}
+    monkeypatch.setattr(characterise, "characterise", lambda config, cells, corners, build, workers: seen.update(corners=corners) or [])
+    monkeypatch.setattr(characterise, "study_targets", lambda config, cells, build, workers: seen.update(study=cells) or [])
+    assert cli.main(["characterise", "--project", str(ROOT), "--build", str(tmp_path), "--cells", "sg13g2_IOPadIn"]) == 0
+    assert seen == {"corners": ["typ", "slow", "fast"]}
+    assert "no stage table at subvt for sg13g2_IOPadIn: an I/O cell needs iovdd" in capsys.readouterr().out
+
+
 def test_a_study_cell_whose_probe_fails_fails_the_command(monkeypatch, tmp_path, capsys):
     failed = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001])
     failed.corner = project.STUDY
