@@ -639,7 +639,7 @@ The capacitances at typ are 3.75 fF for A and 3.66 fF for B of sg13g2_nand2_1, a
 Study corner
 ------------
 
-At the sub-threshold study corner, subvt (tt, 25 C, 0.3 V), ``ebbxt characterise`` writes stage files and no Liberty, because the kit ships no tables at 0.3 V to judge a library by. It writes them for the core cells with one input among the cells asked for, which with the sign-off configuration's cells are sg13g2_inv_4 and sg13g2_inv_8 (the study's drivers) and sg13g2_buf_1 (its receiver). It leaves every other cell of the default list out with its reason printed, and refuses a cell named with ``--cells`` that cannot run there. ``ebbxt characterise`` takes the study corner with the Liberty corners by default.
+At the sub-threshold study corner, subvt (tt, 25 C, 0.3 V), ``ebbxt characterise`` writes stage files and no Liberty, because the kit ships no tables at 0.3 V to judge a library by. It writes them for the core cells with one input among the cells asked for, which with the sign-off configuration's cells are sg13g2_inv_4 and sg13g2_inv_8 (the study's drivers) and sg13g2_buf_1 (its receiver). It leaves every other cell out with its reason printed, and refuses one only where ``--cells`` names it and ``--corners`` names the study corner. ``ebbxt characterise`` takes the study corner with the Liberty corners by default.
 
 .. list-table::
    :header-rows: 1
