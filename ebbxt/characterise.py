@@ -1,4 +1,5 @@
 import json
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import numpy as np
 from ebbxt import cells, comparison, kit, liberty, measure, netlists, raw, spice, tables
 from ebbxt.cells import Cell
 from ebbxt.kit import Corner, Thresholds
-from ebbxt.project import Project
+from ebbxt.project import EXTRACTED_CONFIGURATION, Project
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 LEAD_NS = 0.02
@@ -31,6 +32,7 @@ class Target:
     folder: Path
     netlist: Path | None = None
     pin: str | None = None
+    ports: tuple[str, ...] | None = None
     gap: float | None = None
     settles: tuple[tuple[float, float], tuple[float, float]] | None = None
     output_edge: float | None = None
@@ -142,7 +144,7 @@ def arc_run(
         missing = [port for port in cell.ports if port not in nodes and port not in cell.supplies]
         if missing:
             raise CharacteriseError(f"{cell.name}: ports {missing} have no net in the arc deck")
-        ports = [nodes.get(port) or cell.supplies[port] for port in cell.ports]
+        ports = [nodes.get(port) or cell.supplies[port] for port in target.ports or cell.ports]
         source = f"V{pin.lower()}_{j}"
         lines.append(
             f"{source} {nodes[pin]} 0 PWL(0 0 {rise_start:.12g}n 0 {rise_start + rise_ramp:.12g}n {swing:g} "
@@ -469,7 +471,7 @@ def build_targets(project: Project, cell_names, corner_names, build: Path) -> li
             slews, loads = cells.kit_grid(project.kit, cell, corner)
             netlist = project.netlist(cell.name, corner.name)
             for arc in cell.arcs:
-                folder = build / "runs" / "characterise" / corner.name / cell.name
+                folder = build / "runs" / ("characterise_extracted" if project.extracted else "characterise") / corner.name / cell.name
                 if len(cell.inputs) > 1:
                     folder = folder / arc.related_pin
                 targets.append(
@@ -491,6 +493,32 @@ def write_netlists(targets: list[Target]):
             written.add(target.netlist)
 
 
+def extracted_ports(path: Path, cell: Cell) -> tuple[str, ...]:
+    # refuse a missing or unfinished extraction rather than take the kit netlist in its place
+    if not path.is_file() or not path.read_text().strip():
+        raise CharacteriseError(
+            f"{cell.name}: the extracted netlist {path} is missing or empty; write it with signoff extract {EXTRACTED_CONFIGURATION} {cell.name}"
+        )
+    try:
+        ports = cells.subckt_ports(path, cell.name)
+    except cells.CellError as error:
+        raise CharacteriseError(f"{cell.name}: {error}") from None
+    if sorted(ports) != sorted(cell.ports):
+        raise CharacteriseError(f"{cell.name}: the extracted netlist {path} has ports {list(ports)}, the kit netlist {list(cell.ports)}")
+
+    # the kit's device subcircuits add their own overlap and fringe estimates unless pre_layout is 0
+    devices = [line for line in netlists.logical_lines(path.read_text()) if line[:1].lower() == "x" and "sg13_" in line]
+    estimated = [line.split()[0] for line in devices if not re.search(r"\bpre_layout\s*=\s*0\b", line)]
+    if not devices or estimated:
+        raise CharacteriseError(f"{cell.name}: the extracted netlist {path} holds devices without pre_layout=0: {estimated or 'no device at all'}")
+    return ports
+
+
+def read_extractions(targets: list[Target]):
+    for target in targets:
+        target.ports = extracted_ports(target.netlist, target.cell)
+
+
 def grow(target: Target, error_pct: float, error_ps: float):
     add_slews, add_loads = refine(target, error_pct, error_ps)
     if not add_slews and not add_loads:
@@ -509,7 +537,10 @@ def grow(target: Target, error_pct: float, error_ps: float):
 def characterise(project: Project, cell_names, corner_names, build: Path, workers: int | None = None):
     # set up and probe
     targets = build_targets(project, cell_names, corner_names, build)
-    write_netlists(targets)
+    if project.extracted:
+        read_extractions(targets)
+    else:
+        write_netlists(targets)
     probe(targets, workers)
 
     # grow the grids
@@ -535,6 +566,10 @@ def characterise(project: Project, cell_names, corner_names, build: Path, worker
 
 LIBRARY_NAMES = {"sg13g2_stdcell": "ebbxt_core", "sg13g2_io": "ebbxt_io"}
 COMMENT = "NLDM tables from ngspice runs of the kit netlists, written by ebbxt characterise; do not edit"
+EXTRACTED_COMMENT = (
+    "NLDM tables from ngspice runs of the netlists that signoff extract writes from the kit layout, "
+    "written by ebbxt characterise --extracted; do not edit"
+)
 
 
 def cell_groups(targets: list[Target]) -> dict[str, list[Target]]:
@@ -598,9 +633,14 @@ def cell_view(members: list[Target]) -> liberty.CellView:
     )
 
 
-def library_path(build: Path, library: str, corner: str) -> Path:
-    name = f"{LIBRARY_NAMES[library]}_{corner}"
-    return build / "lib" / corner / f"{name}.lib"
+def library_folder(build: Path, corner: str, extracted: bool = False) -> Path:
+    # keep the extracted libraries out of build/lib/CORNER, because the main configuration reads every library there
+    return build / "lib" / "extracted" / corner if extracted else build / "lib" / corner
+
+
+def library_path(build: Path, library: str, corner: str, extracted: bool = False) -> Path:
+    name = f"{LIBRARY_NAMES[library]}_extracted_{corner}" if extracted else f"{LIBRARY_NAMES[library]}_{corner}"
+    return library_folder(build, corner, extracted) / f"{name}.lib"
 
 
 def write_libraries(project: Project, targets: list[Target], build: Path) -> list[Path]:
@@ -609,34 +649,34 @@ def write_libraries(project: Project, targets: list[Target], build: Path) -> lis
     for target in targets:
         groups.setdefault((target.corner, target.cell.library), []).append(target)
     for (corner, library), members in groups.items():
-        path = library_path(build, library, corner.name)
+        path = library_path(build, library, corner.name, project.extracted)
         views = [cell_view(group) for group in cell_groups(members).values() if complete(group)]
         if not views:
             path.unlink(missing_ok=True)
             continue
         header = kit.read_kit_liberty(kit.kit_liberty(project.kit, library, corner))
-        liberty.write(path, path.stem, header, views, COMMENT)
+        liberty.write(path, path.stem, header, views, EXTRACTED_COMMENT if project.extracted else COMMENT)
         written.append(path)
     return written
 
 
-def outputs(cell_names, corner_names, build: Path) -> list[Path]:
+def outputs(cell_names, corner_names, build: Path, extracted: bool = False) -> list[Path]:
     libraries = sorted({cells.library_of(name) for name in cell_names})
     found = []
     for corner in corner_names:
-        found += [library_path(build, library, corner) for library in libraries]
-        found.append(summary_path(build, corner))
-        if any(library in KIT_COMPARED for library in libraries):
-            found += [comparison_path(build, corner, suffix) for suffix in (".json", ".csv")]
+        found += [library_path(build, library, corner, extracted) for library in libraries]
+        found.append(summary_path(build, corner, extracted))
+        if extracted or any(library in KIT_COMPARED for library in libraries):
+            found += [comparison_path(build, corner, suffix, extracted) for suffix in (".json", ".csv")]
     return found
 
 
-def summary_path(build: Path, corner: str) -> Path:
-    return build / "lib" / corner / "characterisation.json"
+def summary_path(build: Path, corner: str, extracted: bool = False) -> Path:
+    return library_folder(build, corner, extracted) / "characterisation.json"
 
 
-def comparison_path(build: Path, corner: str, suffix: str) -> Path:
-    return build / "lib" / corner / f"kit_comparison{suffix}"
+def comparison_path(build: Path, corner: str, suffix: str, extracted: bool = False) -> Path:
+    return library_folder(build, corner, extracted) / f"kit_comparison{suffix}"
 
 
 def summary(targets: list[Target]) -> dict:
@@ -659,12 +699,12 @@ def summary(targets: list[Target]) -> dict:
     return entries
 
 
-def write_summary(targets: list[Target], build: Path):
+def write_summary(targets: list[Target], build: Path, extracted: bool = False):
     by_corner = {}
     for target in targets:
         by_corner.setdefault(target.corner.name, []).append(target)
     for corner, members in by_corner.items():
-        path = summary_path(build, corner)
+        path = summary_path(build, corner, extracted)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(summary(members), indent=1, default=float) + "\n")
 
@@ -695,5 +735,38 @@ def compare_with_kit(project: Project, targets: list[Target], written: list[Path
             "limit_pct": project.reference_plain_pct,
         }
         comparison_path(build, corner.name, ".json").write_text(json.dumps(result, indent=1) + "\n")
+        results.append(result)
+    return results
+
+
+def compare_extracted(project: Project, targets: list[Target], written: list[Path], build: Path) -> list[dict]:
+    # the kit medians of each extracted library and of the plain library of its corner, as figures for the
+    # characterisation document; the sign-off command judges the extracted median itself
+    results = []
+    seen = set()
+    for target in targets:
+        corner, library = target.corner, target.cell.library
+        path = library_path(build, library, corner.name, True)
+        if path not in written or path in seen:
+            continue
+        seen.add(path)
+        plain_path = library_path(build, library, corner.name)
+        if not plain_path.is_file():
+            raise CharacteriseError(f"{corner.name}: the plain library {plain_path} is missing; run ebbxt characterise first")
+        kit_path = kit.kit_liberty(project.kit, library, corner)
+        kit_library = kit.read_kit_liberty(kit_path)
+        entries, left_out = comparison.compare(liberty.read(path), kit_library)
+        plain_entries, _ = comparison.compare(liberty.read(plain_path), kit_library)
+        comparison.write_csv(comparison_path(build, corner.name, ".csv", True), entries)
+        result = {
+            "library": path.stem,
+            "plain_library": plain_path.stem,
+            "corner": corner.name,
+            "kit": kit_path.name,
+            "entries": len(entries),
+            "left_out": left_out,
+            "medians": comparison.median_differences(plain_entries, entries),
+        }
+        comparison_path(build, corner.name, ".json", True).write_text(json.dumps(result, indent=1) + "\n")
         results.append(result)
     return results

@@ -1,5 +1,6 @@
 import argparse
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -8,6 +9,9 @@ from ebbxt import characterise, crosstalk, files, mapping, pairs, pending, proje
 
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
+# the extracted cell and corner of ebbxt run, because the full extracted libraries do not fit in CI
+EXTRACTED_CELLS = ["sg13g2_inv_4"]
+EXTRACTED_CORNERS = ["typ"]
 
 
 def spent() -> tuple[float, float]:
@@ -55,19 +59,34 @@ def known_corners(config, chosen: list[str], extra: tuple[str, ...] = ()) -> lis
 
 
 def run_characterise(arguments) -> int:
-    config = project.load(arguments.project)
+    extracted = getattr(arguments, "extracted", False)
+    config = project.load(arguments.project, project.EXTRACTED_CONFIGURATION if extracted else project.CONFIGURATION)
     build = Path(arguments.project) / arguments.build
     cells = arguments.cells or config.cells
     corners = known_corners(config, arguments.corners or every_corner(config))
-    outputs = characterise.outputs(cells, corners, build) + [stages.table_path(build, corner, cell) for corner in corners for cell in cells]
+    outputs = characterise.outputs(cells, corners, build, extracted)
+    if not extracted:
+        outputs += [stages.table_path(build, corner, cell) for corner in corners for cell in cells]
     with files.replacing(outputs):
         targets = characterise.characterise(config, cells, corners, build, arguments.jobs)
         written = characterise.write_libraries(config, targets, build)
-        characterise.write_summary(targets, build)
-        tables = stages.write_tables(config, targets, build, arguments.jobs)
-        compared = characterise.compare_with_kit(config, targets, written, build)
+        characterise.write_summary(targets, build, extracted)
+        if extracted:
+            # keep the stage files on the plain netlist, on which the closed forms are judged
+            tables, compared = [], []
+            medians = characterise.compare_extracted(config, targets, written, build)
+        else:
+            tables = stages.write_tables(config, targets, build, arguments.jobs)
+            compared = characterise.compare_with_kit(config, targets, written, build)
+            medians = []
     for path in written + tables:
         print(f"wrote {path}")
+    for result in medians:
+        for cell, row in [*result["medians"]["cells"].items(), ("every cell", result["medians"]["all"])]:
+            print(
+                f"kit median error of {result['library']} at {result['corner']}, {cell}: extracted {row['extracted_pct']:.2f}%, "
+                f"plain {row['plain_pct']:.2f}% ({result['plain_library']}), difference {row['difference_pct']:+.2f} points"
+            )
 
     # judge the kit comparison
     above = 0
@@ -84,11 +103,25 @@ def run_characterise(arguments) -> int:
     listed = pending.rows(arguments.project)
     unlisted = 0
     for cell_key, miss in characterise.misses(targets).items():
-        key = f"ebbxt:liberty:{cell_key}/present"
+        key = f"{config.name}:liberty:{cell_key}/present"
         known = pending.names(key, listed)
         unlisted += not known
         print(f"{'listed' if known else 'NEW'} miss {key}: {miss}", file=sys.stderr)
     return 1 if unlisted or above else 0
+
+
+def run_extracted(arguments) -> int:
+    # signoff extract writes build/extracted/CELL.spice under the project root, whatever the build folder
+    cells = arguments.cells or project.load(arguments.project, project.EXTRACTED_CONFIGURATION).cells
+    command = ["signoff", "extract", project.EXTRACTED_CONFIGURATION, *cells]
+    try:
+        status = subprocess.run(command, cwd=arguments.project).returncode
+    except FileNotFoundError:
+        raise project.ProjectError("signoff is not on PATH, and it writes the extracted netlists") from None
+    if status:
+        print(f"extraction failed: {' '.join(command)} exited with {status}", file=sys.stderr)
+        return 1
+    return run_characterise(argparse.Namespace(**{**vars(arguments), "cells": cells, "extracted": True}))
 
 
 def run_routes(arguments) -> int:
@@ -310,6 +343,7 @@ def run_all(arguments) -> int:
         ("sta", run_sta, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("sta-check", run_sta_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("map", run_map, {"design": mapping.DESIGN, "corners": arguments.corners}),
+        ("extracted", run_extracted, {"cells": EXTRACTED_CELLS, "corners": EXTRACTED_CORNERS}),
         ("report", run_report, {"route_set": arguments.route_set, "corners": arguments.corners, "skew_corners": arguments.skew_corners}),
     ]
 
@@ -374,6 +408,10 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     command = subcommand(commands, "characterise", "write NLDM Liberty from ngspice runs", run_characterise)
     command.add_argument("--cells", type=names, help="comma-separated cell names (default: the sign-off configuration's cells)")
+    command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner)")
+    command.add_argument("--extracted", action="store_true", help="characterise the netlists that signoff extract wrote, for signoff/ebbxt_extracted.toml")
+    command = subcommand(commands, "extracted", "extract cells with signoff extract and characterise their extracted netlists", run_extracted)
+    command.add_argument("--cells", type=names, help="comma-separated cell names (default: the extracted sign-off configuration's cells)")
     command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner)")
     command = subcommand(commands, "fit", "fit transistor current models to ngspice sweeps", run_fit)
     command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner and subvt)")

@@ -179,3 +179,30 @@ def write_csv(path, entries):
                 f"{entry.kit:.6g}",
                 f"{entry.relative_error * 100:.4f}",
             ])
+
+
+def median_row(plain: list[Entry], extracted: list[Entry]) -> dict:
+    plain_pct, extracted_pct = median_error_pct(plain), median_error_pct(extracted)
+    return {
+        "plain_pct": plain_pct,
+        "extracted_pct": extracted_pct,
+        "difference_pct": extracted_pct - plain_pct,
+        "plain_entries": len(plain),
+        "extracted_entries": len(extracted),
+    }
+
+
+def median_differences(plain: list[Entry], extracted: list[Entry]) -> dict:
+    # the extracted median less the plain one, for each cell of the extracted library and over all of them
+    names = sorted({entry.cell for entry in extracted})
+    if not names:
+        raise ComparisonError("the extracted library has no entry to compare")
+    missing = [name for name in names if not any(entry.cell == name for entry in plain)]
+    if missing:
+        raise ComparisonError(f"the plain library has no entry of {', '.join(missing)}")
+    shared = [entry for entry in plain if entry.cell in names]
+    by_cell = {
+        name: median_row([entry for entry in plain if entry.cell == name], [entry for entry in extracted if entry.cell == name])
+        for name in names
+    }
+    return {"cells": by_cell, "all": median_row(shared, extracted)}

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -5,6 +6,9 @@ from pathlib import Path
 from ebbxt.kit import Corner
 
 CONFIGURATION = "signoff/ebbxt.toml"
+EXTRACTED_CONFIGURATION = "signoff/ebbxt_extracted.toml"
+# where signoff extract writes, relative to the project root whatever the build folder
+EXTRACTED_NETLIST = "build/extracted/{cell}.spice"
 
 
 class ProjectError(Exception):
@@ -22,9 +26,13 @@ class Project:
     arc_error_ps: float
     reference_plain_pct: float
     netlists: dict[str, str] = field(default_factory=dict)
+    name: str = "ebbxt"
+    extracted: bool = False
 
     def netlist(self, cell: str, corner: str) -> Path | None:
         pattern = self.netlists.get(cell)
+        if pattern is None and self.extracted:
+            pattern = EXTRACTED_NETLIST
         if pattern is None:
             return None
         return self.root / pattern.replace("{cell}", cell).replace("{corner}", corner)
@@ -46,11 +54,25 @@ def load_toml(path: Path) -> dict:
         raise ProjectError(f"{path}: {error}") from None
 
 
-def merged(root: Path, relative: str) -> dict:
+VARIABLE = re.compile(r"\$(\w+)")
+
+
+def expanded(text: str, variables: dict, source: Path) -> str:
+    def value(match):
+        if match.group(1) not in variables:
+            raise ProjectError(f"{source}: {text!r} names ${match.group(1)}, which [vars] does not set")
+        return str(variables[match.group(1)])
+
+    return VARIABLE.sub(value, text)
+
+
+def merged(root: Path, relative: str, variables: dict | None = None) -> dict:
+    # an include may name an entry of [vars], as the sign-off command allows, and -D sets it there
     data = load_toml(root / relative)
+    variables = {**data.get("vars", {}), **(variables or {})}
     included = data.pop("include", [])
     for name in [included] if isinstance(included, str) else included:
-        part = merged(root, name)
+        part = merged(root, expanded(name, variables, root / relative), variables)
         # the including file wins
         for key, value in part.items():
             if isinstance(value, list) and isinstance(data.get(key), list):
@@ -62,10 +84,13 @@ def merged(root: Path, relative: str) -> dict:
     return data
 
 
-def load(root=".") -> Project:
+def load(root=".", configuration: str = CONFIGURATION) -> Project:
     root = Path(root).resolve()
-    data = merged(root, CONFIGURATION)
-    source = root / CONFIGURATION
+    data = merged(root, configuration)
+    source = root / configuration
+    parasitics = data.get("library", {}).get("parasitics")
+    if parasitics not in (None, "c"):
+        raise ProjectError(f'{source}: parasitics = {parasitics!r}; ebbxt characterises the extraction of parasitics = "c" alone')
     try:
         corners = [
             Corner(
@@ -92,6 +117,8 @@ def load(root=".") -> Project:
             arc_error_ps=float(limits["arc_error_ps"]),
             reference_plain_pct=float(limits["reference_plain_pct"]),
             netlists=netlists,
+            name=Path(configuration).stem,
+            extracted=parasitics is not None,
         )
     except KeyError as error:
         raise ProjectError(f"{source} and its includes: missing key {error}") from None
