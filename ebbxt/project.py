@@ -122,3 +122,42 @@ def load(root=".", configuration: str = CONFIGURATION) -> Project:
         )
     except KeyError as error:
         raise ProjectError(f"{source} and its includes: missing key {error}") from None
+
+
+LOCKED_LIMITS = "signoff/ebbxt.limits.toml"
+EXTRACTED_GLOB = "build/lib/extracted/{corner}/*.lib"
+# keys that say how the extracted libraries are built and named, never what they are held to
+BUILD_KEYS = ("name", "vars", "library", "cell")
+
+
+def extracted_differences(root=".", scope: str | None = None) -> tuple[list[str], list[str]]:
+    # the extracted configuration cannot include the locked limits, whose corners read the plain libraries,
+    # so it must state the same kind, kit, corners and limits with only the library globs changed
+    root = Path(root).resolve()
+    locked = load_toml(root / LOCKED_LIMITS)
+    own = merged(root, EXTRACTED_CONFIGURATION, None if scope is None else {"scope": scope})
+    differences = []
+    for key in sorted(set(locked) | set(own)):
+        if key == "corner" or (key in BUILD_KEYS and key not in locked):
+            continue
+        if own.get(key) != locked.get(key):
+            differences.append(f"{key} is {own.get(key)!r}, the locked file's {locked.get(key)!r}")
+
+    # each corner as locked but for its library glob, which is the extracted folder's or empty
+    names = [corner.get("name") for corner in own.get("corner", [])]
+    locked_names = [corner.get("name") for corner in locked.get("corner", [])]
+    if names != locked_names:
+        return differences + [f"the corners are {names}, the locked file's {locked_names}"], []
+    left_out = []
+    for corner, locked_corner in zip(own["corner"], locked["corner"]):
+        name = corner["name"]
+        stated = {key: value for key, value in corner.items() if key != "lib"}
+        locked_stated = {key: value for key, value in locked_corner.items() if key != "lib"}
+        if stated != locked_stated:
+            differences.append(f"corner {name} is {stated}, the locked file's {locked_stated}")
+        glob = EXTRACTED_GLOB.format(corner=name)
+        if corner.get("lib") == []:
+            left_out.append(name)
+        elif corner.get("lib") != [glob]:
+            differences.append(f"corner {name} reads {corner.get('lib')}, not [{glob!r}] or nothing")
+    return differences, left_out

@@ -715,3 +715,87 @@ def test_a_cell_written_without_an_arc_from_each_pin_fails():
         characterise.cell_view([done_arc("sg13g2_nand2_1", "A", 0.003)])
     with pytest.raises(characterise.CharacteriseError, match="not one from each"):
         characterise.cell_view([done_arc("sg13g2_nand2_1", "A", 0.003), done_arc("sg13g2_nand2_1", "A", 0.003)])
+
+
+FIXTURE = Path(__file__).parent / "fixtures" / "sg13g2_inv_4.spice"
+
+
+def extracted_project(root: Path):
+    return replace(project.load(Path(__file__).parent.parent, project.EXTRACTED_CONFIGURATION), root=root)
+
+
+def never_run(arcs, label, workers):
+    raise AssertionError(f"{label} ran without its extracted netlist")
+
+
+@pytest.mark.parametrize("content", [None, "", "\n  \n"], ids=["missing", "empty", "blank"])
+def test_a_missing_or_empty_extracted_netlist_stops_with_its_cell_named(monkeypatch, tmp_path, content):
+    config = extracted_project(tmp_path)
+    if content is not None:
+        (tmp_path / "build" / "extracted").mkdir(parents=True)
+        (tmp_path / "build" / "extracted" / "sg13g2_inv_4.spice").write_text(content)
+    monkeypatch.setattr(characterise, "run_batch", never_run)
+    with pytest.raises(characterise.CharacteriseError, match=r"^sg13g2_inv_4: the extracted netlist .*sg13g2_inv_4\.spice is missing or empty"):
+        characterise.characterise(config, ["sg13g2_inv_4"], ["typ"], tmp_path / "build")
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        (".subckt sg13g2_inv_4 Y A VDD VSS", ".subckt sg13g2_inv_4 Y A VDD VSS VNW", r"has ports \['Y', 'A', 'VDD', 'VSS', 'VNW'\]"),
+        (".subckt sg13g2_inv_4 Y A VDD VSS", ".subckt sg13g2_inv_2 Y A VDD VSS", "cell sg13g2_inv_4 has no subcircuit"),
+        ("w=0.74u l=0.13u pre_layout=0\nX3", "w=0.74u l=0.13u\nX3", r"without pre_layout=0: \['X2'\]"),
+        ("l=0.13u pre_layout=0\nX7", "l=0.13u pre_layout=1\nX7", r"without pre_layout=0: \['X6'\]"),
+    ],
+)
+def test_an_extracted_netlist_of_other_ports_or_with_the_kit_s_estimates_is_refused(tmp_path, old, new, message):
+    text = FIXTURE.read_text()
+    assert old in text
+    path = tmp_path / "sg13g2_inv_4.spice"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.extracted_ports(path, cells.describe("ihp-sg13g2", "sg13g2_inv_4", TYP))
+
+
+def extracted_target(folder: Path, netlist: Path) -> Target:
+    cell = cells.describe("ihp-sg13g2", "sg13g2_inv_4", TYP)
+    result = Target(cell, TYP, kit.thresholds("ihp-sg13g2", "sg13g2_stdcell", TYP), "ihp-sg13g2", "", [0.0186], [0.001], folder, netlist)
+    result.ports = characterise.extracted_ports(netlist, cell)
+    return result
+
+
+def test_the_extracted_deck_includes_the_extraction_alone_and_wires_its_ports_by_name(tmp_path):
+    reordered = tmp_path / "reordered.spice"
+    reordered.write_text(FIXTURE.read_text().replace(".subckt sg13g2_inv_4 Y A VDD VSS", ".subckt sg13g2_inv_4 VSS Y VDD A"))
+    for netlist, instance in [(FIXTURE, "X0 y_0 a_0 vdd vss sg13g2_inv_4"), (reordered, "X0 vss y_0 vdd a_0 sg13g2_inv_4")]:
+        deck = characterise.arc_run(extracted_target(tmp_path, netlist), 0.0966, [0.001], "check", 2.0).run.deck
+        assert instance in deck.splitlines()
+        assert f'.include "{netlist}"' in deck and "sg13g2_stdcell.spice" not in deck
+
+
+def test_an_extracted_netlist_with_its_ports_in_another_order_gives_the_same_tables(tmp_path):
+    reordered = tmp_path / "reordered.spice"
+    reordered.write_text(FIXTURE.read_text().replace(".subckt sg13g2_inv_4 Y A VDD VSS", ".subckt sg13g2_inv_4 A VSS Y VDD"))
+    figures = []
+    for name, netlist in [("kit_order", FIXTURE), ("reordered", reordered)]:
+        arc = characterise.arc_run(extracted_target(tmp_path / name, netlist), 0.0966, [0.001, 0.0936], name, 2.0)
+        figures.append(characterise.measure_run(arc, spice.execute(arc.run, "ihp-sg13g2")))
+    assert figures[0] == figures[1]
+    light, heavy = figures[0][(0.0966, 0.001)], figures[0][(0.0966, 0.0936)]
+    assert heavy["cell_fall"] < heavy["cell_rise"] and all(0 < light[name] < heavy[name] for name in TABLES)
+
+
+def test_the_extracted_library_goes_to_its_own_folder_under_its_own_name(tmp_path):
+    config = extracted_project(tmp_path)
+    done = written_target()
+    done.done = True
+    [path] = characterise.write_libraries(config, [done], tmp_path)
+    assert path == tmp_path / "lib" / "extracted" / "typ" / "ebbxt_core_extracted_typ.lib"
+    text = path.read_text()
+    assert "library (ebbxt_core_extracted_typ)" in text and "signoff extract" in text
+    assert characterise.outputs(["sg13g2_inv_4"], ["typ"], tmp_path, True) == [
+        path,
+        tmp_path / "lib" / "extracted" / "typ" / "characterisation.json",
+        tmp_path / "lib" / "extracted" / "typ" / "kit_comparison.json",
+        tmp_path / "lib" / "extracted" / "typ" / "kit_comparison.csv",
+    ]

@@ -8,7 +8,7 @@ import pytest
 
 from ebbxt import cells, characterise, cli, crosstalk, pairs, project, routes, routeset, sta, stack, stages, sweep
 from ebbxt.kit import Corner
-from tests.test_characterise import TABLES, fake_batch, side_target, stuck_in_probes, target
+from tests.test_characterise import TABLES, fake_batch, side_target, stuck_in_probes, target, written_target
 
 ROOT = Path(__file__).parent.parent
 SLOW = Corner("slow", "ss", 1.08, 125, {"iovdd": 3.0})
@@ -371,3 +371,103 @@ def test_a_spef_that_misses_its_hand_figures_fails(monkeypatch, tmp_path, capsys
     output = capsys.readouterr()
     assert "SPEF hand check failed: ring_sample/typ/a/coupling_ff/b: written 0.0365, hand 36.52" in output.err
     assert "static timing check passed" not in output.out
+
+
+def plain_outputs(build: Path) -> dict[Path, bytes]:
+    # a plain build of sg13g2_inv_4 at typ with its summary, comparison and stage file
+    done = written_target()
+    done.done = True
+    [library] = characterise.write_libraries(project.load(ROOT), [done], build)
+    paths = [library, build / "lib" / "typ" / "characterisation.json", build / "lib" / "typ" / "kit_comparison.json", stages.table_path(build, "typ", "sg13g2_inv_4")]
+    for path in paths[1:]:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text('{"plain": true}\n')
+    return {path: path.read_bytes() for path in paths}
+
+
+def extracted_run(monkeypatch, targets):
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments: targets)
+    monkeypatch.setattr(stages, "write_tables", lambda *arguments: pytest.fail("stage tables written from the extracted netlist"))
+    monkeypatch.setattr(characterise, "compare_with_kit", lambda *arguments: pytest.fail("the plain comparison ran on the extracted library"))
+
+
+def test_the_extracted_library_is_written_beside_the_plain_build_and_leaves_it_alone(monkeypatch, tmp_path, capsys):
+    before = plain_outputs(tmp_path)
+    done = written_target()
+    done.done = True
+    extracted_run(monkeypatch, [done])
+    command = ["characterise", "--extracted", "--project", str(ROOT), "--build", str(tmp_path), "--cells", "sg13g2_inv_4", "--corners", "typ"]
+    assert cli.main(command) == 0
+    assert {path: path.read_bytes() for path in before} == before
+    folder = tmp_path / "lib" / "extracted" / "typ"
+    assert sorted(path.name for path in folder.iterdir()) == ["characterisation.json", "ebbxt_core_extracted_typ.lib", "kit_comparison.csv", "kit_comparison.json"]
+    result = json.loads((folder / "kit_comparison.json").read_text())
+    assert (result["library"], result["plain_library"], result["kit"]) == ("ebbxt_core_extracted_typ", "ebbxt_core_typ", "sg13g2_stdcell_typ_1p20V_25C.lib")
+    # the same tables on both sides, so no difference
+    row = result["medians"]["cells"]["sg13g2_inv_4"]
+    assert row["difference_pct"] == 0 and row["plain_pct"] == row["extracted_pct"] > 0
+    assert "kit median error of ebbxt_core_extracted_typ at typ, sg13g2_inv_4: extracted" in capsys.readouterr().out
+
+
+def test_an_extracted_build_without_its_plain_library_fails_and_keeps_nothing(monkeypatch, tmp_path, capsys):
+    done = written_target()
+    done.done = True
+    extracted_run(monkeypatch, [done])
+    command = ["characterise", "--extracted", "--project", str(ROOT), "--build", str(tmp_path), "--cells", "sg13g2_inv_4", "--corners", "typ"]
+    assert cli.main(command) == 2
+    assert f"the plain library {tmp_path / 'lib' / 'typ' / 'ebbxt_core_typ.lib'} is missing" in capsys.readouterr().err
+    assert list((tmp_path / "lib" / "extracted" / "typ").iterdir()) == []
+
+
+def test_an_extracted_miss_is_named_under_the_extracted_configuration(monkeypatch, tmp_path, capsys):
+    missed = written_target()
+    missed.miss = "interpolation between points still at 1.20 of the bound"
+    extracted_run(monkeypatch, [missed])
+    command = ["characterise", "--extracted", "--project", str(ROOT), "--build", str(tmp_path), "--cells", "sg13g2_inv_4", "--corners", "typ"]
+    assert cli.main(command) == 1
+    assert "NEW miss ebbxt_extracted:liberty:sg13g2_inv_4/typ/present" in capsys.readouterr().err
+
+
+def fake_extract(monkeypatch, status):
+    calls = []
+
+    def run(command, cwd):
+        calls.append((command, cwd))
+        if status is None:
+            raise FileNotFoundError(command[0])
+        return subprocess.CompletedProcess(command, status)
+
+    monkeypatch.setattr(cli.subprocess, "run", run)
+    return calls
+
+
+def test_the_extracted_command_extracts_each_cell_and_characterises_its_extraction(monkeypatch, tmp_path):
+    calls = fake_extract(monkeypatch, 0)
+    seen = {}
+    monkeypatch.setattr(cli, "run_characterise", lambda arguments: seen.update(vars(arguments)) or 0)
+    assert cli.main(["extracted", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "typ,fast"]) == 0
+    cells = project.load(ROOT, project.EXTRACTED_CONFIGURATION).cells
+    assert calls == [(["signoff", "extract", "signoff/ebbxt_extracted.toml", *cells], str(ROOT))]
+    assert (seen["extracted"], seen["cells"], seen["corners"]) == (True, cells, ["typ", "fast"])
+
+
+@pytest.mark.parametrize("status, code, message", [(1, 1, "extraction failed: signoff extract signoff/ebbxt_extracted.toml sg13g2_inv_4 exited with 1"), (None, 2, "signoff is not on PATH")])
+def test_a_failed_extraction_characterises_nothing(monkeypatch, tmp_path, capsys, status, code, message):
+    fake_extract(monkeypatch, status)
+    monkeypatch.setattr(cli, "run_characterise", lambda arguments: pytest.fail("characterised without an extraction"))
+    assert cli.main(["extracted", "--project", str(ROOT), "--build", str(tmp_path), "--cells", "sg13g2_inv_4"]) == code
+    assert message in capsys.readouterr().err
+
+
+def test_the_run_extracts_and_characterises_sg13g2_inv_4_at_typ_before_the_report(monkeypatch, tmp_path):
+    calls = fake_extract(monkeypatch, 0)
+    seen = []
+    for step in STEPS:
+        if step != "extracted":
+            monkeypatch.setattr(cli, f"run_{step}", lambda arguments, step=step: seen.append((step, arguments)) or 0)
+    assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "slow"]) == 0
+    assert calls == [(["signoff", "extract", "signoff/ebbxt_extracted.toml", "sg13g2_inv_4"], str(ROOT))]
+    [(first, plain), (second, extracted)] = [(step, arguments) for step, arguments in seen if step == "characterise"]
+    assert not getattr(plain, "extracted", False) and plain.corners == ["slow"]
+    assert (extracted.extracted, extracted.cells, extracted.corners) == (True, ["sg13g2_inv_4"], ["typ"])
+    assert [step for step, _ in seen][-2:] == ["characterise", "report"]

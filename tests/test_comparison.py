@@ -191,3 +191,33 @@ def test_kit_library_against_itself_has_no_error():
     assert {(entry.pin, entry.related_pin) for entry in entries} == {("p2c", "pad")}
     assert all(entry.relative_error == 0 for entry in entries)
     assert comparison.median_error_pct(entries) == 0
+
+
+def cell_entries(cell, errors_pct):
+    return [replace(entry, cell=cell) for entry in entries_with_errors(errors_pct)]
+
+
+@pytest.mark.parametrize("plain, extracted, difference", [([4, -6, 8], [9, -12, 3], 3.0), ([9, -12, 3], [4, -6, 8], -3.0)])
+def test_the_difference_is_the_extracted_median_less_the_plain_one_in_either_order(plain, extracted, difference):
+    medians = comparison.median_differences(cell_entries("inv", plain), cell_entries("inv", extracted))
+    row = medians["cells"]["inv"]
+    assert row["difference_pct"] == pytest.approx(difference)
+    assert row["extracted_pct"] - row["plain_pct"] == pytest.approx(difference)
+    assert medians["all"] == row
+
+
+def test_each_cell_has_its_own_medians_and_the_whole_takes_only_the_extracted_cells():
+    plain = cell_entries("inv", [2, 4, 6]) + cell_entries("buf", [30, 40, 50]) + cell_entries("nand", [100, 100, 100])
+    extracted = cell_entries("buf", [10, 20, 30]) + cell_entries("inv", [8, -9, 10])
+    medians = comparison.median_differences(plain, extracted)
+    assert list(medians["cells"]) == ["buf", "inv"]
+    assert (medians["cells"]["buf"]["difference_pct"], medians["cells"]["inv"]["difference_pct"]) == pytest.approx((-20.0, 5.0))
+    assert medians["all"]["plain_pct"] == pytest.approx(18.0) and medians["all"]["plain_entries"] == 6
+    assert medians["all"]["extracted_pct"] == pytest.approx(10.0) and medians["all"]["extracted_entries"] == 6
+
+
+def test_a_cell_missing_from_the_plain_library_or_an_empty_extracted_library_fails():
+    with pytest.raises(ComparisonError, match="the plain library has no entry of buf"):
+        comparison.median_differences(cell_entries("inv", [1]), cell_entries("inv", [2]) + cell_entries("buf", [3]))
+    with pytest.raises(ComparisonError, match="the extracted library has no entry"):
+        comparison.median_differences(cell_entries("inv", [1]), [])
