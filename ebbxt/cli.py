@@ -111,6 +111,10 @@ def run_characterise(arguments) -> int:
 
 
 def run_extracted(arguments) -> int:
+    if arguments.corners == []:
+        print(f"nothing extracted: the run's corners hold none of {', '.join(EXTRACTED_CORNERS)}")
+        return 0
+
     # signoff extract writes build/extracted/CELL.spice under the project root, whatever the build folder
     cells = arguments.cells or project.load(arguments.project, project.EXTRACTED_CONFIGURATION).cells
     command = ["signoff", "extract", project.EXTRACTED_CONFIGURATION, *cells]
@@ -343,7 +347,7 @@ def run_all(arguments) -> int:
         ("sta", run_sta, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("sta-check", run_sta_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("map", run_map, {"design": mapping.DESIGN, "corners": arguments.corners}),
-        ("extracted", run_extracted, {"cells": EXTRACTED_CELLS, "corners": EXTRACTED_CORNERS}),
+        ("extracted", run_extracted, {"cells": EXTRACTED_CELLS, "corners": [name for name in EXTRACTED_CORNERS if name in (arguments.corners or [name])]}),
         ("report", run_report, {"route_set": arguments.route_set, "corners": arguments.corners, "skew_corners": arguments.skew_corners}),
     ]
 

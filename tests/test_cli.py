@@ -459,15 +459,20 @@ def test_a_failed_extraction_characterises_nothing(monkeypatch, tmp_path, capsys
     assert message in capsys.readouterr().err
 
 
-def test_the_run_extracts_and_characterises_sg13g2_inv_4_at_typ_before_the_report(monkeypatch, tmp_path):
+@pytest.mark.parametrize("corners, extracted", [([], ["typ"]), (["--corners", "slow,typ"], ["typ"]), (["--corners", "slow"], None)])
+def test_the_run_extracts_and_characterises_sg13g2_inv_4_at_typ_before_the_report(monkeypatch, tmp_path, capsys, corners, extracted):
     calls = fake_extract(monkeypatch, 0)
     seen = []
     for step in STEPS:
         if step != "extracted":
             monkeypatch.setattr(cli, f"run_{step}", lambda arguments, step=step: seen.append((step, arguments)) or 0)
-    assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "slow"]) == 0
+    assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), *corners]) == 0
+    characterised = [arguments for step, arguments in seen if step == "characterise"]
+    assert not getattr(characterised[0], "extracted", False) and characterised[0].corners == (corners[1].split(",") if corners else None)
+    if extracted is None:
+        assert calls == [] and len(characterised) == 1
+        assert "nothing extracted: the run's corners hold none of typ" in capsys.readouterr().out
+        return
     assert calls == [(["signoff", "extract", "signoff/ebbxt_extracted.toml", "sg13g2_inv_4"], str(ROOT))]
-    [(first, plain), (second, extracted)] = [(step, arguments) for step, arguments in seen if step == "characterise"]
-    assert not getattr(plain, "extracted", False) and plain.corners == ["slow"]
-    assert (extracted.extracted, extracted.cells, extracted.corners) == (True, ["sg13g2_inv_4"], ["typ"])
+    assert (characterised[1].extracted, characterised[1].cells, characterised[1].corners) == (True, ["sg13g2_inv_4"], extracted)
     assert [step for step, _ in seen][-2:] == ["characterise", "report"]

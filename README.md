@@ -1,6 +1,6 @@
 # ebbxt
 
-ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs, the static timing view (harness, SDC and SPEF per corner, OpenSTA with SDF written and read back, and the whole-path check against the direct runs), the Yosys mapping of a small design onto each corner's core library with its proof of equality, and the report that sets the three views side by side. Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, and the cells and corners not yet characterised.
+ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs, the static timing view (harness, SDC and SPEF per corner, OpenSTA with SDF written and read back, and the whole-path check against the direct runs), the Yosys mapping of a small design onto each corner's core library with its proof of equality, the core libraries characterised on the sign-off command's extraction of the kit layout, and the report that sets the three views side by side. Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, and the cells and corners not yet characterised.
 
 Every number comes from ebbxt's own ngspice runs on the kit's device models and netlists. No table is copied from a shipped library, and a run that fails stops the table it belongs to.
 
@@ -11,19 +11,20 @@ The libraries are written at the kit's typ, slow and fast corners and hold these
 | `ebbxt_core_CORNER.lib` | sg13g2_inv_4, sg13g2_inv_8, sg13g2_buf_1 | A to Y (or X) |
 | `ebbxt_core_CORNER.lib` | sg13g2_nand2_1, sg13g2_nor2_1 | A to Y and B to Y, each with the other input at its non-controlling level (high for the NAND, low for the NOR) |
 | `ebbxt_io_CORNER.lib` | sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadIn | c2p to pad, pad to p2c |
+| `ebbxt_core_extracted_CORNER.lib` | the five core cells above, on netlists extracted from the kit layout | as in `ebbxt_core_CORNER.lib` |
 
 The pads are simulated on a project netlist in which the kit's antenna and pad diodes keep their junction capacitance but lose their transit time, because the kit netlist stops ngspice 45 transients (described in the Pad netlist section of the characterisation document).
 
 ## Set-up
 
-With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs, times every path with OpenSTA and judges it against the direct runs, maps a small design onto each corner's core library with Yosys and proves it equal to its source, and writes the report. The second runs the tests.
+With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs, times every path with OpenSTA and judges it against the direct runs, maps a small design onto each corner's core library with Yosys and proves it equal to its source, extracts sg13g2_inv_4 from the kit layout with `signoff extract` and characterises its extraction at typ, and writes the report. The second runs the tests.
 
 ```sh
 python3 -m pip install . && ebbxt run tests/cases/ring_sample.toml
 python3 -m pip install ".[test]" && python3 -m pytest -q
 ```
 
-`PDK_ROOT` must name the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machine, which `.ci/run` takes when `PDK_ROOT` is unset), and ngspice 45 must be on `PATH`. Runs go to `build/runs/`, the pads' project netlists to `build/netlists/`, libraries to `build/lib/CORNER/`, and each corner's grid and interpolation figures to `build/lib/CORNER/characterisation.json`. `pip install .` leaves setuptools' own build files in `build/setuptools/`. The I/O library of each corner is compared with the kit's `sg13g2_io` tables, and the median error and every compared entry are written to `build/lib/CORNER/kit_comparison.json` and `kit_comparison.csv`. `ebbxt characterise` fails when that median is above the specification's bound (Characterisation, Comparison with the kit's I/O tables).
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machine, which `.ci/run` takes when `PDK_ROOT` is unset), and ngspice 45 and `signoff` must be on `PATH` (the main job extracts sg13g2_inv_4 with `signoff extract`). Runs go to `build/runs/`, the pads' project netlists to `build/netlists/`, libraries to `build/lib/CORNER/`, and each corner's grid and interpolation figures to `build/lib/CORNER/characterisation.json`. `pip install .` leaves setuptools' own build files in `build/setuptools/`. The I/O library of each corner is compared with the kit's `sg13g2_io` tables, and the median error and every compared entry are written to `build/lib/CORNER/kit_comparison.json` and `kit_comparison.csv`. `ebbxt characterise` fails when that median is above the specification's bound (Characterisation, Comparison with the kit's I/O tables).
 
 `ebbxt characterise` also writes a stage file for every characterised cell with one input, `build/stages/CORNER/CELL.json`: the arrival and ramp of the cell's last-stage input and its input capacitance to 50% of the swing and its input charge at each tenth of the swing against its input transition, from single-cell runs, for a cell whose last-stage input is a net inside it that net's waveform and its feedback from the output, from single-cell runs at the smallest and largest load, and for the drivers the output stage's capacitance and gate-drain feed-through from a small-signal run.
 
@@ -47,9 +48,11 @@ A route's delta can be read from these files of each corner, where VICTIM is the
 
 `ebbxt map [DESIGN]` synthesises a Verilog design (the default is `tests/cases/equal4.v`, a 4-bit equality comparator, whose top module is named after the file), maps it with ABC onto each corner's written core library, and proves the mapped netlist equal to its source with Yosys's equivalence commands. Each corner's scripts, logs and mapped netlist stay in `build/map/CORNER/`, and its cell counts and proof verdict go to `build/map/CORNER/DESIGN.json` (`equal4.json` for the default). The command fails when Yosys is missing, exits non-zero or prints a warning or an error, when the mapped netlist holds a cell that the library lacks, and when the proof leaves any part unproven. The characterisation document describes the flow (Characterisation, Mapping with Yosys).
 
+`ebbxt characterise --extracted` characterises the core cells on the netlists that `signoff extract signoff/ebbxt_extracted.toml CELL` writes to `build/extracted/CELL.spice` under the project root, whatever the build folder. Its cells and corners are those of `signoff/ebbxt_extracted.toml` unless given. It writes `build/lib/extracted/CORNER/ebbxt_core_extracted_CORNER.lib` with its `characterisation.json`, and no stage file, and it leaves the plain libraries, their summaries and the stage files as they are. A cell whose extracted netlist is missing or empty stops it with the cell named. It compares the extracted library and the plain core library of the same corner with the kit's `sg13g2_stdcell` tables, and writes the median errors of both, for each cell and for the whole library, with their difference, to `build/lib/extracted/CORNER/kit_comparison.json` (every compared entry of the extracted library goes to `kit_comparison.csv`), so the plain libraries must be written first. `ebbxt extracted` runs `signoff extract` for its cells (by default the extracted configuration's) and then `ebbxt characterise --extracted` for them. The characterisation document describes both (Characterisation, Extracted netlists).
+
 `ebbxt report ROUTESET` writes `build/report/ROUTESET.md`, which sets the figures of every path at every corner side by side: the quiet delays, the aligned deltas of the direct runs, the closed forms and OpenSTA's 0 x and 2 x window, the worst skewed deltas, the glitch peaks, OpenSTA's path delays at 0, 1 and 2 times the coupling, and each error against its bound, with the file and run folder of every figure and the git revision of its own run. Beside it, it draws the histograms of the closed-form delta errors, glitch peak errors and OpenSTA path errors as PNG, each with its bins in a table, and it ends with every miss and its pending row and with the paper's own error figures. It runs no simulation. The figures that it expects follow the run plan, so a figure that the plan leaves out (the skew sweep away from its corners, the closed form of a victim with two neighbours, anything at the sub-threshold study corner) is printed with its reason and pending row, and a scheduled figure that is missing stops it with its file named. The report document describes it, and `doc/report_sample.md` is a sample.
 
-`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta, sta-check, map and report in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
+`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta, sta-check, map, extracted and report in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
 
 `ebbxt pad-options` repeats the study that chose the pads' netlist (Characterisation, Pad simulation study). It is not part of CI, because the kit netlist's runs that stop make it longer than the CI budget allows.
 
@@ -75,9 +78,21 @@ signoff run signoff/ebbxt.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list, and it is not signed off. Any other last line is a failure.
 
-`signoff/ebbxt.toml` includes the locked limits in `signoff/ebbxt.limits.toml`, which must equal the shared lock. `signoff/pending` lists every figure not yet met and every part of the design not yet built, one row each, and CI prints it.
+`signoff/ebbxt.toml` includes the locked limits in `signoff/ebbxt.limits.toml`, which must equal the shared lock.
 
-A cell whose tables cannot meet the sign-off bounds is left out of its library and listed as `ebbxt:liberty:CELL/CORNER/present` with its measured error. `ebbxt characterise` exits non-zero when a cell misses and the pending list does not name it.
+The extracted libraries are signed off by a second configuration, `signoff/ebbxt_extracted.toml`, which sets `parasitics = "c"`, so that the sign-off command simulates its own extraction of each cell and holds the kit median to the 10% of extracted netlists:
+
+```sh
+signoff run signoff/ebbxt_extracted.toml
+```
+
+It cannot include the locked limits, whose corners read the plain libraries, so it states the locked kind, kit, corners and limits itself with only the library globs changed, and a test holds it to the locked file. Its scope is set with `-D scope=NAME`. The default, `sample`, is CI's and reads the library of typ alone, and `full` reads the extracted libraries of every corner. After the main job, this command builds the full extracted libraries at the three corners and signs them off. It is not part of CI, and its run is named in Characterisation, Extracted netlists.
+
+```sh
+ebbxt extracted && signoff run signoff/ebbxt_extracted.toml -D scope=full
+``` `signoff/pending` lists every figure not yet met and every part of the design not yet built, one row each, and CI prints it.
+
+A cell whose tables cannot meet the sign-off bounds is left out of its library and listed as `ebbxt:liberty:CELL/CORNER/present` (`ebbxt_extracted:liberty:CELL/CORNER/present` for an extracted library) with its measured error. `ebbxt characterise` exits non-zero when a cell misses and the pending list does not name it.
 
 ## CI
 
@@ -87,7 +102,7 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 
 | document | contents |
 |---|---|
-| `doc/characterisation.rst` | how a cell is characterised, cells with side inputs among them, with the sign-off figures of each corner, and the Yosys mapping onto the core library |
+| `doc/characterisation.rst` | how a cell is characterised, cells with side inputs among them, with the sign-off figures of each corner, the extracted core libraries, and the Yosys mapping onto the core library |
 | `doc/device_fit.rst` | the transistor models of the closed forms, fitted to ngspice sweeps, with their errors on check points and on an offset grid of bias points left out of every fit |
 | `doc/closed_form.rst` | the strong-inversion closed forms of two coupled routes, region by region, and their check against the direct runs |
 | `doc/routes.rst` | the route-set format, the per-unit-length parasitics and their two references, and the route network |
