@@ -413,7 +413,7 @@ The sign-off run simulated each delay and slew table again at one grid point and
      - inv_8 fall slew, 612.56 ps against 616.53 ps (-0.6%, 0.13 of the bound)
      - inv_4 rise delay, 34.73 ps against 35.36 ps (-0.6 ps, 0.31 of the bound)
 
-The written tables are faster than the kit's, by a median of 5% to 6.4%, because they come from the netlists without layout parasitics. Input capacitance agrees with signoff's own charge-over-swing run to within 0.1% at every corner (12.66 fF for sg13g2_inv_4, 24.54 fF for sg13g2_inv_8 and 2.80 fF for sg13g2_buf_1 at typ).
+The written tables lie a median of 5% to 6.4% from the kit's. The libraries characterised on the extracted netlists lie as far from them (Extracted netlists, Results), so the wiring capacitance that an extraction adds does not explain the difference. Input capacitance agrees with signoff's own charge-over-swing run to within 0.1% at every corner (12.66 fF for sg13g2_inv_4, 24.54 fF for sg13g2_inv_8 and 2.80 fF for sg13g2_buf_1 at typ).
 
 The sign-off command simulates the pads on the same project netlist, with its own ngspice options, and compares none of their tables with the kit's. Its worst items for the pads in the same run were:
 
@@ -635,6 +635,245 @@ The capacitances at typ are 3.75 fF for A and 3.66 fF for B of sg13g2_nand2_1, a
    * - fast
      - nand2_1 A rise slew, 85.67 ps against 85.03 ps (+0.8%, 0.15 of the bound)
      - nand2_1 B fall delay, 69.14 ps against 70.50 ps (-1.9%, 0.38 of the bound)
+
+Extracted netlists
+------------------
+
+The kit's standard-cell netlists hold the devices with their drawn diffusion areas but none of the wiring inside a cell, so the libraries above are plain, and the specification holds their median error against the kit's tables to 25%. A library characterised on netlists extracted from the kit layout is held to 10%. ``ebbxt characterise --extracted`` writes such a library of the core cells at each corner, as ``build/lib/extracted/CORNER/ebbxt_core_extracted_CORNER.lib``.
+
+Netlists
+~~~~~~~~
+
+The netlists come from the sign-off command. ``signoff extract signoff/ebbxt_extracted.toml CELL`` runs Magic on the kit's GDS of the cell, matches the result against the schematic, and writes ``build/extracted/CELL.spice`` under the project root. The netlist is flat, its ports are in the schematic's order, and every device is set to ``pre_layout=0``, so that the kit's device subcircuits add no overlap or fringe estimate of their own on top of the extracted capacitors. The sign-off command's arcs check simulates the same extraction when its configuration sets ``parasitics = "c"`` (its copy in the sign-off run's folder equalled the file in the runs under Results), so ebbxt characterises exactly this file and writes no extraction or netlist match of its own. An extraction of the project's own would keep the kit's default ``pre_layout=1`` and count the device parasitics twice (Design review, finding 23).
+
+.. list-table:: The core cells in the kit netlist and in their extraction
+   :header-rows: 1
+
+   * - cell
+     - devices in the kit netlist
+     - devices extracted
+     - capacitors extracted
+     - their sum (fF)
+   * - sg13g2_inv_4
+     - 2
+     - 8
+     - 6
+     - 2.41
+   * - sg13g2_inv_8
+     - 2
+     - 16
+     - 6
+     - 4.24
+   * - sg13g2_buf_1
+     - 4
+     - 4
+     - 10
+     - 1.54
+   * - sg13g2_nand2_1
+     - 4
+     - 4
+     - 12
+     - 1.59
+   * - sg13g2_nor2_1
+     - 4
+     - 4
+     - 12
+     - 1.35
+
+The kit netlist states a transistor of several fingers as one device with ``ng`` set, and the extraction gives each finger as a device of its own, with the areas of its own diffusions.
+
+ebbxt reads every extracted netlist before the first run. A cell whose netlist is missing or empty, has no subcircuit of the cell, has other ports than the kit netlist, or holds a device without ``pre_layout=0`` stops the command with the cell named, and no cell falls back to the kit netlist. The arc deck includes the extracted netlist alone, and each instance is wired by port name in the order of the extracted subcircuit's own ports. The grid, the probes, the measurements and the check between points are those of the plain libraries.
+
+The stage files stay on the kit netlists, as do the pair runs and the closed forms that read them, so that the closed forms are judged against direct runs of the netlist that their stage tables describe. ``ebbxt characterise --extracted`` therefore writes no stage file, and it leaves the plain libraries, their summaries and the stage files as they are.
+
+.. list-table:: Files of an extracted build
+   :header-rows: 1
+
+   * - file
+     - written by
+     - contents
+   * - ``build/extracted/CELL.spice``
+     - ``signoff extract``
+     - the extracted netlist of a cell, under the project root whatever the build folder
+   * - ``build/lib/extracted/CORNER/ebbxt_core_extracted_CORNER.lib``
+     - ``ebbxt characterise --extracted``
+     - the extracted library, with the header of the kit's ``sg13g2_stdcell`` Liberty of the corner
+   * - ``build/lib/extracted/CORNER/characterisation.json``
+     - ``ebbxt characterise --extracted``
+     - each cell's grid, rounds, points and worst share of the bound between points
+   * - ``build/lib/extracted/CORNER/kit_comparison.json``, ``kit_comparison.csv``
+     - ``ebbxt characterise --extracted``
+     - the medians of the extracted and the plain library against the kit, and every compared entry of the extracted library
+   * - ``build/runs/characterise_extracted/CORNER/CELL/``
+     - ``ebbxt characterise --extracted``
+     - the ngspice runs
+
+The extracted libraries lie outside ``build/lib/CORNER/``, because the main configuration reads every library in that folder, and a corner that held a cell twice would be read with a warning or with one definition silently overriding the other (Design review, finding 28). A cell of an extracted library that misses is left out of it and listed as ``ebbxt_extracted:liberty:CELL/CORNER/present``.
+
+``ebbxt extracted`` runs ``signoff extract`` for its cells, by default the extracted configuration's, and then ``ebbxt characterise --extracted`` for them. ``ebbxt run`` has it as its extracted step, for sg13g2_inv_4 at typ alone, before the report. A run whose corners do not include typ extracts nothing and says so.
+
+Sign-off configuration
+~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted libraries are signed off by ``signoff/ebbxt_extracted.toml``, whose ``[library]`` names the five core cells and sets ``parasitics = "c"``. The sign-off command then simulates its own extraction of each cell, which is the file that ebbxt characterised, and holds the kit median of every corner to the 10% of extracted netlists. The configuration cannot include the locked limits, whose corners read the plain libraries, and an included file can never be overridden. It therefore states the locked kind, kit, corners and limits itself, with only the library globs changed. The corners lie in one file for each scope, which the configuration includes by the entry ``scope`` of its ``[vars]``, and its run is named ``ebbxt_extracted-SCOPE``.
+
+.. list-table:: Scopes of the extracted configuration
+   :header-rows: 1
+
+   * - scope
+     - included file
+     - libraries read
+     - used by
+   * - ``sample`` (the default)
+     - ``signoff/ebbxt_extracted/sample.toml``
+     - ``build/lib/extracted/typ/*.lib`` at typ, none at slow and fast
+     - CI, which builds sg13g2_inv_4 at typ alone
+   * - ``full``
+     - ``signoff/ebbxt_extracted/full.toml``
+     - ``build/lib/extracted/CORNER/*.lib`` at typ, slow and fast
+     - the full build, ``ebbxt extracted && signoff run signoff/ebbxt_extracted.toml -D scope=full``
+
+A scope is a file of its own because the sign-off command stops the whole liberty check when a corner's glob matches no file ("lib of corner slow: there is no file build/lib/extracted/slow/\*.lib"). A corner is left out only by an empty ``lib``, which ``-D`` cannot set. The sample leaves slow and fast out that way, and holds four of the five cells in no library, so ``signoff/pending`` lists those items under ``ebbxt_extracted-sample``, a name that reaches the sample scope alone. The sample's verdict is therefore ``SIGNOFF OPEN``, and only the full scope signs the extracted libraries off.
+
+``tests/test_project.py`` holds each scope to the locked file. The kind, the kit and the limits must equal the locked ones, every corner must equal its locked corner in every key but ``lib``, and its ``lib`` must be the glob of the extracted folder or empty. Any other key that the locked file lacks, apart from the name, ``[vars]``, ``[library]`` and ``[[cell]]``, is a difference too (a ``[spice]`` table, for example). The full scope must leave no corner out. The sign-off command's lock check passes on this configuration, with the note "this configuration includes no locked \*.limits.toml, so its limits are its own". A locked copy of these limits follows once the shared lock holds one.
+
+Comparison with the kit's tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ebbxt characterise --extracted`` compares each extracted library, and the plain core library of the same corner, with the kit's ``sg13g2_stdcell`` tables of that corner, as the I/O libraries are compared (Comparison with the kit's I/O tables). The median absolute error of all delays and slews is taken for each cell and for the cells of the extracted library together, over the written grid points of each library inside the kit's index range. The difference is the extracted median less the plain one, in percentage points, so a negative difference is a library closer to the kit's. The figures are written for the document and are not judged by ebbxt, because the sign-off command's reference check judges the extracted median against its 10%. A plain library that is missing, or that lacks a cell of the extracted library, stops the comparison.
+
+Results
+~~~~~~~
+
+The full build recorded here is ``ebbxt extracted && signoff run signoff/ebbxt_extracted.toml -D scope=full`` at revision ``a510112``, on two cores (``taskset -c 2,3``, ``--jobs 2``) of a machine whose other cores were busy. The plain core libraries that it compares with came from ``ebbxt characterise --cells sg13g2_inv_4,sg13g2_inv_8,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_nor2_1`` at the same revision in the same session, which took 1893 s with 3530 ngspice CPU-seconds. ``ebbxt extracted`` took 3240 s with 6367 ngspice CPU-seconds, of which the five extractions took seconds, and the sign-off run took 16 s. Every cell was written at every corner, each with its worst interpolation miss between points at 0.40 to 0.50 of the bound, and the sign-off run's verdict was ``SIGNOFF PASS``. The medians below come from ``build/lib/extracted/CORNER/kit_comparison.json`` of that build.
+
+.. list-table:: Median error against the kit's tables, with the entries compared
+   :header-rows: 1
+
+   * - corner
+     - cells
+     - plain library
+     - extracted library
+     - difference (points)
+   * - typ
+     - sg13g2_inv_4
+     - 7.99% (624)
+     - 8.28% (572)
+     - +0.29
+   * - typ
+     - sg13g2_inv_8
+     - 7.86% (676)
+     - 8.80% (624)
+     - +0.94
+   * - typ
+     - sg13g2_buf_1
+     - 1.72% (280)
+     - 1.53% (280)
+     - -0.19
+   * - typ
+     - sg13g2_nand2_1
+     - 5.19% (1000)
+     - 5.31% (1000)
+     - +0.12
+   * - typ
+     - sg13g2_nor2_1
+     - 4.61% (1000)
+     - 4.98% (1000)
+     - +0.38
+   * - typ
+     - all five
+     - 5.51% (3580)
+     - 5.52% (3476)
+     - +0.01
+   * - slow
+     - sg13g2_inv_4
+     - 7.13% (624)
+     - 6.52% (616)
+     - -0.61
+   * - slow
+     - sg13g2_inv_8
+     - 7.25% (624)
+     - 7.34% (624)
+     - +0.09
+   * - slow
+     - sg13g2_buf_1
+     - 1.37% (360)
+     - 1.09% (360)
+     - -0.28
+   * - slow
+     - sg13g2_nand2_1
+     - 4.28% (960)
+     - 4.12% (1000)
+     - -0.17
+   * - slow
+     - sg13g2_nor2_1
+     - 3.81% (960)
+     - 4.21% (1040)
+     - +0.39
+   * - slow
+     - all five
+     - 4.56% (3528)
+     - 4.36% (3640)
+     - -0.20
+   * - fast
+     - sg13g2_inv_4
+     - 7.48% (676)
+     - 8.00% (624)
+     - +0.52
+   * - fast
+     - sg13g2_inv_8
+     - 7.69% (676)
+     - 8.48% (676)
+     - +0.79
+   * - fast
+     - sg13g2_buf_1
+     - 1.94% (320)
+     - 1.76% (288)
+     - -0.18
+   * - fast
+     - sg13g2_nand2_1
+     - 5.66% (1052)
+     - 5.54% (1052)
+     - -0.12
+   * - fast
+     - sg13g2_nor2_1
+     - 5.26% (1012)
+     - 4.90% (960)
+     - -0.36
+   * - fast
+     - all five
+     - 5.65% (3736)
+     - 5.63% (3600)
+     - -0.02
+
+The extraction does not bring the tables closer to the kit's. Over all five cells the two medians differ by at most 0.2 points, and the signed median of every error is about -1.5% for both libraries at typ (-1.4% plain and -1.2% extracted at slow, -1.1% and -1.3% at fast). The kit netlist's devices run with the device subcircuits' default ``pre_layout=1``, which adds the models' own overlap and fringe estimates, and the extraction replaces those estimates with the extracted capacitors, so the two libraries differ little. The input capacitance of sg13g2_inv_4 at typ is 12.22 fF extracted against 12.66 fF plain. Why both libraries of sg13g2_inv_4 and sg13g2_inv_8 lie about 8% from the kit's tables, and those of sg13g2_buf_1 under 2%, was not established.
+
+.. list-table:: Sign-off figures of the full build (scope ``full``)
+   :header-rows: 1
+
+   * - corner
+     - kit median error (limit 10%)
+     - worst grid point
+     - worst point between grid points
+   * - typ
+     - 5.52%
+     - inv_4 rise slew, 65.51 ps against 65.11 ps (+0.6%, 0.13 of the bound)
+     - nand2_1 A rise delay, 91.57 ps against 93.39 ps (-1.9%, 0.39 of the bound)
+   * - slow
+     - 4.36%
+     - inv_8 fall slew, 85.92 ps against 84.96 ps (+1.1%, 0.23 of the bound)
+     - buf_1 rise slew, 39.17 ps against 37.93 ps (+1.2 ps, 0.62 of the bound)
+   * - fast
+     - 5.63%
+     - nor2_1 A rise slew, 576.35 ps against 581.63 ps (-0.9%, 0.18 of the bound)
+     - inv_4 rise delay, 46.54 ps against 47.50 ps (-1.0 ps, 0.40 of the bound)
+
+The sign-off command's median of each corner equals the median over all five cells above to the last digit given, and its charge-over-swing runs agree with the written capacitance of the three single-input cells within 0.1% at every corner.
+
+CI cost
+~~~~~~~
+
+CI builds and signs off the extracted sg13g2_inv_4 at typ alone. The extracted step was run alone at revision ``80b68b7`` as ``ebbxt extracted --cells sg13g2_inv_4 --corners typ --jobs 2`` on two cores of the same busy machine, beside a plain typical library of the full build. It took 174 s with 330 ngspice CPU-seconds, of which ``signoff extract`` took 2.4 s. Its grid grew to 13 by 11 points in five rounds (525 points simulated), and its tables equal those of the full build. The sign-off run of the sample scope then took 3 s and ended ``SIGNOFF OPEN``, with the six items of the sample listed in ``signoff/pending`` and every item of sg13g2_inv_4 at typ passed. The plain sg13g2_inv_4 at typ costs about 130 ngspice CPU-seconds (Two-input cells), so the extraction's eight devices more than double the cost of the cell.
 
 Mapping with Yosys
 ------------------

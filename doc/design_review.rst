@@ -174,3 +174,35 @@ Findings of the third review
      - not graded
      - When the strong-inversion window returns to one already seen, the fit ends on the union of every window of the cycle, refitted once, and the fit file says so.
      - ``tests/test_transistor.py``: ``test_a_vt_either_side_of_a_gate_step_gives_the_same_fit``, ``test_a_two_window_cycle_ends_on_their_union``, ``test_a_cycle_ends_the_same_from_either_window`` and ``test_a_window_that_keeps_moving_fails``.
+
+Findings of the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 27 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix in ebbxt
+     - covered by
+   * - 23
+     - An extraction of the project's own counts the device parasitics twice
+     - a cell extracted by a Magic run of the project's own keeps the kit's default ``pre_layout=1``, so the kit's device subcircuits add their overlap and fringe estimates on top of the extracted capacitors, every arc is slower than the sign-off command's simulation of its own extraction, and the arcs check or the 10% median misses
+     - high
+     - ``ebbxt characterise --extracted`` simulates exactly the netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``, flat, in the schematic's port order, every device at ``pre_layout=0``), which is the extraction that the sign-off command simulates under ``parasitics = "c"``. ebbxt writes no extraction or netlist match of its own. A missing or empty netlist, one with other ports, or one with a device not at ``pre_layout=0`` stops the command with the cell named, and no cell falls back to the kit netlist. Each instance is wired by port name.
+     - ``tests/test_characterise.py``: ``test_a_missing_or_empty_extracted_netlist_stops_with_its_cell_named``, ``test_an_extracted_netlist_of_other_ports_or_with_the_kit_s_estimates_is_refused``, ``test_the_extracted_deck_includes_the_extraction_alone_and_wires_its_ports_by_name`` and ``test_an_extracted_netlist_with_its_ports_in_another_order_gives_the_same_tables``, on the committed extraction of sg13g2_inv_4 in ``tests/fixtures/``. The sign-off command's arcs check on the extracted libraries in the full build and in CI (Characterisation, Extracted netlists).
+   * - 26
+     - No CI time was planned for the extracted libraries
+     - the extracted core libraries at the three corners took 3240 s on two cores with 6367 ngspice CPU-seconds in the full build at ``a510112``, against 1893 s and 3530 for the plain core libraries in the same session, because the extraction gives every finger as a device of its own (eight devices for sg13g2_inv_4 against two in the kit netlist). The second sign-off run needs a configuration of its own
+     - high
+     - CI extracts sg13g2_inv_4 and characterises its extraction at typ alone, in the extracted step of ``ebbxt run``, and ``.ci/run`` signs it off with the sample scope of ``signoff/ebbxt_extracted.toml`` as a step of its own, timed like the others. The full extracted libraries at the three corners are built and signed off outside CI by one command, ``ebbxt extracted && signoff run signoff/ebbxt_extracted.toml -D scope=full``.
+     - The step times that ``ebbxt run`` and ``.ci/run`` print, ``tests/test_cli.py`` (``test_the_run_extracts_and_characterises_sg13g2_inv_4_at_typ_before_the_report``), and the costs of the sample and of the full build in Characterisation, Extracted netlists.
+   * - 28
+     - The extracted library would be read twice, and its configuration cannot take the locked corners
+     - an extracted library written beside the plain one in ``build/lib/typ/`` is read by the main configuration's glob, which then holds sg13g2_inv_4 twice. A configuration that includes the locked limits inherits corners whose globs read the plain libraries, and an included file cannot be overridden
+     - high
+     - The extracted libraries go to ``build/lib/extracted/CORNER/`` as ``ebbxt_core_extracted_CORNER.lib``. ``signoff/ebbxt_extracted.toml`` includes no locked file and states the locked kind, kit, corners and limits with only the library globs changed, the corners in one included file for each scope. The sign-off command's lock check passes on it with a note that its limits are its own, and a locked copy of them follows once the shared lock holds one.
+     - ``tests/test_project.py``: ``test_the_extracted_configuration_states_the_locked_specification_with_only_its_globs_changed`` on both scopes, ``test_any_other_difference_from_the_locked_file_is_named`` (a limit, the kit, a ``[spice]`` table, a corner's voltage, temperature or name, and a glob of the plain folder), ``test_an_extracted_configuration_that_includes_the_locked_limits_reads_each_corner_twice`` and the missing or garbled locked file. ``tests/test_characterise.py`` (``test_the_extracted_library_goes_to_its_own_folder_under_its_own_name``) and ``tests/test_cli.py`` (``test_the_extracted_library_is_written_beside_the_plain_build_and_leaves_it_alone``).

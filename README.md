@@ -96,7 +96,7 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 
 ## CI
 
-`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the three fails. It needs no file in `HOME`. The CI run on a clean clone of revision `ed4483e` took 1144 s on two cores (`taskset -c 0,1`): 1054 s for the main job (characterise 733 s with 1431 ngspice CPU-seconds, simulate 240 s with 472, closed-form 62 s), 52 s for the tests and 30 s for the sign-off.
+`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` and `signoff run signoff/ebbxt_extracted.toml` (the sample scope) whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the four fails. It needs no file in `HOME`. The CI run on a clean clone of revision `ed4483e` took 1144 s on two cores (`taskset -c 0,1`): 1054 s for the main job (characterise 733 s with 1431 ngspice CPU-seconds, simulate 240 s with 472, closed-form 62 s), 52 s for the tests and 30 s for the sign-off. That run predates the extracted sample, whose extracted step took 174 s with 330 ngspice CPU-seconds and whose sign-off run took 3 s when measured alone on two cores (Characterisation, Extracted netlists, CI cost).
 
 ## Documents
 
