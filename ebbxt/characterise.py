@@ -740,8 +740,7 @@ def compare_with_kit(project: Project, targets: list[Target], written: list[Path
 
 
 def compare_extracted(project: Project, targets: list[Target], written: list[Path], build: Path) -> list[dict]:
-    # the kit medians of each extracted library and of the plain library of its corner, as figures for the
-    # characterisation document; the sign-off command judges the extracted median itself
+    # report the medians without judging them, because the sign-off command judges the extracted median itself
     results = []
     seen = set()
     for target in targets:
