@@ -1,5 +1,6 @@
 import argparse
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -9,6 +10,9 @@ from ebbxt import characterise, crosstalk, files, mapping, pairs, pending, proje
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
 STUDY_ROUTE_SET = "tests/cases/subvt_sample.toml"
+# the extracted cell and corner of ebbxt run, because the full extracted libraries do not fit in CI
+EXTRACTED_CELLS = ["sg13g2_inv_4"]
+EXTRACTED_CORNERS = ["typ"]
 
 
 def spent() -> tuple[float, float]:
@@ -73,10 +77,14 @@ def listed_misses(kind: str, misses: list[dict], listed: dict[str, str], figures
 
 
 def run_characterise(arguments) -> int:
-    config = project.load(arguments.project)
+    extracted = getattr(arguments, "extracted", False)
+    config = project.load(arguments.project, project.EXTRACTED_CONFIGURATION if extracted else project.CONFIGURATION)
     build = Path(arguments.project) / arguments.build
     cells = arguments.cells or config.cells
-    chosen = known_corners(config, arguments.corners or every_corner(config) + [project.STUDY.name], (project.STUDY.name,))
+    if extracted:
+        chosen = known_corners(config, arguments.corners or every_corner(config))
+    else:
+        chosen = known_corners(config, arguments.corners or every_corner(config) + [project.STUDY.name], (project.STUDY.name,))
     corners = [corner for corner in chosen if corner != project.STUDY.name]
 
     # the study corner's cells: refuse a cell that cannot run there where cells and corners are both named, and
@@ -89,20 +97,35 @@ def run_characterise(arguments) -> int:
         for cell, reason in refused.items():
             print(f"no stage table at {project.STUDY.name} for {cell}: {reason}")
         study = [cell for cell in cells if cell not in refused]
-    outputs = characterise.outputs(cells, corners, build) + [stages.table_path(build, corner, cell) for corner in corners for cell in cells]
-    outputs += [stages.table_path(build, project.STUDY.name, cell) for cell in study]
+    outputs = characterise.outputs(cells, corners, build, extracted)
+    if not extracted:
+        outputs += [stages.table_path(build, corner, cell) for corner in corners for cell in cells]
+        outputs += [stages.table_path(build, project.STUDY.name, cell) for cell in study]
     with files.replacing(outputs):
         targets = characterise.characterise(config, cells, corners, build, arguments.jobs) if corners else []
         written = characterise.write_libraries(config, targets, build)
-        characterise.write_summary(targets, build)
-        tables = stages.write_tables(config, targets, build, arguments.jobs)
-        compared = characterise.compare_with_kit(config, targets, written, build)
+        characterise.write_summary(targets, build, extracted)
+        if extracted:
+            # keep the stage files on the plain netlist, on which the closed forms are judged
+            tables, compared = [], []
+            medians = characterise.compare_extracted(config, targets, written, build)
+        else:
+            tables = stages.write_tables(config, targets, build, arguments.jobs)
+            compared = characterise.compare_with_kit(config, targets, written, build)
+            medians = []
 
         # stage tables alone at the study corner, because the kit has no tables there to judge a library by
         study_targets = characterise.study_targets(config, study, build, arguments.jobs) if study else []
-        tables += stages.write_tables(config, study_targets, build, arguments.jobs)
+        if study_targets:
+            tables += stages.write_tables(config, study_targets, build, arguments.jobs)
     for path in written + tables:
         print(f"wrote {path}")
+    for result in medians:
+        for cell, row in [*result["medians"]["cells"].items(), ("every cell", result["medians"]["all"])]:
+            print(
+                f"kit median error of {result['library']} at {result['corner']}, {cell}: extracted {row['extracted_pct']:.2f}%, "
+                f"plain {row['plain_pct']:.2f}% ({result['plain_library']}), difference {row['difference_pct']:+.2f} points"
+            )
     study_misses = {target.cell.name: target.miss for target in study_targets if target.miss is not None}
     for cell, miss in study_misses.items():
         print(f"FAIL stage table of {cell} at {project.STUDY.name}: {miss}", file=sys.stderr)
@@ -122,11 +145,29 @@ def run_characterise(arguments) -> int:
     listed = pending.rows(arguments.project)
     unlisted = 0
     for cell_key, miss in characterise.misses(targets).items():
-        key = f"ebbxt:liberty:{cell_key}/present"
+        key = f"{config.name}:liberty:{cell_key}/present"
         known = pending.names(key, listed)
         unlisted += not known
         print(f"{'listed' if known else 'NEW'} miss {key}: {miss}", file=sys.stderr)
     return 1 if unlisted or above or study_misses else 0
+
+
+def run_extracted(arguments) -> int:
+    if arguments.corners == []:
+        print(f"nothing extracted: the run's corners hold none of {', '.join(EXTRACTED_CORNERS)}")
+        return 0
+
+    # signoff extract writes build/extracted/CELL.spice under the project root, whatever the build folder
+    cells = arguments.cells or project.load(arguments.project, project.EXTRACTED_CONFIGURATION).cells
+    command = ["signoff", "extract", project.EXTRACTED_CONFIGURATION, *cells]
+    try:
+        status = subprocess.run(command, cwd=arguments.project).returncode
+    except FileNotFoundError:
+        raise project.ProjectError("signoff is not on PATH, and it writes the extracted netlists") from None
+    if status:
+        print(f"extraction failed: {' '.join(command)} exited with {status}", file=sys.stderr)
+        return 1
+    return run_characterise(argparse.Namespace(**{**vars(arguments), "cells": cells, "extracted": True}))
 
 
 def run_routes(arguments) -> int:
@@ -341,6 +382,7 @@ def run_all(arguments) -> int:
         ("sta", run_sta, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("sta-check", run_sta_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("map", run_map, {"design": mapping.DESIGN, "corners": arguments.corners}),
+        ("extracted", run_extracted, {"cells": EXTRACTED_CELLS, "corners": [name for name in EXTRACTED_CORNERS if name in (arguments.corners or [name])]}),
     ]
     if study:
         values = {"route_set": arguments.study, "corners": study}
@@ -415,6 +457,10 @@ def main(argv=None) -> int:
     command = subcommand(commands, "characterise", "write NLDM Liberty from ngspice runs", run_characterise)
     command.add_argument("--cells", type=names, help="comma-separated cell names (default: the sign-off configuration's cells)")
     command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner and subvt)")
+    command.add_argument("--extracted", action="store_true", help="characterise the netlists that signoff extract wrote, for signoff/ebbxt_extracted.toml")
+    command = subcommand(commands, "extracted", "extract cells with signoff extract and characterise their extracted netlists", run_extracted)
+    command.add_argument("--cells", type=names, help="comma-separated cell names (default: the extracted sign-off configuration's cells)")
+    command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner)")
     command = subcommand(commands, "fit", "fit transistor current models to ngspice sweeps", run_fit)
     command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner and subvt)")
     route_set_command(commands, "routes", "write the route networks of a route set for every corner", run_routes)
