@@ -168,7 +168,7 @@ Findings of the third review
      - medium
      - ``ebbxt report`` takes the figures it expects from the run plan: pair runs and OpenSTA at every Liberty corner, the skew sweep at the skew corners of ``ebbxt simulate``, closed forms of every victim with one neighbour, nothing at a study corner and nothing of a route left out of a corner's network. A figure that the plan leaves out is printed with its reason and the text of its ``signoff/pending`` row, and the report stops when the plan names a row that the list lacks. A scheduled figure that is missing stops it, with its file named (Report, Run plan).
      - ``tests/test_report.py`` on the in pair and the three-route case of the sample at typ and slow with the study corner subvt (``tests/cases/report/``): ``test_figures_not_scheduled_print_their_reason_and_pending_row``, ``test_a_figure_left_out_of_the_plan_without_its_pending_row_stops_the_report``, ``test_a_route_left_out_of_a_corner_stands_under_its_routes_row``, ``test_a_skew_sweep_against_the_plan_stops_the_report`` and ``test_a_missing_or_garbled_figure_stops_the_report_with_its_file_named``.
-   * - 22
+   * - (note)
      - A cycle rule that keeps the window it ends on differs between machines
      - the strong-inversion window takes the points above VT + 0.1 V, so a fitted VT one unit in the last place below 0.46 V takes in the 0.56 V column and a VT of 0.46 V leaves it out, and a fit whose windows alternate between the two ends on either one by the machine's last digit
      - not graded
