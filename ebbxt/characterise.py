@@ -48,6 +48,12 @@ class Target:
         return not self.done and self.miss is None
 
 
+@dataclass(frozen=True)
+class Draw:
+    sample: int
+    seed: int
+
+
 @dataclass
 class ArcRun:
     target: Target
@@ -59,6 +65,7 @@ class ArcRun:
     fall_ramp: float
     stop: float
     run: spice.Run
+    draw: Draw | None = None
 
 
 def midpoints(axis):
@@ -102,6 +109,7 @@ def arc_run(
     gap: float,
     inner: tuple[str, ...] = (),
     step: float | None = None,
+    draw: Draw | None = None,
 ) -> ArcRun:
     # time the two input edges
     cell, corner = target.cell, target.corner
@@ -137,14 +145,15 @@ def arc_run(
             vectors.append(f"i({source.lower()})")
             vectors += [instance_vector(net) for net in inner]
 
-    # render the arc deck
+    # render the arc deck, with the corner's mismatch sections and its own seed for a drawn sample
     netlist = target.netlist or kit.netlist(target.kit_name, cell.library)
+    drawn = {} if draw is None else {"sample": draw.sample, "seed": draw.seed, "what": f"input transition {slew:.6g} ns"}
     deck = spice.render(
-        "arc.sp",
+        "arc.sp" if draw is None else "arc_mismatch.sp",
         cell=cell.name,
         corner=corner.name,
         slew=f"{slew:.6g}",
-        models=spice.models_block(target.kit_name, corner, [netlist]),
+        models=spice.models_block(target.kit_name, corner, [netlist], draw is not None),
         options=spice.options_line(target.options),
         temp=f"{corner.temp:g}",
         supplies="\n".join(cell.supply_sources(corner)),
@@ -154,9 +163,10 @@ def arc_run(
         stop=f"{stop:.12g}n",
         max_step=f"{step:.4g}n",
         vectors=" ".join(vectors),
+        **drawn,
     )
     run = spice.Run(f"{target.key}/{name}", target.folder / name, deck, stop * 1e-9)
-    return ArcRun(target, slew, list(loads), rise_start, rise_ramp, fall_start, fall_ramp, stop, run)
+    return ArcRun(target, slew, list(loads), rise_start, rise_ramp, fall_start, fall_ramp, stop, run, draw)
 
 
 def measure_run(arc: ArcRun, plots: list[raw.Plot]) -> dict:
@@ -344,13 +354,13 @@ def band(target: Target, load: float) -> int:
     return count
 
 
-def window_runs(target: Target, slew: float, loads: list[float], name: str) -> list[ArcRun]:
+def window_runs(target: Target, slew: float, loads: list[float], name: str, draw: Draw | None = None) -> list[ArcRun]:
     # one deck per band, so that a light load does not run for the heaviest load's window
     bands = {}
     for load in loads:
         bands.setdefault(band(target, load) if own_windows(target, slew) else 0, []).append(load)
     return [
-        arc_run(target, slew, members, f"{name}_b{count}", target.gap / spice.BAND_RATIO**count)
+        arc_run(target, slew, members, f"{name}_b{count}", target.gap / spice.BAND_RATIO**count, draw=draw)
         for count, members in sorted(bands.items())
     ]
 
@@ -360,7 +370,7 @@ def widened(arc: ArcRun) -> ArcRun | None:
     if window >= arc.target.gap * (1 - 1e-9):
         return None
     wider = min(2 * window, arc.target.gap)
-    return arc_run(arc.target, arc.slew, arc.loads, f"{arc.run.folder.name}_x2", wider)
+    return arc_run(arc.target, arc.slew, arc.loads, f"{arc.run.folder.relative_to(arc.target.folder)}_x2", wider, draw=arc.draw)
 
 
 def run_round(arcs: list[ArcRun], label: str, workers: int | None):

@@ -1,10 +1,11 @@
 import argparse
+import json
 import resource
 import sys
 import time
 from pathlib import Path
 
-from ebbxt import characterise, crosstalk, files, pairs, pending, project, report, routes, routeset, sta, stack, stages, study, sweep
+from ebbxt import aocv, characterise, crosstalk, files, pairs, pending, pocv_timing, project, report, routes, routeset, sta, stack, stages, study, sweep, variation
 
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
@@ -283,6 +284,106 @@ def run_report(arguments) -> int:
     return 0
 
 
+def pocv_figures(checked: list[dict]) -> int:
+    failed = 0
+    for result in checked:
+        for item in result["figures"]:
+            if not item["passed"]:
+                failed += 1
+                print(
+                    f"POCV hand check failed: {item['key']}: OpenSTA {item['opensta_ns']:.9f} ns, hand {item['hand_ns']:.9f} ns, "
+                    f"difference {item['difference_ns']:+.3g} ns over a tolerance of {item['tolerance_ns']:.3g} ns",
+                    file=sys.stderr,
+                )
+        for cell, path in result["paths"].items():
+            for edge in pocv_timing.EDGES:
+                summary = path[edge]
+                print(
+                    f"POCV path {result['corner']}/{cell}/{edge}: first arc {summary['first_arc']['opensta_ns']:.6f} ns against "
+                    f"the hand {summary['first_arc']['hand_ns']:.6f} ns; path sigma {summary['path_sigma_ns']:.6f} ns against "
+                    f"the root sum of its arcs {summary['root_sum_ns']:.6f} ns"
+                )
+    if not checked:
+        print("POCV hand check failed: no corner has a POCV library to read", file=sys.stderr)
+        return 1
+    if failed:
+        return 1
+    print(f"POCV hand check passed: {sum(len(result['figures']) for result in checked)} figures of OpenSTA at quantile {pocv_timing.QUANTILE:g}")
+    return 0
+
+
+def run_pocv_check(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = known_corners(config, arguments.corners or every_corner(config))
+    build = Path(arguments.project) / arguments.build
+    return pocv_figures(pocv_timing.check(config, build, corners))
+
+
+def variation_misses(arguments, results: list[dict], kind: str) -> int:
+    listed = pending.rows(arguments.project)
+    unlisted = 0
+    for result in results:
+        if result["miss"] is None:
+            continue
+        key = f"variation:{kind}:{result['cell']}/{result['corner']}"
+        known = pending.names(key, listed)
+        unlisted += not known
+        print(f"{'listed' if known else 'NEW'} miss {key}: {result['miss']}", file=sys.stderr)
+    return unlisted
+
+
+def run_variation(arguments) -> int:
+    config = project.load(arguments.project)
+    plan = variation.load_plan(arguments.project, arguments.full)
+    plan = variation.cell_list(config, plan, arguments.cells, arguments.corners)
+    build = Path(arguments.project) / arguments.build
+    outputs = [path for corner in plan.corners for path in variation.corner_outputs(build, corner)]
+    with files.replacing(outputs):
+        # the draw of every corner before any table
+        started = spent()
+        for corner in plan.corners:
+            checked = variation.draw_check(config, config.corner(corner), plan.seeds["draw_check"], build)
+            path = variation.folder(build, corner) / "draw_check.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(checked, indent=1) + "\n")
+            currents = ", ".join(f"{name} {run['current_a']!r} A" for name, run in checked["runs"].items())
+            print(f"draw check at {corner} passed: {currents}")
+        print(cost_line("variation: draw check", started), flush=True)
+
+        unlisted = status = 0
+        if arguments.only != "aocv":
+            started = spent()
+            results = variation.pocv(config, plan, build, arguments.jobs)
+            print(cost_line(f"variation: POCV Monte Carlo, {plan.samples} samples in each of two sets", started), flush=True)
+            for result in results:
+                if result["miss"] is None:
+                    worst = max(result["comparisons"], key=lambda entry: entry["share_of_bound"])
+                    print(
+                        f"POCV {result['cell']}/{result['corner']}: {len(result['comparisons'])} sigmas within {result['multiple']:.2f} "
+                        f"combined standard errors of the second Monte Carlo; the closest to its bound, {worst['table']} at "
+                        f"{worst['slew']:g} ns and {worst['load']:g} pF, at {worst['share_of_bound']:.2f} of it"
+                    )
+            unlisted += variation_misses(arguments, results, "pocv")
+
+            started = spent()
+            status = pocv_figures(pocv_timing.check(config, build, plan.corners))
+            print(cost_line("variation: OpenSTA POCV sessions", started), flush=True)
+
+        if plan.aocv_cells and arguments.only != "pocv":
+            started = spent()
+            tables = aocv.build(config, plan, build, arguments.jobs)
+            print(cost_line(f"variation: AOCV chains, {plan.samples} samples a set", started), flush=True)
+            for result in tables:
+                aocv.print_result(result)
+            unlisted += variation_misses(arguments, tables, "aocv")
+    return 1 if unlisted or status else 0
+
+
+def sample_corners(arguments) -> list[str]:
+    plan = variation.load_plan(arguments.project, False)
+    return [corner for corner in plan.corners if arguments.corners is None or corner in arguments.corners]
+
+
 def run_all(arguments) -> int:
     # refuse an unknown corner before the first step, which takes the longest
     config = project.load(arguments.project)
@@ -299,11 +400,15 @@ def run_all(arguments) -> int:
         ("closed-form-check", run_closed_form_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("sta", run_sta, {"route_set": arguments.route_set, "corners": arguments.corners}),
         ("sta-check", run_sta_check, {"route_set": arguments.route_set, "corners": arguments.corners}),
+        ("variation", run_variation, {"full": False, "cells": None, "corners": sample_corners(arguments), "only": None}),
         ("report", run_report, {"route_set": arguments.route_set, "corners": arguments.corners, "skew_corners": arguments.skew_corners}),
     ]
 
     # time each step
     for name, handler, values in steps:
+        if name == "variation" and not values["corners"]:
+            print(f"ebbxt run: variation is not run, because its sample's corners are not among {', '.join(arguments.corners)}", flush=True)
+            continue
         started = spent()
         try:
             status = handler(argparse.Namespace(**{**vars(arguments), **values}))
@@ -380,6 +485,13 @@ def main(argv=None) -> int:
     command.add_argument("--skew-corners", default="typ", help="corners at which ebbxt simulate ran the skew sweep (default: typ)")
     command = route_set_command(commands, "run", "characterise, fit, write the route networks, simulate, compute the closed forms and check", run_all)
     command.add_argument("--skew-corners", default="typ", help="corners with the skew sweep (default: typ; empty for none)")
+    command = subcommand(commands, "variation", "POCV sigma tables and AOCV depth derates from Monte Carlo runs with local mismatch", run_variation)
+    command.add_argument("--full", action="store_true", help="the full build of variation.toml rather than its CI sample")
+    command.add_argument("--cells", type=names, help="comma-separated cells of the plan (default: every cell of the plan)")
+    command.add_argument("--corners", type=names, help="comma-separated corners of the plan (default: every corner of the plan)")
+    command.add_argument("--only", choices=("pocv", "aocv"), help="run the POCV or the AOCV part alone (default: both)")
+    command = subcommand(commands, "pocv-check", "write the POCV libraries from the Monte Carlo results and read them with OpenSTA", run_pocv_check)
+    command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner)")
     subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)
     arguments = parser.parse_args(argv)
     started = spent()

@@ -102,13 +102,14 @@ def osdi_files(kit: str) -> list[Path]:
     return paths
 
 
-def model_sections(kit: str, corner: Corner) -> list[tuple[Path, str]]:
+def model_sections(kit: str, corner: Corner, mismatch: bool = False) -> list[tuple[Path, str]]:
     if corner.process not in PROCESSES:
         raise KitError(f"corner {corner.name}: unknown process {corner.process!r}")
     folder = root(kit) / "libs.tech/ngspice/models"
+    mos = f"mos_{corner.process}_mismatch" if mismatch else f"mos_{corner.process}"
     sections = [
-        (folder / "cornerMOSlv.lib", f"mos_{corner.process}"),
-        (folder / "cornerMOShv.lib", f"mos_{corner.process}"),
+        (folder / "cornerMOSlv.lib", mos),
+        (folder / "cornerMOShv.lib", mos),
         (folder / "cornerRES.lib", "res_typ"),
         (folder / "cornerCAP.lib", "cap_typ"),
         (folder / "cornerDIO.lib", "dio_tt"),

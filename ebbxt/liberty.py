@@ -186,12 +186,20 @@ class InputPin:
 
 
 @dataclass
+class SigmaTable:
+    index_1: list[float]
+    index_2: list[float]
+    values: list[list[float]]
+
+
+@dataclass
 class TimingArc:
     related_pin: str
     sense: str
     index_1: list[float]
     index_2: list[float]
     tables: dict[str, list[list[float]]]
+    sigmas: dict[str, SigmaTable] = field(default_factory=dict)
 
 
 @dataclass
@@ -210,6 +218,12 @@ class CellView:
 
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SIGMA_NAMES = {
+    "cell_rise": "ocv_sigma_cell_rise",
+    "rise_transition": "ocv_sigma_rise_transition",
+    "cell_fall": "ocv_sigma_cell_fall",
+    "fall_transition": "ocv_sigma_fall_transition",
+}
 HEADER_GROUPS = ("operating_conditions", "input_voltage", "output_voltage")
 DROPPED_ATTRIBUTES = ("comment", "date", "revision")
 
@@ -252,16 +266,32 @@ def template_name(cell: CellView, arc: TimingArc) -> str:
     return f"delay_{cell.name}_{arc.related_pin}_{len(arc.index_1)}x{len(arc.index_2)}"
 
 
+def sigma_template_name(cell: CellView, arc: TimingArc, table: SigmaTable) -> str:
+    return f"sigma_{cell.name}_{arc.related_pin}_{len(table.index_1)}x{len(table.index_2)}"
+
+
 def table_lines(name: str, template: str, arc: TimingArc, indent: str) -> list[str]:
     rows = arc.tables.get(name)
     if rows is None:
         raise LibertyError(f"arc from {arc.related_pin} has no {name} table")
-    if len(rows) != len(arc.index_1) or any(len(row) != len(arc.index_2) for row in rows):
-        raise LibertyError(f"{name} table from {arc.related_pin} does not fill its {len(arc.index_1)} x {len(arc.index_2)} grid")
+    return grid_lines(name, template, arc.related_pin, arc.index_1, arc.index_2, rows, indent)
+
+
+def sigma_lines(name: str, template: str, arc: TimingArc, indent: str) -> list[str]:
+    table = arc.sigmas[name]
+    if any(value < 0 for row in table.values for value in row):
+        raise LibertyError(f"{name} sigma table from {arc.related_pin} holds a negative sigma")
+    lines = grid_lines(SIGMA_NAMES[name], template, arc.related_pin, table.index_1, table.index_2, table.values, indent)
+    return lines[:1] + [f"{indent}  sigma_type : early_and_late;"] + lines[1:]
+
+
+def grid_lines(name: str, template: str, related_pin: str, index_1, index_2, rows, indent: str) -> list[str]:
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise LibertyError(f"{name} table from {related_pin} does not fill its {len(index_1)} x {len(index_2)} grid")
     lines = [
         f"{indent}{name} ({template}) {{",
-        f'{indent}  index_1 ("{numbers(arc.index_1)}");',
-        f'{indent}  index_2 ("{numbers(arc.index_2)}");',
+        f'{indent}  index_1 ("{numbers(index_1)}");',
+        f'{indent}  index_2 ("{numbers(index_2)}");',
         f"{indent}  values ( \\",
     ]
     for i, row in enumerate(rows):
@@ -317,6 +347,13 @@ def cell_lines(cell: CellView) -> list[str]:
         ]
         for name in TABLE_NAMES:
             lines += table_lines(name, template_name(cell, arc), arc, "        ")
+        if arc.sigmas:
+            missing = [name for name in TABLE_NAMES if name not in arc.sigmas]
+            if missing:
+                raise LibertyError(f"arc from {arc.related_pin} of {cell.name} has no sigma table for {', '.join(missing)}")
+            for name in TABLE_NAMES:
+                table = arc.sigmas[name]
+                lines += sigma_lines(name, sigma_template_name(cell, arc, table), arc, "        ")
         lines.append("      }")
     lines += ["    }", "  }"]
     return lines
@@ -327,16 +364,21 @@ def library_text(name: str, header: Group, cells: list[CellView], comment: str) 
         raise LibertyError(f"library {name} would hold no cell")
     lines = [f"library ({name}) {{", f'  comment : "{comment}";']
     lines += header_lines(header)
+    templates = {}
     for cell in cells:
         for arc in cell.arcs:
-            lines += [
-                f"  lu_table_template ({template_name(cell, arc)}) {{",
-                "    variable_1 : input_net_transition;",
-                "    variable_2 : total_output_net_capacitance;",
-                f'    index_1 ("{numbers(arc.index_1)}");',
-                f'    index_2 ("{numbers(arc.index_2)}");',
-                "  }",
-            ]
+            templates[template_name(cell, arc)] = (arc.index_1, arc.index_2)
+            for table in arc.sigmas.values():
+                templates[sigma_template_name(cell, arc, table)] = (table.index_1, table.index_2)
+    for name, (index_1, index_2) in templates.items():
+        lines += [
+            f"  lu_table_template ({name}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{numbers(index_1)}");',
+            f'    index_2 ("{numbers(index_2)}");',
+            "  }",
+        ]
     for cell in cells:
         lines += cell_lines(cell)
     lines.append("}")
@@ -348,3 +390,58 @@ def write(path, name: str, header: Group, cells: list[CellView], comment: str):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+
+
+def table_rows(table: Group) -> list[list[float]]:
+    if "values" not in table.complex_attributes:
+        raise LibertyError(f"{table.kind} ({table.name}) has no values")
+    rows = []
+    for argument in table.complex_attributes["values"][0]:
+        try:
+            rows.append([float(item) for item in argument.split(",") if item.strip()])
+        except ValueError:
+            raise LibertyError(f"{table.kind} ({table.name}): values hold {argument!r}") from None
+    return rows
+
+
+def pin_supplies(pin: Group) -> tuple[str, str] | None:
+    power, ground = pin.attributes.get("related_power_pin"), pin.attributes.get("related_ground_pin")
+    return (power, ground) if power and ground else None
+
+
+def cell_view(cell: Group) -> CellView:
+    # a cell of a library that ebbxt wrote, read back into the view that writes it
+    inputs, outputs = [], []
+    for pin in cell.children("pin"):
+        if pin.attributes.get("direction") == "input":
+            inputs.append(InputPin(
+                pin.name, pin.number("capacitance"), pin.number("rise_capacitance"), pin.number("fall_capacitance"),
+                pin.number("max_transition"), pin_supplies(pin), pin.attributes.get("is_pad") == "true",
+            ))
+        elif pin.attributes.get("direction") == "output":
+            outputs.append(pin)
+    if len(outputs) != 1 or "function" not in outputs[0].attributes:
+        raise LibertyError(f"cell ({cell.name}) has not one output pin with a function")
+    output = outputs[0]
+    arcs = []
+    for timing in output.children("timing"):
+        tables = {}
+        for table in timing.groups:
+            if table.kind in TABLE_NAMES:
+                tables[table.kind] = (table.floats("index_1"), table.floats("index_2"), table_rows(table))
+        missing = [name for name in TABLE_NAMES if name not in tables]
+        if missing:
+            raise LibertyError(f"cell ({cell.name}): the timing from {timing.attributes.get('related_pin')} has no {', '.join(missing)}")
+        index_1, index_2, _ = tables["cell_rise"]
+        if any(tables[name][:2] != (index_1, index_2) for name in TABLE_NAMES):
+            raise LibertyError(f"cell ({cell.name}): the tables from {timing.attributes.get('related_pin')} differ in their indices")
+        arcs.append(TimingArc(
+            timing.attributes.get("related_pin", ""), timing.attributes.get("timing_sense", ""), index_1, index_2,
+            {name: tables[name][2] for name in TABLE_NAMES},
+        ))
+    return CellView(
+        cell.name, cell.number("area"), inputs, output.name, output.attributes["function"],
+        output.number("max_capacitance"), arcs, pin_supplies(output), output.attributes.get("is_pad") == "true",
+        tuple((pin.name, pin.attributes.get("pg_type", ""), pin.attributes.get("voltage_name", "")) for pin in cell.children("pg_pin")),
+        cell.attributes.get("pad_cell") == "true",
+    )

@@ -96,7 +96,7 @@ def test_fit_defaults_to_every_liberty_corner_and_the_subvt_study(monkeypatch, t
     assert seen["corners"] == ["typ", "slow", "fast", "subvt"]
 
 
-STEPS = ["characterise", "fit", "routes", "simulate", "signs", "closed_form", "closed_form_check", "sta", "sta_check", "report"]
+STEPS = ["characterise", "fit", "routes", "simulate", "signs", "closed_form", "closed_form_check", "sta", "sta_check", "variation", "report"]
 
 
 @pytest.mark.parametrize("failing, ran", [(None, STEPS), ("routes", STEPS[:3]), ("closed_form", STEPS[:6])])
@@ -121,8 +121,8 @@ def test_run_gives_the_report_the_corners_and_skew_corners_of_the_pair_runs(monk
 @pytest.mark.parametrize("failing, ran", [(None, STEPS), ("signs", STEPS[:5]), ("characterise", STEPS[:1])])
 @pytest.mark.parametrize("raises", [False, True], ids=["status", "error"])
 def test_run_prints_each_step_time_up_to_a_failure(monkeypatch, tmp_path, capsys, failing, ran, raises):
-    seconds = dict(zip(STEPS, [812, 3, 40, 1500, 1, 2, 5, 4, 1, 3]))
-    cpu = dict(zip(STEPS, [1610, 6, 0, 2980, 0, 0, 0, 3, 0, 0]))
+    seconds = dict(zip(STEPS, [812, 3, 40, 1500, 1, 2, 5, 4, 1, 172, 3]))
+    cpu = dict(zip(STEPS, [1610, 6, 0, 2980, 0, 0, 0, 3, 0, 334, 0]))
     # the whole command's start and end, each step's in between
     moments = [(100.0, 7.0)] + [moment for name in STEPS for moment in ((100.0, 7.0), (100.0 + seconds[name], 7.0 + cpu[name]))]
     clock = iter(moments + [(100.0, 7.0)] * 2)

@@ -232,7 +232,7 @@ def test_a_bound_is_held_to_its_limit_and_cannot_hide_a_constant(document):
 
 def test_every_deck_template_takes_the_project_options():
     templates = [path for path in resources.files("ebbxt.decks").iterdir() if path.name.endswith(".sp")]
-    assert sorted(path.name for path in templates) == ["arc.sp", "pair.sp", "stage_ac.sp", "sweep.sp"]
+    assert sorted(path.name for path in templates) == ["arc.sp", "arc_mismatch.sp", "pair.sp", "stage_ac.sp", "sweep.sp"]
     for path in templates:
         assert "${options}" in path.read_text().splitlines(), path.name
 
