@@ -29,6 +29,7 @@ class ChainRun:
     set_name: str
     depths: tuple[int, ...]
     draw: Draw
+    doubling: int
     gap: float
     rise_start: float
     fall_start: float
@@ -67,8 +68,9 @@ def first_gap(chains: Chains, depths: tuple[int, ...]) -> float:
     return spice.GAP_FACTOR * ((max(depths) + 2) * chains.stage_delay + edge) + spice.GAP_MARGIN_NS
 
 
-def chain_run(chains: Chains, set_name: str, depths: tuple[int, ...], draw: Draw, gap: float, build: Path) -> ChainRun:
+def chain_run(chains: Chains, set_name: str, depths: tuple[int, ...], draw: Draw, doubling: int = 0) -> ChainRun:
     target = chains.target
+    gap = first_gap(chains, depths) * 2**doubling
     cell, corner = target.cell, target.corner
     pin = cell.inputs[0]
     swing = cell.swing(pin, corner)
@@ -97,7 +99,7 @@ def chain_run(chains: Chains, set_name: str, depths: tuple[int, ...], draw: Draw
             previous = node
         vectors += [f"v(n_{depth}_0)", f"v(n_{depth}_{depth})"]
 
-    name = f"{set_name}/sample_{draw.sample:04d}" + ("" if gap == first_gap(chains, depths) else f"_gap_{gap:.4g}")
+    name = f"{set_name}/sample_{draw.sample:04d}" + (f"_x{2**doubling}" if doubling else "")
     deck = spice.render(
         "arc_mismatch.sp",
         cell=cell.name,
@@ -117,7 +119,7 @@ def chain_run(chains: Chains, set_name: str, depths: tuple[int, ...], draw: Draw
         vectors=" ".join(vectors),
     )
     run = spice.Run(f"{target.key}/{name}", target.folder / name, deck, stop * 1e-9)
-    return ChainRun(chains, set_name, depths, draw, gap, rise_start, fall_start, stop, run)
+    return ChainRun(chains, set_name, depths, draw, doubling, gap, rise_start, fall_start, stop, run)
 
 
 def chain_delays(chain: ChainRun, plots: list[raw.Plot]) -> dict:
@@ -143,18 +145,19 @@ def chain_delays(chain: ChainRun, plots: list[raw.Plot]) -> dict:
     return delays
 
 
-def measured(chain: ChainRun, build: Path) -> tuple[ChainRun, dict]:
+def measured(chain: ChainRun) -> tuple[ChainRun, dict]:
     # double the gap of a sample whose chains have not settled, with the same draw
-    for _ in range(spice.PROBE_DOUBLINGS + 1):
+    while True:
         plots = spice.execute(chain.run, chain.chains.target.kit_name)
         (chain.run.folder / variation.RAW).unlink(missing_ok=True)
         try:
             return chain, chain_delays(chain, plots)
-        except measure.NotSettledError:
-            chain = chain_run(chain.chains, chain.set_name, chain.depths, chain.draw, 2 * chain.gap, build)
+        except measure.NotSettledError as error:
+            if chain.doubling == spice.PROBE_DOUBLINGS:
+                raise VariationError(f"{chain.run.folder}: {error}") from None
+            chain = chain_run(chain.chains, chain.set_name, chain.depths, chain.draw, chain.doubling + 1)
         except (measure.MeasureError, raw.RawError) as error:
             raise VariationError(f"{chain.run.folder}: {error}") from None
-    raise VariationError(f"{chain.run.folder}: the chains had not settled with a gap of {chain.gap / 2:.4g} ns")
 
 
 def worse(rise: tuple[float, float], fall: tuple[float, float]) -> tuple[str, tuple[float, float]]:
@@ -184,11 +187,9 @@ def build(project: Project, plan: Plan, build_folder: Path, workers: int | None)
             shutil.rmtree(chains.target.folder, ignore_errors=True)
             setups.append(chains)
             for set_name, depths in SETS.items():
-                gap = first_gap(chains, depths)
                 for sample in range(plan.samples):
-                    draw = Draw(sample, plan.seeds[set_name] + sample)
-                    runs.append(chain_run(chains, set_name, depths, draw, gap, build_folder))
-    results, failures = variation.run_jobs(runs, lambda chain: measured(chain, build_folder), workers, "AOCV chains")
+                    runs.append(chain_run(chains, set_name, depths, Draw(sample, plan.seeds[set_name] + sample)))
+    results, failures = variation.run_jobs(runs, measured, workers, "AOCV chains")
     for chain, message in failures:
         if chain.chains.target.miss is None:
             chain.chains.target.miss = message

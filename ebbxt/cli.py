@@ -306,6 +306,10 @@ def pocv_figures(checked: list[dict]) -> int:
     if not checked:
         print("POCV hand check failed: no corner has a POCV library to read", file=sys.stderr)
         return 1
+    for result in checked:
+        if not result["figures"]:
+            failed += 1
+            print(f"POCV hand check failed: OpenSTA gave no figure at {result['corner']}", file=sys.stderr)
     if failed:
         return 1
     print(f"POCV hand check passed: {sum(len(result['figures']) for result in checked)} figures of OpenSTA at quantile {pocv_timing.QUANTILE:g}")

@@ -28,9 +28,9 @@ def result_path(build: Path, corner: str) -> Path:
 
 
 def operating_point(result: dict) -> tuple[float, float]:
-    # the middle of the sigma index, so that both arcs of a chain lie inside both tables
+    # halfway along each sigma index rather than on its last point, which OpenSTA's single precision can round past
     index_1, index_2 = result["index_1"], result["index_2"]
-    return index_1[len(index_1) // 2], index_2[len(index_2) // 2]
+    return float(liberty.number((index_1[0] + index_1[-1]) / 2)), float(liberty.number((index_2[0] + index_2[-1]) / 2))
 
 
 def harness(top: str, views: list[liberty.CellView]) -> str:

@@ -34,10 +34,10 @@ def spread(values, what: str = "sample") -> Spread:
     if not np.all(np.isfinite(values)):
         raise StatisticsError(f"{what}: {int(np.sum(~np.isfinite(values)))} of {values.size} values are not finite")
     count = values.size
+    if np.all(values == values[0]):
+        raise StatisticsError(f"{what}: all {count} values equal {values[0]:.9g}, so nothing was drawn")
     mean = float(np.mean(values))
     sigma = float(np.std(values, ddof=1))
-    if not sigma > 0:
-        raise StatisticsError(f"{what}: all {count} values equal {mean:.9g}, so nothing was drawn")
 
     # standard errors from the sample's own third and fourth moments, which for a normal sample give sigma / sqrt(2N)
     deviations = values - mean

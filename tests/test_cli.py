@@ -357,3 +357,43 @@ def test_a_spef_that_misses_its_hand_figures_fails(monkeypatch, tmp_path, capsys
     output = capsys.readouterr()
     assert "SPEF hand check failed: ring_sample/typ/a/coupling_ff/b: written 0.0365, hand 36.52" in output.err
     assert "static timing check passed" not in output.out
+
+
+def test_run_leaves_out_the_variation_sample_when_its_corners_are_not_run(monkeypatch, tmp_path, capsys):
+    seen = []
+    for step in STEPS:
+        monkeypatch.setattr(cli, f"run_{step}", lambda arguments, step=step: seen.append((step, arguments.corners)) or 0)
+    assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "slow,fast"]) == 0
+    assert "variation" not in [step for step, _ in seen]
+    assert "variation is not run, because its sample's corners are not among slow, fast" in capsys.readouterr().out
+    seen.clear()
+    assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "slow,typ"]) == 0
+    assert ("variation", ["typ"]) in seen
+
+
+def fake_variation(monkeypatch, miss):
+    result = {"cell": "sg13g2_inv_4", "corner": "typ", "miss": miss, "comparisons": [], "multiple": 3.42}
+    monkeypatch.setattr(cli.variation, "draw_check", lambda config, corner, seed, build: {"runs": {}})
+    monkeypatch.setattr(cli.variation, "pocv", lambda config, plan, build, workers: [result])
+    monkeypatch.setattr(cli.pocv_timing, "check", lambda config, build, corners: [{"corner": "typ", "figures": [], "paths": {}}])
+
+
+def test_a_pocv_miss_not_on_the_pending_list_fails_the_variation_step(monkeypatch, tmp_path, capsys):
+    fake_variation(monkeypatch, "3 of 16 sigmas differ from the second Monte Carlo past the bound")
+    assert cli.main(["variation", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
+    errors = capsys.readouterr().err
+    assert "NEW miss variation:pocv:sg13g2_inv_4/typ: 3 of 16 sigmas" in errors
+    assert "POCV hand check failed: OpenSTA gave no figure at typ" in errors
+
+
+def test_a_pocv_library_that_opensta_reads_off_its_hand_figures_fails_the_variation_step(monkeypatch, tmp_path, capsys):
+    fake_variation(monkeypatch, None)
+    monkeypatch.setattr(cli.pocv_timing, "check", lambda config, build, corners: [])
+    monkeypatch.setattr(cli.variation, "pocv", lambda config, plan, build, workers: [])
+    assert cli.main(["variation", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
+    assert "POCV hand check failed: no corner has a POCV library to read" in capsys.readouterr().err
+
+
+def test_variation_refuses_a_cell_outside_its_plan(capsys, tmp_path):
+    assert cli.main(["variation", "--project", str(ROOT), "--build", str(tmp_path), "--cells", "sg13g2_buf_1"]) == 2
+    assert "cell sg13g2_buf_1 is not in the sample plan" in capsys.readouterr().err

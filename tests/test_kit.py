@@ -67,6 +67,15 @@ def test_corner_sections_follow_the_process():
     assert ("cornerRES.lib", "res_typ") in [(path.name, section) for path, section in sections]
 
 
+@pytest.mark.parametrize("corner, section", [(SLOW, "mos_ss_mismatch"), (Corner("typ", "tt", 1.2, 25), "mos_tt_mismatch")])
+def test_mismatch_sections_follow_the_process_and_leave_the_others_typical(corner, section):
+    sections = [(path.name, name) for path, name in kit.model_sections("ihp-sg13g2", corner, mismatch=True)]
+    assert sections[:2] == [("cornerMOSlv.lib", section), ("cornerMOShv.lib", section)]
+    assert ("cornerRES.lib", "res_typ") in sections and ("cornerDIO.lib", "dio_tt") in sections
+    for path, name in kit.model_sections("ihp-sg13g2", corner, mismatch=True)[:2]:
+        assert f".LIB {name}\n" in path.read_text()
+
+
 def test_supply_voltages_come_from_the_corner():
     corner = Corner("slow", "ss", 1.08, 125, {"iovdd": 3.0})
     assert kit.supply_voltage(corner, "vdd", False) == 1.08

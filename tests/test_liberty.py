@@ -125,3 +125,52 @@ def test_the_last_row_of_a_written_table_takes_no_comma():
     lines = liberty.table_lines("cell_rise", "t", arc(), "")
     rows = [line for line in lines if line.startswith('    "')]
     assert rows == ['    "0.01, 0.02, 0.03", \\', '    "0.04, 0.05, 0.06" \\']
+
+
+def sigma_arc(values=None):
+    values = values or [[0.0003, 0.02], [0.012, 0.025]]
+    sigmas = {name: liberty.SigmaTable([0.0186, 0.0966], [0.001, 0.1], values) for name in liberty.TABLE_NAMES}
+    timing = arc()
+    timing.sigmas = sigmas
+    return timing
+
+
+def test_sigma_tables_follow_the_nominal_tables_with_their_own_template():
+    written = liberty.parse(liberty.library_text("ebbxt_core_typ_pocv", kit_header(), [cell(sigma_arc())], "test"))
+    template = written.child("lu_table_template", "sigma_sg13g2_inv_4_A_2x2")
+    assert template.attributes["variable_1"] == "input_net_transition" and template.floats("index_2") == [0.001, 0.1]
+    timing = written.child("cell", "sg13g2_inv_4").child("pin", "Y").children("timing")[0]
+    kinds = [group.kind for group in timing.groups]
+    assert kinds == [*liberty.TABLE_NAMES, *(liberty.SIGMA_NAMES[name] for name in liberty.TABLE_NAMES)]
+    rise = timing.child("ocv_sigma_cell_rise", "sigma_sg13g2_inv_4_A_2x2")
+    assert rise.attributes["sigma_type"] == "early_and_late"
+    assert rise.floats("values") == [0.0003, 0.02, 0.012, 0.025]
+
+
+def test_an_arc_short_of_a_sigma_table_or_with_a_negative_sigma_is_not_written():
+    short = sigma_arc()
+    del short.sigmas["fall_transition"]
+    with pytest.raises(liberty.LibertyError, match="no sigma table for fall_transition"):
+        liberty.library_text("x", kit_header(), [cell(short)], "test")
+    negative = sigma_arc([[0.0003, -0.02], [0.012, 0.025]])
+    with pytest.raises(liberty.LibertyError, match="negative sigma"):
+        liberty.library_text("x", kit_header(), [cell(negative)], "test")
+    holed = sigma_arc([[0.0003, math.nan], [0.012, 0.025]])
+    with pytest.raises(liberty.LibertyError, match="cannot be written"):
+        liberty.library_text("x", kit_header(), [cell(holed)], "test")
+
+
+@pytest.mark.parametrize("library", ["ebbxt_core_typ", "ebbxt_io_typ"])
+def test_a_written_library_reads_back_into_the_views_that_write_it(library):
+    path = Path(__file__).parent.parent / "lib" / f"{library}.lib"
+    read = liberty.read(path)
+    views = [liberty.cell_view(group) for group in read.children("cell")]
+    assert liberty.library_text(read.name, read, views, read.attributes["comment"]) == path.read_text()
+
+
+def test_a_cell_whose_tables_differ_in_their_indices_is_not_read_back():
+    text = liberty.library_text("x", kit_header(), [cell(arc())], "test")
+    text = text.replace('index_1 ("0.0186, 0.0966");', 'index_1 ("0.0186, 0.0967");', 2)
+    group = liberty.parse(text).child("cell", "sg13g2_inv_4")
+    with pytest.raises(liberty.LibertyError, match="differ in their indices"):
+        liberty.cell_view(group)
