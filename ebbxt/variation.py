@@ -82,11 +82,14 @@ def load_plan(root, full: bool) -> Plan:
         names_list(entry["corners"], "corners", where),
         whole(entry["samples"], "samples", where, 3),
         None if index_points is None else whole(index_points, "index_points", where, 2),
-        names_list(entry.get("aocv_cells", []), "aocv_cells", where) if entry.get("aocv_cells") else [],
+        names_list(entry.get("aocv_cells", []), "aocv_cells", where),
         read_seeds(data.get("seeds"), path),
     )
     if not plan.cells or not plan.corners:
         raise VariationError(f"{where}: cells and corners must not be empty")
+    strangers = [name for name in plan.aocv_cells if name not in plan.cells]
+    if strangers:
+        raise VariationError(f"{where}: aocv_cells {strangers} are not among its cells")
 
     # every seed range apart, so that no two sets draw the same devices
     ranges = sorted(((plan.seed_range(key), key) for key in SEED_SETS), key=lambda item: item[0].start)

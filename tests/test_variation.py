@@ -34,6 +34,7 @@ def plan_from(tmp_path, text):
     (("[seeds]", "[seed]"), "no table \\[seeds\\]"),
     (("corners = [\"typ\", \"slow\", \"fast\"]", "corners = []"), "cells and corners must not be empty"),
     (("samples = 400", "samples = \"400\""), "samples must be a whole number"),
+    (("aocv_cells = [\"sg13g2_inv_4\", \"sg13g2_buf_1\"]", "aocv_cells = [\"sg13g2_buf_8\"]"), r"aocv_cells \['sg13g2_buf_8'\] are not among its cells"),
 ])
 def test_a_plan_is_refused_with_its_fault_named(tmp_path, change, message):
     text = PLAN.replace(*change)
