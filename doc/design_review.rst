@@ -174,3 +174,47 @@ Findings of the third review
      - not graded
      - When the strong-inversion window returns to one already seen, the fit ends on the union of every window of the cycle, refitted once, and the fit file says so.
      - ``tests/test_transistor.py``: ``test_a_vt_either_side_of_a_gate_step_gives_the_same_fit``, ``test_a_two_window_cycle_ends_on_their_union``, ``test_a_cycle_ends_the_same_from_either_window`` and ``test_a_window_that_keeps_moving_fails``.
+
+Findings of the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 7 27 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix in ebbxt
+     - covered by
+   * - 22
+     - The Monte Carlo seed does not repeat, and one seed for every sample gives zero sigma
+     - two sg13_lv_nmos with the mismatch section and ``set rndseed`` in a ``.control`` block gave another current in each of three runs of one deck, and because ngspice draws while it parses, one seed in every sample's deck makes every sample the same while two devices in one deck still differ
+     - high
+     - ``ebbxt variation`` runs one deck a sample from the template ``ebbxt/decks/arc_mismatch.sp``, whose seed line is ``.options seed=BASE+SAMPLE``. Before any table it runs one sg13_lv_nmos for sample 0, sample 1 and sample 0 again at each corner, and stops unless the first two currents differ and the rerun repeats every digit.
+     - ``tests/test_variation.py``: the product template passes, a copy with one seed for every sample stops as not live, and a copy without its seed line stops as not repeating. Every run prints the three currents (On-chip variation, Results).
+   * - 24
+     - The statistical checks fail correct models
+     - a bound of three single standard errors on the difference of two sigmas of N samples each misses about 3.4% of correct entries, and so about 43% of runs of 16 entries. A straight line in depth overstates a derate's excess at depth 3 by 4.5%, and a playback that ignores the table's own error misses a correct table for good, because its seeds are fixed
+     - high
+     - Each sigma is judged against a second Monte Carlo with other seeds, by the combined standard error of the two times the Bonferroni multiple that keeps a run's chance of one false miss below 1% (3.42 for 16 comparisons, 4.06 for 200). Standard errors come from each sample's own moments. The AOCV table is interpolated linearly in 1/sqrt(depth), and the playback counts the interpolated table's error beside its own. N is fixed in ``variation.toml`` (64 in CI, 400 in the full build).
+     - ``tests/test_statistics.py``: a sample of known spread gives its sigma within its standard error, the standard error holds about two thirds of 400 drawn estimates of three shapes within one error, a sample of one value and one with a NaN are refused, a difference just inside and just past the bound passes and misses for 16 and for 200 comparisons, and the interpolation is checked at depths 3, 6 and 12 and in the last interval of a table whose entries all differ. ``tests/test_aocv.py`` checks a playback just inside and just past its bound.
+   * - 25
+     - OpenSTA reading a variation library with no warning does not show that it uses it
+     - a sigma group misspelt ``ocv_sigma_cell_rize`` is read without a warning and ignored, so the arc is timed at its nominal delay, and ``sta::set_pocv_mode`` after a first ``report_checks`` in the same session ended OpenSTA with a segfault
+     - high
+     - ``sta/pocv_paths.tcl`` sets the POCV mode and the quantile before ``read_liberty`` in a session of its own, and prints both, which the command checks. A non-zero exit or a warning fails. Every arrival and slew of every arc in the report is compared with its hand figure from the nominal and sigma tables at the arc's slew and load, and the path's sigma with the root sum of its arcs' sigmas.
+     - ``tests/test_pocv_timing.py`` runs the session on the committed typical library and a committed result, and applies the fault ``misspelt_sigma_group`` to a copy of the project, which must fail the hand check while OpenSTA prints no warning. The fault entry of the same name in the sign-off configuration plants it in CI.
+   * - 26
+     - No CI time was planned for the new parts
+     - POCV needs one deck a sample for every input transition, so the full tables of three cells at three corners cost hundreds of times the nominal characterisation
+     - high
+     - CI runs the sample plan alone: sg13g2_inv_4 at typ on a 2 by 2 index with N = 64 and its second seed set, the draw check and the OpenSTA session with its hand check. The full build runs outside CI as ``ebbxt variation --full``, and its cost is measured per cell and corner (On-chip variation, Plans and cost).
+     - The time and ngspice CPU time that ``ebbxt run`` prints for its ``variation`` step, and the measured cost of the CI sample in On-chip variation, Plans and cost.
+   * - 27
+     - The mismatch draws of width and length are not scaled by area
+     - the 4 nm and 2 nm offsets apply once per device instance, so a kit instance of four fingers has a length sigma of 1.54% against 0.77% for the same device extracted finger by finger
+     - low
+     - The tables are built on the kit's cell netlist, the netlist of the nominal library, and the document says so.
+     - On-chip variation, Mismatch model.

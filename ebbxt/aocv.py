@@ -42,7 +42,7 @@ def aocv_path(build: Path, corner: str, cell: str) -> Path:
 
 
 def chain_setup(project: Project, corner: str, cell: str, build: Path) -> Chains:
-    # stage delay and edge of a cell driving its own input, from the nominal tables at their smallest transition
+    # one stage driving its own input, by the nominal tables at their first transition
     path = variation.nominal_library(build, corner)
     view = liberty.cell_view(variation.nominal_cell(liberty.read(path), cell, path))
     arc = view.arcs[0]
@@ -82,7 +82,7 @@ def chain_run(chains: Chains, set_name: str, depths: tuple[int, ...], draw: Draw
     fall_start = rise_start + input_ramp + gap
     stop = fall_start + input_ramp + gap
 
-    # a chain per depth, each behind a shaping stage of its own cell and ahead of one more as its load
+    # a chain per depth between a shaping stage and a load stage
     lines, vectors = [], []
     for depth in depths:
         source = f"in_{depth}"
@@ -161,7 +161,7 @@ def measured(chain: ChainRun) -> tuple[ChainRun, dict]:
 
 
 def worse(rise: tuple[float, float], fall: tuple[float, float]) -> tuple[str, tuple[float, float]]:
-    # the larger derate of the two input edges, with its error
+    # the larger derate, with its error
     return ("rise", rise) if rise[0] >= fall[0] else ("fall", fall)
 
 
@@ -255,7 +255,7 @@ def chain_result(chains: Chains, plan: Plan, found: dict | None, times: float | 
                 })
         missed = [entry for entry in playback if not entry["passed"]]
         if missed:
-            worst = max(missed, key=lambda entry: entry["share_of_bound"])
+            worst = statistics.nearest(missed)
             target.miss = (
                 f"{len(missed)} of {len(playback)} played-back derates differ from the table past the bound; the worst, depth "
                 f"{worst['depth']} {worst['edge']}, measured {worst['measured']:.5f} against {worst['table']:.5f}, "

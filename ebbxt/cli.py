@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from ebbxt import aocv, characterise, crosstalk, files, pairs, pending, pocv_timing, project, report, routes, routeset, sta, stack, stages, study, sweep, variation
+from ebbxt import aocv, characterise, crosstalk, files, pairs, pending, pocv_timing, project, report, routes, routeset, sta, stack, stages, statistics, study, sweep, variation
 
 
 ROUTE_SET = "tests/cases/ring_sample.toml"
@@ -361,7 +361,7 @@ def run_variation(arguments) -> int:
             print(cost_line(f"variation: POCV Monte Carlo, {plan.samples} samples in each of two sets", started), flush=True)
             for result in results:
                 if result["miss"] is None:
-                    worst = max(result["comparisons"], key=lambda entry: entry["share_of_bound"])
+                    worst = statistics.nearest(result["comparisons"])
                     print(
                         f"POCV {result['cell']}/{result['corner']}: {len(result['comparisons'])} sigmas within {result['multiple']:.2f} "
                         f"combined standard errors of the second Monte Carlo; the closest to its bound, {worst['table']} at "

@@ -88,8 +88,9 @@ def compare(first: float, first_error: float, second: float, second_error: float
     return Comparison(first, second, first - second, combined, times)
 
 
-def worst(comparisons: list[Comparison]) -> Comparison | None:
-    return max(comparisons, key=lambda comparison: comparison.share_of_bound, default=None)
+def nearest(entries: list[dict]) -> dict | None:
+    # the comparison nearest its bound, or furthest past it
+    return max(entries, key=lambda entry: entry["share_of_bound"], default=None)
 
 
 def derate(figures: Spread, sigmas: float) -> tuple[float, float]:

@@ -365,7 +365,7 @@ def pocv_result(target: Target, plan: Plan, spreads: dict | None, times: float |
             tables[table] = grid
         missed = [entry for entry in comparisons if not entry["passed"]]
         if missed:
-            worst = max(missed, key=lambda entry: entry["share_of_bound"])
+            worst = statistics.nearest(missed)
             target.miss = (
                 f"{len(missed)} of {len(comparisons)} sigmas differ from the second Monte Carlo past the bound; the worst, "
                 f"{worst['table']} at {worst['slew']:g} ns and {worst['load']:g} pF, is {worst['first']:.6g} against "

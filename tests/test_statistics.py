@@ -78,12 +78,11 @@ def test_two_estimates_without_an_error_are_not_compared():
         statistics.compare(float("nan"), 0.1, 1.0, 0.1, 3.4)
 
 
-def test_the_worst_comparison_is_the_one_nearest_its_bound_in_either_order():
-    near = statistics.compare(1.30, 0.1, 1.0, 0.0, 3.42)
-    far = statistics.compare(1.10, 0.1, 1.0, 0.0, 3.42)
-    assert statistics.worst([near, far]) is near
-    assert statistics.worst([far, near]) is near
-    assert statistics.worst([]) is None
+def test_the_comparison_nearest_its_bound_is_picked_in_either_order():
+    near, far = {"table": "cell_rise", "share_of_bound": 1.31}, {"table": "cell_fall", "share_of_bound": 0.44}
+    assert statistics.nearest([near, far]) is near
+    assert statistics.nearest([far, near]) is near
+    assert statistics.nearest([]) is None
 
 
 def test_the_derate_is_the_mean_plus_three_sigma_over_the_mean():

@@ -211,3 +211,22 @@ def test_a_garbled_result_is_refused(tmp_path):
     (build / "variation" / "typ" / "sg13g2_inv_4.pocv.json").write_text("{\"cell\": ")
     with pytest.raises(variation.VariationError, match="the POCV result is not JSON"):
         variation.write_pocv_library(build, "typ")
+
+
+@pytest.mark.parametrize("wider_at", [0.001, 1.2])
+def test_a_miss_names_the_entry_furthest_past_its_bound_in_either_order(tmp_path, wider_at):
+    config = project.load(ROOT)
+    plan = variation.load_plan(ROOT, False)
+    [target] = characterise.build_targets(config, ["sg13g2_inv_4"], ["typ"], tmp_path)
+    target.slews, target.loads, target.folder = [0.0186, 2.5074], [0.001, 1.2], tmp_path / "runs"
+    spreads = {}
+    for table in characterise.TABLES:
+        for slew in target.slews:
+            for load in target.loads:
+                second = 0.0010
+                if table == "cell_rise" and slew == 0.0186:
+                    second = 0.0017 if load == wider_at else 0.0015
+                spreads[("first", table, slew, load)] = statistics.Spread(64, 0.1, 0.0010, 0.00009, 0.0001, 0.0)
+                spreads[("second", table, slew, load)] = statistics.Spread(64, 0.1, second, 0.00009, 0.0001, 0.0)
+    result = variation.pocv_result(target, plan, spreads, statistics.multiple(16), 16, {}, tmp_path)
+    assert result["miss"].startswith(f"2 of 16 sigmas differ from the second Monte Carlo past the bound; the worst, cell_rise at 0.0186 ns and {wider_at:g} pF")

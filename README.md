@@ -1,6 +1,6 @@
 # ebbxt
 
-ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs, and the static timing view (harness, SDC and SPEF per corner, OpenSTA with SDF written and read back, and the whole-path check against the direct runs), and the report that sets the three views side by side. Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the Yosys mapping onto the core library, the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, and the cells and corners not yet characterised.
+ebbxt tells the integrator of an SG13G2 I/O ring how much the coupling between neighbouring pad-to-core routes moves the timing of each route. The design describes the same coupled routes three ways (closed-form coupled-line analysis, OpenSTA with ebbxt's own Liberty and SPEF, and direct ngspice runs), and judges the closed forms and OpenSTA against the direct runs. Built so far are the characterised core and I/O libraries, the device fit of the drivers' output-stage transistors and of the input pad's level shifter, the route networks, the direct pair runs with the sign check of their deltas, the strong-inversion closed forms of the deltas and glitch peaks with their check against the direct runs, the static timing view (harness, SDC and SPEF per corner, OpenSTA with SDF written and read back, and the whole-path check against the direct runs), the report that sets the three views side by side, and the on-chip variation of the core cells (POCV sigma tables and AOCV depth derates from Monte Carlo runs with the kit's mismatch sections). Each is described below with its command. The rest of the design stands in `signoff/pending`, one row each with its reason. Among it are the Yosys mapping onto the core library, the sub-threshold and three-line closed forms, the pair runs of the sub-threshold corner, and the cells and corners not yet characterised.
 
 Every number comes from ebbxt's own ngspice runs on the kit's device models and netlists. No table is copied from a shipped library, and a run that fails stops the table it belongs to.
 
@@ -15,7 +15,7 @@ The pads are simulated on a project netlist in which the kit's antenna and pad d
 
 ## Set-up
 
-With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs, times every path with OpenSTA and judges it against the direct runs, and writes the report. The second runs the tests.
+With the tools listed under Tools in place, these two commands do all the set-up on a fresh machine. The first runs the main job on the embedded route set: it characterises the default cells (the sign-off configuration's cells at every Liberty corner), fits the drivers' transistor models, writes the route networks, runs the direct pair runs, checks the signs of their deltas, computes the closed forms and judges them against the direct runs, times every path with OpenSTA and judges it against the direct runs, runs the CI sample of the on-chip variation, and writes the report. The second runs the tests.
 
 ```sh
 python3 -m pip install . && ebbxt run tests/cases/ring_sample.toml
@@ -46,7 +46,9 @@ A route's delta can be read from these files of each corner, where VICTIM is the
 
 `ebbxt report ROUTESET` writes `build/report/ROUTESET.md`, which sets the figures of every path at every corner side by side: the quiet delays, the aligned deltas of the direct runs, the closed forms and OpenSTA's 0 x and 2 x window, the worst skewed deltas, the glitch peaks, OpenSTA's path delays at 0, 1 and 2 times the coupling, and each error against its bound, with the file and run folder of every figure and the git revision of its own run. Beside it, it draws the histograms of the closed-form delta errors, glitch peak errors and OpenSTA path errors as PNG, each with its bins in a table, and it ends with every miss and its pending row and with the paper's own error figures. It runs no simulation. The figures that it expects follow the run plan, so a figure that the plan leaves out (the skew sweep away from its corners, the closed form of a victim with two neighbours, anything at the sub-threshold study corner) is printed with its reason and pending row, and a scheduled figure that is missing stops it with its file named. The report document describes it, and `doc/report_sample.md` is a sample.
 
-`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta, sta-check and report in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
+`ebbxt variation` derives the local variation of the core cells from the kit's mismatch sections (`mos_tt_mismatch` and its kin), one ngspice deck a sample, each with its own seed, after checking that the draw is live and repeats. It writes POCV sigma tables on each cell's own index points into `build/lib/CORNER/pocv/ebbxt_core_CORNER.lib`, a variant of the nominal library that holds its tables too, judges every sigma against a second Monte Carlo with other seeds, and reads the library with OpenSTA in POCV mode, comparing each arc's delay at the quantile with its hand figure. With `--full` it also writes AOCV derates against logic depth to `build/lib/CORNER/aocv/ebbxt_core_CORNER.aocv` and plays them back at depths the tables do not hold. The plans and sample counts are fixed in `variation.toml`: by default the CI sample (sg13g2_inv_4 at typ on a 2 by 2 index with 64 samples), and with `--full` the full build outside CI. `ebbxt pocv-check` writes the POCV libraries again from the Monte Carlo results and repeats the OpenSTA check. The on-chip variation document gives the method, the checks and the results.
+
+`ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta, sta-check, variation and report in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
 
 `ebbxt pad-options` repeats the study that chose the pads' netlist (Characterisation, Pad simulation study). It is not part of CI, because the kit netlist's runs that stop make it longer than the CI budget allows.
 
@@ -91,4 +93,5 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 | `doc/pairs.rst` | the direct pair runs, their alignment, the skew sweep and the sign check, with the sample's figures |
 | `doc/static_timing.rst` | the harness, SDC and SPEF, the OpenSTA runs and their check against the direct runs, with the sample's figures |
 | `doc/report.rst` | the report of a route set, its run plan, its histograms and its sample `doc/report_sample.md` |
+| `doc/variation.rst` | the POCV sigma tables and AOCV depth derates, their Monte Carlo runs and seeds, their checks, and the runs that made them |
 | `doc/design_review.rst` | the project's table of design-review findings and the tests or runs that cover them |
