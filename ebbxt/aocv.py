@@ -3,7 +3,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from ebbxt import characterise, kit, liberty, measure, raw, spice, statistics, tables, variation
+from ebbxt import characterise, files, kit, liberty, measure, raw, spice, statistics, tables, variation
 from ebbxt.characterise import Draw, Target
 from ebbxt.project import Project
 from ebbxt.variation import Plan, VariationError
@@ -165,17 +165,42 @@ def worse(rise: tuple[float, float], fall: tuple[float, float]) -> tuple[str, tu
     return ("rise", rise) if rise[0] >= fall[0] else ("fall", fall)
 
 
-def derates(samples: dict, depths: tuple[int, ...], count: int, where: str) -> dict:
+def spreads(samples: dict, depths: tuple[int, ...], count: int, where: str) -> dict:
     if sorted(samples) != list(range(count)):
         raise VariationError(f"{where}: {count} samples expected, {len(samples)} measured")
     found = {}
     for depth in depths:
         for edge in EDGES:
             values = [samples[sample]["delays"][depth][edge] for sample in range(count)]
-            figures = statistics.spread(values, f"{where} depth {depth} {edge}")
-            value, error = statistics.derate(figures, DERATE_SIGMAS)
-            found[(depth, edge)] = {"mean_ns": figures.mean, "sigma_ns": figures.sigma, "derate": value, "error": error}
+            found[(depth, edge)] = statistics.spread(values, f"{where} depth {depth} {edge}")
     return found
+
+
+def derate_figures(figures: statistics.Spread, shape: statistics.Shape | None = None) -> dict:
+    value, error = statistics.derate(figures, DERATE_SIGMAS, shape)
+    used = shape or figures.shape
+    return {
+        "mean_ns": figures.mean, "sigma_ns": figures.sigma, "skewness": used.skewness, "kurtosis": used.kurtosis,
+        "derate": value, "error": error,
+    }
+
+
+def played_back(table: dict, playback: dict, depth: int, edge: str, times: float) -> dict:
+    # the table's two depths either side and the playback, with the shape of all three
+    upper = next(item for item in DEPTHS if item >= depth)
+    lower = DEPTHS[DEPTHS.index(upper) - 1]
+    shape = statistics.pooled([table[(lower, edge)], table[(upper, edge)], playback[(depth, edge)]], same_scale=False)
+    errors = [derate_figures(table[(item, edge)], shape)["error"] for item in DEPTHS]
+    values = [derate_figures(table[(item, edge)])["derate"] for item in DEPTHS]
+    expected, expected_error = statistics.interpolate_depth(DEPTHS, values, errors, depth)
+    measured = derate_figures(playback[(depth, edge)], shape)
+    compared = statistics.compare(measured["derate"], measured["error"], expected, expected_error, times)
+    return {
+        "depth": depth, "edge": edge, "measured": compared.first, "measured_error": measured["error"],
+        "table": expected, "table_error": expected_error, "kurtosis": shape.kurtosis, "difference": compared.difference,
+        "combined_error": compared.combined_error, "multiple": times, "bound": compared.bound,
+        "share_of_bound": compared.share_of_bound, "passed": compared.passed,
+    }
 
 
 def build(project: Project, plan: Plan, build_folder: Path, workers: int | None) -> list[dict]:
@@ -198,80 +223,104 @@ def build(project: Project, plan: Plan, build_folder: Path, workers: int | None)
         gathered.setdefault(id(chain.chains), {}).setdefault(chain.set_name, {})[chain.draw.sample] = {
             "sample": chain.draw.sample, "seed": chain.draw.seed, "run": str(chain.run.folder.relative_to(build_folder)), "delays": delays,
         }
-
-    # the table of each cell, then its playback at one multiple for the run
-    found = {}
+    records = []
     for chains in setups:
-        if chains.target.miss is None:
-            try:
-                found[id(chains)] = {
-                    set_name: derates(gathered.get(id(chains), {}).get(set_name, {}), depths, plan.samples, f"{chains.target.key} {set_name}")
-                    for set_name, depths in SETS.items()
-                }
-            except (VariationError, statistics.StatisticsError) as error:
-                chains.target.miss = str(error)
-    count = len(found) * len(PLAYBACK_DEPTHS) * len(EDGES)
-    times = statistics.multiple(count) if count else None
-    written = []
-    for chains in setups:
-        result = chain_result(chains, plan, found.get(id(chains)), times, count, gathered.get(id(chains), {}), build_folder)
-        path = aocv_path(build_folder, chains.target.corner.name, chains.target.cell.name)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(result, indent=1) + "\n")
-        written.append(result)
-    for corner in plan.corners:
-        write_tables(build_folder, corner, [result for result in written if result["corner"] == corner])
-    return written
+        target = chains.target
+        records.append({
+            "cell": target.cell.name, "corner": target.corner.name, "plan": plan.name, "samples": plan.samples,
+            "seeds": {name: [plan.seed_range(name).start, plan.seed_range(name).stop - 1] for name in SETS},
+            "runs": str(target.folder.relative_to(build_folder)), "input_transition_ns": chains.input_transition,
+            "derate_sigmas": DERATE_SIGMAS, "depths": list(DEPTHS), "playback_depths": list(PLAYBACK_DEPTHS),
+            "run_miss": target.miss, "sample_runs": stored(gathered.get(id(chains), {})),
+        })
+    return judge(records, build_folder)
 
 
-def chain_result(chains: Chains, plan: Plan, found: dict | None, times: float | None, count: int, gathered: dict, build: Path) -> dict:
-    target = chains.target
-    result = {
-        "cell": target.cell.name, "corner": target.corner.name, "plan": plan.name, "samples": plan.samples,
-        "seeds": {name: [plan.seed_range(name).start, plan.seed_range(name).stop - 1] for name in SETS},
-        "runs": str(target.folder.relative_to(build)), "input_transition_ns": chains.input_transition,
-        "derate_sigmas": DERATE_SIGMAS, "depths": list(DEPTHS), "playback_depths": list(PLAYBACK_DEPTHS),
-    }
-    if found is not None and target.miss is None:
-        table = found["aocv_table"]
-        result["derates"] = {
-            edge: [{"depth": depth, **table[(depth, edge)]} for depth in DEPTHS] for edge in EDGES
-        }
-        picked = [worse(*((table[(depth, edge)]["derate"], table[(depth, edge)]["error"]) for edge in EDGES)) for depth in DEPTHS]
-        result["table"] = [{"depth": depth, "edge": edge, "derate": value, "error": error} for depth, (edge, (value, error)) in zip(DEPTHS, picked)]
-        playback = []
-        for depth in PLAYBACK_DEPTHS:
-            for edge in EDGES:
-                values = [table[(item, edge)]["derate"] for item in DEPTHS]
-                errors = [table[(item, edge)]["error"] for item in DEPTHS]
-                expected, expected_error = statistics.interpolate_depth(DEPTHS, values, errors, depth)
-                measured_figures = found["aocv_playback"][(depth, edge)]
-                compared = statistics.compare(measured_figures["derate"], measured_figures["error"], expected, expected_error, times)
-                playback.append({
-                    "depth": depth, "edge": edge, "measured": compared.first, "measured_error": measured_figures["error"],
-                    "table": expected, "table_error": expected_error, "difference": compared.difference,
-                    "combined_error": compared.combined_error, "multiple": times, "bound": compared.bound,
-                    "share_of_bound": compared.share_of_bound, "passed": compared.passed,
-                })
-        missed = [entry for entry in playback if not entry["passed"]]
-        if missed:
-            worst = statistics.nearest(missed)
-            target.miss = (
-                f"{len(missed)} of {len(playback)} played-back derates differ from the table past the bound; the worst, depth "
-                f"{worst['depth']} {worst['edge']}, measured {worst['measured']:.5f} against {worst['table']:.5f}, "
-                f"{worst['share_of_bound']:.2f} of the bound"
-            )
-        result.update(playback=playback, comparisons_in_run=count, multiple=times)
-    result["written"] = target.miss is None
-    result["miss"] = target.miss
-    result["sample_runs"] = {
+def stored(gathered: dict) -> dict:
+    return {
         set_name: [
             {**entry, "delays": [{"depth": depth, **edges} for depth, edges in sorted(entry["delays"].items())]}
             for _, entry in sorted(samples.items())
         ]
         for set_name, samples in sorted(gathered.items())
     }
+
+
+def sample_delays(record: dict, set_name: str) -> dict:
+    try:
+        return {
+            entry["sample"]: {"delays": {item["depth"]: {edge: item[edge] for edge in EDGES} for item in entry["delays"]}}
+            for entry in record["sample_runs"].get(set_name, [])
+        }
+    except (KeyError, TypeError, AttributeError) as error:
+        raise VariationError(f"{record['cell']}/{record['corner']}: a stored sample is garbled ({error!r})") from None
+
+
+def judge(records: list[dict], build: Path) -> list[dict]:
+    # the table of each cell from its stored delays, then its playback at one multiple for the run
+    found, misses = {}, {}
+    for index, record in enumerate(records):
+        # a run that failed, named when the chains ran; its samples are short, so a stored result without it judges alike
+        misses[index] = record.get("run_miss")
+        if misses[index] is None:
+            where = f"{record['cell']}/{record['corner']}"
+            try:
+                found[index] = {
+                    set_name: spreads(sample_delays(record, set_name), depths, record["samples"], f"{where} {set_name}")
+                    for set_name, depths in SETS.items()
+                }
+            except (VariationError, statistics.StatisticsError) as error:
+                misses[index] = str(error)
+    count = len(found) * len(PLAYBACK_DEPTHS) * len(EDGES)
+    times = statistics.multiple(count) if count else None
+    results = [judged(record, found.get(index), misses[index], times, count) for index, record in enumerate(records)]
+    for result in results:
+        path = aocv_path(build, result["corner"], result["cell"])
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result, indent=1) + "\n")
+    for corner in sorted({result["corner"] for result in results}):
+        write_tables(build, corner, [result for result in results if result["corner"] == corner])
+    return results
+
+
+def judged(record: dict, found: dict | None, miss: str | None, times: float | None, count: int) -> dict:
+    keep = ("cell", "corner", "plan", "samples", "seeds", "runs", "input_transition_ns", "derate_sigmas", "depths", "playback_depths")
+    result = {key: record[key] for key in keep}
+    result["run_miss"] = record.get("run_miss")
+    if found is not None and miss is None:
+        table = found["aocv_table"]
+        derates = {edge: [{"depth": depth, **derate_figures(table[(depth, edge)])} for depth in DEPTHS] for edge in EDGES}
+        picked = [worse(*((derates[edge][index]["derate"], derates[edge][index]["error"]) for edge in EDGES)) for index in range(len(DEPTHS))]
+        result["derates"] = derates
+        result["table"] = [{"depth": depth, "edge": edge, "derate": value, "error": error} for depth, (edge, (value, error)) in zip(DEPTHS, picked)]
+        playback = [played_back(table, found["aocv_playback"], depth, edge, times) for depth in PLAYBACK_DEPTHS for edge in EDGES]
+        missed = [entry for entry in playback if not entry["passed"]]
+        if missed:
+            worst = statistics.nearest(missed)
+            miss = (
+                f"{len(missed)} of {len(playback)} played-back derates differ from the table past the bound; the worst, depth "
+                f"{worst['depth']} {worst['edge']}, measured {worst['measured']:.5f} against {worst['table']:.5f}, "
+                f"{worst['share_of_bound']:.2f} of the bound"
+            )
+        result.update(playback=playback, comparisons_in_run=count, multiple=times)
+    result["written"] = miss is None
+    result["miss"] = miss
+    result["sample_runs"] = record["sample_runs"]
     return result
+
+
+def rejudge(build: Path, corners: list[str]) -> list[dict]:
+    # the tables and playback again from the delays that the chain runs stored, without ngspice
+    records = []
+    for corner in corners:
+        for path in sorted(variation.folder(build, corner).glob("*.aocv.json")):
+            records.append(files.read_json(path, "AOCV result", VariationError, "variation --full"))
+    if not records:
+        raise VariationError(f"no AOCV result under {build / 'variation'} at {', '.join(corners)}; run ebbxt variation --full first")
+    try:
+        return judge(records, build)
+    except KeyError as error:
+        raise VariationError(f"an AOCV result lacks {error}") from None
 
 
 def table_text(library: str, result: dict) -> str:

@@ -336,6 +336,15 @@ def variation_misses(arguments, results: list[dict], kind: str) -> int:
     return unlisted
 
 
+def run_aocv_check(arguments) -> int:
+    config = project.load(arguments.project)
+    corners = known_corners(config, arguments.corners or every_corner(config))
+    results = aocv.rejudge(Path(arguments.project) / arguments.build, corners)
+    for result in results:
+        aocv.print_result(result)
+    return 1 if variation_misses(arguments, results, "aocv") else 0
+
+
 def run_variation(arguments) -> int:
     config = project.load(arguments.project)
     plan = variation.load_plan(arguments.project, arguments.full)
@@ -495,6 +504,8 @@ def main(argv=None) -> int:
     command.add_argument("--corners", type=names, help="comma-separated corners of the plan (default: every corner of the plan)")
     command.add_argument("--only", choices=("pocv", "aocv"), help="run the POCV or the AOCV part alone (default: both)")
     command = subcommand(commands, "pocv-check", "write the POCV libraries from the Monte Carlo results and read them with OpenSTA", run_pocv_check)
+    command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner)")
+    command = subcommand(commands, "aocv-check", "judge the AOCV tables and their playback again from the delays the chain runs stored", run_aocv_check)
     command.add_argument("--corners", type=names, help="comma-separated corner names (default: every Liberty corner)")
     subcommand(commands, "pad-options", "study ngspice options for the kit's pad netlists", run_pad_options)
     arguments = parser.parse_args(argv)

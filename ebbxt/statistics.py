@@ -12,19 +12,43 @@ class StatisticsError(Exception):
     pass
 
 
+# a standard error never takes a kurtosis below a normal sample's, whose estimate from a few hundred values
+# falls low often enough to push the tails of a comparison past what its multiple allows
+NORMAL_KURTOSIS = 3.0
+
+
+@dataclass(frozen=True)
+class Shape:
+    # standardised third and fourth central moments
+    skewness: float
+    kurtosis: float
+
+
 @dataclass(frozen=True)
 class Spread:
     count: int
     mean: float
     sigma: float
-    sigma_error: float
-    mean_error: float
-    # covariance of the mean and the sigma estimates, which a skewed sample makes non-zero
-    covariance: float
+    # second, third and fourth central moments about the sample's own mean
+    moments: tuple[float, float, float]
 
     @property
-    def relative_error(self) -> float:
-        return self.sigma_error / self.sigma
+    def shape(self) -> Shape:
+        second, third, fourth = self.moments
+        return Shape(third / second**1.5, fourth / second**2)
+
+    @property
+    def mean_error(self) -> float:
+        return self.sigma / math.sqrt(self.count)
+
+    def sigma_error(self, shape: Shape | None = None) -> float:
+        # the delta method on the variance, which for a normal sample gives sigma / sqrt(2 (N - 1))
+        kurtosis = max((shape or self.shape).kurtosis, NORMAL_KURTOSIS)
+        return self.sigma * math.sqrt((kurtosis - (self.count - 3) / (self.count - 1)) / (4 * (self.count - 1)))
+
+    def covariance(self, shape: Shape | None = None) -> float:
+        # of the mean and sigma estimates, which a skewed sample makes non-zero
+        return (shape or self.shape).skewness * self.sigma**2 / (2 * self.count)
 
 
 def spread(values, what: str = "sample") -> Spread:
@@ -36,18 +60,24 @@ def spread(values, what: str = "sample") -> Spread:
     count = values.size
     if np.all(values == values[0]):
         raise StatisticsError(f"{what}: all {count} values equal {values[0]:.9g}, so nothing was drawn")
-    mean = float(np.mean(values))
-    sigma = float(np.std(values, ddof=1))
+    deviations = values - np.mean(values)
+    moments = tuple(float(np.mean(deviations**order)) for order in (2, 3, 4))
+    return Spread(count, float(np.mean(values)), float(np.std(values, ddof=1)), moments)
 
-    # standard errors from the sample's own third and fourth moments, which for a normal sample give sigma / sqrt(2N)
-    deviations = values - mean
-    third = float(np.mean(deviations**3))
-    fourth = float(np.mean(deviations**4))
-    variance_of_variance = (fourth - sigma**4 * (count - 3) / (count - 1)) / count
-    if not variance_of_variance > 0:
-        raise StatisticsError(f"{what}: the fourth moment gives no standard error of sigma")
-    sigma_error = math.sqrt(variance_of_variance) / (2 * sigma)
-    return Spread(count, mean, sigma, sigma_error, sigma / math.sqrt(count), third / (2 * sigma * count))
+
+def pooled(spreads: list[Spread], same_scale: bool) -> Shape:
+    # one shape for the samples that a comparison holds, far steadier than each sample's own; samples of one
+    # scale pool their moments, each about its own mean, which widens the errors of two sets that differ
+    total = sum(item.count for item in spreads)
+    if not total:
+        raise StatisticsError("no sample to pool")
+    if not same_scale:
+        return Shape(
+            sum(item.count * item.shape.skewness for item in spreads) / total,
+            sum(item.count * item.shape.kurtosis for item in spreads) / total,
+        )
+    second, third, fourth = (sum(item.count * item.moments[order] for item in spreads) / total for order in range(3))
+    return Shape(third / second**1.5, fourth / second**2)
 
 
 def multiple(comparisons: int, risk: float = FAMILY_RISK) -> float:
@@ -93,15 +123,15 @@ def nearest(entries: list[dict]) -> dict | None:
     return max(entries, key=lambda entry: entry["share_of_bound"], default=None)
 
 
-def derate(figures: Spread, sigmas: float) -> tuple[float, float]:
+def derate(figures: Spread, sigmas: float, shape: Shape | None = None) -> tuple[float, float]:
     # (mean + k sigma) / mean and its standard error by the delta method
     if not figures.mean > 0:
         raise StatisticsError(f"a derate needs a positive mean, not {figures.mean:.6g}")
     ratio = figures.sigma / figures.mean
     variance = (
-        figures.sigma_error**2 / figures.mean**2
+        figures.sigma_error(shape) ** 2 / figures.mean**2
         + figures.sigma**2 * figures.mean_error**2 / figures.mean**4
-        - 2 * figures.sigma * figures.covariance / figures.mean**3
+        - 2 * figures.sigma * figures.covariance(shape) / figures.mean**3
     )
     if not variance > 0:
         raise StatisticsError("the derate's variance is not positive")

@@ -346,14 +346,18 @@ def pocv_result(target: Target, plan: Plan, spreads: dict | None, times: float |
     if spreads is not None and target.active:
         tables, comparisons = {}, []
         for table in TABLES:
-            grid = {key: [] for key in ("sigma", "sigma_error", "mean", "second_sigma", "second_sigma_error")}
+            grid = {key: [] for key in ("sigma", "sigma_error", "mean", "second_sigma", "second_sigma_error", "kurtosis")}
             for slew in target.slews:
                 rows = {key: [] for key in grid}
                 for load in target.loads:
+                    # both sets' errors with the kurtosis of both
                     first, second = spreads[("first", table, slew, load)], spreads[("second", table, slew, load)]
-                    for key, value in zip(grid, (first.sigma, first.sigma_error, first.mean, second.sigma, second.sigma_error)):
+                    shape = statistics.pooled([first, second], same_scale=True)
+                    first_error, second_error = first.sigma_error(shape), second.sigma_error(shape)
+                    figures = (first.sigma, first_error, first.mean, second.sigma, second_error, shape.kurtosis)
+                    for key, value in zip(grid, figures):
                         rows[key].append(value)
-                    compared = statistics.compare(first.sigma, first.sigma_error, second.sigma, second.sigma_error, times)
+                    compared = statistics.compare(first.sigma, first_error, second.sigma, second_error, times)
                     comparisons.append({
                         "table": table, "slew": slew, "load": load, "first": first.sigma, "second": second.sigma,
                         "difference": compared.difference, "combined_error": compared.combined_error,

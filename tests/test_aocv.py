@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -9,9 +10,6 @@ from ebbxt.characterise import Draw, Target
 from ebbxt.kit import Corner
 
 TYP = Corner("typ", "tt", 1.2, 25, {"iovdd": 3.3})
-PLAN = variation.Plan("full", ["sg13g2_inv_4"], ["typ"], 400, None, ["sg13g2_inv_4"], {
-    "first": 100000, "second": 200000, "aocv_table": 300000, "aocv_playback": 400000, "draw_check": 900000,
-})
 
 
 def chains(tmp_path, cell="sg13g2_inv_4"):
@@ -101,21 +99,34 @@ def test_the_table_takes_the_larger_derate_of_the_two_edges_in_either_order(rise
     assert aocv.worse(rise, fall) == (edge, max(rise, fall))
 
 
-def derate_table(excess_rise, excess_fall, error=0.0008, playback_shift=0.0):
-    # derates whose excess falls as 1 / sqrt(depth), so that the interpolation is exact
+def chain_spread(depth, excess, shift=0.0):
+    # a normal chain whose derate is 1 + excess / sqrt(depth) + shift
+    mean = 0.02 * depth
+    sigma = (excess / math.sqrt(depth) + shift) * mean / 3
+    return statistics.Spread(400, mean, sigma, (sigma**2, 0.0, 3 * sigma**4))
+
+
+def derate_table(excess_rise, excess_fall, playback_shift=0.0):
     found = {"aocv_table": {}, "aocv_playback": {}}
     for name, depths in aocv.SETS.items():
         for depth in depths:
             for edge, excess in (("rise", excess_rise), ("fall", excess_fall)):
                 shift = playback_shift if name == "aocv_playback" and depth == 12 and edge == "fall" else 0.0
-                found[name][(depth, edge)] = {"mean_ns": 0.02 * depth, "sigma_ns": 0.0, "derate": 1 + excess / math.sqrt(depth) + shift, "error": error}
+                found[name][(depth, edge)] = chain_spread(depth, excess, shift)
     return found
 
 
+def record(sample_runs=None):
+    return {
+        "cell": "sg13g2_inv_4", "corner": "typ", "plan": "full", "samples": 400,
+        "seeds": {"aocv_table": [300000, 300399], "aocv_playback": [400000, 400399]}, "runs": "runs/variation/typ/sg13g2_inv_4/aocv",
+        "input_transition_ns": 0.0186, "derate_sigmas": 3.0, "depths": list(aocv.DEPTHS), "playback_depths": list(aocv.PLAYBACK_DEPTHS),
+        "run_miss": None, "sample_runs": sample_runs or {},
+    }
+
+
 def playback_result(tmp_path, found, count=6):
-    setup = chains(tmp_path)
-    setup.target.folder = tmp_path / "runs" / "aocv"
-    return aocv.chain_result(setup, PLAN, found, statistics.multiple(count), count, {}, tmp_path)
+    return aocv.judged(record(), found, None, statistics.multiple(count), count)
 
 
 def test_a_played_back_derate_within_the_combined_error_is_written(tmp_path):
@@ -125,15 +136,25 @@ def test_a_played_back_derate_within_the_combined_error_is_written(tmp_path):
     assert result["table"][0]["derate"] == pytest.approx(1.062)
     assert all(abs(entry["difference"]) < 1e-12 for entry in result["playback"])
     interpolated = [entry for entry in result["playback"] if entry["depth"] == 3 and entry["edge"] == "fall"][0]
-    assert interpolated["table_error"] < 0.0008
+    errors = [statistics.derate(chain_spread(depth, 0.058), 3.0)[1] for depth in (2, 4)]
+    assert interpolated["table_error"] < max(errors)
+
+
+def bound_at_twelve():
+    table = {(depth, "fall"): chain_spread(depth, 0.058) for depth in aocv.DEPTHS}
+    playback = {(12, "fall"): chain_spread(12, 0.058)}
+    return aocv.played_back(table, playback, 12, "fall", statistics.multiple(6))["bound"]
 
 
 @pytest.mark.parametrize("share, written", [(0.99, True), (1.01, False)])
 def test_a_played_back_derate_past_the_bound_is_a_miss(tmp_path, share, written):
-    found = derate_table(0.062, 0.058)
-    expected, table_error = statistics.interpolate_depth(aocv.DEPTHS, [1 + 0.058 / math.sqrt(depth) for depth in aocv.DEPTHS], [0.0008] * 5, 12)
-    bound = statistics.multiple(6) * math.hypot(0.0008, table_error)
-    result = playback_result(tmp_path, derate_table(0.062, 0.058, playback_shift=share * bound))
+    # the shift moves the derate and, a little, its own error, so the bound is found at the shifted sigma
+    shift = share * bound_at_twelve()
+    for _ in range(20):
+        table = {(depth, "fall"): chain_spread(depth, 0.058) for depth in aocv.DEPTHS}
+        playback = {(12, "fall"): chain_spread(12, 0.058, shift)}
+        shift = share * aocv.played_back(table, playback, 12, "fall", statistics.multiple(6))["bound"]
+    result = playback_result(tmp_path, derate_table(0.062, 0.058, playback_shift=shift))
     assert result["written"] is written
     if not written:
         assert result["miss"].startswith("1 of 6 played-back derates differ from the table past the bound; the worst, depth 12 fall")
@@ -162,6 +183,47 @@ def test_a_corner_whose_every_table_missed_writes_no_file(tmp_path):
 def test_derates_need_every_sample(tmp_path):
     samples = {sample: {"delays": {1: {"rise": 0.02, "fall": 0.02}}} for sample in range(5)}
     with pytest.raises(variation.VariationError, match="6 samples expected, 5 measured"):
-        aocv.derates(samples, (1,), 6, "inv_4/typ")
+        aocv.spreads(samples, (1,), 6, "inv_4/typ")
     with pytest.raises(statistics.StatisticsError, match="nothing was drawn"):
-        aocv.derates(samples, (1,), 5, "inv_4/typ")
+        aocv.spreads(samples, (1,), 5, "inv_4/typ")
+
+
+def stored_samples(count, rng):
+    # stage delays of 20 ps with a 2% spread, summed along each chain
+    runs = {}
+    for name, depths in aocv.SETS.items():
+        runs[name] = []
+        for sample in range(count):
+            delays = [{"depth": depth, **{edge: float(np.sum(rng.normal(0.02, 0.0004, depth))) for edge in aocv.EDGES}} for depth in depths]
+            runs[name].append({"sample": sample, "seed": 300000 + sample, "run": f"runs/x/{name}/sample_{sample:04d}", "delays": delays})
+    return runs
+
+
+def test_the_tables_are_judged_again_from_the_stored_delays(tmp_path):
+    rng = np.random.default_rng(21)
+    stored = record(stored_samples(400, rng))
+    folder = variation.folder(tmp_path, "typ")
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_inv_4.aocv.json").write_text(json.dumps(stored))
+    [result] = aocv.rejudge(tmp_path, ["typ"])
+    assert result["written"] and result["comparisons_in_run"] == 6
+    assert result["table"][0]["derate"] == pytest.approx(1.06, abs=0.01)
+    assert variation.aocv_path(tmp_path, "typ").read_text().startswith("version: 1.0")
+
+
+def test_a_stored_result_short_of_a_sample_or_garbled_is_a_miss_or_refused(tmp_path):
+    rng = np.random.default_rng(22)
+    stored = record(stored_samples(400, rng))
+    del stored["sample_runs"]["aocv_playback"][17]
+    folder = variation.folder(tmp_path, "typ")
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_inv_4.aocv.json").write_text(json.dumps(stored))
+    [result] = aocv.rejudge(tmp_path, ["typ"])
+    assert not result["written"] and "400 samples expected, 399 measured" in result["miss"]
+    assert not variation.aocv_path(tmp_path, "typ").exists()
+    (folder / "sg13g2_inv_4.aocv.json").write_text("{\"cell\": ")
+    with pytest.raises(variation.VariationError, match="the AOCV result is not JSON"):
+        aocv.rejudge(tmp_path, ["typ"])
+    (folder / "sg13g2_inv_4.aocv.json").unlink()
+    with pytest.raises(variation.VariationError, match="no AOCV result"):
+        aocv.rejudge(tmp_path, ["typ"])

@@ -397,3 +397,10 @@ def test_a_pocv_library_that_opensta_reads_off_its_hand_figures_fails_the_variat
 def test_variation_refuses_a_cell_outside_its_plan(capsys, tmp_path):
     assert cli.main(["variation", "--project", str(ROOT), "--build", str(tmp_path), "--cells", "sg13g2_buf_1"]) == 2
     assert "cell sg13g2_buf_1 is not in the sample plan" in capsys.readouterr().err
+
+
+def test_an_aocv_miss_not_on_the_pending_list_fails_the_aocv_check(monkeypatch, tmp_path, capsys):
+    result = {"cell": "sg13g2_buf_1", "corner": "slow", "miss": "1 of 6 played-back derates differ from the table past the bound"}
+    monkeypatch.setattr(cli.aocv, "rejudge", lambda build, corners: [result])
+    assert cli.main(["aocv-check", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "slow"]) == 1
+    assert "NEW miss variation:aocv:sg13g2_buf_1/slow: 1 of 6" in capsys.readouterr().err

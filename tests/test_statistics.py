@@ -9,25 +9,32 @@ from ebbxt import statistics
 def test_a_normal_sample_gives_its_sigma_within_its_standard_error():
     values = np.random.default_rng(0).normal(0.1, 0.002, 400)
     figures = statistics.spread(values)
-    assert abs(figures.sigma - 0.002) <= figures.sigma_error
-    assert figures.relative_error == pytest.approx(1 / math.sqrt(2 * 400), rel=0.15)
+    assert abs(figures.sigma - 0.002) <= figures.sigma_error()
+    assert figures.sigma_error() / figures.sigma == pytest.approx(1 / math.sqrt(2 * 400), rel=0.15)
+    assert figures.sigma_error(statistics.Shape(0.0, 3.0)) / figures.sigma == pytest.approx(1 / math.sqrt(2 * 400), rel=0.01)
 
 
-@pytest.mark.parametrize("draw", ["normal", "uniform", "lognormal"])
+@pytest.mark.parametrize("draw", ["normal", "lognormal", "student", "uniform"])
 def test_the_standard_error_holds_about_two_thirds_of_the_estimates_within_one_error(draw):
-    # the share within one standard error is 68%, within three binomial errors of 400 trials
+    # the share within one standard error is 68%, within three binomial errors of 400 trials; a light-tailed
+    # sample takes a normal one's error, which holds more
     rng = np.random.default_rng(11)
     shapes = {
         "normal": (lambda: rng.normal(1.0, 0.2, 400), 0.2),
-        "uniform": (lambda: rng.uniform(0.0, 1.0, 400), 1 / math.sqrt(12)),
         "lognormal": (lambda: rng.lognormal(0.0, 0.25, 400), math.sqrt((math.exp(0.25**2) - 1) * math.exp(0.25**2))),
+        "student": (lambda: rng.standard_t(8, 400), math.sqrt(8 / 6)),
+        "uniform": (lambda: rng.uniform(0.0, 1.0, 400), 1 / math.sqrt(12)),
     }
     sample, truth = shapes[draw]
     inside = 0
     for _ in range(400):
         figures = statistics.spread(sample())
-        inside += abs(figures.sigma - truth) <= figures.sigma_error
-    assert abs(inside / 400 - 0.6827) <= 3 * math.sqrt(0.6827 * 0.3173 / 400)
+        inside += abs(figures.sigma - truth) <= figures.sigma_error()
+    allowed = 3 * math.sqrt(0.6827 * 0.3173 / 400)
+    if draw == "uniform":
+        assert inside / 400 > 0.6827 + allowed
+    else:
+        assert abs(inside / 400 - 0.6827) <= allowed
 
 
 def test_a_sample_of_one_value_is_refused_as_no_draw():
@@ -44,6 +51,47 @@ def test_a_sample_with_a_nan_is_refused():
 def test_a_sample_of_two_values_is_refused():
     with pytest.raises(statistics.StatisticsError, match="at least three values, not 2"):
         statistics.spread([1.0, 1.1])
+
+
+@pytest.mark.parametrize("draw", ["normal", "lognormal", "student"])
+def test_two_sets_of_one_distribution_miss_no_more_often_than_the_multiple_allows(draw):
+    # 20,000 pairs of 64 samples at the multiple of 16 comparisons, where the bound allows 12.5 misses; each
+    # sample's own kurtosis in its standard error gives about 35
+    rng = np.random.default_rng(17)
+    shapes = {
+        "normal": lambda: rng.normal(0.1, 0.002, 64),
+        "lognormal": lambda: rng.lognormal(-2.3, 0.25, 64),
+        "student": lambda: 0.1 + 0.002 * rng.standard_t(8, 64),
+    }
+    times = statistics.multiple(16)
+    misses = 0
+    for _ in range(20000):
+        first, second = statistics.spread(shapes[draw]()), statistics.spread(shapes[draw]())
+        shape = statistics.pooled([first, second], same_scale=True)
+        misses += not statistics.compare(first.sigma, first.sigma_error(shape), second.sigma, second.sigma_error(shape), times).passed
+    assert misses <= 20
+
+
+def test_samples_of_one_scale_pool_their_moments_and_others_their_shapes():
+    narrow = statistics.Spread(100, 1.0, 0.1, (0.01, 0.0003, 0.00035))
+    wide = statistics.Spread(300, 1.0, 0.2, (0.04, -0.0008, 0.0046))
+    assert (narrow.shape.skewness, narrow.shape.kurtosis) == (pytest.approx(0.3), pytest.approx(3.5))
+    across = statistics.pooled([narrow, wide], same_scale=False)
+    assert (across.skewness, across.kurtosis) == (pytest.approx((0.3 - 3 * 0.1) / 4), pytest.approx((3.5 + 3 * 2.875) / 4))
+    within = statistics.pooled([narrow, wide], same_scale=True)
+    second = (0.01 + 3 * 0.04) / 4
+    assert within.kurtosis == pytest.approx((0.00035 + 3 * 0.0046) / 4 / second**2)
+    assert within.skewness == pytest.approx((0.0003 - 3 * 0.0008) / 4 / second**1.5)
+    with pytest.raises(statistics.StatisticsError, match="no sample to pool"):
+        statistics.pooled([], same_scale=True)
+
+
+@pytest.mark.parametrize("kurtosis", [1.8, 3.0])
+def test_a_light_tailed_sample_takes_the_standard_error_of_a_normal_one(kurtosis):
+    figures = statistics.Spread(64, 1.0, 0.1, (0.01, 0.0, kurtosis * 0.0001))
+    assert figures.sigma_error() == pytest.approx(0.1 * math.sqrt((3 - 61 / 63) / (4 * 63)))
+    heavy = statistics.Spread(64, 1.0, 0.1, (0.01, 0.0, 4.2 * 0.0001))
+    assert heavy.sigma_error() == pytest.approx(0.1 * math.sqrt((4.2 - 61 / 63) / (4 * 63)))
 
 
 @pytest.mark.parametrize("comparisons, expected", [(16, 3.4205), (200, 4.0556)])
@@ -90,7 +138,7 @@ def test_the_derate_is_the_mean_plus_three_sigma_over_the_mean():
     figures = statistics.spread(values)
     value, error = statistics.derate(figures, 3.0)
     assert value == pytest.approx(1 + 3 * np.std(values, ddof=1) / np.mean(values))
-    assert error == pytest.approx(3 * figures.sigma_error / figures.mean, rel=0.01)
+    assert error == pytest.approx(3 * figures.sigma_error() / figures.mean, rel=0.01)
 
 
 def test_the_derate_error_holds_about_two_thirds_of_the_derates_within_one_error():

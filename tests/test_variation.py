@@ -225,8 +225,8 @@ def test_a_miss_names_the_entry_furthest_past_its_bound_in_either_order(tmp_path
             for load in target.loads:
                 second = 0.0010
                 if table == "cell_rise" and slew == 0.0186:
-                    second = 0.0017 if load == wider_at else 0.0015
-                spreads[("first", table, slew, load)] = statistics.Spread(64, 0.1, 0.0010, 0.00009, 0.0001, 0.0)
-                spreads[("second", table, slew, load)] = statistics.Spread(64, 0.1, second, 0.00009, 0.0001, 0.0)
+                    second = 0.0025 if load == wider_at else 0.0020
+                spreads[("first", table, slew, load)] = statistics.Spread(64, 0.1, 0.0010, (0.0010**2, 0.0, 3 * 0.0010**4))
+                spreads[("second", table, slew, load)] = statistics.Spread(64, 0.1, second, (second**2, 0.0, 3 * second**4))
     result = variation.pocv_result(target, plan, spreads, statistics.multiple(16), 16, {}, tmp_path)
     assert result["miss"].startswith(f"2 of 16 sigmas differ from the second Monte Carlo past the bound; the worst, cell_rise at 0.0186 ns and {wider_at:g} pF")
