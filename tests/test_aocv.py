@@ -227,3 +227,16 @@ def test_a_stored_result_short_of_a_sample_or_garbled_is_a_miss_or_refused(tmp_p
     (folder / "sg13g2_inv_4.aocv.json").unlink()
     with pytest.raises(variation.VariationError, match="no AOCV result"):
         aocv.rejudge(tmp_path, ["typ"])
+
+
+def test_correct_tables_miss_their_playback_no_more_often_than_the_multiple_allows():
+    # 5,000 playbacks at depth 3 of chains of normal stages, at the multiple of 12 comparisons, where the bound
+    # allows 4.2 misses
+    rng = np.random.default_rng(23)
+    times = statistics.multiple(12)
+    misses = 0
+    for _ in range(5000):
+        chain = {depth: statistics.spread(np.sum(rng.normal(0.02, 0.0004, (400, depth)), axis=1)) for depth in (2, 3, 4)}
+        table = {(depth, "rise"): chain[depth] if depth in (2, 4) else chain_spread(depth, 0.06) for depth in aocv.DEPTHS}
+        misses += not aocv.played_back(table, {(3, "rise"): chain[3]}, 3, "rise", times)["passed"]
+    assert misses <= 4

@@ -55,8 +55,8 @@ def test_a_sample_of_two_values_is_refused():
 
 @pytest.mark.parametrize("draw", ["normal", "lognormal", "student"])
 def test_two_sets_of_one_distribution_miss_no_more_often_than_the_multiple_allows(draw):
-    # 20,000 pairs of 64 samples at the multiple of 16 comparisons, where the bound allows 12.5 misses; each
-    # sample's own kurtosis in its standard error gives about 35
+    # 8,000 pairs of 64 samples at the multiple of 16 comparisons, where the bound allows 5 misses; errors
+    # from each set's own kurtosis would miss more often than that
     rng = np.random.default_rng(17)
     shapes = {
         "normal": lambda: rng.normal(0.1, 0.002, 64),
@@ -64,12 +64,14 @@ def test_two_sets_of_one_distribution_miss_no_more_often_than_the_multiple_allow
         "student": lambda: 0.1 + 0.002 * rng.standard_t(8, 64),
     }
     times = statistics.multiple(16)
-    misses = 0
-    for _ in range(20000):
+    pooled = own = 0
+    for _ in range(8000):
         first, second = statistics.spread(shapes[draw]()), statistics.spread(shapes[draw]())
         shape = statistics.pooled([first, second], same_scale=True)
-        misses += not statistics.compare(first.sigma, first.sigma_error(shape), second.sigma, second.sigma_error(shape), times).passed
-    assert misses <= 20
+        pooled += not statistics.compare(first.sigma, first.sigma_error(shape), second.sigma, second.sigma_error(shape), times).passed
+        alone = [item.sigma * math.sqrt((item.shape.kurtosis - 61 / 63) / (4 * 63)) for item in (first, second)]
+        own += not statistics.compare(first.sigma, alone[0], second.sigma, alone[1], times).passed
+    assert pooled <= 5 < own
 
 
 def test_samples_of_one_scale_pool_their_moments_and_others_their_shapes():
