@@ -229,7 +229,7 @@ The whole full build comes to about 252,000 ngspice CPU-seconds (199,000 for POC
 
 The CI sample ran at revision ``b9d0590`` on two cores (``ebbxt variation --jobs 2`` on a copy of a complete build of the sample) in 148 s with 287 ngspice CPU-seconds: 1 s for the draw check, 146 s and 286 CPU-seconds for the 256 decks of the Monte Carlo and its probes, and under 1 s for the OpenSTA session. The step adds about 2.5 minutes to the CI run on a quiet machine, within the 40 minutes that each piece of work may take.
 
-Of the full build, the AOCV part at typ was run: ``ebbxt variation --full --only aocv --corners typ``, at revision ``982800e`` on two cores. It took 16,285 ngspice CPU-seconds for the 1,600 chain decks of sg13g2_inv_4 and sg13g2_buf_1, and its tables and playback were judged again by ``ebbxt aocv-check --corners typ`` at revision ``b9d0590`` from the delays it stored, because the standard errors changed after the chains had run (the chain decks are the same at both revisions). The POCV part of the full build and the AOCV part at slow and fast were not run, and stand in ``signoff/pending`` as ``plan:release:pocv`` and ``plan:release:aocv``.
+Of the full build, the AOCV part at typ was run: ``ebbxt variation --full --only aocv --corners typ``, at revision ``982800e`` on two cores. It took 16,285 ngspice CPU-seconds for the 1,600 chain decks of sg13g2_inv_4 and sg13g2_buf_1, against the 19,400 that the cost table gives for them, and its tables and playback were judged again by ``ebbxt aocv-check --corners typ`` at revision ``b9d0590`` from the delays it stored, because the standard errors changed after the chains had run (the chain decks are the same at both revisions). The POCV part of the full build and the AOCV part at slow and fast were not run, and stand in ``signoff/pending`` as ``plan:release:pocv`` and ``plan:release:aocv``.
 
 Results
 -------

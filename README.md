@@ -46,7 +46,7 @@ A route's delta can be read from these files of each corner, where VICTIM is the
 
 `ebbxt report ROUTESET` writes `build/report/ROUTESET.md`, which sets the figures of every path at every corner side by side: the quiet delays, the aligned deltas of the direct runs, the closed forms and OpenSTA's 0 x and 2 x window, the worst skewed deltas, the glitch peaks, OpenSTA's path delays at 0, 1 and 2 times the coupling, and each error against its bound, with the file and run folder of every figure and the git revision of its own run. Beside it, it draws the histograms of the closed-form delta errors, glitch peak errors and OpenSTA path errors as PNG, each with its bins in a table, and it ends with every miss and its pending row and with the paper's own error figures. It runs no simulation. The figures that it expects follow the run plan, so a figure that the plan leaves out (the skew sweep away from its corners, the closed form of a victim with two neighbours, anything at the sub-threshold study corner) is printed with its reason and pending row, and a scheduled figure that is missing stops it with its file named. The report document describes it, and `doc/report_sample.md` is a sample.
 
-`ebbxt variation` derives the local variation of the core cells from the kit's mismatch sections (`mos_tt_mismatch` and its kin), one ngspice deck a sample, each with its own seed, after checking that the draw is live and repeats. It writes POCV sigma tables on each cell's own index points into `build/lib/CORNER/pocv/ebbxt_core_CORNER.lib`, a variant of the nominal library that holds its tables too, judges every sigma against a second Monte Carlo with other seeds, and reads the library with OpenSTA in POCV mode, comparing each arc's delay at the quantile with its hand figure. With `--full` it also writes AOCV derates against logic depth to `build/lib/CORNER/aocv/ebbxt_core_CORNER.aocv` and plays them back at depths the tables do not hold. The plans and sample counts are fixed in `variation.toml`: by default the CI sample (sg13g2_inv_4 at typ on a 2 by 2 index with 64 samples), and with `--full` the full build outside CI. `ebbxt pocv-check` writes the POCV libraries again from the Monte Carlo results and repeats the OpenSTA check, and `ebbxt aocv-check` judges the AOCV tables and their playback again from the chain delays that a run stored; neither runs ngspice. The on-chip variation document gives the method, the checks, the cost of the full build and the results.
+`ebbxt variation` derives the local variation of the core cells from the kit's mismatch sections (`mos_tt_mismatch` and its kin), one ngspice deck a sample, each with its own seed, after checking that the draw is live and repeats. It writes POCV sigma tables on each cell's own index points into `build/lib/CORNER/pocv/ebbxt_core_CORNER.lib`, a variant of the nominal library that holds its tables too, judges every sigma against a second Monte Carlo with other seeds, and reads the library with OpenSTA in POCV mode, comparing each arc's delay at the quantile with its hand figure. With `--full` it also writes AOCV derates against logic depth to `build/lib/CORNER/aocv/ebbxt_core_CORNER.aocv` and plays them back at depths the tables do not hold. The plans and sample counts are fixed in `variation.toml`: by default the CI sample (sg13g2_inv_4 at typ on a 2 by 2 index with 64 samples), and with `--full` the full build outside CI. `ebbxt pocv-check` writes the POCV libraries again from the Monte Carlo results and repeats the OpenSTA check, and `ebbxt aocv-check` judges the AOCV tables and their playback again from the chain delays that a run stored. Neither runs ngspice. The on-chip variation document gives the method, the checks, the cost of the full build and the results.
 
 `ebbxt run ROUTESET` runs characterise, fit, routes, simulate, signs, closed-form, closed-form-check, sta, sta-check, variation and report in that order, prints the wall time and the ngspice CPU time of each, and stops at the first step that fails. Every command prints the same two times of its own when it ends.
 
