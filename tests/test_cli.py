@@ -146,7 +146,7 @@ def test_fit_defaults_to_every_liberty_corner_and_the_subvt_study(monkeypatch, t
     assert seen["corners"] == ["typ", "slow", "fast", "subvt"]
 
 
-HANDLERS = ["characterise", "fit", "routes", "simulate", "signs", "closed_form", "closed_form_check", "sta", "sta_check", "map", "extracted", "report"]
+HANDLERS = ["characterise", "fit", "routes", "simulate", "signs", "closed_form", "closed_form_check", "sta", "sta_check", "map", "extracted", "variation", "report"]
 # each step of ebbxt run by its printed name, with the handler it calls
 STEPS = [
     *[(name.replace("_", "-"), name) for name in HANDLERS[:-1]],
@@ -169,7 +169,7 @@ def record_steps(monkeypatch, seen: list, failing: str | None = None):
 
 @pytest.mark.parametrize(
     "failing, ran",
-    [(None, LABELS), ("routes", LABELS[:3]), ("closed-form", LABELS[:6]), ("sta-check", LABELS[:9]), ("study simulate", LABELS[:13])],
+    [(None, LABELS), ("routes", LABELS[:3]), ("closed-form", LABELS[:6]), ("sta-check", LABELS[:9]), ("study simulate", LABELS[:14])],
 )
 def test_run_takes_the_steps_in_order_and_stops_at_a_failure(monkeypatch, tmp_path, failing, ran):
     seen = []
@@ -184,7 +184,7 @@ def test_run_takes_the_study_corner_into_the_cells_and_fits_and_runs_the_study_r
     assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "typ"]) == 0
     steps = dict(seen)
     assert steps["characterise"].corners == steps["fit"].corners == ["typ", "subvt"]
-    for label in LABELS[11:16]:
+    for label in LABELS[12:17]:
         assert (steps[label].route_set, steps[label].corners) == (cli.STUDY_ROUTE_SET, ["subvt"])
     assert steps["study simulate"].skew_corners == ""
 
@@ -193,7 +193,7 @@ def test_run_without_a_study_route_set_leaves_the_study_corner_out(monkeypatch, 
     seen = []
     record_steps(monkeypatch, seen)
     assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), "--study", ""]) == 0
-    assert [label for label, _ in seen] == LABELS[:11] + ["report"]
+    assert [label for label, _ in seen] == LABELS[:12] + ["report"]
     assert dict(seen)["characterise"].corners == ["typ", "slow", "fast"]
 
 
@@ -214,11 +214,11 @@ def test_run_gives_the_report_the_corners_and_skew_corners_of_the_pair_runs(monk
         assert (steps[step].corners, steps[step].skew_corners, steps[step].route_set) == (corners, skew_corners, cli.ROUTE_SET)
 
 
-@pytest.mark.parametrize("failing, ran", [(None, LABELS), ("signs", LABELS[:5]), ("characterise", LABELS[:1]), ("study signs", LABELS[:14])])
+@pytest.mark.parametrize("failing, ran", [(None, LABELS), ("signs", LABELS[:5]), ("characterise", LABELS[:1]), ("study signs", LABELS[:15])])
 @pytest.mark.parametrize("raises", [False, True], ids=["status", "error"])
 def test_run_prints_each_step_time_up_to_a_failure(monkeypatch, tmp_path, capsys, failing, ran, raises):
-    seconds = dict(zip(LABELS, [812, 3, 40, 1500, 1, 2, 5, 4, 1, 2, 160, 6, 9, 7, 8, 11, 3]))
-    cpu = dict(zip(LABELS, [1610, 6, 0, 2980, 0, 0, 0, 3, 0, 0, 300, 0, 17, 0, 0, 0, 0]))
+    seconds = dict(zip(LABELS, [812, 3, 40, 1500, 1, 2, 5, 4, 1, 2, 160, 148, 6, 9, 7, 8, 11, 3]))
+    cpu = dict(zip(LABELS, [1610, 6, 0, 2980, 0, 0, 0, 3, 0, 0, 300, 287, 0, 17, 0, 0, 0, 0]))
     # the whole command's start and end, each step's in between
     moments = [(100.0, 7.0)] + [moment for name in LABELS for moment in ((100.0, 7.0), (100.0 + seconds[name], 7.0 + cpu[name]))]
     clock = iter(moments + [(100.0, 7.0)] * 2)
@@ -559,4 +559,51 @@ def test_the_run_extracts_and_characterises_sg13g2_inv_4_at_typ_before_the_repor
         return
     assert calls == [(["signoff", "extract", "signoff/ebbxt_extracted.toml", "sg13g2_inv_4"], str(ROOT))]
     assert (characterised[1].extracted, characterised[1].cells, characterised[1].corners) == (True, ["sg13g2_inv_4"], extracted)
-    assert [step for step, _ in seen][-2:] == ["characterise", "report"]
+    assert [step for step, _ in seen][-3:] == ["characterise", "variation", "report"]
+
+
+def test_run_leaves_out_the_variation_sample_when_its_corners_are_not_run(monkeypatch, tmp_path, capsys):
+    seen = []
+    for step in HANDLERS:
+        monkeypatch.setattr(cli, f"run_{step}", lambda arguments, step=step: seen.append((step, arguments.corners)) or 0)
+    assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "slow,fast"]) == 0
+    assert "variation" not in [step for step, _ in seen]
+    assert "variation is not run, because its sample's corners are not among slow, fast" in capsys.readouterr().out
+    seen.clear()
+    assert cli.main(["run", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "slow,typ"]) == 0
+    assert ("variation", ["typ"]) in seen
+
+
+def fake_variation(monkeypatch, miss):
+    result = {"cell": "sg13g2_inv_4", "corner": "typ", "miss": miss, "comparisons": [], "multiple": 3.42}
+    monkeypatch.setattr(cli.variation, "draw_check", lambda config, corner, seed, build: {"runs": {}})
+    monkeypatch.setattr(cli.variation, "pocv", lambda config, plan, build, workers: [result])
+    monkeypatch.setattr(cli.pocv_timing, "check", lambda config, build, corners: [{"corner": "typ", "figures": [], "paths": {}}])
+
+
+def test_a_pocv_miss_not_on_the_pending_list_fails_the_variation_step(monkeypatch, tmp_path, capsys):
+    fake_variation(monkeypatch, "3 of 16 sigmas differ from the second Monte Carlo past the bound")
+    assert cli.main(["variation", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
+    errors = capsys.readouterr().err
+    assert "NEW miss variation:pocv:sg13g2_inv_4/typ: 3 of 16 sigmas" in errors
+    assert "POCV hand check failed: OpenSTA gave no figure at typ" in errors
+
+
+def test_a_pocv_library_that_opensta_reads_off_its_hand_figures_fails_the_variation_step(monkeypatch, tmp_path, capsys):
+    fake_variation(monkeypatch, None)
+    monkeypatch.setattr(cli.pocv_timing, "check", lambda config, build, corners: [])
+    monkeypatch.setattr(cli.variation, "pocv", lambda config, plan, build, workers: [])
+    assert cli.main(["variation", "--project", str(ROOT), "--build", str(tmp_path)]) == 1
+    assert "POCV hand check failed: no corner has a POCV library to read" in capsys.readouterr().err
+
+
+def test_variation_refuses_a_cell_outside_its_plan(capsys, tmp_path):
+    assert cli.main(["variation", "--project", str(ROOT), "--build", str(tmp_path), "--cells", "sg13g2_buf_1"]) == 2
+    assert "cell sg13g2_buf_1 is not in the sample plan" in capsys.readouterr().err
+
+
+def test_an_aocv_miss_not_on_the_pending_list_fails_the_aocv_check(monkeypatch, tmp_path, capsys):
+    result = {"cell": "sg13g2_buf_1", "corner": "slow", "miss": "1 of 6 played-back derates differ from the table past the bound"}
+    monkeypatch.setattr(cli.aocv, "rejudge", lambda build, corners: [result])
+    assert cli.main(["aocv-check", "--project", str(ROOT), "--build", str(tmp_path), "--corners", "slow"]) == 1
+    assert "NEW miss variation:aocv:sg13g2_buf_1/slow: 1 of 6" in capsys.readouterr().err
