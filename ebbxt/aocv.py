@@ -112,10 +112,7 @@ def chain_run(chains: Chains, set_name: str, depths: tuple[int, ...], draw: Draw
         temp=f"{corner.temp:g}",
         supplies="\n".join(cell.supply_sources(corner)),
         instances="\n".join(lines),
-        step_limit=int(spice.STEP_LIMIT_FACTOR * stop / step) + 5000,
-        step=f"{step:.4g}n",
-        stop=f"{stop:.12g}n",
-        max_step=f"{step:.4g}n",
+        **spice.transient(step, stop),
         vectors=" ".join(vectors),
     )
     run = spice.Run(f"{target.key}/{name}", target.folder / name, deck, stop * 1e-9)

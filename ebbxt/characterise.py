@@ -181,10 +181,7 @@ def arc_run(
         temp=f"{corner.temp:g}",
         supplies="\n".join(cell.supply_sources(corner)),
         instances="\n".join(lines),
-        step_limit=int(spice.STEP_LIMIT_FACTOR * stop / step) + 5000,
-        step=f"{step:.4g}n",
-        stop=f"{stop:.12g}n",
-        max_step=f"{step:.4g}n",
+        **spice.transient(step, stop),
         vectors=" ".join(vectors),
         **drawn,
     )

@@ -27,6 +27,7 @@ RAMP_STEPS = 40
 SETTLE_STEPS = 400
 # limit the step count with "stop after", because ngspice 45 ignores itl5
 STEP_LIMIT_FACTOR = 10
+STEP_LIMIT_MARGIN = 5000
 
 
 class SpiceError(Exception):
@@ -61,6 +62,16 @@ def options_line(options: str) -> str:
 def spiceinit(kit_name: str) -> str:
     lines = [f"osdi '{path}'" for path in kit.osdi_files(kit_name)]
     return "\n".join(lines + ["set num_threads=1", ""])
+
+
+def transient(step: float, stop: float) -> dict[str, str | int]:
+    # a transient deck's step, stop time, maximum step and step limit, in ns
+    return {
+        "step_limit": int(STEP_LIMIT_FACTOR * stop / step) + STEP_LIMIT_MARGIN,
+        "step": f"{step:.4g}n",
+        "stop": f"{stop:.12g}n",
+        "max_step": f"{step:.4g}n",
+    }
 
 
 def render(name: str, **values) -> str:

@@ -147,10 +147,7 @@ def probe_deck(project: Project, corner: Corner, draw: Draw) -> str:
         temp=f"{corner.temp:g}",
         supplies=f"Vdrain drain 0 {corner.vdd:g}\nVgate gate 0 {corner.vdd:g}",
         instances=f"Xdevice drain gate 0 0 {PROBE_DEVICE} {PROBE_GEOMETRY}",
-        step_limit=int(spice.STEP_LIMIT_FACTOR * PROBE_STOP_NS / PROBE_STEP_NS) + 5000,
-        step=f"{PROBE_STEP_NS:g}n",
-        stop=f"{PROBE_STOP_NS:g}n",
-        max_step=f"{PROBE_STEP_NS:g}n",
+        **spice.transient(PROBE_STEP_NS, PROBE_STOP_NS),
         vectors="i(vdrain)",
     )
 
