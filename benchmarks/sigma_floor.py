@@ -33,7 +33,7 @@ def main(corner_name: str = "typ") -> int:
     rng = np.random.default_rng(SEED)
     arcs = []
     for slew in SLEWS:
-        step = characterise.max_step(target, *characterise.ramps(target, slew), target.gap)
+        step = characterise.deck_step(target, slew, target.loads, target.gap)
         for run in range(RUNS):
             arcs.append(characterise.arc_run(target, slew, target.loads, f"slew_{slew:g}_{run}", target.gap, step=step * rng.uniform(*STRETCH)))
     results, failures = spice.execute_all([item.run for item in arcs], config.kit, "sigma floor", None)

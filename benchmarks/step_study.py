@@ -6,14 +6,14 @@ from revision import head_revision
 
 from ebbxt import characterise, measure, project, raw, spice
 
-# one pad point and one core point, each a kit grid point at typ
-POINTS = (("sg13g2_IOPadOut16mA", 0.02, 1.0), ("sg13g2_inv_4", 0.3294, 0.001))
+# one pad point and two core points at a middle input transition and the smallest load, each a kit grid point
+POINTS = (("sg13g2_IOPadOut16mA", 0.02, 1.0), ("sg13g2_inv_4", 0.3294, 0.001), ("sg13g2_buf_1", 0.3294, 0.001))
 SCALES = (0.5, 1.0, 2.0)
 AGREEMENT_PCT = 0.1
 
 
 def point_runs(target, slew: float, load: float) -> list[tuple[float, float, characterise.ArcRun]]:
-    step = characterise.max_step(target, *characterise.ramps(target, slew), target.gap)
+    step = characterise.deck_step(target, slew, [load], target.gap)
     return [
         (scale, scale * step, characterise.arc_run(target, slew, [load], f"step_x{scale:g}", target.gap, step=scale * step))
         for scale in SCALES

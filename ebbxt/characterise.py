@@ -14,6 +14,16 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 LEAD_NS = 0.02
 REFINE_SHARE = 0.5
 MAX_POINTS = 24
+# take this share of the fastest output edge that the probes and the points already known bound from below,
+# because the output transitions do not grow quite linearly or monotonically with input transition and load
+ESTIMATE_SHARE = 0.8
+# run a deck whose step does not resolve its own fastest output edge again at this share of the step that edge
+# asks for, because a coarse step measures an edge long; a deck still unresolved after this many runs is a miss
+RESOLVE_SHARE = 0.8
+RESOLVE_RUNS = 3
+# an ngspice run's start (loading the models and finding the operating point) costs about as much as this many
+# time points of one core cell instance: about 0.5 s against 0.1 ms a point for sg13g2_buf_1 at typ
+DECK_START_POINTS = 5000
 # the study corner's input transitions continue the kit's index by doubling its last point up to this one, so that a
 # receiver's table holds the far-node edges of a sub-threshold route
 STUDY_TRANSITION_NS = 1000.0
@@ -38,7 +48,11 @@ class Target:
     ports: tuple[str, ...] | None = None
     gap: float | None = None
     settles: tuple[tuple[float, float], tuple[float, float]] | None = None
+    # the fastest output edges over the whole swing: at the smallest input transition and load, at the largest
+    # input transition and the smallest load, and at the smallest input transition and the largest load
     output_edge: float | None = None
+    slow_edge: float | None = None
+    heavy_edge: float | None = None
     known: dict = field(default_factory=dict)
     worst_between: dict = field(default_factory=dict)
     rounds: int = 0
@@ -86,8 +100,10 @@ class ArcRun:
     fall_start: float
     fall_ramp: float
     stop: float
+    step: float
     run: spice.Run
     draw: Draw | None = None
+    runs: int = 1
 
 
 def midpoints(axis):
@@ -103,11 +119,69 @@ def ramps(target: Target, slew: float) -> tuple[float, float]:
     return slew / target.thresholds.slew_span_rise, slew / target.thresholds.slew_span_fall
 
 
-def max_step(target: Target, rise_ramp: float, fall_ramp: float, gap: float) -> float:
-    # follow the slower of the input ramp and the fastest output edge, because ngspice already places
-    # a point on every corner of the ramp and a pad's output is far slower than its input
-    edge = max(min(rise_ramp, fall_ramp), target.output_edge or 0.0)
+def resolving_step(edge: float, gap: float) -> float:
+    # follow the output edge alone, because ngspice places a point on every corner of the straight input ramp
     return min(edge / spice.RAMP_STEPS, gap / spice.SETTLE_STEPS)
+
+
+def point_edge(target: Target, values: dict) -> float:
+    # the faster output edge of a point, over the whole swing
+    thresholds = target.thresholds
+    return min(values["rise_transition"] / thresholds.slew_span_rise, values["fall_transition"] / thresholds.slew_span_fall)
+
+
+def fastest_edge(target: Target, found: dict) -> float:
+    return min(point_edge(target, values) for values in found.values())
+
+
+def chord(x: float, start: tuple[float, float], end: tuple[float, float]) -> float:
+    (x0, y0), (x1, y1) = start, end
+    if x1 <= x0:
+        return y0
+    share = min(max((x - x0) / (x1 - x0), 0.0), 1.0)
+    return y0 + (y1 - y0) * share
+
+
+def edge_estimate(target: Target, slew: float, load: float) -> float:
+    # the fastest output edge at a point, from below: output edges grow with input transition and with load,
+    # and more slowly than the straight lines through the probes' edges
+    if target.output_edge is None:
+        raise CharacteriseError(f"{target.key}: no output edge was probed, so no step can follow it")
+    bounds = [target.output_edge]
+    slews, loads = min(target.slews), min(target.loads)
+    if target.slow_edge is not None:
+        bounds.append(chord(slew, (slews, target.output_edge), (max(target.slews), target.slow_edge)))
+    if target.heavy_edge is not None:
+        bounds.append(chord(load, (loads, target.output_edge), (max(target.loads), target.heavy_edge)))
+    bounds += [point_edge(target, values) for (known_slew, known_load), values in target.known.items() if known_slew <= slew and known_load <= load]
+    return ESTIMATE_SHARE * max(bounds)
+
+
+def deck_step(target: Target, slew: float, loads: list[float], gap: float) -> float:
+    return resolving_step(edge_estimate(target, slew, min(loads)), gap)
+
+
+def unresolved(arc: ArcRun, edge: float) -> bool:
+    return arc.step > resolving_step(edge, arc.target.gap or arc.fall_start - arc.rise_start - arc.rise_ramp) * (1 + 1e-9)
+
+
+def finer(arc: ArcRun, edge: float) -> ArcRun | None:
+    # the same deck at a step that resolves the edge it produced, or None once its runs are spent
+    if arc.runs >= RESOLVE_RUNS:
+        return None
+    window = arc.fall_start - arc.rise_start - arc.rise_ramp
+    step = RESOLVE_SHARE * resolving_step(edge, arc.target.gap or window)
+    name = re.sub(r"_s\d+$", "", str(arc.run.folder.relative_to(arc.target.folder))) + f"_s{arc.runs + 1}"
+    again = arc_run(arc.target, arc.slew, arc.loads, name, window, step=step, draw=arc.draw)
+    again.runs = arc.runs + 1
+    return again
+
+
+def unresolved_message(arc: ArcRun, edge: float) -> str:
+    return (
+        f"{arc.run.name}: a maximum step of {arc.step * 1e3:.4g} ps does not resolve the fastest output edge of "
+        f"{edge * 1e3:.4g} ps over the whole swing after {arc.runs} runs"
+    )
 
 
 def settle_step(window: float) -> float:
@@ -115,7 +189,7 @@ def settle_step(window: float) -> float:
 
 
 def edge_step(target: Target, slew: float) -> float:
-    # follow the input ramp alone, because the output edge is still unknown
+    # follow the input ramp alone, because the output edge is still unknown; the probe's own edge then decides
     return min(ramps(target, slew)) / spice.RAMP_STEPS
 
 
@@ -143,7 +217,7 @@ def arc_run(
     stop = fall_start + fall_ramp + gap
     if step is None:
         # keep the gap's step in a shorter window, so that a load's figures do not hang on the deck it shares
-        step = max_step(target, rise_ramp, fall_ramp, target.gap or gap)
+        step = deck_step(target, slew, loads, target.gap or gap)
 
     # one instance per load
     lines, vectors = [], []
@@ -186,7 +260,7 @@ def arc_run(
         **drawn,
     )
     run = spice.Run(f"{target.key}/{name}", target.folder / name, deck, stop * 1e-9)
-    return ArcRun(target, slew, list(loads), rise_start, rise_ramp, fall_start, fall_ramp, stop, run, draw)
+    return ArcRun(target, slew, list(loads), rise_start, rise_ramp, fall_start, fall_ramp, stop, step, run, draw)
 
 
 def measure_run(arc: ArcRun, plots: list[raw.Plot]) -> dict:
@@ -274,12 +348,12 @@ def run_batch(arcs: list[ArcRun], label: str, workers: int | None):
     return results
 
 
-def fastest_output_edge(arc: ArcRun, plots: list[raw.Plot]) -> float:
+def fastest_output_edge(arc: ArcRun, plots: list[raw.Plot], index: int = 0) -> float:
     target = arc.target
     cell, thresholds = target.cell, target.thresholds
     plot = plots[-1]
     time = plot.time * 1e9
-    output = plot[f"v({cell.output.lower()}_0)"]
+    output = plot[f"v({cell.output.lower()}_{index})"]
     swing = cell.swing(cell.output, target.corner)
     positive = target.arc.sense == "positive_unate"
     first = measure.slew(time, output, swing, positive, thresholds, arc.rise_start, arc.fall_start)
@@ -319,6 +393,14 @@ def settling_probe(targets: list[Target], workers: int | None, doublings: int = 
             arc.target.gap = spice.GAP_FACTOR * heavy + spice.GAP_MARGIN_NS
             arc.target.settles = ((arc.loads[1], light), (arc.loads[0], heavy))
             windows.append((arc.target, spice.GAP_FACTOR * light + spice.GAP_MARGIN_NS))
+
+            # the largest load's edge, kept only where the window's step resolves it
+            try:
+                heavy_edge = fastest_output_edge(arc, results[arc.run.name], 0)
+            except (measure.MeasureError, raw.RawError) as error:
+                arc.target.miss = f"{arc.run.name}: {error}"
+                continue
+            arc.target.heavy_edge = heavy_edge if arc.step * spice.RAMP_STEPS <= heavy_edge else None
         if not pending:
             return windows
         gap *= 2
@@ -328,24 +410,48 @@ def settling_probe(targets: list[Target], workers: int | None, doublings: int = 
 
 
 def edge_probe(windows: list[tuple[Target, float]], workers: int | None, coarse: bool = False):
+    # the smallest load at the smallest input transition, in the window of that load, and at the largest, in the
+    # gap, because there the output may still move when the ramp ends
     arcs = []
     for target, window in windows:
-        if target.active:
-            slew = min(target.slews)
-            step = settle_step(window) if coarse else edge_step(target, slew)
-            arcs.append(arc_run(target, slew, [min(target.loads)], "edge_probe", window, step=step))
-    results = run_batch(arcs, "edge probes", workers)
-    for arc in arcs:
-        if arc.run.name not in results or not arc.target.active:
+        if not target.active:
             continue
-        window = arc.fall_start - arc.rise_start - arc.rise_ramp
-        try:
-            if settle_time(arc, results[arc.run.name]) is None:
-                arc.target.miss = f"{arc.run.name}: output not settled within its window of {window:.4g} ns"
+        slew = min(target.slews)
+        arcs.append(arc_run(target, slew, [min(target.loads)], "edge_probe", window, step=settle_step(window) if coarse else edge_step(target, slew)))
+        slow = max(target.slews)
+        if slow > slew:
+            step = settle_step(target.gap) if coarse else min(edge_step(target, slow), settle_step(target.gap))
+            arcs.append(arc_run(target, slow, [min(target.loads)], "edge_probe_slow", target.gap, step=step))
+
+    # run each probe again at a finer step until its step resolves the edge it measures
+    label = "edge probes"
+    while arcs:
+        results = run_batch(arcs, label, workers)
+        again = []
+        for arc in arcs:
+            if arc.run.name not in results or not arc.target.active:
                 continue
-            arc.target.output_edge = fastest_output_edge(arc, results[arc.run.name])
-        except (CharacteriseError, measure.MeasureError, raw.RawError) as error:
-            arc.target.miss = f"{arc.run.name}: {error}"
+            target = arc.target
+            window = arc.fall_start - arc.rise_start - arc.rise_ramp
+            try:
+                if settle_time(arc, results[arc.run.name]) is None:
+                    target.miss = f"{arc.run.name}: output not settled within its window of {window:.4g} ns"
+                    continue
+                edge = fastest_output_edge(arc, results[arc.run.name])
+            except (CharacteriseError, measure.MeasureError, raw.RawError) as error:
+                target.miss = f"{arc.run.name}: {error}"
+                continue
+            if unresolved(arc, edge):
+                finer_arc = finer(arc, edge)
+                if finer_arc is None:
+                    target.miss = unresolved_message(arc, edge)
+                else:
+                    again.append(finer_arc)
+            elif arc.slew == min(target.slews):
+                target.output_edge = edge
+            else:
+                target.slow_edge = edge
+        arcs, label = again, "edge probes, finer steps"
 
 
 def probe(targets: list[Target], workers: int | None):
@@ -395,13 +501,6 @@ def study_targets(project: Project, cell_names, build: Path, workers: int | None
     return targets
 
 
-def own_windows(target: Target, slew: float) -> bool:
-    # give each load its own window only where the step follows the fastest output edge, because elsewhere the
-    # time points that the loads of one deck share resolve their edges, and splitting the deck moves the figures
-    edge = target.output_edge
-    return target.settles is not None and edge is not None and edge >= min(ramps(target, slew))
-
-
 def band(target: Target, load: float) -> int:
     # shorten the gap by the band ratio while the shorter window still holds the load's own,
     # estimated on the line through the probe's settling times at the smallest and largest loads
@@ -418,14 +517,40 @@ def band(target: Target, load: float) -> int:
     return count
 
 
+def deck_points(target: Target, slew: float, loads: list[float], count: int) -> float:
+    # time points over all instances of a deck at its step, for a band's window
+    rise_ramp, fall_ramp = ramps(target, slew)
+    stop = LEAD_NS + rise_ramp + fall_ramp + 2 * target.gap / spice.BAND_RATIO**count
+    return len(loads) * stop / deck_step(target, slew, loads, target.gap)
+
+
+def merges(target: Target, slew: float, group: tuple[int, list[float]], lighter: tuple[int, list[float]]) -> bool:
+    # take a lighter band whose step follows its output edge into the deck before it, where one deck of both
+    # costs fewer time points than two decks and a start; a band at the gap's step keeps its own window
+    (count, members), (lighter_count, lighter_members) = group, lighter
+    if deck_step(target, slew, lighter_members, target.gap) >= settle_step(target.gap) * (1 - 1e-9):
+        return False
+    together = deck_points(target, slew, members + lighter_members, count)
+    apart = deck_points(target, slew, members, count) + deck_points(target, slew, lighter_members, lighter_count)
+    return together <= apart + DECK_START_POINTS
+
+
 def window_runs(target: Target, slew: float, loads: list[float], name: str, draw: Draw | None = None) -> list[ArcRun]:
-    # one deck per band, so that a light load does not run for the heaviest load's window
+    # one deck per band, so that a light load does not run for the heaviest load's window nor a heavy load at
+    # the lightest load's step, with neighbouring bands in one deck where that costs less
     bands = {}
     for load in loads:
-        bands.setdefault(band(target, load) if own_windows(target, slew) else 0, []).append(load)
+        bands.setdefault(band(target, load), []).append(load)
+    groups = []
+    for count, members in sorted(bands.items()):
+        if groups and merges(target, slew, groups[-1], (count, members)):
+            groups[-1] = (groups[-1][0], groups[-1][1] + members)
+        else:
+            groups.append((count, members))
+    # the smallest load first, because the input capacitance is measured on a deck's first instance
     return [
-        arc_run(target, slew, members, f"{name}_b{count}", target.gap / spice.BAND_RATIO**count, draw=draw)
-        for count, members in sorted(bands.items())
+        arc_run(target, slew, sorted(members), f"{name}_b{count}", target.gap / spice.BAND_RATIO**count, draw=draw)
+        for count, members in groups
     ]
 
 
@@ -434,7 +559,9 @@ def widened(arc: ArcRun) -> ArcRun | None:
     if window >= arc.target.gap * (1 - 1e-9):
         return None
     wider = min(2 * window, arc.target.gap)
-    return arc_run(arc.target, arc.slew, arc.loads, f"{arc.run.folder.relative_to(arc.target.folder)}_x2", wider, draw=arc.draw)
+    again = arc_run(arc.target, arc.slew, arc.loads, f"{arc.run.folder.relative_to(arc.target.folder)}_x2", wider, step=arc.step, draw=arc.draw)
+    again.runs = arc.runs
+    return again
 
 
 def run_round(arcs: list[ArcRun], label: str, workers: int | None):
@@ -445,16 +572,29 @@ def run_round(arcs: list[ArcRun], label: str, workers: int | None):
             if arc.run.name not in results or not arc.target.active:
                 continue
             try:
-                arc.target.known.update(measure_run(arc, results[arc.run.name]))
+                found = measure_run(arc, results[arc.run.name])
             except measure.NotSettledError as error:
                 wider = widened(arc)
                 if wider is None:
                     arc.target.miss = f"{arc.run.name}: {error}"
                 else:
                     again.append(wider)
+                continue
             except (measure.MeasureError, raw.RawError) as error:
                 arc.target.miss = f"{arc.run.name}: {error}"
-        arcs, label = again, f"{label}, wider windows"
+                continue
+
+            # keep a deck's figures only where its step resolves the fastest output edge it produced
+            edge = fastest_edge(arc.target, found)
+            if unresolved(arc, edge):
+                finer_arc = finer(arc, edge)
+                if finer_arc is None:
+                    arc.target.miss = unresolved_message(arc, edge)
+                else:
+                    again.append(finer_arc)
+                continue
+            arc.target.known.update(found)
+        arcs, label = again, f"{label}, again"
 
 
 def centre_remedies(target: Target, name: str, slew: float, load: float, error_pct: float, error_ps: float):

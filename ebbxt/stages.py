@@ -183,6 +183,20 @@ def measure_stage(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None) 
     return results
 
 
+def require_resolved(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None):
+    # the step of a stage run must resolve the output's edges and the stage node's, each over its whole swing
+    try:
+        edges = {"fastest output edge": characterise.fastest_output_edge(arc, plots)}
+        if stage_vector is not None and stage_vector != f"v({arc.target.pin.lower()}_0)":
+            found = measure_stage(arc, plots, stage_vector)
+            edges.update({f"stage node's {edge} edge": found[edge]["ramp_ns"] for edge in EDGES})
+    except (raw.RawError, measure.MeasureError) as error:
+        raise StageError(f"{arc.run.name}: {error}") from None
+    for what, edge in edges.items():
+        if arc.step * spice.RAMP_STEPS > edge * (1 + 1e-9):
+            raise StageError(f"{arc.run.name}: a maximum step of {arc.step * 1e3:.4g} ps does not resolve the {what} of {edge * 1e3:.4g} ps")
+
+
 def require_settled_edge(time, stage_wave, output_wave, swing: float, stage_rising: bool, start: float, end: float, names):
     tolerance = spice.SETTLE_SHARE * swing
     stage_start, stage_end = (0.0, swing) if stage_rising else (swing, 0.0)
@@ -511,9 +525,12 @@ def plan_target(target: Target, build: Path) -> Plan:
     if plan.node is not None:
         plan.vector = f"v({pin.lower()}_0)" if plan.node == pin else characterise.instance_vector(plan.node)
     local = replace(target, folder=folder)
+    # both loads of an input transition at the smallest load's step, because the feedback fit takes the difference
+    # of their stage nodes
     load = min(target.loads)
+    steps = [characterise.deck_step(target, slew, [load], target.gap) for slew in target.slews]
     plan.arcs = [
-        characterise.arc_run(local, slew, [load], f"transition_{index}", target.gap, inner)
+        characterise.arc_run(local, slew, [load], f"transition_{index}", target.gap, inner, steps[index])
         for index, slew in enumerate(target.slews)
     ]
 
@@ -523,7 +540,7 @@ def plan_target(target: Target, build: Path) -> Plan:
     elif inner:
         heavy = max(target.loads)
         plan.heavy_arcs = [
-            characterise.arc_run(local, slew, [heavy], f"transition_{index}_largest_load", target.gap, inner)
+            characterise.arc_run(local, slew, [heavy], f"transition_{index}_largest_load", target.gap, inner, steps[index])
             for index, slew in enumerate(target.slews)
         ]
 
@@ -607,7 +624,10 @@ def write_tables(project: Project, targets: list[Target], build: Path, workers) 
         if failures:
             raise StageError("stage runs failed: " + "; ".join(failures[name] for name in sorted(failures)))
 
-    # one table per cell
+    # one table per cell, from runs whose steps resolve their edges
+    for plan in plans:
+        for arc in plan.arcs + plan.heavy_arcs:
+            require_resolved(arc, results[arc.run.name], plan.vector)
     written = []
     for plan in plans:
         target = plan.target

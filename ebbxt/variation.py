@@ -189,14 +189,24 @@ def measured(arc: ArcRun, kit_name: str) -> tuple[ArcRun, dict]:
         plots = spice.execute(arc.run, kit_name)
         (arc.run.folder / RAW).unlink(missing_ok=True)
         try:
-            return arc, characterise.measure_run(arc, plots)
+            found = characterise.measure_run(arc, plots)
         except measure.NotSettledError as error:
             wider = characterise.widened(arc)
             if wider is None:
                 raise VariationError(f"{arc.run.folder}: {error}") from None
             arc = wider
+            continue
         except (measure.MeasureError, raw.RawError) as error:
             raise VariationError(f"{arc.run.folder}: {error}") from None
+
+        # keep a sample's figures only where its step resolves the fastest output edge it produced
+        edge = characterise.fastest_edge(arc.target, found)
+        if not characterise.unresolved(arc, edge):
+            return arc, found
+        finer = characterise.finer(arc, edge)
+        if finer is None:
+            raise VariationError(characterise.unresolved_message(arc, edge))
+        arc = finer
 
 
 def run_jobs(jobs: list, work, workers: int | None, label: str) -> tuple[list, list[tuple[object, str]]]:

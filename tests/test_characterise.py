@@ -12,10 +12,11 @@ TYP = Corner("typ", "tt", 1.2, 25, {"iovdd": 3.3})
 TABLES = characterise.TABLES
 
 
-def target(function, slews, loads, folder=Path("unused")):
+def target(function, slews, loads, folder=Path("unused"), output_edge=0.05):
+    # a probed target by default, with a fastest output edge of 50 ps over the whole swing
     cell = cells.describe("ihp-sg13g2", "sg13g2_inv_4", TYP)
     thresholds = kit.thresholds("ihp-sg13g2", "sg13g2_stdcell", TYP)
-    result = Target(cell, TYP, thresholds, "ihp-sg13g2", "", list(slews), list(loads), folder)
+    result = Target(cell, TYP, thresholds, "ihp-sg13g2", "", list(slews), list(loads), folder, output_edge=output_edge)
     for slew in characterise.check_points(slews):
         for load in characterise.check_points(loads):
             result.known[(slew, load)] = {name: function(slew, load) for name in TABLES}
@@ -130,7 +131,7 @@ def probe_plot(rise_settle, fall_settle):
 
 def probe_arc(tmp_path):
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
-    return characterise.ArcRun(grid, 0.0186, [1.2], 1.0, 0.031, 5.0, 0.031, 8.0, None)
+    return characterise.ArcRun(grid, 0.0186, [1.2], 1.0, 0.031, 5.0, 0.031, 8.0, 0.001, None)
 
 
 @pytest.mark.parametrize("rise_settle, fall_settle", [(1.0, 2.0), (2.0, 1.0)])
@@ -177,7 +178,7 @@ def fake_batch(settled_from_window, light=(0.1, 0.1), edge=None, decks=None):
             if decks is not None:
                 decks.append(arc)
             gap = arc.fall_start - arc.rise_start - arc.rise_ramp
-            if arc.run.name.endswith("/edge_probe"):
+            if "/edge_probe" in arc.run.name:
                 outputs = [edge(arc.rise_ramp + gap) if edge else light]
             else:
                 settle = 1.0 if gap >= settled_from_window else 2 * gap
@@ -206,28 +207,82 @@ def probe_plot_at(arc, outputs):
 @pytest.mark.parametrize("light_fall, light_rise", [(0.1, 0.3), (0.3, 0.1)])
 def test_the_probe_takes_the_faster_edge_of_the_lightest_load(tmp_path, light_fall, light_rise):
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
-    arc = characterise.ArcRun(grid, 0.0186, [0.001], 0.02, 0.031, 3.0, 0.031, 6.0, None)
+    arc = characterise.ArcRun(grid, 0.0186, [0.001], 0.02, 0.031, 3.0, 0.031, 6.0, 0.001, None)
     edge = characterise.fastest_output_edge(arc, probe_plot_at(arc, [(light_fall, light_rise)]))
     assert edge == pytest.approx(0.1, rel=1e-3)
 
 
-def test_the_step_follows_the_slower_of_ramp_and_output_edge(tmp_path):
+def test_the_step_follows_the_output_edge_whatever_the_ramp_and_at_most_the_gap_s_step():
+    assert characterise.resolving_step(0.05, 100.0) == pytest.approx(0.05 / spice.RAMP_STEPS)
+    assert characterise.resolving_step(0.8, 100.0) == pytest.approx(0.8 / spice.RAMP_STEPS)
+    assert characterise.resolving_step(0.05, 0.2) == pytest.approx(0.2 / spice.SETTLE_STEPS)
+
+
+def probed(tmp_path, known=()):
+    # edges of 50 ps at the smallest transition and load, 200 ps at the largest transition, 2 ns at the largest load
+    grid = target(lambda s, l: 0.0, [0.0186, 1.0186], [0.001, 1.001], tmp_path)
+    grid.known = {point: {"rise_transition": 0.6 * edge, "fall_transition": 0.6 * edge} for point, edge in known}
+    grid.slow_edge, grid.heavy_edge = 0.2, 2.0
+    return grid
+
+
+def test_the_estimate_follows_the_probes_along_each_axis_from_below(tmp_path):
+    grid = probed(tmp_path)
+    share = characterise.ESTIMATE_SHARE
+    assert characterise.edge_estimate(grid, 0.0186, 0.001) == pytest.approx(share * 0.05)
+    # halfway along either axis
+    assert characterise.edge_estimate(grid, 0.5186, 0.001) == pytest.approx(share * 0.125)
+    assert characterise.edge_estimate(grid, 0.0186, 0.501) == pytest.approx(share * 1.025)
+    # the larger of the two lines, whichever it is
+    assert characterise.edge_estimate(grid, 0.5186, 0.101) == pytest.approx(share * (0.05 + 0.1 * 1.95))
+    grid.slow_edge, grid.heavy_edge = 2.0, 0.2
+    assert characterise.edge_estimate(grid, 0.5186, 0.101) == pytest.approx(share * 1.025)
+    # outside the probed axis, the nearer probe
+    assert characterise.edge_estimate(grid, 2.0, 0.001) == pytest.approx(share * 2.0)
+
+
+def test_the_estimate_takes_the_slowest_known_edge_below_the_point_on_both_axes(tmp_path):
+    known = [((0.0186, 0.001), 0.05), ((0.5, 0.001), 0.4), ((0.0186, 0.002), 0.3), ((0.6, 0.003), 0.9), ((0.4, 0.005), 0.8)]
+    grid = probed(tmp_path, known)
+    grid.slow_edge = grid.heavy_edge = None
+    share = characterise.ESTIMATE_SHARE
+    assert characterise.edge_estimate(grid, 0.5, 0.002) == pytest.approx(share * 0.4)
+    assert characterise.edge_estimate(grid, 0.45, 0.0025) == pytest.approx(share * 0.3)
+    assert characterise.edge_estimate(grid, 0.45, 0.006) == pytest.approx(share * 0.8)
+    assert characterise.edge_estimate(grid, 0.6, 0.003) == pytest.approx(share * 0.9)
+
+
+def test_a_target_without_a_probed_edge_has_no_step():
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], output_edge=None)
+    with pytest.raises(characterise.CharacteriseError, match="no output edge was probed"):
+        characterise.deck_step(grid, 0.0186, [0.001], 2.0)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.03, 0.06), (0.06, 0.03)])
+def test_a_deck_s_fastest_edge_is_the_fastest_of_its_points_and_edges(tmp_path, rise, fall):
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
-    assert characterise.max_step(grid, 0.04, 0.05, 100.0) == pytest.approx(0.04 / spice.RAMP_STEPS)
-    grid.output_edge = 0.8
-    assert characterise.max_step(grid, 0.04, 0.05, 100.0) == pytest.approx(0.8 / spice.RAMP_STEPS)
-    assert characterise.max_step(grid, 1.2, 1.0, 100.0) == pytest.approx(1.0 / spice.RAMP_STEPS)
-    assert characterise.max_step(grid, 0.04, 0.05, 2.0) == pytest.approx(2.0 / spice.SETTLE_STEPS)
+    found = {(0.0186, 0.001): {"rise_transition": rise, "fall_transition": fall}, (0.0186, 1.2): {"rise_transition": 0.6, "fall_transition": 0.6}}
+    assert characterise.fastest_edge(grid, found) == pytest.approx(0.05)
+    found = {(0.0186, 1.2): {"rise_transition": rise, "fall_transition": fall}, (0.0186, 0.001): {"rise_transition": 0.6, "fall_transition": 0.6}}
+    assert characterise.fastest_edge(grid, found) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("share, resolved", [(1.0, True), (1.001, False)])
+def test_a_step_just_past_a_fortieth_of_the_edge_does_not_resolve_it(tmp_path, share, resolved):
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    grid.gap = 100.0
+    arc = characterise.arc_run(grid, 0.0186, [0.001], "check", 1.0, step=share * 0.05 / spice.RAMP_STEPS)
+    assert characterise.unresolved(arc, 0.05) is not resolved
 
 
 def test_the_probe_doubles_its_window_until_the_output_settles(monkeypatch, tmp_path):
-    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     decks = []
     monkeypatch.setattr(characterise, "run_batch", fake_batch(7.9, decks=decks))
     characterise.probe([grid], 1)
     assert grid.miss is None
     assert grid.gap == pytest.approx(spice.GAP_FACTOR * 1.0 * (1 - spice.SETTLE_SHARE) + spice.GAP_MARGIN_NS, abs=0.01)
-    assert [arc.run.name.split("/")[-1] for arc in decks] == ["probe_0", "probe_1", "probe_2", "edge_probe"]
+    assert [arc.run.name.split("/")[-1] for arc in decks] == ["probe_0", "probe_1", "probe_2", "edge_probe", "edge_probe_slow", "edge_probe_slow_s2"]
     assert [arc.fall_start - arc.rise_start - arc.rise_ramp for arc in decks[:3]] == pytest.approx([2.0, 4.0, 8.0])
 
 
@@ -239,11 +294,11 @@ def tran_step(arc):
 
 
 def test_the_settling_probe_steps_at_its_window_and_the_edge_probe_at_the_ramp(monkeypatch, tmp_path):
-    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     decks = []
     monkeypatch.setattr(characterise, "run_batch", fake_batch(3.9, decks=decks))
     characterise.probe([grid], 1)
-    first, second, edge = decks
+    first, second, edge, slow, finer = decks
 
     # coarse settling decks, largest load first
     assert tran_step(first) == pytest.approx(2.0 / spice.SETTLE_STEPS)
@@ -257,10 +312,18 @@ def test_the_settling_probe_steps_at_its_window_and_the_edge_probe_at_the_ramp(m
     assert "Cload_0 y_0 0 0.001p" in edge.run.deck
     assert edge.run.folder == tmp_path / "edge_probe" and edge.run.name == "sg13g2_inv_4/typ/edge_probe"
 
+    # and one at the largest transition, over the gap, whose 4 ps step does not resolve the 100 ps edge, so it runs
+    # again at a share of the step that edge asks for
+    assert slow.loads == [0.001] and slow.slew == 0.0966 and window_of(slow) == pytest.approx(grid.gap)
+    assert tran_step(slow) == pytest.approx(min(0.0966 / 0.6 / spice.RAMP_STEPS, grid.gap / spice.SETTLE_STEPS), rel=1e-3)
+    assert finer.run.folder == tmp_path / "edge_probe_slow_s2" and window_of(finer) == pytest.approx(grid.gap)
+    assert tran_step(finer) == pytest.approx(characterise.RESOLVE_SHARE * 0.1 / spice.RAMP_STEPS, rel=1e-3)
+    assert grid.output_edge == pytest.approx(0.1, rel=1e-3) and grid.slow_edge == pytest.approx(0.1, rel=1e-3)
+
 
 @pytest.mark.parametrize("light_fall, light_rise", [(0.2, 0.6), (0.6, 0.2)])
 def test_the_gap_follows_the_largest_load_and_the_edge_the_smallest(monkeypatch, tmp_path, light_fall, light_rise):
-    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     decks = []
     monkeypatch.setattr(characterise, "run_batch", fake_batch(0.0, (light_fall, light_rise), decks=decks))
     characterise.probe([grid], 1)
@@ -269,14 +332,14 @@ def test_the_gap_follows_the_largest_load_and_the_edge_the_smallest(monkeypatch,
     assert grid.gap == pytest.approx(spice.GAP_FACTOR * 1.0 * share + spice.GAP_MARGIN_NS, abs=0.01)
 
     # the edge window from the slower of the smallest load's edges
-    edge = decks[-1]
+    edge = decks[-2]
     window = edge.fall_start - edge.rise_start - edge.rise_ramp
     assert window == pytest.approx(spice.GAP_FACTOR * 0.6 * share + spice.GAP_MARGIN_NS, abs=0.01)
     assert grid.output_edge == pytest.approx(0.2, rel=1e-3)
 
 
 def test_a_smallest_load_that_never_settles_is_a_miss(monkeypatch, tmp_path):
-    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     decks = []
     monkeypatch.setattr(characterise, "run_batch", fake_batch(0.0, (100.0, 0.1), decks=decks))
     characterise.probe([grid], 1)
@@ -287,7 +350,7 @@ def test_a_smallest_load_that_never_settles_is_a_miss(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("share, settled", [(0.99, True), (1.02, False)])
 def test_an_edge_probe_that_does_not_settle_in_its_window_is_a_miss(monkeypatch, tmp_path, share, settled):
-    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     monkeypatch.setattr(characterise, "run_batch", fake_batch(0.0, edge=lambda span: (share * span, 0.1)))
     characterise.probe([grid], 1)
     assert grid.gap is not None
@@ -315,13 +378,13 @@ def lost_output(plot):
     [(flat_output, "never left its rail"), (garbled_output, "not finite"), (lost_output, "no vector 'v(y_0)'")],
 )
 def test_an_edge_probe_that_cannot_measure_its_edge_is_a_miss(monkeypatch, tmp_path, spoil, message):
-    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     batch = fake_batch(0.0)
 
     def spoiled_batch(arcs, label, workers):
         results = batch(arcs, label, workers)
         for arc in arcs:
-            if arc.run.name.endswith("/edge_probe"):
+            if "/edge_probe" in arc.run.name:
                 spoil(results[arc.run.name][-1])
         return results
 
@@ -345,7 +408,7 @@ def stuck_in_probes(batch, cell, index, rail):
 
 @pytest.mark.parametrize("index, load", [(0, "1.2 pF"), (1, "0.001 pF")])
 def test_a_probe_output_that_stays_on_its_rail_is_a_miss_naming_its_edge_and_load(monkeypatch, tmp_path, index, load):
-    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     decks = []
     monkeypatch.setattr(characterise, "run_batch", stuck_in_probes(fake_batch(0.0, decks=decks), "sg13g2_inv_4", index, 0.0))
     characterise.probe([grid], 1)
@@ -358,7 +421,7 @@ def test_a_probe_output_that_stays_on_its_rail_is_a_miss_naming_its_edge_and_loa
 
 def test_a_positive_unate_output_on_its_rail_names_its_rising_edge(tmp_path):
     grid = pad_target(tmp_path)
-    arc = characterise.ArcRun(grid, 0.02, [2.0, 1.0], 1.0, 0.025, 5.0, 0.025, 8.0, None)
+    arc = characterise.ArcRun(grid, 0.02, [2.0, 1.0], 1.0, 0.025, 5.0, 0.025, 8.0, 0.001, None)
     time = np.linspace(0.0, 8.0, 8001)
     data = {"time": time * 1e-9, "v(pad_0)": np.full(time.size, 3.3)}
     plots = [raw.Plot("probe", "Transient Analysis", "real", list(data), data)]
@@ -368,9 +431,9 @@ def test_a_positive_unate_output_on_its_rail_names_its_rising_edge(tmp_path):
 
 
 def test_a_target_whose_probe_output_stays_on_its_rail_leaves_the_others_their_windows(monkeypatch, tmp_path):
-    stuck = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    stuck = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     stuck.cell = cells.describe("ihp-sg13g2", "sg13g2_inv_8", TYP)
-    moving = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    moving = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     decks = []
     monkeypatch.setattr(characterise, "run_batch", stuck_in_probes(fake_batch(0.0, decks=decks), "sg13g2_inv_8", 0, 0.0))
     characterise.probe([stuck, moving], 1)
@@ -378,18 +441,21 @@ def test_a_target_whose_probe_output_stays_on_its_rail_leaves_the_others_their_w
     assert moving.miss is None
     assert moving.gap == pytest.approx(spice.GAP_FACTOR * (1 - spice.SETTLE_SHARE) + spice.GAP_MARGIN_NS, abs=0.01)
     assert moving.output_edge == pytest.approx(0.1, rel=1e-3)
-    assert [arc.run.name for arc in decks] == ["sg13g2_inv_8/typ/probe_0", "sg13g2_inv_4/typ/probe_0", "sg13g2_inv_4/typ/edge_probe"]
+    assert [arc.run.name for arc in decks] == [
+        "sg13g2_inv_8/typ/probe_0", "sg13g2_inv_4/typ/probe_0", "sg13g2_inv_4/typ/edge_probe", "sg13g2_inv_4/typ/edge_probe_slow",
+        "sg13g2_inv_4/typ/edge_probe_slow_s2",
+    ]
 
 
 def test_a_probe_that_never_settles_is_a_miss(monkeypatch, tmp_path):
     widest = spice.PROBE_GAP_NS * 2**spice.PROBE_DOUBLINGS
-    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     decks = []
     monkeypatch.setattr(characterise, "run_batch", fake_batch(widest * 1.01, decks=decks))
     characterise.probe([grid], 1)
     assert grid.gap is None and "not settled within 64 ns" in grid.miss and "largest load" in grid.miss
     assert not any(arc.run.name.endswith("/edge_probe") for arc in decks)
-    settling = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    settling = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     monkeypatch.setattr(characterise, "run_batch", fake_batch(widest * 0.99))
     characterise.probe([settling], 1)
     assert settling.miss is None
@@ -413,9 +479,10 @@ def test_a_missed_cell_is_left_out_of_its_library(tmp_path):
 
 
 def pad_target(folder, netlist=None):
+    # probed, with an output edge of 1.2 ns over the whole swing
     cell = cells.describe("ihp-sg13g2", "sg13g2_IOPadOut4mA", TYP)
     thresholds = kit.thresholds("ihp-sg13g2", "sg13g2_io", TYP)
-    return Target(cell, TYP, thresholds, "ihp-sg13g2", "", [0.02, 0.1], [1.0, 2.0], folder, netlist)
+    return Target(cell, TYP, thresholds, "ihp-sg13g2", "", [0.02, 0.1], [1.0, 2.0], folder, netlist, output_edge=1.2)
 
 
 def test_the_pad_deck_feeds_both_supplies_and_drives_c2p_at_vdd(tmp_path):
@@ -455,7 +522,7 @@ def written_target():
 
 
 def test_the_gap_is_one_and_a_half_settling_times_and_50_ps(monkeypatch, tmp_path):
-    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
     monkeypatch.setattr(characterise, "run_batch", fake_batch(0.0))
     characterise.probe([grid], 1)
     settle = 1.0 * (1 - spice.SETTLE_SHARE)
@@ -487,12 +554,12 @@ def test_only_the_written_io_library_is_compared_with_the_kit(tmp_path):
 
 
 def windowed(tmp_path, light=0.4, heavy=4.0):
-    # a probed target: 0.4 ns to settle at 0.001 pF and 4 ns at 1.2 pF, with output edges slower than its ramps
+    # a probed target: 0.4 ns to settle at 0.001 pF and 4 ns at 1.2 pF, with output edges whose step is the gap's
     grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path)
     grid.known = {}
     grid.gap = spice.GAP_FACTOR * heavy + spice.GAP_MARGIN_NS
     grid.settles = ((0.001, light), (1.2, heavy))
-    grid.output_edge = 0.05
+    grid.output_edge = 1.0
     return grid
 
 
@@ -523,23 +590,46 @@ def test_a_load_outside_the_probed_loads_keeps_the_nearer_estimate(tmp_path):
     assert characterise.band(grid, 0.0) == characterise.band(grid, 0.001) == 6
 
 
-@pytest.mark.parametrize("change", ["settles", "output_edge"])
-def test_a_target_without_settling_times_or_with_fast_output_edges_runs_every_load_at_its_gap(tmp_path, change):
+def test_a_target_without_settling_times_runs_every_load_at_its_gap(tmp_path):
     grid = windowed(tmp_path)
-    # an output edge just faster than the 31 ps input ramp
-    setattr(grid, change, None if change == "settles" else 0.0186 / 0.6 - 1e-4)
+    grid.settles = None
     [arc] = characterise.window_runs(grid, 0.0186, [0.001, 0.3, 1.2], "round_1_0")
     assert window_of(arc) == pytest.approx(grid.gap) and arc.loads == [0.001, 0.3, 1.2]
-    grid.output_edge = 0.0186 / 0.6 + 1e-4
-    assert len(characterise.window_runs(grid, 0.0186, [0.001, 0.3, 1.2], "round_1_0")) == (3 if change == "output_edge" else 1)
 
 
-@pytest.mark.parametrize("slew, decks", [(0.0186, 3), (0.05 * 0.6, 3), (0.05 * 0.6 + 1e-4, 1), (0.0966, 1)])
-def test_loads_split_only_at_transitions_whose_step_follows_the_output_edge(tmp_path, slew, decks):
-    # the 50 ps output edge against the ramp, the transition over 0.6
+def stepped(tmp_path, output_edge):
+    # bands of their own windows whose steps follow edges of the given length at the smallest load, rising
+    # linearly to 4 ns at the largest
     grid = windowed(tmp_path)
-    grid.slews = [0.0186, 0.0966]
-    assert len(characterise.window_runs(grid, slew, [0.001, 0.3, 1.2], "round_1_0")) == decks
+    grid.output_edge, grid.heavy_edge = output_edge, 4.0
+    return grid
+
+
+@pytest.mark.parametrize("output_edge, decks", [(1.0, [[1.2], [0.05], [0.001]]), (0.05, [[0.05, 1.2], [0.001]])])
+def test_a_light_band_at_a_finer_step_joins_the_deck_before_it_where_that_costs_less(tmp_path, output_edge, decks):
+    # at 1 ns every band steps at the gap's step and keeps its window; at 50 ps the two light bands step finer:
+    # the middle one at 4.2 ps joins the largest load's deck, at fewer points than a deck and a start of its own,
+    # and the lightest at 1 ps stays apart
+    grid = stepped(tmp_path, output_edge)
+    assert [characterise.band(grid, load) for load in (0.001, 0.05, 1.2)] == [6, 5, 0]
+    arcs = characterise.window_runs(grid, 0.0186, [0.001, 0.05, 1.2], "round_1_0")
+    assert [arc.loads for arc in arcs] == decks
+    for arc in arcs:
+        assert tran_step(arc) == pytest.approx(characterise.deck_step(grid, 0.0186, arc.loads, grid.gap), rel=1e-3)
+
+
+def test_a_light_band_stays_apart_where_joining_costs_more_than_a_start(tmp_path, monkeypatch):
+    grid = stepped(tmp_path, 0.05)
+    bands = {load: characterise.band(grid, load) for load in (0.001, 0.4)}
+    assert bands[0.001] > bands[0.4] > 0
+    groups = [(bands[0.4], [0.4]), (bands[0.001], [0.001])]
+    together = characterise.deck_points(grid, 0.0186, [0.4, 0.001], bands[0.4])
+    apart = characterise.deck_points(grid, 0.0186, [0.4], bands[0.4]) + characterise.deck_points(grid, 0.0186, [0.001], bands[0.001])
+    assert together > apart
+    monkeypatch.setattr(characterise, "DECK_START_POINTS", together - apart - 1)
+    assert not characterise.merges(grid, 0.0186, *groups)
+    monkeypatch.setattr(characterise, "DECK_START_POINTS", together - apart + 1)
+    assert characterise.merges(grid, 0.0186, *groups)
 
 
 def test_each_band_runs_its_own_deck_at_the_gap_step(tmp_path):
@@ -565,7 +655,11 @@ def settling_round(monkeypatch, settles, decks):
         late = [load for load in arc.loads if settles(load) > window_of(arc)]
         if late:
             raise measure.NotSettledError(f"y_0 is 0.6 V at {arc.fall_start:.4g}, not settled at 0 V")
-        return {(arc.slew, load): {name: load for name in TABLES} for load in arc.loads}
+        # with transitions of 1 ns, which every step of these decks resolves
+        found = {(arc.slew, load): {name: load for name in TABLES} for load in arc.loads}
+        for values in found.values():
+            values.update(rise_transition=1.0, fall_transition=1.0)
+        return found
 
     monkeypatch.setattr(characterise, "run_batch", run_batch)
     monkeypatch.setattr(characterise, "measure_run", measure_run)
@@ -601,9 +695,10 @@ def test_a_deck_short_of_the_gap_widens_up_to_the_gap_and_no_further(monkeypatch
 
 
 def side_target(name, pin, folder=Path("unused"), slews=(0.0186, 0.0966), loads=(0.001, 0.0936)):
+    # probed, with an output edge of 40 ps over the whole swing
     cell = cells.describe("ihp-sg13g2", name, TYP)
     thresholds = kit.thresholds("ihp-sg13g2", "sg13g2_stdcell", TYP)
-    return Target(cell, TYP, thresholds, "ihp-sg13g2", "", list(slews), list(loads), folder, None, pin)
+    return Target(cell, TYP, thresholds, "ihp-sg13g2", "", list(slews), list(loads), folder, None, pin, output_edge=0.04)
 
 
 @pytest.mark.parametrize(
@@ -761,10 +856,11 @@ def test_the_study_targets_run_the_smallest_load_and_probe_its_edge_at_the_windo
     assert "Vvdd vdd 0 0.3" in decks[0].run.deck and ".lib" in decks[0].run.deck
 
     # the probe doubles past 64 ns, and the edge probe steps at its window, not at the 31 ps input ramp
-    windows = [arc.fall_start - arc.rise_start - arc.rise_ramp for arc in decks[:-1]]
+    windows = [arc.fall_start - arc.rise_start - arc.rise_ramp for arc in decks[:-2]]
     assert windows == pytest.approx([2.0 * 2**doubling for doubling in range(7)])
-    edge = decks[-1]
-    assert edge.run.name.endswith("/edge_probe")
+    edge, slow = decks[-2:]
+    assert edge.run.name.endswith("/edge_probe") and slow.run.name.endswith("/edge_probe_slow")
+    assert tran_step(slow) == pytest.approx(window_of(slow) / spice.SETTLE_STEPS, rel=1e-3)
     assert tran_step(edge) == pytest.approx((edge.fall_start - edge.rise_start - edge.rise_ramp) / spice.SETTLE_STEPS, rel=1e-3)
 
 
@@ -821,6 +917,8 @@ def extracted_target(folder: Path, netlist: Path) -> Target:
     cell = cells.describe("ihp-sg13g2", "sg13g2_inv_4", TYP)
     result = Target(cell, TYP, kit.thresholds("ihp-sg13g2", "sg13g2_stdcell", TYP), "ihp-sg13g2", "", [0.0186], [0.001], folder, netlist)
     result.ports = characterise.extracted_ports(netlist, cell)
+    # probed, with an output edge of 40 ps over the whole swing
+    result.output_edge = 0.04
     return result
 
 
@@ -859,3 +957,88 @@ def test_the_extracted_library_goes_to_its_own_folder_under_its_own_name(tmp_pat
         tmp_path / "lib" / "extracted" / "typ" / "kit_comparison.json",
         tmp_path / "lib" / "extracted" / "typ" / "kit_comparison.csv",
     ]
+
+
+def edge_round(monkeypatch, edges, decks):
+    # decks that settle, whose smallest load's edge over the whole swing is edges(step) at the deck's step
+    def run_batch(arcs, label, workers):
+        decks.extend(arcs)
+        return {arc.run.name: [] for arc in arcs}
+
+    def measure_run(arc, plots):
+        found = {}
+        for load in arc.loads:
+            edge = edges(arc.step) if load == min(arc.loads) else 1.0
+            found[(arc.slew, load)] = {"cell_rise": arc.step, "cell_fall": arc.step, "rise_transition": 0.6 * edge, "fall_transition": 0.6 * edge}
+        return found
+
+    monkeypatch.setattr(characterise, "run_batch", run_batch)
+    monkeypatch.setattr(characterise, "measure_run", measure_run)
+
+
+def test_a_deck_whose_step_misses_its_own_edge_runs_again_finer_and_keeps_that_run_alone(monkeypatch, tmp_path):
+    # the estimate of 40 ps gives a step of 1 ps, and the deck's edge comes out at 30 ps, asking for 0.75 ps
+    grid = windowed(tmp_path)
+    grid.output_edge = 0.05
+    decks = []
+    edge_round(monkeypatch, lambda step: 0.03, decks)
+    characterise.run_round(characterise.window_runs(grid, 0.0186, [0.001], "round_1_0"), "round 1", 1)
+    assert [arc.run.folder.name for arc in decks] == ["round_1_0_b6", "round_1_0_b6_s2"]
+    assert [arc.step for arc in decks] == pytest.approx([0.001, characterise.RESOLVE_SHARE * 0.03 / spice.RAMP_STEPS])
+    assert window_of(decks[1]) == pytest.approx(window_of(decks[0]))
+    assert grid.miss is None and grid.known[(0.0186, 0.001)]["cell_rise"] == pytest.approx(decks[1].step)
+
+
+def test_a_deck_whose_edge_outruns_every_finer_step_is_a_miss_after_its_runs(monkeypatch, tmp_path):
+    grid = windowed(tmp_path)
+    grid.output_edge = 0.05
+    decks = []
+    edge_round(monkeypatch, lambda step: 30 * step, decks)
+    characterise.run_round(characterise.window_runs(grid, 0.0186, [0.001], "round_1_0"), "round 1", 1)
+    assert len(decks) == characterise.RESOLVE_RUNS
+    assert (0.0186, 0.001) not in grid.known
+    last = decks[-1]
+    assert grid.miss == (
+        f"sg13g2_inv_4/typ/round_1_0_b6_s3: a maximum step of {last.step * 1e3:.4g} ps does not resolve the fastest output "
+        f"edge of {30 * last.step * 1e3:.4g} ps over the whole swing after 3 runs"
+    )
+
+
+def test_a_deck_widened_after_a_finer_run_keeps_the_finer_step(monkeypatch, tmp_path):
+    grid = windowed(tmp_path)
+    grid.output_edge = 0.05
+    decks = []
+    edge_round(monkeypatch, lambda step: 0.03, decks)
+    arc = characterise.window_runs(grid, 0.0186, [0.001], "round_1_0")[0]
+    finer = characterise.finer(arc, 0.03)
+    wider = characterise.widened(finer)
+    assert wider.step == finer.step and wider.runs == 2 and window_of(wider) == pytest.approx(2 * window_of(arc))
+
+
+@pytest.mark.parametrize("share, kept", [(1.0, True), (0.999, False)])
+def test_the_settling_probe_keeps_the_largest_load_s_edge_only_where_its_step_resolves_it(monkeypatch, tmp_path, share, kept):
+    # the settling probe of 2 ns steps at 5 ps, which resolves an edge of 200 ps and no shorter one
+    grid = target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 1.2], tmp_path, None)
+    heavy = share * spice.RAMP_STEPS * 2.0 / spice.SETTLE_STEPS
+    batch = fake_batch(0.0)
+
+    def run_batch(arcs, label, workers):
+        results = batch(arcs, label, workers)
+        for arc in arcs:
+            if arc.run.name.endswith("/probe_0"):
+                results[arc.run.name] = probe_plot_at(arc, [(heavy, heavy), (0.1, 0.1)])
+        return results
+
+    monkeypatch.setattr(characterise, "run_batch", run_batch)
+    characterise.probe([grid], 1)
+    assert grid.miss is None
+    assert grid.heavy_edge == (pytest.approx(heavy, rel=1e-3) if kept else None)
+
+
+def test_a_target_of_one_input_transition_probes_its_edge_once(monkeypatch, tmp_path):
+    grid = target(lambda s, l: 0.0, [0.0186], [0.001, 1.2], tmp_path, None)
+    decks = []
+    monkeypatch.setattr(characterise, "run_batch", fake_batch(0.0, decks=decks))
+    characterise.probe([grid], 1)
+    assert [arc.run.folder.name for arc in decks] == ["probe_0", "edge_probe"]
+    assert grid.output_edge == pytest.approx(0.1, rel=1e-3) and grid.slow_edge is None

@@ -20,7 +20,8 @@ THRESHOLDS = Thresholds(0.4, 0.6, 0.5, 0.5, 0.1, 0.9, 0.2, 0.8)
 def target(name: str, folder: Path, pin=None, slews=(0.1, 0.3), loads=(0.01, 0.1)) -> Target:
     cell = cells.describe(KIT, name, TYP)
     result = Target(cell, TYP, kit.thresholds(KIT, cell.library, TYP), KIT, "", list(slews), list(loads), folder, None, pin)
-    result.gap, result.done = 1.0, True
+    # probed, with an output edge of 50 ps over the whole swing
+    result.gap, result.done, result.output_edge = 1.0, True, 0.05
     return result
 
 
@@ -88,6 +89,35 @@ def test_an_inverter_stage_arrives_with_its_input_and_ramps_with_it(tmp_path):
         assert found[edge]["arrival_ns"] == pytest.approx(0.0, abs=1e-9)
         assert found[edge]["ramp_ns"] == pytest.approx(0.15 / 0.6, rel=1e-3)
         assert found[edge]["input_capacitance_pf"] == pytest.approx(0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("share, resolved", [(1.0, True), (1.001, False)])
+def test_a_stage_run_whose_step_misses_its_output_edge_fails(tmp_path, share, resolved):
+    # the synthetic output falls and rises over 0.1 ns
+    step = share * 0.1 / spice.RAMP_STEPS
+    arc = characterise.arc_run(target("sg13g2_inv_4", tmp_path), 0.15, [0.01], "synthetic", 1.0, step=step)
+    if resolved:
+        stages.require_resolved(arc, inverter_plot(arc), "v(a_0)")
+    else:
+        with pytest.raises(stages.StageError, match="synthetic: a maximum step of 2.502 ps does not resolve the fastest output edge of 100 ps"):
+            stages.require_resolved(arc, inverter_plot(arc), "v(a_0)")
+
+
+@pytest.mark.parametrize("share, resolved", [(1.0, True), (1.001, False)])
+def test_a_stage_run_whose_step_misses_an_inner_stage_node_s_edge_fails(tmp_path, share, resolved):
+    # the inverter's input stands in for a stage node inside the cell, with an edge of 0.25 ns over its whole swing,
+    # and the output switches over 0.5 ns
+    step = share * 0.25 / spice.RAMP_STEPS
+    arc = characterise.arc_run(target("sg13g2_inv_4", tmp_path), 0.15, [0.01], "synthetic", 1.0, step=step)
+    plots = inverter_plot(arc)
+    plots[0].data["v(x0.inner)"] = plots[0].data["v(a_0)"]
+    time = plots[0].time * 1e9
+    plots[0].data["v(y_0)"] = 1.2 - ramp(time, arc.rise_start, 0.5, 0.0, 1.2) + ramp(time, arc.fall_start, 0.5, 0.0, 1.2)
+    if resolved:
+        stages.require_resolved(arc, plots, "v(x0.inner)")
+    else:
+        with pytest.raises(stages.StageError, match="synthetic: a maximum step of 6.256 ps does not resolve the stage node's rise edge of 250 ps"):
+            stages.require_resolved(arc, plots, "v(x0.inner)")
 
 
 def test_a_cell_without_a_stage_node_gives_its_input_capacitance_alone(tmp_path):

@@ -111,7 +111,7 @@ def test_a_template_whose_draw_does_not_repeat_stops_the_run(monkeypatch, tmp_pa
 
 def fake_probe(targets, workers):
     for target in targets:
-        target.gap, target.output_edge = 1.0, None
+        target.gap, target.output_edge = 1.0, 0.05
 
 
 def fake_measured(second_spread):
@@ -230,3 +230,33 @@ def test_a_miss_names_the_entry_furthest_past_its_bound_in_either_order(tmp_path
                 spreads[("second", table, slew, load)] = statistics.Spread(64, 0.1, second, (second**2, 0.0, 3 * second**4))
     result = variation.pocv_result(target, plan, spreads, statistics.multiple(16), 16, {}, tmp_path)
     assert result["miss"].startswith(f"2 of 16 sigmas differ from the second Monte Carlo past the bound; the worst, cell_rise at 0.0186 ns and {wider_at:g} pF")
+
+
+def resolving_run(monkeypatch, edges):
+    # a drawn deck that settles, whose output edge over the whole swing is edges(step) at the deck's step
+    monkeypatch.setattr(spice, "execute", lambda run, kit_name: [])
+
+    def measure_run(arc, plots):
+        edge = edges(arc.step)
+        return {(arc.slew, load): {"cell_rise": arc.step, "rise_transition": 0.6 * edge, "fall_transition": 0.6 * edge} for load in arc.loads}
+
+    monkeypatch.setattr(characterise, "measure_run", measure_run)
+
+
+def drawn_arc(tmp_path):
+    [target] = characterise.build_targets(project.load(ROOT), ["sg13g2_inv_4"], ["typ"], tmp_path)
+    target.gap, target.output_edge = 1.0, 0.05
+    return characterise.arc_run(target, 0.0186, [0.001], "sample_0000", 1.0, draw=characterise.Draw(0, 1))
+
+
+def test_a_drawn_deck_whose_step_misses_its_edge_runs_again_finer(monkeypatch, tmp_path):
+    resolving_run(monkeypatch, lambda step: 0.03)
+    arc, found = variation.measured(drawn_arc(tmp_path), "ihp-sg13g2")
+    assert arc.runs == 2 and arc.step == pytest.approx(characterise.RESOLVE_SHARE * 0.03 / spice.RAMP_STEPS)
+    assert found[(0.0186, 0.001)]["cell_rise"] == pytest.approx(arc.step)
+
+
+def test_a_drawn_deck_whose_edge_outruns_every_finer_step_fails(monkeypatch, tmp_path):
+    resolving_run(monkeypatch, lambda step: 30 * step)
+    with pytest.raises(variation.VariationError, match="does not resolve the fastest output edge .* after 3 runs"):
+        variation.measured(drawn_arc(tmp_path), "ihp-sg13g2")
