@@ -183,8 +183,8 @@ def measure_stage(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None) 
     return results
 
 
-def require_resolved(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None):
-    # the step of a stage run must resolve the output's edges and the stage node's, each over its whole swing
+def run_edges(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None) -> dict[str, float]:
+    # the output's fastest edge and each edge of a stage node inside the cell, each over its whole swing
     try:
         edges = {"fastest output edge": characterise.fastest_output_edge(arc, plots)}
         if stage_vector is not None and stage_vector != f"v({arc.target.pin.lower()}_0)":
@@ -192,9 +192,45 @@ def require_resolved(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | Non
             edges.update({f"stage node's {edge} edge": found[edge]["ramp_ns"] for edge in EDGES})
     except (raw.RawError, measure.MeasureError) as error:
         raise StageError(f"{arc.run.name}: {error}") from None
-    for what, edge in edges.items():
-        if arc.step * spice.RAMP_STEPS > edge * (1 + 1e-9):
-            raise StageError(f"{arc.run.name}: a maximum step of {arc.step * 1e3:.4g} ps does not resolve the {what} of {edge * 1e3:.4g} ps")
+    return edges
+
+
+def require_resolved(arc: ArcRun, plots: list[raw.Plot], stage_vector: str | None):
+    # the step of a stage run must resolve the output's edges and the stage node's
+    for what, edge in run_edges(arc, plots, stage_vector).items():
+        if characterise.unresolved(arc, edge):
+            raise StageError(
+                f"{arc.run.name}: a maximum step of {arc.step * 1e3:.4g} ps does not resolve the {what} of {edge * 1e3:.4g} ps "
+                f"after {arc.runs} runs"
+            )
+
+
+def resolve(plans: list[Plan], results: dict, kit_name: str, workers) -> dict:
+    # run each input transition again, at both loads, at a finer step until its step resolves every edge of both
+    # runs, because the feedback fit takes the difference of their stage nodes
+    results = dict(results)
+    while True:
+        again = []
+        for plan in plans:
+            heavy = plan.heavy_arcs or [None] * len(plan.arcs)
+            for index, (small, large) in enumerate(zip(plan.arcs, heavy)):
+                pair = [arc for arc in (small, large) if arc is not None]
+                edge = min(min(run_edges(arc, results[arc.run.name], plan.vector).values()) for arc in pair)
+                if not characterise.unresolved(small, edge):
+                    continue
+                finer = [characterise.finer(arc, edge) for arc in pair]
+                if finer[0] is None:
+                    continue
+                plan.arcs[index] = finer[0]
+                if large is not None:
+                    plan.heavy_arcs[index] = finer[1]
+                again += finer
+        if not again:
+            return results
+        found, failures = spice.execute_all([arc.run for arc in again], kit_name, "stage tables, finer steps", workers)
+        if failures:
+            raise StageError("stage runs failed: " + "; ".join(failures[name] for name in sorted(failures)))
+        results.update(found)
 
 
 def require_settled_edge(time, stage_wave, output_wave, swing: float, stage_rising: bool, start: float, end: float, names):
@@ -625,6 +661,7 @@ def write_tables(project: Project, targets: list[Target], build: Path, workers) 
             raise StageError("stage runs failed: " + "; ".join(failures[name] for name in sorted(failures)))
 
     # one table per cell, from runs whose steps resolve their edges
+    results = resolve(plans, results, project.kit, workers)
     for plan in plans:
         for arc in plan.arcs + plan.heavy_arcs:
             require_resolved(arc, results[arc.run.name], plan.vector)

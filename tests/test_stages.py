@@ -95,11 +95,14 @@ def test_an_inverter_stage_arrives_with_its_input_and_ramps_with_it(tmp_path):
 def test_a_stage_run_whose_step_misses_its_output_edge_fails(tmp_path, share, resolved):
     # the synthetic output falls and rises over 0.1 ns
     step = share * 0.1 / spice.RAMP_STEPS
-    arc = characterise.arc_run(target("sg13g2_inv_4", tmp_path), 0.15, [0.01], "synthetic", 1.0, step=step)
+    # a gap whose own step is far coarser
+    inverter = target("sg13g2_inv_4", tmp_path)
+    inverter.gap = 100.0
+    arc = characterise.arc_run(inverter, 0.15, [0.01], "synthetic", 1.0, step=step)
     if resolved:
         stages.require_resolved(arc, inverter_plot(arc), "v(a_0)")
     else:
-        with pytest.raises(stages.StageError, match="synthetic: a maximum step of 2.502 ps does not resolve the fastest output edge of 100 ps"):
+        with pytest.raises(stages.StageError, match="synthetic: a maximum step of 2.502 ps does not resolve the fastest output edge of 100 ps after 1 runs"):
             stages.require_resolved(arc, inverter_plot(arc), "v(a_0)")
 
 
@@ -108,7 +111,9 @@ def test_a_stage_run_whose_step_misses_an_inner_stage_node_s_edge_fails(tmp_path
     # the inverter's input stands in for a stage node inside the cell, with an edge of 0.25 ns over its whole swing,
     # and the output switches over 0.5 ns
     step = share * 0.25 / spice.RAMP_STEPS
-    arc = characterise.arc_run(target("sg13g2_inv_4", tmp_path), 0.15, [0.01], "synthetic", 1.0, step=step)
+    inverter = target("sg13g2_inv_4", tmp_path)
+    inverter.gap = 100.0
+    arc = characterise.arc_run(inverter, 0.15, [0.01], "synthetic", 1.0, step=step)
     plots = inverter_plot(arc)
     plots[0].data["v(x0.inner)"] = plots[0].data["v(a_0)"]
     time = plots[0].time * 1e9
@@ -116,7 +121,7 @@ def test_a_stage_run_whose_step_misses_an_inner_stage_node_s_edge_fails(tmp_path
     if resolved:
         stages.require_resolved(arc, plots, "v(x0.inner)")
     else:
-        with pytest.raises(stages.StageError, match="synthetic: a maximum step of 6.256 ps does not resolve the stage node's rise edge of 250 ps"):
+        with pytest.raises(stages.StageError, match="synthetic: a maximum step of 6.256 ps does not resolve the stage node's rise edge of 250 ps after 1 runs"):
             stages.require_resolved(arc, plots, "v(x0.inner)")
 
 
@@ -387,12 +392,15 @@ def test_the_input_pad_saves_its_inner_stage_node(tmp_path):
 def test_the_input_pad_runs_its_stage_again_at_the_largest_load(tmp_path):
     # loads out of order, so that the largest is not the last
     pad = target("sg13g2_IOPadIn", tmp_path / "runs", slews=(0.12, 0.5, 1.2), loads=(0.005, 0.05, 0.02))
+    # edges known at the largest load that alone would give it a coarser step than the smallest load's
+    pad.known = {(slew, 0.05): {"rise_transition": 0.6, "fall_transition": 0.6} for slew in pad.slews}
+    assert characterise.deck_step(pad, 0.12, [0.05], pad.gap) > characterise.deck_step(pad, 0.12, [0.005], pad.gap)
     plan = stages.plan_target(pad, tmp_path)
     assert [arc.slew for arc in plan.heavy_arcs] == [0.12, 0.5, 1.2]
     assert {arc.loads[0] for arc in plan.heavy_arcs} == {0.05}
     assert plan.heavy_arcs[2].run.folder.name == "transition_2_largest_load"
     assert "write out.raw v(pad_0) v(p2c_0) i(vpad_0) v(x0.xleveldown.padres_n)" in plan.heavy_arcs[0].run.deck
-    # same window and step
+    # same window and step, the smallest load's
     for small, large in zip(plan.arcs, plan.heavy_arcs):
         assert (small.rise_start, small.fall_start, small.stop) == (large.rise_start, large.fall_start, large.stop)
         assert re.findall("^tran .*$", small.run.deck, re.M) == re.findall("^tran .*$", large.run.deck, re.M) != []
@@ -673,3 +681,42 @@ def test_the_fitted_feedback_predicts_the_stage_node_at_a_third_load(tmp_path):
     rising = stages.driven_at(content[stages.DRIVEN], "rise", 0.12)
     for wrong in (driven._replace(share=2 * driven.share), driven._replace(share=driven.share / 2), rising):
         assert abs(stage_crossing(*small_run, wrong, third_run) - simulated) > tolerance
+
+
+def test_a_stage_run_whose_step_misses_an_edge_runs_again_finer_with_its_other_load(monkeypatch, tmp_path):
+    pad = target("sg13g2_IOPadIn", tmp_path / "runs", slews=(0.12, 0.5), loads=(0.005, 0.05))
+    plan = stages.plan_target(pad, tmp_path)
+    step = plan.arcs[0].step
+    # the first transition's largest-load run has a stage node's edge of 20 steps, every other run edges of 1000
+    slow_node = plan.heavy_arcs[0].run.name
+
+    def run_edges(arc, plots, vector):
+        return {"stage node's rise edge": 20 * step if arc.run.name == slow_node else 1000 * step}
+
+    executed = []
+
+    def execute_all(runs, kit_name, label, workers):
+        executed.extend(run.name for run in runs)
+        return {run.name: [] for run in runs}, {}
+
+    monkeypatch.setattr(stages, "run_edges", run_edges)
+    monkeypatch.setattr(spice, "execute_all", execute_all)
+    results = stages.resolve([plan], {arc.run.name: [] for arc in plan.arcs + plan.heavy_arcs}, KIT, 1)
+    finer = characterise.RESOLVE_SHARE * 20 * step / spice.RAMP_STEPS
+    assert [arc.step for arc in plan.arcs] == pytest.approx([finer, step])
+    assert [arc.step for arc in plan.heavy_arcs] == pytest.approx([finer, step])
+    assert executed == [plan.arcs[0].run.name, plan.heavy_arcs[0].run.name]
+    assert plan.arcs[0].run.folder.name == "transition_0_s2" and plan.heavy_arcs[0].run.folder.name == "transition_0_largest_load_s2"
+    assert set(executed) <= set(results)
+
+
+def test_a_stage_run_still_unresolved_after_its_runs_fails(monkeypatch, tmp_path):
+    pad = target("sg13g2_IOPadIn", tmp_path / "runs", slews=(0.12, 0.5), loads=(0.005, 0.05))
+    plan = stages.plan_target(pad, tmp_path)
+    # an edge that always asks for a step finer than the run has
+    monkeypatch.setattr(stages, "run_edges", lambda arc, plots, vector: {"fastest output edge": 10 * arc.step})
+    monkeypatch.setattr(spice, "execute_all", lambda runs, kit_name, label, workers: ({run.name: [] for run in runs}, {}))
+    results = stages.resolve([plan], {arc.run.name: [] for arc in plan.arcs + plan.heavy_arcs}, KIT, 1)
+    assert {arc.runs for arc in plan.arcs + plan.heavy_arcs} == {characterise.RESOLVE_RUNS}
+    with pytest.raises(stages.StageError, match=f"does not resolve the fastest output edge .* after {characterise.RESOLVE_RUNS} runs"):
+        stages.require_resolved(plan.arcs[0], results[plan.arcs[0].run.name], plan.vector)
