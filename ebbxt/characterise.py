@@ -104,6 +104,7 @@ class ArcRun:
     run: spice.Run
     draw: Draw | None = None
     runs: int = 1
+    inner: tuple[str, ...] = ()
 
 
 def midpoints(axis):
@@ -172,7 +173,7 @@ def finer(arc: ArcRun, edge: float) -> ArcRun | None:
     window = arc.fall_start - arc.rise_start - arc.rise_ramp
     step = RESOLVE_SHARE * resolving_step(edge, arc.target.gap or window)
     name = re.sub(r"_s\d+$", "", str(arc.run.folder.relative_to(arc.target.folder))) + f"_s{arc.runs + 1}"
-    again = arc_run(arc.target, arc.slew, arc.loads, name, window, step=step, draw=arc.draw)
+    again = arc_run(arc.target, arc.slew, arc.loads, name, window, arc.inner, step, arc.draw)
     again.runs = arc.runs + 1
     return again
 
@@ -260,7 +261,7 @@ def arc_run(
         **drawn,
     )
     run = spice.Run(f"{target.key}/{name}", target.folder / name, deck, stop * 1e-9)
-    return ArcRun(target, slew, list(loads), rise_start, rise_ramp, fall_start, fall_ramp, stop, step, run, draw)
+    return ArcRun(target, slew, list(loads), rise_start, rise_ramp, fall_start, fall_ramp, stop, step, run, draw, 1, tuple(inner))
 
 
 def measure_run(arc: ArcRun, plots: list[raw.Plot]) -> dict:
@@ -559,7 +560,7 @@ def widened(arc: ArcRun) -> ArcRun | None:
     if window >= arc.target.gap * (1 - 1e-9):
         return None
     wider = min(2 * window, arc.target.gap)
-    again = arc_run(arc.target, arc.slew, arc.loads, f"{arc.run.folder.relative_to(arc.target.folder)}_x2", wider, step=arc.step, draw=arc.draw)
+    again = arc_run(arc.target, arc.slew, arc.loads, f"{arc.run.folder.relative_to(arc.target.folder)}_x2", wider, arc.inner, arc.step, arc.draw)
     again.runs = arc.runs
     return again
 

@@ -707,6 +707,9 @@ def test_a_stage_run_whose_step_misses_an_edge_runs_again_finer_with_its_other_l
     assert [arc.step for arc in plan.heavy_arcs] == pytest.approx([finer, step])
     assert executed == [plan.arcs[0].run.name, plan.heavy_arcs[0].run.name]
     assert plan.arcs[0].run.folder.name == "transition_0_s2" and plan.heavy_arcs[0].run.folder.name == "transition_0_largest_load_s2"
+    # the finer runs save the stage node as the first ones do
+    for arc in (plan.arcs[0], plan.heavy_arcs[0]):
+        assert "write out.raw v(pad_0) v(p2c_0) i(vpad_0) v(x0.xleveldown.padres_n)" in arc.run.deck
     assert set(executed) <= set(results)
 
 
