@@ -29,13 +29,16 @@ def main(corner_name: str = "typ") -> int:
         print(f"{target.key}: {target.miss}", file=sys.stderr)
         return 1
 
-    # each input transition at every load, its step stretched at random
+    # each input transition at every load, in the decks that characterisation makes of them, each deck's step
+    # stretched at random
     rng = np.random.default_rng(SEED)
     arcs = []
     for slew in SLEWS:
-        step = characterise.deck_step(target, slew, target.loads, target.gap)
         for run in range(RUNS):
-            arcs.append(characterise.arc_run(target, slew, target.loads, f"slew_{slew:g}_{run}", target.gap, step=step * rng.uniform(*STRETCH)))
+            for deck in characterise.window_runs(target, slew, target.loads, f"slew_{slew:g}_{run}"):
+                window = deck.fall_start - deck.rise_start - deck.rise_ramp
+                name = deck.run.folder.name
+                arcs.append(characterise.arc_run(target, slew, deck.loads, name, window, step=deck.step * rng.uniform(*STRETCH)))
     results, failures = spice.execute_all([item.run for item in arcs], config.kit, "sigma floor", None)
     if failures:
         print(f"sigma floor: {next(iter(failures.values()))}", file=sys.stderr)

@@ -7,8 +7,8 @@ from revision import head_revision
 from ebbxt import characterise, liberty, measure, project, raw, spice, tables
 
 # every input transition of the written grid and every midpoint between them, at the two smallest loads and the
-# midpoint between them, where the output edges are fastest; each run at a step this many times finer than the
-# fortieth of the written edge that characterisation asks for
+# midpoint between them, where the output edges are fastest; each run at a step this many times finer than the step
+# that characterisation takes from the written edge, and at least this many times finer than its own edges ask
 FINER = 4
 LIBRARIES = ("sg13g2_stdcell", "sg13g2_io")
 # the specification's bound of an arc over points that the fit never saw: 5% or 2 ps, whichever is larger
@@ -38,7 +38,7 @@ def direct_runs(target: characterise.Target, arc: liberty.TimingArc, name: str) 
     for index, slew in enumerate(characterise.check_points(arc.index_1)):
         edge = min(characterise.point_edge(target, written(arc, slew, load)) for load in loads)
         window = target.gap / spice.BAND_RATIO ** characterise.band(target, max(loads))
-        step = characterise.resolving_step(edge, target.gap) / FINER
+        step = characterise.resolving_step(characterise.ESTIMATE_SHARE * edge, target.gap) / FINER
         runs.append(characterise.arc_run(target, slew, loads, f"{name}_{index}", window, step=step))
     return runs
 
