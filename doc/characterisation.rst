@@ -76,9 +76,11 @@ Each run is one deck from the template ``ebbxt/decks/arc.sp``. It holds one inst
 
 Every supply pin gets a source of its own. The I/O cells state their supply pins as ``pg_pin`` groups, and each signal pin names its ``related_power_pin`` and ``related_ground_pin``, so a pin swings between the voltages of its own supplies (c2p and p2c to vdd, pad to iovdd). The kit's standard cells state no supply pins, so their ``VDD`` and ``VSS`` ports are tied to vdd and vss of the corner.
 
-The time between the two input edges is set from a probe run of each cell and corner, at the smallest input transition, with the largest and the smallest load. The probe's window starts at 2 ns and is doubled, at most five times, until the outputs at both loads settle within 0.5% of their swing. The probe only measures settling, so its maximum step is its window over 400. Every later run gives each edge 1.5 times the settling time at the largest load plus 50 ps after its ramp ends, and an output that has not settled within 0.5% of its rail before the next edge, or at the end, is an error. A second probe, with the smallest load alone and a step of the input ramp over 40, runs over 1.5 times the settling time at the smallest load plus 50 ps, and the faster of its two output edges, taken over the full swing, is the cell's fastest output edge. An output that already rests on the rail that an input edge drives it to, in either probe, makes the cell a miss at that corner. The miss names the deck, the output and input edges and the load, and the other cells of the run go on.
+The time between the two input edges is set from a probe run of each cell and corner, at the smallest input transition, with the largest and the smallest load. The probe's window starts at 2 ns and is doubled, at most five times, until the outputs at both loads settle within 0.5% of their swing. The probe only measures settling, so its maximum step is its window over 400. Every later run gives each edge 1.5 times the settling time at the largest load plus 50 ps after its ramp ends, and an output that has not settled within 0.5% of its rail before the next edge, or at the end, is an error. Two edge probes follow, each with the smallest load alone: one at the smallest input transition, over 1.5 times the settling time at the smallest load plus 50 ps, and one at the largest input transition, over the gap. Each starts at a step of its input ramp over 40, the second at most the gap over 400, and runs again at a finer step until its step resolves the edge it measures, as every run does (below). The faster of the two output edges of each probe, taken over the full swing, is the cell's fastest output edge at that input transition. The settling probe's largest load gives a third edge, kept where the probe's step resolves it. An output that already rests on the rail that an input edge drives it to, in any probe, makes the cell a miss at that corner. The miss names the deck, the output and input edges and the load, and the other cells of the run go on.
 
-Where the step follows the cell's fastest output edge, because that edge is at least as long as the input ramp of the run, the light loads of the run do not wait for the heaviest. This holds for the output pads at their shorter input transitions. Each load's settling time is estimated on the straight line through the probe's settling times at the smallest and the largest load, and the loads are split into bands. A band's window is the gap divided by the square root of 2 as many times as still leaves 1.5 times the estimate plus 50 ps, and each band runs as a deck of its own at the maximum step of the full gap. A deck whose output has not settled is run again at twice its window, up to the gap, and an output that has not settled at the gap is an error as before. Where the step follows the input ramp, which holds for sg13g2_IOPadIn at every input transition and for the core cells at all but the smallest input transition of sg13g2_buf_1 at slow, every load of the run stays in one deck at the gap. Their output edges are then resolved by the time points that the whole deck places, and the step study below shows how far their figures depend on those points.
+The maximum step of every run is a fortieth of the fastest output edge that the run produces, taken over the full swing (its transition over the threshold span), and at most the gap over 400. ngspice places a time point on every corner of the straight input ramp, so the ramp needs no step of its own. Before a run the edge at the run's lightest load is estimated from below, because output edges grow with input transition and with load: the estimate is the largest of the slowest edge already measured at a point of no larger input transition and load, and the straight lines through the probes' edges along either axis, and the step takes 0.8 of it, because the edges do not grow quite linearly or monotonically. After the run the fastest edge of its loads is measured. A run whose step is longer than a fortieth of it, or than the gap over 400, is run again at 0.8 of the step that edge asks for, at most three runs in all, and a run still unresolved then makes its cell a miss at that corner. Only a resolved run gives figures.
+
+The light loads of a run do not wait for the heaviest, nor the heavy loads run at the lightest load's step. Each load's settling time is estimated on the straight line through the probe's settling times at the smallest and the largest load, and the loads are split into bands. A band's window is the gap divided by the square root of 2 as many times as still leaves 1.5 times the estimate plus 50 ps, and each band runs as a deck of its own at the step of its lightest load. A band whose step is finer than the gap over 400 joins the deck before it where one deck of both costs fewer time points than two, with a start of ngspice counted as 5,000 points (about 0.5 s, against 0.1 ms a point of one sg13g2_buf_1 instance at typ, on the project's machine). A deck whose output has not settled is run again at twice its window, up to the gap, at the same step, and an output that has not settled at the gap is an error as before.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +88,7 @@ Where the step follows the cell's fastest output edge, because that edge is at l
    * - setting
      - value
    * - maximum time step
-     - the shorter input ramp or the fastest output edge, whichever is longer, divided by 40, and at most the settling gap divided by 400; the settling probe uses its window divided by 400, and the edge probe the ramp alone
+     - the fastest output edge that the run produces, over the full swing, divided by 40, and at most the settling gap divided by 400, estimated before the run and checked after it; the settling probe uses its window divided by 400, and the edge probes start at their input ramp divided by 40
    * - step limit
      - ``stop after`` 10 times the stop time over the maximum step, plus 5,000 points
    * - saved vectors
@@ -96,30 +98,110 @@ Where the step follows the cell's fastest output edge, because that edge is at l
    * - threads
      - one a run (``set num_threads=1`` and ``OMP_NUM_THREADS=1``); runs go in parallel up to the core count
 
-ngspice places a time point on every corner of the input ramp, so a straight ramp is resolved exactly whatever the step. The step only has to follow the output. The output of sg13g2_IOPadOut4mA at 1 pF and typ takes 0.94 ns to 1.03 ns between its slew thresholds (the committed typical I/O library), so a step tied to the pad's shortest input ramp of 25 ps would spend most of its points where the output hardly moves. The core cells are the other way round. At the smallest input transition (18.6 ps) and the smallest load, their output transitions in the committed typical core library are 5.5 ps to 14.2 ps, so their step still follows the input ramp. That library was written before this rule, and it passed the sign-off's check against the library rebuilt in the CI run described under Results.
+The output of sg13g2_IOPadOut4mA at 1 pF and typ takes 0.94 ns to 1.03 ns between its slew thresholds (the committed typical I/O library), edges of about 1.2 ns over the full swing, so a fortieth of its edge is about 30 ps, where a fortieth of its shortest input ramp of 25 ps would be 0.6 ps. The core cells switch faster than their input ramps at the smallest load. At 0.3294 ns, a ramp of 0.549 ns, the committed typical core library gives output transitions of 25.04 ps to 26.04 ps for sg13g2_buf_1 and 41.48 ps to 78.75 ps for the other core cells, edges of 42 ps to 131 ps over the full swing, and even at the smallest input transition (18.6 ps, a ramp of 31 ps) the inverters' transitions of 5.5 ps to 7.4 ps are edges of 9 ps to 12 ps. A step that followed the input ramp would leave a few time points on such an edge, and both of its threshold crossings would be interpolated far apart.
 
 Step study
 ~~~~~~~~~~
 
-``python3 benchmarks/step_study.py`` probes sg13g2_IOPadOut16mA and sg13g2_inv_4 at typ as characterisation does, runs one point of each at today's maximum step, at half of it and at twice it, and writes the changes to ``build/step_study.json`` with the revision it ran at. It is not part of CI. The figures below are from its run at revision ``b35de61``, on a clean clone. Each change is against today's step, and the largest of the four tables is given.
+``python3 benchmarks/step_study.py [CORNER]`` probes sg13g2_IOPadOut16mA, sg13g2_inv_4 and sg13g2_buf_1 at a corner (typ by default) as characterisation does, runs one point of each at the step that the rule gives from the probes, at half of it and at twice it, and writes the changes to ``build/step_study.json`` with the revision it ran at. It is not part of CI. The figures below are from its runs at revision ``ff2d434``, on a clean clone, at each corner. Each change is against the rule's step, and the largest of the four tables is given.
 
 .. list-table::
    :header-rows: 1
 
    * - point
-     - today's step
+     - corner
+     - the rule's step
      - half the step
      - twice the step
    * - sg13g2_IOPadOut16mA, 0.02 ns, 1 pF
-     - 14.67 ps
-     - +0.089% (cell_fall)
-     - +0.105% (rise_transition)
+     - typ
+     - 11.73 ps
+     - +0.061% (cell_rise)
+     - +0.190% (rise_transition)
    * - sg13g2_inv_4, 0.3294 ns, 0.001 pF
-     - 13.38 ps
-     - -1.91% (fall_transition), -1.85% (rise_transition)
-     - +14.6% (fall_transition), +8.8% (rise_transition)
+     - typ
+     - 0.959 ps
+     - -0.031% (cell_rise)
+     - +0.088% (rise_transition)
+   * - sg13g2_buf_1, 0.3294 ns, 0.001 pF
+     - typ
+     - 0.698 ps
+     - -0.022% (fall_transition)
+     - +0.098% (rise_transition)
+   * - sg13g2_IOPadOut16mA, 0.02 ns, 1 pF
+     - slow
+     - 17.67 ps
+     - +0.038% (cell_rise)
+     - +0.230% (rise_transition)
+   * - sg13g2_inv_4, 0.3294 ns, 0.001 pF
+     - slow
+     - 1.144 ps
+     - -0.009% (fall_transition)
+     - +0.038% (fall_transition)
+   * - sg13g2_buf_1, 0.3294 ns, 0.001 pF
+     - slow
+     - 1.032 ps
+     - -0.068% (rise_transition)
+     - +0.060% (fall_transition)
+   * - sg13g2_IOPadOut16mA, 0.02 ns, 1 pF
+     - fast
+     - 8.597 ps
+     - +0.058% (cell_fall)
+     - +0.190% (rise_transition)
+   * - sg13g2_inv_4, 0.3294 ns, 0.001 pF
+     - fast
+     - 0.904 ps
+     - -0.042% (cell_rise)
+     - +0.170% (rise_transition)
+   * - sg13g2_buf_1, 0.3294 ns, 0.001 pF
+     - fast
+     - 0.505 ps
+     - -0.023% (cell_rise)
+     - +0.106% (rise_transition)
 
-Neither point agrees within 0.1% at twice the step, so the step is kept. The pad point moves by less than 0.1% at half the step, so the pads' step follows their output edge closely enough. The core point does not: its output edge (tens of picoseconds) is faster than its input ramp (0.55 ns), which sets its step, and its transitions move by about 2% at half the step. That is inside the sign-off bound of an arc (the larger of 5% and 2 ps), but the core tables at the middle input transitions hang on the time points of the deck that holds them, so the core cells' decks are not split into bands, and the step that would follow their output edges stands in ``signoff/pending`` as ``plan:step:core_output_edge``.
+Every point moves by less than 0.1% at half the step and by up to 0.23% at twice it. The core points lie at a middle input transition, whose ramp lasts 0.549 ns, and at the smallest load, where the output switches several times faster than its input ramps, so the rule's step there is under 1.2 ps, where a fortieth of the ramp would be 13.7 ps.
+
+``python3 benchmarks/step_check.py [CORNER ...]`` holds the written libraries of a build to direct runs at a finer step, where the output edges are fastest. It probes every written arc as characterisation does and runs every input transition of its grid and every midpoint between them, at the two smallest loads and the midpoint between them, each at a quarter of the step that characterisation takes from the written edge, and it refuses a run whose step is not four times finer than its own edges ask. It writes the worst entry of each table and every entry past the specification's bound of an arc (the larger of 5% and 2 ps) to ``build/step_check.json`` with the revision it ran at, and fails when an entry lies past it. It is not part of CI. Run at revision ``db20f22`` on the build of the main job at revision ``325d3ba``, on two cores, it checked 1854 points at the three corners, four tables each, and no entry lay past the bound.
+
+.. list-table:: Worst entry of each written cell in the step check, over its arcs and tables, as a share of the bound
+   :header-rows: 1
+
+   * - cell
+     - typ
+     - slow
+     - fast
+   * - sg13g2_inv_4
+     - 0.31 (cell_rise at 0.1353 ns, 0.00244688 pF)
+     - 0.37 (cell_rise at 0.1353 ns, 0.00244688 pF)
+     - 0.28 (cell_rise at 1.5741 ns, 0.00244688 pF)
+   * - sg13g2_inv_8
+     - 0.32 (cell_rise at 0.1353 ns, 0.00390937 pF)
+     - 0.39 (cell_rise at 0.1353 ns, 0.00390937 pF)
+     - 0.29 (cell_rise at 1.5741 ns, 0.00390937 pF)
+   * - sg13g2_buf_1
+     - 0.38 (cell_fall at 0.9519 ns, 0.0024 pF)
+     - 0.36 (cell_fall at 0.4851 ns, 0.0024 pF)
+     - 0.50 (rise_transition at 0.9519 ns, 0.0038 pF)
+   * - sg13g2_nand2_1
+     - 0.49 (cell_rise at 0.1353 ns, 0.0024 pF)
+     - 0.48 (cell_rise at 0.4851 ns, 0.0024 pF)
+     - 0.43 (cell_rise at 0.2517 ns, 0.0024 pF)
+   * - sg13g2_nor2_1
+     - 0.48 (cell_fall at 0.1353 ns, 0.0024 pF)
+     - 0.49 (fall_transition at 0.0381 ns, 0.001 pF)
+     - 0.48 (cell_fall at 0.1353 ns, 0.0024 pF)
+   * - sg13g2_IOPadOut4mA
+     - 0.04 (cell_rise at 1.88 ns, 1.5 pF)
+     - 0.04 (fall_transition at 1.26 ns, 1.5 pF)
+     - 0.06 (cell_fall at 0.06 ns, 1 pF)
+   * - sg13g2_IOPadOut16mA
+     - 0.19 (cell_rise at 0.02 ns, 2 pF)
+     - 0.20 (fall_transition at 1.88 ns, 2 pF)
+     - 0.20 (cell_rise at 0.02 ns, 2 pF)
+   * - sg13g2_IOPadIn
+     - 0.42 (fall_transition at 2.95 ns, 0.024 pF)
+     - 0.44 (cell_rise at 0.18 ns, 0.03 pF)
+     - 0.33 (cell_rise at 0.3 ns, 0.036 pF)
 
 A run counts only when ngspice exits with 0, its log holds no "Timestep too small", "aborted" or "interrupted", and its raw file ends exactly at the stop time. ngspice 45 ignores ``itl5``, so the step count is limited with ``stop after``, and a run that reaches the limit ends early and fails. A failed run is never replaced. It leaves its cell out of that corner's library, and the cell is listed as a miss.
 
@@ -265,123 +347,226 @@ The sign-off command compares only the standard cells with the kit's own tables,
 Results
 -------
 
-The figures below are from the CI run on a clean clone of revision ``3b9a734``, on two cores (``.ci/run`` under ``taskset -c 0,1``). The grid sizes and worst shares come from ``build/lib/CORNER/characterisation.json``, the I/O medians from ``build/lib/CORNER/kit_comparison.json``, and the sign-off figures from ``build/signoff/ebbxt/report.json`` of the same run.
+The figures below are from the main job, ``ebbxt run tests/cases/ring_sample.toml``, on a clean clone of revision ``325d3ba`` on six cores, and from ``signoff run signoff/ebbxt.toml`` on the same build. The grid sizes and worst shares come from ``build/lib/CORNER/characterisation.json``, the I/O medians from ``build/lib/CORNER/kit_comparison.json``, and the sign-off figures from ``build/signoff/ebbxt/report.json`` of the same run. The libraries of that run are the committed ones, and the CI run named in the README rebuilt them equal.
 
-In that run ``build/runs`` held 1158 raw files in 337 MB.
+In that run ``build/runs`` held 4487 raw files in 619 MB, 3642 of them from the characterisation runs.
 
 .. list-table:: Grids written, and ebbxt's own check between points
    :header-rows: 1
 
    * - cell
      - corner
+     - arc
      - grid (transitions x loads)
      - refinement rounds
      - points simulated
      - worst interpolation miss, as a share of the bound
    * - sg13g2_inv_4
      - typ
+     - A to Y
      - 13 x 12
      - 6
      - 575
-     - 0.49
+     - 0.48
    * - sg13g2_inv_8
      - typ
+     - A to Y
      - 13 x 13
      - 6
      - 625
      - 0.48
    * - sg13g2_buf_1
      - typ
-     - 7 x 10
+     - A to X
+     - 8 x 10
      - 4
-     - 247
-     - 0.50
+     - 285
+     - 0.38
+   * - sg13g2_nand2_1
+     - typ
+     - A to Y
+     - 13 x 10
+     - 4
+     - 475
+     - 0.49
+   * - sg13g2_nand2_1
+     - typ
+     - B to Y
+     - 12 x 10
+     - 4
+     - 437
+     - 0.46
+   * - sg13g2_nor2_1
+     - typ
+     - A to Y
+     - 11 x 10
+     - 4
+     - 399
+     - 0.49
+   * - sg13g2_nor2_1
+     - typ
+     - B to Y
+     - 13 x 10
+     - 5
+     - 475
+     - 0.49
    * - sg13g2_IOPadOut4mA
      - typ
+     - c2p to pad
      - 7 x 6
      - 1
      - 143
      - 0.04
    * - sg13g2_IOPadOut16mA
      - typ
+     - c2p to pad
      - 7 x 6
      - 1
      - 143
      - 0.18
    * - sg13g2_IOPadIn
      - typ
+     - pad to p2c
      - 11 x 6
      - 3
      - 231
-     - 0.47
+     - 0.48
    * - sg13g2_inv_4
      - slow
+     - A to Y
      - 13 x 12
      - 6
      - 575
-     - 0.48
+     - 0.49
    * - sg13g2_inv_8
      - slow
+     - A to Y
      - 13 x 12
      - 6
      - 575
      - 0.49
    * - sg13g2_buf_1
      - slow
+     - A to X
      - 9 x 10
      - 4
      - 323
+     - 0.36
+   * - sg13g2_nand2_1
+     - slow
+     - A to Y
+     - 13 x 10
+     - 4
+     - 475
+     - 0.46
+   * - sg13g2_nand2_1
+     - slow
+     - B to Y
+     - 10 x 10
+     - 4
+     - 361
      - 0.49
+   * - sg13g2_nor2_1
+     - slow
+     - A to Y
+     - 11 x 10
+     - 4
+     - 399
+     - 0.48
+   * - sg13g2_nor2_1
+     - slow
+     - B to Y
+     - 14 x 10
+     - 4
+     - 513
+     - 0.40
    * - sg13g2_IOPadOut4mA
      - slow
+     - c2p to pad
      - 7 x 6
      - 1
      - 143
      - 0.04
    * - sg13g2_IOPadOut16mA
      - slow
+     - c2p to pad
      - 7 x 6
      - 1
      - 143
      - 0.19
    * - sg13g2_IOPadIn
      - slow
+     - pad to p2c
      - 12 x 8
      - 4
      - 345
      - 0.44
    * - sg13g2_inv_4
      - fast
+     - A to Y
      - 13 x 13
      - 6
      - 625
      - 0.48
    * - sg13g2_inv_8
      - fast
+     - A to Y
      - 13 x 13
      - 6
      - 625
      - 0.49
    * - sg13g2_buf_1
      - fast
+     - A to X
      - 8 x 9
      - 3
      - 255
+     - 0.50
+   * - sg13g2_nand2_1
+     - fast
+     - A to Y
+     - 13 x 11
+     - 5
+     - 525
+     - 0.46
+   * - sg13g2_nand2_1
+     - fast
+     - B to Y
+     - 12 x 10
+     - 4
+     - 437
+     - 0.49
+   * - sg13g2_nor2_1
+     - fast
+     - A to Y
+     - 10 x 10
+     - 5
+     - 361
+     - 0.48
+   * - sg13g2_nor2_1
+     - fast
+     - B to Y
+     - 13 x 10
+     - 4
+     - 475
      - 0.48
    * - sg13g2_IOPadOut4mA
      - fast
+     - c2p to pad
      - 7 x 6
      - 1
      - 143
-     - 0.08
+     - 0.09
    * - sg13g2_IOPadOut16mA
      - fast
+     - c2p to pad
      - 7 x 6
      - 1
      - 143
      - 0.20
    * - sg13g2_IOPadIn
      - fast
+     - pad to p2c
      - 11 x 6
      - 2
      - 231
@@ -391,7 +576,7 @@ The output pads need no point beyond the kit's, because their delay is nearly li
 
 Every inverter grid gained loads below the kit's second load point, because at large input transitions the output switches while the input is still ramping and the delay rises steeply with the first femtofarads of load. Input transitions were added between most of the kit's points.
 
-The sign-off run simulated each delay and slew table again at one grid point and one point between grid points, and compared the core tables with the kit's own ``sg13g2_stdcell`` tables of the corner. Its verdict was ``SIGNOFF PASS``. The worst item of each kind is given by its share of the bound (the larger of 5% and 2 ps).
+The sign-off run simulated each delay and slew table again at one grid point and one point between grid points, and compared the core tables with the kit's own ``sg13g2_stdcell`` tables of the corner. Its verdict was ``SIGNOFF PASS``, with every item passed (84 of the liberty check, 270 of the arcs check, the three kit medians, 24 of the logic check, the two rebuilt libraries and the three faults). The worst item of each kind is given by its share of the bound (the larger of 5% and 2 ps).
 
 .. list-table:: Sign-off figures
    :header-rows: 1
@@ -401,19 +586,19 @@ The sign-off run simulated each delay and slew table again at one grid point and
      - worst grid point
      - worst point between grid points
    * - typ
-     - 6.39% (1580 entries)
-     - inv_4 rise slew, 60.85 ps against 60.20 ps (+1.1%, 0.22 of the bound)
-     - buf_1 fall delay, 197.53 ps against 201.31 ps (-1.9%, 0.38 of the bound)
+     - 5.46% (3580 entries)
+     - inv_8 rise slew, 60.17 ps against 60.63 ps (-0.8%, 0.15 of the bound)
+     - buf_1 fall slew, 45.77 ps against 46.83 ps (-2.3%, 0.45 of the bound)
    * - slow
-     - 5.15% (1608 entries)
-     - inv_8 fall slew, 81.25 ps against 79.80 ps (+1.8%, 0.36 of the bound)
-     - buf_1 rise slew, 37.35 ps against 36.24 ps (+1.1 ps, 0.56 of the bound)
+     - 4.50% (3528 entries)
+     - nor2_1 A rise delay, 130.91 ps against 133.57 ps (-2.0%, 0.40 of the bound)
+     - nand2_1 A rise slew, 162.38 ps against 165.43 ps (-1.8%, 0.37 of the bound)
    * - fast
-     - 5.96% (1640 entries)
-     - inv_8 fall slew, 612.56 ps against 616.53 ps (-0.6%, 0.13 of the bound)
-     - inv_4 rise delay, 34.73 ps against 35.36 ps (-0.6 ps, 0.31 of the bound)
+     - 5.48% (3612 entries)
+     - nor2_1 B fall slew, 450.74 ps against 453.91 ps (-0.7%, 0.14 of the bound)
+     - nor2_1 A fall slew, 161.73 ps against 165.47 ps (-2.3%, 0.45 of the bound)
 
-The written tables lie a median of 5% to 6.4% from the kit's. The libraries characterised on the extracted netlists lie as far from them (Extracted netlists, Results), so the wiring capacitance that an extraction adds does not explain the difference. Input capacitance agrees with signoff's own charge-over-swing run to within 0.1% at every corner (12.66 fF for sg13g2_inv_4, 24.54 fF for sg13g2_inv_8 and 2.80 fF for sg13g2_buf_1 at typ).
+The written tables lie a median of 4.5% to 5.5% from the kit's. The libraries characterised on the extracted netlists lie as far from them (Extracted netlists, Results), so the wiring capacitance that an extraction adds does not explain the difference. Input capacitance agrees with signoff's own charge-over-swing run to within 0.1% at every corner for the single-input cells (12.66 fF for sg13g2_inv_4, 24.54 fF for sg13g2_inv_8 and 2.80 fF for sg13g2_buf_1 at typ).
 
 The sign-off command simulates the pads on the same project netlist, with its own ngspice options, and compares none of their tables with the kit's. Its worst items for the pads in the same run were:
 
@@ -424,16 +609,16 @@ The sign-off command simulates the pads on the same project netlist, with its ow
      - worst grid point
      - worst point between grid points
    * - typ
-     - IOPadIn fall slew, 317.06 ps against 318.24 ps (-0.4%, 0.07 of the bound)
-     - IOPadIn rise delay, 52.86 ps against 53.28 ps (-0.4 ps, 0.16 of the bound)
+     - IOPadIn fall slew, 317.07 ps against 318.24 ps (-0.4%, 0.07 of the bound)
+     - IOPadIn rise delay, 52.86 ps against 53.28 ps (-0.8%, 0.16 of the bound)
    * - slow
-     - IOPadIn fall slew, 213.08 ps against 214.08 ps (-0.5%, 0.09 of the bound)
-     - IOPadIn rise delay, 46.03 ps against 46.37 ps (-0.3 ps, 0.15 of the bound)
+     - IOPadIn fall slew, 212.96 ps against 214.08 ps (-0.5%, 0.10 of the bound)
+     - IOPadIn rise delay, 46.02 ps against 46.37 ps (-0.8%, 0.15 of the bound)
    * - fast
      - IOPadIn fall slew, 187.78 ps against 188.84 ps (-0.6%, 0.11 of the bound)
-     - IOPadOut16mA rise delay, 1399.64 ps against 1411.69 ps (-0.9%, 0.17 of the bound)
+     - IOPadOut16mA rise slew, 491.38 ps against 496.08 ps (-0.9%, 0.19 of the bound)
 
-The capacitance of c2p is 40.3 fF at typ (38.3 fF at slow, 42.6 fF at fast) for sg13g2_IOPadOut4mA and 40.5 fF (38.3 fF, 42.6 fF) for sg13g2_IOPadOut16mA, which share their level shifters. That of the pad of sg13g2_IOPadIn is 111.0 fF (115.1 fF, 107.1 fF). Sign-off's own charge-over-swing runs agree within 0.3%.
+The capacitance of c2p is 40.3 fF at typ (38.3 fF at slow, 42.5 fF at fast) for sg13g2_IOPadOut4mA and 40.3 fF (38.4 fF, 42.7 fF) for sg13g2_IOPadOut16mA, which share their level shifters. That of the pad of sg13g2_IOPadIn is 111.0 fF (115.1 fF, 106.9 fF). Sign-off's own charge-over-swing runs agree within 0.5%.
 
 .. list-table:: ebbxt's comparison of the I/O tables with the kit's (limit 25%)
    :header-rows: 1
@@ -445,21 +630,21 @@ The capacitance of c2p is 40.3 fF at typ (38.3 fF at slow, 42.6 fF at fast) for 
      - IOPadOut16mA cell_rise, cell_fall
      - IOPadIn cell_rise, cell_fall
    * - typ
-     - 5.61%
+     - 5.63%
      - 600
      - 5.7%, 8.2%
-     - 6.4%, 9.2%
+     - 6.3%, 9.2%
      - 78.5%, 1.1%
    * - slow
      - 5.55%
      - 720
-     - 6.7%, 8.6%
+     - 6.7%, 8.5%
      - 7.2%, 9.1%
      - 63.8%, 1.8%
    * - fast
-     - 5.90%
+     - 5.91%
      - 600
-     - 5.6%, 7.9%
+     - 5.6%, 8.0%
      - 6.2%, 9.4%
      - 133.8%, 2.0%
 
@@ -470,171 +655,25 @@ The capacitance of the pad of sg13g2_IOPadIn (111 fF at typ) is half of the kit'
 Two-input cells
 ~~~~~~~~~~~~~~~
 
-sg13g2_nand2_1 and sg13g2_nor2_1 have not yet been through a CI run. Their figures come from two runs outside CI with the characterisation code of revision ``c25cafa``, each on two cores of a machine whose other cores were busy: ``ebbxt characterise --cells sg13g2_inv_4,sg13g2_inv_8,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_nor2_1 --jobs 2`` with ``--corners typ``, which took 661 s and 1,244 ngspice CPU-seconds, and the same command with ``--corners slow,fast``, which took 1,402 s and 2,708 ngspice CPU-seconds. The tables of the three single-input cells from these runs equal those of the committed typical library and of a build of the parent revision byte for byte. The CPU time of an arc is the sum of the user and system time of its ngspice runs.
+The grids of sg13g2_nand2_1 and sg13g2_nor2_1, one for each arc, are in the table under Results, from the same run. The cell has four devices against the inverter's two, and its settling gap is longer: at typ the first deck of each arc of sg13g2_nor2_1, whose output rises through two PMOS devices in series, runs to 21.6 ns, against 13.5 ns for sg13g2_nand2_1 and 10.8 ns for sg13g2_inv_4. The cost of each arc under today's step rule was not measured; the whole characterisation at the three Liberty corners and the study corner took 837 s and 4,497 ngspice CPU-seconds in that run on six cores.
 
-.. list-table:: Grids of the two-input cells, and their cost
-   :header-rows: 1
+The capacitances at typ are 3.75 fF for A and 3.64 fF for B of sg13g2_nand2_1, and 3.59 fF for A and 3.75 fF for B of sg13g2_nor2_1. They lie 19% to 30% above the kit's (2.89 fF and 2.98 fF for the NAND), as the 2.80 fF of sg13g2_buf_1 lies 24% above the kit's 2.26 fF. The sign-off command's charge-over-swing runs give a range for each input of a two-input cell (2.26 fF to 3.75 fF for A of sg13g2_nand2_1 at typ), and each written figure at the three corners lies within its range or at most 0.03% above it.
 
-   * - cell
-     - corner
-     - arc
-     - grid (transitions x loads)
-     - refinement rounds
-     - points simulated
-     - worst interpolation miss, as a share of the bound
-     - ngspice CPU (s)
-   * - sg13g2_nand2_1
-     - typ
-     - A to Y
-     - 13 x 10
-     - 4
-     - 475
-     - 0.49
-     - 171
-   * - sg13g2_nand2_1
-     - typ
-     - B to Y
-     - 12 x 10
-     - 4
-     - 437
-     - 0.46
-     - 176
-   * - sg13g2_nor2_1
-     - typ
-     - A to Y
-     - 11 x 10
-     - 4
-     - 399
-     - 0.49
-     - 242
-   * - sg13g2_nor2_1
-     - typ
-     - B to Y
-     - 14 x 10
-     - 5
-     - 513
-     - 0.41
-     - 281
-   * - sg13g2_nand2_1
-     - slow
-     - A to Y
-     - 13 x 10
-     - 5
-     - 475
-     - 0.47
-     - 234
-   * - sg13g2_nand2_1
-     - slow
-     - B to Y
-     - 11 x 10
-     - 5
-     - 399
-     - 0.47
-     - 160
-   * - sg13g2_nor2_1
-     - slow
-     - A to Y
-     - 11 x 10
-     - 4
-     - 399
-     - 0.49
-     - 225
-   * - sg13g2_nor2_1
-     - slow
-     - B to Y
-     - 13 x 10
-     - 4
-     - 475
-     - 0.49
-     - 380
-   * - sg13g2_nand2_1
-     - fast
-     - A to Y
-     - 13 x 11
-     - 5
-     - 525
-     - 0.46
-     - 204
-   * - sg13g2_nand2_1
-     - fast
-     - B to Y
-     - 12 x 10
-     - 4
-     - 437
-     - 0.48
-     - 170
-   * - sg13g2_nor2_1
-     - fast
-     - A to Y
-     - 11 x 10
-     - 5
-     - 399
-     - 0.49
-     - 190
-   * - sg13g2_nor2_1
-     - fast
-     - B to Y
-     - 13 x 11
-     - 5
-     - 525
-     - 0.45
-     - 237
-
-Each arc costs more than an inverter although it simulates fewer points, because the cell has four devices against the inverter's two and its settling gap is longer. At typ the first deck of each arc of sg13g2_nor2_1, whose output rises through two PMOS devices in series, runs to 21.6 ns, against 13.5 ns for sg13g2_nand2_1 and 10.8 ns for sg13g2_inv_4.
-
-.. list-table:: ngspice CPU-seconds of each cell in the same runs, with the stage runs of the single-input cells
-   :header-rows: 1
-
-   * - corner
-     - sg13g2_inv_4
-     - sg13g2_inv_8
-     - sg13g2_buf_1
-     - stage runs
-     - sg13g2_nand2_1
-     - sg13g2_nor2_1
-   * - typ
-     - 130
-     - 130
-     - 78
-     - 26
-     - 347
-     - 523
-   * - slow
-     - 175
-     - 174
-     - 110
-     - 36
-     - 394
-     - 605
-   * - fast
-     - 132
-     - 135
-     - 100
-     - 27
-     - 374
-     - 427
-
-The two cells took 2,670 CPU-seconds at the three corners, 2.3 times the 1,164 of the three single-input core cells.
-
-The capacitances at typ are 3.75 fF for A and 3.66 fF for B of sg13g2_nand2_1, and 3.63 fF for A and 3.75 fF for B of sg13g2_nor2_1. They lie 19% to 30% above the kit's (2.89 fF and 2.98 fF for the NAND), as the 2.80 fF of sg13g2_buf_1 lies 24% above the kit's 2.26 fF.
-
-``signoff run signoff/ebbxt.toml --only liberty,arcs,reference`` was run outside CI on the core libraries of these two runs, with the I/O libraries of a build of the parent revision beside them, and passed every item (84 of the liberty check, 270 of the arcs check and the three kit medians, 5.51%, 4.56% and 5.65%). Its worst items of the two-input cells were:
-
-.. list-table:: Sign-off figures of the two-input cells, outside CI
+.. list-table:: Sign-off figures of the two-input cells
    :header-rows: 1
 
    * - corner
      - worst grid point
      - worst point between grid points
    * - typ
-     - nor2_1 A rise delay, 262.77 ps against 264.30 ps (-0.6%, 0.12 of the bound)
-     - nand2_1 A rise delay, 91.84 ps against 93.67 ps (-2.0%, 0.39 of the bound)
+     - nor2_1 A rise delay, 262.41 ps against 264.30 ps (-0.7%, 0.14 of the bound)
+     - nand2_1 A rise delay, 91.86 ps against 93.67 ps (-1.9%, 0.39 of the bound)
    * - slow
-     - nor2_1 A rise delay, 132.34 ps against 133.57 ps (-0.9%, 0.18 of the bound)
-     - nand2_1 A rise delay, 175.88 ps against 179.40 ps (-2.0%, 0.39 of the bound)
+     - nor2_1 A rise delay, 130.91 ps against 133.57 ps (-2.0%, 0.40 of the bound)
+     - nand2_1 A rise slew, 162.38 ps against 165.43 ps (-1.8%, 0.37 of the bound)
    * - fast
-     - nand2_1 A rise slew, 85.67 ps against 85.03 ps (+0.8%, 0.15 of the bound)
-     - nand2_1 B fall delay, 69.14 ps against 70.50 ps (-1.9%, 0.38 of the bound)
+     - nor2_1 B fall slew, 450.74 ps against 453.91 ps (-0.7%, 0.14 of the bound)
+     - nor2_1 A fall slew, 161.73 ps against 165.47 ps (-2.3%, 0.45 of the bound)
 
 Study corner
 ------------
@@ -655,7 +694,7 @@ At the sub-threshold study corner, subvt (tt, 25 C, 0.3 V), ``ebbxt characterise
    * - settling probe
      - from 2 ns, doubled at most ten times (``STUDY_PROBE_DOUBLINGS``, to 2048 ns), because the study's edges take tens to hundreds of nanoseconds
    * - output edge
-     - from an edge probe at the window's own step rather than a fortieth of the fastest input ramp, which over an edge of tens of nanoseconds would take about 10^5 points
+     - from the two edge probes, each starting at its window's step rather than a fortieth of its input ramp, which over an edge of tens of nanoseconds would take about 10^5 points, and run again finer until the step resolves the edge
    * - driven-input table
      - none, because only one load is run; the stage file names the reason in ``driven_input_reason``, and the closed forms refuse such a cell as a driver
    * - output stage
@@ -794,7 +833,7 @@ Comparison with the kit's tables
 Results
 ~~~~~~~
 
-The full build recorded here is ``ebbxt extracted && signoff run signoff/ebbxt_extracted.toml -D scope=full`` at revision ``a510112``, on two cores (``taskset -c 2,3``, ``--jobs 2``) of a machine whose other cores were busy. The plain core libraries that it compares with came from ``ebbxt characterise --cells sg13g2_inv_4,sg13g2_inv_8,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_nor2_1`` at the same revision in the same session, which took 1893 s with 3530 ngspice CPU-seconds. ``ebbxt extracted`` took 3240 s with 6367 ngspice CPU-seconds, of which the five extractions took seconds, and the sign-off run took 16 s. Every cell was written at every corner, each with its worst interpolation miss between points at 0.40 to 0.50 of the bound, and the sign-off run's verdict was ``SIGNOFF PASS``. The medians below come from ``build/lib/extracted/CORNER/kit_comparison.json`` of that build.
+The full build recorded here is ``ebbxt extracted`` (run as ``python -m ebbxt.cli extracted``) and then ``signoff run signoff/ebbxt_extracted.toml -D scope=full``, on a clean clone of revision ``325d3ba``, on six cores of the project's machine (``taskset -c 2-7``). The plain core libraries that it compares with came from the main job, ``ebbxt run tests/cases/ring_sample.toml``, run before it on the same clone and the same cores. The main job's characterise step, which also wrote the I/O libraries and the stage files, took 837 s with 4497 ngspice CPU-seconds. ``ebbxt extracted`` took 681 s with 3827 ngspice CPU-seconds, of which the five extractions took about a second by the times of their files. The sign-off run's total time was not recorded, and its four checks, which ran side by side, took 0.7 s to 5.3 s each. Every cell was written at every corner, each with its worst interpolation miss between points at 0.37 to 0.49 of the bound, and the sign-off run's verdict was ``SIGNOFF PASS``. The medians below come from ``build/lib/extracted/CORNER/kit_comparison.json`` of that build.
 
 .. list-table:: Median error against the kit's tables, with the entries compared
    :header-rows: 1
@@ -807,95 +846,95 @@ The full build recorded here is ``ebbxt extracted && signoff run signoff/ebbxt_e
    * - typ
      - sg13g2_inv_4
      - 7.99% (624)
-     - 8.28% (572)
-     - +0.29
+     - 8.22% (572)
+     - +0.23
    * - typ
      - sg13g2_inv_8
-     - 7.86% (676)
-     - 8.80% (624)
-     - +0.94
+     - 7.84% (676)
+     - 8.69% (624)
+     - +0.85
    * - typ
      - sg13g2_buf_1
-     - 1.72% (280)
-     - 1.53% (280)
-     - -0.19
+     - 1.78% (320)
+     - 1.58% (280)
+     - -0.21
    * - typ
      - sg13g2_nand2_1
-     - 5.19% (1000)
-     - 5.31% (1000)
+     - 5.17% (1000)
+     - 5.29% (1000)
      - +0.12
    * - typ
      - sg13g2_nor2_1
-     - 4.61% (1000)
-     - 4.98% (1000)
-     - +0.38
+     - 4.54% (960)
+     - 4.95% (1000)
+     - +0.41
    * - typ
      - all five
-     - 5.51% (3580)
-     - 5.52% (3476)
-     - +0.01
+     - 5.46% (3580)
+     - 5.45% (3476)
+     - -0.01
    * - slow
      - sg13g2_inv_4
-     - 7.13% (624)
-     - 6.52% (616)
-     - -0.61
+     - 7.14% (624)
+     - 6.66% (572)
+     - -0.48
    * - slow
      - sg13g2_inv_8
-     - 7.25% (624)
-     - 7.34% (624)
-     - +0.09
+     - 7.58% (624)
+     - 7.33% (624)
+     - -0.25
    * - slow
      - sg13g2_buf_1
-     - 1.37% (360)
-     - 1.09% (360)
-     - -0.28
+     - 1.43% (360)
+     - 1.06% (288)
+     - -0.37
    * - slow
      - sg13g2_nand2_1
-     - 4.28% (960)
-     - 4.12% (1000)
-     - -0.17
+     - 4.20% (920)
+     - 4.09% (1000)
+     - -0.11
    * - slow
      - sg13g2_nor2_1
-     - 3.81% (960)
-     - 4.21% (1040)
-     - +0.39
+     - 3.62% (1000)
+     - 4.13% (1000)
+     - +0.51
    * - slow
      - all five
-     - 4.56% (3528)
-     - 4.36% (3640)
-     - -0.20
+     - 4.50% (3528)
+     - 4.36% (3484)
+     - -0.14
    * - fast
      - sg13g2_inv_4
-     - 7.48% (676)
-     - 8.00% (624)
-     - +0.52
+     - 7.38% (676)
+     - 7.70% (624)
+     - +0.32
    * - fast
      - sg13g2_inv_8
-     - 7.69% (676)
-     - 8.48% (676)
-     - +0.79
+     - 7.68% (676)
+     - 8.42% (676)
+     - +0.74
    * - fast
      - sg13g2_buf_1
-     - 1.94% (320)
-     - 1.76% (288)
-     - -0.18
+     - 1.90% (288)
+     - 1.79% (288)
+     - -0.11
    * - fast
      - sg13g2_nand2_1
-     - 5.66% (1052)
-     - 5.54% (1052)
-     - -0.12
+     - 5.49% (1052)
+     - 5.42% (1052)
+     - -0.07
    * - fast
      - sg13g2_nor2_1
-     - 5.26% (1012)
-     - 4.90% (960)
-     - -0.36
+     - 4.69% (920)
+     - 4.78% (960)
+     - +0.10
    * - fast
      - all five
-     - 5.65% (3736)
-     - 5.63% (3600)
-     - -0.02
+     - 5.48% (3612)
+     - 5.50% (3600)
+     - +0.02
 
-The extraction does not bring the tables closer to the kit's. Over all five cells the two medians differ by at most 0.2 points, and the signed median of every error is about -1.5% for both libraries at typ (-1.4% plain and -1.2% extracted at slow, -1.1% and -1.3% at fast). The kit netlist's devices run with the device subcircuits' default ``pre_layout=1``, which adds the models' own overlap and fringe estimates, and the extraction replaces those estimates with the extracted capacitors, so the two libraries differ little. The input capacitance of sg13g2_inv_4 at typ is 12.22 fF extracted against 12.66 fF plain. Why both libraries of sg13g2_inv_4 and sg13g2_inv_8 lie about 8% from the kit's tables, and those of sg13g2_buf_1 under 2%, was not established.
+The extraction hardly changes how far the tables lie from the kit's. Over all five cells the two medians differ by at most 0.2 points, and the signed median of every error is -1.5% plain and -1.6% extracted at typ, -1.4% and -1.3% at slow, and -1.3% for both at fast. The kit netlist's devices run with the device subcircuits' default ``pre_layout=1``, which adds the models' own overlap and fringe estimates, and the extraction replaces those estimates with the extracted capacitors, so the two libraries differ little. The input capacitance of sg13g2_inv_4 at typ is 12.22 fF extracted against 12.66 fF plain. Why both libraries of sg13g2_inv_4 and sg13g2_inv_8 lie about 8% from the kit's tables, and those of sg13g2_buf_1 under 2%, was not established.
 
 .. list-table:: Sign-off figures of the full build (scope ``full``)
    :header-rows: 1
@@ -905,17 +944,17 @@ The extraction does not bring the tables closer to the kit's. Over all five cell
      - worst grid point
      - worst point between grid points
    * - typ
-     - 5.52%
-     - inv_4 rise slew, 65.51 ps against 65.11 ps (+0.6%, 0.13 of the bound)
-     - nand2_1 A rise delay, 91.57 ps against 93.39 ps (-1.9%, 0.39 of the bound)
+     - 5.45%
+     - inv_8 rise slew, 62.99 ps against 63.45 ps (-0.7%, 0.14 of the bound)
+     - buf_1 fall slew, 47.46 ps against 48.43 ps (-2.0%, 0.40 of the bound)
    * - slow
      - 4.36%
-     - inv_8 fall slew, 85.92 ps against 84.96 ps (+1.1%, 0.23 of the bound)
-     - buf_1 rise slew, 39.17 ps against 37.93 ps (+1.2 ps, 0.62 of the bound)
+     - buf_1 fall slew, 105.88 ps against 106.82 ps (-0.9%, 0.18 of the bound)
+     - nand2_1 A rise slew, 162.87 ps against 166.23 ps (-2.0%, 0.40 of the bound)
    * - fast
-     - 5.63%
-     - nor2_1 A rise slew, 576.35 ps against 581.63 ps (-0.9%, 0.18 of the bound)
-     - inv_4 rise delay, 46.54 ps against 47.50 ps (-1.0 ps, 0.40 of the bound)
+     - 5.50%
+     - nor2_1 A rise slew, 576.14 ps against 581.63 ps (-0.9%, 0.19 of the bound)
+     - inv_4 rise slew, 39.90 ps against 40.75 ps (-2.1%, 0.42 of the bound)
 
 The sign-off command's median of each corner equals the median over all five cells above to the last digit given, and its charge-over-swing runs agree with the written capacitance of the three single-input cells within 0.1% at every corner.
 
@@ -946,7 +985,7 @@ The result, ``build/map/CORNER/DESIGN.json`` (``equal4.json`` for the default de
 
 The ABC script is Yosys's default script for a Liberty library less its ``scorr`` step, and ``synth`` runs no ABC of its own. ``scorr`` sweeps sequential logic, and on a combinational design it only prints "Warning: The network is combinational", which would fail every run. Yosys is run with ``TMPDIR=/tmp`` and ``TERM=xterm``, because ABC inside Yosys hangs where TERM is unset or dumb and TMPDIR is long.
 
-The runs recorded here are ``ebbxt map`` outside CI on the core libraries of the two runs under Two-input cells. At each of typ, slow and fast the comparator was mapped onto 21 cells (6 sg13g2_inv_4, 6 sg13g2_nand2_1 and 9 sg13g2_nor2_1), and the proof found its one ``$equiv`` cell, the output, proven. The typical library is committed as ``tests/cases/liberty/ebbxt_core_typ_logic.lib``, and the tests in ``tests/test_mapping.py`` map the design onto it, prove it, and check that a gate swapped in the mapped netlist is not proven and that the library without its two-input cells is refused.
+The runs recorded here are the ``ebbxt map`` step of the main job, ``ebbxt run tests/cases/ring_sample.toml``, on a clean clone of revision ``325d3ba``, on six cores of the project's machine (``taskset -c 2-7``), on the core libraries that the same job wrote. At each of typ, slow and fast the comparator was mapped onto 21 cells (6 sg13g2_inv_4, 6 sg13g2_nand2_1 and 9 sg13g2_nor2_1), and the proof found its one ``$equiv`` cell, the output, proven. The typical library is committed as ``tests/cases/liberty/ebbxt_core_typ_logic.lib``, and the tests in ``tests/test_mapping.py`` map the design onto it, prove it, and check that a gate swapped in the mapped netlist is not proven and that the library without its two-input cells is refused.
 
 Limitations
 -----------

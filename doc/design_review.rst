@@ -148,7 +148,7 @@ Findings of the third review
      - CI had no time to spare
      - the two CI runs of ``900d71e`` took 2014 s and 2869 s, and the CI run of ``ea5ce40`` took 2718 s, of which characterisation took 1775 s, so the spread between runs on a shared machine takes up most of the 20 minutes that the specification keeps to spare out of 60
      - high
-     - ``.ci/run`` prints the time and exit status of each of its three steps, ``ebbxt run`` the time of each of its own, and every ``ebbxt`` command its ngspice CPU time beside its wall time. The settling probes take their step from the window, victims whose decks describe the same circuit share one set of pair runs, the output pads run each band of loads in a deck of its own window where their step follows the output edge, each pair deck runs at the gap of its own routes, and each pair probe starts from the gap of the corner before.
+     - ``.ci/run`` prints the time and exit status of each of its three steps, ``ebbxt run`` the time of each of its own, and every ``ebbxt`` command its ngspice CPU time beside its wall time. The settling probes take their step from the window, victims whose decks describe the same circuit share one set of pair runs, every cell runs each band of loads in a deck of its own window, each pair deck runs at the gap of its own routes, and each pair probe starts from the gap of the corner before.
      - The step times printed by ``.ci/run`` and ``ebbxt run``, and the time of the CI run given in the CI section of the README.
    * - 19
      - The glitch peak search would return the feed-through dip
@@ -230,3 +230,9 @@ Findings of the fourth review
      - high
      - The extracted libraries go to ``build/lib/extracted/CORNER/`` as ``ebbxt_core_extracted_CORNER.lib``. ``signoff/ebbxt_extracted.toml`` includes no locked file and states the locked kind, kit, corners and limits with only the library globs changed, the corners in one included file for each scope. The sign-off command's lock check passes on it with a note that its limits are its own, and a locked copy of them follows once the shared lock holds one.
      - ``tests/test_project.py``: ``test_the_extracted_configuration_states_the_locked_specification_with_only_its_globs_changed`` on both scopes, ``test_any_other_difference_from_the_locked_file_is_named`` (a limit, the kit, a ``[spice]`` table, a corner's voltage, temperature or name, and a glob of the plain folder), ``test_an_extracted_configuration_that_includes_the_locked_limits_reads_each_corner_twice`` and the missing or garbled locked file. ``tests/test_characterise.py`` (``test_the_extracted_library_goes_to_its_own_folder_under_its_own_name``) and ``tests/test_cli.py`` (``test_the_extracted_library_is_written_beside_the_plain_build_and_leaves_it_alone``).
+   * - 29
+     - A core cell's step followed its input ramp, not its output edge
+     - sg13g2_buf_1 transitions at typ, 0.3294 ns, 1 fF: written 3.15 ps high
+     - high
+     - Each run's step resolves the edges it produces, checked after the run
+     - ``tests/test_written_library.py``

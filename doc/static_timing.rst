@@ -64,7 +64,7 @@ The route network puts all of a route's capacitance at its far end. OpenSTA redu
 Results
 -------
 
-The figures below are from ``ebbxt sta`` and ``ebbxt sta-check`` in the CI run on a clean clone of revision ``5ac1d6a``, on the sample route set. Each row gathers both input edges of the paths of one kind: the core pair (core_victim, core_aggressor), the three-route case (bus_left, bus_middle, bus_right), the out pair and the in pair. The errors are OpenSTA's 1 x path delay less the direct run's, over the direct run.
+The figures below are from ``ebbxt sta`` and ``ebbxt sta-check`` in the main job on a clean clone of revision ``325d3ba``, on the sample route set. Each row gathers both input edges of the paths of one kind: the core pair (core_victim, core_aggressor), the three-route case (bus_left, bus_middle, bus_right), the out pair and the in pair. The errors are OpenSTA's 1 x path delay less the direct run's, over the direct run.
 
 .. list-table:: OpenSTA at 1 x against the direct runs
    :header-rows: 1
@@ -76,67 +76,67 @@ The figures below are from ``ebbxt sta`` and ``ebbxt sta-check`` in the CI run o
      - outside 10%
    * - typ
      - core pair
-     - +3.72 to +7.11
-     - +1.34 to +3.06
+     - +3.67 to +7.08
+     - +1.30 to +3.03
      - none
    * - typ
      - three routes
-     - +10.85 to +15.78
-     - +5.09 to +8.01
+     - +10.80 to +15.80
+     - +5.04 to +8.03
      - all 6
    * - typ
      - out pair
-     - -2.21 to +1.04
-     - -2.05 to +0.77
+     - -2.19 to +1.03
+     - -2.03 to +0.76
      - none
    * - typ
      - in pair
-     - +4.83 to +5.06
-     - +2.51 to +4.49
+     - +4.78 to +5.06
+     - +2.46 to +4.49
      - none
    * - slow
      - core pair
-     - +1.14 to +5.33
-     - -1.08 to +1.10
+     - +1.11 to +5.31
+     - -1.11 to +1.08
      - none
    * - slow
      - three routes
-     - +7.13 to +11.83
-     - +1.70 to +5.40
+     - +7.09 to +11.83
+     - +1.66 to +5.40
      - 3 of 6 (the rising input edge)
    * - slow
      - out pair
-     - -3.30 to +0.69
-     - -2.97 to +0.49
+     - -3.24 to +0.72
+     - -2.90 to +0.51
      - none
    * - slow
      - in pair
-     - +3.58 to +5.84
-     - +3.10 to +3.85
+     - +3.59 to +5.79
+     - +3.11 to +3.80
      - none
    * - fast
      - core pair
-     - +7.37 to +9.43
-     - +4.40 to +5.71
+     - +7.46 to +9.59
+     - +4.49 to +5.81
      - none
    * - fast
      - three routes
-     - +15.09 to +18.45
-     - +8.11 to +10.15
+     - +15.20 to +18.58
+     - +8.26 to +10.27
      - all 6
    * - fast
      - out pair
-     - -0.78 to +1.37
-     - -0.81 to +1.07
+     - -0.86 to +1.41
+     - -0.89 to +1.11
      - none
    * - fast
      - in pair
-     - +3.28 to +7.50
-     - +0.13 to +6.68
+     - +3.39 to +7.54
+     - +0.24 to +6.73
      - none
 
-The 15 paths outside 10% stand in ``signoff/pending`` as ``sta:ring_sample/CORNER/ROUTE/EDGE`` with their errors. They are the three 500 um core routes, whose far-end capacitance is the largest of the sample and whose middle route is grounded on both sides, so both of the pessimisms named under Limitations are at their largest there. The error against the grounded run is OpenSTA's own, and it is within 10% on every path but bus_left and bus_right on their rising input edge at fast (+10.15%).
+The 15 paths outside 10% stand in ``signoff/pending`` as ``sta:ring_sample/CORNER/ROUTE/EDGE`` with their errors. They are the three 500 um core routes, whose far-end capacitance is the largest of the sample and whose middle route is grounded on both sides, so both of the pessimisms named under Limitations are at their largest there. The error against the grounded run is OpenSTA's own, and it is within 10% on every path but the three routes on their rising input edge at fast (+10.27% for bus_left and bus_right, +10.01% for bus_middle).
 
-The SPEF hand check passed on all 84 figures (nine routes with their resistance, ground capacitance and grounded couplings, at three corners). Every read-back arc of the nine OpenSTA runs of each corner agreed with its first run within the allowance, and the largest difference was 0.716 fs, on an arc of an output pad at typ, whose several nanoseconds give a single-precision unit of about 0.24 fs. Every direct in-phase delta lies inside OpenSTA's window. The direct out-of-phase delta lies above OpenSTA's 2 x delta on 24 path edges, and each of them is printed as a finding: both edges of core_victim, out_victim and bus_middle and the falling input edge of the in pair, at every corner. On these edges a neighbour that switches the other way slows the victim more than a coupling at twice its value to a still node does, so OpenSTA's 2 x file is not a bound on the out-of-phase delta there. ``ebbxt sta`` took 2 s and ``ebbxt sta-check`` under 1 s of that CI run.
+The SPEF hand check passed on all 84 figures (nine routes with their resistance, ground capacitance and grounded couplings, at three corners). Every read-back arc of the nine OpenSTA runs of each corner agreed with its first run within the allowance, and the largest difference was 0.715 fs, at fast; an arc of several nanoseconds, as an output pad's, has a single-precision unit of about 0.24 fs. Every direct in-phase delta lies inside OpenSTA's window. The direct out-of-phase delta lies above OpenSTA's 2 x delta on 24 path edges, and each of them is printed as a finding: both edges of core_victim, out_victim and bus_middle and the falling input edge of the in pair, at every corner. On these edges a neighbour that switches the other way slows the victim more than a coupling at twice its value to a still node does, so OpenSTA's 2 x file is not a bound on the out-of-phase delta there. ``ebbxt sta`` took 2 s and ``ebbxt sta-check`` under 1 s of that run.
 
-The planted fault ``cc_unit_in_spef`` of the sign-off command's run in the same CI run failed the hand check on all 10 grounded couplings at typ (written 0.0365234 fF against 36.522 fF by hand for the core pair) and the whole-path check on the in pair's rising edge (140.57 ps against 180.25 ps, -22.01%).
+The planted fault ``cc_unit_in_spef`` of the sign-off command's run on the same build failed the hand check on all 10 grounded couplings at typ (written 0.0365234 fF against 36.522 fF by hand for the core pair) and the whole-path check on the in pair's rising edge (140.48 ps against 180.25 ps, -22.06%).

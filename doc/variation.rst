@@ -225,7 +225,7 @@ The full build is the one command ``ebbxt variation --full``. Its cost was measu
      - 90
      - 9,000
 
-The whole full build comes to about 252,000 ngspice CPU-seconds (199,000 for POCV and 53,000 for AOCV), about 35 hours on two cores or 9 hours on eight. The POCV decks cost most at the smallest input transition, whose step follows the 31 ps input ramp over the window of the largest load, and the AOCV chains of sg13g2_buf_1 cost four times those of sg13g2_inv_4, because each stage holds four devices and settles more slowly.
+The whole full build comes to about 252,000 ngspice CPU-seconds (199,000 for POCV and 53,000 for AOCV), about 35 hours on two cores or 9 hours on eight. At that revision the POCV decks cost most at the smallest input transition, whose step then followed the 31 ps input ramp over the window of the largest load. Every run's step now follows its own output edges, in a deck for each band of loads (Characterisation, Testbench), and the full build's cost was not measured again under that rule. The AOCV chains of sg13g2_buf_1 cost four times those of sg13g2_inv_4, because each stage holds four devices and settles more slowly.
 
 The CI sample ran at revision ``b9d0590`` on two cores (``ebbxt variation --jobs 2`` on a copy of a complete build of the sample) in 148 s with 287 ngspice CPU-seconds: 1 s for the draw check, 146 s and 286 CPU-seconds for the 256 decks of the Monte Carlo and its probes, and under 1 s for the OpenSTA session. The step adds about 2.5 minutes to the CI run on a quiet machine, within the 40 minutes that each piece of work may take.
 
@@ -237,12 +237,12 @@ Results
 Draw check
 ~~~~~~~~~~
 
-In the CI sample run at revision ``b9d0590`` the drain source of the draw check's device carried -83.03754894150985 uA in sample 0 (seed 900000), -84.33334360605018 uA in sample 1 (seed 900001), and -83.03754894150985 uA again in the rerun of sample 0 (ngspice gives a source's current into its positive node).
+In the main job on a clean clone of revision ``325d3ba`` the drain source of the draw check's device carried -83.03754894150985 uA in sample 0 (seed 900000), -84.33334360605018 uA in sample 1 (seed 900001), and -83.03754894150985 uA again in the rerun of sample 0 (ngspice gives a source's current into its positive node).
 
 POCV sample
 ~~~~~~~~~~~
 
-The CI sample run at revision ``b9d0590`` wrote the sigma tables of sg13g2_inv_4 at typ from 64 samples (seeds 100000 to 100063) and judged them against 64 more (seeds 200000 to 200063), in ``build/runs/variation/typ/sg13g2_inv_4/``. All 16 entries passed at the multiple 3.42, the closest to its bound at 0.42 of it.
+The main job on a clean clone of revision ``325d3ba`` wrote the sigma tables of sg13g2_inv_4 at typ from 64 samples (seeds 100000 to 100063) and judged them against 64 more (seeds 200000 to 200063), in ``build/runs/variation/typ/sg13g2_inv_4/``. All 16 entries passed at the multiple 3.42, the closest to its bound at 0.46 of it.
 
 .. list-table:: sg13g2_inv_4 at typ, CI sample
    :header-rows: 1
@@ -266,122 +266,122 @@ The CI sample run at revision ``b9d0590`` wrote the sigma tables of sg13g2_inv_4
    * - cell_rise
      - 0.0186
      - 1.2
-     - 838.69
-     - 20.352
-     - 20.623
-     - 9.361
-     - 0.03
+     - 837.88
+     - 22.135
+     - 18.538
+     - 9.927
+     - 0.36
    * - cell_rise
      - 2.5074
      - 0.001
-     - 55.58
-     - 12.163
+     - 55.59
+     - 12.165
      - 13.209
      - 5.515
      - 0.19
    * - cell_rise
      - 2.5074
      - 1.2
-     - 1917.91
+     - 1917.92
      - 25.166
-     - 25.386
+     - 25.385
      - 11.965
      - 0.02
    * - rise_transition
      - 0.0186
      - 0.001
-     - 7.39
-     - 0.049
-     - 0.043
+     - 7.36
+     - 0.050
+     - 0.044
      - 0.020
-     - 0.33
+     - 0.30
    * - rise_transition
      - 0.0186
      - 1.2
-     - 1199.37
-     - 27.050
-     - 27.344
-     - 12.416
-     - 0.02
+     - 1199.31
+     - 29.320
+     - 24.486
+     - 13.114
+     - 0.37
    * - rise_transition
      - 2.5074
      - 0.001
-     - 194.62
-     - 1.276
-     - 1.040
-     - 0.563
-     - 0.42
+     - 194.05
+     - 1.286
+     - 1.061
+     - 0.569
+     - 0.40
    * - rise_transition
      - 2.5074
      - 1.2
-     - 1440.10
-     - 18.115
-     - 18.355
-     - 8.214
+     - 1440.06
+     - 18.118
+     - 18.356
+     - 8.217
      - 0.03
    * - cell_fall
      - 0.0186
      - 0.001
      - 14.16
-     - 0.184
-     - 0.215
+     - 0.183
+     - 0.214
      - 0.087
      - 0.36
    * - cell_fall
      - 0.0186
      - 1.2
-     - 672.31
-     - 10.895
-     - 10.284
-     - 4.784
-     - 0.13
+     - 671.53
+     - 10.048
+     - 12.301
+     - 4.878
+     - 0.46
    * - cell_fall
      - 2.5074
      - 0.001
-     - 99.10
-     - 13.699
-     - 15.412
-     - 6.333
+     - 99.26
+     - 13.705
+     - 15.414
+     - 6.335
      - 0.27
    * - cell_fall
      - 2.5074
      - 1.2
-     - 1787.35
-     - 22.942
-     - 20.815
+     - 1787.36
+     - 22.941
+     - 20.814
      - 10.140
      - 0.21
    * - fall_transition
      - 0.0186
      - 0.001
-     - 5.76
-     - 0.046
-     - 0.039
+     - 5.73
+     - 0.048
+     - 0.040
      - 0.019
-     - 0.42
+     - 0.39
    * - fall_transition
      - 0.0186
      - 1.2
-     - 893.32
-     - 14.093
-     - 13.340
-     - 6.180
-     - 0.12
+     - 893.35
+     - 12.991
+     - 15.875
+     - 6.300
+     - 0.46
    * - fall_transition
      - 2.5074
      - 0.001
-     - 190.91
-     - 0.988
-     - 0.829
-     - 0.428
-     - 0.37
+     - 190.46
+     - 1.013
+     - 0.842
+     - 0.447
+     - 0.38
    * - fall_transition
      - 2.5074
      - 1.2
-     - 1170.25
-     - 6.088
-     - 6.349
-     - 2.702
+     - 1170.18
+     - 6.090
+     - 6.353
+     - 2.703
      - 0.10
 
 The delay's sigma is largest, relative to the delay, at the slowest input and the smallest load (12.2 ps on 55.6 ps for cell_rise), where the moment the output switches follows the threshold voltage of the devices on a slow input ramp.
@@ -389,7 +389,7 @@ The delay's sigma is largest, relative to the delay, at the slowest input and th
 OpenSTA hand check
 ~~~~~~~~~~~~~~~~~~
 
-In the same run OpenSTA timed the chain of two sg13g2_inv_4 at an input transition of 1.263 ns and a load of 0.6005 pF, at quantile 3, in ``build/variation/typ/pocv_sta/``. Every one of its 14 figures agreed with its hand figure, the largest difference 0.047 fs against a tolerance of at least 0.14 fs.
+In the same run OpenSTA timed the chain of two sg13g2_inv_4 at an input transition of 1.263 ns and a load of 0.6005 pF, at quantile 3, in ``build/variation/typ/pocv_sta/``. Every one of its 14 figures agreed with its hand figure, the largest difference 0.082 fs against a tolerance of at least 0.14 fs.
 
 .. list-table:: Hand figures at typ, CI sample
    :header-rows: 1
@@ -402,19 +402,19 @@ In the same run OpenSTA timed the chain of two sg13g2_inv_4 at an input transiti
      - path sigma, OpenSTA (ns)
      - root sum of the arcs' sigmas (ns)
    * - rise
-     - 0.147241
-     - 0.007039
-     - 0.168357
-     - 0.168357
-     - 0.012885
-     - 0.012885
+     - 0.147292
+     - 0.007037
+     - 0.168401
+     - 0.168401
+     - 0.013595
+     - 0.013595
    * - fall
-     - 0.129004
-     - 0.006388
-     - 0.148169
-     - 0.148169
-     - 0.008971
-     - 0.008971
+     - 0.129053
+     - 0.006398
+     - 0.148247
+     - 0.148247
+     - 0.008702
+     - 0.008702
 
 AOCV at typ
 ~~~~~~~~~~~
@@ -579,8 +579,8 @@ Limits
 
    * - limit
      - effect
-   * - The samples keep the nominal deck's maximum step, which at the core cells' middle input transitions follows the input ramp and is longer than the output edge (Characterisation, Step study).
-     - ``python3 benchmarks/sigma_floor.py``, run outside CI at revision ``7c25bd8``, stretched the maximum step of sg13g2_inv_4 at typ by up to 3% in 16 nominal runs at each of three input transitions. The figures spread by at most 0.060% at 0.0186 ns, 0.514% at 0.3294 ns (fall_transition at 0.0039 pF) and 0.032% at 2.5074 ns. Where that spread is comparable with a sigma, the sigma depends on where the time points fall, and the second Monte Carlo cannot show it, because both sets share the step. The CI sample lies at the first and last transitions. The step that would follow the output edge stands in ``signoff/pending`` as ``plan:step:core_output_edge``.
+   * - The samples keep the nominal decks' maximum steps, each a fortieth of the deck's fastest output edge (Characterisation, Testbench), so the time points under an edge move a little with each sample's own edge.
+     - ``python3 benchmarks/sigma_floor.py`` of revision ``db20f22``, run outside CI on the build of the main job at revision ``325d3ba``, stretched the maximum step of every deck of sg13g2_inv_4 at typ by up to 3% in 16 nominal runs at each of three input transitions. The figures spread by at most 0.006% at 0.0186 ns, 0.004% at 0.3294 ns and 0.010% at 2.5074 ns (rise_transition at 0.001 pF), far below every sigma of the CI sample.
    * - OpenSTA uses the mean slew of an arc's output to time the next arc.
      - The slew's sigma reaches the report at the driving pin only, and a path's sigma is the root sum of its arcs' sigmas taken at mean slews.
    * - The variation library holds sigma tables only, in OpenSTA's ``normal`` POCV mode.

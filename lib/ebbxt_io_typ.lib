@@ -107,9 +107,9 @@ library (ebbxt_io_typ) {
       direction : input;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.0402624;
-      rise_capacitance : 0.0405986;
-      fall_capacitance : 0.0399263;
+      capacitance : 0.0402877;
+      rise_capacitance : 0.0405963;
+      fall_capacitance : 0.0399792;
       max_transition : 2.5;
     }
     pin (pad) {
@@ -127,52 +127,52 @@ library (ebbxt_io_typ) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "1.31458, 1.75084, 2.18335, 2.61484, 3.90746, 5.19926", \
-            "1.34718, 1.78344, 2.21599, 2.64747, 3.94009, 5.23188", \
-            "1.37646, 1.81273, 2.24525, 2.67672, 3.96935, 5.26114", \
-            "1.45305, 1.88934, 2.32187, 2.75334, 4.04596, 5.33776", \
-            "1.60815, 2.04441, 2.47692, 2.90841, 4.20103, 5.49282", \
-            "1.91725, 2.3535, 2.786, 3.21747, 4.51007, 5.80187", \
-            "2.51395, 2.94989, 3.38229, 3.8137, 5.10627, 6.39807" \
+            "1.31431, 1.75062, 2.18314, 2.61464, 3.91061, 5.20239", \
+            "1.34395, 1.78027, 2.21279, 2.64428, 3.93654, 5.2283", \
+            "1.37618, 1.81245, 2.245, 2.67648, 3.97468, 5.26645", \
+            "1.45315, 1.88941, 2.32196, 2.75344, 4.04509, 5.33684", \
+            "1.60813, 2.04444, 2.47697, 2.90844, 4.19742, 5.4892", \
+            "1.91757, 2.35384, 2.78639, 3.21787, 4.5078, 5.79958", \
+            "2.51469, 2.95101, 3.38354, 3.81502, 5.10627, 6.39807" \
           );
         }
         rise_transition (delay_sg13g2_IOPadOut4mA_c2p_7x6) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "1.03307, 1.91796, 2.80901, 3.70146, 6.38071, 9.0607", \
-            "1.03343, 1.91785, 2.80897, 3.70147, 6.38069, 9.06072", \
-            "1.0333, 1.918, 2.809, 3.70143, 6.38072, 9.06068", \
-            "1.03348, 1.91798, 2.80895, 3.70141, 6.38072, 9.06075", \
-            "1.03313, 1.91797, 2.80901, 3.70145, 6.38071, 9.06068", \
-            "1.03364, 1.91802, 2.80893, 3.70149, 6.38073, 9.06075", \
-            "1.03619, 1.91866, 2.80902, 3.70166, 6.38083, 9.06094" \
+            "1.03312, 1.91791, 2.80895, 3.70137, 6.38095, 9.06093", \
+            "1.03299, 1.91791, 2.80893, 3.70138, 6.38096, 9.06082", \
+            "1.03326, 1.91786, 2.80898, 3.70138, 6.38096, 9.06093", \
+            "1.03327, 1.91785, 2.80898, 3.70138, 6.38096, 9.06084", \
+            "1.03308, 1.91791, 2.80896, 3.70137, 6.38093, 9.06096", \
+            "1.03326, 1.91784, 2.80898, 3.70137, 6.38095, 9.06092", \
+            "1.033, 1.9179, 2.80894, 3.70138, 6.38083, 9.06094" \
           );
         }
         cell_fall (delay_sg13g2_IOPadOut4mA_c2p_7x6) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "1.14187, 1.56643, 1.99136, 2.41652, 3.69267, 4.96831", \
-            "1.15763, 1.58219, 2.00711, 2.43226, 3.70842, 4.98408", \
-            "1.16771, 1.59225, 2.01718, 2.44233, 3.71849, 4.99417", \
-            "1.1829, 1.60744, 2.03236, 2.45751, 3.73366, 5.00939", \
-            "1.20138, 1.62592, 2.05084, 2.47598, 3.75213, 5.02793", \
-            "1.2285, 1.65288, 2.07771, 2.50281, 3.77892, 5.05482", \
-            "1.29159, 1.71571, 2.14044, 2.56548, 3.84142, 5.11746" \
+            "1.14217, 1.56677, 1.9917, 2.41683, 3.68988, 4.96543", \
+            "1.15804, 1.58265, 2.00759, 2.43272, 3.70573, 4.98132", \
+            "1.16839, 1.59299, 2.01791, 2.44304, 3.71489, 4.99051", \
+            "1.18283, 1.60741, 2.03233, 2.45747, 3.73937, 5.01504", \
+            "1.201, 1.62558, 2.0505, 2.47564, 3.75689, 5.03262", \
+            "1.22785, 1.65239, 2.07729, 2.50243, 3.78024, 5.05605", \
+            "1.28945, 1.71398, 2.13888, 2.56402, 3.84142, 5.11746" \
           );
         }
         fall_transition (delay_sg13g2_IOPadOut4mA_c2p_7x6) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "0.942101, 1.75861, 2.58358, 3.40958, 5.88849, 8.36787", \
-            "0.942542, 1.75868, 2.58348, 3.40953, 5.8885, 8.36787", \
-            "0.942388, 1.75857, 2.58354, 3.40956, 5.8885, 8.36786", \
-            "0.942532, 1.75867, 2.58349, 3.40953, 5.8885, 8.36787", \
-            "0.942567, 1.7587, 2.58349, 3.40952, 5.8885, 8.36788", \
-            "0.943059, 1.75885, 2.58369, 3.40963, 5.88845, 8.36792", \
-            "0.945512, 1.76018, 2.58363, 3.40994, 5.88874, 8.3681" \
+            "0.942042, 1.75864, 2.58348, 3.40954, 5.88873, 8.36811", \
+            "0.942261, 1.75857, 2.58354, 3.40949, 5.88866, 8.36813", \
+            "0.942006, 1.75864, 2.58348, 3.40954, 5.88853, 8.36813", \
+            "0.942158, 1.75863, 2.58351, 3.40954, 5.88861, 8.36812", \
+            "0.942128, 1.75863, 2.58351, 3.40954, 5.88883, 8.36799", \
+            "0.942395, 1.75854, 2.58355, 3.4095, 5.88878, 8.36808", \
+            "0.942217, 1.75865, 2.58352, 3.40952, 5.88874, 8.3681" \
           );
         }
       }
@@ -201,9 +201,9 @@ library (ebbxt_io_typ) {
       direction : input;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.0404554;
-      rise_capacitance : 0.0406253;
-      fall_capacitance : 0.0402855;
+      capacitance : 0.0402801;
+      rise_capacitance : 0.0403052;
+      fall_capacitance : 0.040255;
       max_transition : 2.5;
     }
     pin (pad) {
@@ -221,52 +221,52 @@ library (ebbxt_io_typ) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 3, 7, 9, 12, 15");
           values ( \
-            "1.32312, 1.6114, 2.0696, 2.28835, 2.61377, 2.93798", \
-            "1.35453, 1.64281, 2.101, 2.31976, 2.64517, 2.96938", \
-            "1.38544, 1.67372, 2.13192, 2.35067, 2.67609, 3.0003", \
-            "1.46257, 1.75084, 2.20903, 2.42778, 2.7532, 3.07741", \
-            "1.61733, 1.90563, 2.36382, 2.58257, 2.90799, 3.2322", \
-            "1.92646, 2.21485, 2.67302, 2.89177, 3.21719, 3.5414", \
-            "2.52384, 2.81222, 3.27039, 3.48914, 3.81453, 4.13875" \
+            "1.32348, 1.61174, 2.06993, 2.28869, 2.61424, 2.93844", \
+            "1.35425, 1.64252, 2.10072, 2.31947, 2.6465, 2.9707", \
+            "1.38566, 1.67393, 2.13213, 2.35088, 2.67558, 2.99977", \
+            "1.46263, 1.7509, 2.2091, 2.42785, 2.75294, 3.07713", \
+            "1.61743, 1.90569, 2.36389, 2.58265, 2.90811, 3.23231", \
+            "1.92687, 2.21513, 2.67333, 2.89209, 3.21719, 3.5414", \
+            "2.52392, 2.81219, 3.27038, 3.48914, 3.81453, 4.13875" \
           );
         }
         rise_transition (delay_sg13g2_IOPadOut16mA_c2p_7x6) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 3, 7, 9, 12, 15");
           values ( \
-            "0.469833, 0.887852, 1.72972, 2.16115, 2.8155, 3.47526", \
-            "0.469815, 0.887838, 1.72977, 2.16113, 2.81546, 3.47523", \
-            "0.469851, 0.88782, 1.72976, 2.16114, 2.81546, 3.47523", \
-            "0.469556, 0.8878, 1.72973, 2.16112, 2.8155, 3.4753", \
-            "0.470104, 0.887977, 1.72983, 2.16122, 2.81555, 3.47528", \
-            "0.470809, 0.88811, 1.73001, 2.16137, 2.81571, 3.47534", \
-            "0.471141, 0.888364, 1.73009, 2.16137, 2.8157, 3.47538" \
+            "0.469651, 0.887779, 1.72971, 2.16108, 2.81557, 3.4754", \
+            "0.469694, 0.887745, 1.7297, 2.16109, 2.81571, 3.47534", \
+            "0.469692, 0.887739, 1.72969, 2.16109, 2.81557, 3.47539", \
+            "0.469684, 0.887756, 1.72969, 2.16109, 2.81564, 3.47533", \
+            "0.469525, 0.887784, 1.7297, 2.1611, 2.81557, 3.47538", \
+            "0.469692, 0.887749, 1.72969, 2.16109, 2.81571, 3.47534", \
+            "0.469652, 0.887784, 1.7297, 2.16108, 2.8157, 3.47538" \
           );
         }
         cell_fall (delay_sg13g2_IOPadOut16mA_c2p_7x6) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 3, 7, 9, 12, 15");
           values ( \
-            "1.12222, 1.35298, 1.75232, 1.9519, 2.25676, 2.56555", \
-            "1.1396, 1.37034, 1.76967, 1.96924, 2.27408, 2.58287", \
-            "1.14863, 1.3794, 1.77872, 1.97828, 2.28311, 2.5919", \
-            "1.16343, 1.39419, 1.79349, 1.99304, 2.29785, 2.60664", \
-            "1.18188, 1.41269, 1.81197, 2.0115, 2.3163, 2.62509", \
-            "1.20948, 1.44031, 1.8396, 2.0391, 2.34385, 2.65263", \
-            "1.27128, 1.50206, 1.90135, 2.10081, 2.40555, 2.71435" \
+            "1.12301, 1.35376, 1.7531, 1.95267, 2.2568, 2.56558", \
+            "1.13969, 1.37045, 1.76976, 1.96932, 2.27172, 2.58049", \
+            "1.14859, 1.37935, 1.77866, 1.97821, 2.28364, 2.59242", \
+            "1.16338, 1.39412, 1.79341, 1.99295, 2.29876, 2.60754", \
+            "1.18173, 1.41248, 1.81175, 2.01127, 2.3167, 2.62549", \
+            "1.20916, 1.43992, 1.83914, 2.03864, 2.34385, 2.65263", \
+            "1.27108, 1.50184, 1.90105, 2.10053, 2.40555, 2.71435" \
           );
         }
         fall_transition (delay_sg13g2_IOPadOut16mA_c2p_7x6) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 3, 7, 9, 12, 15");
           values ( \
-            "0.581068, 0.891746, 1.62643, 2.01503, 2.60875, 3.21031", \
-            "0.581277, 0.891811, 1.62656, 2.01513, 2.6088, 3.21038", \
-            "0.581385, 0.891994, 1.62657, 2.01517, 2.60888, 3.21043", \
-            "0.581535, 0.892095, 1.62672, 2.01527, 2.60894, 3.21048", \
-            "0.581726, 0.892428, 1.6269, 2.01544, 2.60903, 3.21056", \
-            "0.582286, 0.893057, 1.62729, 2.01569, 2.60925, 3.21074", \
-            "0.583399, 0.893419, 1.62743, 2.01571, 2.6094, 3.21084" \
+            "0.580907, 0.891687, 1.62642, 2.01501, 2.60876, 3.21039", \
+            "0.581207, 0.891835, 1.62652, 2.01512, 2.60889, 3.21043", \
+            "0.581367, 0.89194, 1.62659, 2.01518, 2.60891, 3.21045", \
+            "0.581549, 0.892129, 1.62671, 2.01526, 2.60908, 3.21058", \
+            "0.581771, 0.892316, 1.62683, 2.01536, 2.60917, 3.21065", \
+            "0.582363, 0.89266, 1.62707, 2.01558, 2.60925, 3.21074", \
+            "0.582545, 0.892787, 1.62716, 2.01567, 2.6094, 3.21084" \
           );
         }
       }
@@ -296,9 +296,9 @@ library (ebbxt_io_typ) {
       is_pad : true;
       related_power_pin : iovdd;
       related_ground_pin : iovss;
-      capacitance : 0.111025;
-      rise_capacitance : 0.111032;
-      fall_capacitance : 0.111018;
+      capacitance : 0.110967;
+      rise_capacitance : 0.111019;
+      fall_capacitance : 0.110915;
       max_transition : 3.5;
     }
     pin (p2c) {
@@ -315,68 +315,68 @@ library (ebbxt_io_typ) {
           index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.75, 0.9, 1.2, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.0737386, 0.0925882, 0.126248, 0.158792, 0.191086, 0.223281", \
-            "0.0613917, 0.0802654, 0.1154, 0.149638, 0.182885, 0.215231", \
-            "0.0432422, 0.0622324, 0.0971032, 0.130956, 0.164479, 0.197836", \
-            "0.021662, 0.0408553, 0.0756681, 0.109338, 0.14267, 0.17583", \
-            "-0.00225947, 0.0171773, 0.0520226, 0.0855841, 0.118797, 0.151838", \
-            "-0.0345363, -0.014772, 0.0201769, 0.0536656, 0.0867693, 0.119712", \
-            "-0.0688071, -0.0486949, -0.0135949, 0.0198444, 0.0528786, 0.0857421", \
-            "-0.1417, -0.120866, -0.0853908, -0.0519615, -0.0190374, 0.0137169", \
-            "-0.299043, -0.276703, -0.240278, -0.206745, -0.173928, -0.141319", \
-            "-0.466308, -0.442431, -0.404879, -0.37112, -0.33833, -0.305827", \
-            "-0.788948, -0.762338, -0.722405, -0.687991, -0.655123, -0.622726" \
+            "0.0737123, 0.0925634, 0.126246, 0.15879, 0.191082, 0.223281", \
+            "0.0613565, 0.0802386, 0.1154, 0.149634, 0.182884, 0.21523", \
+            "0.0432198, 0.0622102, 0.0970993, 0.130953, 0.164476, 0.197835", \
+            "0.0216443, 0.0408363, 0.0756645, 0.109338, 0.142665, 0.175828", \
+            "-0.00227066, 0.0171616, 0.0520194, 0.0855821, 0.118794, 0.151837", \
+            "-0.034544, -0.0147839, 0.0201769, 0.0536656, 0.0867693, 0.119712", \
+            "-0.0688101, -0.0487053, -0.0135981, 0.0198441, 0.0528745, 0.0857409", \
+            "-0.141698, -0.120872, -0.0853892, -0.0519639, -0.0190354, 0.0137181", \
+            "-0.299049, -0.276711, -0.240279, -0.206747, -0.173926, -0.141321", \
+            "-0.466314, -0.442435, -0.404882, -0.371122, -0.338332, -0.305826", \
+            "-0.788948, -0.762335, -0.722405, -0.687991, -0.655124, -0.622727" \
           );
         }
         rise_transition (delay_sg13g2_IOPadIn_pad_11x6) {
           index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.75, 0.9, 1.2, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.0566764, 0.0894936, 0.156388, 0.224048, 0.292033, 0.360292", \
-            "0.0592532, 0.0929915, 0.161127, 0.228726, 0.296725, 0.364946", \
-            "0.0618732, 0.0946916, 0.162449, 0.231207, 0.299234, 0.367466", \
-            "0.0644544, 0.0966366, 0.163386, 0.231735, 0.300763, 0.369082", \
-            "0.0671227, 0.0987021, 0.164599, 0.232343, 0.300898, 0.369946", \
-            "0.070337, 0.101312, 0.166275, 0.233387, 0.301459, 0.370115", \
-            "0.0734084, 0.103912, 0.168098, 0.234603, 0.302284, 0.370599", \
-            "0.0796473, 0.109217, 0.171838, 0.237347, 0.304282, 0.372003", \
-            "0.0913387, 0.119753, 0.179758, 0.243378, 0.308948, 0.375668", \
-            "0.102389, 0.130129, 0.187927, 0.24981, 0.314138, 0.379865", \
-            "0.121141, 0.148553, 0.203223, 0.262302, 0.324417, 0.388467" \
+            "0.0565526, 0.0894544, 0.156364, 0.224031, 0.292017, 0.360281", \
+            "0.0591255, 0.0929143, 0.161111, 0.228709, 0.296718, 0.364949", \
+            "0.0616806, 0.0945655, 0.16245, 0.231211, 0.29924, 0.367468", \
+            "0.0643046, 0.0965111, 0.163379, 0.231713, 0.300752, 0.369074", \
+            "0.0669092, 0.0985631, 0.164577, 0.232323, 0.3009, 0.369951", \
+            "0.0701237, 0.101181, 0.166275, 0.233387, 0.301459, 0.370115", \
+            "0.0733018, 0.103822, 0.16804, 0.234611, 0.302279, 0.370601", \
+            "0.0794676, 0.10912, 0.171846, 0.237349, 0.304283, 0.372011", \
+            "0.0912671, 0.119669, 0.179707, 0.24336, 0.308938, 0.375659", \
+            "0.102361, 0.130058, 0.187901, 0.249814, 0.314127, 0.379857", \
+            "0.121149, 0.148477, 0.203245, 0.262278, 0.324425, 0.388462" \
           );
         }
         cell_fall (delay_sg13g2_IOPadIn_pad_11x6) {
           index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.75, 0.9, 1.2, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.430445, 0.457582, 0.497913, 0.530929, 0.560737, 0.588839", \
-            "0.477355, 0.504466, 0.544766, 0.577754, 0.607541, 0.635626", \
-            "0.534873, 0.561969, 0.602251, 0.635229, 0.665006, 0.693085", \
-            "0.595836, 0.622919, 0.663187, 0.696152, 0.725925, 0.754", \
-            "0.658378, 0.685455, 0.725714, 0.758673, 0.78844, 0.816513", \
-            "0.737741, 0.764815, 0.805057, 0.838008, 0.867771, 0.895841", \
-            "0.817848, 0.844916, 0.885155, 0.9181, 0.947858, 0.975925", \
-            "0.979297, 1.00636, 1.04657, 1.0795, 1.10926, 1.13732", \
+            "0.430537, 0.457658, 0.497918, 0.530933, 0.560742, 0.588844", \
+            "0.477408, 0.504507, 0.544772, 0.577762, 0.607549, 0.635634", \
+            "0.534912, 0.561997, 0.602256, 0.635233, 0.665011, 0.69309", \
+            "0.595863, 0.622937, 0.663189, 0.696157, 0.725928, 0.754003", \
+            "0.658388, 0.685456, 0.725716, 0.758675, 0.788443, 0.816515", \
+            "0.737736, 0.764801, 0.805057, 0.838008, 0.867771, 0.895841", \
+            "0.817848, 0.844909, 0.885155, 0.918101, 0.947859, 0.975926", \
+            "0.979289, 1.00635, 1.04657, 1.07951, 1.10926, 1.13732", \
             "1.3044, 1.33144, 1.37163, 1.40454, 1.43427, 1.46233", \
-            "1.63068, 1.65769, 1.69783, 1.73072, 1.76045, 1.7885", \
-            "2.22766, 2.25481, 2.29507, 2.32799, 2.35771, 2.38574" \
+            "1.63067, 1.65768, 1.69783, 1.73072, 1.76045, 1.7885", \
+            "2.22765, 2.2548, 2.29507, 2.32798, 2.35771, 2.38574" \
           );
         }
         fall_transition (delay_sg13g2_IOPadIn_pad_11x6) {
           index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.75, 0.9, 1.2, 1.8, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.123165, 0.147162, 0.189709, 0.231468, 0.2739, 0.317163", \
-            "0.123067, 0.147063, 0.189626, 0.2314, 0.273852, 0.317105", \
-            "0.122967, 0.146959, 0.189528, 0.231313, 0.273774, 0.317076", \
-            "0.122901, 0.1469, 0.189496, 0.231289, 0.273763, 0.317028", \
-            "0.122873, 0.146847, 0.189467, 0.231241, 0.273727, 0.317016", \
-            "0.122785, 0.146818, 0.189429, 0.231265, 0.273742, 0.317021", \
-            "0.122809, 0.146793, 0.189429, 0.231227, 0.273719, 0.317029", \
-            "0.122768, 0.146794, 0.189452, 0.231284, 0.273769, 0.317034", \
-            "0.122775, 0.146837, 0.189547, 0.231426, 0.273894, 0.31716", \
-            "0.123098, 0.147207, 0.189933, 0.231696, 0.274133, 0.317373", \
-            "0.132474, 0.154918, 0.195387, 0.235834, 0.277375, 0.32" \
+            "0.1231, 0.147097, 0.189721, 0.231458, 0.273893, 0.317153", \
+            "0.122953, 0.146968, 0.189623, 0.231383, 0.273838, 0.317108", \
+            "0.122846, 0.146867, 0.189541, 0.231316, 0.273787, 0.317066", \
+            "0.122778, 0.146801, 0.189486, 0.231273, 0.273754, 0.317037", \
+            "0.122739, 0.146763, 0.189425, 0.231245, 0.273725, 0.317018", \
+            "0.122711, 0.146728, 0.189429, 0.231265, 0.273742, 0.317021", \
+            "0.122686, 0.146717, 0.189421, 0.231236, 0.273724, 0.317017", \
+            "0.122677, 0.146712, 0.189407, 0.231269, 0.273748, 0.31704", \
+            "0.122705, 0.14679, 0.189533, 0.231396, 0.27387, 0.317148", \
+            "0.123025, 0.147144, 0.18993, 0.23172, 0.274142, 0.317373", \
+            "0.132403, 0.154887, 0.195409, 0.235815, 0.27736, 0.319998" \
           );
         }
       }

@@ -674,7 +674,7 @@ def test_the_fitted_feedback_predicts_the_stage_node_at_a_third_load(tmp_path):
     error = stage_crossing(*small_run, driven, third_run) - simulated
 
     # measured at typ: the crossing moves -2.0 ps from the small load and the prediction misses by +0.47 ps,
-    # while twice the share misses by -0.87 ps, half of it by +1.21 ps and the rising edge's fit by +1.33 ps
+    # while twice the share misses by -0.88 ps, half of it by +1.21 ps and the rising edge's fit by +1.32 ps
     tolerance = 0.0007
     assert simulated - stage_crossing(*small_run) < -0.0015
     assert abs(error) < tolerance
