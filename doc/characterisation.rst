@@ -67,7 +67,7 @@ The cells are the sign-off configuration's ``[library] cells``, and the corners 
      - 3.6
      - sg13g2_stdcell_fast_1p32V_m40C, sg13g2_io_fast_1p32V_3p6V_m40C
 
-The MOS models come from ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` with the corner's section, and the resistors, capacitors and diodes from the typical sections (``res_typ``, ``cap_typ``, ``dio_tt``). The kit Liberty of a corner is found by its ``nom_voltage`` and ``nom_temperature``, and for the I/O library by its ``voltage_map`` of iovdd too, and exactly one file must match.
+The MOS models come from ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` with the corner's section, and the resistors, capacitors and diodes from the typical sections (``res_typ``, ``cap_typ``, ``dio_tt``). A standard cell's deck reads ``cornerMOSlv.lib`` alone, because the cells hold low-voltage MOS devices and nothing else, and each further model file adds about 0.04 s to the start of every run. The kit Liberty of a corner is found by its ``nom_voltage`` and ``nom_temperature``, and for the I/O library by its ``voltage_map`` of iovdd too, and exactly one file must match.
 
 Testbench
 ---------

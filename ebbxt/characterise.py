@@ -251,7 +251,7 @@ def arc_run(
         cell=cell.name,
         corner=corner.name,
         slew=f"{slew:.6g}",
-        models=spice.models_block(target.kit_name, corner, [netlist], draw is not None),
+        models=spice.models_block(target.kit_name, corner, [netlist], draw is not None, cell.library),
         options=spice.options_line(target.options),
         temp=f"{corner.temp:g}",
         supplies="\n".join(cell.supply_sources(corner)),

@@ -102,7 +102,12 @@ def osdi_files(kit: str) -> list[Path]:
     return paths
 
 
-def model_sections(kit: str, corner: Corner, mismatch: bool = False) -> list[tuple[Path, str]]:
+# the standard cells hold low-voltage MOS devices alone, and each further model file costs every run about 0.04 s
+# of ngspice's start
+LIBRARY_MODELS = {"sg13g2_stdcell": ("cornerMOSlv.lib",)}
+
+
+def model_sections(kit: str, corner: Corner, mismatch: bool = False, library: str | None = None) -> list[tuple[Path, str]]:
     if corner.process not in PROCESSES:
         raise KitError(f"corner {corner.name}: unknown process {corner.process!r}")
     folder = root(kit) / "libs.tech/ngspice/models"
@@ -114,6 +119,8 @@ def model_sections(kit: str, corner: Corner, mismatch: bool = False) -> list[tup
         (folder / "cornerCAP.lib", "cap_typ"),
         (folder / "cornerDIO.lib", "dio_tt"),
     ]
+    if library in LIBRARY_MODELS:
+        sections = [(path, section) for path, section in sections if path.name in LIBRARY_MODELS[library]]
     for path, _ in sections:
         if not path.is_file():
             raise KitError(f"model file {path} is missing")

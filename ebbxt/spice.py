@@ -49,8 +49,8 @@ def template(name: str) -> Template:
     return Template(path.read_text())
 
 
-def models_block(kit_name: str, corner: Corner, netlists: list[Path], mismatch: bool = False) -> str:
-    lines = [f'.lib "{path}" {section}' for path, section in kit.model_sections(kit_name, corner, mismatch)]
+def models_block(kit_name: str, corner: Corner, netlists: list[Path], mismatch: bool = False, library: str | None = None) -> str:
+    lines = [f'.lib "{path}" {section}' for path, section in kit.model_sections(kit_name, corner, mismatch, library)]
     lines += [f'.include "{path}"' for path in netlists]
     return "\n".join(lines)
 

@@ -494,6 +494,12 @@ def test_the_pad_deck_feeds_both_supplies_and_drives_c2p_at_vdd(tmp_path):
     assert "Vc2p_1 c2p_1 0 PWL(0 0 0.02n 0 0.145n 1.2 " in arc.run.deck
     assert "X1 vss vdd iovss iovdd c2p_1 pad_1 sg13g2_IOPadOut4mA" in arc.run.deck
     assert f'.include "{netlist}"' in arc.run.deck and "sg13g2_io.spi" not in arc.run.deck
+    # every model file for a pad, the low-voltage MOS models alone for a core cell
+    assert [line.split()[1].strip('"').rsplit("/", 1)[-1] for line in arc.run.deck.splitlines() if line.startswith(".lib ")] == [
+        "cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerDIO.lib",
+    ]
+    core = characterise.arc_run(target(lambda s, l: 0.0, [0.0186, 0.0966], [0.001, 0.0936], tmp_path), 0.0966, [0.001], "core", 2.0)
+    assert [line.split()[-1] for line in core.run.deck.splitlines() if line.startswith(".lib ")] == ["mos_tt"]
 
 
 def test_an_output_pad_swings_to_iovdd_and_is_timed_there(tmp_path):

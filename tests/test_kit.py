@@ -83,3 +83,13 @@ def test_supply_voltages_come_from_the_corner():
     assert kit.supply_voltage(corner, "iovss", True) == 0.0
     with pytest.raises(kit.KitError, match="no voltage for supply vcc"):
         kit.supply_voltage(corner, "vcc", False)
+
+
+@pytest.mark.parametrize("mismatch", [False, True])
+def test_a_standard_cell_deck_reads_the_low_voltage_mos_models_alone(mismatch):
+    section = "mos_ss_mismatch" if mismatch else "mos_ss"
+    core = [(path.name, name) for path, name in kit.model_sections("ihp-sg13g2", SLOW, mismatch, "sg13g2_stdcell")]
+    assert core == [("cornerMOSlv.lib", section)]
+    pads = [(path.name, name) for path, name in kit.model_sections("ihp-sg13g2", SLOW, mismatch, "sg13g2_io")]
+    assert pads == [(path.name, name) for path, name in kit.model_sections("ihp-sg13g2", SLOW, mismatch)]
+    assert ("cornerDIO.lib", "dio_tt") in pads and len(pads) == 5

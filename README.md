@@ -98,7 +98,7 @@ A cell whose tables cannot meet the sign-off bounds is left out of its library a
 
 ## CI
 
-`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` and `signoff run signoff/ebbxt_extracted.toml` (the sample scope) whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the four fails. It needs no file in `HOME`. The CI run on a clean clone of revision `0882e59` took 3148 s on two cores (`taskset -c 0,1`), with two other cores of the machine running a long ngspice batch, which slows ngspice runs on this machine by about a factor of two: 2890 s for the main job (characterise 2247 s with 4392 ngspice CPU-seconds, simulate 419 s with 825, extracted 151 s with 291, the study corner 16 s, closed-form 13 s), 147 s for the tests, 96 s for the main sign-off and 3 s for the extracted one. That revision predates the variation sample, whose step took 148 s with 287 ngspice CPU-seconds when measured alone on two cores at revision `b9d0590` (On-chip variation, Plans and cost).
+`.ci/run` creates a virtual environment in `build/ci/`, runs the two set-up commands above and then `signoff run signoff/ebbxt.toml` and `signoff run signoff/ebbxt_extracted.toml` (the sample scope) whole, printing the time and exit status of each, prints `signoff/pending`, and fails when any of the four fails. It needs no file in `HOME`. The CI run on a clean clone of revision `9983c50` took 3516 s on two cores (`taskset -c 0,1`) of the project's machine, whose other cores ran two `ebbxt characterise` comparisons during 16 minutes of its main job: 3179 s for the main job (characterise 2331 s with 4529 ngspice CPU-seconds, simulate 525 s with 1020, extracted 133 s with 247, variation 111 s with 215, the study corner 18 s, closed-form 16 s), 211 s for the tests, 113 s for the main sign-off and 3 s for the extracted one. That is over the 40 minutes that a change may take, which stands in `signoff/pending` as `plan:budget:ci_time`, and within the 60 minutes of CI.
 
 ## Documents
 
